@@ -1,0 +1,37 @@
+# Gismon make targets
+CORNER ?= tt
+N ?= 32
+CONFIG := signoff/gismon.toml
+PYTHON ?= python3
+SHELL := /bin/bash
+
+.PHONY: all loop ring divider test pytest signoff pending clean
+
+all: test
+
+loop:
+	LOOP_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+ring:
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+divider:
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; SIGNOFF OPEN passes, FAIL and ERROR stop the target
+signoff:
+	@mkdir -p build; set -eo pipefail; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	done
+
+pending:
+	@echo "Pending (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build

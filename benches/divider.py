@@ -1,0 +1,213 @@
+"""Feedback divider bench: splitter, prescaler, converter and counters for N = 20 to 32."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import ngspice  # noqa: E402
+from model import measure  # noqa: E402
+
+FAST = {"ff": 10e9}
+INPUT = 8.8e9
+EDGE = 0.3
+STEP = 1e-12
+BIAS_SETTLE = 5e-9
+# the counters' first load from power-up comes within 16 cycles of four input periods
+FIRST_LOAD = 7.5e-9
+MEASURED = 2
+PINS = ["p0", "p1", "p2", "p3", "s0", "s1"]
+
+
+def word(n):
+    """p0..p3 and s0, s1 for N = 3P + S."""
+    program, swallow = divmod(n, 3)
+    return [(program >> bit) & 1 for bit in range(4)] + [(swallow >> bit) & 1 for bit in range(2)]
+
+
+def sequence():
+    """One word for each feedback period; the first N gets a spare period after start-up."""
+    return [20] * (MEASURED + 1) + [n for n in range(21, 33) for _ in range(MEASURED)]
+
+
+def state_file(folder, name, steps):
+    # each fb edge steps to the next word; the last word holds
+    lines = ["* divider bench sequence, one state a feedback period"]
+    for index, n in enumerate(steps):
+        outputs = " ".join(f"{bit}s" for bit in word(n))
+        following = min(index + 1, len(steps) - 1)
+        for level in (0, 1):
+            lines.append(f"{index} {outputs} {level} -> {following}")
+    path = folder / f"{name}_sequence.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path.name
+
+
+def clock(period, vdd, stop, held=()):
+    """Trapezoid with 30% edges until stop, then each (level, length) of held.
+
+    Returns the PWL text and the end time of each part.
+    """
+    rise = EDGE * period
+    flat = (0.5 - EDGE) * period
+    points = [(0.0, 0.0)]
+    time = 0.0
+    while time + period <= stop:
+        points += [(time + rise, vdd), (time + rise + flat, vdd),
+                   (time + 2 * rise + flat, 0.0), (time + period, 0.0)]
+        time += period
+    ends = [time]
+    for level, length in held:
+        points += [(time + rise, level), (time + length, level)]
+        time += length
+        ends.append(time)
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", ends
+
+
+def deck(where, source, period, states):
+    vdd = where.vdd
+    # register outputs behind 1 kOhm
+    drives = "\n".join(f"r{pin} {pin}_level {pin} 1k" for pin in PINS)
+    return f"""{ngspice.includes(where, "prescaler", "counters")}
+vdd vdd 0 pwl(0 0 100p {vdd})
+
+* input behind 100 ohm, as from the ring
+vin source 0 {source}
+rin source ring_out 100
+xsplitter ring_out ck ckb vdd 0 splitter
+
+* input stage of the clock buffer, the other load on ck
+Nbuffer_p buffer_mid ck vdd vdd pmos_slvt l=20n nfin=4 $ as the buffer's first stage
+Nbuffer_n buffer_mid ck 0 0 nmos_slvt l=20n nfin=4 $ as the buffer's first stage
+Cbuffer buffer_mid 0 {{cwire}}
+
+xbias iref vbn vdd 0 bias
+
+* the pump's reference input
+Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
+Cpump iref 0 {{0.2p*cscale}}
+
+xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
+xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
+xcounters pre_ck {" ".join(PINS)} mc fb vdd 0 counters
+
+* input stage of the phase detector on fb
+Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=2 $ as the phase detector's fb input
+Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=3 $ as the phase detector's fb input
+Cpfd pfd_in 0 {{cwire}}
+
+* P and S step on fb rising, twelve input periods later, between the counters' load and swallow windows
+vreset reset_level 0 pwl(0 {vdd} {BIAS_SETTLE:.6g} {vdd} {BIAS_SETTLE + 20e-12:.6g} 0)
+asense [fb reset_level] [fb_event reset_event] sense
+.model sense adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
+aseq [reset_event] fb_event reset_event [{" ".join(pin + "_event" for pin in PINS)}] steps
+.model steps d_state(clk_delay={12 * period:.6g} reset_delay=1e-12 state_file="{states}" reset_state=0)
+adrive [{" ".join(pin + "_event" for pin in PINS)}] [{" ".join(pin + "_level" for pin in PINS)}] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+{drives}
+"""
+
+
+def count(where, frequency):
+    """How many N divide exactly right over MEASURED feedback periods each."""
+    period = 1 / frequency
+    length = FIRST_LOAD + (sum(sequence()) + 8) * period
+    source, (stop,) = clock(period, where.vdd, length)
+    states = state_file(where.folder, "divider", sequence())
+    vectors = ["v(source)", "v(fb)"] + [f"v({pin})" for pin in PINS]
+    data = ngspice.transient(where.folder, "divider", deck(where, source, period, states), STEP,
+                             stop, vectors, maxstep=STEP)
+    time = data["time"]
+    inputs = measure.crossings(time, data["v(source)"], where.vdd / 2, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], where.vdd / 2, "rise")
+    feedback = feedback[(feedback > BIAS_SETTLE) & (feedback < inputs[-1])]
+    found = {n: [] for n in range(20, 33)}
+    if len(feedback) > 1:
+        # each period is judged against the P and S that its first edge loaded
+        ratios = measure.division_ratios(inputs, feedback)
+        for edge, ratio in zip(feedback[:-1], ratios):
+            bits = [np.interp(edge, time, data[f"v({pin})"]) > where.vdd / 2 for pin in PINS]
+            program = sum(int(bit) << index for index, bit in enumerate(bits[:4]))
+            n = 3 * program + int(bits[4]) + 2 * int(bits[5])
+            if n in found:
+                found[n].append(int(ratio))
+    correct = 0
+    for n, ratios in found.items():
+        kept = ratios[-MEASURED:]
+        print(f"N {n}: {' '.join(str(r) for r in kept) or 'no feedback period'}", flush=True)
+        correct += int(len(kept) == MEASURED and all(r == n for r in kept))
+    return correct
+
+
+# current-steering devices of each latch: name, drain, source (None for a rail)
+LATCH = [("nsp", "qn", "samp"), ("nsn", "qp", "samp"), ("nhp", "qn", "hold"),
+         ("nhn", "qp", "hold"), ("ntail", "tail", None)]
+LATCH_MC = [("nsp", "qn", "samp"), ("nsn", "qp", "samp"), ("nhp", "qn", "hold"),
+            ("nhn", "qp", "hold"), ("nqp", "qp", "q2s"), ("nqn", None, "q2s"),
+            ("ntails", "tails", None), ("ntailh", "tailh", None), ("ntailm", "tailm", None)]
+# latch outputs are ports, so they are read on the prescaler's nets
+LATCHES = {
+    "xm1": (LATCH, {"qp": "xprescaler.m1p", "qn": "xprescaler.m1n"}),
+    "xs1": (LATCH, {"qp": "pre_n", "qn": "pre_p"}),
+    "xm2": (LATCH_MC, {"qp": "xprescaler.m2p", "qn": "xprescaler.m2n"}),
+    "xs2": (LATCH, {"qp": "xprescaler.q2p", "qn": "xprescaler.q2n"}),
+}
+
+
+def steering_devices():
+    """(device, drain voltage, source voltage or None) for every steering device."""
+    devices = []
+    for latch, (members, ports) in LATCHES.items():
+        path = f"xprescaler.{latch}"
+        for name, drain, node in members:
+            drain = f"v({ports.get(drain, f'{path}.{drain}')})" if drain else "v(vdd)"
+            node = f"v({ports.get(node, f'{path}.{node}')})" if node else None
+            devices.append((f"@n.{path}.{name}", drain, node))
+    return devices
+
+
+def headroom(where, frequency):
+    """Least Vds - Vdsat in mV over the conducting steering devices with the clock held.
+
+    With S = 0 the modulus branch always steers into the Q2 pair, and three slow clock cycles
+    hold each state of the divide-by-3 cycle in both clock phases.
+    """
+    period = 1 / frequency
+    hold = 300e-12
+    settle = BIAS_SETTLE - 1e-9
+    source, ends = clock(period, where.vdd, settle, [(where.vdd, hold), (0.0, hold)] * 3)
+    running, stop = ends[0], ends[-1]
+    states = state_file(where.folder, "headroom", [30])
+    devices = steering_devices()
+    vectors = []
+    for device, drain, node in devices:
+        vectors += [f"{device}[ids]", f"{device}[vdssat]", drain] + ([node] if node else [])
+    vectors = list(dict.fromkeys(vectors))
+    data = ngspice.transient(where.folder, "headroom", deck(where, source, period, states), STEP,
+                             stop, vectors, start=running - period, maxstep=STEP)
+    margins = []
+    for end in ends[1:]:
+        at = np.searchsorted(data["time"], end - 5e-12)
+        for device, drain, node in devices:
+            # a device that this clock phase or data state turns off steers nothing
+            if data[f"{device}[ids]"][at] < 5e-6:
+                continue
+            vds = data[drain][at] - (data[node][at] if node else 0.0)
+            margins.append(vds - data[f"{device}[vdssat]"][at])
+    if not margins:
+        raise ngspice.SimulationError("no steering device conducts with the clock held")
+    return 1e3 * min(margins)
+
+
+def main():
+    where = ngspice.corner()
+    frequency = FAST.get(where.name, INPUT)
+    correct = count(where, frequency)
+    ngspice.figure("ratios_correct_fast" if where.name in FAST else "ratios_correct", correct)
+    ngspice.figure("headroom_mv", headroom(where, frequency))
+
+
+if __name__ == "__main__":
+    main()

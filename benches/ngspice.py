@@ -1,0 +1,175 @@
+"""ngspice runs for the command benches, in the corner that signoff sets."""
+
+import os
+import pathlib
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DONE = "gismon_run_complete"
+
+# ngspice can abort and still exit 0, so its log is read for these
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|singular matrix|aborted|"
+    r"no such (vector|file)|could not find|unknown (model|subckt|parameter)|"
+    r"gmin stepping failed|source stepping failed|simulation\(s\) aborted|"
+    r"instance line, ignored",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    seed: int | None
+    params: dict = field(default_factory=dict)
+
+
+def corner():
+    """The corner of this run, from signoff's environment."""
+    env = os.environ
+    need = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [key for key in need if not env.get(key)]
+    if missing:
+        raise SimulationError("not started by signoff, missing " + ", ".join(missing))
+    params = {}
+    for key in ["RSCALE", "CSCALE", "RLOAD", "CWIRE", "VT_SIGMA"]:
+        value = env.get("SIGNOFF_" + key)
+        if value is None:
+            raise SimulationError(f"corner parameter {key.lower()} is not set")
+        params[key.lower()] = float(value)
+    seed = env.get("SIGNOFF_SEED")
+    return Corner(
+        name=env["SIGNOFF_CORNER"],
+        process=env["SIGNOFF_PROCESS"],
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        header=pathlib.Path(env["SIGNOFF_HEADER"]),
+        netlist=pathlib.Path(env["SIGNOFF_NETLIST"]),
+        folder=pathlib.Path(env["SIGNOFF_DIR"]),
+        seed=int(seed) if seed else None,
+        params=params,
+    )
+
+
+def includes(where, *blocks):
+    """Header, the bench's leaf cells, and the levels above them by file."""
+    lines = [f".include {where.header}", f".include {where.netlist}"]
+    lines += [f".include {ROOT / 'blocks' / (block + '.spice')}" for block in blocks]
+    return "\n".join(lines)
+
+
+def spiceinit(folder):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi = pathlib.Path(kit) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError(f"{osdi} is missing")
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi {osdi}\n")
+
+
+def transient(folder, name, body, step, stop, vectors, start=0.0, maxstep=None,
+              options="method=trap reltol=1e-4", uic=True, timeout=3600):
+    """Run one transient and return the saved vectors, keyed by name, with 'time'.
+
+    body holds the title-less netlist; vectors are ngspice expressions such as
+    v(xdut.out) or i(vdd). A run whose log shows an error, or that never reaches
+    the end of its control block, raises SimulationError.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    data = folder / f"{name}.dat"
+    if data.exists():
+        data.unlink()
+    maxstep = maxstep or step
+    deck = "\n".join([
+        f"* {name}",
+        body,
+        f".options {options}",
+        f".tran {step:.6g} {stop:.6g} {start:.6g} {maxstep:.6g}" + (" uic" if uic else ""),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vectors),
+        "run",
+        f"wrdata {data.name} " + " ".join(vectors),
+        "rusage totiter trantime",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / f"{name}.sp").write_text(deck)
+    return run(folder, name, data, len(vectors), timeout)
+
+
+def run(folder, name, data, count, timeout):
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
+    bad = FATAL.search(text)
+    if bad:
+        raise SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
+    if DONE not in text:
+        raise SimulationError(f"{name}: control block did not finish, see {log}")
+    return read_wrdata(data, count)
+
+
+def read_wrdata(path, count):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+        table = np.loadtxt(handle, ndmin=2)
+    if not names or names[0] != "time":
+        raise SimulationError(f"{path}: no line of vector names")
+    if len(names) != count + 1 or table.shape[1] != count + 1 or len(table) < 2:
+        raise SimulationError(f"{path}: expected {count} vectors, read {names} and {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: non-finite values")
+    columns = {"time": table[:, 0]}
+    for index, vector in enumerate(names[1:], start=1):
+        columns[vector.lower()] = table[:, index]
+    return columns
+
+
+def cpu_seconds(folder, name):
+    """Transient time that ngspice reported in the run's log."""
+    text = (pathlib.Path(folder) / f"{name}.log").read_text()
+    found = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
+    if not found:
+        raise SimulationError(f"{name}: no analysis time in the log")
+    return float(found[-1])
+
+
+def figure(name, value):
+    """One figure line in the form signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone, by reading and hand calculation. Each finding below names its failing case, how severe it is, what changed in the plan, and the bench or run that covers it. Findings 10 to 12 come from a second reading of the plan against the specification, also without simulation. Where the covering part is not built yet, the finding stays on the pending list (signoff/pending) until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A binary bank makes the period linear in the code, so band steps are uneven (about 11.8% at the fast end of a 3.8 to 10.5 GHz range, 4.4% at the slow end). With 15% spans, bands 0 and 1 overlap by only 3.7%, and those carry 8 GHz at ss.
+     - band_overlap fails at every corner
+     - Each band spans the largest step plus 8% (about 17%). The range at tt is set from the measured corner spread. Kvco may reach 7 GHz/V. The bank stays 4 bits.
+     - Ring bench at tt, ss and ff: band_overlap, coverage_low, coverage_high and each pair's overlap (overlap_pct_K).
+   * - 2
+     - One 64-cycle count resolves 1.6%. At tt, N = 31, the search keeps the 7.14 GHz band for about a quarter of start phases, and that band cannot reach 7.75 GHz. At ss, N = 26 and 29 end on band 0, 9.4% away.
+     - No lock at that channel and corner
+     - Counts of 128 cycles (0.8%). A fifth step compares the kept band with its neighbour on the target's side. Acquisition retries one band over and fails only after both neighbours miss.
+     - Logic bench cases N = 31 (tt curves, start phase swept) and N = 26, 29 (ss curves), the calibration-impossible case, and cold_start at three corners. Not built yet.
+   * - 3
+     - A count-based lock detector declares lock on a loop railed 1% low (63.4 counts in 64 reads 63 or 64), and loss of lock never fires while the monitor counts 10 off.
+     - Wrong status, monitor_quiet fails
+     - A cycle-slip counter: lock when the running reference less feedback count stays within 1 for 256 cycles, loss of lock when it moves by 2 from its value at lock.
+     - Logic bench cases with steady offsets of 1% and 0.3%. Not built yet.
+   * - 4
+     - With the reference gone, DN stays set, vctrl falls to vss within about 0.3 us, a fully starved ring stops, and the feedback-domain detector never counts its 16 cycles.
+     - Loss of reference undetected
+     - A minimum-current leg in each ring tail. Detection in the feedback domain forces hold and resets the PFD directly. The model's tuning curves are fitted down to vctrl = 0.
+     - Ring bench floor_ghz of at least 1 GHz at every corner (row ring_floor). The logic bench's loss-of-reference case is not built yet.
+   * - 5
+     - The monitor's first 4.1 us window from reset holds the band search's counts (about 12 short), so it flags about 1 us after lock.
+     - False flag while locked
+     - The monitor's first window starts on entering locked.
+     - Model bench, cold start then 64 locked windows at every corner (monitor_quiet, monitor_windows). Not built yet.
+   * - 6
+     - At 4.5 kOhm, 30 pF, 1.2 pF, 64 uA and N = 32 the closed-loop bandwidth with the PFD's sampling delay is 8.6 MHz, not 7.5, and 12 MHz is reached at 5.3 GHz/V.
+     - bandwidth_high fails at ss
+     - 7.5 MHz nominal including the sampling delay (56 uA at 4 GHz/V). Local Kvco within 20% of the band's mean. The pump table is filled from measured Kvco, and the model uses each channel's local Kvco.
+     - Ring bench kvco_ratio at every corner (row kvco_even). The model's bandwidth rows are not built yet.
+   * - 7
+     - The embedded modulus latch does not fit in 0.665 V. The load drop leaves 415 mV at ss, a saturated level at 125 C needs at least 153 mV, and stacking Q1 over an MC pair needs about 500 mV.
+     - Divider fails at ss
+     - Headroom rule by device role (the rail-driven clock pair is a switch). The modulus term is embedded in one level by current summing.
+     - Divider bench at ss with loads at +30%: the divider row and headroom_mv.
+   * - 8
+     - Searching for 8 GHz at ff visits band 4 at about 9.2 GHz, above the 8.8 GHz that the divider is specified for, and a miscount sends the search the wrong way.
+     - Wrong band kept
+     - The divider must count correctly at ff with a 10 GHz input.
+     - Divider bench at ff, 10 GHz (row divider_fast).
+   * - 9
+     - 0.4 us of loop at ss is about 6 x 10^5 time points, so 25 minutes holds only if one BSIM-CMG evaluation costs under about 3 us.
+     - CI time
+     - The first loop measures its CPU time at tt, and a corner over 30 minutes takes the two-run form.
+     - Loop bench loop_cpu_s at every corner, recorded in doc/design_notes.rst.
+   * - 10
+     - The loop is locked and the reference stops. The feedback domain forces hold after 16 cycles and the output moves up to about 5%, but the lock detector counts in the stopped reference domain, so lock stays high and lol low, and the lor flag reaches the status register only when the reference returns. Nothing says what releases hold and the PFD reset afterwards.
+     - The serializer is told that a bad clock is good
+     - The lor pin is driven, and the lock pin forced low, directly from the feedback-domain detector. When reference edges return, hold and the PFD reset are released and the sequencer restarts at the band search.
+     - Logic bench loss-of-reference case (lock low and lor high during the outage, restart afterwards). Not built yet.
+   * - 11
+     - At ss with N = 32, band 0 at vdd/2 runs near 7.6 GHz, so trials 8, 4, 2 and 1 are all rejected and band 0 itself is never counted. The fifth step then compares band 1 with a count that does not exist and can keep band 1, which needs vctrl outside the pump's compliance.
+     - Lock outside the tuning window, spur and bandwidth off
+     - When every bit is rejected, the fifth step counts band 0 and compares it with band 1's count. Neighbour steps saturate at bands 0 and 15.
+     - Logic bench case N = 32 on ss curves (band 0 kept). Not built yet.
+   * - 12
+     - A 0.5% error trips loss of lock after about 400 reference cycles (1.6 us), before the monitor's 1024-cycle window ends. If the sequencer restarts the search on loss of lock, the monitor's window is lost and the error is never flagged, and a window that spans the relock can flag while locked.
+     - monitor_detect or monitor_quiet fails
+     - Loss of lock is a report only: the sequencer stays in locked and the monitor keeps counting. Any restart aborts the window, and each entry to locked begins a new one.
+     - Model bench monitor_detect with loss-of-lock detection active, and a logic bench case of a restart mid-window. Not built yet.
