@@ -124,7 +124,7 @@ Cw_both both vss {cwire}
 Cw_both_stack both_stack vss {cwire}
 
 * reset delay
-* Four stages put the loop from both states set to both cleared at about 36 ps at tt, so both pump currents settle before they stop.
+* Four stages make the loop from both states set to both cleared about 37 ps at tt, so both pump currents settle before they stop.
 N_delay1_n delay1 both vss vss nmos_lvt l=20n nfin=2 $ delay stage
 N_delay1_p delay1 both vdd vdd pmos_lvt l=20n nfin=3 $ delay stage
 N_delay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=2 $ delay stage

@@ -97,9 +97,9 @@ Cw_sink3_gate sink3_gate vss {cwire}
 Cw_source3_gate source3_gate vss {cwire}
 
 * steering switches
-Ndn_out out dn sink vss nmos_lvt l=20n nfin=45 $ 20 mV at 120 uA at ss; larger switches inject more charge each cycle
+Ndn_out out dn sink vss nmos_lvt l=20n nfin=45 $ 21 mV at code 15 at ss; a larger switch injects more charge each cycle
 Ndn_dummy dummy dnb sink vss nmos_lvt l=20n nfin=45 $ equal to the out switch
-Nup_out out upb source vdd pmos_lvt l=20n nfin=45 $ 30 mV at 120 uA at ss; larger switches inject more charge each cycle
+Nup_out out upb source vdd pmos_lvt l=20n nfin=45 $ 36 mV at code 15 at ss, leaves the sources 20 mV over vdssat at vdd - 0.2 V
 Nup_dummy dummy up source vdd pmos_lvt l=20n nfin=45 $ equal to the out switch
 Cw_sink sink vss {cwire}
 Cw_source source vss {cwire}

@@ -12,7 +12,25 @@ ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─►
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone on 2026-12-22, on schematics with `{cwire}` on every net. No block is drawn, and no figure comes from the loop model, which is not built yet. Rows not met or not built are on the pending list, which `make test` prints.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| coverage_low (fmin_ghz) | at most 5.0 GHz | 3.36 | 2.41 | 4.66 | ring bench, schematic |
+| coverage_high (fmax_ghz) | at least 8.0 GHz | 11.63 | 9.50 | 13.49 | ring bench, schematic |
+| band_overlap (overlap_pct) | at least 5% | 10.1 | 10.8 | 10.4 | ring bench, schematic |
+| kvco_even (kvco_ratio), own row | at most 1.2 | 1.052 | 1.046 | 1.059 | ring bench, schematic |
+| ring_floor (floor_ghz), own row | at least 1 GHz | 3.20 | 2.20 | 4.53 | ring bench, schematic |
+| kvco_max_ghz_per_v, printed | plan: at most 7 GHz/V | 6.25 | 5.94 | 6.41 | ring bench, schematic |
+| divider (ratios_correct, 8.8 GHz) | 13 at ss | | 13 | | divider bench, schematic |
+| divider_fast (10 GHz), own row | 13 at ff | | | 13 | divider bench, schematic |
+| headroom_mv, printed | | | 40.5 | 61.6 | divider bench, schematic |
+| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.33 | 2.95 | 1.22 | loop bench, schematic, whole synthesizer |
+| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0003 | 8.0003 | 8.0001 | loop bench, schematic |
+| step_size (step_ps) | at least 200 ps | 205.1 | 205.1 | 205.1 | loop bench, schematic |
+| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.37 | 2.26 | 4.61 | loop bench, schematic |
+| dj_pp_ps, printed (deterministic jitter of a noiseless run, not random jitter) | | 0.21 | 0.21 | 0.14 | loop bench, schematic |
+| spur, bandwidth, phase margin, jitter, cold start, monitor, agreement, logic, flow | see the limits file | pending | pending | pending | not built yet |
 
 ## Set-up
 
