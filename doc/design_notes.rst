@@ -67,7 +67,7 @@ The whole synthesizer locks at every corner from its preset (run of ``.ci/run`` 
 
 Power is far under the 13 mW budget because the ring draws 2.5 mW at 8 GHz at tt rather than the 6 mW planned, and the prescaler and converter 0.2 mW rather than 3 mW. The ring's share can grow when the jitter estimate asks for it.
 
-The control voltage carries a sawtooth of about 1 mV at the reference rate in lock (doc/plots/lock_tt.png). It is not judged here. The spur bench, with mismatch, will.
+Over the last 40 ns the control voltage moves by 0.37 mV peak to peak at tt (0.31 mV at ss, 0.39 mV at ff), at the reference rate. It is not judged here. The spur bench, with mismatch, will.
 
 Loop bench method
 -----------------
