@@ -34,7 +34,7 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 
 ## Set-up
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
+The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
 
 ```
 make loop CORNER=tt N=32    # the whole synthesizer on transistors at one corner
