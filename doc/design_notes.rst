@@ -86,6 +86,6 @@ Only some blocks were run at the crossings so far, by hand outside CI. The ring 
 CPU time
 --------
 
-The loop bench's transistor run took 2496 s of CPU at tt, 2443 s at ss and 2603 s at ff in the same run of ``.ci/run``, with the three corners and the other benches sharing 8 cores (ngspice's transient time from its log, printed as ``loop_cpu_s``). The block measurements that choose the preset add about 2 minutes a corner. Every corner therefore takes over 30 minutes, and by the specification the two-run form (a settling run with behavioural oscillator and dividers fitted at the corner, and ten transistor cycles started in lock) may take its place. That choice is left to the next review, and the whole transistor run stays in CI until then.
+The loop bench's transistor run took 2496 s of CPU at tt, 2443 s at ss and 2603 s at ff in the same run of ``.ci/run``, with the three corners and the other benches sharing 8 cores (ngspice's transient time from its log, printed as ``loop_cpu_s``). The ring runs that choose the preset and the two short opening runs add about 4 minutes of wall time a corner (from 04:39 to 04:43 at tt, by the file times of that run). Every corner therefore takes over 30 minutes, and by the specification the two-run form (a settling run with behavioural oscillator and dividers fitted at the corner, and ten transistor cycles started in lock) may take its place. That choice is left to the next review, and the whole transistor run stays in CI until then.
 
 The run is about 370 ns at a 1 ps maximum step (368,000 time points at tt) with 472 FinFETs, at 3.3 Newton iterations a point. In their development runs the ring bench took 4 to 7 minutes of CPU a corner and the divider bench about 6, more than the 3 and 4 minutes planned.
