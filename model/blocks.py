@@ -1,0 +1,155 @@
+"""Block measurements at one corner, as the loop models read them."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BANDS = 16
+
+
+class BlocksError(ValueError):
+    pass
+
+
+def _number(value, name, positive=False, least=None):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BlocksError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise BlocksError(f"{name} is not finite: {value!r}")
+    if positive and value <= 0:
+        raise BlocksError(f"{name} must be positive, got {value!r}")
+    if least is not None and value < least:
+        raise BlocksError(f"{name} must be at least {least}, got {value!r}")
+    return value
+
+
+def _array(value, name, shape=None, positive=False):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise BlocksError(f"{name} is not an array of numbers") from None
+    if shape is not None and array.shape != shape:
+        raise BlocksError(f"{name} has shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise BlocksError(f"{name} holds non-finite values")
+    if positive and np.any(array <= 0):
+        raise BlocksError(f"{name} holds values that are not positive")
+    return array
+
+
+def _increasing(array, name):
+    if array.ndim != 1 or len(array) < 2 or np.any(np.diff(array) <= 0):
+        raise BlocksError(f"{name} must be at least two increasing values")
+    return array
+
+
+def _key(mapping, key, where="blocks"):
+    if not isinstance(mapping, dict):
+        raise BlocksError(f"{where} is not a dict")
+    if key not in mapping:
+        raise BlocksError(f"{where} has no {key!r}")
+    return mapping[key]
+
+
+@dataclass(frozen=True)
+class Blocks:
+    corner: str
+    vdd: float
+    rscale: float
+    cscale: float
+    voltages: np.ndarray        # vctrl points of the curves, V
+    curves: np.ndarray          # output frequency, Hz, band by voltage
+    codes: tuple
+    pump_voltages: np.ndarray
+    up: np.ndarray              # current into vctrl, A, code by voltage
+    dn: np.ndarray              # current out of vctrl, A, code by voltage
+    reset_delay: float
+    offset: dict                # static phase offset, s, by code
+    divider_delay: float
+    r: float
+    c1: float
+    c2: float
+    hold_resistance: float
+    hold_voltage: float
+    hold_settle: float
+    table: tuple
+
+    def frequency(self, band, vctrl):
+        """Output frequency of band at vctrl, clamped at the curve's ends."""
+        return np.interp(vctrl, self.voltages, self.curves[band])
+
+    def currents(self, code, vctrl):
+        """Up and down currents of code at vctrl, clamped at the table's ends."""
+        row = self.codes.index(code)
+        return (float(np.interp(vctrl, self.pump_voltages, self.up[row])),
+                float(np.interp(vctrl, self.pump_voltages, self.dn[row])))
+
+
+def check(blocks):
+    """Blocks from the model bench's dict, or BlocksError naming what is wrong."""
+    if isinstance(blocks, Blocks):
+        return blocks
+    vdd = _number(_key(blocks, "vdd"), "vdd", positive=True)
+    rscale = _number(_key(blocks, "rscale"), "rscale", positive=True)
+    cscale = _number(_key(blocks, "cscale"), "cscale", positive=True)
+
+    # tuning curves
+    voltages = _increasing(_array(_key(blocks, "voltages"), "voltages"), "voltages")
+    if voltages[0] > 0.2 or voltages[-1] < vdd - 0.2:
+        raise BlocksError("voltages do not cover the tuning window 0.2 V to vdd - 0.2 V")
+    curves = _array(_key(blocks, "curves"), "curves", (BANDS, len(voltages)), positive=True)
+
+    # pump
+    pump = _key(blocks, "pump")
+    codes = _array(_key(pump, "codes", "pump"), "pump codes")
+    if codes.ndim != 1 or np.any(codes != np.round(codes)):
+        raise BlocksError("pump codes must be a list of whole numbers")
+    codes = tuple(int(code) for code in codes)
+    if len(set(codes)) != len(codes) or min(codes, default=0) < 1:
+        raise BlocksError(f"pump codes must be distinct and positive, got {codes}")
+    pump_voltages = _increasing(_array(_key(pump, "voltages", "pump"), "pump voltages"),
+                                "pump voltages")
+    shape = (len(codes), len(pump_voltages))
+    up = _array(_key(pump, "up", "pump"), "pump up", shape, positive=True)
+    dn = _array(_key(pump, "dn", "pump"), "pump dn", shape, positive=True)
+
+    # detector and divider
+    detector = _key(blocks, "detector")
+    reset_delay = _number(_key(detector, "reset_delay", "detector"), "reset_delay", least=0)
+    offsets = _key(detector, "offset", "detector")
+    if not isinstance(offsets, dict):
+        raise BlocksError("detector offset is not a dict by code")
+    offset = {int(code): _number(value, f"offset of code {code}")
+              for code, value in offsets.items()}
+    divider_delay = _number(_key(blocks, "divider_delay"), "divider_delay", least=0)
+
+    # filter and hold
+    passive = _key(blocks, "filter")
+    r = _number(_key(passive, "r", "filter"), "filter r", positive=True)
+    c1 = _number(_key(passive, "c1", "filter"), "filter c1", positive=True)
+    c2 = _number(_key(passive, "c2", "filter"), "filter c2", positive=True)
+    hold = _key(blocks, "hold")
+    hold_resistance = _number(_key(hold, "resistance", "hold"), "hold resistance", positive=True)
+    hold_voltage = _number(_key(hold, "voltage", "hold"), "hold voltage")
+    hold_settle = _number(_key(hold, "settle_s", "hold"), "hold settle_s", least=0)
+
+    # pump table
+    table = _key(blocks, "table")
+    if len(table) != BANDS:
+        raise BlocksError(f"table needs {BANDS} codes, got {len(table)}")
+    table = tuple(_number(code, f"table code of band {band}") for band, code in enumerate(table))
+    if any(code != round(code) for code in table):
+        raise BlocksError(f"table codes must be whole numbers, got {table}")
+    table = tuple(int(code) for code in table)
+    for band, code in enumerate(table):
+        if code not in codes:
+            raise BlocksError(f"band {band} uses code {code}, which the pump has no current for")
+        if code not in offset:
+            raise BlocksError(f"band {band} uses code {code}, which has no detector offset")
+
+    return Blocks(str(blocks.get("corner", "")), vdd, rscale, cscale, voltages, curves, codes,
+                  pump_voltages, up, dn, reset_delay, offset, divider_delay, r, c1, c2,
+                  hold_resistance, hold_voltage, hold_settle, table)

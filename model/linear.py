@@ -1,0 +1,228 @@
+"""Linear phase model of the loop, with the detector's sampling."""
+
+import math
+
+import numpy as np
+
+from model import search
+from model.blocks import check
+
+RESISTOR = 4.5e3
+C1 = 30e-12
+C2 = 1.2e-12
+SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
+CHANNELS = range(20, 33)
+MARGIN = 0.2            # tuning window inside the rails, V
+
+
+class LoopError(ValueError):
+    pass
+
+
+def _positive(value, name, zero=False):
+    value = float(value)
+    if not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        raise LoopError(f"{name} must be finite and positive, got {value!r}")
+    return value
+
+
+class Loop:
+    """Type-II loop with R in series with C1 and C2 across both.
+
+    kvco is in Hz/V of output frequency and icp in A. Frequencies are in Hz.
+    """
+
+    def __init__(self, n, kvco, icp, r, c1, c2, reference=250e6, sampling=True):
+        self.n = _positive(n, "n")
+        self.kvco = _positive(kvco, "kvco")
+        self.icp = _positive(icp, "icp")
+        self.r = _positive(r, "r")
+        self.c1 = _positive(c1, "c1")
+        self.c2 = _positive(c2, "c2", zero=True)
+        self.reference = _positive(reference, "reference")
+        self.sampling = bool(sampling)
+
+    def impedance(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        total = self.c1 + self.c2
+        pole = self.r * self.c1 * self.c2 / total
+        return (1 + s * self.r * self.c1) / (s * total * (1 + s * pole))
+
+    def open_loop(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        detector = self.icp / (2 * math.pi)
+        oscillator = 2 * math.pi * self.kvco / s
+        gain = detector * self.impedance(f) * oscillator / self.n
+        if self.sampling:
+            # detector sampling as a zero-order hold, half a reference period of delay
+            gain = gain * np.exp(-s / (2 * self.reference))
+        return gain
+
+    def closed_loop(self, f):
+        gain = self.open_loop(f)
+        return gain / (1 + gain)
+
+    def error_transfer(self, f):
+        return 1 / (1 + self.open_loop(f))
+
+    def crossover(self):
+        """Frequency at which |G| falls through 1."""
+        return _solve(lambda f: abs(self.open_loop(f)) - 1, 1.0, 1e3 * self.reference)
+
+    def phase_margin(self):
+        """Degrees by which the phase of G at crossover lies above -180."""
+        return math.degrees(np.angle(-self.open_loop(self.crossover())))
+
+    def bandwidth(self):
+        """Lowest frequency at which |H| falls through 1/sqrt(2)."""
+        level = 1 / math.sqrt(2)
+        grid = np.logspace(0, math.log10(1e3 * self.reference), 2401)
+        below = np.nonzero(np.abs(self.closed_loop(grid)) < level)[0]
+        if len(below) == 0 or below[0] == 0:
+            raise LoopError("closed loop has no -3 dB point")
+        index = below[0]
+        return _solve(lambda f: abs(self.closed_loop(f)) - level, grid[index - 1], grid[index])
+
+    def step_response(self, times, step):
+        """Feedback edge time less reference edge time after a reference phase step.
+
+        The error is step at time 0 and the loop pulls it toward zero. The pump
+        current is held over sub-steps of a hundredth of the reference period,
+        taken from the error half a period back when sampling (none before the
+        step, as the loop was in lock), and the filter
+        and oscillator are advanced exactly over each sub-step.
+        """
+        if self.c2 == 0:
+            raise LoopError("the time response needs c2 above zero")
+        times = np.asarray(times, dtype=float)
+        if times.ndim != 1 or len(times) == 0 or np.any(np.diff(times) < 0) or times[0] < 0:
+            raise LoopError("times must be increasing from zero")
+        period = 1 / self.reference
+        lag = 50 if self.sampling else 0
+        dt = period / 100
+        count = int(math.ceil(times[-1] / dt)) + 1
+
+        # zero node, vctrl and timing error, driven by the pump current
+        system = np.zeros((4, 4))
+        system[0, :2] = [-1 / (self.r * self.c1), 1 / (self.r * self.c1)]
+        system[1, :2] = [1 / (self.r * self.c2), -1 / (self.r * self.c2)]
+        system[1, 3] = 1 / self.c2
+        system[2, 1] = -self.kvco * period / self.n
+        advance = _expm(system * dt)
+        state = np.array([0.0, 0.0, step])
+        error = np.empty(count + 1)
+        error[0] = step
+        for k in range(count):
+            pump = self.icp * error[k - lag] / period if k >= lag else 0.0
+            state = advance[:3, :3] @ state + advance[:3, 3] * pump
+            error[k + 1] = state[2]
+        return np.interp(times, dt * np.arange(count + 1), error)
+
+
+def _expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.abs(matrix).sum(axis=1).max()
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for k in range(1, 20):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _solve(function, low, high, iterations=200):
+    """Root of function between low and high by bisection on a log scale."""
+    f_low, f_high = function(low), function(high)
+    if not (f_low > 0 > f_high or f_low < 0 < f_high):
+        raise LoopError(f"no crossing between {low:.4g} and {high:.4g} Hz")
+    for _ in range(iterations):
+        middle = math.sqrt(low * high)
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+        else:
+            high = middle
+        if high / low - 1 < 1e-12:
+            break
+    return math.sqrt(low * high)
+def lock_point(blocks, band, target, n=None):
+    """Control voltage at which band reaches target, and the curve's slope there."""
+    blocks = check(blocks)
+    voltages, curve = blocks.voltages, blocks.curves[band]
+    low, high = MARGIN, blocks.vdd - MARGIN
+    inside = (voltages > low) & (voltages < high)
+    window = np.concatenate([[low], voltages[inside], [high]])
+    values = np.interp(window, voltages, curve)
+    name = f"N = {n}, band {band}" if n is not None else f"band {band}"
+
+    # crossings of the straight pieces inside the window
+    found = set()
+    for k in range(len(window) - 1):
+        f0, f1 = values[k] - target, values[k + 1] - target
+        if f0 == 0:
+            found.add(window[k])
+        elif f1 == 0:
+            found.add(window[k + 1])
+        elif (f0 < 0) != (f1 < 0):
+            found.add(window[k] + f0 * (window[k + 1] - window[k]) / (f0 - f1))
+    if not found:
+        raise LoopError(f"{name}: the curve spans {values.min() / 1e9:.4f} to "
+                        f"{values.max() / 1e9:.4f} GHz in {low:.2f} to {high:.2f} V, "
+                        f"not {target / 1e9:.4f} GHz")
+    if len(found) > 1:
+        raise LoopError(f"{name}: the curve reaches {target / 1e9:.4f} GHz more than once")
+    vctrl = found.pop()
+
+    # slope of the measured piece holding vctrl
+    k = int(np.clip(np.searchsorted(voltages, vctrl, side="right") - 1, 0, len(voltages) - 2))
+    kvco = (curve[k + 1] - curve[k]) / (voltages[k + 1] - voltages[k])
+    if kvco <= 0:
+        raise LoopError(f"{name}: frequency falls with vctrl at {vctrl:.3f} V")
+    return float(vctrl), float(kvco)
+
+
+def cases(blocks, reference=250e6):
+    """Every channel and passive combination at one corner, as a list of dicts."""
+    blocks = check(blocks)
+    middle = [float(blocks.frequency(band, blocks.vdd / 2)) for band in range(16)]
+    table = []
+    for n in CHANNELS:
+        target = n * reference
+        band = search.choose_band(middle, target)
+        vctrl, kvco = lock_point(blocks, band, target, n)
+        code = blocks.table[band]
+        up, dn = blocks.currents(code, vctrl)
+        for r, c in SPREAD:
+            # The pump's reference current is set across a resistor of the
+            # filter's kind, so icp*R stays put as the resistor spreads.
+            icp = 0.5 * (up + dn) * blocks.rscale / r
+            loop = Loop(n, kvco, icp, RESISTOR * r, C1 * c, C2 * c, reference)
+            table.append(dict(n=n, band=band, code=code, vctrl=vctrl, kvco=kvco, icp=icp,
+                              r=r, c=c, bandwidth_mhz=loop.bandwidth() / 1e6,
+                              phase_margin_deg=loop.phase_margin()))
+    return table
+
+
+def worst(table, key, pick):
+    """The case with the least (pick=min) or greatest (pick=max) value of key."""
+    if not table:
+        raise LoopError("no cases")
+    values = [case[key] for case in table]
+    if not all(math.isfinite(value) for value in values):
+        raise LoopError(f"{key} holds non-finite values")
+    case = table[values.index(pick(values))]
+    return dict(value=case[key], n=case["n"], band=case["band"], code=case["code"],
+                kvco=case["kvco"], r=case["r"], c=case["c"])
+
+
+def sweep(blocks, reference=250e6):
+    """Least and greatest bandwidth and least phase margin over N and passive spread."""
+    table = cases(blocks, reference)
+    return dict(bandwidth_min_mhz=worst(table, "bandwidth_mhz", min),
+                bandwidth_max_mhz=worst(table, "bandwidth_mhz", max),
+                phase_margin_deg=worst(table, "phase_margin_deg", min),
+                cases=table)

@@ -1,0 +1,48 @@
+"""Block measurements of a made-up corner with straight tuning curves, for the loop model tests."""
+
+import copy
+
+import numpy as np
+
+VDD = 0.7
+KVCO = 4e9
+UNIT = 8e-6
+TABLE_CODE = 7
+
+
+def centre(band):
+    """Band frequency at vdd/2: 8.3 GHz at band 0, 0.25 GHz slower a band."""
+    return 8.3e9 - 0.25e9 * band
+
+
+def make():
+    voltages = np.linspace(0.0, VDD, 15)
+    pump_voltages = np.linspace(0.0, VDD, 8)
+    codes = list(range(1, 16))
+    tilt = 0.1 * (pump_voltages - VDD / 2)
+    return {
+        "corner": "tt", "vdd": VDD, "rscale": 1.0, "cscale": 1.0,
+        "voltages": voltages.tolist(),
+        "curves": [(centre(band) + KVCO * (voltages - VDD / 2)).tolist() for band in range(16)],
+        "pump": {"codes": codes, "voltages": pump_voltages.tolist(),
+                 "up": [(code * UNIT * (1 - tilt)).tolist() for code in codes],
+                 "dn": [(code * UNIT * (1 + tilt)).tolist() for code in codes]},
+        "detector": {"reset_delay": 30e-12, "offset": {str(code): 2e-12 for code in codes}},
+        "divider_delay": 100e-12,
+        "filter": {"r": 4.5e3, "c1": 30e-12, "c2": 1.2e-12},
+        "hold": {"resistance": 10e3, "voltage": VDD / 2, "settle_s": 50e-9},
+        "table": [TABLE_CODE] * 16,
+    }
+
+
+def changed(path, value):
+    """A copy of make() with the entry at path (a tuple of keys) set to value, or removed if None."""
+    blocks = copy.deepcopy(make())
+    where = blocks
+    for key in path[:-1]:
+        where = where[key]
+    if value is None:
+        del where[path[-1]]
+    else:
+        where[path[-1]] = value
+    return blocks
