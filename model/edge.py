@@ -1,0 +1,381 @@
+"""Edge-by-edge time-domain model of the loop, from measured blocks."""
+
+import heapq
+import math
+
+import numpy as np
+
+from model import measure
+from model.blocks import check
+
+# Gauss-Legendre nodes and weights on [0, 1]
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(5)
+_NODES = 0.5 * (_NODES + 1)
+_WEIGHTS = 0.5 * _WEIGHTS
+SUBSTEP = 0.25e-9       # longest quadrature sub-step, s
+TOLERANCE = 1e-16       # feedback edge time, s
+
+# event order at equal times
+_CLEAR, _REF, _UP, _FB = range(4)
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _whole(value, name, low, high):
+    try:
+        whole = int(value)
+    except (TypeError, ValueError, OverflowError):
+        raise ModelError(f"{name} {value!r} is not a whole number") from None
+    if whole != value or not low <= whole <= high:
+        raise ModelError(f"{name} {value!r} must be a whole number from {low} to {high}")
+    return whole
+
+
+class Segment:
+    """The filter from one event to the next, in closed form.
+
+    Both node voltages are a constant, a ramp and up to two decaying
+    exponentials in the time since the segment began.
+    """
+
+    def __init__(self, r, c1, c2, zero, control, current=0.0, hold=None):
+        total = c1 + c2
+        if hold is None:
+            # charge grows at the pump current, the difference across R settles
+            tau = r * c1 * c2 / total
+            final = current * r * c1 / total
+            charge = c1 * zero + c2 * control
+            start = control - zero - final
+            self.constant = np.array([(charge + c1 * final) / total,
+                                      (charge - c2 * final) / total])
+            self.slope = current / total
+            self.rates = np.array([-1 / tau])
+            self.amplitudes = np.array([[c1 * start / total], [-c2 * start / total]])
+        else:
+            resistance, voltage = hold
+            system = np.array([[-1 / (r * c2) - 1 / (resistance * c2), 1 / (r * c2)],
+                               [1 / (r * c1), -1 / (r * c1)]])
+            rates, vectors = np.linalg.eig(system)
+            weights = np.linalg.solve(vectors, [control - voltage, zero - voltage])
+            self.constant = np.array([voltage, voltage])
+            self.slope = 0.0
+            self.rates = rates.real
+            self.amplitudes = (vectors * weights).real
+
+    def voltages(self, time):
+        """vctrl and zero-node voltage at time (s, scalar or array) after the start."""
+        time = np.asarray(time, dtype=float)
+        decay = np.exp(np.multiply.outer(time, self.rates))
+        control = self.constant[0] + self.slope * time + decay @ self.amplitudes[0]
+        zero = self.constant[1] + self.slope * time + decay @ self.amplitudes[1]
+        return control, zero
+
+
+class Loop:
+    """The loop stepped from one reference or feedback edge to the next.
+
+    The oscillator phase is counted in output cycles since the last feedback
+    crossing. Every setter acts at the present time, so a driver moves the
+    model to a time with run(until) and then sets band, code, n, hold, the
+    detector reset or the reference.
+    """
+
+    def __init__(self, blocks, n, band, code, vctrl, zero=None, cycles=0.0,
+                 reference=250e6, first_reference=None):
+        self.blocks = check(blocks)
+        self.reference = float(reference)
+        if not (math.isfinite(self.reference) and self.reference > 0):
+            raise ModelError(f"reference {reference!r} is not a positive frequency")
+        self.period = 1 / self.reference
+        self.time = 0.0
+        self.control = float(vctrl)
+        self.zero = float(vctrl if zero is None else zero)
+        if not (math.isfinite(self.control) and math.isfinite(self.zero)):
+            raise ModelError("initial voltages must be finite")
+        self.n = self._check_n(n)
+        self.band = self._check_band(band)
+        self.code = self._check_code(code)
+        self.cycles = float(cycles)
+        if not (0 <= self.cycles < self.n):
+            raise ModelError(f"initial cycles {cycles!r} must lie in 0 to n")
+
+        # detector, pump and control inputs
+        self.up = self.down = False
+        self.hold = False
+        self.detector_reset = False
+        self.current = 0.0
+        self.pulses = []            # (start, stop, +1 up or -1 down) of each net pump pulse
+        self._pulse = None
+
+        # pending events: (time, order, kind, reference edge it comes from)
+        self._events = []
+        self._fb_pending = False
+        self.running = False
+        if first_reference is not None:
+            self.set_reference(True, first_reference - self.time)
+        self._segment()
+
+    # checks
+
+    def _check_n(self, n):
+        return _whole(n, "n", 1, 1 << 20)
+
+    def _check_band(self, band):
+        return _whole(band, "band", 0, len(self.blocks.curves) - 1)
+
+    def _check_code(self, code):
+        if code not in self.blocks.codes:
+            raise ModelError(f"pump code {code!r} is not among the measured codes")
+        return int(code)
+
+    # state getters
+
+    @property
+    def vctrl(self):
+        return self.control
+
+    def frequency(self):
+        """Output frequency now, Hz."""
+        return float(self.blocks.frequency(self.band, self.control))
+
+    def state(self):
+        return dict(time=self.time, vctrl=self.control, zero=self.zero,
+                    frequency=self.frequency(), cycles=self.cycles,
+                    up=self.up, down=self.down)
+
+    # setters
+
+    def set_band(self, band):
+        self.band = self._check_band(band)
+        self._segment()
+
+    def set_code(self, code):
+        self.code = self._check_code(code)
+        offset = self.blocks.offset[self.code]
+        self._events = [(max(source + offset, self.time), order, kind, source)
+                        if kind == "up" else (time, order, kind, source)
+                        for time, order, kind, source in self._events]
+        heapq.heapify(self._events)
+        self._pump(sample=True)
+
+    def set_n(self, n):
+        self.n = self._check_n(n)
+        if not self._fb_pending and self.cycles >= self.n:
+            # the count is already past the new modulus, so the divider fires now
+            self.cycles = float(self.n)
+
+    def set_hold(self, on):
+        self.hold = bool(on)
+        self._pump()
+
+    def set_detector_reset(self, on):
+        self.detector_reset = bool(on)
+        if self.detector_reset:
+            self.up = self.down = False
+            self._drop(lambda kind, source: kind == "clear")
+            self._pump()
+
+    def set_reference(self, running, phase=0.0):
+        """Stop the reference, or run it with its next edge phase seconds from now."""
+        # the detector still sees an edge that has already come
+        self._drop(lambda kind, source: kind == "ref" or (kind == "up" and source > self.time))
+        self.running = bool(running)
+        if self.running:
+            if not (math.isfinite(phase) and phase >= 0):
+                raise ModelError(f"reference phase {phase!r} must be a delay of zero or more")
+            self._schedule(self.time + phase)
+
+    def _drop(self, which):
+        self._events = [event for event in self._events if not which(event[2], event[3])]
+        heapq.heapify(self._events)
+
+    def _schedule(self, edge):
+        # The static offset moves the detector's view of the reference edge. It
+        # stands for an offset of the feedback edge, and this way every detector
+        # event is known ahead of the edges that cause it.
+        offset = self.blocks.offset[self.code]
+        heapq.heappush(self._events, (edge, _REF, "ref", edge))
+        heapq.heappush(self._events, (max(edge + offset, self.time), _UP, "up", edge))
+
+    # filter and oscillator
+
+    def _pump(self, sample=False):
+        """Pump current from the detector state, and the pulse record.
+
+        The current is taken from the table at the vctrl where its pulse starts.
+        """
+        sign = 0
+        if not self.hold and self.up != self.down:
+            sign = 1 if self.up else -1
+        if self._pulse is not None and sign != self._pulse[1]:
+            self.pulses.append((self._pulse[0], self.time, self._pulse[1]))
+            self._pulse = None
+        if sign and self._pulse is None:
+            self._pulse = (self.time, sign)
+            sample = True
+        if sign == 0:
+            self.current = 0.0
+        elif sample:
+            up, down = self.blocks.currents(self.code, self.control)
+            self.current = up if sign > 0 else -down
+        self._segment()
+
+    def _segment(self):
+        blocks = self.blocks
+        hold = (blocks.hold_resistance, blocks.hold_voltage) if self.hold else None
+        self._filter = Segment(blocks.r, blocks.c1, blocks.c2, self.zero, self.control,
+                               self.current, hold)
+        self._start = self.time
+
+    def _cycles(self, begin, end):
+        """Output cycles between two times after the segment start, by Gauss-Legendre."""
+        span = end - begin
+        if span <= 0:
+            return 0.0
+        steps = max(1, int(math.ceil(span / SUBSTEP)))
+        width = span / steps
+        times = begin + width * (np.arange(steps)[:, None] + _NODES[None, :])
+        control, _ = self._filter.voltages(times.ravel())
+        rate = self.blocks.frequency(self.band, control).reshape(times.shape)
+        return float(width * np.sum(rate @ _WEIGHTS))
+
+    def _rate(self, elapsed):
+        control, _ = self._filter.voltages(elapsed)
+        return float(self.blocks.frequency(self.band, control))
+
+    def _crossing(self, limit):
+        """Time after the segment start at which the count reaches n, if before limit."""
+        begin = self.time - self._start
+        need = self.n - self.cycles
+        if need <= 0:
+            return begin
+        if math.isfinite(limit):
+            end = limit - self._start
+            if self._cycles(begin, end) < need:
+                return None
+        else:
+            # nothing else is scheduled, so search ahead a feedback cycle at a time
+            for _ in range(10000):
+                end = begin + 2 * need / self._rate(begin)
+                more = self._cycles(begin, end)
+                if more >= need:
+                    break
+                begin, need = end, need - more
+            else:
+                raise ModelError("the divider never reaches its count")
+
+        # Newton steps kept inside the bracket, counting from begin
+        low, high = begin, end
+        guess, done = begin, 0.0
+        for _ in range(100):
+            target = guess + (need - done) / self._rate(guess)
+            if not low < target < high:
+                target = 0.5 * (low + high)
+            if target >= guess:
+                done += self._cycles(guess, target)
+            else:
+                done -= self._cycles(target, guess)
+            if done < need:
+                low = target
+            else:
+                high = target
+            if abs(target - guess) < TOLERANCE or high - low < TOLERANCE:
+                return target
+            guess = target
+        raise ModelError("the feedback edge time did not converge")
+
+    def _advance(self, time):
+        elapsed = time - self._start
+        self.cycles += self._cycles(self.time - self._start, elapsed)
+        control, zero = self._filter.voltages(elapsed)
+        self.control, self.zero = float(control), float(zero)
+        self.time = time
+
+    # events
+
+    def _step(self, until):
+        while True:
+            limit = min(self._events[0][0] if self._events else math.inf, until)
+            if not self._fb_pending:
+                found = self._crossing(limit)
+                if found is not None:
+                    crossing = self._start + found
+                    self._advance(crossing)
+                    self.cycles = 0.0
+                    self._fb_pending = True
+                    edge = crossing + self.blocks.divider_delay
+                    heapq.heappush(self._events, (edge, _FB, "fb", edge))
+                    continue
+            if not self._events or self._events[0][0] > until:
+                if math.isfinite(until):
+                    self._advance(until)
+                return None
+
+            time, _, kind, _ = heapq.heappop(self._events)
+            self._advance(time)
+            if kind == "ref":
+                self._schedule(time + self.period)
+                return time, "ref"
+            if kind == "fb":
+                self._fb_pending = False
+                self._set("down")
+                return time, "fb"
+            if kind == "up":
+                self._set("up")
+            else:
+                self.up = self.down = False
+                self._pump()
+
+    def _set(self, which):
+        if self.detector_reset:
+            return
+        was = self.up and self.down
+        setattr(self, which, True)
+        if self.up and self.down and not was:
+            heapq.heappush(self._events,
+                           (self.time + self.blocks.reset_delay, _CLEAR, "clear", self.time))
+        self._pump()
+
+    def next_edge(self):
+        """Advance to the next reference or feedback edge: (time, 'ref' or 'fb')."""
+        return self._step(math.inf)
+
+    def run(self, until):
+        """Every edge up to until, in order, leaving the model at until."""
+        if until < self.time:
+            raise ModelError(f"cannot run back from {self.time:.6g} s to {until:.6g} s")
+        edges = []
+        while True:
+            edge = self._step(until)
+            if edge is None:
+                return edges
+            edges.append(edge)
+
+
+def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6):
+    """Reference edge times and phase errors after a phase step from lock at vctrl.
+
+    step is the time by which the first feedback edge leads the first reference
+    edge (negative when it lags), so the first phase error is -step. The loop
+    then settles to the detector's static offset for code.
+    """
+    blocks = check(blocks)
+    period = 1 / reference
+    if not (math.isfinite(step) and abs(step) < period / 2):
+        raise ModelError(f"step {step!r} must be within half a reference period")
+    cycles = _whole(cycles, "cycles", 1, 1 << 20)
+
+    # first feedback edge one period in, with the count set to reach it at vctrl
+    first = period
+    frequency = float(blocks.frequency(_whole(band, "band", 0, 15), vctrl))
+    counted = n - frequency * (first - blocks.divider_delay)
+    if not 0 <= counted < n:
+        raise ModelError("the divider delay does not fit in the first feedback cycle")
+    loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
+                first_reference=first + step)
+    edges = loop.run(first + step + (cycles - 0.5) * period)
+    reference_edges = [time for time, kind in edges if kind == "ref"]
+    feedback_edges = [time for time, kind in edges if kind == "fb"]
+    return measure.phase_errors(reference_edges, feedback_edges)

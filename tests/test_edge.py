@@ -1,0 +1,267 @@
+import math
+import time
+
+import numpy as np
+import pytest
+
+import loop_blocks
+from model import edge, linear
+from model.blocks import BlocksError
+from model.edge import Loop, ModelError, Segment
+
+PERIOD = 4e-9
+R, C1, C2 = 4.5e3, 30e-12, 1.2e-12
+LOCK = 0.35 - 0.05e9 / loop_blocks.KVCO     # band 1 at 8 GHz
+
+
+def no_offset():
+    blocks = loop_blocks.make()
+    blocks["detector"]["offset"] = {str(code): 0.0 for code in range(1, 16)}
+    return blocks
+
+
+def integrate(zero, control, current, time, hold=None, steps=4000):
+    """The filter by fourth-order Runge-Kutta, for checking the closed form."""
+    def slope(state):
+        zero, control = state
+        through = (control - zero) / R
+        into = current if hold is None else (hold[1] - control) / hold[0]
+        return np.array([through / C1, (into - through) / C2])
+    state = np.array([zero, control], dtype=float)
+    dt = time / steps
+    for _ in range(steps):
+        k1 = slope(state)
+        k2 = slope(state + dt / 2 * k1)
+        k3 = slope(state + dt / 2 * k2)
+        k4 = slope(state + dt * k3)
+        state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state
+
+
+# oscillator and divider
+
+@pytest.mark.parametrize("band, vctrl", [(1, LOCK), (6, 0.4321), (15, 0.05)])
+def test_constant_vctrl_gives_the_curve_frequency(band, vctrl):
+    frequency = loop_blocks.centre(band) + loop_blocks.KVCO * (vctrl - 0.35)
+    # with no reference the first feedback edge would leave DN on, so the detector is held
+    loop = Loop(loop_blocks.make(), 32, band, 7, vctrl)
+    loop.set_detector_reset(True)
+    edges = loop.run(100e-9)
+    times = np.array([time for time, kind in edges])
+    assert {kind for _, kind in edges} == {"fb"}
+    assert times[0] == pytest.approx(32 / frequency + 100e-12, abs=1e-16)
+    assert np.diff(times) == pytest.approx(32 / frequency, abs=1e-16)
+    assert loop.frequency() == pytest.approx(frequency, rel=1e-12)
+
+
+def test_curve_is_clamped_outside_its_voltages():
+    loop = Loop(loop_blocks.make(), 20, 4, 7, 0.9)
+    assert loop.frequency() == pytest.approx(loop_blocks.centre(4) + loop_blocks.KVCO * 0.35)
+
+
+def test_initial_count_moves_the_first_feedback_edge():
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK, cycles=8.0)
+    assert loop.next_edge() == pytest.approx((24 / 8e9 + 100e-12, "fb"), abs=1e-16)
+
+
+def test_new_n_and_band_take_effect():
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK)
+    loop.set_detector_reset(True)
+    first = loop.next_edge()[0]
+    loop.set_n(20)
+    second = loop.next_edge()[0]
+    assert second - first == pytest.approx(20 / 8e9, abs=1e-16)
+    loop.set_band(5)
+    third = loop.next_edge()[0]
+    # the count runs on at 8 GHz for the divider delay before the band changes
+    counted = 8e9 * 100e-12
+    slower = loop_blocks.centre(5) - 0.05e9
+    assert third - second == pytest.approx(100e-12 + (20 - counted) / slower, abs=1e-16)
+
+
+# filter
+
+def test_filter_under_constant_current_against_integration():
+    segment = Segment(R, C1, C2, 0.30, 0.34, 56e-6)
+    for elapsed in (0.2e-9, 3e-9, 40e-9):
+        control, zero = segment.voltages(elapsed)
+        assert [zero, control] == pytest.approx(integrate(0.30, 0.34, 56e-6, elapsed), abs=1e-9)
+        # charge grows at the pump current
+        assert C1 * zero + C2 * control == pytest.approx(
+            C1 * 0.30 + C2 * 0.34 + 56e-6 * elapsed, rel=1e-12)
+    control, zero = segment.voltages(1e-6)
+    assert control - zero == pytest.approx(56e-6 * R * C1 / (C1 + C2), rel=1e-9)
+
+
+def test_filter_with_no_current_settles_at_the_shared_charge():
+    segment = Segment(R, C1, C2, 0.30, 0.40, 0.0)
+    control, zero = segment.voltages(np.array([0.0, 1e-6]))
+    assert control[0] == pytest.approx(0.40) and zero[0] == pytest.approx(0.30)
+    shared = (C1 * 0.30 + C2 * 0.40) / (C1 + C2)
+    assert control[1] == pytest.approx(shared, rel=1e-12)
+    assert zero[1] == pytest.approx(shared, rel=1e-12)
+
+
+def test_filter_in_hold_against_integration():
+    hold = (10e3, 0.35)
+    segment = Segment(R, C1, C2, 0.20, 0.50, 0.0, hold)
+    for elapsed in (1e-9, 30e-9, 300e-9):
+        control, zero = segment.voltages(elapsed)
+        assert [zero, control] == pytest.approx(
+            integrate(0.20, 0.50, 0.0, elapsed, hold), abs=1e-9)
+
+
+def test_hold_pulls_vctrl_to_the_hold_voltage():
+    loop = Loop(loop_blocks.make(), 32, 1, 7, 0.55, zero=0.50)
+    loop.set_hold(True)
+    for until in (50e-9, 1e-6):
+        loop.run(until)
+        zero, control = integrate(0.50, 0.55, 0.0, until, (10e3, 0.35))
+        assert loop.control == pytest.approx(control, abs=1e-9)
+        assert loop.zero == pytest.approx(zero, abs=1e-9)
+    assert abs(loop.control - 0.35) < 0.015
+    assert loop.down and loop.pulses == []
+
+
+# detector
+
+def edges_at(blocks, feedback, reference):
+    """A locked loop whose first feedback and reference edges come at the given times."""
+    counted = 32 - 8e9 * (feedback - 100e-12)
+    return Loop(blocks, 32, 1, 7, LOCK, cycles=counted, first_reference=reference)
+
+
+def test_lead_gives_a_down_pulse_as_wide_as_the_lead():
+    loop = edges_at(no_offset(), 4e-9, 4.05e-9)
+    assert loop.run(4.2e-9) == [(pytest.approx(4e-9, abs=1e-16), "fb"), (4.05e-9, "ref")]
+    start, stop, sign = loop.pulses[0]
+    assert sign == -1
+    assert start == pytest.approx(4e-9, abs=1e-16)
+    assert stop - start == pytest.approx(50e-12, abs=1e-16)
+    assert loop.control < LOCK
+
+
+def test_lag_gives_an_up_pulse_as_wide_as_the_lag():
+    loop = edges_at(no_offset(), 4.03e-9, 4e-9)
+    loop.run(4.2e-9)
+    start, stop, sign = loop.pulses[0]
+    assert sign == 1
+    assert start == pytest.approx(4e-9, abs=1e-16)
+    assert stop - start == pytest.approx(30e-12, abs=1e-16)
+    assert loop.control > LOCK
+
+
+def test_pulse_charge_is_the_table_current_at_its_start():
+    loop = edges_at(no_offset(), 4.03e-9, 4e-9)
+    loop.run(4.2e-9)
+    charge = (C1 + C2) * (loop.control - LOCK) + C1 * (loop.zero - loop.control)
+    up = 7 * 8e-6 * (1 - 0.1 * (LOCK - 0.35))
+    assert charge == pytest.approx(up * 30e-12, rel=1e-9)
+
+
+def test_both_on_clears_after_the_reset_delay():
+    loop = edges_at(no_offset(), 4e-9, 4.05e-9)
+    loop.run(4.05e-9 + 29e-12)
+    assert loop.up and loop.down
+    loop.run(4.05e-9 + 31e-12)
+    assert not loop.up and not loop.down
+
+
+def test_static_offset_widens_a_down_pulse():
+    loop = edges_at(loop_blocks.make(), 4e-9, 4.05e-9)
+    loop.run(4.2e-9)
+    start, stop, sign = loop.pulses[0]
+    assert sign == -1 and stop - start == pytest.approx(52e-12, abs=1e-16)
+
+
+def test_feedback_lagging_by_the_offset_moves_no_charge():
+    loop = edges_at(loop_blocks.make(), 4.002e-9, 4e-9)
+    loop.run(4.2e-9)
+    # the two detector edges meet to within rounding of the edge times
+    assert all(stop - start < 1e-20 for start, stop, _ in loop.pulses)
+    assert loop.control == pytest.approx(LOCK, abs=1e-12)
+
+
+def test_detector_reset_holds_both_states_cleared():
+    loop = edges_at(no_offset(), 4.03e-9, 4e-9)
+    loop.set_detector_reset(True)
+    loop.run(40e-9)
+    assert loop.pulses == [] and loop.control == pytest.approx(LOCK, abs=1e-15)
+    loop.set_detector_reset(False)
+    loop.run(43e-9)
+    assert len(loop.pulses) == 1 and loop.pulses[0][2] == 1
+
+
+def test_loss_and_return_of_reference():
+    loop = edges_at(no_offset(), 4e-9, 4e-9)
+    loop.run(10e-9)
+    loop.set_reference(False)
+    edges = loop.run(30e-9)
+    assert {kind for _, kind in edges} == {"fb"}
+    loop.set_reference(True, phase=1e-9)
+    edges = loop.run(40e-9)
+    references = [time for time, kind in edges if kind == "ref"]
+    assert references == pytest.approx([31e-9, 35e-9, 39e-9], abs=1e-18)
+
+
+# loop
+
+def test_small_step_settles_to_the_static_offset():
+    references, errors = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, 20e-12, 400)
+    assert errors[0] == pytest.approx(-20e-12, abs=1e-16)
+    assert np.all(np.abs(errors[-10:] - 2e-12) < 0.01e-12)
+    assert np.diff(references) == pytest.approx(PERIOD, abs=1e-18)
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12])
+def test_edge_and_linear_models_agree_on_a_small_step(step):
+    # The detector's sample at an edge stands for the half period around it,
+    # so the linear step is placed half a period before the first compared edge.
+    references, errors = edge.phase_step(no_offset(), 32, 1, 7, LOCK, step, 200)
+    loop = linear.Loop(32, loop_blocks.KVCO, 56e-6, R, C1, C2)
+    expected = loop.step_response(references - references[0] + PERIOD / 2, -step)
+    assert np.max(np.abs(errors - expected)) < 0.05 * abs(step)
+
+
+def test_large_step_keeps_the_right_sign_of_correction():
+    references, errors = edge.phase_step(no_offset(), 32, 1, 7, LOCK, 205e-12, 20)
+    assert errors[0] == pytest.approx(-205e-12, abs=1e-16)
+    assert np.all(np.diff(errors[:5]) > 0)
+
+
+def test_four_hundred_nanoseconds_at_n_32_is_fast():
+    start = time.process_time()
+    edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, 205e-12, 100)
+    assert time.process_time() - start < 0.5
+
+
+# garbled input
+
+@pytest.mark.parametrize("path, value", [
+    (("detector", "reset_delay"), None),
+    (("divider_delay",), math.nan),
+    (("hold",), None),
+    (("filter", "r"), -4.5e3),
+    (("curves",), [[8e9] * 14] * 16),
+])
+def test_garbled_blocks_fail(path, value):
+    with pytest.raises(BlocksError):
+        Loop(loop_blocks.changed(path, value), 32, 1, 7, LOCK)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(n=0), dict(n=32.5), dict(n=math.nan), dict(band=16), dict(band=-1),
+    dict(code=0), dict(code=16), dict(cycles=32.0), dict(vctrl=math.nan),
+])
+def test_bad_settings_fail(arguments):
+    values = dict(n=32, band=1, code=7, vctrl=LOCK)
+    values.update(arguments)
+    with pytest.raises(ModelError):
+        Loop(loop_blocks.make(), **values)
+
+
+def test_bad_step_fails():
+    with pytest.raises(ModelError):
+        edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, 2.5e-9, 10)
+    with pytest.raises(ModelError):
+        edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, math.nan, 10)
