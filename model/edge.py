@@ -357,9 +357,9 @@ class Loop:
 def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6):
     """Reference edge times and phase errors after a phase step from lock at vctrl.
 
-    step is the time by which the first feedback edge leads the first reference
-    edge (negative when it lags), so the first phase error is -step. The loop
-    then settles to the detector's static offset for code.
+    step is the phase error at the first compared edge, feedback edge time less
+    reference edge time, so a feedback edge leading by 205 ps is a step of
+    -205 ps. The loop then settles to the detector's static offset for code.
     """
     blocks = check(blocks)
     period = 1 / reference
@@ -371,11 +371,23 @@ def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6):
     first = period
     frequency = float(blocks.frequency(_whole(band, "band", 0, 15), vctrl))
     counted = n - frequency * (first - blocks.divider_delay)
-    if not 0 <= counted < n:
-        raise ModelError("the divider delay does not fit in the first feedback cycle")
-    loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                first_reference=first + step)
-    edges = loop.run(first + step + (cycles - 0.5) * period)
+    for _ in range(10):
+        if not 0 <= counted < n:
+            raise ModelError("the divider delay does not fit in the first feedback cycle")
+        loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
+                    first_reference=first - step)
+        edges = [loop.next_edge()]
+        while edges[-1][1] != "fb":
+            edges.append(loop.next_edge())
+        late = edges[-1][0] - first
+        # A lagging step starts its up pulse before the divider's count is
+        # done, which pulls the first feedback edge in, so the count is trimmed.
+        if abs(late) < TOLERANCE:
+            break
+        counted += late * frequency
+    else:
+        raise ModelError("the first feedback edge could not be placed")
+    edges += loop.run(first - step + (cycles - 0.5) * period)
     reference_edges = [time for time, kind in edges if kind == "ref"]
     feedback_edges = [time for time, kind in edges if kind == "fb"]
     return measure.phase_errors(reference_edges, feedback_edges)

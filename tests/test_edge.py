@@ -207,7 +207,7 @@ def test_loss_and_return_of_reference():
 # loop
 
 def test_small_step_settles_to_the_static_offset():
-    references, errors = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, 20e-12, 400)
+    references, errors = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -20e-12, 400)
     assert errors[0] == pytest.approx(-20e-12, abs=1e-16)
     assert np.all(np.abs(errors[-10:] - 2e-12) < 0.01e-12)
     assert np.diff(references) == pytest.approx(PERIOD, abs=1e-18)
@@ -219,19 +219,24 @@ def test_edge_and_linear_models_agree_on_a_small_step(step):
     # so the linear step is placed half a period before the first compared edge.
     references, errors = edge.phase_step(no_offset(), 32, 1, 7, LOCK, step, 200)
     loop = linear.Loop(32, loop_blocks.KVCO, 56e-6, R, C1, C2)
-    expected = loop.step_response(references - references[0] + PERIOD / 2, -step)
+    expected = loop.step_response(references - references[0] + PERIOD / 2, step)
     assert np.max(np.abs(errors - expected)) < 0.05 * abs(step)
 
 
 def test_large_step_keeps_the_right_sign_of_correction():
-    references, errors = edge.phase_step(no_offset(), 32, 1, 7, LOCK, 205e-12, 20)
+    # feedback leading, as in the loop bench's settling run
+    references, errors = edge.phase_step(no_offset(), 32, 1, 7, LOCK, -205e-12, 20)
+    assert references[0] == pytest.approx(PERIOD + 205e-12, abs=1e-18)
     assert errors[0] == pytest.approx(-205e-12, abs=1e-16)
     assert np.all(np.diff(errors[:5]) > 0)
+    references, errors = edge.phase_step(no_offset(), 32, 1, 7, LOCK, 205e-12, 20)
+    assert errors[0] == pytest.approx(205e-12, abs=1e-16)
+    assert np.all(np.diff(errors[:5]) < 0)
 
 
 def test_four_hundred_nanoseconds_at_n_32_is_fast():
     start = time.process_time()
-    edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, 205e-12, 100)
+    edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -205e-12, 100)
     assert time.process_time() - start < 0.5
 
 
