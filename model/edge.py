@@ -1,5 +1,6 @@
 """Edge-by-edge time-domain model of the loop, from measured blocks."""
 
+import copy
 import heapq
 import math
 
@@ -341,6 +342,13 @@ class Loop:
     def next_edge(self):
         """Advance to the next reference or feedback edge: (time, 'ref' or 'fb')."""
         return self._step(math.inf)
+
+    def peek(self):
+        """The next edge as next_edge() would give it, leaving the model where it is."""
+        ahead = copy.copy(self)
+        ahead._events = list(self._events)
+        ahead.pulses = list(self.pulses)
+        return ahead._step(math.inf)
 
     def run(self, until):
         """Every edge up to until, in order, leaving the model at until."""

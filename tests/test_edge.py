@@ -204,6 +204,28 @@ def test_loss_and_return_of_reference():
     assert references == pytest.approx([31e-9, 35e-9, 39e-9], abs=1e-18)
 
 
+# driving
+
+def test_a_run_in_pieces_matches_one_run():
+    whole = edges_at(loop_blocks.make(), 4e-9, 4.1e-9)
+    pieces = edges_at(loop_blocks.make(), 4e-9, 4.1e-9)
+    expected = whole.run(200e-9)
+    found = []
+    for until in np.arange(7.3e-9, 200e-9, 3.3e-9).tolist() + [200e-9]:
+        found += pieces.run(until)
+    assert [kind for _, kind in found] == [kind for _, kind in expected]
+    assert [time for time, _ in found] == pytest.approx([time for time, _ in expected], abs=1e-15)
+
+
+def test_peek_leaves_the_model_alone():
+    loop = edges_at(loop_blocks.make(), 4e-9, 4.1e-9)
+    loop.run(20e-9)
+    state = loop.state()
+    ahead = loop.peek()
+    assert loop.state() == state
+    assert loop.next_edge() == ahead
+
+
 # loop
 
 def test_small_step_settles_to_the_static_offset():
