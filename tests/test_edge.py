@@ -235,6 +235,13 @@ def test_small_step_settles_to_the_static_offset():
     assert np.diff(references) == pytest.approx(PERIOD, abs=1e-18)
 
 
+def test_negative_offset_is_reached_too():
+    blocks = loop_blocks.make()
+    blocks["detector"]["offset"]["7"] = -3e-12
+    references, errors = edge.phase_step(blocks, 20, 13, 7, 0.35, 20e-12, 400)
+    assert np.all(np.abs(errors[-10:] + 3e-12) < 0.01e-12)
+
+
 @pytest.mark.parametrize("step", [20e-12, -20e-12])
 def test_edge_and_linear_models_agree_on_a_small_step(step):
     # The detector's sample at an edge stands for the half period around it,
