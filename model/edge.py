@@ -127,8 +127,8 @@ class Loop:
         return _whole(band, "band", 0, len(self.blocks.curves) - 1)
 
     def _check_code(self, code):
-        if code not in self.blocks.codes:
-            raise ModelError(f"pump code {code!r} is not among the measured codes")
+        if code not in self.blocks.codes or code not in self.blocks.offset:
+            raise ModelError(f"pump code {code!r} has no measured currents and offset")
         return int(code)
 
     # state getters

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import loop_blocks
-from model import edge, linear
+from model import edge, linear, measure
 from model.blocks import BlocksError
 from model.edge import Loop, ModelError, Segment
 
@@ -235,6 +235,19 @@ def test_small_step_settles_to_the_static_offset():
     assert np.diff(references) == pytest.approx(PERIOD, abs=1e-18)
 
 
+def test_new_code_settles_to_its_own_offset():
+    blocks = loop_blocks.make()
+    blocks["detector"]["offset"]["8"] = 5e-12
+    loop = edges_at(blocks, 4.002e-9, 4e-9)
+    loop.run(102e-9)
+    loop.set_code(8)
+    edges = loop.run(1602e-9)
+    references = [time for time, kind in edges if kind == "ref"]
+    feedback = [time for time, kind in edges if kind == "fb"]
+    _, errors = measure.phase_errors(references, feedback)
+    assert np.all(np.abs(errors[-10:] - 5e-12) < 0.01e-12)
+
+
 def test_negative_offset_is_reached_too():
     blocks = loop_blocks.make()
     blocks["detector"]["offset"]["7"] = -3e-12
@@ -292,6 +305,14 @@ def test_bad_settings_fail(arguments):
     values.update(arguments)
     with pytest.raises(ModelError):
         Loop(loop_blocks.make(), **values)
+
+
+def test_code_without_an_offset_fails():
+    blocks = loop_blocks.make()
+    del blocks["detector"]["offset"]["9"]
+    loop = Loop(blocks, 32, 1, 7, LOCK)
+    with pytest.raises(ModelError):
+        loop.set_code(9)
 
 
 def test_bad_step_fails():
