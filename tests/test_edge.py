@@ -4,7 +4,7 @@ import time
 import numpy as np
 import pytest
 
-import loop_blocks
+from cases import loop_blocks
 from model import edge, linear, measure
 from model.blocks import BlocksError
 from model.edge import Loop, ModelError, Segment
