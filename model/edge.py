@@ -17,7 +17,7 @@ SUBSTEP = 0.25e-9       # longest quadrature sub-step, s
 TOLERANCE = 1e-16       # feedback edge time, s
 
 # event order at equal times
-_CLEAR, _REF, _UP, _FB = range(4)
+_CLEAR, _REF, _UP, _FB, _SAMPLE = range(5)
 
 
 class ModelError(ValueError):
@@ -206,6 +206,9 @@ class Loop:
         """Pump current from the detector state, and the pulse record.
 
         The current is taken from the table at the vctrl where its pulse starts.
+        A pulse that outlasts a reference period, as in acquisition or with the
+        reference lost, takes it afresh every period, so it follows the table's
+        fall near the rails.
         """
         sign = 0
         if not self.hold and self.up != self.down:
@@ -213,9 +216,11 @@ class Loop:
         if self._pulse is not None and sign != self._pulse[1]:
             self.pulses.append((self._pulse[0], self.time, self._pulse[1]))
             self._pulse = None
+            self._drop(lambda kind, source: kind == "sample")
         if sign and self._pulse is None:
             self._pulse = (self.time, sign)
             sample = True
+            heapq.heappush(self._events, (self.time + self.period, _SAMPLE, "sample", self.time))
         if sign == 0:
             self.current = 0.0
         elif sample:
@@ -314,7 +319,7 @@ class Loop:
                     self._advance(until)
                 return None
 
-            time, _, kind, _ = heapq.heappop(self._events)
+            time, _, kind, source = heapq.heappop(self._events)
             self._advance(time)
             if kind == "ref":
                 self._schedule(time + self.period)
@@ -325,6 +330,9 @@ class Loop:
                 return time, "fb"
             if kind == "up":
                 self._set("up")
+            elif kind == "sample":
+                heapq.heappush(self._events, (time + self.period, _SAMPLE, "sample", source))
+                self._pump(sample=True)
             else:
                 self.up = self.down = False
                 self._pump()

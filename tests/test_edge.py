@@ -25,7 +25,9 @@ def integrate(zero, control, current, time, hold=None, steps=4000):
     def slope(state):
         zero, control = state
         through = (control - zero) / R
-        into = current if hold is None else (hold[1] - control) / hold[0]
+        into = current(control) if callable(current) else current
+        if hold is not None:
+            into = (hold[1] - control) / hold[0]
         return np.array([through / C1, (into - through) / C2])
     state = np.array([zero, control], dtype=float)
     dt = time / steps
@@ -224,6 +226,25 @@ def test_peek_leaves_the_model_alone():
     ahead = loop.peek()
     assert loop.state() == state
     assert loop.next_edge() == ahead
+
+
+def test_reference_lost_leaves_down_on_and_follows_the_table():
+    blocks = no_offset()
+    voltages = np.array(blocks["pump"]["voltages"])
+    # down current falling toward nothing at 0 V, as a pump's does
+    blocks["pump"]["dn"] = [(code * 8e-6 * (voltages + 1e-6) / 0.35).tolist()
+                            for code in range(1, 16)]
+    loop = edges_at(blocks, 4e-9, 4e-9)
+    loop.run(10e-9)
+    loop.set_reference(False)
+    loop.run(14.5e-9)
+    assert loop.down and not loop.up
+    zero, control = loop.zero, loop.control
+    loop.run(514.5e-9)
+    expected = integrate(zero, control, lambda v: -7 * 8e-6 * (v + 1e-6) / 0.35, 500e-9)
+    assert [loop.zero, loop.control] == pytest.approx(expected, rel=0.02)
+    loop.run(2e-6)
+    assert 0 < loop.control < 1e-3
 
 
 # loop
