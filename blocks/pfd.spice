@@ -1,5 +1,5 @@
 * Tri-state phase-frequency detector with a delayed reset
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb clear up upb dn dnb vdd vss
 
 * reference side
 Nup_in_n up_inb ref vss vss nmos_lvt l=20n nfin=4 $ large against its load, so a 50 ps edge costs only about 2 ps more than a 20 ps one
@@ -129,13 +129,17 @@ N_delay1_n delay1 both vss vss nmos_lvt l=20n nfin=2 $ delay stage
 N_delay1_p delay1 both vdd vdd pmos_lvt l=20n nfin=3 $ delay stage
 N_delay2_n delay2 delay1 vss vss nmos_lvt l=20n nfin=2 $ delay stage
 N_delay2_p delay2 delay1 vdd vdd pmos_lvt l=20n nfin=3 $ delay stage
-N_delay3_n delay3 delay2 vss vss nmos_lvt l=20n nfin=2 $ delay stage
-N_delay3_p delay3 delay2 vdd vdd pmos_lvt l=20n nfin=3 $ delay stage
+* The last delay stage is a NOR with clear, so clear holds reset high and both arms low whatever the clocks do.
+N_delay3_n delay3 delay2 vss vss nmos_lvt l=20n nfin=2 $ delay stage, its fall sets the reset edge
+N_delay3_clear delay3 clear vss vss nmos_lvt l=20n nfin=2 $ static input, as the delay stage
+N_delay3_pclear delay3_stack clear vdd vdd pmos_lvt l=20n nfin=3 $ as the delay stage, so delay2 keeps its load; on the rail side, as it stays on in operation
+N_delay3_p delay3 delay2 delay3_stack vdd pmos_lvt l=20n nfin=3 $ as before, so delay2 keeps its load; the stack only slows the release, which is not timed
 N_reset_n reset delay3 vss vss nmos_lvt l=20n nfin=3 $ drives both arm gates
 N_reset_p reset delay3 vdd vdd pmos_lvt l=20n nfin=4 $ drives both arm gates
 Cw_delay1 delay1 vss {cwire}
 Cw_delay2 delay2 vss {cwire}
 Cw_delay3 delay3 vss {cwire}
+Cw_delay3_stack delay3_stack vss {cwire}
 Cw_reset reset vss {cwire}
 
 .ends pfd
