@@ -1,0 +1,374 @@
+"""Loop model from block runs at the corner; with --loop, the two-run loop and the model's agreement."""
+
+import argparse
+import importlib
+import json
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+# the package model/ must come before this folder, which holds model.py
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import ngspice  # noqa: E402
+
+REFERENCE = 250e6
+BANDS = 16
+POINTS = 11                 # vctrl points from 0 to vdd, vdd/2 among them
+FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
+LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
+STEP = 205e-12
+LEAST_COMPARED = 10         # reference edges that step_error_pct must see
+
+
+class MissingPiece(ngspice.SimulationError):
+    pass
+
+
+def piece(module, name):
+    """A function of another part of the project, or MissingPiece naming what is absent."""
+    try:
+        found = importlib.import_module(module)
+    except ModuleNotFoundError as error:
+        raise MissingPiece(f"{module}.{name}() is needed and {module} is not there ({error})") from None
+    function = getattr(found, name, None)
+    if not callable(function):
+        raise MissingPiece(f"{module} has no {name}()")
+    return function
+
+
+# CPU of this process and its finished ngspice runs
+
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Ledger:
+    def __init__(self):
+        self.start = cpu_now()
+        self.cpu = {}
+
+    def run(self, name, function, *args, **keywords):
+        begin = cpu_now()
+        try:
+            return function(*args, **keywords)
+        finally:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu_now() - begin
+
+    def total(self):
+        return cpu_now() - self.start
+
+
+# blocks dict
+
+def finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ngspice.SimulationError(f"{name} is not finite")
+    return value
+
+
+def pump_entry(measured, codes, voltages):
+    """The pump's part of the blocks dict from pump_currents()."""
+    if not isinstance(measured, dict) or "up" not in measured or "dn" not in measured:
+        raise ngspice.SimulationError("pump_currents() gave no up and dn currents")
+    shape = (len(codes), len(voltages))
+    entry = {"codes": [int(code) for code in codes], "voltages": [float(v) for v in voltages]}
+    for side in ("up", "dn"):
+        currents = np.asarray(measured[side], dtype=float)
+        if currents.shape != shape or not np.all(np.isfinite(currents)):
+            raise ngspice.SimulationError(f"pump {side} currents have shape {currents.shape}, "
+                                          f"expected {shape} and finite")
+        entry[side] = currents.tolist()
+    return entry
+
+
+def hold_entry(measured):
+    try:
+        return {"resistance": finite(measured["resistance"], "hold resistance"),
+                "voltage": finite(measured["voltage"], "hold voltage"),
+                "settle_s": finite(measured["settle_s"], "hold settling")}
+    except (KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"hold_settle() gave no {error}") from None
+
+
+def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider_delay, hold):
+    """The blocks dict that the model reads, from the measured pieces."""
+    voltages = np.asarray(voltages, dtype=float)
+    curves = np.asarray(curves, dtype=float)
+    if curves.shape != (BANDS, len(voltages)) or not np.all(np.isfinite(curves)):
+        raise ngspice.SimulationError(f"curves have shape {curves.shape}, "
+                                      f"expected {(BANDS, len(voltages))} and finite")
+    table = [int(code) for code in table]
+    if len(table) != BANDS:
+        raise ngspice.SimulationError(f"the pump table has {len(table)} codes, not {BANDS}")
+    missing = sorted(set(table) - set(int(code) for code in offsets))
+    if missing:
+        raise ngspice.SimulationError(f"no detector offset for codes {missing}")
+    rscale, cscale = where.params["rscale"], where.params["cscale"]
+    return {
+        "corner": where.name,
+        "vdd": where.vdd,
+        "rscale": rscale,
+        "cscale": cscale,
+        "voltages": voltages.tolist(),
+        "curves": curves.tolist(),
+        "pump": pump,
+        "detector": {"reset_delay": finite(reset_delay, "reset delay"),
+                     "offset": {str(code): finite(value, f"offset of code {code}")
+                                for code, value in sorted(offsets.items())}},
+        "divider_delay": finite(divider_delay, "divider delay"),
+        "filter": {"r": FILTER["r"] * rscale, "c1": FILTER["c1"] * cscale,
+                   "c2": FILTER["c2"] * cscale},
+        "hold": hold,
+        "table": table,
+    }
+
+
+def save_blocks(blocks, path):
+    piece("model.blocks", "check")(blocks)
+    pathlib.Path(path).write_text(json.dumps(blocks, indent=1) + "\n")
+
+
+def read_blocks(path):
+    """A saved blocks dict, checked, or an error naming what is wrong."""
+    try:
+        blocks = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from None
+    piece("model.blocks", "check")(blocks)
+    return blocks
+
+
+# measurements
+
+def reset_seconds(measured):
+    if isinstance(measured, dict):
+        return finite(measured["reset_ps"], "reset_ps") * 1e-12
+    return finite(measured, "reset delay")
+
+
+def measure_blocks(where, ledger):
+    """Every block the model reads, measured at the corner."""
+    voltages = np.linspace(0.0, where.vdd, POINTS)
+    curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
+    table = [int(code) for code in piece("model.pump_table", "codes")()]
+    used = sorted(set(table))
+    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"),
+                                 where, used, voltages), used, voltages)
+    reset = reset_seconds(ledger.run("reset", piece("benches.blocks", "reset_delay"), where))
+    divider = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
+    hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
+
+    # offsets at vdd/2, the middle of every band's lock range
+    static_offset = piece("benches.spur", "static_offset")
+    offsets = {code: ledger.run("offset", static_offset, where, code, where.vdd / 2)
+               for code in used}
+    return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
+
+
+def print_blocks(blocks):
+    reset = blocks["detector"]["reset_delay"]
+    ngspice.figure("reset_delay_ps", 1e12 * reset)
+    offsets = {int(code): value for code, value in blocks["detector"]["offset"].items()}
+    for code, value in sorted(offsets.items()):
+        bands = [band for band, entry in enumerate(blocks["table"]) if entry == code]
+        print(f"# static offset of code {code} (bands {', '.join(map(str, bands))}) "
+              f"at vctrl = vdd/2, spur bench's charge method, schematic", flush=True)
+        ngspice.figure(f"offset_ps_code_{code}", 1e12 * value)
+    worst_code = max(offsets, key=lambda code: abs(offsets[code]))
+    over = [code for code, value in sorted(offsets.items()) if abs(value) > LOCK_LIMIT]
+    print(f"# largest static offset at code {worst_code}; codes over the 10 ps lock limit: "
+          f"{', '.join(map(str, over)) if over else 'none'}", flush=True)
+    ngspice.figure("offset_ps_max", 1e12 * abs(offsets[worst_code]))
+    ngspice.figure("divider_delay_ps", 1e12 * blocks["divider_delay"])
+    hold = blocks["hold"]
+    print(f"# hold at {hold['voltage']:.4f} V through {hold['resistance']:.0f} ohm; the logic's "
+          f"bias wait is set from the worst corner's hold_settle_ns", flush=True)
+    ngspice.figure("hold_settle_ns", 1e9 * hold["settle_s"])
+
+
+# preset and agreement
+
+def preset(blocks, n, choose_band):
+    """Band, lock voltage, local Kvco and table code for lock at n times the reference."""
+    target = n * REFERENCE
+    voltages = np.asarray(blocks["voltages"], dtype=float)
+    curves = np.asarray(blocks["curves"], dtype=float)
+    middle = [float(np.interp(blocks["vdd"] / 2, voltages, curve)) for curve in curves]
+    band = int(choose_band(middle, target))
+    curve = curves[band]
+    if np.any(np.diff(curve) <= 0):
+        raise ngspice.SimulationError(f"band {band}'s curve does not rise with vctrl")
+    if not curve[0] <= target <= curve[-1]:
+        raise ngspice.SimulationError(
+            f"band {band} spans {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz, "
+            f"not {target / 1e9:.3f} GHz")
+    vctrl = float(np.interp(target, curve, voltages))
+    kvco = float(np.interp(vctrl, voltages, np.gradient(curve, voltages)))
+    return dict(n=n, band=band, vctrl=vctrl, kvco=kvco, code=int(blocks["table"][band]),
+                target=target)
+
+
+def response(times, errors, name):
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < 2:
+        raise ngspice.SimulationError(f"{name} response needs edge times and errors of one length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ngspice.SimulationError(f"{name} response holds non-finite values")
+    if np.any(np.diff(times) <= 0):
+        raise ngspice.SimulationError(f"{name} edge times must increase")
+    return times - times[0], errors
+
+
+def step_error_pct(model, settling, step):
+    """Largest |model error - settling error| over the shared reference edges, in percent of step.
+
+    model and settling are (reference-edge times, phase errors), each timed from
+    its own first edge, which is the step's. Edges are paired within a quarter
+    reference period. Returns the figure, the time of the worst edge and the
+    number of edges compared.
+    """
+    model_time, model_error = response(*model, "model")
+    settle_time, settle_error = response(*settling, "settling")
+    step = float(step)
+    if not np.isfinite(step) or step == 0:
+        raise ngspice.SimulationError("the step must be finite and non-zero")
+    index = np.clip(np.searchsorted(model_time, settle_time), 1, len(model_time) - 1)
+    left, right = index - 1, index
+    nearest = np.where(np.abs(model_time[left] - settle_time)
+                       <= np.abs(model_time[right] - settle_time), left, right)
+    paired = np.abs(model_time[nearest] - settle_time) <= 0.25 / REFERENCE
+    if paired.sum() < LEAST_COMPARED:
+        raise ngspice.SimulationError(f"only {paired.sum()} reference edges could be compared")
+    difference = np.abs(model_error[nearest[paired]] - settle_error[paired])
+    worst = int(np.argmax(difference))
+    return 100 * difference[worst] / abs(step), settle_time[paired][worst], int(paired.sum())
+
+
+# linear model and noise
+
+def spread(scale):
+    return f"{100 * (scale - 1):+.0f}%"
+
+
+def case_note(figure, case):
+    """The N, band, code and passive combination that gave a worst figure."""
+    return (f"# {figure} from N = {case['n']}, band {case['band']}, code {case['code']}, "
+            f"R {spread(case['rscale'])}, C {spread(case['cscale'])}")
+
+
+def linear_figures(ledger, blocks):
+    worst = ledger.run("linear", piece("model.linear", "sweep"), blocks)
+    for figure, key, scale in (("bandwidth_min_mhz", "bandwidth_min", 1e-6),
+                               ("bandwidth_max_mhz", "bandwidth_max", 1e-6),
+                               ("phase_margin_deg", "phase_margin_min", 1.0)):
+        value, case = worst[key]
+        print(case_note(figure, case), flush=True)
+        ngspice.figure(figure, scale * value)
+
+
+def jitter_figures(where, ledger, blocks):
+    sources = ledger.run("noise", piece("benches.noise", "measure"), where, blocks)
+    estimate = ledger.run("noise", piece("model.noise", "estimate"), blocks, sources)
+    print("# random jitter at 8 GHz, 10 kHz to 100 MHz: an estimate from .noise and the "
+          "ring's ISF, shaped by the loop model", flush=True)
+    ngspice.figure("rj_ps", 1e12 * estimate["rj"])
+    for source, value in estimate["sources"].items():
+        ngspice.figure(f"rj_ps_{source}", 1e12 * value)
+
+
+# two-run loop
+
+def loop_figures(where, ledger, blocks, n, plot_path=None):
+    setting = preset(blocks, n, piece("model.search", "choose_band"))
+    print(f"# preset at {where.name}, N = {n}: band {setting['band']}, vctrl "
+          f"{setting['vctrl']:.4f} V, local Kvco {setting['kvco'] / 1e9:.2f} GHz/V, "
+          f"code {setting['code']}", flush=True)
+
+    result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting)
+    for run in ("settling", "transistor"):
+        print(f"# {run} run", flush=True)
+        for name, value in result[run].items():
+            ngspice.figure(name, value)
+    settling = result["response"]
+
+    # the model starts from the step that the settling run measured at its first edge
+    step = float(np.asarray(settling[1], dtype=float)[0])
+    cycles = len(settling[0])
+    model = ledger.run("edge", piece("model.edge", "phase_step"), blocks, n, setting["band"],
+                       setting["code"], setting["vctrl"], step, cycles)
+    value, at, compared = step_error_pct(model, settling, step)
+    print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
+          f"worst {1e9 * at:.1f} ns after the step", flush=True)
+    ngspice.figure("step_error_pct", value)
+    if plot_path:
+        plot(plot_path, where, model, settling, n, step)
+
+
+def plot(path, where, model, settling, n, step):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    model_time, model_error = response(*model, "model")
+    settle_time, settle_error = response(*settling, "settling")
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(1e9 * settle_time, 1e12 * settle_error, ".-", ms=3, lw=0.8,
+              label="settling run, schematic")
+    axes.plot(1e9 * model_time, 1e12 * model_error, lw=1.0, label="model")
+    axes.axhline(0, color="grey", lw=0.5)
+    axes.set_xlabel("time after the step (ns)")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(f"loop bench, {where.name}, {time.strftime('%Y-%m-%d', time.gmtime())}: "
+                   f"{1e12 * step:.0f} ps step at N = {n}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", action="store_true",
+                        help="go on to the two-run loop and the model's step response")
+    parser.add_argument("--plot", help="with --loop, write the step responses to this PNG")
+    options = parser.parse_args()
+    where = ngspice.corner()
+    ledger = Ledger()
+    failed = []
+    try:
+        blocks = measure_blocks(where, ledger)
+        save_blocks(blocks, where.folder / "blocks.json")
+        print_blocks(blocks)
+        if options.loop:
+            n = int(os.environ.get("LOOP_N", "32"))
+            loop_figures(where, ledger, blocks, n, options.plot)
+        else:
+            for part in (lambda: linear_figures(ledger, blocks),
+                         lambda: jitter_figures(where, ledger, blocks)):
+                try:
+                    part()
+                except Exception as error:  # noqa: BLE001
+                    failed.append(error)
+    except Exception as error:  # noqa: BLE001
+        failed.append(error)
+
+    for name, value in ledger.cpu.items():
+        ngspice.figure(f"cpu_s_{name}", value)
+    ngspice.figure("model_cpu_s", ledger.total())
+    for error in failed:
+        print(f"model bench at {where.name}: {type(error).__name__}: {error}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,248 @@
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from benches import ngspice
+from benches.ngspice import SimulationError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def corner(tmp_path, name="ss", rscale=1.2, cscale=1.1):
+    return ngspice.Corner(name=name, process=name, vdd=0.665, temp=125.0,
+                          header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                          folder=tmp_path, seed=None,
+                          params=dict(rscale=rscale, cscale=cscale, rload=1.3, cwire=1.5e-16,
+                                      vt_sigma=0.02))
+
+
+VOLTAGES = np.linspace(0.0, 0.665, 11)
+TABLE = [7] * 4 + [6] * 4 + [5] * 4 + [4] * 4
+
+
+def curves():
+    # bands 1.5% apart, each 4 GHz/V
+    base = 4.0e9 * 1.015 ** np.arange(16)
+    return base[:, None] + 4e9 * VOLTAGES[None, :]
+
+
+def pump(codes):
+    up = np.array([[8e-6 * code * (1 + 0.01 * v) for v in VOLTAGES] for code in codes])
+    return {"up": up, "dn": 0.99 * up}
+
+
+def pieces(missing=None):
+    """Stand-ins for every measurement, each returning a known value."""
+    functions = {
+        ("benches.ring", "curves"): lambda where, voltages: curves(),
+        ("model.pump_table", "codes"): lambda: TABLE,
+        ("benches.blocks", "pump_currents"): lambda where, codes, voltages: pump(codes),
+        ("benches.blocks", "reset_delay"): lambda where: {"reset_ps": 31.0},
+        ("benches.blocks", "divider_delay"): lambda where: 95e-12,
+        ("benches.blocks", "hold_settle"):
+            lambda where: {"resistance": 2.1e3, "voltage": 0.3325, "settle_s": 180e-9},
+        ("benches.spur", "static_offset"):
+            lambda where, code, vctrl, seed=None: -1e-12 * (20 - 2 * code),
+    }
+
+    def piece(module, name):
+        if (module, name) == missing or (module, name) not in functions:
+            raise bench.MissingPiece(f"{module} has no {name}()")
+        return functions[module, name]
+    return piece
+
+
+# blocks dict
+
+def test_blocks_are_assembled_from_the_measured_pieces(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "piece", pieces())
+    ledger = bench.Ledger()
+    blocks = bench.measure_blocks(corner(tmp_path), ledger)
+
+    assert blocks["corner"] == "ss"
+    assert blocks["voltages"] == pytest.approx(VOLTAGES.tolist())
+    assert np.shape(blocks["curves"]) == (16, 11)
+    assert blocks["curves"][3][0] == pytest.approx(4.0e9 * 1.015 ** 3)
+    assert blocks["pump"]["codes"] == [4, 5, 6, 7]
+    assert blocks["pump"]["up"][0][0] == pytest.approx(32e-6)
+    assert blocks["pump"]["dn"][3][0] == pytest.approx(0.99 * 56e-6)
+    assert blocks["detector"]["reset_delay"] == pytest.approx(31e-12)
+    assert blocks["detector"]["offset"] == pytest.approx(
+        {"4": -12e-12, "5": -10e-12, "6": -8e-12, "7": -6e-12})
+    assert blocks["divider_delay"] == pytest.approx(95e-12)
+    assert blocks["filter"] == pytest.approx({"r": 5.4e3, "c1": 33e-12, "c2": 1.32e-12})
+    assert blocks["hold"]["settle_s"] == pytest.approx(180e-9)
+    assert blocks["table"] == TABLE
+    assert set(ledger.cpu) == {"ring", "pump", "reset", "divider", "hold", "offset"}
+
+
+@pytest.mark.parametrize("missing", [("benches.ring", "curves"),
+                                     ("benches.blocks", "pump_currents"),
+                                     ("benches.spur", "static_offset"),
+                                     ("model.pump_table", "codes")])
+def test_a_missing_piece_stops_the_bench(tmp_path, monkeypatch, missing):
+    monkeypatch.setattr(bench, "piece", pieces(missing))
+    with pytest.raises(bench.MissingPiece):
+        bench.measure_blocks(corner(tmp_path), bench.Ledger())
+
+
+def test_an_absent_module_or_function_is_a_missing_piece():
+    with pytest.raises(bench.MissingPiece):
+        bench.piece("benches.nothing_here", "curves")
+    with pytest.raises(bench.MissingPiece):
+        bench.piece("benches.ngspice", "no_such_function")
+    assert bench.piece("benches.ngspice", "figure") is ngspice.figure
+
+
+def test_a_table_code_without_an_offset_is_refused(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.assemble(corner(tmp_path), VOLTAGES, curves(), TABLE, {}, 30e-12,
+                       {4: 1e-12, 5: 1e-12, 6: 1e-12}, 90e-12, {})
+
+
+@pytest.mark.parametrize("shape", [(4, 10), (3, 11), (11, 4)])
+def test_pump_currents_of_the_wrong_shape_are_refused(shape):
+    with pytest.raises(SimulationError):
+        bench.pump_entry({"up": np.ones(shape), "dn": np.ones(shape)}, [4, 5, 6, 7], VOLTAGES)
+
+
+def test_curves_of_the_wrong_shape_are_refused(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.assemble(corner(tmp_path), VOLTAGES, curves()[:15], TABLE, {}, 30e-12,
+                       {4: 0, 5: 0, 6: 0, 7: 0}, 90e-12, {})
+
+
+def test_hold_without_its_settling_is_refused():
+    with pytest.raises(SimulationError):
+        bench.hold_entry({"resistance": 2e3, "voltage": 0.35})
+
+
+@pytest.mark.parametrize("name", ["blocks_truncated.json", "blocks_absent.json"])
+def test_a_garbled_blocks_file_fails(name):
+    with pytest.raises(SimulationError):
+        bench.read_blocks(CASES / name)
+
+
+# preset
+
+def test_preset_takes_the_band_and_lock_voltage_from_the_curves(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "piece", pieces())
+    blocks = bench.measure_blocks(corner(tmp_path), bench.Ledger())
+    chosen = bench.preset(blocks, 24, lambda middle, target: 9)
+    # band 9 at 6 GHz: 4e9 * 1.015**9 + 4e9 * v = 6e9
+    assert chosen["band"] == 9
+    assert chosen["vctrl"] == pytest.approx((6e9 - 4e9 * 1.015 ** 9) / 4e9, rel=1e-9)
+    assert chosen["kvco"] == pytest.approx(4e9)
+    assert chosen["code"] == 5
+
+
+def test_preset_refuses_a_band_that_misses_the_target(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "piece", pieces())
+    blocks = bench.measure_blocks(corner(tmp_path), bench.Ledger())
+    with pytest.raises(SimulationError):
+        bench.preset(blocks, 32, lambda middle, target: 0)
+
+
+# step_error_pct
+
+PERIOD = 4e-9
+
+
+def settling(count=40, start=1.2e-6, step=-205e-12):
+    times = start + PERIOD * np.arange(count)
+    return times, step * np.exp(-np.arange(count) / 8.0)
+
+
+@pytest.mark.parametrize("where", [3, 30])
+def test_step_error_is_the_largest_difference_as_a_share_of_the_step(where):
+    times, errors = settling()
+    model = errors.copy()
+    model[where] += 20.5e-12
+    model[(where + 5) % 40] -= 10.25e-12
+    value, at, compared = bench.step_error_pct((times - times[0], model), (times, errors), -205e-12)
+    assert value == pytest.approx(10.0)
+    assert at == pytest.approx(where * PERIOD)
+    assert compared == 40
+
+
+def test_step_error_is_the_same_with_the_responses_swapped():
+    times, errors = settling()
+    model = errors * 1.1
+    forward = bench.step_error_pct((times, model), (times, errors), -205e-12)[0]
+    backward = bench.step_error_pct((times, errors), (times, model), -205e-12)[0]
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(10.0)
+
+
+def test_a_response_of_the_wrong_sign_shows_twice_the_step():
+    times, errors = settling()
+    value = bench.step_error_pct((times, -errors), (times, errors), -205e-12)[0]
+    assert value == pytest.approx(200.0)
+
+
+def test_a_longer_model_is_compared_on_the_settling_edges_only():
+    times, errors = settling(count=20)
+    long_times, long_errors = settling(count=60)
+    long_errors = long_errors.copy()
+    long_errors[40:] += 100e-12
+    value, _, compared = bench.step_error_pct((long_times, long_errors), (times, errors), 205e-12)
+    assert compared == 20
+    assert value == pytest.approx(0.0, abs=1e-9)
+
+
+def test_responses_half_a_period_apart_cannot_be_compared():
+    times, errors = settling()
+    shifted = times.copy()
+    shifted[1:] += PERIOD / 2
+    with pytest.raises(SimulationError):
+        bench.step_error_pct((shifted, errors), (times, errors), 205e-12)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "backwards", "zero_step"])
+def test_a_broken_response_fails(broken):
+    times, errors = settling()
+    model = (times.copy(), errors.copy())
+    step = -205e-12
+    if broken == "nan":
+        model[1][4] = np.nan
+    elif broken == "short":
+        model = (times[:5], errors)
+    elif broken == "backwards":
+        model = (times[::-1], errors)
+    else:
+        step = 0.0
+    with pytest.raises(SimulationError):
+        bench.step_error_pct(model, (times, errors), step)
+
+
+# printed figures
+
+def test_offsets_print_each_code_and_the_largest(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "piece", pieces())
+    blocks = bench.measure_blocks(corner(tmp_path), bench.Ledger())
+    bench.print_blocks(blocks)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                 if not line.startswith("#"))
+    assert float(lines["offset_ps_code_4"]) == pytest.approx(-12.0)
+    assert float(lines["offset_ps_code_7"]) == pytest.approx(-6.0)
+    assert float(lines["offset_ps_max"]) == pytest.approx(12.0)
+    assert float(lines["reset_delay_ps"]) == pytest.approx(31.0)
+    assert float(lines["hold_settle_ns"]) == pytest.approx(180.0)
+
+
+def test_the_worst_case_note_names_its_passives():
+    note = bench.case_note("bandwidth_min_mhz", dict(n=20, band=11, code=4, rscale=1.2,
+                                                     cscale=0.9))
+    assert note == "# bandwidth_min_mhz from N = 20, band 11, code 4, R +20%, C -10%"
+
+
+def test_the_saved_blocks_read_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "piece", pieces())
+    blocks = bench.measure_blocks(corner(tmp_path), bench.Ledger())
+    monkeypatch.undo()
+    path = tmp_path / "blocks.json"
+    bench.save_blocks(blocks, path)
+    assert bench.read_blocks(path) == json.loads(json.dumps(blocks))
