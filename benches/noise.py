@@ -1,0 +1,465 @@
+"""Noise sources of the loop at the lock point: ring ISF, device noise, pump and edge jitter.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every
+figure here feeds an estimate (model/noise.py). The ASAP7 cards carry no noise parameters,
+so BSIM-CMG's default noise parameters apply throughout.
+"""
+
+import json
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import ngspice  # noqa: E402
+import ring  # noqa: E402
+from model import measure as edges  # noqa: E402
+
+TARGET = 8e9                # lock frequency of the estimate
+KICKS = 30
+SPACING = 3.618             # periods between kicks; the fraction walks the phase round the cycle
+KICK_CHARGE = 2e-15         # about 2% of the node's swing charge at 8 GHz
+KICK_WIDTH = 3e-12          # flat top; 1 ps ramps each side
+SETTLE_PERIODS = 1.5        # edges this soon after a kick are left out of the fit
+LEAD_PERIODS = 10           # start-up before the first kick
+POINTS = 12                 # bias points through the cycle for .noise
+SPECTRUM = (1e4, 1e8, 10)   # start, stop, points a decade
+EDGE_SPECTRUM = (1e5, 1e12, 5)
+EDGE_RAMP = 20e-12          # 0 to vdd ramp into the counters' output stage
+REFERENCE_EDGE = 50e-12     # the reference's own edge, behind 100 ohm
+
+
+# ngspice runs of our own, since .noise writes no time column
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _simulate(folder, name, netlist, control, timeout=600):
+    """Run one deck with a control block; return its log text and the run's CPU seconds."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.spiceinit(folder)
+    deck = "\n".join([f"* {name}", netlist, ".control", "set wr_singlescale", "set wr_vecnames",
+                      control, f"echo {ngspice.DONE}", ".endc", ".end", ""])
+    (folder / f"{name}.sp").write_text(deck)
+    begin = _cpu()
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise ngspice.SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    cpu = _cpu() - begin
+    text = result.stdout + result.stderr
+    log = folder / f"{name}.log"
+    log.write_text(text)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
+    bad = ngspice.FATAL.search(text) or re.search(r"internal error|no ac value|input not found",
+                                                  text, re.IGNORECASE)
+    if bad:
+        raise ngspice.SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
+    if ngspice.DONE not in text:
+        raise ngspice.SimulationError(f"{name}: control block did not finish, see {log}")
+    return text, cpu
+
+
+def read_table(path, columns):
+    """A wrdata file of one scale and the named columns, checked for length and values."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ngspice.SimulationError(f"{path}: {error}") from None
+    if len(names) != columns + 1 or table.shape[1] != columns + 1 or len(table) < 2:
+        raise ngspice.SimulationError(f"{path}: expected {columns} columns, read {names}")
+    if not np.all(np.isfinite(table)):
+        raise ngspice.SimulationError(f"{path}: non-finite values")
+    return table
+
+
+def _integrated(text, plot):
+    found = re.search(rf"{plot}\.onoise_total\s*=\s*([0-9.eE+-]+)", text)
+    if not found:
+        raise ngspice.SimulationError(f"no integrated noise for {plot} in the log")
+    return float(found.group(1))
+
+
+def exposed(text, cell, name, ports):
+    """A copy of subcircuit cell from text, named name, with internal nets as extra ports."""
+    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ngspice.SimulationError(f"subcircuit {cell} is not in the netlist")
+    header, body = found.group(1).split(), found.group(2)
+    nets = set(re.findall(r"[\w.]+", body))
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ngspice.SimulationError(f"{cell} has no net {', '.join(missing)}")
+    return (f".subckt {name} {' '.join(header + list(ports))}\n{body}.ends {name}\n")
+
+
+def _netlist_text(where):
+    try:
+        return pathlib.Path(where.netlist).read_text()
+    except OSError as error:
+        raise ngspice.SimulationError(f"netlist: {error}") from None
+
+
+def _bits(band):
+    if not 0 <= int(band) < ring.BANDS:
+        raise ngspice.SimulationError(f"band {band} is outside 0 to {ring.BANDS - 1}")
+    return ["vdd" if (int(band) >> index) & 1 else "0" for index in range(4)]
+
+
+# impulse sensitivity function
+
+OPEN_PORTS = ("s0", "s1", "pbias", "nbias")
+
+
+def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
+    """Phase shifts of the ring from small charge kicks into s1, all in one transient.
+
+    The ring runs with the ring bench's splitter, buffer and loads. Stage node s1 takes
+    the kicks; the stages are equal apart from the splitter's small load on out, so one
+    node stands for all three. Returns the ISF samples (phase in cycles from s1's rising
+    crossing of vdd/2, gamma), q_max, the period, one unkicked cycle of the stage nodes,
+    the fit's residual and the CPU time.
+    """
+    period = 1 / TARGET
+    head = ring.START + LEAD_PERIODS * period
+    gap = SPACING * period
+    centres = head + gap * np.arange(kicks)
+    stop = centres[-1] + 3 * period
+    level = charge / (KICK_WIDTH + 1e-12)
+    points = ["0 0"]
+    for centre in centres:
+        begin = centre - KICK_WIDTH / 2 - 1e-12
+        points += [f"{begin:.6e} 0", f"{begin + 1e-12:.6e} {level:.6e}",
+                   f"{begin + 1e-12 + KICK_WIDTH:.6e} {level:.6e}",
+                   f"{begin + 2e-12 + KICK_WIDTH:.6e} 0"]
+
+    body = ring.deck(where, band, [float(vctrl)], stop, stop)
+    line = re.search(r"^xring (.*) ring$", body, re.MULTILINE)
+    if not line:
+        raise ngspice.SimulationError("the ring bench's deck has no xring line to open")
+    nets = " ".join("ring_" + port for port in OPEN_PORTS)
+    body = body.replace(line.group(0), f"xring {line.group(1)} {nets} ring_open")
+    body += exposed(_netlist_text(where), "ring", "ring_open", OPEN_PORTS)
+    body += "* charge kicks into s1\nikick 0 ring_s1 pwl(" + " ".join(points) + ")\n"
+
+    vectors = [f"v(ring_{port})" for port in OPEN_PORTS] + ["i(vring)"]
+    name = f"noise_isf_band{int(band):02d}"
+    data = ngspice.transient(where.folder, name, body, 1e-12, stop, vectors,
+                             options="method=trap reltol=1e-5 abstol=1e-13 klu")
+    cpu = ngspice.cpu_seconds(where.folder, name)
+    result = kick_response(data, centres, charge, where.vdd)
+    result["cpu"] = cpu
+    return result
+
+
+def kick_response(data, centres, charge, vdd):
+    """ISF samples from the kicked run's s1 crossings; see isf()."""
+    time = data["time"]
+    rises = edges.crossings(time, data["v(ring_s1)"], vdd / 2, "rise")
+    rises = rises[rises > centres[0] - 6 * (centres[1] - centres[0]) / SPACING]
+    if len(rises) < 8:
+        raise ngspice.SimulationError("the ring did not run before the kicks")
+    spans = np.diff(rises)
+    typical = np.median(spans)
+    if np.any(np.abs(spans / typical - 1) > 0.2):
+        raise ngspice.SimulationError("a kick added or lost an s1 crossing")
+
+    # edge n = t0 + n T + sum of the shifts of the kicks before it
+    index = np.arange(len(rises))
+    after = rises[:, None] > centres[None, :]
+    settling = np.any((rises[:, None] > centres[None, :])
+                      & (rises[:, None] < centres[None, :] + SETTLE_PERIODS * typical), axis=1)
+    keep = ~settling
+    design = np.column_stack([np.ones(len(rises)), index, after.astype(float)])[keep]
+    counted = after[keep].sum(axis=0)
+    if np.any(np.diff(np.concatenate(([0], counted))) == 0) or counted[-1] == 0:
+        raise ngspice.SimulationError("a kick has no settled edge after it")
+    solution, *_ = np.linalg.lstsq(design, rises[keep], rcond=None)
+    start, period, shifts = solution[0], solution[1], solution[2:]
+    residual = rises[keep] - design @ solution
+
+    # phase of each kick on the unkicked time line
+    cumulative = np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
+    phase = np.mod((centres - start - cumulative) / period, 1.0)
+
+    # one cycle before the first kick, from an s1 rising crossing
+    first = rises[rises < centres[0] - period]
+    if len(first) < 2:
+        raise ngspice.SimulationError("no unkicked cycle before the first kick")
+    begin, end = first[-2], first[-1]
+    inside = (time >= begin) & (time <= end)
+    cycle = {"phase": ((time[inside] - begin) / (end - begin)).tolist()}
+    for port in OPEN_PORTS:
+        cycle[port] = data[f"v(ring_{port})"][inside].tolist()
+    supply = edges.average_power(time, -data["i(vring)"], 1.0, begin, end) * (end - begin)
+    q_max = supply / 3
+    gamma = -2 * np.pi * shifts / period * q_max / charge
+    order = np.argsort(phase)
+    return dict(phase=phase[order].tolist(), gamma=gamma[order].tolist(), q_max=float(q_max),
+                period=float(period), charge=float(charge), cycle=cycle,
+                swing=float(np.ptp(cycle["s1"])),
+                residual_s=float(np.sqrt(np.mean(residual ** 2))))
+
+
+# device noise through the cycle
+
+def _bias_points(cycle, points):
+    phase = np.asarray(cycle["phase"], dtype=float)
+    if phase.ndim != 1 or len(phase) < 8 or np.any(np.diff(phase) < 0):
+        raise ngspice.SimulationError("the cycle's phases must rise over at least 8 samples")
+    grid = np.arange(points) / points
+    values = {port: np.interp(grid, phase, np.asarray(cycle[port], dtype=float))
+              for port in ("s0", "s1")}
+    return grid, values, {port: float(np.mean(cycle[port])) for port in ("pbias", "nbias")}
+
+
+def _spectrum_points():
+    start, stop, per_decade = SPECTRUM
+    return f"dec {per_decade} {start:g} {stop:g}"
+
+
+def device_noise(where, band, vctrl, cycle, points=POINTS):
+    """Noise current of one ring stage into its output at bias points through the cycle.
+
+    Stage 1 is held at the node voltages that the kicked run shows (s0 in, s1 out) with
+    the tail gates held at their mean, and the noise is the short-circuit current into
+    s1. The bias chain (Nvi and Rvi, the mirrors, Nstand and Rstand) is a second copy of
+    the ring with its tail gates free. Its noise is referred to vctrl on each side, and
+    the PMOS and NMOS tail gates are summed with half of each side's weight, since each
+    side sets half the period, so that a device common to both sides adds coherently.
+    Returns the phases, frequencies, the stage's current PSD (A^2/Hz, one row a phase),
+    the bias chain's vctrl-referred PSD (V^2/Hz; summed, and each side alone) and the CPU.
+    """
+    grid, values, bias = _bias_points(cycle, points)
+    bits = " ".join(_bits(band))
+    netlist = "\n".join([
+        ngspice.includes(where),
+        exposed(_netlist_text(where), "ring", "ring_open", OPEN_PORTS),
+        f"vsupply vdd 0 {where.vdd}",
+        "* one stage held through the cycle",
+        f"vcontrol_stage control_stage 0 {vctrl}",
+        f"xstage control_stage {bits} stage_out vdd 0 stage_s0 stage_s1 stage_pbias stage_nbias ring_open",
+        f"vs0 stage_s0 0 {values['s0'][0]:.6f} ac 1",
+        f"vs1 stage_s1 0 {values['s1'][0]:.6f}",
+        f"vpbias stage_pbias 0 {bias['pbias']:.6f}",
+        f"vnbias stage_nbias 0 {bias['nbias']:.6f}",
+        "hsense sense 0 vs1 1",
+        "* bias chain with its tail gates free",
+        f"vcontrol_bias control_bias 0 {vctrl} ac 1",
+        f"xbias control_bias {bits} bias_out vdd 0 bias_s0 bias_s1 bias_pbias bias_nbias ring_open",
+        f"vbs0 bias_s0 0 {values['s0'][0]:.6f}",
+        f"vbs1 bias_s1 0 {values['s1'][0]:.6f}",
+        "* half of each side referred to vctrl, summed; the gains are set from an ac run",
+        "eside_p sum_p 0 bias_pbias 0 1",
+        "eside_n sum_n sum_p bias_nbias 0 1",
+    ])
+    # KLU breaks .noise, so the default sparse solver is kept here
+    control = []
+    for index in range(points):
+        control += [f"alter vs0 dc = {values['s0'][index]:.6f}",
+                    f"alter vs1 dc = {values['s1'][index]:.6f}",
+                    f"noise v(sense) vs0 {_spectrum_points()}",
+                    f"wrdata stage{index:02d}.dat noise{2 * index + 1}.onoise_spectrum"]
+    for side, plot in (("pbias", 2 * points + 1), ("nbias", 2 * points + 3)):
+        control += [f"noise v(bias_{side}) vcontrol_bias {_spectrum_points()}",
+                    f"wrdata bias_{side}.dat noise{plot}.inoise_spectrum"]
+    control += ["ac lin 1 1e5 1e5",
+                "let weight_p = 0.5 / real(v(bias_pbias))",
+                "let weight_n = 0.5 / real(v(bias_nbias))",
+                "print weight_p weight_n",
+                'set weight_p = "$&weight_p"',
+                'set weight_n = "$&weight_n"',
+                "alter eside_p gain = $weight_p",
+                "alter eside_n gain = $weight_n",
+                f"noise v(sum_n) vcontrol_bias {_spectrum_points()}",
+                f"wrdata bias.dat noise{2 * points + 5}.onoise_spectrum"]
+    folder = pathlib.Path(where.folder) / "noise_ring"
+    _, cpu = _simulate(folder, "ring_noise", netlist, "\n".join(control))
+
+    stage = [read_table(folder / f"stage{index:02d}.dat", 1) for index in range(points)]
+    frequency = stage[0][:, 0]
+    current = np.array([table[:, 1] ** 2 for table in stage])
+    sides = {side: read_table(folder / f"bias{'_' if side else ''}{side}.dat", 1)[:, 1] ** 2
+             for side in ("pbias", "nbias", "")}
+    return dict(phase=grid.tolist(), frequency=frequency.tolist(), current_psd=current.tolist(),
+                bias_psd=sides[""].tolist(), bias_psd_p=sides["pbias"].tolist(),
+                bias_psd_n=sides["nbias"].tolist(),
+                bias_voltages=bias, cpu=cpu)
+
+
+# charge pump at lock
+
+def pump_noise(where, code, vctrl):
+    """Output current noise of the pump with UP and DN both on and out held at vctrl.
+
+    The pump is fed by the bias block, so the reference current's noise is included.
+    In lock both sources reach the filter only while the detector's reset pulse lasts,
+    which model/noise.py accounts for. Returns frequencies, the PSD (A^2/Hz), the net DC
+    current into out and the CPU.
+    """
+    code = int(code)
+    if not 0 <= code < 16:
+        raise ngspice.SimulationError(f"pump code {code} is outside 0 to 15")
+    levels = ["vdd" if (code >> index) & 1 else "0" for index in range(4)]
+    netlist = "\n".join([
+        ngspice.includes(where),
+        f"vsupply vdd 0 {where.vdd}",
+        "xbias iref vbn vdd 0 bias",
+        f"xpump vdd 0 vdd 0 {' '.join(levels)} 0 iref out vdd 0 pump",
+        f"vout out 0 {vctrl} ac 1",
+        "hsense sense 0 vout 1",
+    ])
+    control = "\n".join([
+        "op",
+        "print i(vout)",
+        f"noise v(sense) vout {_spectrum_points()}",
+        "wrdata pump.dat noise1.onoise_spectrum",
+    ])
+    folder = pathlib.Path(where.folder) / "noise_pump"
+    text, cpu = _simulate(folder, "pump_noise", netlist, control)
+    found = re.search(r"i\(vout\)\s*=\s*([0-9.eE+-]+)", text)
+    if not found:
+        raise ngspice.SimulationError("pump_noise: no operating point current in the log")
+    table = read_table(folder / "pump.dat", 1)
+    return dict(frequency=table[:, 0].tolist(), current_psd=(table[:, 1] ** 2).tolist(),
+                dc_current=float(found.group(1)), cpu=cpu)
+
+
+# edge jitter of the detector's input and the divider's output stage
+
+def fragment(text, cell, net, name, ports):
+    """The devices of subcircuit cell that touch net, as their own subcircuit name."""
+    found = re.search(rf"^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends\b",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ngspice.SimulationError(f"subcircuit {cell} is not found")
+    lines = [line.split("$")[0].split() for line in found.group(1).splitlines()
+             if re.match(r"^[NC]\w*\s", line) and net in line.split("$")[0].split()[1:4]]
+    if not any(words[0].startswith("N") for words in lines):
+        raise ngspice.SimulationError(f"{cell} has no device on {net}")
+
+    # a gate load whose channel nets nothing here drives is tied to its bulk
+    drains = [words[1] for words in lines if words[0].startswith("N")]
+    known = set(ports) | {"vdd", "vss"}
+    for words in lines:
+        if words[0].startswith("N") and words[2] == net and words[1] != net:
+            for position in (1, 3):
+                if words[position] not in known and drains.count(words[position]) < 2:
+                    words[position] = words[4]
+    lines = [" ".join(words) for words in lines]
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""])
+
+
+def edge_noise(where):
+    """Voltage noise at the switching threshold and edge slope of two stages.
+
+    The stages are the detector's reference input inverter (output up_inb) and the
+    counters' fb inverter loading the detector's fb input. Each is held with its input
+    at the level that puts its output at vdd/2, and .noise gives the output's rms noise
+    integrated to 1 THz with the output free. A transient with the reference's 50 ps edge
+    behind 100 ohm, and a 20 ps ramp into the fb inverter, gives each output's slope at
+    vdd/2. The edge jitter is the rms noise over the slope, which overstates it since the
+    output spends only part of the noise's settling time near the threshold.
+    """
+    text = _netlist_text(where)
+    counters = (ngspice.ROOT / "blocks" / "counters.spice").read_text()
+    cells = (fragment(text, "pfd", "up_inb", "detector_reference", ("ref", "up_inb", "vdd", "vss"))
+             + fragment(text, "pfd", "dn_inb", "detector_feedback", ("fb", "vdd", "vss"))
+             + fragment(counters, "counters", "fb", "counters_output", ("fq", "fb", "vdd", "vss")))
+    half = where.vdd / 2
+    common = [ngspice.includes(where), cells, f"vsupply vdd 0 {where.vdd}",
+              "xreference ref up_inb vdd 0 detector_reference",
+              "xfeedback fb vdd 0 detector_feedback",
+              "xcounters fq fb vdd 0 counters_output"]
+    folder = pathlib.Path(where.folder) / "noise_edges"
+
+    # thresholds
+    netlist = "\n".join(common + ["vref ref 0 0", "vfq fq 0 0"])
+    control = "\n".join([f"dc vref 0 {where.vdd} 1m", "wrdata detector.dat v(up_inb)",
+                         f"dc vfq 0 {where.vdd} 1m", "wrdata divider.dat dc2.v(fb)"])
+    _, cpu = _simulate(folder, "edge_threshold", netlist, control)
+    inputs = {}
+    for stage in ("detector", "divider"):
+        table = read_table(folder / f"{stage}.dat", 1)
+        sweep, output = table[:, 0], table[:, 1]
+        if not (output[0] > half > output[-1]) or np.any(np.diff(output) > 1e-6):
+            raise ngspice.SimulationError(f"{stage} stage does not fall through vdd/2")
+        inputs[stage] = float(np.interp(half, output[::-1], sweep[::-1]))
+
+    # noise at the thresholds, then the edges
+    start, stop, per_decade = EDGE_SPECTRUM
+    ramp = f"pwl(0 0 100p 0 {100e-12 + EDGE_RAMP:.4e} {where.vdd})"
+    reference = f"pwl(0 0 100p 0 {100e-12 + REFERENCE_EDGE:.4e} {where.vdd})"
+    netlist = "\n".join(common + [
+        f"vref ref_source 0 dc {inputs['detector']:.6f} ac 1 {reference}",
+        "rref ref_source ref 100",
+        f"vfq fq 0 dc {inputs['divider']:.6f} ac 1 {ramp}"])
+    control = "\n".join([
+        f"noise v(up_inb) vref dec {per_decade} {start:g} {stop:g}",
+        "print noise2.onoise_total",
+        f"noise v(fb) vfq dec {per_decade} {start:g} {stop:g}",
+        "print noise4.onoise_total",
+        "tran 0.2p 300p 0 0.2p",
+        "wrdata edges.dat v(up_inb) v(fb)",
+    ])
+    text, more = _simulate(folder, "edge_noise", netlist, control)
+    cpu += more
+    sigma = {"detector": _integrated(text, "noise2"), "divider": _integrated(text, "noise4")}
+    table = read_table(folder / "edges.dat", 2)
+    result = {}
+    for column, stage in ((1, "detector"), (2, "divider")):
+        time, value = table[:, 0], table[:, column]
+        falls = edges.crossings(time, value, half, "fall")
+        if len(falls) != 1:
+            raise ngspice.SimulationError(f"{stage} stage made {len(falls)} edges, not one")
+        slope = abs(np.interp(falls[0], time[1:], np.diff(value) / np.diff(time)))
+        result[stage] = dict(input=inputs[stage], sigma_v=sigma[stage], slope=float(slope),
+                             jitter=float(sigma[stage] / slope))
+    result["cpu"] = cpu
+    return result
+
+
+# everything the estimate reads
+
+def measure(where, setting, folder=None):
+    """Every noise source at one lock point.
+
+    setting holds band, vctrl, kvco (Hz/V), code and icp (A) of the lock at 8 GHz, and
+    on_time (s), the detector's reset pulse. The sources are also written to
+    noise_sources.json in the run folder, which the plot reads.
+    """
+    for key in ("band", "vctrl", "kvco", "code", "icp", "on_time"):
+        if key not in setting:
+            raise ngspice.SimulationError(f"the lock setting has no {key}")
+    sources = {"corner": where.name, "temp": where.temp, "setting": dict(setting)}
+    sources["isf"] = isf(where, setting["band"], setting["vctrl"])
+    sources["ring"] = device_noise(where, setting["band"], setting["vctrl"], sources["isf"]["cycle"])
+    sources["pump"] = pump_noise(where, setting["code"], setting["vctrl"])
+    sources["edges"] = edge_noise(where)
+    path = pathlib.Path(folder or where.folder) / "noise_sources.json"
+    path.write_text(json.dumps(sources) + "\n")
+    return sources
+
+
+def read_sources(path):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from None

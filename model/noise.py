@@ -1,0 +1,276 @@
+"""Phase noise and random jitter at the lock point, from the measured noise sources.
+
+Every figure here is an estimate: ngspice has no periodic noise analysis, so the ring's
+noise comes from its ISF and .noise at bias points through the cycle, and the ASAP7 cards
+carry no noise parameters, so BSIM-CMG's default noise parameters apply.
+"""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+BAND = (10e3, 100e6)
+OFFSETS = 801               # log-spaced offsets over the band
+REFERENCE_FLOOR_DBC = -150.0
+STAGES = 3
+NOMINAL_FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
+SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
+SOURCES = ("ring", "bias", "pump", "filter", "divider", "detector", "reference")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _vector(values, name, least=1):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{name} must be numbers") from None
+    if values.ndim != 1 or len(values) < least:
+        raise NoiseError(f"{name} needs at least {least} values in one row")
+    if not np.all(np.isfinite(values)):
+        raise NoiseError(f"{name} holds non-finite values")
+    return values
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise NoiseError(f"{name} must be finite and positive, got {value!r}")
+    return value
+
+
+# ISF
+
+def cycle_mean(phase, values):
+    """Mean over one cycle of samples at phases in cycles, wrapping round the cycle."""
+    phase = _vector(phase, "phase", 2)
+    values = _vector(values, "values", 2)
+    if phase.shape != values.shape:
+        raise NoiseError("phase and values differ in length")
+    if np.any(phase < 0) or np.any(phase >= 1):
+        raise NoiseError("phases must lie in [0, 1)")
+    order = np.argsort(phase)
+    phase, values = phase[order], values[order]
+    if np.any(np.diff(phase) <= 0):
+        raise NoiseError("phases repeat")
+    x = np.append(phase, phase[0] + 1)
+    y = np.append(values, values[0])
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def periodic(phase, values, at):
+    """Linear interpolation of samples round the cycle."""
+    phase = _vector(phase, "phase", 2)
+    values = _vector(values, "values", 2)
+    order = np.argsort(phase)
+    phase, values = phase[order], values[order]
+    x = np.concatenate([phase[-1:] - 1, phase, phase[:1] + 1])
+    y = np.concatenate([values[-1:], values, values[:1]])
+    return np.interp(np.mod(at, 1.0), x, y)
+
+
+def isf_moments(phase, gamma):
+    """Gamma_rms and Gamma_dc of ISF samples."""
+    return (math.sqrt(cycle_mean(phase, np.square(gamma))), cycle_mean(phase, gamma))
+
+
+def hajimiri(offset, gamma_rms, noise_psd, q_max):
+    """L(offset) of white current noise noise_psd (A^2/Hz) into a node: Hajimiri and Lee."""
+    offset = np.asarray(offset, dtype=float)
+    return gamma_rms ** 2 * noise_psd / (8 * math.pi ** 2 * q_max ** 2 * offset ** 2)
+
+
+def white_flicker(frequency, psd):
+    """White level and flicker coefficient of psd = white + flicker / f, fitted in ratio."""
+    frequency = _vector(frequency, "frequency", 3)
+    psd = _vector(psd, "psd", 3)
+    if frequency.shape != psd.shape or np.any(frequency <= 0) or np.any(psd <= 0):
+        raise NoiseError("a spectrum needs positive frequencies and levels of one length")
+    design = np.column_stack([1 / psd, 1 / (frequency * psd)])
+    target = np.ones(len(psd))
+    (white, flicker), *_ = np.linalg.lstsq(design, target, rcond=None)
+
+    # neither part may be negative: refit with the other alone
+    if white < 0 or flicker < 0:
+        column = 1 if white < 0 else 0
+        only = design[:, column] @ target / (design[:, column] @ design[:, column])
+        white, flicker = (0.0, only) if column else (only, 0.0)
+    return float(white), float(flicker)
+
+
+def ring_noise(offset, isf, stage):
+    """L(offset) of the ring from its ISF and one stage's cyclostationary noise current.
+
+    White noise enters through the mean of Gamma^2 times the white level at each phase,
+    flicker through the square of the mean of Gamma times the flicker amplitude (the
+    effective Gamma_dc). The three stages are taken as equal and uncorrelated.
+    """
+    gamma = _vector(isf["gamma"], "gamma", 8)
+    phase = _vector(isf["phase"], "isf phase", 8)
+    q_max = _positive(isf["q_max"], "q_max")
+    frequency = _vector(stage["frequency"], "frequency", 3)
+    psd = np.asarray(stage["current_psd"], dtype=float)
+    points = _vector(stage["phase"], "bias phase", 2)
+    if psd.shape != (len(points), len(frequency)):
+        raise NoiseError(f"current_psd has shape {psd.shape}, expected "
+                         f"{(len(points), len(frequency))}")
+    fits = np.array([white_flicker(frequency, row) for row in psd])
+    white = periodic(points, fits[:, 0], phase)
+    flicker = periodic(points, fits[:, 1], phase)
+    white_effective = cycle_mean(phase, gamma ** 2 * white)
+    flicker_effective = cycle_mean(phase, gamma * np.sqrt(flicker)) ** 2
+    offset = np.asarray(offset, dtype=float)
+    return STAGES * hajimiri(offset, 1.0, white_effective + flicker_effective / offset, q_max)
+
+
+def bias_noise(offset, bias, kvco):
+    """L(offset) of the ring's bias chain as FM noise through Kvco, from its noise
+    referred to vctrl."""
+    frequency = _vector(bias["frequency"], "frequency", 2)
+    referred = _vector(bias["bias_psd"], "bias_psd", 2)
+    if referred.shape != frequency.shape or np.any(referred <= 0) or np.any(frequency <= 0):
+        raise NoiseError("the bias spectrum needs positive levels at its frequencies")
+    offset = np.asarray(offset, dtype=float)
+    level = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(referred)))
+    return kvco ** 2 * level / (2 * offset ** 2)
+
+
+# loop shaping
+
+def edge_noise(jitter, reference):
+    """L at the reference of white edge jitter (s rms) once a reference cycle."""
+    return (2 * math.pi * reference) ** 2 * jitter ** 2 / reference
+
+
+def pump_noise(offset, pump, icp, on_time, reference):
+    """L referred to the reference of the pump's current noise, gated by the reset pulse."""
+    frequency = _vector(pump["frequency"], "frequency", 2)
+    psd = _vector(pump["current_psd"], "pump psd", 2)
+    duty = on_time * reference
+    if not 0 < duty < 1:
+        raise NoiseError(f"the pump's on-time share {duty:.3g} lies outside (0, 1)")
+    level = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(psd)))
+    return 0.5 * duty * level * (2 * math.pi / icp) ** 2
+
+
+def filter_noise(offset, r, c1, c2, kvco, temp):
+    """Free-running L of the filter resistor's 4kTR reaching vctrl, before the loop."""
+    s = 2j * math.pi * np.asarray(offset, dtype=float)
+    to_vctrl = c1 / (c1 + c2 + s * r * c1 * c2)
+    kelvin = temp + 273.15
+    return 0.5 * 4 * BOLTZMANN * kelvin * r * np.abs(to_vctrl) ** 2 * kvco ** 2 / offset ** 2
+
+
+def shaped(offset, loop, n, free):
+    """Each source at the output: oscillator sources through 1/(1+G), inputs through N H."""
+    error = np.abs(loop.error_transfer(offset)) ** 2
+    closed = n ** 2 * np.abs(loop.closed_loop(offset)) ** 2
+    return {
+        "ring": free["ring"] * error,
+        "bias": free["bias"] * error,
+        "filter": free["filter"] * error,
+        "pump": free["pump"] * closed,
+        "divider": free["divider"] * closed,
+        "detector": free["detector"] * closed,
+        "reference": free["reference"] * closed,
+    }
+
+
+def rms_jitter(offset, level, carrier):
+    """sqrt(2 integral of L) / (2 pi f0), integrated over the offsets given."""
+    offset = _vector(offset, "offset", 2)
+    level = _vector(level, "phase noise", 2)
+    if offset.shape != level.shape or np.any(np.diff(offset) <= 0):
+        raise NoiseError("offsets must rise and match the phase noise in length")
+    if np.any(level < 0):
+        raise NoiseError("phase noise must not be negative")
+    area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(offset))
+    return math.sqrt(2 * area) / (2 * math.pi * carrier)
+
+
+def largest(shares):
+    """The source with the largest share, as (name, value)."""
+    if not shares:
+        raise NoiseError("no sources")
+    values = {name: float(value) for name, value in shares.items()}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise NoiseError("shares must be finite")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def offsets(band=BAND, count=OFFSETS):
+    return np.logspace(math.log10(band[0]), math.log10(band[1]), count)
+
+
+def free_running(offset, sources, kvco, icp, on_time, r, c1, c2, temp, reference):
+    """Every source's L before the loop, oscillator sources at the output and the rest
+    at the reference input."""
+    edges = sources["edges"]
+    # the detector's reference and feedback inputs are the same inverter, so its share counts twice
+    detector = math.sqrt(2) * _positive(edges["detector"]["jitter"], "detector jitter")
+    divider = _positive(edges["divider"]["jitter"], "divider jitter")
+    flat = np.ones_like(offset)
+    return {
+        "ring": ring_noise(offset, sources["isf"], sources["ring"]),
+        "bias": bias_noise(offset, sources["ring"], kvco),
+        "filter": filter_noise(offset, r, c1, c2, kvco, temp),
+        "pump": pump_noise(offset, sources["pump"], icp, on_time, reference),
+        "divider": edge_noise(divider, reference) * flat,
+        "detector": edge_noise(detector, reference) * flat,
+        "reference": 10 ** (REFERENCE_FLOOR_DBC / 10) * flat,
+    }
+
+
+def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class=None):
+    """Random jitter at n times the reference over the band, worst of the passive spread.
+
+    sources is benches/noise.py's measure() result; its setting gives the lock's kvco,
+    icp and the detector's on_time. filter holds the nominal R, C1 and C2, which the
+    spread moves by 20% and 10%; the pump current follows rscale over R as in the linear
+    model. Returns rj_ps, each source's own jitter, the figures for the bench, the
+    passive combination used and the phase noise of every source.
+    """
+    if loop_class is None:
+        from model.linear import Loop as loop_class
+    try:
+        setting = sources["setting"]
+        kvco = _positive(setting["kvco"], "kvco")
+        icp = _positive(setting["icp"], "icp")
+        on_time = _positive(setting["on_time"], "on_time")
+        temp = float(sources["temp"])
+    except (KeyError, TypeError) as error:
+        raise NoiseError(f"the sources have no {error}") from None
+    filter = dict(NOMINAL_FILTER if filter is None else filter)
+    carrier = n * reference
+    offset = offsets()
+
+    cases = []
+    for r_spread, c_spread in SPREAD:
+        r = filter["r"] * r_spread
+        c1, c2 = filter["c1"] * c_spread, filter["c2"] * c_spread
+        pump_current = icp * rscale / r_spread
+        loop = loop_class(n, kvco, pump_current, r, c1, c2, reference=reference)
+        free = free_running(offset, sources, kvco, pump_current, on_time, r, c1, c2, temp,
+                            reference)
+        curves = shaped(offset, loop, n, free)
+        shares = {name: rms_jitter(offset, curves[name], carrier) for name in SOURCES}
+        total = math.sqrt(sum(value ** 2 for value in shares.values()))
+        cases.append(dict(rj=total, shares=shares, curves=curves, r=r_spread, c=c_spread,
+                          bandwidth=loop.bandwidth()))
+    worst = max(cases, key=lambda case: case["rj"])
+
+    figures = {"rj_ps": 1e12 * worst["rj"]}
+    figures.update({f"rj_{name}_ps": 1e12 * value for name, value in worst["shares"].items()})
+    gamma_rms, gamma_dc = isf_moments(sources["isf"]["phase"], sources["isf"]["gamma"])
+    return dict(rj=worst["rj"], rj_ps=1e12 * worst["rj"], sources=worst["shares"],
+                figures=figures, r=worst["r"], c=worst["c"], bandwidth=worst["bandwidth"],
+                largest=largest(worst["shares"])[0], gamma_rms=gamma_rms, gamma_dc=gamma_dc,
+                offset=offset, curves=worst["curves"],
+                all=[dict(r=case["r"], c=case["c"], rj_ps=1e12 * case["rj"]) for case in cases])

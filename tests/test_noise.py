@@ -1,0 +1,347 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import noise as bench
+from model import noise
+from model.noise import NoiseError
+
+# the bench imports its runner as a top-level module, so its error class is taken from there
+ngspice = bench.ngspice
+
+CASES = bench.ngspice.ROOT / "tests" / "cases"
+
+
+class FirstOrderLoop:
+    """Stand-in loop whose closed-loop transfer is a single pole at bandwidth."""
+
+    def __init__(self, bandwidth):
+        self.bandwidth_hz = bandwidth
+
+    def closed_loop(self, f):
+        return 1 / (1 + 1j * np.asarray(f) / self.bandwidth_hz)
+
+    def error_transfer(self, f):
+        ratio = 1j * np.asarray(f) / self.bandwidth_hz
+        return ratio / (1 + ratio)
+
+
+def uniform(count):
+    return np.arange(count) / count
+
+
+# ISF moments
+
+def test_sine_isf_has_rms_of_one_over_root_two_and_no_dc():
+    phase = uniform(40)
+    rms, dc = noise.isf_moments(phase, np.sin(2 * np.pi * phase))
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert dc == pytest.approx(0.0, abs=1e-12)
+
+
+def test_cosine_with_offset_gives_its_offset_as_dc():
+    phase = uniform(36)
+    rms, dc = noise.isf_moments(phase, 0.3 + np.cos(2 * np.pi * phase))
+    assert dc == pytest.approx(0.3, rel=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.09 + 0.5), rel=1e-9)
+
+
+def test_moments_do_not_depend_on_sample_order():
+    phase = uniform(30)
+    gamma = 0.2 + np.sin(2 * np.pi * phase)
+    order = np.random.default_rng(1).permutation(30)
+    assert noise.isf_moments(phase[order], gamma[order]) == pytest.approx(
+        noise.isf_moments(phase, gamma))
+
+
+def test_repeated_or_out_of_range_phases_fail():
+    with pytest.raises(NoiseError):
+        noise.cycle_mean([0.1, 0.1, 0.5], [1, 2, 3])
+    with pytest.raises(NoiseError):
+        noise.cycle_mean([0.1, 0.5, 1.2], [1, 2, 3])
+    with pytest.raises(NoiseError):
+        noise.cycle_mean([0.1, 0.5, 0.7], [1, float("nan"), 3])
+    with pytest.raises(NoiseError):
+        noise.cycle_mean([0.1, 0.5, 0.7], ["a", 2, 3])
+
+
+# phase noise of one node
+
+def test_hajimiri_on_typed_figures():
+    # 0.5^2 * 1e-22 / (8 pi^2 * (50 fC)^2 * (1 MHz)^2)
+    assert noise.hajimiri(1e6, 0.5, 1e-22, 50e-15) == pytest.approx(1.26651e-10, rel=1e-5)
+
+
+def test_hajimiri_falls_20_db_a_decade():
+    near, far = noise.hajimiri([1e6, 1e7], 0.5, 1e-22, 50e-15)
+    assert near / far == pytest.approx(100)
+
+
+def test_white_and_flicker_parts_are_recovered():
+    frequency = np.logspace(4, 8, 41)
+    white, flicker = noise.white_flicker(frequency, 3e-22 + 2e-16 / frequency)
+    assert white == pytest.approx(3e-22, rel=1e-6)
+    assert flicker == pytest.approx(2e-16, rel=1e-6)
+
+
+def test_white_spectrum_has_no_flicker():
+    frequency = np.logspace(4, 8, 41)
+    white, flicker = noise.white_flicker(frequency, np.full(41, 5e-22))
+    assert (white, flicker) == pytest.approx((5e-22, 0.0), rel=1e-9, abs=1e-30)
+
+
+def test_negative_or_short_spectra_fail():
+    with pytest.raises(NoiseError):
+        noise.white_flicker([1e4, 1e5, 1e6], [1e-22, -1e-22, 1e-22])
+    with pytest.raises(NoiseError):
+        noise.white_flicker([1e4, 1e5], [1e-22, 1e-22])
+
+
+def stage(points, white, flicker, frequency=np.logspace(4, 8, 21)):
+    return dict(phase=uniform(points).tolist(), frequency=frequency.tolist(),
+                current_psd=[(white + flicker / frequency).tolist()] * points)
+
+
+def test_ring_noise_of_steady_white_noise_is_three_stages_of_hajimiri():
+    phase = uniform(40)
+    isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15)
+    level = noise.ring_noise([1e6], isf, stage(12, 1e-22, 0.0))
+    assert level[0] == pytest.approx(3 * noise.hajimiri(1e6, 1 / math.sqrt(2), 1e-22, 50e-15),
+                                     rel=1e-3)
+
+
+def test_flicker_reaches_the_ring_only_through_gamma_dc():
+    phase = uniform(40)
+    frequency = np.logspace(4, 8, 21)
+    sine = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15)
+    offset = dict(phase=phase, gamma=0.3 + np.sin(2 * np.pi * phase), q_max=50e-15)
+    quiet = stage(12, 1e-22, 0.0, frequency)
+    loud = stage(12, 1e-22, 1e-15, frequency)
+    assert noise.ring_noise([1e5], sine, loud)[0] == pytest.approx(
+        noise.ring_noise([1e5], sine, quiet)[0], rel=1e-3)
+    extra = noise.ring_noise([1e5], offset, loud)[0] - noise.ring_noise([1e5], offset, quiet)[0]
+    assert extra == pytest.approx(3 * noise.hajimiri(1e5, 0.3, 1e-15 / 1e5, 50e-15), rel=1e-3)
+
+
+def test_noise_only_at_the_isf_zero_is_not_seen():
+    # a sine ISF is zero at phases 0 and 0.5; noise only near them gives far less
+    phase = uniform(40)
+    isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15)
+    frequency = np.logspace(4, 8, 21)
+    points = uniform(4)
+    rows = [(1e-22 if point in (0.0, 0.5) else 1e-30) * np.ones(21) for point in points]
+    at_zeros = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
+    rows = [(1e-30 if point in (0.0, 0.5) else 1e-22) * np.ones(21) for point in points]
+    at_peaks = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
+    assert noise.ring_noise([1e6], isf, at_zeros)[0] < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
+
+
+# integration and loop shaping
+
+def test_flat_phase_noise_gives_its_closed_form_jitter():
+    offset = np.linspace(1e4, 1e8, 101)
+    level = np.full(101, 1e-12)
+    expected = math.sqrt(2 * 1e-12 * (1e8 - 1e4)) / (2 * math.pi * 8e9)
+    assert noise.rms_jitter(offset, level, 8e9) == pytest.approx(expected, rel=1e-12)
+    assert noise.rms_jitter(offset, 2 * level, 8e9) == pytest.approx(math.sqrt(2) * expected,
+                                                                      rel=1e-12)
+
+
+def test_jitter_integration_fails_on_bad_input():
+    with pytest.raises(NoiseError):
+        noise.rms_jitter([1e4, 1e3], [1e-12, 1e-12], 8e9)
+    with pytest.raises(NoiseError):
+        noise.rms_jitter([1e4, 1e5], [1e-12, -1e-12], 8e9)
+    with pytest.raises(NoiseError):
+        noise.rms_jitter([1e4, 1e5, 1e6], [1e-12, 1e-12], 8e9)
+
+
+def test_white_reference_floor_through_a_one_pole_loop():
+    # N^2 L0 integrated against 1 / (1 + (f / fb)^2) is N^2 L0 fb (atan(f2/fb) - atan(f1/fb))
+    n, floor, bandwidth, reference = 32, 1e-15, 7.5e6, 250e6
+    offset = noise.offsets(count=20001)
+    free = {name: np.zeros_like(offset) for name in noise.SOURCES}
+    free["reference"] = np.full_like(offset, floor)
+    curves = noise.shaped(offset, FirstOrderLoop(bandwidth), n, free)
+    area = n ** 2 * floor * bandwidth * (math.atan(1e8 / bandwidth) - math.atan(1e4 / bandwidth))
+    expected = math.sqrt(2 * area) / (2 * math.pi * n * reference)
+    assert noise.rms_jitter(offset, curves["reference"], n * reference) == pytest.approx(
+        expected, rel=1e-4)
+    assert np.all(curves["ring"] == 0)
+
+
+def test_oscillator_noise_is_high_passed_and_inputs_low_passed():
+    offset = np.array([1e4, 1e8])
+    free = {name: np.ones(2) for name in noise.SOURCES}
+    curves = noise.shaped(offset, FirstOrderLoop(7.5e6), 32, free)
+    assert curves["ring"][0] < 1e-5 and curves["ring"][1] == pytest.approx(1, rel=0.01)
+    assert curves["pump"][0] == pytest.approx(1024, rel=1e-5) and curves["pump"][1] < 10
+
+
+def test_edge_jitter_of_one_ps_at_250_mhz():
+    # (2 pi 250 MHz)^2 (1 ps)^2 / 250 MHz = 9.87e-15, -140.1 dBc/Hz
+    assert noise.edge_noise(1e-12, 250e6) == pytest.approx(9.8696e-15, rel=1e-4)
+
+
+def test_filter_noise_at_low_offset():
+    r, c1, c2, kvco = 4.5e3, 30e-12, 1.2e-12, 5e9
+    expected = 0.5 * 4 * noise.BOLTZMANN * 298.15 * r * (c1 / (c1 + c2)) ** 2 * kvco ** 2 / 1e8
+    assert noise.filter_noise(np.array([1e4]), r, c1, c2, kvco, 25.0)[0] == pytest.approx(
+        expected, rel=1e-6)
+
+
+def test_pump_noise_scales_with_its_on_time():
+    pump = dict(frequency=[1e4, 1e8], current_psd=[1e-22, 1e-22])
+    short = noise.pump_noise(np.array([1e6]), pump, 40e-6, 40e-12, 250e6)[0]
+    long = noise.pump_noise(np.array([1e6]), pump, 40e-6, 80e-12, 250e6)[0]
+    assert long == pytest.approx(2 * short)
+    assert short == pytest.approx(0.5 * 0.01 * 1e-22 * (2 * math.pi / 40e-6) ** 2)
+    with pytest.raises(NoiseError):
+        noise.pump_noise(np.array([1e6]), pump, 40e-6, 5e-9, 250e6)
+
+
+# worst picks
+
+def test_largest_source_in_both_orders():
+    assert noise.largest({"ring": 0.9, "bias": 1.1}) == ("bias", 1.1)
+    assert noise.largest({"bias": 1.1, "ring": 0.9}) == ("bias", 1.1)
+    assert noise.largest({"bias": 0.9, "ring": 1.1}) == ("ring", 1.1)
+
+
+def test_largest_fails_on_nothing_or_nan():
+    with pytest.raises(NoiseError):
+        noise.largest({})
+    with pytest.raises(NoiseError):
+        noise.largest({"ring": float("nan")})
+
+
+def sources():
+    phase = uniform(30)
+    frequency = np.logspace(4, 8, 21)
+    return dict(
+        temp=25.0,
+        setting=dict(kvco=5e9, icp=40e-6, on_time=40e-12),
+        isf=dict(phase=phase.tolist(), gamma=np.sin(2 * np.pi * phase).tolist(), q_max=80e-15),
+        ring=dict(stage(12, 3e-22, 1e-16, frequency), bias_psd=(2e-16 + 2e-12 / frequency).tolist()),
+        pump=dict(frequency=frequency.tolist(), current_psd=[2e-22] * 21),
+        edges=dict(detector=dict(jitter=0.1e-12), divider=dict(jitter=0.07e-12)),
+    )
+
+
+class LoopForEstimate:
+    def __init__(self, n, kvco, icp, r, c1, c2, reference=250e6):
+        self.bandwidth_hz = 7.5e6 * (icp * r) / (40e-6 * 4.5e3)
+
+    closed_loop = FirstOrderLoop.closed_loop
+    error_transfer = FirstOrderLoop.error_transfer
+
+    def bandwidth(self):
+        return self.bandwidth_hz
+
+
+def test_estimate_takes_the_worst_passive_case_and_sums_the_shares():
+    result = noise.estimate(sources(), loop_class=LoopForEstimate)
+    assert result["rj_ps"] == pytest.approx(max(case["rj_ps"] for case in result["all"]))
+    assert result["rj"] == pytest.approx(math.sqrt(sum(v ** 2 for v in result["sources"].values())))
+    assert set(result["sources"]) == set(noise.SOURCES)
+    assert result["figures"]["rj_ring_ps"] == pytest.approx(1e12 * result["sources"]["ring"])
+
+
+def test_estimate_fails_without_a_setting_or_with_a_garbled_one():
+    broken = sources()
+    del broken["setting"]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
+    broken["setting"]["kvco"] = "fast"
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
+    broken["ring"]["current_psd"] = broken["ring"]["current_psd"][:5]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+
+
+# ISF extraction from a kicked edge train
+
+def kicked_run(gamma, kicks=30, period=125e-12, charge=2e-15, supply=3e-3, vdd=0.7):
+    """s1 as a sine whose phase jumps at each kick by gamma(x) charge / q_max."""
+    q_max = supply * period / 3
+    head = bench.ring.START + bench.LEAD_PERIODS * period
+    centres = head + bench.SPACING * period * np.arange(kicks)
+    time = np.arange(0, centres[-1] + 3 * period, 0.05e-12)
+    cycles = time / period
+    for centre in centres:
+        before = np.interp(centre, time, cycles) % 1.0
+        jump = gamma(before) * charge / q_max / (2 * np.pi)
+        cycles = cycles + jump * (time > centre)
+    wave = vdd / 2 + 0.3 * np.sin(2 * np.pi * cycles)
+    data = {"time": time, "v(ring_s1)": wave, "v(ring_s0)": -wave, "v(ring_pbias)": 0 * wave + 0.4,
+            "v(ring_nbias)": 0 * wave + 0.3, "i(vring)": -supply + 0 * wave}
+    return data, centres, charge, q_max
+
+
+def test_kicks_give_back_a_known_isf_with_its_sign():
+    def shape(x):
+        return 0.2 + np.cos(2 * np.pi * x)
+    data, centres, charge, q_max = kicked_run(shape)
+    result = bench.kick_response(data, centres, charge, 0.7)
+    assert result["q_max"] == pytest.approx(q_max, rel=1e-3)
+    assert result["period"] == pytest.approx(125e-12, rel=1e-6)
+    assert np.array(result["gamma"]) == pytest.approx(shape(np.array(result["phase"])), abs=0.01)
+    assert len(result["gamma"]) == 30
+
+
+def test_a_lost_crossing_fails():
+    data, centres, charge, _ = kicked_run(lambda x: 0 * x)
+    late = (data["time"] > centres[5]) & (data["time"] < centres[5] + 150e-12)
+    data["v(ring_s1)"][late] = 0.0
+    with pytest.raises(ngspice.SimulationError):
+        bench.kick_response(data, centres, charge, 0.7)
+
+
+# netlist handling and result files
+
+RING = """* a ring
+.subckt ring vctrl out vdd vss
+Na s0 out vdd vdd pmos l=40n nfin=2 $ a
+Nb s0 out vss vss nmos l=40n nfin=2 $ b
+Nc x s0 vdd vdd pmos l=40n nfin=2
+Nd out s0 vss vss nmos l=40n nfin=2
+Cs0 s0 vss {cwire}
+.ends ring
+"""
+
+
+def test_internal_nets_become_ports():
+    text = bench.exposed(RING, "ring", "ring_open", ("s0",))
+    assert text.splitlines()[0] == ".subckt ring_open vctrl out vdd vss s0"
+    assert text.splitlines()[-1] == ".ends ring_open"
+
+
+def test_a_missing_net_or_cell_fails():
+    with pytest.raises(ngspice.SimulationError):
+        bench.exposed(RING, "ring", "ring_open", ("s9",))
+    with pytest.raises(ngspice.SimulationError):
+        bench.exposed(RING, "pump", "pump_open", ("s0",))
+
+
+def test_fragment_keeps_the_devices_on_a_net_and_ties_loose_loads():
+    text = bench.fragment(RING, "ring", "s0", "piece", ("out", "vdd", "vss"))
+    lines = text.splitlines()
+    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2", "Nb s0 out vss vss nmos l=40n nfin=2"]
+    assert "Nc vdd s0 vdd vdd pmos l=40n nfin=2" in lines
+    assert "Nd out s0 vss vss nmos l=40n nfin=2" in lines
+    assert "Cs0 s0 vss {cwire}" in lines
+
+
+def test_a_noise_table_with_text_or_too_few_columns_fails():
+    with pytest.raises(ngspice.SimulationError):
+        bench.read_table(CASES / "noise_text.dat", 1)
+    with pytest.raises(ngspice.SimulationError):
+        bench.read_table(CASES / "noise_spectrum.dat", 2)
+    with pytest.raises(ngspice.SimulationError):
+        bench.read_table(CASES / "absent.dat", 1)
+    table = bench.read_table(CASES / "noise_spectrum.dat", 1)
+    assert table[0, 1] == pytest.approx(9.69969875e-11)
