@@ -173,3 +173,70 @@ def figure(name, value):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def operating_point(folder, name, body, options="reltol=1e-4", timeout=600):
+    """Run .op and return every circuit node's voltage, keyed by its name.
+
+    Nodes inside compiled device models (names holding '#') are left out, since
+    an .ic line cannot set them.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    raw = folder / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    deck = "\n".join([
+        f"* {name}",
+        body,
+        f".options {options}",
+        ".control",
+        "op",
+        "set filetype=ascii",
+        f"write {raw.name} all",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    bad = FATAL.search(text)
+    if result.returncode != 0 or bad or DONE not in text:
+        raise SimulationError(f"{name}: operating point failed, see {log}")
+    return read_operating_point(raw)
+
+
+def read_operating_point(path):
+    """Node voltages from an ASCII raw file of one operating point."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ASCII raw file") from error
+    names = [line.split() for line in lines[names_at:names_at + count]]
+    values = " ".join(lines[values_at:]).split()
+    if len(names) != count or len(values) != count + 1:
+        raise SimulationError(f"{path}: {count} variables, read {len(names)} names and "
+                              f"{len(values) - 1} values")
+    nodes = {}
+    for (_, vector, kind), value in zip(names, values[1:]):
+        number = float(value)
+        if not np.isfinite(number):
+            raise SimulationError(f"{path}: {vector} is {value}")
+        if kind == "voltage" and vector.startswith("v(") and "#" not in vector:
+            nodes[vector[2:-1].lower()] = number
+    return nodes

@@ -1,0 +1,292 @@
+"""Reference spur at 8 GHz from open-loop detector and pump runs, with threshold mismatch."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import ngspice  # noqa: E402
+from model import measure, mismatch  # noqa: E402
+from model import spur as spurs  # noqa: E402
+
+REFERENCE = 250e6
+PERIOD = 1 / REFERENCE
+EDGE = 50e-12
+SOURCE_OHMS = 100
+LEAD = 0.5e-9           # first reference edge after the operating point
+N = 32
+SEEDS = range(1, 21)
+TRIAL = 40e-12          # trial offsets sit this far either side of the expected offset
+WIDE = 120e-12          # and this far on the one retry
+MAXSTEP = 20e-12
+
+# filter values as in blocks/loop_filter.spice
+C1 = 30e-12
+C2 = 1.2e-12
+
+# loads of the next stages
+RING_GATE = 20e-15      # the ring's V-to-I gate, 256 fins at 40 nm, with wire
+TAIL_GATES = 10e-15     # the prescaler's tail gates on vbn, with wire
+
+BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump", "xfilter": "loop_filter"}
+VECTORS = ["v(vctrl)", "v(xfilter.zero)", "v(ref)", "v(fb)"]
+
+
+def ports(text, block):
+    found = re.search(rf"^\s*\.subckt\s+{block}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise ngspice.SimulationError(f"subcircuit {block} is not in the netlist")
+    return [word.lower() for word in found.group(1).split() if "=" not in word]
+
+
+def connect(text, block, nets):
+    names = ports(text, block)
+    missing = [name for name in names if name not in nets]
+    if missing:
+        raise ngspice.SimulationError(f"{block}: no net for ports {', '.join(missing)}")
+    return " ".join(nets[name] for name in names)
+
+
+def edges(first_edges, stop):
+    """PWL of a 250 MHz clock with a rising edge at each of first_edges."""
+    points = [(0.0, 0.0)]
+    for rise in first_edges:
+        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + PERIOD / 2, "vdd"),
+                   (rise + PERIOD / 2 + EDGE, 0.0)]
+    points.append((stop, 0.0))
+    return " ".join(f"{time:.12g} {value if value == 'vdd' else f'{value:g}'}"
+                    for time, value in points)
+
+
+def pwl(where, first_edges, stop):
+    return "pwl(" + edges(first_edges, stop).replace("vdd", f"{where.vdd:g}") + ")"
+
+
+# detector outputs and state while idle, with ref and fb low
+IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1,
+        "xpfd.up_arm": 1, "xpfd.up_armb": 0, "xpfd.up_stateb": 1, "xpfd.up_state": 0,
+        "xpfd.dn_arm": 1, "xpfd.dn_armb": 0, "xpfd.dn_stateb": 1, "xpfd.dn_state": 0,
+        "xpfd.reset": 0}
+OPTIONS = "method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
+
+
+def deck(where, code, offsets, names, extra, detector=True):
+    """Detector, pump, filter and bias with ref and fb edges, fb offset per cycle.
+
+    Without detector, its outputs are held at their idle levels for the
+    operating point.
+    """
+    text = where.netlist.read_text()
+    cycles = len(offsets)
+    stop = LEAD + cycles * PERIOD
+    rises = [LEAD + cycle * PERIOD for cycle in range(cycles)]
+    late = [rise + offset for rise, offset in zip(rises, offsets)]
+    bits = {f"c{index}": "vdd" if (code >> index) & 1 else "0" for index in range(4)}
+    common = {"vdd": "vdd", "vss": "0"}
+    pump = connect(text, "pump", dict(common, **bits, up="up", upb="upb", dn="dn", dnb="dnb",
+                                      hold="0", iref="iref", out="vctrl"))
+    bias = connect(text, "bias", dict(common, iref="iref", vbn="vbn"))
+    filter_ = connect(text, "loop_filter", dict(common, **{"in": "vctrl"}))
+    if detector:
+        pfd = connect(text, "pfd", dict(common, ref="ref", fb="fb", clear="0", up="up",
+                                        upb="upb", dn="dn", dnb="dnb"))
+        stage = f"xpfd {pfd} {names['xpfd']}"
+    else:
+        stage = "\n".join(f"vidle_{net} {net} 0 {IDLE[net] * where.vdd:g}"
+                          for net in ("up", "upb", "dn", "dnb"))
+    body = f"""{ngspice.includes(where)}
+{extra}
+vdd vdd 0 {where.vdd}
+
+* reference and feedback behind their source impedance
+vref ref_source 0 {pwl(where, rises, stop)}
+rref ref_source ref {SOURCE_OHMS}
+vfb fb_source 0 {pwl(where, late, stop)}
+rfb fb_source fb {SOURCE_OHMS}
+cw_ref ref 0 {{cwire}}
+cw_fb fb 0 {{cwire}}
+
+xbias {bias} {names['xbias']}
+{stage}
+xpump {pump} {names['xpump']}
+xfilter {filter_} {names['xfilter']}
+
+* next stages
+cring vctrl 0 {RING_GATE}
+ctails vbn 0 {TAIL_GATES}
+"""
+    return body, stop
+
+
+def settled(where, code, vctrl, names, extra, folder, tag):
+    """Node voltages of bias, pump and filter at the operating point, filter at vctrl.
+
+    ngspice finds no operating point for the detector's latches with both inputs
+    low, so the operating point is taken with the detector's outputs held idle,
+    and the transient starts from it with the detector's state nodes set idle.
+    """
+    body, _ = deck(where, code, [0.0], names, extra, detector=False)
+    body += f".ic v(vctrl)={vctrl} v(xfilter.zero)={vctrl}\n"
+    nodes = ngspice.operating_point(folder, f"{tag}_op", body, OPTIONS)
+    nodes.update({net: level * where.vdd for net, level in IDLE.items()})
+    nodes.update({"ref": 0.0, "fb": 0.0})
+    return nodes
+
+
+def initial(nodes):
+    names = sorted(nodes)
+    lines = []
+    for start in range(0, len(names), 8):
+        lines.append(".ic " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def capacitors(where):
+    """Filter capacitors with wire and the ring's gate, as the charge sees them."""
+    cscale, cwire = where.params["cscale"], where.params["cwire"]
+    return C1 * cscale + cwire, C2 * cscale + 2 * cwire + RING_GATE
+
+
+def window(cycle):
+    """A cycle from a quarter period before its reference edge, when the pump is quiet."""
+    start = LEAD + cycle * PERIOD - PERIOD / 4
+    return start, start + PERIOD
+
+
+def netlists(where, seed, folder):
+    if seed is None:
+        return dict(BLOCKS), ""
+    text, names = mismatch.apply(where.netlist.read_text(), BLOCKS, seed, where.params["vt_sigma"])
+    path = folder / f"mismatch_seed{seed:02d}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* threshold mismatch, seed {seed}, written by model/mismatch.py\n" + text)
+    return names, f".include {path}"
+
+
+def simulate(where, name, code, names, extra, state, offsets):
+    body, stop = deck(where, code, offsets, names, extra)
+    body += initial(state)
+    return ngspice.transient(where.folder / "spur", name, body, 1e-12, stop, VECTORS,
+                             maxstep=MAXSTEP, options=OPTIONS, uic=True)
+
+
+def charges(where, data, cycles):
+    c1, c2 = capacitors(where)
+    return [spurs.charge(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"], c1, c2,
+                         *window(cycle)) for cycle in cycles]
+
+
+def child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple=True):
+    """Static offset of the detector and pump at one code, from the loop open.
+
+    The filter starts from the operating point at vctrl. Two cycles at each of two
+    trial offsets (fb edge less ref edge) give the charge into the filter in the
+    second cycle of each, and the offset where it is zero is taken on the line
+    between them. With ripple, two more cycles at that offset give the amplitude
+    a1_v of the reference-rate component of vctrl. seed None is the circuit with
+    no mismatch.
+    """
+    begin = child_cpu()
+    tag = "nominal" if seed is None else f"seed{seed:02d}"
+    tag = f"spur_{tag}_code{code:02d}"
+    span = span or TRIAL
+    result = dict(code=code, vctrl=vctrl, seed=seed, retried=0)
+    folder = where.folder / "spur"
+    names, extra = netlists(where, seed, folder)
+    state = settled(where, code, vctrl, names, extra, folder, tag)
+    for attempt, half in enumerate((span, max(WIDE, 2 * span))):
+        trial = (expected - half, expected + half)
+        data = simulate(where, f"{tag}_trial{attempt}", code, names, extra, state,
+                        [trial[0]] * 2 + [trial[1]] * 2)
+        charge = charges(where, data, (1, 3))
+        offset = spurs.zero_charge(trial, charge)
+        result.update(trial_offsets_s=trial, charge_per_cycle_c=charge, retried=attempt)
+        if offset is not None:
+            break
+    else:
+        raise ngspice.SimulationError(
+            f"{tag}: the charge a cycle does not cross zero between {1e12 * trial[0]:.0f} "
+            f"and {1e12 * trial[1]:.0f} ps ({charge[0]:.3g} and {charge[1]:.3g} C)")
+    result.update(offset_s=offset, slope_c_per_s=(charge[1] - charge[0]) / (trial[1] - trial[0]))
+
+    if ripple:
+        data = simulate(where, f"{tag}_ripple", code, names, extra, state, [offset] * 2)
+        result["a1_v"] = spurs.fundamental(data["time"], data["v(vctrl)"], window(1)[0], PERIOD)
+        result["residual_c"] = charges(where, data, (1,))[0]
+    result["cpu_s"] = child_cpu() - begin
+    return result
+
+
+def lock_point(where):
+    """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner."""
+    import loop
+    import ring
+
+    return loop.preset(where, N, ring.tuning_curve)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=len(SEEDS),
+                        help="measure only the first few seeds (development runs)")
+    options = parser.parse_args()
+    start = child_cpu() + sum(os.times()[:2])
+    where = ngspice.corner()
+    before = child_cpu()
+
+    setting = lock_point(where)
+    kvco, code, vctrl = setting["kvco"], setting["code"], setting["vctrl"]
+    kvco_cpu = child_cpu() - before
+    print(f"# lock point at {where.name}: band {setting['band']}, vctrl {vctrl:.4f} V, "
+          f"local Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
+
+    nominal = static_offset(where, code, vctrl)
+    print(f"# nominal: offset {1e12 * nominal['offset_s']:+.2f} ps, "
+          f"A1 {1e6 * nominal['a1_v']:.2f} uV, "
+          f"{spurs.spur_dbc(kvco, nominal['a1_v'], REFERENCE):.1f} dBc, "
+          f"charge slope {1e6 * nominal['slope_c_per_s']:.2f} uA, {nominal['cpu_s']:.1f} s", flush=True)
+
+    results = []
+    for seed in list(SEEDS)[:options.seeds]:
+        result = static_offset(where, code, vctrl, seed, expected=nominal["offset_s"])
+        result["spur_dbc"] = spurs.spur_dbc(kvco, result["a1_v"], REFERENCE)
+        results.append(result)
+        print(f"# seed {seed:2d}: offset {1e12 * result['offset_s']:+.2f} ps, "
+              f"A1 {1e6 * result['a1_v']:.2f} uV, {result['spur_dbc']:.1f} dBc, "
+              f"residual {1e18 * result['residual_c']:+.1f} aC, "
+              f"{'retried, ' if result['retried'] else ''}{result['cpu_s']:.1f} s", flush=True)
+
+    offsets = np.array([result["offset_s"] for result in results])
+    worst = measure.worst([result["spur_dbc"] for result in results], key=lambda value: value)
+    worst_seed = next(result["seed"] for result in results if result["spur_dbc"] == worst)
+    print(f"# worst seed {worst_seed}", flush=True)
+    ngspice.figure("spur_dbc", worst)
+    ngspice.figure("samples", len(results))
+    ngspice.figure("worst_seed", worst_seed)
+    ngspice.figure("offset_mean_ps", 1e12 * offsets.mean())
+    ngspice.figure("offset_sigma_ps", 1e12 * offsets.std(ddof=1) if len(offsets) > 1 else 0.0)
+    ngspice.figure("offset_spread_ps", 1e12 * np.ptp(offsets))
+    ngspice.figure("nominal_offset_ps", 1e12 * nominal["offset_s"])
+    ngspice.figure("nominal_spur_dbc", spurs.spur_dbc(kvco, nominal["a1_v"], REFERENCE))
+    ngspice.figure("kvco_ghz_per_v", kvco / 1e9)
+    ngspice.figure("band", setting["band"])
+    ngspice.figure("code", code)
+    ngspice.figure("vctrl_v", vctrl)
+    ngspice.figure("kvco_cpu_s", kvco_cpu)
+    ngspice.figure("seed_cpu_s", sum(result["cpu_s"] for result in results))
+    ngspice.figure("spur_cpu_s", child_cpu() + sum(os.times()[:2]) - start)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,81 @@
+"""Charge, static offset and reference spur from open-loop detector and pump runs."""
+
+import math
+
+import numpy as np
+
+from model.measure import MeasureError, _series
+
+
+def charge(time, zero, control, c1, c2, start, stop):
+    """Charge delivered into the loop filter between start and stop.
+
+    zero is the voltage on C1 (behind the filter resistor) and control the
+    voltage on C2 (the pump's output node). The charge held by the filter is
+    c1 v(zero) + c2 v(control), so its change is what the pump delivered.
+    """
+    time, zero = _series(time, zero)
+    _, control = _series(time, control)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("charge window lies outside the waveform")
+    if c1 <= 0 or c2 <= 0:
+        raise MeasureError("filter capacitors must be positive")
+
+    def held(at):
+        return c1 * np.interp(at, time, zero) + c2 * np.interp(at, time, control)
+
+    return float(held(stop) - held(start))
+
+
+def zero_charge(offsets, charges):
+    """Offset at which the charge a cycle is zero, linear between two trials.
+
+    Returns None when the two charges have the same sign, so the zero is not
+    between the trial offsets.
+    """
+    (first, second), (q_first, q_second) = offsets, charges
+    values = np.array([first, second, q_first, q_second], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("offsets and charges must be finite")
+    if first == second:
+        raise MeasureError("the two trial offsets must differ")
+    if q_first == q_second:
+        raise MeasureError("equal charges at both offsets give no slope")
+    if q_first * q_second > 0:
+        return None
+    return float(first - q_first * (second - first) / (q_second - q_first))
+
+
+def fundamental(time, value, start, period):
+    """Amplitude of the component at 1/period over [start, start + period].
+
+    The straight line through the window's two ends is taken off first, so a
+    steady drift of the filter does not leak into the fundamental. The integral
+    runs on the simulator's own time points, so a spike a few points wide keeps
+    its area.
+    """
+    time, value = _series(time, value)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    stop = start + period
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError("Fourier window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside],
+                              [np.interp(stop, time, value)]))
+    samples = samples - (samples[0] + (samples[-1] - samples[0]) * (grid - start) / period)
+    product = samples * np.exp(-2j * np.pi * (grid - start) / period)
+    coefficient = 2 / period * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
+    return float(abs(coefficient))
+
+
+def spur_dbc(kvco, amplitude, reference):
+    """Reference sideband of narrowband FM: 20 log10(Kvco A1 / (2 fref)).
+
+    kvco in Hz/V, amplitude in V at the reference frequency.
+    """
+    for name, number in (("kvco", kvco), ("amplitude", amplitude), ("reference", reference)):
+        if not (math.isfinite(number) and number > 0):
+            raise MeasureError(f"{name} must be finite and positive, got {number}")
+    return 20 * math.log10(kvco * amplitude / (2 * reference))

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import spur
+from model.measure import MeasureError
+
+PERIOD = 4e-9
+
+
+# charge
+
+def test_charge_is_held_charge_change():
+    time = np.linspace(0, 8e-9, 801)
+    zero = 0.4 + 1e-3 * time / 8e-9          # C1 gains 1 mV
+    control = 0.4 - 2e-3 * time / 8e-9       # C2 loses 2 mV
+    charge = spur.charge(time, zero, control, 30e-12, 1.2e-12, 2e-9, 6e-9)
+    assert charge == pytest.approx(0.5 * (30e-15 - 2.4e-15), rel=1e-9)
+
+
+def test_charge_of_a_falling_filter_is_negative():
+    time = np.linspace(0, 4e-9, 11)
+    falling = np.linspace(0.5, 0.4, 11)
+    assert spur.charge(time, falling, falling, 30e-12, 1e-12, 0, 4e-9) == pytest.approx(-3.1e-12)
+
+
+def test_charge_window_outside_fails():
+    time = np.linspace(0, 4e-9, 11)
+    with pytest.raises(MeasureError):
+        spur.charge(time, time, time, 30e-12, 1e-12, 1e-9, 5e-9)
+
+
+def test_charge_of_garbled_waveform_fails():
+    time = np.linspace(0, 4e-9, 11)
+    value = np.full(11, 0.4)
+    value[3] = np.nan
+    with pytest.raises(MeasureError):
+        spur.charge(time, value, np.full(11, 0.4), 30e-12, 1e-12, 0, 4e-9)
+
+
+# zero crossing of the charge
+
+def test_zero_charge_is_interpolated():
+    assert spur.zero_charge((-20e-12, 20e-12), (-1e-15, 3e-15)) == pytest.approx(-10e-12)
+
+
+def test_zero_charge_does_not_depend_on_the_order():
+    forward = spur.zero_charge((-20e-12, 20e-12), (-1e-15, 3e-15))
+    backward = spur.zero_charge((20e-12, -20e-12), (3e-15, -1e-15))
+    assert forward == pytest.approx(backward)
+
+
+def test_negative_slope_crosses_too():
+    assert spur.zero_charge((0.0, 40e-12), (2e-15, -2e-15)) == pytest.approx(20e-12)
+
+
+def test_charge_of_one_sign_has_no_zero():
+    assert spur.zero_charge((-20e-12, 20e-12), (1e-15, 3e-15)) is None
+    assert spur.zero_charge((-20e-12, 20e-12), (-1e-15, -3e-15)) is None
+
+
+@pytest.mark.parametrize("offsets, charges", [((1e-12, 1e-12), (-1e-15, 1e-15)),
+                                              ((0.0, 1e-12), (1e-15, 1e-15)),
+                                              ((0.0, math.nan), (-1e-15, 1e-15))])
+def test_degenerate_trials_fail(offsets, charges):
+    with pytest.raises(MeasureError):
+        spur.zero_charge(offsets, charges)
+
+
+# fundamental
+
+def sine(amplitude, phase=0.3, offset=0.41, drift=0.0, points=2001, harmonic=0.0):
+    time = np.linspace(0, 2 * PERIOD, points)
+    value = (offset + amplitude * np.sin(2 * np.pi * time / PERIOD + phase)
+             + harmonic * np.sin(4 * np.pi * time / PERIOD) + drift * time / PERIOD)
+    return time, value
+
+
+def test_fundamental_of_a_sine():
+    assert spur.fundamental(*sine(1e-3), PERIOD / 2, PERIOD) == pytest.approx(1e-3, rel=1e-4)
+
+
+def test_fundamental_halves_with_the_sine():
+    full = spur.fundamental(*sine(2e-3), 0.0, PERIOD)
+    half = spur.fundamental(*sine(1e-3), 0.0, PERIOD)
+    assert full / half == pytest.approx(2.0, rel=1e-4)
+
+
+def test_drift_and_harmonic_are_taken_off():
+    time, value = sine(1e-4, drift=5e-3, harmonic=3e-4)
+    assert spur.fundamental(time, value, 0.7e-9, PERIOD) == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_fundamental_of_a_short_spike():
+    # a pulse of area S has a fundamental of 2 S / T
+    time = np.linspace(0, PERIOD, 40001)
+    value = np.where((time > 1e-9) & (time < 1.02e-9), 1e-3, 0.0)
+    assert spur.fundamental(time, value, 0.0, PERIOD) == pytest.approx(2 * 20e-15 / PERIOD, rel=0.01)
+
+
+def test_fundamental_window_outside_fails():
+    with pytest.raises(MeasureError):
+        spur.fundamental(*sine(1e-3), 1.5 * PERIOD, PERIOD)
+
+
+def test_fundamental_of_a_short_waveform_fails():
+    with pytest.raises(MeasureError):
+        spur.fundamental([0.0], [0.4], 0.0, PERIOD)
+
+
+# spur
+
+def test_spur_of_narrowband_fm():
+    # 5 GHz/V and 0.1 mV give 500 kHz deviation, beta 2e-3, sidebands at 1e-3
+    assert spur.spur_dbc(5e9, 1e-4, 250e6) == pytest.approx(-60.0)
+
+
+def test_spur_rises_six_db_for_twice_the_ripple():
+    assert spur.spur_dbc(5e9, 2e-4, 250e6) - spur.spur_dbc(5e9, 1e-4, 250e6) == pytest.approx(
+        20 * math.log10(2))
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-4), (5e9, -1e-4), (math.nan, 1e-4)])
+def test_spur_of_bad_input_fails(kvco, amplitude):
+    with pytest.raises(MeasureError):
+        spur.spur_dbc(kvco, amplitude, 250e6)
