@@ -75,14 +75,22 @@ def finite(value, name):
     return value
 
 
-def pump_entry(measured, codes, voltages):
-    """The pump's part of the blocks dict from pump_currents()."""
-    if not isinstance(measured, dict) or "up" not in measured or "dn" not in measured:
-        raise ngspice.SimulationError("pump_currents() gave no up and dn currents")
+def pump_entry(measured):
+    """The pump's part of the blocks dict from pump_currents(), whose currents are by code and vctrl."""
+    try:
+        codes = [int(code) for code in measured["codes"]]
+        voltages = [float(value) for value in measured["voltages"]]
+        tables = {side: measured[side] for side in ("up", "dn")}
+    except (KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"pump_currents() gave no {error}") from None
     shape = (len(codes), len(voltages))
-    entry = {"codes": [int(code) for code in codes], "voltages": [float(v) for v in voltages]}
-    for side in ("up", "dn"):
-        currents = np.asarray(measured[side], dtype=float)
+    entry = {"codes": codes, "voltages": voltages}
+    for side, table in tables.items():
+        try:
+            currents = np.array([[table[code][value] for value in voltages] for code in codes],
+                                dtype=float)
+        except (KeyError, TypeError, IndexError) as error:
+            raise ngspice.SimulationError(f"pump {side} current has no entry {error}") from None
         if currents.shape != shape or not np.all(np.isfinite(currents)):
             raise ngspice.SimulationError(f"pump {side} currents have shape {currents.shape}, "
                                           f"expected {shape} and finite")
@@ -161,16 +169,20 @@ def measure_blocks(where, ledger):
     curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))
-    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"),
-                                 where, used, voltages), used, voltages)
+    # pump currents inside the compliance window, the pump's own default
+    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
+    if pump["codes"] != used:
+        raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
     reset = reset_seconds(ledger.run("reset", piece("benches.blocks", "reset_delay"), where))
     divider = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
     hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
 
     # offsets at vdd/2, the middle of every band's lock range
     static_offset = piece("benches.spur", "static_offset")
-    offsets = {code: ledger.run("offset", static_offset, where, code, where.vdd / 2)
-               for code in used}
+    offsets = {}
+    for code in used:
+        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
+        offsets[code] = found["offset_s"]
     return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
 
 
@@ -263,49 +275,73 @@ def spread(scale):
 def case_note(figure, case):
     """The N, band, code and passive combination that gave a worst figure."""
     return (f"# {figure} from N = {case['n']}, band {case['band']}, code {case['code']}, "
-            f"R {spread(case['rscale'])}, C {spread(case['cscale'])}")
+            f"R {spread(case['r'])}, C {spread(case['c'])}")
 
 
 def linear_figures(ledger, blocks):
     worst = ledger.run("linear", piece("model.linear", "sweep"), blocks)
-    for figure, key, scale in (("bandwidth_min_mhz", "bandwidth_min", 1e-6),
-                               ("bandwidth_max_mhz", "bandwidth_max", 1e-6),
-                               ("phase_margin_deg", "phase_margin_min", 1.0)):
-        value, case = worst[key]
-        print(case_note(figure, case), flush=True)
-        ngspice.figure(figure, scale * value)
+    for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
+        print(case_note(figure, worst[figure]), flush=True)
+        ngspice.figure(figure, worst[figure]["value"])
+
+
+def lock_setting(blocks, n):
+    """Preset at n with the pump current and the detector's on time, as the noise runs read them."""
+    setting = preset(blocks, n, piece("model.search", "choose_band"))
+    pump = blocks["pump"]
+    row = pump["codes"].index(setting["code"])
+    up = np.interp(setting["vctrl"], pump["voltages"], pump["up"][row])
+    dn = np.interp(setting["vctrl"], pump["voltages"], pump["dn"][row])
+    setting.update(icp=float(0.5 * (up + dn)), on_time=blocks["detector"]["reset_delay"])
+    return setting
 
 
 def jitter_figures(where, ledger, blocks):
-    sources = ledger.run("noise", piece("benches.noise", "measure"), where, blocks)
-    estimate = ledger.run("noise", piece("model.noise", "estimate"), blocks, sources)
-    print("# random jitter at 8 GHz, 10 kHz to 100 MHz: an estimate from .noise and the "
-          "ring's ISF, shaped by the loop model", flush=True)
-    ngspice.figure("rj_ps", 1e12 * estimate["rj"])
-    for source, value in estimate["sources"].items():
-        ngspice.figure(f"rj_ps_{source}", 1e12 * value)
+    setting = lock_setting(blocks, 32)
+    sources = ledger.run("noise", piece("benches.noise", "measure"), where, setting)
+    estimate = ledger.run("noise", piece("model.noise", "estimate"), sources, n=32,
+                          filter=FILTER, rscale=blocks["rscale"])
+    print(f"# random jitter at 8 GHz (band {setting['band']}, code {setting['code']}), 10 kHz to "
+          f"100 MHz, worst at R {spread(estimate['r'])}, C {spread(estimate['c'])}: an estimate "
+          f"from .noise and the ring's ISF shaped by the loop model, not a transient", flush=True)
+    ngspice.figure("rj_ps", estimate["rj_ps"])
+    for name, value in estimate["figures"].items():
+        if name != "rj_ps":
+            ngspice.figure(name, value)
 
 
 # two-run loop
 
 def loop_figures(where, ledger, blocks, n, plot_path=None):
+    before = cpu_now()
     setting = preset(blocks, n, piece("model.search", "choose_band"))
+    voltages = np.asarray(blocks["voltages"])
+    near = (voltages >= 0.1) & (voltages <= blocks["vdd"] - 0.1)
+    setting.update(voltages=voltages[near], curve=np.asarray(blocks["curves"][setting["band"]])[near],
+                   source="model bench's ring curves and pump table", cpu=cpu_now() - before)
     print(f"# preset at {where.name}, N = {n}: band {setting['band']}, vctrl "
           f"{setting['vctrl']:.4f} V, local Kvco {setting['kvco'] / 1e9:.2f} GHz/V, "
           f"code {setting['code']}", flush=True)
 
-    result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting)
-    for run in ("settling", "transistor"):
-        print(f"# {run} run", flush=True)
-        for name, value in result[run].items():
-            ngspice.figure(name, value)
-    settling = result["response"]
+    result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting,
+                        figures=False)
+    runs = {"settling run (schematic detector, pump, filter and bias; behavioural oscillator "
+            "and dividers)": ("phase_error_ps", "step_ps", "settling_cpu_s", "settling_points"),
+            "transistor run (schematic, every block, ten cycles)":
+            ("fout_ghz", "power_mw", "count_error", "sign_ok", "transistor_cpu_s"),
+            "preset and divider runs": ("divider_cpu_s",)}
+    for run, names in runs.items():
+        print(f"# {run}", flush=True)
+        for name in names:
+            ngspice.figure(name, result[name])
+    settling = (result["response"]["edges"], result["response"]["errors"])
 
-    # the model starts from the step that the settling run measured at its first edge
+    # The model starts from the error that the settling run measured at its first
+    # edge. phase_step takes the feedback's lead, so the sign is turned.
     step = float(np.asarray(settling[1], dtype=float)[0])
     cycles = len(settling[0])
     model = ledger.run("edge", piece("model.edge", "phase_step"), blocks, n, setting["band"],
-                       setting["code"], setting["vctrl"], step, cycles)
+                       setting["code"], setting["vctrl"], -step, cycles)
     value, at, compared = step_error_pct(model, settling, step)
     print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
           f"worst {1e9 * at:.1f} ns after the step", flush=True)

@@ -29,9 +29,14 @@ def curves():
     return base[:, None] + 4e9 * VOLTAGES[None, :]
 
 
+PUMP_VOLTAGES = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]
+
+
 def pump(codes):
-    up = np.array([[8e-6 * code * (1 + 0.01 * v) for v in VOLTAGES] for code in codes])
-    return {"up": up, "dn": 0.99 * up}
+    """Currents by code and vctrl, as pump_currents() gives them."""
+    up = {code: {v: 8e-6 * code * (1 + 0.01 * v) for v in PUMP_VOLTAGES} for code in codes}
+    dn = {code: {v: 0.99 * value for v, value in row.items()} for code, row in up.items()}
+    return {"codes": list(codes), "voltages": PUMP_VOLTAGES, "up": up, "dn": dn}
 
 
 def pieces(missing=None):
@@ -39,13 +44,14 @@ def pieces(missing=None):
     functions = {
         ("benches.ring", "curves"): lambda where, voltages: curves(),
         ("model.pump_table", "codes"): lambda: TABLE,
-        ("benches.blocks", "pump_currents"): lambda where, codes, voltages: pump(codes),
+        ("benches.blocks", "pump_currents"): lambda where, codes: pump(codes),
         ("benches.blocks", "reset_delay"): lambda where: {"reset_ps": 31.0},
         ("benches.blocks", "divider_delay"): lambda where: 95e-12,
         ("benches.blocks", "hold_settle"):
             lambda where: {"resistance": 2.1e3, "voltage": 0.3325, "settle_s": 180e-9},
         ("benches.spur", "static_offset"):
-            lambda where, code, vctrl, seed=None: -1e-12 * (20 - 2 * code),
+            lambda where, code, vctrl, seed=None, ripple=True:
+                {"offset_s": -1e-12 * (20 - 2 * code), "cpu_s": 1.0},
     }
 
     def piece(module, name):
@@ -67,8 +73,10 @@ def test_blocks_are_assembled_from_the_measured_pieces(tmp_path, monkeypatch):
     assert np.shape(blocks["curves"]) == (16, 11)
     assert blocks["curves"][3][0] == pytest.approx(4.0e9 * 1.015 ** 3)
     assert blocks["pump"]["codes"] == [4, 5, 6, 7]
-    assert blocks["pump"]["up"][0][0] == pytest.approx(32e-6)
-    assert blocks["pump"]["dn"][3][0] == pytest.approx(0.99 * 56e-6)
+    assert blocks["pump"]["voltages"] == PUMP_VOLTAGES
+    assert blocks["pump"]["up"][0][0] == pytest.approx(32e-6 * 1.002)
+    assert blocks["pump"]["up"][0][-1] == pytest.approx(32e-6 * 1.0045)
+    assert blocks["pump"]["dn"][3][0] == pytest.approx(0.99 * 56e-6 * 1.002)
     assert blocks["detector"]["reset_delay"] == pytest.approx(31e-12)
     assert blocks["detector"]["offset"] == pytest.approx(
         {"4": -12e-12, "5": -10e-12, "6": -8e-12, "7": -6e-12})
@@ -103,10 +111,19 @@ def test_a_table_code_without_an_offset_is_refused(tmp_path):
                        {4: 1e-12, 5: 1e-12, 6: 1e-12}, 90e-12, {})
 
 
-@pytest.mark.parametrize("shape", [(4, 10), (3, 11), (11, 4)])
-def test_pump_currents_of_the_wrong_shape_are_refused(shape):
+@pytest.mark.parametrize("broken", ["code", "voltage", "side", "nan"])
+def test_pump_currents_with_a_gap_are_refused(broken):
+    measured = pump([4, 5, 6, 7])
+    if broken == "code":
+        del measured["up"][6]
+    elif broken == "voltage":
+        del measured["dn"][4][0.3]
+    elif broken == "side":
+        del measured["dn"]
+    else:
+        measured["up"][5][0.25] = float("nan")
     with pytest.raises(SimulationError):
-        bench.pump_entry({"up": np.ones(shape), "dn": np.ones(shape)}, [4, 5, 6, 7], VOLTAGES)
+        bench.pump_entry(measured)
 
 
 def test_curves_of_the_wrong_shape_are_refused(tmp_path):
@@ -234,8 +251,8 @@ def test_offsets_print_each_code_and_the_largest(tmp_path, monkeypatch, capsys):
 
 
 def test_the_worst_case_note_names_its_passives():
-    note = bench.case_note("bandwidth_min_mhz", dict(n=20, band=11, code=4, rscale=1.2,
-                                                     cscale=0.9))
+    note = bench.case_note("bandwidth_min_mhz", dict(n=20, band=11, code=4, r=1.2,
+                                                     c=0.9))
     assert note == "# bandwidth_min_mhz from N = 20, band 11, code 4, R +20%, C -10%"
 
 
