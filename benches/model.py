@@ -140,9 +140,16 @@ def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider
     }
 
 
+def checked(blocks):
+    try:
+        piece("model.blocks", "check")(blocks)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"blocks: {error}") from None
+    return blocks
+
+
 def save_blocks(blocks, path):
-    piece("model.blocks", "check")(blocks)
-    pathlib.Path(path).write_text(json.dumps(blocks, indent=1) + "\n")
+    pathlib.Path(path).write_text(json.dumps(checked(blocks), indent=1) + "\n")
 
 
 def read_blocks(path):
@@ -151,8 +158,7 @@ def read_blocks(path):
         blocks = json.loads(pathlib.Path(path).read_text())
     except (OSError, ValueError) as error:
         raise ngspice.SimulationError(f"{path}: {error}") from None
-    piece("model.blocks", "check")(blocks)
-    return blocks
+    return checked(blocks)
 
 
 # measurements
@@ -336,12 +342,11 @@ def loop_figures(where, ledger, blocks, n, plot_path=None):
             ngspice.figure(name, result[name])
     settling = (result["response"]["edges"], result["response"]["errors"])
 
-    # The model starts from the error that the settling run measured at its first
-    # edge. phase_step takes the feedback's lead, so the sign is turned.
+    # the model starts from the error that the settling run measured at its first edge
     step = float(np.asarray(settling[1], dtype=float)[0])
     cycles = len(settling[0])
     model = ledger.run("edge", piece("model.edge", "phase_step"), blocks, n, setting["band"],
-                       setting["code"], setting["vctrl"], -step, cycles)
+                       setting["code"], setting["vctrl"], step, cycles)
     value, at, compared = step_error_pct(model, settling, step)
     print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
           f"worst {1e9 * at:.1f} ns after the step", flush=True)

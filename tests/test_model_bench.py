@@ -263,3 +263,22 @@ def test_the_saved_blocks_read_back(tmp_path, monkeypatch):
     path = tmp_path / "blocks.json"
     bench.save_blocks(blocks, path)
     assert bench.read_blocks(path) == json.loads(json.dumps(blocks))
+
+
+@pytest.mark.parametrize("garble", ["short_curve", "no_table", "text_delay", "nan_current"])
+def test_a_saved_blocks_file_with_a_bad_entry_fails(tmp_path, monkeypatch, garble):
+    monkeypatch.setattr(bench, "piece", pieces())
+    blocks = bench.measure_blocks(corner(tmp_path), bench.Ledger())
+    monkeypatch.undo()
+    if garble == "short_curve":
+        blocks["curves"][7] = blocks["curves"][7][:-1]
+    elif garble == "no_table":
+        del blocks["table"]
+    elif garble == "text_delay":
+        blocks["divider_delay"] = "95 ps"
+    else:
+        blocks["pump"]["up"][2][1] = float("nan")
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(blocks))
+    with pytest.raises(SimulationError):
+        bench.read_blocks(path)
