@@ -351,16 +351,21 @@ def loop_figures(where, ledger, blocks, n, plot_path=None):
     print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
           f"worst {1e9 * at:.1f} ns after the step", flush=True)
     ngspice.figure("step_error_pct", value)
+
+    saved = dict(corner=where.name, date=time.strftime("%Y-%m-%d", time.gmtime()), n=n, step=step,
+                 model=[np.asarray(part, dtype=float).tolist() for part in model],
+                 settling=[np.asarray(part, dtype=float).tolist() for part in settling])
+    (where.folder / "step_response.json").write_text(json.dumps(saved) + "\n")
     if plot_path:
-        plot(plot_path, where, model, settling, n, step)
+        plot(plot_path, saved)
 
 
-def plot(path, where, model, settling, n, step):
+def plot(path, saved):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    model_time, model_error = response(*model, "model")
-    settle_time, settle_error = response(*settling, "settling")
+    model_time, model_error = response(*saved["model"], "model")
+    settle_time, settle_error = response(*saved["settling"], "settling")
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.plot(1e9 * settle_time, 1e12 * settle_error, ".-", ms=3, lw=0.8,
               label="settling run, schematic")
@@ -368,12 +373,22 @@ def plot(path, where, model, settling, n, step):
     axes.axhline(0, color="grey", lw=0.5)
     axes.set_xlabel("time after the step (ns)")
     axes.set_ylabel("phase error (ps)")
-    axes.set_title(f"loop bench, {where.name}, {time.strftime('%Y-%m-%d', time.gmtime())}: "
-                   f"{1e12 * step:.0f} ps step at N = {n}", fontsize=9)
+    axes.set_title(f"loop bench, {saved['corner']}, {saved['date']}: "
+                   f"{1e12 * abs(saved['step']):.0f} ps step at N = {saved['n']}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(lw=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
+
+
+def replot(folder, path):
+    """Plot the step responses that a finished loop bench run saved in its folder."""
+    source = pathlib.Path(folder) / "step_response.json"
+    try:
+        saved = json.loads(source.read_text())
+        plot(path, saved)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"{source}: {error}") from None
 
 
 def main():
@@ -381,7 +396,12 @@ def main():
     parser.add_argument("--loop", action="store_true",
                         help="go on to the two-run loop and the model's step response")
     parser.add_argument("--plot", help="with --loop, write the step responses to this PNG")
+    parser.add_argument("--replot", nargs=2, metavar=("RUN_FOLDER", "PNG"),
+                        help="plot the step responses of a finished loop bench run")
     options = parser.parse_args()
+    if options.replot:
+        replot(*options.replot)
+        return
     where = ngspice.corner()
     ledger = Ledger()
     failed = []

@@ -282,3 +282,18 @@ def test_a_saved_blocks_file_with_a_bad_entry_fails(tmp_path, monkeypatch, garbl
     path.write_text(json.dumps(blocks))
     with pytest.raises(SimulationError):
         bench.read_blocks(path)
+
+
+def test_the_step_plot_is_drawn_from_a_saved_run(tmp_path):
+    times, errors = settling()
+    saved = dict(corner="tt", date="2026-12-22", n=32, step=-205e-12,
+                 model=[(times - times[0]).tolist(), (0.9 * errors).tolist()],
+                 settling=[times.tolist(), errors.tolist()])
+    (tmp_path / "step_response.json").write_text(json.dumps(saved))
+    bench.replot(tmp_path, tmp_path / "step.png")
+    assert (tmp_path / "step.png").stat().st_size > 1000
+
+
+def test_a_run_folder_without_responses_cannot_be_plotted(tmp_path):
+    with pytest.raises(SimulationError):
+        bench.replot(tmp_path, tmp_path / "step.png")
