@@ -75,14 +75,22 @@ def finite(value, name):
     return value
 
 
-def pump_entry(measured, codes, voltages):
-    """The pump's part of the blocks dict from pump_currents()."""
-    if not isinstance(measured, dict) or "up" not in measured or "dn" not in measured:
-        raise ngspice.SimulationError("pump_currents() gave no up and dn currents")
+def pump_entry(measured):
+    """The pump's part of the blocks dict from pump_currents(), whose currents are by code and vctrl."""
+    try:
+        codes = [int(code) for code in measured["codes"]]
+        voltages = [float(value) for value in measured["voltages"]]
+        tables = {side: measured[side] for side in ("up", "dn")}
+    except (KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"pump_currents() gave no {error}") from None
     shape = (len(codes), len(voltages))
-    entry = {"codes": [int(code) for code in codes], "voltages": [float(v) for v in voltages]}
-    for side in ("up", "dn"):
-        currents = np.asarray(measured[side], dtype=float)
+    entry = {"codes": codes, "voltages": voltages}
+    for side, table in tables.items():
+        try:
+            currents = np.array([[table[code][value] for value in voltages] for code in codes],
+                                dtype=float)
+        except (KeyError, TypeError, IndexError) as error:
+            raise ngspice.SimulationError(f"pump {side} current has no entry {error}") from None
         if currents.shape != shape or not np.all(np.isfinite(currents)):
             raise ngspice.SimulationError(f"pump {side} currents have shape {currents.shape}, "
                                           f"expected {shape} and finite")
@@ -132,9 +140,16 @@ def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider
     }
 
 
+def checked(blocks):
+    try:
+        piece("model.blocks", "check")(blocks)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"blocks: {error}") from None
+    return blocks
+
+
 def save_blocks(blocks, path):
-    piece("model.blocks", "check")(blocks)
-    pathlib.Path(path).write_text(json.dumps(blocks, indent=1) + "\n")
+    pathlib.Path(path).write_text(json.dumps(checked(blocks), indent=1) + "\n")
 
 
 def read_blocks(path):
@@ -143,8 +158,7 @@ def read_blocks(path):
         blocks = json.loads(pathlib.Path(path).read_text())
     except (OSError, ValueError) as error:
         raise ngspice.SimulationError(f"{path}: {error}") from None
-    piece("model.blocks", "check")(blocks)
-    return blocks
+    return checked(blocks)
 
 
 # measurements
@@ -161,16 +175,20 @@ def measure_blocks(where, ledger):
     curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))
-    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"),
-                                 where, used, voltages), used, voltages)
+    # pump currents inside the compliance window, the pump's own default
+    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
+    if pump["codes"] != used:
+        raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
     reset = reset_seconds(ledger.run("reset", piece("benches.blocks", "reset_delay"), where))
     divider = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
     hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
 
     # offsets at vdd/2, the middle of every band's lock range
     static_offset = piece("benches.spur", "static_offset")
-    offsets = {code: ledger.run("offset", static_offset, where, code, where.vdd / 2)
-               for code in used}
+    offsets = {}
+    for code in used:
+        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
+        offsets[code] = found["offset_s"]
     return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
 
 
@@ -263,45 +281,68 @@ def spread(scale):
 def case_note(figure, case):
     """The N, band, code and passive combination that gave a worst figure."""
     return (f"# {figure} from N = {case['n']}, band {case['band']}, code {case['code']}, "
-            f"R {spread(case['rscale'])}, C {spread(case['cscale'])}")
+            f"R {spread(case['r'])}, C {spread(case['c'])}")
 
 
 def linear_figures(ledger, blocks):
     worst = ledger.run("linear", piece("model.linear", "sweep"), blocks)
-    for figure, key, scale in (("bandwidth_min_mhz", "bandwidth_min", 1e-6),
-                               ("bandwidth_max_mhz", "bandwidth_max", 1e-6),
-                               ("phase_margin_deg", "phase_margin_min", 1.0)):
-        value, case = worst[key]
-        print(case_note(figure, case), flush=True)
-        ngspice.figure(figure, scale * value)
+    for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
+        print(case_note(figure, worst[figure]), flush=True)
+        ngspice.figure(figure, worst[figure]["value"])
+
+
+def lock_setting(blocks, n):
+    """Preset at n with the pump current and the detector's on time, as the noise runs read them."""
+    setting = preset(blocks, n, piece("model.search", "choose_band"))
+    pump = blocks["pump"]
+    row = pump["codes"].index(setting["code"])
+    up = np.interp(setting["vctrl"], pump["voltages"], pump["up"][row])
+    dn = np.interp(setting["vctrl"], pump["voltages"], pump["dn"][row])
+    setting.update(icp=float(0.5 * (up + dn)), on_time=blocks["detector"]["reset_delay"])
+    return setting
 
 
 def jitter_figures(where, ledger, blocks):
-    sources = ledger.run("noise", piece("benches.noise", "measure"), where, blocks)
-    estimate = ledger.run("noise", piece("model.noise", "estimate"), blocks, sources)
-    print("# random jitter at 8 GHz, 10 kHz to 100 MHz: an estimate from .noise and the "
-          "ring's ISF, shaped by the loop model", flush=True)
-    ngspice.figure("rj_ps", 1e12 * estimate["rj"])
-    for source, value in estimate["sources"].items():
-        ngspice.figure(f"rj_ps_{source}", 1e12 * value)
+    setting = lock_setting(blocks, 32)
+    sources = ledger.run("noise", piece("benches.noise", "measure"), where, setting)
+    estimate = ledger.run("noise", piece("model.noise", "estimate"), sources, n=32,
+                          filter=FILTER, rscale=blocks["rscale"])
+    print(f"# random jitter at 8 GHz (band {setting['band']}, code {setting['code']}), 10 kHz to "
+          f"100 MHz, worst at R {spread(estimate['r'])}, C {spread(estimate['c'])}: an estimate "
+          f"from .noise and the ring's ISF shaped by the loop model, not a transient", flush=True)
+    ngspice.figure("rj_ps", estimate["rj_ps"])
+    for name, value in estimate["figures"].items():
+        if name != "rj_ps":
+            ngspice.figure(name, value)
 
 
 # two-run loop
 
 def loop_figures(where, ledger, blocks, n, plot_path=None):
+    before = cpu_now()
     setting = preset(blocks, n, piece("model.search", "choose_band"))
+    voltages = np.asarray(blocks["voltages"])
+    near = (voltages >= 0.1) & (voltages <= blocks["vdd"] - 0.1)
+    setting.update(voltages=voltages[near], curve=np.asarray(blocks["curves"][setting["band"]])[near],
+                   source="model bench's ring curves and pump table", cpu=cpu_now() - before)
     print(f"# preset at {where.name}, N = {n}: band {setting['band']}, vctrl "
           f"{setting['vctrl']:.4f} V, local Kvco {setting['kvco'] / 1e9:.2f} GHz/V, "
           f"code {setting['code']}", flush=True)
 
-    result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting)
-    for run in ("settling", "transistor"):
-        print(f"# {run} run", flush=True)
-        for name, value in result[run].items():
-            ngspice.figure(name, value)
-    settling = result["response"]
+    result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting,
+                        figures=False)
+    runs = {"settling run (schematic detector, pump, filter and bias; behavioural oscillator "
+            "and dividers)": ("phase_error_ps", "step_ps", "settling_cpu_s", "settling_points"),
+            "transistor run (schematic, every block, ten cycles)":
+            ("fout_ghz", "power_mw", "count_error", "sign_ok", "transistor_cpu_s"),
+            "preset and divider runs": ("divider_cpu_s",)}
+    for run, names in runs.items():
+        print(f"# {run}", flush=True)
+        for name in names:
+            ngspice.figure(name, result[name])
+    settling = (result["response"]["edges"], result["response"]["errors"])
 
-    # the model starts from the step that the settling run measured at its first edge
+    # the model starts from the error that the settling run measured at its first edge
     step = float(np.asarray(settling[1], dtype=float)[0])
     cycles = len(settling[0])
     model = ledger.run("edge", piece("model.edge", "phase_step"), blocks, n, setting["band"],
@@ -310,16 +351,21 @@ def loop_figures(where, ledger, blocks, n, plot_path=None):
     print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
           f"worst {1e9 * at:.1f} ns after the step", flush=True)
     ngspice.figure("step_error_pct", value)
+
+    saved = dict(corner=where.name, date=time.strftime("%Y-%m-%d", time.gmtime()), n=n, step=step,
+                 model=[np.asarray(part, dtype=float).tolist() for part in model],
+                 settling=[np.asarray(part, dtype=float).tolist() for part in settling])
+    (where.folder / "step_response.json").write_text(json.dumps(saved) + "\n")
     if plot_path:
-        plot(plot_path, where, model, settling, n, step)
+        plot(plot_path, saved)
 
 
-def plot(path, where, model, settling, n, step):
+def plot(path, saved):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    model_time, model_error = response(*model, "model")
-    settle_time, settle_error = response(*settling, "settling")
+    model_time, model_error = response(*saved["model"], "model")
+    settle_time, settle_error = response(*saved["settling"], "settling")
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.plot(1e9 * settle_time, 1e12 * settle_error, ".-", ms=3, lw=0.8,
               label="settling run, schematic")
@@ -327,12 +373,22 @@ def plot(path, where, model, settling, n, step):
     axes.axhline(0, color="grey", lw=0.5)
     axes.set_xlabel("time after the step (ns)")
     axes.set_ylabel("phase error (ps)")
-    axes.set_title(f"loop bench, {where.name}, {time.strftime('%Y-%m-%d', time.gmtime())}: "
-                   f"{1e12 * step:.0f} ps step at N = {n}", fontsize=9)
+    axes.set_title(f"loop bench, {saved['corner']}, {saved['date']}: "
+                   f"{1e12 * abs(saved['step']):.0f} ps step at N = {saved['n']}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(lw=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
+
+
+def replot(folder, path):
+    """Plot the step responses that a finished loop bench run saved in its folder."""
+    source = pathlib.Path(folder) / "step_response.json"
+    try:
+        saved = json.loads(source.read_text())
+        plot(path, saved)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"{source}: {error}") from None
 
 
 def main():
@@ -340,7 +396,12 @@ def main():
     parser.add_argument("--loop", action="store_true",
                         help="go on to the two-run loop and the model's step response")
     parser.add_argument("--plot", help="with --loop, write the step responses to this PNG")
+    parser.add_argument("--replot", nargs=2, metavar=("RUN_FOLDER", "PNG"),
+                        help="plot the step responses of a finished loop bench run")
     options = parser.parse_args()
+    if options.replot:
+        replot(*options.replot)
+        return
     where = ngspice.corner()
     ledger = Ledger()
     failed = []
