@@ -19,6 +19,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import ngspice  # noqa: E402
 import ring  # noqa: E402
+import spur  # noqa: E402
 from model import measure as edges  # noqa: E402
 
 TARGET = 8e9                # lock frequency of the estimate
@@ -34,6 +35,19 @@ EDGE_SPECTRUM = (1e5, 1e12, 5)
 EDGE_RAMP = 20e-12          # 0 to vdd ramp into the counters' output stage
 REFERENCE_EDGE = 50e-12     # the reference's own edge, behind 100 ohm
 
+# A shunt on every node helps the held decks' operating points at ss and ff; its 4kT/R
+# is ten orders below the devices' noise currents.
+SHUNT = 1e12
+
+# The held decks can warn of a singular matrix at the first Newton step, cold or hot,
+# and ngspice then completes by gmin stepping. That warning alone is not a failure here;
+# failed stepping, an abort or a missing vector still are.
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|aborted|no such (vector|file)|could not find|"
+    r"unknown (model|subckt|parameter)|gmin stepping failed|source stepping failed|"
+    r"instance line, ignored|internal error|no ac value|input not found|not available",
+    re.IGNORECASE | re.MULTILINE)
+
 
 # ngspice runs of our own, since .noise writes no time column
 
@@ -47,7 +61,7 @@ def _simulate(folder, name, netlist, control, timeout=600):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
-    deck = "\n".join([f"* {name}", netlist, ".control", "set wr_singlescale", "set wr_vecnames",
+    deck = "\n".join([f"* {name}", netlist, f".options rshunt={SHUNT:g}", ".control", "set wr_singlescale", "set wr_vecnames",
                       control, f"echo {ngspice.DONE}", ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     begin = _cpu()
@@ -62,8 +76,7 @@ def _simulate(folder, name, netlist, control, timeout=600):
     log.write_text(text)
     if result.returncode != 0:
         raise ngspice.SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
-    bad = ngspice.FATAL.search(text) or re.search(r"internal error|no ac value|input not found",
-                                                  text, re.IGNORECASE)
+    bad = FATAL.search(text)
     if bad:
         raise ngspice.SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
     if ngspice.DONE not in text:
@@ -306,23 +319,39 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
 
 # charge pump at lock
 
+def _bias_nets(text):
+    return spur.connect(text, "bias", dict(iref="iref", vbn="vbn", vdd="vdd", vss="0"))
+
+
+def _pump_nets(text, code):
+    code = int(code)
+    if not 0 <= code < 16:
+        raise ngspice.SimulationError(f"pump code {code} is outside 0 to 15")
+    nets = dict(up="up", upb="upb", dn="dn", dnb="dnb", hold="0", iref="iref", out="out",
+                vdd="vdd", vss="0")
+    nets.update({f"c{index}": "vdd" if (code >> index) & 1 else "0" for index in range(4)})
+    return spur.connect(text, "pump", nets)
+
+
 def pump_noise(where, code, vctrl):
     """Output current noise of the pump with UP and DN both on and out held at vctrl.
 
     The pump is fed by the bias block, so the reference current's noise is included.
     In lock both sources reach the filter only while the detector's reset pulse lasts,
-    which model/noise.py accounts for. Returns frequencies, the PSD (A^2/Hz), the net DC
-    current into out and the CPU.
+    which model/noise.py accounts for. Two more operating points, each with one side
+    off, give the UP and DN currents. Returns frequencies, the PSD (A^2/Hz), the net DC
+    current into out with both on, the UP and DN currents and the CPU.
     """
-    code = int(code)
-    if not 0 <= code < 16:
-        raise ngspice.SimulationError(f"pump code {code} is outside 0 to 15")
-    levels = ["vdd" if (code >> index) & 1 else "0" for index in range(4)]
+    text = _netlist_text(where)
     netlist = "\n".join([
         ngspice.includes(where),
         f"vsupply vdd 0 {where.vdd}",
-        "xbias iref vbn vdd 0 bias",
-        f"xpump vdd 0 vdd 0 {' '.join(levels)} 0 iref out vdd 0 pump",
+        f"xbias {_bias_nets(text)} bias",
+        f"xpump {_pump_nets(text, code)} pump",
+        f"vup up 0 {where.vdd}",
+        "vupb upb 0 0",
+        f"vdn dn 0 {where.vdd}",
+        "vdnb dnb 0 0",
         f"vout out 0 {vctrl} ac 1",
         "hsense sense 0 vout 1",
     ])
@@ -331,15 +360,71 @@ def pump_noise(where, code, vctrl):
         "print i(vout)",
         f"noise v(sense) vout {_spectrum_points()}",
         "wrdata pump.dat noise1.onoise_spectrum",
+        "alter vdn dc = 0",
+        f"alter vdnb dc = {where.vdd}",
+        "op",
+        "print i(vout)",
+        "alter vup dc = 0",
+        f"alter vupb dc = {where.vdd}",
+        f"alter vdn dc = {where.vdd}",
+        "alter vdnb dc = 0",
+        "op",
+        "print i(vout)",
     ])
     folder = pathlib.Path(where.folder) / "noise_pump"
     text, cpu = _simulate(folder, "pump_noise", netlist, control)
-    found = re.search(r"i\(vout\)\s*=\s*([0-9.eE+-]+)", text)
-    if not found:
-        raise ngspice.SimulationError("pump_noise: no operating point current in the log")
+    found = [float(value) for value in re.findall(r"i\(vout\)\s*=\s*([0-9.eE+-]+)", text)]
+    if len(found) != 3:
+        raise ngspice.SimulationError("pump_noise: expected three operating point currents")
+    both, up, dn = found[0], found[1], -found[2]
+    if up <= 0 or dn <= 0:
+        raise ngspice.SimulationError(f"pump_noise: UP {up:.3g} A and DN {dn:.3g} A must be positive")
     table = read_table(folder / "pump.dat", 1)
     return dict(frequency=table[:, 0].tolist(), current_psd=(table[:, 1] ** 2).tolist(),
-                dc_current=float(found.group(1)), cpu=cpu)
+                dc_current=both, up=up, dn=dn, cpu=cpu)
+
+
+def on_time(where, code, vctrl, period=1e-9):
+    """Width of the UP and DN pulses when ref and fb rise together, loaded by the pump.
+
+    In lock both pump currents reach the filter for about this long each reference cycle.
+    Three edges a side at 1 GHz, each 50 ps behind 100 ohm, from rest (the detector has
+    no clean operating point); the third pair is measured.
+    """
+    text = _netlist_text(where)
+    edge = REFERENCE_EDGE
+    wave = (f"pulse(0 {where.vdd} {0.2 * period:.4e} {edge:.4e} {edge:.4e} "
+            f"{0.5 * period - edge:.4e} {period:.4e})")
+    body = "\n".join([
+        ngspice.includes(where),
+        f"vsupply vdd 0 {where.vdd}",
+        f"vref ref_source 0 {wave}",
+        "rref ref_source ref 100",
+        f"vfb fb_source 0 {wave}",
+        "rfb fb_source fb 100",
+        "xpfd " + spur.connect(text, "pfd", dict(ref="ref", fb="fb", clear="0", up="up", upb="upb",
+                                                  dn="dn", dnb="dnb", vdd="vdd", vss="0")) + " pfd",
+        f"xbias {_bias_nets(text)} bias",
+        f"xpump {_pump_nets(text, code)} pump",
+        f"vout out 0 {vctrl}",
+    ])
+    stop = 3.2 * period
+    name = "noise_on_time"
+    data = ngspice.transient(where.folder, name, body, 1e-12, stop, ["v(up)", "v(dn)"],
+                             options="method=trap reltol=1e-4")
+    widths = []
+    for vector in ("v(up)", "v(dn)"):
+        rises = edges.crossings(data["time"], data[vector], where.vdd / 2, "rise")
+        falls = edges.crossings(data["time"], data[vector], where.vdd / 2, "fall")
+        rises = rises[rises > 2.1 * period]
+        if len(rises) != 1:
+            raise ngspice.SimulationError(f"{vector} made {len(rises)} pulses in the third cycle")
+        after = falls[falls > rises[0]]
+        if len(after) == 0:
+            raise ngspice.SimulationError(f"{vector} did not fall after its third pulse")
+        widths.append(after[0] - rises[0])
+    return dict(on_time=float(np.mean(widths)), up=float(widths[0]), dn=float(widths[1]),
+                cpu=ngspice.cpu_seconds(where.folder, name))
 
 
 # edge jitter of the detector's input and the divider's output stage
@@ -441,17 +526,25 @@ def edge_noise(where):
 def measure(where, setting, folder=None):
     """Every noise source at one lock point.
 
-    setting holds band, vctrl, kvco (Hz/V), code and icp (A) of the lock at 8 GHz, and
-    on_time (s), the detector's reset pulse. The sources are also written to
-    noise_sources.json in the run folder, which the plot reads.
+    setting holds band, vctrl, kvco (Hz/V) and the pump code of the lock at 8 GHz. It may
+    hold icp (A), the pump current, and on_time (s), the detector's pulse width in lock;
+    either is measured here when it is absent. The sources are also written to noise_sources.json in the run folder,
+    which the plot reads.
     """
-    for key in ("band", "vctrl", "kvco", "code", "icp", "on_time"):
+    for key in ("band", "vctrl", "kvco", "code"):
         if key not in setting:
             raise ngspice.SimulationError(f"the lock setting has no {key}")
-    sources = {"corner": where.name, "temp": where.temp, "setting": dict(setting)}
+    sources = {"corner": where.name, "temp": where.temp, "rscale": where.params["rscale"],
+               "setting": {key: value.tolist() if isinstance(value, np.ndarray) else value
+                           for key, value in setting.items()}}
+    if "on_time" not in setting:
+        sources["on_time"] = on_time(where, setting["code"], setting["vctrl"])
+        sources["setting"]["on_time"] = sources["on_time"]["on_time"]
     sources["isf"] = isf(where, setting["band"], setting["vctrl"])
     sources["ring"] = device_noise(where, setting["band"], setting["vctrl"], sources["isf"]["cycle"])
     sources["pump"] = pump_noise(where, setting["code"], setting["vctrl"])
+    if "icp" not in setting:
+        sources["setting"]["icp"] = 0.5 * (sources["pump"]["up"] + sources["pump"]["dn"])
     sources["edges"] = edge_noise(where)
     path = pathlib.Path(folder or where.folder) / "noise_sources.json"
     path.write_text(json.dumps(sources) + "\n")
@@ -463,3 +556,73 @@ def read_sources(path):
         return json.loads(pathlib.Path(path).read_text())
     except (OSError, ValueError) as error:
         raise ngspice.SimulationError(f"{path}: {error}") from None
+
+
+# phase noise plot from a run folder
+
+LABELS = {"ring": "ring devices", "bias": "ring bias chain", "pump": "charge pump",
+          "filter": "filter resistor", "divider": "divider output stage",
+          "detector": "detector input stages", "reference": "reference, -150 dBc/Hz floor"}
+
+
+def plot(path, result, bench, corner, date):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from model import noise as model
+
+    offset = np.asarray(result["offset"])
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    total = np.zeros_like(offset)
+    for name in model.SOURCES:
+        level = np.asarray(result["curves"][name])
+        total = total + level
+        axes.semilogx(offset, 10 * np.log10(level), lw=1.0,
+                      label=f"{LABELS[name]}, {1e12 * result['sources'][name]:.2f} ps")
+    axes.semilogx(offset, 10 * np.log10(total), "k", lw=1.6,
+                  label=f"total, {result['rj_ps']:.2f} ps rms")
+    axes.set_xlim(offset[0], offset[-1])
+    axes.set_ylim(max(-200, 10 * np.log10(total.min()) - 40), 10 * np.log10(total.max()) + 5)
+    axes.set_xlabel("offset from 8 GHz (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"{bench} bench, {corner}, {date}: phase noise at 8 GHz by source\n"
+                   f"estimate, BSIM-CMG default noise parameters; R {result['r']:.1f}, "
+                   f"C {result['c']:.1f} of nominal", fontsize=8)
+    axes.legend(fontsize=6.5, loc="lower left")
+    axes.grid(lw=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def replot(folder, path, bench="model"):
+    """Estimate and plot again from a finished run's noise_sources.json."""
+    import datetime
+
+    from model import noise as model
+
+    source = pathlib.Path(folder) / "noise_sources.json"
+    sources = read_sources(source)
+    result = model.estimate(sources, rscale=float(sources.get("rscale", 1.0)))
+    date = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
+    plot(path, result, bench, sources["corner"], date.strftime("%Y-%m-%d"))
+    return result
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="phase noise by source from a run folder")
+    parser.add_argument("folder", help="run folder holding noise_sources.json")
+    parser.add_argument("png")
+    parser.add_argument("--bench", default="model")
+    options = parser.parse_args()
+    try:
+        result = replot(options.folder, options.png, options.bench)
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"noise plot: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()
