@@ -28,9 +28,11 @@ SPACING = 3.618             # periods between kicks; the fraction walks the phas
 KICK_CHARGE = 2e-15         # about 2% of the node's swing charge at 8 GHz
 KICK_WIDTH = 3e-12          # flat top; 1 ps ramps each side
 SETTLE_PERIODS = 1.5        # edges this soon after a kick are left out of the fit
+LEAD_EDGES = 3              # unkicked edges fitted before the first kick
 LEAD_PERIODS = 10           # start-up before the first kick
 POINTS = 12                 # bias points through the cycle for .noise
 SPECTRUM = (1e4, 1e8, 10)   # start, stop, points a decade
+STAGE_TOP = 4 * TARGET      # the stage's spectrum runs on past the fundamental
 EDGE_SPECTRUM = (1e5, 1e12, 5)
 EDGE_RAMP = 20e-12          # 0 to vdd ramp into the counters' output stage
 REFERENCE_EDGE = 50e-12     # the reference's own edge, behind 100 ohm
@@ -186,7 +188,8 @@ def kick_response(data, centres, charge, vdd):
     """ISF samples from the kicked run's s1 crossings; see isf()."""
     time = data["time"]
     rises = edges.crossings(time, data["v(ring_s1)"], vdd / 2, "rise")
-    rises = rises[rises > centres[0] - 6 * (centres[1] - centres[0]) / SPACING]
+    period = (centres[1] - centres[0]) / SPACING
+    rises = rises[rises > centres[0] - (LEAD_EDGES + 0.5) * period]
     if len(rises) < 8:
         raise ngspice.SimulationError("the ring did not run before the kicks")
     spans = np.diff(rises)
@@ -194,23 +197,29 @@ def kick_response(data, centres, charge, vdd):
     if np.any(np.abs(spans / typical - 1) > 0.2):
         raise ngspice.SimulationError("a kick added or lost an s1 crossing")
 
-    # edge n = t0 + n T + sum of the shifts of the kicks before it
+    # edge n = t0 + n T + d n^2 + sum of the shifts of the kicks before it. The ring's
+    # period still creeps by about 20 fs over the run at ss (slow bias and bank nodes), and
+    # the quadratic term keeps that drift out of the shifts.
+    # a crossing during a kick's current counts as after it, and is left out
     index = np.arange(len(rises))
-    after = rises[:, None] > centres[None, :]
-    settling = np.any((rises[:, None] > centres[None, :])
-                      & (rises[:, None] < centres[None, :] + SETTLE_PERIODS * typical), axis=1)
+    begins = centres - KICK_WIDTH / 2 - 1e-12
+    after = rises[:, None] > begins[None, :]
+    settling = np.any(after & (rises[:, None] < centres[None, :] + SETTLE_PERIODS * typical),
+                      axis=1)
     keep = ~settling
-    design = np.column_stack([np.ones(len(rises)), index, after.astype(float)])[keep]
+    design = np.column_stack([np.ones(len(rises)), index, index ** 2,
+                              after.astype(float)])[keep]
     counted = after[keep].sum(axis=0)
     if np.any(np.diff(np.concatenate(([0], counted))) == 0) or counted[-1] == 0:
         raise ngspice.SimulationError("a kick has no settled edge after it")
     solution, *_ = np.linalg.lstsq(design, rises[keep], rcond=None)
-    start, period, shifts = solution[0], solution[1], solution[2:]
+    start, period, drift, shifts = solution[0], solution[1], solution[2], solution[3:]
     residual = rises[keep] - design @ solution
 
     # phase of each kick on the unkicked time line
     cumulative = np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
-    phase = np.mod((centres - start - cumulative) / period, 1.0)
+    cycles = (centres - start - cumulative) / period
+    phase = np.mod(cycles - drift * cycles ** 2 / period, 1.0)
 
     # one cycle before the first kick, from an s1 rising crossing
     first = rises[rises < centres[0] - period]
@@ -243,9 +252,9 @@ def _bias_points(cycle, points):
     return grid, values, {port: float(np.mean(cycle[port])) for port in ("pbias", "nbias")}
 
 
-def _spectrum_points():
-    start, stop, per_decade = SPECTRUM
-    return f"dec {per_decade} {start:g} {stop:g}"
+def _spectrum_points(stop=None):
+    start, top, per_decade = SPECTRUM
+    return f"dec {per_decade} {start:g} {stop or top:g}"
 
 
 def device_noise(where, band, vctrl, cycle, points=POINTS):
@@ -257,8 +266,10 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     the ring with its tail gates free. Its noise is referred to vctrl on each side, and
     the PMOS and NMOS tail gates are summed with half of each side's weight, since each
     side sets half the period, so that a device common to both sides adds coherently.
-    Returns the phases, frequencies, the stage's current PSD (A^2/Hz, one row a phase),
-    the bias chain's vctrl-referred PSD (V^2/Hz; summed, and each side alone) and the CPU.
+    The stage's spectrum runs past the fundamental, since white noise near the harmonics
+    is what the ISF turns into phase. Returns the phases, frequencies, the stage's current
+    PSD (A^2/Hz, one row a phase), the bias chain's frequencies and vctrl-referred PSD
+    (V^2/Hz; summed, and each side alone) and the CPU.
     """
     grid, values, bias = _bias_points(cycle, points)
     bits = " ".join(_bits(band))
@@ -288,7 +299,7 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     for index in range(points):
         control += [f"alter vs0 dc = {values['s0'][index]:.6f}",
                     f"alter vs1 dc = {values['s1'][index]:.6f}",
-                    f"noise v(sense) vs0 {_spectrum_points()}",
+                    f"noise v(sense) vs0 {_spectrum_points(STAGE_TOP)}",
                     f"wrdata stage{index:02d}.dat noise{2 * index + 1}.onoise_spectrum"]
     for side, plot in (("pbias", 2 * points + 1), ("nbias", 2 * points + 3)):
         control += [f"noise v(bias_{side}) vcontrol_bias {_spectrum_points()}",
@@ -309,10 +320,11 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     stage = [read_table(folder / f"stage{index:02d}.dat", 1) for index in range(points)]
     frequency = stage[0][:, 0]
     current = np.array([table[:, 1] ** 2 for table in stage])
+    bias_frequency = read_table(folder / "bias.dat", 1)[:, 0]
     sides = {side: read_table(folder / f"bias{'_' if side else ''}{side}.dat", 1)[:, 1] ** 2
              for side in ("pbias", "nbias", "")}
     return dict(phase=grid.tolist(), frequency=frequency.tolist(), current_psd=current.tolist(),
-                bias_psd=sides[""].tolist(), bias_psd_p=sides["pbias"].tolist(),
+                bias_frequency=bias_frequency.tolist(), bias_psd=sides[""].tolist(), bias_psd_p=sides["pbias"].tolist(),
                 bias_psd_n=sides["nbias"].tolist(),
                 bias_voltages=bias, cpu=cpu)
 
@@ -585,16 +597,16 @@ def plot(path, result, bench, corner, date):
     axes.set_ylim(max(-200, 10 * np.log10(total.min()) - 40), 10 * np.log10(total.max()) + 5)
     axes.set_xlabel("offset from 8 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"{bench} bench, {corner}, {date}: phase noise at 8 GHz by source\n"
-                   f"estimate, BSIM-CMG default noise parameters; R {result['r']:.1f}, "
-                   f"C {result['c']:.1f} of nominal", fontsize=8)
+    axes.set_title(f"{bench}, {corner}, {date}: phase noise at 8 GHz by source\n"
+                   f"estimate, BSIM-CMG default noise parameters; R {100 * (result['r'] - 1):+.0f}%, "
+                   f"C {100 * (result['c'] - 1):+.0f}%", fontsize=8)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(lw=0.3, which="both")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
-def replot(folder, path, bench="model"):
+def replot(folder, path, bench="model bench"):
     """Estimate and plot again from a finished run's noise_sources.json."""
     import datetime
 
@@ -613,7 +625,7 @@ def main():
     parser = argparse.ArgumentParser(description="phase noise by source from a run folder")
     parser.add_argument("folder", help="run folder holding noise_sources.json")
     parser.add_argument("png")
-    parser.add_argument("--bench", default="model")
+    parser.add_argument("--bench", default="model bench", help="the run, for the title")
     options = parser.parse_args()
     try:
         result = replot(options.folder, options.png, options.bench)

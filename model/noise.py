@@ -109,7 +109,10 @@ def ring_noise(offset, isf, stage):
 
     White noise enters through the mean of Gamma^2 times the white level at each phase,
     flicker through the square of the mean of Gamma times the flicker amplitude (the
-    effective Gamma_dc). The three stages are taken as equal and uncorrelated.
+    effective Gamma_dc). White noise reaches the phase near the oscillation's harmonics,
+    so its level is read at the fundamental where the spectrum reaches it, and from the
+    fit over the band otherwise. The flicker part is fitted over the band. The three
+    stages are taken as equal and uncorrelated.
     """
     gamma = _vector(isf["gamma"], "gamma", 8)
     phase = _vector(isf["phase"], "isf phase", 8)
@@ -120,7 +123,15 @@ def ring_noise(offset, isf, stage):
     if psd.shape != (len(points), len(frequency)):
         raise NoiseError(f"current_psd has shape {psd.shape}, expected "
                          f"{(len(points), len(frequency))}")
-    fits = np.array([white_flicker(frequency, row) for row in psd])
+    band = frequency <= BAND[1] * (1 + 1e-9)
+    fits = np.array([white_flicker(frequency[band], row[band]) for row in psd])
+    period = isf.get("period")
+    fundamental = math.inf if period is None else 1 / _positive(period, "period")
+    if fundamental <= BAND[1]:
+        raise NoiseError(f"a period of {period!r} s puts the fundamental inside the band")
+    if frequency.max() >= fundamental and np.all(psd > 0):
+        fits[:, 0] = [np.exp(np.interp(math.log(fundamental), np.log(frequency), np.log(row)))
+                      for row in psd]
     white = periodic(points, fits[:, 0], phase)
     flicker = periodic(points, fits[:, 1], phase)
     white_effective = cycle_mean(phase, gamma ** 2 * white)
@@ -132,7 +143,7 @@ def ring_noise(offset, isf, stage):
 def bias_noise(offset, bias, kvco):
     """L(offset) of the ring's bias chain as FM noise through Kvco, from its noise
     referred to vctrl."""
-    frequency = _vector(bias["frequency"], "frequency", 2)
+    frequency = _vector(bias["bias_frequency"], "bias_frequency", 2)
     referred = _vector(bias["bias_psd"], "bias_psd", 2)
     if referred.shape != frequency.shape or np.any(referred <= 0) or np.any(frequency <= 0):
         raise NoiseError("the bias spectrum needs positive levels at its frequencies")

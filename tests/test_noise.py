@@ -124,6 +124,19 @@ def test_flicker_reaches_the_ring_only_through_gamma_dc():
     assert extra == pytest.approx(3 * noise.hajimiri(1e5, 0.3, 1e-15 / 1e5, 50e-15), rel=1e-3)
 
 
+def test_white_level_is_read_at_the_fundamental_when_the_spectrum_reaches_it():
+    phase = uniform(40)
+    isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15, period=125e-12)
+    frequency = np.logspace(4, 10.5, 66)
+    rising = 1e-22 * (1 + (frequency / 8e9) ** 2)
+    wide = dict(phase=[0.0, 0.5], frequency=frequency.tolist(), current_psd=[rising.tolist()] * 2)
+    level = noise.ring_noise([1e6], isf, wide)[0]
+    assert level == pytest.approx(3 * noise.hajimiri(1e6, 1 / math.sqrt(2), 2e-22, 50e-15),
+                                  rel=0.02)
+    narrow = dict(wide, frequency=frequency[:41].tolist(), current_psd=[rising[:41].tolist()] * 2)
+    assert noise.ring_noise([1e6], isf, narrow)[0] == pytest.approx(level / 2, rel=0.02)
+
+
 def test_noise_only_at_the_isf_zero_is_not_seen():
     # a sine ISF is zero at phases 0 and 0.5; noise only near them gives far less
     phase = uniform(40)
@@ -223,7 +236,8 @@ def sources():
         temp=25.0,
         setting=dict(kvco=5e9, icp=40e-6, on_time=40e-12),
         isf=dict(phase=phase.tolist(), gamma=np.sin(2 * np.pi * phase).tolist(), q_max=80e-15),
-        ring=dict(stage(12, 3e-22, 1e-16, frequency), bias_psd=(2e-16 + 2e-12 / frequency).tolist()),
+        ring=dict(stage(12, 3e-22, 1e-16, frequency), bias_frequency=frequency.tolist(),
+                  bias_psd=(2e-16 + 2e-12 / frequency).tolist()),
         pump=dict(frequency=frequency.tolist(), current_psd=[2e-22] * 21),
         edges=dict(detector=dict(jitter=0.1e-12), divider=dict(jitter=0.07e-12)),
     )
