@@ -547,8 +547,7 @@ def measure(where, setting, folder=None):
         if key not in setting:
             raise ngspice.SimulationError(f"the lock setting has no {key}")
     sources = {"corner": where.name, "temp": where.temp, "rscale": where.params["rscale"],
-               "setting": {key: value.tolist() if isinstance(value, np.ndarray) else value
-                           for key, value in setting.items()}}
+               "setting": dict(setting)}
     if "on_time" not in setting:
         sources["on_time"] = on_time(where, setting["code"], setting["vctrl"])
         sources["setting"]["on_time"] = sources["on_time"]["on_time"]
@@ -559,8 +558,16 @@ def measure(where, setting, folder=None):
         sources["setting"]["icp"] = 0.5 * (sources["pump"]["up"] + sources["pump"]["dn"])
     sources["edges"] = edge_noise(where)
     path = pathlib.Path(folder or where.folder) / "noise_sources.json"
-    path.write_text(json.dumps(sources) + "\n")
+    path.write_text(json.dumps(sources, default=_plain) + "\n")
     return sources
+
+
+def _plain(value):
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} is not written to noise_sources.json")
 
 
 def read_sources(path):

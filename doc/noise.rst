@@ -1,0 +1,118 @@
+Random jitter estimate
+======================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of Gismon is an estimate. We build it from simulated sensitivities and device noise at the lock point, shape every source by the linear loop model and integrate from 10 kHz to 100 MHz at 8 GHz. The ASAP7 cards carry no noise parameters, so every figure on this page uses BSIM-CMG's default noise parameters. The jitter of a noiseless transient (``dj_pp_ps`` of the loop bench) is deterministic jitter and never enters this estimate.
+
+The runs are in ``benches/noise.py`` and the arithmetic is in ``model/noise.py``. The model bench calls ``measure(where, setting)`` at each corner with the lock at N = 32 and then ``estimate(sources, n=32, filter=..., rscale=...)``.
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Run
+     - Model
+   * - ring devices
+     - One transient of the ring with the ring bench's splitter, buffer and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency.
+     - Hajimiri and Lee with the cyclostationary ISF. White noise enters as the cycle mean of Γ² times the white level at each phase, read at the fundamental. Flicker, fitted over the band, enters as the square of the cycle mean of Γ times the flicker amplitude (the effective Γ_dc). The three stages are equal and uncorrelated, so the node's L is tripled.
+   * - ring bias chain
+     - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (Nvi, Rvi, the PMOS diode, Nstand and Rstand) adds coherently.
+     - FM noise through the local Kvco, L = Kvco² S_v / (2 f²), then the error transfer.
+   * - charge pump
+     - ``.noise`` of the pump and bias block with UP and DN both on and out held at the lock vctrl. Two more operating points give the UP and DN currents.
+     - Both currents reach the filter only for the detector's pulse width in lock, so the PSD is scaled by that pulse width over the reference period. It is referred to the input through 2π/Icp and shaped by N·H.
+   * - filter resistor
+     - none
+     - 4kTR at the corner's temperature, through C1/(C1 + C2 + sRC1C2) to vctrl, through Kvco to phase and through the error transfer.
+   * - detector input stages
+     - The reference input inverter of the PFD held with its output at vdd/2, rms output noise integrated to 1 THz, over the slope of its output edge for a 50 ps reference edge behind 100 Ω.
+     - White edge jitter once a reference cycle, counted twice (the fb input stage is the same inverter), through N·H.
+   * - divider output stage
+     - The same method on the counters' fb inverter, loaded by the PFD's fb input and the swallow gate, driven by a 20 ps ramp.
+     - As the detector.
+   * - reference
+     - none (the specification gives no reference noise)
+     - A −150 dBc/Hz floor through N·H.
+
+The rms-noise-over-slope method overstates an inverter's edge jitter, since the output spends only part of its noise settling time near the threshold. It leaves out the prescaler, the converter and the retiming flip-flop. Both stages come out below 0.1 ps of output jitter, so neither simplification moves the total.
+
+The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.385 and 2.393 and Γ_dc of 0.097, 0.089 and 0.083, with fit residuals under 1 fs.
+
+Every source is computed for the four combinations of R ±20% and C ±10% around the nominal filter, with the pump current moved by rscale over R as in the linear model, and the worst combination is printed. At every corner that is R +20%, C +10%.
+
+Results
+-------
+
+Scratch runs on 2026-12-22, with the corner settings of the locked file and the block netlists of this branch, at the lock preset that the loop bench chose in the first loop (band, vctrl and local Kvco of the design notes). The pump current and the detector's pulse width were measured in the same run. Model, from schematic noise runs, BSIM-CMG default noise parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock point (band, vctrl, Kvco, code)
+     - 4, 0.412 V, 5.49 GHz/V, 5
+     - 1, 0.306 V, 5.89 GHz/V, 5
+     - 6, 0.323 V, 4.76 GHz/V, 6
+   * - Icp, pulse width in lock
+     - 41.6 µA, 37.2 ps
+     - 32.6 µA, 48.4 ps
+     - 63.7 µA, 30.6 ps
+   * - Γ_rms, Γ_dc (q_max)
+     - 2.39, 0.089 (170 fC)
+     - 2.38, 0.089 (117 fC)
+     - 2.01, 0.001 (219 fC)
+   * - rj_ps (worst passive case)
+     - 1.61
+     - 2.03
+     - 1.15
+   * - rj_ring_ps
+     - 0.95
+     - 1.27
+     - 0.63
+   * - rj_bias_ps
+     - 1.05
+     - 1.31
+     - 0.72
+   * - rj_pump_ps
+     - 0.45
+     - 0.46
+     - 0.43
+   * - rj_filter_ps
+     - 0.59
+     - 0.73
+     - 0.44
+   * - rj_detector_ps
+     - 0.04
+     - 0.07
+     - 0.03
+   * - rj_divider_ps
+     - 0.02
+     - 0.03
+     - 0.01
+   * - rj_reference_ps
+     - 0.09
+     - 0.09
+     - 0.09
+   * - CPU: kick transient, ring .noise, pump .noise, edge runs, pulse width (s)
+     - 20.4, 1.6, 1.5, 0.5, 6.0
+     - 17.1, 1.8, 2.1, 0.9, 9.8
+     - 14.9, 1.6, 1.2, 0.6, 6.4
+
+The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. The NMOS half (Npmirror and Nndiode) carries about two thirds of it.
+
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. A chain at two or three times its present current with a mirror ratio cut to match keeps Kvco and lowers the chain's share by about the square root of that factor, for a few hundred µW. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made, since the ring bench's rows depend on the ring as it is.
+
+Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
+
+Notes on the runs
+-----------------
+
+- KLU breaks ``.noise``, so the noise decks use ngspice's default sparse solver.
+- ``.noise`` with an output on a node inside a subcircuit stops ngspice with an internal error, so the ring and the PFD are copied from the netlist with the wanted internal nets added as ports (``exposed()`` and ``fragment()``).
+- The held decks can warn of a singular matrix at their first Newton step at ss and ff, and ngspice completes by gmin stepping. The noise runs read that warning alone as no failure, and a shunt of 1 TΩ on every node (4kT/R ten orders below the devices) helps the operating points. Failed stepping, an abort or a missing vector still fail the run.
+- The model bench is not yet able to run at this point (its ring curves, pump table and block runs are not on the branch), so the figures above come from the noise functions run under signoff's corner settings by hand, not from ``signoff sim``.
