@@ -1,7 +1,9 @@
 """Ring oscillator tuning curves for every band, measured at the buffer output."""
 
 import argparse
+import datetime
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -15,50 +17,100 @@ from model import measure  # noqa: E402
 BANDS = 16
 POINTS = 5              # vctrl points a band inside the window
 MARGIN = 0.2            # the window runs from 0.2 V to vdd - 0.2 V
-CYCLES = 20             # cycles counted in each vctrl step
-LEAST = 20              # a step that shows fewer is run again, longer
-START = 0.3e-9          # start-up from rest at the head of each run
-WAKE = 5                # periods of the first step left out while the ring starts
-SETTLE = 0.1e-9         # after each vctrl step, plus one period
-TARGET = 8e9            # where the power is taken
-ATTEMPTS = 3
+CYCLES = 5              # cycles counted in each step at the planned period
+LEAST = 4               # a step that shows fewer fails
+SETTLE = 2              # periods left out after each change
+SETTLE_TIME = 150e-12   # plus the control node and the tail mirrors
+START = 2.2e-9          # bias start-up and the ring starting from rest
+EDGE = 20e-12           # band bits and vctrl
+STEPS_A_CYCLE = 50
+LONGEST_STEP = 3e-12
+# ngspice keeps one maximum step for a whole transient, so the truncation error control sets
+# the step in each band, with chgtol lowered from 1e-14 to give about 50 to 70 steps a cycle
+OPTIONS = "method=trap reltol=1e-4 chgtol=1e-15 klu"
+TARGET = 8e9            # where the power and skew are taken
 
 
 def window(where, points=POINTS):
     return np.linspace(MARGIN, where.vdd - MARGIN, points)
 
 
-def guess(band):
-    """A period no shorter than the band's at the slow corner."""
-    return 140e-12 * (1 + 0.17 * band)
+def planned_period(band, vctrl):
+    """A period no shorter than the band's at the slow corner, longer below the window."""
+    period = 130e-12 * (1 + 0.16 * band)
+    return period * 1.12 if vctrl < MARGIN else period
 
 
-def deck(where, band, vctrl_points, head, hold):
-    bits = ["vdd" if (band >> index) & 1 else "0" for index in range(4)]
-    ramp = 10e-12
-    points = [(0.0, vctrl_points[0])]
-    for index, value in enumerate(vctrl_points[1:], start=1):
-        edge = head + index * hold
-        points += [(edge, vctrl_points[index - 1]), (edge + ramp, value)]
-    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-    return f"""{ngspice.includes(where)}
+def order(bands, voltages):
+    """(band, vctrl) steps, the voltages up and down in turn, so a band changes at a fixed vctrl."""
+    plan = []
+    for index, band in enumerate(bands):
+        sweep = list(voltages) if index % 2 == 0 else list(voltages)[::-1]
+        plan += [(band, float(vctrl)) for vctrl in sweep]
+    return plan
+
+
+def schedule(plan, vdd):
+    """Start, first counted time and end of every step."""
+    steps = []
+    begin = START
+    for band, vctrl in plan:
+        period = planned_period(band, vctrl)
+        first = begin + SETTLE_TIME + SETTLE * period
+        end = first + CYCLES * period
+        steps.append((begin, first, end))
+        begin = end
+    return steps
+
+
+def sources(plan, steps, vdd):
+    """PWL text for vctrl and the four band bits."""
+    levels = {"vctrl": [vctrl for _, vctrl in plan]}
+    for bit in range(4):
+        levels[f"b{bit}"] = [vdd if (band >> bit) & 1 else 0.0 for band, _ in plan]
+    text = {}
+    for name, values in levels.items():
+        points = [(0.0, values[0])]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                edge = steps[index][0]
+                points += [(edge, values[index - 1]), (edge + EDGE, values[index])]
+        text[name] = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    return text
+
+
+def deck(where, plan, steps):
+    pwl = sources(plan, steps, where.vdd)
+    return f"""{ngspice.includes(where, "prescaler")}
 vring vdd 0 {where.vdd}
 vbuffer buffer_vdd 0 {where.vdd}
+vdivider divider_vdd 0 {where.vdd}
 vserial serial_vdd 0 {where.vdd}
 
 * vctrl through a source resistance onto the loop filter's high-frequency capacitor
-vcontrol control 0 pwl({pwl})
+vcontrol control 0 {pwl["vctrl"]}
 rcontrol control vctrl 25
 cfilter vctrl 0 {{1.2p*cscale}}
 
-xring vctrl {" ".join(bits)} ring_out vdd 0 ring
+* band bits as from the logic's register outputs
+{chr(10).join(f"vband{bit} band{bit} 0 {pwl[f'b{bit}']}" for bit in range(4))}
+{chr(10).join(f"rband{bit} band{bit} b{bit} 100" for bit in range(4))}
+
+xring vctrl b0 b1 b2 b3 ring_out vdd 0 ring
 xsplitter ring_out clkp clkn vdd 0 splitter
 xbuffer clkp clkout buffer_vdd 0 buffer
 
-* Each prescaler clock input is estimated as four CML clock-pair gates plus wire, 3 fF,
-* until the prescaler exists.
-cprescaler_ckp clkp 0 3f
-cprescaler_ckn clkn 0 3f
+* prescaler on its own supply, dividing by 3, with its bias and converter
+xbias iref vbn divider_vdd 0 bias
+Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
+Cpump iref 0 {{0.2p*cscale}}
+vmodulus modulus 0 0
+rmodulus modulus mc 1k
+xprescaler clkp clkn mc pre_p pre_n vbn divider_vdd 0 prescaler
+xconverter pre_p pre_n pre_ck divider_vdd 0 cml2cmos
+Ncounter_n counter_in pre_ck 0 0 nmos_lvt l=20n nfin=4 $ as the counters' clock input
+Ncounter_p counter_in pre_ck divider_vdd divider_vdd pmos_lvt l=20n nfin=4 $ as the counters' clock input
+Ccounter pre_ck 0 5f
 
 * serializer input on its own supply
 Nserial_n serial_in clkout 0 0 nmos_rvt l=20n nfin=16
@@ -71,73 +123,92 @@ cserial_out serial_in 0 1f
 VECTORS = ["v(clkout)", "v(clkp)", "v(clkn)", "i(vring)", "i(vbuffer)"]
 
 
-def steps(where, band, vctrl_points, period):
-    """One transient with vctrl stepped, and the frequency, powers and skew of each step."""
-    vctrl_points = [float(value) for value in vctrl_points]
-    if not vctrl_points:
-        raise ngspice.SimulationError("no vctrl points")
-    name = f"ring_band{band:02d}"
-    for attempt in range(ATTEMPTS):
-        head = START + WAKE * period
-        hold = SETTLE + (CYCLES + 2) * period
-        stop = head + len(vctrl_points) * hold
-        data = ngspice.transient(where.folder, name, deck(where, band, vctrl_points, head, hold),
-                                 1e-12, stop, VECTORS, options="method=trap reltol=1e-4 klu")
-        result = judge(where, data, len(vctrl_points), head, hold, period)
-        if result is not None:
-            result["cpu"] = ngspice.cpu_seconds(where.folder, name)
-            return result
-        rise = measure.crossings(data["time"], data["v(clkout)"], where.vdd / 2, "rise")
-        if len(rise) < 3:
-            raise ngspice.SimulationError(f"band {band}: the ring did not start")
-        period = 1.2 * np.max(measure.periods(rise[1:]))
-    raise ngspice.SimulationError(f"band {band}: under {LEAST} cycles a step after {ATTEMPTS} runs")
+def maximum_step(plan):
+    fastest = min(planned_period(band, vctrl) for band, vctrl in plan)
+    return min(fastest / STEPS_A_CYCLE, LONGEST_STEP)
 
 
-def judge(where, data, count, head, hold, period):
+def simulate(where, plan, name, maxstep=None, options=OPTIONS):
+    """One transient through every (band, vctrl) step of plan, judged step by step."""
+    if not plan:
+        raise ngspice.SimulationError("no steps to run")
+    steps = schedule(plan, where.vdd)
+    stop = steps[-1][2]
+    maxstep = maxstep or maximum_step(plan)
+    data = ngspice.transient(where.folder, name, deck(where, plan, steps), maxstep, stop,
+                             VECTORS, maxstep=maxstep, options=options)
+    result = judge(data, [(first, end) for _, first, end in steps], where.vdd)
+    result["cpu"] = ngspice.cpu_seconds(where.folder, name)
+    result["points"] = len(data["time"])
+    return result
+
+
+def split(time, edges, windows):
+    """Rising edges inside each (first, end) window, failing on a step with too few."""
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for index, (first, end) in enumerate(windows):
+        inside = edges[(edges > first) & (edges <= end)]
+        if len(inside) < LEAST + 1:
+            raise ngspice.SimulationError(
+                f"step {index} ({first * 1e9:.3f} to {end * 1e9:.3f} ns): "
+                f"{max(len(inside) - 1, 0)} cycles, at least {LEAST} needed")
+        found.append(inside)
+    return found
+
+
+def judge(data, windows, vdd):
     time = data["time"]
-    half = where.vdd / 2
+    half = vdd / 2
     rise = measure.crossings(time, data["v(clkout)"], half, "rise")
+    if len(rise) < 3:
+        raise ngspice.SimulationError("the ring did not start")
     true_edges = [measure.crossings(time, data["v(clkp)"], half, edge) for edge in ("rise", "fall")]
-    complement_edges = [measure.crossings(time, data["v(clkn)"], half, edge) for edge in ("fall", "rise")]
-    result = dict(frequency=[], ring_power=[], buffer_power=[], skew=[])
-    for index in range(count):
-        begin = head + index * hold
-        first = begin + SETTLE + period if index else begin
-        last = begin + hold
-        edges = rise[(rise > first) & (rise < last)]
-        if len(edges) < LEAST + 1:
-            return None
+    complement_edges = [measure.crossings(time, data["v(clkn)"], half, edge)
+                        for edge in ("fall", "rise")]
+    result = dict(frequency=[], ring_power=[], buffer_power=[], skew=[], resolution=[])
+    for edges, (first, end) in zip(split(time, rise, windows), windows):
         result["frequency"].append(measure.frequency(edges))
+        inside = np.count_nonzero((time >= edges[0]) & (time < edges[-1]))
+        result["resolution"].append(inside / (len(edges) - 1))
         result["ring_power"].append(
-            measure.average_power(time, -data["i(vring)"], where.vdd, edges[0], edges[-1]))
+            measure.average_power(time, -data["i(vring)"], vdd, edges[0], edges[-1]))
         result["buffer_power"].append(
-            measure.average_power(time, -data["i(vbuffer)"], where.vdd, edges[0], edges[-1]))
+            measure.average_power(time, -data["i(vbuffer)"], vdd, edges[0], edges[-1]))
         skews = []
         for true, complement in zip(true_edges, complement_edges):
-            _, skew = measure.phase_errors(true[(true > first) & (true < last)], complement)
+            _, skew = measure.phase_errors(true[(true > first) & (true < end)], complement)
             skews.append(measure.worst(skew))
         result["skew"].append(measure.worst(skews))
     return {key: np.array(value) for key, value in result.items()}
 
 
-def expected(band, slowest):
-    """Longest period to plan for in this band, from the bands measured before it.
-
-    The bank makes the period nearly linear in the band, so two bands give the next.
-    The floor step in the last band runs up to a tenth slower than the window.
-    """
-    if band == 0:
-        return guess(0)
-    if band == 1:
-        return 1.12 * slowest[0]
-    period = 1.03 * max(2 * slowest[-1] - slowest[-2], slowest[-1])
-    return period * 1.12 if band == BANDS - 1 else period
+def cpu_now():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def tuning_curve(where, band, vctrl_points, period=None):
-    """Output frequencies in Hz of one band at the given control voltages."""
-    return steps(where, band, vctrl_points, period or guess(band))["frequency"]
+def curves(where, voltages, name="ring_curves"):
+    """Output frequency in Hz of every band at every vctrl, shape (bands, voltages), one transient."""
+    voltages = [float(value) for value in voltages]
+    if not voltages or len(set(voltages)) < len(voltages):
+        raise ngspice.SimulationError(f"vctrl points {voltages} are empty or repeated")
+    plan = order(range(BANDS), voltages)
+    before = cpu_now()
+    result = simulate(where, plan, name)
+    table = np.zeros((BANDS, len(voltages)))
+    for (band, vctrl), frequency in zip(plan, result["frequency"]):
+        table[band, voltages.index(vctrl)] = frequency
+    print(f"# ring curves: {len(plan)} steps, {result['points']} points, "
+          f"{result['cpu']:.1f} s of ngspice CPU, {cpu_now() - before:.1f} s with start-up",
+          flush=True)
+    return table
+
+
+def tuning_curve(where, band, vctrl_points):
+    """Output frequencies in Hz of one band at the given control voltages, in one transient."""
+    plan = [(band, float(vctrl)) for vctrl in vctrl_points]
+    return simulate(where, plan, f"ring_band{band:02d}")["frequency"]
 
 
 def overlaps(curves):
@@ -153,25 +224,31 @@ def slopes(voltages, curve):
 
 
 def sweep(where):
+    """Every band across the window and the slowest band at vctrl = 0, in one transient."""
     voltages = window(where)
-    results = []
-    slowest = []
+    plan = order(range(BANDS), voltages) + [(BANDS - 1, 0.0)]
+    result = simulate(where, plan, "ring")
+    tables = {key: np.zeros((BANDS, len(voltages)))
+              for key in ("frequency", "ring_power", "buffer_power", "skew")}
+    for index, (band, vctrl) in enumerate(plan[:-1]):
+        point = int(np.argmin(np.abs(voltages - vctrl)))
+        for key, table in tables.items():
+            table[band, point] = result[key][index]
+    tables["floor"] = result["frequency"][-1]
+    tables["cpu"] = result["cpu"]
+    print(f"# corner {where.name}, vdd {where.vdd} V", flush=True)
+    print("# window: " + " ".join(f"{value:.4f}" for value in voltages) + " V", flush=True)
     for band in range(BANDS):
-        points = voltages if band < BANDS - 1 else np.concatenate(([0.0], voltages))
-        result = steps(where, band, points, expected(band, slowest))
-        if band == BANDS - 1:
-            result["floor"] = result["frequency"][0]
-            for key in ("frequency", "ring_power", "buffer_power", "skew"):
-                result[key] = result[key][1:]
-        results.append(result)
-        slowest.append(1 / result["frequency"].min())
-        print(f"# band {band:2d}: " + " ".join(f"{value / 1e9:.3f}" for value in result["frequency"])
-              + f" GHz, {result['cpu']:.0f} s", flush=True)
-    return voltages, results
+        print(f"# band {band:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in
+                                                tables["frequency"][band]) + " GHz", flush=True)
+    print(f"# {len(plan)} steps, {result['points']} time points, steps a cycle "
+          f"{result['resolution'].min():.0f} to {result['resolution'].max():.0f}, "
+          f"ngspice CPU {result['cpu']:.1f} s", flush=True)
+    return voltages, tables
 
 
-def figures(where, voltages, results):
-    curves = [result["frequency"] for result in results]
+def figures(voltages, tables):
+    curves = tables["frequency"]
     pairs = overlaps(curves)
     local_max, ratio = 0.0, 0.0
     for curve in curves:
@@ -180,8 +257,7 @@ def figures(where, voltages, results):
             raise ngspice.SimulationError("a band's frequency does not rise with vctrl")
         local_max = max(local_max, local.max())
         ratio = max(ratio, local.max() / mean)
-    flat = np.concatenate(curves)
-    nearest = int(np.argmin(np.abs(flat - TARGET)))
+    nearest = int(np.argmin(np.abs(curves - TARGET)))
     band, point = divmod(nearest, len(voltages))
     out = dict(
         fmin_ghz=curves[-1].min() / 1e9,
@@ -192,48 +268,68 @@ def figures(where, voltages, results):
     out.update(
         kvco_max_ghz_per_v=local_max / 1e9,
         kvco_ratio=ratio,
-        floor_ghz=results[-1]["floor"] / 1e9,
-        power_mw_8ghz=1e3 * results[band]["ring_power"][point],
-        buffer_power_mw_8ghz=1e3 * results[band]["buffer_power"][point],
-        skew_ps_8ghz=1e12 * abs(results[band]["skew"][point]),
+        floor_ghz=tables["floor"] / 1e9,
+        power_mw_8ghz=1e3 * tables["ring_power"][band, point],
+        buffer_power_mw_8ghz=1e3 * tables["buffer_power"][band, point],
+        skew_ps_8ghz=1e12 * abs(tables["skew"][band, point]),
     )
     note = (f"# 8 GHz point: band {band}, vctrl {voltages[point]:.3f} V, "
-            f"{flat[nearest] / 1e9:.3f} GHz, bench CPU {sum(r['cpu'] for r in results):.0f} s")
+            f"{curves[band, point] / 1e9:.3f} GHz")
     return out, note
 
 
-def plot(path, where, voltages, results):
+def plot(path, title, voltages, curves):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 4))
-    colours = plt.cm.viridis(np.linspace(0, 1, len(results)))
-    for band, (result, colour) in enumerate(zip(results, colours)):
-        axes.plot(voltages, result["frequency"] / 1e9, ".-", color=colour, lw=0.8, ms=3,
-                  label=str(band) if band % 3 == 0 or band == len(results) - 1 else None)
+    colours = plt.cm.viridis(np.linspace(0, 1, len(curves)))
+    for band, (curve, colour) in enumerate(zip(curves, colours)):
+        axes.plot(voltages, curve / 1e9, ".-", color=colour, lw=0.8, ms=3,
+                  label=str(band) if band % 3 == 0 or band == len(curves) - 1 else None)
     axes.axhspan(5.0, 8.0, color="grey", alpha=0.15, lw=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("output frequency (GHz)")
-    axes.set_title(f"ring bench, schematic, {where.name}: 16 bands, output range shaded",
-                   fontsize=9)
-    axes.legend(title="band", fontsize=7, title_fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
+    axes.set_title(title, fontsize=9)
+    axes.legend(title="band", fontsize=7, title_fontsize=7, loc="upper left",
+                bbox_to_anchor=(1.01, 1))
     axes.grid(lw=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
+def title(corner, date):
+    return f"ring bench, schematic, {corner}, run of {date}: 16 bands, output range shaded"
+
+
+def replot(log, path):
+    """The tuning curves of a finished ring bench run, from its output."""
+    from model import pump_table
+    corner, _, voltages, curves = pump_table.read_ring_log(log)
+    date = datetime.date.fromtimestamp(pathlib.Path(log).stat().st_mtime).isoformat()
+    plot(path, title(corner, date), voltages, curves)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", help="also write the tuning curves to this PNG")
+    parser.add_argument("--replot", nargs=2, metavar=("LOG", "PNG"),
+                        help="plot the curves of a finished run from its output, and run nothing")
     options = parser.parse_args()
+    if options.replot:
+        replot(*options.replot)
+        return
     where = ngspice.corner()
-    voltages, results = sweep(where)
-    values, note = figures(where, voltages, results)
+    before = cpu_now()
+    voltages, tables = sweep(where)
+    values, note = figures(voltages, tables)
     print(note, flush=True)
     for name, value in values.items():
         ngspice.figure(name, value)
+    ngspice.figure("ring_cpu_s", cpu_now() - before)
     if options.plot:
-        plot(options.plot, where, voltages, results)
+        plot(options.plot, title(where.name, datetime.date.today().isoformat()), voltages,
+             tables["frequency"])
 
 
 if __name__ == "__main__":
