@@ -209,8 +209,10 @@ def operating_point(folder, name, body, options="reltol=1e-4", timeout=600):
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    bad = FATAL.search(text)
-    if result.returncode != 0 or bad or DONE not in text:
+    # gmin stepping can meet a singular matrix on its way and still converge
+    stepping = re.search(r"gmin stepping completed|source stepping completed", text, re.IGNORECASE)
+    judged = re.sub(r"^Warning: singular matrix.*$", "", text, flags=re.MULTILINE) if stepping else text
+    if result.returncode != 0 or FATAL.search(judged) or DONE not in text:
         raise SimulationError(f"{name}: operating point failed, see {log}")
     return read_operating_point(raw)
 

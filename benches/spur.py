@@ -8,10 +8,10 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+# the package model/ must come before this folder, which holds model.py
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 from model import measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
@@ -24,6 +24,8 @@ N = 32
 SEEDS = range(1, 21)
 TRIAL = 40e-12          # trial offsets sit this far either side of the expected offset
 WIDE = 120e-12          # and this far on the one retry
+TOLERANCE = 0.05e-12    # a ripple run this close to zero charge needs no further run
+REFINES = 3             # ripple runs at most
 MAXSTEP = 20e-12
 
 # filter values as in blocks/loop_filter.spice
@@ -130,11 +132,16 @@ def settled(where, code, vctrl, names, extra, folder, tag):
     ngspice finds no operating point for the detector's latches with both inputs
     low, so the operating point is taken with the detector's outputs held idle,
     and the transient starts from it with the detector's state nodes set idle.
+    The filter is held by a source for this operating point alone, since an .ic
+    on the pump's high-impedance output loses to its leakage.
     """
     body, _ = deck(where, code, [0.0], names, extra, detector=False)
-    body += f".ic v(vctrl)={vctrl} v(xfilter.zero)={vctrl}\n"
+    body += f"vhold vctrl 0 {vctrl}\n"
     nodes = ngspice.operating_point(folder, f"{tag}_op", body, OPTIONS)
-    nodes.update({net: level * where.vdd for net, level in IDLE.items()})
+    _, lines = mismatch.subcircuits(where.netlist.read_text())["pfd"]
+    inside = {word.lower() for line in lines for word in line.split()[1:]}
+    nodes.update({net: level * where.vdd for net, level in IDLE.items()
+                  if not net.startswith("xpfd.") or net[5:] in inside})
     nodes.update({"ref": 0.0, "fb": 0.0})
     return nodes
 
@@ -176,6 +183,13 @@ def simulate(where, name, code, names, extra, state, offsets):
                              maxstep=MAXSTEP, options=OPTIONS, uic=True)
 
 
+def ripple_run(where, name, code, names, extra, state, offset):
+    """Charge and complex fundamental of vctrl in the second of two cycles at offset."""
+    data = simulate(where, name, code, names, extra, state, [offset] * 2)
+    coefficient = spurs.fourier(data["time"], data["v(vctrl)"], window(1)[0], PERIOD)
+    return charges(where, data, (1,))[0], coefficient, offset
+
+
 def charges(where, data, cycles):
     c1, c2 = capacitors(where)
     return [spurs.charge(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"], c1, c2,
@@ -193,9 +207,10 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     The filter starts from the operating point at vctrl. Two cycles at each of two
     trial offsets (fb edge less ref edge) give the charge into the filter in the
     second cycle of each, and the offset where it is zero is taken on the line
-    between them. With ripple, two more cycles at that offset give the amplitude
-    a1_v of the reference-rate component of vctrl. seed None is the circuit with
-    no mismatch.
+    between them. Two more cycles at that offset (and, where they still move some
+    charge, at one or two offsets nearer zero) give the offset and, with ripple,
+    the amplitude a1_v of the reference-rate component of vctrl. seed None is the
+    circuit with no mismatch.
     """
     begin = child_cpu()
     tag = "nominal" if seed is None else f"seed{seed:02d}"
@@ -220,18 +235,32 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
             f"and {1e12 * trial[1]:.0f} ps ({charge[0]:.3g} and {charge[1]:.3g} C)")
     result.update(offset_s=offset, slope_c_per_s=(charge[1] - charge[0]) / (trial[1] - trial[0]))
 
-    if ripple:
-        data = simulate(where, f"{tag}_ripple", code, names, extra, state, [offset] * 2)
-        result["a1_v"] = spurs.fundamental(data["time"], data["v(vctrl)"], window(1)[0], PERIOD)
-        result["residual_c"] = charges(where, data, (1,))[0]
+    # The charge is not quite linear over the trial span, and a net charge of
+    # 100 aC a cycle shows in A1 as much as the ripple itself, so the offset and A1
+    # are taken on the line through the last two runs near zero charge.
+    slope = result["slope_c_per_s"]
+    runs = [ripple_run(where, f"{tag}_ripple0", code, names, extra, state, offset)]
+    while abs(runs[-1][0]) > TOLERANCE * abs(slope) and len(runs) < REFINES:
+        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
+            slope = (runs[-1][0] - runs[-2][0]) / (runs[-1][2] - runs[-2][2])
+        closer = runs[-1][2] - runs[-1][0] / slope
+        runs.append(ripple_run(where, f"{tag}_ripple{len(runs)}", code, names, extra, state,
+                               closer))
+    if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
+        pair = [runs[-2][0], runs[-1][0]]
+        offset = spurs.at_zero_charge(pair, [runs[-2][2], runs[-1][2]])
+        coefficient = spurs.at_zero_charge(pair, [runs[-2][1], runs[-1][1]])
+    else:
+        offset, coefficient = runs[-1][2], runs[-1][1]
+    result.update(offset_s=offset, residual_c=runs[-1][0], ripple_runs=len(runs),
+                  a1_v=abs(coefficient) if ripple else None)
     result["cpu_s"] = child_cpu() - begin
     return result
 
 
 def lock_point(where):
     """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner."""
-    import loop
-    import ring
+    from benches import loop, ring
 
     return loop.preset(where, N, ring.tuning_curve)
 

@@ -47,7 +47,12 @@ def zero_charge(offsets, charges):
 
 
 def fundamental(time, value, start, period):
-    """Amplitude of the component at 1/period over [start, start + period].
+    """Amplitude of the component at 1/period over [start, start + period]."""
+    return float(abs(fourier(time, value, start, period)))
+
+
+def fourier(time, value, start, period):
+    """Complex amplitude of the component at 1/period over [start, start + period].
 
     The straight line through the window's two ends is taken off first, so a
     steady drift of the filter does not leak into the fundamental. The integral
@@ -66,8 +71,23 @@ def fundamental(time, value, start, period):
                               [np.interp(stop, time, value)]))
     samples = samples - (samples[0] + (samples[-1] - samples[0]) * (grid - start) / period)
     product = samples * np.exp(-2j * np.pi * (grid - start) / period)
-    coefficient = 2 / period * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
-    return float(abs(coefficient))
+    return complex(2 / period * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid)))
+
+
+def at_zero_charge(charges, values):
+    """A quantity taken on the line through two runs, where their charge is zero.
+
+    charges are the two runs' charges a cycle and values what each run gave
+    (an offset, or a complex Fourier coefficient).
+    """
+    (q_first, q_second), (first, second) = charges, values
+    if not (np.isfinite(q_first) and np.isfinite(q_second)):
+        raise MeasureError("charges must be finite")
+    if q_first == q_second:
+        raise MeasureError("equal charges give no line")
+    if not (np.isfinite(first) and np.isfinite(second)):
+        raise MeasureError("values must be finite")
+    return first + (second - first) * (0 - q_first) / (q_second - q_first)
 
 
 def spur_dbc(kvco, amplitude, reference):

@@ -125,3 +125,27 @@ def test_spur_rises_six_db_for_twice_the_ripple():
 def test_spur_of_bad_input_fails(kvco, amplitude):
     with pytest.raises(MeasureError):
         spur.spur_dbc(kvco, amplitude, 250e6)
+
+
+# values carried to zero charge
+
+def test_complex_value_is_carried_to_zero_charge():
+    found = spur.at_zero_charge((-2e-17, 6e-17), (1e-6 + 2e-6j, 5e-6 - 2e-6j))
+    assert found == pytest.approx(2e-6 + 1e-6j)
+
+
+def test_carrying_does_not_depend_on_the_order():
+    forward = spur.at_zero_charge((-2e-17, 6e-17), (10e-12, 12e-12))
+    backward = spur.at_zero_charge((6e-17, -2e-17), (12e-12, 10e-12))
+    assert forward == pytest.approx(backward) == pytest.approx(10.5e-12)
+
+
+def test_carrying_with_equal_charges_fails():
+    with pytest.raises(MeasureError):
+        spur.at_zero_charge((1e-17, 1e-17), (1.0, 2.0))
+
+
+def test_fourier_keeps_the_phase():
+    time, value = sine(1e-3, phase=0.0)
+    # sin is -j/2 e^{jwt} + c.c., so its coefficient is -j times the amplitude
+    assert spur.fourier(time, value, 0.0, PERIOD) == pytest.approx(-1e-3j, abs=1e-7)
