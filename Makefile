@@ -9,8 +9,16 @@ SHELL := /bin/bash
 
 all: test
 
+# The whole run has no row, so signoff sim only supplies the corner's header and netlist.
+# Its verdict is not the run's: the bench's own last line says whether the loop locked.
+WHOLE_LOG = build/signoff/gismon.sim.loop_whole/spec/loop_whole/$(CORNER)/command.log
+
 loop:
-	LOOP_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+	@rm -f $(WHOLE_LOG)
+	@LOOP_N=$(N) signoff sim $(CONFIG) loop_whole --corner $(CORNER) || true
+	@test -f $(WHOLE_LOG) || { echo "make loop: signoff sim left no $(WHOLE_LOG)"; exit 1; }
+	@grep -E '^(# |[a-z0-9_]+ = )' $(WHOLE_LOG) || true
+	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

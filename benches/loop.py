@@ -1,4 +1,4 @@
-"""Whole synthesizer on transistors, from a preset band and control voltage with a phase step."""
+"""Loop bench: settling run and ten transistor cycles, or the whole synthesizer on transistors."""
 
 import argparse
 import os
@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+import netlist  # noqa: E402
 import ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
@@ -21,6 +22,19 @@ CLEARING = 300e-12      # width of the pulse that clears the detector
 WINDOW = 10             # reference cycles judged at the end
 UNIT_CURRENT = 8e-6
 NOMINAL = dict(current=56e-6, kvco=4e9, n=32)   # 7.5 MHz with the loop filter's defaults
+CURVE_POINTS = 7        # vctrl points of the preset band's curve, vdd/2 among them
+
+# settling run
+QUIET = 30e-9           # bias and pump trim settle before the first fb edge
+SETTLING_MAXSTEP = 10e-12   # at 20 ps the first DN edge fails to converge at tt
+LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
+DIVIDED = {"fb"}        # driven by the counters, so it starts from rest in the transistor run
+
+# transistor run
+DELTA = 25e-12          # fb placed this much later against the reference than the settled offset
+CYCLES = 10
+TRANSISTOR_MAXSTEP = 2e-12
+OPENING = 16e-9         # the counters reach their loop within 16 of their clocks
 
 
 def split(n):
@@ -50,23 +64,61 @@ def choose_band(where, target, tuning_curve):
     return neighbour if abs(there - target) < abs(here - target) else band
 
 
-def preset(where, n, tuning_curve):
-    """Band, control voltage and pump code for lock at n times the reference."""
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def curve_window(where):
+    return np.linspace(0.2, where.vdd - 0.2, CURVE_POINTS)
+
+
+def band_curves(where, target):
+    """Band and its curve as the logic chooses, with the pump code from the band's table.
+
+    Returns band, voltages, curve, code and where they came from.
+    """
+    import ring
+    voltages = curve_window(where)
+    try:
+        from model import pump_table, search
+        curves = ring.curves
+    except (ImportError, AttributeError):
+        band = choose_band(where, target, ring.tuning_curve)
+        curve = np.asarray(ring.tuning_curve(where, band, voltages))
+        return band, voltages, curve, None, "a ring run a band, code from the local Kvco"
+    table = np.asarray(curves(where, voltages))
+    if table.shape != (16, len(voltages)):
+        raise ngspice.SimulationError(f"ring curves have shape {table.shape}")
+    band = search.choose_band(table[:, CURVE_POINTS // 2], target)
+    codes = pump_table.codes()
+    return band, voltages, table[band], int(codes[band]), "one ring transient, pump table"
+
+
+def preset(where, n):
+    """Band, lock vctrl, pump code and the band's tuning curve for lock at n times the reference."""
     target = n * REFERENCE
-    band = choose_band(where, target, tuning_curve)
-    window = np.linspace(0.2, where.vdd - 0.2, 7)
-    curve = np.asarray(tuning_curve(where, band, window))
+    before = children_cpu()
+    band, voltages, curve, code, source = band_curves(where, target)
     if not (curve.min() <= target <= curve.max()):
         raise ngspice.SimulationError(
             f"band {band} spans {curve.min()/1e9:.3f} to {curve.max()/1e9:.3f} GHz, "
             f"not {target/1e9:.3f} GHz")
     order = np.argsort(curve)
-    vctrl = float(np.interp(target, curve[order], window[order]))
-    slope = np.gradient(curve, window)
-    kvco = float(np.interp(vctrl, window, slope))
-    current = NOMINAL["current"] * NOMINAL["kvco"] / kvco * n / NOMINAL["n"]
-    code = int(np.clip(round(current / UNIT_CURRENT), 1, 15))
-    return dict(band=band, vctrl=vctrl, kvco=kvco, code=code, target=target)
+    vctrl = float(np.interp(target, curve[order], voltages[order]))
+    slope = np.gradient(curve, voltages)
+    kvco = float(np.interp(vctrl, voltages, slope))
+    if code is None:
+        current = NOMINAL["current"] * NOMINAL["kvco"] / kvco * n / NOMINAL["n"]
+        code = int(np.clip(round(current / UNIT_CURRENT), 1, 15))
+    return dict(band=band, vctrl=vctrl, kvco=kvco, code=code, target=target,
+                voltages=voltages, curve=curve, source=source, cpu=children_cpu() - before)
+
+
+def describe(where, setting):
+    return (f"band {setting['band']}, vctrl {setting['vctrl']:.4f} V, local Kvco "
+            f"{setting['kvco']/1e9:.2f} GHz/V, pump code {setting['code']} "
+            f"({setting['source']}, {setting['cpu']:.0f} s of CPU)")
 
 
 def reference(where, clear, first, stop):
@@ -86,14 +138,30 @@ def reference(where, clear, first, stop):
     return "vref ref_source 0 pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
 
 
-def deck(where, n, setting, source):
+def gismon_ports():
+    ports, _ = netlist.subcircuit((ngspice.ROOT / "blocks" / "gismon.spice").read_text(), "gismon")
+    return ports
+
+
+def pins(n, setting, ports):
+    """Nets on gismon's ports: band, code, P and S on the rails, hold and clear low."""
     program, swallow = split(n)
     rail = {0: "0", 1: "vdd"}
-    pins = [rail[b] for b in bits(setting["band"], 4)]
-    pins += [rail[b] for b in bits(setting["code"], 4)]
-    pins += [rail[b] for b in bits(program, 4)]
-    pins += [rail[b] for b in bits(swallow, 2)]
+    nets = {"ref": "ref", "clkout": "clkout", "hold": "0", "clear": "0", "vdd": "vdd", "vss": "0"}
+    for prefix, value, width in (("b", setting["band"], 4), ("c", setting["code"], 4),
+                                 ("p", program, 4), ("s", swallow, 2)):
+        for index, bit in enumerate(bits(value, width)):
+            nets[f"{prefix}{index}"] = rail[bit]
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise ngspice.SimulationError(f"the loop bench has no net for gismon port {unknown[0]}")
+    return " ".join(nets[port] for port in ports)
+
+
+def deck(where, n, setting, source, state=None):
     v0 = setting["vctrl"]
+    start = (netlist.ic_lines(state) if state is not None
+             else [f".ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0}"])
     return f"""{ngspice.includes(where, "prescaler", "counters", "gismon")}
 vdd vdd 0 {where.vdd}
 vserial serial_vdd 0 {where.vdd}
@@ -102,7 +170,7 @@ vserial serial_vdd 0 {where.vdd}
 {source}
 rref ref_source ref 100
 
-xdut ref clkout {" ".join(pins)} 0 vdd 0 gismon
+xdut {pins(n, setting, gismon_ports())} gismon
 
 * serializer input
 Nload_n serial_in clkout 0 0 nmos_rvt l=20n nfin=16
@@ -110,8 +178,7 @@ Nload_p serial_in clkout serial_vdd serial_vdd pmos_rvt l=20n nfin=16
 Cload_wire clkout 0 10f
 Cload_out serial_in 0 1f
 
-.ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0}
-"""
+""" + "\n".join(start) + "\n"
 
 
 VECTORS = ["v(ref)", "v(xdut.fb)", "v(clkout)", "v(xdut.vctrl)", "i(vdd)"]
@@ -225,28 +292,416 @@ def replot(folder, path):
          f"loop bench, schematic, {corner.name}, N = 32: vctrl and phase error after a 205 ps step")
 
 
+# divider delay
+
+DIVIDER_RUN = 14e-9     # past the counters' first load from rest
+DIVIDER_EDGE = 0.3      # input edges, a share of the period
+
+
+def latest_before(edges, time):
+    earlier = np.asarray(edges)[np.asarray(edges) < time]
+    if len(earlier) == 0:
+        raise ngspice.SimulationError(f"no edge before {time * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def chain_delay(output, stages):
+    """Time from the clock edge that caused output, found stage by stage back to the clock."""
+    time = output
+    for edges in stages:
+        time = latest_before(edges, time)
+    return output - time
+
+
+def rise_time(time, value, low, high, near):
+    """10 to 90% rise time of the rising edge that crosses mid-swing at near."""
+    starts = measure.crossings(time, value, low + 0.1 * (high - low), "rise")
+    ends = measure.crossings(time, value, low + 0.9 * (high - low), "rise")
+    begin = latest_before(starts, near)
+    after = ends[ends > near]
+    if len(after) == 0:
+        raise ngspice.SimulationError("no end to the rising edge")
+    return float(after[0] - begin)
+
+
+def divider_deck(where, n, source):
+    program, swallow = split(n)
+    rail = {0: "0", 1: "vdd"}
+    word = " ".join(rail[bit] for bit in bits(program, 4) + bits(swallow, 2))
+    return f"""{ngspice.includes(where, "prescaler", "counters")}
+vdd vdd 0 pwl(0 0 100p {where.vdd})
+
+* input behind 100 ohm, as from the ring
+vin source 0 {source}
+rin source ring_out 100
+xsplitter ring_out ck ckb vdd 0 splitter
+xbuffer ck buffer_out vdd 0 buffer
+Cbuffer_load buffer_out 0 12f
+
+xbias iref vbn vdd 0 bias
+Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
+Cpump iref 0 {{0.2p*cscale}}
+
+xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
+xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
+xcounters pre_ck {word} mc fb vdd 0 counters
+
+* phase detector's fb input stage
+Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=4 $ as the detector's input inverter
+Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=6 $ as the detector's input inverter
+Cpfd pfd_in 0 {{cwire}}
+"""
+
+
+def divider_delay(where, n):
+    """Delay from the ring's clock to fb and fb's rise time at n times the reference."""
+    period = 1 / (n * REFERENCE)
+    rise = DIVIDER_EDGE * period
+    points = [(0.0, 0.0)]
+    time = 0.0
+    while time + period <= DIVIDER_RUN:
+        points += [(time + rise, where.vdd), (time + period / 2, where.vdd),
+                   (time + period / 2 + rise, 0.0), (time + period, 0.0)]
+        time += period
+    source = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    vectors = ["v(ck)", "v(ckb)", "v(pre_p)", "v(pre_n)", "v(pre_ck)", "v(fb)"]
+    data = ngspice.transient(where.folder, "loop_divider", divider_deck(where, n, source),
+                             1e-12, time, vectors)
+    stamp = data["time"]
+    half = where.vdd / 2
+    feedback = measure.crossings(stamp, data["v(fb)"], half, "rise")
+    if len(feedback) < 2:
+        raise ngspice.SimulationError(f"the divider gave {len(feedback)} fb edges in "
+                                      f"{DIVIDER_RUN * 1e9:.0f} ns")
+    last = feedback[-1]
+    converter = measure.crossings(stamp, data["v(pre_ck)"], half, "rise")
+    prescaler = measure.crossings(stamp, data["v(pre_p)"] - data["v(pre_n)"], 0.0, "both")
+    clock = measure.crossings(stamp, data["v(ck)"] - data["v(ckb)"], 0.0, "both")
+    delay = chain_delay(last, [converter, prescaler, clock])
+    edge = rise_time(stamp, data["v(fb)"], 0.0, where.vdd, last)
+    return delay, edge, ngspice.cpu_seconds(where.folder, "loop_divider")
+
+
+# settling run
+
+def fit_curve(voltages, frequencies, centre, degree=3):
+    """Polynomial in vctrl - centre, highest power first, and its largest residual."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(voltages) != len(frequencies) or len(voltages) <= degree:
+        raise ngspice.SimulationError(f"{len(voltages)} curve points cannot fit degree {degree}")
+    coefficients = np.polyfit(voltages - centre, frequencies, degree)
+    residual = frequencies - np.polyval(coefficients, voltages - centre)
+    return coefficients, float(np.max(np.abs(residual)))
+
+
+def polynomial(coefficients, variable):
+    text = f"{coefficients[0]:.12g}"
+    for value in coefficients[1:]:
+        text = f"({text})*{variable}+{value:.12g}"
+    return text
+
+
+def settling_circuit(where, n, setting, timing):
+    """gismon's ports and loop blocks, with one source for the oscillator and dividers.
+
+    lead integrates the fb time gained on the reference, in ns, from the fitted curve.
+    fb is a tanh of the sine of the divided phase, whose edges have the counters' rise time,
+    delayed by the divider's delay and held low until the first fb edge.
+    """
+    ports, body = netlist.subcircuit((ngspice.ROOT / "blocks" / "gismon.spice").read_text(),
+                                     "gismon")
+    kept = [line for line in body if line.split()[0].lower() in LOOP_BLOCKS]
+    if len(kept) != len(LOOP_BLOCKS):
+        raise ngspice.SimulationError("gismon does not hold every loop block once")
+    frequency = polynomial(timing["fit"], f"(v(vctrl)-{setting['vctrl']:.9g})")
+    sharpness = np.arctanh(0.8) / (np.pi * REFERENCE * timing["rise"])
+    start = REFERENCE * (timing["delay"] - timing["first"])
+    phase = (f"{REFERENCE:.9g}*time+{REFERENCE * 1e-9:.9g}*v(lead)"
+             f"-{timing['delay'] / n:.9g}*({frequency})+{start:.12g}")
+    gate = f"(1+tanh((time-{timing['first'] - 0.25 / REFERENCE:.9g})/50p))"
+    return f""".subckt gismon_settling {" ".join(ports)}
+{chr(10).join(kept)}
+
+* behavioural oscillator and dividers
+Blead vss lead i=({frequency})/{n * REFERENCE:.9g}-1
+Clead lead vss 1n
+Bfb fb_drive vss v={0.25 * where.vdd:.6g}*(1+tanh({sharpness:.6g}*sin(6.283185307179586*({phase}))))*{gate}
+Rfb fb_drive fb 100
+Cw_fb fb vss {{cwire}}
+.ends gismon_settling
+"""
+
+
+def settling_deck(where, n, setting, timing, source):
+    v0 = setting["vctrl"]
+    return f"""{ngspice.includes(where)}
+{settling_circuit(where, n, setting, timing)}
+vdd vdd 0 {where.vdd}
+
+* reference behind its source impedance
+{source}
+rref ref_source ref 100
+
+xdut {pins(n, setting, gismon_ports())} gismon_settling
+rclkout clkout 0 1meg
+
+.ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0} v(xdut.lead)=0
+"""
+
+
+def state_names():
+    read = netlist.block_reader(ngspice.ROOT / "blocks")
+    return netlist.state_nodes(read("gismon"), "gismon", LOOP_BLOCKS, read, "xdut", DIVIDED)
+
+
+def transient_state(folder, name, body, stop, vectors, names, maxstep):
+    """A transient as ngspice.transient runs it, which also prints the final value of names."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.spiceinit(folder)
+    data = folder / f"{name}.dat"
+    if data.exists():
+        data.unlink()
+    saves = [f"save {' '.join(vectors)}"]
+    saves += [f"save {' '.join(f'v({node})' for node in names[index:index + 8])}"
+              for index in range(0, len(names), 8)]
+    deck = "\n".join([
+        f"* {name}", body, ".options method=trap reltol=1e-4",
+        f".tran 1p {stop:.9g} 0 {maxstep:.6g} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", *saves, "run",
+        f"wrdata {data.name} " + " ".join(vectors),
+        *netlist.final_print(names),
+        "rusage totiter trantime", f"echo {ngspice.DONE}", ".endc", ".end", ""])
+    (folder / f"{name}.sp").write_text(deck)
+    result = ngspice.run(folder, name, data, len(vectors), 3600)
+    state = netlist.final_state((folder / f"{name}.log").read_text(), names)
+    return result, state
+
+
+def first_edge(where, data, after=0.0):
+    """First fb rise after a time, with the detector idle just before it."""
+    half = where.vdd / 2
+    edges = measure.crossings(data["time"], data["v(xdut.fb)"], half, "rise")
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise ngspice.SimulationError("no feedback edge in the opening run")
+    before = edges[0] - 20e-12
+    if high(data, "up", before, half) or high(data, "dn", before, half):
+        raise ngspice.SimulationError("the detector is not idle before the first feedback edge")
+    return float(edges[0])
+
+
+def settling_run(where, n, setting, timing):
+    """Loop blocks on transistors from the preset with the 205 ps step, until settled."""
+    names = state_names()
+    source = reference(where, None, None, QUIET + 1e-9)
+    vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)"]
+    opening_data = ngspice.transient(where.folder, "settling_open",
+                                     settling_deck(where, n, setting, timing, source),
+                                     1e-12, QUIET + 1e-9, vectors, maxstep=SETTLING_MAXSTEP)
+    edge = first_edge(where, opening_data, QUIET / 2)
+    opening_cpu = ngspice.cpu_seconds(where.folder, "settling_open")
+
+    # the ramp crosses half swing 25 ps after it begins
+    first = edge + STEP - 25e-12
+    cycles = int(round(SETTLE * REFERENCE))
+    stop = first + (cycles - 1 + 0.8) / REFERENCE
+    source = reference(where, None, first, stop)
+    vectors = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.xfilter.zero)"]
+    data, state = transient_state(where.folder, "settling",
+                                  settling_deck(where, n, setting, timing, source),
+                                  stop, vectors, names, SETTLING_MAXSTEP)
+    time = data["time"]
+    half = where.vdd / 2
+    references = measure.crossings(time, data["v(ref)"], half, "rise")
+    feedback = measure.crossings(time, data["v(xdut.fb)"], half, "rise")
+    edges, errors = measure.phase_errors(references, feedback)
+    if len(errors) < cycles - 1 or abs(edges[0] - (first + 25e-12)) > 5e-12:
+        raise ngspice.SimulationError(f"settling run: {len(errors)} reference edges compared")
+    return dict(
+        phase_error_ps=1e12 * float(np.max(np.abs(errors[-WINDOW:]))),
+        step_ps=1e12 * abs(float(errors[0])),
+        offset=float(np.mean(errors[-WINDOW:])),
+        edges=edges, errors=errors, state=state,
+        vctrl=float(data["v(xdut.vctrl)"][-1]),
+        cpu=ngspice.cpu_seconds(where.folder, "settling") + opening_cpu,
+        points=len(time),
+    )
+
+
+# transistor run
+
+def count_error(references, feedback, clock, n, cycles=CYCLES):
+    """|clkout edges - cycles n| + |fb edges - cycles| over cycles reference cycles.
+
+    The reference cycles start half a period before the first reference edge. Clock edges
+    are counted over the fb periods that start at the fb edge nearest that reference edge,
+    from half a clock period before each fb edge, so that a steady delay between them never
+    moves an edge across a bound.
+    """
+    references = np.asarray(references, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if len(references) < 2 or len(clock) < 2:
+        raise ngspice.SimulationError("too few reference or clock edges to count")
+    period = float(np.median(np.diff(references)))
+    begin = references[0] - period / 2
+    end = begin + cycles * period
+    counted = feedback[(feedback >= begin) & (feedback < end)]
+    if len(counted) == 0:
+        return n * cycles + cycles, 0, 0
+    half = float(np.median(np.diff(clock))) / 2
+    start = counted[0] - half
+    later = feedback[feedback > counted[0]]
+    stop = (later[cycles - 1] if len(later) >= cycles else end + (counted[0] - begin)) - half
+    edges = int(np.count_nonzero((clock >= start) & (clock < stop)))
+    return abs(edges - cycles * n) + abs(len(counted) - cycles), edges, len(counted)
+
+
+def sign_check(time, zero, start, stop, delta):
+    """1 when the zero node's change from start to stop has the sign that cancels delta.
+
+    delta is the fb lag added against the reference. A lagging fb asks for UP, which
+    raises the control voltage and the zero node with it.
+    """
+    if delta == 0:
+        raise ngspice.SimulationError("the sign of no offset cannot be judged")
+    change = float(np.interp(stop, time, zero) - np.interp(start, time, zero))
+    return int(change * delta > 0), change
+
+
+def transistor_run(where, n, setting, settled):
+    """Every block on transistors for ten reference cycles, started in lock."""
+    period = 1 / REFERENCE
+    state = settled["state"]
+    source = reference(where, None, None, OPENING)
+    vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)"]
+    opening_data = ngspice.transient(where.folder, "transistor_open",
+                                     deck(where, n, setting, source, state),
+                                     1e-12, OPENING, vectors, maxstep=TRANSISTOR_MAXSTEP)
+    edge = first_edge(where, opening_data)
+    opening_cpu = ngspice.cpu_seconds(where.folder, "transistor_open")
+
+    # fb lags the reference by the settled offset plus DELTA at the first compared edge
+    crossing = edge - settled["offset"] - DELTA
+    stop = crossing + CYCLES * period + 0.5e-9
+    source = reference(where, None, crossing - 25e-12, stop)
+    vectors = ["v(ref)", "v(xdut.fb)", "v(clkout)", "v(xdut.xfilter.zero)", "i(vdd)"]
+    data = ngspice.transient(where.folder, "transistor", deck(where, n, setting, source, state),
+                             1e-12, stop, vectors, maxstep=TRANSISTOR_MAXSTEP)
+    time = data["time"]
+    half = where.vdd / 2
+    references = measure.crossings(time, data["v(ref)"], half, "rise")
+    feedback = measure.crossings(time, data["v(xdut.fb)"], half, "rise")
+    clock = measure.crossings(time, data["v(clkout)"], half, "rise")
+    references = references[references < crossing + (CYCLES - 0.5) * period]
+    error, clock_edges, fb_edges = count_error(references, feedback, clock, n)
+    begin, end = references[0], references[0] + CYCLES * period
+    sign, change = sign_check(time, data["v(xdut.xfilter.zero)"], begin - 30e-12,
+                              end - 30e-12, DELTA)
+    inside = clock[(clock >= begin) & (clock <= end)]
+    _, errors = measure.phase_errors(references, feedback)
+    return dict(
+        count_error=error, clock_edges=clock_edges, fb_edges=fb_edges,
+        sign_ok=sign, zero_change_mv=1e3 * change, errors=errors,
+        fout_ghz=1e-9 * measure.frequency(inside),
+        power_mw=1e3 * measure.average_power(time, -data["i(vdd)"], where.vdd, begin, end),
+        cpu=ngspice.cpu_seconds(where.folder, "transistor") + opening_cpu,
+    )
+
+
+# both runs
+
+def two_run(where, n=32, setting=None, figures=True):
+    """Settling run and transistor run at one corner; figures and the settling response."""
+    if setting is None:
+        setting = preset(where, n)
+        print(f"# preset at {where.name}, N = {n}: {describe(where, setting)}", flush=True)
+    delay, rise, divider_cpu = divider_delay(where, n)
+    fit, residual = fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
+    print(f"# divider run at {where.name}: delay {delay * 1e12:.1f} ps, fb rise {rise * 1e12:.1f} ps, "
+          f"{divider_cpu:.1f} s of CPU; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
+    timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET)
+
+    settled = settling_run(where, n, setting, timing)
+    print(f"# settling run at {where.name} (schematic detector, pump, filter and bias; behavioural "
+          f"oscillator and dividers): phase_error_ps {settled['phase_error_ps']:.3f}, step_ps "
+          f"{settled['step_ps']:.1f}, static offset {settled['offset'] * 1e12:.2f} ps, "
+          f"vctrl {settled['vctrl']:.4f} V, {settled['cpu']:.1f} s of CPU, "
+          f"{settled['points']} points", flush=True)
+
+    checked = transistor_run(where, n, setting, settled)
+    print(f"# transistor run at {where.name} (schematic, every block): fout_ghz "
+          f"{checked['fout_ghz']:.5f}, power_mw {checked['power_mw']:.3f}, clkout edges "
+          f"{checked['clock_edges']} of {CYCLES * n}, fb edges {checked['fb_edges']} of {CYCLES}, "
+          f"zero node {checked['zero_change_mv']:+.3f} mV for fb {DELTA * 1e12:+.0f} ps late, "
+          f"errors " + " ".join(f"{value * 1e12:.1f}" for value in checked["errors"][:CYCLES])
+          + f" ps, {checked['cpu']:.1f} s of CPU", flush=True)
+
+    result = dict(
+        phase_error_ps=settled["phase_error_ps"], step_ps=settled["step_ps"],
+        fout_ghz=checked["fout_ghz"], power_mw=checked["power_mw"],
+        count_error=checked["count_error"], sign_ok=checked["sign_ok"],
+        preset_cpu_s=setting["cpu"], divider_cpu_s=divider_cpu,
+        settling_cpu_s=settled["cpu"], transistor_cpu_s=checked["cpu"],
+        settling_points=settled["points"],
+        response=dict(edges=settled["edges"], errors=settled["errors"],
+                      offset=settled["offset"], preset=setting),
+    )
+    if figures:
+        for name in ("phase_error_ps", "step_ps", "fout_ghz", "power_mw", "count_error",
+                     "sign_ok", "preset_cpu_s", "divider_cpu_s", "settling_cpu_s",
+                     "transistor_cpu_s", "settling_points"):
+            ngspice.figure(name, result[name])
+    return result
+
+
+# whole run
+
+LOCKED_PS = 50          # largest error over the last ten cycles that still counts as locked
+
+
+def whole(where, n):
+    """The whole synthesizer on transistors from the preset with the step, 360 ns after it."""
+    setting = preset(where, n)
+    print(f"# preset at {where.name}, N = {n}: {describe(where, setting)}", flush=True)
+    data, first, cpu = settle(where, n, setting)
+    figures, (edges, errors) = judge(where, data, first)
+    half = where.vdd / 2
+    feedback = measure.crossings(data["time"], data["v(xdut.fb)"], half, "rise")
+    clock = measure.crossings(data["time"], data["v(clkout)"], half, "rise")
+    error, clock_edges, fb_edges = count_error(edges[-WINDOW:], feedback, clock, n, WINDOW)
+    print(f"# whole run at {where.name} (schematic, every block): last ten cycles hold "
+          f"{clock_edges} clkout edges of {WINDOW * n} and {fb_edges} fb edges, "
+          f"{cpu:.0f} s of CPU", flush=True)
+    for name in ("phase_error_ps", "dj_pp_ps", "fout_ghz", "power_mw", "step_ps", "vctrl_v"):
+        ngspice.figure(name, figures[name])
+    ngspice.figure("supply_current_ma", figures["power_mw"] / where.vdd)
+    ngspice.figure("whole_cpu_s", cpu)
+    locked = error == 0 and figures["phase_error_ps"] < LOCKED_PS
+    print(f"# whole run: {'locked' if locked else 'not locked'} at N = {n}", flush=True)
+    return locked
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole synthesizer on transistors, 360 ns after the step")
     parser.add_argument("--replot", nargs=2, metavar=("RUN_FOLDER", "PNG"),
-                        help="plot the lock transient of a finished run instead of simulating")
+                        help="plot the lock transient of a finished whole run instead of simulating")
     options = parser.parse_args()
     if options.replot:
         replot(*options.replot)
-        return
-    import ring
-
+        return 0
     where = ngspice.corner()
     n = int(os.environ.get("LOOP_N", "32"))
-    setting = preset(where, n, ring.tuning_curve)
-    print(f"# preset at {where.name}: band {setting['band']}, vctrl {setting['vctrl']:.4f} V, "
-          f"local Kvco {setting['kvco']/1e9:.2f} GHz/V, pump code {setting['code']}", flush=True)
-    data, first, cpu = settle(where, n, setting)
-    figures, errors = judge(where, data, first)
-    for name, value in figures.items():
-        ngspice.figure(name, value)
-    ngspice.figure("supply_current_ma", figures["power_mw"] / where.vdd)
-    ngspice.figure("loop_cpu_s", cpu)
+    split(n)
+    if options.whole:
+        return 0 if whole(where, n) else 1
+    two_run(where, n)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,215 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import loop, netlist
+
+SimulationError = loop.ngspice.SimulationError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PERIOD = 4e-9
+
+
+# subcircuits and state nodes
+
+def test_subcircuit_reads_ports_and_joins_continuations():
+    ports, body = netlist.subcircuit((CASES / "state_rc.spice").read_text(), "rc")
+    assert ports == ["in", "vss"]
+    assert body[-1].split() == ["Czero", "zero", "vss", "{c}"]
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt rc in vss\nR1 in vss 1k\n",
+    ".subckt other a\nR1 a 0 1k\n.ends\n",
+    ".subckt rc a\n.ends\n.subckt rc b\n.ends\n",
+])
+def test_subcircuit_refuses_a_missing_end_name_or_a_double(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.subcircuit(text, "rc")
+
+
+def test_nodes_refuse_an_element_they_do_not_read():
+    with pytest.raises(netlist.NetlistError):
+        netlist.nodes(["Kcouple l1 l2 0.9"])
+
+
+def state(leave=()):
+    read = netlist.block_reader(CASES.parent / "cases")
+    return netlist.state_nodes(read("state_top"), "top", ["xkeep", "xfilter"],
+                               lambda kind: read(f"state_{kind}"), "x1", leave)
+
+
+def test_state_nodes_of_the_kept_blocks_only():
+    assert state() == ["x1.mid", "x1.bias_net", "x1.xkeep.inner", "x1.xfilter.zero"]
+
+
+def test_state_nodes_leave_out_a_named_net():
+    assert "x1.mid" not in state(leave={"mid"})
+
+
+def test_state_nodes_refuse_a_missing_instance_or_block():
+    read = netlist.block_reader(CASES)
+    with pytest.raises(netlist.NetlistError):
+        netlist.state_nodes(read("state_top"), "top", ["xmissing"], read, "x1")
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.state_nodes(read("state_top"), "top", ["xkeep"], read, "x1")
+
+
+def test_loop_state_reaches_every_loop_block_and_no_supply():
+    names = loop.state_names()
+    assert "xdut.vctrl" in names and "xdut.xfilter.zero" in names
+    assert "xdut.xpump.trim" in names and "xdut.xpfd.up_arm" in names
+    assert "xdut.xbias.pg" in names
+    assert not any(name.endswith((".vdd", ".vss", ".fb", ".ref")) for name in names)
+    assert not any(".xring." in name or ".xcounters." in name for name in names)
+
+
+# final state and .ic lines
+
+def test_final_state_read_from_a_log_gives_ic_lines():
+    names = state()
+    values = netlist.final_state((CASES / "state_final.log").read_text(), names)
+    assert values["x1.xkeep.inner"] == pytest.approx(0.6999)
+    assert values["x1.bias_net"] == pytest.approx(0.12)
+    lines = netlist.ic_lines(values, per_line=3)
+    assert lines == [".ic v(x1.mid)=0.35 v(x1.bias_net)=0.12 v(x1.xkeep.inner)=0.6999",
+                     ".ic v(x1.xfilter.zero)=0.3498"]
+
+
+def test_final_print_matches_what_final_state_reads():
+    lines = netlist.final_print(["x1.a", "x1.b"])
+    assert lines[-1] == "print v(x1.a)[last] v(x1.b)[last]"
+
+
+@pytest.mark.parametrize("case", ["state_garbled.log", "state_text.log"])
+def test_final_state_refuses_a_garbled_value(case):
+    with pytest.raises(netlist.NetlistError):
+        netlist.final_state((CASES / case).read_text(), state())
+
+
+def test_final_state_refuses_a_missing_node():
+    with pytest.raises(netlist.NetlistError, match="no final value"):
+        netlist.final_state((CASES / "state_final.log").read_text(), state() + ["x1.lost"])
+
+
+def test_ic_lines_refuse_an_empty_state():
+    with pytest.raises(netlist.NetlistError):
+        netlist.ic_lines({})
+
+
+# edge counts
+
+def train(n, offset=5e-12, cycles=12, extra_fb=(), drop_clock=0):
+    references = 1e-9 + PERIOD * np.arange(cycles)
+    feedback = np.sort(np.concatenate((references + offset, extra_fb)))
+    clock = references[0] - 2e-9 + PERIOD / n * np.arange(n * (cycles + 1)) + 40e-12
+    if drop_clock:
+        clock = np.delete(clock, drop_clock)
+    return references[:10], feedback, clock
+
+
+def test_count_is_exact_in_lock():
+    assert loop.count_error(*train(32), 32) == (0, 320, 10)
+
+
+@pytest.mark.parametrize("n", [20, 32])
+def test_count_catches_a_lost_clock_edge(n):
+    references, feedback, clock = train(n, drop_clock=3 * n + 5)
+    assert loop.count_error(references, feedback, clock, n) == (1, 10 * n - 1, 10)
+
+
+def test_count_catches_an_extra_fb_edge():
+    references, feedback, clock = train(32, extra_fb=[1e-9 + 2.5 * PERIOD])
+    assert loop.count_error(references, feedback, clock, 32)[0] >= 1
+
+
+def test_count_catches_a_wrong_ratio():
+    references, feedback, clock = train(32)
+    clock = references[0] - 2e-9 + PERIOD / 33 * np.arange(33 * 13)
+    assert loop.count_error(references, feedback, clock, 32)[0] == 10
+
+
+def test_count_with_no_fb_edge_fails_by_the_whole_count():
+    references, _, clock = train(32)
+    assert loop.count_error(references, np.array([]), clock, 32)[0] == 330
+
+
+def test_count_refuses_too_few_edges():
+    with pytest.raises(SimulationError):
+        loop.count_error([1e-9], [1e-9], [1e-9, 2e-9], 32)
+
+
+# correction sign
+
+TIME = np.linspace(0, 40e-9, 401)
+
+
+@pytest.mark.parametrize("delta, slope, ok", [
+    (25e-12, +1e-5, 1), (25e-12, -1e-5, 0), (-25e-12, -1e-5, 1), (-25e-12, +1e-5, 0)])
+def test_sign_of_the_zero_node_change(delta, slope, ok):
+    zero = 0.4 + slope * TIME / 1e-9
+    assert loop.sign_check(TIME, zero, 0.0, 40e-9, delta) == (ok, pytest.approx(slope * 40))
+
+
+def test_sign_of_no_change_is_a_failure():
+    assert loop.sign_check(TIME, np.full_like(TIME, 0.4), 0.0, 40e-9, 25e-12)[0] == 0
+
+
+def test_sign_without_an_offset_cannot_be_judged():
+    with pytest.raises(SimulationError):
+        loop.sign_check(TIME, TIME, 0.0, 40e-9, 0.0)
+
+
+# divider delay and fb edge
+
+def test_chain_delay_walks_back_stage_by_stage():
+    clock = np.arange(0, 2e-9, 62.5e-12)
+    prescaler = np.array([0.3e-9, 0.8e-9]) + 20e-12
+    converter = prescaler + 30e-12
+    # 25 ps counter, 30 ps converter, 7.5 ps prescaler after the clock edge at 812.5 ps
+    assert loop.chain_delay(converter[-1] + 25e-12, [converter, prescaler, clock]) == \
+        pytest.approx(62.5e-12)
+
+
+def test_chain_delay_refuses_a_stage_with_no_earlier_edge():
+    with pytest.raises(SimulationError):
+        loop.chain_delay(1e-9, [np.array([2e-9])])
+
+
+def test_rise_time_of_a_ramp():
+    time = np.array([0.0, 1e-9, 1.05e-9, 2e-9])
+    value = np.array([0.0, 0.0, 0.7, 0.7])
+    assert loop.rise_time(time, value, 0.0, 0.7, 1.025e-9) == pytest.approx(40e-12)
+
+
+# curve fit
+
+def test_fit_recovers_a_cubic_and_writes_it_for_a_source():
+    voltages = np.linspace(0.2, 0.5, 7)
+    frequencies = 8e9 + 5e9 * (voltages - 0.4) - 3e9 * (voltages - 0.4) ** 2 + 1e9 * (voltages - 0.4) ** 3
+    coefficients, residual = loop.fit_curve(voltages, frequencies, 0.4)
+    assert residual < 1.0
+    text = loop.polynomial(coefficients, "x")
+    assert eval(text, {"x": 0.05}) == pytest.approx(8e9 + 2.5e8 - 7.5e6 + 1.25e5, rel=1e-9)
+
+
+def test_fit_refuses_too_few_points():
+    with pytest.raises(SimulationError):
+        loop.fit_curve([0.3, 0.4], [7e9, 8e9], 0.35)
+
+
+# deck pins
+
+def test_pins_follow_gismon_ports_with_clear_low():
+    setting = dict(band=5, code=6)
+    nets = loop.pins(32, setting, ["ref", "clkout", "b0", "b1", "b2", "b3", "c0", "c1", "c2",
+                                   "c3", "p0", "p1", "p2", "p3", "s0", "s1", "hold", "clear",
+                                   "vdd", "vss"]).split()
+    assert nets == ["ref", "clkout", "vdd", "0", "vdd", "0", "0", "vdd", "vdd", "0",
+                    "0", "vdd", "0", "vdd", "0", "vdd", "0", "0", "vdd", "0"]
+
+
+def test_pins_refuse_an_unknown_port():
+    with pytest.raises(SimulationError):
+        loop.pins(32, dict(band=0, code=1), ["ref", "enable"])
