@@ -29,6 +29,7 @@ REFINES = 3             # ripple runs at most
 MAXSTEP = 20e-12
 
 # filter values as in blocks/loop_filter.spice
+R = 4.5e3
 C1 = 30e-12
 C2 = 1.2e-12
 
@@ -78,11 +79,12 @@ IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1,
 OPTIONS = "method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
 
 
-def deck(where, code, offsets, names, extra, detector=True):
+def deck(where, code, offsets, names, extra, detector=True, sources=None):
     """Detector, pump, filter and bias with ref and fb edges, fb offset per cycle.
 
     Without detector, its outputs are held at their idle levels for the
-    operating point.
+    operating point. sources, when given, drives ref_source and fb_source
+    in place of the edges.
     """
     text = where.netlist.read_text()
     cycles = len(offsets)
@@ -107,9 +109,9 @@ def deck(where, code, offsets, names, extra, detector=True):
 vdd vdd 0 {where.vdd}
 
 * reference and feedback behind their source impedance
-vref ref_source 0 {pwl(where, rises, stop)}
+{sources or f"vref ref_source 0 {pwl(where, rises, stop)}"}
+{"" if sources else f"vfb fb_source 0 {pwl(where, late, stop)}"}
 rref ref_source ref {SOURCE_OHMS}
-vfb fb_source 0 {pwl(where, late, stop)}
 rfb fb_source fb {SOURCE_OHMS}
 cw_ref ref 0 {{cwire}}
 cw_fb fb 0 {{cwire}}
@@ -184,10 +186,22 @@ def simulate(where, name, code, names, extra, state, offsets):
 
 
 def ripple_run(where, name, code, names, extra, state, offset):
-    """Charge and complex fundamental of vctrl in the second of two cycles at offset."""
+    """Charge, and fundamentals of the filter current and of vctrl, in the second
+    of two cycles at offset."""
     data = simulate(where, name, code, names, extra, state, [offset] * 2)
-    coefficient = spurs.fourier(data["time"], data["v(vctrl)"], window(1)[0], PERIOD)
-    return charges(where, data, (1,))[0], coefficient, offset
+    start = window(1)[0]
+    c1, c2 = capacitors(where)
+    return dict(
+        offset=offset,
+        charge=charges(where, data, (1,))[0],
+        current=spurs.current_fourier(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"],
+                                      c1, c2, start, PERIOD),
+        direct=spurs.fourier(data["time"], data["v(vctrl)"], start, PERIOD))
+
+
+def impedance(where):
+    c1, c2 = capacitors(where)
+    return spurs.impedance(REFERENCE, R * where.params["rscale"], c1, c2)
 
 
 def charges(where, data, cycles):
@@ -235,25 +249,32 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
             f"and {1e12 * trial[1]:.0f} ps ({charge[0]:.3g} and {charge[1]:.3g} C)")
     result.update(offset_s=offset, slope_c_per_s=(charge[1] - charge[0]) / (trial[1] - trial[0]))
 
-    # The charge is not quite linear over the trial span, and a net charge of
-    # 100 aC a cycle shows in A1 as much as the ripple itself, so the offset and A1
-    # are taken on the line through the last two runs near zero charge.
+    # The charge is not quite linear over the trial span, so the offset is taken
+    # on the line through the last two runs near zero charge, and so are the
+    # fundamentals.
     slope = result["slope_c_per_s"]
     runs = [ripple_run(where, f"{tag}_ripple0", code, names, extra, state, offset)]
-    while abs(runs[-1][0]) > TOLERANCE * abs(slope) and len(runs) < REFINES:
-        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
-            slope = (runs[-1][0] - runs[-2][0]) / (runs[-1][2] - runs[-2][2])
-        closer = runs[-1][2] - runs[-1][0] / slope
+    while abs(runs[-1]["charge"]) > TOLERANCE * abs(slope) and len(runs) < REFINES:
+        if len(runs) > 1 and runs[-1]["charge"] != runs[-2]["charge"]:
+            slope = ((runs[-1]["charge"] - runs[-2]["charge"])
+                     / (runs[-1]["offset"] - runs[-2]["offset"]))
+        closer = runs[-1]["offset"] - runs[-1]["charge"] / slope
         runs.append(ripple_run(where, f"{tag}_ripple{len(runs)}", code, names, extra, state,
                                closer))
-    if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
-        pair = [runs[-2][0], runs[-1][0]]
-        offset = spurs.at_zero_charge(pair, [runs[-2][2], runs[-1][2]])
-        coefficient = spurs.at_zero_charge(pair, [runs[-2][1], runs[-1][1]])
+    if len(runs) > 1 and runs[-1]["charge"] != runs[-2]["charge"]:
+        pair = [runs[-2]["charge"], runs[-1]["charge"]]
+        final = {key: spurs.at_zero_charge(pair, [runs[-2][key], runs[-1][key]])
+                 for key in ("offset", "current", "direct")}
     else:
-        offset, coefficient = runs[-1][2], runs[-1][1]
-    result.update(offset_s=offset, residual_c=runs[-1][0], ripple_runs=len(runs),
-                  a1_v=abs(coefficient) if ripple else None)
+        final = runs[-1]
+    result.update(offset_s=final["offset"], residual_c=runs[-1]["charge"], ripple_runs=len(runs))
+    if ripple:
+        # The ripple is the filter's response to the pump current's fundamental.
+        # vctrl itself, read straight, also carries the filter's own settling from
+        # the start, which no linear drift removes (a1_direct_v).
+        result.update(a1_v=abs(final["current"] * impedance(where)),
+                      a1_direct_v=abs(final["direct"]),
+                      current_a=abs(final["current"]))
     result["cpu_s"] = child_cpu() - begin
     return result
 
@@ -282,7 +303,7 @@ def main():
 
     nominal = static_offset(where, code, vctrl)
     print(f"# nominal: offset {1e12 * nominal['offset_s']:+.2f} ps, "
-          f"A1 {1e6 * nominal['a1_v']:.2f} uV, "
+          f"A1 {1e6 * nominal['a1_v']:.2f} uV (read straight {1e6 * nominal['a1_direct_v']:.2f}), "
           f"{spurs.spur_dbc(kvco, nominal['a1_v'], REFERENCE):.1f} dBc, "
           f"charge slope {1e6 * nominal['slope_c_per_s']:.2f} uA, {nominal['cpu_s']:.1f} s", flush=True)
 
@@ -292,7 +313,8 @@ def main():
         result["spur_dbc"] = spurs.spur_dbc(kvco, result["a1_v"], REFERENCE)
         results.append(result)
         print(f"# seed {seed:2d}: offset {1e12 * result['offset_s']:+.2f} ps, "
-              f"A1 {1e6 * result['a1_v']:.2f} uV, {result['spur_dbc']:.1f} dBc, "
+              f"A1 {1e6 * result['a1_v']:.2f} uV (read straight {1e6 * result['a1_direct_v']:.2f}), "
+              f"{result['spur_dbc']:.1f} dBc, "
               f"residual {1e18 * result['residual_c']:+.1f} aC, "
               f"{'retried, ' if result['retried'] else ''}{result['cpu_s']:.1f} s", flush=True)
 

@@ -99,3 +99,35 @@ def spur_dbc(kvco, amplitude, reference):
         if not (math.isfinite(number) and number > 0):
             raise MeasureError(f"{name} must be finite and positive, got {number}")
     return 20 * math.log10(kvco * amplitude / (2 * reference))
+
+
+def current_fourier(time, zero, control, c1, c2, start, period):
+    """Complex amplitude at 1/period of the current into the loop filter.
+
+    The current is taken as the change of the charge the filter holds,
+    c1 v(zero) + c2 v(control), so charge moving between C2 and C1 through the
+    resistor, as after a start from rest, does not count, and a net charge in
+    the window goes to the mean, not to the fundamental.
+    """
+    time, zero = _series(time, zero)
+    _, control = _series(time, control)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    stop = start + period
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError("Fourier window lies outside the waveform")
+    if c1 <= 0 or c2 <= 0:
+        raise MeasureError("filter capacitors must be positive")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    held = c1 * np.interp(grid, time, zero) + c2 * np.interp(grid, time, control)
+    middle = 0.5 * (grid[1:] + grid[:-1]) - start
+    return complex(2 / period * np.sum(np.diff(held) * np.exp(-2j * np.pi * middle / period)))
+
+
+def impedance(frequency, r, c1, c2):
+    """Loop filter impedance: r in series with c1, c2 across both."""
+    if not (frequency > 0 and r > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError("frequency, r, c1 and c2 must be positive")
+    omega = 2j * np.pi * frequency
+    return 1 / (omega * c2 + 1 / (r + 1 / (omega * c1)))

@@ -149,3 +149,56 @@ def test_fourier_keeps_the_phase():
     time, value = sine(1e-3, phase=0.0)
     # sin is -j/2 e^{jwt} + c.c., so its coefficient is -j times the amplitude
     assert spur.fourier(time, value, 0.0, PERIOD) == pytest.approx(-1e-3j, abs=1e-7)
+
+
+# current into the filter
+
+def test_current_of_a_sine_charge():
+    # q = Q sin(wt) on C1 alone gives a current of amplitude w Q
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    charge = 1e-15 * np.sin(2 * np.pi * time / PERIOD + 0.4)
+    zero = 0.4 + charge / 30e-12
+    control = np.full_like(time, 0.4)
+    found = spur.current_fourier(time, zero, control, 30e-12, 1.2e-12, 0.3e-9, PERIOD)
+    assert abs(found) == pytest.approx(2 * np.pi / PERIOD * 1e-15, rel=1e-4)
+
+
+def test_charge_moving_between_the_capacitors_is_no_current():
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    # C2 gives to C1 through the resistor, so the held charge stays
+    control = 0.4 + 1e-3 * np.exp(-time / 5.2e-9)
+    zero = 0.4 - 1.2e-12 / 30e-12 * 1e-3 * np.exp(-time / 5.2e-9)
+    found = spur.current_fourier(time, zero, control, 30e-12, 1.2e-12, 0.0, PERIOD)
+    assert abs(found) < 1e-12 * 2 * np.pi / PERIOD * 1e-15
+
+
+def test_packet_current_and_filter_give_the_ripple():
+    # a 1 fC packet each cycle has a fundamental of 2 fC / T; with the filter's
+    # 527 ohm at 250 MHz (C2 with R in parallel) that is 0.26 mV on vctrl
+    time = np.linspace(0, PERIOD, 40001)
+    held = np.clip((time - 1e-9) / 20e-12, 0, 1) * 1e-15
+    zero = np.full_like(time, 0.4)
+    control = 0.4 + held / 1.2e-12
+    current = spur.current_fourier(time, zero, control, 30e-12, 1.2e-12, 0.0, PERIOD)
+    assert abs(current) == pytest.approx(2e-15 / PERIOD, rel=1e-3)
+    ripple = abs(current * spur.impedance(250e6, 4.5e3, 30e-12, 1.2e-12))
+    assert ripple == pytest.approx(527 * 2e-15 / PERIOD, rel=0.01)
+
+
+def test_impedance_tends_to_its_limits():
+    assert abs(spur.impedance(1e12, 4.5e3, 30e-12, 1.2e-12)) == pytest.approx(
+        1 / (2 * np.pi * 1e12 * 1.2e-12), rel=1e-3)
+    assert abs(spur.impedance(1e3, 4.5e3, 30e-12, 1.2e-12)) == pytest.approx(
+        1 / (2 * np.pi * 1e3 * 31.2e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(0, 4.5e3, 30e-12, 1.2e-12), (250e6, -1, 30e-12, 1.2e-12)])
+def test_impedance_of_bad_values_fails(values):
+    with pytest.raises(MeasureError):
+        spur.impedance(*values)
+
+
+def test_current_window_outside_fails():
+    time = np.linspace(0, PERIOD, 11)
+    with pytest.raises(MeasureError):
+        spur.current_fourier(time, time, time, 30e-12, 1.2e-12, 0.5 * PERIOD, PERIOD)
