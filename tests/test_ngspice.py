@@ -228,3 +228,17 @@ def test_figure_refuses_a_value_that_is_not_finite(capsys, value):
     with pytest.raises(SimulationError):
         ngspice.figure("fmax_ghz", value)
     assert capsys.readouterr().out == ""
+
+
+# operating point
+
+def test_operating_point_keeps_circuit_nodes():
+    nodes = ngspice.read_operating_point(CASES / "op_point.raw")
+    assert nodes == {"vdd": pytest.approx(0.7), "vctrl": pytest.approx(0.4118),
+                     "xpump.trim": pytest.approx(0.3743543536)}
+
+
+@pytest.mark.parametrize("name", ["op_nan.raw", "op_short.raw", "op_no_values.raw", "missing.raw"])
+def test_garbled_operating_point_fails(name):
+    with pytest.raises(SimulationError):
+        ngspice.read_operating_point(CASES / name)
