@@ -280,10 +280,14 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
 
 
 def lock_point(where):
-    """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner."""
-    from benches import loop, ring
+    """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner.
 
-    return loop.preset(where, N, ring.tuning_curve)
+    The loop bench's preset takes every band's curve in one ring transient,
+    chooses the band as the logic does and reads the code from the pump table.
+    """
+    from benches import loop
+
+    return loop.preset(where, N)
 
 
 def main():
@@ -298,8 +302,8 @@ def main():
     setting = lock_point(where)
     kvco, code, vctrl = setting["kvco"], setting["code"], setting["vctrl"]
     kvco_cpu = child_cpu() - before
-    print(f"# lock point at {where.name}: band {setting['band']}, vctrl {vctrl:.4f} V, "
-          f"local Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
+    print(f"# lock point at {where.name} for 8 GHz: band {setting['band']}, vctrl {vctrl:.4f} V, "
+          f"local Kvco {kvco / 1e9:.3f} GHz/V, pump code {code} ({setting['source']})", flush=True)
 
     nominal = static_offset(where, code, vctrl)
     print(f"# nominal: offset {1e12 * nominal['offset_s']:+.2f} ps, "

@@ -1,6 +1,7 @@
-"""Closed-loop settle of one mismatch seed through a behavioural oscillator, against the spur bench."""
+"""One mismatch seed settled in the loop bench's settling run, against the spur bench's open loop."""
 
 import argparse
+import dataclasses
 import pathlib
 import sys
 
@@ -8,94 +9,82 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import ngspice, spur  # noqa: E402
-from model import measure  # noqa: E402
+from benches import loop, ngspice, spur  # noqa: E402
+from model import measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
-SHARPNESS = 30          # tanh of 30 sin gives fb edges of about 45 ps, 10 to 90%
-SCALE = 1e-9            # phase capacitor, so the phase current stays near microamps
+N = 32
+BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump"}
 
 
-def sources(where, kvco, vlock, offset, n):
-    """Reference pulses, and fb from the oscillator phase integrated from vctrl.
+def mismatched(where, seed):
+    """The corner with pfd, pump and bias carrying the seed's offsets under their own names.
 
-    The phase node holds the oscillator's deviation from n times the reference,
-    in fb cycles, from a straight line through the lock point with the local
-    Kvco. fb rises where the reference phase plus that deviation is whole.
+    The draws are keyed by the same instance names as in the spur bench, so
+    both benches see the same devices.
     """
-    width = spur.PERIOD / 2 - spur.EDGE
-    return f"""vref ref_source 0 pulse(0 {where.vdd} {spur.LEAD} {spur.EDGE} {spur.EDGE} {width} {spur.PERIOD})
-cphase phase 0 {SCALE}
-bphase 0 phase i={SCALE * kvco / n:.9g}*(v(vctrl)-{vlock:.9g})
-bfb fb_source 0 v={where.vdd}*(0.5+0.5*tanh({SHARPNESS}*sin(2*pi*({spur.REFERENCE}*(time-{spur.LEAD + spur.EDGE / 2})+v(phase)))))
-"""
+    folder = where.folder / f"settle_seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells_mismatch.spice"
+    text = mismatch.replace(where.netlist.read_text(), BLOCKS, seed, where.params["vt_sigma"])
+    path.write_text(f"* the cells with threshold mismatch of seed {seed}, written by "
+                    f"model/mismatch.py\n{text}")
+    return dataclasses.replace(where, netlist=path, folder=folder)
 
 
-def settle(where, seed, code, vlock, kvco, offset, length, n=32):
-    folder = where.folder / "spur"
-    names, extra = spur.netlists(where, seed, folder)
-    tag = f"settle_seed{seed:02d}" if seed is not None else "settle_nominal"
-    state = spur.settled(where, code, vlock, names, extra, folder, tag)
-    state["phase"] = -offset * spur.REFERENCE
-    body, _ = spur.deck(where, code, [0.0], names, extra,
-                        sources=sources(where, kvco, vlock, offset, n))
-    body += spur.initial(state)
-    vectors = ["v(vctrl)", "v(xfilter.zero)", "v(ref)", "v(fb)", "v(phase)"]
-    data = ngspice.transient(folder, tag, body, 1e-12, length, vectors, maxstep=spur.MAXSTEP,
-                             options=spur.OPTIONS, uic=True)
-    return data, ngspice.cpu_seconds(folder, tag)
-
-
-def judge(where, data, cycles=4):
-    """A1 and charge over the last whole cycle, and the offset over the last few."""
+def ripple(where, data):
+    """A1 over the last whole reference cycle, read straight and from the filter current."""
     time = data["time"]
     half = where.vdd / 2
-    reference = measure.crossings(time, data["v(ref)"], half, "rise")
-    feedback = measure.crossings(time, data["v(fb)"], half, "rise")
-    edges, errors = measure.phase_errors(reference, feedback)
+    references = measure.crossings(time, data["v(ref)"], half, "rise")
+    feedback = measure.crossings(time, data["v(xdut.fb)"], half, "rise")
+    edges, errors = measure.phase_errors(references, feedback)
     start = edges[-2] - spur.PERIOD / 4
-    capacitors = spur.capacitors(where)
-    charge = spurs.charge(time, data["v(xfilter.zero)"], data["v(vctrl)"], *capacitors,
-                          start, start + spur.PERIOD)
-    current = spurs.current_fourier(time, data["v(xfilter.zero)"], data["v(vctrl)"], *capacitors,
-                                    start, spur.PERIOD)
-    return dict(a1_v=spurs.fundamental(time, data["v(vctrl)"], start, spur.PERIOD),
-                a1_current_v=abs(current * spur.impedance(where)),
-                offset_s=float(np.mean(errors[-cycles:])), charge_c=charge,
-                offsets=errors, edges=edges)
+    zero, control = data["v(xdut.xfilter.zero)"], data["v(xdut.vctrl)"]
+    c1, c2 = spur.capacitors(where)
+    current = spurs.current_fourier(time, zero, control, c1, c2, start, spur.PERIOD)
+    return dict(
+        a1_v=spurs.fundamental(time, control, start, spur.PERIOD),
+        a1_current_v=abs(current * spur.impedance(where)),
+        charge_c=spurs.charge(time, zero, control, c1, c2, start, start + spur.PERIOD),
+        offset_s=float(np.mean(errors[-4:])), errors=errors)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--code", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True, help="lock voltage (V)")
-    parser.add_argument("--kvco", type=float, required=True, help="local Kvco at lock (Hz/V)")
-    parser.add_argument("--length", type=float, default=300e-9, help="settling run (s)")
-    parser.add_argument("--start", type=float, default=None,
-                        help="offset the loop starts from (s); the open-loop offset if left out")
+    parser.add_argument("--settle", type=float, default=loop.SETTLE, help="run length (s)")
     options = parser.parse_args()
     where = ngspice.corner()
 
-    open_loop = spur.static_offset(where, options.code, options.vctrl, options.seed)
-    open_spur = spurs.spur_dbc(options.kvco, open_loop["a1_v"], spur.REFERENCE)
+    setting = loop.preset(where, N)
+    print(f"# preset at {where.name}: {loop.describe(where, setting)}", flush=True)
+    open_loop = spur.static_offset(where, setting["code"], setting["vctrl"], options.seed)
+    open_spur = spurs.spur_dbc(setting["kvco"], open_loop["a1_v"], spur.REFERENCE)
     print(f"# open loop, seed {options.seed}: offset {1e12 * open_loop['offset_s']:+.2f} ps, "
-          f"A1 {1e6 * open_loop['a1_v']:.3f} uV (read straight {1e6 * open_loop['a1_direct_v']:.3f}), "
-          f"{open_spur:.2f} dBc, {open_loop['cpu_s']:.1f} s",
-          flush=True)
+          f"A1 {1e6 * open_loop['a1_v']:.3f} uV, {open_spur:.2f} dBc, "
+          f"{open_loop['cpu_s']:.1f} s of CPU", flush=True)
 
-    start = open_loop["offset_s"] if options.start is None else options.start
-    data, cpu = settle(where, options.seed, options.code, options.vctrl, options.kvco, start,
-                       options.length)
-    closed = judge(where, data)
-    closed_spur = spurs.spur_dbc(options.kvco, closed["a1_v"], spur.REFERENCE)
-    trace = " ".join(f"{1e12 * value:+.2f}" for value in closed["offsets"][::8])
-    print(f"# closed loop: offset every 8 cycles {trace} ps", flush=True)
-    print(f"# closed loop, seed {options.seed}, {1e9 * options.length:.0f} ns from "
-          f"{1e12 * start:+.2f} ps: offset {1e12 * closed['offset_s']:+.2f} ps, "
-          f"A1 {1e6 * closed['a1_v']:.3f} uV (from the current {1e6 * closed['a1_current_v']:.3f}), "
-          f"{closed_spur:.2f} dBc, "
-          f"last cycle's charge {1e18 * closed['charge_c']:+.1f} aC, {cpu:.0f} s", flush=True)
+    delay, rise, _ = loop.divider_delay(where, N)
+    fit, _ = loop.fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
+    timing = dict(fit=fit, delay=delay, rise=rise, first=loop.QUIET)
+
+    # The settling run starts fb at the open-loop offset instead of the loop
+    # bench's 205 ps step, because the net charge of a loop still on its slow
+    # tail shows in A1 far above this ripple.
+    loop.STEP = -open_loop["offset_s"]
+    loop.SETTLE = options.settle
+    settled = loop.settling_run(mismatched(where, options.seed), N, setting, timing)
+    data = ngspice.read_wrdata(where.folder / f"settle_seed{options.seed:02d}" / "settling.dat", 4)
+    closed = ripple(where, data)
+    closed_spur = spurs.spur_dbc(setting["kvco"], closed["a1_v"], spur.REFERENCE)
+    trace = " ".join(f"{1e12 * value:+.2f}" for value in closed["errors"][::10])
+    print(f"# settling run, every tenth offset: {trace} ps", flush=True)
+    print(f"# settling run, seed {options.seed}, {1e9 * options.settle:.0f} ns: offset "
+          f"{1e12 * closed['offset_s']:+.2f} ps, A1 {1e6 * closed['a1_v']:.3f} uV "
+          f"(from the filter current {1e6 * closed['a1_current_v']:.3f}), {closed_spur:.2f} dBc, "
+          f"last cycle's charge {1e18 * closed['charge_c']:+.1f} aC, "
+          f"{settled['cpu']:.0f} s of CPU", flush=True)
     ngspice.figure("open_spur_dbc", open_spur)
     ngspice.figure("closed_spur_dbc", closed_spur)
     ngspice.figure("difference_db", closed_spur - open_spur)

@@ -181,3 +181,21 @@ def offsets(text):
         if match and words and words[0][:1].lower() == "n":
             found[f"{current}.{words[0].lower()}"] = float(match.group(1))
     return found
+
+
+def replace(text, instances, seed, vt_sigma):
+    """The netlist with each named block swapped for its mismatched copy, under its own name.
+
+    Only for a design in which each of these blocks is instanced once, such as
+    a deck that includes the cells and instances them by their own names.
+    """
+    copies, names = apply(text, instances, seed, vt_sigma)
+    for block in instances.values():
+        pattern = rf"^\s*\.subckt\s+{re.escape(block)}\s.*?^\s*\.ends\b[^\n]*\n?"
+        text, count = re.subn(pattern, "", text, flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if count != 1:
+            raise MismatchError(f"subcircuit {block} is defined {count} times")
+    for instance, block in instances.items():
+        copies = re.sub(rf"^(\s*\.(subckt|ends)\s+){re.escape(names[instance])}\b",
+                        rf"\g<1>{block}", copies, flags=re.IGNORECASE | re.MULTILINE)
+    return text.rstrip("\n") + "\n\n" + copies

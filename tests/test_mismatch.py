@@ -119,3 +119,20 @@ def test_unclosed_subcircuit_fails():
 def test_bad_seed_fails(seed):
     with pytest.raises(MismatchError):
         mismatch.draw(seed, "x.n1", 0.02, 1)
+
+
+# blocks swapped in place
+
+def test_replaced_block_keeps_its_name_and_gets_offsets():
+    text = mismatch.replace(CELLS, {"xdut": "pair"}, 5, 0.02)
+    assert len(mismatch.subcircuits(text)) == 4
+    found = mismatch.offsets(text)
+    assert found["pair.nload"] == pytest.approx(mismatch.draw(5, "xdut.nload", 0.02, 1), rel=1e-5)
+    # the shared inverter stays as it was for any other user
+    inverter = mismatch.subcircuits(text)["inverter"][1]
+    assert not any("delvtrand" in line for line in inverter)
+
+
+def test_replacing_a_missing_block_fails():
+    with pytest.raises(MismatchError):
+        mismatch.replace(CELLS, {"xdut": "nokit_cell"}, 5, 0.02)
