@@ -98,13 +98,18 @@ def pump_entry(measured):
     return entry
 
 
-def hold_entry(measured):
+def picked(measured, key, scale, function):
+    """One figure of a block measurement's result, in SI units."""
     try:
-        return {"resistance": finite(measured["resistance"], "hold resistance"),
-                "voltage": finite(measured["voltage"], "hold voltage"),
-                "settle_s": finite(measured["settle_s"], "hold settling")}
-    except (KeyError, TypeError) as error:
-        raise ngspice.SimulationError(f"hold_settle() gave no {error}") from None
+        return finite(measured[key], key) * scale
+    except (KeyError, TypeError, ValueError) as error:
+        raise ngspice.SimulationError(f"{function}() gave no {key} ({error})") from None
+
+
+def hold_entry(measured):
+    return {"resistance": picked(measured, "thevenin_ohm", 1.0, "hold_settle"),
+            "voltage": picked(measured, "thevenin_v", 1.0, "hold_settle"),
+            "settle_s": picked(measured, "settle_ns", 1e-9, "hold_settle")}
 
 
 def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider_delay, hold):
@@ -163,12 +168,6 @@ def read_blocks(path):
 
 # measurements
 
-def reset_seconds(measured):
-    if isinstance(measured, dict):
-        return finite(measured["reset_ps"], "reset_ps") * 1e-12
-    return finite(measured, "reset delay")
-
-
 def measure_blocks(where, ledger):
     """Every block the model reads, measured at the corner."""
     voltages = np.linspace(0.0, where.vdd, POINTS)
@@ -179,8 +178,10 @@ def measure_blocks(where, ledger):
     pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
     if pump["codes"] != used:
         raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
-    reset = reset_seconds(ledger.run("reset", piece("benches.blocks", "reset_delay"), where))
-    divider = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
+    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
+                   "reset_ps", 1e-12, "reset_delay")
+    divider = picked(ledger.run("divider", piece("benches.blocks", "divider_delay"), where),
+                     "delay_ps", 1e-12, "divider_delay")
     hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
 
     # offsets at vdd/2, the middle of every band's lock range

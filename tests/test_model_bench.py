@@ -46,9 +46,9 @@ def pieces(missing=None):
         ("model.pump_table", "codes"): lambda: TABLE,
         ("benches.blocks", "pump_currents"): lambda where, codes: pump(codes),
         ("benches.blocks", "reset_delay"): lambda where: {"reset_ps": 31.0},
-        ("benches.blocks", "divider_delay"): lambda where: 95e-12,
+        ("benches.blocks", "divider_delay"): lambda where: {"delay_ps": 95.0, "cpu_s": 1.0},
         ("benches.blocks", "hold_settle"):
-            lambda where: {"resistance": 2.1e3, "voltage": 0.3325, "settle_s": 180e-9},
+            lambda where: {"thevenin_ohm": 2.1e3, "thevenin_v": 0.3325, "settle_ns": 180.0},
         ("benches.spur", "static_offset"):
             lambda where, code, vctrl, seed=None, ripple=True:
                 {"offset_s": -1e-12 * (20 - 2 * code), "cpu_s": 1.0},
@@ -134,7 +134,7 @@ def test_curves_of_the_wrong_shape_are_refused(tmp_path):
 
 def test_hold_without_its_settling_is_refused():
     with pytest.raises(SimulationError):
-        bench.hold_entry({"resistance": 2e3, "voltage": 0.35})
+        bench.hold_entry({"thevenin_ohm": 2e3, "thevenin_v": 0.35})
 
 
 @pytest.mark.parametrize("name", ["blocks_truncated.json", "blocks_absent.json"])
