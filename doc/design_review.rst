@@ -72,3 +72,38 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - monitor_detect or monitor_quiet fails
      - Loss of lock is a report only: the sequencer stays in locked and the monitor keeps counting. Any restart aborts the window, and each entry to locked begins a new one.
      - Model bench monitor_detect with loss-of-lock detection active, and a logic bench case of a restart mid-window. Not built yet.
+
+Review of the changes after the first loop
+------------------------------------------
+
+The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a corner, so CI moved to the specification's two-run form and gained the spur bench's method and a CPU budget. One reviewer who had no part in the changes read the changed plan and the first loop's netlists, benches and notes, again by hand calculation. Finding 17 concerns the logic and is covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With ``uic`` and only vctrl and the zero node set, the pump's trim node slews from 0 V and iref and the dummy node take 7 to 9 ns to charge, so the up sources are unregulated for the first five or six of the ten transistor cycles. One overlap pulse then moves about 7 fC, against 0.4 fC a cycle for a 10 ps offset, and an offset of -5 ps at tt sits on the loop's own static offset. A straight-line fit for the deterministic jitter also picks up the correction.
+     - The sign check can fail a good loop or pass a swapped one, and dj_pp_ps reads ten times high
+     - Every node of the detector, pump, bias and filter starts from the settling run's final state. The first counted fb edge is reached with the reference held low, and the reference then sits at the settled static offset plus 25 ps. The sign is judged on the zero node. dj_pp_ps comes only from the whole run of ``make loop``.
+     - Loop bench rows loop_count and loop_sign at tt, ss and ff. Once outside CI, a copy with the pump's up and dn swapped fails loop_sign (doc/design_notes.rst).
+   * - 14
+     - The settling run as first planned keeps the runner's 1 ps maximum step, and the behavioural trial cost 2.6 s of CPU a nanosecond, so the loop bench would take about 25 minutes a corner.
+     - CI time
+     - One behavioural source integrates the oscillator's phase and emits only fb edges, the settling run's maximum step is well above 1 ps, and the preset comes from one ring transient through the search's bands. The bench prints the CPU of each of its runs.
+     - Loop bench CPU figures at tt, ss and ff, in the README.
+   * - 15
+     - Each spur seed settled in closed loop needs 60 to 200 ns at 2.6 s/ns, so twenty seeds take 53 to 176 minutes at one corner.
+     - spur and spur_samples cannot be produced in CI
+     - The loop's gain at 250 MHz is about 0.03, so each seed is measured with the loop open from ``.op``. The net charge at two trial offsets gives the static offset, and two cycles there give the fundamental of vctrl.
+     - Spur bench at tt, ss and ff, printing each seed's offset, fundamental and CPU. Once outside CI, one seed against a closed-loop settle (doc/design_notes.rst).
+   * - 16
+     - The plan's CPU column summed to 116 minutes before the faults, which rerun their benches at every corner, so 175 minutes against 150, and about 370 with the measured figures.
+     - CI does not finish on a 2-core machine
+     - A budget of 126 minutes with the faults included, the ring bench brought to about 3 minutes a corner, and a lean model bench.
+     - Each bench prints its CPU time. The README's CPU table and the wall time of ``.ci/run``.
