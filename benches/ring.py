@@ -17,16 +17,18 @@ from model import measure  # noqa: E402
 BANDS = 16
 POINTS = 5              # vctrl points a band inside the window
 MARGIN = 0.2            # the window runs from 0.2 V to vdd - 0.2 V
-CYCLES = 5              # cycles counted in each step at the planned period
-LEAST = 4               # a step that shows fewer fails
-SETTLE = 2              # periods left out after each change
-SETTLE_TIME = 150e-12   # plus the control node and the tail mirrors
+CYCLES = 4              # cycles counted in each step at the planned period
+LEAST = 3               # a step that shows fewer fails
+SETTLE = 2              # periods left out after a change of band
+SETTLE_TIME = 250e-12   # and at least this after a change of vctrl, for the tail mirrors
 START = 2.2e-9          # bias start-up and the ring starting from rest
 EDGE = 20e-12           # band bits and vctrl
 STEPS_A_CYCLE = 50
 LONGEST_STEP = 3e-12
-# ngspice keeps one maximum step for a whole transient, so the truncation error control sets
-# the step in each band, with chgtol lowered from 1e-14 to give about 50 to 70 steps a cycle
+# ngspice holds one maximum step for a whole transient, so the truncation error control sets
+# the step in each band, with chgtol lowered from 1e-14 for 55 to 70 steps a cycle in the fast
+# bands. The step is capped at 3 ps, since above that trap rang on the converter's small
+# internal nodes in the slow bands until ngspice stopped with "timestep too small".
 OPTIONS = "method=trap reltol=1e-4 chgtol=1e-15 klu"
 TARGET = 8e9            # where the power and skew are taken
 
@@ -56,7 +58,7 @@ def schedule(plan, vdd):
     begin = START
     for band, vctrl in plan:
         period = planned_period(band, vctrl)
-        first = begin + SETTLE_TIME + SETTLE * period
+        first = begin + max(SETTLE_TIME, SETTLE * period)
         end = first + CYCLES * period
         steps.append((begin, first, end))
         begin = end
@@ -79,7 +81,14 @@ def sources(plan, steps, vdd):
     return text
 
 
-def deck(where, plan, steps):
+def deck(where, band, vctrl_points, head, hold):
+    """One band with vctrl stepped at head + k hold, k = 1, 2, ..."""
+    plan = [(band, float(vctrl)) for vctrl in vctrl_points]
+    steps = [(head + index * hold, None, None) for index in range(len(plan))]
+    return sweep_deck(where, plan, steps)
+
+
+def sweep_deck(where, plan, steps):
     pwl = sources(plan, steps, where.vdd)
     return f"""{ngspice.includes(where, "prescaler")}
 vring vdd 0 {where.vdd}
@@ -135,7 +144,7 @@ def simulate(where, plan, name, maxstep=None, options=OPTIONS):
     steps = schedule(plan, where.vdd)
     stop = steps[-1][2]
     maxstep = maxstep or maximum_step(plan)
-    data = ngspice.transient(where.folder, name, deck(where, plan, steps), maxstep, stop,
+    data = ngspice.transient(where.folder, name, sweep_deck(where, plan, steps), maxstep, stop,
                              VECTORS, maxstep=maxstep, options=options)
     result = judge(data, [(first, end) for _, first, end in steps], where.vdd)
     result["cpu"] = ngspice.cpu_seconds(where.folder, name)

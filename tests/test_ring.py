@@ -90,7 +90,7 @@ def test_schedule_is_contiguous_and_longer_for_slow_bands():
     assert lengths[2] > lengths[1]
     for (band, vctrl), (begin, first, end) in zip(plan, steps):
         period = ring.planned_period(band, vctrl)
-        assert first - begin == pytest.approx(ring.SETTLE * period + ring.SETTLE_TIME)
+        assert first - begin == pytest.approx(max(ring.SETTLE * period, ring.SETTLE_TIME))
         assert end - first == pytest.approx(ring.CYCLES * period)
 
 
@@ -131,3 +131,16 @@ def test_curves_fill_band_rows_and_voltage_columns(monkeypatch):
 def test_curves_refuse_empty_or_repeated_points(voltages):
     with pytest.raises(SimulationError):
         ring.curves(None, voltages)
+
+
+def test_single_band_deck_holds_its_band_and_vctrl(tmp_path):
+    where = ring.ngspice.Corner(name="tt", process="tt", vdd=VDD, temp=25.0,
+                                header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                                folder=tmp_path, seed=None)
+    text = ring.deck(where, 5, [0.35], 1e-9, 1e-9)
+    assert "xring vctrl b0 b1 b2 b3 ring_out vdd 0 ring" in text
+    assert "vcontrol control 0 pwl(0 0.35)" in text
+    assert "vband0 band0 0 pwl(0 0.7)" in text
+    assert "vband1 band1 0 pwl(0 0)" in text
+    assert "vband2 band2 0 pwl(0 0.7)" in text
+    assert "xprescaler clkp clkn mc" in text
