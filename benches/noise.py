@@ -146,7 +146,8 @@ OPEN_PORTS = ("s0", "s1", "pbias", "nbias")
 def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
     """Phase shifts of the ring from small charge kicks into s1, all in one transient.
 
-    The ring runs with the ring bench's splitter, buffer and loads. Stage node s1 takes
+    The ring runs with the ring bench's splitter, buffer, prescaler and loads, after the
+    ring bench's start-up time. Stage node s1 takes
     the kicks; the stages are equal apart from the splitter's small load on out, so one
     node stands for all three. Returns the ISF samples (phase in cycles from s1's rising
     crossing of vdd/2, gamma), q_max, the period, one unkicked cycle of the stage nodes,
@@ -165,7 +166,8 @@ def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
                    f"{begin + 1e-12 + KICK_WIDTH:.6e} {level:.6e}",
                    f"{begin + 2e-12 + KICK_WIDTH:.6e} 0"]
 
-    body = ring.deck(where, band, [float(vctrl)], stop, stop)
+    plan = [(int(band), float(vctrl))]
+    body = ring.deck(where, plan, ring.schedule(plan, where.vdd))
     line = re.search(r"^xring (.*) ring$", body, re.MULTILINE)
     if not line:
         raise ngspice.SimulationError("the ring bench's deck has no xring line to open")

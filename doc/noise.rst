@@ -15,7 +15,7 @@ Sources
      - Run
      - Model
    * - ring devices
-     - One transient of the ring with the ring bench's splitter, buffer and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency.
+     - One transient of the ring with the ring bench's splitter, buffer, prescaler and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency.
      - Hajimiri and Lee with the cyclostationary ISF. White noise enters as the cycle mean of Γ² times the white level at each phase, read at the fundamental. Flicker, fitted over the band, enters as the square of the cycle mean of Γ times the flicker amplitude (the effective Γ_dc). The three stages are equal and uncorrelated, so the node's L is tripled.
    * - ring bias chain
      - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (Nvi, Rvi, the PMOS diode, Nstand and Rstand) adds coherently.
@@ -63,9 +63,9 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
      - 32.6 µA, 48.4 ps
      - 63.7 µA, 30.6 ps
    * - Γ_rms, Γ_dc (q_max)
-     - 2.39, 0.089 (170 fC)
-     - 2.38, 0.089 (117 fC)
-     - 2.01, 0.001 (219 fC)
+     - 2.39, 0.082 (170 fC)
+     - 2.38, 0.090 (117 fC)
+     - 2.02, 0.017 (219 fC)
    * - rj_ps (worst passive case)
      - 1.61
      - 2.03
@@ -73,7 +73,7 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
    * - rj_ring_ps
      - 0.95
      - 1.27
-     - 0.63
+     - 0.64
    * - rj_bias_ps
      - 1.05
      - 1.31
@@ -99,13 +99,13 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
      - 0.09
      - 0.09
    * - CPU: kick transient, ring .noise, pump .noise, edge runs, pulse width (s)
-     - 20.4, 1.6, 1.5, 0.5, 6.0
-     - 17.1, 1.8, 2.1, 0.9, 9.8
-     - 14.9, 1.6, 1.2, 0.6, 6.4
+     - 38.7, 1.1, 1.2, 0.3, 6.1
+     - 47.0, 0.9, 1.4, 0.8, 6.8
+     - 47.5, 1.5, 1.9, 0.4, 6.2
 
-The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. The NMOS half (Npmirror and Nndiode) carries about two thirds of it.
+The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gives 0.73 ps at tt and the PMOS side 0.44 ps.
 
-The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. A chain at two or three times its present current with a mirror ratio cut to match keeps Kvco and lowers the chain's share by about the square root of that factor, for a few hundred µW. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made, since the ring bench's rows depend on the ring as it is.
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. A chain at two or three times its present current with a mirror ratio cut to match keeps Kvco and lowers the chain's share by about the square root of that factor, for under a milliwatt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made, since the ring bench's rows depend on the ring as it is.
 
 Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 

@@ -1,7 +1,7 @@
 Plots
 =====
 
-Both plots are generated files, made from schematic runs at tt.
+Every plot is a generated file, made from schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -15,3 +15,6 @@ Both plots are generated files, made from schematic runs at tt.
    * - lock_tt.png
      - vctrl and the phase error at each reference edge after the 205 ps step, N = 32
      - ``python3 benches/loop.py --replot build/signoff/gismon/spec/loop/tt doc/plots/lock_tt.png``, from the folder of the loop bench's tt run
+   * - phase_noise_tt.png, phase_noise_ss.png
+     - random jitter estimate at 8 GHz by source, shaped by the loop, at tt and at the worst corner (ss), from .noise and the ring's ISF with BSIM-CMG default noise parameters
+     - ``python3 benches/noise.py RUN_FOLDER doc/plots/phase_noise_tt.png --bench "noise runs at the loop bench's lock preset"``, from a folder holding the noise runs' ``noise_sources.json``
