@@ -1,9 +1,4 @@
-"""Noise sources of the loop at the lock point: ring ISF, device noise, pump and edge jitter.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every
-figure here feeds an estimate (model/noise.py). The ASAP7 cards carry no noise parameters,
-so BSIM-CMG's default noise parameters apply throughout.
-"""
+"""Noise sources at the lock point for the jitter estimate (BSIM-CMG default noise parameters)."""
 
 import json
 import pathlib
@@ -63,8 +58,9 @@ def _simulate(folder, name, netlist, control, timeout=600):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
-    deck = "\n".join([f"* {name}", netlist, f".options rshunt={SHUNT:g}", ".control", "set wr_singlescale", "set wr_vecnames",
-                      control, f"echo {ngspice.DONE}", ".endc", ".end", ""])
+    deck = "\n".join([f"* {name}", netlist, f".options rshunt={SHUNT:g}", ".control",
+                      "set wr_singlescale", "set wr_vecnames", control, f"echo {ngspice.DONE}",
+                      ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     begin = _cpu()
     try:
@@ -118,11 +114,13 @@ def exposed(text, cell, name, ports):
     if not found:
         raise ngspice.SimulationError(f"subcircuit {cell} is not in the netlist")
     header, body = found.group(1).split(), found.group(2)
-    nets = set(re.findall(r"[\w.]+", body))
+    nets = {word for line in body.splitlines() for word in line.split("$")[0].split()[1:]}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ngspice.SimulationError(f"{cell} has no net {', '.join(missing)}")
-    return (f".subckt {name} {' '.join(header + list(ports))}\n{body}.ends {name}\n")
+    names = [word for word in header if "=" not in word] + list(ports)
+    defaults = [word for word in header if "=" in word]
+    return f".subckt {name} {' '.join(names + defaults)}\n{body}.ends {name}\n"
 
 
 def _netlist_text(where):
@@ -147,11 +145,10 @@ def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
     """Phase shifts of the ring from small charge kicks into s1, all in one transient.
 
     The ring runs with the ring bench's splitter, buffer, prescaler and loads, after the
-    ring bench's start-up time. Stage node s1 takes
-    the kicks; the stages are equal apart from the splitter's small load on out, so one
-    node stands for all three. Returns the ISF samples (phase in cycles from s1's rising
-    crossing of vdd/2, gamma), q_max, the period, one unkicked cycle of the stage nodes,
-    the fit's residual and the CPU time.
+    ring bench's start-up time. Stage node s1 takes the kicks. The stages are equal apart
+    from the splitter's small load on out, so one node stands for all three. Returns the
+    ISF samples (phase in cycles from s1's rising crossing of vdd/2, gamma), q_max, the
+    period, one unkicked cycle of the stage nodes, the fit's residual and the CPU time.
     """
     period = 1 / TARGET
     head = ring.START + LEAD_PERIODS * period
@@ -200,9 +197,8 @@ def kick_response(data, centres, charge, vdd):
         raise ngspice.SimulationError("a kick added or lost an s1 crossing")
 
     # edge n = t0 + n T + d n^2 + sum of the shifts of the kicks before it. The ring's
-    # period still creeps by about 20 fs over the run at ss (slow bias and bank nodes), and
-    # the quadratic term keeps that drift out of the shifts.
-    # a crossing during a kick's current counts as after it, and is left out
+    # period still creeps by about 20 fs over the run at ss, and the quadratic term keeps
+    # that drift out of the shifts. A crossing during a kick's current counts as after it.
     index = np.arange(len(rises))
     begins = centres - KICK_WIDTH / 2 - 1e-12
     after = rises[:, None] > begins[None, :]
@@ -281,7 +277,8 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
         f"vsupply vdd 0 {where.vdd}",
         "* one stage held through the cycle",
         f"vcontrol_stage control_stage 0 {vctrl}",
-        f"xstage control_stage {bits} stage_out vdd 0 stage_s0 stage_s1 stage_pbias stage_nbias ring_open",
+        f"xstage control_stage {bits} stage_out vdd 0 "
+        "stage_s0 stage_s1 stage_pbias stage_nbias ring_open",
         f"vs0 stage_s0 0 {values['s0'][0]:.6f} ac 1",
         f"vs1 stage_s1 0 {values['s1'][0]:.6f}",
         f"vpbias stage_pbias 0 {bias['pbias']:.6f}",
@@ -289,7 +286,8 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
         "hsense sense 0 vs1 1",
         "* bias chain with its tail gates free",
         f"vcontrol_bias control_bias 0 {vctrl} ac 1",
-        f"xbias control_bias {bits} bias_out vdd 0 bias_s0 bias_s1 bias_pbias bias_nbias ring_open",
+        f"xbias control_bias {bits} bias_out vdd 0 "
+        "bias_s0 bias_s1 bias_pbias bias_nbias ring_open",
         f"vbs0 bias_s0 0 {values['s0'][0]:.6f}",
         f"vbs1 bias_s1 0 {values['s1'][0]:.6f}",
         "* half of each side referred to vctrl, summed; the gains are set from an ac run",
@@ -326,8 +324,8 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     sides = {side: read_table(folder / f"bias{'_' if side else ''}{side}.dat", 1)[:, 1] ** 2
              for side in ("pbias", "nbias", "")}
     return dict(phase=grid.tolist(), frequency=frequency.tolist(), current_psd=current.tolist(),
-                bias_frequency=bias_frequency.tolist(), bias_psd=sides[""].tolist(), bias_psd_p=sides["pbias"].tolist(),
-                bias_psd_n=sides["nbias"].tolist(),
+                bias_frequency=bias_frequency.tolist(), bias_psd=sides[""].tolist(),
+                bias_psd_p=sides["pbias"].tolist(), bias_psd_n=sides["nbias"].tolist(),
                 bias_voltages=bias, cpu=cpu)
 
 
@@ -392,7 +390,8 @@ def pump_noise(where, code, vctrl):
         raise ngspice.SimulationError("pump_noise: expected three operating point currents")
     both, up, dn = found[0], found[1], -found[2]
     if up <= 0 or dn <= 0:
-        raise ngspice.SimulationError(f"pump_noise: UP {up:.3g} A and DN {dn:.3g} A must be positive")
+        raise ngspice.SimulationError(f"pump_noise: UP {up:.3g} A and DN {dn:.3g} A "
+                                      "must be positive")
     table = read_table(folder / "pump.dat", 1)
     return dict(frequency=table[:, 0].tolist(), current_psd=(table[:, 1] ** 2).tolist(),
                 dc_current=both, up=up, dn=dn, cpu=cpu)
@@ -403,7 +402,8 @@ def on_time(where, code, vctrl, period=1e-9):
 
     In lock both pump currents reach the filter for about this long each reference cycle.
     Three edges a side at 1 GHz, each 50 ps behind 100 ohm, from rest (the detector has
-    no clean operating point); the third pair is measured.
+    no clean operating point); the third pair is measured. The pump's currents have not
+    settled by then, but they barely load the detector's drivers.
     """
     text = _netlist_text(where)
     edge = REFERENCE_EDGE
@@ -416,8 +416,9 @@ def on_time(where, code, vctrl, period=1e-9):
         "rref ref_source ref 100",
         f"vfb fb_source 0 {wave}",
         "rfb fb_source fb 100",
-        "xpfd " + spur.connect(text, "pfd", dict(ref="ref", fb="fb", clear="0", up="up", upb="upb",
-                                                  dn="dn", dnb="dnb", vdd="vdd", vss="0")) + " pfd",
+        "xpfd " + spur.connect(text, "pfd", dict(ref="ref", fb="fb", clear="0", up="up",
+                                                  upb="upb", dn="dn", dnb="dnb", vdd="vdd",
+                                                  vss="0")) + " pfd",
         f"xbias {_bias_nets(text)} bias",
         f"xpump {_pump_nets(text, code)} pump",
         f"vout out 0 {vctrl}",
@@ -542,8 +543,8 @@ def measure(where, setting, folder=None):
 
     setting holds band, vctrl, kvco (Hz/V) and the pump code of the lock at 8 GHz. It may
     hold icp (A), the pump current, and on_time (s), the detector's pulse width in lock;
-    either is measured here when it is absent. The sources are also written to noise_sources.json in the run folder,
-    which the plot reads.
+    either is measured here when it is absent. The sources are also written to
+    noise_sources.json in the run folder, which the plot reads.
     """
     for key in ("band", "vctrl", "kvco", "code"):
         if key not in setting:
@@ -554,7 +555,8 @@ def measure(where, setting, folder=None):
         sources["on_time"] = on_time(where, setting["code"], setting["vctrl"])
         sources["setting"]["on_time"] = sources["on_time"]["on_time"]
     sources["isf"] = isf(where, setting["band"], setting["vctrl"])
-    sources["ring"] = device_noise(where, setting["band"], setting["vctrl"], sources["isf"]["cycle"])
+    sources["ring"] = device_noise(where, setting["band"], setting["vctrl"],
+                                   sources["isf"]["cycle"])
     sources["pump"] = pump_noise(where, setting["code"], setting["vctrl"])
     if "icp" not in setting:
         sources["setting"]["icp"] = 0.5 * (sources["pump"]["up"] + sources["pump"]["dn"])
@@ -607,8 +609,9 @@ def plot(path, result, bench, corner, date):
     axes.set_xlabel("offset from 8 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_title(f"{bench}, {corner}, {date}: phase noise at 8 GHz by source\n"
-                   f"estimate, BSIM-CMG default noise parameters; R {100 * (result['r'] - 1):+.0f}%, "
-                   f"C {100 * (result['c'] - 1):+.0f}%", fontsize=8)
+                   f"estimate, BSIM-CMG default noise parameters; "
+                   f"R {100 * (result['r'] - 1):+.0f}%, C {100 * (result['c'] - 1):+.0f}%",
+                   fontsize=8)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(lw=0.3, which="both")
     figure.tight_layout()
@@ -629,6 +632,11 @@ def replot(folder, path, bench="model bench"):
     return result
 
 
+def model_note():
+    from model import noise as model
+    return model.NOTE
+
+
 def main():
     import argparse
     parser = argparse.ArgumentParser(description="phase noise by source from a run folder")
@@ -641,6 +649,8 @@ def main():
     except (ngspice.SimulationError, ValueError, KeyError) as error:
         print(f"noise plot: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"# random jitter at 8 GHz, 10 kHz to 100 MHz, R {100 * (result['r'] - 1):+.0f}%, "
+          f"C {100 * (result['c'] - 1):+.0f}%: {model_note()}")
     for name, value in result["figures"].items():
         print(f"{name} = {value:.4g}")
 

@@ -38,7 +38,7 @@ Sources
 
 The rms-noise-over-slope method overstates an inverter's edge jitter, since the output spends only part of its noise settling time near the threshold. It leaves out the prescaler, the converter and the retiming flip-flop. Both stages come out below 0.1 ps of output jitter, so neither simplification moves the total.
 
-The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.385 and 2.393 and Γ_dc of 0.097, 0.089 and 0.083, with fit residuals under 1 fs.
+The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.388 and 2.390 and Γ_dc of 0.090, 0.082 and 0.082, with fit residuals under 0.2 fs.
 
 Every source is computed for the four combinations of R ±20% and C ±10% around the nominal filter, with the pump current moved by rscale over R as in the linear model, and the worst combination is printed. At every corner that is R +20%, C +10%.
 

@@ -17,6 +17,8 @@ STAGES = 3
 NOMINAL_FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
 SOURCES = ("ring", "bias", "pump", "filter", "divider", "detector", "reference")
+NOTE = ("estimate from .noise and the ring's ISF, shaped by the loop model; "
+        "BSIM-CMG default noise parameters, since the ASAP7 cards carry none")
 
 
 class NoiseError(ValueError):

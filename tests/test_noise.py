@@ -147,7 +147,8 @@ def test_noise_only_at_the_isf_zero_is_not_seen():
     at_zeros = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
     rows = [(1e-30 if point in (0.0, 0.5) else 1e-22) * np.ones(21) for point in points]
     at_peaks = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
-    assert noise.ring_noise([1e6], isf, at_zeros)[0] < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
+    quiet = noise.ring_noise([1e6], isf, at_zeros)[0]
+    assert quiet < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
 
 
 # integration and loop shaping
@@ -334,6 +335,12 @@ def test_internal_nets_become_ports():
     assert text.splitlines()[-1] == ".ends ring_open"
 
 
+def test_ports_go_before_default_parameters():
+    text = bench.exposed(RING.replace("vdd vss\n", "vdd vss rl=6k\n", 1), "ring", "ring_open",
+                         ("s0",))
+    assert text.splitlines()[0] == ".subckt ring_open vctrl out vdd vss s0 rl=6k"
+
+
 def test_a_missing_net_or_cell_fails():
     with pytest.raises(ngspice.SimulationError):
         bench.exposed(RING, "ring", "ring_open", ("s9",))
@@ -344,7 +351,8 @@ def test_a_missing_net_or_cell_fails():
 def test_fragment_keeps_the_devices_on_a_net_and_ties_loose_loads():
     text = bench.fragment(RING, "ring", "s0", "piece", ("out", "vdd", "vss"))
     lines = text.splitlines()
-    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2", "Nb s0 out vss vss nmos l=40n nfin=2"]
+    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2",
+                          "Nb s0 out vss vss nmos l=40n nfin=2"]
     assert "Nc vdd s0 vdd vdd pmos l=40n nfin=2" in lines
     assert "Nd out s0 vss vss nmos l=40n nfin=2" in lines
     assert "Cs0 s0 vss {cwire}" in lines
@@ -359,3 +367,11 @@ def test_a_noise_table_with_text_or_too_few_columns_fails():
         bench.read_table(CASES / "absent.dat", 1)
     table = bench.read_table(CASES / "noise_spectrum.dat", 1)
     assert table[0, 1] == pytest.approx(9.69969875e-11)
+
+
+def test_replot_of_a_folder_without_sources_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        bench.replot(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "noise_sources.json").write_text("{\"corner\": \"tt\", \"isf\": ")
+    with pytest.raises(ngspice.SimulationError):
+        bench.replot(tmp_path, tmp_path / "plot.png")
