@@ -40,6 +40,8 @@ The rms-noise-over-slope method overstates an inverter's edge jitter, since the 
 
 The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.388 and 2.390 and Γ_dc of 0.090, 0.082 and 0.082, with fit residuals under 0.2 fs.
 
+The ring's flicker noise does not show in its share (the share is the same to three digits with the flicker part set to zero), because the loop removes the low offsets where it would matter. The supply is ideal, and the splitter's and buffer's own noise is left out. That noise is white edge jitter spread up to 4 GHz, of which the 10 kHz to 100 MHz band holds 2.5%, so even 0.2 ps an edge would add about 0.03 ps.
+
 Every source is computed for the four combinations of R ±20% and C ±10% around the nominal filter, with the pump current moved by rscale over R as in the linear model, and the worst combination is printed. At every corner that is R +20%, C +10%.
 
 Results
