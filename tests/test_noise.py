@@ -375,3 +375,42 @@ def test_replot_of_a_folder_without_sources_fails(tmp_path):
     (tmp_path / "noise_sources.json").write_text("{\"corner\": \"tt\", \"isf\": ")
     with pytest.raises(ngspice.SimulationError):
         bench.replot(tmp_path, tmp_path / "plot.png")
+
+
+# the held decks' log checks
+
+def fake_run(monkeypatch, log, code=0):
+    def run(command, cwd, capture_output, text, timeout):
+        return type("Result", (), {"returncode": code, "stdout": log, "stderr": ""})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(bench.ngspice, "spiceinit", lambda folder: None)
+
+
+def test_a_recovered_singular_matrix_passes(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Warning: singular matrix:  check nodes a and b\n"
+                          "Note: Dynamic gmin stepping completed\n" + bench.ngspice.DONE + "\n")
+    text, _ = bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    assert "singular" in text
+    assert ".options rshunt=1e+12" in (tmp_path / "deck.sp").read_text()
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: gmin stepping failed",
+    "Internal Error: incomplete CKTunsetup(), this will cause serious problems",
+    "Warning: Noise input source vin has no AC value",
+    "Warning from checkvalid: vector noise6.onoise_total is not available or has zero length.",
+    "noise simulation(s) aborted",
+])
+def test_a_failed_noise_run_raises(tmp_path, monkeypatch, line):
+    fake_run(monkeypatch, line + "\n" + bench.ngspice.DONE + "\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+
+
+def test_an_unfinished_or_failed_run_raises(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Note: all fine\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    fake_run(monkeypatch, bench.ngspice.DONE + "\n", code=1)
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
