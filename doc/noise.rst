@@ -107,7 +107,7 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
 
 The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gives 0.73 ps at tt and the PMOS side 0.44 ps.
 
-The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. A chain at two or three times its present current with a mirror ratio cut to match keeps Kvco and lowers the chain's share by about the square root of that factor, for under a milliwatt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made, since the ring bench's rows depend on the ring as it is.
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. We tried this on a scratch copy of the netlist (not kept): Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so the tails mirror at 2:1. The bias voltages and the gains from vctrl to the tail gates stay the same to five digits, so Kvco does too, and the chain's share falls from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt). The total becomes 1.75 ps at ss and the oscillator's share 1.52 ps. By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made to ``blocks/ring.spice``, since the ring bench's rows depend on the ring as it is.
 
 Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 
