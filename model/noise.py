@@ -1,9 +1,4 @@
-"""Phase noise and random jitter at the lock point, from the measured noise sources.
-
-Every figure here is an estimate: ngspice has no periodic noise analysis, so the ring's
-noise comes from its ISF and .noise at bias points through the cycle, and the ASAP7 cards
-carry no noise parameters, so BSIM-CMG's default noise parameters apply.
-"""
+"""Phase noise and random jitter at the lock point: an estimate, see NOTE."""
 
 import math
 
@@ -226,7 +221,7 @@ def free_running(offset, sources, kvco, icp, on_time, r, c1, c2, temp, reference
     """Every source's L before the loop, oscillator sources at the output and the rest
     at the reference input."""
     edges = sources["edges"]
-    # the detector's reference and feedback inputs are the same inverter, so its share counts twice
+    # the detector's fb input is the same inverter as its reference input, so it counts twice
     detector = math.sqrt(2) * _positive(edges["detector"]["jitter"], "detector jitter")
     divider = _positive(edges["divider"]["jitter"], "divider jitter")
     flat = np.ones_like(offset)
@@ -252,6 +247,12 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
     """
     if loop_class is None:
         from model.linear import Loop as loop_class
+    if not isinstance(sources, dict):
+        raise NoiseError("the sources must be a dict from benches/noise.py's measure()")
+    missing = [key for key in ("setting", "temp", "isf", "ring", "pump", "edges")
+               if key not in sources]
+    if missing:
+        raise NoiseError(f"the sources have no {', '.join(missing)}")
     try:
         setting = sources["setting"]
         kvco = _positive(setting["kvco"], "kvco")
@@ -270,8 +271,11 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
         c1, c2 = filter["c1"] * c_spread, filter["c2"] * c_spread
         pump_current = icp * rscale / r_spread
         loop = loop_class(n, kvco, pump_current, r, c1, c2, reference=reference)
-        free = free_running(offset, sources, kvco, pump_current, on_time, r, c1, c2, temp,
-                            reference)
+        try:
+            free = free_running(offset, sources, kvco, pump_current, on_time, r, c1, c2, temp,
+                                reference)
+        except (KeyError, TypeError) as error:
+            raise NoiseError(f"a noise source has no {error}") from None
         curves = shaped(offset, loop, n, free)
         shares = {name: rms_jitter(offset, curves[name], carrier) for name in SOURCES}
         total = math.sqrt(sum(value ** 2 for value in shares.values()))

@@ -273,6 +273,14 @@ def test_estimate_fails_without_a_setting_or_with_a_garbled_one():
     with pytest.raises(NoiseError):
         noise.estimate(broken, loop_class=LoopForEstimate)
     broken = sources()
+    del broken["edges"]["divider"]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
+    del broken["isf"]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
     broken["ring"]["current_psd"] = broken["ring"]["current_psd"][:5]
     with pytest.raises(NoiseError):
         noise.estimate(broken, loop_class=LoopForEstimate)
