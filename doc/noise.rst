@@ -15,7 +15,7 @@ Sources
      - Run
      - Model
    * - ring devices
-     - One transient of the ring with the ring bench's splitter, buffer and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency.
+     - One transient of the ring with the ring bench's splitter, buffer, prescaler and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency.
      - Hajimiri and Lee with the cyclostationary ISF. White noise enters as the cycle mean of Γ² times the white level at each phase, read at the fundamental. Flicker, fitted over the band, enters as the square of the cycle mean of Γ times the flicker amplitude (the effective Γ_dc). The three stages are equal and uncorrelated, so the node's L is tripled.
    * - ring bias chain
      - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (Nvi, Rvi, the PMOS diode, Nstand and Rstand) adds coherently.
@@ -38,7 +38,9 @@ Sources
 
 The rms-noise-over-slope method overstates an inverter's edge jitter, since the output spends only part of its noise settling time near the threshold. It leaves out the prescaler, the converter and the retiming flip-flop. Both stages come out below 0.1 ps of output jitter, so neither simplification moves the total.
 
-The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.385 and 2.393 and Γ_dc of 0.097, 0.089 and 0.083, with fit residuals under 1 fs.
+The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.388 and 2.390 and Γ_dc of 0.090, 0.082 and 0.082, with fit residuals under 0.2 fs.
+
+The ring's flicker noise does not show in its share (the share is the same to three digits with the flicker part set to zero), because the loop removes the low offsets where it would matter. The supply is ideal, and the splitter's and buffer's own noise is left out. That noise is white edge jitter spread up to 4 GHz, of which the 10 kHz to 100 MHz band holds 2.5%, so even 0.2 ps an edge would add about 0.03 ps.
 
 Every source is computed for the four combinations of R ±20% and C ±10% around the nominal filter, with the pump current moved by rscale over R as in the linear model, and the worst combination is printed. At every corner that is R +20%, C +10%.
 
@@ -63,9 +65,9 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
      - 32.6 µA, 48.4 ps
      - 63.7 µA, 30.6 ps
    * - Γ_rms, Γ_dc (q_max)
-     - 2.39, 0.089 (170 fC)
-     - 2.38, 0.089 (117 fC)
-     - 2.01, 0.001 (219 fC)
+     - 2.39, 0.082 (170 fC)
+     - 2.38, 0.090 (117 fC)
+     - 2.02, 0.017 (219 fC)
    * - rj_ps (worst passive case)
      - 1.61
      - 2.03
@@ -73,7 +75,7 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
    * - rj_ring_ps
      - 0.95
      - 1.27
-     - 0.63
+     - 0.64
    * - rj_bias_ps
      - 1.05
      - 1.31
@@ -99,13 +101,13 @@ Scratch runs on 2026-12-22, with the corner settings of the locked file and the 
      - 0.09
      - 0.09
    * - CPU: kick transient, ring .noise, pump .noise, edge runs, pulse width (s)
-     - 20.4, 1.6, 1.5, 0.5, 6.0
-     - 17.1, 1.8, 2.1, 0.9, 9.8
-     - 14.9, 1.6, 1.2, 0.6, 6.4
+     - 38.7, 1.1, 1.2, 0.3, 6.1
+     - 47.0, 0.9, 1.4, 0.8, 6.8
+     - 47.5, 1.5, 1.9, 0.4, 6.2
 
-The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. The NMOS half (Npmirror and Nndiode) carries about two thirds of it.
+The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gives 0.73 ps at tt and the PMOS side 0.44 ps.
 
-The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. A chain at two or three times its present current with a mirror ratio cut to match keeps Kvco and lowers the chain's share by about the square root of that factor, for a few hundred µW. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made, since the ring bench's rows depend on the ring as it is.
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. We tried this on a scratch copy of the netlist (not kept): Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so the tails mirror at 2:1. The bias voltages and the gains from vctrl to the tail gates stay the same to five digits, so Kvco does too, and the chain's share falls from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt). The total becomes 1.75 ps at ss and the oscillator's share 1.52 ps. By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made to ``blocks/ring.spice``, since the ring bench's rows depend on the ring as it is.
 
 Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 

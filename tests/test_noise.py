@@ -147,7 +147,8 @@ def test_noise_only_at_the_isf_zero_is_not_seen():
     at_zeros = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
     rows = [(1e-30 if point in (0.0, 0.5) else 1e-22) * np.ones(21) for point in points]
     at_peaks = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
-    assert noise.ring_noise([1e6], isf, at_zeros)[0] < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
+    quiet = noise.ring_noise([1e6], isf, at_zeros)[0]
+    assert quiet < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
 
 
 # integration and loop shaping
@@ -272,6 +273,14 @@ def test_estimate_fails_without_a_setting_or_with_a_garbled_one():
     with pytest.raises(NoiseError):
         noise.estimate(broken, loop_class=LoopForEstimate)
     broken = sources()
+    del broken["edges"]["divider"]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
+    del broken["isf"]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
     broken["ring"]["current_psd"] = broken["ring"]["current_psd"][:5]
     with pytest.raises(NoiseError):
         noise.estimate(broken, loop_class=LoopForEstimate)
@@ -334,6 +343,12 @@ def test_internal_nets_become_ports():
     assert text.splitlines()[-1] == ".ends ring_open"
 
 
+def test_ports_go_before_default_parameters():
+    text = bench.exposed(RING.replace("vdd vss\n", "vdd vss rl=6k\n", 1), "ring", "ring_open",
+                         ("s0",))
+    assert text.splitlines()[0] == ".subckt ring_open vctrl out vdd vss s0 rl=6k"
+
+
 def test_a_missing_net_or_cell_fails():
     with pytest.raises(ngspice.SimulationError):
         bench.exposed(RING, "ring", "ring_open", ("s9",))
@@ -344,7 +359,8 @@ def test_a_missing_net_or_cell_fails():
 def test_fragment_keeps_the_devices_on_a_net_and_ties_loose_loads():
     text = bench.fragment(RING, "ring", "s0", "piece", ("out", "vdd", "vss"))
     lines = text.splitlines()
-    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2", "Nb s0 out vss vss nmos l=40n nfin=2"]
+    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2",
+                          "Nb s0 out vss vss nmos l=40n nfin=2"]
     assert "Nc vdd s0 vdd vdd pmos l=40n nfin=2" in lines
     assert "Nd out s0 vss vss nmos l=40n nfin=2" in lines
     assert "Cs0 s0 vss {cwire}" in lines
@@ -359,3 +375,50 @@ def test_a_noise_table_with_text_or_too_few_columns_fails():
         bench.read_table(CASES / "absent.dat", 1)
     table = bench.read_table(CASES / "noise_spectrum.dat", 1)
     assert table[0, 1] == pytest.approx(9.69969875e-11)
+
+
+def test_replot_of_a_folder_without_sources_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        bench.replot(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "noise_sources.json").write_text("{\"corner\": \"tt\", \"isf\": ")
+    with pytest.raises(ngspice.SimulationError):
+        bench.replot(tmp_path, tmp_path / "plot.png")
+
+
+# the held decks' log checks
+
+def fake_run(monkeypatch, log, code=0):
+    def run(command, cwd, capture_output, text, timeout):
+        return type("Result", (), {"returncode": code, "stdout": log, "stderr": ""})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(bench.ngspice, "spiceinit", lambda folder: None)
+
+
+def test_a_recovered_singular_matrix_passes(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Warning: singular matrix:  check nodes a and b\n"
+                          "Note: Dynamic gmin stepping completed\n" + bench.ngspice.DONE + "\n")
+    text, _ = bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    assert "singular" in text
+    assert ".options rshunt=1e+12" in (tmp_path / "deck.sp").read_text()
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: gmin stepping failed",
+    "Internal Error: incomplete CKTunsetup(), this will cause serious problems",
+    "Warning: Noise input source vin has no AC value",
+    "Warning from checkvalid: vector noise6.onoise_total is not available or has zero length.",
+    "noise simulation(s) aborted",
+])
+def test_a_failed_noise_run_raises(tmp_path, monkeypatch, line):
+    fake_run(monkeypatch, line + "\n" + bench.ngspice.DONE + "\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+
+
+def test_an_unfinished_or_failed_run_raises(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Note: all fine\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    fake_run(monkeypatch, bench.ngspice.DONE + "\n", code=1)
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
