@@ -24,9 +24,10 @@ N = 32
 SEEDS = range(1, 21)
 TRIAL = 40e-12          # trial offsets sit this far either side of the expected offset
 WIDE = 120e-12          # and this far on the one retry
-TOLERANCE = 0.05e-12    # a ripple run this close to zero charge needs no further run
+TOLERANCE = 0.2e-12     # a ripple run this close to zero charge needs no further run
 REFINES = 3             # ripple runs at most
 MAXSTEP = 20e-12
+TRIAL_MAXSTEP = 50e-12   # the trials only bracket the offset, which the ripple runs refine
 
 # filter values as in blocks/loop_filter.spice
 R = 4.5e3
@@ -178,11 +179,11 @@ def netlists(where, seed, folder):
     return names, f".include {path}"
 
 
-def simulate(where, name, code, names, extra, state, offsets):
+def simulate(where, name, code, names, extra, state, offsets, maxstep=MAXSTEP):
     body, stop = deck(where, code, offsets, names, extra)
     body += initial(state)
     return ngspice.transient(where.folder / "spur", name, body, 1e-12, stop, VECTORS,
-                             maxstep=MAXSTEP, options=OPTIONS, uic=True)
+                             maxstep=maxstep, options=OPTIONS, uic=True)
 
 
 def ripple_run(where, name, code, names, extra, state, offset):
@@ -237,7 +238,7 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     for attempt, half in enumerate((span, max(WIDE, 2 * span))):
         trial = (expected - half, expected + half)
         data = simulate(where, f"{tag}_trial{attempt}", code, names, extra, state,
-                        [trial[0]] * 2 + [trial[1]] * 2)
+                        [trial[0]] * 2 + [trial[1]] * 2, TRIAL_MAXSTEP)
         charge = charges(where, data, (1, 3))
         offset = spurs.zero_charge(trial, charge)
         result.update(trial_offsets_s=trial, charge_per_cycle_c=charge, retried=attempt)
@@ -282,12 +283,29 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
 def lock_point(where):
     """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner.
 
-    The loop bench's preset takes every band's curve in one ring transient,
-    chooses the band as the logic does and reads the code from the pump table.
+    The band is chosen as the logic does from every band at vdd/2, in one ring
+    transient, and only that band's curve is then taken across the window.
+    The loop bench's preset takes every band across the window instead, which
+    costs about five times the CPU.
     """
-    from benches import loop
+    from benches import loop, ring
+    from model import pump_table, search
 
-    return loop.preset(where, N)
+    before = child_cpu()
+    target = N * REFERENCE
+    middle = ring.curves(where, [where.vdd / 2], name="spur_bands")[:, 0]
+    band = search.choose_band(middle, target)
+    voltages = loop.curve_window(where)
+    curve = np.asarray(ring.tuning_curve(where, band, voltages))
+    if not (curve.min() <= target <= curve.max()):
+        raise ngspice.SimulationError(f"band {band} spans {curve.min() / 1e9:.3f} to "
+                                      f"{curve.max() / 1e9:.3f} GHz, not {target / 1e9:.3f} GHz")
+    order = np.argsort(curve)
+    vctrl = float(np.interp(target, curve[order], voltages[order]))
+    kvco = float(np.interp(vctrl, voltages, np.gradient(curve, voltages)))
+    return dict(band=band, vctrl=vctrl, kvco=kvco, code=int(pump_table.codes()[band]),
+                target=target, voltages=voltages, curve=curve, cpu=child_cpu() - before,
+                source="bands at vdd/2 in one ring transient, the band's curve, pump table")
 
 
 def main():

@@ -13,7 +13,7 @@ from benches import loop, ngspice, spur  # noqa: E402
 from model import measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
-N = 32
+N = spur.N
 BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump"}
 
 
@@ -57,8 +57,8 @@ def main():
     options = parser.parse_args()
     where = ngspice.corner()
 
-    setting = loop.preset(where, N)
-    print(f"# preset at {where.name}: {loop.describe(where, setting)}", flush=True)
+    setting = spur.lock_point(where)
+    print(f"# lock point at {where.name}: {loop.describe(where, setting)}", flush=True)
     open_loop = spur.static_offset(where, setting["code"], setting["vctrl"], options.seed)
     open_spur = spurs.spur_dbc(setting["kvco"], open_loop["a1_v"], spur.REFERENCE)
     print(f"# open loop, seed {options.seed}: offset {1e12 * open_loop['offset_s']:+.2f} ps, "
