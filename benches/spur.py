@@ -222,10 +222,10 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     The filter starts from the operating point at vctrl. Two cycles at each of two
     trial offsets (fb edge less ref edge) give the charge into the filter in the
     second cycle of each, and the offset where it is zero is taken on the line
-    between them. Two more cycles at that offset (and, where they still move some
-    charge, at one or two offsets nearer zero) give the offset and, with ripple,
-    the amplitude a1_v of the reference-rate component of vctrl. seed None is the
-    circuit with no mismatch.
+    between them. Two more cycles at that offset (and, with ripple, where they
+    still move some charge, at one or two offsets nearer zero) give the offset and,
+    with ripple, the amplitude a1_v of the reference-rate component of vctrl. seed
+    None is the circuit with no mismatch.
     """
     begin = child_cpu()
     tag = "nominal" if seed is None else f"seed{seed:02d}"
@@ -255,7 +255,8 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     # fundamentals.
     slope = result["slope_c_per_s"]
     runs = [ripple_run(where, f"{tag}_ripple0", code, names, extra, state, offset)]
-    while abs(runs[-1]["charge"]) > TOLERANCE * abs(slope) and len(runs) < REFINES:
+    while (abs(runs[-1]["charge"]) > TOLERANCE * abs(slope)
+           and len(runs) < (REFINES if ripple else 1)):
         if len(runs) > 1 and runs[-1]["charge"] != runs[-2]["charge"]:
             slope = ((runs[-1]["charge"] - runs[-2]["charge"])
                      / (runs[-1]["offset"] - runs[-2]["offset"]))
@@ -267,7 +268,9 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
         final = {key: spurs.at_zero_charge(pair, [runs[-2][key], runs[-1][key]])
                  for key in ("offset", "current", "direct")}
     else:
-        final = runs[-1]
+        final = dict(runs[-1])
+        # the last run's offset moves along the slope to zero charge, as a further run would
+        final["offset"] -= final["charge"] / slope
     result.update(offset_s=final["offset"], residual_c=runs[-1]["charge"], ripple_runs=len(runs))
     if ripple:
         # The ripple is the filter's response to the pump current's fundamental.

@@ -54,6 +54,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--settle", type=float, default=loop.SETTLE, help="run length (s)")
+    parser.add_argument("--maxstep", type=float, default=loop.SETTLING_MAXSTEP,
+                        help="the settling run's maximum time step (s)")
     options = parser.parse_args()
     where = ngspice.corner()
 
@@ -74,6 +76,7 @@ def main():
     # tail shows in A1 far above this ripple.
     loop.STEP = -open_loop["offset_s"]
     loop.SETTLE = options.settle
+    loop.SETTLING_MAXSTEP = options.maxstep
     settled = loop.settling_run(mismatched(where, options.seed), N, setting, timing)
     data = ngspice.read_wrdata(where.folder / f"settle_seed{options.seed:02d}" / "settling.dat", 4)
     closed = ripple(where, data)
