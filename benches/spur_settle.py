@@ -13,7 +13,7 @@ from benches import loop, ngspice, spur  # noqa: E402
 from model import measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
-N = 32
+N = spur.N
 BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump"}
 
 
@@ -54,11 +54,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--settle", type=float, default=loop.SETTLE, help="run length (s)")
+    parser.add_argument("--maxstep", type=float, default=loop.SETTLING_MAXSTEP,
+                        help="the settling run's maximum time step (s)")
     options = parser.parse_args()
     where = ngspice.corner()
 
-    setting = loop.preset(where, N)
-    print(f"# preset at {where.name}: {loop.describe(where, setting)}", flush=True)
+    setting = spur.lock_point(where)
+    print(f"# lock point at {where.name}: {loop.describe(where, setting)}", flush=True)
     open_loop = spur.static_offset(where, setting["code"], setting["vctrl"], options.seed)
     open_spur = spurs.spur_dbc(setting["kvco"], open_loop["a1_v"], spur.REFERENCE)
     print(f"# open loop, seed {options.seed}: offset {1e12 * open_loop['offset_s']:+.2f} ps, "
@@ -74,6 +76,7 @@ def main():
     # tail shows in A1 far above this ripple.
     loop.STEP = -open_loop["offset_s"]
     loop.SETTLE = options.settle
+    loop.SETTLING_MAXSTEP = options.maxstep
     settled = loop.settling_run(mismatched(where, options.seed), N, setting, timing)
     data = ngspice.read_wrdata(where.folder / f"settle_seed{options.seed:02d}" / "settling.dat", 4)
     closed = ripple(where, data)
