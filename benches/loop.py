@@ -25,16 +25,17 @@ NOMINAL = dict(current=56e-6, kvco=4e9, n=32)   # 7.5 MHz with the loop filter's
 CURVE_POINTS = 7        # vctrl points of the preset band's curve, vdd/2 among them
 
 # settling run
-QUIET = 30e-9           # bias and pump trim settle before the first fb edge
-SETTLING_MAXSTEP = 10e-12   # at 20 ps the first DN edge fails to converge at tt
+QUIET = 20e-9           # bias and pump trim settle before the first fb edge
+# At 10 ps the detector's first edge fails to converge (timestep too small) at tt.
+SETTLING_MAXSTEP = 5e-12
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
 DIVIDED = {"fb"}        # driven by the counters, so it starts from rest in the transistor run
 
 # transistor run
 DELTA = 25e-12          # fb placed this much later against the reference than the settled offset
 CYCLES = 10
-TRANSISTOR_MAXSTEP = 2e-12
-OPENING = 16e-9         # the counters reach their loop within 16 of their clocks
+TRANSISTOR_MAXSTEP = 2.5e-12   # 50 steps an 8 GHz cycle
+OPENING = 9e-9          # the counters load from rest by 6.4 ns at tt
 
 
 def split(n):
@@ -159,8 +160,14 @@ def pins(n, setting, ports):
 
 
 def deck(where, n, setting, source, state=None):
+    """The whole synthesizer. With a state, the loop blocks start from it and fb starts high.
+
+    From rest the counters' output rises within a few ps of time zero, which would set DN in
+    a detector that starts idle. The state is taken with ref and fb high, so fb starts high
+    and both clocks of the detector only fall as the run begins.
+    """
     v0 = setting["vctrl"]
-    start = (netlist.ic_lines(state) if state is not None
+    start = ([f".ic v(xdut.fb)={where.vdd}"] + netlist.ic_lines(state) if state is not None
              else [f".ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0}"])
     return f"""{ngspice.includes(where, "prescaler", "counters", "gismon")}
 vdd vdd 0 {where.vdd}
@@ -294,7 +301,7 @@ def replot(folder, path):
 
 # divider delay
 
-DIVIDER_RUN = 14e-9     # past the counters' first load from rest
+DIVIDER_RUN = 12.5e-9   # two fb edges after the counters load from rest (6.8 and 10.8 ns at tt)
 DIVIDER_EDGE = 0.3      # input edges, a share of the period
 
 
@@ -395,6 +402,20 @@ def fit_curve(voltages, frequencies, centre, degree=3):
     return coefficients, float(np.max(np.abs(residual)))
 
 
+def lock_voltage(coefficients, centre, target):
+    """vctrl where the fitted curve meets target, nearest centre.
+
+    The source starts there, so its fb phase holds still until the first edge.
+    """
+    shifted = np.array(coefficients, dtype=float)
+    shifted[-1] -= target
+    roots = np.roots(shifted)
+    real = roots[np.abs(roots.imag) <= 1e-9 * max(1.0, float(np.max(np.abs(roots))))].real
+    if len(real) == 0:
+        raise ngspice.SimulationError("the fitted curve never meets the target")
+    return float(centre + real[np.argmin(np.abs(real))])
+
+
 def polynomial(coefficients, variable):
     text = f"{coefficients[0]:.12g}"
     for value in coefficients[1:]:
@@ -434,7 +455,7 @@ Cw_fb fb vss {{cwire}}
 
 
 def settling_deck(where, n, setting, timing, source):
-    v0 = setting["vctrl"]
+    v0 = timing["start"]
     return f"""{ngspice.includes(where)}
 {settling_circuit(where, n, setting, timing)}
 vdd vdd 0 {where.vdd}
@@ -480,40 +501,46 @@ def transient_state(folder, name, body, stop, vectors, names, maxstep):
 
 
 def first_edge(where, data, after=0.0):
-    """First fb rise after a time, with the detector idle just before it."""
+    """First fb rise after a time, with the detector idle from then until just before it."""
     half = where.vdd / 2
-    edges = measure.crossings(data["time"], data["v(xdut.fb)"], half, "rise")
+    time = data["time"]
+    edges = measure.crossings(time, data["v(xdut.fb)"], half, "rise")
     edges = edges[edges > after]
     if len(edges) == 0:
         raise ngspice.SimulationError("no feedback edge in the opening run")
-    before = edges[0] - 20e-12
-    if high(data, "up", before, half) or high(data, "dn", before, half):
-        raise ngspice.SimulationError("the detector is not idle before the first feedback edge")
+    quiet = (time >= after) & (time <= edges[0] - 20e-12)
+    for net in ("up", "dn"):
+        if np.any(data[f"v(xdut.{net})"][quiet] > half):
+            raise ngspice.SimulationError(f"{net.upper()} is set before the first feedback edge")
     return float(edges[0])
 
 
 def settling_run(where, n, setting, timing):
-    """Loop blocks on transistors from the preset with the 205 ps step, until settled."""
-    names = state_names()
-    source = reference(where, None, None, QUIET + 1e-9)
-    vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)"]
-    opening_data = ngspice.transient(where.folder, "settling_open",
-                                     settling_deck(where, n, setting, timing, source),
-                                     1e-12, QUIET + 1e-9, vectors, maxstep=SETTLING_MAXSTEP)
-    edge = first_edge(where, opening_data, QUIET / 2)
-    opening_cpu = ngspice.cpu_seconds(where.folder, "settling_open")
+    """Loop blocks on transistors from the preset with the 205 ps step, until settled.
 
+    The source's first fb edge comes at QUIET exactly while vctrl holds its start, so the
+    reference is placed from it with no opening run. The run checks that the detector was
+    idle before that edge and measures the step it saw.
+    """
+    names = state_names()
     # the ramp crosses half swing 25 ps after it begins
-    first = edge + STEP - 25e-12
+    first = timing["first"] + STEP - 25e-12
     cycles = int(round(SETTLE * REFERENCE))
-    stop = first + (cycles - 1 + 0.8) / REFERENCE
+    # The run ends with ref and fb high and the detector idle, the state in which the
+    # transistor run starts, so that both clocks only fall as it begins.
+    stop = first + (cycles - 1 + 0.375) / REFERENCE
     source = reference(where, None, first, stop)
-    vectors = ["v(ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.xfilter.zero)"]
+    vectors = ["v(ref)", "v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)", "v(xdut.vctrl)",
+               "v(xdut.xfilter.zero)"]
     data, state = transient_state(where.folder, "settling",
                                   settling_deck(where, n, setting, timing, source),
                                   stop, vectors, names, SETTLING_MAXSTEP)
     time = data["time"]
     half = where.vdd / 2
+    edge = first_edge(where, data, timing["first"] - 1e-9)
+    if abs(edge - timing["first"]) > 20e-12:
+        raise ngspice.SimulationError(f"settling run: first fb edge at {edge * 1e9:.4f} ns, "
+                                      f"not {timing['first'] * 1e9:.4f} ns")
     references = measure.crossings(time, data["v(ref)"], half, "rise")
     feedback = measure.crossings(time, data["v(xdut.fb)"], half, "rise")
     edges, errors = measure.phase_errors(references, feedback)
@@ -525,7 +552,7 @@ def settling_run(where, n, setting, timing):
         offset=float(np.mean(errors[-WINDOW:])),
         edges=edges, errors=errors, state=state,
         vctrl=float(data["v(xdut.vctrl)"][-1]),
-        cpu=ngspice.cpu_seconds(where.folder, "settling") + opening_cpu,
+        cpu=ngspice.cpu_seconds(where.folder, "settling"),
         points=len(time),
     )
 
@@ -585,6 +612,8 @@ def transistor_run(where, n, setting, settled):
 
     # fb lags the reference by the settled offset plus DELTA at the first compared edge
     crossing = edge - settled["offset"] - DELTA
+    if crossing < 200e-12:
+        raise ngspice.SimulationError(f"first feedback edge at {edge * 1e12:.0f} ps is too early")
     stop = crossing + CYCLES * period + 0.5e-9
     source = reference(where, None, crossing - 25e-12, stop)
     vectors = ["v(ref)", "v(xdut.fb)", "v(clkout)", "v(xdut.xfilter.zero)", "i(vdd)"]
@@ -622,7 +651,8 @@ def two_run(where, n=32, setting=None, figures=True):
     fit, residual = fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
     print(f"# divider run at {where.name}: delay {delay * 1e12:.1f} ps, fb rise {rise * 1e12:.1f} ps, "
           f"{divider_cpu:.1f} s of CPU; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
-    timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET)
+    start = lock_voltage(fit, setting["vctrl"], n * REFERENCE)
+    timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET, start=start)
 
     settled = settling_run(where, n, setting, timing)
     print(f"# settling run at {where.name} (schematic detector, pump, filter and bias; behavioural "
