@@ -5,7 +5,7 @@ CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop ring divider test pytest signoff pending clean
+.PHONY: all loop ring divider crossings test pytest signoff pending clean
 
 all: test
 
@@ -17,6 +17,10 @@ ring:
 
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+# each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
+crossings:
+	$(PYTHON) benches/crossings.py
 
 test: pytest signoff pending
 

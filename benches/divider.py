@@ -201,13 +201,18 @@ def headroom(where, frequency):
     return 1e3 * min(margins)
 
 
-def main():
+def main(arguments):
     where = ngspice.corner()
     frequency = FAST.get(where.name, INPUT)
+    # --input GHz sets another input frequency, for the crossings
+    if arguments[:1] == ["--input"] and len(arguments) == 2:
+        frequency = 1e9 * float(arguments[1])
+    elif arguments:
+        raise SystemExit("usage: divider.py [--input GHZ]")
     correct = count(where, frequency)
-    ngspice.figure("ratios_correct_fast" if where.name in FAST else "ratios_correct", correct)
+    ngspice.figure("ratios_correct_fast" if frequency > INPUT else "ratios_correct", correct)
     ngspice.figure("headroom_mv", headroom(where, frequency))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

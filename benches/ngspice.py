@@ -173,3 +173,89 @@ def figure(name, value):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def analysis(folder, name, body, runs, options="reltol=1e-4", timeout=3600):
+    """Run control-block analyses in one deck and return each one's vectors.
+
+    runs is a list of (commands, vectors): the commands (alter lines, then a dc
+    sweep, say) run in turn and each run's vectors are written after them. Each
+    result has its sweep keyed 'sweep'. Errors raise as for transient().
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    files = [folder / f"{name}_{index}.dat" for index in range(len(runs))]
+    for data in files:
+        if data.exists():
+            data.unlink()
+    control = []
+    for data, (commands, vectors) in zip(files, runs):
+        control += ["save " + " ".join(vectors), *commands,
+                    f"wrdata {data.name} " + " ".join(vectors), "destroy all"]
+    deck = "\n".join([
+        f"* {name}",
+        body,
+        f".options {options}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        "rusage totiter",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
+    bad = FATAL.search(recovered_stepping(text))
+    if bad:
+        raise SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
+    if DONE not in text:
+        raise SimulationError(f"{name}: control block did not finish, see {log}")
+    return [read_table(data, len(vectors)) for data, (_, vectors) in zip(files, runs)]
+
+def recovered_stepping(text):
+    """The log less its singular-matrix warnings, when every gmin stepping completed.
+
+    A DC operating point with a bias start-up and a trim loop in it needs gmin
+    stepping, which can pass a singular step on its way and still converge.
+    ngspice writes the warnings and the notes on different streams, so they are
+    matched by count: any stepping that failed or never completed keeps them all.
+    """
+    started = text.count("Note: Starting dynamic gmin stepping")
+    completed = text.count("Dynamic gmin stepping completed")
+    if started == 0 or started != completed or re.search(r"stepping failed", text):
+        return text
+    return re.sub(r"^Warning: singular matrix:.*$", "", text, flags=re.MULTILINE)
+
+
+def read_table(path, count):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames, any scale."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"{path}: unreadable row ({error})") from error
+    if len(names) != count + 1 or table.shape[1] != count + 1 or len(table) < 1:
+        raise SimulationError(f"{path}: expected {count} vectors, read {names} and {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: non-finite values")
+    columns = {"sweep": table[:, 0]}
+    for index, vector in enumerate(names[1:], start=1):
+        columns[vector.lower()] = table[:, index]
+    return columns

@@ -1,0 +1,611 @@
+"""Block measurements for the loop model, run at the corner that signoff sets."""
+
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import divider, ngspice  # noqa: E402
+from model import measure  # noqa: E402
+
+SimulationError = ngspice.SimulationError
+
+EDGE = 50e-12
+SOURCE_OHMS = 100
+# uic start: the pump's reference node and trim loop need about 20 ns at ss
+PUMP_SETTLE = 30e-9
+PFD_CODE = 8
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def code_pins(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"pump code {code} is outside 0 to 15")
+    return ["vdd" if (code >> bit) & 1 else "0" for bit in range(4)]
+
+
+def pwl(name, node, points):
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
+
+
+def pulses(vdd, rises, width, stop):
+    """Rising edges at each time, each held high for width, 50 ps edges."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + width, vdd),
+                   (rise + width + EDGE, 0.0)]
+    points.append((stop, 0.0))
+    return points
+
+
+def level(vdd, changes, stop):
+    """A static control stepping to each (time, high) with 50 ps edges."""
+    points = [(0.0, 0.0)]
+    now = 0.0
+    for time, high in changes:
+        points += [(time, now), (time + EDGE, vdd * high)]
+        now = vdd * high
+    points.append((stop, now))
+    return points
+
+
+# detector reset
+
+# (later input edge, ref lead in s); a positive lead is ref before fb
+RESET_EVENTS = [(34e-9, 100e-12), (38e-9, -100e-12), (42e-9, 0.0)]
+CLEAR_RISE = 44e-9
+CLEAR_FALL = 50e-9
+# edges while clear is high, and the rising ref it falls during
+CLEAR_EDGES_REF = [45e-9, 49.5e-9]
+CLEAR_EDGES_FB = [46e-9]
+AFTER_CLEAR = (54e-9, 100e-12)
+RESET_STOP = 56e-9
+PULSE_WIDTH = 1e-9
+
+
+def reset_deck(where):
+    first = PUMP_SETTLE
+    ref_rises, fb_rises = [first], [first]
+    for later, lead in RESET_EVENTS + [AFTER_CLEAR]:
+        ref_rises.append(later - max(lead, 0.0))
+        fb_rises.append(later - max(-lead, 0.0))
+    ref_rises = sorted(ref_rises + CLEAR_EDGES_REF)
+    fb_rises = sorted(fb_rises + CLEAR_EDGES_FB)
+    vdd = where.vdd
+    return f"""{ngspice.includes(where)}
+vdd vdd 0 {vdd}
+vout out 0 {vdd / 2}
+
+* inputs behind their source impedance
+{pwl("vref", "ref_source", pulses(vdd, ref_rises, PULSE_WIDTH, RESET_STOP))}
+{pwl("vfb", "fb_source", pulses(vdd, fb_rises, PULSE_WIDTH, RESET_STOP))}
+{pwl("vclear", "clear_source", level(vdd, [(CLEAR_RISE, 1), (CLEAR_FALL, 0)], RESET_STOP))}
+rref ref_source ref {SOURCE_OHMS}
+rfb fb_source fb {SOURCE_OHMS}
+rclear clear_source clear {SOURCE_OHMS}
+
+xbias iref vbn vdd 0 bias
+xpfd ref fb clear up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb {" ".join(code_pins(PFD_CODE))} 0 iref out vdd 0 pump
+"""
+
+
+RESET_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpfd.up_state)", "v(xpfd.dn_state)"]
+
+
+def pulse_list(time, value, half):
+    """(rise, fall) of each high pulse that starts inside the record."""
+    rises = measure.crossings(time, value, half, "rise")
+    falls = measure.crossings(time, value, half, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise SimulationError(f"a pulse rising at {rise:.4g} s never falls")
+        pairs.append((rise, later[0]))
+    return pairs
+
+
+def pulse_in(pairs, start, stop):
+    inside = [pair for pair in pairs if start <= pair[0] < stop]
+    if len(inside) > 1:
+        raise SimulationError(f"{len(inside)} pulses between {start:.4g} and {stop:.4g} s")
+    return inside[0] if inside else None
+
+
+def judge_reset(data, vdd, events=RESET_EVENTS, clear=(CLEAR_RISE, CLEAR_FALL),
+                after=AFTER_CLEAR):
+    """Reset delay and UP/DN widths for each event, and the clear check.
+
+    For every event the later input's rising crossing must be followed by an
+    UP and a DN pulse, UP the longer for a ref lead and DN for a lag.
+    """
+    for key in ["time"] + RESET_VECTORS:
+        if key not in data:
+            raise SimulationError(f"reset run has no {key}")
+    time = data["time"]
+    half = vdd / 2
+    up = pulse_list(time, data["v(up)"], half)
+    dn = pulse_list(time, data["v(dn)"], half)
+    up_state = pulse_list(time, data["v(xpfd.up_state)"], half)
+    dn_state = pulse_list(time, data["v(xpfd.dn_state)"], half)
+    ref = measure.crossings(time, data["v(ref)"], half, "rise")
+    fb = measure.crossings(time, data["v(fb)"], half, "rise")
+
+    def nearest(edges, target):
+        if len(edges) == 0 or np.min(np.abs(edges - target)) > 4 * EDGE:
+            raise SimulationError(f"no input edge near {target:.4g} s")
+        return edges[np.argmin(np.abs(edges - target))]
+
+    results = []
+    for later, lead in list(events) + [after]:
+        ref_edge = nearest(ref, later - max(lead, 0.0))
+        fb_edge = nearest(fb, later - max(-lead, 0.0))
+        start = min(ref_edge, fb_edge) - 2 * EDGE
+        stop = start + 1e-9
+        up_pulse = pulse_in(up, start, stop)
+        dn_pulse = pulse_in(dn, start, stop)
+        up_held = pulse_in(up_state, start, stop)
+        dn_held = pulse_in(dn_state, start, stop)
+        if None in (up_pulse, dn_pulse, up_held, dn_held):
+            raise SimulationError(f"no UP or DN pulse after the edges near {later:.4g} s")
+        up_width = up_pulse[1] - up_pulse[0]
+        dn_width = dn_pulse[1] - dn_pulse[0]
+        if lead > 0 and not up_width > dn_width:
+            raise SimulationError(f"ref leads at {later:.4g} s but UP is not the longer pulse")
+        if lead < 0 and not dn_width > up_width:
+            raise SimulationError(f"ref lags at {later:.4g} s but DN is not the longer pulse")
+        results.append(dict(
+            lead=lead,
+            reset=max(up_pulse[1], dn_pulse[1]) - max(ref_edge, fb_edge),
+            state_reset=max(up_held[1], dn_held[1]) - max(up_held[0], dn_held[0]),
+            up_width=up_width,
+            dn_width=dn_width,
+            overlap=min(up_pulse[1], dn_pulse[1]) - max(up_pulse[0], dn_pulse[0]),
+        ))
+    normal, released = results[:-1], results[-1]
+
+    # nothing while clear is high, and clear leaves both states cleared
+    quiet = [pair for pair in up + dn if clear[0] - EDGE < pair[1] and pair[0] < after[0] - 4 * EDGE]
+    return dict(events=normal, released=released, clear_ok=not quiet)
+
+
+def reset_delay(where):
+    """Detector reset pulse and UP/DN widths in operation, and the clear input.
+
+    Returns reset_ps (worst over a lead, a lag and aligned edges), the overlap
+    of UP and DN for aligned edges, each event's figures, clear_ok and cpu_s.
+    """
+    before = child_cpu()
+    data = ngspice.transient(where.folder, "blocks_reset", reset_deck(where), 1e-12,
+                             RESET_STOP, RESET_VECTORS, maxstep=2e-12)
+    found = judge_reset(data, where.vdd)
+    events = found["events"]
+    aligned = [event for event in events if event["lead"] == 0]
+    return dict(
+        reset_ps=1e12 * max(event["reset"] for event in events),
+        overlap_ps=1e12 * aligned[0]["overlap"] if aligned else float("nan"),
+        events=events,
+        released=found["released"],
+        clear_ok=found["clear_ok"],
+        cpu_s=child_cpu() - before,
+    )
+
+
+# pump currents
+
+SWEEP_STEP = 0.01
+# static switch inputs: up, upb, dn, dnb
+DIRECTIONS = {"up": ["vdd", "0", "0", "vdd"], "dn": ["0", "vdd", "vdd", "0"]}
+PUMP_PINS = ["up", "upb", "dn", "dnb", "c0", "c1", "c2", "c3"]
+
+
+def pump_deck(where, code=0, direction="up"):
+    """Bias and pump with every input on a source, the output on a swept one.
+
+    The sources are changed by alter between sweeps, so one deck serves every code.
+    """
+    sources = [line.replace("alter ", "").replace(" dc = ", f" {pin} 0 ")
+               for pin, line in zip(PUMP_PINS, pump_settings(where.vdd, code, direction))]
+    return "\n".join([
+        ngspice.includes(where),
+        f"vdd vdd 0 {where.vdd}",
+        f"vout out 0 {where.vdd / 2}",
+        *sources,
+        "xbias iref vbn vdd 0 bias",
+        f"xpump {' '.join(PUMP_PINS)} 0 iref out vdd 0 pump",
+    ]) + "\n"
+
+
+def subckt_nodes(text, name):
+    """Internal nodes of a subcircuit in a netlist: not its ports, nor ground."""
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise SimulationError(f"no subcircuit {name} in the netlist")
+    ports = {token for token in found.group(1).split() if "=" not in token}
+    nodes = []
+    for line in found.group(2).splitlines():
+        tokens = line.split("$")[0].split()
+        if not tokens or tokens[0][0] in "*+.":
+            continue
+        count = {"n": 4, "r": 2, "c": 2}.get(tokens[0][0].lower())
+        if count is None:
+            raise SimulationError(f"{name}: no node count for {tokens[0]}")
+        for node in tokens[1:1 + count]:
+            if node not in ports and node != "0" and node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def operating_guess(where):
+    """.nodeset lines for the bias and pump from a short start-up transient.
+
+    The pump's trim loop and the bias's reference loop make the DC operating
+    point fail to converge at some corners (ff at -40 C) even with gmin and
+    source stepping, so each sweep starts from where a transient settled.
+    """
+    text = where.netlist.read_text()
+    nets = [f"xpump.{node}" for node in subckt_nodes(text, "pump")]
+    nets += [f"xbias.{node}" for node in subckt_nodes(text, "bias")] + ["iref", "vbn"]
+    vectors = [f"v({net})" for net in nets]
+    data = ngspice.transient(where.folder, "blocks_pump_start", pump_deck(where, PFD_CODE, "up"),
+                             1e-11, BIAS_STOP, vectors, maxstep=20e-12)
+    return "".join(f".nodeset v({net})={data[f'v({net})'][-1]:.6g}\n" for net in nets)
+
+
+def pump_settings(vdd, code, direction):
+    levels = dict(zip(["up", "upb", "dn", "dnb"], DIRECTIONS[direction]))
+    levels.update(zip(["c0", "c1", "c2", "c3"], code_pins(code)))
+    return [f"alter v{pin} dc = {vdd if levels[pin] == 'vdd' else 0}" for pin in PUMP_PINS]
+
+
+def judge_pumps(data, codes, voltages):
+    """UP and DN current at each code and voltage, each positive and rising with the code."""
+    if "sweep" not in data:
+        raise SimulationError("pump sweep has no sweep column")
+    sweep = data["sweep"]
+    if len(sweep) < 2 or np.any(np.diff(sweep) <= 0):
+        raise SimulationError("pump sweep is not increasing")
+    if min(voltages) < sweep[0] - 1e-9 or max(voltages) > sweep[-1] + 1e-9:
+        raise SimulationError("a requested voltage is outside the sweep")
+    found = {"up": {}, "dn": {}}
+    for code in codes:
+        for direction in found:
+            key = f"i(vm_{direction}{code})"
+            if key not in data:
+                raise SimulationError(f"pump sweep has no {key}")
+            # the source reads current into the pump's out, so UP is its negative
+            current = data[key] * (-1 if direction == "up" else 1)
+            values = np.interp(voltages, sweep, current)
+            if np.any(values <= 0):
+                raise SimulationError(f"{direction} current at code {code} is not positive")
+            found[direction][code] = dict(zip(voltages, values))
+    for direction, table in found.items():
+        for low, high in zip(codes, codes[1:]):
+            if high > low and any(table[high][v] <= table[low][v] for v in voltages):
+                raise SimulationError(f"{direction} current does not rise from code {low} to {high}")
+    return found
+
+
+def pump_currents(where, codes=range(1, 16), voltages=None):
+    """UP current into out and DN current out of out, in A, from DC sweeps."""
+    before = child_cpu()
+    codes = sorted(codes)
+    if voltages is None:
+        voltages = [round(v, 4) for v in np.linspace(0.2, where.vdd - 0.2, 7)]
+    voltages = [float(v) for v in voltages]
+    low = SWEEP_STEP * np.floor(min(voltages) / SWEEP_STEP)
+    high = SWEEP_STEP * np.ceil(max(voltages) / SWEEP_STEP)
+    sweep = f"dc vout {low:.4f} {high:.4f} {SWEEP_STEP}"
+    body = pump_deck(where) + operating_guess(where)
+    runs, keys = [], []
+    for code in codes:
+        for direction in DIRECTIONS:
+            runs.append((pump_settings(where.vdd, code, direction) + [sweep], ["i(vout)"]))
+            keys.append((direction, code))
+    results = ngspice.analysis(where.folder, "blocks_pump", body, runs)
+    data = {"sweep": results[0]["sweep"]}
+    for (direction, code), result in zip(keys, results):
+        if len(result["sweep"]) != len(data["sweep"]):
+            raise SimulationError(f"pump sweep for {direction} at code {code} is short")
+        # vout reads current out of the pump; the judge takes current into it
+        data[f"i(vm_{direction}{code})"] = -result["i(vout)"]
+    found = judge_pumps(data, codes, voltages)
+    cpu = child_cpu() - before
+    middle = voltages[len(voltages) // 2]
+    print(f"# pump currents at {where.name}: {len(codes)} codes, {len(voltages)} voltages, "
+          f"code {codes[-1]} at {middle:.3f} V up {1e6 * found['up'][codes[-1]][middle]:.2f} uA "
+          f"dn {1e6 * found['dn'][codes[-1]][middle]:.2f} uA, {cpu:.1f} s", flush=True)
+    return dict(codes=codes, voltages=voltages, up=found["up"], dn=found["dn"], cpu_s=cpu)
+
+
+# hold
+
+HOLD_BAND = 5e-3
+HOLD_STOP = 2e-6
+HOLD_STEP = 0.02
+
+
+def hold_deck(where):
+    """Two pumps on hold with their filters, one from 0 V and one from vdd.
+
+    hold is high from the start: a fast edge after a long quiet stretch stops
+    ngspice at a tiny time step, and the hold divider needs no bias to act.
+    """
+    vdd = where.vdd
+    lines = [ngspice.includes(where), f"vdd vdd 0 {vdd}",
+             f"vhold hold 0 {vdd}",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    code = " ".join(code_pins(PFD_CODE))
+    for start, node in [(0.0, "low"), (vdd, "high")]:
+        lines += [
+            f"xbias_{node} iref_{node} vbn_{node} vdd 0 bias",
+            f"xpump_{node} up upb dn dnb {code} hold iref_{node} vctrl_{node} vdd 0 pump",
+            f"xfilter_{node} vctrl_{node} 0 loop_filter",
+            f".ic v(vctrl_{node})={start} v(xfilter_{node}.zero)={start}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def settling(time, value, target, band, start):
+    """Time after start at which value enters target +- band for good."""
+    time, value = np.asarray(time), np.asarray(value)
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if len(time) < 2:
+        raise SimulationError("no samples after the start")
+    outside = np.abs(value - target) > band
+    if outside[-1]:
+        raise SimulationError(f"ends {1e3 * (value[-1] - target):.1f} mV from the target")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    # interpolate the entry into the band
+    t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
+    edge = target + band * np.sign(v0 - target)
+    return t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start
+
+
+def thevenin(sweep, current):
+    """Open-circuit voltage and resistance from a line fit of current out of a node."""
+    sweep, current = np.asarray(sweep, float), np.asarray(current, float)
+    if len(sweep) < 3 or sweep.shape != current.shape:
+        raise SimulationError("a Thevenin fit needs three points or more")
+    slope, offset = np.polyfit(sweep, current, 1)
+    if not slope < 0:
+        raise SimulationError("current out of the node does not fall as its voltage rises")
+    return -offset / slope, -1 / slope
+
+
+def hold_settle(where):
+    """Settling of vctrl to vdd/2 on hold, from 0 V and from vdd, and the hold's source."""
+    before = child_cpu()
+    vdd = where.vdd
+    data = ngspice.transient(where.folder, "blocks_hold", hold_deck(where), 1e-10, HOLD_STOP,
+                             ["v(vctrl_low)", "v(vctrl_high)"], maxstep=2e-9)
+    time = data["time"]
+    for node, start in [("low", 0.0), ("high", vdd)]:
+        if abs(data[f"v(vctrl_{node})"][0] - start) > 0.01:
+            raise SimulationError(f"vctrl_{node} does not start at {start} V")
+    rise = settling(time, data["v(vctrl_low)"], vdd / 2, HOLD_BAND, 0.0)
+    fall = settling(time, data["v(vctrl_high)"], vdd / 2, HOLD_BAND, 0.0)
+
+    body = "\n".join([ngspice.includes(where), f"vdd vdd 0 {vdd}", f"vhold hold 0 {vdd}",
+                      f"vout out 0 {vdd / 2}", "xbias iref vbn vdd 0 bias",
+                      f"xpump 0 vdd 0 vdd {' '.join(code_pins(PFD_CODE))} hold iref out vdd 0 pump"])
+    sweep = f"dc vout {vdd / 2 - HOLD_STEP:.4f} {vdd / 2 + HOLD_STEP:.4f} {HOLD_STEP / 4:.4f}"
+    (table,) = ngspice.analysis(where.folder, "blocks_hold_dc", body, [([sweep], ["i(vout)"])])
+    # vout reads current out of the pump
+    voltage, resistance = thevenin(table["sweep"], table["i(vout)"])
+    return dict(settle_ns=1e9 * max(rise, fall), from_low_ns=1e9 * rise, from_high_ns=1e9 * fall,
+                thevenin_ohm=resistance, thevenin_v=voltage, cpu_s=child_cpu() - before)
+
+
+# divider
+
+DIVIDER_INPUT = 8e9
+DIVIDER_N = 32
+DIVIDER_EDGES = 3
+
+
+def divider_deck(where, source):
+    vdd = where.vdd
+    rails = {0: "0", 1: "vdd"}
+    pins = " ".join(rails[bit] for bit in divider.word(DIVIDER_N))
+    return f"""{ngspice.includes(where, "prescaler", "counters")}
+vdd vdd 0 pwl(0 0 100p {vdd})
+
+* input behind 100 ohm, as from the ring
+vin source 0 {source}
+rin source ring_out 100
+xsplitter ring_out ck ckb vdd 0 splitter
+
+* input stage of the clock buffer, the other load on ck
+Nbuffer_p buffer_mid ck vdd vdd pmos_slvt l=20n nfin=4 $ as the buffer's first stage
+Nbuffer_n buffer_mid ck 0 0 nmos_slvt l=20n nfin=4 $ as the buffer's first stage
+Cbuffer buffer_mid 0 {{cwire}}
+
+xbias iref vbn vdd 0 bias
+Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
+Cpump iref 0 {{0.2p*cscale}}
+
+xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
+xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
+xcounters pre_ck {pins} mc fb vdd 0 counters
+
+* the phase detector's fb input stage
+Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=4 $ as the phase detector's fb input
+Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=6 $ as the phase detector's fb input
+Cpfd pfd_in 0 {{cwire}}
+"""
+
+
+def last_before(edges, time):
+    earlier = edges[edges < time]
+    if len(earlier) == 0:
+        raise SimulationError(f"no edge before {time:.4g} s")
+    return earlier[-1]
+
+
+def judge_divider(data, vdd, start, period):
+    """Delay of each fb rising edge from the ck edge that started it.
+
+    The edge is traced back stage by stage: the converter's clock edge before
+    fb, the prescaler's output crossing before that, and ck's edge before that.
+    """
+    for key in ["time", "v(ck)", "v(pre_p)", "v(pre_n)", "v(pre_ck)", "v(fb)"]:
+        if key not in data:
+            raise SimulationError(f"divider run has no {key}")
+    time = data["time"]
+    ck = measure.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    prescaler = measure.crossings(time, data["v(pre_p)"] - data["v(pre_n)"], 0.0, "rise")
+    converter = measure.crossings(time, data["v(pre_ck)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    feedback = feedback[feedback > start]
+    if len(feedback) < 2:
+        raise SimulationError(f"{len(feedback)} fb edges after {start:.4g} s")
+    stages = []
+    for edge in feedback:
+        clocked = last_before(converter, edge)
+        crossed = last_before(prescaler, clocked)
+        launched = last_before(ck, crossed)
+        stages.append((crossed - launched, clocked - crossed, edge - clocked))
+    stages = np.array(stages)
+    ratios = np.round(np.diff(feedback) / period)
+    if np.any(ratios != DIVIDER_N):
+        raise SimulationError(f"fb periods of {ratios} input periods, not {DIVIDER_N}")
+    total = stages.sum(axis=1)
+    return dict(delay=float(np.mean(total)), spread=float(np.ptp(total)),
+                prescaler=float(np.mean(stages[:, 0])), converter=float(np.mean(stages[:, 1])),
+                counters=float(np.mean(stages[:, 2])), edges=len(total))
+
+
+def divider_delay(where):
+    """ck rising to fb rising through prescaler, converter and counters at N = 32."""
+    before = child_cpu()
+    period = 1 / DIVIDER_INPUT
+    start = divider.FIRST_LOAD + DIVIDER_N * period
+    stop = start + (DIVIDER_EDGES + 0.5) * DIVIDER_N * period
+    source, _ = divider.clock(period, where.vdd, stop)
+    data = ngspice.transient(where.folder, "blocks_divider", divider_deck(where, source),
+                             divider.STEP, stop,
+                             ["v(ck)", "v(pre_p)", "v(pre_n)", "v(pre_ck)", "v(fb)"],
+                             maxstep=divider.STEP)
+    found = judge_divider(data, where.vdd, start, period)
+    return dict(delay_ps=1e12 * found["delay"], spread_ps=1e12 * found["spread"],
+                prescaler_ps=1e12 * found["prescaler"], converter_ps=1e12 * found["converter"],
+                counters_ps=1e12 * found["counters"], edges=found["edges"],
+                cpu_s=child_cpu() - before)
+
+
+# bias
+
+BIAS_STOP = 40e-9
+BIAS_BAND = 0.02
+
+
+def judge_bias(data, stop):
+    """Settled iref and vbn over the last 5 ns, and the start-up time to 2% of iref."""
+    for key in ["time", "i(vm_iref)", "v(vbn)"]:
+        if key not in data:
+            raise SimulationError(f"bias run has no {key}")
+    time = data["time"]
+    if time[-1] < stop * 0.999:
+        raise SimulationError("bias run ends early")
+    tail = time >= stop - 5e-9
+    if tail.sum() < 3:
+        raise SimulationError("too few samples in the last 5 ns")
+    iref = float(np.mean(data["i(vm_iref)"][tail]))
+    vbn = float(np.mean(data["v(vbn)"][tail]))
+    if not iref > 0:
+        raise SimulationError(f"iref {iref:.3g} A does not flow into the pump")
+    drift = np.ptp(data["i(vm_iref)"][time >= stop - 10e-9]) / iref
+    if drift > 0.005:
+        raise SimulationError(f"iref still moves by {100 * drift:.2f}% in the last 10 ns")
+    start = settling(time, data["i(vm_iref)"], iref, BIAS_BAND * iref, 0.0)
+    return dict(iref=iref, vbn=vbn, start=start)
+
+
+def bias_point(where):
+    """iref into the pump and vbn, after start-up from a 100 ps supply ramp."""
+    before = child_cpu()
+    body = f"""{ngspice.includes(where)}
+vdd vdd 0 pwl(0 0 100p {where.vdd})
+xbias bias_out vbn vdd 0 bias
+vm_iref bias_out iref 0
+xpump 0 vdd 0 vdd {" ".join(code_pins(PFD_CODE))} 0 iref out vdd 0 pump
+vout out 0 {where.vdd / 2}
+"""
+    data = ngspice.transient(where.folder, "blocks_bias", body, 1e-11, BIAS_STOP,
+                             ["i(vm_iref)", "v(vbn)"], maxstep=20e-12)
+    found = judge_bias(data, BIAS_STOP)
+    return dict(iref_ua=1e6 * found["iref"], vbn_v=found["vbn"], start_ns=1e9 * found["start"],
+                cpu_s=child_cpu() - before)
+
+
+# figures
+
+def pump_figures(found):
+    codes, voltages = found["codes"], found["voltages"]
+    top = codes[-1]
+    up = [found["up"][top][v] for v in voltages]
+    dn = [found["dn"][top][v] for v in voltages]
+    # the trim holds UP to DN at every code and voltage
+    mismatch = max(abs(found["up"][c][v] - found["dn"][c][v]) / (found["up"][c][v] + found["dn"][c][v]) * 2
+                   for c in codes for v in voltages)
+    return {
+        "pump_unit_ua": 1e6 * found["up"][codes[0]][voltages[len(voltages) // 2]] / codes[0],
+        "pump_up_min_ua": 1e6 * min(up), "pump_up_max_ua": 1e6 * max(up),
+        "pump_dn_min_ua": 1e6 * min(dn), "pump_dn_max_ua": 1e6 * max(dn),
+        "pump_mismatch_pct": 100 * mismatch,
+        "pump_cpu_s": found["cpu_s"],
+    }
+
+
+def reset_figures(found):
+    lead, lag, _ = found["events"]
+    return {
+        "reset_ps": found["reset_ps"],
+        "reset_state_ps": 1e12 * max(event["state_reset"] for event in found["events"]),
+        "reset_overlap_ps": found["overlap_ps"],
+        "reset_lead_up_ps": 1e12 * lead["up_width"], "reset_lead_dn_ps": 1e12 * lead["dn_width"],
+        "reset_lag_up_ps": 1e12 * lag["up_width"], "reset_lag_dn_ps": 1e12 * lag["dn_width"],
+        "reset_clear_ok": int(found["clear_ok"]),
+        "reset_cpu_s": found["cpu_s"],
+    }
+
+
+def prefixed(prefix, found):
+    return {f"{prefix}_{key}": value for key, value in found.items()}
+
+
+FIGURES = {
+    "bias": lambda where: prefixed("bias", bias_point(where)),
+    "pump": lambda where: pump_figures(pump_currents(where)),
+    "reset": lambda where: reset_figures(reset_delay(where)),
+    "hold": lambda where: prefixed("hold", hold_settle(where)),
+    "divider": lambda where: prefixed("divider", divider_delay(where)),
+}
+
+
+def main(names):
+    where = ngspice.corner()
+    unknown = [name for name in names if name not in FIGURES]
+    if unknown:
+        raise SystemExit(f"unknown measurement {', '.join(unknown)}; choose from {', '.join(FIGURES)}")
+    for name in names or FIGURES:
+        for figure, value in FIGURES[name](where).items():
+            ngspice.figure(figure, value)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
