@@ -19,7 +19,11 @@ from benches import ngspice  # noqa: E402
 
 REFERENCE = 250e6
 BANDS = 16
-POINTS = 11                 # vctrl points from 0 to vdd, vdd/2 among them
+# The curves are taken inside the tuning window only, 0.2 V to vdd - 0.2 V, as in the
+# ring bench: 16 bands at 11 points from 0 to vdd cost 580 s of CPU at tt, against 6
+# minutes for the whole bench. Every lock point lies inside the window.
+MARGIN = 0.2
+POINTS = 5
 FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
 STEP = 205e-12
@@ -170,7 +174,7 @@ def read_blocks(path):
 
 def measure_blocks(where, ledger):
     """Every block the model reads, measured at the corner."""
-    voltages = np.linspace(0.0, where.vdd, POINTS)
+    voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
     curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))

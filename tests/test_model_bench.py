@@ -19,7 +19,7 @@ def corner(tmp_path, name="ss", rscale=1.2, cscale=1.1):
                                       vt_sigma=0.02))
 
 
-VOLTAGES = np.linspace(0.0, 0.665, 11)
+VOLTAGES = np.linspace(0.2, 0.465, 5)
 TABLE = [7] * 4 + [6] * 4 + [5] * 4 + [4] * 4
 
 
@@ -70,8 +70,8 @@ def test_blocks_are_assembled_from_the_measured_pieces(tmp_path, monkeypatch):
 
     assert blocks["corner"] == "ss"
     assert blocks["voltages"] == pytest.approx(VOLTAGES.tolist())
-    assert np.shape(blocks["curves"]) == (16, 11)
-    assert blocks["curves"][3][0] == pytest.approx(4.0e9 * 1.015 ** 3)
+    assert np.shape(blocks["curves"]) == (16, 5)
+    assert blocks["curves"][3][0] == pytest.approx(4.0e9 * 1.015 ** 3 + 0.8e9)
     assert blocks["pump"]["codes"] == [4, 5, 6, 7]
     assert blocks["pump"]["voltages"] == PUMP_VOLTAGES
     assert blocks["pump"]["up"][0][0] == pytest.approx(32e-6 * 1.002)
