@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import netlist  # noqa: E402
 import ngspice  # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, pump_table, search  # noqa: E402
 
 REFERENCE = 250e6
 STEP = 205e-12          # phase step asked for at the first reference edge
@@ -20,8 +20,6 @@ SETTLE = 360e-9         # run length after the step, about three R*C1 tails
 CLEAR = 1e-9            # fb edges before this come from the counters' initial state
 CLEARING = 300e-12      # width of the pulse that clears the detector
 WINDOW = 10             # reference cycles judged at the end
-UNIT_CURRENT = 8e-6
-NOMINAL = dict(current=56e-6, kvco=4e9, n=32)   # 7.5 MHz with the loop filter's defaults
 CURVE_POINTS = 7        # vctrl points of the preset band's curve, vdd/2 among them
 
 # settling run
@@ -29,7 +27,7 @@ QUIET = 20e-9           # bias and pump trim settle before the first fb edge
 # At 10 ps the detector's first edge fails to converge (timestep too small) at tt.
 SETTLING_MAXSTEP = 5e-12
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
-DIVIDED = {"fb"}        # driven by the counters, so it starts from rest in the transistor run
+DIVIDED = {"fb"}        # the counters drive it, so the transistor run does not take it from the state
 
 # transistor run
 DELTA = 25e-12          # fb placed this much later against the reference than the settled offset
@@ -51,20 +49,6 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def choose_band(where, target, tuning_curve):
-    """Binary band search at vdd/2, as the logic does, then the nearer neighbour."""
-    middle = where.vdd / 2
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        if tuning_curve(where, trial, [middle])[0] >= target:
-            band = trial
-    neighbour = min(band + 1, 15)
-    here = tuning_curve(where, band, [middle])[0]
-    there = tuning_curve(where, neighbour, [middle])[0]
-    return neighbour if abs(there - target) < abs(here - target) else band
-
-
 def children_cpu():
     times = os.times()
     return times.children_user + times.children_system
@@ -74,33 +58,21 @@ def curve_window(where):
     return np.linspace(0.2, where.vdd - 0.2, CURVE_POINTS)
 
 
-def band_curves(where, target):
-    """Band and its curve as the logic chooses, with the pump code from the band's table.
+def preset(where, n):
+    """Band, lock vctrl, pump code and the band's tuning curve for lock at n times the reference.
 
-    Returns band, voltages, curve, code and where they came from.
+    The band is chosen as the logic does, from one ring transient through every band at the
+    curve's points, and the code is the pump table's for that band.
     """
     import ring
+    target = n * REFERENCE
     voltages = curve_window(where)
-    try:
-        from model import pump_table, search
-        curves = ring.curves
-    except (ImportError, AttributeError):
-        band = choose_band(where, target, ring.tuning_curve)
-        curve = np.asarray(ring.tuning_curve(where, band, voltages))
-        return band, voltages, curve, None, "a ring run a band, code from the local Kvco"
-    table = np.asarray(curves(where, voltages))
-    if table.shape != (16, len(voltages)):
+    before = children_cpu()
+    table = np.asarray(ring.curves(where, voltages))
+    if table.shape != (search.BANDS, len(voltages)):
         raise ngspice.SimulationError(f"ring curves have shape {table.shape}")
     band = search.choose_band(table[:, CURVE_POINTS // 2], target)
-    codes = pump_table.codes()
-    return band, voltages, table[band], int(codes[band]), "one ring transient, pump table"
-
-
-def preset(where, n):
-    """Band, lock vctrl, pump code and the band's tuning curve for lock at n times the reference."""
-    target = n * REFERENCE
-    before = children_cpu()
-    band, voltages, curve, code, source = band_curves(where, target)
+    curve = table[band]
     if not (curve.min() <= target <= curve.max()):
         raise ngspice.SimulationError(
             f"band {band} spans {curve.min()/1e9:.3f} to {curve.max()/1e9:.3f} GHz, "
@@ -109,17 +81,14 @@ def preset(where, n):
     vctrl = float(np.interp(target, curve[order], voltages[order]))
     slope = np.gradient(curve, voltages)
     kvco = float(np.interp(vctrl, voltages, slope))
-    if code is None:
-        current = NOMINAL["current"] * NOMINAL["kvco"] / kvco * n / NOMINAL["n"]
-        code = int(np.clip(round(current / UNIT_CURRENT), 1, 15))
-    return dict(band=band, vctrl=vctrl, kvco=kvco, code=code, target=target,
-                voltages=voltages, curve=curve, source=source, cpu=children_cpu() - before)
+    return dict(band=band, vctrl=vctrl, kvco=kvco, code=pump_table.codes()[band], target=target,
+                voltages=voltages, curve=curve, cpu=children_cpu() - before)
 
 
 def describe(where, setting):
     return (f"band {setting['band']}, vctrl {setting['vctrl']:.4f} V, local Kvco "
-            f"{setting['kvco']/1e9:.2f} GHz/V, pump code {setting['code']} "
-            f"({setting['source']}, {setting['cpu']:.0f} s of CPU)")
+            f"{setting['kvco']/1e9:.2f} GHz/V, pump code {setting['code']} from the table "
+            f"({setting['cpu']:.0f} s of CPU)")
 
 
 def reference(where, clear, first, stop):
@@ -416,6 +385,10 @@ def lock_voltage(coefficients, centre, target):
     return float(centre + real[np.argmin(np.abs(real))])
 
 
+def start_voltage(n, setting, timing):
+    return timing.get("start") or lock_voltage(timing["fit"], setting["vctrl"], n * REFERENCE)
+
+
 def polynomial(coefficients, variable):
     text = f"{coefficients[0]:.12g}"
     for value in coefficients[1:]:
@@ -455,7 +428,7 @@ Cw_fb fb vss {{cwire}}
 
 
 def settling_deck(where, n, setting, timing, source):
-    v0 = timing["start"]
+    v0 = start_voltage(n, setting, timing)
     return f"""{ngspice.includes(where)}
 {settling_circuit(where, n, setting, timing)}
 vdd vdd 0 {where.vdd}
@@ -651,8 +624,7 @@ def two_run(where, n=32, setting=None, figures=True):
     fit, residual = fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
     print(f"# divider run at {where.name}: delay {delay * 1e12:.1f} ps, fb rise {rise * 1e12:.1f} ps, "
           f"{divider_cpu:.1f} s of CPU; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
-    start = lock_voltage(fit, setting["vctrl"], n * REFERENCE)
-    timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET, start=start)
+    timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET)
 
     settled = settling_run(where, n, setting, timing)
     print(f"# settling run at {where.name} (schematic detector, pump, filter and bias; behavioural "

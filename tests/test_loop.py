@@ -213,3 +213,16 @@ def test_pins_follow_gismon_ports_with_clear_low():
 def test_pins_refuse_an_unknown_port():
     with pytest.raises(SimulationError):
         loop.pins(32, dict(band=0, code=1), ["ref", "enable"])
+
+
+def test_lock_voltage_is_where_the_fit_meets_the_target():
+    voltages = np.linspace(0.2, 0.5, 7)
+    frequencies = 7e9 + 5e9 * (voltages - 0.2) + 2e9 * (voltages - 0.2) ** 2
+    coefficients, _ = loop.fit_curve(voltages, frequencies, 0.35)
+    # 7 + 5 x + 2 x^2 = 8 at x = 0.186141
+    assert loop.lock_voltage(coefficients, 0.35, 8e9) == pytest.approx(0.2 + 0.186141, abs=1e-6)
+
+
+def test_lock_voltage_refuses_a_curve_that_never_meets_the_target():
+    with pytest.raises(SimulationError):
+        loop.lock_voltage(np.array([1e9, 0.0, 8e9]), 0.35, 7e9)
