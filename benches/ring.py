@@ -24,11 +24,11 @@ SETTLE_TIME = 250e-12   # and at least this after a change of vctrl, for the tai
 START = 2.2e-9          # bias start-up and the ring starting from rest
 EDGE = 20e-12           # band bits and vctrl
 STEPS_A_CYCLE = 50
-LONGEST_STEP = 3e-12
+LONGEST_STEP = 2e-12
 # ngspice holds one maximum step for a whole transient, so the truncation error control sets
 # the step in each band, with chgtol lowered from 1e-14 for 55 to 70 steps a cycle in the fast
-# bands. The step is capped at 3 ps, since above that trap rang on the converter's small
-# internal nodes in the slow bands until ngspice stopped with "timestep too small".
+# bands. The step is capped at 2 ps, since with longer steps trap rang on the converter's small
+# internal nodes until ngspice stopped with "timestep too small" (2.6 ps failed at ff).
 OPTIONS = "method=trap reltol=1e-4 chgtol=1e-15 klu"
 TARGET = 8e9            # where the power and skew are taken
 

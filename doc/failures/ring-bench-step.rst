@@ -11,6 +11,10 @@ brings the charge of small nodes under the truncation control. We take it to be 
 the converter's small internal nodes (a singular-matrix warning named the internal drain of its
 input device), and vctrl is only where Newton gave up.
 
-Damped trap (``xmu=0.45``) also got through one case, but it moved band 15 by 0.5%, so it was
-not used. The bench now caps the step at the fastest planned band's period over 50 (2.6 ps),
-never above 3 ps, with chgtol at 1e-15. No run at that cap has failed, at tt, ss or ff.
+A cap of 2.6 ps (the fastest planned period over 50) with chgtol at 1e-15 passed at tt and ss
+and failed at ff in band 5 at vctrl = 0.2 V. chgtol at 1e-16 with trtol at 30 failed at ff as
+well. Damped trap (``xmu=0.45``) got through one case but moved band 15 by 0.5%, and Gear
+integration passed at ff at 483 s of CPU against 331 s for trap, so neither was kept.
+
+The bench now caps the step at 2 ps with chgtol at 1e-15. It passed at ff with 2 ps and with
+1.5 ps (331 and 341 s of CPU, development runs of the full bench, schematic).
