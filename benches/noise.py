@@ -163,8 +163,7 @@ def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
                    f"{begin + 1e-12 + KICK_WIDTH:.6e} {level:.6e}",
                    f"{begin + 2e-12 + KICK_WIDTH:.6e} 0"]
 
-    plan = [(int(band), float(vctrl))]
-    body = ring.deck(where, plan, ring.schedule(plan, where.vdd))
+    body = ring.deck(where, int(band), [float(vctrl)], stop, stop)
     line = re.search(r"^xring (.*) ring$", body, re.MULTILINE)
     if not line:
         raise ngspice.SimulationError("the ring bench's deck has no xring line to open")
