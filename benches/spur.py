@@ -17,9 +17,10 @@ from model import spur as spurs  # noqa: E402
 
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
-EDGE = 50e-12
+EDGE = 50e-12           # the reference's edges
+FB_EDGE = 12e-12        # the counters' output, 9 ps from 10 to 90% at tt in the loop bench's divider run
 SOURCE_OHMS = 100
-LEAD = 0.5e-9           # first reference edge after the operating point
+LEAD = 0.5e-9           # first reference edge, at half swing, after the start
 N = 32
 SEEDS = range(1, 21)
 TRIAL = 40e-12          # trial offsets sit this far either side of the expected offset
@@ -57,19 +58,20 @@ def connect(text, block, nets):
     return " ".join(nets[name] for name in names)
 
 
-def edges(first_edges, stop):
-    """PWL of a 250 MHz clock with a rising edge at each of first_edges."""
+def edges(first_edges, stop, edge=EDGE):
+    """PWL of a 250 MHz clock whose ramps cross half swing at first_edges."""
     points = [(0.0, 0.0)]
-    for rise in first_edges:
-        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + PERIOD / 2, "vdd"),
-                   (rise + PERIOD / 2 + EDGE, 0.0)]
+    for middle in first_edges:
+        rise = middle - edge / 2
+        points += [(rise, 0.0), (rise + edge, "vdd"), (rise + PERIOD / 2, "vdd"),
+                   (rise + PERIOD / 2 + edge, 0.0)]
     points.append((stop, 0.0))
     return " ".join(f"{time:.12g} {value if value == 'vdd' else f'{value:g}'}"
                     for time, value in points)
 
 
-def pwl(where, first_edges, stop):
-    return "pwl(" + edges(first_edges, stop).replace("vdd", f"{where.vdd:g}") + ")"
+def pwl(where, first_edges, stop, edge=EDGE):
+    return "pwl(" + edges(first_edges, stop, edge).replace("vdd", f"{where.vdd:g}") + ")"
 
 
 # detector outputs and state while idle, with ref and fb low
@@ -111,7 +113,7 @@ vdd vdd 0 {where.vdd}
 
 * reference and feedback behind their source impedance
 {sources or f"vref ref_source 0 {pwl(where, rises, stop)}"}
-{"" if sources else f"vfb fb_source 0 {pwl(where, late, stop)}"}
+{"" if sources else f"vfb fb_source 0 {pwl(where, late, stop, FB_EDGE)}"}
 rref ref_source ref {SOURCE_OHMS}
 rfb fb_source fb {SOURCE_OHMS}
 cw_ref ref 0 {{cwire}}
