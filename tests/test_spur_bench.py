@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from benches import spur
+from benches.ngspice import SimulationError
+from model import measure
+
+CELLS = """.subckt pfd ref fb clear up upb dn dnb vdd vss
+.ends pfd
+.subckt loop_filter in vss r=4.5k c1=30p c2=1.2p
+.ends loop_filter
+"""
+
+
+def points(text, vdd=0.7):
+    values = [float(word) if word != "vdd" else vdd for word in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("edge", [50e-12, 12e-12])
+def test_clock_crosses_half_swing_at_the_asked_times(edge):
+    asked = [0.5e-9, 4.5e-9 + 17e-12]
+    time, value = points(spur.edges(asked, 9e-9, edge))
+    assert measure.crossings(time, value, 0.35, "rise") == pytest.approx(asked, abs=1e-15)
+    falls = measure.crossings(time, value, 0.35, "fall")
+    assert falls - np.array(asked) == pytest.approx([spur.PERIOD / 2] * 2, abs=1e-15)
+
+
+def test_ports_are_read_in_order_without_parameters():
+    assert spur.ports(CELLS, "pfd") == ["ref", "fb", "clear", "up", "upb", "dn", "dnb", "vdd", "vss"]
+    assert spur.ports(CELLS, "loop_filter") == ["in", "vss"]
+
+
+def test_port_without_a_net_fails():
+    with pytest.raises(SimulationError, match="clear"):
+        spur.connect(CELLS, "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb",
+                                    "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"})
+
+
+def test_missing_block_fails():
+    with pytest.raises(SimulationError):
+        spur.ports(CELLS, "pump")
+
+
+def test_initial_conditions_cover_every_node():
+    text = spur.initial({f"node{index}": index / 10 for index in range(11)})
+    assert text.count("v(node") == 11
+    assert all(line.startswith(".ic ") for line in text.strip().splitlines())
