@@ -1,7 +1,6 @@
 """Block measurements for the loop model, run at the corner that signoff sets."""
 
 import pathlib
-import re
 import resource
 import sys
 
@@ -202,70 +201,8 @@ def reset_delay(where):
 
 # pump currents
 
-SWEEP_STEP = 0.01
 # static switch inputs: up, upb, dn, dnb
 DIRECTIONS = {"up": ["vdd", "0", "0", "vdd"], "dn": ["0", "vdd", "vdd", "0"]}
-PUMP_PINS = ["up", "upb", "dn", "dnb", "c0", "c1", "c2", "c3"]
-
-
-def pump_deck(where, code=0, direction="up"):
-    """Bias and pump with every input on a source, the output on a swept one.
-
-    The sources are changed by alter between sweeps, so one deck serves every code.
-    """
-    sources = [line.replace("alter ", "").replace(" dc = ", f" {pin} 0 ")
-               for pin, line in zip(PUMP_PINS, pump_settings(where.vdd, code, direction))]
-    return "\n".join([
-        ngspice.includes(where),
-        f"vdd vdd 0 {where.vdd}",
-        f"vout out 0 {where.vdd / 2}",
-        *sources,
-        "xbias iref vbn vdd 0 bias",
-        f"xpump {' '.join(PUMP_PINS)} 0 iref out vdd 0 pump",
-    ]) + "\n"
-
-
-def subckt_nodes(text, name):
-    """Internal nodes of a subcircuit in a netlist: not its ports, nor ground."""
-    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise SimulationError(f"no subcircuit {name} in the netlist")
-    ports = {token for token in found.group(1).split() if "=" not in token}
-    nodes = []
-    for line in found.group(2).splitlines():
-        tokens = line.split("$")[0].split()
-        if not tokens or tokens[0][0] in "*+.":
-            continue
-        count = {"n": 4, "r": 2, "c": 2}.get(tokens[0][0].lower())
-        if count is None:
-            raise SimulationError(f"{name}: no node count for {tokens[0]}")
-        for node in tokens[1:1 + count]:
-            if node not in ports and node != "0" and node not in nodes:
-                nodes.append(node)
-    return nodes
-
-
-def operating_guess(where):
-    """.nodeset lines for the bias and pump from a short start-up transient.
-
-    The pump's trim loop and the bias's reference loop make the DC operating
-    point fail to converge at some corners (ff at -40 C) even with gmin and
-    source stepping, so each sweep starts from where a transient settled.
-    """
-    text = where.netlist.read_text()
-    nets = [f"xpump.{node}" for node in subckt_nodes(text, "pump")]
-    nets += [f"xbias.{node}" for node in subckt_nodes(text, "bias")] + ["iref", "vbn"]
-    vectors = [f"v({net})" for net in nets]
-    data = ngspice.transient(where.folder, "blocks_pump_start", pump_deck(where, PFD_CODE, "up"),
-                             1e-11, BIAS_STOP, vectors, maxstep=20e-12)
-    return "".join(f".nodeset v({net})={data[f'v({net})'][-1]:.6g}\n" for net in nets)
-
-
-def pump_settings(vdd, code, direction):
-    levels = dict(zip(["up", "upb", "dn", "dnb"], DIRECTIONS[direction]))
-    levels.update(zip(["c0", "c1", "c2", "c3"], code_pins(code)))
-    return [f"alter v{pin} dc = {vdd if levels[pin] == 'vdd' else 0}" for pin in PUMP_PINS]
 
 
 def judge_pumps(data, codes, voltages):
@@ -296,30 +233,79 @@ def judge_pumps(data, codes, voltages):
     return found
 
 
+PUMP_SETTLE_START = 40e-9
+PUMP_STEP = 1e-9
+PUMP_HOLD = 12e-9
+# a sample within this share of the one 2 ns before it has settled
+PUMP_STILL = 2e-3
+
+
+def pump_steps(voltages):
+    """Output voltage levels and the time at which each is sampled, just before the next step."""
+    points, samples = [(0.0, voltages[0])], []
+    now = PUMP_SETTLE_START
+    for voltage in voltages[1:]:
+        samples.append(now - PUMP_STEP / 5)
+        points += [(now, points[-1][1]), (now + PUMP_STEP, voltage)]
+        now += PUMP_STEP + PUMP_HOLD
+    samples.append(now - PUMP_STEP / 5)
+    points.append((now, voltages[-1]))
+    return points, samples
+
+
+def pump_bank(where, codes, voltages):
+    """A bias and pump for each code and direction, outputs on one stepped node."""
+    points, samples = pump_steps(voltages)
+    lines = [ngspice.includes(where), f"vdd vdd 0 {where.vdd}", pwl("vdrive", "drive", points)]
+    for code in codes:
+        for direction, switches in DIRECTIONS.items():
+            tag = f"{direction}{code}"
+            lines += [
+                f"xbias_{tag} iref_{tag} vbn_{tag} vdd 0 bias",
+                f"xpump_{tag} {' '.join(switches)} {' '.join(code_pins(code))} 0 iref_{tag} "
+                f"out_{tag} vdd 0 pump",
+                f"vm_{tag} drive out_{tag} 0",
+            ]
+    return "\n".join(lines) + "\n", samples
+
+
+def sample_steps(data, samples, keys):
+    """Each key's value at each sample time, checked for settling."""
+    time = data["time"]
+    if time[-1] < samples[-1] * 0.999:
+        raise SimulationError("pump run ends before its last sample")
+    table = {}
+    for key in keys:
+        if key not in data:
+            raise SimulationError(f"pump run has no {key}")
+        now = np.interp(samples, time, data[key])
+        earlier = np.interp(np.asarray(samples) - 2e-9, time, data[key])
+        if np.any(np.abs(now - earlier) > PUMP_STILL * np.abs(now)):
+            raise SimulationError(f"{key} has not settled at its samples")
+        table[key] = now
+    return table
+
+
 def pump_currents(where, codes=range(1, 16), voltages=None):
-    """UP current into out and DN current out of out, in A, from DC sweeps."""
+    """UP current into out and DN current out of out, in A, at each code and voltage.
+
+    Every code and direction has its own bias and pump, all on one output node held
+    at each voltage in turn until the trim amplifier has settled. This is a transient
+    from uic: the DC operating point fails at -40 C, where the model returns NaN on
+    the way even with gmin and source stepping.
+    """
     before = child_cpu()
     codes = sorted(codes)
     if voltages is None:
         voltages = [round(v, 4) for v in np.linspace(0.2, where.vdd - 0.2, 7)]
     voltages = [float(v) for v in voltages]
-    low = SWEEP_STEP * np.floor(min(voltages) / SWEEP_STEP)
-    high = SWEEP_STEP * np.ceil(max(voltages) / SWEEP_STEP)
-    sweep = f"dc vout {low:.4f} {high:.4f} {SWEEP_STEP}"
-    body = pump_deck(where) + operating_guess(where)
-    runs, keys = [], []
-    for code in codes:
-        for direction in DIRECTIONS:
-            runs.append((pump_settings(where.vdd, code, direction) + [sweep], ["i(vout)"]))
-            keys.append((direction, code))
-    results = ngspice.analysis(where.folder, "blocks_pump", body, runs)
-    data = {"sweep": results[0]["sweep"]}
-    for (direction, code), result in zip(keys, results):
-        if len(result["sweep"]) != len(data["sweep"]):
-            raise SimulationError(f"pump sweep for {direction} at code {code} is short")
-        # vout reads current out of the pump; the judge takes current into it
-        data[f"i(vm_{direction}{code})"] = -result["i(vout)"]
-    found = judge_pumps(data, codes, voltages)
+    body, samples = pump_bank(where, codes, voltages)
+    keys = [f"i(vm_{direction}{code})" for code in codes for direction in DIRECTIONS]
+    data = ngspice.transient(where.folder, "blocks_pump", body, 1e-11, samples[-1] + 1e-10,
+                             keys, maxstep=50e-12)
+    table = sample_steps(data, samples, keys)
+    table["sweep"] = np.asarray(voltages)
+    found = judge_pumps(table, codes, voltages)
     cpu = child_cpu() - before
     middle = voltages[len(voltages) // 2]
     print(f"# pump currents at {where.name}: {len(codes)} codes, {len(voltages)} voltages, "
@@ -332,18 +318,22 @@ def pump_currents(where, codes=range(1, 16), voltages=None):
 
 HOLD_BAND = 5e-3
 HOLD_STOP = 2e-6
-HOLD_STEP = 0.02
+# the stepped source: (end time, offset from vdd/2) of each level
+HOLD_LEVELS = [(0.6e-6, -0.02), (1.2e-6, 0.0), (HOLD_STOP, 0.02)]
+HOLD_PROBE = [offset for _, offset in HOLD_LEVELS]
 
 
 def hold_deck(where):
-    """Two pumps on hold with their filters, one from 0 V and one from vdd.
+    """Two pumps on hold with their filters, from 0 V and from vdd, and one on a stepped source.
 
-    hold is high from the start: a fast edge after a long quiet stretch stops
-    ngspice at a tiny time step, and the hold divider needs no bias to act.
+    hold is high from the start: the hold divider needs no bias to act.
     """
     vdd = where.vdd
-    lines = [ngspice.includes(where), f"vdd vdd 0 {vdd}",
-             f"vhold hold 0 {vdd}",
+    points = [(0.0, vdd / 2 + HOLD_PROBE[0])]
+    for (switch, _), (_, offset) in zip(HOLD_LEVELS[:-1], HOLD_LEVELS[1:]):
+        points += [(switch, points[-1][1]), (switch + 1e-9, vdd / 2 + offset)]
+    points.append((HOLD_STOP, points[-1][1]))
+    lines = [ngspice.includes(where), f"vdd vdd 0 pwl(0 0 1n {vdd})", f"vhold hold 0 {vdd}",
              "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
     code = " ".join(code_pins(PFD_CODE))
     for start, node in [(0.0, "low"), (vdd, "high")]:
@@ -353,6 +343,9 @@ def hold_deck(where):
             f"xfilter_{node} vctrl_{node} 0 loop_filter",
             f".ic v(vctrl_{node})={start} v(xfilter_{node}.zero)={start}",
         ]
+    lines += ["xbias_probe iref_probe vbn_probe vdd 0 bias",
+              f"xpump_probe up upb dn dnb {code} hold iref_probe probe vdd 0 pump",
+              pwl("vprobe", "probe", points)]
     return "\n".join(lines) + "\n"
 
 
@@ -387,11 +380,17 @@ def thevenin(sweep, current):
 
 
 def hold_settle(where):
-    """Settling of vctrl to vdd/2 on hold, from 0 V and from vdd, and the hold's source."""
+    """Settling of vctrl to vdd/2 on hold, from 0 V and from vdd, and the hold's source.
+
+    One transient serves both: DC operating points of the pump fail at -40 C.
+    Gear integration, since trap rings on the bias's fast resistor nodes at this
+    run's long steps.
+    """
     before = child_cpu()
     vdd = where.vdd
     data = ngspice.transient(where.folder, "blocks_hold", hold_deck(where), 1e-10, HOLD_STOP,
-                             ["v(vctrl_low)", "v(vctrl_high)"], maxstep=2e-9)
+                             ["v(vctrl_low)", "v(vctrl_high)", "v(probe)", "i(vprobe)"],
+                             maxstep=2e-9, options="method=gear reltol=1e-4")
     time = data["time"]
     for node, start in [("low", 0.0), ("high", vdd)]:
         if abs(data[f"v(vctrl_{node})"][0] - start) > 0.01:
@@ -399,13 +398,10 @@ def hold_settle(where):
     rise = settling(time, data["v(vctrl_low)"], vdd / 2, HOLD_BAND, 0.0)
     fall = settling(time, data["v(vctrl_high)"], vdd / 2, HOLD_BAND, 0.0)
 
-    body = "\n".join([ngspice.includes(where), f"vdd vdd 0 {vdd}", f"vhold hold 0 {vdd}",
-                      f"vout out 0 {vdd / 2}", "xbias iref vbn vdd 0 bias",
-                      f"xpump 0 vdd 0 vdd {' '.join(code_pins(PFD_CODE))} hold iref out vdd 0 pump"])
-    sweep = f"dc vout {vdd / 2 - HOLD_STEP:.4f} {vdd / 2 + HOLD_STEP:.4f} {HOLD_STEP / 4:.4f}"
-    (table,) = ngspice.analysis(where.folder, "blocks_hold_dc", body, [([sweep], ["i(vout)"])])
-    # vout reads current out of the pump
-    voltage, resistance = thevenin(table["sweep"], table["i(vout)"])
+    # the stepped source reads current out of the pump
+    ends = [end - 10e-9 for end, _ in HOLD_LEVELS]
+    voltage, resistance = thevenin(np.interp(ends, time, data["v(probe)"]),
+                                   np.interp(ends, time, data["i(vprobe)"]))
     return dict(settle_ns=1e9 * max(rise, fall), from_low_ns=1e9 * rise, from_high_ns=1e9 * fall,
                 thevenin_ohm=resistance, thevenin_v=voltage, cpu_s=child_cpu() - before)
 

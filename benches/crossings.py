@@ -49,7 +49,7 @@ def parse(text, bench):
     if not found:
         return None
     figures = {}
-    for pair in found.group(1).split():
+    for pair in found.group(1).replace(",", " ").split():
         name, _, value = pair.partition("=")
         try:
             figures[name] = float(value)
@@ -67,9 +67,22 @@ def run(config, crossing, bench):
         command += ["--at", f"{key}={value}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    FOLDER.joinpath(f"{name}_{bench}.log").write_text(" ".join(command) + "\n" + text)
+    FOLDER.joinpath(f"{name}_{bench}.log").write_text(
+        " ".join(command) + "\n" + text + f"exit code {result.returncode}\n")
     figures = parse(text, bench) if result.returncode == 0 else None
     return name, bench, figures
+
+
+def logged(crossing, bench):
+    """Figures of an earlier run from its log, or None where it failed or is missing."""
+    path = FOLDER / f"{crossing}_{bench}.log"
+    if not path.exists():
+        return None
+    text = path.read_text()
+    code = re.search(r"^exit code (\d+)$", text, re.MULTILINE)
+    if code and code.group(1) != "0":
+        return None
+    return parse(text, bench)
 
 
 def judge(figures):
@@ -107,18 +120,25 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="signoff runs at once, one ngspice each")
     parser.add_argument("--only", nargs="*", choices=list(BENCHES), help="these benches alone")
+    parser.add_argument("--table", action="store_true",
+                        help="run nothing, and build the table from the logs of earlier runs")
     arguments = parser.parse_args()
     config = configuration()
     benches = arguments.only or list(BENCHES)
     started = datetime.datetime.now(datetime.timezone.utc)
     figures = {}
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        jobs = [pool.submit(run, config, crossing, bench) for bench in benches for crossing in CROSSINGS]
-        for job in concurrent.futures.as_completed(jobs):
-            name, bench, found = job.result()
-            figures[(name, bench)] = found
-            print(f"# {name} {bench}: {'done' if found else 'failed'}", flush=True)
-    report = [f"Crossings run {started:%Y-%m-%d %H:%M} UTC, schematic, signoff sim per bench", "",
+    if arguments.table:
+        figures = {(name, bench): logged(name, bench) for bench in BENCHES for name, _, _ in CROSSINGS}
+    else:
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            jobs = [pool.submit(run, config, crossing, bench)
+                    for bench in benches for crossing in CROSSINGS]
+            for job in concurrent.futures.as_completed(jobs):
+                name, bench, found = job.result()
+                figures[(name, bench)] = found
+                print(f"# {name} {bench}: {'done' if found else 'failed'}", flush=True)
+    when = "from the logs of earlier runs" if arguments.table else f"run {started:%Y-%m-%d %H:%M} UTC"
+    report = [f"Crossings {when}, schematic, signoff sim per bench", "",
               "| crossing | corner | settings |", "|---|---|---|"]
     report += [f"| {name} | {corner} | " + ", ".join(f"{k} = {v}" for k, v in settings.items()) + " |"
                for name, corner, settings in CROSSINGS]

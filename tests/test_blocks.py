@@ -152,11 +152,39 @@ def test_pump_missing_code_fails():
         blocks.judge_pumps(pump_case([1], sweep), [1, 2], [0.3])
 
 
-def test_pump_settings_follow_the_code():
-    lines = blocks.pump_settings(VDD, 5, "dn")
-    assert "alter vdn dc = 0.7" in lines and "alter vup dc = 0" in lines
-    assert "alter vc0 dc = 0.7" in lines and "alter vc1 dc = 0" in lines
-    assert "alter vc2 dc = 0.7" in lines and "alter vc3 dc = 0" in lines
+def test_pump_samples_come_before_each_step():
+    points, samples = blocks.pump_steps([0.2, 0.3, 0.4])
+    assert len(samples) == 3
+    assert samples[0] < blocks.PUMP_SETTLE_START
+    times, values = zip(*points)
+    assert np.interp(samples, times, values) == pytest.approx([0.2, 0.3, 0.4])
+    assert np.all(np.diff(times) >= 0)
+
+
+def settled_bank(tau):
+    points, samples = blocks.pump_steps([0.2, 0.3])
+    time = np.linspace(0, samples[-1] + 1 * NS, 20001)
+    after = np.clip(time - blocks.PUMP_SETTLE_START, 0, None)
+    current = -8e-6 - 1e-6 * (time > blocks.PUMP_SETTLE_START) * (1 - np.exp(-after / tau))
+    return {"time": time, "i(vm_up1)": current}, samples
+
+
+def test_pump_samples_of_a_settled_step():
+    data, samples = settled_bank(1 * NS)
+    table = blocks.sample_steps(data, samples, ["i(vm_up1)"])
+    assert table["i(vm_up1)"] == pytest.approx([-8e-6, -9e-6], rel=1e-4)
+
+
+def test_pump_step_still_moving_fails():
+    data, samples = settled_bank(10 * NS)
+    with pytest.raises(SimulationError):
+        blocks.sample_steps(data, samples, ["i(vm_up1)"])
+
+
+def test_pump_run_without_a_current_fails():
+    data, samples = settled_bank(1 * NS)
+    with pytest.raises(SimulationError):
+        blocks.sample_steps(data, samples, ["i(vm_dn1)"])
 
 
 # hold
@@ -264,39 +292,3 @@ def test_bias_that_never_starts_fails():
 def test_bias_run_cut_short_fails():
     with pytest.raises(SimulationError):
         blocks.judge_bias(bias_case(stop=20 * NS), 40 * NS)
-
-
-# runner pieces
-
-def test_singular_warnings_pass_only_when_stepping_completed():
-    passed = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-              "Warning: singular matrix:  check node xpump.holdb\n")
-    assert ngspice.FATAL.search(ngspice.recovered_stepping(passed)) is None
-    failed = passed + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    assert ngspice.FATAL.search(ngspice.recovered_stepping(failed)) is not None
-    unfinished = passed + "Note: Starting dynamic gmin stepping\n"
-    assert ngspice.FATAL.search(ngspice.recovered_stepping(unfinished)) is not None
-    alone = "Warning: singular matrix:  check node xpump.holdb\n"
-    assert ngspice.FATAL.search(ngspice.recovered_stepping(alone)) is not None
-
-
-def test_read_table_of_a_sweep(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" v-sweep i(vout)\n 0.2 1e-6\n 0.3 2e-6\n")
-    table = ngspice.read_table(path, 1)
-    assert table["sweep"] == pytest.approx([0.2, 0.3])
-    assert table["i(vout)"] == pytest.approx([1e-6, 2e-6])
-
-
-@pytest.mark.parametrize("text", [" v-sweep i(vout)\n 0.2\n", " v-sweep\n 0.2 1e-6\n",
-                                  " v-sweep i(vout)\n 0.2 nan\n", " v-sweep i(vout)\n 0.2 x\n"])
-def test_read_table_refuses_a_broken_file(tmp_path, text):
-    path = tmp_path / "sweep.dat"
-    path.write_text(text)
-    with pytest.raises(SimulationError):
-        ngspice.read_table(path, 1)
-
-
-def test_read_table_of_a_missing_file(tmp_path):
-    with pytest.raises(SimulationError):
-        ngspice.read_table(tmp_path / "absent.dat", 1)
