@@ -1,0 +1,440 @@
+"""Loop model from block runs at the corner; with --loop, the two-run loop and the model's agreement."""
+
+import argparse
+import importlib
+import json
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+# the package model/ must come before this folder, which holds model.py
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import ngspice  # noqa: E402
+
+REFERENCE = 250e6
+BANDS = 16
+# The curves are taken inside the tuning window only, 0.2 V to vdd - 0.2 V, as in the
+# ring bench: 16 bands at 11 points from 0 to vdd cost 580 s of CPU at tt, against 6
+# minutes for the whole bench. Every lock point lies inside the window.
+MARGIN = 0.2
+POINTS = 5
+FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
+LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
+STEP = 205e-12
+LEAST_COMPARED = 10         # reference edges that step_error_pct must see
+
+
+class MissingPiece(ngspice.SimulationError):
+    pass
+
+
+def piece(module, name):
+    """A function of another part of the project, or MissingPiece naming what is absent."""
+    try:
+        found = importlib.import_module(module)
+    except ModuleNotFoundError as error:
+        raise MissingPiece(f"{module}.{name}() is needed and {module} is not there ({error})") from None
+    function = getattr(found, name, None)
+    if not callable(function):
+        raise MissingPiece(f"{module} has no {name}()")
+    return function
+
+
+# CPU of this process and its finished ngspice runs
+
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Ledger:
+    def __init__(self):
+        self.start = cpu_now()
+        self.cpu = {}
+
+    def run(self, name, function, *args, **keywords):
+        begin = cpu_now()
+        try:
+            return function(*args, **keywords)
+        finally:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu_now() - begin
+
+    def total(self):
+        return cpu_now() - self.start
+
+
+# blocks dict
+
+def finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ngspice.SimulationError(f"{name} is not finite")
+    return value
+
+
+def pump_entry(measured):
+    """The pump's part of the blocks dict from pump_currents(), whose currents are by code and vctrl."""
+    try:
+        codes = [int(code) for code in measured["codes"]]
+        voltages = [float(value) for value in measured["voltages"]]
+        tables = {side: measured[side] for side in ("up", "dn")}
+    except (KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"pump_currents() gave no {error}") from None
+    shape = (len(codes), len(voltages))
+    entry = {"codes": codes, "voltages": voltages}
+    for side, table in tables.items():
+        try:
+            currents = np.array([[table[code][value] for value in voltages] for code in codes],
+                                dtype=float)
+        except (KeyError, TypeError, IndexError) as error:
+            raise ngspice.SimulationError(f"pump {side} current has no entry {error}") from None
+        if currents.shape != shape or not np.all(np.isfinite(currents)):
+            raise ngspice.SimulationError(f"pump {side} currents have shape {currents.shape}, "
+                                          f"expected {shape} and finite")
+        entry[side] = currents.tolist()
+    return entry
+
+
+def picked(measured, key, scale, function):
+    """One figure of a block measurement's result, in SI units."""
+    try:
+        return finite(measured[key], key) * scale
+    except (KeyError, TypeError, ValueError) as error:
+        raise ngspice.SimulationError(f"{function}() gave no {key} ({error})") from None
+
+
+def hold_entry(measured):
+    return {"resistance": picked(measured, "thevenin_ohm", 1.0, "hold_settle"),
+            "voltage": picked(measured, "thevenin_v", 1.0, "hold_settle"),
+            "settle_s": picked(measured, "settle_ns", 1e-9, "hold_settle")}
+
+
+def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider_delay, hold):
+    """The blocks dict that the model reads, from the measured pieces."""
+    voltages = np.asarray(voltages, dtype=float)
+    curves = np.asarray(curves, dtype=float)
+    if curves.shape != (BANDS, len(voltages)) or not np.all(np.isfinite(curves)):
+        raise ngspice.SimulationError(f"curves have shape {curves.shape}, "
+                                      f"expected {(BANDS, len(voltages))} and finite")
+    table = [int(code) for code in table]
+    if len(table) != BANDS:
+        raise ngspice.SimulationError(f"the pump table has {len(table)} codes, not {BANDS}")
+    missing = sorted(set(table) - set(int(code) for code in offsets))
+    if missing:
+        raise ngspice.SimulationError(f"no detector offset for codes {missing}")
+    rscale, cscale = where.params["rscale"], where.params["cscale"]
+    return {
+        "corner": where.name,
+        "vdd": where.vdd,
+        "rscale": rscale,
+        "cscale": cscale,
+        "voltages": voltages.tolist(),
+        "curves": curves.tolist(),
+        "pump": pump,
+        "detector": {"reset_delay": finite(reset_delay, "reset delay"),
+                     "offset": {str(code): finite(value, f"offset of code {code}")
+                                for code, value in sorted(offsets.items())}},
+        "divider_delay": finite(divider_delay, "divider delay"),
+        "filter": {"r": FILTER["r"] * rscale, "c1": FILTER["c1"] * cscale,
+                   "c2": FILTER["c2"] * cscale},
+        "hold": hold,
+        "table": table,
+    }
+
+
+def checked(blocks):
+    try:
+        piece("model.blocks", "check")(blocks)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"blocks: {error}") from None
+    return blocks
+
+
+def save_blocks(blocks, path):
+    pathlib.Path(path).write_text(json.dumps(checked(blocks), indent=1) + "\n")
+
+
+def read_blocks(path):
+    """A saved blocks dict, checked, or an error naming what is wrong."""
+    try:
+        blocks = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from None
+    return checked(blocks)
+
+
+# measurements
+
+def measure_blocks(where, ledger):
+    """Every block the model reads, measured at the corner."""
+    voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
+    curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
+    table = [int(code) for code in piece("model.pump_table", "codes")()]
+    used = sorted(set(table))
+    # pump currents inside the compliance window, the pump's own default
+    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
+    if pump["codes"] != used:
+        raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
+    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
+                   "reset_ps", 1e-12, "reset_delay")
+    divider = picked(ledger.run("divider", piece("benches.blocks", "divider_delay"), where),
+                     "delay_ps", 1e-12, "divider_delay")
+    hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
+
+    # offsets at vdd/2, the middle of every band's lock range
+    static_offset = piece("benches.spur", "static_offset")
+    offsets = {}
+    for code in used:
+        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
+        offsets[code] = found["offset_s"]
+    return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
+
+
+def print_blocks(blocks):
+    reset = blocks["detector"]["reset_delay"]
+    ngspice.figure("reset_delay_ps", 1e12 * reset)
+    offsets = {int(code): value for code, value in blocks["detector"]["offset"].items()}
+    for code, value in sorted(offsets.items()):
+        bands = [band for band, entry in enumerate(blocks["table"]) if entry == code]
+        print(f"# static offset of code {code} (bands {', '.join(map(str, bands))}) "
+              f"at vctrl = vdd/2, spur bench's charge method, schematic", flush=True)
+        ngspice.figure(f"offset_ps_code_{code}", 1e12 * value)
+    worst_code = max(offsets, key=lambda code: abs(offsets[code]))
+    over = [code for code, value in sorted(offsets.items()) if abs(value) > LOCK_LIMIT]
+    print(f"# largest static offset at code {worst_code}; codes over the 10 ps lock limit: "
+          f"{', '.join(map(str, over)) if over else 'none'}", flush=True)
+    ngspice.figure("offset_ps_max", 1e12 * abs(offsets[worst_code]))
+    ngspice.figure("divider_delay_ps", 1e12 * blocks["divider_delay"])
+    hold = blocks["hold"]
+    print(f"# hold at {hold['voltage']:.4f} V through {hold['resistance']:.0f} ohm; the logic's "
+          f"bias wait is set from the worst corner's hold_settle_ns", flush=True)
+    ngspice.figure("hold_settle_ns", 1e9 * hold["settle_s"])
+
+
+# preset and agreement
+
+def preset(blocks, n, choose_band):
+    """Band, lock voltage, local Kvco and table code for lock at n times the reference."""
+    target = n * REFERENCE
+    voltages = np.asarray(blocks["voltages"], dtype=float)
+    curves = np.asarray(blocks["curves"], dtype=float)
+    middle = [float(np.interp(blocks["vdd"] / 2, voltages, curve)) for curve in curves]
+    band = int(choose_band(middle, target))
+    curve = curves[band]
+    if np.any(np.diff(curve) <= 0):
+        raise ngspice.SimulationError(f"band {band}'s curve does not rise with vctrl")
+    if not curve[0] <= target <= curve[-1]:
+        raise ngspice.SimulationError(
+            f"band {band} spans {curve[0] / 1e9:.3f} to {curve[-1] / 1e9:.3f} GHz, "
+            f"not {target / 1e9:.3f} GHz")
+    vctrl = float(np.interp(target, curve, voltages))
+    kvco = float(np.interp(vctrl, voltages, np.gradient(curve, voltages)))
+    return dict(n=n, band=band, vctrl=vctrl, kvco=kvco, code=int(blocks["table"][band]),
+                target=target)
+
+
+def response(times, errors, name):
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < 2:
+        raise ngspice.SimulationError(f"{name} response needs edge times and errors of one length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ngspice.SimulationError(f"{name} response holds non-finite values")
+    if np.any(np.diff(times) <= 0):
+        raise ngspice.SimulationError(f"{name} edge times must increase")
+    return times - times[0], errors
+
+
+def step_error_pct(model, settling, step):
+    """Largest |model error - settling error| over the shared reference edges, in percent of step.
+
+    model and settling are (reference-edge times, phase errors), each timed from
+    its own first edge, which is the step's. Edges are paired within a quarter
+    reference period. Returns the figure, the time of the worst edge and the
+    number of edges compared.
+    """
+    model_time, model_error = response(*model, "model")
+    settle_time, settle_error = response(*settling, "settling")
+    step = float(step)
+    if not np.isfinite(step) or step == 0:
+        raise ngspice.SimulationError("the step must be finite and non-zero")
+    index = np.clip(np.searchsorted(model_time, settle_time), 1, len(model_time) - 1)
+    left, right = index - 1, index
+    nearest = np.where(np.abs(model_time[left] - settle_time)
+                       <= np.abs(model_time[right] - settle_time), left, right)
+    paired = np.abs(model_time[nearest] - settle_time) <= 0.25 / REFERENCE
+    if paired.sum() < LEAST_COMPARED:
+        raise ngspice.SimulationError(f"only {paired.sum()} reference edges could be compared")
+    difference = np.abs(model_error[nearest[paired]] - settle_error[paired])
+    worst = int(np.argmax(difference))
+    return 100 * difference[worst] / abs(step), settle_time[paired][worst], int(paired.sum())
+
+
+# linear model and noise
+
+def spread(scale):
+    return f"{100 * (scale - 1):+.0f}%"
+
+
+def case_note(figure, case):
+    """The N, band, code and passive combination that gave a worst figure."""
+    return (f"# {figure} from N = {case['n']}, band {case['band']}, code {case['code']}, "
+            f"R {spread(case['r'])}, C {spread(case['c'])}")
+
+
+def linear_figures(ledger, blocks):
+    worst = ledger.run("linear", piece("model.linear", "sweep"), blocks)
+    for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
+        print(case_note(figure, worst[figure]), flush=True)
+        ngspice.figure(figure, worst[figure]["value"])
+
+
+def lock_setting(blocks, n):
+    """Preset at n with the pump current and the detector's on time, as the noise runs read them."""
+    setting = preset(blocks, n, piece("model.search", "choose_band"))
+    pump = blocks["pump"]
+    row = pump["codes"].index(setting["code"])
+    up = np.interp(setting["vctrl"], pump["voltages"], pump["up"][row])
+    dn = np.interp(setting["vctrl"], pump["voltages"], pump["dn"][row])
+    setting.update(icp=float(0.5 * (up + dn)), on_time=blocks["detector"]["reset_delay"])
+    return setting
+
+
+def jitter_figures(where, ledger, blocks):
+    setting = lock_setting(blocks, 32)
+    sources = ledger.run("noise", piece("benches.noise", "measure"), where, setting)
+    estimate = ledger.run("noise", piece("model.noise", "estimate"), sources, n=32,
+                          filter=FILTER, rscale=blocks["rscale"])
+    print(f"# random jitter at 8 GHz (band {setting['band']}, code {setting['code']}), 10 kHz to "
+          f"100 MHz, worst at R {spread(estimate['r'])}, C {spread(estimate['c'])}: an estimate "
+          f"from .noise and the ring's ISF shaped by the loop model, not a transient", flush=True)
+    ngspice.figure("rj_ps", estimate["rj_ps"])
+    for name, value in estimate["figures"].items():
+        if name != "rj_ps":
+            ngspice.figure(name, value)
+
+
+# two-run loop
+
+def loop_figures(where, ledger, blocks, n, plot_path=None):
+    before = cpu_now()
+    setting = preset(blocks, n, piece("model.search", "choose_band"))
+    voltages = np.asarray(blocks["voltages"])
+    near = (voltages >= 0.1) & (voltages <= blocks["vdd"] - 0.1)
+    setting.update(voltages=voltages[near], curve=np.asarray(blocks["curves"][setting["band"]])[near],
+                   source="model bench's ring curves and pump table", cpu=cpu_now() - before)
+    print(f"# preset at {where.name}, N = {n}: band {setting['band']}, vctrl "
+          f"{setting['vctrl']:.4f} V, local Kvco {setting['kvco'] / 1e9:.2f} GHz/V, "
+          f"code {setting['code']}", flush=True)
+
+    result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting,
+                        figures=False)
+    runs = {"settling run (schematic detector, pump, filter and bias; behavioural oscillator "
+            "and dividers)": ("phase_error_ps", "step_ps", "settling_cpu_s", "settling_points"),
+            "transistor run (schematic, every block, ten cycles)":
+            ("fout_ghz", "power_mw", "count_error", "sign_ok", "transistor_cpu_s"),
+            "preset and divider runs": ("divider_cpu_s",)}
+    for run, names in runs.items():
+        print(f"# {run}", flush=True)
+        for name in names:
+            ngspice.figure(name, result[name])
+    settling = (result["response"]["edges"], result["response"]["errors"])
+
+    # the model starts from the error that the settling run measured at its first edge
+    step = float(np.asarray(settling[1], dtype=float)[0])
+    cycles = len(settling[0])
+    model = ledger.run("edge", piece("model.edge", "phase_step"), blocks, n, setting["band"],
+                       setting["code"], setting["vctrl"], step, cycles)
+    value, at, compared = step_error_pct(model, settling, step)
+    print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
+          f"worst {1e9 * at:.1f} ns after the step", flush=True)
+    ngspice.figure("step_error_pct", value)
+
+    saved = dict(corner=where.name, date=time.strftime("%Y-%m-%d", time.gmtime()), n=n, step=step,
+                 model=[np.asarray(part, dtype=float).tolist() for part in model],
+                 settling=[np.asarray(part, dtype=float).tolist() for part in settling])
+    (where.folder / "step_response.json").write_text(json.dumps(saved) + "\n")
+    if plot_path:
+        plot(plot_path, saved)
+
+
+def plot(path, saved):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    model_time, model_error = response(*saved["model"], "model")
+    settle_time, settle_error = response(*saved["settling"], "settling")
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(1e9 * settle_time, 1e12 * settle_error, ".-", ms=3, lw=0.8,
+              label="settling run, schematic")
+    axes.plot(1e9 * model_time, 1e12 * model_error, lw=1.0, label="model")
+    axes.axhline(0, color="grey", lw=0.5)
+    axes.set_xlabel("time after the step (ns)")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(f"loop bench, {saved['corner']}, {saved['date']}: "
+                   f"{1e12 * abs(saved['step']):.0f} ps step at N = {saved['n']}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def replot(folder, path):
+    """Plot the step responses that a finished loop bench run saved in its folder."""
+    source = pathlib.Path(folder) / "step_response.json"
+    try:
+        saved = json.loads(source.read_text())
+        plot(path, saved)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"{source}: {error}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop", action="store_true",
+                        help="go on to the two-run loop and the model's step response")
+    parser.add_argument("--plot", help="with --loop, write the step responses to this PNG")
+    parser.add_argument("--replot", nargs=2, metavar=("RUN_FOLDER", "PNG"),
+                        help="plot the step responses of a finished loop bench run")
+    options = parser.parse_args()
+    if options.replot:
+        replot(*options.replot)
+        return
+    where = ngspice.corner()
+    ledger = Ledger()
+    failed = []
+    try:
+        blocks = measure_blocks(where, ledger)
+        save_blocks(blocks, where.folder / "blocks.json")
+        print_blocks(blocks)
+        if options.loop:
+            n = int(os.environ.get("LOOP_N", "32"))
+            loop_figures(where, ledger, blocks, n, options.plot)
+        else:
+            for part in (lambda: linear_figures(ledger, blocks),
+                         lambda: jitter_figures(where, ledger, blocks)):
+                try:
+                    part()
+                except Exception as error:  # noqa: BLE001
+                    failed.append(error)
+    except Exception as error:  # noqa: BLE001
+        failed.append(error)
+
+    for name, value in ledger.cpu.items():
+        ngspice.figure(f"cpu_s_{name}", value)
+    ngspice.figure("model_cpu_s", ledger.total())
+    for error in failed:
+        print(f"model bench at {where.name}: {type(error).__name__}: {error}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
