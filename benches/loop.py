@@ -371,6 +371,21 @@ def fit_curve(voltages, frequencies, centre, degree=3):
     return coefficients, float(np.max(np.abs(residual)))
 
 
+def window_points(where, voltages, curve, least=5):
+    """Curve points inside the tuning window, or the least points nearest its middle.
+
+    A cubic over a wider span fits the lock region worse, and the transistor run then
+    starts from a control voltage at which the real ring is further off.
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    inside = (voltages >= 0.2 - 1e-9) & (voltages <= where.vdd - 0.2 + 1e-9)
+    if np.count_nonzero(inside) < least:
+        inside = np.zeros(len(voltages), dtype=bool)
+        inside[np.argsort(np.abs(voltages - where.vdd / 2))[:least]] = True
+    return voltages[inside], curve[inside]
+
+
 def lock_voltage(coefficients, centre, target):
     """vctrl where the fitted curve meets target, nearest centre.
 
@@ -621,7 +636,8 @@ def two_run(where, n=32, setting=None, figures=True):
         setting = preset(where, n)
         print(f"# preset at {where.name}, N = {n}: {describe(where, setting)}", flush=True)
     delay, rise, divider_cpu = divider_delay(where, n)
-    fit, residual = fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
+    voltages, curve = window_points(where, setting["voltages"], setting["curve"])
+    fit, residual = fit_curve(voltages, curve, setting["vctrl"])
     print(f"# divider run at {where.name}: delay {delay * 1e12:.1f} ps, fb rise {rise * 1e12:.1f} ps, "
           f"{divider_cpu:.1f} s of CPU; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
     timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET)

@@ -226,3 +226,20 @@ def test_lock_voltage_is_where_the_fit_meets_the_target():
 def test_lock_voltage_refuses_a_curve_that_never_meets_the_target():
     with pytest.raises(SimulationError):
         loop.lock_voltage(np.array([1e9, 0.0, 8e9]), 0.35, 7e9)
+
+
+class Supply:
+    vdd = 0.7
+
+
+def test_window_points_keep_the_tuning_window():
+    voltages = np.linspace(0.1, 0.6, 11)
+    kept, curve = loop.window_points(Supply, voltages, 2 * voltages)
+    assert kept == pytest.approx([0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5])
+    assert curve == pytest.approx(2 * kept)
+
+
+def test_window_points_fall_back_to_the_nearest_points():
+    voltages = np.array([0.0, 0.12, 0.3, 0.58, 0.69, 0.05])
+    kept, _ = loop.window_points(Supply, voltages, voltages)
+    assert sorted(kept) == pytest.approx([0.05, 0.12, 0.3, 0.58, 0.69])
