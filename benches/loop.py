@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -24,7 +25,8 @@ CURVE_POINTS = 7        # vctrl points of the preset band's curve, vdd/2 among t
 
 # settling run
 QUIET = 20e-9           # bias and pump trim settle before the first fb edge
-# At 10 ps the detector's first edge fails to converge (timestep too small) at tt.
+# At 10 ps the detector's first edge fails to converge (timestep too small) at tt, and at
+# 5 ps a later one at ff, so a run that fails so is repeated at half the step.
 SETTLING_MAXSTEP = 5e-12
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
 DIVIDED = {"fb"}        # the counters drive it, so the transistor run does not take it from the state
@@ -520,9 +522,24 @@ def settling_run(where, n, setting, timing):
     source = reference(where, None, first, stop)
     vectors = ["v(ref)", "v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)", "v(xdut.vctrl)",
                "v(xdut.xfilter.zero)"]
-    data, state = transient_state(where.folder, "settling",
-                                  settling_deck(where, n, setting, timing, source),
-                                  stop, vectors, names, SETTLING_MAXSTEP)
+    body = settling_deck(where, n, setting, timing, source)
+    cpu = 0.0
+    steps = (SETTLING_MAXSTEP, SETTLING_MAXSTEP / 2)
+    for attempt, maxstep in enumerate(steps):
+        name = "settling" if attempt == 0 else f"settling_{maxstep * 1e12:.1f}ps"
+        try:
+            data, state = transient_state(where.folder, name, body, stop, vectors, names, maxstep)
+            cpu += ngspice.cpu_seconds(where.folder, name)
+            break
+        except ngspice.SimulationError:
+            log = where.folder / f"{name}.log"
+            text = log.read_text() if log.exists() else ""
+            if "timestep too small" not in text.lower() or attempt == len(steps) - 1:
+                raise
+            found = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
+            cpu += float(found[-1]) if found else 0.0
+            print(f"# settling run at {where.name}: timestep too small at a {maxstep * 1e12:.1f} ps "
+                  f"step, run again at {steps[attempt + 1] * 1e12:.1f} ps", flush=True)
     time = data["time"]
     half = where.vdd / 2
     edge = first_edge(where, data, timing["first"] - 1e-9)
@@ -540,8 +557,7 @@ def settling_run(where, n, setting, timing):
         offset=float(np.mean(errors[-WINDOW:])),
         edges=edges, errors=errors, state=state,
         vctrl=float(data["v(xdut.vctrl)"][-1]),
-        cpu=ngspice.cpu_seconds(where.folder, "settling"),
-        points=len(time),
+        cpu=cpu, points=len(time), maxstep=maxstep,
     )
 
 
@@ -647,7 +663,7 @@ def two_run(where, n=32, setting=None, figures=True):
           f"oscillator and dividers): phase_error_ps {settled['phase_error_ps']:.3f}, step_ps "
           f"{settled['step_ps']:.1f}, static offset {settled['offset'] * 1e12:.2f} ps, "
           f"vctrl {settled['vctrl']:.4f} V, {settled['cpu']:.1f} s of CPU, "
-          f"{settled['points']} points", flush=True)
+          f"{settled['points']} points at a {settled['maxstep'] * 1e12:.1f} ps step", flush=True)
 
     checked = transistor_run(where, n, setting, settled)
     print(f"# transistor run at {where.name} (schematic, every block): fout_ghz "
