@@ -47,67 +47,73 @@ Every source is computed for the four combinations of R ±20% and C ±10% around
 Results
 -------
 
-Scratch runs on 2026-12-22, with the corner settings of the locked file and the block netlists of this branch, at the lock preset that the loop bench chose in the first loop (band, vctrl and local Kvco of the design notes). The pump current and the detector's pulse width were measured in the same run. Model, from schematic noise runs, BSIM-CMG default noise parameters.
+The model bench (``signoff sim signoff/gismon.toml model``, 2026-12-22) gave the figures below at tt and ss, with its own lock point, pump current and detector figure. At ff that run stopped in the ring curves (timestep too small on vctrl at 33.9 ns), before the noise runs, so the ff column comes from the noise functions run by hand under the same corner settings at the first loop's preset, with the pulse width measured by ``on_time()``. Model, from schematic noise runs, BSIM-CMG default noise parameters. The worst passive case is R +20%, C +10% in every column.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - tt, model bench
+     - ss, model bench
+     - ff, by hand
    * - lock point (band, vctrl, Kvco, code)
-     - 4, 0.412 V, 5.49 GHz/V, 5
-     - 1, 0.306 V, 5.89 GHz/V, 5
+     - 4, 0.413 V, 5.43 GHz/V, 5
+     - 1, 0.307 V, 5.84 GHz/V, 6
      - 6, 0.323 V, 4.76 GHz/V, 6
-   * - Icp, pulse width in lock
-     - 41.6 µA, 37.2 ps
-     - 32.6 µA, 48.4 ps
+   * - Icp, pump on-time used
+     - 41.6 µA, 84.0 ps
+     - 39.0 µA, 110.1 ps
      - 63.7 µA, 30.6 ps
-   * - Γ_rms, Γ_dc (q_max)
-     - 2.39, 0.082 (170 fC)
-     - 2.38, 0.090 (117 fC)
-     - 2.02, 0.017 (219 fC)
-   * - rj_ps (worst passive case)
-     - 1.61
-     - 2.03
+   * - Γ_rms, Γ_dc
+     - 2.39, 0.080
+     - 2.36, 0.094
+     - 2.02, 0.017
+   * - rj_ps
+     - 1.68
+     - 1.95
      - 1.15
    * - rj_ring_ps
-     - 0.95
-     - 1.27
+     - 0.96
+     - 1.18
      - 0.64
    * - rj_bias_ps
      - 1.05
-     - 1.31
+     - 1.21
      - 0.72
    * - rj_pump_ps
-     - 0.45
-     - 0.46
+     - 0.67
+     - 0.69
      - 0.43
    * - rj_filter_ps
      - 0.59
-     - 0.73
+     - 0.67
      - 0.44
    * - rj_detector_ps
      - 0.04
-     - 0.07
+     - 0.08
      - 0.03
    * - rj_divider_ps
      - 0.02
-     - 0.03
+     - 0.04
      - 0.01
    * - rj_reference_ps
      - 0.09
+     - 0.10
      - 0.09
-     - 0.09
-   * - CPU: kick transient, ring .noise, pump .noise, edge runs, pulse width (s)
-     - 38.7, 1.1, 1.2, 0.3, 6.1
-     - 47.0, 0.9, 1.4, 0.8, 6.8
-     - 47.5, 1.5, 1.9, 0.4, 6.2
+   * - CPU: kick transient, ring .noise, pump .noise, edge runs (s)
+     - 39.4, 1.1, 1.3, 0.4
+     - 51.3, 0.4, 1.0, 0.4
+     - 47.5, 1.5, 1.9, 0.4
+   * - CPU of the whole noise part in the bench (s)
+     - 42.4
+     - 42.8
+     - 57.5 with the pulse width run
 
-The worst corner is ss at 2.03 ps, under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.87 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.82 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gives 0.73 ps at tt and the PMOS side 0.44 ps.
+The model bench passes the detector's ``reset_delay`` as the pump's on-time. That figure runs from the later input edge to the end of the pulses, so it holds the detector's input delay too, and it is about twice the UP and DN overlap that ``on_time()`` measures (37.2 ps at tt, 48.4 ps at ss). The pump's share above is therefore high by about 1.5 times. With the overlap, the hand runs at the first loop's preset gave 1.61 ps at tt and 2.03 ps at ss (pump 0.45 and 0.46 ps, and ss there at code 5 with 32.6 µA).
 
-The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. We tried this on a scratch copy of the netlist (not kept): Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so the tails mirror at 2:1. The bias voltages and the gains from vctrl to the tail gates stay the same to five digits, so Kvco does too, and the chain's share falls from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt). The total becomes 1.75 ps at ss and the oscillator's share 1.52 ps. By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made to ``blocks/ring.spice``, since the ring bench's rows depend on the ring as it is.
+The worst corner is ss at 1.95 ps (model bench), under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.97 ps at ss, 0.87 ps with the overlap as on-time), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.69 ps at ss (1.82 ps in the hand run at code 5) against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gives 0.73 ps at tt and the PMOS side 0.44 ps (hand run).
+
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. We tried this on a scratch copy of the netlist (not kept): Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so the tails mirror at 2:1. The bias voltages and the gains from vctrl to the tail gates stay the same to five digits, so Kvco does too, and the chain's share falls from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt) in the hand runs. The total there becomes 1.75 ps at ss and the oscillator's share 1.52 ps. By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made to ``blocks/ring.spice``, since the ring bench's rows depend on the ring as it is.
 
 Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 
@@ -117,4 +123,4 @@ Notes on the runs
 - KLU breaks ``.noise``, so the noise decks use ngspice's default sparse solver.
 - ``.noise`` with an output on a node inside a subcircuit stops ngspice with an internal error, so the ring and the PFD are copied from the netlist with the wanted internal nets added as ports (``exposed()`` and ``fragment()``).
 - The held decks can warn of a singular matrix at their first Newton step at ss and ff, and ngspice completes by gmin stepping. The noise runs read that warning alone as no failure, and a shunt of 1 TΩ on every node (4kT/R ten orders below the devices) helps the operating points. Failed stepping, an abort or a missing vector still fail the run.
-- The model bench is not yet able to run at this point (its ring curves, pump table and block runs are not on the branch), so the figures above come from the noise functions run under signoff's corner settings by hand, not from ``signoff sim``.
+- The hand runs set signoff's corner variables themselves, with a header and a netlist built as signoff builds them, and called ``measure()`` with the band, vctrl and Kvco of the first loop's preset.

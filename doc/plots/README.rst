@@ -17,4 +17,4 @@ Every plot is a generated file, made from schematic runs.
      - ``python3 benches/loop.py --replot build/signoff/gismon/spec/loop/tt doc/plots/lock_tt.png``, from the folder of the loop bench's tt run
    * - phase_noise_tt.png, phase_noise_ss.png
      - random jitter estimate at 8 GHz by source, shaped by the loop, at tt and at the worst corner (ss), from .noise and the ring's ISF with BSIM-CMG default noise parameters
-     - ``python3 benches/noise.py RUN_FOLDER doc/plots/phase_noise_tt.png --bench "noise runs at the loop bench's lock preset"``, from a folder holding the noise runs' ``noise_sources.json``
+     - ``python3 benches/noise.py build/signoff/gismon.sim.model/spec/model/tt doc/plots/phase_noise_tt.png --bench "model bench"``, from the model bench's run folder, which holds ``noise_sources.json`` (ss likewise)
