@@ -208,9 +208,8 @@ def curves(where, voltages, name="ring_curves"):
     table = np.zeros((BANDS, len(voltages)))
     for (band, vctrl), frequency in zip(plan, result["frequency"]):
         table[band, voltages.index(vctrl)] = frequency
-    print(f"# ring curves: {len(plan)} steps, {result['points']} points, "
-          f"{result['cpu']:.1f} s of ngspice CPU, {cpu_now() - before:.1f} s with start-up",
-          flush=True)
+    print(f"# ring curves: {len(plan)} steps in one transient, {result['points']} time points, "
+          f"{cpu_now() - before:.1f} s of CPU", flush=True)
     return table
 
 
@@ -252,7 +251,7 @@ def sweep(where):
                                                 tables["frequency"][band]) + " GHz", flush=True)
     print(f"# {len(plan)} steps, {result['points']} time points, steps a cycle "
           f"{result['resolution'].min():.0f} to {result['resolution'].max():.0f}, "
-          f"ngspice CPU {result['cpu']:.1f} s", flush=True)
+          f"ngspice's analysis time {result['cpu']:.1f} s", flush=True)
     return voltages, tables
 
 
