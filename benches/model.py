@@ -19,7 +19,11 @@ from benches import ngspice  # noqa: E402
 
 REFERENCE = 250e6
 BANDS = 16
-POINTS = 11                 # vctrl points from 0 to vdd, vdd/2 among them
+# The curves are taken inside the tuning window only, 0.2 V to vdd - 0.2 V, as in the
+# ring bench: 16 bands at 11 points from 0 to vdd cost 580 s of CPU at tt, against 6
+# minutes for the whole bench. Every lock point lies inside the window.
+MARGIN = 0.2
+POINTS = 5
 FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
 STEP = 205e-12
@@ -98,13 +102,18 @@ def pump_entry(measured):
     return entry
 
 
-def hold_entry(measured):
+def picked(measured, key, scale, function):
+    """One figure of a block measurement's result, in SI units."""
     try:
-        return {"resistance": finite(measured["resistance"], "hold resistance"),
-                "voltage": finite(measured["voltage"], "hold voltage"),
-                "settle_s": finite(measured["settle_s"], "hold settling")}
-    except (KeyError, TypeError) as error:
-        raise ngspice.SimulationError(f"hold_settle() gave no {error}") from None
+        return finite(measured[key], key) * scale
+    except (KeyError, TypeError, ValueError) as error:
+        raise ngspice.SimulationError(f"{function}() gave no {key} ({error})") from None
+
+
+def hold_entry(measured):
+    return {"resistance": picked(measured, "thevenin_ohm", 1.0, "hold_settle"),
+            "voltage": picked(measured, "thevenin_v", 1.0, "hold_settle"),
+            "settle_s": picked(measured, "settle_ns", 1e-9, "hold_settle")}
 
 
 def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider_delay, hold):
@@ -163,15 +172,9 @@ def read_blocks(path):
 
 # measurements
 
-def reset_seconds(measured):
-    if isinstance(measured, dict):
-        return finite(measured["reset_ps"], "reset_ps") * 1e-12
-    return finite(measured, "reset delay")
-
-
 def measure_blocks(where, ledger):
     """Every block the model reads, measured at the corner."""
-    voltages = np.linspace(0.0, where.vdd, POINTS)
+    voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
     curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))
@@ -179,8 +182,10 @@ def measure_blocks(where, ledger):
     pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
     if pump["codes"] != used:
         raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
-    reset = reset_seconds(ledger.run("reset", piece("benches.blocks", "reset_delay"), where))
-    divider = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
+    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
+                   "reset_ps", 1e-12, "reset_delay")
+    divider = picked(ledger.run("divider", piece("benches.blocks", "divider_delay"), where),
+                     "delay_ps", 1e-12, "divider_delay")
     hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
 
     # offsets at vdd/2, the middle of every band's lock range

@@ -1,9 +1,4 @@
-"""Noise sources of the loop at the lock point: ring ISF, device noise, pump and edge jitter.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every
-figure here feeds an estimate (model/noise.py). The ASAP7 cards carry no noise parameters,
-so BSIM-CMG's default noise parameters apply throughout.
-"""
+"""Noise sources at the lock point for the jitter estimate (BSIM-CMG default noise parameters)."""
 
 import json
 import pathlib
@@ -28,9 +23,11 @@ SPACING = 3.618             # periods between kicks; the fraction walks the phas
 KICK_CHARGE = 2e-15         # about 2% of the node's swing charge at 8 GHz
 KICK_WIDTH = 3e-12          # flat top; 1 ps ramps each side
 SETTLE_PERIODS = 1.5        # edges this soon after a kick are left out of the fit
+LEAD_EDGES = 3              # unkicked edges fitted before the first kick
 LEAD_PERIODS = 10           # start-up before the first kick
 POINTS = 12                 # bias points through the cycle for .noise
 SPECTRUM = (1e4, 1e8, 10)   # start, stop, points a decade
+STAGE_TOP = 4 * TARGET      # the stage's spectrum runs on past the fundamental
 EDGE_SPECTRUM = (1e5, 1e12, 5)
 EDGE_RAMP = 20e-12          # 0 to vdd ramp into the counters' output stage
 REFERENCE_EDGE = 50e-12     # the reference's own edge, behind 100 ohm
@@ -61,8 +58,9 @@ def _simulate(folder, name, netlist, control, timeout=600):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
-    deck = "\n".join([f"* {name}", netlist, f".options rshunt={SHUNT:g}", ".control", "set wr_singlescale", "set wr_vecnames",
-                      control, f"echo {ngspice.DONE}", ".endc", ".end", ""])
+    deck = "\n".join([f"* {name}", netlist, f".options rshunt={SHUNT:g}", ".control",
+                      "set wr_singlescale", "set wr_vecnames", control, f"echo {ngspice.DONE}",
+                      ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     begin = _cpu()
     try:
@@ -116,11 +114,13 @@ def exposed(text, cell, name, ports):
     if not found:
         raise ngspice.SimulationError(f"subcircuit {cell} is not in the netlist")
     header, body = found.group(1).split(), found.group(2)
-    nets = set(re.findall(r"[\w.]+", body))
+    nets = {word for line in body.splitlines() for word in line.split("$")[0].split()[1:]}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ngspice.SimulationError(f"{cell} has no net {', '.join(missing)}")
-    return (f".subckt {name} {' '.join(header + list(ports))}\n{body}.ends {name}\n")
+    names = [word for word in header if "=" not in word] + list(ports)
+    defaults = [word for word in header if "=" in word]
+    return f".subckt {name} {' '.join(names + defaults)}\n{body}.ends {name}\n"
 
 
 def _netlist_text(where):
@@ -144,11 +144,11 @@ OPEN_PORTS = ("s0", "s1", "pbias", "nbias")
 def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
     """Phase shifts of the ring from small charge kicks into s1, all in one transient.
 
-    The ring runs with the ring bench's splitter, buffer and loads. Stage node s1 takes
-    the kicks; the stages are equal apart from the splitter's small load on out, so one
-    node stands for all three. Returns the ISF samples (phase in cycles from s1's rising
-    crossing of vdd/2, gamma), q_max, the period, one unkicked cycle of the stage nodes,
-    the fit's residual and the CPU time.
+    The ring runs with the ring bench's splitter, buffer, prescaler and loads, after the
+    ring bench's start-up time. Stage node s1 takes the kicks. The stages are equal apart
+    from the splitter's small load on out, so one node stands for all three. Returns the
+    ISF samples (phase in cycles from s1's rising crossing of vdd/2, gamma), q_max, the
+    period, one unkicked cycle of the stage nodes, the fit's residual and the CPU time.
     """
     period = 1 / TARGET
     head = ring.START + LEAD_PERIODS * period
@@ -163,7 +163,7 @@ def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
                    f"{begin + 1e-12 + KICK_WIDTH:.6e} {level:.6e}",
                    f"{begin + 2e-12 + KICK_WIDTH:.6e} 0"]
 
-    body = ring.deck(where, band, [float(vctrl)], stop, stop)
+    body = ring.deck(where, int(band), [float(vctrl)], stop, stop)
     line = re.search(r"^xring (.*) ring$", body, re.MULTILINE)
     if not line:
         raise ngspice.SimulationError("the ring bench's deck has no xring line to open")
@@ -186,7 +186,8 @@ def kick_response(data, centres, charge, vdd):
     """ISF samples from the kicked run's s1 crossings; see isf()."""
     time = data["time"]
     rises = edges.crossings(time, data["v(ring_s1)"], vdd / 2, "rise")
-    rises = rises[rises > centres[0] - 6 * (centres[1] - centres[0]) / SPACING]
+    period = (centres[1] - centres[0]) / SPACING
+    rises = rises[rises > centres[0] - (LEAD_EDGES + 0.5) * period]
     if len(rises) < 8:
         raise ngspice.SimulationError("the ring did not run before the kicks")
     spans = np.diff(rises)
@@ -194,23 +195,28 @@ def kick_response(data, centres, charge, vdd):
     if np.any(np.abs(spans / typical - 1) > 0.2):
         raise ngspice.SimulationError("a kick added or lost an s1 crossing")
 
-    # edge n = t0 + n T + sum of the shifts of the kicks before it
+    # edge n = t0 + n T + d n^2 + sum of the shifts of the kicks before it. The ring's
+    # period still creeps by about 20 fs over the run at ss, and the quadratic term keeps
+    # that drift out of the shifts. A crossing during a kick's current counts as after it.
     index = np.arange(len(rises))
-    after = rises[:, None] > centres[None, :]
-    settling = np.any((rises[:, None] > centres[None, :])
-                      & (rises[:, None] < centres[None, :] + SETTLE_PERIODS * typical), axis=1)
+    begins = centres - KICK_WIDTH / 2 - 1e-12
+    after = rises[:, None] > begins[None, :]
+    settling = np.any(after & (rises[:, None] < centres[None, :] + SETTLE_PERIODS * typical),
+                      axis=1)
     keep = ~settling
-    design = np.column_stack([np.ones(len(rises)), index, after.astype(float)])[keep]
+    design = np.column_stack([np.ones(len(rises)), index, index ** 2,
+                              after.astype(float)])[keep]
     counted = after[keep].sum(axis=0)
     if np.any(np.diff(np.concatenate(([0], counted))) == 0) or counted[-1] == 0:
         raise ngspice.SimulationError("a kick has no settled edge after it")
     solution, *_ = np.linalg.lstsq(design, rises[keep], rcond=None)
-    start, period, shifts = solution[0], solution[1], solution[2:]
+    start, period, drift, shifts = solution[0], solution[1], solution[2], solution[3:]
     residual = rises[keep] - design @ solution
 
     # phase of each kick on the unkicked time line
     cumulative = np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
-    phase = np.mod((centres - start - cumulative) / period, 1.0)
+    cycles = (centres - start - cumulative) / period
+    phase = np.mod(cycles - drift * cycles ** 2 / period, 1.0)
 
     # one cycle before the first kick, from an s1 rising crossing
     first = rises[rises < centres[0] - period]
@@ -243,9 +249,9 @@ def _bias_points(cycle, points):
     return grid, values, {port: float(np.mean(cycle[port])) for port in ("pbias", "nbias")}
 
 
-def _spectrum_points():
-    start, stop, per_decade = SPECTRUM
-    return f"dec {per_decade} {start:g} {stop:g}"
+def _spectrum_points(stop=None):
+    start, top, per_decade = SPECTRUM
+    return f"dec {per_decade} {start:g} {stop or top:g}"
 
 
 def device_noise(where, band, vctrl, cycle, points=POINTS):
@@ -257,8 +263,10 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     the ring with its tail gates free. Its noise is referred to vctrl on each side, and
     the PMOS and NMOS tail gates are summed with half of each side's weight, since each
     side sets half the period, so that a device common to both sides adds coherently.
-    Returns the phases, frequencies, the stage's current PSD (A^2/Hz, one row a phase),
-    the bias chain's vctrl-referred PSD (V^2/Hz; summed, and each side alone) and the CPU.
+    The stage's spectrum runs past the fundamental, since white noise near the harmonics
+    is what the ISF turns into phase. Returns the phases, frequencies, the stage's current
+    PSD (A^2/Hz, one row a phase), the bias chain's frequencies and vctrl-referred PSD
+    (V^2/Hz; summed, and each side alone) and the CPU.
     """
     grid, values, bias = _bias_points(cycle, points)
     bits = " ".join(_bits(band))
@@ -268,7 +276,8 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
         f"vsupply vdd 0 {where.vdd}",
         "* one stage held through the cycle",
         f"vcontrol_stage control_stage 0 {vctrl}",
-        f"xstage control_stage {bits} stage_out vdd 0 stage_s0 stage_s1 stage_pbias stage_nbias ring_open",
+        f"xstage control_stage {bits} stage_out vdd 0 "
+        "stage_s0 stage_s1 stage_pbias stage_nbias ring_open",
         f"vs0 stage_s0 0 {values['s0'][0]:.6f} ac 1",
         f"vs1 stage_s1 0 {values['s1'][0]:.6f}",
         f"vpbias stage_pbias 0 {bias['pbias']:.6f}",
@@ -276,7 +285,8 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
         "hsense sense 0 vs1 1",
         "* bias chain with its tail gates free",
         f"vcontrol_bias control_bias 0 {vctrl} ac 1",
-        f"xbias control_bias {bits} bias_out vdd 0 bias_s0 bias_s1 bias_pbias bias_nbias ring_open",
+        f"xbias control_bias {bits} bias_out vdd 0 "
+        "bias_s0 bias_s1 bias_pbias bias_nbias ring_open",
         f"vbs0 bias_s0 0 {values['s0'][0]:.6f}",
         f"vbs1 bias_s1 0 {values['s1'][0]:.6f}",
         "* half of each side referred to vctrl, summed; the gains are set from an ac run",
@@ -288,7 +298,7 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     for index in range(points):
         control += [f"alter vs0 dc = {values['s0'][index]:.6f}",
                     f"alter vs1 dc = {values['s1'][index]:.6f}",
-                    f"noise v(sense) vs0 {_spectrum_points()}",
+                    f"noise v(sense) vs0 {_spectrum_points(STAGE_TOP)}",
                     f"wrdata stage{index:02d}.dat noise{2 * index + 1}.onoise_spectrum"]
     for side, plot in (("pbias", 2 * points + 1), ("nbias", 2 * points + 3)):
         control += [f"noise v(bias_{side}) vcontrol_bias {_spectrum_points()}",
@@ -309,11 +319,12 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     stage = [read_table(folder / f"stage{index:02d}.dat", 1) for index in range(points)]
     frequency = stage[0][:, 0]
     current = np.array([table[:, 1] ** 2 for table in stage])
+    bias_frequency = read_table(folder / "bias.dat", 1)[:, 0]
     sides = {side: read_table(folder / f"bias{'_' if side else ''}{side}.dat", 1)[:, 1] ** 2
              for side in ("pbias", "nbias", "")}
     return dict(phase=grid.tolist(), frequency=frequency.tolist(), current_psd=current.tolist(),
-                bias_psd=sides[""].tolist(), bias_psd_p=sides["pbias"].tolist(),
-                bias_psd_n=sides["nbias"].tolist(),
+                bias_frequency=bias_frequency.tolist(), bias_psd=sides[""].tolist(),
+                bias_psd_p=sides["pbias"].tolist(), bias_psd_n=sides["nbias"].tolist(),
                 bias_voltages=bias, cpu=cpu)
 
 
@@ -378,7 +389,8 @@ def pump_noise(where, code, vctrl):
         raise ngspice.SimulationError("pump_noise: expected three operating point currents")
     both, up, dn = found[0], found[1], -found[2]
     if up <= 0 or dn <= 0:
-        raise ngspice.SimulationError(f"pump_noise: UP {up:.3g} A and DN {dn:.3g} A must be positive")
+        raise ngspice.SimulationError(f"pump_noise: UP {up:.3g} A and DN {dn:.3g} A "
+                                      "must be positive")
     table = read_table(folder / "pump.dat", 1)
     return dict(frequency=table[:, 0].tolist(), current_psd=(table[:, 1] ** 2).tolist(),
                 dc_current=both, up=up, dn=dn, cpu=cpu)
@@ -389,7 +401,8 @@ def on_time(where, code, vctrl, period=1e-9):
 
     In lock both pump currents reach the filter for about this long each reference cycle.
     Three edges a side at 1 GHz, each 50 ps behind 100 ohm, from rest (the detector has
-    no clean operating point); the third pair is measured.
+    no clean operating point); the third pair is measured. The pump's currents have not
+    settled by then, but they barely load the detector's drivers.
     """
     text = _netlist_text(where)
     edge = REFERENCE_EDGE
@@ -402,8 +415,9 @@ def on_time(where, code, vctrl, period=1e-9):
         "rref ref_source ref 100",
         f"vfb fb_source 0 {wave}",
         "rfb fb_source fb 100",
-        "xpfd " + spur.connect(text, "pfd", dict(ref="ref", fb="fb", clear="0", up="up", upb="upb",
-                                                  dn="dn", dnb="dnb", vdd="vdd", vss="0")) + " pfd",
+        "xpfd " + spur.connect(text, "pfd", dict(ref="ref", fb="fb", clear="0", up="up",
+                                                  upb="upb", dn="dn", dnb="dnb", vdd="vdd",
+                                                  vss="0")) + " pfd",
         f"xbias {_bias_nets(text)} bias",
         f"xpump {_pump_nets(text, code)} pump",
         f"vout out 0 {vctrl}",
@@ -528,27 +542,35 @@ def measure(where, setting, folder=None):
 
     setting holds band, vctrl, kvco (Hz/V) and the pump code of the lock at 8 GHz. It may
     hold icp (A), the pump current, and on_time (s), the detector's pulse width in lock;
-    either is measured here when it is absent. The sources are also written to noise_sources.json in the run folder,
-    which the plot reads.
+    either is measured here when it is absent. The sources are also written to
+    noise_sources.json in the run folder, which the plot reads.
     """
     for key in ("band", "vctrl", "kvco", "code"):
         if key not in setting:
             raise ngspice.SimulationError(f"the lock setting has no {key}")
     sources = {"corner": where.name, "temp": where.temp, "rscale": where.params["rscale"],
-               "setting": {key: value.tolist() if isinstance(value, np.ndarray) else value
-                           for key, value in setting.items()}}
+               "setting": dict(setting)}
     if "on_time" not in setting:
         sources["on_time"] = on_time(where, setting["code"], setting["vctrl"])
         sources["setting"]["on_time"] = sources["on_time"]["on_time"]
     sources["isf"] = isf(where, setting["band"], setting["vctrl"])
-    sources["ring"] = device_noise(where, setting["band"], setting["vctrl"], sources["isf"]["cycle"])
+    sources["ring"] = device_noise(where, setting["band"], setting["vctrl"],
+                                   sources["isf"]["cycle"])
     sources["pump"] = pump_noise(where, setting["code"], setting["vctrl"])
     if "icp" not in setting:
         sources["setting"]["icp"] = 0.5 * (sources["pump"]["up"] + sources["pump"]["dn"])
     sources["edges"] = edge_noise(where)
     path = pathlib.Path(folder or where.folder) / "noise_sources.json"
-    path.write_text(json.dumps(sources) + "\n")
+    path.write_text(json.dumps(sources, default=_plain) + "\n")
     return sources
+
+
+def _plain(value):
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} is not written to noise_sources.json")
 
 
 def read_sources(path):
@@ -585,16 +607,17 @@ def plot(path, result, bench, corner, date):
     axes.set_ylim(max(-200, 10 * np.log10(total.min()) - 40), 10 * np.log10(total.max()) + 5)
     axes.set_xlabel("offset from 8 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"{bench} bench, {corner}, {date}: phase noise at 8 GHz by source\n"
-                   f"estimate, BSIM-CMG default noise parameters; R {result['r']:.1f}, "
-                   f"C {result['c']:.1f} of nominal", fontsize=8)
+    axes.set_title(f"{bench}, {corner}, {date}: phase noise at 8 GHz by source\n"
+                   f"estimate, BSIM-CMG default noise parameters; "
+                   f"R {100 * (result['r'] - 1):+.0f}%, C {100 * (result['c'] - 1):+.0f}%",
+                   fontsize=8)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(lw=0.3, which="both")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
-def replot(folder, path, bench="model"):
+def replot(folder, path, bench="model bench"):
     """Estimate and plot again from a finished run's noise_sources.json."""
     import datetime
 
@@ -608,18 +631,25 @@ def replot(folder, path, bench="model"):
     return result
 
 
+def model_note():
+    from model import noise as model
+    return model.NOTE
+
+
 def main():
     import argparse
     parser = argparse.ArgumentParser(description="phase noise by source from a run folder")
     parser.add_argument("folder", help="run folder holding noise_sources.json")
     parser.add_argument("png")
-    parser.add_argument("--bench", default="model")
+    parser.add_argument("--bench", default="model bench", help="the run, for the title")
     options = parser.parse_args()
     try:
         result = replot(options.folder, options.png, options.bench)
     except (ngspice.SimulationError, ValueError, KeyError) as error:
         print(f"noise plot: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"# random jitter at 8 GHz, 10 kHz to 100 MHz, R {100 * (result['r'] - 1):+.0f}%, "
+          f"C {100 * (result['c'] - 1):+.0f}%: {model_note()}")
     for name, value in result["figures"].items():
         print(f"{name} = {value:.4g}")
 

@@ -17,18 +17,21 @@ from model import spur as spurs  # noqa: E402
 
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
-EDGE = 50e-12
+EDGE = 50e-12           # the reference's edges
+FB_EDGE = 12e-12        # the counters' output, 9 ps from 10 to 90% at tt in the loop bench's divider run
 SOURCE_OHMS = 100
-LEAD = 0.5e-9           # first reference edge after the operating point
+LEAD = 0.5e-9           # first reference edge, at half swing, after the start
 N = 32
 SEEDS = range(1, 21)
 TRIAL = 40e-12          # trial offsets sit this far either side of the expected offset
 WIDE = 120e-12          # and this far on the one retry
-TOLERANCE = 0.05e-12    # a ripple run this close to zero charge needs no further run
+TOLERANCE = 0.2e-12     # a ripple run this close to zero charge needs no further run
 REFINES = 3             # ripple runs at most
 MAXSTEP = 20e-12
+TRIAL_MAXSTEP = 50e-12   # the trials only bracket the offset, which the ripple runs refine
 
 # filter values as in blocks/loop_filter.spice
+R = 4.5e3
 C1 = 30e-12
 C2 = 1.2e-12
 
@@ -55,19 +58,20 @@ def connect(text, block, nets):
     return " ".join(nets[name] for name in names)
 
 
-def edges(first_edges, stop):
-    """PWL of a 250 MHz clock with a rising edge at each of first_edges."""
+def edges(first_edges, stop, edge=EDGE):
+    """PWL of a 250 MHz clock whose ramps cross half swing at first_edges."""
     points = [(0.0, 0.0)]
-    for rise in first_edges:
-        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + PERIOD / 2, "vdd"),
-                   (rise + PERIOD / 2 + EDGE, 0.0)]
+    for middle in first_edges:
+        rise = middle - edge / 2
+        points += [(rise, 0.0), (rise + edge, "vdd"), (rise + PERIOD / 2, "vdd"),
+                   (rise + PERIOD / 2 + edge, 0.0)]
     points.append((stop, 0.0))
     return " ".join(f"{time:.12g} {value if value == 'vdd' else f'{value:g}'}"
                     for time, value in points)
 
 
-def pwl(where, first_edges, stop):
-    return "pwl(" + edges(first_edges, stop).replace("vdd", f"{where.vdd:g}") + ")"
+def pwl(where, first_edges, stop, edge=EDGE):
+    return "pwl(" + edges(first_edges, stop, edge).replace("vdd", f"{where.vdd:g}") + ")"
 
 
 # detector outputs and state while idle, with ref and fb low
@@ -78,11 +82,12 @@ IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1,
 OPTIONS = "method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
 
 
-def deck(where, code, offsets, names, extra, detector=True):
+def deck(where, code, offsets, names, extra, detector=True, sources=None):
     """Detector, pump, filter and bias with ref and fb edges, fb offset per cycle.
 
     Without detector, its outputs are held at their idle levels for the
-    operating point.
+    operating point. sources, when given, drives ref_source and fb_source
+    in place of the edges.
     """
     text = where.netlist.read_text()
     cycles = len(offsets)
@@ -107,9 +112,9 @@ def deck(where, code, offsets, names, extra, detector=True):
 vdd vdd 0 {where.vdd}
 
 * reference and feedback behind their source impedance
-vref ref_source 0 {pwl(where, rises, stop)}
+{sources or f"vref ref_source 0 {pwl(where, rises, stop)}"}
+{"" if sources else f"vfb fb_source 0 {pwl(where, late, stop, FB_EDGE)}"}
 rref ref_source ref {SOURCE_OHMS}
-vfb fb_source 0 {pwl(where, late, stop)}
 rfb fb_source fb {SOURCE_OHMS}
 cw_ref ref 0 {{cwire}}
 cw_fb fb 0 {{cwire}}
@@ -176,18 +181,30 @@ def netlists(where, seed, folder):
     return names, f".include {path}"
 
 
-def simulate(where, name, code, names, extra, state, offsets):
+def simulate(where, name, code, names, extra, state, offsets, maxstep=MAXSTEP):
     body, stop = deck(where, code, offsets, names, extra)
     body += initial(state)
     return ngspice.transient(where.folder / "spur", name, body, 1e-12, stop, VECTORS,
-                             maxstep=MAXSTEP, options=OPTIONS, uic=True)
+                             maxstep=maxstep, options=OPTIONS, uic=True)
 
 
 def ripple_run(where, name, code, names, extra, state, offset):
-    """Charge and complex fundamental of vctrl in the second of two cycles at offset."""
+    """Charge, and fundamentals of the filter current and of vctrl, in the second
+    of two cycles at offset."""
     data = simulate(where, name, code, names, extra, state, [offset] * 2)
-    coefficient = spurs.fourier(data["time"], data["v(vctrl)"], window(1)[0], PERIOD)
-    return charges(where, data, (1,))[0], coefficient, offset
+    start = window(1)[0]
+    c1, c2 = capacitors(where)
+    return dict(
+        offset=offset,
+        charge=charges(where, data, (1,))[0],
+        current=spurs.current_fourier(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"],
+                                      c1, c2, start, PERIOD),
+        direct=spurs.fourier(data["time"], data["v(vctrl)"], start, PERIOD))
+
+
+def impedance(where):
+    c1, c2 = capacitors(where)
+    return spurs.impedance(REFERENCE, R * where.params["rscale"], c1, c2)
 
 
 def charges(where, data, cycles):
@@ -207,10 +224,10 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     The filter starts from the operating point at vctrl. Two cycles at each of two
     trial offsets (fb edge less ref edge) give the charge into the filter in the
     second cycle of each, and the offset where it is zero is taken on the line
-    between them. Two more cycles at that offset (and, where they still move some
-    charge, at one or two offsets nearer zero) give the offset and, with ripple,
-    the amplitude a1_v of the reference-rate component of vctrl. seed None is the
-    circuit with no mismatch.
+    between them. Two more cycles at that offset (and, with ripple, where they
+    still move some charge, at one or two offsets nearer zero) give the offset and,
+    with ripple, the amplitude a1_v of the reference-rate component of vctrl. seed
+    None is the circuit with no mismatch.
     """
     begin = child_cpu()
     tag = "nominal" if seed is None else f"seed{seed:02d}"
@@ -223,7 +240,7 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     for attempt, half in enumerate((span, max(WIDE, 2 * span))):
         trial = (expected - half, expected + half)
         data = simulate(where, f"{tag}_trial{attempt}", code, names, extra, state,
-                        [trial[0]] * 2 + [trial[1]] * 2)
+                        [trial[0]] * 2 + [trial[1]] * 2, TRIAL_MAXSTEP)
         charge = charges(where, data, (1, 3))
         offset = spurs.zero_charge(trial, charge)
         result.update(trial_offsets_s=trial, charge_per_cycle_c=charge, retried=attempt)
@@ -235,34 +252,65 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
             f"and {1e12 * trial[1]:.0f} ps ({charge[0]:.3g} and {charge[1]:.3g} C)")
     result.update(offset_s=offset, slope_c_per_s=(charge[1] - charge[0]) / (trial[1] - trial[0]))
 
-    # The charge is not quite linear over the trial span, and a net charge of
-    # 100 aC a cycle shows in A1 as much as the ripple itself, so the offset and A1
-    # are taken on the line through the last two runs near zero charge.
+    # The charge is not quite linear over the trial span, so the offset is taken
+    # on the line through the last two runs near zero charge, and so are the
+    # fundamentals.
     slope = result["slope_c_per_s"]
     runs = [ripple_run(where, f"{tag}_ripple0", code, names, extra, state, offset)]
-    while abs(runs[-1][0]) > TOLERANCE * abs(slope) and len(runs) < REFINES:
-        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
-            slope = (runs[-1][0] - runs[-2][0]) / (runs[-1][2] - runs[-2][2])
-        closer = runs[-1][2] - runs[-1][0] / slope
+    while (abs(runs[-1]["charge"]) > TOLERANCE * abs(slope)
+           and len(runs) < (REFINES if ripple else 1)):
+        if len(runs) > 1 and runs[-1]["charge"] != runs[-2]["charge"]:
+            slope = ((runs[-1]["charge"] - runs[-2]["charge"])
+                     / (runs[-1]["offset"] - runs[-2]["offset"]))
+        closer = runs[-1]["offset"] - runs[-1]["charge"] / slope
         runs.append(ripple_run(where, f"{tag}_ripple{len(runs)}", code, names, extra, state,
                                closer))
-    if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
-        pair = [runs[-2][0], runs[-1][0]]
-        offset = spurs.at_zero_charge(pair, [runs[-2][2], runs[-1][2]])
-        coefficient = spurs.at_zero_charge(pair, [runs[-2][1], runs[-1][1]])
+    if len(runs) > 1 and runs[-1]["charge"] != runs[-2]["charge"]:
+        pair = [runs[-2]["charge"], runs[-1]["charge"]]
+        final = {key: spurs.at_zero_charge(pair, [runs[-2][key], runs[-1][key]])
+                 for key in ("offset", "current", "direct")}
     else:
-        offset, coefficient = runs[-1][2], runs[-1][1]
-    result.update(offset_s=offset, residual_c=runs[-1][0], ripple_runs=len(runs),
-                  a1_v=abs(coefficient) if ripple else None)
+        final = dict(runs[-1])
+        # the last run's offset moves along the slope to zero charge, as a further run would
+        final["offset"] -= final["charge"] / slope
+    result.update(offset_s=final["offset"], residual_c=runs[-1]["charge"], ripple_runs=len(runs))
+    if ripple:
+        # The ripple is the filter's response to the pump current's fundamental.
+        # vctrl itself, read straight, also carries the filter's own settling from
+        # the start, which no linear drift removes (a1_direct_v).
+        result.update(a1_v=abs(final["current"] * impedance(where)),
+                      a1_direct_v=abs(final["direct"]),
+                      current_a=abs(final["current"]))
     result["cpu_s"] = child_cpu() - begin
     return result
 
 
 def lock_point(where):
-    """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner."""
-    from benches import loop, ring
+    """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner.
 
-    return loop.preset(where, N, ring.tuning_curve)
+    The band is chosen as the logic does from every band at vdd/2, in one ring
+    transient, and only that band's curve is then taken across the window.
+    The loop bench's preset takes every band across the window instead, which
+    costs about five times the CPU.
+    """
+    from benches import loop, ring
+    from model import pump_table, search
+
+    before = child_cpu()
+    target = N * REFERENCE
+    middle = ring.curves(where, [where.vdd / 2], name="spur_bands")[:, 0]
+    band = search.choose_band(middle, target)
+    voltages = loop.curve_window(where)
+    curve = np.asarray(ring.tuning_curve(where, band, voltages))
+    if not (curve.min() <= target <= curve.max()):
+        raise ngspice.SimulationError(f"band {band} spans {curve.min() / 1e9:.3f} to "
+                                      f"{curve.max() / 1e9:.3f} GHz, not {target / 1e9:.3f} GHz")
+    order = np.argsort(curve)
+    vctrl = float(np.interp(target, curve[order], voltages[order]))
+    kvco = float(np.interp(vctrl, voltages, np.gradient(curve, voltages)))
+    return dict(band=band, vctrl=vctrl, kvco=kvco, code=int(pump_table.codes()[band]),
+                target=target, voltages=voltages, curve=curve, cpu=child_cpu() - before,
+                source="bands at vdd/2 in one ring transient, the band's curve, pump table")
 
 
 def main():
@@ -277,12 +325,12 @@ def main():
     setting = lock_point(where)
     kvco, code, vctrl = setting["kvco"], setting["code"], setting["vctrl"]
     kvco_cpu = child_cpu() - before
-    print(f"# lock point at {where.name}: band {setting['band']}, vctrl {vctrl:.4f} V, "
-          f"local Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
+    print(f"# lock point at {where.name} for 8 GHz: band {setting['band']}, vctrl {vctrl:.4f} V, "
+          f"local Kvco {kvco / 1e9:.3f} GHz/V, pump code {code} ({setting['source']})", flush=True)
 
     nominal = static_offset(where, code, vctrl)
     print(f"# nominal: offset {1e12 * nominal['offset_s']:+.2f} ps, "
-          f"A1 {1e6 * nominal['a1_v']:.2f} uV, "
+          f"A1 {1e6 * nominal['a1_v']:.2f} uV (read straight {1e6 * nominal['a1_direct_v']:.2f}), "
           f"{spurs.spur_dbc(kvco, nominal['a1_v'], REFERENCE):.1f} dBc, "
           f"charge slope {1e6 * nominal['slope_c_per_s']:.2f} uA, {nominal['cpu_s']:.1f} s", flush=True)
 
@@ -292,7 +340,8 @@ def main():
         result["spur_dbc"] = spurs.spur_dbc(kvco, result["a1_v"], REFERENCE)
         results.append(result)
         print(f"# seed {seed:2d}: offset {1e12 * result['offset_s']:+.2f} ps, "
-              f"A1 {1e6 * result['a1_v']:.2f} uV, {result['spur_dbc']:.1f} dBc, "
+              f"A1 {1e6 * result['a1_v']:.2f} uV (read straight {1e6 * result['a1_direct_v']:.2f}), "
+              f"{result['spur_dbc']:.1f} dBc, "
               f"residual {1e18 * result['residual_c']:+.1f} aC, "
               f"{'retried, ' if result['retried'] else ''}{result['cpu_s']:.1f} s", flush=True)
 

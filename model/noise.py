@@ -1,9 +1,4 @@
-"""Phase noise and random jitter at the lock point, from the measured noise sources.
-
-Every figure here is an estimate: ngspice has no periodic noise analysis, so the ring's
-noise comes from its ISF and .noise at bias points through the cycle, and the ASAP7 cards
-carry no noise parameters, so BSIM-CMG's default noise parameters apply.
-"""
+"""Phase noise and random jitter at the lock point: an estimate, see NOTE."""
 
 import math
 
@@ -17,6 +12,8 @@ STAGES = 3
 NOMINAL_FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
 SOURCES = ("ring", "bias", "pump", "filter", "divider", "detector", "reference")
+NOTE = ("estimate from .noise and the ring's ISF, shaped by the loop model; "
+        "BSIM-CMG default noise parameters, since the ASAP7 cards carry none")
 
 
 class NoiseError(ValueError):
@@ -109,7 +106,10 @@ def ring_noise(offset, isf, stage):
 
     White noise enters through the mean of Gamma^2 times the white level at each phase,
     flicker through the square of the mean of Gamma times the flicker amplitude (the
-    effective Gamma_dc). The three stages are taken as equal and uncorrelated.
+    effective Gamma_dc). White noise reaches the phase near the oscillation's harmonics,
+    so its level is read at the fundamental where the spectrum reaches it, and from the
+    fit over the band otherwise. The flicker part is fitted over the band. The three
+    stages are taken as equal and uncorrelated.
     """
     gamma = _vector(isf["gamma"], "gamma", 8)
     phase = _vector(isf["phase"], "isf phase", 8)
@@ -120,7 +120,15 @@ def ring_noise(offset, isf, stage):
     if psd.shape != (len(points), len(frequency)):
         raise NoiseError(f"current_psd has shape {psd.shape}, expected "
                          f"{(len(points), len(frequency))}")
-    fits = np.array([white_flicker(frequency, row) for row in psd])
+    band = frequency <= BAND[1] * (1 + 1e-9)
+    fits = np.array([white_flicker(frequency[band], row[band]) for row in psd])
+    period = isf.get("period")
+    fundamental = math.inf if period is None else 1 / _positive(period, "period")
+    if fundamental <= BAND[1]:
+        raise NoiseError(f"a period of {period!r} s puts the fundamental inside the band")
+    if frequency.max() >= fundamental and np.all(psd > 0):
+        fits[:, 0] = [np.exp(np.interp(math.log(fundamental), np.log(frequency), np.log(row)))
+                      for row in psd]
     white = periodic(points, fits[:, 0], phase)
     flicker = periodic(points, fits[:, 1], phase)
     white_effective = cycle_mean(phase, gamma ** 2 * white)
@@ -132,7 +140,7 @@ def ring_noise(offset, isf, stage):
 def bias_noise(offset, bias, kvco):
     """L(offset) of the ring's bias chain as FM noise through Kvco, from its noise
     referred to vctrl."""
-    frequency = _vector(bias["frequency"], "frequency", 2)
+    frequency = _vector(bias["bias_frequency"], "bias_frequency", 2)
     referred = _vector(bias["bias_psd"], "bias_psd", 2)
     if referred.shape != frequency.shape or np.any(referred <= 0) or np.any(frequency <= 0):
         raise NoiseError("the bias spectrum needs positive levels at its frequencies")
@@ -213,7 +221,7 @@ def free_running(offset, sources, kvco, icp, on_time, r, c1, c2, temp, reference
     """Every source's L before the loop, oscillator sources at the output and the rest
     at the reference input."""
     edges = sources["edges"]
-    # the detector's reference and feedback inputs are the same inverter, so its share counts twice
+    # the detector's fb input is the same inverter as its reference input, so it counts twice
     detector = math.sqrt(2) * _positive(edges["detector"]["jitter"], "detector jitter")
     divider = _positive(edges["divider"]["jitter"], "divider jitter")
     flat = np.ones_like(offset)
@@ -239,6 +247,12 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
     """
     if loop_class is None:
         from model.linear import Loop as loop_class
+    if not isinstance(sources, dict):
+        raise NoiseError("the sources must be a dict from benches/noise.py's measure()")
+    missing = [key for key in ("setting", "temp", "isf", "ring", "pump", "edges")
+               if key not in sources]
+    if missing:
+        raise NoiseError(f"the sources have no {', '.join(missing)}")
     try:
         setting = sources["setting"]
         kvco = _positive(setting["kvco"], "kvco")
@@ -257,8 +271,11 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
         c1, c2 = filter["c1"] * c_spread, filter["c2"] * c_spread
         pump_current = icp * rscale / r_spread
         loop = loop_class(n, kvco, pump_current, r, c1, c2, reference=reference)
-        free = free_running(offset, sources, kvco, pump_current, on_time, r, c1, c2, temp,
-                            reference)
+        try:
+            free = free_running(offset, sources, kvco, pump_current, on_time, r, c1, c2, temp,
+                                reference)
+        except (KeyError, TypeError) as error:
+            raise NoiseError(f"a noise source has no {error}") from None
         curves = shaped(offset, loop, n, free)
         shares = {name: rms_jitter(offset, curves[name], carrier) for name in SOURCES}
         total = math.sqrt(sum(value ** 2 for value in shares.values()))

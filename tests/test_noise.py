@@ -124,6 +124,19 @@ def test_flicker_reaches_the_ring_only_through_gamma_dc():
     assert extra == pytest.approx(3 * noise.hajimiri(1e5, 0.3, 1e-15 / 1e5, 50e-15), rel=1e-3)
 
 
+def test_white_level_is_read_at_the_fundamental_when_the_spectrum_reaches_it():
+    phase = uniform(40)
+    isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15, period=125e-12)
+    frequency = np.logspace(4, 10.5, 66)
+    rising = 1e-22 * (1 + (frequency / 8e9) ** 2)
+    wide = dict(phase=[0.0, 0.5], frequency=frequency.tolist(), current_psd=[rising.tolist()] * 2)
+    level = noise.ring_noise([1e6], isf, wide)[0]
+    assert level == pytest.approx(3 * noise.hajimiri(1e6, 1 / math.sqrt(2), 2e-22, 50e-15),
+                                  rel=0.02)
+    narrow = dict(wide, frequency=frequency[:41].tolist(), current_psd=[rising[:41].tolist()] * 2)
+    assert noise.ring_noise([1e6], isf, narrow)[0] == pytest.approx(level / 2, rel=0.02)
+
+
 def test_noise_only_at_the_isf_zero_is_not_seen():
     # a sine ISF is zero at phases 0 and 0.5; noise only near them gives far less
     phase = uniform(40)
@@ -134,7 +147,8 @@ def test_noise_only_at_the_isf_zero_is_not_seen():
     at_zeros = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
     rows = [(1e-30 if point in (0.0, 0.5) else 1e-22) * np.ones(21) for point in points]
     at_peaks = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
-    assert noise.ring_noise([1e6], isf, at_zeros)[0] < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
+    quiet = noise.ring_noise([1e6], isf, at_zeros)[0]
+    assert quiet < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
 
 
 # integration and loop shaping
@@ -223,7 +237,8 @@ def sources():
         temp=25.0,
         setting=dict(kvco=5e9, icp=40e-6, on_time=40e-12),
         isf=dict(phase=phase.tolist(), gamma=np.sin(2 * np.pi * phase).tolist(), q_max=80e-15),
-        ring=dict(stage(12, 3e-22, 1e-16, frequency), bias_psd=(2e-16 + 2e-12 / frequency).tolist()),
+        ring=dict(stage(12, 3e-22, 1e-16, frequency), bias_frequency=frequency.tolist(),
+                  bias_psd=(2e-16 + 2e-12 / frequency).tolist()),
         pump=dict(frequency=frequency.tolist(), current_psd=[2e-22] * 21),
         edges=dict(detector=dict(jitter=0.1e-12), divider=dict(jitter=0.07e-12)),
     )
@@ -255,6 +270,14 @@ def test_estimate_fails_without_a_setting_or_with_a_garbled_one():
         noise.estimate(broken, loop_class=LoopForEstimate)
     broken = sources()
     broken["setting"]["kvco"] = "fast"
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
+    del broken["edges"]["divider"]
+    with pytest.raises(NoiseError):
+        noise.estimate(broken, loop_class=LoopForEstimate)
+    broken = sources()
+    del broken["isf"]
     with pytest.raises(NoiseError):
         noise.estimate(broken, loop_class=LoopForEstimate)
     broken = sources()
@@ -320,6 +343,12 @@ def test_internal_nets_become_ports():
     assert text.splitlines()[-1] == ".ends ring_open"
 
 
+def test_ports_go_before_default_parameters():
+    text = bench.exposed(RING.replace("vdd vss\n", "vdd vss rl=6k\n", 1), "ring", "ring_open",
+                         ("s0",))
+    assert text.splitlines()[0] == ".subckt ring_open vctrl out vdd vss s0 rl=6k"
+
+
 def test_a_missing_net_or_cell_fails():
     with pytest.raises(ngspice.SimulationError):
         bench.exposed(RING, "ring", "ring_open", ("s9",))
@@ -330,7 +359,8 @@ def test_a_missing_net_or_cell_fails():
 def test_fragment_keeps_the_devices_on_a_net_and_ties_loose_loads():
     text = bench.fragment(RING, "ring", "s0", "piece", ("out", "vdd", "vss"))
     lines = text.splitlines()
-    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2", "Nb s0 out vss vss nmos l=40n nfin=2"]
+    assert lines[1:3] == ["Na s0 out vdd vdd pmos l=40n nfin=2",
+                          "Nb s0 out vss vss nmos l=40n nfin=2"]
     assert "Nc vdd s0 vdd vdd pmos l=40n nfin=2" in lines
     assert "Nd out s0 vss vss nmos l=40n nfin=2" in lines
     assert "Cs0 s0 vss {cwire}" in lines
@@ -345,3 +375,50 @@ def test_a_noise_table_with_text_or_too_few_columns_fails():
         bench.read_table(CASES / "absent.dat", 1)
     table = bench.read_table(CASES / "noise_spectrum.dat", 1)
     assert table[0, 1] == pytest.approx(9.69969875e-11)
+
+
+def test_replot_of_a_folder_without_sources_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        bench.replot(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "noise_sources.json").write_text("{\"corner\": \"tt\", \"isf\": ")
+    with pytest.raises(ngspice.SimulationError):
+        bench.replot(tmp_path, tmp_path / "plot.png")
+
+
+# the held decks' log checks
+
+def fake_run(monkeypatch, log, code=0):
+    def run(command, cwd, capture_output, text, timeout):
+        return type("Result", (), {"returncode": code, "stdout": log, "stderr": ""})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(bench.ngspice, "spiceinit", lambda folder: None)
+
+
+def test_a_recovered_singular_matrix_passes(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Warning: singular matrix:  check nodes a and b\n"
+                          "Note: Dynamic gmin stepping completed\n" + bench.ngspice.DONE + "\n")
+    text, _ = bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    assert "singular" in text
+    assert ".options rshunt=1e+12" in (tmp_path / "deck.sp").read_text()
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: gmin stepping failed",
+    "Internal Error: incomplete CKTunsetup(), this will cause serious problems",
+    "Warning: Noise input source vin has no AC value",
+    "Warning from checkvalid: vector noise6.onoise_total is not available or has zero length.",
+    "noise simulation(s) aborted",
+])
+def test_a_failed_noise_run_raises(tmp_path, monkeypatch, line):
+    fake_run(monkeypatch, line + "\n" + bench.ngspice.DONE + "\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+
+
+def test_an_unfinished_or_failed_run_raises(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Note: all fine\n")
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    fake_run(monkeypatch, bench.ngspice.DONE + "\n", code=1)
+    with pytest.raises(ngspice.SimulationError):
+        bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
