@@ -78,7 +78,8 @@ def main():
     loop.SETTLE = options.settle
     loop.SETTLING_MAXSTEP = options.maxstep
     settled = loop.settling_run(mismatched(where, options.seed), N, setting, timing)
-    data = ngspice.read_wrdata(where.folder / f"settle_seed{options.seed:02d}" / "settling.dat", 4)
+    # the settling run writes ref, fb, up, dn, vctrl and the zero node
+    data = ngspice.read_wrdata(where.folder / f"settle_seed{options.seed:02d}" / "settling.dat", 6)
     closed = ripple(where, data)
     closed_spur = spurs.spur_dbc(setting["kvco"], closed["a1_v"], spur.REFERENCE)
     trace = " ".join(f"{1e12 * value:+.2f}" for value in closed["errors"][::10])
