@@ -334,6 +334,16 @@ def loop_figures(where, ledger, blocks, n, plot_path=None):
           f"{setting['vctrl']:.4f} V, local Kvco {setting['kvco'] / 1e9:.2f} GHz/V, "
           f"code {setting['code']}", flush=True)
 
+    # The offset moves with vctrl, so the preset code's offset is taken again at the lock
+    # voltage for the model.
+    found = ledger.run("offset", piece("benches.spur", "static_offset"), where, setting["code"],
+                       setting["vctrl"], ripple=False)
+    blocks["detector"]["offset"][str(setting["code"])] = finite(found["offset_s"], "offset")
+    save_blocks(blocks, where.folder / "blocks.json")
+    print(f"# static offset of code {setting['code']} at the lock voltage, spur bench's charge "
+          f"method, schematic; the model reads it", flush=True)
+    ngspice.figure("offset_ps_lock", 1e12 * found["offset_s"])
+
     result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting,
                         figures=False)
     runs = {"settling run (schematic detector, pump, filter and bias; behavioural oscillator "
@@ -378,8 +388,9 @@ def plot(path, saved):
     axes.axhline(0, color="grey", lw=0.5)
     axes.set_xlabel("time after the step (ns)")
     axes.set_ylabel("phase error (ps)")
-    axes.set_title(f"loop bench, {saved['corner']}, {saved['date']}: "
-                   f"{1e12 * abs(saved['step']):.0f} ps step at N = {saved['n']}", fontsize=9)
+    axes.set_title(f"loop bench, {saved['corner']}, {saved['date']}: model and settling run "
+                   f"(schematic),\n{1e12 * abs(saved['step']):.0f} ps step at N = {saved['n']}",
+                   fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(lw=0.3)
     figure.tight_layout()

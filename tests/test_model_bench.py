@@ -297,3 +297,50 @@ def test_the_step_plot_is_drawn_from_a_saved_run(tmp_path):
 def test_a_run_folder_without_responses_cannot_be_plotted(tmp_path):
     with pytest.raises(SimulationError):
         bench.replot(tmp_path, tmp_path / "step.png")
+
+
+def test_the_loop_compares_the_model_started_from_the_settling_runs_first_error(
+        tmp_path, monkeypatch, capsys):
+    stand_ins = pieces()
+    monkeypatch.setattr(bench, "piece", stand_ins)
+    where = corner(tmp_path)
+    blocks = bench.measure_blocks(where, bench.Ledger())
+    times, errors = settling(count=30, step=-209e-12)
+    asked = {}
+
+    def two_run(where, n, setting, figures=True):
+        asked["setting"] = setting
+        figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
+                       fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
+                       transistor_cpu_s=1.0, divider_cpu_s=1.0)
+        return dict(figures, response=dict(edges=times, errors=errors))
+
+    def phase_step(blocks, n, band, code, vctrl, step, cycles):
+        asked.update(step=step, cycles=cycles, offset=blocks["detector"]["offset"][str(code)])
+        model = errors.copy()
+        model[-1] += 4.18e-12
+        return times - times[0], model
+
+    def static_offset(where, code, vctrl, seed=None, ripple=True):
+        asked["offset_vctrl"] = vctrl
+        return {"offset_s": 4.25e-12}
+
+    extra = {("benches.loop", "two_run"): two_run, ("model.edge", "phase_step"): phase_step,
+             ("model.search", "choose_band"): lambda middle, target: 4,
+             ("benches.spur", "static_offset"): static_offset}
+    monkeypatch.setattr(bench, "piece",
+                        lambda module, name: extra.get((module, name)) or stand_ins(module, name))
+    monkeypatch.setattr(bench, "save_blocks", lambda blocks, path: None)
+    bench.loop_figures(where, bench.Ledger(), blocks, 24)
+
+    assert asked["step"] == pytest.approx(-209e-12)
+    assert asked["cycles"] == 30
+    assert asked["offset"] == pytest.approx(4.25e-12)
+    assert asked["offset_vctrl"] == pytest.approx(asked["setting"]["vctrl"])
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(figures["step_error_pct"]) == pytest.approx(2.0)
+    assert float(figures["offset_ps_lock"]) == pytest.approx(4.25)
+    assert lines.index("# transistor run (schematic, every block, ten cycles)") \
+        < lines.index("fout_ghz = 8.001")
+    assert (tmp_path / "step_response.json").exists()

@@ -18,3 +18,6 @@ Every plot is a generated file, made from schematic runs.
    * - phase_noise_tt.png, phase_noise_ss.png
      - random jitter estimate at 8 GHz by source, shaped by the loop, at tt and at the worst corner (ss), from .noise and the ring's ISF with BSIM-CMG default noise parameters
      - ``python3 benches/noise.py RUN_FOLDER doc/plots/phase_noise_tt.png --bench "noise runs at the loop bench's lock preset"``, from a folder holding the noise runs' ``noise_sources.json``
+   * - step_response_tt.png
+     - phase error at each reference edge after the step, N = 32: the edge-by-edge model over the loop bench's settling run (schematic detector, pump, filter and bias, behavioural oscillator and dividers)
+     - ``python3 benches/model.py --replot build/signoff/gismon.sim.loop/spec/loop/tt doc/plots/step_response_tt.png``, from the folder of the loop bench's tt run
