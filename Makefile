@@ -11,11 +11,13 @@ all: test
 
 # The whole run has no row, so signoff sim only supplies the corner's header and netlist.
 # Its verdict is not the run's: the bench's own last line says whether the loop locked.
-WHOLE_LOG = build/signoff/gismon.sim.loop_whole/spec/loop_whole/$(CORNER)/command.log
+# Each corner has its own folder, so the three corners can run at once.
+WHOLE_OUT = build/signoff/loop_whole_$(CORNER)
+WHOLE_LOG = $(WHOLE_OUT)/spec/loop_whole/$(CORNER)/command.log
 
 loop:
 	@rm -f $(WHOLE_LOG)
-	@LOOP_N=$(N) signoff sim $(CONFIG) loop_whole --corner $(CORNER) || true
+	@LOOP_N=$(N) signoff sim $(CONFIG) loop_whole --corner $(CORNER) --out $(WHOLE_OUT) || true
 	@test -f $(WHOLE_LOG) || { echo "make loop: signoff sim left no $(WHOLE_LOG)"; exit 1; }
 	@grep -E '^(# |[a-z0-9_]+ = )' $(WHOLE_LOG) || true
 	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
