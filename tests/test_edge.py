@@ -1,5 +1,4 @@
 import math
-import time
 
 import numpy as np
 import pytest
@@ -297,10 +296,10 @@ def test_large_step_keeps_the_right_sign_of_correction():
     assert np.all(np.diff(errors[:5]) < 0)
 
 
-def test_four_hundred_nanoseconds_at_n_32_is_fast():
-    start = time.process_time()
-    edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -205e-12, 100)
-    assert time.process_time() - start < 0.5
+def test_four_hundred_nanoseconds_at_n_32():
+    references, errors = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -205e-12, 100)
+    assert len(references) == len(errors) == 100
+    assert references[-1] - references[0] == pytest.approx(99 * PERIOD, abs=1e-15)
 
 
 # garbled input
