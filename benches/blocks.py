@@ -318,6 +318,7 @@ def pump_currents(where, codes=range(1, 16), voltages=None):
 
 HOLD_BAND = 5e-3
 HOLD_STOP = 2e-6
+HOLD_MAXSTEPS = (2e-9, 2e-10)
 # the stepped source: (end time, offset from vdd/2) of each level
 HOLD_LEVELS = [(0.6e-6, -0.02), (1.2e-6, 0.0), (HOLD_STOP, 0.02)]
 HOLD_PROBE = [offset for _, offset in HOLD_LEVELS]
@@ -388,9 +389,17 @@ def hold_settle(where):
     """
     before = child_cpu()
     vdd = where.vdd
-    data = ngspice.transient(where.folder, "blocks_hold", hold_deck(where), 1e-10, HOLD_STOP,
-                             ["v(vctrl_low)", "v(vctrl_high)", "v(probe)", "i(vprobe)"],
-                             maxstep=2e-9, options="method=gear reltol=1e-4")
+    vectors = ["v(vctrl_low)", "v(vctrl_high)", "v(probe)", "i(vprobe)"]
+    # the trim amplifier's start-up can stall the long steps; one retry at a tenth of the step
+    for maxstep in HOLD_MAXSTEPS:
+        try:
+            data = ngspice.transient(where.folder, "blocks_hold", hold_deck(where), 1e-10,
+                                     HOLD_STOP, vectors, maxstep=maxstep,
+                                     options="method=gear reltol=1e-4")
+            break
+        except SimulationError:
+            if maxstep == HOLD_MAXSTEPS[-1]:
+                raise
     time = data["time"]
     for node, start in [("low", 0.0), ("high", vdd)]:
         if abs(data[f"v(vctrl_{node})"][0] - start) > 0.01:

@@ -1,6 +1,7 @@
 """Feedback divider bench: splitter, prescaler, converter and counters for N = 20 to 32."""
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -212,6 +213,8 @@ def main(arguments):
     correct = count(where, frequency)
     ngspice.figure("ratios_correct_fast" if frequency > INPUT else "ratios_correct", correct)
     ngspice.figure("headroom_mv", headroom(where, frequency))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice.figure("divider_cpu_s", used.ru_utime + used.ru_stime)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Loop bench: settling run and ten transistor cycles, or the whole synthesizer on transistors."""
 
 import argparse
+import datetime
 import os
 import pathlib
 import re
@@ -262,12 +263,15 @@ def replot(folder, path):
                             header=folder / "header.spice", netlist=folder / "cells.spice",
                             folder=folder, seed=None)
     data = ngspice.read_wrdata(folder / "loop.dat", len(VECTORS))
+    date = datetime.datetime.fromtimestamp((folder / "loop.dat").stat().st_mtime,
+                                           datetime.timezone.utc).strftime("%Y-%m-%d")
     rises = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2, "rise")
     # the step's train starts after the clearing pulse, if there was one
     step = rises[rises > CLEAR + CLEARING][0]
     _, errors = judge(corner, data, step)
     plot(path, corner, data, errors,
-         f"loop bench, schematic, {corner.name}, N = 32: vctrl and phase error after a 205 ps step")
+         f"whole transistor run (make loop), schematic, {corner.name}, N = 32,\n"
+         f"{date}: vctrl and phase error after a 205 ps step")
 
 
 # divider delay

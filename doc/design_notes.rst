@@ -1,12 +1,22 @@
 Design notes
 ============
 
-These notes follow the first closed loop from behavioural blocks to transistors. Every figure names the run that made it. "Schematic" means the hand-written netlists with ``{cwire}`` on every net. No block is drawn on ASAP7, and no figure here comes from a model of the loop, which is not built yet.
+These notes follow the loop from its first transistor lock to the model, the two-run loop of CI, the noise estimate and the spur bench. Every figure names the run that made it. "Schematic" means the hand-written netlists with ``{cwire}`` on every net, and "model" means the Python loop model in ``model/`` fed by block runs at the same corner. No block is drawn on ASAP7. The results of the CI run are in the README.
 
 Loop parameters
 ---------------
 
-The loop filter is R = 4.5 kOhm in series with C1 = 30 pF, with C2 = 1.2 pF across them. The pump runs 8 uA a code step, and the code comes from the local Kvco at the lock point, so that Icp times Kvco over N stays near 56 uA times 4 GHz/V over 32. A hand calculation of the continuous-time loop, with half a reference period of delay for the detector's sampling, gives a closed-loop bandwidth of 7.5 MHz and 64 degrees of phase margin at that product (a short numpy script, not kept). The zero at a fifth of the crossover leaves a slow tail in the phase-step response with a time constant near R times C1 (135 ns), which sets how long the transistor run must be.
+The loop filter is R = 4.5 kOhm in series with C1 = 30 pF, with C2 = 1.2 pF across them. The pump runs 8 uA a code step. The code of each band comes from one table (below), so that Icp times Kvco over N stays near 56 uA times 4 GHz/V over 32, which gives 7.5 MHz of closed-loop bandwidth and 64 degrees of phase margin with the detector's sampling (linear model, ``model/linear.py``, 7.47 MHz and 63.9 degrees at that point). The zero at a fifth of the crossover leaves a slow tail in the phase-step response with a time constant near R times C1 (135 ns), which sets how long a settling run must be.
+
+Pump table
+----------
+
+The pump code of each band comes from ``model/pump_table.csv``, which ``model/pump_table.py`` generates from the ring bench at tt. The code is the current I = 56 uA x (4 GHz/V / Kvco) x (f / 8 GHz) in 8 uA units, clipped to 1 to 15, with Kvco and f taken at vctrl = vdd/2. A band's Kvco falls about as fast as its frequency (6.2 GHz/V at 10.7 GHz, 2.5 GHz/V at 3.7 GHz), so every band gets code 5 except bands 0 and 1, which get 6. The product can't choose a code per corner, so the model, the loop bench and the spur bench use the same table at every corner, and the RTL's reset values will be generated from the same file.
+
+Ring bench in one transient
+---------------------------
+
+The ring bench and ``ring.curves()`` run every band and control voltage in one transient. The band bits and vctrl come from PWL sources behind 100 Ohm and 25 Ohm with 20 ps edges, and vctrl sweeps up and down in turn so that a band always changes at a fixed vctrl. The splitter drives the buffer and the real prescaler, with its bias, a static mc and the cml2cmos converter, in place of the 3 fF estimate of the first loop. The figures moved by under 0.1%. Each step is planned from the slow corner's period, leaves two periods (or 250 ps after a vctrl change) to settle and counts four periods with interpolated edges. A step with fewer than three cycles fails the run. ngspice holds one maximum step for a whole transient, so the step is left to the truncation error control (chgtol 1e-15) and capped at 2 ps, because longer steps stopped ngspice at ff (doc/failures/ring-bench-step.rst). The bench took 228 s of CPU at tt, 177 s at ss and 349 s at ff in its development runs (``signoff sim``, 2026-12-22), over the planned 3 minutes at ff.
 
 Behavioural loop first
 ----------------------
@@ -32,60 +42,234 @@ The loop bench was first closed on behavioural blocks in ngspice (an XSPICE dete
      - every block
      - See the transistor loop below.
 
-Transistor loop
----------------
+The loop in CI: settling run and transistor run
+-----------------------------------------------
 
-The whole synthesizer locks at every corner from its preset (run of ``.ci/run`` on 2026-12-22, loop bench, schematic). The error overshoots to between +21 and +36 ps near 120 ns and then decays with the R C1 tail, which is why the run lasts 360 ns after the step. A first run of 260 ns left tt at 13.1 ps over its last ten cycles, still on that tail.
+The whole transistor loop takes about 50 minutes of CPU a corner, so CI takes the specification's two-run form at every corner, and ``make loop`` keeps the whole run.
+
+The preset comes from the ring's curves, one transient through every band and the window's points. The band is chosen from the curves at vdd/2 by ``model/search.py``, which follows the logic's search (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The lock voltage is interpolated on that band's curve and the code is read from the pump table.
+
+The settling run keeps the detector, pump, loop filter and bias as transistors, taken line for line from ``gismon.spice``. The ring and the dividers are replaced by one B source, which integrates the fb phase from a cubic fit of the chosen band's curve inside the tuning window and drives fb with a tanh of the sine of the divided phase. Its edges have the counters' rise time and follow the divider's delay, both measured in a short divider run at the corner (49 ps and 9.2 ps at tt). After 20 ns of quiet the reference is placed 205 ps after the first fb edge, and the run lasts 360 ns more at a 5 ps maximum step (2.5 ps at ff, where 5 ps does not converge; doc/failures/loop-settling-step.rst). At tt this took 77,000 time points and 146 to 170 s of CPU, against about 1000 s for the first loop's behavioural trial at 1 ps. That is four to seven times faster, not the ten hoped for.
+
+The transistor run puts every block on transistors for ten reference cycles. Every node of the detector, pump, bias and filter starts from the settling run's last point (``.ic``), taken 1.5 ns after its last reference edge with ref and fb high and the detector idle, so both of the detector's clocks can only fall as the run begins (doc/failures/loop-transistor-start.rst). The counters reach their first counted fb edge at about 6.4 ns with the reference held low. The reference is then placed so that fb lags by the settled static offset plus 25 ps, which asks for UP and a rising zero node (C1). The row loop_count holds the clkout edges at 10 N and the fb edges at ten, and loop_sign holds the zero node's change to the sign that cancels the 25 ps.
+
+Once, outside CI, the pump's up and dn inputs were swapped in a scratch copy of ``gismon.spice`` at tt, and the transistor run started from the clean tree's tt settling state (2026-12-22). The zero node fell by 0.71 mV, the error grew from 29 to 117 ps over the ten cycles and fout read 7.9786 GHz, so sign_ok read 0 (and lock_frequency would fail too). The count still read 0. It took 236 s of CPU.
+
+Two-run loop bench results (``signoff sim signoff/gismon.toml loop``, schematic, 2026-12-22, development runs):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Preset (band, vctrl, local Kvco, code)
-     - Largest error, last ten cycles
-     - Last above 10 ps
-     - fout
-     - Power
+     - Preset (band, vctrl, code)
+     - Settling run: phase_error_ps, step_ps, static offset
+     - Transistor run: fout_ghz, power_mw, count_error, sign_ok
+     - step_error_pct (model)
    * - tt
-     - 4, 0.412 V, 5.49 GHz/V, 5
-     - 4.33 ps
-     - 244 ns after the step
-     - 8.0003 GHz
-     - 3.37 mW
+     - 4, 0.4127 V, 5
+     - 4.95, 209.1, +4.2 ps
+     - 8.0012, 3.37, 0, 1
+     - 1.92
    * - ss
-     - 1, 0.306 V, 5.89 GHz/V, 5
-     - 2.95 ps
-     - 216 ns
-     - 8.0003 GHz
-     - 2.26 mW
+     - 1, 0.3071 V, 6
+     - 3.78, 207.6, +3.1 ps
+     - 8.0023, 2.27, 0, 1
+     - 1.93
    * - ff
-     - 6, 0.323 V, 4.76 GHz/V, 6
-     - 1.22 ps
-     - 216 ns
-     - 8.0001 GHz
-     - 4.61 mW
+     - 6, 0.3234 V, 5
+     - 0.55, 208.7, +0.0 ps
+     - 7.9998, 4.61, 0, 1
+     - 1.31
 
-Power is far under the 13 mW budget because the ring draws 2.5 mW at 8 GHz at tt rather than the 6 mW planned, and the prescaler and converter 0.2 mW rather than 3 mW. The ring's share can grow when the jitter estimate asks for it.
+At ss the transistor ring runs a little fast of the fitted curve, and the error falls by about 2 ps a cycle over the ten cycles (fout 8.0045 GHz in one run). The sign still holds, but that is the margin on loop_sign.
 
-Over the last 40 ns the control voltage moves by 0.37 mV peak to peak at tt (0.31 mV at ss, 0.39 mV at ff), at the reference rate. It is not judged here. The spur bench, with mismatch, will.
+Whole transistor loop
+---------------------
 
-Loop bench method
------------------
+``make loop CORNER=... N=...`` runs the whole synthesizer on transistors from the preset with the 205 ps step for 360 ns and prints the settled phase error, the deterministic jitter and the supply current. It exits 0 when the last ten cycles hold 10 N clkout edges and ten fb edges with the phase error under 50 ps, whatever signoff says of rows that do not apply to that run. The detector gained its ``clear`` input after the first loop, so the whole run was repeated at tt, ss and ff at N = 32 on 2026-12-22 (``make loop``, schematic, one clone a corner).
 
-The loop bench measures the ring at the corner first (``benches/ring.py``, the same deck and loads as the ring bench). It searches the band at vdd/2 as the logic will, with four binary steps and a comparison with the neighbour, then interpolates vctrl for 8 GHz on seven points of that band and takes the local slope for the pump code. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2.
+.. list-table::
+   :header-rows: 1
 
-The counters and the detector start from an arbitrary state, and fb can rise right after time zero. A 1 ns run with the reference held low shows whether that left DN set, and a lone reference pulse at 1 ns then clears it. A 16 ns run with the same reference finds the first counted fb edge. Nothing before that edge depends on the reference, so the 250 MHz reference can start exactly 205 ps after it, and the detector sees fb leading by that step at its first compared edge. The main run then lasts 260 ns after the step.
+   * - Corner
+     - Preset (band, vctrl, Kvco, code)
+     - Largest error, last ten cycles
+     - dj_pp_ps
+     - fout
+     - Power (supply current)
+     - CPU
+   * - tt
+     - 4, 0.4126 V, 5.48 GHz/V, 5
+     - 3.19 ps
+     - 0.17 ps
+     - 8.0002 GHz
+     - 3.37 mW (4.81 mA)
+     - 3296 s
+   * - ss
+     - 1, 0.3070 V, 5.89 GHz/V, 6
+     - 1.09 ps
+     - 0.17 ps
+     - 8.0000 GHz
+     - 2.26 mW (3.40 mA)
+     - 3168 s
+   * - ff
+     - 6, 0.3234 V, 4.76 GHz/V, 5
+     - 0.53 ps
+     - 0.22 ps
+     - 8.0002 GHz
+     - 4.61 mW (6.27 mA)
+     - 2985 s
+
+A run at N = 20 at tt, made before the detector gained ``clear``, locked with 3.92 ps over the last ten cycles, 0.23 ps of deterministic jitter, 5.0002 GHz and 3.26 mW (4.66 mA), in 2889 s of CPU. ngspice's devices are silent in transient, so ``dj_pp_ps`` is deterministic jitter (reference feedthrough, divider and supply coupling), never random jitter.
+
+Power is far under the 13 mW budget, because the ring draws about 2.5 mW at 8 GHz at tt rather than the 6 mW planned, and the prescaler and converter 0.2 mW rather than 3 mW. The ring's share can grow if the jitter estimate ever asks for it.
+
+Whole transistor run
+--------------------
+
+The whole run takes its preset as the loop bench does, from the ring's curves, the search and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
+
+The counters and the detector start from an arbitrary state, and fb can rise right after time zero. A 1 ns run with the reference held low shows whether that left DN set, and a lone reference pulse at 1 ns then clears it. A 16 ns run with the same reference finds the first counted fb edge. Nothing before that edge depends on the reference, so the 250 MHz reference can start exactly 205 ps after it, and the detector sees fb leading by that step at its first compared edge. The main run then lasts 360 ns after the step.
 
 The phase error is taken between the detector's inputs (``ref`` after its 100 Ohm source resistance, and ``fb``) at half swing on rising edges, pairing each reference edge with the nearest fb edge. ``phase_error_ps`` is the largest magnitude over the last ten reference cycles, ``fout_ghz`` the mean frequency of ``clkout`` over the same window, ``power_mw`` the mean power from the IP's supply there (the serializer's input inverter has its own supply), and ``dj_pp_ps`` the peak-to-peak deviation of ``clkout`` rising edges from a straight-line fit over that window. ngspice's devices are silent in transient, so ``dj_pp_ps`` is deterministic jitter (reference feedthrough, divider and supply coupling), never random jitter.
+
+Loop model
+----------
+
+The linear model (``model/linear.py``) is the type-II loop G(s) = (Icp/2 pi) Z(s) (2 pi Kvco / s) / N exp(-sT/2), where Z(s) is R in series with C1 with C2 across both and T is the reference period. The detector's sampling is taken as a zero-order hold, half a period of delay, so the phase margin is the continuous-time one less wc T/2 (3.5 degrees at a 4.9 MHz crossover). Bandwidth is the first frequency at which ``|G/(1+G)|`` falls through 1/sqrt(2), and phase margin is the angle of -G where ``|G| = 1``. For each N from 20 to 32 the sweep picks the band as the logic does, finds the lock voltage on that band's measured curve inside the window, takes Kvco from the measured segment there and Icp as the mean of the table code's up and down currents at that voltage, and runs the four passive combinations (R +-20%, C +-10%). Icp is scaled by rscale/r, because the pump's reference current is set across a resistor of the filter's kind.
+
+The edge model (``model/edge.py``) steps from one reference or feedback edge to the next, and an outside driver can step it edge by edge. Between edges the pump current is constant and the filter is solved in closed form. The oscillator's phase is the integral of f(band, vctrl(t)) over the measured curves, and the divider fires N output cycles later plus the measured divider delay, found by bracketed Newton steps to 0.1 fs. UP and DN are cleared one reset delay after the later edge, the pulse moves no net charge while both are on, and the measured static offset is applied to the reference edge, so the loop settles with fb lagging by that offset. Hold ties the filter to the measured hold source, and the detector's reset holds both states clear. On a small step it agrees with the linear model to 4% of the step.
+
+Model bench results
+-------------------
+
+The model bench measures every block the model reads at its own corner and keeps them in ``blocks.json`` in its run folder: the 16 tuning curves at five points of the tuning window in one transient, the pump's up and down currents for each code of the table, the detector's reset delay, each table code's static offset from the spur bench's open-loop charge method, the divider delay and the hold's settling. Figures from ``signoff sim signoff/gismon.toml model`` (model with schematic block runs, 2026-12-22, development runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bandwidth_min_mhz
+     - bandwidth_max_mhz
+     - phase_margin_deg
+     - rj_ps
+     - hold_settle_ns
+   * - tt
+     - 7.61 (N = 32, band 4, code 5, R +20%, C -10%)
+     - 7.98 (N = 21)
+     - 61.7 (N = 32, R -20%, C -10%)
+     - 1.68
+     - 492
+   * - ss
+     - 8.18 (N = 31)
+     - 9.47 (N = 32)
+     - 62.0
+     - 1.96
+     - 668
+   * - ff
+     - 6.68 (N = 26)
+     - 7.20 (N = 31)
+     - 60.9
+     - 1.31
+     - 440
+
+No table code has a static offset over 1 ps at vdd/2 (offset_ps_max 0.64, 0.95 and 0.99 ps at tt, ss and ff). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt falls from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees.
+
+The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below).
+
+Random jitter
+-------------
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity function comes from 30 small charge kicks in one transient, and the stage's noise current from ``.noise`` at twelve bias points through the cycle. The bias chain, the pump, the filter resistor, the divider's and detector's edges and a -150 dBc/Hz reference floor are added, each shaped by the linear loop model and integrated from 10 kHz to 100 MHz at 8 GHz, at the worst passive combination (R +20%, C +10%). The ASAP7 cards carry no noise parameters, so BSIM-CMG's defaults apply to every figure. doc/noise.rst has the method and the share of each source.
+
+The oscillator's share is the largest, 1.69 ps at ss against its 1.5 ps budget, and most of it is white noise from the ring's bias chain, which the 5:1 tail mirrors multiply. On a scratch copy of the netlist, a chain at 2.5 times its current with 2:1 mirrors kept Kvco and cut that share from 1.31 to 0.83 ps at ss, for about a third of a milliwatt. The ring is unchanged, since the total meets the 4 ps row and the 3 ps stretch. The pump's noise is taken over the detector's whole reset interval (84 ps at tt) rather than the 33 ps overlap, which overstates the pump's share about 1.5 times.
+
+Reference spur
+--------------
+
+The spur bench measures every mismatch seed with the loop open. Bias, pump and filter start from an operating point with vctrl held at the 8 GHz lock voltage and the detector idle, since ngspice's operating point fails with the detector in it. Two cycles at each of two trial offsets give the charge into the filter in the second cycle, C1 dv(zero) + C2 dv(vctrl), and its zero is taken on the line between them and refined with up to three short runs, because the charge is not quite linear over +-40 ps. The ripple A1 is the filter's impedance at 250 MHz times the fundamental of that current, which leaves out the charge still moving from C2 to C1 after the start (doc/failures/spur-bench-ripple.rst). The spur is 20 log10(Kvco A1 / (2 fref)) with the local Kvco measured in the same run. Seeds 1 to 20 draw a threshold offset of 20 mV/sqrt(nfin) on every FinFET of the detector, pump and bias (``model/mismatch.py``, one renamed subcircuit copy for each instance).
+
+The worst seeds gave -89.3 dBc at tt, -84.2 dBc at ss and -84.0 dBc at ff (spur bench, schematic, 2026-12-22, development runs), about 49 dB under the row. Mismatch spreads the static offset with a sigma of about 4.8 ps, and single seeds reach +17 ps, past the 10 ps lock limit that is judged without mismatch. The fb edge rate matters: 50 ps edges instead of the counters' 9 ps move the offset by about 3 ps.
+
+Once, outside CI, seed 1 at tt was settled in closed loop through the loop bench's settling run (``benches/spur_settle.py``). It settled 1.8 ps later and read 2.4 dB higher than the open-loop figure (-92.18 against -94.55 dBc), outside the 1 dB agreement asked of the method. The cause is not found yet (doc/failures/spur-closed-loop-agreement.rst), and the check stays on the pending list. One candidate not yet tried is that the settling run's 360 ns still leaves it on the R C1 tail, so that it moves net charge each cycle.
+
+In the whole transistor run of the first loop, vctrl moved by 0.37 mV peak to peak at the reference rate at tt, far above the 4 uV fundamental that the spur bench finds for the detector and pump. The difference must come from the ring and divider, which the spur bench leaves out, so the whole run's ripple is the next thing to judge.
+
+Detector clear input and hold
+-----------------------------
+
+The detector has a ``clear`` input for the loss-of-reference detector. The last stage of the reset delay is a NOR with ``clear``, so while ``clear`` is high the reset holds both arms, and so both states, cleared. When ``clear`` falls the detector is idle, and an input that is already high must fall before its next edge counts. In normal operation the reset loop is unchanged within 0.4 ps: both states set to both cleared takes 38.4 ps at tt, 50.2 ps at ss and 30.8 ps at ff (``blocks.reset_delay``, schematic), still above the planned 25 to 40 ps at ss.
+
+The pump's hold brings vctrl, with the filter attached, within 5 mV of vdd/2 in 492 ns at tt, 668 ns at ss and 440 ns at ff, through about 0.9 to 1.4 kOhm (``blocks.hold_settle``, schematic). We keep the hold as it is and set the logic's bias wait from the ss figure, 668 ns or 167 reference cycles, in place of the 64 cycles first planned. The model's cold start will use the measured figure.
 
 Crossing corners
 ----------------
 
-Only some blocks were run at the crossings so far, by hand outside CI. The ring bench at ss process, 0.665 V and -40 C gave fmin 2.63 GHz, fmax 11.10 GHz, least overlap 8.6%, kvco_ratio 1.096 and floor 2.56 GHz. At ff process, 0.665 V and 125 C it gave 3.93 GHz, 10.98 GHz, 10.1%, 1.037 and 3.60 GHz. Every ring row holds at both. The counters divided correctly over every P and S at ss process and -40 C, and at ff process, 125 C and 0.665 V with a 3.33 GHz clock (development deck, schematic). The prescaler, pump, detector and bias have not been run at the crossings, and no block has been run with the passives against the transistors. That stays on the pending list.
+Every block's shortest bench was run once at the crossings, outside CI. The ring bench at ss process, 0.665 V and -40 C gave fmin 2.63 GHz, fmax 11.10 GHz, least overlap 8.6%, kvco_ratio 1.096 and floor 2.56 GHz, and at ff process, 0.665 V and 125 C 3.93 GHz, 10.98 GHz, 10.1%, 1.037 and 3.60 GHz. The counters divided correctly over every P and S at both (first loop, development deck). The other blocks were run with ``make crossings`` on 2026-12-22, which runs ``signoff sim`` at the ss or ff corner with temperature, supply or passive scales changed by ``--at`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss, -40 C, 0.665 V
+     - ff, 125 C, 0.665 V
+     - ss, passives 0.8/0.9/0.7
+     - ff, passives 1.2/1.1/1.3
+   * - divider, 8.8 GHz
+     - ratios correct
+     - 13
+     - 13
+     - 13
+     - 13
+   * - divider, 10 GHz
+     - ratios correct
+     - 13
+     - 13
+     - 13
+     - 13
+   * - divider
+     - headroom_mv
+     - 89.3
+     - 32.1
+     - -63.5
+     - 44.0
+   * - bias
+     - iref (uA), vbn (V)
+     - 6.40, 0.320
+     - 9.86, 0.280
+     - 9.85, 0.346
+     - 8.53, 0.291
+   * - bias
+     - start-up (ns)
+     - 8.7
+     - 3.0
+     - 5.0
+     - 5.3
+   * - pump
+     - code 15 UP, min to max (uA)
+     - 89.8 to 95.8
+     - 139.9 to 151.0
+     - 137.1 to 146.8
+     - 120.3 to 131.7
+   * - pump
+     - worst UP/DN mismatch (%)
+     - 1.12
+     - 1.94
+     - 1.62
+     - 1.45
+   * - detector
+     - reset (states) ps
+     - 95.1 (43.6)
+     - 84.3 (38.2)
+     - 110.2 (50.2)
+     - 66.5 (30.8)
+
+Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure is the prescaler's headroom with ss process and the passives against the transistors: a steering device sits about 64 mV below Vdsat, and all 13 ratios are still correct at both frequencies. No row covers headroom, so it is recorded here and not mended.
 
 CPU time
 --------
 
-The loop bench's transistor run took 2496 s of CPU at tt, 2443 s at ss and 2603 s at ff in the same run of ``.ci/run``, with the three corners and the other benches sharing 8 cores (ngspice's transient time from its log, printed as ``loop_cpu_s``). The ring runs that choose the preset and the two short opening runs add about 4 minutes of wall time a corner (from 04:39 to 04:43 at tt, by the file times of that run). Every corner therefore takes over 30 minutes, and by the specification the two-run form (a settling run with behavioural oscillator and dividers fitted at the corner, and ten transistor cycles started in lock) may take its place. That choice is left to the next review, and the whole transistor run stays in CI until then.
+The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and the whole run after the detector gained ``clear`` took 3296, 3168 and 2985 s at tt, ss and ff (``make loop``, sharing the machine with other runs). CI now takes the two-run form, and one run of ``.ci/run`` in a clean clone took 1839 s of wall time and about 132 CPU-minutes, the faults included (README, with each bench's CPU). Against the plan's budget of 126 CPU-minutes, the ring curves are the largest overrun: one transient through every band costs 160 to 330 s a corner, and the model bench, the loop bench and the pump fault's reruns each pay it again. The settling run costs 134 to 297 s a corner, four to seven times less than the behavioural trial at a 1 ps step, and the ten transistor cycles about 190 s. The loop bench also measures the divider's delay twice, once for the model and once for the settling run's fb source (about 100 s a corner), which is the first thing to trim.
 
-The run is about 370 ns at a 1 ps maximum step (368,000 time points at tt) with 472 FinFETs, at 3.3 Newton iterations a point. In their development runs the ring bench took 4 to 7 minutes of CPU a corner and the divider bench about 6, more than the 3 and 4 minutes planned.
+The ngspice "Transient analysis time" in a log can read higher than the process's CPU when the machine is loaded, so the benches take CPU from the resource use of their ngspice runs.

@@ -14,7 +14,7 @@ Every plot is a generated file, made from schematic runs.
      - ``python3 benches/ring.py --replot build/signoff/gismon.sim.ring/spec/ring/tt/command.log doc/plots/ring_tuning_tt.png``, from the output of ``signoff sim signoff/gismon.toml ring --corner tt``
    * - lock_tt.png
      - vctrl and the phase error at each reference edge after the 205 ps step, N = 32
-     - ``python3 benches/loop.py --replot build/signoff/gismon/spec/loop/tt doc/plots/lock_tt.png``, from the folder of the loop bench's tt run
+     - ``python3 benches/loop.py --replot build/signoff/loop_whole_tt/spec/loop_whole/tt doc/plots/lock_tt.png``, from the folder of the whole transistor run of ``make loop CORNER=tt N=32``
    * - phase_noise_tt.png, phase_noise_ss.png
      - random jitter estimate at 8 GHz by source, shaped by the loop, at tt and at the worst corner (ss), from .noise and the ring's ISF with BSIM-CMG default noise parameters
      - ``python3 benches/noise.py build/signoff/gismon.sim.model/spec/model/tt doc/plots/phase_noise_tt.png --bench "model bench"``, from the model bench's run folder, which holds ``noise_sources.json`` (ss likewise)
