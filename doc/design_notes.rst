@@ -270,6 +270,6 @@ Every block kept working at each crossing. The detector gave UP for a lead, DN f
 CPU time
 --------
 
-The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and the whole run after the detector gained ``clear`` took 3296, 3168 and 2985 s at tt, ss and ff (``make loop``, sharing the machine with other runs). CI now takes the two-run form, and one run of ``.ci/run`` in a clean clone took 1839 s of wall time and about 132 CPU-minutes, the faults included (README, with each bench's CPU). Against the plan's budget of 126 CPU-minutes, the ring curves are the largest overrun: one transient through every band costs 160 to 330 s a corner, and the model bench, the loop bench and the pump fault's reruns each pay it again. The settling run costs 134 to 297 s a corner, four to seven times less than the behavioural trial at a 1 ps step, and the ten transistor cycles about 190 s. The loop bench also measures the divider's delay twice, once for the model and once for the settling run's fb source (about 100 s a corner), which is the first thing to trim.
+The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and the whole run after the detector gained ``clear`` took 3296, 3168 and 2985 s at tt, ss and ff (``make loop``, sharing the machine with other runs). CI now takes the two-run form, and one run of ``.ci/run`` in a clean clone took 1899 s of wall time and about 131 CPU-minutes, the faults included (README, with each bench's CPU). The wall time is over the 30 minutes aimed at. Against the plan's budget of 126 CPU-minutes, the ring curves are the largest overrun: one transient through every band costs 160 to 330 s a corner, and the model bench, the loop bench and the pump fault's reruns each pay it again. The settling run costs 142 to 269 s a corner, four to seven times less than the behavioural trial at a 1 ps step, and the ten transistor cycles about 190 s. The loop bench also measures the divider's delay twice, once for the model and once for the settling run's fb source (about 100 s a corner), which is the first thing to trim.
 
 The ngspice "Transient analysis time" in a log can read higher than the process's CPU when the machine is loaded, so the benches take CPU from the resource use of their ngspice runs.

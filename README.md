@@ -12,7 +12,7 @@ ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─►
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit 7082de6, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit 4096802, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -42,25 +42,25 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | offset_ps_max (static offset of the table's codes), printed | | 0.64 | 0.95 | 0.99 | model bench, schematic, loop open |
 | cold start, monitor, logic, reset, flow | see the limits file | pending | pending | pending | not built yet |
 
-The planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row, and `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement.
+Both planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row, and `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.78, 4.02 and 3.39 MHz at tt, ss and ff).
 
 `make loop CORNER=... N=32`, the whole synthesizer on transistors for 360 ns after the step, was run at each corner on 2026-12-22 (schematic): 3.19, 1.09 and 0.53 ps of phase error over the last ten cycles at tt, ss and ff, 0.17, 0.17 and 0.22 ps of deterministic jitter (a noiseless run, not random jitter), and 4.81, 3.40 and 6.27 mA of supply current (3.37, 2.26 and 4.61 mW). doc/design_notes.rst has the details.
 
 ### CPU time
 
-Each bench prints its own CPU time (the CPU of its ngspice runs, from their resource use). The whole `.ci/run` took 1839 s of wall time (30.7 minutes) on this 8-core machine in the run above, and about 132 CPU-minutes in all, the faults included. signoff runs the benches side by side and the faults after them, so the wall time is set by the slowest loop bench (ff) and the pump fault's model runs.
+Each bench prints its own CPU time (the CPU of its ngspice runs, from their resource use). The whole `.ci/run` took 1899 s of wall time (31.7 minutes) on this 8-core machine in the run above, over the 30 minutes aimed at, and about 131 CPU-minutes in all, the faults included (150 allowed). signoff runs the benches side by side and the faults after them, so the wall time is set by the slowest loop bench (ff, 1012 s) and then the pump fault's model runs.
 
 | Bench | tt | ss | ff | Plan, a corner |
 |---|---|---|---|---|
-| ring | 227 s | 171 s | 323 s | 180 s |
-| divider | | 352 s | 376 s | 300 s |
-| spur (20 seeds) | 287 s | 241 s | 356 s | 300 s |
-| model | 449 s | 377 s | 533 s | 360 s |
-| loop (settling run, transistor run) | 770 s (134, 201) | 703 s (141, 185) | 997 s (297, 184) | 480 s |
-| fault pump_mirror_half (model bench) | 474 s | 420 s | 586 s | |
-| fault modulus_inverted (divider bench) | | about 350 s (not printed) | | |
+| ring | 222 s | 167 s | 338 s | 180 s |
+| divider | | 371 s | 352 s | 300 s |
+| spur (20 seeds) | 276 s | 251 s | 343 s | 300 s |
+| model | 447 s | 392 s | 541 s | 360 s |
+| loop (settling run, transistor run) | 765 s (142, 180) | 709 s (145, 174) | 1012 s (269, 206) | 480 s |
+| fault pump_mirror_half (model bench) | 410 s | 362 s | 534 s | |
+| fault modulus_inverted (divider bench) | | 340 s | | |
 
-The divider bench's CPU is from `signoff sim` runs of the same commit's netlists with the figure added, since the CI run's divider bench did not print it yet. The ring curves (one transient through every band, 160 to 310 s) are the largest share of the model and loop benches, and the loop bench measures the divider's delay twice (about 100 s a corner), which is the first thing to trim.
+The ring curves (one transient through every band, 160 to 340 s) are the largest share of the model and loop benches, and the loop bench measures the divider's delay twice (about 100 s a corner). Those are the first things to trim, and with them the wall time.
 
 ## Set-up
 
