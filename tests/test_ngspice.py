@@ -232,13 +232,48 @@ def test_figure_refuses_a_value_that_is_not_finite(capsys, value):
 
 # operating point
 
-def test_operating_point_keeps_circuit_nodes():
-    nodes = ngspice.read_operating_point(CASES / "op_point.raw")
+OPERATING_POINT = """Title: * operating point case
+Date: written by hand
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(vctrl)\tvoltage
+\t2\tv(n.xpump.nref#di)\tvoltage
+\t3\tv(xpump.trim)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t7.000000000000001e-01
+\t4.118000000000000e-01
+\t3.000000000000000e-01
+\t3.743543536001932e-01
+\t-1.250000000000000e-04
+"""
+
+# each garbled case is the good file with one change
+GARBLED = {
+    "nan": ("3.743543536001932e-01", "nan"),
+    "short": ("\t-1.250000000000000e-04\n", ""),
+    "no_values": ("Values:", "Value list"),
+}
+
+
+def test_operating_point_keeps_circuit_nodes(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(OPERATING_POINT)
+    nodes = ngspice.read_operating_point(path)
     assert nodes == {"vdd": pytest.approx(0.7), "vctrl": pytest.approx(0.4118),
                      "xpump.trim": pytest.approx(0.3743543536)}
 
 
-@pytest.mark.parametrize("name", ["op_nan.raw", "op_short.raw", "op_no_values.raw", "missing.raw"])
-def test_garbled_operating_point_fails(name):
+@pytest.mark.parametrize("name", list(GARBLED) + ["missing"])
+def test_garbled_operating_point_fails(tmp_path, name):
+    path = tmp_path / "op.raw"
+    if name in GARBLED:
+        good, bad = GARBLED[name]
+        assert good in OPERATING_POINT
+        path.write_text(OPERATING_POINT.replace(good, bad))
     with pytest.raises(SimulationError):
-        ngspice.read_operating_point(CASES / name)
+        ngspice.read_operating_point(path)
