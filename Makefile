@@ -21,6 +21,8 @@ loop:
 	@test -f $(WHOLE_LOG) || { echo "make loop: signoff sim left no $(WHOLE_LOG)"; exit 1; }
 	@grep -E '^(# |[a-z0-9_]+ = )' $(WHOLE_LOG) || true
 	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
+	@mkdir -p doc/runs && cp $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
+	@echo "make loop: phase error record in doc/runs/whole_$(CORNER)_n$(N).json"
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

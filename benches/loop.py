@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import json
 import os
 import pathlib
 import re
@@ -718,8 +719,21 @@ def whole(where, n):
     ngspice.figure("supply_current_ma", figures["power_mw"] / where.vdd)
     ngspice.figure("whole_cpu_s", cpu)
     locked = error == 0 and figures["phase_error_ps"] < LOCKED_PS
+    record(where, n, setting, first, edges, errors, locked)
     print(f"# whole run: {'locked' if locked else 'not locked'} at N = {n}", flush=True)
     return locked
+
+
+def record(where, n, setting, first, edges, errors, locked):
+    """The whole run's phase error at each reference edge, for make model's overlay."""
+    saved = dict(
+        generated_by="benches/loop.py --whole (make loop)",
+        source="whole transistor run, schematic, every block",
+        corner=where.name, n=n, date=datetime.date.today().isoformat(), locked=bool(locked),
+        band=int(setting["band"]), code=int(setting["code"]), vctrl=float(setting["vctrl"]),
+        first_s=float(first), edges_s=[float(value) for value in edges],
+        errors_s=[float(value) for value in errors])
+    (where.folder / "whole.json").write_text(json.dumps(saved, indent=1) + "\n")
 
 
 def main():
