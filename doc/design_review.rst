@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 Review of the changes after the first loop
 ------------------------------------------
 
-The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a corner, so CI moved to the specification's two-run form and gained the spur bench's method and a CPU budget. One reviewer who had no part in the changes read the changed plan and the first loop's netlists, benches and notes, again by hand calculation. Finding 17 concerns the logic and is covered there.
+The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a corner, so CI moved to the specification's two-run form and gained the spur bench's method and a CPU budget. One reviewer who had no part in the changes read the changed plan and the first loop's netlists, benches and notes, again by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a cor
      - CI does not finish on a 2-core machine
      - A budget of 126 minutes with the faults included, the ring bench brought to about 3 minutes a corner, and a lean model bench.
      - Each bench prints its CPU time. The README's CPU table and the wall time of ``.ci/run``.
+   * - 17
+     - At tt with N = 32 and the loop locked, the reference stops. After 16 fb cycles the feedback domain forces hold, lor high and lock low, while the reference domain stays frozen in locked. When the reference returns, the feedback domain sees it within 4 to 12 ns and drops its force, but the reference domain acts on its sticky flag only at about its third edge, so lock can read high for up to a reference cycle with the output 4% off, and a monitor window that ends then counts the outage and flags beside lock.
+     - Wrong status, as in finding 10
+     - The loss-of-reference condition clears the reference domain's lock flag, lock detector and monitor window asynchronously, with a release synchronised to ref_clk. The feedback domain releases hold, the detector reset and its force on lock only after an acknowledgement from the reference domain has crossed back.
+     - Logic bench loss-of-reference cases (to be named when the bench lands).
