@@ -1,11 +1,12 @@
 # Gismon make targets
 CORNER ?= tt
 N ?= 32
+STEP ?= phase
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop ring divider crossings test pytest signoff pending clean
+.PHONY: all loop ring divider crossings bist model test pytest signoff pending clean
 
 all: test
 
@@ -29,6 +30,14 @@ ring:
 
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+# the logic around the model on tests/cases/blocks_$(CORNER).json, outside CI
+bist:
+	$(PYTHON) tb/bist.py --corner $(CORNER)
+
+# the model's step with the logic over the whole run that make loop kept in doc/runs
+model:
+	$(PYTHON) tb/model_step.py --corner $(CORNER) --n $(N) --step $(STEP)
 
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:

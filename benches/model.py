@@ -321,6 +321,75 @@ def jitter_figures(where, ledger, blocks):
             ngspice.figure(name, value)
 
 
+# logic around the model
+
+COLD_N = (20, 26)           # the monitor run makes N = 32's cold start
+
+
+def logic_runs(blocks_path, folder):
+    """Cold starts and the monitor run of the real logic around the model, in Icarus."""
+    cosim = importlib.import_module("tb.cosim")
+    runner = cosim.build(folder)
+    colds = {}
+    for n in COLD_N:
+        colds[n] = cosim.simulate(runner, folder, "tb.model_rows", f"cold_n{n}",
+                                  dict(GISMON_BLOCKS=blocks_path, GISMON_N=n, TESTCASE="cold"),
+                                  ["cold_lock", "band", "cpu"])
+    monitor = cosim.simulate(runner, folder, "tb.model_rows", "monitor",
+                             dict(GISMON_BLOCKS=blocks_path, TESTCASE="monitor"),
+                             ["cold", "counts", "quiet", "flags", "flag_cases", "cpu"])
+    colds[32] = monitor["cold"]
+    return colds, monitor
+
+
+def logic_figures(where, ledger, blocks):
+    try:
+        rows = importlib.import_module("tb.rows")
+    except ModuleNotFoundError as error:
+        raise MissingPiece(f"tb.rows is needed ({error})") from None
+    colds, monitor = ledger.run("logic", logic_runs, where.folder / "blocks.json",
+                                where.folder / "sim")
+    for n, case in sorted(colds.items()):
+        locked = "never locked" if case["lock"] is None else f"{1e6 * case['cold_lock']:.2f} us"
+        where_run = "the monitor run" if n == 32 else f"{case['cpu']:.1f} s of CPU"
+        print(f"# cold start at N = {n}: band {case['band']}, {locked} from the release of "
+              f"reset ({where_run})", flush=True)
+    n, value = rows.cold_figure(colds)
+    print(f"# cold_lock_us is the worst of N = {', '.join(map(str, sorted(colds)))}, at N = {n}; "
+          f"the logic's settle wait is 768 ns against hold_settle_ns "
+          f"{1e9 * blocks['hold']['settle_s']:.0f}; model with logic", flush=True)
+    ngspice.figure("cold_lock_us", value)
+
+    flagged = [count for count in monitor["counts"] if rows.flagged(count)]
+    print(f"# monitor after the N = 32 cold start: {len(monitor['counts'])} windows read, counts "
+          f"{min(monitor['counts'], default=0)} to {max(monitor['counts'], default=0)}, "
+          f"{len(flagged)} off by 3 or more, {len(monitor['flags'])} rises of mon_flag; "
+          f"model with logic, {monitor['cpu']:.1f} s of CPU", flush=True)
+    if not monitor["counts"]:
+        ngspice.figure("monitor_windows", 0)
+        raise ngspice.SimulationError("the monitor run never locked, so no window was judged")
+    judged = rows.monitor_figures(monitor)
+    ngspice.figure("monitor_windows", judged["windows"])
+    ngspice.figure("monitor_false_flags", judged["false_flags"])
+
+    for case in monitor["flag_cases"]:
+        if case["flag"] is None and "phase" not in case:
+            print(f"# {100 * case['error']:+.1f}% case: {case['note']}", flush=True)
+            continue
+        lol = "no lol" if case["lol"] is None else f"lol {1e6 * (case['lol'] - case['injected']):.2f} us"
+        flag = ("no flag" if case["flag"] is None
+                else f"mon_flag {1e6 * case['flag_delay']:.2f} us after it")
+        state = "stayed in LOCKED" if not case["left_locked"] else "left LOCKED"
+        print(f"# {100 * case['error']:+.1f}% injected {case['phase']} cycles into a window "
+              f"(fb {'leads' if case['leads'] else 'lags'} in lock): {lol}, {flag}, the "
+              f"sequencer {state}", flush=True)
+    error, value, _ = rows.flag_figure(monitor["flag_cases"])
+    print(f"# monitor_flag_us is the worst of +0.5% and -0.5%, at {100 * error:+.1f}%; each "
+          f"injected at the latest window phase that leaves its own window unflagged, so the "
+          f"flag waits a whole further window", flush=True)
+    ngspice.figure("monitor_flag_us", value)
+
+
 # two-run loop
 
 def loop_figures(where, ledger, blocks, n, plot_path=None):
@@ -430,7 +499,8 @@ def main():
             loop_figures(where, ledger, blocks, n, options.plot)
         else:
             for part in (lambda: linear_figures(ledger, blocks),
-                         lambda: jitter_figures(where, ledger, blocks)):
+                         lambda: jitter_figures(where, ledger, blocks),
+                         lambda: logic_figures(where, ledger, blocks)):
                 try:
                     part()
                 except Exception as error:  # noqa: BLE001

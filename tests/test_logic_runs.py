@@ -1,0 +1,125 @@
+import json
+
+import numpy as np
+import pytest
+
+from cases import loop_blocks
+from model.blocks import check
+from tb import bist, model_step
+from tb.rows import RowError
+
+# a make bist run as the cocotb module saves it, every event in order
+TIMES = dict(zip(bist.EVENTS, [0.016, 3.672, 4.700, 4.704, 8.800, 12.896, 12.928, 14.536,
+                               16.992, 16.992, 17.160, 21.256, 21.336, 22.256, 22.266,
+                               26.950]))
+
+
+def bist_result(drop=None, swap=None, problems=()):
+    times = dict(TIMES)
+    if swap:
+        first, second = swap
+        times[first], times[second] = times[second], times[first]
+    events = [dict(name=name, time=1e-6 * value, detail="")
+              for name, value in times.items() if name != drop]
+    return dict(events=events, problems=list(problems), cpu=4.7, simulated=26.9e-6)
+
+
+def test_bist_passes_when_every_event_comes_in_order():
+    lines, passed = bist.report(bist_result(), "tt")
+    assert passed
+    assert lines[-1] == "make bist: every event came"
+    assert any(line.endswith("us  lor") and "21.336" in line for line in lines)
+
+
+@pytest.mark.parametrize("drop", ["lol", "mon_flag", "lor released", "relock after the outage"])
+def test_bist_fails_when_an_event_is_missing(drop):
+    lines, passed = bist.report(bist_result(drop=drop), "tt")
+    assert not passed
+    assert f"make bist: {drop}: did not come" in lines
+
+
+def test_bist_fails_when_events_come_out_of_order():
+    _, passed = bist.report(bist_result(swap=("lol", "mon_flag")), "tt")
+    assert not passed
+
+
+def test_bist_fails_on_a_problem_from_the_simulator():
+    lines, passed = bist.report(bist_result(problems=["window 1 flagged while locked"]), "tt")
+    assert not passed
+    assert "make bist: window 1 flagged while locked" in lines
+
+
+def test_bist_fails_on_a_garbled_result():
+    with pytest.raises((KeyError, TypeError)):
+        bist.report(dict(events=[dict(name="lock")], problems=[], cpu=1.0, simulated=1e-6), "tt")
+
+
+# whole-run records for make model
+
+def record(**changes):
+    edges = 4e-9 * np.arange(1, 21) + 10e-9
+    saved = dict(corner="tt", n=32, band=1, code=7, vctrl=0.3375, first_s=float(edges[0]),
+                 edges_s=edges.tolist(), errors_s=np.linspace(-205e-12, 0, 20).tolist())
+    saved.update(changes)
+    return saved
+
+
+def write(tmp_path, saved):
+    path = tmp_path / "whole_tt_n32.json"
+    path.write_text(json.dumps(saved))
+    return path
+
+
+def test_a_whole_record_is_read(tmp_path):
+    found = model_step.read_record(write(tmp_path, record()))
+    assert found["n"] == 32 and found["band"] == 1
+    assert found["errors"][0] == pytest.approx(-205e-12)
+    assert len(found["edges"]) == 20
+
+
+@pytest.mark.parametrize("changes", [
+    dict(errors_s=[0.0] * 19),
+    dict(edges_s=[1e-8]),
+    dict(first_s=2e-8),
+    dict(vctrl=float("nan")),
+    dict(band="four"),
+    dict(errors_s=None),
+])
+def test_a_garbled_whole_record_fails(tmp_path, changes):
+    with pytest.raises(RowError):
+        model_step.read_record(write(tmp_path, record(**changes)))
+
+
+def test_a_whole_record_with_a_key_missing_fails(tmp_path):
+    saved = record()
+    del saved["vctrl"]
+    with pytest.raises(RowError):
+        model_step.read_record(write(tmp_path, saved))
+    path = tmp_path / "truncated.json"
+    path.write_text(json.dumps(record())[:200])
+    with pytest.raises(RowError):
+        model_step.read_record(path)
+
+
+def test_blocks_that_match_the_record_raise_no_note(tmp_path):
+    blocks = check(loop_blocks.make())
+    found = model_step.read_record(write(tmp_path, record()))
+    lines, matters = model_step.compare_blocks(blocks, found)
+    assert matters == []
+    assert "+0.000% off 8.000 GHz" in lines[0]
+
+
+@pytest.mark.parametrize("shift, noted", [(0.01, True), (-0.01, True), (0.0005, False)])
+def test_a_start_frequency_off_target_is_noted(tmp_path, shift, noted):
+    # 10 mV at 4 GHz/V is 40 MHz, 0.5% of 8 GHz; 0.5 mV is 0.025%, under the bound
+    blocks = check(loop_blocks.make())
+    found = model_step.read_record(write(tmp_path, record(vctrl=0.3375 + shift)))
+    _, matters = model_step.compare_blocks(blocks, found)
+    assert bool(matters) is noted
+
+
+def test_another_pump_code_is_noted(tmp_path):
+    blocks = check(loop_blocks.make())
+    found = model_step.read_record(write(tmp_path, record(code=6)))
+    _, matters = model_step.compare_blocks(blocks, found)
+    assert len(matters) == 1 and "code 7" in matters[0]
