@@ -1,5 +1,6 @@
 """Icarus builds of gismon_logic and cocotb runs of it around the loop model."""
 
+import contextlib
 import pathlib
 import sys
 import warnings
@@ -42,6 +43,13 @@ def _runner():
         return get_runner("icarus")
 
 
+@contextlib.contextmanager
+def _quiet(folder):
+    """The runner's own messages go to runner.log, away from the bench's figures."""
+    with open(folder / "runner.log", "a") as log, contextlib.redirect_stdout(log):
+        yield
+
+
 def _tail(path, lines=20):
     try:
         return "\n".join(pathlib.Path(path).read_text(errors="replace").splitlines()[-lines:])
@@ -56,9 +64,10 @@ def build(folder):
     runner = _runner()
     log = folder / "build.log"
     try:
-        runner.build(sources=[str(path) for path in sources()], hdl_toplevel=TOP,
-                     build_dir=folder / "build", timescale=("1ps", "1fs"), always=True,
-                     log_file=log)
+        with _quiet(folder):
+            runner.build(sources=[str(path) for path in sources()], hdl_toplevel=TOP,
+                         build_dir=folder / "build", timescale=("1ps", "1fs"), always=True,
+                         log_file=log)
     except SystemExit as error:
         raise CosimError(f"Icarus build failed ({error}):\n{_tail(log)}") from None
     return runner
@@ -76,9 +85,10 @@ def simulate(runner, folder, module, name, environment, keys):
                    for key, value in environment.items()}
     environment["GISMON_RESULT"] = str(result)
     try:
-        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build",
-                    test_dir=folder, extra_env=environment, results_xml=f"{name}.xml",
-                    log_file=log)
+        with _quiet(folder):
+            runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build",
+                        test_dir=folder, extra_env=environment, results_xml=f"{name}.xml",
+                        log_file=log)
     except SystemExit as error:
         raise CosimError(f"{module} ({name}) crashed ({error}):\n{_tail(log)}") from None
     try:

@@ -123,3 +123,29 @@ def test_another_pump_code_is_noted(tmp_path):
     found = model_step.read_record(write(tmp_path, record(code=6)))
     _, matters = model_step.compare_blocks(blocks, found)
     assert len(matters) == 1 and "code 7" in matters[0]
+
+
+# RTL file list
+
+def test_sources_follow_the_file_list(tmp_path, monkeypatch):
+    from tb import cosim
+    (tmp_path / "rtl").mkdir()
+    for name in ("table_pkg.sv", "gismon_logic.sv", "counter.sv"):
+        (tmp_path / "rtl" / name).write_text("")
+    monkeypatch.setattr(cosim, "ROOT", tmp_path)
+    assert [path.name for path in cosim.sources()] == ["table_pkg.sv", "counter.sv",
+                                                        "gismon_logic.sv"]
+    (tmp_path / "rtl" / "gismon_logic.f").write_text("rtl/counter.sv\nrtl/gismon_logic.sv\n")
+    assert [path.name for path in cosim.sources()] == ["counter.sv", "gismon_logic.sv"]
+    (tmp_path / "rtl" / "gismon_logic.f").write_text("rtl/absent.sv\nrtl/gismon_logic.sv\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.sources()
+
+
+def test_no_top_is_an_error(tmp_path, monkeypatch):
+    from tb import cosim
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "counter.sv").write_text("")
+    monkeypatch.setattr(cosim, "ROOT", tmp_path)
+    with pytest.raises(cosim.CosimError):
+        cosim.sources()
