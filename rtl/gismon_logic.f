@@ -1,0 +1,9 @@
+rtl/pump_table_pkg.sv
+rtl/reset_sync.sv
+rtl/sync_bits.sv
+rtl/fb_domain.sv
+rtl/lock_detect.sv
+rtl/monitor.sv
+rtl/sequencer.sv
+rtl/registers.sv
+rtl/gismon_logic.sv

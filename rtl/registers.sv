@@ -1,0 +1,133 @@
+`timescale 1ps/1fs
+
+// Register file on the 8-bit bus. Writes are taken on the reference edge and reads are
+// combinational. P and S are checked before they are written, and an accepted write of either,
+// or a 1 written to start, restarts the sequencer on the same edge.
+module registers
+    import pump_table_pkg::*;
+(
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic [4:0]  address,
+    input  logic [7:0]  write_data,
+    input  logic        write_enable,
+    output logic [7:0]  read_data,
+
+    input  logic        lock,
+    input  logic        lol_event,
+    input  logic        lost,
+    input  logic        mon_event,
+    input  logic        cal_fail,
+    input  logic [2:0]  state,
+    input  logic [3:0]  band,
+    input  logic [10:0] mon_count,
+
+    output logic [3:0]  p,
+    output logic [1:0]  s,
+    output logic        force_band,
+    output logic        monitor_enable,
+    output logic [3:0]  forced_band,
+    output logic [63:0] pump_table,
+    output logic        restart
+);
+
+    localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] P_REGISTER = 5'h01;
+    localparam logic [4:0] S_REGISTER = 5'h02;
+    localparam logic [4:0] BAND = 5'h03;
+    localparam logic [4:0] TABLE_FIRST = 5'h04;
+    localparam logic [4:0] TABLE_LAST = 5'h0B;
+    localparam logic [4:0] STATUS = 5'h0C;
+    localparam logic [4:0] COUNT_LOW = 5'h0D;
+    localparam logic [4:0] COUNT_HIGH = 5'h0E;
+    localparam logic [4:0] SEQUENCER = 5'h0F;
+
+    logic       p_valid;
+    logic       s_valid;
+    logic       write_p;
+    logic       write_s;
+    logic       start;
+    logic       status_write;
+    logic [2:0] table_index;
+    logic       sticky_lol;
+    logic       sticky_lor;
+    logic       sticky_mon;
+    logic       sticky_error;
+    logic [7:0] count_low;
+    logic [2:0] count_high;
+
+    // write decode
+    assign p_valid = (write_data >= 8'd6) && (write_data <= 8'd10);
+    assign s_valid = write_data <= 8'd2;
+    assign write_p = write_enable && (address == P_REGISTER);
+    assign write_s = write_enable && (address == S_REGISTER);
+    assign start = write_enable && (address == CONTROL) && write_data[0];
+    assign status_write = write_enable && (address == STATUS);
+    assign restart = start || (write_p && p_valid) || (write_s && s_valid);
+    assign table_index = 3'(address - TABLE_FIRST);
+
+    // configuration
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            force_band <= 1'b0;
+            monitor_enable <= 1'b1;
+            p <= 4'd10;
+            s <= 2'd2;
+            forced_band <= '0;
+            pump_table <= PUMP_TABLE_RESET;
+        end else if (write_enable) begin
+            case (address)
+                CONTROL: begin
+                    force_band <= write_data[1];
+                    monitor_enable <= write_data[2];
+                end
+                P_REGISTER: if (p_valid) p <= write_data[3:0];
+                S_REGISTER: if (s_valid) s <= write_data[1:0];
+                BAND: forced_band <= write_data[3:0];
+                default: begin
+                    if (address >= TABLE_FIRST && address <= TABLE_LAST)
+                        pump_table[8 * table_index +: 8] <= write_data;
+                end
+            endcase
+        end
+    end
+
+    // Sticky status bits. A new event wins over a write of 1 on the same edge.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sticky_lol <= 1'b0;
+            sticky_lor <= 1'b0;
+            sticky_mon <= 1'b0;
+            sticky_error <= 1'b0;
+        end else begin
+            sticky_lol <= lol_event || (sticky_lol && !(status_write && write_data[1]));
+            sticky_lor <= lost || (sticky_lor && !(status_write && write_data[2]));
+            sticky_mon <= mon_event || (sticky_mon && !(status_write && write_data[3]));
+            sticky_error <= (write_p && !p_valid) || (write_s && !s_valid)
+                         || (sticky_error && !(status_write && write_data[5]));
+        end
+    end
+
+    // read mux
+    assign count_low = mon_count[7:0];
+    assign count_high = mon_count[10:8];
+
+    always_comb begin
+        read_data = '0;
+        case (address)
+            CONTROL: read_data = {5'd0, monitor_enable, force_band, 1'b0};
+            P_REGISTER: read_data = {4'd0, p};
+            S_REGISTER: read_data = {6'd0, s};
+            BAND: read_data = {4'd0, band};
+            STATUS: read_data = {2'd0, sticky_error, cal_fail, sticky_mon, sticky_lor, sticky_lol, lock};
+            COUNT_LOW: read_data = count_low;
+            COUNT_HIGH: read_data = {5'd0, count_high};
+            SEQUENCER: read_data = {5'd0, state};
+            default: begin
+                if (address >= TABLE_FIRST && address <= TABLE_LAST)
+                    read_data = pump_table[8 * table_index +: 8];
+            end
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,231 @@
+`timescale 1ps/1fs
+
+// Start-up sequencer. After a settle wait with the pump held at vdd/2 it finds the band by four
+// binary steps and a fifth count of the kept band's neighbour, each step counting fb edges over
+// 128 reference cycles. It then releases the pump and waits for the lock detector. A band that
+// does not lock within 500 cycles is retried on its neighbour toward the slip error, then on the
+// other neighbour, before the sequencer gives up in FAIL.
+module sequencer (
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        restart,
+    input  logic        lost,
+    input  logic        force_band,
+    input  logic [3:0]  forced_band,
+    input  logic [11:0] fb_count,
+    input  logic [11:0] slip,
+    input  logic        lock,
+    output logic [2:0]  state,
+    output logic [3:0]  band,
+    output logic        acquire_entry,
+    output logic        enter_locked,
+    output logic        hold,
+    output logic        clear,
+    output logic        cal_fail
+);
+
+    localparam logic [2:0] SETTLE = 3'd0;
+    localparam logic [2:0] SEARCH = 3'd1;
+    localparam logic [2:0] ACQUIRE = 3'd2;
+    localparam logic [2:0] LOCKED = 3'd3;
+    localparam logic [2:0] FAIL = 3'd4;
+
+    localparam int BIAS_CYCLES = 192;
+    localparam int STEP_WAIT = 16;
+    localparam int STEP_CYCLES = STEP_WAIT + 128;
+    localparam int ACQUIRE_CYCLES = 500;
+    localparam logic [11:0] TARGET = 12'd128;
+
+    logic [9:0]  timer;
+    logic [2:0]  step;
+    logic [3:0]  kept;
+    logic [11:0] kept_count;
+    logic [11:0] last_count;
+    logic [11:0] start_count;
+    logic [3:0]  found;
+    logic [1:0]  attempt;
+    logic        first_down;
+    logic [11:0] slip_base;
+
+    logic [11:0] count;
+    logic        keep;
+    logic [3:0]  kept_now;
+    logic [11:0] error_count;
+    logic [11:0] error_kept;
+    logic [11:0] error_last;
+    logic [11:0] error_slip;
+    logic        slower;
+    logic [3:0]  chosen;
+    logic        retry;
+    logic [3:0]  retry_band;
+    logic [1:0]  retry_attempt;
+
+    function automatic logic [11:0] distance(input logic [11:0] value);
+        return (value >= TARGET) ? value - TARGET : TARGET - value;
+    endfunction
+
+    // search arithmetic
+    assign count = fb_count - start_count;
+    assign keep = count >= TARGET;
+    assign kept_now = keep ? band : kept;
+    assign error_count = distance(count);
+    assign error_kept = distance(kept_count);
+    assign error_last = distance(last_count);
+
+    // band 0 against band 1 when every bit was rejected
+    assign chosen = (kept == 4'd0) ? ((error_last < error_count) ? 4'd1 : 4'd0)
+                                   : ((error_count < error_kept) ? kept + 4'd1 : kept);
+
+    // A positive slip change means the reference gained on fb, so fb runs slow.
+    assign error_slip = slip - slip_base;
+    assign slower = !error_slip[11] && (error_slip != 12'd0);
+
+    // retry band
+    always_comb begin
+        retry = 1'b0;
+        retry_band = found;
+        retry_attempt = 2'd2;
+        if (force_band || attempt == 2'd2) begin
+            retry = 1'b0;
+        end else if (attempt == 2'd0) begin
+            retry = 1'b1;
+            if (slower && found != 4'd0) begin
+                retry_band = found - 4'd1;
+                retry_attempt = 2'd1;
+            end else if (!slower && found != 4'd15) begin
+                retry_band = found + 4'd1;
+                retry_attempt = 2'd1;
+            end else begin
+                // The first neighbour is off the end of the bank and counts as missed.
+                retry_band = slower ? found + 4'd1 : found - 4'd1;
+            end
+        end else if (first_down && found != 4'd15) begin
+            retry = 1'b1;
+            retry_band = found + 4'd1;
+        end else if (!first_down && found != 4'd0) begin
+            retry = 1'b1;
+            retry_band = found - 4'd1;
+        end
+    end
+
+    assign enter_locked = (state == ACQUIRE) && lock && !acquire_entry && !restart && !lost;
+
+    // Codes 0, 1 and 4 hold the pump and 4 alone is FAIL, so each of these outputs is one state
+    // bit and cannot glitch when the state changes.
+    assign hold = !state[1];
+    assign clear = !state[1];
+    assign cal_fail = state[2];
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= SETTLE;
+            band <= '0;
+            timer <= '0;
+            step <= '0;
+            kept <= '0;
+            kept_count <= '0;
+            last_count <= '0;
+            start_count <= '0;
+            found <= '0;
+            attempt <= '0;
+            first_down <= 1'b0;
+            slip_base <= '0;
+            acquire_entry <= 1'b0;
+        end else begin
+            acquire_entry <= 1'b0;
+
+            if (lost || restart) begin
+                state <= SETTLE;
+                timer <= '0;
+            end else begin
+                case (state)
+                    SETTLE: begin
+                        if (timer == BIAS_CYCLES - 1) begin
+                            timer <= '0;
+                            if (force_band) begin
+                                state <= ACQUIRE;
+                                band <= forced_band;
+                                found <= forced_band;
+                                attempt <= '0;
+                                slip_base <= slip;
+                                acquire_entry <= 1'b1;
+                            end else begin
+                                state <= SEARCH;
+                                band <= 4'b1000;
+                                step <= '0;
+                                kept <= '0;
+                            end
+                        end else begin
+                            timer <= timer + 10'd1;
+                        end
+                    end
+
+                    SEARCH: begin
+                        if (timer == STEP_WAIT - 1)
+                            start_count <= fb_count;
+
+                        if (timer != STEP_CYCLES - 1) begin
+                            timer <= timer + 10'd1;
+                        end else begin
+                            timer <= '0;
+                            if (step != 3'd4) begin
+                                // binary step
+                                last_count <= count;
+                                kept <= kept_now;
+                                if (keep)
+                                    kept_count <= count;
+                                if (step != 3'd3) begin
+                                    band <= kept_now | (4'b0100 >> step);
+                                    step <= step + 3'd1;
+                                end else if (kept_now == 4'd15) begin
+                                    state <= ACQUIRE;
+                                    found <= 4'd15;
+                                    attempt <= '0;
+                                    slip_base <= slip;
+                                    acquire_entry <= 1'b1;
+                                end else begin
+                                    // Every bit rejected leaves band 0 uncounted, so it is the
+                                    // fifth count and band 1 from the last step is its rival.
+                                    band <= (kept_now == 4'd0) ? 4'd0 : kept_now + 4'd1;
+                                    step <= 3'd4;
+                                end
+                            end else begin
+                                // neighbour step
+                                state <= ACQUIRE;
+                                attempt <= '0;
+                                slip_base <= slip;
+                                acquire_entry <= 1'b1;
+                                band <= chosen;
+                                found <= chosen;
+                            end
+                        end
+                    end
+
+                    ACQUIRE: begin
+                        if (enter_locked) begin
+                            state <= LOCKED;
+                        end else if (timer != ACQUIRE_CYCLES - 1) begin
+                            timer <= timer + 10'd1;
+                        end else if (retry) begin
+                            timer <= '0;
+                            band <= retry_band;
+                            attempt <= retry_attempt;
+                            if (attempt == 2'd0)
+                                first_down <= slower;
+                            slip_base <= slip;
+                            acquire_entry <= 1'b1;
+                        end else begin
+                            state <= FAIL;
+                            timer <= '0;
+                        end
+                    end
+
+                    LOCKED: ;
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
