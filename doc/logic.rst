@@ -1,61 +1,299 @@
 Control logic
 =============
 
-The logic is not built yet. This page holds the rules it must follow, so that the RTL in ``rtl/`` and its bench in ``tb/`` start from them. It runs on the kit's standard cells, clocked by the reference (``ref_clk``, 250 MHz) and by the divider output (``fb_clk``). Counts that cross domains are Gray-coded and sampled through two-flop synchronisers.
+The control logic is the SystemVerilog top ``gismon_logic`` in ``rtl/``, one module a file, with the file order in ``rtl/gismon_logic.f``. It runs on two clocks. The reference (``ref_clk``, 250 MHz) clocks the registers, the sequencer, the lock detector and the monitor. The divider output (``fb_clk``, fout/N) clocks a feedback edge counter and the loss-of-reference detector. The sequencer calibrates the ring's band at start-up, then releases the pump and waits for lock. After that the logic only reports: loss of lock, loss of reference and frequency errors seen by the monitor.
 
-Sequencer
----------
+Start-up
+--------
 
-After reset the sequencer waits 64 reference cycles for the bias, runs the band search, then acquires and enters locked. If acquisition does not lock within 2 us, it steps one band toward the count error and retries. It enters a fail state (``cal_fail`` and status) when both neighbours fail too. A write of P or S restarts it at the band search.
+``rst_n`` clears every register at once and is released in each clock domain by its own two-flop synchroniser, so both clocks should run during reset. The sequencer then starts in SETTLE with ``hold`` and ``clear`` high. The pump ties vctrl to vdd/2 and the PFD is held cleared for 192 reference cycles (768 ns). The pump's hold settling took 668 ns at ss in the model bench (``hold_settle_ns``), the worst of the three corners.
 
-Loss of lock is a report only. The sequencer stays in locked, the pump keeps running and the monitor keeps counting, so a steady frequency error is flagged by the monitor within its two windows.
+SEARCH finds the band with vctrl still held at vdd/2. Each step sets a trial band, waits 16 cycles for the ring and the synchronisers to settle, then counts fb edges over 128 reference cycles. A count of 128 means fb is exactly at the reference, and one count is 0.8%. Four binary steps run from the most significant bit, and a trial bit is kept when its count is at least 128, since band 0 is the fastest and a kept trial is never slower than the target. A fifth step then counts the kept band's slower neighbour (kept + 1) and takes it if its count is strictly nearer 128. When every bit was rejected, band 0 has not been counted yet, so the fifth step counts band 0 and sets it against band 1's count from the last binary step. Band 1 wins only when it is strictly nearer. When band 15 is kept there is no fifth step. The rule is the same as ``model/search.py`` (``choose_band``).
 
-Band search
------------
+For example, at N = 32 with the tt table in ``model/pump_table.csv`` a count is fout / 62.5 MHz:
 
-Hold ties vctrl to vdd/2. Four binary steps follow, from the most significant bit: set the trial band, wait 16 cycles, count feedback edges over 128 reference cycles (0.8% a count), and keep the bit if the count is at least 128. A fifth step counts the kept band's neighbour on the target's side and keeps whichever count is nearer 128. When every bit was rejected, band 0 itself has not been counted yet, so the fifth step counts band 0 and compares it with band 1's stored count. Neighbour steps saturate at bands 0 and 15, and no comparison ever uses a count that was not taken.
+.. list-table::
+   :header-rows: 1
 
-Lock and loss of reference
---------------------------
+   * - Step
+     - Band
+     - Frequency at vdd/2 (GHz)
+     - Count
+     - Result
+   * - 1
+     - 8
+     - 5.60
+     - 89
+     - rejected
+   * - 2
+     - 4
+     - 7.66
+     - 122
+     - rejected
+   * - 3
+     - 2
+     - 9.10
+     - 145
+     - kept
+   * - 4
+     - 3
+     - 8.35
+     - 133
+     - kept
+   * - 5
+     - 4
+     - 7.66
+     - 122
+     - band 3 stays (5 from 128 against 6)
 
-Lock is taken from a cycle-slip counter, the running difference between reference and feedback edge counts since acquisition began. Lock is asserted when it stays within 1 for 256 reference cycles, and loss of lock when it moves by 2 from its value at lock.
+The search takes 720 cycles (2.9 us) with the fifth step. A count may read one lower, depending on the start phase.
 
-Loss of reference is detected in the feedback domain, when 16 feedback cycles pass with no reference edge. The detector then forces hold and resets the PFD directly, drives the ``lor`` pin and forces the ``lock`` pin low, all without passing through ``ref_clk``, which has stopped. A sticky flag reaches the status register in the reference domain. When reference edges return, hold and the PFD reset are released and the sequencer restarts at the band search.
+ACQUIRE drops ``hold`` and ``clear`` and restarts the lock detector. If lock is not declared within 500 reference cycles (2 us), the sequencer looks at how the slip count (reference edges less fb edges) moved during the attempt. A growing slip count means fb is slow, so the next faster band (band - 1) is tried, and otherwise band + 1. If that attempt misses too, the found band's other neighbour is tried, and then the sequencer gives up in FAIL with ``cal_fail`` high and the pump held again. A neighbour outside 0 to 15 counts as a miss. With ``force_band`` set, the search is skipped, ACQUIRE starts on the band register's value, and a miss goes straight to FAIL.
+
+The sequencer enters LOCKED on the edge after the lock detector declares lock. From reset with fb on target, the start-up takes about 192 + 720 + 258 = 1170 reference cycles (4.7 us).
+
+Lock detector
+-------------
+
+The fb edges are counted in the fb domain by a 12-bit Gray counter, which the reference domain samples through two flops and converts back to binary. The detector works on the 8-bit difference D between the reference edge count and that fb count. On entering ACQUIRE it sets its anchor to D. Each reference cycle in which D stays within 1 of the anchor adds one to a stable count, and any other cycle moves the anchor to D and restarts the count. A stable count of 256 declares lock and remembers the anchor as the lock value.
+
+A steady frequency error makes D drift, so it never qualifies. A loop railed 1% low, for example, moves D by one every 100 cycles.
 
 Monitor
 -------
 
-The monitor counts feedback edges over 1024 reference cycles and flags a count off by 3 or more. A 0.5% error gives 5.1 counts, so the flag rises within two windows (8.2 us). The first window starts when the sequencer enters locked. Any restart of the sequencer aborts the window in progress, and each entry to locked begins a new one, so no window holds search or relock counts. The counter saturates rather than wraps.
+With ``monitor_enable`` set, the monitor counts fb edges over windows of 1024 reference cycles while the sequencer is in LOCKED. The first window starts on the edge that enters LOCKED, so no search or acquisition count reaches it, and each window starts as the last one ends. The count saturates at 2047. A count 3 or more away from 1024 raises ``mon_flag`` until the next window ends, sets the sticky status bit, and the count is kept in registers 0x0D and 0x0E. A 0.5% error gives 5 counts, so the flag rises at the end of the second window at the latest. Leaving LOCKED aborts the window, and a partial window reports nothing.
+
+Loss of lock
+------------
+
+Once locked, a move of D by 2 or more from the lock value drops ``lock``, raises ``lol`` and sets the sticky lol bit. Qualification starts again from the present D, and a fresh lock of 256 cycles sets ``lock`` and clears the ``lol`` pin. The sticky bit stays until it is cleared. Loss of lock is a report only. The sequencer stays in LOCKED, the pump keeps running and the monitor keeps counting, so a steady error is still flagged by the monitor.
+
+Loss of reference
+-----------------
+
+A stopped reference also stops every flop that could notice it, so the detector runs in the fb domain (design review finding 10). The ring's floor keeps fb above 31 MHz even with vctrl at 0 V. The reference domain runs a 4-bit Gray count of its edges, which the fb domain samples through two flops. When 16 fb cycles pass with no change, the fb domain sets ``lost``. Fewer than 16 reference edges fit in one fb cycle, so a running reference can never look unchanged.
+
+``lost`` drives ``lor``, forces ``hold`` and ``clear`` high and forces ``lock`` low through gates, not through any ref_clk flop. It also clears the lock detector, the lock flag and the monitor window of the reference domain asynchronously, through a reset synchroniser (``lost_ref``) whose release follows ref_clk. While ``lost_ref`` is high the sequencer sits in SETTLE and the sticky lor bit is set. The last monitor count is kept.
+
+The release is a handshake, because the fb domain sees returning reference edges within a few ns while the reference domain needs a few edges to react (finding 17). A ref_clk flop captures ``lost_ref`` as an acknowledge, so it reads 1 only after real reference edges. The fb domain samples it through two flops and clears ``lost`` only when the sampled reference count has moved again and the acknowledge is 1. ``lost_ref`` then falls two reference edges later, the sequencer starts again from SETTLE with a full band search, and ``lock`` stays low until a fresh lock.
+
+Restarts
+--------
+
+The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write of P or S (on the same edge as the write), and on the release of a loss of reference. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept. A refused write of P or S keeps the old value, sets the write error bit and does not restart. The band in use is kept through SETTLE, so the ring stays where it was until the first trial.
+
+Clock domains and crossings
+---------------------------
+
+Every signal that crosses between the domains is one of the crossings in the table below. The outputs ``lock``, ``hold`` and ``clear`` combine a reference-domain flop with ``lost`` in a gate, which is intended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - To
+     - Crossing
+   * - ``rst_n``
+     - pin
+     - both
+     - reset synchroniser in each domain (asynchronous assert, two-flop release)
+   * - fb edge count
+     - fb
+     - ref
+     - 12-bit Gray count from flops, two flops
+   * - reference edge count
+     - ref
+     - fb
+     - 4-bit Gray count from flops, two flops
+   * - ``lost``
+     - fb
+     - ref
+     - reset synchroniser (``lost_ref``)
+   * - acknowledge
+     - ref
+     - fb
+     - single-bit level, two flops
+
+Because the Gray counts are sampled a few cycles late, every count in the search and the monitor is taken as the difference of two samples, which cancels the delay.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``ref_clk``
+     - in
+     - 1
+     - reference, 250 MHz
+   * - ``fb_clk``
+     - in
+     - 1
+     - divider output (fout/N)
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, low active
+   * - ``reg_addr``
+     - in
+     - 5
+     - register address
+   * - ``reg_wdata``
+     - in
+     - 8
+     - write data
+   * - ``reg_we``
+     - in
+     - 1
+     - write strobe, taken on the ref_clk rising edge
+   * - ``reg_rdata``
+     - out
+     - 8
+     - read data of ``reg_addr``, combinational from reference-domain registers
+   * - ``band``
+     - out
+     - 4
+     - ring band (0 is the fastest)
+   * - ``code``
+     - out
+     - 4
+     - pump DAC code, the pump table's entry for ``band``
+   * - ``p``
+     - out
+     - 4
+     - P (6 to 10)
+   * - ``s``
+     - out
+     - 2
+     - S (0 to 2)
+   * - ``hold``
+     - out
+     - 1
+     - pump hold, ties vctrl to vdd/2
+   * - ``clear``
+     - out
+     - 1
+     - holds both PFD states cleared
+   * - ``lock``
+     - out
+     - 1
+     - lock flag, forced low by loss of reference
+   * - ``lol``
+     - out
+     - 1
+     - loss of lock
+   * - ``lor``
+     - out
+     - 1
+     - loss of reference, from the fb domain
+   * - ``mon_flag``
+     - out
+     - 1
+     - the last completed monitor window was off by 3 or more
+   * - ``cal_fail``
+     - out
+     - 1
+     - sequencer in FAIL
+
+The top also carries ``seq_state``, the sequencer's state code, for the cocotb harness.
 
 Registers
 ---------
+
+Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x10 to 0x1F) return 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Address
      - Register
-     - Contents
+     - Bits
+     - Reset
    * - 0x00
      - control
-     - start, force band, monitor enable
+     - [0] start (write 1 to restart, reads 0), [1] force_band, [2] monitor_enable
+     - 0x04
    * - 0x01
      - p
-     - P (6 to 10)
+     - [3:0] P. A write of any byte outside 6 to 10 is refused.
+     - 10
    * - 0x02
      - s
-     - S (0 to 2)
+     - [1:0] S. A write of any byte outside 0 to 2 is refused.
+     - 2
    * - 0x03
      - band
-     - forced band (write), found band (read)
+     - write: forced band [3:0], read: band in use
+     - 0
    * - 0x04 to 0x0B
      - pump table
-     - two 4-bit codes a byte, bands 0 to 15
+     - address 0x04 + k holds band 2k in [3:0] and band 2k + 1 in [7:4]
+     - ``model/pump_table.csv``
    * - 0x0C
      - status
-     - lock, lol, lor, mon_flag, cal_fail, write error, sequencer state
-   * - 0x0D, 0x0E
-     - monitor count
-     - last window's count, 11 bits
+     - [0] lock, [1] lol, [2] lor, [3] mon_flag, [4] cal_fail, [5] write error
+     - 0
+   * - 0x0D
+     - monitor count low
+     - last window's count [7:0]
+     - 0
+   * - 0x0E
+     - monitor count high
+     - last window's count [10:8] in [2:0]
+     - 0
+   * - 0x0F
+     - sequencer
+     - [2:0] state: SETTLE 0, SEARCH 1, ACQUIRE 2, LOCKED 3, FAIL 4
+     - 0
 
-A write of P outside 6 to 10 or S outside 0 to 2 is refused. It keeps the old value and sets the write error bit.
+In the status register, lock and cal_fail are live and the other bits are sticky. Writing 1 to a sticky bit clears it, and an event on the same edge wins. The pump table's reset values are in ``rtl/pump_table_pkg.sv``, which ``python3 rtl/pump_table_pkg.py`` writes from ``model/pump_table.csv`` and which must be regenerated whenever the table changes.
+
+Connection to the analog top
+----------------------------
+
+The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least significant bit first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic output
+     - gismon.spice pins
+   * - ``band[0]`` to ``band[3]``
+     - ``b0`` to ``b3`` (``b3`` switches eight units of bank capacitance)
+   * - ``code[0]`` to ``code[3]``
+     - ``c0`` to ``c3``
+   * - ``p[0]`` to ``p[3]``
+     - ``p0`` to ``p3``
+   * - ``s[0]``, ``s[1]``
+     - ``s0``, ``s1``
+   * - ``hold``
+     - ``hold``
+   * - ``clear``
+     - ``clear``
+
+Checks
+------
+
+The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+     - Result (2026-12-22)
+   * - Generic synthesis
+     - ``python3 tb/synth.py build/synth``
+     - 1816 cells, 0 latches
+   * - Reset test
+     - ``python3 tb/reset.py build/reset``
+     - 0 output bits unknown after reset
+   * - Directed start-up, retries, loss of reference, 1% error and register writes on a toy oscillator
+     - ``python3 -m pytest -q tests/test_sequence.py``
+     - 10 cases pass

@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 
-// Start-up sequencer. After a settle wait with the pump held at vdd/2 it finds the band by four
-// binary steps and a fifth count of the kept band's neighbour, each step counting fb edges over
-// 128 reference cycles. It then releases the pump and waits for the lock detector. A band that
-// does not lock within 500 cycles is retried on its neighbour toward the slip error, then on the
-// other neighbour, before the sequencer gives up in FAIL.
+// The sequencer holds the pump at vdd/2 for a settle wait, then finds the band by four binary
+// steps and a fifth count of the kept band's neighbour, each counting fb edges over 128 reference
+// cycles. It then releases the pump and waits for the lock detector. A band that does not lock
+// within 500 cycles is retried on its neighbour toward the slip error, then on the other neighbour,
+// before the sequencer gives up in FAIL.
 module sequencer (
     input  logic        clk,
     input  logic        reset_n,

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// Two-flop synchroniser, one bit of a level or of a Gray count a lane
+// Two-flop synchroniser for levels and Gray counts
 module sync_bits #(
     parameter int WIDTH = 1
 ) (
