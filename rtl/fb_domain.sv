@@ -14,7 +14,7 @@ module fb_domain (
     output logic        lost
 );
 
-    localparam int IDLE_LIMIT = 16;
+    localparam logic [4:0] IDLE_LIMIT = 5'd16;
 
     logic [11:0] fb_count;
     logic [11:0] fb_next;
@@ -62,7 +62,7 @@ module fb_domain (
                 moved <= 1'b0;
                 if (changed) begin
                     idle <= '0;
-                end else if (idle == IDLE_LIMIT - 1) begin
+                end else if (idle == IDLE_LIMIT - 5'd1) begin
                     idle <= '0;
                     lost <= 1'b1;
                 end else begin

@@ -60,8 +60,9 @@ module gismon_logic (
     reset_sync ref_reset (.clk(ref_clk), .async_reset_n(rst_n), .sync_reset_n(rst_ref_n));
     reset_sync fb_reset (.clk(fb_clk), .async_reset_n(rst_n), .sync_reset_n(rst_fb_n));
 
-    // The fb domain's lost flag clears the lock detector and monitor at once and lets them go
-    // on a reference edge. Its flops only leave X once ref_clk has run, which it does during reset.
+    // The fb domain's lost flag clears the lock detector and monitor at once and lets them go on a
+    // reference edge. This synchroniser has no rst_n of its own, but it fills with ones on the same
+    // two reference edges that release rst_ref_n, so it is known before anything reads it.
     reset_sync lost_reset (.clk(ref_clk), .async_reset_n(!lost), .sync_reset_n(lost_ref_n));
     assign lost_ref = !lost_ref_n;
     assign ref_clear_n = rst_ref_n && lost_ref_n;

@@ -18,8 +18,8 @@ module monitor (
     output logic [10:0] last_count
 );
 
-    localparam int WINDOW = 1024;
-    localparam int TOLERANCE = 3;
+    localparam logic [10:0] WINDOW = 11'd1024;
+    localparam logic [10:0] TOLERANCE = 11'd3;
 
     logic        active;
     logic        running;
@@ -31,7 +31,7 @@ module monitor (
     logic        flagged;
 
     assign active = enable && !restart && (enter_locked || locked);
-    assign window_end = active && running && (timer == WINDOW - 1);
+    assign window_end = active && running && (timer == 10'(WINDOW - 11'd1));
     assign count = fb_count - start_count;
     assign saturated = count[11] ? 11'd2047 : count[10:0];
     assign flagged = (saturated >= WINDOW + TOLERANCE) || (saturated <= WINDOW - TOLERANCE);

@@ -30,10 +30,10 @@ module sequencer (
     localparam logic [2:0] LOCKED = 3'd3;
     localparam logic [2:0] FAIL = 3'd4;
 
-    localparam int BIAS_CYCLES = 192;
-    localparam int STEP_WAIT = 16;
-    localparam int STEP_CYCLES = STEP_WAIT + 128;
-    localparam int ACQUIRE_CYCLES = 500;
+    localparam logic [9:0] BIAS_CYCLES = 10'd192;
+    localparam logic [9:0] STEP_WAIT = 10'd16;
+    localparam logic [9:0] STEP_CYCLES = STEP_WAIT + 10'd128;
+    localparam logic [9:0] ACQUIRE_CYCLES = 10'd500;
     localparam logic [11:0] TARGET = 12'd128;
 
     logic [9:0]  timer;
@@ -140,7 +140,7 @@ module sequencer (
             end else begin
                 case (state)
                     SETTLE: begin
-                        if (timer == BIAS_CYCLES - 1) begin
+                        if (timer == BIAS_CYCLES - 10'd1) begin
                             timer <= '0;
                             if (force_band) begin
                                 state <= ACQUIRE;
@@ -161,10 +161,10 @@ module sequencer (
                     end
 
                     SEARCH: begin
-                        if (timer == STEP_WAIT - 1)
+                        if (timer == STEP_WAIT - 10'd1)
                             start_count <= fb_count;
 
-                        if (timer != STEP_CYCLES - 1) begin
+                        if (timer != STEP_CYCLES - 10'd1) begin
                             timer <= timer + 10'd1;
                         end else begin
                             timer <= '0;
@@ -204,7 +204,7 @@ module sequencer (
                     ACQUIRE: begin
                         if (enter_locked) begin
                             state <= LOCKED;
-                        end else if (timer != ACQUIRE_CYCLES - 1) begin
+                        end else if (timer != ACQUIRE_CYCLES - 10'd1) begin
                             timer <= timer + 10'd1;
                         end else if (retry) begin
                             timer <= '0;
