@@ -81,7 +81,7 @@ The release is a handshake, because the fb domain sees returning reference edges
 Restarts
 --------
 
-The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write of P or S (on the same edge as the write), and on the release of a loss of reference. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept. A refused write of P or S keeps the old value, sets the write error bit and does not restart. The band in use is kept through SETTLE, so the ring stays where it was until the first trial.
+The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write of P or S (on the same edge as the write), and on the release of a loss of reference. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept. A refused write of P or S keeps the old value, sets the write error bit and does not restart. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
 
 Clock domains and crossings
 ---------------------------

@@ -119,7 +119,10 @@ module sequencer (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= SETTLE;
-            band <= '0;
+            // Band 8, the first trial, keeps the ring near mid range while it settles. Band 0 would
+            // run it above the 10 GHz that the divider is held to, and the loss-of-reference
+            // detector counts fb edges from reset on.
+            band <= 4'b1000;
             timer <= '0;
             step <= '0;
             kept <= '0;
