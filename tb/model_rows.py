@@ -97,10 +97,11 @@ async def flag_case(harness, edges, error, entered):
     flag = harness.first("mon_flag", 1, after=injected)
     ended = harness.time
     harness.remove_injection()
+    # loss of lock must leave the sequencer in LOCKED, so a flag after it left counts as none
+    left = rows.left_state(harness.events, rows.LOCKED, injected, ended)
     return dict(error=error, leads=leads, phase=phase, injected=injected, flag=flag,
-                flag_delay=rows.delay(injected, flag, FLAG_LENGTH),
-                lol=harness.first("lol", 1, after=injected),
-                left_locked=rows.left_state(harness.events, rows.LOCKED, injected, ended),
+                flag_delay=rows.delay(injected, None if left else flag, FLAG_LENGTH),
+                lol=harness.first("lol", 1, after=injected), left_locked=left,
                 window_start=start)
 
 
