@@ -379,7 +379,8 @@ def logic_figures(where, ledger, blocks):
         lol = "no lol" if case["lol"] is None else f"lol {1e6 * (case['lol'] - case['injected']):.2f} us"
         flag = ("no flag" if case["flag"] is None
                 else f"mon_flag {1e6 * case['flag_delay']:.2f} us after it")
-        state = "stayed in LOCKED" if not case["left_locked"] else "left LOCKED"
+        state = ("stayed in LOCKED" if not case["left_locked"]
+                 else "left LOCKED, so the case counts the run's whole length")
         print(f"# {100 * case['error']:+.1f}% injected {case['phase']} cycles into a window "
               f"(fb {'leads' if case['leads'] else 'lags'} in lock): {lol}, {flag}, the "
               f"sequencer {state}", flush=True)
