@@ -106,6 +106,8 @@ class Loop:
         self.up = self.down = False
         self.hold = False
         self.detector_reset = False
+        self.open = False
+        self.scale = 1.0            # oscillator rate over its curve
         self.current = 0.0
         self.pulses = []            # (start, stop, +1 up or -1 down) of each net pump pulse
         self._pulse = None
@@ -139,7 +141,7 @@ class Loop:
 
     def frequency(self):
         """Output frequency now, Hz."""
-        return float(self.blocks.frequency(self.band, self.control))
+        return self.scale * float(self.blocks.frequency(self.band, self.control))
 
     def state(self):
         return dict(time=self.time, vctrl=self.control, zero=self.zero,
@@ -178,6 +180,21 @@ class Loop:
             self._drop(lambda kind, source: kind == "clear")
             self._pump()
 
+    def set_open(self, on):
+        """Disconnect the pump's output (current and hold) from the filter, or reconnect it."""
+        self.open = bool(on)
+        self._pump(sample=True)
+
+    def set_error(self, fraction):
+        """Run the oscillator at (1 + fraction) times its curve from now on."""
+        if isinstance(fraction, (bool, str)) or not isinstance(fraction, (int, float, np.floating)):
+            raise ModelError(f"frequency error {fraction!r} is not a number")
+        fraction = float(fraction)
+        if not (math.isfinite(fraction) and fraction > -1):
+            raise ModelError(f"frequency error {fraction!r} must be finite and above -1")
+        self.scale = 1.0 + fraction
+        self._segment()
+
     def set_reference(self, running, phase=0.0):
         """Stop the reference, or run it with its next edge phase seconds from now."""
         # the detector still sees an edge that has already come
@@ -211,7 +228,7 @@ class Loop:
         fall near the rails.
         """
         sign = 0
-        if not self.hold and self.up != self.down:
+        if not self.hold and not self.open and self.up != self.down:
             sign = 1 if self.up else -1
         if self._pulse is not None and sign != self._pulse[1]:
             self.pulses.append((self._pulse[0], self.time, self._pulse[1]))
@@ -230,7 +247,9 @@ class Loop:
 
     def _segment(self):
         blocks = self.blocks
-        hold = (blocks.hold_resistance, blocks.hold_voltage) if self.hold else None
+        hold = None
+        if self.hold and not self.open:
+            hold = (blocks.hold_resistance, blocks.hold_voltage)
         self._filter = Segment(blocks.r, blocks.c1, blocks.c2, self.zero, self.control,
                                self.current, hold)
         self._start = self.time
@@ -245,11 +264,11 @@ class Loop:
         times = begin + width * (np.arange(steps)[:, None] + _NODES[None, :])
         control, _ = self._filter.voltages(times.ravel())
         rate = self.blocks.frequency(self.band, control).reshape(times.shape)
-        return float(width * np.sum(rate @ _WEIGHTS))
+        return float(self.scale * width * np.sum(rate @ _WEIGHTS))
 
     def _rate(self, elapsed):
         control, _ = self._filter.voltages(elapsed)
-        return float(self.blocks.frequency(self.band, control))
+        return self.scale * float(self.blocks.frequency(self.band, control))
 
     def _crossing(self, limit):
         """Time after the segment start at which the count reaches n, if before limit."""

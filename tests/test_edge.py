@@ -246,6 +246,66 @@ def test_reference_lost_leaves_down_on_and_follows_the_table():
     assert 0 < loop.control < 1e-3
 
 
+# injections
+
+def feedback_period(loop, until):
+    times = [time for time, kind in loop.run(until) if kind == "fb"]
+    return (times[-1] - times[1]) / (len(times) - 2)
+
+
+@pytest.mark.parametrize("fraction", [0.01, -0.01])
+def test_error_with_the_loop_open_moves_the_feedback_rate(fraction):
+    plain = edges_at(loop_blocks.make(), 4e-9, 4e-9)
+    plain.set_open(True)
+    injected = edges_at(loop_blocks.make(), 4e-9, 4e-9)
+    injected.set_open(True)
+    injected.set_error(fraction)
+    ratio = feedback_period(plain, 400e-9) / feedback_period(injected, 400e-9)
+    assert ratio == pytest.approx(1 + fraction, abs=1e-4)
+    assert injected.frequency() == pytest.approx((1 + fraction) * 8e9, rel=1e-9)
+    assert injected.pulses == [] and injected.control == pytest.approx(LOCK, abs=1e-12)
+
+
+def test_error_removed_restores_the_curve():
+    loop = edges_at(loop_blocks.make(), 4e-9, 4e-9)
+    loop.set_open(True)
+    loop.set_error(0.02)
+    loop.run(100e-9)
+    loop.set_error(0.0)
+    assert feedback_period(loop, 300e-9) == pytest.approx(32 / 8e9, rel=1e-6)
+
+
+def test_open_loop_holds_vctrl_but_for_charge_sharing():
+    loop = Loop(no_offset(), 32, 1, 7, 0.40, zero=0.30, first_reference=4e-9)
+    loop.set_open(True)
+    loop.set_error(-0.03)
+    loop.set_hold(True)
+    loop.run(300e-9)
+    expected = Segment(R, C1, C2, 0.30, 0.40, 0.0).voltages(300e-9)
+    assert loop.pulses == []
+    assert (loop.control, loop.zero) == pytest.approx(expected, abs=1e-12)
+
+
+def test_closing_the_loop_again_drives_the_pump():
+    loop = edges_at(no_offset(), 4e-9, 4e-9)
+    loop.set_open(True)
+    loop.set_error(0.01)
+    loop.run(200e-9)
+    assert loop.pulses == []
+    loop.set_open(False)
+    loop.run(240e-9)
+    # feedback now leads, so the pump pulls vctrl down
+    assert loop.pulses and {sign for _, _, sign in loop.pulses} == {-1}
+    assert loop.control < LOCK
+
+
+@pytest.mark.parametrize("fraction", [math.nan, math.inf, -1.0, "0.01", None])
+def test_garbled_error_fails(fraction):
+    loop = edges_at(loop_blocks.make(), 4e-9, 4e-9)
+    with pytest.raises(ModelError):
+        loop.set_error(fraction)
+
+
 # loop
 
 def test_small_step_settles_to_the_static_offset():
