@@ -366,9 +366,13 @@ class Loop:
                            (self.time + self.blocks.reset_delay, _CLEAR, "clear", self.time))
         self._pump()
 
-    def next_edge(self):
-        """Advance to the next reference or feedback edge: (time, 'ref' or 'fb')."""
-        return self._step(math.inf)
+    def next_edge(self, until=math.inf):
+        """Advance to the next reference or feedback edge: (time, 'ref' or 'fb').
+
+        With until, an edge later than until is not taken: the model stops at
+        until and None is returned.
+        """
+        return self._step(until)
 
     def peek(self):
         """The next edge as next_edge() would give it, leaving the model where it is."""

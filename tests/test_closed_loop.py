@@ -1,0 +1,44 @@
+import pytest
+
+from tb.closed_loop import Clocks, HarnessError, femtoseconds
+
+NS = 1_000_000      # fs
+
+
+def test_falls_follow_their_rises_by_the_clock_width():
+    clocks = Clocks()
+    clocks.rise("ref", 4 * NS)
+    clocks.rise("fb", 5 * NS)
+    assert clocks.falls_until(5 * NS) == []
+    assert clocks.falls_until(6 * NS) == [(5 * NS + NS // 2, ["fb"]), (6 * NS, ["ref"])]
+    assert clocks.falls == {}
+
+
+def test_falls_are_merged_in_time_order_whichever_clock_rose_first():
+    clocks = Clocks()
+    clocks.rise("fb", 3 * NS + NS // 2)
+    clocks.rise("ref", 4 * NS)
+    assert clocks.falls_until(10 * NS) == [(4 * NS, ["fb"]), (6 * NS, ["ref"])]
+    clocks.rise("ref", 10 * NS)
+    clocks.rise("fb", 11 * NS + NS // 2)
+    assert clocks.falls_until(20 * NS) == [(12 * NS, ["fb", "ref"])]
+
+
+def test_a_fall_at_the_next_edge_is_taken_before_it():
+    clocks = Clocks(widths={"ref": 2e-9, "fb": 1e-9})
+    clocks.rise("fb", 0)
+    assert clocks.falls_until(NS) == [(NS, ["fb"])]
+    clocks.rise("fb", NS)
+
+
+def test_a_clock_rising_while_high_fails():
+    clocks = Clocks()
+    clocks.rise("fb", 0)
+    with pytest.raises(HarnessError):
+        clocks.rise("fb", NS // 4)
+
+
+def test_model_seconds_round_to_whole_femtoseconds():
+    assert femtoseconds(4e-9) == 4 * NS
+    assert femtoseconds(1.0000000000004e-6) == 1000 * NS
+    assert femtoseconds(123.4567e-15) == 123
