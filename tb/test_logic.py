@@ -1,0 +1,577 @@
+"""Self-checking cases of gismon_logic closed around the loop model."""
+
+import functools
+import json
+import math
+import os
+import pathlib
+import time
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Timer
+
+from model import pump_table
+from model.blocks import check
+from model.search import choose_band
+from tb.closed_loop import ClosedLoop
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCKS = pathlib.Path(os.environ.get("GISMON_BLOCKS", ROOT / "tests" / "cases"))
+REFERENCE = 250e6
+PERIOD = 1 / REFERENCE
+WINDOW = 1024
+LOCK_LIMIT = 10e-6          # cold start, from the release of reset
+DETECT_LIMIT = 16 + 4       # fb edges after the last reference edge: 16 cycles and the synchronisers
+
+# sequencer states
+SETTLE, SEARCH, ACQUIRE, LOCKED, FAIL = range(5)
+
+# registers
+CONTROL, P, S, BAND, TABLE, STATUS, COUNT_LOW, COUNT_HIGH, SEQUENCER = (
+    0x00, 0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E, 0x0F)
+LOCK, LOL, LOR, MON_FLAG, CAL_FAIL, WRITE_ERROR = (1 << bit for bit in range(6))
+
+# Scale factors of the curves for the two search corner cases. At 0.92 the ss
+# band 1 sits below 8 GHz at vdd/2 while band 0 still reaches it, and at 0.5
+# no tt band reaches 8 GHz anywhere on its curve.
+SS_ALL_REJECTED = 0.92
+TT_TOO_SLOW = 0.5
+
+
+def case(function):
+    """A cocotb test that also notes its own CPU time for the logic bench."""
+    @functools.wraps(function)
+    async def timed(dut):
+        start = time.process_time()
+        try:
+            await function(dut)
+        finally:
+            path = os.environ.get("LOGIC_CPU_FILE")
+            if path:
+                with open(path, "a") as record:
+                    record.write(json.dumps({"case": function.__name__,
+                                             "cpu_s": time.process_time() - start}) + "\n")
+    return cocotb.test()(timed)
+
+
+# blocks and expected bands
+
+def blocks(corner, scale=1.0):
+    data = json.loads((BLOCKS / f"blocks_{corner}.json").read_text())
+    data["curves"] = (scale * np.asarray(data["curves"], dtype=float)).tolist()
+    return check(data)
+
+
+def frequencies(measured, vctrl):
+    return [float(measured.frequency(band, vctrl)) for band in range(16)]
+
+
+def search_outcomes(measured, n):
+    """Every band the count-based search can end on at vdd/2 or at the hold voltage.
+
+    A count over 128 reference cycles is the floor of the edges that fit, or
+    one more, depending on the divider's phase, so each band has two possible
+    counts. choose_band() works on frequencies and can differ from the counts
+    when two bands sit almost equally far from the target.
+    """
+    outcomes = set()
+    for vctrl in (measured.vdd / 2, measured.hold_voltage):
+        exact = [f * 128 / (n * REFERENCE) for f in frequencies(measured, vctrl)]
+
+        def finish(kept, counts):
+            neighbour = min(kept + 1, 15)
+            if neighbour == kept:
+                outcomes.add(kept)
+                return
+            for there in (math.floor(exact[neighbour]), math.floor(exact[neighbour]) + 1):
+                if neighbour in counts:
+                    there = counts[neighbour]
+                if kept not in counts:
+                    # every bit rejected: band 0 is counted only now
+                    options = (math.floor(exact[0]), math.floor(exact[0]) + 1)
+                else:
+                    options = (counts[kept],)
+                for here in options:
+                    outcomes.add(neighbour if abs(there - 128) < abs(here - 128) else kept)
+
+        def step(kept, bits, counts):
+            if not bits:
+                finish(kept, counts)
+                return
+            trial = kept | bits[0]
+            for count in (math.floor(exact[trial]), math.floor(exact[trial]) + 1):
+                step(trial if count >= 128 else kept, bits[1:], {**counts, trial: count})
+
+        step(0, (8, 4, 2, 1), {})
+    return outcomes
+
+
+def reaches(measured, band, target):
+    """Whether band reaches target inside the tuning window."""
+    window = np.linspace(0.2, measured.vdd - 0.2, 41)
+    reach = [float(measured.frequency(band, vctrl)) for vctrl in window]
+    return min(reach) <= target <= max(reach)
+
+
+# watching the logic
+
+class Watch:
+    """Bands searched and tried, and the sequencer's entries to LOCKED, seen at reference edges."""
+
+    def __init__(self):
+        self.searched = []
+        self.tried = []
+        self.locked = []            # (time, reference edge count) of each entry to LOCKED
+        self.edges = 0
+        self.state = None
+
+    def __call__(self, harness, kind, now):
+        if kind != "ref":
+            return
+        self.edges += 1
+        state, band = harness.outputs["seq_state"], harness.outputs["band"]
+        if state == SEARCH and (self.state != SEARCH or self.searched[-1] != band):
+            self.searched.append(band)
+        if state == ACQUIRE and (self.state != ACQUIRE or self.tried[-1] != band):
+            self.tried.append(band)
+        if state == LOCKED and self.state != LOCKED:
+            self.locked.append((now, self.edges))
+        self.state = state
+
+
+class Never:
+    """Fails a case at the first rising edge where an output takes a value it must not."""
+
+    def __init__(self, **forbidden):
+        self.forbidden = forbidden
+        self.problems = []
+
+    def __call__(self, harness, kind, now):
+        for name, value in self.forbidden.items():
+            if harness.outputs[name] == value and not self.problems:
+                self.problems.append(f"{name} = {value} at {now * 1e6:.4f} us ({kind} edge)")
+
+
+async def start(dut, measured, n, phase=0.0, record=False):
+    harness = ClosedLoop(dut, measured, n, vctrl=0.0, phase=phase, record=record)
+    watch = Watch()
+    harness.on_edge.append(watch)
+    await harness.reset()
+    released = harness.time
+    p, s = divmod(n, 3)
+    if p != 10:
+        await harness.write(P, p)
+    if s != 2:
+        await harness.write(S, s)
+    return harness, watch, released
+
+
+async def lock(harness, released, limit=LOCK_LIMIT):
+    await harness.run(until=released + limit, stop=lambda h: h.outputs["lock"] == 1)
+    return harness.outputs["lock"] == 1
+
+
+async def cycles_after(harness, watch, edges):
+    """Run until edges reference edges have passed since the last entry to LOCKED."""
+    target = watch.locked[-1][1] + edges
+    if watch.edges < target:
+        await harness.run(cycles=target - watch.edges)
+
+
+async def monitor_count(harness):
+    return await harness.read(COUNT_LOW) | (await harness.read(COUNT_HIGH) & 0x7) << 8
+
+
+async def pause(dut):
+    """Space between harnesses in one case, so that the next starts writable with clocks low."""
+    await Timer(10, units="ns")
+
+
+def check_band(dut, measured, n, watch):
+    target = n * REFERENCE
+    outcomes = search_outcomes(measured, n)
+    chosen = choose_band(frequencies(measured, measured.vdd / 2), target)
+    assert watch.tried, "the sequencer never reached ACQUIRE"
+    found = watch.tried[0]
+    assert found in outcomes, (
+        f"N = {n}: the search ended on band {found}, the count rule allows {sorted(outcomes)}")
+    if found != chosen:
+        dut._log.info("N = %d: search found band %d, choose_band() gives %d (a near tie on counts)",
+                      n, found, chosen)
+    if len(watch.tried) > 1:
+        dut._log.info("N = %d: acquisition stepped from band %d through %s", n, found,
+                      watch.tried[1:])
+        assert abs(watch.tried[-1] - found) == 1, (
+            f"N = {n}: locked on band {watch.tried[-1]}, not a neighbour of {found}")
+    assert reaches(measured, watch.tried[-1], target), (
+        f"N = {n}: band {watch.tried[-1]} does not reach {target / 1e9:.2f} GHz in the window")
+
+
+# cold start
+
+async def cold_start(dut, n):
+    measured = blocks("tt")
+    harness, watch, released = await start(dut, measured, n, record=True)
+    assert await lock(harness, released), (
+        f"N = {n}: no lock within {LOCK_LIMIT * 1e6:.0f} us of reset (state "
+        f"{harness.outputs['seq_state']}, bands tried {watch.tried})")
+    locked = harness.time
+    dut._log.info("N = %d: locked %.3f us after reset on band %d", n, (locked - released) * 1e6,
+                  harness.outputs["band"])
+    check_band(dut, measured, n, watch)
+
+    # fb rate and the first monitor window
+    await cycles_after(harness, watch, WINDOW + 8)
+    references, errors = harness.phase_errors()
+    after = references > locked
+    span = references[after][-1] - references[after][0]
+    rate = 1 - (errors[after][-1] - errors[after][0]) / span
+    assert abs(rate - 1) < 1e-3, f"N = {n}: fb runs {100 * (rate - 1):+.3f}% off the reference"
+    assert harness.first("cal_fail", 1) is None, f"N = {n}: cal_fail rose"
+    assert harness.first("mon_flag", 1) is None, f"N = {n}: mon_flag rose after a cold start"
+    count = await monitor_count(harness)
+    assert abs(count - WINDOW) < 3, f"N = {n}: the first monitor window counted {count}"
+    status = await harness.read(STATUS)
+    assert status & (MON_FLAG | CAL_FAIL | LOL) == 0, f"N = {n}: status 0x{status:02X}"
+
+
+@case
+async def cold_start_n32(dut):
+    await cold_start(dut, 32)
+
+
+@case
+async def cold_start_n20(dut):
+    await cold_start(dut, 20)
+
+
+@case
+async def cold_start_n26(dut):
+    await cold_start(dut, 26)
+
+
+# band search (findings 2 and 11)
+
+@case
+async def search_n31_phases(dut):
+    measured = blocks("tt")
+    for index in range(8):
+        phase = index / 8
+        harness, watch, released = await start(dut, measured, 31, phase=phase)
+        assert await lock(harness, released), (
+            f"N = 31, divider phase {phase}: no lock within {LOCK_LIMIT * 1e6:.0f} us "
+            f"(bands searched {watch.searched}, tried {watch.tried})")
+        check_band(dut, measured, 31, watch)
+        dut._log.info("N = 31, divider phase %.3f: band %d, locked %.3f us after reset",
+                      phase, watch.tried[-1], (harness.time - released) * 1e6)
+        await pause(dut)
+
+
+@case
+async def search_ss_n26_n29(dut):
+    measured = blocks("ss")
+    for n in (26, 29):
+        harness, watch, released = await start(dut, measured, n)
+        assert await lock(harness, released), (
+            f"ss, N = {n}: no lock within {LOCK_LIMIT * 1e6:.0f} us (tried {watch.tried})")
+        check_band(dut, measured, n, watch)
+        dut._log.info("ss, N = %d: band %d, locked %.3f us after reset", n, watch.tried[-1],
+                      (harness.time - released) * 1e6)
+        await pause(dut)
+
+
+@case
+async def search_every_bit_rejected(dut):
+    measured = blocks("ss", SS_ALL_REJECTED)
+    middle = frequencies(measured, measured.vdd / 2)
+    assert middle[1] < 8e9 and reaches(measured, 0, 8e9), (
+        f"ss curves times {SS_ALL_REJECTED} do not set up the case: band 1 at "
+        f"{middle[1] / 1e9:.3f} GHz, band 0 at {middle[0] / 1e9:.3f} GHz at vdd/2")
+    assert search_outcomes(measured, 32) == {0}
+    harness, watch, released = await start(dut, measured, 32)
+    assert await lock(harness, released), f"no lock on band 0 (tried {watch.tried})"
+    assert watch.searched[:4] == [8, 4, 2, 1], f"trial bands {watch.searched}"
+    assert watch.searched[-1] == 0, f"band 0 was not counted in the fifth step: {watch.searched}"
+    assert watch.tried == [0], f"acquisition tried {watch.tried}, not band 0 alone"
+
+
+@case
+async def calibration_impossible(dut):
+    measured = blocks("tt", TT_TOO_SLOW)
+    assert measured.curves.max() < 8e9, "the scaled tt curves still reach 8 GHz"
+    never = Never(lock=1)
+    harness, watch, released = await start(dut, measured, 32)
+    harness.on_edge.append(never)
+    await harness.run(until=released + 30e-6, stop=lambda h: h.outputs["seq_state"] == FAIL)
+    assert not never.problems, f"lock rose: {never.problems[0]}"
+    assert harness.outputs["seq_state"] == FAIL, (
+        f"no FAIL within 30 us (state {harness.outputs['seq_state']}, tried {watch.tried})")
+    await harness.run(cycles=4)
+    outputs = harness.outputs
+    assert outputs["cal_fail"] == 1 and outputs["hold"] == 1 and outputs["clear"] == 1, (
+        f"in FAIL: cal_fail {outputs['cal_fail']}, hold {outputs['hold']}, "
+        f"clear {outputs['clear']}")
+    assert await harness.read(STATUS) & CAL_FAIL, "status cal_fail bit is low in FAIL"
+    assert await harness.read(SEQUENCER) & 0x7 == FAIL
+    dut._log.info("calibration failed %.3f us after reset, bands tried %s",
+                  (harness.first("cal_fail", 1) - released) * 1e6, watch.tried)
+
+
+# steady frequency offsets (finding 3)
+
+async def offset_after_lock(dut, fraction):
+    measured = blocks("tt")
+    harness, watch, released = await start(dut, measured, 32)
+    assert await lock(harness, released), "no lock before the offset"
+    injected = harness.time
+    harness.inject(fraction)
+    await cycles_after(harness, watch, 2 * WINDOW + 8)
+    lost = harness.first("lol", 1, after=injected)
+    assert lost is not None, f"{100 * fraction:+.1f}%: lol never rose in two windows"
+    assert harness.first("lock", 0, after=injected) is not None, (
+        f"{100 * fraction:+.1f}%: lock stayed high")
+    assert len(watch.locked) == 1 and harness.outputs["seq_state"] == LOCKED, (
+        f"{100 * fraction:+.1f}%: the sequencer left LOCKED after loss of lock")
+    assert await harness.read(STATUS) & LOL, "status lol bit is low"
+    count = await monitor_count(harness)
+    flagged = harness.first("mon_flag", 1, after=injected)
+    dut._log.info("%+.1f%%: lol %.3f us after the offset, window count %d, mon_flag %s",
+                  100 * fraction, (lost - injected) * 1e6, count,
+                  "never" if flagged is None else f"{(flagged - injected) * 1e6:.3f} us")
+    return harness, watch, count, flagged
+
+
+@case
+async def offset_one_percent_after_lock(dut):
+    harness, watch, count, flagged = await offset_after_lock(dut, 0.01)
+    assert flagged is not None, "+1%: mon_flag never rose"
+    window_ends = [watch.locked[0][0] + k * WINDOW * PERIOD for k in (1, 2)]
+    assert min(abs(flagged - end) for end in window_ends) < 4 * PERIOD, (
+        f"+1%: mon_flag rose at {flagged * 1e6:.4f} us, not at a window's end")
+    assert abs(count - 1034) <= 2, f"+1%: the window counted {count}, not about 1034"
+    assert await harness.read(STATUS) & MON_FLAG, "status mon_flag bit is low"
+
+
+@case
+async def offset_small_after_lock(dut):
+    await offset_after_lock(dut, -0.003)
+
+
+@case
+async def offset_one_percent_from_acquire(dut):
+    measured = blocks("tt")
+    never = Never(lock=1)
+    harness, watch, released = await start(dut, measured, 32)
+    await harness.run(until=released + LOCK_LIMIT,
+                      stop=lambda h: h.outputs["seq_state"] == ACQUIRE)
+    assert harness.outputs["seq_state"] == ACQUIRE, "ACQUIRE was never reached"
+    harness.on_edge.append(never)
+
+    # the oscillator set 1% slow against the target on the band found
+    fraction = 0.99 * 32 * REFERENCE / harness.loop.frequency() - 1
+    harness.inject(fraction)
+    await harness.run(cycles=4 * 500, stop=lambda h: h.outputs["seq_state"] == FAIL)
+    assert not never.problems, f"lock rose with a 1% error: {never.problems[0]}"
+    found = watch.tried[0]
+    expected = [band for band in (found, found - 1, found + 1) if 0 <= band <= 15]
+    assert watch.tried == expected, (
+        f"bands tried {watch.tried}, expected {expected} (fb slow, so a faster band first)")
+    assert harness.outputs["seq_state"] == FAIL and harness.outputs["cal_fail"] == 1, (
+        f"no FAIL after the neighbours missed (state {harness.outputs['seq_state']})")
+
+
+# loss of reference (findings 4, 10 and 17)
+
+class Outage:
+    """Checks every rising edge from the last reference edge before an outage to the relock."""
+
+    def __init__(self, stopped):
+        self.stopped = stopped
+        self.returned = None
+        self.feedback = 0
+        self.detected = self.released = self.relocked = None
+        self.acquired = None        # reference edges since entering ACQUIRE after the release
+        self.settled = False
+        self.problems = []
+
+    def fail(self, text, now):
+        if not self.problems:
+            self.problems.append(f"{text} at {now * 1e6:.4f} us")
+
+    def __call__(self, harness, kind, now):
+        outputs = harness.outputs
+        if self.detected is not None and outputs["seq_state"] == SETTLE:
+            self.settled = True
+        if self.detected is None:
+            if kind == "fb":
+                self.feedback += 1
+            if outputs["lor"] == 1:
+                self.detected = now
+            elif self.feedback >= DETECT_LIMIT:
+                self.fail(f"lor still low {self.feedback} fb edges after the reference stopped",
+                          now)
+            return
+
+        if self.released is None:
+            if outputs["lor"] == 0:
+                self.released = now
+                if self.returned is None or now < self.returned:
+                    self.fail("lor fell before the reference returned", now)
+            elif outputs["lock"] != 0 or outputs["hold"] != 1 or outputs["clear"] != 1:
+                self.fail(f"with lor high: lock {outputs['lock']}, hold {outputs['hold']}, "
+                          f"clear {outputs['clear']}", now)
+                return
+            else:
+                return
+
+        if outputs["lor"] != 0:
+            self.fail("lor rose again after the release", now)
+        if self.relocked is not None:
+            return
+        state = outputs["seq_state"]
+        if kind == "ref":
+            if state in (ACQUIRE, LOCKED) and self.acquired is not None:
+                self.acquired += 1
+            elif state == ACQUIRE and self.settled:
+                self.acquired = 0
+        if outputs["lock"] == 1:
+            if self.acquired is None or self.acquired < 256:
+                self.fail(f"lock rose {self.acquired} reference cycles into the new ACQUIRE", now)
+            self.relocked = now
+
+
+async def outage(dut, harness, watch, length, phase, window=False):
+    """One outage from lock: the reference stops after an edge and returns length + phase later."""
+    before = await monitor_count(harness)
+    flags = harness.first("mon_flag", 1)
+    if window:
+        # the return falls three cycles before the window in progress would end
+        done = (watch.edges - watch.locked[-1][1]) % WINDOW
+        remaining = (WINDOW - 3 - done) % WINDOW
+        if remaining:
+            await harness.run(cycles=remaining)
+    stopped = harness.time
+    check = Outage(stopped)
+    harness.on_edge.append(check)
+    harness.stop_reference()
+    await harness.run(until=stopped + length)
+    harness.resume_reference(phase)
+    check.returned = harness.time + phase
+    await harness.run(until=check.returned + 15e-6, stop=lambda h: check.relocked is not None)
+    harness.on_edge.remove(check)
+
+    where = f"{length * 1e9:.0f} ns outage, return at +{phase * 1e9:.2f} ns"
+    assert not check.problems, f"{where}: {check.problems[0]}"
+    assert check.detected is not None, f"{where}: lor never rose"
+    assert check.released is not None, f"{where}: lor never fell after the reference returned"
+    assert check.settled, f"{where}: the sequencer did not restart at SETTLE"
+    assert check.relocked is not None, f"{where}: no relock within 15 us of the return"
+    assert await monitor_count(harness) == before, (
+        f"{where}: the monitor count changed from {before} before the new window ended")
+    assert harness.first("mon_flag", 1) == flags, f"{where}: mon_flag rose"
+    status = await harness.read(STATUS)
+    assert status & LOR, f"{where}: status lor bit is low (0x{status:02X})"
+    assert not status & MON_FLAG, f"{where}: status mon_flag bit is set"
+    await harness.write(STATUS, LOR)
+    assert not await harness.read(STATUS) & LOR, f"{where}: writing 1 did not clear status lor"
+    dut._log.info("%s: lor %.1f ns after the stop, released %.1f ns after the return, "
+                  "relocked %.3f us after it", where, (check.detected - stopped) * 1e9,
+                  (check.released - check.returned) * 1e9,
+                  (check.relocked - check.returned) * 1e6)
+
+
+async def locked_with_a_window(dut):
+    harness, watch, released = await start(dut, blocks("tt"), 32)
+    assert await lock(harness, released), "no lock before the outage"
+    await cycles_after(harness, watch, WINDOW + 8)
+    return harness, watch
+
+
+async def outage_sweep(dut, length):
+    harness, watch = await locked_with_a_window(dut)
+    for quarter in range(4):
+        # a window is under way when the reference stops
+        await cycles_after(harness, watch, 300)
+        await outage(dut, harness, watch, length, (quarter + 0.37) * PERIOD / 4)
+
+
+@case
+async def reference_loss_100ns(dut):
+    await outage_sweep(dut, 100e-9)
+
+
+@case
+async def reference_loss_1us(dut):
+    await outage_sweep(dut, 1e-6)
+
+
+@case
+async def reference_loss_at_window_end(dut):
+    harness, watch = await locked_with_a_window(dut)
+    await outage(dut, harness, watch, 100e-9, 0.37 * PERIOD, window=True)
+    await cycles_after(harness, watch, WINDOW + 8)
+    count = await monitor_count(harness)
+    assert abs(count - WINDOW) < 3, f"the first window after the relock counted {count}"
+    assert harness.first("mon_flag", 1) is None, "mon_flag rose after the relock"
+
+
+# restart and refused writes (finding 12)
+
+@case
+async def restart_mid_window(dut):
+    harness, watch = await locked_with_a_window(dut)
+    before = await monitor_count(harness)
+    await cycles_after(harness, watch, WINDOW + 500)
+    written = harness.time
+    await harness.write(P, 9)
+    await harness.run(cycles=4)
+    assert harness.outputs["lock"] == 0, "lock stayed high after the restart"
+    assert harness.first("seq_state", SETTLE, after=written) is not None, (
+        "an accepted write of P did not restart the sequencer")
+    assert harness.outputs["p"] == 9, f"p pin is {harness.outputs['p']} after writing 9"
+    assert await monitor_count(harness) == before, "the aborted window's count was reported"
+
+    assert await lock(harness, written, 15e-6), "no relock at N = 29"
+    assert await monitor_count(harness) == before, (
+        "the monitor count changed between the restart and the new LOCKED")
+    await cycles_after(harness, watch, WINDOW - 4)
+    assert await monitor_count(harness) == before, "a window ended early after the new LOCKED"
+    await cycles_after(harness, watch, 2 * WINDOW + 8)
+    count = await monitor_count(harness)
+    assert abs(count - WINDOW) < 3, f"a window after the restart counted {count}"
+    assert harness.first("mon_flag", 1) is None, "mon_flag rose after the restart"
+    assert not await harness.read(STATUS) & MON_FLAG, "status mon_flag bit is set"
+
+
+@case
+async def refused_writes(dut):
+    harness, watch, released = await start(dut, blocks("tt"), 32)
+    assert await lock(harness, released), "no lock before the writes"
+    never = Never(lock=0)
+    harness.on_edge.append(never)
+    for address, value, pin, kept in ((P, 5, "p", 10), (P, 11, "p", 10), (S, 3, "s", 2)):
+        name = f"write of {value} to {'P' if address == P else 'S'}"
+        await harness.write(address, value)
+        await harness.run(cycles=64)
+        assert harness.outputs[pin] == kept, f"{name}: {pin} pin is {harness.outputs[pin]}"
+        assert await harness.read(address) == kept, f"{name}: the register changed"
+        assert await harness.read(STATUS) & WRITE_ERROR, f"{name}: write error bit is low"
+        assert harness.outputs["seq_state"] == LOCKED and len(watch.locked) == 1, (
+            f"{name}: the sequencer restarted")
+        await harness.write(STATUS, WRITE_ERROR)
+        assert not await harness.read(STATUS) & WRITE_ERROR, f"{name}: write error not cleared"
+    assert not never.problems, f"lock fell: {never.problems[0]}"
+
+
+@case
+async def pump_table_registers(dut):
+    harness = ClosedLoop(dut, blocks("tt"), 32, vctrl=0.35)
+    await harness.reset()
+    codes = pump_table.codes()
+    for index in range(8):
+        value = await harness.read(TABLE + index)
+        expected = codes[2 * index] | codes[2 * index + 1] << 4
+        assert value == expected, (
+            f"pump table register 0x{TABLE + index:02X} reads 0x{value:02X}, "
+            f"model/pump_table.csv gives 0x{expected:02X}")
