@@ -14,6 +14,7 @@ from model.edge import Loop
 FEMTO = 1e-15
 WIDTHS = {"ref": 2e-9, "fb": 0.5e-9}       # time each clock stays high, s
 PINS = {"ref": "ref_clk", "fb": "fb_clk"}
+SYNCHRONISER_CYCLES = 4
 APPLIED = ("band", "code", "p", "s", "hold", "clear")
 WATCHED = ("lock", "lol", "lor", "mon_flag", "cal_fail", "hold", "clear", "band", "seq_state")
 OUTPUTS = ("band", "code", "p", "s", "hold", "clear", "lock", "lol", "lor", "mon_flag",
@@ -82,6 +83,7 @@ class ClosedLoop:
         self.outputs = dict.fromkeys(OUTPUTS)
         self.events = []
         self.on_edge = []
+        self.released = None                # model time of the last reset release
 
         self._now = get_sim_time("fs")
         self._offset = self._now * FEMTO    # simulator time less model time, s
@@ -237,6 +239,11 @@ class ClosedLoop:
         await self.run(cycles=cycles)
         await self._writable()
         self.dut.rst_n.setimmediatevalue(1)
+        self.released = self.loop.time
+
+        # Run on past both reset synchronisers, since a bus write before the
+        # reference domain leaves reset would be lost.
+        await self.run(cycles=SYNCHRONISER_CYCLES)
 
     async def write(self, address, data):
         await self._writable()

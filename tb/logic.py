@@ -77,7 +77,10 @@ def read_cpu(path):
 def simulate(folder):
     from cocotb.runner import get_runner
 
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    # packages ahead of the modules that import them
+    sources = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"),
+                                                                     path.name))
+    sources = [str(path) for path in sources]
     if not sources:
         raise BenchError("rtl/ holds no .sv sources")
     sim = folder / "sim"
@@ -107,7 +110,11 @@ def structure(folder):
     """Latches from synthesis and outputs unknown after reset, from the RTL's own checks."""
     from tb import reset, synth
 
-    return synth.latches(folder), reset.unknown_outputs(folder)
+    latches = synth.latches(folder)["latches"]
+    unknown = reset.unknown_outputs(folder)
+    for name in unknown["names"]:
+        print(f"# unknown after reset: {name}")
+    return latches, unknown["count"]
 
 
 def main():

@@ -158,7 +158,7 @@ async def start(dut, measured, n, phase=0.0, record=False):
     watch = Watch()
     harness.on_edge.append(watch)
     await harness.reset()
-    released = harness.time
+    released = harness.released
     p, s = divmod(n, 3)
     if p != 10:
         await harness.write(P, p)
@@ -174,6 +174,12 @@ async def lock(harness, released, limit=LOCK_LIMIT):
 
 async def cycles_after(harness, watch, edges):
     """Run until edges reference edges have passed since the last entry to LOCKED."""
+    if harness.outputs["seq_state"] != LOCKED:
+        # lock and the sequencer's state are registered apart, so LOCKED can follow a cycle later
+        await harness.run(cycles=4, stop=lambda h: h.outputs["seq_state"] == LOCKED)
+    assert harness.outputs["seq_state"] == LOCKED, (
+        f"the sequencer is in state {harness.outputs['seq_state']}, not LOCKED, with lock "
+        f"{harness.outputs['lock']}")
     target = watch.locked[-1][1] + edges
     if watch.edges < target:
         await harness.run(cycles=target - watch.edges)
