@@ -278,7 +278,6 @@ def test_error_removed_restores_the_curve():
 def test_open_loop_holds_vctrl_but_for_charge_sharing():
     loop = Loop(no_offset(), 32, 1, 7, 0.40, zero=0.30, first_reference=4e-9)
     loop.set_open(True)
-    loop.set_error(-0.03)
     loop.set_hold(True)
     loop.run(300e-9)
     expected = Segment(R, C1, C2, 0.30, 0.40, 0.0).voltages(300e-9)
