@@ -128,6 +128,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        blocks = pathlib.Path(os.environ.get("GISMON_BLOCKS", ROOT / "tests" / "cases"))
+        for corner in ("tt", "ss"):
+            if not (blocks / f"blocks_{corner}.json").is_file():
+                raise BenchError(f"{blocks / f'blocks_{corner}.json'} is missing")
         latches, unknown = structure(folder)
         cases, cpu = simulate(folder)
         expected = defined_cases()

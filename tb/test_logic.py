@@ -14,6 +14,7 @@ from cocotb.triggers import Timer
 from model import pump_table
 from model.blocks import check
 from model.search import choose_band
+from model.edge import Loop
 from tb.closed_loop import ClosedLoop
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -31,6 +32,7 @@ SETTLE, SEARCH, ACQUIRE, LOCKED, FAIL = range(5)
 CONTROL, P, S, BAND, TABLE, STATUS, COUNT_LOW, COUNT_HIGH, SEQUENCER = (
     0x00, 0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E, 0x0F)
 LOCK, LOL, LOR, MON_FLAG, CAL_FAIL, WRITE_ERROR = (1 << bit for bit in range(6))
+START, FORCE_BAND, MONITOR_ENABLE = 0x01, 0x02, 0x04
 
 # Scale factors of the curves for the two search corner cases. At 0.92 the ss
 # band 1 sits below 8 GHz at vdd/2 while band 0 still reaches it, and at 0.5
@@ -581,3 +583,37 @@ async def pump_table_registers(dut):
         assert value == expected, (
             f"pump table register 0x{TABLE + index:02X} reads 0x{value:02X}, "
             f"model/pump_table.csv gives 0x{expected:02X}")
+
+
+@case
+async def forced_band_and_new_model(dut):
+    measured = blocks("tt")
+    harness = ClosedLoop(dut, measured, 32, vctrl=0.35, record=True)
+    watch = Watch()
+    harness.on_edge.append(watch)
+    await harness.reset()
+    await harness.write(BAND, 3)
+    restarted = harness.time
+    await harness.write(CONTROL, MONITOR_ENABLE | FORCE_BAND | START)
+    await harness.run(until=restarted + 2e-6, stop=lambda h: h.outputs["seq_state"] == ACQUIRE)
+    assert harness.outputs["seq_state"] == ACQUIRE, "a forced band did not reach ACQUIRE"
+    assert harness.outputs["band"] == 3, f"ACQUIRE on band {harness.outputs['band']}, not 3"
+    assert not watch.searched, f"the search ran with a forced band: {watch.searched}"
+    entered = harness.first("seq_state", ACQUIRE, after=restarted)
+
+    # a fresh model at the lock voltage, its divider due with the next reference edge
+    vctrl = float(np.interp(8e9, measured.curves[3], measured.voltages))
+    counted = 32 - 8e9 * (PERIOD - measured.divider_delay)
+    loop = Loop(measured, 32, 3, measured.table[3], vctrl, cycles=counted, first_reference=PERIOD)
+    swapped = harness.time
+    harness.replace_model(loop)
+    assert harness.time == 0.0, f"the harness reads {harness.time} s on the new model"
+    moved = harness.first("seq_state", ACQUIRE, after=-1.0)
+    assert moved is not None and abs(moved - (entered - swapped)) < 2e-15, (
+        f"ACQUIRE entry at {moved} s on the new time base, expected {entered - swapped} s")
+    assert await lock(harness, 0.0, 2e-6), "no lock on the new model within 2 us"
+    await harness.run(cycles=200)
+    references, errors = harness.phase_errors()
+    assert references[0] == PERIOD, f"the first recorded reference edge is at {references[0]} s"
+    assert np.all(np.abs(errors[-20:]) < 5e-12), (
+        f"phase error {1e12 * np.max(np.abs(errors[-20:])):.2f} ps after lock")
