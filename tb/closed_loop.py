@@ -134,6 +134,11 @@ class ClosedLoop:
         self.loop.set_open(False)
 
     def replace_model(self, loop):
+        """Go on with loop from its own time base.
+
+        Events already seen are moved onto the new time base, and the record
+        of edges for phase_errors() starts afresh.
+        """
         if not isinstance(loop, Loop):
             raise HarnessError(f"{loop!r} is not a model.edge.Loop")
         offset = self._now * FEMTO - loop.time
