@@ -325,6 +325,13 @@ async def calibration_impossible(dut):
     dut._log.info("calibration failed %.3f us after reset, bands tried %s",
                   (harness.first("cal_fail", 1) - released) * 1e6, watch.tried)
 
+    # a start leaves FAIL
+    await harness.write(CONTROL, MONITOR_ENABLE | START)
+    await harness.run(cycles=2)
+    assert harness.outputs["seq_state"] == SETTLE and harness.outputs["cal_fail"] == 0, (
+        f"after a start: state {harness.outputs['seq_state']}, "
+        f"cal_fail {harness.outputs['cal_fail']}")
+
 
 # steady frequency offsets (finding 3)
 
@@ -360,10 +367,33 @@ async def offset_one_percent_after_lock(dut):
     assert abs(count - 1034) <= 2, f"+1%: the window counted {count}, not about 1034"
     assert await harness.read(STATUS) & MON_FLAG, "status mon_flag bit is low"
 
+    # twice the target overflows the 11-bit count
+    harness.inject(1.0)
+    await harness.run(cycles=2 * WINDOW + 8)
+    count = await monitor_count(harness)
+    assert count == 2047, f"at twice the rate the window count reads {count}, not 2047"
+
 
 @case
 async def offset_small_after_lock(dut):
-    await offset_after_lock(dut, -0.003)
+    harness, watch, count, flagged = await offset_after_lock(dut, -0.003)
+
+    # At 0.3% the slip count moves once in 333 cycles, so a 256-cycle qualification
+    # can pass between two losses and lock comes and goes while the offset stands.
+    removed = harness.time
+    rises = [time for time, name, value in harness.events if name == "lock" and value == 1]
+    dut._log.info("-0.3%%: lock rose %d times after the first lock while the offset stood",
+                  len(rises) - 1)
+
+    # a fresh lock clears the lol pin, while the status bit stays until cleared
+    harness.remove_injection()
+    await harness.run(cycles=2000, stop=lambda h: h.outputs["lock"] == 1 and h.outputs["lol"] == 0)
+    assert harness.outputs["lock"] == 1 and harness.outputs["lol"] == 0, (
+        f"no fresh lock with lol low within 2000 cycles of removing the offset "
+        f"(lock {harness.outputs['lock']}, lol {harness.outputs['lol']})")
+    assert await harness.read(STATUS) & LOL, "status lol bit did not stay set"
+    await harness.write(STATUS, LOL)
+    assert not await harness.read(STATUS) & LOL, "writing 1 did not clear status lol"
 
 
 @case
@@ -558,8 +588,9 @@ async def refused_writes(dut):
     assert await lock(harness, released), "no lock before the writes"
     never = Never(lock=0)
     harness.on_edge.append(never)
-    for address, value, pin, kept in ((P, 5, "p", 10), (P, 11, "p", 10), (S, 3, "s", 2)):
-        name = f"write of {value} to {'P' if address == P else 'S'}"
+    writes = ((P, 5, "p", 10), (P, 11, "p", 10), (S, 3, "s", 2), (S, 0x06, "s", 2))
+    for address, value, pin, kept in writes:
+        name = f"write of 0x{value:02X} to {'P' if address == P else 'S'}"
         await harness.write(address, value)
         await harness.run(cycles=64)
         assert harness.outputs[pin] == kept, f"{name}: {pin} pin is {harness.outputs[pin]}"
@@ -570,6 +601,19 @@ async def refused_writes(dut):
         await harness.write(STATUS, WRITE_ERROR)
         assert not await harness.read(STATUS) & WRITE_ERROR, f"{name}: write error not cleared"
     assert not never.problems, f"lock fell: {never.problems[0]}"
+
+
+@case
+async def register_resets(dut):
+    harness = ClosedLoop(dut, blocks("tt"), 32, vctrl=0.35)
+    await harness.reset()
+    expected = {CONTROL: MONITOR_ENABLE, P: 10, S: 2, STATUS: 0, COUNT_LOW: 0, COUNT_HIGH: 0,
+                SEQUENCER: SETTLE}
+    for address, value in expected.items():
+        found = await harness.read(address)
+        assert found == value, f"register 0x{address:02X} reads 0x{found:02X} after reset"
+    await harness.write(CONTROL, MONITOR_ENABLE | START)
+    assert await harness.read(CONTROL) == MONITOR_ENABLE, "control.start does not read 0"
 
 
 @case
