@@ -13,8 +13,8 @@ from cocotb.triggers import Timer
 
 from model import pump_table
 from model.blocks import check
-from model.search import choose_band
 from model.edge import Loop
+from model.search import choose_band
 from tb.closed_loop import ClosedLoop
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -34,9 +34,9 @@ CONTROL, P, S, BAND, TABLE, STATUS, COUNT_LOW, COUNT_HIGH, SEQUENCER = (
 LOCK, LOL, LOR, MON_FLAG, CAL_FAIL, WRITE_ERROR = (1 << bit for bit in range(6))
 START, FORCE_BAND, MONITOR_ENABLE = 0x01, 0x02, 0x04
 
-# Scale factors of the curves for the two search corner cases. At 0.92 the ss
-# band 1 sits below 8 GHz at vdd/2 while band 0 still reaches it, and at 0.5
-# no tt band reaches 8 GHz anywhere on its curve.
+# Scale factors of the curves for two search corner cases. At 0.92 the ss band 1
+# sits below 8 GHz at vdd/2, and band 0 is nearer 8 GHz and reaches it inside the
+# window. At 0.5 no tt band reaches 8 GHz anywhere on its curve.
 SS_ALL_REJECTED = 0.92
 TT_TOO_SLOW = 0.5
 
@@ -45,7 +45,7 @@ def case(function):
     """A cocotb test that also notes its own CPU time for the logic bench."""
     @functools.wraps(function)
     async def timed(dut):
-        start = time.process_time()
+        began = time.process_time()
         try:
             await function(dut)
         finally:
@@ -53,7 +53,7 @@ def case(function):
             if path:
                 with open(path, "a") as record:
                     record.write(json.dumps({"case": function.__name__,
-                                             "cpu_s": time.process_time() - start}) + "\n")
+                                             "cpu_s": time.process_time() - began}) + "\n")
     return cocotb.test()(timed)
 
 
@@ -81,28 +81,27 @@ def search_outcomes(measured, n):
     for vctrl in (measured.vdd / 2, measured.hold_voltage):
         exact = [f * 128 / (n * REFERENCE) for f in frequencies(measured, vctrl)]
 
+        def options(band):
+            return (math.floor(exact[band]), math.floor(exact[band]) + 1)
+
         def finish(kept, counts):
-            neighbour = min(kept + 1, 15)
-            if neighbour == kept:
+            if kept == 15:
                 outcomes.add(kept)
                 return
-            for there in (math.floor(exact[neighbour]), math.floor(exact[neighbour]) + 1):
-                if neighbour in counts:
-                    there = counts[neighbour]
-                if kept not in counts:
-                    # every bit rejected: band 0 is counted only now
-                    options = (math.floor(exact[0]), math.floor(exact[0]) + 1)
-                else:
-                    options = (counts[kept],)
-                for here in options:
-                    outcomes.add(neighbour if abs(there - 128) < abs(here - 128) else kept)
+            if kept == 0:
+                # every bit rejected: band 0 is counted now and set against band 1's count
+                pairs = [(counts[1], here) for here in options(0)]
+            else:
+                pairs = [(there, counts[kept]) for there in options(kept + 1)]
+            for there, here in pairs:
+                outcomes.add(kept + 1 if abs(there - 128) < abs(here - 128) else kept)
 
         def step(kept, bits, counts):
             if not bits:
                 finish(kept, counts)
                 return
             trial = kept | bits[0]
-            for count in (math.floor(exact[trial]), math.floor(exact[trial]) + 1):
+            for count in options(trial):
                 step(trial if count >= 128 else kept, bits[1:], {**counts, trial: count})
 
         step(0, (8, 4, 2, 1), {})
