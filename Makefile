@@ -5,7 +5,7 @@ CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop ring divider crossings test pytest signoff pending clean
+.PHONY: all loop cases ring divider crossings test pytest signoff pending clean
 
 all: test
 
@@ -23,6 +23,17 @@ loop:
 	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
 	@mkdir -p doc/runs && cp $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
 	@echo "make loop: phase error record in doc/runs/whole_$(CORNER)_n$(N).json"
+
+# The logic bench's blocks_$(CORNER).json, from a run with no row, as for make loop.
+CASES_OUT = build/signoff/cases_$(CORNER)
+CASES_JSON = $(CASES_OUT)/spec/cases/$(CORNER)/blocks.json
+
+cases:
+	@rm -f $(CASES_JSON)
+	@signoff sim $(CONFIG) cases --corner $(CORNER) --out $(CASES_OUT) || true
+	@test -f $(CASES_JSON) || { echo "make cases: the run left no $(CASES_JSON)"; exit 1; }
+	@cp $(CASES_JSON) tests/cases/blocks_$(CORNER).json
+	@echo "make cases: tests/cases/blocks_$(CORNER).json"
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

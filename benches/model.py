@@ -172,9 +172,10 @@ def read_blocks(path):
 
 # measurements
 
-def measure_blocks(where, ledger):
-    """Every block the model reads, measured at the corner."""
-    voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
+def measure_blocks(where, ledger, voltages=None):
+    """Every block the model reads, measured at the corner, the curves at voltages if given."""
+    if voltages is None:
+        voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
     curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))
