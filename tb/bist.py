@@ -85,7 +85,7 @@ def band_detail(harness):
 async def sequence(record):
     harness = record.harness
     await harness.reset()
-    record.now("reset released")
+    record.add("reset released", harness.released)
     started = harness.time
     if not await record.wait("search done", "seq_state", rows.ACQUIRE, band_detail):
         return

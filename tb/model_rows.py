@@ -54,7 +54,7 @@ async def enter_locked(harness):
 async def cold_start(harness, n):
     """Reset, N set, and a run up to lock; times are from the release of reset."""
     await harness.reset()
-    released = harness.time
+    released = harness.released
     await rows.set_divider(harness, n)
     await harness.run(until=released + COLD_LENGTH, stop=locked)
     await enter_locked(harness)

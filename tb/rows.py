@@ -36,13 +36,8 @@ def divider_setting(n):
 
 
 async def set_divider(harness, n):
-    """Write P and S for n and read them back.
-
-    The ref domain's registers leave reset two edges after rst_n rises, so a few
-    cycles are let pass first. Each accepted write restarts the sequencer.
-    """
+    """Write P and S for n and read them back; each accepted write restarts the sequencer."""
     p, s = divider_setting(n)
-    await harness.run(cycles=4)
     await harness.write(P_REGISTER, p)
     await harness.write(S_REGISTER, s)
     found = (await harness.read(P_REGISTER), await harness.read(S_REGISTER))
