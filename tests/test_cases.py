@@ -12,8 +12,8 @@ from model import search
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 CORNERS = ("tt", "ss", "ff")
-FLAT_FLOOR = ("at ff every band is nearly flat below 73.5 mV, and band 8 reads 0.33 MHz lower "
-              "there than at 0 V (doc/failures/cases-flat-floor.rst)")
+FLAT_FLOOR = ("at ff band 8 reads 0.33 MHz lower at 73.5 mV than at 0 V, where it is read straight "
+              "after a band change (doc/failures/cases-flat-floor.rst)")
 
 
 def read(corner):

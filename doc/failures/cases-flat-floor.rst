@@ -1,16 +1,21 @@
-Cases bench: the ff curves are flat at the bottom of the supply
-===============================================================
+Cases bench: band 8 falls at the bottom of the supply at ff
+===========================================================
 
 The cases bench (``make cases``, schematic, 2026-12-22) takes every band's curve at 11
-points from 0 V to vdd. At tt and ss every band rises over the whole range. At ff every band
-is nearly flat between 0 V and the first point at 73.5 mV, where it gains only 0.06 to
-3.0 MHz, and band 8 reads 0.33 MHz (50 ppm) lower at 73.5 mV (6.4208 GHz) than at 0 V.
-The control devices of the ring are below threshold there, so the curve's true slope is
-tiny, and the ring bench counts only four cycles a step, so a step of this size is not
-resolved.
+points from 0 V to vdd in one ring transient. At tt and ss every band rises over the whole
+range. At ff the bands are nearly flat between 0 V and the first point at 73.5 mV, and
+band 8 reads 0.33 MHz lower at 73.5 mV (6.4208 GHz) than at 0 V (6.4211 GHz).
 
-The test that every curve rises with vctrl is kept for ff as a listed miss. Nothing that
-reads the file needs a rising curve below the tuning window: the edge model interpolates
-the curve as it is, and at vctrl = 0 it gives the ring's floor of 4.53 GHz at ff. No fix
-has been made yet. Counting more cycles at the lowest points, or dropping the first point
-at ff, would be the way to make the test pass.
+The cause is the order of the ring transient, not the ring. The sweep runs up and down in
+turn, so every even band starts at 0 V straight after a band change, with only two periods
+to settle. A scratch run of the same steps at ff (band 7 at 0 V, then band 8 at 0, 73.5 mV,
+0 and 73.5 mV) read 6.4215, 6.4214, 6.4188 and 6.4207 GHz for band 8. Reached from 73.5 mV,
+the 0 V point is 2.7 MHz lower than straight after the band change, and the settled curve
+rises by about 2 MHz over the first step. The even bands all show the smaller gain over
+that step (0.06 to 2.0 MHz, against 1.5 to 3.0 MHz for the odd bands). Inside the tuning
+window the same error of a few MHz is hidden by a slope of several GHz/V.
+
+The test that every curve rises is kept for ff as a listed miss. Nothing that reads the
+file needs a rising curve below the tuning window, because the edge model interpolates the
+curve as it is. No fix has been made yet. A longer wait after a band change in the ring
+transient would remove the error, at some CPU in every bench that takes the curves.
