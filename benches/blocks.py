@@ -417,41 +417,14 @@ def hold_settle(where):
 
 # divider
 
-DIVIDER_INPUT = 8e9
+REFERENCE = 250e6
 DIVIDER_N = 32
 DIVIDER_EDGES = 3
 
 
-def divider_deck(where, source):
-    vdd = where.vdd
+def divider_deck(where, source, n=DIVIDER_N):
     rails = {0: "0", 1: "vdd"}
-    pins = " ".join(rails[bit] for bit in divider.word(DIVIDER_N))
-    return f"""{ngspice.includes(where, "prescaler", "counters")}
-vdd vdd 0 pwl(0 0 100p {vdd})
-
-* input behind 100 ohm, as from the ring
-vin source 0 {source}
-rin source ring_out 100
-xsplitter ring_out ck ckb vdd 0 splitter
-
-* input stage of the clock buffer, the other load on ck
-Nbuffer_p buffer_mid ck vdd vdd pmos_slvt l=20n nfin=4 $ as the buffer's first stage
-Nbuffer_n buffer_mid ck 0 0 nmos_slvt l=20n nfin=4 $ as the buffer's first stage
-Cbuffer buffer_mid 0 {{cwire}}
-
-xbias iref vbn vdd 0 bias
-Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
-Cpump iref 0 {{0.2p*cscale}}
-
-xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
-xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
-xcounters pre_ck {pins} mc fb vdd 0 counters
-
-* the phase detector's fb input stage
-Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=4 $ as the phase detector's fb input
-Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=6 $ as the phase detector's fb input
-Cpfd pfd_in 0 {{cwire}}
-"""
+    return divider.chain(where, source, " ".join(rails[bit] for bit in divider.word(n)))
 
 
 def last_before(edges, time):
@@ -461,8 +434,19 @@ def last_before(edges, time):
     return earlier[-1]
 
 
-def judge_divider(data, vdd, start, period):
-    """Delay of each fb rising edge from the ck edge that started it.
+def rise_time(time, value, low, high, near):
+    """10 to 90% rise time of the rising edge that crosses mid-swing at near."""
+    starts = measure.crossings(time, value, low + 0.1 * (high - low), "rise")
+    ends = measure.crossings(time, value, low + 0.9 * (high - low), "rise")
+    begin = last_before(starts, near)
+    after = ends[ends > near]
+    if len(after) == 0:
+        raise SimulationError("no end to the rising edge")
+    return float(after[0] - begin)
+
+
+def judge_divider(data, vdd, start, period, n=DIVIDER_N):
+    """Delay of each fb rising edge from the ck edge that started it, and fb's rise time.
 
     The edge is traced back stage by stage: the converter's clock edge before
     fb, the prescaler's output crossing before that, and ck's edge before that.
@@ -486,30 +470,32 @@ def judge_divider(data, vdd, start, period):
         stages.append((crossed - launched, clocked - crossed, edge - clocked))
     stages = np.array(stages)
     ratios = np.round(np.diff(feedback) / period)
-    if np.any(ratios != DIVIDER_N):
-        raise SimulationError(f"fb periods of {ratios} input periods, not {DIVIDER_N}")
+    if np.any(ratios != n):
+        raise SimulationError(f"fb periods of {ratios} input periods, not {n}")
     total = stages.sum(axis=1)
+    rises = [rise_time(time, data["v(fb)"], 0.0, vdd, edge) for edge in feedback]
     return dict(delay=float(np.mean(total)), spread=float(np.ptp(total)),
                 prescaler=float(np.mean(stages[:, 0])), converter=float(np.mean(stages[:, 1])),
-                counters=float(np.mean(stages[:, 2])), edges=len(total))
+                counters=float(np.mean(stages[:, 2])), rise=float(np.mean(rises)),
+                edges=len(total))
 
 
-def divider_delay(where):
-    """ck rising to fb rising through prescaler, converter and counters at N = 32."""
+def divider_delay(where, n=DIVIDER_N):
+    """ck rising to fb rising through prescaler, converter and counters at n times the reference."""
     before = child_cpu()
-    period = 1 / DIVIDER_INPUT
-    start = divider.FIRST_LOAD + DIVIDER_N * period
-    stop = start + (DIVIDER_EDGES + 0.5) * DIVIDER_N * period
+    period = 1 / (n * REFERENCE)
+    start = divider.FIRST_LOAD + n * period
+    stop = start + (DIVIDER_EDGES + 0.5) * n * period
     source, _ = divider.clock(period, where.vdd, stop)
-    data = ngspice.transient(where.folder, "blocks_divider", divider_deck(where, source),
+    data = ngspice.transient(where.folder, "blocks_divider", divider_deck(where, source, n),
                              divider.STEP, stop,
                              ["v(ck)", "v(pre_p)", "v(pre_n)", "v(pre_ck)", "v(fb)"],
                              maxstep=divider.STEP)
-    found = judge_divider(data, where.vdd, start, period)
+    found = judge_divider(data, where.vdd, start, period, n)
     return dict(delay_ps=1e12 * found["delay"], spread_ps=1e12 * found["spread"],
                 prescaler_ps=1e12 * found["prescaler"], converter_ps=1e12 * found["converter"],
-                counters_ps=1e12 * found["counters"], edges=found["edges"],
-                cpu_s=child_cpu() - before)
+                counters_ps=1e12 * found["counters"], rise_ps=1e12 * found["rise"],
+                edges=found["edges"], n=n, cpu_s=child_cpu() - before)
 
 
 # bias

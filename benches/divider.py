@@ -67,10 +67,12 @@ def clock(period, vdd, stop, held=()):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", ends
 
 
-def deck(where, source, period, states):
+def chain(where, source, pins):
+    """Splitter, prescaler, converter and counters from a clock behind 100 ohm, loaded as in gismon.
+
+    pins are the nets on the counters' p0..p3, s0, s1.
+    """
     vdd = where.vdd
-    # register outputs behind 1 kOhm
-    drives = "\n".join(f"r{pin} {pin}_level {pin} 1k" for pin in PINS)
     return f"""{ngspice.includes(where, "prescaler", "counters")}
 vdd vdd 0 pwl(0 0 100p {vdd})
 
@@ -85,20 +87,25 @@ Nbuffer_n buffer_mid ck 0 0 nmos_slvt l=20n nfin=4 $ as the buffer's first stage
 Cbuffer buffer_mid 0 {{cwire}}
 
 xbias iref vbn vdd 0 bias
-
-* the pump's reference input
 Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
 Cpump iref 0 {{0.2p*cscale}}
 
 xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
 xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
-xcounters pre_ck {" ".join(PINS)} mc fb vdd 0 counters
+xcounters pre_ck {pins} mc fb vdd 0 counters
 
-* input stage of the phase detector on fb
-Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=2 $ as the phase detector's fb input
-Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=3 $ as the phase detector's fb input
+* the phase detector's fb input stage
+Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=4 $ as the phase detector's fb input
+Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=6 $ as the phase detector's fb input
 Cpfd pfd_in 0 {{cwire}}
+"""
 
+
+def deck(where, source, period, states):
+    vdd = where.vdd
+    # register outputs behind 1 kOhm
+    drives = "\n".join(f"r{pin} {pin}_level {pin} 1k" for pin in PINS)
+    return chain(where, source, " ".join(PINS)) + f"""
 * P and S step on fb rising, twelve input periods later, between the counters' load and swallow windows
 vreset reset_level 0 pwl(0 {vdd} {BIAS_SETTLE:.6g} {vdd} {BIAS_SETTLE + 20e-12:.6g} 0)
 asense [fb reset_level] [fb_event reset_event] sense

@@ -277,92 +277,11 @@ def replot(folder, path):
 
 # divider delay
 
-DIVIDER_RUN = 12.5e-9   # two fb edges after the counters load from rest (6.8 and 10.8 ns at tt)
-DIVIDER_EDGE = 0.3      # input edges, a share of the period
-
-
-def latest_before(edges, time):
-    earlier = np.asarray(edges)[np.asarray(edges) < time]
-    if len(earlier) == 0:
-        raise ngspice.SimulationError(f"no edge before {time * 1e9:.3f} ns")
-    return float(earlier[-1])
-
-
-def chain_delay(output, stages):
-    """Time from the clock edge that caused output, found stage by stage back to the clock."""
-    time = output
-    for edges in stages:
-        time = latest_before(edges, time)
-    return output - time
-
-
-def rise_time(time, value, low, high, near):
-    """10 to 90% rise time of the rising edge that crosses mid-swing at near."""
-    starts = measure.crossings(time, value, low + 0.1 * (high - low), "rise")
-    ends = measure.crossings(time, value, low + 0.9 * (high - low), "rise")
-    begin = latest_before(starts, near)
-    after = ends[ends > near]
-    if len(after) == 0:
-        raise ngspice.SimulationError("no end to the rising edge")
-    return float(after[0] - begin)
-
-
-def divider_deck(where, n, source):
-    program, swallow = split(n)
-    rail = {0: "0", 1: "vdd"}
-    word = " ".join(rail[bit] for bit in bits(program, 4) + bits(swallow, 2))
-    return f"""{ngspice.includes(where, "prescaler", "counters")}
-vdd vdd 0 pwl(0 0 100p {where.vdd})
-
-* input behind 100 ohm, as from the ring
-vin source 0 {source}
-rin source ring_out 100
-xsplitter ring_out ck ckb vdd 0 splitter
-xbuffer ck buffer_out vdd 0 buffer
-Cbuffer_load buffer_out 0 12f
-
-xbias iref vbn vdd 0 bias
-Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
-Cpump iref 0 {{0.2p*cscale}}
-
-xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
-xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
-xcounters pre_ck {word} mc fb vdd 0 counters
-
-* phase detector's fb input stage
-Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=4 $ as the detector's input inverter
-Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=6 $ as the detector's input inverter
-Cpfd pfd_in 0 {{cwire}}
-"""
-
-
 def divider_delay(where, n):
-    """Delay from the ring's clock to fb and fb's rise time at n times the reference."""
-    period = 1 / (n * REFERENCE)
-    rise = DIVIDER_EDGE * period
-    points = [(0.0, 0.0)]
-    time = 0.0
-    while time + period <= DIVIDER_RUN:
-        points += [(time + rise, where.vdd), (time + period / 2, where.vdd),
-                   (time + period / 2 + rise, 0.0), (time + period, 0.0)]
-        time += period
-    source = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-    vectors = ["v(ck)", "v(ckb)", "v(pre_p)", "v(pre_n)", "v(pre_ck)", "v(fb)"]
-    data = ngspice.transient(where.folder, "loop_divider", divider_deck(where, n, source),
-                             1e-12, time, vectors)
-    stamp = data["time"]
-    half = where.vdd / 2
-    feedback = measure.crossings(stamp, data["v(fb)"], half, "rise")
-    if len(feedback) < 2:
-        raise ngspice.SimulationError(f"the divider gave {len(feedback)} fb edges in "
-                                      f"{DIVIDER_RUN * 1e9:.0f} ns")
-    last = feedback[-1]
-    converter = measure.crossings(stamp, data["v(pre_ck)"], half, "rise")
-    prescaler = measure.crossings(stamp, data["v(pre_p)"] - data["v(pre_n)"], 0.0, "both")
-    clock = measure.crossings(stamp, data["v(ck)"] - data["v(ckb)"], 0.0, "both")
-    delay = chain_delay(last, [converter, prescaler, clock])
-    edge = rise_time(stamp, data["v(fb)"], 0.0, where.vdd, last)
-    return delay, edge, ngspice.cpu_seconds(where.folder, "loop_divider")
+    """Delay from the ring's clock to fb and fb's rise time at n times the reference, in s."""
+    from benches import blocks
+    found = blocks.divider_delay(where, n)
+    return 1e-12 * found["delay_ps"], 1e-12 * found["rise_ps"], found["cpu_s"]
 
 
 # settling run
@@ -651,16 +570,24 @@ def transistor_run(where, n, setting, settled):
 
 # both runs
 
-def two_run(where, n=32, setting=None, figures=True):
-    """Settling run and transistor run at one corner; figures and the settling response."""
+def two_run(where, n=32, setting=None, figures=True, divider=None):
+    """Settling run and transistor run at one corner; figures and the settling response.
+
+    divider is (delay, rise) in s from a divider run at n that the caller has made already.
+    """
     if setting is None:
         setting = preset(where, n)
         print(f"# preset at {where.name}, N = {n}: {describe(where, setting)}", flush=True)
-    delay, rise, divider_cpu = divider_delay(where, n)
+    if divider is None:
+        delay, rise, divider_cpu = divider_delay(where, n)
+        source = f"{divider_cpu:.1f} s of CPU"
+    else:
+        (delay, rise), divider_cpu = divider, 0.0
+        source = "from the model bench's divider run"
     voltages, curve = window_points(where, setting["voltages"], setting["curve"])
     fit, residual = fit_curve(voltages, curve, setting["vctrl"])
     print(f"# divider run at {where.name}: delay {delay * 1e12:.1f} ps, fb rise {rise * 1e12:.1f} ps, "
-          f"{divider_cpu:.1f} s of CPU; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
+          f"{source}; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
     timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET)
 
     settled = settling_run(where, n, setting, timing)

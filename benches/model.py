@@ -172,8 +172,11 @@ def read_blocks(path):
 
 # measurements
 
-def measure_blocks(where, ledger, voltages=None):
-    """Every block the model reads, measured at the corner, the curves at voltages if given."""
+def measure_blocks(where, ledger, voltages=None, runs=None):
+    """Every block the model reads, measured at the corner, the curves at voltages if given.
+
+    runs, if given, gets the divider run's own result, for the loop's use.
+    """
     if voltages is None:
         voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
     curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
@@ -185,8 +188,10 @@ def measure_blocks(where, ledger, voltages=None):
         raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
     reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
                    "reset_ps", 1e-12, "reset_delay")
-    divider = picked(ledger.run("divider", piece("benches.blocks", "divider_delay"), where),
-                     "delay_ps", 1e-12, "divider_delay")
+    divider_run = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
+    divider = picked(divider_run, "delay_ps", 1e-12, "divider_delay")
+    if runs is not None:
+        runs["divider"] = divider_run
     hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
 
     # offsets at vdd/2, the middle of every band's lock range
@@ -324,7 +329,7 @@ def jitter_figures(where, ledger, blocks):
 
 # two-run loop
 
-def loop_figures(where, ledger, blocks, n, plot_path=None):
+def loop_figures(where, ledger, blocks, n, plot_path=None, divider_run=None):
     before = cpu_now()
     setting = preset(blocks, n, piece("model.search", "choose_band"))
     voltages = np.asarray(blocks["voltages"])
@@ -345,8 +350,13 @@ def loop_figures(where, ledger, blocks, n, plot_path=None):
           f"method, schematic; the model reads it", flush=True)
     ngspice.figure("offset_ps_lock", 1e12 * found["offset_s"])
 
+    # The model bench's divider run serves the settling run too when it was made at this N.
+    divider = None
+    if divider_run is not None and divider_run.get("n") == n:
+        divider = (picked(divider_run, "delay_ps", 1e-12, "divider_delay"),
+                   picked(divider_run, "rise_ps", 1e-12, "divider_delay"))
     result = ledger.run("two_run", piece("benches.loop", "two_run"), where, n, setting,
-                        figures=False)
+                        figures=False, divider=divider)
     runs = {"settling run (schematic detector, pump, filter and bias; behavioural oscillator "
             "and dividers)": ("phase_error_ps", "step_ps", "settling_cpu_s", "settling_points"),
             "transistor run (schematic, every block, ten cycles)":
@@ -423,12 +433,13 @@ def main():
     ledger = Ledger()
     failed = []
     try:
-        blocks = measure_blocks(where, ledger)
+        runs = {}
+        blocks = measure_blocks(where, ledger, runs=runs)
         save_blocks(blocks, where.folder / "blocks.json")
         print_blocks(blocks)
         if options.loop:
             n = int(os.environ.get("LOOP_N", "32"))
-            loop_figures(where, ledger, blocks, n, options.plot)
+            loop_figures(where, ledger, blocks, n, options.plot, runs.get("divider"))
         else:
             for part in (lambda: linear_figures(ledger, blocks),
                          lambda: jitter_figures(where, ledger, blocks)):

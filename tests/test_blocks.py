@@ -246,7 +246,29 @@ def test_divider_delay_by_stage():
     assert found["prescaler"] == pytest.approx(10 * PS, abs=0.1 * PS)
     assert found["converter"] == pytest.approx(20 * PS, abs=0.1 * PS)
     assert found["counters"] == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert found["rise"] == pytest.approx(8 * PS, abs=0.1 * PS)
     assert found["edges"] == 4
+
+
+def test_rise_time_of_a_ramp():
+    time = np.array([0.0, 1e-9, 1.05e-9, 2e-9])
+    value = np.array([0.0, 0.0, 0.7, 0.7])
+    assert blocks.rise_time(time, value, 0.0, 0.7, 1.025e-9) == pytest.approx(40e-12)
+
+
+def test_rise_time_without_an_end_fails():
+    time = np.array([0.0, 1e-9, 1.05e-9])
+    value = np.array([0.0, 0.0, 0.5])
+    with pytest.raises(SimulationError):
+        blocks.rise_time(time, value, 0.0, 0.7, 1.04e-9)
+
+
+def test_divider_at_another_ratio():
+    data, start = divider_case(n=24, period=1 / (24 * 250e6))
+    found = blocks.judge_divider(data, VDD, start, 1 / (24 * 250e6), 24)
+    assert found["delay"] == pytest.approx(60 * PS, abs=0.1 * PS)
+    with pytest.raises(SimulationError):
+        blocks.judge_divider(data, VDD, start, 1 / (24 * 250e6))
 
 
 def test_divider_with_the_wrong_ratio_fails():

@@ -161,28 +161,6 @@ def test_sign_without_an_offset_cannot_be_judged():
         loop.sign_check(TIME, TIME, 0.0, 40e-9, 0.0)
 
 
-# divider delay and fb edge
-
-def test_chain_delay_walks_back_stage_by_stage():
-    clock = np.arange(0, 2e-9, 62.5e-12)
-    prescaler = np.array([0.3e-9, 0.8e-9]) + 20e-12
-    converter = prescaler + 30e-12
-    # 25 ps counter, 30 ps converter, 7.5 ps prescaler after the clock edge at 812.5 ps
-    assert loop.chain_delay(converter[-1] + 25e-12, [converter, prescaler, clock]) == \
-        pytest.approx(62.5e-12)
-
-
-def test_chain_delay_refuses_a_stage_with_no_earlier_edge():
-    with pytest.raises(SimulationError):
-        loop.chain_delay(1e-9, [np.array([2e-9])])
-
-
-def test_rise_time_of_a_ramp():
-    time = np.array([0.0, 1e-9, 1.05e-9, 2e-9])
-    value = np.array([0.0, 0.0, 0.7, 0.7])
-    assert loop.rise_time(time, value, 0.0, 0.7, 1.025e-9) == pytest.approx(40e-12)
-
-
 # curve fit
 
 def test_fit_recovers_a_cubic_and_writes_it_for_a_source():

@@ -308,8 +308,8 @@ def test_the_loop_compares_the_model_started_from_the_settling_runs_first_error(
     times, errors = settling(count=30, step=-209e-12)
     asked = {}
 
-    def two_run(where, n, setting, figures=True):
-        asked["setting"] = setting
+    def two_run(where, n, setting, figures=True, divider=None):
+        asked.update(setting=setting, divider=divider)
         figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
                        fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
                        transistor_cpu_s=1.0, divider_cpu_s=1.0)
@@ -333,6 +333,7 @@ def test_the_loop_compares_the_model_started_from_the_settling_runs_first_error(
     monkeypatch.setattr(bench, "save_blocks", lambda blocks, path: None)
     bench.loop_figures(where, bench.Ledger(), blocks, 24)
 
+    assert asked["divider"] is None
     assert asked["step"] == pytest.approx(-209e-12)
     assert asked["cycles"] == 30
     assert asked["offset"] == pytest.approx(4.25e-12)
@@ -344,3 +345,56 @@ def test_the_loop_compares_the_model_started_from_the_settling_runs_first_error(
     assert lines.index("# transistor run (schematic, every block, ten cycles)") \
         < lines.index("fout_ghz = 8.001")
     assert (tmp_path / "step_response.json").exists()
+
+
+def divider_loop(monkeypatch, run, asked):
+    """Stand-ins for a loop at N = 30 or 32 on band 0, with run as the divider measurement."""
+    stand_ins = pieces()
+    times, errors = settling(count=30, step=-209e-12)
+
+    def two_run(where, n, setting, figures=True, divider=None):
+        asked["divider"] = divider
+        figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
+                       fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
+                       transistor_cpu_s=1.0, divider_cpu_s=0.0)
+        return dict(figures, response=dict(edges=times, errors=errors))
+
+    # band 0 spans 7.2 to 8.8 GHz
+    extra = {("benches.loop", "two_run"): two_run,
+             ("benches.ring", "curves"): lambda where, voltages: 1.5 * curves(),
+             ("benches.blocks", "divider_delay"): lambda where: run,
+             ("model.edge", "phase_step"):
+                 lambda blocks, n, band, code, vctrl, step, cycles: (times - times[0], errors),
+             ("model.search", "choose_band"): lambda middle, target: 0}
+    monkeypatch.setattr(bench, "piece",
+                        lambda module, name: extra.get((module, name)) or stand_ins(module, name))
+    monkeypatch.setattr(bench, "save_blocks", lambda blocks, path: None)
+
+
+@pytest.mark.parametrize("n, passed", [(32, True), (30, False)])
+def test_the_divider_run_serves_the_loop_only_at_its_own_n(tmp_path, monkeypatch, n, passed):
+    run = {"delay_ps": 50.4, "rise_ps": 9.1, "n": 32, "cpu_s": 90.0}
+    asked = {}
+    divider_loop(monkeypatch, run, asked)
+    where = corner(tmp_path)
+    runs = {}
+    blocks = bench.measure_blocks(where, bench.Ledger(), runs=runs)
+    assert runs["divider"] is run
+    assert blocks["divider_delay"] == pytest.approx(50.4e-12)
+    bench.loop_figures(where, bench.Ledger(), blocks, n, divider_run=runs["divider"])
+
+    if passed:
+        assert asked["divider"] == pytest.approx((50.4e-12, 9.1e-12))
+    else:
+        assert asked["divider"] is None
+
+
+def test_a_divider_run_without_a_rise_time_stops_the_loop(tmp_path, monkeypatch):
+    run = {"delay_ps": 50.4, "n": 32, "cpu_s": 90.0}
+    asked = {}
+    divider_loop(monkeypatch, run, asked)
+    where = corner(tmp_path)
+    blocks = bench.measure_blocks(where, bench.Ledger())
+    with pytest.raises(SimulationError, match="rise_ps"):
+        bench.loop_figures(where, bench.Ledger(), blocks, 32, divider_run=run)
+    assert "divider" not in asked
