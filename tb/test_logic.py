@@ -142,7 +142,7 @@ class Watch:
 
 
 class Never:
-    """Fails a case at the first rising edge where an output takes a value it must not."""
+    """Notes the first rising edge at which an output takes a value it must not."""
 
     def __init__(self, **forbidden):
         self.forbidden = forbidden
@@ -190,7 +190,7 @@ async def monitor_count(harness):
     return await harness.read(COUNT_LOW) | (await harness.read(COUNT_HIGH) & 0x7) << 8
 
 
-async def pause(dut):
+async def pause():
     """Space between harnesses in one case, so that the next starts writable with clocks low."""
     await Timer(10, units="ns")
 
@@ -272,7 +272,7 @@ async def search_n31_phases(dut):
         check_band(dut, measured, 31, watch)
         dut._log.info("N = 31, divider phase %.3f: band %d, locked %.3f us after reset",
                       phase, watch.tried[-1], (harness.time - released) * 1e6)
-        await pause(dut)
+        await pause()
 
 
 @case
@@ -285,7 +285,7 @@ async def search_ss_n26_n29(dut):
         check_band(dut, measured, n, watch)
         dut._log.info("ss, N = %d: band %d, locked %.3f us after reset", n, watch.tried[-1],
                       (harness.time - released) * 1e6)
-        await pause(dut)
+        await pause()
 
 
 @case
