@@ -34,15 +34,22 @@ def _checked(frequencies, target):
     return frequencies, target
 
 
-def choose_band(frequencies, target):
-    """Band the logic settles on for target (Hz), from the bands' frequencies at vdd/2."""
-    frequencies, target = _checked(frequencies, target)
+def choose_band(frequencies, target, reference=250e6, cycles=128):
+    """Band the logic settles on for target (Hz), from the bands' frequencies at vdd/2.
 
-    # binary steps, a bit kept when the trial is at least as fast as the target
+    The logic compares whole counts of fb edges over 128 reference cycles, not
+    frequencies, so two bands almost equally far from the target are told apart
+    as the counts fall. Each count is taken as the floor of the edges that fit;
+    the logic reads that or one more, depending on the divider's phase.
+    """
+    frequencies, target = _checked(frequencies, target)
+    divided = [counts(value * reference / target, reference, cycles) for value in frequencies]
+
+    # binary steps, a bit kept when the trial counts at least the target's count
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        if frequencies[trial] >= target:
+        if divided[trial] >= cycles:
             band = trial
 
     # slower neighbour, saturating at band 15
@@ -51,6 +58,6 @@ def choose_band(frequencies, target):
     # yet, so it is counted now and set against band 1's count from bit 1.
     neighbour = min(band + 1, BANDS - 1)
 
-    here = abs(frequencies[band] - target)
-    there = abs(frequencies[neighbour] - target)
+    here = abs(divided[band] - cycles)
+    there = abs(divided[neighbour] - cycles)
     return neighbour if there < here else band

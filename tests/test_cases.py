@@ -51,16 +51,18 @@ def test_curves_rise_in_every_band(corner):
 
 
 def test_band_at_32_is_the_nearest_at_half_supply():
-    # The loop bench picks the band from the curves at vdd/2 with choose_band(). On curves
-    # that fall band by band, that is the band nearest the target at vdd/2, and its own
-    # curve must reach the target inside the tuning window.
+    # The loop bench picks the band from the curves at vdd/2 with choose_band(), which counts
+    # as the logic does. On curves that fall band by band, that is the band whose count over
+    # 128 reference cycles is nearest 128 (the faster on a tie), and its own curve must reach
+    # the target inside the tuning window.
     checked = model_blocks.check(read("tt"))
     target = 32 * 250e6
     middle = [float(np.interp(checked.vdd / 2, checked.voltages, curve))
               for curve in checked.curves]
     assert np.all(np.diff(middle) < 0)
     chosen = search.choose_band(middle, target)
-    assert chosen == int(np.argmin(np.abs(np.asarray(middle) - target)))
+    counted = np.floor(128 * np.asarray(middle) / target)
+    assert chosen == int(np.argmin(np.abs(counted - 128)))
     window = checked.frequency(chosen, np.array([0.2, checked.vdd - 0.2]))
     assert window[0] < target < window[1]
 

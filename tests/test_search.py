@@ -45,10 +45,24 @@ def test_saturates_at_band_15():
 
 def test_uneven_steps_pick_by_distance_not_index():
     frequencies = [10e9 - 0.2e9 * band for band in range(16)]
-    frequencies[6] = 8.9e9   # big step after band 5 (9.0 GHz)
+    frequencies[6] = 8.6e9   # big step after band 5 (9.0 GHz)
     frequencies[7:] = [frequencies[6] - 0.2e9 * k for k in range(1, 10)]
-    assert choose_band(frequencies, 8.96e9) == 5
-    assert choose_band(frequencies, 8.94e9) == 6
+    # counts 132 and 126, then 129 and 123
+    assert choose_band(frequencies, 8.7e9) == 6
+    assert choose_band(frequencies, 8.9e9) == 5
+
+
+def test_near_tie_follows_the_counts():
+    # band 5 counts 128.86 and reads 128, band 6 counts 127.43 and reads 127, so band 5
+    # stays, although band 6 is nearer in frequency (0.04 GHz against 0.06 GHz)
+    frequencies = [10e9 - 0.2e9 * band for band in range(16)]
+    frequencies[6] = 8.9e9
+    frequencies[7:] = [frequencies[6] - 0.2e9 * k for k in range(1, 10)]
+    assert choose_band(frequencies, 8.94e9) == 5
+    # the tt case of the logic bench: 133.7 against 122.5 counts at N = 32
+    ladder = [9.5e9, 9.1e9, 8.7e9, 133.7 / 128 * 8e9, 122.5 / 128 * 8e9] + \
+        [7.5e9 - 0.3e9 * k for k in range(11)]
+    assert choose_band(ladder, 8e9) == 3
 
 
 @pytest.mark.parametrize("frequencies, target", [
