@@ -21,3 +21,6 @@ Every plot is a generated file, made from schematic runs.
    * - step_response_tt.png
      - phase error at each reference edge after the step, N = 32: the edge-by-edge model over the loop bench's settling run (schematic detector, pump, filter and bias, behavioural oscillator and dividers)
      - ``python3 benches/model.py --replot build/signoff/gismon.sim.loop/spec/loop/tt doc/plots/step_response_tt.png``, from the folder of the loop bench's tt run
+   * - model_step_tt_n20.png
+     - phase error at each reference edge after the 205 ps step, N = 20: the edge-by-edge model with the logic in ACQUIRE on the forced band (cocotb, Icarus) over the whole transistor run
+     - ``make model N=20 STEP=phase``, from ``doc/runs/whole_tt_n20.json`` and ``tests/cases/blocks_tt.json``
