@@ -83,9 +83,11 @@ async def flag_case(harness, edges, error, entered):
     """A steady error injected at the worst window phase, and the time to mon_flag."""
     if entered is None or not locked(harness):
         return missed(error)
-    # a window that starts at least a window from now leaves time to judge the phase
-    windows = int((harness.time - entered) / (WINDOW * PERIOD)) + 2
+    # the next window start that leaves a few cycles to judge the phase
+    windows = int((harness.time - entered) / (WINDOW * PERIOD)) + 1
     start = entered + windows * WINDOW * PERIOD
+    if start - harness.time < 8 * PERIOD:
+        start += WINDOW * PERIOD
     await harness.run(until=start - 4 * PERIOD)
     leads = edges.leads()
     phase = rows.injection_phase(error, leads)
