@@ -149,3 +149,52 @@ def test_no_top_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(cosim, "ROOT", tmp_path)
     with pytest.raises(cosim.CosimError):
         cosim.sources()
+
+
+# model bench figures from the logic runs
+
+def logic_runs(monitor_counts=(1024, 1025, 1024), flagged_window=False):
+    colds = {n: dict(n=n, lock=value, cold_lock=value, band=band, cpu=1.0)
+             for n, value, band in ((20, 4.70e-6, 10), (26, 4.77e-6, 6))}
+    cases = [dict(error=0.005, leads=True, phase=435, injected=30e-6, flag=36.45e-6,
+                  flag_delay=6.45e-6, lol=31.6e-6, left_locked=[]),
+             dict(error=-0.005, leads=True, phase=635, injected=60e-6, flag=65.65e-6,
+                  flag_delay=5.65e-6, lol=60.8e-6, left_locked=[])]
+    monitor = dict(cold=dict(n=32, lock=4.7e-6, cold_lock=4.68e-6, band=4),
+                   counts=list(monitor_counts), quiet=[True] * len(monitor_counts),
+                   flags=[40e-6] if flagged_window else [], flag_cases=cases, cpu=50.0)
+    colds[32] = monitor["cold"]
+    return lambda blocks_path, folder: (colds, monitor)
+
+
+def bench_figures(tmp_path, monkeypatch, capsys, runs):
+    from benches import model as bench
+    from benches.ngspice import Corner
+    monkeypatch.setattr(bench, "logic_runs", runs)
+    where = Corner(name="tt", process="tt", vdd=0.7, temp=25.0, header=tmp_path / "h.spice",
+                   netlist=tmp_path / "n.spice", folder=tmp_path, seed=None)
+    bench.logic_figures(where, bench.Ledger(), dict(hold=dict(settle_s=492e-9)))
+    printed = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed
+            if " = " in line and not line.startswith("#")}
+
+
+def test_bench_prints_the_logic_rows(tmp_path, monkeypatch, capsys):
+    figures = bench_figures(tmp_path, monkeypatch, capsys, logic_runs())
+    assert figures["cold_lock_us"] == pytest.approx(4.77)
+    assert figures["monitor_windows"] == 3
+    assert figures["monitor_false_flags"] == 0
+    assert figures["monitor_flag_us"] == pytest.approx(6.45)
+
+
+def test_bench_counts_false_flags(tmp_path, monkeypatch, capsys):
+    runs = logic_runs(monitor_counts=(1024, 1027, 1024), flagged_window=True)
+    figures = bench_figures(tmp_path, monkeypatch, capsys, runs)
+    assert figures["monitor_false_flags"] == 2
+
+
+def test_bench_fails_when_no_window_was_judged(tmp_path, monkeypatch, capsys):
+    from benches.ngspice import SimulationError
+    with pytest.raises(SimulationError):
+        bench_figures(tmp_path, monkeypatch, capsys, logic_runs(monitor_counts=()))
+    assert "monitor_windows = 0" in capsys.readouterr().out
