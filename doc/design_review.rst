@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone, by reading and hand calculation. Each finding below names its failing case, how severe it is, what changed in the plan, and the bench or run that covers it. Findings 10 to 12 come from a second reading of the plan against the specification, also without simulation. Where the covering part is not built yet, the finding stays on the pending list (signoff/pending) until it is.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone, by reading and hand calculation. Each finding below names its failing case, how severe it is, what changed in the plan, and the bench or run that covers it. Findings 10 to 12 come from a second reading of the plan against the specification, also without simulation. Every finding now has its covering bench or case.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - One 64-cycle count resolves 1.6%. At tt, N = 31, the search keeps the 7.14 GHz band for about a quarter of start phases, and that band cannot reach 7.75 GHz. At ss, N = 26 and 29 end on band 0, 9.4% away.
      - No lock at that channel and corner
      - Counts of 128 cycles (0.8%). A fifth step compares the kept band with its neighbour on the target's side. Acquisition retries one band over and fails only after both neighbours miss.
-     - Logic bench cases N = 31 (tt curves, start phase swept) and N = 26, 29 (ss curves), the calibration-impossible case, and cold_start at three corners. Not built yet.
+     - Logic bench cases ``search_n31_phases`` (tt blocks, eight divider phases), ``search_ss_n26_n29`` and ``calibration_impossible``, and the model bench's cold_start row at tt, ss and ff.
    * - 3
      - A count-based lock detector declares lock on a loop railed 1% low (63.4 counts in 64 reads 63 or 64), and loss of lock never fires while the monitor counts 10 off.
      - Wrong status, monitor_quiet fails
      - A cycle-slip counter: lock when the running reference less feedback count stays within 1 for 256 cycles, loss of lock when it moves by 2 from its value at lock.
-     - Logic bench cases with steady offsets of 1% and 0.3%. Not built yet.
+     - Logic bench cases ``offset_one_percent_after_lock``, ``offset_small_after_lock`` (0.3%) and ``offset_one_percent_from_acquire``.
    * - 4
      - With the reference gone, DN stays set, vctrl falls to vss within about 0.3 us, a fully starved ring stops, and the feedback-domain detector never counts its 16 cycles.
      - Loss of reference undetected
      - A minimum-current leg in each ring tail. Detection in the feedback domain forces hold and resets the PFD directly. The model's tuning curves are fitted down to vctrl = 0.
-     - Ring bench floor_ghz of at least 1 GHz at every corner (row ring_floor). The logic bench's loss-of-reference case is not built yet.
+     - Ring bench floor_ghz of at least 1 GHz at every corner (row ring_floor). Logic bench cases ``reference_loss_100ns`` and ``reference_loss_1us`` on blocks whose curves reach down to 0 V, so the model runs at the measured floor while vctrl falls.
    * - 5
      - The monitor's first 4.1 us window from reset holds the band search's counts (about 12 short), so it flags about 1 us after lock.
      - False flag while locked
      - The monitor's first window starts on entering locked.
-     - Model bench, cold start then 64 locked windows at every corner (monitor_quiet, monitor_windows). Not built yet.
+     - Model bench, cold start then 64 locked windows at tt, ss and ff (monitor_quiet, monitor_windows).
    * - 6
      - At 4.5 kOhm, 30 pF, 1.2 pF, 64 uA and N = 32 the closed-loop bandwidth with the PFD's sampling delay is 8.6 MHz, not 7.5, and 12 MHz is reached at 5.3 GHz/V.
      - bandwidth_high fails at ss
@@ -61,17 +61,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The loop is locked and the reference stops. The feedback domain forces hold after 16 cycles and the output moves up to about 5%, but the lock detector counts in the stopped reference domain, so lock stays high and lol low, and the lor flag reaches the status register only when the reference returns. Nothing says what releases hold and the PFD reset afterwards.
      - The serializer is told that a bad clock is good
      - The lor pin is driven, and the lock pin forced low, directly from the feedback-domain detector. When reference edges return, hold and the PFD reset are released and the sequencer restarts at the band search.
-     - Logic bench loss-of-reference case (lock low and lor high during the outage, restart afterwards). Not built yet.
+     - Logic bench cases ``reference_loss_100ns`` and ``reference_loss_1us`` (lock low and lor high on every edge from detection, restart and a fresh lock afterwards).
    * - 11
      - At ss with N = 32, band 0 at vdd/2 runs near 7.6 GHz, so trials 8, 4, 2 and 1 are all rejected and band 0 itself is never counted. The fifth step then compares band 1 with a count that does not exist and can keep band 1, which needs vctrl outside the pump's compliance.
      - Lock outside the tuning window, spur and bandwidth off
      - When every bit is rejected, the fifth step counts band 0 and compares it with band 1's count. Neighbour steps saturate at bands 0 and 15.
-     - Logic bench case N = 32 on ss curves (band 0 kept). Not built yet.
+     - Logic bench case ``search_every_bit_rejected``. The ring as built puts 8 GHz at ss in band 1, so the case scales the ss curves by 0.92 to reach it, and checks that band 0 is counted in the fifth step, kept and locked.
    * - 12
      - A 0.5% error trips loss of lock after about 400 reference cycles (1.6 us), before the monitor's 1024-cycle window ends. If the sequencer restarts the search on loss of lock, the monitor's window is lost and the error is never flagged, and a window that spans the relock can flag while locked.
      - monitor_detect or monitor_quiet fails
      - Loss of lock is a report only: the sequencer stays in locked and the monitor keeps counting. Any restart aborts the window, and each entry to locked begins a new one.
-     - Model bench monitor_detect with loss-of-lock detection active, and a logic bench case of a restart mid-window. Not built yet.
+     - Model bench monitor_detect at tt, ss and ff with loss-of-lock detection active, and the logic bench case ``restart_mid_window``.
 
 Review of the changes after the first loop
 ------------------------------------------
@@ -111,4 +111,4 @@ The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a cor
      - At tt with N = 32 and the loop locked, the reference stops. After 16 fb cycles the feedback domain forces hold, lor high and lock low, while the reference domain stays frozen in locked. When the reference returns, the feedback domain sees it within 4 to 12 ns and drops its force, but the reference domain acts on its sticky flag only at about its third edge, so lock can read high for up to a reference cycle with the output 4% off, and a monitor window that ends then counts the outage and flags beside lock.
      - Wrong status, as in finding 10
      - The loss-of-reference condition clears the reference domain's lock flag, lock detector and monitor window asynchronously, with a release synchronised to ref_clk. The feedback domain releases hold, the detector reset and its force on lock only after an acknowledgement from the reference domain has crossed back.
-     - Logic bench loss-of-reference cases (to be named when the bench lands).
+     - Logic bench cases ``reference_loss_100ns``, ``reference_loss_1us`` (the return swept over four phases of a reference period) and ``reference_loss_at_window_end``, checking on every rising edge of both clocks that lock stays low until a fresh 256-cycle lock.
