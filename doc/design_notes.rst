@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes follow the loop from its first transistor lock to the model, the two-run loop of CI, the noise estimate and the spur bench. Every figure names the run that made it. "Schematic" means the hand-written netlists with ``{cwire}`` on every net, and "model" means the Python loop model in ``model/`` fed by block runs at the same corner. No block is drawn on ASAP7. The results of the CI run are in the README.
+These notes follow the loop from its first transistor lock to the model, the two-run loop of CI, the noise estimate, the spur bench and the control logic closed around the model. Every figure names the run that made it. "Schematic" means the hand-written netlists with ``{cwire}`` on every net, and "model" means the Python loop model in ``model/`` fed by block runs at the same corner. No block is drawn on ASAP7. The results of the CI run are in the README.
 
 Loop parameters
 ---------------
@@ -200,7 +200,63 @@ Detector clear input and hold
 
 The detector has a ``clear`` input for the loss-of-reference detector. The last stage of the reset delay is a NOR with ``clear``, so while ``clear`` is high the reset holds both arms, and so both states, cleared. When ``clear`` falls the detector is idle, and an input that is already high must fall before its next edge counts. In normal operation the reset loop is unchanged within 0.4 ps: both states set to both cleared takes 38.4 ps at tt, 50.2 ps at ss and 30.8 ps at ff (``blocks.reset_delay``, schematic), still above the planned 25 to 40 ps at ss.
 
-The pump's hold brings vctrl, with the filter attached, within 5 mV of vdd/2 in 492 ns at tt, 668 ns at ss and 440 ns at ff, through about 0.9 to 1.4 kOhm (``blocks.hold_settle``, schematic). We keep the hold as it is and set the logic's bias wait from the ss figure, 668 ns or 167 reference cycles, in place of the 64 cycles first planned. The model's cold start will use the measured figure.
+The pump's hold brings vctrl, with the filter attached, within 5 mV of vdd/2 in 492 ns at tt, 668 ns at ss and 440 ns at ff, through about 0.9 to 1.4 kOhm (``blocks.hold_settle``, schematic). We keep the hold as it is, and the logic's settle wait is 192 reference cycles (768 ns), which covers the ss figure of 668 ns with 15% to spare, in place of the 64 cycles first planned. The model's hold is the measured Thevenin source, so the cold starts below include the settling.
+
+Control logic
+-------------
+
+The logic is in ``rtl/`` and doc/logic.rst describes it. The reference side holds the sequencer, the cycle-slip lock detector, the monitor and the registers. The fb side holds a 12-bit Gray edge counter and the loss-of-reference detector. Only Gray counts, single-bit levels and reset synchronisers cross, so the lock flag and the monitor window are cleared the moment the fb side calls the reference lost, and the fb side lets go only after the reference domain has acknowledged on a real edge (finding 17). A generic Yosys synthesis (``tb/synth.py``) gives 1816 cells and no latch, and the Icarus reset test (``tb/reset.py``) leaves no output bit unknown. After reset the band is 8, the first trial, because band 0 would run the ring above the 10 GHz the divider is held to while the loss-of-reference detector already counts fb edges.
+
+The logic bench (``tb/logic.py``, bench ``logic``) runs the synthesis, the reset test and 18 cocotb cases in Icarus, with ``gismon_logic`` closed around the edge-by-edge model by ``tb/closed_loop.py``. The harness drives ref_clk and fb_clk from the model's edges, with simulator time equal to model time to 1 fs, and after every rising edge it applies the logic's band, code, P, S, hold and clear to the model. Two injections on the model, ``set_open`` and ``set_error``, let a steady frequency error stand against a loop that would otherwise remove it. The cases read blocks measured at tt and ss with each band's curve from 0 V to vdd (``make cases``, tests/cases/blocks_*.json), so that with the reference lost the model runs down to the ring's floor. doc/design_review.rst names the case that covers each review finding.
+
+Every cold start in the bench locked 4.68 to 4.70 us after reset. A stopped reference raised lor 83 to 87 ns after the stop, the release came 9 to 11 ns after the return, and the loop relocked 4.69 us after it. At +1% lol rose after 0.81 us and the window counted 1034. The planted ``band_search_reversed`` fault, applied to a copy, fails 13 of the 18 cases (development runs, 2026-12-22).
+
+The band search compares whole counts, so the benches' preset band now comes from the same counts (doc/failures/search-count-rule.rst). At tt with N = 32 the logic keeps band 3 at 0.287 V, where the frequency distance had picked band 4 at 0.412 V. The logic may read one count more, depending on the divider's phase, and either band locks.
+
+Under a steady error below about 0.78% the slip detector qualifies lock again between two slips, because the 256-cycle window fits between them, so lock and lol alternate (a 0.3% offset raised lock three times, and a 0.5% error in ``make bist`` gave lol at 14.54 us, lock at 15.56 us and lol again at 16.14 us). The sticky lol bit and the monitor still report the error, which is what the rule asks for. We left the detector as specified.
+
+Logic around the model
+----------------------
+
+The model bench closes the real logic around the model at every corner, on the blocks it has just measured. Each cold start begins from vctrl = 0 with a reset, and P and S are written at once, so the time to lock includes the 768 ns settle wait, the five search counts and the 256-cycle qualification. The N = 32 run then goes on for 64 monitor windows, and the count registers are read eight cycles after each window's end. For monitor_flag_us the loop is opened and the oscillator runs 0.5% off its curve, so the pump cannot remove the error. The error goes in at the latest window phase whose rest still gains fewer than three counts, so the flag has to wait for the whole next window. That phase depends on whether fb leads or lags the reference in lock, so +0.5% goes in 435 cycles into a window and -0.5% 635 cycles in when fb leads (tt and ff), and the other way round at ss.
+
+``make bist`` runs the logic around the model on the test-input blocks and prints each event. At tt (2026-12-22):
+
+.. code-block:: text
+
+   # make bist at tt, N = 32: the logic (Icarus) around the model on tests/cases/blocks_tt.json
+        0.016 us  reset released
+        3.672 us  search done  (band 3)
+        4.700 us  lock
+        4.704 us  LOCKED
+        8.800 us  window 1 end  (count 1024)
+       12.896 us  window 2 end  (count 1024)
+       12.928 us  error injected  (+0.5%, loop opened)
+       14.536 us  lol
+       16.992 us  mon_flag
+       16.992 us  error removed
+       17.160 us  relock after the error  (held a whole window)
+       21.256 us  reference stopped  (for 1.0 us)
+       21.339 us  lor
+       22.256 us  reference back
+       22.269 us  lor released
+       26.950 us  relock after the outage  (band 3)
+   # 26.9 us simulated, 4.4 s of CPU in the simulator
+   make bist: every event came
+
+``make model N=20 STEP=phase`` resets the logic, forces the whole run's band, and once the logic is in ACQUIRE it restarts the model at the whole run's preset vctrl with its 205 ps step. At tt it follows the whole transistor run of ``make loop CORNER=tt N=20`` (2026-12-22, 2701 s of CPU, locked with 3.42 ps) within 5.4 ps, 2.6% of the step, over 90 edges (doc/plots/model_step_tt_n20.png):
+
+.. code-block:: text
+
+   # make model at tt, N = 20, 2026-12-22: the model on tests/cases/blocks_tt.json with the logic (Icarus) in ACQUIRE on forced band 10 and code 5, against the whole transistor run (schematic) of 2026-12-22
+   # blocks: band 10 at the record's vctrl 0.3795 V runs 5.0002 GHz on the test inputs, +0.003% off 5.000 GHz
+   step_ps = -205.071
+   largest_difference_ps = 5.401
+   largest_difference_pct = 2.63
+   edges_compared = 90
+   # worst edge 104.0 ns after the step; 0.3 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
+
+Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
 
 Crossing corners
 ----------------
