@@ -3,8 +3,10 @@
 import argparse
 import importlib
 import json
+import multiprocessing
 import os
 import pathlib
+import queue
 import resource
 import sys
 import time
@@ -68,6 +70,49 @@ class Ledger:
 
     def total(self):
         return cpu_now() - self.start
+
+
+def _child(queue, function, args):
+    try:
+        queue.put(("done", function(*args)))
+    except Exception as error:  # noqa: BLE001
+        queue.put(("error", f"{type(error).__name__}: {error}"))
+
+
+class Background:
+    """One measurement in a child process, so that its runs overlap the main process's.
+
+    The child's CPU, with its ngspice runs, reaches this process's total only when
+    the child is joined, so the ledger charges it then and the runs measured in the
+    meantime keep their own figures.
+    """
+
+    def __init__(self, function, *args):
+        context = multiprocessing.get_context("fork")
+        self.queue = context.Queue()
+        self.process = context.Process(target=_child, args=(self.queue, function, args))
+        self.process.start()
+
+    def result(self, ledger, name):
+        begin = cpu_now()
+        outcome = None
+        try:
+            while outcome is None:
+                try:
+                    outcome = self.queue.get(timeout=1)
+                except queue.Empty:
+                    if not self.process.is_alive() and self.queue.empty():
+                        break
+        finally:
+            self.process.join()
+            ledger.cpu[name] = ledger.cpu.get(name, 0.0) + cpu_now() - begin
+        if outcome is None:
+            raise ngspice.SimulationError(f"{name}: the child process ended with code "
+                                          f"{self.process.exitcode} and no result")
+        status, value = outcome
+        if status != "done":
+            raise ngspice.SimulationError(f"{name}: {value}")
+        return value
 
 
 # blocks dict
@@ -179,7 +224,9 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     """
     if voltages is None:
         voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
-    curves = ledger.run("ring", piece("benches.ring", "curves"), where, voltages)
+    # The ring transient is the longest run and needs nothing from the others, so it runs
+    # beside them.
+    ring = Background(piece("benches.ring", "curves"), where, voltages)
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))
     # pump currents inside the compliance window, the pump's own default
@@ -200,6 +247,7 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     for code in used:
         found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
         offsets[code] = found["offset_s"]
+    curves = ring.result(ledger, "ring")
     return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
 
 
@@ -348,13 +396,17 @@ def logic_runs(blocks_path, folder):
     return colds, monitor
 
 
-def logic_figures(where, ledger, blocks):
+def logic_figures(where, ledger, blocks, background=None):
+    """Cold start and monitor rows, from the runs that background holds if it is given."""
     try:
         rows = importlib.import_module("tb.rows")
     except ModuleNotFoundError as error:
         raise MissingPiece(f"tb.rows is needed ({error})") from None
-    colds, monitor = ledger.run("logic", logic_runs, where.folder / "blocks.json",
-                                where.folder / "sim")
+    if background is None:
+        colds, monitor = ledger.run("logic", logic_runs, where.folder / "blocks.json",
+                                    where.folder / "sim")
+    else:
+        colds, monitor = background.result(ledger, "logic")
     for n, case in sorted(colds.items()):
         locked = "never locked" if case["lock"] is None else f"{1e6 * case['cold_lock']:.2f} us"
         where_run = "the monitor run" if n == 32 else f"{case['cpu']:.1f} s of CPU"
@@ -511,9 +563,11 @@ def main():
             n = int(os.environ.get("LOOP_N", "32"))
             loop_figures(where, ledger, blocks, n, options.plot, runs.get("divider"))
         else:
+            # the logic's runs in Icarus overlap the noise runs in ngspice
+            logic = Background(logic_runs, where.folder / "blocks.json", where.folder / "sim")
             for part in (lambda: linear_figures(ledger, blocks),
                          lambda: jitter_figures(where, ledger, blocks),
-                         lambda: logic_figures(where, ledger, blocks)):
+                         lambda: logic_figures(where, ledger, blocks, logic)):
                 try:
                     part()
                 except Exception as error:  # noqa: BLE001

@@ -80,8 +80,15 @@ def spiceinit(folder):
     osdi = pathlib.Path(kit) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.exists():
         raise SimulationError(f"{osdi} is missing")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi {osdi}\n")
+    # Two runs can share a folder at once, so the file is replaced whole and only when it
+    # differs, to avoid an ngspice reading it half written.
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=12\nosdi {osdi}\n"
+    target = folder / ".spiceinit"
+    if target.exists() and target.read_text() == text:
+        return
+    staged = folder / f".spiceinit.{os.getpid()}"
+    staged.write_text(text)
+    os.replace(staged, target)
 
 
 def transient(folder, name, body, step, stop, vectors, start=0.0, maxstep=None,

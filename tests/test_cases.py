@@ -119,17 +119,17 @@ def test_measure_blocks_takes_the_curves_at_the_given_voltages(tmp_path, monkeyp
     from tests.test_model_bench import corner, pieces
 
     stand_ins = pieces()
-    asked = {}
 
+    # The ring runs in a child process, so the voltages it was asked for are read back
+    # from the curves it returns.
     def ring_curves(where, voltages):
-        asked["voltages"] = np.asarray(voltages)
-        return 4e9 * 1.015 ** np.arange(16)[:, None] + 4e9 * asked["voltages"][None, :]
+        return 4e9 * 1.015 ** np.arange(16)[:, None] + 4e9 * np.asarray(voltages)[None, :]
 
     monkeypatch.setattr(model, "piece", lambda module, name: ring_curves
                         if (module, name) == ("benches.ring", "curves") else stand_ins(module, name))
     points = cases.voltages(0.665)
     blocks = model.measure_blocks(corner(tmp_path), model.Ledger(), points)
-    assert asked["voltages"] == pytest.approx(points)
     assert blocks["voltages"] == pytest.approx(points.tolist())
     assert np.shape(blocks["curves"]) == (16, 11)
+    assert blocks["curves"][2] == pytest.approx((4e9 * 1.015 ** 2 + 4e9 * points).tolist())
     assert blocks["curves"][2][0] == pytest.approx(4e9 * 1.015 ** 2)

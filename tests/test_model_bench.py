@@ -398,3 +398,34 @@ def test_a_divider_run_without_a_rise_time_stops_the_loop(tmp_path, monkeypatch)
     with pytest.raises(SimulationError, match="rise_ps"):
         bench.loop_figures(where, bench.Ledger(), blocks, 32, divider_run=run)
     assert "divider" not in asked
+
+
+# measurements in a child process
+
+def _square(value):
+    return value * value
+
+
+def _fails(value):
+    raise ValueError(f"no square of {value}")
+
+
+def _dies(value):
+    import os
+    os._exit(3)
+
+
+def test_background_returns_the_child_result_and_charges_its_cpu():
+    ledger = bench.Ledger()
+    assert bench.Background(_square, 7).result(ledger, "square") == 49
+    assert "square" in ledger.cpu and ledger.cpu["square"] >= 0
+
+
+def test_background_raises_the_child_error():
+    with pytest.raises(SimulationError, match="no square of 3"):
+        bench.Background(_fails, 3).result(bench.Ledger(), "square")
+
+
+def test_background_fails_when_the_child_dies_without_a_result():
+    with pytest.raises(SimulationError, match="code 3"):
+        bench.Background(_dies, 3).result(bench.Ledger(), "square")
