@@ -224,9 +224,11 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     """
     if voltages is None:
         voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
-    # The ring transient is the longest run and needs nothing from the others, so it runs
-    # beside them.
-    ring = Background(piece("benches.ring", "curves"), where, voltages)
+    # The ring transients are the longest runs and need nothing from the others, so the
+    # fast and the slow half of the bands each run beside them.
+    curves_of = piece("benches.ring", "curves")
+    halves = [Background(curves_of, where, voltages, f"ring_curves_{which}", bands)
+              for which, bands in (("fast", range(BANDS // 2)), ("slow", range(BANDS // 2, BANDS)))]
     table = [int(code) for code in piece("model.pump_table", "codes")()]
     used = sorted(set(table))
     # pump currents inside the compliance window, the pump's own default
@@ -247,7 +249,7 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     for code in used:
         found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
         offsets[code] = found["offset_s"]
-    curves = ring.result(ledger, "ring")
+    curves = np.vstack([np.asarray(half.result(ledger, "ring")) for half in halves])
     return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
 
 

@@ -197,17 +197,23 @@ def cpu_now():
     return usage.ru_utime + usage.ru_stime
 
 
-def curves(where, voltages, name="ring_curves"):
-    """Output frequency in Hz of every band at every vctrl, shape (bands, voltages), one transient."""
+def curves(where, voltages, name="ring_curves", bands=None):
+    """Output frequency in Hz of each band (every band by default) at every vctrl, one transient.
+
+    The table has a row for each band asked for, in order, and a column for each voltage.
+    """
     voltages = [float(value) for value in voltages]
     if not voltages or len(set(voltages)) < len(voltages):
         raise ngspice.SimulationError(f"vctrl points {voltages} are empty or repeated")
-    plan = order(range(BANDS), voltages)
+    bands = list(range(BANDS)) if bands is None else [int(band) for band in bands]
+    if not bands or len(set(bands)) < len(bands) or not all(0 <= band < BANDS for band in bands):
+        raise ngspice.SimulationError(f"bands {bands} are empty, repeated or out of range")
+    plan = order(bands, voltages)
     before = cpu_now()
     result = simulate(where, plan, name)
-    table = np.zeros((BANDS, len(voltages)))
+    table = np.zeros((len(bands), len(voltages)))
     for (band, vctrl), frequency in zip(plan, result["frequency"]):
-        table[band, voltages.index(vctrl)] = frequency
+        table[bands.index(band), voltages.index(vctrl)] = frequency
     print(f"# ring curves: {len(plan)} steps in one transient, {result['points']} time points, "
           f"{cpu_now() - before:.1f} s of CPU", flush=True)
     return table

@@ -122,8 +122,8 @@ def test_measure_blocks_takes_the_curves_at_the_given_voltages(tmp_path, monkeyp
 
     # The ring runs in a child process, so the voltages it was asked for are read back
     # from the curves it returns.
-    def ring_curves(where, voltages):
-        return 4e9 * 1.015 ** np.arange(16)[:, None] + 4e9 * np.asarray(voltages)[None, :]
+    def ring_curves(where, voltages, name="ring_curves", bands=range(16)):
+        return 4e9 * 1.015 ** np.asarray(list(bands))[:, None] + 4e9 * np.asarray(voltages)[None, :]
 
     monkeypatch.setattr(model, "piece", lambda module, name: ring_curves
                         if (module, name) == ("benches.ring", "curves") else stand_ins(module, name))

@@ -42,7 +42,8 @@ def pump(codes):
 def pieces(missing=None):
     """Stand-ins for every measurement, each returning a known value."""
     functions = {
-        ("benches.ring", "curves"): lambda where, voltages: curves(),
+        ("benches.ring", "curves"): lambda where, voltages, name="ring_curves", bands=range(16):
+            curves()[list(bands)],
         ("model.pump_table", "codes"): lambda: TABLE,
         ("benches.blocks", "pump_currents"): lambda where, codes: pump(codes),
         ("benches.blocks", "reset_delay"): lambda where: {"reset_ps": 31.0},
@@ -361,7 +362,8 @@ def divider_loop(monkeypatch, run, asked):
 
     # band 0 spans 7.2 to 8.8 GHz
     extra = {("benches.loop", "two_run"): two_run,
-             ("benches.ring", "curves"): lambda where, voltages: 1.5 * curves(),
+             ("benches.ring", "curves"): lambda where, voltages, name="ring_curves", bands=range(16):
+                 1.5 * curves()[list(bands)],
              ("benches.blocks", "divider_delay"): lambda where: run,
              ("model.edge", "phase_step"):
                  lambda blocks, n, band, code, vctrl, step, cycles: (times - times[0], errors),

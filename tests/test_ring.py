@@ -144,3 +144,10 @@ def test_single_band_deck_holds_its_band_and_vctrl(tmp_path):
     assert "vband1 band1 0 pwl(0 0)" in text
     assert "vband2 band2 0 pwl(0 0.7)" in text
     assert "xprescaler clkp clkn mc" in text
+
+
+@pytest.mark.parametrize("bands", [[], [3, 3], [16], [-1]])
+def test_curves_refuse_a_garbled_band_list(bands):
+    from benches import ring
+    with pytest.raises(ring.ngspice.SimulationError, match="bands"):
+        ring.curves(None, [0.2, 0.35], bands=bands)
