@@ -329,3 +329,5 @@ CPU time
 The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and the whole run after the detector gained ``clear`` took 3296, 3168 and 2985 s at tt, ss and ff (``make loop``, sharing the machine with other runs). CI now takes the two-run form, and one run of ``.ci/run`` in a clean clone took 1899 s of wall time and about 131 CPU-minutes, the faults included (README, with each bench's CPU). The wall time is over the 30 minutes aimed at. Against the plan's budget of 126 CPU-minutes, the ring curves are the largest overrun: one transient through every band costs 160 to 330 s a corner, and the model bench, the loop bench and the pump fault's reruns each pay it again. The settling run costs 142 to 269 s a corner, four to seven times less than the behavioural trial at a 1 ps step, and the ten transistor cycles about 190 s. The loop bench also measures the divider's delay twice, once for the model and once for the settling run's fb source (about 100 s a corner), which is the first thing to trim.
 
 The ngspice "Transient analysis time" in a log can read higher than the process's CPU when the machine is loaded, so the benches take CPU from the resource use of their ngspice runs.
+
+With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next run (commit fde5e43) took 25.9 minutes of wall time and 130 CPU-minutes, with every figure as before (README).

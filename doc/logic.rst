@@ -46,7 +46,7 @@ For example, at N = 32 with the tt table in ``model/pump_table.csv`` a count is 
      - 122
      - band 3 stays (5 from 128 against 6)
 
-The search takes 720 cycles (2.9 us) with the fifth step. A count may read one lower, depending on the start phase.
+The search takes 720 cycles (2.9 us) with the fifth step. A count may read one more than the whole part shown, depending on the divider's phase, so a band near a tie (bands 3 and 4 here) can go either way, and both reach 8 GHz inside the tuning window.
 
 ACQUIRE drops ``hold`` and ``clear`` and restarts the lock detector. If lock is not declared within 500 reference cycles (2 us), the sequencer looks at how the slip count (reference edges less fb edges) moved during the attempt. A growing slip count means fb is slow, so the next faster band (band - 1) is tried, and otherwise band + 1. If that attempt misses too, the found band's other neighbour is tried, and then the sequencer gives up in FAIL with ``cal_fail`` high and the pump held again. A neighbour outside 0 to 15 counts as a miss. With ``force_band`` set, the search is skipped, ACQUIRE starts on the band register's value, and a miss goes straight to FAIL.
 
@@ -297,3 +297,6 @@ The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice
    * - Directed start-up, retries, loss of reference, 1% error and register writes on a toy oscillator
      - ``python3 -m pytest -q tests/test_sequence.py``
      - 10 cases pass
+   * - The logic closed around the edge-by-edge model, 18 cases (bench ``logic``)
+     - ``python3 tb/logic.py build/logic``
+     - 0 failures in 18 cases

@@ -1,18 +1,18 @@
 # Gismon
 
-Gismon is an integer-N charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. Band calibration and a frequency monitor are planned in the control logic, which is not built yet. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner.
+Gismon is an integer-N charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. The control logic in `rtl/` (SystemVerilog) finds the band at start-up by counting fb edges, detects lock, loss of lock and loss of reference, holds the registers and runs the frequency monitor, and its bench closes it around the loop model. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner.
 
 ```
 ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─► splitter ─CK/CKB─┬─► buffer ─► clkout (serializer)
         ▲            ▲ code                        ▲ band                  │
         │ fb         │                             │                       ▼
         └── counters (P, S, TSPC) ◄── CML→CMOS ◄── prescaler ÷3/4 (CML) ◄──┘  mc from the swallow counter
-   bias ─► pump, prescaler tails       logic (planned) ─► band, code, P, S, hold, status
+   bias ─► pump, prescaler tails       logic (rtl/) ─► band, code, P, S, hold, clear, status
 ```
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit 4096802, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit fde5e43, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -25,49 +25,64 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | divider (ratios_correct, 8.8 GHz) | 13 at ss | | 13 | | divider bench, schematic |
 | divider_fast (10 GHz), own row | 13 at ff | | | 13 | divider bench, schematic |
 | headroom_mv, printed | | | 40.5 | 61.6 | divider bench, schematic |
-| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.3 | −84.2 | −84.0 | spur bench, schematic with mismatch, loop open |
+| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −83.1 | −84.2 | −84.0 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
-| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.61 | 8.18 | 6.68 | model bench, model |
-| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.98 | 9.47 | 7.20 | model bench, model |
+| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 8.18 | 6.68 | model bench, model |
+| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.99 | 9.47 | 7.20 | model bench, model |
 | phase_margin (phase_margin_deg) | at least 55° | 61.7 | 62.0 | 60.9 | model bench, model |
-| jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.68 | 1.96 | 1.31 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
-| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.95 | 3.78 | 0.55 | loop bench, settling run |
-| step_size (step_ps) | at least 200 ps | 209.1 | 207.6 | 208.7 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 0.64 | 1.93 | 1.31 | loop bench, model against the settling run |
-| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0006 | 8.0023 | 7.9998 | loop bench, transistor run |
-| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.37 | 2.27 | 4.61 | loop bench, transistor run |
+| jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.67 | 1.96 | 1.31 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
+| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 3.83 | 3.78 | 0.55 | loop bench, settling run |
+| step_size (step_ps) | at least 200 ps | 209.3 | 207.6 | 208.7 | loop bench, settling run |
+| agreement (step_error_pct) | at most 20% | 2.56 | 1.93 | 1.31 | loop bench, model against the settling run |
+| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0012 | 8.0023 | 7.9998 | loop bench, transistor run |
+| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 | 2.27 | 4.61 | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | loop_sign (sign_ok), own row | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | hold_settle_ns, printed | | 492 | 668 | 440 | model bench, schematic |
 | offset_ps_max (static offset of the table's codes), printed | | 0.64 | 0.95 | 0.99 | model bench, schematic, loop open |
-| cold start, monitor, logic, reset, flow | see the limits file | pending | pending | pending | not built yet |
+| cold_start (cold_lock_us, worst of N = 20, 26, 32) | at most 10 µs | 4.70 | 4.70 | 4.70 | model bench, model with the logic (Icarus) |
+| monitor_detect (monitor_flag_us, ±0.5%) | at most 9 µs | 6.45 | 6.45 | 6.45 | model bench, model with the logic |
+| monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
+| monitor_windows | at least 64 | 64 | 64 | 64 | model bench, model with the logic |
+| logic_bench (failures) | 0 | 0 | | | logic bench, RTL in Icarus around the model |
+| logic_cases (cases) | at least 8 | 18 | | | logic bench |
+| reset (unknown_outputs) | 0 | 0 | | | logic bench, Icarus reset test |
+| logic_latches (latches), own row | 0 | 0 | | | logic bench, generic Yosys synthesis |
+| setup_slack, hold_slack, routing | see the limits file | pending | | | the logic's flow is not built yet |
 
-Both planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row, and `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.78, 4.02 and 3.39 MHz at tt, ss and ff).
+The three planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.76, 4.02 and 3.39 MHz at tt, ss and ff), and `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 13 of the 18 cases.
 
-`make loop CORNER=... N=32`, the whole synthesizer on transistors for 360 ns after the step, was run at each corner on 2026-12-22 (schematic): 3.19, 1.09 and 0.53 ps of phase error over the last ten cycles at tt, ss and ff, 0.17, 0.17 and 0.22 ps of deterministic jitter (a noiseless run, not random jitter), and 4.81, 3.40 and 6.27 mA of supply current (3.37, 2.26 and 4.61 mW). doc/design_notes.rst has the details.
+The band search compares whole counts over 128 reference cycles, and the benches now choose their preset band by the same counts (doc/failures/search-count-rule.rst). At tt with N = 32 that is band 3 at 0.287 V, where the earlier runs below used band 4 at 0.412 V.
+
+`make loop CORNER=... N=32`, the whole synthesizer on transistors for 360 ns after the step, was run at each corner on 2026-12-22 (schematic, before the band rule above, so on band 4 at tt): 3.19, 1.09 and 0.53 ps of phase error over the last ten cycles at tt, ss and ff, 0.17, 0.17 and 0.22 ps of deterministic jitter (a noiseless run, not random jitter), and 4.81, 3.40 and 6.27 mA of supply current (3.37, 2.26 and 4.61 mW). `make loop CORNER=tt N=20` (2026-12-22, band 10) locked with 3.42 ps, 0.22 ps of deterministic jitter, 5.0002 GHz and 3.26 mW in 2701 s of CPU, and its phase-error record (doc/runs/whole_tt_n20.json) is what `make model` compares with. doc/design_notes.rst has the details.
 
 ### CPU time
 
-Each bench prints its own CPU time (the CPU of its ngspice runs, from their resource use). The whole `.ci/run` took 1899 s of wall time (31.7 minutes) on this 8-core machine in the run above, over the 30 minutes aimed at, and about 131 CPU-minutes in all, the faults included (150 allowed). signoff runs the benches side by side and the faults after them, so the wall time is set by the slowest loop bench (ff, 1012 s) and then the pump fault's model runs.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice and Icarus runs). The whole `.ci/run` took 1552 s of wall time (25.9 minutes) on this 8-core machine in the run above, and 130 CPU-minutes in all, the faults included (150 allowed). signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults after every bench, sharing the eight slots among them, so the pump fault ran its three model benches two at a time. The model and loop benches therefore run the ring curves as two transients (the fast and the slow bands) beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's runs beside the noise runs, each in a child process with one ngspice thread. That leaves the CPU as it was and cut the model bench at ff from about 600 s to 270 s of wall time. The run before that change (commit 84ae828, same day, same figures) took 39.2 minutes and 139 CPU-minutes.
 
 | Bench | tt | ss | ff | Plan, a corner |
 |---|---|---|---|---|
-| ring | 222 s | 167 s | 338 s | 180 s |
-| divider | | 371 s | 352 s | 300 s |
-| spur (20 seeds) | 276 s | 251 s | 343 s | 300 s |
-| model | 447 s | 392 s | 541 s | 360 s |
-| loop (settling run, transistor run) | 765 s (142, 180) | 709 s (145, 174) | 1012 s (269, 206) | 480 s |
-| fault pump_mirror_half (model bench) | 410 s | 362 s | 534 s | |
-| fault modulus_inverted (divider bench) | | 340 s | | |
+| ring | 197 s | 151 s | 294 s | 180 s |
+| divider | | 351 s | 342 s | 300 s |
+| spur (20 seeds) | 250 s | 212 s | 309 s | 300 s |
+| model (of which the logic's runs) | 466 s (52) | 436 s (72) | 561 s (48) | 360 s |
+| loop (settling run, transistor run) | 699 s (127, 190) | 648 s (125, 192) | 943 s (287, 184) | 480 s |
+| logic (synthesis, reset test, 18 cases) | 50 s | | | 180 s |
+| fault pump_mirror_half (model bench) | 457 s | 407 s | 611 s | |
+| fault modulus_inverted (divider bench) | | 358 s | | |
+| fault band_search_reversed (logic bench) | 26 s | | | |
 
-The ring curves (one transient through every band, 160 to 340 s) are the largest share of the model and loop benches, and the loop bench measures the divider's delay twice (about 100 s a corner). Those are the first things to trim, and with them the wall time.
+The ring curves (160 to 300 s a corner) are still the largest share of the model and loop benches, and the pump fault pays them again at every corner.
 
 ## Set-up
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints. The model uses numpy alone, so scipy is not installed.
+The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints. The model uses numpy alone, so scipy is not installed.
 
 ```
 make loop CORNER=ss N=32    # the whole synthesizer on transistors at one corner, about 50 minutes of CPU
+make model N=20 STEP=phase  # the model with the logic over the whole run's phase step (CORNER, default tt)
+make bist                   # the logic around the model: cold start, monitor, loss of reference
+make cases CORNER=tt        # the logic bench's measured blocks, curves from 0 V to vdd
 make crossings              # each block's shortest bench at the crossing corners, outside CI
 make test                   # pytest, then signoff run on every configuration in signoff/
 ```
@@ -97,6 +112,8 @@ whole_cpu_s = 3296.36
 | blocks/ | one SPICE subcircuit a block; gismon.spice connects them |
 | benches/ | bench scripts that signoff runs at each corner, and the ngspice runner |
 | model/ | measurements, the loop model (linear, edge by edge, noise), the band search, the pump table and the mismatch writer |
+| rtl/ | the control logic in SystemVerilog, with the pump table's package generated from model/pump_table.csv |
+| tb/ | the logic's bench: cocotb cases and the harness that closes the logic around the model, the Icarus reset test, the synthesis check, and the runs behind the model bench's logic rows, make bist and make model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with cases/ and fixtures/ for their inputs, and faults/ for planted bugs |
-| doc/ | design review, design notes, noise estimate, failure notes, logic rules and plots |
+| doc/ | design review, design notes, the logic's description, noise estimate, failure notes, whole-run records (runs/) and plots |
