@@ -220,7 +220,7 @@ Logic around the model
 
 The model bench closes the real logic around the model at every corner, on the blocks it has just measured. Each cold start begins from vctrl = 0 with a reset, and P and S are written at once, so the time to lock includes the 768 ns settle wait, the five search counts and the 256-cycle qualification. The N = 32 run then goes on for 64 monitor windows, and the count registers are read eight cycles after each window's end. For monitor_flag_us the loop is opened and the oscillator runs 0.5% off its curve, so the pump cannot remove the error. The error goes in at the latest window phase whose rest still gains fewer than three counts, so the flag has to wait for the whole next window. That phase depends on whether fb leads or lags the reference in lock, so +0.5% goes in 435 cycles into a window and -0.5% 635 cycles in when fb leads (tt and ff), and the other way round at ss.
 
-``make bist`` runs the logic around the model on the test-input blocks and prints each event. At tt (2026-12-22):
+``make bist`` runs the logic around the model on the test-input blocks and prints each event. This is its output at tt in the clean clone of the CI run (commit fde5e43, 2026-12-22), after ``.ci/run``'s installs, in 5.6 s of wall time:
 
 .. code-block:: text
 
@@ -244,7 +244,7 @@ The model bench closes the real logic around the model at every corner, on the b
    # 26.9 us simulated, 4.4 s of CPU in the simulator
    make bist: every event came
 
-``make model N=20 STEP=phase`` resets the logic, forces the whole run's band, and once the logic is in ACQUIRE it restarts the model at the whole run's preset vctrl with its 205 ps step. At tt it follows the whole transistor run of ``make loop CORNER=tt N=20`` (2026-12-22, 2701 s of CPU, locked with 3.42 ps) within 5.4 ps, 2.6% of the step, over 90 edges (doc/plots/model_step_tt_n20.png):
+``make model N=20 STEP=phase`` resets the logic, forces the whole run's band, and once the logic is in ACQUIRE it restarts the model at the whole run's preset vctrl with its 205 ps step. At tt it follows the whole transistor run of ``make loop CORNER=tt N=20`` (2026-12-22, 2701 s of CPU, locked with 3.42 ps) within 5.4 ps, 2.6% of the step, over 90 edges (doc/plots/model_step_tt_n20.png). The same clone printed:
 
 .. code-block:: text
 
