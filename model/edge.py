@@ -393,6 +393,36 @@ class Loop:
             edges.append(edge)
 
 
+def start_count(blocks, n, band, code, vctrl, step, reference=250e6):
+    """Divider count at time zero for a phase step of step from lock at vctrl.
+
+    With that count a model built at vctrl, its first reference edge one period
+    less step in, gives its first feedback edge exactly one period in, so the
+    first compared edge carries the step.
+    """
+    blocks = check(blocks)
+    period = 1 / reference
+    if not (math.isfinite(step) and abs(step) < period / 2):
+        raise ModelError(f"step {step!r} must be within half a reference period")
+    frequency = float(blocks.frequency(_whole(band, "band", 0, 15), vctrl))
+    counted = n - frequency * (period - blocks.divider_delay)
+    for _ in range(10):
+        if not 0 <= counted < n:
+            raise ModelError("the divider delay does not fit in the first feedback cycle")
+        loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
+                    first_reference=period - step)
+        edge = loop.next_edge()
+        while edge[1] != "fb":
+            edge = loop.next_edge()
+        late = edge[0] - period
+        # A lagging step starts its up pulse before the divider's count is
+        # done, which pulls the first feedback edge in, so the count is trimmed.
+        if abs(late) < TOLERANCE:
+            return counted
+        counted += late * frequency
+    raise ModelError("the first feedback edge could not be placed")
+
+
 def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6):
     """Reference edge times and phase errors after a phase step from lock at vctrl.
 
@@ -402,31 +432,11 @@ def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6):
     """
     blocks = check(blocks)
     period = 1 / reference
-    if not (math.isfinite(step) and abs(step) < period / 2):
-        raise ModelError(f"step {step!r} must be within half a reference period")
     cycles = _whole(cycles, "cycles", 1, 1 << 20)
-
-    # first feedback edge one period in, with the count set to reach it at vctrl
-    first = period
-    frequency = float(blocks.frequency(_whole(band, "band", 0, 15), vctrl))
-    counted = n - frequency * (first - blocks.divider_delay)
-    for _ in range(10):
-        if not 0 <= counted < n:
-            raise ModelError("the divider delay does not fit in the first feedback cycle")
-        loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                    first_reference=first - step)
-        edges = [loop.next_edge()]
-        while edges[-1][1] != "fb":
-            edges.append(loop.next_edge())
-        late = edges[-1][0] - first
-        # A lagging step starts its up pulse before the divider's count is
-        # done, which pulls the first feedback edge in, so the count is trimmed.
-        if abs(late) < TOLERANCE:
-            break
-        counted += late * frequency
-    else:
-        raise ModelError("the first feedback edge could not be placed")
-    edges += loop.run(first - step + (cycles - 0.5) * period)
+    counted = start_count(blocks, n, band, code, vctrl, step, reference)
+    loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
+                first_reference=period - step)
+    edges = loop.run(period - step + (cycles - 0.5) * period)
     reference_edges = [time for time, kind in edges if kind == "ref"]
     feedback_edges = [time for time, kind in edges if kind == "fb"]
     return measure.phase_errors(reference_edges, feedback_edges)

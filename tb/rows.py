@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 
 from model import measure
-from model.edge import Loop, ModelError
+from model.edge import Loop, start_count
 from model.blocks import check
 
 REFERENCE = 250e6
@@ -177,22 +177,9 @@ def stepped_loop(blocks, n, band, code, vctrl, step, reference=REFERENCE):
     period = 1 / reference
     if not (math.isfinite(step) and abs(step) < period / 2):
         raise RowError(f"step {step!r} must be within half a reference period")
-    frequency = float(blocks.frequency(band, vctrl))
-    counted = n - frequency * (period - blocks.divider_delay)
-    for _ in range(10):
-        if not 0 <= counted < n:
-            raise RowError("the divider delay does not fit in the first feedback cycle")
-        trial = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                     first_reference=period - step)
-        edge = trial.next_edge()
-        while edge[1] != "fb":
-            edge = trial.next_edge()
-        late = edge[0] - period
-        if abs(late) < 1e-16:
-            return Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                        first_reference=period - step)
-        counted += late * frequency
-    raise ModelError("the first feedback edge could not be placed")
+    counted = start_count(blocks, n, band, code, vctrl, step, reference)
+    return Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
+                first_reference=period - step)
 
 
 def overlay(model, whole, step):
