@@ -330,4 +330,4 @@ The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and t
 
 The ngspice "Transient analysis time" in a log can read higher than the process's CPU when the machine is loaded, so the benches take CPU from the resource use of their ngspice runs.
 
-With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next run (commit fde5e43) took 25.9 minutes of wall time and 130 CPU-minutes, with every figure as before (README).
+With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).

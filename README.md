@@ -12,7 +12,7 @@ ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─►
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit fde5e43, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit a1a6386, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -58,19 +58,19 @@ The band search compares whole counts over 128 reference cycles, and the benches
 
 ### CPU time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice and Icarus runs). The whole `.ci/run` took 1552 s of wall time (25.9 minutes) on this 8-core machine in the run above, and 130 CPU-minutes in all, the faults included (150 allowed). signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults after every bench, sharing the eight slots among them, so the pump fault ran its three model benches two at a time. The model and loop benches therefore run the ring curves as two transients (the fast and the slow bands) beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's runs beside the noise runs, each in a child process with one ngspice thread. That leaves the CPU as it was and cut the model bench at ff from about 600 s to 270 s of wall time. The run before that change (commit 84ae828, same day, same figures) took 39.2 minutes and 139 CPU-minutes.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice and Icarus runs). The whole `.ci/run` took 1628 s of wall time (27.1 minutes) on this 8-core machine in the run above, and 140 CPU-minutes in all, the faults included (150 allowed). signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults after every bench, sharing the eight slots among them, so the pump fault ran its three model benches two at a time. The model and loop benches therefore run the ring curves as two transients (the fast and the slow bands) beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's runs beside the noise runs, each in a child process with one ngspice thread. That leaves the CPU as it was and cut the model bench at ff from about 600 s to 270 s of wall time. The run before that change (commit 84ae828, same day, the same figures within 0.02%) took 39.2 minutes and 139 CPU-minutes, and the first run with it (commit fde5e43) 25.9 minutes and 130 CPU-minutes, so the CPU of a whole run moves by several percent from run to run.
 
 | Bench | tt | ss | ff | Plan, a corner |
 |---|---|---|---|---|
-| ring | 197 s | 151 s | 294 s | 180 s |
-| divider | | 351 s | 342 s | 300 s |
-| spur (20 seeds) | 250 s | 212 s | 309 s | 300 s |
-| model (of which the logic's runs) | 466 s (52) | 436 s (72) | 561 s (48) | 360 s |
-| loop (settling run, transistor run) | 699 s (127, 190) | 648 s (125, 192) | 943 s (287, 184) | 480 s |
-| logic (synthesis, reset test, 18 cases) | 50 s | | | 180 s |
-| fault pump_mirror_half (model bench) | 457 s | 407 s | 611 s | |
-| fault modulus_inverted (divider bench) | | 358 s | | |
-| fault band_search_reversed (logic bench) | 26 s | | | |
+| ring | 220 s | 168 s | 318 s | 180 s |
+| divider | | 380 s | 370 s | 300 s |
+| spur (20 seeds) | 285 s | 242 s | 349 s | 300 s |
+| model (of which the logic's runs) | 506 s (58) | 481 s (81) | 610 s (53) | 360 s |
+| loop (settling run, transistor run) | 779 s (137, 220) | 721 s (140, 211) | 1002 s (292, 205) | 480 s |
+| logic (synthesis, reset test, 18 cases) | 49 s | | | 180 s |
+| fault pump_mirror_half (model bench) | 471 s | 416 s | 613 s | |
+| fault modulus_inverted (divider bench) | | 356 s | | |
+| fault band_search_reversed (logic bench) | 30 s | | | |
 
 The ring curves (160 to 300 s a corner) are still the largest share of the model and loop benches, and the pump fault pays them again at every corner.
 
