@@ -446,8 +446,8 @@ def logic_figures(where, ledger, blocks, background=None):
               f"sequencer {state}", flush=True)
     error, value, _ = rows.flag_figure(monitor["flag_cases"])
     print(f"# monitor_flag_us is the worst of +0.5% and -0.5%, at {100 * error:+.1f}%; each "
-          f"injected at the latest window phase that leaves its own window unflagged, so the "
-          f"flag waits a whole further window", flush=True)
+          f"injected at the latest window phase that leaves its own window unflagged, and "
+          f"each run checked to flag only at the end of the next window", flush=True)
     ngspice.figure("monitor_flag_us", value)
 
 

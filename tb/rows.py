@@ -248,6 +248,13 @@ def flag_figure(cases):
     for case in cases:
         if "flag_delay" not in case:
             raise RowError(f"the {case.get('error')} case was not injected: {case.get('note')}")
+        # The phase is worked out from the counts, so the run must show that the
+        # injection's own window ended unflagged, or the delay is not the worst.
+        if case.get("flag") is not None and "window_start" in case:
+            own_end = float(case["window_start"]) + WINDOW * PERIOD
+            if float(case["flag"]) < own_end + WINDOW * PERIOD / 2:
+                raise RowError(f"the {case['error']:+} case flagged at the end of its own window, "
+                               f"so its injection phase was not the worst")
         delays[float(case["error"])] = float(case["flag_delay"])
     error, value = worst(delays)
     found = [case for case in cases if float(case["error"]) == error][0]

@@ -144,6 +144,19 @@ def test_flag_figure_takes_the_slower_sign_in_either_order():
         rows.flag_figure([dict(error=0.005, note="not injected")])
 
 
+def test_flag_figure_refuses_a_flag_in_the_injection_window():
+    start = 10e-6
+    late = dict(error=0.005, window_start=start, flag=start + 2 * 1024 * 4e-9 + 8e-9,
+                flag_delay=6.5e-6)
+    early = dict(error=-0.005, window_start=start, flag=start + 1024 * 4e-9 + 8e-9,
+                 flag_delay=2.4e-6)
+    assert rows.flag_figure([late])[1] == pytest.approx(6.5)
+    with pytest.raises(RowError, match="own window"):
+        rows.flag_figure([late, early])
+    with pytest.raises(RowError, match="own window"):
+        rows.flag_figure([early, late])
+
+
 # injection phase
 
 @pytest.mark.parametrize("error, leads, phase", [
