@@ -2,11 +2,12 @@
 CORNER ?= tt
 N ?= 32
 STEP ?= phase
+SEEDS ?= 8
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases ring divider crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases ring divider divider-mismatch crossings bist model test pytest signoff pending clean
 
 all: test
 
@@ -41,6 +42,19 @@ ring:
 
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+# The divider bench with seeded mismatch, outside CI, as for make loop. The record goes to doc/runs.
+MISMATCH_OUT = build/signoff/divider_mismatch_$(CORNER)
+MISMATCH_LOG = $(MISMATCH_OUT)/spec/divider_mismatch/$(CORNER)/command.log
+
+divider-mismatch:
+	@rm -f $(MISMATCH_LOG)
+	@DIVIDER_SEEDS=$(SEEDS) signoff sim $(CONFIG) divider_mismatch --corner $(CORNER) --out $(MISMATCH_OUT) || true
+	@test -f $(MISMATCH_LOG) || { echo "make divider-mismatch: signoff sim left no $(MISMATCH_LOG)"; exit 1; }
+	@grep -E '^(# |[a-z0-9_]+ = )' $(MISMATCH_LOG) || true
+	@grep -q '^# divider mismatch: all' $(MISMATCH_LOG) || { echo "make divider-mismatch: a seed did not run, see $(MISMATCH_LOG)"; exit 1; }
+	@mkdir -p doc/runs && cp $(dir $(MISMATCH_LOG))divider_mismatch.json doc/runs/divider_mismatch_$(CORNER).json
+	@echo "make divider-mismatch: record in doc/runs/divider_mismatch_$(CORNER).json"
 
 # the logic around the model on tests/cases/blocks_$(CORNER).json, outside CI
 bist:

@@ -28,9 +28,9 @@ def word(n):
     return [(program >> bit) & 1 for bit in range(4)] + [(swallow >> bit) & 1 for bit in range(2)]
 
 
-def sequence():
+def sequence(measured=MEASURED):
     """One word for each feedback period; the first N gets a spare period after start-up."""
-    return [20] * (MEASURED + 1) + [n for n in range(21, 33) for _ in range(MEASURED)]
+    return [20] * (measured + 1) + [n for n in range(21, 33) for _ in range(measured)]
 
 
 def state_file(folder, name, steps):
@@ -101,11 +101,12 @@ Cpfd pfd_in 0 {{cwire}}
 """
 
 
-def deck(where, source, period, states):
+def deck(where, source, period, states, swap=None):
+    """The bench deck, rewritten by swap when one is given."""
     vdd = where.vdd
     # register outputs behind 1 kOhm
     drives = "\n".join(f"r{pin} {pin}_level {pin} 1k" for pin in PINS)
-    return chain(where, source, " ".join(PINS)) + f"""
+    text = chain(where, source, " ".join(PINS)) + f"""
 * P and S step on fb rising, twelve input periods later, between the counters' load and swallow windows
 vreset reset_level 0 pwl(0 {vdd} {BIAS_SETTLE:.6g} {vdd} {BIAS_SETTLE + 20e-12:.6g} 0)
 asense [fb reset_level] [fb_event reset_event] sense
@@ -116,17 +117,24 @@ adrive [{" ".join(pin + "_event" for pin in PINS)}] [{" ".join(pin + "_level" fo
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 {drives}
 """
+    return swap(text) if swap else text
 
 
-def count(where, frequency):
-    """How many N divide exactly right over MEASURED feedback periods each."""
+def count(where, frequency, measured=MEASURED, swap=None):
+    """How many N divide exactly right over the last measured feedback periods each."""
+    return correct_ratios(divisions(where, frequency, measured, swap), measured)
+
+
+def divisions(where, frequency, measured=MEASURED, swap=None):
+    """The ratios of the last measured feedback periods of each N."""
     period = 1 / frequency
-    length = FIRST_LOAD + (sum(sequence()) + 8) * period
+    steps = sequence(measured)
+    length = FIRST_LOAD + (sum(steps) + 8) * period
     source, (stop,) = clock(period, where.vdd, length)
-    states = state_file(where.folder, "divider", sequence())
+    states = state_file(where.folder, "divider", steps)
     vectors = ["v(source)", "v(fb)"] + [f"v({pin})" for pin in PINS]
-    data = ngspice.transient(where.folder, "divider", deck(where, source, period, states), STEP,
-                             stop, vectors, maxstep=STEP)
+    data = ngspice.transient(where.folder, "divider", deck(where, source, period, states, swap),
+                             STEP, stop, vectors, maxstep=STEP)
     time = data["time"]
     inputs = measure.crossings(time, data["v(source)"], where.vdd / 2, "rise")
     feedback = measure.crossings(time, data["v(fb)"], where.vdd / 2, "rise")
@@ -141,11 +149,15 @@ def count(where, frequency):
             n = 3 * program + int(bits[4]) + 2 * int(bits[5])
             if n in found:
                 found[n].append(int(ratio))
+    return {n: ratios[-measured:] for n, ratios in found.items()}
+
+
+def correct_ratios(found, measured):
+    """Prints each N's ratios and counts the N whose measured periods all divide by N."""
     correct = 0
-    for n, ratios in found.items():
-        kept = ratios[-MEASURED:]
+    for n, kept in found.items():
         print(f"N {n}: {' '.join(str(r) for r in kept) or 'no feedback period'}", flush=True)
-        correct += int(len(kept) == MEASURED and all(r == n for r in kept))
+        correct += int(len(kept) == measured and all(r == n for r in kept))
     return correct
 
 
@@ -176,7 +188,7 @@ def steering_devices():
     return devices
 
 
-def headroom(where, frequency):
+def headroom(where, frequency, swap=None):
     """Least Vds - Vdsat in mV over the conducting steering devices with the clock held.
 
     With S = 0 the modulus branch always steers into the Q2 pair, and three slow clock cycles
@@ -193,8 +205,8 @@ def headroom(where, frequency):
     for device, drain, node in devices:
         vectors += [f"{device}[ids]", f"{device}[vdssat]", drain] + ([node] if node else [])
     vectors = list(dict.fromkeys(vectors))
-    data = ngspice.transient(where.folder, "headroom", deck(where, source, period, states), STEP,
-                             stop, vectors, start=running - period, maxstep=STEP)
+    data = ngspice.transient(where.folder, "headroom", deck(where, source, period, states, swap),
+                             STEP, stop, vectors, start=running - period, maxstep=STEP)
     margins = []
     for end in ends[1:]:
         at = np.searchsorted(data["time"], end - 5e-12)

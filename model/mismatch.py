@@ -127,16 +127,45 @@ def apply(text, instances, seed, vt_sigma):
     gets a copy of its own, so every physical FinFET gets its own draw. Returns
     the copies as netlist text and the subcircuit name each deck instance must use.
     """
+    copies, names, _ = drawn(text, instances, seed, vt_sigma)
+    return copies, names
+
+
+def drawn(text, instances, seed, vt_sigma):
+    """apply(), with the fin count and offset of every FinFET by its hierarchical path.
+
+    Paths read as xprescaler.xm2.nsp. An instance that holds no FinFET raises,
+    since its copy would carry no mismatch at all.
+    """
     library = subcircuits(text)
     written = []
     names = {}
+    devices = {}
     for instance, block in instances.items():
+        before = len(devices)
         names[instance] = _copy(library, block.lower(), instance.lower(), seed, vt_sigma,
-                                written, depth=0)
-    return "\n".join(written) + "\n", names
+                                written, 0, devices)
+        if len(devices) == before:
+            raise MismatchError(f"{instance} ({block}) holds no FinFET")
+    return "\n".join(written) + "\n", names, devices
 
 
-def _copy(library, block, path, seed, vt_sigma, written, depth):
+def pair_offsets(devices, pairs):
+    """Threshold offset of each pair, first device less second, keyed by the pair's path.
+
+    pairs lists (path, first, second), for example ("xprescaler.xm1", "nsp", "nsn").
+    """
+    found = {}
+    for path, first, second in pairs:
+        names = [f"{path}.{device}".lower() for device in (first, second)]
+        missing = [name for name in names if name not in devices]
+        if missing:
+            raise MismatchError(f"no draw for {', '.join(missing)}")
+        found[f"{path}.{first}/{second}".lower()] = devices[names[0]][1] - devices[names[1]][1]
+    return found
+
+
+def _copy(library, block, path, seed, vt_sigma, written, depth, devices):
     if block not in library:
         raise MismatchError(f"subcircuit {block} is not in the netlist")
     if depth > 20:
@@ -151,6 +180,7 @@ def _copy(library, block, path, seed, vt_sigma, written, depth):
             nfin = fins(line)
             device = line.split()[0].lower()
             offset = draw(seed, f"{path}.{device}", vt_sigma, nfin)
+            devices[f"{path}.{device}"] = (nfin, offset)
             code, comment = _split_comment(line)
             lines.append(f"{code.rstrip()} delvtrand={offset:.6e}{comment}")
         elif first == "x":
@@ -158,7 +188,7 @@ def _copy(library, block, path, seed, vt_sigma, written, depth):
             words = code.split()
             child = _called(line)
             inner = _copy(library, child, f"{path}.{words[0].lower()}", seed, vt_sigma,
-                          written, depth + 1)
+                          written, depth + 1, devices)
             position = max(index for index, word in enumerate(words) if word.lower() == child)
             words[position] = inner
             lines.append(" ".join(words) + comment)
