@@ -189,7 +189,12 @@ def steering_devices():
 
 
 def headroom(where, frequency, swap=None):
-    """Least Vds - Vdsat in mV over the conducting steering devices with the clock held.
+    """Least Vds - Vdsat in mV over the conducting steering devices with the clock held."""
+    return least_headroom(where, frequency, swap)[0]
+
+
+def least_headroom(where, frequency, swap=None):
+    """headroom(), with the device that sets it and the held state (0 to 5, clock high first).
 
     With S = 0 the modulus branch always steers into the Q2 pair, and three slow clock cycles
     hold each state of the divide-by-3 cycle in both clock phases.
@@ -208,17 +213,18 @@ def headroom(where, frequency, swap=None):
     data = ngspice.transient(where.folder, "headroom", deck(where, source, period, states, swap),
                              STEP, stop, vectors, start=running - period, maxstep=STEP)
     margins = []
-    for end in ends[1:]:
+    for state, end in enumerate(ends[1:]):
         at = np.searchsorted(data["time"], end - 5e-12)
         for device, drain, node in devices:
             # a device that this clock phase or data state turns off steers nothing
             if data[f"{device}[ids]"][at] < 5e-6:
                 continue
             vds = data[drain][at] - (data[node][at] if node else 0.0)
-            margins.append(vds - data[f"{device}[vdssat]"][at])
+            margins.append((vds - data[f"{device}[vdssat]"][at], device[3:], state))
     if not margins:
         raise ngspice.SimulationError("no steering device conducts with the clock held")
-    return 1e3 * min(margins)
+    margin, device, state = min(margins)
+    return 1e3 * margin, device, state
 
 
 def main(arguments):

@@ -76,12 +76,13 @@ def run_seed(where, frequency, seed):
     print(f"# seed {seed}", flush=True)
     found = divider.divisions(seeded, frequency, MEASURED, swap)
     correct = divider.correct_ratios(found, MEASURED)
-    margin = divider.headroom(seeded, frequency, swap)
+    margin, device, state = divider.least_headroom(seeded, frequency, swap)
     pairs = mismatch.pair_offsets(devices, PAIRS)
     largest = max(pairs, key=lambda key: abs(pairs[key]))
     return dict(seed=seed, ratios_correct=correct,
                 ratios={str(n): kept for n, kept in found.items()},
-                headroom_mv=margin, cpu_s=child_cpu() - begin,
+                headroom_mv=margin, headroom_device=device, headroom_state=state,
+                cpu_s=child_cpu() - begin,
                 largest_pair=largest, largest_pair_mv=1e3 * pairs[largest],
                 pair_offsets_mv={key: 1e3 * value for key, value in pairs.items()})
 
@@ -124,7 +125,8 @@ def main(arguments):
             continue
         results.append(result)
         print(f"# seed {seed}: {result['ratios_correct']} of 13 ratios, headroom "
-              f"{result['headroom_mv']:.1f} mV, largest pair offset {result['largest_pair_mv']:.1f} mV "
+              f"{result['headroom_mv']:.1f} mV ({result['headroom_device']} in held state "
+              f"{result['headroom_state']}), largest pair offset {result['largest_pair_mv']:.1f} mV "
               f"({result['largest_pair']}), {result['cpu_s']:.0f} s of CPU", flush=True)
         ngspice.figure(f"{ratios_name}_seed{seed}", result["ratios_correct"])
         ngspice.figure(f"headroom_mv_seed{seed}", result["headroom_mv"])

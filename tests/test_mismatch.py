@@ -136,3 +136,78 @@ def test_replaced_block_keeps_its_name_and_gets_offsets():
 def test_replacing_a_missing_block_fails():
     with pytest.raises(MismatchError):
         mismatch.replace(CELLS, {"xdut": "nokit_cell"}, 5, 0.02)
+
+
+# records of the draws
+
+FINS = (pathlib.Path(__file__).parent / "cases" / "mismatch_fins.spice").read_text()
+PASSIVES = (pathlib.Path(__file__).parent / "cases" / "mismatch_no_finfet.spice").read_text()
+BLOCKS = pathlib.Path(__file__).parent.parent / "blocks"
+
+
+def test_drawn_records_every_finfet_by_its_path():
+    text, names, devices = mismatch.drawn(FINS, {"xdut": "latch"}, 2, 0.02)
+    assert set(devices) == {"xdut.ntail", "xdut.xhalf.nwide", "xdut.xhalf.nnarrow"}
+    assert devices["xdut.xhalf.nwide"][0] == 4
+    assert devices["xdut.xhalf.nnarrow"][0] == 1
+    written = mismatch.offsets(text)
+    assert written[f"{names['xdut']}.ntail"] == pytest.approx(devices["xdut.ntail"][1], rel=1e-5)
+
+
+def test_drawn_writes_what_apply_writes():
+    text, names, _ = mismatch.drawn(FINS, {"xdut": "latch"}, 2, 0.02)
+    assert (text, names) == mismatch.apply(FINS, {"xdut": "latch"}, 2, 0.02)
+
+
+def test_drawn_sigma_is_halved_by_four_fins():
+    wide, narrow = [], []
+    for seed in range(1, 601):
+        _, _, devices = mismatch.drawn(FINS, {"xdut": "latch"}, seed, 0.02)
+        wide.append(devices["xdut.xhalf.nwide"][1])
+        narrow.append(devices["xdut.xhalf.nnarrow"][1])
+    # 600 seeds give each sample sigma within about 3% (one sigma)
+    assert np.std(narrow) == pytest.approx(0.020, rel=0.12)
+    assert np.std(wide) == pytest.approx(0.010, rel=0.12)
+
+
+def test_drawn_repeats_for_a_fixed_seed():
+    first = mismatch.drawn(FINS, {"xdut": "latch"}, 9, 0.02)
+    assert mismatch.drawn(FINS, {"xdut": "latch"}, 9, 0.02) == first
+    other = mismatch.drawn(FINS, {"xdut": "latch"}, 10, 0.02)
+    assert other[2]["xdut.ntail"] != first[2]["xdut.ntail"]
+
+
+def test_drawn_prescaler_and_converter_carry_every_device():
+    text = "\n".join((BLOCKS / f"{name}.spice").read_text()
+                     for name in ["cml_latch", "cml_latch_mc", "prescaler", "cml2cmos"])
+    instances = {"xprescaler": "prescaler", "xconverter": "cml2cmos"}
+    copies, names, devices = mismatch.drawn(text, instances, 1, 0.02)
+    # 4 modulus inverters, 3 latches of 9 and the modulus latch of 19; 10 in the converter
+    assert len([path for path in devices if path.startswith("xprescaler.")]) == 50
+    assert len([path for path in devices if path.startswith("xconverter.")]) == 10
+    assert devices["xprescaler.xm2.nqp"][0] == 5
+    assert devices["xprescaler.xs1.ntail"][0] == 16
+    assert devices["xconverter.nip"][0] == 4
+    assert copies.count("delvtrand=") == 60
+
+
+def test_drawn_without_a_finfet_fails():
+    with pytest.raises(MismatchError, match="no FinFET"):
+        mismatch.drawn(PASSIVES, {"xdut": "top"}, 1, 0.02)
+
+
+@pytest.mark.parametrize("params", ["nfin=four", "nfin=", "l=20n", "nfin=-2"])
+def test_drawn_with_a_garbled_fin_count_fails(params):
+    with pytest.raises(MismatchError):
+        mismatch.drawn(FINS.replace("nfin=4", params), {"xdut": "latch"}, 1, 0.02)
+
+
+def test_pair_offset_is_first_less_second_in_either_order():
+    devices = {"x.nsp": (5, 0.004), "x.nsn": (5, -0.011)}
+    assert mismatch.pair_offsets(devices, [("x", "nsp", "nsn")]) == {"x.nsp/nsn": pytest.approx(0.015)}
+    assert mismatch.pair_offsets(devices, [("x", "nsn", "nsp")]) == {"x.nsn/nsp": pytest.approx(-0.015)}
+
+
+def test_pair_offset_of_a_missing_device_fails():
+    with pytest.raises(MismatchError, match="x.nhn"):
+        mismatch.pair_offsets({"x.nhp": (5, 0.001)}, [("x", "nhp", "nhn")])
