@@ -112,6 +112,7 @@ def main(arguments):
     frequency = divider.FAST.get(where.name, divider.INPUT)
     ratios_name = "ratios_correct_fast" if frequency > divider.INPUT else "ratios_correct"
     count = seed_count()
+    source = commit()
     print(f"# divider mismatch at {where.name}, {frequency / 1e9:g} GHz, seeds 1 to {count}, "
           f"vt_sigma {1e3 * where.params['vt_sigma']:g} mV for one fin", flush=True)
 
@@ -136,7 +137,7 @@ def main(arguments):
         generator="benches/divider_mismatch.py (make divider-mismatch)",
         source="schematic with threshold mismatch on every FinFET of the prescaler and cml2cmos",
         date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
-        commit=commit(), corner=where.name, vdd=where.vdd, temp=where.temp,
+        commit=source, corner=where.name, vdd=where.vdd, temp=where.temp,
         input_ghz=frequency / 1e9, vt_sigma_v=where.params["vt_sigma"],
         periods_per_ratio=MEASURED, seeds=list(range(1, count + 1)),
         results=results, errors=errors, cpu_s=child_cpu())
