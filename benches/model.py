@@ -27,6 +27,9 @@ BANDS = 16
 MARGIN = 0.2
 POINTS = 5
 FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
+# A band's frequency at vdd/2 in the search and on its curve, two runs, may differ by
+# this share. One count of the search over 128 cycles is 0.8%.
+AGREE = 2e-3
 LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
 STEP = 205e-12
 LEAST_COMPARED = 10         # reference edges that step_error_pct must see
@@ -161,21 +164,27 @@ def hold_entry(measured):
             "settle_s": picked(measured, "settle_ns", 1e-9, "hold_settle")}
 
 
-def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider_delay, hold):
-    """The blocks dict that the model reads, from the measured pieces."""
+def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider_delay, hold,
+             bands=None):
+    """The blocks dict that the model reads, from the measured pieces.
+
+    With bands, it is a loop preset: curves has a row for each of those bands, the hold
+    may be None, and the offsets come later from the lock voltage.
+    """
     voltages = np.asarray(voltages, dtype=float)
     curves = np.asarray(curves, dtype=float)
-    if curves.shape != (BANDS, len(voltages)) or not np.all(np.isfinite(curves)):
+    rows = BANDS if bands is None else len(bands)
+    if curves.shape != (rows, len(voltages)) or not np.all(np.isfinite(curves)):
         raise ngspice.SimulationError(f"curves have shape {curves.shape}, "
-                                      f"expected {(BANDS, len(voltages))} and finite")
+                                      f"expected {(rows, len(voltages))} and finite")
     table = [int(code) for code in table]
     if len(table) != BANDS:
         raise ngspice.SimulationError(f"the pump table has {len(table)} codes, not {BANDS}")
     missing = sorted(set(table) - set(int(code) for code in offsets))
-    if missing:
+    if missing and bands is None:
         raise ngspice.SimulationError(f"no detector offset for codes {missing}")
     rscale, cscale = where.params["rscale"], where.params["cscale"]
-    return {
+    blocks = {
         "corner": where.name,
         "vdd": where.vdd,
         "rscale": rscale,
@@ -192,6 +201,11 @@ def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider
         "hold": hold,
         "table": table,
     }
+    if bands is not None:
+        blocks["bands"] = [int(band) for band in bands]
+        if hold is None:
+            del blocks["hold"]
+    return blocks
 
 
 def checked(blocks):
@@ -253,9 +267,56 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
 
 
+def band_search(found, vdd):
+    """The search's entry of a loop preset, from every band's frequency at vdd/2."""
+    found = np.asarray(found, dtype=float)
+    if found.shape != (BANDS, 1) or not np.all(np.isfinite(found)) or np.any(found <= 0):
+        raise ngspice.SimulationError(f"band search gave frequencies of shape {found.shape}, "
+                                      f"expected {(BANDS, 1)}, finite and positive")
+    return {"vctrl": vdd / 2, "frequencies": found[:, 0].tolist()}
+
+
+def measure_preset(where, ledger, n, runs=None):
+    """The blocks that the loop at n reads, measured at the corner.
+
+    Every band is run at vdd/2 for the search, then the chosen band alone across the
+    window. The pump is measured at that band's code only, and the offset is left to
+    loop_figures, which takes it at the lock voltage.
+    """
+    voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
+    curves_of = piece("benches.ring", "curves")
+    searching = Background(curves_of, where, [where.vdd / 2], "ring_bands")
+    table = [int(code) for code in piece("model.pump_table", "codes")()]
+    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
+                   "reset_ps", 1e-12, "reset_delay")
+    divider_run = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
+    divider = picked(divider_run, "delay_ps", 1e-12, "divider_delay")
+    if runs is not None:
+        runs["divider"] = divider_run
+
+    # chosen band's curve beside its pump code
+    search = band_search(searching.result(ledger, "ring"), where.vdd)
+    band = int(piece("model.search", "choose_band")(search["frequencies"], n * REFERENCE))
+    if not 0 <= band < len(table):
+        raise ngspice.SimulationError(f"the search chose band {band}")
+    tracing = Background(curves_of, where, voltages, f"ring_band{band:02d}", [band])
+    code = table[band]
+    pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, [code]))
+    if pump["codes"] != [code]:
+        raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {code}")
+    curve = tracing.result(ledger, "ring")
+
+    blocks = assemble(where, voltages, curve, table, pump, reset, {}, divider, None, bands=[band])
+    blocks["search"] = search
+    return blocks
+
+
 def print_blocks(blocks):
     reset = blocks["detector"]["reset_delay"]
     ngspice.figure("reset_delay_ps", 1e12 * reset)
+    if "bands" in blocks:
+        ngspice.figure("divider_delay_ps", 1e12 * blocks["divider_delay"])
+        return
     offsets = {int(code): value for code, value in blocks["detector"]["offset"].items()}
     for code, value in sorted(offsets.items()):
         bands = [band for band, entry in enumerate(blocks["table"]) if entry == code]
@@ -276,14 +337,38 @@ def print_blocks(blocks):
 
 # preset and agreement
 
+def band_curve(blocks, band):
+    """band's row of the curves, which a loop preset holds for its own bands only."""
+    bands = blocks.get("bands", list(range(BANDS)))
+    if band not in bands:
+        raise ngspice.SimulationError(f"band {band} has no curve in the blocks (bands {bands})")
+    return np.asarray(blocks["curves"][bands.index(band)], dtype=float)
+
+
 def preset(blocks, n, choose_band):
-    """Band, lock voltage, local Kvco and table code for lock at n times the reference."""
+    """Band, lock voltage, local Kvco and table code for lock at n times the reference.
+
+    A loop preset chooses from its search, and its band's curve must then agree with the
+    search at the search's vctrl.
+    """
     target = n * REFERENCE
     voltages = np.asarray(blocks["voltages"], dtype=float)
-    curves = np.asarray(blocks["curves"], dtype=float)
-    middle = [float(np.interp(blocks["vdd"] / 2, voltages, curve)) for curve in curves]
+    if "bands" in blocks:
+        try:
+            at = float(blocks["search"]["vctrl"])
+            middle = [float(value) for value in blocks["search"]["frequencies"]]
+        except (KeyError, TypeError, ValueError) as error:
+            raise ngspice.SimulationError(f"the preset's band search is unreadable ({error})") from None
+    else:
+        at = blocks["vdd"] / 2
+        middle = [float(np.interp(at, voltages, curve)) for curve in blocks["curves"]]
     band = int(choose_band(middle, target))
-    curve = curves[band]
+    curve = band_curve(blocks, band)
+    traced = float(np.interp(at, voltages, curve))
+    if not abs(traced - middle[band]) <= AGREE * middle[band]:
+        raise ngspice.SimulationError(
+            f"band {band} reads {middle[band] / 1e9:.4f} GHz in the search and "
+            f"{traced / 1e9:.4f} GHz on its curve at {at:.3f} V")
     if np.any(np.diff(curve) <= 0):
         raise ngspice.SimulationError(f"band {band}'s curve does not rise with vctrl")
     if not curve[0] <= target <= curve[-1]:
@@ -293,7 +378,7 @@ def preset(blocks, n, choose_band):
     vctrl = float(np.interp(target, curve, voltages))
     kvco = float(np.interp(vctrl, voltages, np.gradient(curve, voltages)))
     return dict(n=n, band=band, vctrl=vctrl, kvco=kvco, code=int(blocks["table"][band]),
-                target=target)
+                target=target, searched=middle[band], traced=traced)
 
 
 def response(times, errors, name):
@@ -458,11 +543,16 @@ def loop_figures(where, ledger, blocks, n, plot_path=None, divider_run=None):
     setting = preset(blocks, n, piece("model.search", "choose_band"))
     voltages = np.asarray(blocks["voltages"])
     near = (voltages >= 0.1) & (voltages <= blocks["vdd"] - 0.1)
-    setting.update(voltages=voltages[near], curve=np.asarray(blocks["curves"][setting["band"]])[near],
-                   source="model bench's ring curves and pump table", cpu=cpu_now() - before)
+    source = ("band search at vdd/2, the band's curve and the pump table" if "bands" in blocks
+              else "model bench's ring curves and pump table")
+    setting.update(voltages=voltages[near], curve=band_curve(blocks, setting["band"])[near],
+                   source=source, cpu=cpu_now() - before)
     print(f"# preset at {where.name}, N = {n}: band {setting['band']}, vctrl "
           f"{setting['vctrl']:.4f} V, local Kvco {setting['kvco'] / 1e9:.2f} GHz/V, "
           f"code {setting['code']}", flush=True)
+    if "bands" in blocks:
+        print(f"# band {setting['band']} at vdd/2: {setting['searched'] / 1e9:.4f} GHz in the band "
+              f"search, {setting['traced'] / 1e9:.4f} GHz on its curve", flush=True)
 
     # The offset moves with vctrl, so the preset code's offset is taken again at the lock
     # voltage for the model.
@@ -557,14 +647,17 @@ def main():
     ledger = Ledger()
     failed = []
     try:
-        runs = {}
-        blocks = measure_blocks(where, ledger, runs=runs)
-        save_blocks(blocks, where.folder / "blocks.json")
-        print_blocks(blocks)
         if options.loop:
+            # loop_figures saves the blocks once the lock offset is in
+            runs = {}
             n = int(os.environ.get("LOOP_N", "32"))
+            blocks = measure_preset(where, ledger, n, runs=runs)
+            print_blocks(blocks)
             loop_figures(where, ledger, blocks, n, options.plot, runs.get("divider"))
         else:
+            blocks = measure_blocks(where, ledger)
+            save_blocks(blocks, where.folder / "blocks.json")
+            print_blocks(blocks)
             # the logic's runs in Icarus overlap the noise runs in ngspice
             logic = Background(logic_runs, where.folder / "blocks.json", where.folder / "sim")
             for part in (lambda: linear_figures(ledger, blocks),

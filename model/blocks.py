@@ -72,14 +72,22 @@ class Blocks:
     r: float
     c1: float
     c2: float
-    hold_resistance: float
+    hold_resistance: float      # None in a preset without the hold run
     hold_voltage: float
     hold_settle: float
     table: tuple
+    bands: tuple = tuple(range(BANDS))     # band of each row of curves
+
+    def row(self, band):
+        """Row of curves that holds band."""
+        try:
+            return self.bands.index(band)
+        except ValueError:
+            raise BlocksError(f"band {band!r} has no measured curve") from None
 
     def frequency(self, band, vctrl):
         """Output frequency of band at vctrl, clamped at the curve's ends."""
-        return np.interp(vctrl, self.voltages, self.curves[band])
+        return np.interp(vctrl, self.voltages, self.curves[self.row(band)])
 
     def currents(self, code, vctrl):
         """Up and down currents of code at vctrl, clamped at the table's ends."""
@@ -88,8 +96,25 @@ class Blocks:
                 float(np.interp(vctrl, self.pump_voltages, self.dn[row])))
 
 
+def _bands(value):
+    if value is None:
+        return tuple(range(BANDS))
+    bands = _array(value, "bands")
+    if bands.ndim != 1 or len(bands) == 0 or np.any(bands != np.round(bands)):
+        raise BlocksError("bands must be a list of whole numbers")
+    bands = tuple(int(band) for band in bands)
+    if any(band < 0 or band >= BANDS for band in bands) or list(bands) != sorted(set(bands)):
+        raise BlocksError(f"bands must increase from 0 to {BANDS - 1}, got {bands}")
+    return bands
+
+
 def check(blocks):
-    """Blocks from the model bench's dict, or BlocksError naming what is wrong."""
+    """Blocks from the model bench's dict, or BlocksError naming what is wrong.
+
+    A dict with a list of bands is a preset for one loop run. It holds curves for those
+    bands only and may leave out the hold. Without the list every band and the hold are
+    needed.
+    """
     if isinstance(blocks, Blocks):
         return blocks
     vdd = _number(_key(blocks, "vdd"), "vdd", positive=True)
@@ -100,7 +125,8 @@ def check(blocks):
     voltages = _increasing(_array(_key(blocks, "voltages"), "voltages"), "voltages")
     if voltages[0] > 0.2 or voltages[-1] < vdd - 0.2:
         raise BlocksError("voltages do not cover the tuning window 0.2 V to vdd - 0.2 V")
-    curves = _array(_key(blocks, "curves"), "curves", (BANDS, len(voltages)), positive=True)
+    bands = _bands(blocks.get("bands"))
+    curves = _array(_key(blocks, "curves"), "curves", (len(bands), len(voltages)), positive=True)
 
     # pump
     pump = _key(blocks, "pump")
@@ -131,10 +157,14 @@ def check(blocks):
     r = _number(_key(passive, "r", "filter"), "filter r", positive=True)
     c1 = _number(_key(passive, "c1", "filter"), "filter c1", positive=True)
     c2 = _number(_key(passive, "c2", "filter"), "filter c2", positive=True)
-    hold = _key(blocks, "hold")
-    hold_resistance = _number(_key(hold, "resistance", "hold"), "hold resistance", positive=True)
-    hold_voltage = _number(_key(hold, "voltage", "hold"), "hold voltage")
-    hold_settle = _number(_key(hold, "settle_s", "hold"), "hold settle_s", least=0)
+    if "bands" in blocks and "hold" not in blocks:
+        hold_resistance = hold_voltage = hold_settle = None
+    else:
+        hold = _key(blocks, "hold")
+        hold_resistance = _number(_key(hold, "resistance", "hold"), "hold resistance",
+                                  positive=True)
+        hold_voltage = _number(_key(hold, "voltage", "hold"), "hold voltage")
+        hold_settle = _number(_key(hold, "settle_s", "hold"), "hold settle_s", least=0)
 
     # pump table
     table = _key(blocks, "table")
@@ -144,7 +174,8 @@ def check(blocks):
     if any(code != round(code) for code in table):
         raise BlocksError(f"table codes must be whole numbers, got {table}")
     table = tuple(int(code) for code in table)
-    for band, code in enumerate(table):
+    for band in bands:
+        code = table[band]
         if code not in codes:
             raise BlocksError(f"band {band} uses code {code}, which the pump has no current for")
         if code not in offset:
@@ -152,4 +183,4 @@ def check(blocks):
 
     return Blocks(str(blocks.get("corner", "")), vdd, rscale, cscale, voltages, curves, codes,
                   pump_voltages, up, dn, reset_delay, offset, divider_delay, r, c1, c2,
-                  hold_resistance, hold_voltage, hold_settle, table)
+                  hold_resistance, hold_voltage, hold_settle, table, bands)

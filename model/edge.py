@@ -34,6 +34,13 @@ def _whole(value, name, low, high):
     return whole
 
 
+def _band(blocks, band):
+    band = _whole(band, "band", 0, 15)
+    if band not in blocks.bands:
+        raise ModelError(f"band {band} has no measured curve")
+    return band
+
+
 class Segment:
     """The filter from one event to the next, in closed form.
 
@@ -126,7 +133,7 @@ class Loop:
         return _whole(n, "n", 1, 1 << 20)
 
     def _check_band(self, band):
-        return _whole(band, "band", 0, len(self.blocks.curves) - 1)
+        return _band(self.blocks, band)
 
     def _check_code(self, code):
         if code not in self.blocks.codes or code not in self.blocks.offset:
@@ -170,6 +177,8 @@ class Loop:
             self.cycles = float(self.n)
 
     def set_hold(self, on):
+        if on and self.blocks.hold_resistance is None:
+            raise ModelError("these blocks have no hold measurement")
         self.hold = bool(on)
         self._pump()
 
@@ -404,7 +413,7 @@ def start_count(blocks, n, band, code, vctrl, step, reference=250e6):
     period = 1 / reference
     if not (math.isfinite(step) and abs(step) < period / 2):
         raise ModelError(f"step {step!r} must be within half a reference period")
-    frequency = float(blocks.frequency(_whole(band, "band", 0, 15), vctrl))
+    frequency = float(blocks.frequency(_band(blocks, band), vctrl))
     counted = n - frequency * (period - blocks.divider_delay)
     for _ in range(10):
         if not 0 <= counted < n:

@@ -399,3 +399,64 @@ def test_bad_step_fails():
         edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, 2.5e-9, 10)
     with pytest.raises(ModelError):
         edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, math.nan, 10)
+
+
+# loop preset: one band's curve and no hold
+
+def preset(band=1, keep_hold=False):
+    blocks = loop_blocks.make()
+    blocks["bands"] = [band]
+    blocks["curves"] = [blocks["curves"][band]]
+    if not keep_hold:
+        del blocks["hold"]
+    return blocks
+
+
+def test_a_preset_steps_as_the_whole_blocks_do():
+    whole = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -205e-12, 40)
+    alone = edge.phase_step(preset(), 32, 1, 7, LOCK, -205e-12, 40)
+    assert alone[1] == pytest.approx(whole[1], abs=1e-16)
+    assert Loop(preset(6), 32, 6, 7, 0.4321).frequency() == pytest.approx(
+        loop_blocks.centre(6) + loop_blocks.KVCO * (0.4321 - 0.35), rel=1e-12)
+
+
+def test_a_band_outside_the_preset_fails():
+    with pytest.raises(ModelError):
+        Loop(preset(), 32, 2, 7, LOCK)
+    with pytest.raises(ModelError):
+        edge.phase_step(preset(), 32, 0, 7, LOCK, -205e-12, 10)
+    loop = Loop(preset(), 32, 1, 7, LOCK)
+    with pytest.raises(ModelError):
+        loop.set_band(2)
+
+
+def test_a_preset_without_the_hold_cannot_hold():
+    loop = Loop(preset(), 32, 1, 7, LOCK)
+    with pytest.raises(ModelError):
+        loop.set_hold(True)
+    assert Loop(preset(keep_hold=True), 32, 1, 7, LOCK).set_hold(True) is None
+
+
+@pytest.mark.parametrize("bands, rows", [
+    ([1, 2], 1), ([2, 1], 2), ([1, 1], 2), ([16], 1), ([-1], 1), ([], 0), ([1.5], 1),
+    ("1", 1),
+])
+def test_garbled_preset_bands_fail(bands, rows):
+    blocks = loop_blocks.make()
+    blocks["bands"] = bands
+    blocks["curves"] = blocks["curves"][:rows]
+    with pytest.raises(BlocksError):
+        Loop(blocks, 32, 1, 7, LOCK)
+
+
+def test_a_preset_band_without_an_offset_fails():
+    blocks = preset(3)
+    blocks["table"][3] = 9
+    del blocks["detector"]["offset"]["9"]
+    with pytest.raises(BlocksError):
+        Loop(blocks, 32, 3, 9, LOCK)
+    # a band left out of the preset needs no offset
+    blocks = preset(3)
+    blocks["table"][5] = 9
+    del blocks["detector"]["offset"]["9"]
+    assert Loop(blocks, 32, 3, 7, LOCK).band == 3

@@ -7,6 +7,7 @@ import pytest
 from benches import model as bench
 from benches import ngspice
 from benches.ngspice import SimulationError
+from model import search
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -431,3 +432,185 @@ def test_background_raises_the_child_error():
 def test_background_fails_when_the_child_dies_without_a_result():
     with pytest.raises(SimulationError, match="code 3"):
         bench.Background(_dies, 3).result(bench.Ledger(), "square")
+
+
+# loop preset
+
+def centre(band):
+    """Band frequency at vdd/2 of the preset cases: 9.1 GHz at band 0, 0.25 GHz slower a band."""
+    return 9.1e9 - 0.25e9 * band
+
+
+def traced(where, voltages, name="ring_curves", bands=None):
+    """Stand-in for ring.curves: straight 4 GHz/V curves through centre(band) at vdd/2."""
+    bands = range(16) if bands is None else bands
+    return np.array([[centre(band) + 4e9 * (vctrl - 0.3325) for vctrl in voltages]
+                     for band in bands])
+
+
+def preset_pieces(monkeypatch, ring=traced):
+    """The preset's stand-ins around the real band search."""
+    stand_ins = pieces()
+    asked = {}
+
+    def pump_currents(where, codes):
+        asked["pump"] = list(codes)
+        return pump(codes)
+
+    extra = {("benches.ring", "curves"): ring,
+             ("benches.blocks", "pump_currents"): pump_currents,
+             ("model.search", "choose_band"): search.choose_band}
+    monkeypatch.setattr(bench, "piece",
+                        lambda module, name: extra.get((module, name)) or stand_ins(module, name))
+    return asked
+
+
+def test_the_preset_searches_every_band_at_vdd_2_and_traces_the_chosen_band(tmp_path, monkeypatch):
+    asked = preset_pieces(monkeypatch)
+    ledger = bench.Ledger()
+    blocks = bench.measure_preset(corner(tmp_path), ledger, 32)
+
+    # counts of 8 GHz over 128 cycles: band 4 reads 129, band 5 reads 125
+    assert blocks["bands"] == [4]
+    assert blocks["search"]["vctrl"] == pytest.approx(0.3325)
+    assert blocks["search"]["frequencies"] == pytest.approx([centre(band) for band in range(16)])
+    assert blocks["curves"] == [pytest.approx((centre(4) + 4e9 * (VOLTAGES - 0.3325)).tolist())]
+    assert blocks["voltages"] == pytest.approx(VOLTAGES.tolist())
+    assert asked["pump"] == [6]
+    assert blocks["pump"]["codes"] == [6]
+    assert blocks["detector"]["offset"] == {}
+    assert "hold" not in blocks
+    assert blocks["table"] == TABLE
+    assert set(ledger.cpu) == {"ring", "pump", "reset", "divider"}
+
+    chosen = bench.preset(blocks, 32, search.choose_band)
+    assert chosen["band"] == 4
+    assert chosen["code"] == 6
+    assert chosen["vctrl"] == pytest.approx(0.3325 - 0.1e9 / 4e9, rel=1e-9)
+    assert chosen["kvco"] == pytest.approx(4e9)
+
+
+def test_the_preset_band_follows_the_target(tmp_path, monkeypatch):
+    preset_pieces(monkeypatch)
+    blocks = bench.measure_preset(corner(tmp_path), bench.Ledger(), 28)
+    # counts of 7 GHz over 128 cycles: band 8 reads 129, band 9 reads 125
+    assert blocks["bands"] == [8]
+    assert bench.preset(blocks, 28, search.choose_band)["code"] == 5
+
+
+def test_a_search_with_a_band_missing_fails(tmp_path, monkeypatch):
+    def fifteen(where, voltages, name="ring_curves", bands=None):
+        return traced(where, voltages, name, bands)[:15] if bands is None else \
+            traced(where, voltages, name, bands)
+    preset_pieces(monkeypatch, ring=fifteen)
+    with pytest.raises(SimulationError, match="band search"):
+        bench.measure_preset(corner(tmp_path), bench.Ledger(), 32)
+
+
+def test_a_curve_run_of_the_wrong_bands_fails(tmp_path, monkeypatch):
+    def two(where, voltages, name="ring_curves", bands=None):
+        return traced(where, voltages, name, bands if bands is None else [4, 5])
+    preset_pieces(monkeypatch, ring=two)
+    with pytest.raises(SimulationError, match="curves have shape"):
+        bench.measure_preset(corner(tmp_path), bench.Ledger(), 32)
+
+
+def preset_blocks(tmp_path, monkeypatch):
+    preset_pieces(monkeypatch)
+    return bench.measure_preset(corner(tmp_path), bench.Ledger(), 32)
+
+
+@pytest.mark.parametrize("shift", [1.005, 0.995])
+def test_a_curve_that_disagrees_with_the_search_fails(tmp_path, monkeypatch, shift):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    blocks["curves"] = [[shift * value for value in blocks["curves"][0]]]
+    with pytest.raises(SimulationError, match="in the search"):
+        bench.preset(blocks, 32, search.choose_band)
+
+
+def test_a_curve_within_the_agreement_is_taken(tmp_path, monkeypatch):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    blocks["curves"] = [[1.001 * value for value in blocks["curves"][0]]]
+    assert bench.preset(blocks, 32, search.choose_band)["band"] == 4
+
+
+def test_a_curve_that_does_not_rise_fails(tmp_path, monkeypatch):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    curve = blocks["curves"][0]
+    # the middle point stays, so the search still agrees with the curve
+    blocks["curves"] = [curve[::-1]]
+    with pytest.raises(SimulationError, match="does not rise"):
+        bench.preset(blocks, 32, search.choose_band)
+
+
+def test_a_band_outside_the_preset_fails(tmp_path, monkeypatch):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    with pytest.raises(SimulationError, match="no curve"):
+        bench.preset(blocks, 32, lambda middle, target: 5)
+
+
+@pytest.mark.parametrize("garble", ["no_search", "short_search"])
+def test_a_preset_without_its_search_fails(tmp_path, monkeypatch, garble):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    if garble == "no_search":
+        del blocks["search"]
+    else:
+        blocks["search"]["frequencies"] = blocks["search"]["frequencies"][:15]
+    with pytest.raises((SimulationError, ValueError)):
+        bench.preset(blocks, 32, search.choose_band)
+
+
+def test_the_preset_prints_only_what_it_measured(tmp_path, monkeypatch, capsys):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    bench.print_blocks(blocks)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                 if not line.startswith("#"))
+    assert set(lines) == {"reset_delay_ps", "divider_delay_ps"}
+    assert float(lines["divider_delay_ps"]) == pytest.approx(95.0)
+
+
+def test_the_preset_is_saved_once_its_lock_offset_is_in(tmp_path, monkeypatch):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    monkeypatch.undo()
+    path = tmp_path / "blocks.json"
+    with pytest.raises(SimulationError, match="offset"):
+        bench.save_blocks(blocks, path)
+    blocks["detector"]["offset"]["6"] = -1.5e-12
+    bench.save_blocks(blocks, path)
+    assert bench.read_blocks(path) == json.loads(json.dumps(blocks))
+
+
+def test_the_loop_runs_from_the_preset(tmp_path, monkeypatch, capsys):
+    blocks = preset_blocks(tmp_path, monkeypatch)
+    monkeypatch.undo()
+    real = bench.piece
+    times, errors = settling(count=30, step=-209e-12)
+    asked = {}
+
+    def two_run(where, n, setting, figures=True, divider=None):
+        asked["setting"] = setting
+        figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
+                       fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
+                       transistor_cpu_s=1.0, divider_cpu_s=1.0)
+        return dict(figures, response=dict(edges=times, errors=errors))
+
+    def phase_step(blocks, n, band, code, vctrl, step, cycles):
+        from model import edge
+        asked["model"] = edge.check(blocks)
+        return times - times[0], errors
+
+    extra = {("benches.loop", "two_run"): two_run, ("model.edge", "phase_step"): phase_step,
+             ("benches.spur", "static_offset"): pieces()("benches.spur", "static_offset")}
+    monkeypatch.setattr(bench, "piece",
+                        lambda module, name: extra.get((module, name)) or real(module, name))
+    bench.loop_figures(corner(tmp_path), bench.Ledger(), blocks, 32)
+
+    setting = asked["setting"]
+    assert setting["band"] == 4
+    assert setting["curve"] == pytest.approx(blocks["curves"][0])
+    assert asked["model"].bands == (4,)
+    assert asked["model"].hold_resistance is None
+    saved = bench.read_blocks(tmp_path / "blocks.json")
+    assert saved["detector"]["offset"] == {"6": pytest.approx(-8e-12)}
+    out = capsys.readouterr().out
+    assert "# band 4 at vdd/2: 8.1000 GHz in the band search, 8.1000 GHz on its curve" in out
