@@ -27,9 +27,10 @@ BANDS = 16
 MARGIN = 0.2
 POINTS = 5
 FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
-# A band's frequency at vdd/2 in the search and on its curve, two runs, may differ by
-# this share. One count of the search over 128 cycles is 0.8%.
-AGREE = 2e-3
+# A band's frequency at vdd/2 in the search and on its curve may differ by this share. One
+# search count is 0.78%, and one band read after a band change and after a vctrl change
+# differed by up to 0.13% at tt.
+AGREE = 4e-3
 LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
 STEP = 205e-12
 LEAST_COMPARED = 10         # reference edges that step_error_pct must see

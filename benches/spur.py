@@ -289,9 +289,8 @@ def lock_point(where):
     """Band, lock voltage, local Kvco and pump code for 8 GHz at this corner.
 
     The band is chosen as the logic does from every band at vdd/2, in one ring
-    transient, and only that band's curve is then taken across the window.
-    The loop bench's preset takes every band across the window instead, which
-    costs about five times the CPU.
+    transient, and only that band's curve is then taken across the window, as
+    the loop bench's preset does.
     """
     from benches import loop, ring
     from model import pump_table, search
