@@ -28,8 +28,8 @@ MARGIN = 0.2
 POINTS = 5
 FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 # A band's frequency at vdd/2 in the search and on its curve may differ by this share. One
-# search count is 0.78%, and one band read after a band change and after a vctrl change
-# differed by up to 0.13% at tt.
+# search count is 0.78%. Two periods after a change of several band bits the ring still
+# runs up to 0.3% fast (band 8 at ss), so the search can read a band that much high.
 AGREE = 4e-3
 LOCK_LIMIT = 10e-12         # the lock row, against which the detector's offset is read
 STEP = 205e-12
