@@ -47,7 +47,9 @@ The loop in CI: settling run and transistor run
 
 The whole transistor loop takes about 50 minutes of CPU a corner, so CI takes the specification's two-run form at every corner, and ``make loop`` keeps the whole run.
 
-The preset takes two short ring transients. The first runs every band at vdd/2, the hold voltage at which the logic searches, and ``model/search.py`` picks the band from those frequencies as the logic does (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The second runs only that band at the window's five points. The band's frequency at vdd/2 must agree between the two runs within 0.4%, half of one search count, or the bench fails. The chosen band agreed within 0.01% at tt, ss and ff. A band read just after a change of several band bits can run fast, because the ring is still settling two periods after the change (band 8 read 0.30% fast at ss and 0.13% at tt). No count near the target moved, so the search chose the same band as from the full curves at every corner. The lock voltage is interpolated on that curve and the code is read from the pump table. The pump is measured at that code alone, and the detector's offset only at the lock voltage. The loop bench's ``blocks.json`` therefore lists the one band it holds (``bands``) with the search's 16 frequencies and has no hold entry, and the model checks it as it does the model bench's. The model bench still takes all 16 curves, because its bandwidth sweep and the logic's runs visit every band.
+The preset takes two short ring transients. The first runs every band at vdd/2, the hold voltage at which the logic searches, and ``model/search.py`` picks the band from those frequencies as the logic does (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The second runs only that band at the window's five points. The lock voltage is interpolated on that curve and the code is read from the pump table. The pump is measured at that code alone, and the detector's offset only at the lock voltage. The loop bench's ``blocks.json`` therefore lists the one band it holds (``bands``) with the search's 16 frequencies and has no hold entry, and the model checks it as it does the model bench's. The model bench still takes all 16 curves, because its bandwidth sweep and the logic's runs visit every band.
+
+The chosen band's frequency at vdd/2 must agree between the two runs within 0.4%, half of one search count, or the bench fails. It agreed within 0.01% at tt, ss and ff. Other bands can read a little fast in the search when several band bits change at once, because the ring is still settling two periods after the change (band 8 read 0.30% fast at ss and 0.13% at tt against the full curves). No count near the target moved, so the search chose the same band as the full curves at every corner.
 
 The settling run keeps the detector, pump, loop filter and bias as transistors, taken line for line from ``gismon.spice``. The ring and the dividers are replaced by one B source, which integrates the fb phase from a cubic fit of the chosen band's curve inside the tuning window and drives fb with a tanh of the sine of the divided phase. Its edges have the counters' rise time and follow the divider's delay, both measured in a short divider run at the corner (49 ps and 9.2 ps at tt). After 20 ns of quiet the reference is placed 205 ps after the first fb edge, and the run lasts 360 ns more at a 5 ps maximum step (2.5 ps at ff, where 5 ps does not converge; doc/failures/loop-settling-step.rst). At tt this took 77,000 time points and 146 to 170 s of CPU, against about 1000 s for the first loop's behavioural trial at 1 ps. That is four to seven times faster, not the ten hoped for.
 
@@ -127,7 +129,7 @@ Power is far under the 13 mW budget, because the ring draws about 2.5 mW at 8 GH
 Whole transistor run
 --------------------
 
-The whole run takes its preset as the loop bench does, from the ring's curves, the search and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
+The whole run takes its preset from one ring transient through every band at seven points of the window, the search at vdd/2 and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
 
 The counters and the detector start from an arbitrary state, and fb can rise right after time zero. A 1 ns run with the reference held low shows whether that left DN set, and a lone reference pulse at 1 ns then clears it. A 16 ns run with the same reference finds the first counted fb edge. Nothing before that edge depends on the reference, so the 250 MHz reference can start exactly 205 ps after it, and the detector sees fb leading by that step at its first compared edge. The main run then lasts 360 ns after the step.
 
