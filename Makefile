@@ -1,12 +1,13 @@
 # Gismon make targets
 CORNER ?= tt
 N ?= 32
+SEED ?= 1
 STEP ?= phase
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases ring divider crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases spur-settle ring divider crossings bist model test pytest signoff pending clean
 
 all: test
 
@@ -35,6 +36,18 @@ cases:
 	@test -f $(CASES_JSON) || { echo "make cases: the run left no $(CASES_JSON)"; exit 1; }
 	@cp $(CASES_JSON) tests/cases/blocks_$(CORNER).json
 	@echo "make cases: tests/cases/blocks_$(CORNER).json"
+
+# One spur seed open loop and settled through the loop bench's settling run, outside CI.
+# The run has no row, so its figures are read from the log as for make loop.
+SETTLE_OUT = build/signoff/spur_settle_$(CORNER)
+SETTLE_LOG = $(SETTLE_OUT)/spec/spur_settle/$(CORNER)/command.log
+
+spur-settle:
+	@rm -f $(SETTLE_LOG)
+	@SPUR_SEED=$(SEED) signoff sim $(CONFIG) spur_settle --corner $(CORNER) --out $(SETTLE_OUT) || true
+	@test -f $(SETTLE_LOG) || { echo "make spur-settle: signoff sim left no $(SETTLE_LOG)"; exit 1; }
+	@grep -E '^(# |[a-z0-9_]+ = )' $(SETTLE_LOG) || true
+	@grep -q '^difference_db = ' $(SETTLE_LOG) || { echo "make spur-settle: the run failed, see $(SETTLE_LOG)"; exit 1; }
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

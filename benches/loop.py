@@ -30,6 +30,7 @@ QUIET = 20e-9           # bias and pump trim settle before the first fb edge
 # At 10 ps the detector's first edge fails to converge (timestep too small) at tt, and at
 # 5 ps a later one at ff, so a run that fails so is repeated at half the step.
 SETTLING_MAXSTEP = 5e-12
+SETTLING_OPTIONS = "method=trap reltol=1e-4"
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
 DIVIDED = {"fb"}        # the counters drive it, so the transistor run does not take it from the state
 
@@ -355,6 +356,8 @@ def settling_circuit(where, n, setting, timing):
     phase = (f"{REFERENCE:.9g}*time+{REFERENCE * 1e-9:.9g}*v(lead)"
              f"-{timing['delay'] / n:.9g}*({frequency})+{start:.12g}")
     gate = f"(1+tanh((time-{timing['first'] - 0.25 / REFERENCE:.9g})/50p))"
+    # ring and prescaler gate loads, when a run asks for them
+    loads = "".join(f"{line}\n" for line in timing.get("loads", []))
     return f""".subckt gismon_settling {" ".join(ports)}
 {chr(10).join(kept)}
 
@@ -364,7 +367,7 @@ Clead lead vss 1n
 Bfb fb_drive vss v={0.25 * where.vdd:.6g}*(1+tanh({sharpness:.6g}*sin(6.283185307179586*({phase}))))*{gate}
 Rfb fb_drive fb 100
 Cw_fb fb vss {{cwire}}
-.ends gismon_settling
+{loads}.ends gismon_settling
 """
 
 
@@ -390,7 +393,8 @@ def state_names():
     return netlist.state_nodes(read("gismon"), "gismon", LOOP_BLOCKS, read, "xdut", DIVIDED)
 
 
-def transient_state(folder, name, body, stop, vectors, names, maxstep):
+def transient_state(folder, name, body, stop, vectors, names, maxstep,
+                    options=SETTLING_OPTIONS):
     """A transient as ngspice.transient runs it, which also prints the final value of names."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -402,7 +406,7 @@ def transient_state(folder, name, body, stop, vectors, names, maxstep):
     saves += [f"save {' '.join(f'v({node})' for node in names[index:index + 8])}"
               for index in range(0, len(names), 8)]
     deck = "\n".join([
-        f"* {name}", body, ".options method=trap reltol=1e-4",
+        f"* {name}", body, f".options {options}",
         f".tran 1p {stop:.9g} 0 {maxstep:.6g} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", *saves, "run",
         f"wrdata {data.name} " + " ".join(vectors),
@@ -452,7 +456,8 @@ def settling_run(where, n, setting, timing):
     for attempt, maxstep in enumerate(steps):
         name = "settling" if attempt == 0 else f"settling_{maxstep * 1e12:.1f}ps"
         try:
-            data, state = transient_state(where.folder, name, body, stop, vectors, names, maxstep)
+            data, state = transient_state(where.folder, name, body, stop, vectors, names, maxstep,
+                                          timing.get("options", SETTLING_OPTIONS))
             cpu += ngspice.cpu_seconds(where.folder, name)
             break
         except ngspice.SimulationError:

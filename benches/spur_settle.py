@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import os
 import pathlib
 import sys
 
@@ -52,10 +53,14 @@ def ripple(where, data):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SPUR_SEED", "1")))
     parser.add_argument("--settle", type=float, default=loop.SETTLE, help="run length (s)")
     parser.add_argument("--maxstep", type=float, default=loop.SETTLING_MAXSTEP,
                         help="the settling run's maximum time step (s)")
+    parser.add_argument("--loop-tolerances", action="store_true",
+                        help="the loop bench's own tolerances in place of the spur bench's")
+    parser.add_argument("--no-loads", action="store_true",
+                        help="leave out the ring and prescaler gate loads, as the loop bench does")
     options = parser.parse_args()
     where = ngspice.corner()
 
@@ -70,6 +75,15 @@ def main():
     delay, rise, _ = loop.divider_delay(where, N)
     fit, _ = loop.fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
     timing = dict(fit=fit, delay=delay, rise=rise, first=loop.QUIET)
+
+    # The loop bench's default charge tolerance (10 fC) lets the step grow to its 5 ps
+    # maximum through the pump's 2 fC packets, which moved the settled offset by 1.8 ps,
+    # so the comparison runs at the spur bench's tolerances.
+    if not options.loop_tolerances:
+        timing["options"] = spur.OPTIONS
+    if not options.no_loads:
+        timing["loads"] = [f"Cring vctrl vss {spur.RING_GATE:g}",
+                           f"Ctails vbn vss {spur.TAIL_GATES:g}"]
 
     # The settling run starts fb at the open-loop offset instead of the loop
     # bench's 205 ps step, because the net charge of a loop still on its slow

@@ -221,3 +221,24 @@ def test_window_points_fall_back_to_the_nearest_points():
     voltages = np.array([0.0, 0.12, 0.3, 0.58, 0.69, 0.05])
     kept, _ = loop.window_points(Supply, voltages, voltages)
     assert sorted(kept) == pytest.approx([0.05, 0.12, 0.3, 0.58, 0.69])
+
+
+# settling circuit
+
+def settling_text(**extra):
+    where = type("Where", (), {"vdd": 0.7})()
+    timing = dict(fit=[0.0, 0.0, 5e9, 8e9], delay=150e-12, rise=9e-12, first=20e-9, **extra)
+    return loop.settling_circuit(where, 32, dict(vctrl=0.3), timing)
+
+
+def body_of(text):
+    lines = text.splitlines()
+    return lines[1:lines.index(".ends gismon_settling")]
+
+
+def test_settling_circuit_has_no_gate_loads_unless_asked():
+    plain = body_of(settling_text())
+    assert not any(line.split()[:1] in (["Cring"], ["Ctails"]) for line in plain)
+    loaded = body_of(settling_text(loads=["Cring vctrl vss 2e-14", "Ctails vbn vss 1e-14"]))
+    assert loaded[-2:] == ["Cring vctrl vss 2e-14", "Ctails vbn vss 1e-14"]
+    assert loaded[:-2] == plain
