@@ -1,29 +1,93 @@
 Spur bench against the loop bench's settling run
 ================================================
 
-The spur bench's open-loop reading of one seed must agree within 1 dB with a closed-loop settle of the same seed. Seed 1 at tt (band 4, code 5, local Kvco 5.48 GHz/V) was run both ways on 2026-12-22, schematic, with the same mismatch draws (``benches/spur_settle.py``, which runs the loop bench's settling run on a netlist from ``model/mismatch.py``).
+The spur bench reads each mismatch seed with the loop open, and one seed must agree within 1 dB with a closed-loop settle of the same seed through the loop bench's behavioural oscillator. ``benches/spur_settle.py`` runs both on the same mismatch draws (``model/mismatch.py``). The open loop is ``spur.static_offset`` and the closed loop is the loop bench's settling run, started at the open-loop offset with vctrl at the lock voltage of the fitted curve. ``make spur-settle SEED=1 CORNER=tt`` repeats the comparison. All runs below are schematic at tt, seed 1.
+
+Attempts
+--------
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - fb edge
+   * - Attempt
+     - Date
+     - Closed-loop run
+     - Open loop
+     - Closed loop
+     - Difference
+     - CPU of the closed-loop run
+   * - 1
+     - 2026-12-22
+     - a deck of our own (B-source phase integrator on the local Kvco), 50 ps fb edges in both benches, band 4, code 5
+     - +14.35 ps, 1.65 uV
+     - +14.82 ps, 1.72 uV
+     - 0.37 dB
+     - not recorded
+   * - 2
+     - 2026-12-22
+     - loop bench's settling run, 360 ns, band 4, code 5
+     - +17.38 ps, 1.71 uV, -94.55 dBc
+     - +19.20 ps, 2.25 uV, -92.18 dBc
+     - 2.37 dB
+     - not recorded
+   * - 3
+     - 2026-12-23
+     - as attempt 2 at the current lock point (band 3, vctrl 0.2873 V, code 5, Kvco 5.46 GHz/V)
+     - +17.66 ps, 6.414 uV, -83.10 dBc
+     - +19.50 ps, 7.847 uV, -81.34 dBc
+     - 1.75 dB
+     - 145 s
+   * - 4
+     - 2026-12-23
+     - as attempt 3 at the spur bench's tolerances (``--no-loads``)
+     - +17.66 ps, 6.414 uV, -83.10 dBc
+     - +18.08 ps, 6.479 uV, -83.01 dBc
+     - 0.09 dB
+     - 187 s
+   * - 5
+     - 2026-12-23
+     - as attempt 4 with the ring and prescaler gate loads (``make spur-settle``)
+     - +17.66 ps, 6.414 uV, -83.10 dBc
+     - +18.08 ps, 6.375 uV, -83.15 dBc
+     - -0.05 dB
+     - 194 s
+
+Attempt 1 was dropped so that the project has one behavioural oscillator. The lock point moved between attempts 2 and 3 because the preset band now follows the logic's counts, and the seed's ripple at 0.287 V is about four times that at 0.41 V. The offsets are fb less ref at half swing, and A1 is the 250 MHz fundamental of vctrl. The open loop takes A1 from the filter current. The closed loop reads it straight over the last cycle, and its reading from the filter current agrees to 0.1%.
+
+Cause
+-----
+
+In attempt 3 the closed loop settled 1.8 ps later than the open loop. The per-cycle charge of the settling run crossed zero near +19.4 ps, where the open-loop deck, with its slope of 42.8 uA, moves about +74 aC a cycle. The open-loop reading did not move with any of the deck's settings, in static_offset runs of 11 to 18 s each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Open-loop change
      - Offset
      - A1
-     - Spur
-   * - Spur bench, open loop
-     - 12 ps ramp
-     - +17.38 ps
-     - 1.71 uV
-     - -94.55 dBc
-   * - Loop bench settling run, 360 ns from +17.38 ps
-     - counters' 9 ps (tanh)
-     - +19.20 ps
-     - 2.25 uV
-     - -92.18 dBc
+   * - none
+     - +17.66 ps
+     - 6.414 uV
+   * - 5 ps maximum step, as the settling run
+     - +17.66 ps
+     - 6.412 uV
+   * - ring and prescaler gate loads left out
+     - +17.66 ps
+     - 6.517 uV
+   * - vctrl at the fit's lock voltage, 0.28763 V
+     - +17.65 ps
+     - 6.397 uV
+   * - chgtol 1e-17 in place of 1e-16
+     - +17.64 ps
+     - 6.369 uV
 
-The two differ by 2.37 dB, so the agreement is not met. The settling run moves away from the open-loop offset and settles 1.8 ps later, still drifting by about 0.05 ps every ten cycles on the R C1 tail, with 2.7 aC left in its last cycle. In the open-loop deck the charge a cycle at +19.17 ps is +62 aC, and it holds steady to 0.2 aC over 58 cycles at +17.39 ps, so the pump reaches its periodic state within the bench's two cycles. The pump's node voltages at the end of the settling run match the open-loop operating point to 0.2 mV. Giving the open-loop fb the settling run's tanh edge moves its zero only to +17.76 ps.
+The detector's inputs cross half swing within 0.1 ps of the offsets that the open-loop sources are given.
 
-A first closed-loop deck of our own (a B-source phase integrator on the local Kvco, fb from a tanh of the phase, both benches with 50 ps fb edges) settled at +14.82 ps against +14.35 ps open-loop, with 1.72 against 1.65 uV (0.37 dB). That deck was replaced by the loop bench's settling run, so that the project has one behavioural oscillator.
+The difference was in the settling run. It runs at ngspice's default charge tolerance (chgtol 1e-14 C), which is above the charges on the devices, so the step is held by its 5 ps maximum rather than by the truncation error, even through the pump's packets: 37 time points in the 170 ps after a reference edge, against 133 (median step 0.93 ps) at chgtol 1e-16. The up and dn packets are about 2 fC each (40 uA over the 38 ps reset overlap and the offset), and an error of 4% in their balance is enough for the 74 aC. The loop settled where the coarsely integrated charge was zero. Setting chgtol 1e-16 alone in a copy of attempt 3's deck gave the same +18.08 ps and 6.47 uV as attempt 4 (175 s).
 
-The cause of the 1.8 ps shift has not been found. The remaining differences between the two decks are the settling run's divider delay term in the fb phase, its start from uic with a 20 ns quiet time, and the loads that the spur bench adds on vctrl (the ring's V-to-I gate, 20 fF) and vbn. Both spurs are more than 50 dB under the row.
+Fix
+---
+
+``spur_settle.py`` runs the settling run at the spur bench's simulator options (chgtol 1e-16, abstol 1e-10, vntol 1e-5). It also adds the ring's V-to-I gate (20 fF on vctrl) and the prescaler's tail gates (10 fF on vbn), which the behavioural source does not draw and the spur bench has. ``--loop-tolerances`` and ``--no-loads`` give back the earlier runs. ``benches/spur.py`` is unchanged, so the spur bench's figures in CI do not move, and the loop bench in CI keeps its own tolerances.
+
+The remaining 0.4 ps comes mostly from the fb edge. The settling run's fb is a tanh with the counters' 9 ps rise, while the open loop has a 12 ps ramp, and in attempt 2's deck the tanh edge moved the open-loop offset by 0.38 ps. The rest is the last of the R C1 tail, which still moves the closed loop by about 0.02 ps every ten cycles at 360 ns.
