@@ -15,6 +15,7 @@ from model import measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
 N = spur.N
+AGREEMENT_DB = 1.0
 BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump"}
 
 
@@ -76,11 +77,13 @@ def main():
     fit, _ = loop.fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
     timing = dict(fit=fit, delay=delay, rise=rise, first=loop.QUIET)
 
-    # The loop bench's default charge tolerance (10 fC) lets the step grow to its 5 ps
-    # maximum through the pump's 2 fC packets, which moved the settled offset by 1.8 ps,
-    # so the comparison runs at the spur bench's tolerances.
+    # Run at the spur bench's tolerances. At ngspice's default charge tolerance (10 fC)
+    # the step stays at its 5 ps maximum through the pump's 2 fC packets, and the
+    # settled offset came out 1.8 ps late.
     if not options.loop_tolerances:
         timing["options"] = spur.OPTIONS
+
+    # ring and prescaler gates, as in the spur bench
     if not options.no_loads:
         timing["loads"] = [f"Cring vctrl vss {spur.RING_GATE:g}",
                            f"Ctails vbn vss {spur.TAIL_GATES:g}"]
@@ -105,6 +108,8 @@ def main():
           f"{settled['cpu']:.0f} s of CPU", flush=True)
     ngspice.figure("open_spur_dbc", open_spur)
     ngspice.figure("closed_spur_dbc", closed_spur)
+    verdict = "met" if abs(closed_spur - open_spur) <= AGREEMENT_DB else "not met"
+    print(f"# agreement within {AGREEMENT_DB:g} dB: {verdict}", flush=True)
     ngspice.figure("difference_db", closed_spur - open_spur)
 
 

@@ -1,7 +1,7 @@
 Spur bench against the loop bench's settling run
 ================================================
 
-The spur bench reads each mismatch seed with the loop open, and one seed must agree within 1 dB with a closed-loop settle of the same seed through the loop bench's behavioural oscillator. ``benches/spur_settle.py`` runs both on the same mismatch draws (``model/mismatch.py``). The open loop is ``spur.static_offset`` and the closed loop is the loop bench's settling run, started at the open-loop offset with vctrl at the lock voltage of the fitted curve. ``make spur-settle SEED=1 CORNER=tt`` repeats the comparison. All runs below are schematic at tt, seed 1.
+The spur bench reads each mismatch seed with the loop open, and one seed must agree within 1 dB with a closed-loop settle of the same seed through the loop bench's behavioural oscillator. ``benches/spur_settle.py`` runs both on the same mismatch draws (``model/mismatch.py``). The open loop is ``spur.static_offset`` and the closed loop is the loop bench's settling run, started at the open-loop offset with vctrl at the lock voltage of the fitted curve. ``make spur-settle SEED=1 CORNER=tt`` repeats the comparison in about 370 s of CPU, most of it the 360 ns settling run. All runs below are schematic at tt, seed 1.
 
 Attempts
 --------
@@ -51,6 +51,13 @@ Attempts
      - +18.08 ps, 6.375 uV, -83.15 dBc
      - -0.05 dB
      - 194 s
+   * - 6
+     - 2026-12-23
+     - as attempt 5 for 720 ns (``--settle 720e-9``)
+     - +17.66 ps, 6.414 uV, -83.10 dBc
+     - +18.04 ps, 6.350 uV, -83.18 dBc
+     - -0.09 dB
+     - 356 s
 
 Attempt 1 was dropped so that the project has one behavioural oscillator. The lock point moved between attempts 2 and 3 because the preset band now follows the logic's counts, and the seed's ripple at 0.287 V is about four times that at 0.41 V. The offsets are fb less ref at half swing, and A1 is the 250 MHz fundamental of vctrl. The open loop takes A1 from the filter current. The closed loop reads it straight over the last cycle, and its reading from the filter current agrees to 0.1%.
 
@@ -90,4 +97,4 @@ Fix
 
 ``spur_settle.py`` runs the settling run at the spur bench's simulator options (chgtol 1e-16, abstol 1e-10, vntol 1e-5). It also adds the ring's V-to-I gate (20 fF on vctrl) and the prescaler's tail gates (10 fF on vbn), which the behavioural source does not draw and the spur bench has. ``--loop-tolerances`` and ``--no-loads`` give back the earlier runs. ``benches/spur.py`` is unchanged, so the spur bench's figures in CI do not move, and the loop bench in CI keeps its own tolerances.
 
-The remaining 0.4 ps comes mostly from the fb edge. The settling run's fb is a tanh with the counters' 9 ps rise, while the open loop has a 12 ps ramp, and in attempt 2's deck the tanh edge moved the open-loop offset by 0.38 ps. The rest is the last of the R C1 tail, which still moves the closed loop by about 0.02 ps every ten cycles at 360 ns.
+The remaining 0.4 ps is the fb edge. The settling run's fb is a tanh with the counters' 9.2 ps rise, while the open loop has a 12 ps ramp. Given the same tanh edge as a PWL (a scratch static_offset run, 23 s), the open loop reads +18.05 ps, 6.392 uV and -83.12 dBc, which is the 720 ns closed loop within 0.01 ps and 0.06 dB. After 720 ns the closed loop is flat to 0.01 ps over its last 80 cycles, with 0.1 aC in its last cycle, so 360 ns is enough for the comparison (0.04 ps and 0.03 dB from the longer run).
