@@ -84,6 +84,7 @@ make model N=20 STEP=phase  # the model with the logic over the whole run's phas
 make bist                   # the logic around the model: cold start, monitor, loss of reference
 make cases CORNER=tt        # the logic bench's measured blocks, curves from 0 V to vdd
 make crossings              # each block's shortest bench at the crossing corners, outside CI
+make spur-settle SEED=1 CORNER=tt  # one spur seed open loop and settled in closed loop, about 6 minutes of CPU
 make test                   # pytest, then signoff run on every configuration in signoff/
 ```
 
