@@ -1,7 +1,7 @@
 Spur bench against the loop bench's settling run
 ================================================
 
-The spur bench reads each mismatch seed with the loop open, and one seed must agree within 1 dB with a closed-loop settle of the same seed through the loop bench's behavioural oscillator. ``benches/spur_settle.py`` runs both on the same mismatch draws (``model/mismatch.py``). The open loop is ``spur.static_offset`` and the closed loop is the loop bench's settling run, started at the open-loop offset with vctrl at the lock voltage of the fitted curve. ``make spur-settle SEED=1 CORNER=tt`` repeats the comparison in about 6 minutes of CPU (350 s on 2026-12-23), most of it the 360 ns settling run. All runs below are schematic at tt, seed 1.
+The spur bench reads each mismatch seed with the loop open, and one seed must agree within 1 dB with a closed-loop settle of the same seed through the loop bench's behavioural oscillator. ``benches/spur_settle.py`` runs both on the same mismatch draws (``model/mismatch.py``). The open loop is ``spur.static_offset`` and the closed loop is the loop bench's settling run, started at the open-loop offset with vctrl at the lock voltage of the fitted curve. ``make spur-settle SEED=1 CORNER=tt`` repeats the comparison in about 6 minutes of CPU (350 s on 2026-12-23), half of it the 360 ns settling run. All runs below are schematic at tt, seed 1.
 
 Attempts
 --------
