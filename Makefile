@@ -6,7 +6,7 @@ CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases ring divider crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases ring divider crossings bist model flow flow-plot test pytest signoff pending clean
 
 all: test
 
@@ -49,6 +49,17 @@ bist:
 # the model's step with the logic over the whole run that make loop kept in doc/runs
 model:
 	$(PYTHON) tb/model_step.py --corner $(CORNER) --n $(N) --step $(STEP)
+
+# the logic's OpenROAD flow bench; flow-plot draws doc/plots/logic_routed.png from its last run
+FLOW_OUT = build/signoff/flow
+FLOW_GDS = $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/gismon_logic/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+flow-plot:
+	@test -f $(FLOW_GDS) || { echo "make flow-plot: no $(FLOW_GDS), run make flow first"; exit 1; }
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/logic_routed.png
 
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:

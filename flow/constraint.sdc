@@ -1,0 +1,54 @@
+# Times in ps, loads in fF (asap7 Liberty units)
+current_design gismon_logic
+
+set ref_period 4000
+set fb_period 2000
+
+# clocks
+create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+create_clock -name fb_clk -period $fb_period [get_ports fb_clk]
+set_clock_uncertainty -setup 20 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set bus_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $bus_inputs [get_ports rst_n]]
+set_input_delay -clock ref_clk -max 1600 $bus_inputs
+set_input_delay -clock ref_clk -min 100 $bus_inputs
+set output_max 1600
+set_output_delay -clock ref_clk -max $output_max [all_outputs]
+set_output_delay -clock ref_clk -min 0 [all_outputs]
+set_load 2.0 [all_outputs]
+
+# Clock domain crossings. We bound each crossing path into a synchroniser's first stage
+# instead of declaring the clocks asynchronous, because a clock group would leave the skew
+# between the bits of a Gray count unbounded. Half the fb period keeps every bit of a sample
+# within one count. Hold is not checked on these paths, as the second stage absorbs it.
+set crossing_bound [expr {$fb_period / 2}]
+
+# fb count into the ref domain
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks fb_clk] \
+    -to [get_pins {fb_sync.stage*/D}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_pins {fb_sync.stage*/D}]
+
+# ref count and acknowledge into the fb domain
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks ref_clk] \
+    -to [get_pins {feedback.ref_sync.stage*/D feedback.ack_sync.stage*/D}]
+set_false_path -hold -from [get_clocks ref_clk] \
+    -to [get_pins {feedback.ref_sync.stage*/D feedback.ack_sync.stage*/D}]
+
+# The fb domain's lost flag resets lost_reset at once and leaves it on two ref edges,
+# and it also reaches hold, clear, lock and lor without a ref_clk register.
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks fb_clk] \
+    -to [get_pins {lost_reset.*/RESETN}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_pins {lost_reset.*/RESETN}]
+# OpenSTA takes the output delay off a max_delay bound to a port, so it is added back here.
+set_max_delay [expr {$crossing_bound + $output_max}] -ignore_clock_latency \
+    -from [get_clocks fb_clk] -to [get_ports {hold clear lock lor}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_ports {hold clear lock lor}]
+
+# rst_n is asserted without a clock and released through ref_reset and fb_reset
+set_max_delay $crossing_bound -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]

@@ -1,0 +1,130 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from flow.flow import FlowError, parse_area, parse_slacks, parse_violations, worst
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+AREA = pathlib.Path(__file__).resolve().parent.parent / "flow" / "area.py"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# slacks
+
+def test_slacks_are_read_in_ns():
+    slacks = parse_slacks(read("flow_timing_slow.log"))
+    assert slacks == {("setup", "slow"): pytest.approx(0.26604), ("hold", "slow"): pytest.approx(0.03279)}
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_picks_the_worse_corner_in_either_order(order):
+    text = "".join(read(f"flow_timing_{corner}.log") for corner in order)
+    slacks = parse_slacks(text)
+    assert worst(slacks, "setup") == pytest.approx(0.26604)
+    assert worst(slacks, "hold") == pytest.approx(0.01225)
+
+
+def test_negative_slack_stays_negative():
+    text = read("flow_timing_negative.log") + read("flow_timing_fast.log")
+    assert worst(parse_slacks(text), "setup") == pytest.approx(-0.0417)
+
+
+def test_ns_and_ps_give_one_figure():
+    in_ns = parse_slacks(read("flow_timing_ns.log"))
+    in_ps = parse_slacks(read("flow_timing_slow.log"))
+    assert in_ns[("setup", "slow")] == pytest.approx(in_ps[("setup", "slow")], abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["flow_timing_no_unit.log", "flow_timing_us.log", "flow_timing_garbled.log"])
+def test_slack_without_a_known_unit_or_number_fails(name):
+    with pytest.raises(FlowError):
+        parse_slacks(read(name))
+
+
+def test_a_missing_corner_fails():
+    with pytest.raises(FlowError):
+        worst(parse_slacks(read("flow_timing_slow.log")), "setup")
+
+
+def test_a_repeated_corner_fails():
+    with pytest.raises(FlowError):
+        parse_slacks(read("flow_timing_slow.log") * 2)
+
+
+# router count
+
+def test_clean_route_counts_zero():
+    assert parse_violations(read("flow_route_clean.json")) == 0
+
+
+def test_dirty_route_counts_the_last_iteration():
+    assert parse_violations(read("flow_route_dirty.json")) == 7
+
+
+@pytest.mark.parametrize("name", ["flow_route_no_count.json", "flow_route_truncated.json"])
+def test_route_metrics_without_a_count_fail(name):
+    with pytest.raises(FlowError):
+        parse_violations(read(name))
+
+
+# die area
+
+def test_area_line_is_read():
+    assert parse_area("# gismon_logic: die box on layer 235/0\ndie_area_um2 = 950.3656\n") == pytest.approx(950.3656)
+
+
+@pytest.mark.parametrize("text", ["", "die_area_um2 = 0.0000\n", "die_area_um2 = 12\ndie_area_um2 = 13\n"])
+def test_area_missing_zero_or_twice_fails(text):
+    with pytest.raises(FlowError):
+        parse_area(text)
+
+
+def klayout_python():
+    """The test's own python if it has klayout.db, else $PYTHON_EXE if that has it."""
+    for python in (sys.executable, os.environ.get("PYTHON_EXE", "")):
+        if python and subprocess.run([python, "-c", "import klayout.db"], capture_output=True).returncode == 0:
+            return python
+    pytest.skip("neither this python nor $PYTHON_EXE imports klayout.db, so area.py is not run")
+
+
+# The die is 10 um by 4 um, with a metal wire that runs 2 um past it to catch a plain bounding box.
+MAKE_GDS = """
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tiny")
+if sys.argv[2] in ("boundary", "two_tops"):
+    top.shapes(layout.layer(235, 0)).insert(db.DBox(0, 0, 10, 4))
+top.shapes(layout.layer(20, 0)).insert(db.DBox(1, 1, 12, 1.2))
+if sys.argv[2] == "two_tops":
+    layout.create_cell("other").shapes(layout.layer(235, 0)).insert(db.DBox(0, 0, 1, 1))
+layout.write(sys.argv[1])
+"""
+
+
+def area_of(tmp_path, kind):
+    python = klayout_python()
+    gds = tmp_path / f"{kind}.gds"
+    subprocess.run([python, "-c", MAKE_GDS, str(gds), kind], check=True)
+    return subprocess.run([python, str(AREA), str(gds)], capture_output=True, text=True)
+
+
+def test_area_is_the_boundary_box(tmp_path):
+    result = area_of(tmp_path, "boundary")
+    assert result.returncode == 0, result.stderr
+    assert parse_area(result.stdout) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("kind", ["no_boundary", "two_tops"])
+def test_area_of_a_layout_without_one_die_fails(tmp_path, kind):
+    result = area_of(tmp_path, kind)
+    assert result.returncode != 0
+    with pytest.raises(FlowError):
+        parse_area(result.stdout)
