@@ -1,7 +1,7 @@
 Plots
 =====
 
-Every plot is a generated file, made from schematic runs.
+Every plot is a generated file. All but logic_routed.png are made from schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -24,3 +24,6 @@ Every plot is a generated file, made from schematic runs.
    * - model_step_tt_n20.png
      - phase error at each reference edge after the 205 ps step, N = 20: the edge-by-edge model with the logic in ACQUIRE on the forced band (cocotb, Icarus) over the whole transistor run
      - ``make model N=20 STEP=phase``, from ``doc/runs/whole_tt_n20.json`` and ``tests/cases/blocks_tt.json``
+   * - logic_routed.png
+     - the routed control logic from the stock OpenROAD flow on asap7 (die outline and metals M1 to M7), 34.7 um square
+     - ``make flow-plot``, from the 6_final.gds of the last ``make flow``
