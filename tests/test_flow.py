@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from flow.flow import FlowError, parse_area, parse_slacks, parse_violations, worst
+from flow.flow import FlowError, parse_area, parse_slacks, parse_violations, run, worst
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 AREA = pathlib.Path(__file__).resolve().parent.parent / "flow" / "area.py"
@@ -128,3 +128,40 @@ def test_area_of_a_layout_without_one_die_fails(tmp_path, kind):
     assert result.returncode != 0
     with pytest.raises(FlowError):
         parse_area(result.stdout)
+
+
+# tools and runs
+
+FLOW = pathlib.Path(__file__).resolve().parent.parent / "flow" / "flow.py"
+
+
+def flow_in(tmp_path, env):
+    return subprocess.run([sys.executable, str(FLOW), "--out", str(tmp_path / "run")], env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_flow_home_unset_fails(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    result = flow_in(tmp_path, env)
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stderr
+
+
+def test_flow_home_without_orfs_fails(tmp_path):
+    result = flow_in(tmp_path, dict(os.environ, FLOW_HOME=str(tmp_path)))
+    assert result.returncode != 0
+    assert "holds no ORFS Makefile" in result.stderr
+
+
+def test_openroad_missing_from_path_fails(tmp_path):
+    (tmp_path / "Makefile").write_text("all:\n")
+    result = flow_in(tmp_path, dict(os.environ, FLOW_HOME=str(tmp_path), PATH=str(tmp_path)))
+    assert result.returncode != 0
+    assert "openroad is not on PATH" in result.stderr
+
+
+def test_a_failing_step_and_a_time_out_fail(tmp_path):
+    with pytest.raises(FlowError, match="exited with 1"):
+        run(["false"], tmp_path / "false.log", timeout=10)
+    with pytest.raises(FlowError, match="timed out"):
+        run(["sleep", "10"], tmp_path / "sleep.log", timeout=0.2)

@@ -76,7 +76,7 @@ The ring curves (160 to 300 s a corner) are still the largest share of the model
 
 ## Set-up
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints. The model uses numpy alone, so scipy is not installed.
+The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, OpenROAD-flow-scripts at `$FLOW_HOME` with the asap7 platform and `$PYTHON_EXE` with klayout.db (the flow bench), Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints. The model uses numpy alone, so scipy is not installed.
 
 ```
 make loop CORNER=ss N=32    # the whole synthesizer on transistors at one corner, about 50 minutes of CPU
@@ -113,6 +113,7 @@ whole_cpu_s = 3296.36
 | benches/ | bench scripts that signoff runs at each corner, and the ngspice runner |
 | model/ | measurements, the loop model (linear, edge by edge, noise), the band search, the pump table and the mismatch writer |
 | rtl/ | the control logic in SystemVerilog, with the pump table's package generated from model/pump_table.csv |
+| flow/ | the logic's OpenROAD flow: ORFS configuration and SDC, the flow bench, its timing script and the klayout area and plot scripts |
 | tb/ | the logic's bench: cocotb cases and the harness that closes the logic around the model, the Icarus reset test, the synthesis check, and the runs behind the model bench's logic rows, make bist and make model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with cases/ and fixtures/ for their inputs, and faults/ for planted bugs |
