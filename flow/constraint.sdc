@@ -25,7 +25,7 @@ set_load 2.0 [all_outputs]
 # Clock domain crossings. We bound each crossing path into a synchroniser's first stage
 # instead of declaring the clocks asynchronous, because a clock group would leave the skew
 # between the bits of a Gray count unbounded. Half the fb period keeps every bit of a sample
-# within one count. Hold is not checked on these paths, as the second stage absorbs it.
+# within one count. The clocks have no fixed phase, so hold is not checked on these paths.
 set crossing_bound [expr {$fb_period / 2}]
 
 # fb count into the ref domain
