@@ -6,7 +6,7 @@ The control logic (rtl/, top gismon_logic) is placed and routed by the kit's sto
 
 `make flow` runs the bench as sign-off does (`signoff sim signoff/gismon.toml flow --corner tt`), with its run folder in build/signoff/flow. Outside signoff, `python3 flow/flow.py --out build/flow_run` does the same, and `--cores 2` gives ORFS two threads. `make flow-plot` draws doc/plots/logic_routed.png from the GDS of the last `make flow` (`--plot` does it in the same run).
 
-One run costs about 7.5 minutes of CPU on one core, and the detailed router takes about 5 of them. ORFS writes about 75 MB into the run folder, which stays under build/.
+One run costs 7 to 7.5 minutes of CPU on one core, and the detailed router takes 4.5 to 5 of them. ORFS writes about 75 MB into the run folder, which stays under build/.
 
 ## Floorplan
 
