@@ -2,11 +2,12 @@
 CORNER ?= tt
 N ?= 32
 STEP ?= phase
+SCALE ?= 2
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases ring divider crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases ring divider crossings wireload bist model test pytest signoff pending clean
 
 all: test
 
@@ -53,6 +54,11 @@ model:
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the ring and divider benches at every corner with cwire x1 and x$(SCALE), outside CI;
+# JOBS (signoff runs at once) defaults to the machine's cores
+wireload:
+	$(PYTHON) benches/wireload.py --scale $(SCALE) $(if $(JOBS),--jobs $(JOBS))
 
 test: pytest signoff pending
 
