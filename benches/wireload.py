@@ -225,11 +225,16 @@ def read_run(run, scaled):
 
 # the table
 
-def row_values(limit, run):
-    """The worst value of a row in one run, from values.csv and then the bench's own line."""
-    if limit.row in run.values:
-        return worst(limit.kind, run.values[limit.row])
-    raise WireloadError(f"values.csv has no row {limit.row} at {run.corner}")
+def row_value(limit, run):
+    """The worst value of a row in one run, which the bench must have printed itself."""
+    if limit.row not in run.values:
+        raise WireloadError(f"values.csv has no row {limit.row} at {run.corner}")
+    value = worst(limit.kind, run.values[limit.row])
+    printed = run.figures.get(limit.figure, [])
+    if not any(math.isclose(value, figure, rel_tol=1e-5, abs_tol=1e-12) for figure in printed):
+        raise WireloadError(f"values.csv gives {limit.row} = {value:g}, but the bench printed "
+                            f"{limit.figure} = {printed or 'nothing'}")
+    return value
 
 
 def compare(bench, corner, found, nominal, scaled):
@@ -245,7 +250,7 @@ def compare(bench, corner, found, nominal, scaled):
             if run.problem:
                 continue
             try:
-                entry[name] = row_values(limit, run)
+                entry[name] = row_value(limit, run)
             except WireloadError as error:
                 problems.append(f"{bench} {corner} {run.label}: {error}")
                 continue

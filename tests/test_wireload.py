@@ -35,7 +35,8 @@ def fake_run(folder, label, cwire, values="wireload_values.csv", log="wireload_c
 def finished(tmp_path, **changes):
     """A nominal and a doubled tt ring run, read back."""
     nominal = fake_run(tmp_path / "x1", "x1", 1.5e-16, **changes.get("nominal", {}))
-    scaled = fake_run(tmp_path / "x2", "x2", 3e-16, **changes.get("scaled", {}))
+    scaled = fake_run(tmp_path / "x2", "x2", 3e-16,
+                      **({"log": "wireload_command_x2.log"} | changes.get("scaled", {})))
     return wireload.read_run(nominal, False), wireload.read_run(scaled, True)
 
 
@@ -111,7 +112,8 @@ def test_worst_of_unequal_values_in_both_orders(values):
 
 
 def test_worst_of_two_lines_for_one_row(tmp_path):
-    nominal, scaled = finished(tmp_path, nominal={"values": "wireload_values_twice.csv"})
+    nominal, scaled = finished(tmp_path, nominal={"values": "wireload_values_twice.csv",
+                                                  "log": "wireload_command_twice.log"})
     table, _ = wireload.compare("ring", "tt", wireload.limits(rows(), "ring", "tt"), nominal, scaled)
     found = {entry["row"]: entry["nominal"] for entry in table}
     # coverage_low is a max row and band_overlap a min row, and the lines come in both orders
@@ -135,6 +137,14 @@ def test_values_missing_a_row_fail(tmp_path):
     nominal, scaled = finished(tmp_path, nominal={"values": "wireload_values_missing.csv"})
     _, problems = wireload.compare("ring", "tt", wireload.limits(rows(), "ring", "tt"), nominal, scaled)
     assert any("no row band_overlap" in problem for problem in problems)
+
+
+def test_values_that_the_bench_never_printed_fail(tmp_path):
+    nominal, scaled = finished(tmp_path, scaled={"log": "wireload_command.log"})
+    _, problems = wireload.compare("ring", "tt", wireload.limits(rows(), "ring", "tt"),
+                                   nominal, scaled)
+    assert any("coverage_low = 5.2, but the bench printed fmin_ghz = [3.36]" in problem
+               for problem in problems)
 
 
 def test_garbled_value_fails():
@@ -200,7 +210,7 @@ def test_table_mode_prints_and_fails_on_a_missing_run(tmp_path, monkeypatch, cap
     monkeypatch.setattr(wireload, "CONFIG", str(CASES / "wireload_config.toml"))
     folder = tmp_path / "build" / "signoff"
     fake_run(folder / "wireload_ring_tt_x1", "x1", 1.5e-16)
-    fake_run(folder / "wireload_ring_tt_x2", "x2", 3e-16)
+    fake_run(folder / "wireload_ring_tt_x2", "x2", 3e-16, log="wireload_command_x2.log")
     assert wireload.main(["--table", "--bench", "ring", "--corner", "tt"]) == 0
     printed = capsys.readouterr().out
     assert "band_overlap" in printed and "coverage_low misses at tt" in printed

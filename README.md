@@ -84,6 +84,7 @@ make model N=20 STEP=phase  # the model with the logic over the whole run's phas
 make bist                   # the logic around the model: cold start, monitor, loss of reference
 make cases CORNER=tt        # the logic bench's measured blocks, curves from 0 V to vdd
 make crossings              # each block's shortest bench at the crossing corners, outside CI
+make wireload SCALE=2       # the ring and divider benches at every corner with cwire x1 and x2, outside CI
 make test                   # pytest, then signoff run on every configuration in signoff/
 ```
 
