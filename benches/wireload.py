@@ -10,6 +10,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -21,9 +22,10 @@ CONFIG = "signoff/gismon.toml"
 BENCHES = ("ring", "divider")
 CORNERS = ("tt", "ss", "ff")
 
-# printed figures that no row holds, kept in the table to show what moved
+# Printed figures that no row holds, kept in the table to show what moved. The ring's 8 GHz
+# power is left out because it is read at the grid point nearest 8 GHz, which can change band.
 UNLIMITED = {
-    "ring": {"kvco_max_ghz_per_v": "GHz/V", "power_mw_8ghz": "mW"},
+    "ring": {"kvco_max_ghz_per_v": "GHz/V"},
     "divider": {"ratios_correct": "", "ratios_correct_fast": "", "headroom_mv": "mV"},
 }
 
@@ -54,7 +56,6 @@ class Run:
     label: str
     cwire: float
     out: pathlib.Path
-    exit_code: int | None = None
     wall_s: float | None = None
     figures: dict = field(default_factory=dict)
     values: dict = field(default_factory=dict)
@@ -341,11 +342,15 @@ def start(run, scaled):
                "--out", str(run.out.relative_to(ROOT))]
     if scaled:
         command += ["--at", settings(run.cwire)]
+    # a folder left by an earlier run must never pass for this one
+    shutil.rmtree(run.out, ignore_errors=True)
     began = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     run.wall_s = time.monotonic() - began
-    run.exit_code = result.returncode
-    # signoff empties --out first, so its own output is kept beside the folder
+
+    # The exit code is kept in the log but not judged. With --corner, signoff holds every row of
+    # the bench at that corner, so the divider exits 1 for the row of the other corner that it
+    # never prints there. A run is judged on its folder instead.
     run.out.with_suffix(".log").write_text(
         " ".join(command) + "\n" + result.stdout + result.stderr + f"exit code {result.returncode}\n")
     return read_run(run, scaled)
@@ -437,8 +442,8 @@ def main(arguments=None):
                                 **corner["params"])
                      for name, corner in corners.items() if name in options.corner},
             runs=[dict(bench=run.bench, corner=run.corner, load=run.label, cwire=run.cwire,
-                       cpu_s=run.cpu_s, wall_s=round(run.wall_s or 0, 1), exit_code=run.exit_code,
-                       problem=run.problem) for run in runs],
+                       cpu_s=run.cpu_s, wall_s=round(run.wall_s or 0, 1), problem=run.problem)
+                  for run in runs],
             rows=table,
         )
         path = ROOT / "doc" / "runs" / f"wireload_x{options.scale:g}.json"
