@@ -226,3 +226,12 @@ def test_record_keys_are_those_the_datasheet_reads(tmp_path):
             "margin_nominal", "margin_scaled", "holds"}
     assert all(set(entry) == keys for entry in table)
     json.dumps(table)
+
+
+def test_a_bench_without_a_row_that_cannot_run_is_said_plainly(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(wireload, "ROOT", tmp_path)
+    monkeypatch.setattr(wireload, "CONFIG", str(CASES / "wireload_config.toml"))
+    assert wireload.main(["--table", "--bench", "divider", "--corner", "tt"]) == 0
+    assert "divider cannot run at tt (x1)" in capsys.readouterr().out
+    # where the divider has a row, the same gap fails the study
+    assert wireload.main(["--table", "--bench", "divider", "--corner", "ss"]) == 1
