@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import os
 import pathlib
 import sys
 
@@ -14,6 +15,7 @@ from model import measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
 N = spur.N
+AGREEMENT_DB = 1.0
 BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump"}
 
 
@@ -52,10 +54,14 @@ def ripple(where, data):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SPUR_SEED", "1")))
     parser.add_argument("--settle", type=float, default=loop.SETTLE, help="run length (s)")
     parser.add_argument("--maxstep", type=float, default=loop.SETTLING_MAXSTEP,
                         help="the settling run's maximum time step (s)")
+    parser.add_argument("--loop-tolerances", action="store_true",
+                        help="the loop bench's own tolerances in place of the spur bench's")
+    parser.add_argument("--no-loads", action="store_true",
+                        help="leave out the ring and prescaler gate loads, as the loop bench does")
     options = parser.parse_args()
     where = ngspice.corner()
 
@@ -70,6 +76,17 @@ def main():
     delay, rise, _ = loop.divider_delay(where, N)
     fit, _ = loop.fit_curve(setting["voltages"], setting["curve"], setting["vctrl"])
     timing = dict(fit=fit, delay=delay, rise=rise, first=loop.QUIET)
+
+    # Run at the spur bench's tolerances. At ngspice's default charge tolerance (10 fC)
+    # the step stays at its 5 ps maximum through the pump's 2 fC packets, and the
+    # settled offset came out 1.8 ps late.
+    if not options.loop_tolerances:
+        timing["options"] = spur.OPTIONS
+
+    # ring and prescaler gates, as in the spur bench
+    if not options.no_loads:
+        timing["loads"] = [f"Cring vctrl vss {spur.RING_GATE:g}",
+                           f"Ctails vbn vss {spur.TAIL_GATES:g}"]
 
     # The settling run starts fb at the open-loop offset instead of the loop
     # bench's 205 ps step, because the net charge of a loop still on its slow
@@ -91,6 +108,8 @@ def main():
           f"{settled['cpu']:.0f} s of CPU", flush=True)
     ngspice.figure("open_spur_dbc", open_spur)
     ngspice.figure("closed_spur_dbc", closed_spur)
+    verdict = "met" if abs(closed_spur - open_spur) <= AGREEMENT_DB else "not met"
+    print(f"# agreement within {AGREEMENT_DB:g} dB: {verdict}", flush=True)
     ngspice.figure("difference_db", closed_spur - open_spur)
 
 
