@@ -258,6 +258,57 @@ The model bench closes the real logic around the model at every corner, on the b
 
 Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
 
+Wire-load study
+---------------
+
+Nothing analog is drawn on ASAP7, so the wire-load study stands in for the layout view. Every net in ``blocks/`` carries ``{cwire}``, 0.15 fF at every corner. ``make wireload SCALE=2`` (``benches/wireload.py``) runs the ring and divider benches at tt, ss and ff through ``signoff sim``, once at the corner's own cwire and once with ``--at cwire=`` set to twice that, and prints each row's margin at both loads. ``--at`` rewrites the ``.param cwire`` line of the run's header, which every deck includes, and the script checks that line in every run before it reads a figure. The divider has no row at tt, so its figures there are printed without a limit. The figures below come from ``make wireload SCALE=2 JOBS=2`` on 2026-12-23 (commit dd396af, schematic, 3434 s of CPU for the 12 runs and 29 minutes of wall with two runs at once). The record is doc/runs/wireload_x2.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - tt, x1 and x2
+     - ss, x1 and x2
+     - ff, x1 and x2
+   * - coverage_low (fmin_ghz)
+     - at most 5.0 GHz
+     - 3.358, 3.357
+     - 2.409, 2.408
+     - 4.657, 4.657
+   * - coverage_high (fmax_ghz)
+     - at least 8.0 GHz
+     - 11.62, 11.56
+     - 9.489, 9.431
+     - 13.49, 13.43
+   * - band_overlap (overlap_pct)
+     - at least 5%
+     - 10.09, 10.23
+     - 10.82, 10.93
+     - 10.41, 10.53
+   * - ring_floor (floor_ghz)
+     - at least 1 GHz
+     - 3.197, 3.196
+     - 2.199, 2.198
+     - 4.530, 4.529
+   * - kvco_even (kvco_ratio)
+     - at most 1.2
+     - 1.058, 1.058
+     - 1.052, 1.054
+     - 1.060, 1.062
+   * - divider and divider_fast (ratios correct)
+     - 13 at ss and at ff
+     - 13, 13 (no limit)
+     - 13, 13
+     - 13, 13
+   * - headroom_mv, printed
+     -
+     - 55.59, 55.59
+     - 40.50, 40.50
+     - 61.59, 61.59
+
+Every row holds at twice the wire load at every corner. The largest move is in coverage_high, where band 0 tops out about 0.06 GHz (0.5%) lower at every corner, which takes 0.058 GHz off the 1.49 GHz margin at ss. With its switch off, each bank capacitor (19 to 152 fF) leaves its switch node's capacitance, wire load included, in series on the stage node, so in band 0 every stage node sees five wire loads. The slow bands have the whole bank switched in and barely move (band 15 by 0.03%), so the top of the range closes up a little and the least overlap (bands 0 and 1) grows by 0.1 to 0.13 points. The divider still counts every ratio at 8.8 GHz at ss and at 10 GHz at ff, and its headroom moves by 0.001 mV because it is taken with the clock held. Note that the divider rows are counts, so the study shows that the divider still divides but not how much timing slack it keeps.
+
 Crossing corners
 ----------------
 
