@@ -258,6 +258,13 @@ The model bench closes the real logic around the model at every corner, on the b
 
 Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
 
+Logic layout
+------------
+
+The control logic goes through the kit's stock OpenROAD-flow-scripts on asap7 in ``flow/flow.py`` (bench ``flow``), with only ``flow/config.mk`` and ``flow/constraint.sdc`` of our own. Synthesis maps to the slow libraries with ABC's area script. The flow repairs setup and hold at the slow and fast corners with a 20 ps hold margin. The core is square at 30% utilisation with a 2 um margin, a die of 34.7 um by 34.7 um (1202 um², read as the boundary layer of 6_final.gds) holding about 2,800 cells. Cells are padded by one site a side, which cut pin access from 40 s to 13 s. ref_clk is constrained at 4000 ps and fb_clk at 2000 ps, the fastest feedback the band search can reach. The register bus and the outputs have 1600 ps of external delay on ref_clk. We don't declare the clocks asynchronous, because a clock group would leave the skew between the bits of a Gray count unbounded. Instead every path into a synchroniser's first stage, and the lost flag's paths to lost_reset and to lock, lor, hold and clear, has a 1000 ps ``set_max_delay -ignore_clock_latency`` and no hold check. Note that OpenSTA takes the output delay off a bound that ends on a port, so the bound to those four ports is written as 1000 ps plus the output delay (doc/failures/flow-port-max-delay.rst). Synthesis merges the top bit of each Gray count with its binary count, so the crossing bounds start from the clock rather than from a named register.
+
+``flow/timing.tcl`` times 6_final.odb with 6_final.spef with one corner's libraries at a time (WC, then BC) and 5% derates. In the flow bench at tt (2026-12-23, commit 3558feb, NUM_CORES=1, 428 s of CPU, of which the detailed router took about 280 s) the worst setup slack was 0.245 ns at the slow corner and the worst hold slack 0.020 ns at the fast corner, within 1 ps of the flow's own two-corner report. The detailed router left no violation, read from the route step's metrics json; its first pass leaves 400 to 550, which clear by the third or fourth. The planted fault ``crossing_bound_ns`` writes the ref-to-fb crossing bound as 1.0 in the ps SDC, and the same bench then reads -0.148 ns of setup slack on three synchroniser stages while hold and routing stay met. The flow's ``make lvs`` fails as installed, so the logic has no LVS. We run no KLayout DRC on it either, so the routing figure is the detailed router's own count. The fast SIMPLE library of the platform carries an extra non-unate arc on the XOR, XNOR and half-adder cells, which gives several hundred STA-1111 warnings when both corners are loaded in one session and none with one corner.
+
 Wire-load study
 ---------------
 
