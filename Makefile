@@ -3,11 +3,12 @@ CORNER ?= tt
 N ?= 32
 SEED ?= 1
 STEP ?= phase
+SCALE ?= 2
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases spur-settle ring divider crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases spur-settle ring divider crossings wireload bist model flow flow-plot test pytest signoff pending clean
 
 all: test
 
@@ -63,9 +64,25 @@ bist:
 model:
 	$(PYTHON) tb/model_step.py --corner $(CORNER) --n $(N) --step $(STEP)
 
+# the logic's OpenROAD flow bench; flow-plot draws doc/plots/logic_routed.png from its last run
+FLOW_OUT = build/signoff/flow
+FLOW_GDS = $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/gismon_logic/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+flow-plot:
+	@test -f $(FLOW_GDS) || { echo "make flow-plot: no $(FLOW_GDS), run make flow first"; exit 1; }
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/logic_routed.png
+
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the ring and divider benches at every corner with cwire x1 and x$(SCALE), outside CI;
+# JOBS (signoff runs at once) defaults to the machine's cores
+wireload:
+	$(PYTHON) benches/wireload.py --scale $(SCALE) $(if $(JOBS),--jobs $(JOBS))
 
 test: pytest signoff pending
 
