@@ -1,13 +1,15 @@
 # Gismon make targets
 CORNER ?= tt
 N ?= 32
+SEED ?= 1
 STEP ?= phase
 SEEDS ?= 8
+SCALE ?= 2
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases ring divider divider-mismatch crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases spur-settle ring divider divider-mismatch crossings wireload bist model flow flow-plot test pytest signoff pending clean
 
 all: test
 
@@ -37,6 +39,18 @@ cases:
 	@cp $(CASES_JSON) tests/cases/blocks_$(CORNER).json
 	@echo "make cases: tests/cases/blocks_$(CORNER).json"
 
+# One spur seed open loop and settled through the loop bench's settling run, outside CI.
+# The run has no row, so its figures are read from the log as for make loop.
+SETTLE_OUT = build/signoff/spur_settle_$(CORNER)
+SETTLE_LOG = $(SETTLE_OUT)/spec/spur_settle/$(CORNER)/command.log
+
+spur-settle:
+	@rm -f $(SETTLE_LOG)
+	@SPUR_SEED=$(SEED) signoff sim $(CONFIG) spur_settle --corner $(CORNER) --out $(SETTLE_OUT) || true
+	@test -f $(SETTLE_LOG) || { echo "make spur-settle: signoff sim left no $(SETTLE_LOG)"; exit 1; }
+	@grep -E '^(# |[a-z0-9_]+ = )' $(SETTLE_LOG) || true
+	@grep -q '^difference_db = ' $(SETTLE_LOG) || { echo "make spur-settle: the run failed, see $(SETTLE_LOG)"; exit 1; }
+
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
@@ -64,9 +78,25 @@ bist:
 model:
 	$(PYTHON) tb/model_step.py --corner $(CORNER) --n $(N) --step $(STEP)
 
+# the logic's OpenROAD flow bench; flow-plot draws doc/plots/logic_routed.png from its last run
+FLOW_OUT = build/signoff/flow
+FLOW_GDS = $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/gismon_logic/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+flow-plot:
+	@test -f $(FLOW_GDS) || { echo "make flow-plot: no $(FLOW_GDS), run make flow first"; exit 1; }
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/logic_routed.png
+
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the ring and divider benches at every corner with cwire x1 and x$(SCALE), outside CI;
+# JOBS (signoff runs at once) defaults to the machine's cores
+wireload:
+	$(PYTHON) benches/wireload.py --scale $(SCALE) $(if $(JOBS),--jobs $(JOBS))
 
 test: pytest signoff pending
 

@@ -47,7 +47,9 @@ The loop in CI: settling run and transistor run
 
 The whole transistor loop takes about 50 minutes of CPU a corner, so CI takes the specification's two-run form at every corner, and ``make loop`` keeps the whole run.
 
-The preset comes from the ring's curves, one transient through every band and the window's points. The band is chosen from the curves at vdd/2 by ``model/search.py``, which follows the logic's search (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The lock voltage is interpolated on that band's curve and the code is read from the pump table.
+The preset takes two short ring transients. The first runs every band at vdd/2, the hold voltage at which the logic searches, and ``model/search.py`` picks the band from those frequencies as the logic does (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The second runs only that band at the window's five points. The lock voltage is interpolated on that curve and the code is read from the pump table. The pump is measured at that code alone, and the detector's offset only at the lock voltage. The loop bench's ``blocks.json`` therefore lists the one band it holds (``bands``) with the search's 16 frequencies and has no hold entry, and the model checks it as it does the model bench's. The model bench still takes all 16 curves, because its bandwidth sweep and the logic's runs visit every band.
+
+The chosen band's frequency at vdd/2 must agree between the two runs within 0.4%, half of one search count, or the bench fails. It agreed within 0.01% at tt, ss and ff. Other bands can read a little fast in the search when several band bits change at once, because the ring is still settling two periods after the change (band 8 read 0.30% fast at ss and 0.13% at tt against the full curves). No count near the target moved, so the search chose the same band as the full curves at every corner.
 
 The settling run keeps the detector, pump, loop filter and bias as transistors, taken line for line from ``gismon.spice``. The ring and the dividers are replaced by one B source, which integrates the fb phase from a cubic fit of the chosen band's curve inside the tuning window and drives fb with a tanh of the sine of the divided phase. Its edges have the counters' rise time and follow the divider's delay, both measured in a short divider run at the corner (49 ps and 9.2 ps at tt). After 20 ns of quiet the reference is placed 205 ps after the first fb edge, and the run lasts 360 ns more at a 5 ps maximum step (2.5 ps at ff, where 5 ps does not converge; doc/failures/loop-settling-step.rst). At tt this took 77,000 time points and 146 to 170 s of CPU, against about 1000 s for the first loop's behavioural trial at 1 ps. That is four to seven times faster, not the ten hoped for.
 
@@ -127,7 +129,7 @@ Power is far under the 13 mW budget, because the ring draws about 2.5 mW at 8 GH
 Whole transistor run
 --------------------
 
-The whole run takes its preset as the loop bench does, from the ring's curves, the search and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
+The whole run takes its preset from one ring transient through every band at seven points of the window, the search at vdd/2 and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
 
 The counters and the detector start from an arbitrary state, and fb can rise right after time zero. A 1 ns run with the reference held low shows whether that left DN set, and a lone reference pulse at 1 ns then clears it. A 16 ns run with the same reference finds the first counted fb edge. Nothing before that edge depends on the reference, so the 250 MHz reference can start exactly 205 ps after it, and the detector sees fb leading by that step at its first compared edge. The main run then lasts 360 ns after the step.
 
@@ -191,7 +193,7 @@ The spur bench measures every mismatch seed with the loop open. Bias, pump and f
 
 The worst seeds gave -89.3 dBc at tt, -84.2 dBc at ss and -84.0 dBc at ff (spur bench, schematic, 2026-12-22, development runs), about 49 dB under the row. Mismatch spreads the static offset with a sigma of about 4.8 ps, and single seeds reach +17 ps, past the 10 ps lock limit that is judged without mismatch. The fb edge rate matters: 50 ps edges instead of the counters' 9 ps move the offset by about 3 ps.
 
-Once, outside CI, seed 1 at tt was settled in closed loop through the loop bench's settling run (``benches/spur_settle.py``). It settled 1.8 ps later and read 2.4 dB higher than the open-loop figure (-92.18 against -94.55 dBc), outside the 1 dB agreement asked of the method. The cause is not found yet (doc/failures/spur-closed-loop-agreement.rst), and the check stays on the pending list. One candidate not yet tried is that the settling run's 360 ns still leaves it on the R C1 tail, so that it moves net charge each cycle.
+Once, outside CI, seed 1 at tt is also settled in closed loop through the loop bench's settling run (``make spur-settle SEED=1 CORNER=tt``, about 6 minutes of CPU). At first the closed loop settled 1.8 ps later and read 1.75 dB higher than the open loop. We traced this to the settling run's charge tolerance. At ngspice's default chgtol of 10 fC the step stays at its 5 ps maximum through the pump's 2 fC packets, and the error in their balance moves the settled offset (doc/failures/spur-closed-loop-agreement.rst). At the spur bench's tolerances, and with the ring and prescaler gate loads that the behavioural source leaves out, the closed loop settles at +18.08 ps and -83.15 dBc against +17.66 ps and -83.10 dBc open-loop (2026-12-23, schematic). That is 0.05 dB apart, well inside the 1 dB asked of the method. The last 0.4 ps comes from the fb edge, because the settling run's tanh edge moves the open-loop offset by the same amount.
 
 In the whole transistor run of the first loop, vctrl moved by 0.37 mV peak to peak at the reference rate at tt, far above the 4 uV fundamental that the spur bench finds for the detector and pump. The difference must come from the ring and divider, which the spur bench leaves out, so the whole run's ripple is the next thing to judge.
 
@@ -257,6 +259,64 @@ The model bench closes the real logic around the model at every corner, on the b
    # worst edge 104.0 ns after the step; 0.3 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
 
 Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
+
+Logic layout
+------------
+
+The control logic goes through the kit's stock OpenROAD-flow-scripts on asap7 in ``flow/flow.py`` (bench ``flow``), with only ``flow/config.mk`` and ``flow/constraint.sdc`` of our own. Synthesis maps to the slow libraries with ABC's area script. The flow repairs setup and hold at the slow and fast corners with a 20 ps hold margin. The core is square at 30% utilisation with a 2 um margin, a die of 34.7 um by 34.7 um (1202 um², read as the boundary layer of 6_final.gds) holding about 2,800 cells. Cells are padded by one site a side, which cut pin access from 40 s to 13 s. ref_clk is constrained at 4000 ps and fb_clk at 2000 ps, the fastest feedback the band search can reach. The register bus and the outputs have 1600 ps of external delay on ref_clk. We don't declare the clocks asynchronous, because a clock group would leave the skew between the bits of a Gray count unbounded. Instead every path into a synchroniser's first stage, and the lost flag's paths to lost_reset and to lock, lor, hold and clear, has a 1000 ps ``set_max_delay -ignore_clock_latency`` and no hold check. Note that OpenSTA takes the output delay off a bound that ends on a port, so the bound to those four ports is written as 1000 ps plus the output delay (doc/failures/flow-port-max-delay.rst). Synthesis merges the top bit of each Gray count with its binary count, so the crossing bounds start from the clock rather than from a named register.
+
+``flow/timing.tcl`` times 6_final.odb with 6_final.spef with one corner's libraries at a time (WC, then BC) and 5% derates. In the flow bench at tt (2026-12-23, commit 3558feb, NUM_CORES=1, 428 s of CPU, of which the detailed router took about 280 s) the worst setup slack was 0.245 ns at the slow corner and the worst hold slack 0.020 ns at the fast corner, within 1 ps of the flow's own two-corner report. The detailed router left no violation, read from the route step's metrics json; its first pass leaves 400 to 550, which clear by the third or fourth. The planted fault ``crossing_bound_ns`` writes the ref-to-fb crossing bound as 1.0 in the ps SDC, and the same bench then reads -0.148 ns of setup slack on three synchroniser stages while hold and routing stay met. The flow's ``make lvs`` fails as installed, so the logic has no LVS. We run no KLayout DRC on it either, so the routing figure is the detailed router's own count. The fast SIMPLE library of the platform carries an extra non-unate arc on the XOR, XNOR and half-adder cells, which gives several hundred STA-1111 warnings when both corners are loaded in one session and none with one corner.
+
+Wire-load study
+---------------
+
+Nothing analog is drawn on ASAP7, so the wire-load study stands in for the layout view. Every net in ``blocks/`` carries ``{cwire}``, 0.15 fF at every corner. ``make wireload SCALE=2`` (``benches/wireload.py``) runs the ring and divider benches at tt, ss and ff through ``signoff sim``, once at the corner's own cwire and once with ``--at cwire=`` set to twice that, and prints each row's margin at both loads. ``--at`` rewrites the ``.param cwire`` line of the run's header, which every deck includes, and the script checks that line in every run before it reads a figure. The divider has no row at tt, so its figures there are printed without a limit. The figures below come from ``make wireload SCALE=2 JOBS=2`` on 2026-12-23 (commit dd396af, schematic, 3434 s of CPU for the 12 runs and 29 minutes of wall with two runs at once). The record is doc/runs/wireload_x2.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - tt, x1 and x2
+     - ss, x1 and x2
+     - ff, x1 and x2
+   * - coverage_low (fmin_ghz)
+     - at most 5.0 GHz
+     - 3.358, 3.357
+     - 2.409, 2.408
+     - 4.657, 4.657
+   * - coverage_high (fmax_ghz)
+     - at least 8.0 GHz
+     - 11.62, 11.56
+     - 9.489, 9.431
+     - 13.49, 13.43
+   * - band_overlap (overlap_pct)
+     - at least 5%
+     - 10.09, 10.23
+     - 10.82, 10.93
+     - 10.41, 10.53
+   * - ring_floor (floor_ghz)
+     - at least 1 GHz
+     - 3.197, 3.196
+     - 2.199, 2.198
+     - 4.530, 4.529
+   * - kvco_even (kvco_ratio)
+     - at most 1.2
+     - 1.058, 1.058
+     - 1.052, 1.054
+     - 1.060, 1.062
+   * - divider and divider_fast (ratios correct)
+     - 13 at ss and at ff
+     - 13, 13 (no limit)
+     - 13, 13
+     - 13, 13
+   * - headroom_mv, printed
+     -
+     - 55.59, 55.59
+     - 40.50, 40.50
+     - 61.59, 61.59
+
+Every row holds at twice the wire load at every corner. The largest move is in coverage_high, where band 0 tops out about 0.06 GHz (0.5%) lower at every corner, which takes 0.058 GHz off the 1.49 GHz margin at ss. With its switch off, each bank capacitor (19 to 152 fF) leaves its switch node's capacitance, wire load included, in series on the stage node, so in band 0 every stage node sees five wire loads. The slow bands have the whole bank switched in and barely move (band 15 by 0.03%), so the top of the range closes up a little and the least overlap (bands 0 and 1) grows by 0.1 to 0.13 points. The divider still counts every ratio at 8.8 GHz at ss and at 10 GHz at ff, and its headroom moves by 0.001 mV because it is taken with the clock held. Note that the divider rows are counts, so the study shows that the divider still divides but not how much timing slack it keeps.
 
 Crossing corners
 ----------------
