@@ -4,6 +4,7 @@ N ?= 32
 SEED ?= 1
 STEP ?= phase
 SEEDS ?= 8
+JOBS ?= 1
 SCALE ?= 2
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
@@ -63,7 +64,7 @@ MISMATCH_LOG = $(MISMATCH_OUT)/spec/divider_mismatch/$(CORNER)/command.log
 
 divider-mismatch:
 	@rm -f $(MISMATCH_LOG)
-	@DIVIDER_SEEDS=$(SEEDS) signoff sim $(CONFIG) divider_mismatch --corner $(CORNER) --out $(MISMATCH_OUT) || true
+	@DIVIDER_SEEDS=$(SEEDS) DIVIDER_JOBS=$(JOBS) signoff sim $(CONFIG) divider_mismatch --corner $(CORNER) --out $(MISMATCH_OUT) || true
 	@test -f $(MISMATCH_LOG) || { echo "make divider-mismatch: signoff sim left no $(MISMATCH_LOG)"; exit 1; }
 	@grep -E '^(# |[a-z0-9_]+ = )' $(MISMATCH_LOG) || true
 	@grep -q '^# divider mismatch: all' $(MISMATCH_LOG) || { echo "make divider-mismatch: a seed did not run, see $(MISMATCH_LOG)"; exit 1; }

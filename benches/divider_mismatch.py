@@ -1,8 +1,10 @@
 """Divider bench with threshold mismatch on the prescaler and the converter, one seed a run."""
 
+import concurrent.futures
 import dataclasses
 import datetime
 import json
+import multiprocessing
 import os
 import pathlib
 import re
@@ -30,15 +32,24 @@ PAIRS = ([(f"xprescaler.{latch}", first, second)
          + [("xconverter", "nip", "nin"), ("xconverter", "npa", "npo")])
 
 
-def seed_count():
-    text = os.environ.get("DIVIDER_SEEDS", str(SEEDS))
+def whole_number(name, default):
+    text = os.environ.get(name, str(default))
     try:
         count = int(text)
     except ValueError as error:
-        raise SystemExit(f"DIVIDER_SEEDS must be a whole number, got {text!r}") from error
+        raise SystemExit(f"{name} must be a whole number, got {text!r}") from error
     if count < 1:
-        raise SystemExit(f"DIVIDER_SEEDS must be at least 1, got {count}")
+        raise SystemExit(f"{name} must be at least 1, got {count}")
     return count
+
+
+def seed_count():
+    return whole_number("DIVIDER_SEEDS", SEEDS)
+
+
+def job_count():
+    """Seeds run at once, each one ngspice process at a time."""
+    return whole_number("DIVIDER_JOBS", 1)
 
 
 def cells(where):
@@ -117,12 +128,23 @@ def main(arguments):
           f"vt_sigma {1e3 * where.params['vt_sigma']:g} mV for one fin", flush=True)
 
     results, errors = [], []
-    for seed in range(1, count + 1):
-        try:
-            result = run_seed(where, frequency, seed)
-        except (ngspice.SimulationError, mismatch.MismatchError) as error:
-            print(f"# seed {seed} did not run: {error}", flush=True)
-            errors.append(dict(seed=seed, error=str(error)))
+    jobs = min(job_count(), count)
+    # Workers are forked so that they inherit the corner; a worker's ngspice time reaches
+    # child_cpu() here once the pool has joined it.
+    with concurrent.futures.ProcessPoolExecutor(
+            max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        runs = {seed: pool.submit(run_seed, where, frequency, seed) for seed in range(1, count + 1)}
+        outcomes = {}
+        for seed, run in runs.items():
+            try:
+                outcomes[seed] = run.result()
+            except (ngspice.SimulationError, mismatch.MismatchError) as error:
+                outcomes[seed] = error
+
+    for seed, result in outcomes.items():
+        if isinstance(result, Exception):
+            print(f"# seed {seed} did not run: {result}", flush=True)
+            errors.append(dict(seed=seed, error=str(result)))
             continue
         results.append(result)
         print(f"# seed {seed}: {result['ratios_correct']} of 13 ratios, headroom "
@@ -139,7 +161,7 @@ def main(arguments):
         date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
         commit=source, corner=where.name, vdd=where.vdd, temp=where.temp,
         input_ghz=frequency / 1e9, vt_sigma_v=where.params["vt_sigma"],
-        periods_per_ratio=MEASURED, seeds=list(range(1, count + 1)),
+        periods_per_ratio=MEASURED, seeds=list(range(1, count + 1)), jobs=jobs,
         results=results, errors=errors, cpu_s=child_cpu())
     if results:
         chosen = worst(results)

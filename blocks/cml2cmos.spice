@@ -7,10 +7,10 @@ Nbias nb nb vss vss nmos_lvt l=20n nfin=4 $ about 17 uA from 20 kOhm at tt
 Ntail tail nb vss vss nmos_lvt l=20n nfin=8 $ twice the diode, 33 uA at tt and 26 uA at ss
 
 * differential stage with mirror load, o1 follows inp
-Nip ax inp tail vss nmos_lvt l=20n nfin=4 $ fully steered by the 0.25 V input swing
-Nin o1 inn tail vss nmos_lvt l=20n nfin=4 $ matches Nip
-Npa ax ax vdd vdd pmos_lvt l=20n nfin=4 $ mirror diode, same fins as the output side
-Npo o1 ax vdd vdd pmos_lvt l=20n nfin=4 $ mirror output; rise and fall of o1 within a few ps keep the duty cycle near 51%
+Nip ax inp tail vss nmos_lvt l=20n nfin=8 $ pair offset sigma 10 mV, a tenth of the swing it must steer at ss
+Nin o1 inn tail vss nmos_lvt l=20n nfin=8 $ matches Nip
+Npa ax ax vdd vdd pmos_lvt l=20n nfin=8 $ mirror diode, 10 mV pair offset sigma with Npo
+Npo o1 ax vdd vdd pmos_lvt l=20n nfin=8 $ mirror output, same fins as the diode
 
 * output inverters
 Nn1 o2 o1 vss vss nmos_lvt l=20n nfin=2 $ light load on o1

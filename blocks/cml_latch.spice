@@ -13,10 +13,10 @@ Rn vdd qn {rl*rload}
 * current is set by headroom and matching rather than by speed.
 
 * sample and hold pairs
-Nsp qn dp samp vss nmos_rvt l=20n nfin=5 $ 6 uA a fin at ss leaves Vds - Vdsat near 47 mV, pair offset sigma 13 mV
-Nsn qp dn samp vss nmos_rvt l=20n nfin=5 $ matches Nsp
-Nhp qn qp hold vss nmos_rvt l=20n nfin=5 $ same density as the sample pair, so both see the same headroom
-Nhn qp qn hold vss nmos_rvt l=20n nfin=5 $ matches Nhp
+Nsp qn dp samp vss nmos_rvt l=20n nfin=10 $ 3 uA a fin at ss, pair offset sigma 8.9 mV; five fins lost seeds to 13 mV
+Nsn qp dn samp vss nmos_rvt l=20n nfin=10 $ matches Nsp
+Nhp qn qp hold vss nmos_rvt l=20n nfin=10 $ same density and 8.9 mV sigma as the sample pair, so the held state survives a 3.5 sigma draw
+Nhn qp qn hold vss nmos_rvt l=20n nfin=10 $ matches Nhp
 
 * clock pair, switches driven rail to rail, with the cross-coupled feedback PMOS
 Ncp samp ckp tail vss nmos_slvt l=20n nfin=8 $ 4 uA a fin keeps the switch drop near 34 mV at ss

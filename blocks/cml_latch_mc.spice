@@ -15,15 +15,15 @@ Rn vdd qn {rl*rload}
 Ntails tails vbn vss vss nmos_lvt l=20n nfin=8 $ half of the cml_latch tail at the same density
 Ncs samp ckp tails vss nmos_slvt l=20n nfin=4 $ half of the cml_latch clock switch
 Nds vdd ckn tails vss nmos_slvt l=20n nfin=4 $ dumps the Q1 current while holding
-Nsp qn dp samp vss nmos_rvt l=20n nfin=3 $ 5 uA a fin at ss; the three fins keep the offset sigma at 16 mV
-Nsn qp dn samp vss nmos_rvt l=20n nfin=3 $ matches Nsp
+Nsp qn dp samp vss nmos_rvt l=20n nfin=6 $ 2.6 uA a fin at ss, pair offset sigma 11.5 mV against the half swing
+Nsn qp dn samp vss nmos_rvt l=20n nfin=6 $ matches Nsp
 
 * hold pair at full current
 Ntailh tailh vbn vss vss nmos_lvt l=20n nfin=16 $ as the cml_latch tail
 Nch hold ckn tailh vss nmos_slvt l=20n nfin=8 $ as the cml_latch clock switch
 Ndh vdd ckp tailh vss nmos_slvt l=20n nfin=8 $ dumps the hold current while sampling
-Nhp qn qp hold vss nmos_rvt l=20n nfin=5 $ as the cml_latch hold pair
-Nhn qp qn hold vss nmos_rvt l=20n nfin=5 $ matches Nhp
+Nhp qn qp hold vss nmos_rvt l=20n nfin=10 $ as the cml_latch hold pair
+Nhn qp qn hold vss nmos_rvt l=20n nfin=10 $ matches Nhp
 Nfs samp vss ckn vdd pmos_rvt l=40n nfin=1 $ clock feedback as in cml_latch
 Nfh hold vss ckp vdd pmos_rvt l=40n nfin=1 $ matches Nfs
 
@@ -33,8 +33,8 @@ Nmh vdd mcp tailm vss nmos_slvt l=20n nfin=12 $ rail-driven; two switches in ser
 Nml mcsw mcn tailm vss nmos_slvt l=20n nfin=12 $ matches Nmh
 Ncm q2s ckp mcsw vss nmos_slvt l=20n nfin=12 $ second switch of the stack, same width
 Ndm vdd ckn mcsw vss nmos_slvt l=20n nfin=12 $ dumps the branch while holding
-Nqp qp q2p q2s vss nmos_rvt l=20n nfin=5 $ same density as the latch pairs, 42 mV over Vdsat at ss
-Nqn vdd q2n q2s vss nmos_rvt l=20n nfin=5 $ matches Nqp
+Nqp qp q2p q2s vss nmos_rvt l=20n nfin=10 $ same density as the latch pairs, pair offset sigma 8.9 mV
+Nqn vdd q2n q2s vss nmos_rvt l=20n nfin=10 $ matches Nqp
 
 Cqp qp vss {cwire}
 Cqn qn vss {cwire}
