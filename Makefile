@@ -58,7 +58,8 @@ ring:
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 
-# The divider bench with seeded mismatch, outside CI, as for make loop. The record goes to doc/runs.
+# The divider bench with seeded mismatch, outside CI, as for make loop, JOBS seeds at once.
+# The record goes to doc/runs.
 MISMATCH_OUT = build/signoff/divider_mismatch_$(CORNER)
 MISMATCH_LOG = $(MISMATCH_OUT)/spec/divider_mismatch/$(CORNER)/command.log
 
