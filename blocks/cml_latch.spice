@@ -10,7 +10,9 @@ Rn vdd qn {rl*rload}
 * Technology", Section 4.3. With Co near 0.6 fF the stable delay
 * Co*dV/(2*Is) is 2.3 ps. For 27 ps clock edges at 11 GHz the metastable window runs from
 * T_DC(min) = 5.7 ps to T_DC(stable) = 16 ps, well inside the 45 ps half period, so the
-* current is set by headroom and matching rather than by speed.
+* current is set by headroom and matching rather than by speed. These delays are for five-fin
+* pairs. The ten-fin pairs add drain and gate capacitance on qp and qn, and the divider still
+* counts every ratio at 10 GHz at ff with seeded mismatch.
 
 * sample and hold pairs
 Nsp qn dp samp vss nmos_rvt l=20n nfin=10 $ 3 uA a fin at ss, pair offset sigma 8.9 mV; five fins lost seeds to 13 mV

@@ -57,6 +57,20 @@ def test_seed_count_defaults_to_eight(monkeypatch):
     assert divider_mismatch.seed_count() == 8
 
 
+@pytest.mark.parametrize("value", ["three", "0", "-1", ""])
+def test_garbled_job_count_fails(monkeypatch, value):
+    monkeypatch.setenv("DIVIDER_JOBS", value)
+    with pytest.raises(SystemExit):
+        divider_mismatch.job_count()
+
+
+def test_job_count_defaults_to_one(monkeypatch):
+    monkeypatch.delenv("DIVIDER_JOBS", raising=False)
+    assert divider_mismatch.job_count() == 1
+    monkeypatch.setenv("DIVIDER_JOBS", "3")
+    assert divider_mismatch.job_count() == 3
+
+
 def test_one_period_a_ratio_keeps_the_spare_start():
     assert divider.sequence(1) == [20, 20] + list(range(21, 33))
     assert divider.sequence() == [20, 20, 20] + [n for n in range(21, 33) for _ in range(2)]
