@@ -1,7 +1,7 @@
 Divider with seeded mismatch at ss
 ==================================
 
-``make divider-mismatch`` puts a threshold offset on every FinFET of the prescaler and the converter (20 mV for one fin, scaled by 1/sqrt(nfin), seeds 1 to 8) and runs the divider bench with one feedback period a ratio (schematic, 2026-12-23, commit ae95443). At ss and 8.8 GHz, seeds 2, 3 and 5 divide none of the 13 ratios. At ff and 10 GHz, seed 5 divides 4 of 13 (commit 468a338). The records are in doc/runs/divider_mismatch_ss.json and divider_mismatch_ff.json.
+``make divider-mismatch`` puts a threshold offset on every FinFET of the prescaler and the converter (20 mV for one fin, scaled by 1/sqrt(nfin), seeds 1 to 8) and runs the divider bench with one feedback period a ratio (schematic, 2026-12-23, commit ae95443). At ss and 8.8 GHz, seeds 2, 3 and 5 divide none of the 13 ratios. At ff and 10 GHz, seed 5 divides 4 of 13 (commit 468a338). Those records are in the history of doc/runs/divider_mismatch_ss.json and divider_mismatch_ff.json, which now hold the runs after the fix.
 
 Scratch runs at ss with N = 20 over 15 ns kept one group's offsets and set every other offset to zero. With no offsets the divider counts 20. For seeds 2 and 3 the offsets of the modulus latch (xm2) alone are enough to stop it, and for seed 5 those of the first master latch (xm1) alone make it count 38.
 
@@ -98,7 +98,7 @@ Every run below is on the schematic, on 2026-12-23. The mismatch runs come from 
      - 8 of 8
      - 1563, 1541
 
-Attempt 1 is kept. With it the nominal divider bench still counts all 13 ratios at 8.8 GHz at tt and ss and at 10 GHz at ff, and the ring bench meets every row at tt, ss and ff with figures within 0.01% of the CI run, since the prescaler's clock inputs are unchanged.
+Attempt 1 is kept. With it the nominal divider bench still counts all 13 ratios at 8.8 GHz at tt and ss and at 10 GHz at ff, and the ring bench meets every row at tt, ss and ff with every figure within 0.2% of the CI run, since the prescaler's clock inputs are unchanged. The largest move is band_overlap at ss (10.82 to 10.84%).
 
 .. list-table::
    :header-rows: 1
