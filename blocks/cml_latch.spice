@@ -15,9 +15,9 @@ Rn vdd qn {rl*rload}
 * counts every ratio at 10 GHz at ff with seeded mismatch.
 
 * sample and hold pairs
-Nsp qn dp samp vss nmos_rvt l=20n nfin=10 $ 3 uA a fin at ss, pair offset sigma 8.9 mV; five fins lost seeds to 13 mV
+Nsp qn dp samp vss nmos_rvt l=20n nfin=10 $ 3 uA a fin at ss, pair offset sigma 8.9 mV against the 0.24 V swing
 Nsn qp dn samp vss nmos_rvt l=20n nfin=10 $ matches Nsp
-Nhp qn qp hold vss nmos_rvt l=20n nfin=10 $ same density and 8.9 mV sigma as the sample pair, so the held state survives a 3.5 sigma draw
+Nhp qn qp hold vss nmos_rvt l=20n nfin=10 $ same density and 8.9 mV sigma as the sample pair
 Nhn qp qn hold vss nmos_rvt l=20n nfin=10 $ matches Nhp
 
 * clock pair, switches driven rail to rail, with the cross-coupled feedback PMOS

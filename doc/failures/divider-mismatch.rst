@@ -38,7 +38,7 @@ Scratch runs at ss with N = 20 over 15 ns kept one group's offsets and set every
 
 In the stuck state of seed 2, xm2 samples Q1 with its half swing (-120 mV) and then regenerates the opposite sign (+223 mV) in every hold phase. Q2 toggles at the clock rate with a reduced swing, xm1 reads the same value every cycle, and Q1 and the counters' clock stop. No single pair of xm2 causes it. The sum of its offsets (sample pair 8.4 mV, hold pair 18.9 mV, Q2 pair 11.7 mV for seed 2) is enough against the half swing that the sample level leaves for the hold pair. Seed 5 carries a 43.7 mV offset on xm1's hold pair, the largest of the 16 seeds, and this was not traced further.
 
-We reran seeds 2, 3 and 5 on the blocks as they were, over 14 ns at ss with the full N sequence, and saved every latch output (schematic, three ngspice runs of about 50 s each). In seeds 2 and 3 the first flip-flop never changes state after 4 ns. Its outputs sit at -180 to -280 mV on xm1 and +180 to +265 mV on the prescaler output, xm2 and xs2 swing each clock without keeping a 0, and the converter output never crosses mid-rail. The converter's 36 mV pair in seed 2 is therefore not the cause, which agrees with the group runs above. In seed 5 the prescaler output reaches only +107 mV on one side against -267 mV on the other, and the converter toggles 13 times in 10 ns where a divide by 3 or 4 gives 22 to 29. At ff the same seed gets every ratio with S = 0 right and loses three input periods for each unit of S (N = 20 counts 14, N = 22 counts 19), so the divide-by-4 cycles are the ones that break.
+We reran seeds 2, 3 and 5 on the blocks as they were, over 14 ns at ss with the full N sequence, and saved every latch output (schematic, three ngspice runs of about 50 s each). In seeds 2 and 3 the first flip-flop never changes state after 4 ns. Its outputs sit at -180 to -280 mV on xm1 and +180 to +265 mV on the prescaler output, xm2 and xs2 swing each clock without keeping a 0, and the converter output never crosses mid-rail. The converter's 36 mV pair in seed 2 is therefore not the cause, which agrees with the group runs above. In seed 5 the prescaler output reaches only +107 mV on one side against -267 mV on the other, and the converter completes 13 cycles in 10 ns where a divide by 3 or 4 gives 22 to 29. At ff the same seed gets every ratio with S = 0 right and loses three input periods for each unit of S (N = 20 counts 14, N = 22 counts 19), so the divide-by-4 cycles are the ones that break.
 
 Fix
 ---
