@@ -318,6 +318,13 @@ Nothing analog is drawn on ASAP7, so the wire-load study stands in for the layou
 
 Every row holds at twice the wire load at every corner. The largest move is in coverage_high, where band 0 tops out about 0.06 GHz (0.5%) lower at every corner, which takes 0.058 GHz off the 1.49 GHz margin at ss. With its switch off, each bank capacitor (19 to 152 fF) leaves its switch node's capacitance, wire load included, in series on the stage node, so in band 0 every stage node sees five wire loads. The slow bands have the whole bank switched in and barely move (band 15 by 0.03%), so the top of the range closes up a little and the least overlap (bands 0 and 1) grows by 0.1 to 0.13 points. The divider still counts every ratio at 8.8 GHz at ss and at 10 GHz at ff, and its headroom moves by 0.001 mV because it is taken with the clock held. Note that the divider rows are counts, so the study shows that the divider still divides but not how much timing slack it keeps.
 
+Prescaler mismatch
+------------------
+
+``make divider-mismatch`` runs the divider bench's deck with a threshold offset on every FinFET of the prescaler and the converter (``vt_sigma``/sqrt(nfin), seeds 1 to 8), drawn by ``model/mismatch.py`` as for the spur bench. To keep eight seeds near half an hour a corner on one process, each ratio is judged over one feedback period instead of two, at about 200 s of CPU a seed, and ``JOBS`` runs seeds at once. The first run on 2026-12-23 (schematic) found that seeds 2, 3 and 5 divided none of the 13 ratios at ss and 8.8 GHz, and seed 5 only 4 of 13 at ff and 10 GHz. Runs that kept one latch's offsets at a time showed that the modulus latch alone stops seeds 2 and 3. It samples Q1 with its half swing, and the sum of its pair offsets lets the hold pair regenerate the opposite sign in every hold phase, so Q1 and the counters' clock stop. Seed 5 fails on a 43.7 mV offset of the first master latch's hold pair (doc/failures/divider-mismatch.rst).
+
+We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price is headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), and a conducting hold-pair device sits just inside triode. It still steers the whole tail current and every ratio is correct at every seed, and no row covers headroom, so we leave it. The trade should be looked at again before the pairs grow further.
+
 Crossing corners
 ----------------
 
@@ -391,3 +398,5 @@ The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and t
 The ngspice "Transient analysis time" in a log can read higher than the process's CPU when the machine is loaded, so the benches take CPU from the resource use of their ngspice runs.
 
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
+
+The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
