@@ -328,7 +328,7 @@ We drew the small-swing pairs with twice the fins at the same tail current: ten 
 Crossing corners
 ----------------
 
-Every block's shortest bench was run once at the crossings, outside CI. The ring bench at ss process, 0.665 V and -40 C gave fmin 2.63 GHz, fmax 11.10 GHz, least overlap 8.6%, kvco_ratio 1.096 and floor 2.56 GHz, and at ff process, 0.665 V and 125 C 3.93 GHz, 10.98 GHz, 10.1%, 1.037 and 3.60 GHz. The counters divided correctly over every P and S at both (first loop, development deck). The other blocks were run with ``make crossings`` on 2026-12-22, which runs ``signoff sim`` at the ss or ff corner with temperature, supply or passive scales changed by ``--at`` (schematic).
+Every block's shortest bench was run once at the crossings, outside CI. The ring bench at ss process, 0.665 V and -40 C gave fmin 2.63 GHz, fmax 11.10 GHz, least overlap 8.6%, kvco_ratio 1.096 and floor 2.56 GHz, and at ff process, 0.665 V and 125 C 3.93 GHz, 10.98 GHz, 10.1%, 1.037 and 3.60 GHz. The counters divided correctly over every P and S at both (first loop, development deck). The other blocks were run with ``make crossings`` on 2026-12-22, which runs ``signoff sim`` at the ss or ff corner with temperature, supply or passive scales changed by ``--at`` (schematic). The divider rows were run again on 2026-12-23 after the prescaler's pairs were widened (``benches/crossings.py --only divider_8g8 divider_10g``, 300 to 350 s of CPU a run).
 
 .. list-table::
    :header-rows: 1
@@ -353,10 +353,10 @@ Every block's shortest bench was run once at the crossings, outside CI. The ring
      - 13
    * - divider
      - headroom_mv
-     - 89.3
-     - 32.1
-     - -63.5
-     - 44.0
+     - 68.8
+     - -6.9
+     - -25.0
+     - 21.6
    * - bias
      - iref (uA), vbn (V)
      - 6.40, 0.320
@@ -388,7 +388,7 @@ Every block's shortest bench was run once at the crossings, outside CI. The ring
      - 110.2 (50.2)
      - 66.5 (30.8)
 
-Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure is the prescaler's headroom with ss process and the passives against the transistors: a steering device sits about 64 mV below Vdsat, and all 13 ratios are still correct at both frequencies. No row covers headroom, so it is recorded here and not mended.
+Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure is the prescaler's headroom. With the widened pairs a conducting device sits 25 mV inside triode with ss process and the passives against the transistors (64 mV before the change) and 7 mV at ff, 125 C and 0.665 V, and all 13 ratios are still correct at both frequencies at every crossing. No row covers headroom, so it is recorded here and not mended.
 
 CPU time
 --------
