@@ -6,7 +6,7 @@ CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases ring divider crossings bist model test pytest signoff pending clean
+.PHONY: all loop cases ring divider crossings bist model datasheet test pytest signoff pending clean
 
 all: test
 
@@ -22,7 +22,7 @@ loop:
 	@test -f $(WHOLE_LOG) || { echo "make loop: signoff sim left no $(WHOLE_LOG)"; exit 1; }
 	@grep -E '^(# |[a-z0-9_]+ = )' $(WHOLE_LOG) || true
 	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
-	@mkdir -p doc/runs && cp $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
+	@mkdir -p doc/runs && $(PYTHON) tools/whole_record.py $(WHOLE_LOG) $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
 	@echo "make loop: phase error record in doc/runs/whole_$(CORNER)_n$(N).json"
 
 # The logic bench's blocks_$(CORNER).json, from a run with no row, as for make loop.
@@ -53,6 +53,12 @@ model:
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# from the last signoff run (RUN), the records in doc/runs and the plots
+RUN ?= build/signoff/gismon
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(RUN)
 
 test: pytest signoff pending
 
