@@ -249,7 +249,7 @@ def read_figures(path):
 def read_benches(spec_folder):
     """Every figure of every bench folder, keyed by BENCH.NAME, then corner."""
     figures = {}
-    for folder in sorted(pathlib.Path(spec_folder).glob("*/*/")):
+    for folder in sorted(path for path in pathlib.Path(spec_folder).glob("*/*") if path.is_dir()):
         bench, corner = folder.parent.name, folder.name
         for name, value in read_figures(folder / "command.log").items():
             figures.setdefault(f"{bench}.{name}", {})[corner] = value
@@ -304,7 +304,7 @@ def read_run(folder, config):
         margins = {corner: margin(row, value) for corner, value in measured.items()}
         rows.append(dict(row=row, corners=corners, values=measured, margins=margins,
                          status=status, source=source_of(row["figure"]),
-                         pending=item.get("pending") if missing else None))
+                         pending=item.get("pending")))
 
     faults = report.get("checks", {}).get("faults", {}).get("items", [])
     figures = read_benches(pathlib.Path(folder) / "spec")

@@ -84,6 +84,7 @@ make model N=20 STEP=phase  # the model with the logic over the whole run's phas
 make bist                   # the logic around the model: cold start, monitor, loss of reference
 make cases CORNER=tt        # the logic bench's measured blocks, curves from 0 V to vdd
 make crossings              # each block's shortest bench at the crossing corners, outside CI
+make datasheet              # doc/datasheet.rst from the last signoff run, the records in doc/runs and the plots
 make test                   # pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -103,6 +104,10 @@ whole_cpu_s = 3296.36
 # whole run: locked at N = 32
 ```
 
+A locked run is kept in doc/runs/whole_CORNER_nN.json, with its phase error at each reference edge and the figures above, which `tools/whole_record.py` copies from the run's command.log.
+
+`make datasheet` writes doc/datasheet.rst from the last whole `signoff run` (build/signoff/gismon, or `RUN=folder`), the limits, the records in doc/runs and the plots in doc/plots, and writes nothing when any of them is missing or garbled. The date it gives the run is the modification time of report.json, so a copied run folder must keep its times (`cp -a`).
+
 `make ring` and `make divider` run those benches at `CORNER`. CI (`.ci/run`) installs what the project uses and runs `make test`.
 
 ## Layout
@@ -116,4 +121,5 @@ whole_cpu_s = 3296.36
 | tb/ | the logic's bench: cocotb cases and the harness that closes the logic around the model, the Icarus reset test, the synthesis check, and the runs behind the model bench's logic rows, make bist and make model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with cases/ and fixtures/ for their inputs, and faults/ for planted bugs |
-| doc/ | design review, design notes, the logic's description, noise estimate, failure notes, whole-run records (runs/) and plots |
+| tools/ | the datasheet generator and the writer of the whole-run records |
+| doc/ | datasheet, design review, design notes, the logic's description, noise estimate, failure notes, whole-run records (runs/) and plots |
