@@ -376,7 +376,7 @@ def check_plots(folder):
             raise DatasheetError(f"plot {path} is not a PNG")
 
 
-# ports and registers
+# ports and registers, copied from the tables of doc/logic.rst and the pin list of blocks/gismon.spice
 
 def section(text, title):
     """The body of a section of a reStructuredText file, up to the next heading."""
@@ -573,7 +573,14 @@ def write(inputs):
             f"from ``{inputs['config_name']}`` and the files it includes. The figures are from "
             f"{run_name}, at each corner where the row is judged. The margin is the least over those "
             f"corners, in the row's unit, and it is negative outside the limit. The Met column is "
-            f"signoff's verdict for the row. A stretch row gates nothing.", ""]
+            f"signoff's verdict for the row. A stretch row gates nothing.", "",
+            "Model figures come from the Python loop model, whose parameters come from block runs "
+            "at the same corner in the same bench run. The jitter is an estimate from .noise and the "
+            "ring's impulse sensitivity function, since ngspice has no periodic noise analysis. The "
+            "loop rows come from two runs, because the whole loop on transistors takes about 50 "
+            "minutes of CPU a corner. The settling run has the detector, pump, filter and bias on "
+            "transistors with a behavioural oscillator and dividers, and the transistor run puts "
+            "every block on transistors for ten reference cycles started in lock.", ""]
     table = []
     for entry in run["rows"]:
         row = entry["row"]
