@@ -437,28 +437,28 @@ def pin_functions(pins, connection):
         if span:
             names = [f"{span[1]}{bit}" for bit in range(int(span[2]), int(span[3]) + 1)]
         for name in names:
-            driven[name] = (signal, len(names))
-    functions = []
+            driven[name] = signal
+
+    groups = []
     for pin in pins:
         if pin in PIN_FUNCTIONS:
-            functions.append(([pin], PIN_FUNCTIONS[pin]))
-        elif pin in driven:
-            signal, width = driven[pin]
-            if functions and functions[-1][1] == signal:
-                functions[-1][0].append(pin)
-            else:
-                functions.append(([pin], signal))
-        else:
+            groups.append(([pin], None))
+        elif pin not in driven:
             raise DatasheetError(f"pin {pin} of the analog top has no function")
-    rows = []
-    for group, function in functions:
-        if len(group) > 1:
-            rows.append([f"``{group[0]}`` to ``{group[-1]}``", f"``{function}`` from the logic, "
-                         f"least significant bit first"])
-        elif function in PIN_FUNCTIONS.values():
-            rows.append([f"``{group[0]}``", function])
+        elif groups and groups[-1][1] == driven[pin]:
+            groups[-1][0].append(pin)
         else:
-            rows.append([f"``{group[0]}``", f"``{function}`` from the logic"])
+            groups.append(([pin], driven[pin]))
+
+    rows = []
+    for group, signal in groups:
+        if signal is None:
+            rows.append([f"``{group[0]}``", PIN_FUNCTIONS[group[0]]])
+        elif len(group) > 1:
+            rows.append([f"``{group[0]}`` to ``{group[-1]}``",
+                         f"``{signal}`` from the logic, least significant bit first"])
+        else:
+            rows.append([f"``{group[0]}``", f"``{signal}`` from the logic"])
     return rows
 
 
