@@ -158,6 +158,12 @@ def test_ports_registers_and_pins_come_from_their_sources(inputs):
     ("divider.ratios_correct", "schematic"),
     ("model.cpu_s_ring", datasheet.CPU),
     ("loop.hold_settle_ns", "schematic"),
+    ("flow.setup_slack_slow_ns", "OpenROAD flow, OpenSTA"),
+    ("flow.hold_slack_fast_ns", "OpenROAD flow, OpenSTA"),
+    ("flow.violations", "OpenROAD flow, detailed router"),
+    ("flow.area_um2", "routed layout, klayout"),
+    ("flow.flow_wall_s", "wall time of the run"),
+    ("flow.cpu_s", datasheet.CPU),
 ])
 def test_each_figure_has_its_source(figure, source):
     assert datasheet.source_of(figure) == source

@@ -80,6 +80,7 @@ SOURCES = (
     ("logic.latches", "synthesis, Yosys"),
 
     ("flow.*cpu_s*", CPU),
+    ("flow.*wall_s", "wall time of the run"),
     ("flow.setup_slack*", "OpenROAD flow, OpenSTA"),
     ("flow.hold_slack*", "OpenROAD flow, OpenSTA"),
     ("flow.violations", "OpenROAD flow, detailed router"),
