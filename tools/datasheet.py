@@ -551,9 +551,10 @@ def write(inputs):
         ["Reference (ref)", f"{REFERENCE_GHZ * 1000:g} MHz"],
         ["Division ratio N", f"{round(low / REFERENCE_GHZ)} to {round(high / REFERENCE_GHZ)}"],
     ])
-    out += ["The corners below are the ones every row is judged at. rscale and cscale scale the "
-            "ideal loop-filter and bias resistors and capacitors, rload the CML loads, cwire is the "
-            "wire load on every net and vt_sigma the threshold offset of one fin in mismatch runs.", ""]
+    out += ["A row is judged at each corner below unless it names fewer. rscale and cscale scale "
+            "the ideal loop-filter and bias resistors and capacitors, rload scales the CML loads, "
+            "cwire is the wire load on every net and vt_sigma is the threshold offset of one fin in "
+            "mismatch runs.", ""]
     parameters = sorted({key for corner in corners for key in corner.get("params", {})},
                         key=["rscale", "cscale", "rload", "cwire", "vt_sigma"].index)
     out += rst_table(["Corner", "Process", "vdd (V)", "Temperature (°C)"] + parameters, [
