@@ -85,6 +85,7 @@ make bist                   # the logic around the model: cold start, monitor, l
 make cases CORNER=tt        # the logic bench's measured blocks, curves from 0 V to vdd
 make crossings              # each block's shortest bench at the crossing corners, outside CI
 make datasheet              # doc/datasheet.rst from the last signoff run, the records in doc/runs and the plots
+make spur-settle SEED=1 CORNER=tt  # one spur seed open loop and settled in closed loop, about 6 minutes of CPU
 make test                   # pytest, then signoff run on every configuration in signoff/
 ```
 
