@@ -3,12 +3,14 @@ CORNER ?= tt
 N ?= 32
 SEED ?= 1
 STEP ?= phase
+SEEDS ?= 8
+JOBS ?= 1
 SCALE ?= 2
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases spur-settle ring divider crossings wireload bist model datasheet test pytest signoff pending clean
+.PHONY: all loop cases spur-settle ring divider divider-mismatch crossings wireload bist model flow flow-plot datasheet test pytest signoff pending clean
 
 all: test
 
@@ -56,6 +58,20 @@ ring:
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 
+# The divider bench with seeded mismatch, outside CI, as for make loop, JOBS seeds at once.
+# The record goes to doc/runs.
+MISMATCH_OUT = build/signoff/divider_mismatch_$(CORNER)
+MISMATCH_LOG = $(MISMATCH_OUT)/spec/divider_mismatch/$(CORNER)/command.log
+
+divider-mismatch:
+	@rm -f $(MISMATCH_LOG)
+	@DIVIDER_SEEDS=$(SEEDS) DIVIDER_JOBS=$(JOBS) signoff sim $(CONFIG) divider_mismatch --corner $(CORNER) --out $(MISMATCH_OUT) || true
+	@test -f $(MISMATCH_LOG) || { echo "make divider-mismatch: signoff sim left no $(MISMATCH_LOG)"; exit 1; }
+	@grep -E '^(# |[a-z0-9_]+ = )' $(MISMATCH_LOG) || true
+	@grep -q '^# divider mismatch: all' $(MISMATCH_LOG) || { echo "make divider-mismatch: a seed did not run, see $(MISMATCH_LOG)"; exit 1; }
+	@mkdir -p doc/runs && cp $(dir $(MISMATCH_LOG))divider_mismatch.json doc/runs/divider_mismatch_$(CORNER).json
+	@echo "make divider-mismatch: record in doc/runs/divider_mismatch_$(CORNER).json"
+
 # the logic around the model on tests/cases/blocks_$(CORNER).json, outside CI
 bist:
 	$(PYTHON) tb/bist.py --corner $(CORNER)
@@ -63,6 +79,17 @@ bist:
 # the model's step with the logic over the whole run that make loop kept in doc/runs
 model:
 	$(PYTHON) tb/model_step.py --corner $(CORNER) --n $(N) --step $(STEP)
+
+# the logic's OpenROAD flow bench; flow-plot draws doc/plots/logic_routed.png from its last run
+FLOW_OUT = build/signoff/flow
+FLOW_GDS = $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/gismon_logic/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+flow-plot:
+	@test -f $(FLOW_GDS) || { echo "make flow-plot: no $(FLOW_GDS), run make flow first"; exit 1; }
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/logic_routed.png
 
 # each block's shortest bench at the crossings, outside CI; the table goes to build/crossings/results.md
 crossings:

@@ -10,13 +10,15 @@ Rn vdd qn {rl*rload}
 * Technology", Section 4.3. With Co near 0.6 fF the stable delay
 * Co*dV/(2*Is) is 2.3 ps. For 27 ps clock edges at 11 GHz the metastable window runs from
 * T_DC(min) = 5.7 ps to T_DC(stable) = 16 ps, well inside the 45 ps half period, so the
-* current is set by headroom and matching rather than by speed.
+* current is set by headroom and matching rather than by speed. These delays are for five-fin
+* pairs. The ten-fin pairs add drain and gate capacitance on qp and qn, and the divider still
+* counts every ratio at 10 GHz at ff with seeded mismatch.
 
 * sample and hold pairs
-Nsp qn dp samp vss nmos_rvt l=20n nfin=5 $ 6 uA a fin at ss leaves Vds - Vdsat near 47 mV, pair offset sigma 13 mV
-Nsn qp dn samp vss nmos_rvt l=20n nfin=5 $ matches Nsp
-Nhp qn qp hold vss nmos_rvt l=20n nfin=5 $ same density as the sample pair, so both see the same headroom
-Nhn qp qn hold vss nmos_rvt l=20n nfin=5 $ matches Nhp
+Nsp qn dp samp vss nmos_rvt l=20n nfin=10 $ 3 uA a fin at ss, pair offset sigma 8.9 mV against the 0.24 V swing
+Nsn qp dn samp vss nmos_rvt l=20n nfin=10 $ matches Nsp
+Nhp qn qp hold vss nmos_rvt l=20n nfin=10 $ same density and 8.9 mV sigma as the sample pair
+Nhn qp qn hold vss nmos_rvt l=20n nfin=10 $ matches Nhp
 
 * clock pair, switches driven rail to rail, with the cross-coupled feedback PMOS
 Ncp samp ckp tail vss nmos_slvt l=20n nfin=8 $ 4 uA a fin keeps the switch drop near 34 mV at ss

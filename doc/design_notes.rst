@@ -47,7 +47,9 @@ The loop in CI: settling run and transistor run
 
 The whole transistor loop takes about 50 minutes of CPU a corner, so CI takes the specification's two-run form at every corner, and ``make loop`` keeps the whole run.
 
-The preset comes from the ring's curves, one transient through every band and the window's points. The band is chosen from the curves at vdd/2 by ``model/search.py``, which follows the logic's search (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The lock voltage is interpolated on that band's curve and the code is read from the pump table.
+The preset takes two short ring transients. The first runs every band at vdd/2, the hold voltage at which the logic searches, and ``model/search.py`` picks the band from those frequencies as the logic does (four binary steps, then the neighbour on the target's side, and band 0 counted when every bit was rejected). The second runs only that band at the window's five points. The lock voltage is interpolated on that curve and the code is read from the pump table. The pump is measured at that code alone, and the detector's offset only at the lock voltage. The loop bench's ``blocks.json`` therefore lists the one band it holds (``bands``) with the search's 16 frequencies and has no hold entry, and the model checks it as it does the model bench's. The model bench still takes all 16 curves, because its bandwidth sweep and the logic's runs visit every band.
+
+The chosen band's frequency at vdd/2 must agree between the two runs within 0.4%, half of one search count, or the bench fails. It agreed within 0.01% at tt, ss and ff. Other bands can read a little fast in the search when several band bits change at once, because the ring is still settling two periods after the change (band 8 read 0.30% fast at ss and 0.13% at tt against the full curves). No count near the target moved, so the search chose the same band as the full curves at every corner.
 
 The settling run keeps the detector, pump, loop filter and bias as transistors, taken line for line from ``gismon.spice``. The ring and the dividers are replaced by one B source, which integrates the fb phase from a cubic fit of the chosen band's curve inside the tuning window and drives fb with a tanh of the sine of the divided phase. Its edges have the counters' rise time and follow the divider's delay, both measured in a short divider run at the corner (49 ps and 9.2 ps at tt). After 20 ns of quiet the reference is placed 205 ps after the first fb edge, and the run lasts 360 ns more at a 5 ps maximum step (2.5 ps at ff, where 5 ps does not converge; doc/failures/loop-settling-step.rst). At tt this took 77,000 time points and 146 to 170 s of CPU, against about 1000 s for the first loop's behavioural trial at 1 ps. That is four to seven times faster, not the ten hoped for.
 
@@ -127,7 +129,7 @@ Power is far under the 13 mW budget, because the ring draws about 2.5 mW at 8 GH
 Whole transistor run
 --------------------
 
-The whole run takes its preset as the loop bench does, from the ring's curves, the search and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
+The whole run takes its preset from one ring transient through every band at seven points of the window, the search at vdd/2 and the pump table. The whole synthesizer (``blocks/gismon.spice``) then starts from that band, code and vctrl (``.ic`` on both filter nodes), with P = 10 and S = 2 at N = 32.
 
 The counters and the detector start from an arbitrary state, and fb can rise right after time zero. A 1 ns run with the reference held low shows whether that left DN set, and a lone reference pulse at 1 ns then clears it. A 16 ns run with the same reference finds the first counted fb edge. Nothing before that edge depends on the reference, so the 250 MHz reference can start exactly 205 ps after it, and the detector sees fb leading by that step at its first compared edge. The main run then lasts 360 ns after the step.
 
@@ -258,6 +260,13 @@ The model bench closes the real logic around the model at every corner, on the b
 
 Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
 
+Logic layout
+------------
+
+The control logic goes through the kit's stock OpenROAD-flow-scripts on asap7 in ``flow/flow.py`` (bench ``flow``), with only ``flow/config.mk`` and ``flow/constraint.sdc`` of our own. Synthesis maps to the slow libraries with ABC's area script. The flow repairs setup and hold at the slow and fast corners with a 20 ps hold margin. The core is square at 30% utilisation with a 2 um margin, a die of 34.7 um by 34.7 um (1202 um², read as the boundary layer of 6_final.gds) holding about 2,800 cells. Cells are padded by one site a side, which cut pin access from 40 s to 13 s. ref_clk is constrained at 4000 ps and fb_clk at 2000 ps, the fastest feedback the band search can reach. The register bus and the outputs have 1600 ps of external delay on ref_clk. We don't declare the clocks asynchronous, because a clock group would leave the skew between the bits of a Gray count unbounded. Instead every path into a synchroniser's first stage, and the lost flag's paths to lost_reset and to lock, lor, hold and clear, has a 1000 ps ``set_max_delay -ignore_clock_latency`` and no hold check. Note that OpenSTA takes the output delay off a bound that ends on a port, so the bound to those four ports is written as 1000 ps plus the output delay (doc/failures/flow-port-max-delay.rst). Synthesis merges the top bit of each Gray count with its binary count, so the crossing bounds start from the clock rather than from a named register.
+
+``flow/timing.tcl`` times 6_final.odb with 6_final.spef with one corner's libraries at a time (WC, then BC) and 5% derates. In the flow bench at tt (2026-12-23, commit 3558feb, NUM_CORES=1, 428 s of CPU, of which the detailed router took about 280 s) the worst setup slack was 0.245 ns at the slow corner and the worst hold slack 0.020 ns at the fast corner, within 1 ps of the flow's own two-corner report. The detailed router left no violation, read from the route step's metrics json; its first pass leaves 400 to 550, which clear by the third or fourth. The planted fault ``crossing_bound_ns`` writes the ref-to-fb crossing bound as 1.0 in the ps SDC, and the same bench then reads -0.148 ns of setup slack on three synchroniser stages while hold and routing stay met. The flow's ``make lvs`` fails as installed, so the logic has no LVS. We run no KLayout DRC on it either, so the routing figure is the detailed router's own count. The fast SIMPLE library of the platform carries an extra non-unate arc on the XOR, XNOR and half-adder cells, which gives several hundred STA-1111 warnings when both corners are loaded in one session and none with one corner.
+
 Wire-load study
 ---------------
 
@@ -308,6 +317,13 @@ Nothing analog is drawn on ASAP7, so the wire-load study stands in for the layou
      - 61.59, 61.59
 
 Every row holds at twice the wire load at every corner. The largest move is in coverage_high, where band 0 tops out about 0.06 GHz (0.5%) lower at every corner, which takes 0.058 GHz off the 1.49 GHz margin at ss. With its switch off, each bank capacitor (19 to 152 fF) leaves its switch node's capacitance, wire load included, in series on the stage node, so in band 0 every stage node sees five wire loads. The slow bands have the whole bank switched in and barely move (band 15 by 0.03%), so the top of the range closes up a little and the least overlap (bands 0 and 1) grows by 0.1 to 0.13 points. The divider still counts every ratio at 8.8 GHz at ss and at 10 GHz at ff, and its headroom moves by 0.001 mV because it is taken with the clock held. Note that the divider rows are counts, so the study shows that the divider still divides but not how much timing slack it keeps.
+
+Prescaler mismatch
+------------------
+
+``make divider-mismatch`` runs the divider bench's deck with a threshold offset on every FinFET of the prescaler and the converter (``vt_sigma``/sqrt(nfin), seeds 1 to 8), drawn by ``model/mismatch.py`` as for the spur bench. To keep eight seeds near half an hour a corner on one process, each ratio is judged over one feedback period instead of two, at about 200 s of CPU a seed, and ``JOBS`` runs seeds at once. The first run on 2026-12-23 (schematic) found that seeds 2, 3 and 5 divided none of the 13 ratios at ss and 8.8 GHz, and seed 5 only 4 of 13 at ff and 10 GHz. Runs that kept one latch's offsets at a time showed that the modulus latch alone stops seeds 2 and 3. It samples Q1 with its half swing, and the sum of its pair offsets lets the hold pair regenerate the opposite sign in every hold phase, so Q1 and the counters' clock stop. Seed 5 fails on a 43.7 mV offset of the first master latch's hold pair (doc/failures/divider-mismatch.rst).
+
+We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price is headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), and a conducting hold-pair device sits just inside triode. It still steers the whole tail current and every ratio is correct at every seed, and no row covers headroom, so we leave it. The trade should be looked at again before the pairs grow further.
 
 Crossing corners
 ----------------
@@ -382,3 +398,5 @@ The first loop's whole transistor run took 2443 to 2603 s of CPU a corner, and t
 The ngspice "Transient analysis time" in a log can read higher than the process's CPU when the machine is loaded, so the benches take CPU from the resource use of their ngspice runs.
 
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
+
+The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
