@@ -10,7 +10,7 @@ CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all loop cases spur-settle ring divider divider-mismatch crossings wireload bist model flow flow-plot test pytest signoff pending clean
+.PHONY: all loop cases spur-settle ring divider divider-mismatch crossings wireload bist model flow flow-plot datasheet test pytest signoff pending clean
 
 all: test
 
@@ -26,7 +26,7 @@ loop:
 	@test -f $(WHOLE_LOG) || { echo "make loop: signoff sim left no $(WHOLE_LOG)"; exit 1; }
 	@grep -E '^(# |[a-z0-9_]+ = )' $(WHOLE_LOG) || true
 	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
-	@mkdir -p doc/runs && cp $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
+	@mkdir -p doc/runs && $(PYTHON) tools/whole_record.py $(WHOLE_LOG) $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
 	@echo "make loop: phase error record in doc/runs/whole_$(CORNER)_n$(N).json"
 
 # The logic bench's blocks_$(CORNER).json, from a run with no row, as for make loop.
@@ -99,6 +99,12 @@ crossings:
 # JOBS (signoff runs at once) defaults to the machine's cores
 wireload:
 	$(PYTHON) benches/wireload.py --scale $(SCALE) $(if $(JOBS),--jobs $(JOBS))
+
+# from the last signoff run (RUN), the records in doc/runs and the plots
+RUN ?= build/signoff/gismon
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(RUN)
 
 test: pytest signoff pending
 
