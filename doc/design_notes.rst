@@ -325,6 +325,13 @@ Prescaler mismatch
 
 We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price is headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), and a conducting hold-pair device sits just inside triode. It still steers the whole tail current and every ratio is correct at every seed, and no row covers headroom, so we leave it. The trade should be looked at again before the pairs grow further.
 
+Datasheet
+---------
+
+``make datasheet`` writes doc/datasheet.rst with tools/datasheet.py from the last whole signoff run in build/signoff/gismon. We take each row's figure at each corner from spec/values.csv and signoff's verdict from report.json, and every other figure from the benches' own command.log files. The limits and corners come from signoff/gismon.toml and the files it includes, and the ports, registers and pins are copied from doc/logic.rst and blocks/gismon.spice so that they stay true. One table in the generator gives each figure its source (schematic, model, model with the logic, settling run, transistor run, or the logic's and the flow's tools), and a figure with no entry stops it. The margin is the least over the judged corners in the row's unit, negative outside the limit. The generator writes nothing when a figure, a record or a plot is missing or garbled.
+
+``make loop`` keeps the whole run's printed figures (phase error, dj_pp, fout, power and CPU) in its record in doc/runs, through tools/whole_record.py, which checks that the log is of the same run. The datasheet tables these records with their dates beside the wire-load study. The run's date is the modification time of report.json, so a copied run folder must keep its times (``cp -a``).
+
 Crossing corners
 ----------------
 
