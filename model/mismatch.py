@@ -127,15 +127,16 @@ def apply(text, instances, seed, vt_sigma):
     gets a copy of its own, so every physical FinFET gets its own draw. Returns
     the copies as netlist text and the subcircuit name each deck instance must use.
     """
-    copies, names, _ = drawn(text, instances, seed, vt_sigma)
+    copies, names, _ = drawn(text, instances, seed, vt_sigma, passive_ok=True)
     return copies, names
 
 
-def drawn(text, instances, seed, vt_sigma):
+def drawn(text, instances, seed, vt_sigma, passive_ok=False):
     """apply(), with the fin count and offset of every FinFET by its hierarchical path.
 
-    Paths read as xprescaler.xm2.nsp. An instance that holds no FinFET raises,
-    since its copy would carry no mismatch at all.
+    Paths read as xprescaler.xm2.nsp. Unless passive_ok, an instance that holds no
+    FinFET raises, since its copy would carry no mismatch at all. The spur bench
+    copies the loop filter with the rest, so apply() lets it through.
     """
     library = subcircuits(text)
     written = []
@@ -145,7 +146,7 @@ def drawn(text, instances, seed, vt_sigma):
         before = len(devices)
         names[instance] = _copy(library, block.lower(), instance.lower(), seed, vt_sigma,
                                 written, 0, devices)
-        if len(devices) == before:
+        if len(devices) == before and not passive_ok:
             raise MismatchError(f"{instance} ({block}) holds no FinFET")
     return "\n".join(written) + "\n", names, devices
 

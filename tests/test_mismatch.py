@@ -211,3 +211,9 @@ def test_pair_offset_is_first_less_second_in_either_order():
 def test_pair_offset_of_a_missing_device_fails():
     with pytest.raises(MismatchError, match="x.nhn"):
         mismatch.pair_offsets({"x.nhp": (5, 0.001)}, [("x", "nhp", "nhn")])
+
+
+def test_apply_copies_a_passive_instance_as_it_is():
+    copies, names = mismatch.apply(PASSIVES, {"xtop": "top"}, 1, 0.02)
+    assert "delvtrand" not in copies
+    assert names["xtop"] != "top"
