@@ -80,6 +80,7 @@ IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1,
         "xpfd.dn_arm": 1, "xpfd.dn_armb": 0, "xpfd.dn_stateb": 1, "xpfd.dn_state": 0,
         "xpfd.reset": 0}
 OPTIONS = "method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
+ROUGH_OPTIONS = "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
 
 
 def deck(where, code, offsets, names, extra, detector=True, sources=None):
@@ -142,7 +143,14 @@ def settled(where, code, vctrl, names, extra, folder, tag):
     """
     body, _ = deck(where, code, [0.0], names, extra, detector=False)
     body += f"vhold vctrl 0 {vctrl}\n"
-    nodes = ngspice.operating_point(folder, f"{tag}_op", body, OPTIONS)
+    try:
+        nodes = ngspice.operating_point(folder, f"{tag}_op", body, OPTIONS)
+    except ngspice.SimulationError:
+        # Some mismatch draws leave Newton stuck on the bias loop at reltol 1e-4 (seed 11 at
+        # ff). A rough op finds the point and the full-tolerance op refines it from there.
+        rough = ngspice.operating_point(folder, f"{tag}_op_rough", body, ROUGH_OPTIONS)
+        nodes = ngspice.operating_point(folder, f"{tag}_op_refined", body + nodeset(rough), OPTIONS)
+        print(f"# {tag}: operating point refined from a rough one at reltol 1e-3", flush=True)
     _, lines = mismatch.subcircuits(where.netlist.read_text())["pfd"]
     inside = {word.lower() for line in lines for word in line.split()[1:]}
     nodes.update({net: level * where.vdd for net, level in IDLE.items()
@@ -151,12 +159,16 @@ def settled(where, code, vctrl, names, extra, folder, tag):
     return nodes
 
 
-def initial(nodes):
+def initial(nodes, card=".ic"):
     names = sorted(nodes)
     lines = []
     for start in range(0, len(names), 8):
-        lines.append(".ic " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[start:start + 8]))
+        lines.append(card + " " + " ".join(f"v({name})={nodes[name]:.9g}" for name in names[start:start + 8]))
     return "\n".join(lines) + "\n"
+
+
+def nodeset(nodes):
+    return initial(nodes, ".nodeset")
 
 
 def capacitors(where):

@@ -46,3 +46,10 @@ def test_initial_conditions_cover_every_node():
     text = spur.initial({f"node{index}": index / 10 for index in range(11)})
     assert text.count("v(node") == 11
     assert all(line.startswith(".ic ") for line in text.strip().splitlines())
+
+
+def test_nodeset_cards_carry_the_rough_point():
+    text = spur.nodeset({"vbn": 0.3125, "xbias.vsr": 0.4726})
+    assert text.startswith(".nodeset ")
+    assert ".ic" not in text
+    assert "v(vbn)=0.3125" in text and "v(xbias.vsr)=0.4726" in text
