@@ -1,6 +1,6 @@
 # Gismon
 
-Gismon is an integer-N charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. The control logic in `rtl/` (SystemVerilog) finds the band at start-up by counting fb edges, detects lock, loss of lock and loss of reference, holds the registers and runs the frequency monitor, and its bench closes it around the loop model. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner.
+Gismon is an integer-N charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. The control logic in `rtl/` (SystemVerilog) finds the band at start-up by counting fb edges, detects lock, loss of lock and loss of reference, holds the registers and runs the frequency monitor, and its bench closes it around the loop model. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner. doc/datasheet.rst has the ports, registers and every figure with its source.
 
 ```
 ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─► splitter ─CK/CKB─┬─► buffer ─► clkout (serializer)
@@ -10,115 +10,203 @@ ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─►
    bias ─► pump, prescaler tails       logic (rtl/) ─► band, code, P, S, hold, clear, status
 ```
 
+The project is signed off with `signoff`, the project's sign-off command, which it needs installed (`signoff help`). `make test` runs pytest and then `signoff run signoff/gismon.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints; SIGNOFF FAIL and ERROR stop CI.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/gismon.toml`) in a clean clone with an empty HOME on 2026-12-22, on commit a1a6386, on schematics with `{cwire}` on every net. No block is drawn. "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. Rows not met or not built are on the pending list, which `make test` prints.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-23, on commit 4e52e0f, which ended in SIGNOFF PASS (exit 0; 846 pytest cases passed and 1 listed miss; spec 32 of 32 items, faults 4 of 4, lock 2 of 2). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | coverage_low (fmin_ghz) | at most 5.0 GHz | 3.36 | 2.41 | 4.66 | ring bench, schematic |
 | coverage_high (fmax_ghz) | at least 8.0 GHz | 11.62 | 9.49 | 13.49 | ring bench, schematic |
-| band_overlap (overlap_pct) | at least 5% | 10.09 | 10.82 | 10.41 | ring bench, schematic |
-| kvco_even (kvco_ratio), own row | at most 1.2 | 1.058 | 1.052 | 1.061 | ring bench, schematic |
+| band_overlap (overlap_pct) | at least 5% | 10.09 | 10.84 | 10.41 | ring bench, schematic |
+| kvco_even (kvco_ratio), own row | at most 1.2 | 1.058 | 1.053 | 1.061 | ring bench, schematic |
 | ring_floor (floor_ghz), own row | at least 1 GHz | 3.20 | 2.20 | 4.53 | ring bench, schematic |
-| kvco_max_ghz_per_v, printed | plan: at most 7 GHz/V | 6.26 | 5.93 | 6.42 | ring bench, schematic |
-| divider (ratios_correct, 8.8 GHz) | 13 at ss | | 13 | | divider bench, schematic |
-| divider_fast (10 GHz), own row | 13 at ff | | | 13 | divider bench, schematic |
-| headroom_mv, printed | | | 40.5 | 61.6 | divider bench, schematic |
+| kvco_max_ghz_per_v, printed | plan: at most 7 GHz/V | 6.26 | 5.91 | 6.41 | ring bench, schematic |
+| divider (ratios_correct, 8.8 GHz) | 13 at ss |  | 13 |  | divider bench, schematic |
+| divider_fast (10 GHz), own row | 13 at ff |  |  | 13 | divider bench, schematic |
+| headroom_mv, printed |  |  | −1.6 | 38.0 | divider bench, schematic |
 | spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −83.1 | −84.2 | −84.0 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
-| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 8.18 | 6.68 | model bench, model |
-| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.99 | 9.47 | 7.20 | model bench, model |
+| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 8.14 | 6.68 | model bench, model |
+| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.98 | 9.50 | 7.19 | model bench, model |
 | phase_margin (phase_margin_deg) | at least 55° | 61.7 | 62.0 | 60.9 | model bench, model |
 | jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.67 | 1.96 | 1.31 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
 | lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 3.83 | 3.78 | 0.55 | loop bench, settling run |
 | step_size (step_ps) | at least 200 ps | 209.3 | 207.6 | 208.7 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 2.56 | 1.93 | 1.31 | loop bench, model against the settling run |
-| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0012 | 8.0023 | 7.9998 | loop bench, transistor run |
-| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 | 2.27 | 4.61 | loop bench, transistor run |
+| agreement (step_error_pct) | at most 20% | 2.59 | 1.90 | 1.30 | loop bench, model against the settling run |
+| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0011 | 8.0031 | 8.0000 | loop bench, transistor run |
+| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 | 2.27 | 4.62 | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | loop_sign (sign_ok), own row | 1 | 1 | 1 | 1 | loop bench, transistor run |
-| hold_settle_ns, printed | | 492 | 668 | 440 | model bench, schematic |
-| offset_ps_max (static offset of the table's codes), printed | | 0.64 | 0.95 | 0.99 | model bench, schematic, loop open |
+| hold_settle_ns, printed |  | 492 | 668 | 440 | model bench, schematic |
+| offset_ps_max (static offset of the table's codes), printed |  | 0.64 | 0.95 | 0.99 | model bench, schematic, loop open |
 | cold_start (cold_lock_us, worst of N = 20, 26, 32) | at most 10 µs | 4.70 | 4.70 | 4.70 | model bench, model with the logic (Icarus) |
 | monitor_detect (monitor_flag_us, ±0.5%) | at most 9 µs | 6.45 | 6.45 | 6.45 | model bench, model with the logic |
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
 | monitor_windows | at least 64 | 64 | 64 | 64 | model bench, model with the logic |
-| logic_bench (failures) | 0 | 0 | | | logic bench, RTL in Icarus around the model |
-| logic_cases (cases) | at least 8 | 18 | | | logic bench |
-| reset (unknown_outputs) | 0 | 0 | | | logic bench, Icarus reset test |
-| logic_latches (latches), own row | 0 | 0 | | | logic bench, generic Yosys synthesis |
-| setup_slack, hold_slack, routing | see the limits file | pending | | | the logic's flow is not built yet |
+| logic_bench (failures) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model |
+| logic_cases (cases) | at least 8 | 18 |  |  | logic bench |
+| reset (unknown_outputs) | 0 | 0 |  |  | logic bench, Icarus reset test |
+| logic_latches (latches), own row | 0 | 0 |  |  | logic bench, generic Yosys synthesis |
+| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.245 |  |  | flow bench, routed logic, worst at the slow corner |
+| hold_slack (hold_slack_ns) | at least 0 | 0.020 |  |  | flow bench, routed logic, worst at the fast corner |
+| routing (violations) | 0 | 0 |  |  | flow bench, detailed router |
+| area_um2, printed |  | 1202 |  |  | flow bench, die box of the routed GDS (klayout.db) |
 
-The three planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.76, 4.02 and 3.39 MHz at tt, ss and ff), and `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 13 of the 18 cases.
+The four planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.76, 4.00 and 3.39 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 13 of the 18 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.148 ns.
 
-The band search compares whole counts over 128 reference cycles, and the benches now choose their preset band by the same counts (doc/failures/search-count-rule.rst). At tt with N = 32 that is band 3 at 0.287 V, where the earlier runs below used band 4 at 0.412 V.
+## Daily commands
 
-`make loop CORNER=... N=32`, the whole synthesizer on transistors for 360 ns after the step, was run at each corner on 2026-12-22 (schematic, before the band rule above, so on band 4 at tt): 3.19, 1.09 and 0.53 ps of phase error over the last ten cycles at tt, ss and ff, 0.17, 0.17 and 0.22 ps of deterministic jitter (a noiseless run, not random jitter), and 4.81, 3.40 and 6.27 mA of supply current (3.37, 2.26 and 4.61 mW). `make loop CORNER=tt N=20` (2026-12-22, band 10) locked with 3.42 ps, 0.22 ps of deterministic jitter, 5.0002 GHz and 3.26 mW in 2701 s of CPU, and its phase-error record (doc/runs/whole_tt_n20.json) is what `make model` compares with. doc/design_notes.rst has the details.
+Each command below was run on a clean clone after `.ci/run`'s installs, at the commit named with it, and its output is shown as printed (long tables shortened where marked).
 
-### CPU time
+`make loop CORNER=ss N=32` runs the whole synthesizer on transistors for 360 ns after the 205 ps step (about 48 minutes of CPU on one core; commit ac00c48, 2026-12-23, whose blocks and loop bench are those of the CI run above). It prints the preset, the run's figures and its verdict, exits 0 when the loop locked, and keeps the record in doc/runs/whole_ss_n32.json:
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice and Icarus runs). The whole `.ci/run` took 1628 s of wall time (27.1 minutes) on this 8-core machine in the run above, and 140 CPU-minutes in all, the faults included (150 allowed). signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults after every bench, sharing the eight slots among them, so the pump fault ran its three model benches two at a time. The model and loop benches therefore run the ring curves as two transients (the fast and the slow bands) beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's runs beside the noise runs, each in a child process with one ngspice thread. That leaves the CPU as it was and cut the model bench at ff from about 600 s to 270 s of wall time. The run before that change (commit 84ae828, same day, the same figures within 0.02%) took 39.2 minutes and 139 CPU-minutes, and the first run with it (commit fde5e43) 25.9 minutes and 130 CPU-minutes, so the CPU of a whole run moves by several percent from run to run.
+```
+loop_whole ss: phase_error_ps=0.47386, dj_pp_ps=0.17306, fout_ghz=8.0001, power_mw=2.2654, step_ps=205.06, vctrl_v=0.30556, supply_current_ma=3.4066, whole_cpu_s=2856.7
+Not a sign-off. Schematic of ring, splitter, buffer, cml_latch, cml_latch_mc and 6 more; runs in build/signoff/loop_whole_ss/spec
+# ring curves: 112 steps in one transient, 99196 time points, 198.8 s of CPU
+# preset at ss, N = 32: band 1, vctrl 0.3065 V, local Kvco 5.87 GHz/V, pump code 6 from the table (199 s of CPU)
+# whole run at ss (schematic, every block): last ten cycles hold 320 clkout edges of 320 and 10 fb edges, 2857 s of CPU
+phase_error_ps = 0.473857
+dj_pp_ps = 0.173058
+fout_ghz = 8.00009
+power_mw = 2.2654
+step_ps = 205.06
+vctrl_v = 0.305556
+supply_current_ma = 3.40661
+whole_cpu_s = 2856.66
+# whole run: locked at N = 32
+make loop: phase error record in doc/runs/whole_ss_n32.json
+```
+
+`make model N=20 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_tt_n20.json; commit eb225e1):
+
+```
+python3 tb/model_step.py --corner tt --n 20 --step phase
+# make model at tt, N = 20, 2026-12-23: the model on tests/cases/blocks_tt.json with the logic (Icarus) in ACQUIRE on forced band 10 and code 5, against the whole transistor run (schematic) of 2026-12-22
+# blocks: band 10 at the record's vctrl 0.3795 V runs 5.0002 GHz on the test inputs, +0.003% off 5.000 GHz
+step_ps = -205.071
+largest_difference_ps = 5.401
+largest_difference_pct = 2.63
+edges_compared = 90
+# worst edge 104.0 ns after the step; 0.4 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
+```
+
+`make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference (commit eb225e1):
+
+```
+python3 tb/bist.py --corner tt
+# make bist at tt, N = 32: the logic (Icarus) around the model on tests/cases/blocks_tt.json
+     0.016 us  reset released
+     3.672 us  search done  (band 3)
+     4.700 us  lock
+     4.704 us  LOCKED
+     8.800 us  window 1 end  (count 1024)
+    12.896 us  window 2 end  (count 1024)
+    12.928 us  error injected  (+0.5%, loop opened)
+    14.536 us  lol
+    16.992 us  mon_flag
+    16.992 us  error removed
+    17.160 us  relock after the error  (held a whole window)
+    21.256 us  reference stopped  (for 1.0 us)
+    21.339 us  lor
+    22.256 us  reference back
+    22.269 us  lor released
+    26.950 us  relock after the outage  (band 3)
+# 26.9 us simulated, 4.7 s of CPU in the simulator
+make bist: every event came
+```
+
+`make wireload SCALE=2` reruns the ring and divider benches at every corner with every `cwire` doubled and prints how each margin moved (commit eb225e1, whose blocks and benches are those of the CI run above; `JOBS=3` here, while CI ran beside it, and the default is one job a core). Its record is doc/runs/wireload_x2.json:
+
+```
+python3 benches/wireload.py --scale 2 --jobs 3
+# wire-load study, x2 cwire, 12 runs, 3 at once, commit eb225e1
+# divider ff x1 (cwire 1.5e-16): 443 s of CPU, 830 s of wall
+# divider ss x2 (cwire 3e-16): 447 s of CPU, 836 s of wall
+# divider ss x1 (cwire 1.5e-16): 453 s of CPU, 837 s of wall
+# divider ff x2 (cwire 3e-16): 376 s of CPU, 406 s of wall
+# divider tt x1 (cwire 1.5e-16): 405 s of CPU, 433 s of wall
+# divider tt x2 (cwire 3e-16): 406 s of CPU, 440 s of wall
+# ring tt x1 (cwire 1.5e-16): 211 s of CPU, 231 s of wall
+# ring ff x1 (cwire 1.5e-16): 314 s of CPU, 357 s of wall
+# ring ff x2 (cwire 3e-16): 302 s of CPU, 339 s of wall
+# ring tt x2 (cwire 3e-16): 194 s of CPU, 225 s of wall
+# ring ss x1 (cwire 1.5e-16): 148 s of CPU, 156 s of wall
+# ring ss x2 (cwire 3e-16): 148 s of CPU, 157 s of wall
+
+Wire-load study, schematic, cwire x1 and x2, started 2026-12-23 04:09 UTC, commit eb225e1
+bench    row            figure               corner  x1      x2      limit                    margin x1  margin x2  moved     holds
+-------  -------------  -------------------  ------  ------  ------  -----------------------  ---------  ---------  --------  -----
+ring     coverage_low   fmin_ghz             tt      3.358   3.357   max 5 GHz                1.642      1.643      +0.00076  yes
+ring     coverage_low   fmin_ghz             ss      2.409   2.409   max 5 GHz                2.591      2.591      +0.00062  yes
+ring     coverage_low   fmin_ghz             ff      4.658   4.657   max 5 GHz                0.3424     0.3434     +0.00102  yes
+ring     coverage_high  fmax_ghz             tt      11.62   11.56   min 8 GHz                3.62       3.559      -0.0611   yes
+ring     coverage_high  fmax_ghz             ss      9.489   9.432   min 8 GHz                1.489      1.432      -0.0571   yes
+ring     coverage_high  fmax_ghz             ff      13.49   13.43   min 8 GHz                5.488      5.431      -0.0569   yes
+ring     band_overlap   overlap_pct          tt      10.09   10.22   min 5 %                  5.086      5.218      +0.133    yes
+ring     band_overlap   overlap_pct          ss      10.84   10.95   min 5 %                  5.838      5.946      +0.108    yes
+ring     band_overlap   overlap_pct          ff      10.41   10.53   min 5 %                  5.408      5.532      +0.124    yes
+ring     ring_floor     floor_ghz            tt      3.197   3.196   min 1 GHz                2.197      2.196      -0.00078  yes
+ring     ring_floor     floor_ghz            ss      2.199   2.198   min 1 GHz                1.199      1.198      -0.00063  yes
+ring     ring_floor     floor_ghz            ff      4.53    4.529   min 1 GHz                3.53       3.529      -0.00106  yes
+ring     kvco_even      kvco_ratio           tt      1.058   1.057   max 1.2                  0.142      0.1435     +0.00147  yes
+ring     kvco_even      kvco_ratio           ss      1.053   1.056   max 1.2                  0.1467     0.1437     -0.00309  yes
+ring     kvco_even      kvco_ratio           ff      1.061   1.062   max 1.2                  0.139      0.1383     -0.00063  yes
+ring                    kvco_max_ghz_per_v   tt      6.263   6.238   no limit at this corner  -          -
+ring                    kvco_max_ghz_per_v   ss      5.914   5.868   no limit at this corner  -          -
+ring                    kvco_max_ghz_per_v   ff      6.415   6.39    no limit at this corner  -          -
+divider  divider        ratios_correct       ss      13      13      min 13                   0          0          +0        yes
+divider  divider_fast   ratios_correct_fast  ff      13      13      min 13                   0          0          +0        yes
+divider                 headroom_mv          tt      25.67   25.66   no limit at this corner  -          -
+divider                 headroom_mv          ss      -1.561  -1.574  no limit at this corner  -          -
+divider                 headroom_mv          ff      37.95   37.95   no limit at this corner  -          -
+divider                 ratios_correct       tt      13      13      no limit at this corner  -          -
+# 12 of 12 runs finished, 3847 s of CPU, 1766 s of wall at --jobs 3
+# record in doc/runs/wireload_x2.json
+```
+
+Every row holds at twice the wire load. The largest move is in coverage_high, where band 0 tops out 0.06 GHz lower at every corner. The divider rows are counts, so the study shows that the divider still divides but not how much timing slack it keeps.
+
+`make datasheet` writes doc/datasheet.rst from the last whole `signoff run` (build/signoff/gismon, or `RUN=folder`), the limits, the records in doc/runs and the plots in doc/plots, and writes nothing when any of them is missing or garbled. Run on the CI clone of 4e52e0f with the two new records above copied in (hence "+dirty"; the committed datasheet was made from the same run folder at the commit that holds them):
+
+```
+python3 tools/datasheet.py --run build/signoff/gismon
+make datasheet: doc/datasheet.rst from build/signoff/gismon at commit 4e52e0f+dirty
+```
+
+Other targets: `make ring` and `make divider` run those benches at `CORNER`, `make cases CORNER=tt` writes the logic bench's measured blocks, `make crossings` runs each block's shortest bench at the crossing corners, `make spur-settle SEED=1 CORNER=tt` compares one spur seed open loop and settled in closed loop, `make divider-mismatch CORNER=ss SEEDS=8 JOBS=8` runs the divider with seeded mismatch on the prescaler and converter, and `make flow` and `make flow-plot` run the logic's flow and redraw doc/plots/logic_routed.png. doc/design_notes.rst records what each gave.
+
+## CI time
+
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 1974 s (32.9 minutes) of wall time on this 8-core machine and 155 CPU-minutes in all, the faults included, which is over both the 30 minutes and the 150 CPU-minutes allowed. That run shared the machine with `make wireload` at three jobs and a spur development run for its first half hour, and every bench read 10 to 35% more CPU than the same bench in the run of commit eb225e1 a few minutes earlier (ring at tt 270 against 199 s, loop at ff 798 against 682 s), which shared it only with one `make loop`. That earlier run took 24.2 minutes and 122 CPU-minutes with the spur bench failing at once (doc/failures/mismatch-passive-instance.rst), and the spur bench adds about 15, so we estimate an unshared run at about 27 minutes and 137 CPU-minutes. That is an estimate, not a measured run. signoff starts the benches eight at a time in the order of the limits file's rows and runs the faults after every bench. The loop bench takes its preset from a search run of every band at vdd/2 and the chosen band's curve alone, which saved about 9 CPU-minutes against the full curves, and that pays for most of the flow and its fault.
 
 | Bench | tt | ss | ff | Plan, a corner |
 |---|---|---|---|---|
-| ring | 220 s | 168 s | 318 s | 180 s |
-| divider | | 380 s | 370 s | 300 s |
-| spur (20 seeds) | 285 s | 242 s | 349 s | 300 s |
-| model (of which the logic's runs) | 506 s (58) | 481 s (81) | 610 s (53) | 360 s |
-| loop (settling run, transistor run) | 779 s (137, 220) | 721 s (140, 211) | 1002 s (292, 205) | 480 s |
-| logic (synthesis, reset test, 18 cases) | 49 s | | | 180 s |
-| fault pump_mirror_half (model bench) | 471 s | 416 s | 613 s | |
-| fault modulus_inverted (divider bench) | | 356 s | | |
-| fault band_search_reversed (logic bench) | 30 s | | | |
-
-The ring curves (160 to 300 s a corner) are still the largest share of the model and loop benches, and the pump fault pays them again at every corner.
+| ring | 270 s | 213 s | 377 s | 180 s |
+| divider |  | 448 s | 373 s | 300 s |
+| spur (20 seeds) | 325 s | 284 s | 427 s | 300 s |
+| model (of which the logic's runs) | 647 s (71) | 471 s (52) | 628 s (51) | 360 s |
+| loop (preset ring runs, settling run, transistor run) | 608 s (71, 165, 213) | 596 s (56, 156, 220) | 798 s (99, 313, 214) | 480 s |
+| logic (synthesis, reset test, 18 cases) | 49 s |  |  | 180 s |
+| flow (ORFS, timing, area) | 481 s |  |  | 480 s |
+| fault pump_mirror_half (model bench) | 460 s | 415 s | 575 s |  |
+| fault modulus_inverted (divider bench) |  | 345 s |  |  |
+| fault band_search_reversed (logic bench) | 27 s |  |  |  |
+| fault crossing_bound_ns (flow bench) | 442 s |  |  |  |
 
 ## Set-up
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, OpenROAD-flow-scripts at `$FLOW_HOME` with the asap7 platform and `$PYTHON_EXE` with klayout.db (the flow bench), Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints. The model uses numpy alone, so scipy is not installed.
-
-```
-make loop CORNER=ss N=32    # the whole synthesizer on transistors at one corner, about 50 minutes of CPU
-make model N=20 STEP=phase  # the model with the logic over the whole run's phase step (CORNER, default tt)
-make bist                   # the logic around the model: cold start, monitor, loss of reference
-make cases CORNER=tt        # the logic bench's measured blocks, curves from 0 V to vdd
-make crossings              # each block's shortest bench at the crossing corners, outside CI
-make datasheet              # doc/datasheet.rst from the last signoff run, the records in doc/runs and the plots
-make spur-settle SEED=1 CORNER=tt  # one spur seed open loop and settled in closed loop, about 6 minutes of CPU
-make wireload SCALE=2       # the ring and divider benches at every corner with cwire x1 and x2, outside CI
-make divider-mismatch CORNER=ss SEEDS=8  # the divider bench with seeded mismatch on the prescaler and converter, outside CI
-make test                   # pytest, then signoff run on every configuration in signoff/
-```
-
-`make loop` prints the preset, the run's figures and its verdict, and exits 0 when the loop locked (at any N from 20 to 32), for example at tt:
-
-```
-# preset at tt, N = 32: band 4, vctrl 0.4126 V, local Kvco 5.48 GHz/V, pump code 5 from the table (296 s of CPU)
-# whole run at tt (schematic, every block): last ten cycles hold 320 clkout edges of 320 and 10 fb edges, 3296 s of CPU
-phase_error_ps = 3.19436
-dj_pp_ps = 0.173739
-fout_ghz = 8.0002
-power_mw = 3.36707
-step_ps = 205.071
-vctrl_v = 0.411847
-supply_current_ma = 4.8101
-whole_cpu_s = 3296.36
-# whole run: locked at N = 32
-```
-
-A locked run is kept in doc/runs/whole_CORNER_nN.json, with its phase error at each reference edge and the figures above, which `tools/whole_record.py` copies from the run's command.log.
-
-`make datasheet` writes doc/datasheet.rst from the last whole `signoff run` (build/signoff/gismon, or `RUN=folder`), the limits, the records in doc/runs and the plots in doc/plots, and writes nothing when any of them is missing or garbled. The date it gives the run is the modification time of report.json, so a copied run folder must keep its times (`cp -a`).
-
-`make ring` and `make divider` run those benches at `CORNER`. CI (`.ci/run`) installs what the project uses and runs `make test`.
+The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (asap7 platform) and `$PYTHON_EXE` with klayout.db for the flow bench, Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`. `.ci/run` installs make, patch and the Python packages, checks the rest, and runs `make test`. The flow's own `make lvs` fails as installed, so the logic has no LVS, and the routing row is the detailed router's own count.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a block; gismon.spice connects them |
-| benches/ | bench scripts that signoff runs at each corner, and the ngspice runner |
+| benches/ | bench scripts that signoff runs at each corner, the ngspice runner, and the wire-load, crossing and mismatch studies |
 | model/ | measurements, the loop model (linear, edge by edge, noise), the band search, the pump table and the mismatch writer |
 | rtl/ | the control logic in SystemVerilog, with the pump table's package generated from model/pump_table.csv |
 | flow/ | the logic's OpenROAD flow: ORFS configuration and SDC, the flow bench, its timing script and the klayout area and plot scripts |
@@ -126,4 +214,4 @@ A locked run is kept in doc/runs/whole_CORNER_nN.json, with its phase error at e
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with cases/ and fixtures/ for their inputs, and faults/ for planted bugs |
 | tools/ | the datasheet generator and the writer of the whole-run records |
-| doc/ | datasheet, design review, design notes, the logic's description, noise estimate, failure notes, whole-run records (runs/) and plots |
+| doc/ | datasheet, design review, design notes, the logic's description, noise estimate, failure notes, run records (runs/) and plots |
