@@ -232,6 +232,16 @@ def read_blocks(path):
 
 # measurements
 
+def delays(where, ledger, runs=None):
+    """The detector's reset delay and the divider's delay; runs gets the divider run itself."""
+    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
+                   "reset_ps", 1e-12, "reset_delay")
+    divider_run = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
+    if runs is not None:
+        runs["divider"] = divider_run
+    return reset, picked(divider_run, "delay_ps", 1e-12, "divider_delay")
+
+
 def measure_blocks(where, ledger, voltages=None, runs=None):
     """Every block the model reads, measured at the corner, the curves at voltages if given.
 
@@ -250,12 +260,7 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
     if pump["codes"] != used:
         raise ngspice.SimulationError(f"pump currents came for codes {pump['codes']}, not {used}")
-    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
-                   "reset_ps", 1e-12, "reset_delay")
-    divider_run = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
-    divider = picked(divider_run, "delay_ps", 1e-12, "divider_delay")
-    if runs is not None:
-        runs["divider"] = divider_run
+    reset, divider = delays(where, ledger, runs)
     hold = hold_entry(ledger.run("hold", piece("benches.blocks", "hold_settle"), where))
 
     # offsets at vdd/2, the middle of every band's lock range
@@ -288,12 +293,7 @@ def measure_preset(where, ledger, n, runs=None):
     curves_of = piece("benches.ring", "curves")
     searching = Background(curves_of, where, [where.vdd / 2], "ring_bands")
     table = [int(code) for code in piece("model.pump_table", "codes")()]
-    reset = picked(ledger.run("reset", piece("benches.blocks", "reset_delay"), where),
-                   "reset_ps", 1e-12, "reset_delay")
-    divider_run = ledger.run("divider", piece("benches.blocks", "divider_delay"), where)
-    divider = picked(divider_run, "delay_ps", 1e-12, "divider_delay")
-    if runs is not None:
-        runs["divider"] = divider_run
+    reset, divider = delays(where, ledger, runs)
 
     # chosen band's curve beside its pump code
     search = band_search(searching.result(ledger, "ring"), where.vdd)
