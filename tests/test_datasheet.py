@@ -337,3 +337,23 @@ def test_whole_record_fails_on_a_log_without_its_figures(tmp_path):
     log.write_text((CASES / "datasheet_whole.log").read_text().replace("dj_pp_ps = 0.25\n", ""))
     with pytest.raises(DatasheetError, match="lacks dj_pp_ps"):
         whole_record.merge(log, dict(corner="tt", n=20, locked=True))
+
+
+def test_run_folder_is_named_relative_to_the_project(tmp_path):
+    inside = tmp_path / "project" / "build" / "signoff" / "gismon"
+    inside.mkdir(parents=True)
+    assert datasheet.run_label(inside, tmp_path / "project") == "build/signoff/gismon"
+
+
+def test_run_folder_of_another_clone_is_named_from_its_build_folder(tmp_path):
+    clone = tmp_path / "clone" / "build" / "signoff" / "gismon"
+    clone.mkdir(parents=True)
+    (tmp_path / "project").mkdir()
+    assert datasheet.run_label(clone, tmp_path / "project") == "build/signoff/gismon"
+
+
+def test_run_folder_outside_any_clone_fails(tmp_path):
+    (tmp_path / "elsewhere").mkdir()
+    (tmp_path / "project").mkdir()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_label(tmp_path / "elsewhere", tmp_path / "project")

@@ -31,6 +31,7 @@ SOURCES = (
     ("divider.ratios_correct", SCHEMATIC),
     ("divider.ratios_correct_fast", SCHEMATIC),
     ("divider.headroom_mv", SCHEMATIC),
+    ("divider.frac_periods_wrong*", SCHEMATIC),
 
     ("spur.*_cpu_s", CPU),
     ("spur.spur_dbc", "schematic with mismatch, loop open"),
@@ -72,6 +73,15 @@ SOURCES = (
     ("loop.power_mw", "transistor run"),
     ("loop.count_error", "transistor run"),
     ("loop.sign_ok", "transistor run"),
+    ("loop.frac_count_error", "fractional transistor run"),
+
+    ("frac.*cpu_s*", CPU),
+    ("frac.bandwidth_*_mhz", "model"),
+    ("frac.phase_margin_deg", "model"),
+    ("frac.frac_jitter_ps", "model, estimate from .noise, the ISF and the modulator's quantization"),
+    ("frac.frac_spur_dbc", "model on the pump's charge curve, schematic with mismatch"),
+    ("frac.frac_cold_lock_us", "model with the logic"),
+    ("frac.ssc_*", "model with the logic"),
 
     ("logic.logic_cpu_s", CPU),
     ("logic.failures", "logic bench, Icarus and cocotb"),
@@ -671,6 +681,20 @@ def write(inputs):
     return "\n".join(out).rstrip("\n") + "\n"
 
 
+def run_label(run, root):
+    """The run folder as the project names it: relative to the project, or from build/ on."""
+    run = pathlib.Path(run).resolve()
+    try:
+        return run.relative_to(pathlib.Path(root).resolve()).as_posix()
+    except ValueError:
+        pass
+    # a run made in another clone of the project
+    parts = run.parts
+    if "build" in parts:
+        return pathlib.PurePosixPath(*parts[len(parts) - 1 - parts[::-1].index("build"):]).as_posix()
+    raise DatasheetError(f"{run} is neither in the project nor under a build folder of a clone")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/gismon", help="folder of the last signoff run")
@@ -683,6 +707,7 @@ def main(argv=None):
         pending=ROOT / "signoff/pending", logic=ROOT / "doc/logic.rst",
         netlist=ROOT / "blocks/gismon.spice")
     try:
+        inputs["run_name"] = run_label(ROOT / options.run, ROOT)
         inputs["commit"] = commit_name(ROOT, ROOT / options.out)
         text = write(inputs)
     except DatasheetError as error:
