@@ -8,6 +8,11 @@ JOBS ?= 1
 SCALE ?= 2
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
+# tools/setup.sh's environment, when it is there, serves every target and bench
+ifneq ($(wildcard .venv/bin/python3),)
+export VIRTUAL_ENV := $(CURDIR)/.venv
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+endif
 SHELL := /bin/bash
 
 .PHONY: all loop cases spur-settle ring divider divider-mismatch crossings wireload bist model flow flow-plot datasheet test pytest signoff pending clean
