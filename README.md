@@ -2,6 +2,15 @@
 
 Gismon is an integer-N charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. The control logic in `rtl/` (SystemVerilog) finds the band at start-up by counting fb edges, detects lock, loss of lock and loss of reference, holds the registers and runs the frequency monitor, and its bench closes it around the loop model. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner. doc/datasheet.rst has the ports, registers and every figure with its source.
 
+Two commands set it up and run it, as root on a machine with the tools listed under Set-up below:
+
+```
+bash tools/setup.sh && make pytest    # installs what the project uses into .venv and passes the tests
+make loop CORNER=tt                   # the whole loop on transistors at tt, N = 32, about 50 CPU-minutes
+```
+
+`make test` adds the whole sign-off (`signoff run`, about 30 minutes on 8 cores) to the tests, as CI does.
+
 ```
 ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─► splitter ─CK/CKB─┬─► buffer ─► clkout (serializer)
         ▲            ▲ code                        ▲ band                  │
@@ -199,7 +208,7 @@ Each bench prints its own CPU time (its own and its child processes' CPU, with t
 
 ## Set-up
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (asap7 platform) and `$PYTHON_EXE` with klayout.db for the flow bench, Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`. `.ci/run` installs make, patch and the Python packages, checks the rest, and runs `make test`. The flow's own `make lvs` fails as installed, so the logic has no LVS, and the routing row is the detailed router's own count.
+The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog (13) and Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (asap7 platform) and `$PYTHON_EXE` with klayout.db for the flow bench, Python 3.11 with numpy, pytest, matplotlib and cocotb 1.9.2, and `signoff`. `tools/setup.sh` installs make, patch and python3-venv from Debian and the Python packages into `.venv`, because a machine's own Python may be externally managed, and the Makefile puts `.venv/bin` first on PATH whenever it exists. `.ci/run` calls it, checks the rest, and runs `make test`. The flow's own `make lvs` fails as installed, so the logic has no LVS, and the routing row is the detailed router's own count.
 
 ## Layout
 
