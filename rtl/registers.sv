@@ -1,8 +1,9 @@
 `timescale 1ps/1fs
 
 // Register file on the 8-bit bus. Writes are taken on the reference edge and reads are
-// combinational. P and S are checked before they are written, and an accepted write of either,
-// or a 1 written to start, restarts the sequencer on the same edge.
+// combinational. A write of P or S is checked against the other, so that N = 3P + S stays in
+// 20 to 32, and an accepted write of either, or a 1 written to start, restarts the sequencer on
+// the same edge. The monitor count is read from a shadow that a 1 written to capture fills.
 module registers
     import pump_table_pkg::*;
 (
@@ -42,26 +43,38 @@ module registers
     localparam logic [4:0] COUNT_HIGH = 5'h0E;
     localparam logic [4:0] SEQUENCER = 5'h0F;
 
+    localparam logic [5:0] N_LOWEST = 6'd20;
+    localparam logic [5:0] N_HIGHEST = 6'd32;
+
     logic       p_valid;
     logic       s_valid;
+    logic [5:0] n_with_p;
+    logic [5:0] n_with_s;
     logic       write_p;
     logic       write_s;
     logic       start;
+    logic       capture;
     logic       status_write;
     logic [2:0] table_index;
     logic       sticky_lol;
     logic       sticky_lor;
     logic       sticky_mon;
     logic       sticky_error;
-    logic [7:0] count_low;
-    logic [2:0] count_high;
+    logic [10:0] count_shadow;
+
+    // Each write is judged on the N that it would leave, with the other register as it stands.
+    // P = 6 with S = 0 or 1 gives 18 or 19, so those two settings are never reached.
+    assign n_with_p = 6'd3 * 6'(write_data[3:0]) + 6'(s);
+    assign n_with_s = 6'd3 * 6'(p) + 6'(write_data[1:0]);
+    assign p_valid = (write_data >= 8'd6) && (write_data <= 8'd10)
+                  && (n_with_p >= N_LOWEST) && (n_with_p <= N_HIGHEST);
+    assign s_valid = (write_data <= 8'd2) && (n_with_s >= N_LOWEST) && (n_with_s <= N_HIGHEST);
 
     // write decode
-    assign p_valid = (write_data >= 8'd6) && (write_data <= 8'd10);
-    assign s_valid = write_data <= 8'd2;
     assign write_p = write_enable && (address == P_REGISTER);
     assign write_s = write_enable && (address == S_REGISTER);
     assign start = write_enable && (address == CONTROL) && write_data[0];
+    assign capture = write_enable && (address == CONTROL) && write_data[3];
     assign status_write = write_enable && (address == STATUS);
     assign restart = start || (write_p && p_valid) || (write_s && s_valid);
     assign table_index = 3'(address - TABLE_FIRST);
@@ -108,9 +121,15 @@ module registers
         end
     end
 
+    // Count shadow. Both count addresses read it, so two byte reads always belong to one window.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            count_shadow <= '0;
+        else if (capture)
+            count_shadow <= mon_count;
+    end
+
     // read mux
-    assign count_low = mon_count[7:0];
-    assign count_high = mon_count[10:8];
 
     always_comb begin
         read_data = '0;
@@ -120,8 +139,8 @@ module registers
             S_REGISTER: read_data = {6'd0, s};
             BAND: read_data = {4'd0, band};
             STATUS: read_data = {2'd0, sticky_error, cal_fail, sticky_mon, sticky_lor, sticky_lol, lock};
-            COUNT_LOW: read_data = count_low;
-            COUNT_HIGH: read_data = {5'd0, count_high};
+            COUNT_LOW: read_data = count_shadow[7:0];
+            COUNT_HIGH: read_data = {5'd0, count_shadow[10:8]};
             SEQUENCER: read_data = {5'd0, state};
             default: begin
                 if (address >= TABLE_FIRST && address <= TABLE_LAST)

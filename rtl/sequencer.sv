@@ -3,8 +3,9 @@
 // The sequencer holds the pump at vdd/2 for a settle wait, then finds the band by four binary
 // steps and a fifth count of the kept band's neighbour, each counting fb edges over 128 reference
 // cycles. It then releases the pump and waits for the lock detector. A band that does not lock
-// within 500 cycles is retried on its neighbour toward the slip error, then on the other neighbour,
-// before the sequencer gives up in FAIL.
+// within 500 cycles, or that loses lock within its first 1024 cycles in LOCKED, is retried on its
+// neighbour toward the slip error, then on the other neighbour, before the sequencer gives up in
+// FAIL.
 module sequencer (
     input  logic        clk,
     input  logic        reset_n,
@@ -34,6 +35,7 @@ module sequencer (
     localparam logic [9:0] STEP_WAIT = 10'd16;
     localparam logic [9:0] STEP_CYCLES = STEP_WAIT + 10'd128;
     localparam logic [9:0] ACQUIRE_CYCLES = 10'd500;
+    localparam logic [9:0] QUALIFY_LAST = 10'd1023;
     localparam logic [11:0] TARGET = 12'd128;
 
     logic [9:0]  timer;
@@ -46,6 +48,8 @@ module sequencer (
     logic [1:0]  attempt;
     logic        first_down;
     logic [11:0] slip_base;
+    logic        qualified;
+    logic        slower_seen;
 
     logic [11:0] count;
     logic        keep;
@@ -55,6 +59,7 @@ module sequencer (
     logic [11:0] error_last;
     logic [11:0] error_slip;
     logic        slower;
+    logic        slow_now;
     logic [3:0]  chosen;
     logic        retry;
     logic [3:0]  retry_band;
@@ -80,6 +85,10 @@ module sequencer (
     assign error_slip = slip - slip_base;
     assign slower = !error_slip[11] && (error_slip != 12'd0);
 
+    // In LOCKED the slip base is the slip at entry, and the direction is taken from the edge that
+    // the lock detector judged, since the slip can step back by one on the edge after.
+    assign slow_now = (state == LOCKED) ? slower_seen : slower;
+
     // retry band
     always_comb begin
         retry = 1'b0;
@@ -89,15 +98,15 @@ module sequencer (
             retry = 1'b0;
         end else if (attempt == 2'd0) begin
             retry = 1'b1;
-            if (slower && found != 4'd0) begin
+            if (slow_now && found != 4'd0) begin
                 retry_band = found - 4'd1;
                 retry_attempt = 2'd1;
-            end else if (!slower && found != 4'd15) begin
+            end else if (!slow_now && found != 4'd15) begin
                 retry_band = found + 4'd1;
                 retry_attempt = 2'd1;
             end else begin
                 // The first neighbour is off the end of the bank and counts as missed.
-                retry_band = slower ? found + 4'd1 : found - 4'd1;
+                retry_band = slow_now ? found + 4'd1 : found - 4'd1;
             end
         end else if (first_down && found != 4'd15) begin
             retry = 1'b1;
@@ -133,9 +142,12 @@ module sequencer (
             attempt <= '0;
             first_down <= 1'b0;
             slip_base <= '0;
+            qualified <= 1'b0;
+            slower_seen <= 1'b0;
             acquire_entry <= 1'b0;
         end else begin
             acquire_entry <= 1'b0;
+            slower_seen <= slower;
 
             if (lost || restart) begin
                 state <= SETTLE;
@@ -207,6 +219,9 @@ module sequencer (
                     ACQUIRE: begin
                         if (enter_locked) begin
                             state <= LOCKED;
+                            timer <= '0;
+                            qualified <= 1'b0;
+                            slip_base <= slip;
                         end else if (timer != ACQUIRE_CYCLES - 10'd1) begin
                             timer <= timer + 10'd1;
                         end else if (retry) begin
@@ -214,7 +229,7 @@ module sequencer (
                             band <= retry_band;
                             attempt <= retry_attempt;
                             if (attempt == 2'd0)
-                                first_down <= slower;
+                                first_down <= slow_now;
                             slip_base <= slip;
                             acquire_entry <= 1'b1;
                         end else begin
@@ -223,7 +238,29 @@ module sequencer (
                         end
                     end
 
-                    LOCKED: ;
+                    // A 256-cycle lock passes a steady error under 0.78%, so a loss of lock in
+                    // the first 1024 locked cycles counts as a missed attempt, as a time-out does.
+                    LOCKED: begin
+                        if (!qualified) begin
+                            if (!lock && retry) begin
+                                state <= ACQUIRE;
+                                timer <= '0;
+                                band <= retry_band;
+                                attempt <= retry_attempt;
+                                if (attempt == 2'd0)
+                                    first_down <= slow_now;
+                                slip_base <= slip;
+                                acquire_entry <= 1'b1;
+                            end else if (!lock) begin
+                                state <= FAIL;
+                                timer <= '0;
+                            end else if (timer == QUALIFY_LAST) begin
+                                qualified <= 1'b1;
+                            end else begin
+                                timer <= timer + 10'd1;
+                            end
+                        end
+                    end
 
                     default: ;
                 endcase

@@ -98,8 +98,7 @@ async def sequence(record):
     entered = harness.first("seq_state", rows.LOCKED, started)
     for index, end in enumerate(rows.window_ends(entered, 2), start=1):
         await harness.run(until=end + 8 * PERIOD)
-        count = rows.window_count(await harness.read(rows.COUNT_LOW),
-                                  await harness.read(rows.COUNT_HIGH))
+        count = await rows.read_count(harness)
         record.add(f"window {index} end", end, f"count {count}")
         if rows.flagged(count) or harness.outputs["mon_flag"]:
             record.problems.append(f"window {index} flagged while locked (count {count})")

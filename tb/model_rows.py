@@ -70,9 +70,7 @@ async def monitor_windows(harness, entered):
     counts, quiet = [], []
     for end in rows.window_ends(entered, WINDOWS):
         await harness.run(until=end + READ_AFTER)
-        low = await harness.read(rows.COUNT_LOW)
-        high = await harness.read(rows.COUNT_HIGH)
-        counts.append(rows.window_count(low, high))
+        counts.append(await rows.read_count(harness))
         start = end - WINDOW * PERIOD
         quiet.append(not rows.event_times(harness.events, "lock", 0, start, end)
                      and not rows.left_state(harness.events, rows.LOCKED, start, end))

@@ -21,7 +21,7 @@ SETTLE, SEARCH, ACQUIRE, LOCKED, FAIL = range(5)
 # registers
 CONTROL, P_REGISTER, S_REGISTER, BAND_REGISTER = 0x00, 0x01, 0x02, 0x03
 STATUS, COUNT_LOW, COUNT_HIGH, STATE_REGISTER = 0x0C, 0x0D, 0x0E, 0x0F
-START, FORCE_BAND, MONITOR_ENABLE = 0x01, 0x02, 0x04
+START, FORCE_BAND, MONITOR_ENABLE, CAPTURE = 0x01, 0x02, 0x04, 0x08
 
 
 class RowError(ValueError):
@@ -46,6 +46,12 @@ async def set_divider(harness, n):
 
 
 # monitor windows
+
+async def read_count(harness):
+    """The last window's count: a capture into the shadow, then its two bytes."""
+    await harness.write(CONTROL, MONITOR_ENABLE | CAPTURE)
+    return window_count(await harness.read(COUNT_LOW), await harness.read(COUNT_HIGH))
+
 
 def window_count(low, high):
     """The 11-bit window count from the monitor count registers' two bytes."""

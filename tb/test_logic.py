@@ -22,6 +22,7 @@ BLOCKS = pathlib.Path(os.environ.get("GISMON_BLOCKS", ROOT / "tests" / "cases"))
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE
 WINDOW = 1024
+QUALIFY = 1024              # locked cycles in which a loss of lock is still a missed attempt
 LOCK_LIMIT = 10e-6          # cold start, from the release of reset
 DETECT_LIMIT = 16 + 4       # fb edges after the last reference edge: 16 cycles and the synchronisers
 
@@ -32,13 +33,16 @@ SETTLE, SEARCH, ACQUIRE, LOCKED, FAIL = range(5)
 CONTROL, P, S, BAND, TABLE, STATUS, COUNT_LOW, COUNT_HIGH, SEQUENCER = (
     0x00, 0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E, 0x0F)
 LOCK, LOL, LOR, MON_FLAG, CAL_FAIL, WRITE_ERROR = (1 << bit for bit in range(6))
-START, FORCE_BAND, MONITOR_ENABLE = 0x01, 0x02, 0x04
+START, FORCE_BAND, MONITOR_ENABLE, CAPTURE = 0x01, 0x02, 0x04, 0x08
 
 # Scale factors of the curves for two search corner cases. At 0.92 the ss band 1
 # sits below 8 GHz at vdd/2, and band 0 is nearer 8 GHz and reaches it inside the
-# window. At 0.5 no tt band reaches 8 GHz anywhere on its curve.
+# window. At 0.5 no tt band reaches 8 GHz anywhere on its curve. SHORT sets the
+# fastest band's highest point that far below 8 GHz, little enough to pass a
+# 256-cycle lock.
 SS_ALL_REJECTED = 0.92
 TT_TOO_SLOW = 0.5
+SHORT = 0.005
 
 
 def case(function):
@@ -154,6 +158,17 @@ class Never:
                 self.problems.append(f"{name} = {value} at {now * 1e6:.4f} us ({kind} edge)")
 
 
+class Together(Never):
+    """Notes the first rising edge at which every output named takes its value at once."""
+
+    def __call__(self, harness, kind, now):
+        if self.problems or any(harness.outputs[name] != value
+                                for name, value in self.forbidden.items()):
+            return
+        levels = ", ".join(f"{name} = {value}" for name, value in self.forbidden.items())
+        self.problems.append(f"{levels} at {now * 1e6:.4f} us ({kind} edge)")
+
+
 async def start(dut, measured, n, phase=0.0, record=False):
     harness = ClosedLoop(dut, measured, n, vctrl=0.0, phase=phase, record=record)
     watch = Watch()
@@ -186,7 +201,10 @@ async def cycles_after(harness, watch, edges):
         await harness.run(cycles=target - watch.edges)
 
 
-async def monitor_count(harness):
+async def monitor_count(harness, capture=True):
+    """The count shadow's two bytes, after a capture of the last window's count."""
+    if capture:
+        await harness.write(CONTROL, MONITOR_ENABLE | CAPTURE)
     return await harness.read(COUNT_LOW) | (await harness.read(COUNT_HIGH) & 0x7) << 8
 
 
@@ -335,12 +353,14 @@ async def calibration_impossible(dut):
 # steady frequency offsets (finding 3)
 
 async def offset_after_lock(dut, fraction):
+    """A steady error from just after the first window, once lock has held QUALIFY cycles."""
     measured = blocks("tt")
     harness, watch, released = await start(dut, measured, 32)
     assert await lock(harness, released), "no lock before the offset"
+    await cycles_after(harness, watch, QUALIFY + 8)
     injected = harness.time
     harness.inject(fraction)
-    await cycles_after(harness, watch, 2 * WINDOW + 8)
+    await cycles_after(harness, watch, 3 * WINDOW + 8)
     lost = harness.first("lol", 1, after=injected)
     assert lost is not None, f"{100 * fraction:+.1f}%: lol never rose in two windows"
     assert harness.first("lock", 0, after=injected) is not None, (
@@ -360,7 +380,7 @@ async def offset_after_lock(dut, fraction):
 async def offset_one_percent_after_lock(dut):
     harness, watch, count, flagged = await offset_after_lock(dut, 0.01)
     assert flagged is not None, "+1%: mon_flag never rose"
-    window_ends = [watch.locked[0][0] + k * WINDOW * PERIOD for k in (1, 2)]
+    window_ends = [watch.locked[0][0] + k * WINDOW * PERIOD for k in (2, 3)]
     assert min(abs(flagged - end) for end in window_ends) < 4 * PERIOD, (
         f"+1%: mon_flag rose at {flagged * 1e6:.4f} us, not at a window's end")
     assert abs(count - 1034) <= 2, f"+1%: the window counted {count}, not about 1034"
@@ -416,6 +436,32 @@ async def offset_one_percent_from_acquire(dut):
         f"bands tried {watch.tried}, expected {expected} (fb slow, so a faster band first)")
     assert harness.outputs["seq_state"] == FAIL and harness.outputs["cal_fail"] == 1, (
         f"no FAIL after the neighbours missed (state {harness.outputs['seq_state']})")
+
+
+@case
+async def top_band_short(dut):
+    tt = blocks("tt")
+    scale = (1 - SHORT) * 8e9 / float(tt.curves[0].max())
+    measured = blocks("tt", scale)
+    assert measured.curves.max() < 8e9 and measured.curves[0].max() > 0.99 * 8e9, (
+        f"tt curves times {scale:.4f} do not set up the case")
+
+    # lock may rise and fall, but never with the monitor's flag
+    both = Together(lock=1, mon_flag=1)
+    harness, watch, released = await start(dut, measured, 32)
+    harness.on_edge.append(both)
+    await harness.run(until=released + 30e-6, stop=lambda h: h.outputs["seq_state"] == FAIL)
+    assert harness.outputs["seq_state"] == FAIL and harness.outputs["cal_fail"] == 1, (
+        f"no FAIL within 30 us (state {harness.outputs['seq_state']}, tried {watch.tried}, "
+        f"entries to LOCKED {len(watch.locked)})")
+    assert not both.problems, f"lock high with mon_flag: {both.problems[0]}"
+    assert watch.tried == [0, 1], f"bands tried {watch.tried}, expected band 0, then band 1"
+    await harness.run(cycles=64)
+    assert harness.outputs["lock"] == 0 and harness.outputs["cal_fail"] == 1, (
+        f"after FAIL: lock {harness.outputs['lock']}, cal_fail {harness.outputs['cal_fail']}")
+    rises = sum(1 for _, name, value in harness.events if name == "lock" and value == 1)
+    dut._log.info("band 0 %.2f%% short: lock rose %d times, FAIL %.3f us after reset",
+                  100 * SHORT, rises, (harness.first("cal_fail", 1) - released) * 1e6)
 
 
 # loss of reference (findings 4, 10 and 17)
@@ -603,6 +649,79 @@ async def refused_writes(dut):
 
 
 @case
+async def refused_whole_setting(dut):
+    harness, watch, released = await start(dut, blocks("tt"), 30)
+    assert (harness.outputs["p"], harness.outputs["s"]) == (10, 0), "N = 30 is not P = 10, S = 0"
+    assert await lock(harness, released), "no lock at N = 30 before the write"
+    await cycles_after(harness, watch, 16)
+    never = Never(lock=0)
+    harness.on_edge.append(never)
+
+    # P = 6 with S = 0 would give N = 18
+    await harness.write(P, 6)
+    await harness.run(cycles=64)
+    assert (harness.outputs["p"], harness.outputs["s"]) == (10, 0), (
+        f"pins P = {harness.outputs['p']}, S = {harness.outputs['s']} after the write of P = 6")
+    assert await harness.read(P) == 10, "the P register changed"
+    assert await harness.read(STATUS) & WRITE_ERROR, "write error bit is low"
+    assert harness.outputs["seq_state"] == LOCKED and len(watch.locked) == 1, (
+        "the refused write restarted the sequencer")
+    assert not never.problems, f"lock fell: {never.problems[0]}"
+
+
+async def locked_and_qualified(dut):
+    harness, watch = await locked_with_a_window(dut)
+    assert len(watch.locked) == 1, f"{len(watch.locked)} entries to LOCKED before the reads"
+    return harness, watch
+
+
+@case
+async def count_reads_across_window_end(dut):
+    harness, watch = await locked_and_qualified(dut)
+    last = dut.frequency_monitor.last_count
+
+    # A jump of 30% from the next window's start makes that window's count differ from the last
+    # one in its high byte, so a read torn across its end cannot go unseen.
+    await cycles_after(harness, watch, 2 * WINDOW + 4)
+    harness.inject(0.3)
+    end = watch.locked[-1][1] + 3 * WINDOW
+    await harness.run(cycles=end - 2 - watch.edges)
+    await harness.write(CONTROL, MONITOR_ENABLE | CAPTURE)
+    before = int(last.value)
+    low = await harness.read(COUNT_LOW)
+    await harness.run(cycles=1)
+    after = int(last.value)
+    high = await harness.read(COUNT_HIGH)
+    assert before >> 8 != after >> 8, (
+        f"the two reads do not straddle a window end with a new high byte ({before}, {after})")
+    count = high << 8 | low
+    assert count == before, (
+        f"reads across the window's end give {count} (0x{count:03X}), the window counted {before}")
+    assert await monitor_count(harness) == after, "a fresh capture misses the new window's count"
+    dut._log.info("window counts %d and %d, read %d across the end", before, after, count)
+
+
+@case
+async def count_read_in_lock(dut):
+    harness, watch = await locked_and_qualified(dut)
+    never = Never(lock=0, lol=1)
+    harness.on_edge.append(never)
+    await cycles_after(harness, watch, 2 * WINDOW - 100)
+    read = harness.time
+    count = await monitor_count(harness)
+    assert abs(count - WINDOW) < 3, f"the count read in lock is {count}"
+    assert await harness.read(CONTROL) == MONITOR_ENABLE, "control.capture does not read 0"
+    await cycles_after(harness, watch, 3 * WINDOW + 8)
+    later = await monitor_count(harness)
+    assert abs(later - WINDOW) < 3, f"the window after the read counted {later}"
+    assert not never.problems, f"after the capture: {never.problems[0]}"
+    assert harness.first("seq_state", SETTLE, after=read) is None and len(watch.locked) == 1, (
+        "the capture restarted the sequencer")
+    assert harness.first("mon_flag", 1) is None, "mon_flag rose"
+    assert not await harness.read(STATUS) & (LOL | MON_FLAG), "status lol or mon_flag is set"
+
+
+@case
 async def register_resets(dut):
     harness = ClosedLoop(dut, blocks("tt"), 32, vctrl=0.35)
     await harness.reset()
@@ -611,8 +730,8 @@ async def register_resets(dut):
     for address, value in expected.items():
         found = await harness.read(address)
         assert found == value, f"register 0x{address:02X} reads 0x{found:02X} after reset"
-    await harness.write(CONTROL, MONITOR_ENABLE | START)
-    assert await harness.read(CONTROL) == MONITOR_ENABLE, "control.start does not read 0"
+    await harness.write(CONTROL, MONITOR_ENABLE | CAPTURE | START)
+    assert await harness.read(CONTROL) == MONITOR_ENABLE, "control.start or capture does not read 0"
 
 
 @case

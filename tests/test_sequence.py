@@ -74,12 +74,28 @@ def test_stopped_reference_raises_lor_and_lock_waits_for_a_fresh_lock(image):
 
 
 def test_steady_error_gives_loss_of_lock_and_a_monitor_flag(image):
-    output, _ = run(image, "+lock_band=7", "+scenario=error")
+    output, states = run(image, "+lock_band=7", "+scenario=error")
     assert re.search(r"^pins lock 0 lol 1 lor 0 mon_flag 0", output, re.M)
     assert re.search(r"^pins lock 0 lol 1 lor 0 mon_flag 1", output, re.M)
     low = int(re.search(r"^read 13 = (\d+)", output, re.M).group(1))
     high = int(re.search(r"^read 14 = (\d+)", output, re.M).group(1))
     assert 256 * high + low in (1013, 1014)    # 1024 / 1.01
+    assert re.search(r"^read 15 = 3 ", output, re.M)    # the capture write did not restart
+    assert [state for state, _, _ in states].count(LOCKED) == 1
+
+
+def test_early_loss_of_lock_steps_the_band_and_fails(image):
+    output, states = run(image, "+lock_band=7", "+scenario=early")
+    # fb slow, so the faster band 6 first, then band 8 (states are printed on a change of state)
+    assert [(state, band) for state, band, _ in states][-4:] == [
+        (ACQUIRE, 7), (LOCKED, 7), (ACQUIRE, 6), (FAIL, 8)]
+    assert re.search(r"^read 12 = 18 ", output, re.M)    # sticky lol and cal_fail
+
+
+def test_a_setting_outside_20_to_32_is_refused_whole(image):
+    output, states = run(image, "+lock_band=7", "+scenario=whole")
+    reads = re.findall(r"^read (\d+) = (\d+) ", output, re.M)
+    assert reads == [("2", "0"), ("1", "10"), ("12", "32"), ("1", "6"), ("2", "2")]
 
 
 def test_refused_write_keeps_p_and_an_accepted_one_restarts(image):

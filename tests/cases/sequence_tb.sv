@@ -106,12 +106,32 @@ module sequence_tb;
             wait (dut.seq_state == 3'd3);
             read(5'h0C);
         end else if (scenario == "error") begin
+            // past the 1024 locked cycles, so the error is reported and the band kept
+            repeat (1100) @(posedge ref_clk);
             error = 0.01;
             $display("error ref %0d", refs);
             #10000000;
             read(5'h0C);
+            write(5'h00, 8'h0C);
             read(5'h0D);
             read(5'h0E);
+            read(5'h0F);
+        end else if (scenario == "early") begin
+            error = 0.005;
+            $display("error ref %0d", refs);
+            wait (cal_fail);
+            repeat (2) @(posedge ref_clk);
+            read(5'h0C);
+        end else if (scenario == "whole") begin
+            write(5'h02, 8'd0);
+            read(5'h02);
+            write(5'h01, 8'd6);
+            read(5'h01);
+            read(5'h0C);
+            write(5'h02, 8'd2);
+            write(5'h01, 8'd6);
+            read(5'h01);
+            read(5'h02);
         end else if (scenario == "writes") begin
             write(5'h01, 8'd11);
             read(5'h01);
