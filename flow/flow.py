@@ -33,6 +33,8 @@ STEP_TIMEOUT = 5 * 60
 
 SLACK = re.compile(r"^slack (setup|hold) (slow|fast) (-?\d+(?:\.\d+)?) (\S+)\s*$")
 UNITS = {"ps": 1e-3, "ns": 1.0}
+CHECK = re.compile(r"^violations (slew|capacitance) (slow|fast) (\d+)\s*$")
+CHECK_KINDS = ("slew", "capacitance")
 ROUTE_COUNT = "detailedroute__route__drc_errors"
 AREA_LINE = re.compile(r"^die_area_um2 = (\d+(?:\.\d+)?)\s*$")
 
@@ -67,6 +69,30 @@ def worst(slacks, check):
     if missing:
         raise FlowError(f"no {check} slack for {', '.join(missing)}")
     return min(slacks[(check, corner)] for corner in CORNERS)
+
+
+def parse_checks(text):
+    """Max-slew and max-capacitance violation counts from timing.tcl, keyed by (kind, corner)."""
+    counts = {}
+    for line in text.splitlines():
+        if not line.startswith("violations "):
+            continue
+        match = CHECK.match(line)
+        if not match:
+            raise FlowError(f"unparsed violation line: {line!r}")
+        kind, corner, count = match.groups()
+        if (kind, corner) in counts:
+            raise FlowError(f"two {kind} counts for {corner}")
+        counts[(kind, corner)] = int(count)
+    return counts
+
+
+def check_total(counts, kind):
+    """Violations of one kind summed over the slow and fast corners."""
+    missing = [corner for corner in CORNERS if (kind, corner) not in counts]
+    if missing:
+        raise FlowError(f"no {kind} count for {', '.join(missing)}")
+    return sum(counts[(kind, corner)] for corner in CORNERS)
 
 
 def parse_violations(text):
@@ -159,7 +185,11 @@ def timing(corner, libraries, results, out):
     slacks = parse_slacks(text)
     if set(slacks) != {("setup", corner), ("hold", corner)}:
         raise FlowError(f"{log} has slacks {sorted(slacks)}, not setup and hold at {corner}")
-    return slacks
+    counts = parse_checks(text)
+    if set(counts) != {(kind, corner) for kind in CHECK_KINDS}:
+        raise FlowError(f"{log} has violation counts {sorted(counts)}, not slew and "
+                        f"capacitance at {corner}")
+    return slacks, counts
 
 
 def main():
@@ -190,9 +220,11 @@ def main():
 
     # routed timing, one corner at a time
     libraries = library_lists(flow_home, work, out)
-    slacks = {}
+    slacks, counts = {}, {}
     for corner in CORNERS:
-        slacks.update(timing(corner, libraries[corner], results, out))
+        corner_slacks, corner_counts = timing(corner, libraries[corner], results, out)
+        slacks.update(corner_slacks)
+        counts.update(corner_counts)
 
     # detailed router's count
     metrics = logs / "5_2_route.json"
@@ -215,6 +247,10 @@ def main():
     print(f"setup_slack_ns = {worst(slacks, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'hold'):.4f}")
     print(f"violations = {violations}")
+    for kind in CHECK_KINDS:
+        for corner in CORNERS:
+            print(f"{kind}_violations_{corner} = {counts[(kind, corner)]}")
+        print(f"{kind}_violations = {check_total(counts, kind)}")
     print(f"area_um2 = {area:.2f}")
     print(f"flow_wall_s = {wall:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

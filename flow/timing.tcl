@@ -45,6 +45,11 @@ foreach {check flag} {setup -max hold -min} {
   puts [format "slack %s %s %.3f %s" $check $corner $slack $unit]
 }
 
+# Slew and capacitance against the Liberty limits. The asap7 libraries and our SDC set no
+# fanout limit, so a fanout count would always read 0 and is not printed.
+puts [format "violations slew %s %d" $corner [sta::max_slew_violation_count]]
+puts [format "violations capacitance %s %d" $corner [sta::max_capacitance_violation_count]]
+
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 2
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 2
 report_check_types -max_slew -max_capacitance -violators

@@ -255,6 +255,11 @@ class ClosedLoop:
         self.dut.reg_addr.setimmediatevalue(address)
         self.dut.reg_wdata.setimmediatevalue(data)
         self.dut.reg_we.setimmediatevalue(1)
+
+        # A run that stopped at a reference edge's time has not raised the clock yet. The bus is
+        # set 1 fs ahead of that edge, since in one time step a decoded strobe races the clock.
+        await Timer(1, units="fs")
+        self._now += 1
         await self.run(cycles=1)
         await self._writable()
         self.dut.reg_we.setimmediatevalue(0)

@@ -129,7 +129,7 @@ def main():
 
     try:
         blocks = pathlib.Path(os.environ.get("GISMON_BLOCKS", ROOT / "tests" / "cases"))
-        for corner in ("tt", "ss"):
+        for corner in ("tt", "ss", "ff"):
             if not (blocks / f"blocks_{corner}.json").is_file():
                 raise BenchError(f"{blocks / f'blocks_{corner}.json'} is missing")
         latches, unknown = structure(folder)

@@ -235,15 +235,15 @@ def check_band(dut, measured, n, watch):
 
 # cold start
 
-async def cold_start(dut, n):
-    measured = blocks("tt")
+async def cold_start(dut, n, corner="tt"):
+    measured = blocks(corner)
     harness, watch, released = await start(dut, measured, n, record=True)
     assert await lock(harness, released), (
-        f"N = {n}: no lock within {LOCK_LIMIT * 1e6:.0f} us of reset (state "
+        f"{corner}, N = {n}: no lock within {LOCK_LIMIT * 1e6:.0f} us of reset (state "
         f"{harness.outputs['seq_state']}, bands tried {watch.tried})")
     locked = harness.time
-    dut._log.info("N = %d: locked %.3f us after reset on band %d", n, (locked - released) * 1e6,
-                  harness.outputs["band"])
+    dut._log.info("%s, N = %d: locked %.3f us after reset on band %d", corner, n,
+                  (locked - released) * 1e6, harness.outputs["band"])
     check_band(dut, measured, n, watch)
 
     # fb rate and the first monitor window
@@ -252,13 +252,17 @@ async def cold_start(dut, n):
     after = references > locked
     span = references[after][-1] - references[after][0]
     rate = 1 - (errors[after][-1] - errors[after][0]) / span
-    assert abs(rate - 1) < 1e-3, f"N = {n}: fb runs {100 * (rate - 1):+.3f}% off the reference"
-    assert harness.first("cal_fail", 1) is None, f"N = {n}: cal_fail rose"
-    assert harness.first("mon_flag", 1) is None, f"N = {n}: mon_flag rose after a cold start"
+    assert abs(rate - 1) < 1e-3, (
+        f"{corner}, N = {n}: fb runs {100 * (rate - 1):+.3f}% off the reference")
+    assert len(watch.locked) == 1, (
+        f"{corner}, N = {n}: lock was lost in its first {QUALIFY} cycles and the band stepped")
+    assert harness.first("cal_fail", 1) is None, f"{corner}, N = {n}: cal_fail rose"
+    assert harness.first("mon_flag", 1) is None, (
+        f"{corner}, N = {n}: mon_flag rose after a cold start")
     count = await monitor_count(harness)
-    assert abs(count - WINDOW) < 3, f"N = {n}: the first monitor window counted {count}"
+    assert abs(count - WINDOW) < 3, f"{corner}, N = {n}: the first monitor window counted {count}"
     status = await harness.read(STATUS)
-    assert status & (MON_FLAG | CAL_FAIL | LOL) == 0, f"N = {n}: status 0x{status:02X}"
+    assert status & (MON_FLAG | CAL_FAIL | LOL) == 0, f"{corner}, N = {n}: status 0x{status:02X}"
 
 
 @case
@@ -274,6 +278,13 @@ async def cold_start_n20(dut):
 @case
 async def cold_start_n26(dut):
     await cold_start(dut, 26)
+
+
+@case
+async def cold_start_ff(dut):
+    for n in (20, 26, 32):
+        await cold_start(dut, n, "ff")
+        await pause()
 
 
 # band search (findings 2 and 11)

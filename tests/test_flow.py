@@ -5,7 +5,8 @@ import sys
 
 import pytest
 
-from flow.flow import FlowError, parse_area, parse_slacks, parse_violations, run, worst
+from flow.flow import (FlowError, check_total, parse_area, parse_checks, parse_slacks,
+                       parse_violations, run, worst)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 AREA = pathlib.Path(__file__).resolve().parent.parent / "flow" / "area.py"
@@ -71,6 +72,43 @@ def test_dirty_route_counts_the_last_iteration():
 def test_route_metrics_without_a_count_fail(name):
     with pytest.raises(FlowError):
         parse_violations(read(name))
+
+
+# slew and capacitance counts
+
+def test_checks_are_read_by_kind_and_corner():
+    counts = parse_checks(read("flow_checks_slow.log"))
+    assert counts == {("slew", "slow"): 0, ("capacitance", "slow"): 3}
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_check_totals_add_both_corners_in_either_order(order):
+    counts = parse_checks("".join(read(f"flow_checks_{corner}.log") for corner in order))
+    assert check_total(counts, "slew") == 2
+    assert check_total(counts, "capacitance") == 3
+
+
+@pytest.mark.parametrize("name", ["flow_checks_garbled.log", "flow_checks_no_count.log"])
+def test_a_garbled_count_fails(name):
+    with pytest.raises(FlowError):
+        parse_checks(read(name))
+
+
+def test_a_missing_kind_or_corner_fails():
+    counts = parse_checks(read("flow_checks_no_capacitance.log"))
+    with pytest.raises(FlowError):
+        check_total(counts, "capacitance")
+    with pytest.raises(FlowError):
+        check_total(parse_checks(read("flow_checks_slow.log")), "slew")
+
+
+def test_a_repeated_count_fails():
+    with pytest.raises(FlowError):
+        parse_checks(read("flow_checks_slow.log") * 2)
+
+
+def test_a_slack_log_without_counts_gives_none():
+    assert parse_checks(read("flow_timing_slow.log")) == {}
 
 
 # die area

@@ -94,6 +94,8 @@ SOURCES = (
     ("flow.setup_slack*", "OpenROAD flow, OpenSTA"),
     ("flow.hold_slack*", "OpenROAD flow, OpenSTA"),
     ("flow.violations", "OpenROAD flow, detailed router"),
+    ("flow.slew_violations*", "OpenROAD flow, OpenSTA"),
+    ("flow.capacitance_violations*", "OpenROAD flow, OpenSTA"),
     ("flow.area_um2", "routed layout, klayout"),
 )
 
