@@ -52,22 +52,54 @@ ACQUIRE drops ``hold`` and ``clear`` and restarts the lock detector. If lock is 
 
 The sequencer enters LOCKED on the edge after the lock detector declares lock. From reset with fb on target, the start-up takes about 192 + 720 + 258 = 1170 reference cycles (4.7 us).
 
+The first 1024 cycles in LOCKED still belong to the attempt. A loss of lock inside them counts as a miss, exactly as a time-out in ACQUIRE does, and the sequencer goes on to the neighbour toward the slip error, to the other neighbour or to FAIL. The direction is taken from the slip's move since entering LOCKED, as the lock detector saw it on the edge that it dropped lock. This span is needed because the 256-cycle lock alone passes a steady error under 0.78% (see the lock detector below). A band whose top end falls 0.5% short of the target, for example, holds vctrl on the rail, locks once at about cycle 286 and slips by 2 a few hundred cycles later. With the span, it is stepped and the sequencer ends in FAIL. Lock still rises after 256 cycles, so the cold start keeps its 4.7 us, and after the span a loss of lock is only reported.
+
+The sequencer's states are summarised below. Every state goes to SETTLE on a restart or a loss of reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - ``hold``, ``clear``
+     - Leaves
+   * - SETTLE
+     - 0
+     - high
+     - after 192 cycles, to SEARCH, or to ACQUIRE on the band register's value with ``force_band``
+   * - SEARCH
+     - 1
+     - high
+     - after four or five counts of 144 cycles, to ACQUIRE on the band found
+   * - ACQUIRE
+     - 2
+     - low
+     - to LOCKED on lock, or after 500 cycles without it to ACQUIRE on a neighbour or to FAIL
+   * - LOCKED
+     - 3
+     - low
+     - on a loss of lock in its first 1024 cycles, as ACQUIRE does on a time-out, and never on its own after that
+   * - FAIL
+     - 4
+     - high
+     - only on a restart (``cal_fail`` is high here)
+
 Lock detector
 -------------
 
 The fb edges are counted in the fb domain by a 12-bit Gray counter, which the reference domain samples through two flops and converts back to binary. The detector works on the 8-bit difference D between the reference edge count and that fb count. On entering ACQUIRE it sets its anchor to D. Each reference cycle in which D stays within 1 of the anchor adds one to a stable count, and any other cycle moves the anchor to D and restarts the count. A stable count of 256 declares lock and remembers the anchor as the lock value.
 
-A steady frequency error makes D drift, so it never qualifies. A loop railed 1% low, for example, moves D by one every 100 cycles.
+A steady frequency error makes D drift, so it does not qualify for long. A loop railed 1% low, for example, moves D by one every 100 cycles. An error e moves D by one every 1/e cycles, so D can stay within 1 of a fresh anchor for up to 2/e cycles, which is more than 256 when e is under 0.78%. Such an error is declared locked and then lost within 2/e cycles of lock, which is what the sequencer's 1024-cycle span catches (an error of 0.2% is lost within 1000 cycles).
 
 Monitor
 -------
 
-With ``monitor_enable`` set, the monitor counts fb edges over windows of 1024 reference cycles while the sequencer is in LOCKED. The first window starts on the edge that enters LOCKED, so no search or acquisition count reaches it, and each window starts as the last one ends. The count saturates at 2047. A count 3 or more away from 1024 raises ``mon_flag`` until the next window ends, sets the sticky status bit, and the count is kept in registers 0x0D and 0x0E. A 0.5% error gives 5 counts, so the flag rises at the end of the second window at the latest. Leaving LOCKED aborts the window, and a partial window reports nothing.
+With ``monitor_enable`` set, the monitor counts fb edges over windows of 1024 reference cycles while the sequencer is in LOCKED. The first window starts on the edge that enters LOCKED, so no search or acquisition count reaches it, and each window starts as the last one ends. The count saturates at 2047. A count 3 or more away from 1024 raises ``mon_flag`` until the next window ends and sets the sticky status bit. The last window's count is kept for the bus. A 0.5% error gives 5 counts, so the flag rises at the end of the second window at the latest. Leaving LOCKED aborts the window, and a partial window reports nothing.
 
 Loss of lock
 ------------
 
-Once locked, a move of D by 2 or more from the lock value drops ``lock``, raises ``lol`` and sets the sticky lol bit. Qualification starts again from the present D, and a fresh lock of 256 cycles sets ``lock`` and clears the ``lol`` pin. The sticky bit stays until it is cleared. Loss of lock is a report only. The sequencer stays in LOCKED, the pump keeps running and the monitor keeps counting, so a steady error is still flagged by the monitor.
+Once locked, a move of D by 2 or more from the lock value drops ``lock``, raises ``lol`` and sets the sticky lol bit. Qualification starts again from the present D, and a fresh lock of 256 cycles sets ``lock`` and clears the ``lol`` pin. The sticky bit stays until it is cleared. In the first 1024 cycles of LOCKED the loss steps the band, as described under start-up. After that, loss of lock is a report only. The sequencer stays in LOCKED, the pump keeps running and the monitor keeps counting, so a steady error is still flagged by the monitor.
 
 Loss of reference
 -----------------
@@ -78,10 +110,17 @@ A stopped reference also stops every flop that could notice it, so the detector 
 
 The release is a handshake, because the fb domain sees returning reference edges within a few ns while the reference domain needs a few edges to react (finding 17). A ref_clk flop captures ``lost_ref`` as an acknowledge, so it reads 1 only after real reference edges. The fb domain samples it through two flops and clears ``lost`` only when the sampled reference count has moved again and the acknowledge is 1. ``lost_ref`` then falls two reference edges later, the sequencer starts again from SETTLE with a full band search, and ``lock`` stays low until a fresh lock.
 
+Reading the monitor count
+-------------------------
+
+The count is 11 bits wide and is read as two bytes, so it is read from a shadow. Writing 1 to the capture bit of the control register copies the last window's count into the shadow, and registers 0x0D and 0x0E both read the shadow until the next capture. Without it a locked loop, whose count moves between 1023 (0x3FF) and 1025 (0x401) across a byte carry, could read 0x4FF or 0x300 when a window ends between the two reads. The capture write must carry the control register's other bits as they stand, with start at 0, for example 0x0C to keep the monitor enabled with no forced band. It changes nothing else, so a read never restarts the loop or cuts a monitor window short.
+
 Restarts
 --------
 
-The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write of P or S (on the same edge as the write), and on the release of a loss of reference. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept. A refused write of P or S keeps the old value, sets the write error bit and does not restart. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
+The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write of P or S (on the same edge as the write), and on the release of a loss of reference. A write of the control register with ``start`` at 0 (a capture, for example) does not restart it. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept.
+
+A write of P or S is judged on the setting it would leave. The byte must be in range (6 to 10 for P, 0 to 2 for S), and N = 3P + S with the other register as it stands must lie in 20 to 32. Otherwise the write is refused: the old value stays, the write error bit is set and the sequencer is not restarted. Only P = 6 with S = 0 or 1 (N = 18 or 19) lies outside, so every valid setting is reached by writing P first and then S, except a setting with P = 6, which needs S = 2 and is reached by writing S = 2 first and then P = 6. Going from P = 10, S = 0 (N = 30) to N = 20, for example, takes S = 2 (N = 32) and then P = 6. Each accepted write restarts the sequencer, and the last one decides the search's target. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
 
 Clock domains and crossings
 ---------------------------
@@ -217,15 +256,15 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x10
      - Reset
    * - 0x00
      - control
-     - [0] start (write 1 to restart, reads 0), [1] force_band, [2] monitor_enable
+     - [0] start (write 1 to restart, reads 0), [1] force_band, [2] monitor_enable, [3] capture (write 1 to copy the monitor count into its shadow, reads 0)
      - 0x04
    * - 0x01
      - p
-     - [3:0] P. A write of any byte outside 6 to 10 is refused.
+     - [3:0] P. A write of a byte outside 6 to 10, or one that leaves N outside 20 to 32, is refused.
      - 10
    * - 0x02
      - s
-     - [1:0] S. A write of any byte outside 0 to 2 is refused.
+     - [1:0] S. A write of a byte outside 0 to 2, or one that leaves N outside 20 to 32, is refused.
      - 2
    * - 0x03
      - band
@@ -241,11 +280,11 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x10
      - 0
    * - 0x0D
      - monitor count low
-     - last window's count [7:0]
+     - captured count [7:0], from the shadow
      - 0
    * - 0x0E
      - monitor count high
-     - last window's count [10:8] in [2:0]
+     - captured count [10:8] in [2:0], from the shadow
      - 0
    * - 0x0F
      - sequencer
