@@ -412,3 +412,14 @@ The ngspice "Transient analysis time" in a log can read higher than the process'
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
 
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
+
+Lock qualification, the count shadow and whole settings
+-------------------------------------------------------
+
+The slip detector declares lock after 256 cycles within 1 of an anchor, and a steady error e moves the slip count by one every 1/e cycles, so any error under 0.78% can pass it once. We kept the 256-cycle lock for entering LOCKED, since a 1024-cycle qualification before LOCKED would put every attempt past the 500-cycle time-out and push the cold start to 9.3 us, or 15.4 us with a retry. Instead the first 1024 cycles of LOCKED still count as part of the attempt. A loss of lock there is a miss, exactly as a time-out is, and the retry goes toward the slip's move since entering LOCKED. An error of 0.2% slips by 2 within 1000 cycles, so the span reaches down to it. Lock, LOCKED and the monitor's first window all start at the same edge as before, so a clean cold start is unchanged (4.68 to 4.70 us at tt and 4.12 to 4.78 us at ff in the logic bench).
+
+The monitor count now comes from a shadow that a capture bit in the control register (bit 3) fills, and both count addresses read the shadow. The control register's other bits are written with it, and a write with start at 0 restarts nothing. A write of P or S is judged on the N that it leaves with the other register as it stands, so P = 6 is refused while S is 0 or 1. Writing P before S reaches every valid setting except those with P = 6, which need S = 2 written first.
+
+Four logic bench cases cover these. ``top_band_short`` scales the tt curves so that band 0's highest point is 0.5% below 8 GHz. The search keeps band 0, lock rises once, the loss within the span steps to band 1, and the sequencer reaches FAIL 7.88 us after reset with lock never high beside ``mon_flag``. ``count_reads_across_window_end`` makes the next window count 30% high and reads the low byte one reference cycle before that window's end and the high byte one cycle after. The windows counted 1024 and 1329, and the reads gave 1024. ``refused_whole_setting`` locks at N = 30 (P = 10, S = 0) and writes P = 6, which is refused with the write error bit and no restart. ``count_read_in_lock`` captures and reads the count in lock and then runs two more windows with no loss of lock, no restart and no flag. The 1% and 0.3% steady-offset cases now inject their error after the first window, once lock has held through the span, and ``cold_start_ff`` runs N = 20, 26 and 32 on the ff blocks. The bench gave 0 failures in 23 cases (``signoff sim signoff/gismon.toml logic --corner tt``, 2026-12-23, commit 2f9f7c8, model with the logic in Icarus, 193 s of CPU). With the sequencer and registers of the commit before (cabbbce), the same bench failed exactly the three new cases that check the design: no FAIL within 30 us with the sequencer in LOCKED on band 0, P = 6 taken at S = 0, and a read of 1280 (0x500) across the window's end. ``count_read_in_lock`` passes on both, because no write of the control register ever restarted the sequencer here. The directed Icarus run in ``tests/test_sequence.py`` checks the same rules on a toy oscillator: a 0.5% error in the first locked cycles steps from band 7 to 6 and then 8 and ends in FAIL, and a 1% error after 1100 locked cycles is read back as 1013 or 1014 after a capture.
+
+The planted fault ``band_search_reversed`` still fails logic_bench, now with 18 of the 23 cases (same command in a copy with the patch applied, 2026-12-23).

@@ -319,23 +319,23 @@ The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least signifi
 Checks
 ------
 
-The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``.
+The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``. The results are from commit 2f9f7c8.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Command
-     - Result (2026-12-22)
+     - Result (2026-12-23)
    * - Generic synthesis
      - ``python3 tb/synth.py build/synth``
-     - 1816 cells, 0 latches
+     - 1955 cells, 0 latches
    * - Reset test
      - ``python3 tb/reset.py build/reset``
      - 0 output bits unknown after reset
-   * - Directed start-up, retries, loss of reference, 1% error and register writes on a toy oscillator
+   * - Directed start-up, retries, loss of lock in the first locked cycles, loss of reference, 1% error, capture and register writes on a toy oscillator
      - ``python3 -m pytest -q tests/test_sequence.py``
-     - 10 cases pass
-   * - The logic closed around the edge-by-edge model, 18 cases (bench ``logic``)
-     - ``python3 tb/logic.py build/logic``
-     - 0 failures in 18 cases
+     - 12 cases pass
+   * - The logic closed around the edge-by-edge model on the tt, ss and ff blocks, 23 cases (bench ``logic``)
+     - ``signoff sim signoff/gismon.toml logic --corner tt``
+     - 0 failures in 23 cases

@@ -42,10 +42,12 @@ Note that OpenSTA takes a port's output delay off a `set_max_delay` bound that e
 | hold_slack_slow_ns, hold_slack_fast_ns | worst hold and removal slack at one corner |
 | setup_slack_ns, hold_slack_ns | the worse of the two corners |
 | violations | `detailedroute__route__drc_errors` from the route step's metrics (logs/.../5_2_route.json) |
+| slew_violations_slow, slew_violations_fast, slew_violations | pins over their Liberty max_transition at one corner, and the sum of both |
+| capacitance_violations_slow, capacitance_violations_fast, capacitance_violations | nets over a driver's Liberty max_capacitance at one corner, and the sum of both |
 | area_um2 | the die box, read as the boundary layer (235/0) of 6_final.gds |
 | flow_wall_s, cpu_s | the flow's wall time, and the CPU of every child process of the bench |
 
-`timing.tcl` loads 6_final.odb with 6_final.spef and one corner's libraries at a time (slow = WC, fast = BC), reads the committed SDC with propagated clocks and prints each slack with its unit. flow.py stops on a pattern in the SDC that matches nothing (STA-0363), since OpenSTA drops such a constraint with only a warning.
+`timing.tcl` loads 6_final.odb with 6_final.spef and one corner's libraries at a time (slow = WC, fast = BC), reads the committed SDC with propagated clocks and prints each slack with its unit. It also prints OpenSTA's counts of max-slew and max-capacitance violations on lines of their own, ahead of the `report_check_types` listing kept in the log. flow.py stops when either count is missing or is not a whole number at a corner, and on a pattern in the SDC that matches nothing (STA-0363), since OpenSTA drops such a constraint with only a warning. The asap7 libraries and our SDC set no fanout limit, so no fanout count is taken.
 
 ## What is not done
 
