@@ -130,7 +130,6 @@ module registers
     end
 
     // read mux
-
     always_comb begin
         read_data = '0;
         case (address)
