@@ -201,10 +201,9 @@ async def cycles_after(harness, watch, edges):
         await harness.run(cycles=target - watch.edges)
 
 
-async def monitor_count(harness, capture=True):
+async def monitor_count(harness):
     """The count shadow's two bytes, after a capture of the last window's count."""
-    if capture:
-        await harness.write(CONTROL, MONITOR_ENABLE | CAPTURE)
+    await harness.write(CONTROL, MONITOR_ENABLE | CAPTURE)
     return await harness.read(COUNT_LOW) | (await harness.read(COUNT_HIGH) & 0x7) << 8
 
 
