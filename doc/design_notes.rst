@@ -420,7 +420,7 @@ The slip detector declares lock after 256 cycles within 1 of an anchor, and a st
 
 The monitor count now comes from a shadow that a capture bit in the control register (bit 3) fills, and both count addresses read the shadow. The control register's other bits are written with it, and a write with start at 0 restarts nothing. A write of P or S is judged on the N that it leaves with the other register as it stands, so P = 6 is refused while S is 0 or 1. Writing P before S reaches every valid setting except those with P = 6, which need S = 2 written first.
 
-Four logic bench cases cover these. ``top_band_short`` scales the tt curves so that band 0's highest point is 0.5% below 8 GHz. The search keeps band 0, lock rises once, the loss within the span steps to band 1, and the sequencer reaches FAIL 7.88 us after reset with lock never high beside ``mon_flag``. ``count_reads_across_window_end`` makes the next window count 30% high and reads the low byte one reference cycle before that window's end and the high byte one cycle after. The windows counted 1024 and 1329, and the reads gave 1024. ``refused_whole_setting`` locks at N = 30 (P = 10, S = 0) and writes P = 6, which is refused with the write error bit and no restart. ``count_read_in_lock`` captures and reads the count in lock and then runs two more windows with no loss of lock, no restart and no flag. The 1% and 0.3% steady-offset cases now inject their error after the first window, once lock has held through the span, and ``cold_start_ff`` runs N = 20, 26 and 32 on the ff blocks. The bench gave 0 failures in 23 cases (``signoff sim signoff/gismon.toml logic --corner tt``, 2026-12-23, commit 2f9f7c8, model with the logic in Icarus, 193 s of CPU). With the sequencer and registers of the commit before (cabbbce), the same bench failed exactly the three new cases that check the design: no FAIL within 30 us with the sequencer in LOCKED on band 0, P = 6 taken at S = 0, and a read of 1280 (0x500) across the window's end. ``count_read_in_lock`` passes on both, because no write of the control register ever restarted the sequencer here. The directed Icarus run in ``tests/test_sequence.py`` checks the same rules on a toy oscillator: a 0.5% error in the first locked cycles steps from band 7 to 6 and then 8 and ends in FAIL, and a 1% error after 1100 locked cycles is read back as 1013 or 1014 after a capture.
+Four logic bench cases cover these. ``top_band_short`` scales the tt curves so that band 0's highest point is 0.5% below 8 GHz. The search keeps band 0, lock rises once, the loss within the span steps to band 1, and the sequencer reaches FAIL 7.88 us after reset with lock never high beside ``mon_flag``. ``count_reads_across_window_end`` makes the next window count 30% high and reads the low byte one reference cycle before that window's end and the high byte one cycle after. The windows counted 1024 and 1329, and the reads gave 1024. ``refused_whole_setting`` locks at N = 30 (P = 10, S = 0) and writes P = 6, which is refused with the write error bit and no restart. ``count_read_in_lock`` captures and reads the count in lock and then runs two more windows with no loss of lock, no restart and no flag. The 1% and 0.3% steady-offset cases now inject their error after the first window, once lock has held through the span, and ``cold_start_ff`` runs N = 20, 26 and 32 on the ff blocks. The bench gave 0 failures in 23 cases (``signoff sim signoff/gismon.toml logic --corner tt``, 2026-12-23, commit 935165a, model with the logic in Icarus, 178 s of CPU). With the sequencer and registers of the commit before (cabbbce), the same bench failed exactly the three new cases that check the design: no FAIL within 30 us with the sequencer in LOCKED on band 0, P = 6 taken at S = 0, and a read of 1280 (0x500) across the window's end. ``count_read_in_lock`` passes on both, because no write of the control register ever restarted the sequencer here. The directed Icarus run in ``tests/test_sequence.py`` checks the same rules on a toy oscillator: a 0.5% error in the first locked cycles steps from band 7 to 6 and then 8 and ends in FAIL, and a 1% error after 1100 locked cycles is read back as 1013 or 1014 after a capture.
 
 The model bench's logic rows did not move (``signoff sim signoff/gismon.toml model --corner tt``, 2026-12-23, commit 8ecbed9, model with the logic on blocks measured in the same run): cold_lock_us 4.70 at N = 20, 26 and 32, monitor_flag_us 6.452 (+0.5%, with -0.5% at 5.65 us), 0 false flags and 64 windows. Its monitor run now captures each window's count before reading it. The bench took 1291 s of CPU, 145 s of it in the logic's runs. ``make bist`` at tt read 1024 in both quiet windows and saw every event in order.
 

@@ -319,7 +319,7 @@ The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least signifi
 Checks
 ------
 
-The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``. The results are from commit 2f9f7c8.
+The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``. The results are from commit 935165a.
 
 .. list-table::
    :header-rows: 1
