@@ -426,4 +426,4 @@ The model bench's logic rows did not move (``signoff sim signoff/gismon.toml mod
 
 The planted fault ``band_search_reversed`` still fails logic_bench, now with 18 of the 23 cases (same command in a copy with the patch applied, 2026-12-23).
 
-The routed logic grew from 1816 to 1955 cells in generic synthesis with the shadow, the qualification flag and the wider write checks. Through the stock flow it met every row (``signoff sim signoff/gismon.toml flow --corner tt``, 2026-12-23, commit 2f9f7c8): setup slack 0.172 ns at the slow corner and 0.499 ns at the fast one, hold slack 0.030 and 0.020 ns, no routing violation and a die of 1253 um^2. The flow now counts max-slew and max-capacitance violations from OpenSTA at each corner, and both counts were 0 at slow and fast. In the same layout at the slow corner the worst pin sat at 187 ps against the 320 ps max_transition and the worst net at 5.8 fF against 23.0 fF (``report_check_types`` without ``-violators``, run once by hand on 6_final.odb). A limit of 20 ps set by hand in that session gave 6970 slew violations, so the count does read the limits. Two rows of our own, max_slew and max_capacitance, hold both counts at 0. The planted fault ``crossing_bound_ns`` still fails setup_slack, at -0.148 ns (flow bench in a copy with the patch applied, 2026-12-23). The flow took 1207 s of CPU and 1286 s of wall time, against the 7 to 7.5 minutes of CPU measured before. The detailed router alone took 797 s over four iterations, while the machine ran a load of 10 to 12 on its eight cores, so part of the rise is the shared machine and part the larger design (508 violations after the router's first pass, against about 410).
+The routed logic grew from 1816 to 1955 cells in generic synthesis with the shadow, the qualification flag and the wider write checks. Through the stock flow it met every row (``signoff sim signoff/gismon.toml flow --corner tt``, 2026-12-23, commit 2f9f7c8): setup slack 0.172 ns at the slow corner and 0.499 ns at the fast one, hold slack 0.030 and 0.020 ns, no routing violation and a die of 1253 um^2. The flow now counts max-slew and max-capacitance violations from OpenSTA at each corner, and both counts were 0 at slow and fast. In the same layout at the slow corner the worst pin sat at 187 ps against the 320 ps max_transition and the worst net at 5.8 fF against 23.0 fF (``report_check_types`` without ``-violators``, run once by hand on 6_final.odb). A limit of 20 ps set by hand in that session gave 6970 slew violations, so the count does read the limits. Two rows of our own, max_slew and max_capacitance, hold both counts at 0, and a second run of the flow bench with them (commit 747baae, 1150 s of CPU) gave the same figures with both rows met. The planted fault ``crossing_bound_ns`` still fails setup_slack, at -0.148 ns (flow bench in a copy with the patch applied, 2026-12-23). The flow took 1207 s of CPU and 1286 s of wall time, against the 7 to 7.5 minutes of CPU measured before. The detailed router alone took 797 s over four iterations, while the machine ran a load of 10 to 12 on its eight cores, so part of the rise is the shared machine and part the larger design (508 violations after the router's first pass, against about 410).
