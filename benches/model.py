@@ -449,18 +449,35 @@ def lock_setting(blocks, n):
     return setting
 
 
+FLICKER_SENSITIVITY = 10    # every flicker coefficient over BSIM-CMG's default
+
+
 def jitter_figures(where, ledger, blocks):
     setting = lock_setting(blocks, 32)
     sources = ledger.run("noise", piece("benches.noise", "measure"), where, setting)
-    estimate = ledger.run("noise", piece("model.noise", "estimate"), sources, n=32,
-                          filter=FILTER, rscale=blocks["rscale"])
+    estimate = piece("model.noise", "estimate")
+    nominal = ledger.run("noise", estimate, sources, n=32, filter=FILTER, rscale=blocks["rscale"])
     print(f"# random jitter at 8 GHz (band {setting['band']}, code {setting['code']}), 10 kHz to "
-          f"100 MHz, worst at R {spread(estimate['r'])}, C {spread(estimate['c'])}: an estimate "
+          f"100 MHz, worst at R {spread(nominal['r'])}, C {spread(nominal['c'])}: an estimate "
           f"from .noise and the ring's ISF shaped by the loop model, not a transient", flush=True)
-    ngspice.figure("rj_ps", estimate["rj_ps"])
-    for name, value in estimate["figures"].items():
+    sides = nominal["sides"]
+    print(f"# ring flicker by device type: Gamma_rms {sides['gamma_rms']:.3f}, effective "
+          f"Gamma_dc {sides['pmos']['gamma_dc']:.3f} on the PMOS side and "
+          f"{sides['nmos']['gamma_dc']:.3f} on the NMOS side, against {nominal['gamma_dc']:.3f} "
+          f"for the ISF alone", flush=True)
+    ngspice.figure("rj_ps", nominal["rj_ps"])
+    for name, value in nominal["figures"].items():
         if name != "rj_ps":
             ngspice.figure(name, value)
+
+    # The ASAP7 cards carry no noise parameters, so the flicker of the ring, its bias chain
+    # and the pump is also taken at ten times BSIM-CMG's default, in the model's own split.
+    louder = ledger.run("noise", estimate, sources, n=32, filter=FILTER, rscale=blocks["rscale"],
+                        flicker_scale=FLICKER_SENSITIVITY)
+    shares = ", ".join(f"{name} {1e12 * value:.3f}" for name, value in louder["sources"].items())
+    print(f"# with every flicker coefficient {FLICKER_SENSITIVITY} times the default, worst at "
+          f"R {spread(louder['r'])}, C {spread(louder['c'])}, shares in ps: {shares}", flush=True)
+    ngspice.figure("rj_flicker10_ps", louder["rj_ps"])
 
 
 # logic around the model

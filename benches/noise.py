@@ -82,8 +82,9 @@ def _simulate(folder, name, netlist, control, timeout=600):
     return text, cpu
 
 
-def read_table(path, columns):
-    """A wrdata file of one scale and the named columns, checked for length and values."""
+def read_table(path, columns, vectors=None):
+    """A wrdata file of one scale and the named columns, checked for length and values.
+    With vectors, each column's name must end in its vector's name, in that order."""
     path = pathlib.Path(path)
     if not path.exists():
         raise ngspice.SimulationError(f"{path} was not written")
@@ -95,9 +96,52 @@ def read_table(path, columns):
             raise ngspice.SimulationError(f"{path}: {error}") from None
     if len(names) != columns + 1 or table.shape[1] != columns + 1 or len(table) < 2:
         raise ngspice.SimulationError(f"{path}: expected {columns} columns, read {names}")
+    if vectors is not None and not all(
+            name.lower().endswith(vector.lower()) for name, vector in zip(names[1:], vectors)):
+        raise ngspice.SimulationError(f"{path}: columns {names[1:]} are not {list(vectors)}")
     if not np.all(np.isfinite(table)):
         raise ngspice.SimulationError(f"{path}: non-finite values")
     return table
+
+
+def finfets(text, cell):
+    """Device type (pmos or nmos) of every FinFET of a flat subcircuit, by its model."""
+    found = re.search(rf"^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends\b",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ngspice.SimulationError(f"subcircuit {cell} is not in the netlist")
+    types = {}
+    for line in found.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0][0] in "Xx":
+            # a nested instance's devices would be missed from the summary's names
+            raise ngspice.SimulationError(f"{cell} holds subcircuit {words[0]}; its FinFETs "
+                                          "must be listed as well")
+        if words[0][0] not in "Nn":
+            continue
+        if len(words) < 6:
+            raise ngspice.SimulationError(f"{cell}: FinFET line '{line.strip()}' has no model")
+        kind = words[5].lower()[:4]
+        if kind not in ("pmos", "nmos"):
+            raise ngspice.SimulationError(f"{cell}: {words[0]} has model {words[5]}, "
+                                          "neither pmos nor nmos")
+        types[words[0].lower()] = kind
+    if not types:
+        raise ngspice.SimulationError(f"{cell} has no FinFET")
+    return types
+
+
+def flicker_vector(instance, device):
+    """The .noise summary's vector of one device's flicker at the output."""
+    return f"onoise_n.{instance}.{device}_1overf"
+
+
+def flicker_columns(path, instance, types):
+    """Each device's flicker PSD from a wrdata file of the summary's _1overf vectors."""
+    table = read_table(path, len(types), [flicker_vector(instance, device) for device in types])
+    return {device: table[:, column + 1] ** 2 for column, device in enumerate(types)}
 
 
 def _integrated(text, plot):
@@ -264,15 +308,20 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     the PMOS and NMOS tail gates are summed with half of each side's weight, since each
     side sets half the period, so that a device common to both sides adds coherently.
     The stage's spectrum runs past the fundamental, since white noise near the harmonics
-    is what the ISF turns into phase. Returns the phases, frequencies, the stage's current
-    PSD (A^2/Hz, one row a phase), the bias chain's frequencies and vctrl-referred PSD
-    (V^2/Hz; summed, and each side alone) and the CPU.
+    is what the ISF turns into phase. Every .noise run keeps its summary, from which each
+    FinFET's own flicker at the output is read. Returns the phases, frequencies, the
+    stage's current PSD (A^2/Hz, one row a phase), each stage device's flicker PSD with
+    its type (the groups that model/noise.py weights one by one), the bias chain's
+    frequencies and vctrl-referred PSD (V^2/Hz; summed, and each side alone) with the
+    summed run's flicker part, and the CPU.
     """
     grid, values, bias = _bias_points(cycle, points)
     bits = " ".join(_bits(band))
+    text = _netlist_text(where)
+    types = finfets(text, "ring")
     netlist = "\n".join([
         ngspice.includes(where),
-        exposed(_netlist_text(where), "ring", "ring_open", OPEN_PORTS),
+        exposed(text, "ring", "ring_open", OPEN_PORTS),
         f"vsupply vdd 0 {where.vdd}",
         "* one stage held through the cycle",
         f"vcontrol_stage control_stage 0 {vctrl}",
@@ -296,10 +345,13 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
     # KLU breaks .noise, so the default sparse solver is kept here
     control = []
     for index in range(points):
+        plot = f"noise{2 * index + 1}"
+        flicker = " ".join(f"{plot}.{flicker_vector('xstage', device)}" for device in types)
         control += [f"alter vs0 dc = {values['s0'][index]:.6f}",
                     f"alter vs1 dc = {values['s1'][index]:.6f}",
-                    f"noise v(sense) vs0 {_spectrum_points(STAGE_TOP)}",
-                    f"wrdata stage{index:02d}.dat noise{2 * index + 1}.onoise_spectrum"]
+                    f"noise v(sense) vs0 {_spectrum_points(STAGE_TOP)} 1",
+                    f"wrdata stage{index:02d}.dat {plot}.onoise_spectrum",
+                    f"wrdata flicker{index:02d}.dat {flicker}"]
     for side, plot in (("pbias", 2 * points + 1), ("nbias", 2 * points + 3)):
         control += [f"noise v(bias_{side}) vcontrol_bias {_spectrum_points()}",
                     f"wrdata bias_{side}.dat noise{plot}.inoise_spectrum"]
@@ -311,21 +363,30 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
                 'set weight_n = "$&weight_n"',
                 "alter eside_p gain = $weight_p",
                 "alter eside_n gain = $weight_n",
-                f"noise v(sum_n) vcontrol_bias {_spectrum_points()}",
-                f"wrdata bias.dat noise{2 * points + 5}.onoise_spectrum"]
+                f"noise v(sum_n) vcontrol_bias {_spectrum_points()} 1",
+                f"wrdata bias.dat noise{2 * points + 5}.onoise_spectrum",
+                f"wrdata bias_flicker.dat " + " ".join(
+                    f"noise{2 * points + 5}.{flicker_vector('xbias', device)}"
+                    for device in types)]
     folder = pathlib.Path(where.folder) / "noise_ring"
     _, cpu = _simulate(folder, "ring_noise", netlist, "\n".join(control))
 
     stage = [read_table(folder / f"stage{index:02d}.dat", 1) for index in range(points)]
     frequency = stage[0][:, 0]
     current = np.array([table[:, 1] ** 2 for table in stage])
+    devices = [flicker_columns(folder / f"flicker{index:02d}.dat", "xstage", types)
+               for index in range(points)]
+    groups = {device: dict(type=kind, psd=np.array([row[device] for row in devices]).tolist())
+              for device, kind in types.items()
+              if any(np.any(row[device] > 0) for row in devices)}
     bias_frequency = read_table(folder / "bias.dat", 1)[:, 0]
     sides = {side: read_table(folder / f"bias{'_' if side else ''}{side}.dat", 1)[:, 1] ** 2
              for side in ("pbias", "nbias", "")}
+    bias_flicker = sum(flicker_columns(folder / "bias_flicker.dat", "xbias", types).values())
     return dict(phase=grid.tolist(), frequency=frequency.tolist(), current_psd=current.tolist(),
-                bias_frequency=bias_frequency.tolist(), bias_psd=sides[""].tolist(),
-                bias_psd_p=sides["pbias"].tolist(), bias_psd_n=sides["nbias"].tolist(),
-                bias_voltages=bias, cpu=cpu)
+                flicker=groups, bias_frequency=bias_frequency.tolist(), bias_psd=sides[""].tolist(),
+                bias_flicker_psd=bias_flicker.tolist(), bias_psd_p=sides["pbias"].tolist(),
+                bias_psd_n=sides["nbias"].tolist(), bias_voltages=bias, cpu=cpu)
 
 
 # charge pump at lock
@@ -350,10 +411,14 @@ def pump_noise(where, code, vctrl):
     The pump is fed by the bias block, so the reference current's noise is included.
     In lock both sources reach the filter only while the detector's reset pulse lasts,
     which model/noise.py accounts for. Two more operating points, each with one side
-    off, give the UP and DN currents. Returns frequencies, the PSD (A^2/Hz), the net DC
-    current into out with both on, the UP and DN currents and the CPU.
+    off, give the UP and DN currents. Returns frequencies, the PSD (A^2/Hz) and its
+    flicker part (every FinFET's from the .noise summary), the net DC current into out
+    with both on, the UP and DN currents and the CPU.
     """
     text = _netlist_text(where)
+    devices = {"xbias": finfets(text, "bias"), "xpump": finfets(text, "pump")}
+    flicker = " ".join(f"noise1.{flicker_vector(instance, device)}"
+                       for instance, types in devices.items() for device in types)
     netlist = "\n".join([
         ngspice.includes(where),
         f"vsupply vdd 0 {where.vdd}",
@@ -369,8 +434,9 @@ def pump_noise(where, code, vctrl):
     control = "\n".join([
         "op",
         "print i(vout)",
-        f"noise v(sense) vout {_spectrum_points()}",
+        f"noise v(sense) vout {_spectrum_points()} 1",
         "wrdata pump.dat noise1.onoise_spectrum",
+        f"wrdata pump_flicker.dat {flicker}",
         "alter vdn dc = 0",
         f"alter vdnb dc = {where.vdd}",
         "op",
@@ -392,8 +458,12 @@ def pump_noise(where, code, vctrl):
         raise ngspice.SimulationError(f"pump_noise: UP {up:.3g} A and DN {dn:.3g} A "
                                       "must be positive")
     table = read_table(folder / "pump.dat", 1)
+    vectors = [flicker_vector(instance, device)
+               for instance, types in devices.items() for device in types]
+    flicker = (read_table(folder / "pump_flicker.dat", len(vectors), vectors)[:, 1:] ** 2
+               ).sum(axis=1)
     return dict(frequency=table[:, 0].tolist(), current_psd=(table[:, 1] ** 2).tolist(),
-                dc_current=both, up=up, dn=dn, cpu=cpu)
+                flicker_psd=flicker.tolist(), dc_current=both, up=up, dn=dn, cpu=cpu)
 
 
 def on_time(where, code, vctrl, period=1e-9):
@@ -549,7 +619,7 @@ def measure(where, setting, folder=None):
         if key not in setting:
             raise ngspice.SimulationError(f"the lock setting has no {key}")
     sources = {"corner": where.name, "temp": where.temp, "rscale": where.params["rscale"],
-               "setting": dict(setting)}
+               "setting": dict(setting), "commit": commit()}
     if "on_time" not in setting:
         sources["on_time"] = on_time(where, setting["code"], setting["vctrl"])
         sources["setting"]["on_time"] = sources["on_time"]["on_time"]
@@ -563,6 +633,20 @@ def measure(where, setting, folder=None):
     path = pathlib.Path(folder or where.folder) / "noise_sources.json"
     path.write_text(json.dumps(sources, default=_plain) + "\n")
     return sources
+
+
+def commit():
+    """The project's commit, marked when the worktree holds changes, for the plot's title."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ngspice.ROOT,
+                              capture_output=True, text=True, timeout=30)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                cwd=ngspice.ROOT, capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    if head.returncode != 0 or status.returncode != 0:
+        return None
+    return head.stdout.strip() + (" with local changes" if status.stdout.strip() else "")
 
 
 def _plain(value):
@@ -587,7 +671,7 @@ LABELS = {"ring": "ring devices", "bias": "ring bias chain", "pump": "charge pum
           "detector": "detector input stages", "reference": "reference, -150 dBc/Hz floor"}
 
 
-def plot(path, result, bench, corner, date):
+def plot(path, result, bench, corner, date, commit=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -607,7 +691,8 @@ def plot(path, result, bench, corner, date):
     axes.set_ylim(max(-200, 10 * np.log10(total.min()) - 40), 10 * np.log10(total.max()) + 5)
     axes.set_xlabel("offset from 8 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"{bench}, {corner}, {date}: phase noise at 8 GHz by source\n"
+    run = f"commit {commit}" if commit else "commit not recorded"
+    axes.set_title(f"{bench} at {corner}, {date}, {run}: phase noise at 8 GHz by source\n"
                    f"estimate, BSIM-CMG default noise parameters; "
                    f"R {100 * (result['r'] - 1):+.0f}%, C {100 * (result['c'] - 1):+.0f}%",
                    fontsize=8)
@@ -627,7 +712,7 @@ def replot(folder, path, bench="model bench"):
     sources = read_sources(source)
     result = model.estimate(sources, rscale=float(sources.get("rscale", 1.0)))
     date = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
-    plot(path, result, bench, sources["corner"], date.strftime("%Y-%m-%d"))
+    plot(path, result, bench, sources["corner"], date.strftime("%Y-%m-%d"), sources.get("commit"))
     return result
 
 

@@ -42,6 +42,16 @@ def _positive(value, name):
     return value
 
 
+def _scale(value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise NoiseError(f"flicker_scale must be a number, got {value!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise NoiseError(f"flicker_scale must be finite and not negative, got {value!r}")
+    return value
+
+
 # ISF
 
 def cycle_mean(phase, values):
@@ -101,15 +111,108 @@ def white_flicker(frequency, psd):
     return float(white), float(flicker)
 
 
-def ring_noise(offset, isf, stage):
+DEVICE_TYPES = ("pmos", "nmos")
+
+
+def flicker_coefficient(frequency, psd):
+    """c of a flicker spectrum c / f, as the mean of f times the level over the band."""
+    frequency = _vector(frequency, "frequency", 2)
+    psd = _vector(psd, "flicker psd", 2)
+    if psd.shape != frequency.shape or np.any(psd < 0):
+        raise NoiseError("a flicker spectrum needs levels of zero or more at its frequencies")
+    band = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    if band.sum() < 2:
+        raise NoiseError("a flicker spectrum needs two frequencies inside the band")
+    return float(np.mean(frequency[band] * psd[band]))
+
+
+def flicker_groups(stage, frequency, total):
+    """Each device group's flicker coefficient at the bias points, checked against the stage.
+
+    stage["flicker"] maps a group (one device, or one side) to its type and its flicker
+    PSD rows, one a bias point. Both device types must be there, since a stage that lost
+    one side would quietly lose its largest flicker term.
+    """
+    groups = stage.get("flicker")
+    if not isinstance(groups, dict) or not groups:
+        raise NoiseError("the stage has no flicker groups")
+    coefficients, types, summed = {}, {}, np.zeros_like(total)
+    for name, group in groups.items():
+        if not isinstance(group, dict) or "type" not in group or "psd" not in group:
+            raise NoiseError(f"flicker group {name!r} needs a type and a psd")
+        if group["type"] not in DEVICE_TYPES:
+            raise NoiseError(f"flicker group {name!r} has type {group['type']!r}, "
+                             f"not one of {', '.join(DEVICE_TYPES)}")
+        try:
+            rows = np.asarray(group["psd"], dtype=float)
+        except (TypeError, ValueError):
+            raise NoiseError(f"flicker group {name!r} must be numbers") from None
+        if rows.shape != total.shape or not np.all(np.isfinite(rows)):
+            raise NoiseError(f"flicker group {name!r} has shape {rows.shape}, expected "
+                             f"{total.shape} and finite")
+        coefficients[name] = np.array([flicker_coefficient(frequency, row) for row in rows])
+        types[name] = group["type"]
+        summed += rows
+    missing = [kind for kind in DEVICE_TYPES if kind not in types.values()]
+    if missing:
+        raise NoiseError(f"the stage has no {' or '.join(missing)} flicker group")
+    band = frequency <= BAND[1] * (1 + 1e-9)
+    if np.any(summed[:, band] > total[:, band] * (1 + 1e-3)):
+        raise NoiseError("the flicker groups hold more noise than the whole stage")
+    return coefficients, types
+
+
+def flicker_weights(isf, stage):
+    """Effective Gamma_dc of every group: the cycle mean of Gamma times its flicker amplitude."""
+    gamma = _vector(isf["gamma"], "gamma", 8)
+    phase = _vector(isf["phase"], "isf phase", 8)
+    frequency = _vector(stage["frequency"], "frequency", 3)
+    points = _vector(stage["phase"], "bias phase", 2)
+    try:
+        total = np.asarray(stage["current_psd"], dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError("current_psd must be numbers") from None
+    if total.shape != (len(points), len(frequency)):
+        raise NoiseError(f"current_psd has shape {total.shape}, expected "
+                         f"{(len(points), len(frequency))}")
+    coefficients, types = flicker_groups(stage, frequency, total)
+    weights = {}
+    for name, coefficient in coefficients.items():
+        amplitude = periodic(points, np.sqrt(coefficient), phase)
+        weights[name] = dict(type=types[name], gamma_dc=cycle_mean(phase, gamma * amplitude),
+                             amplitude=math.sqrt(cycle_mean(phase, amplitude ** 2)))
+    return weights
+
+
+def side_summary(weights, isf):
+    """Per device type, the flicker power that reaches phase (the sum of its groups'
+    Gamma_dc squared) and that side's effective Gamma_dc, the root of its power over the
+    flicker amplitude's mean square, with the sign of its groups' sum."""
+    gamma = np.asarray(isf["gamma"], dtype=float)
+    phase = np.asarray(isf["phase"], dtype=float)
+    summary = {}
+    for kind in DEVICE_TYPES:
+        chosen = [weight for weight in weights.values() if weight["type"] == kind]
+        power = sum(weight["gamma_dc"] ** 2 for weight in chosen)
+        amplitude = sum(weight["amplitude"] ** 2 for weight in chosen)
+        sign = math.copysign(1.0, sum(weight["gamma_dc"] for weight in chosen))
+        summary[kind] = dict(power=power, gamma_dc=sign * math.sqrt(power / amplitude)
+                             if amplitude > 0 else 0.0)
+    summary["gamma_rms"] = isf_moments(phase, gamma)[0]
+    return summary
+
+
+def ring_noise(offset, isf, stage, flicker_scale=1.0):
     """L(offset) of the ring from its ISF and one stage's cyclostationary noise current.
 
-    White noise enters through the mean of Gamma^2 times the white level at each phase,
-    flicker through the square of the mean of Gamma times the flicker amplitude (the
-    effective Gamma_dc). White noise reaches the phase near the oscillation's harmonics,
-    so its level is read at the fundamental where the spectrum reaches it, and from the
-    fit over the band otherwise. The flicker part is fitted over the band. The three
-    stages are taken as equal and uncorrelated.
+    White noise enters through the mean of Gamma^2 times the white level at each phase.
+    White noise reaches the phase near the oscillation's harmonics, so its level is read
+    at the fundamental where the spectrum reaches it, and from the fit over the band
+    otherwise. Flicker enters group by group: each group's own effective Gamma_dc (the
+    cycle mean of Gamma times its flicker amplitude) squared, the groups adding in power.
+    One mean over the summed stage would let the PMOS side, which injects while Gamma is
+    of one sign, cancel the NMOS side. flicker_scale multiplies every flicker coefficient.
+    The three stages are taken as equal and uncorrelated.
     """
     gamma = _vector(isf["gamma"], "gamma", 8)
     phase = _vector(isf["phase"], "isf phase", 8)
@@ -120,6 +223,7 @@ def ring_noise(offset, isf, stage):
     if psd.shape != (len(points), len(frequency)):
         raise NoiseError(f"current_psd has shape {psd.shape}, expected "
                          f"{(len(points), len(frequency))}")
+    flicker_scale = _scale(flicker_scale)
     band = frequency <= BAND[1] * (1 + 1e-9)
     fits = np.array([white_flicker(frequency[band], row[band]) for row in psd])
     period = isf.get("period")
@@ -130,20 +234,36 @@ def ring_noise(offset, isf, stage):
         fits[:, 0] = [np.exp(np.interp(math.log(fundamental), np.log(frequency), np.log(row)))
                       for row in psd]
     white = periodic(points, fits[:, 0], phase)
-    flicker = periodic(points, fits[:, 1], phase)
     white_effective = cycle_mean(phase, gamma ** 2 * white)
-    flicker_effective = cycle_mean(phase, gamma * np.sqrt(flicker)) ** 2
+    weights = flicker_weights(isf, stage)
+    flicker_effective = flicker_scale * sum(weight["gamma_dc"] ** 2 for weight in weights.values())
     offset = np.asarray(offset, dtype=float)
     return STAGES * hajimiri(offset, 1.0, white_effective + flicker_effective / offset, q_max)
 
 
-def bias_noise(offset, bias, kvco):
+def _with_flicker(frequency, psd, flicker, flicker_scale, name):
+    """A spectrum with its flicker part, given on the same frequencies, scaled."""
+    flicker_scale = _scale(flicker_scale)
+    if flicker is None:
+        raise NoiseError(f"the {name} has no flicker spectrum")
+    flicker = _vector(flicker, f"{name} flicker", 2)
+    if flicker.shape != frequency.shape or np.any(flicker < 0):
+        raise NoiseError(f"the {name} flicker spectrum needs levels of zero or more at its "
+                         "frequencies")
+    if np.any(flicker > psd * (1 + 1e-3)):
+        raise NoiseError(f"the {name} flicker part exceeds its whole spectrum")
+    return psd + (flicker_scale - 1) * np.minimum(flicker, psd)
+
+
+def bias_noise(offset, bias, kvco, flicker_scale=1.0):
     """L(offset) of the ring's bias chain as FM noise through Kvco, from its noise
     referred to vctrl."""
     frequency = _vector(bias["bias_frequency"], "bias_frequency", 2)
     referred = _vector(bias["bias_psd"], "bias_psd", 2)
     if referred.shape != frequency.shape or np.any(referred <= 0) or np.any(frequency <= 0):
         raise NoiseError("the bias spectrum needs positive levels at its frequencies")
+    referred = _with_flicker(frequency, referred, bias.get("bias_flicker_psd"), flicker_scale,
+                             "bias chain")
     offset = np.asarray(offset, dtype=float)
     level = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(referred)))
     return kvco ** 2 * level / (2 * offset ** 2)
@@ -156,10 +276,13 @@ def edge_noise(jitter, reference):
     return (2 * math.pi * reference) ** 2 * jitter ** 2 / reference
 
 
-def pump_noise(offset, pump, icp, on_time, reference):
+def pump_noise(offset, pump, icp, on_time, reference, flicker_scale=1.0):
     """L referred to the reference of the pump's current noise, gated by the reset pulse."""
     frequency = _vector(pump["frequency"], "frequency", 2)
     psd = _vector(pump["current_psd"], "pump psd", 2)
+    if psd.shape != frequency.shape or np.any(psd <= 0) or np.any(frequency <= 0):
+        raise NoiseError("the pump spectrum needs positive levels at its frequencies")
+    psd = _with_flicker(frequency, psd, pump.get("flicker_psd"), flicker_scale, "pump")
     duty = on_time * reference
     if not 0 < duty < 1:
         raise NoiseError(f"the pump's on-time share {duty:.3g} lies outside (0, 1)")
@@ -217,33 +340,38 @@ def offsets(band=BAND, count=OFFSETS):
     return np.logspace(math.log10(band[0]), math.log10(band[1]), count)
 
 
-def free_running(offset, sources, kvco, icp, on_time, r, c1, c2, temp, reference):
+def free_running(offset, sources, kvco, icp, on_time, r, c1, c2, temp, reference,
+                 flicker_scale=1.0):
     """Every source's L before the loop, oscillator sources at the output and the rest
-    at the reference input."""
+    at the reference input. flicker_scale multiplies the flicker of the ring's devices,
+    its bias chain and the pump."""
     edges = sources["edges"]
     # the detector's fb input is the same inverter as its reference input, so it counts twice
     detector = math.sqrt(2) * _positive(edges["detector"]["jitter"], "detector jitter")
     divider = _positive(edges["divider"]["jitter"], "divider jitter")
     flat = np.ones_like(offset)
     return {
-        "ring": ring_noise(offset, sources["isf"], sources["ring"]),
-        "bias": bias_noise(offset, sources["ring"], kvco),
+        "ring": ring_noise(offset, sources["isf"], sources["ring"], flicker_scale),
+        "bias": bias_noise(offset, sources["ring"], kvco, flicker_scale),
         "filter": filter_noise(offset, r, c1, c2, kvco, temp),
-        "pump": pump_noise(offset, sources["pump"], icp, on_time, reference),
+        "pump": pump_noise(offset, sources["pump"], icp, on_time, reference, flicker_scale),
         "divider": edge_noise(divider, reference) * flat,
         "detector": edge_noise(detector, reference) * flat,
         "reference": 10 ** (REFERENCE_FLOOR_DBC / 10) * flat,
     }
 
 
-def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class=None):
+def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class=None,
+             flicker_scale=1.0):
     """Random jitter at n times the reference over the band, worst of the passive spread.
 
     sources is benches/noise.py's measure() result; its setting gives the lock's kvco,
     icp and the detector's on_time. filter holds the nominal R, C1 and C2, which the
     spread moves by 20% and 10%; the pump current follows rscale over R as in the linear
-    model. Returns rj_ps, each source's own jitter, the figures for the bench, the
-    passive combination used and the phase noise of every source.
+    model. flicker_scale multiplies every flicker coefficient of the ring, its bias chain
+    and the pump. Returns rj_ps, each source's own jitter, the figures for the bench, the
+    passive combination used, the phase noise of every source and the ring's flicker
+    weights by device type.
     """
     if loop_class is None:
         from model.linear import Loop as loop_class
@@ -273,7 +401,7 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
         loop = loop_class(n, kvco, pump_current, r, c1, c2, reference=reference)
         try:
             free = free_running(offset, sources, kvco, pump_current, on_time, r, c1, c2, temp,
-                                reference)
+                                reference, flicker_scale)
         except (KeyError, TypeError) as error:
             raise NoiseError(f"a noise source has no {error}") from None
         curves = shaped(offset, loop, n, free)
@@ -286,8 +414,10 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
     figures = {"rj_ps": 1e12 * worst["rj"]}
     figures.update({f"rj_{name}_ps": 1e12 * value for name, value in worst["shares"].items()})
     gamma_rms, gamma_dc = isf_moments(sources["isf"]["phase"], sources["isf"]["gamma"])
+    sides = side_summary(flicker_weights(sources["isf"], sources["ring"]), sources["isf"])
     return dict(rj=worst["rj"], rj_ps=1e12 * worst["rj"], sources=worst["shares"],
                 figures=figures, r=worst["r"], c=worst["c"], bandwidth=worst["bandwidth"],
                 largest=largest(worst["shares"])[0], gamma_rms=gamma_rms, gamma_dc=gamma_dc,
+                sides=sides, flicker_scale=flicker_scale,
                 offset=offset, curves=worst["curves"],
                 all=[dict(r=case["r"], c=case["c"], rj_ps=1e12 * case["rj"]) for case in cases])

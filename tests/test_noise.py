@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -99,8 +100,12 @@ def test_negative_or_short_spectra_fail():
 
 
 def stage(points, white, flicker, frequency=np.logspace(4, 8, 21)):
+    """A stage whose flicker is split evenly between a PMOS and an NMOS group."""
+    half = [(0.5 * flicker / frequency).tolist()] * points
     return dict(phase=uniform(points).tolist(), frequency=frequency.tolist(),
-                current_psd=[(white + flicker / frequency).tolist()] * points)
+                current_psd=[(white + flicker / frequency).tolist()] * points,
+                flicker={"pmos side": dict(type="pmos", psd=half),
+                         "nmos side": dict(type="nmos", psd=half)})
 
 
 def test_ring_noise_of_steady_white_noise_is_three_stages_of_hajimiri():
@@ -129,11 +134,15 @@ def test_white_level_is_read_at_the_fundamental_when_the_spectrum_reaches_it():
     isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15, period=125e-12)
     frequency = np.logspace(4, 10.5, 66)
     rising = 1e-22 * (1 + (frequency / 8e9) ** 2)
-    wide = dict(phase=[0.0, 0.5], frequency=frequency.tolist(), current_psd=[rising.tolist()] * 2)
+    quiet = dict(type="pmos", psd=[[0.0] * len(frequency)] * 2)
+    wide = dict(phase=[0.0, 0.5], frequency=frequency.tolist(), current_psd=[rising.tolist()] * 2,
+                flicker={"p": quiet, "n": dict(quiet, type="nmos")})
     level = noise.ring_noise([1e6], isf, wide)[0]
     assert level == pytest.approx(3 * noise.hajimiri(1e6, 1 / math.sqrt(2), 2e-22, 50e-15),
                                   rel=0.02)
-    narrow = dict(wide, frequency=frequency[:41].tolist(), current_psd=[rising[:41].tolist()] * 2)
+    quiet = dict(type="pmos", psd=[[0.0] * 41] * 2)
+    narrow = dict(wide, frequency=frequency[:41].tolist(), current_psd=[rising[:41].tolist()] * 2,
+                  flicker={"p": quiet, "n": dict(quiet, type="nmos")})
     assert noise.ring_noise([1e6], isf, narrow)[0] == pytest.approx(level / 2, rel=0.02)
 
 
@@ -143,12 +152,166 @@ def test_noise_only_at_the_isf_zero_is_not_seen():
     isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=50e-15)
     frequency = np.logspace(4, 8, 21)
     points = uniform(4)
+    quiet = {"p": dict(type="pmos", psd=np.zeros((4, 21)).tolist()),
+             "n": dict(type="nmos", psd=np.zeros((4, 21)).tolist())}
     rows = [(1e-22 if point in (0.0, 0.5) else 1e-30) * np.ones(21) for point in points]
-    at_zeros = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
+    at_zeros = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows,
+                    flicker=quiet)
     rows = [(1e-30 if point in (0.0, 0.5) else 1e-22) * np.ones(21) for point in points]
-    at_peaks = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows)
+    at_peaks = dict(phase=points.tolist(), frequency=frequency.tolist(), current_psd=rows,
+                    flicker=quiet)
     quiet = noise.ring_noise([1e6], isf, at_zeros)[0]
     assert quiet < 0.5 * noise.ring_noise([1e6], isf, at_peaks)[0]
+
+
+# flicker by device group
+
+TOY_WHITE, TOY_FLICKER, TOY_Q = 1e-22, 1e-16, 50e-15
+
+
+def halves(first, second, points=400, frequency=np.logspace(4, 8, 21)):
+    """Gamma = sin 2 pi x with flicker first on the first half of the cycle for the PMOS
+    group and second on the second half for the NMOS group, over a white floor."""
+    phase = uniform(points)
+    isf = dict(phase=phase, gamma=np.sin(2 * np.pi * phase), q_max=TOY_Q)
+    early = (phase < 0.5)[:, None] / frequency[None, :]
+    late = (phase >= 0.5)[:, None] / frequency[None, :]
+    groups = {"pmos": dict(type="pmos", psd=(first * early).tolist()),
+              "nmos": dict(type="nmos", psd=(second * late).tolist())}
+    total = TOY_WHITE + first * early + second * late
+    return isf, dict(phase=phase.tolist(), frequency=frequency.tolist(),
+                     current_psd=total.tolist(), flicker=groups)
+
+
+def toy_level(offset, flicker_power):
+    """3 stages of Hajimiri with the white floor (mean of sin^2 is 1/2) and the flicker
+    power that reaches phase."""
+    return 3 * (0.5 * TOY_WHITE + flicker_power / offset) / (
+        8 * math.pi ** 2 * TOY_Q ** 2 * offset ** 2)
+
+
+def test_groups_on_opposite_halves_add_instead_of_cancelling():
+    # each half of sin 2 pi x has a mean of +-1/pi, so each group brings F / pi^2
+    isf, toy = halves(TOY_FLICKER, TOY_FLICKER)
+    level = noise.ring_noise([1e4], isf, toy)[0]
+    assert level == pytest.approx(toy_level(1e4, 2 * TOY_FLICKER / math.pi ** 2), rel=0.02)
+    floor = toy_level(1e4, 0.0)
+    assert 10 * math.log10(level / floor) > 15
+
+
+def test_the_result_is_the_sum_of_the_groups_alone():
+    isf, both = halves(TOY_FLICKER, 3 * TOY_FLICKER)
+    _, early = halves(TOY_FLICKER, 0.0)
+    _, late = halves(0.0, 3 * TOY_FLICKER)
+    floor = toy_level(1e4, 0.0)
+    parts = [noise.ring_noise([1e4], isf, case)[0] - floor for case in (both, early, late)]
+    assert parts[0] == pytest.approx(parts[1] + parts[2], rel=0.01)
+    assert parts[2] == pytest.approx(3 * parts[1], rel=0.02)
+
+
+def test_unequal_groups_give_one_result_in_both_orders():
+    isf, toy = halves(TOY_FLICKER, 4 * TOY_FLICKER)
+    swapped = dict(toy, flicker=dict(reversed(list(toy["flicker"].items()))))
+    assert list(swapped["flicker"]) == ["nmos", "pmos"]
+    level = noise.ring_noise([1e4], isf, toy)[0]
+    assert noise.ring_noise([1e4], isf, swapped)[0] == pytest.approx(level, rel=1e-12)
+    assert level == pytest.approx(toy_level(1e4, 5 * TOY_FLICKER / math.pi ** 2), rel=0.02)
+
+    # the same groups on the other halves of the cycle
+    _, mirrored = halves(4 * TOY_FLICKER, TOY_FLICKER)
+    assert noise.ring_noise([1e4], isf, mirrored)[0] == pytest.approx(level, rel=0.01)
+
+
+def test_flicker_scale_multiplies_only_the_flicker_part():
+    isf, toy = halves(TOY_FLICKER, TOY_FLICKER)
+    level = noise.ring_noise([1e4], isf, toy, flicker_scale=10)[0]
+    assert level == pytest.approx(toy_level(1e4, 20 * TOY_FLICKER / math.pi ** 2), rel=0.02)
+    assert noise.ring_noise([1e4], isf, toy, flicker_scale=0)[0] == pytest.approx(
+        toy_level(1e4, 0.0), rel=0.01)
+    with pytest.raises(NoiseError):
+        noise.ring_noise([1e4], isf, toy, flicker_scale=-1)
+    with pytest.raises(NoiseError):
+        noise.ring_noise([1e4], isf, toy, flicker_scale="ten")
+
+
+def test_sides_report_their_own_gamma_dc():
+    # F / pi^2 of each side over its mean square flicker F / 2: Gamma_dc = +-sqrt(2) / pi
+    isf, toy = halves(TOY_FLICKER, TOY_FLICKER)
+    sides = noise.side_summary(noise.flicker_weights(isf, toy), isf)
+    for kind, sign in (("pmos", 1), ("nmos", -1)):
+        assert sides[kind]["power"] == pytest.approx(TOY_FLICKER / math.pi ** 2, rel=0.02)
+        assert sides[kind]["gamma_dc"] == pytest.approx(sign * math.sqrt(2) / math.pi, rel=0.02)
+
+
+def test_a_missing_group_fails():
+    isf, toy = halves(TOY_FLICKER, TOY_FLICKER)
+    for kind in ("pmos", "nmos"):
+        broken = dict(toy, flicker={name: group for name, group in toy["flicker"].items()
+                                    if name != kind})
+        with pytest.raises(NoiseError, match=kind):
+            noise.ring_noise([1e4], isf, broken)
+    for groups in (None, {}, [1, 2]):
+        broken = dict(toy, flicker=groups)
+        with pytest.raises(NoiseError):
+            noise.ring_noise([1e4], isf, broken)
+    broken = dict(toy)
+    del broken["flicker"]
+    with pytest.raises(NoiseError):
+        noise.ring_noise([1e4], isf, broken)
+
+
+@pytest.mark.parametrize("change", [
+    lambda group: group.update(type="finfet"),
+    lambda group: group.pop("type"),
+    lambda group: group.pop("psd"),
+    lambda group: group.update(psd=group["psd"][:10]),
+    lambda group: group.update(psd=[["a"] * 21] * 400),
+    lambda group: group.update(psd=(-np.asarray(group["psd"])).tolist()),
+    lambda group: group.update(psd=(np.asarray(group["psd"]) * float("nan")).tolist()),
+    lambda group: group.update(psd=(100 * np.asarray(group["psd"])).tolist()),
+])
+def test_a_garbled_group_fails(change):
+    isf, toy = halves(TOY_FLICKER, TOY_FLICKER)
+    change(toy["flicker"]["nmos"])
+    with pytest.raises(NoiseError):
+        noise.ring_noise([1e4], isf, toy)
+
+
+def test_flicker_coefficient_of_a_pure_flicker_spectrum():
+    frequency = np.logspace(3, 10, 71)
+    assert noise.flicker_coefficient(frequency, 3e-15 / frequency) == pytest.approx(3e-15)
+    with pytest.raises(NoiseError):
+        noise.flicker_coefficient([1e9, 1e10], [1e-24, 1e-25])
+
+
+def test_bias_and_pump_flicker_scale_by_their_own_flicker_part():
+    frequency = np.logspace(4, 8, 21)
+    bias = dict(bias_frequency=frequency.tolist(), bias_psd=(2e-16 + 2e-12 / frequency).tolist(),
+                bias_flicker_psd=(2e-12 / frequency).tolist())
+    offset = np.array([1e4, 1e6])
+    ten = noise.bias_noise(offset, bias, 5e9, flicker_scale=10)
+    assert ten == pytest.approx(5e9 ** 2 * (2e-16 + 2e-11 / offset) / (2 * offset ** 2),
+                                rel=1e-6)
+    pump = dict(frequency=frequency.tolist(), current_psd=(1e-22 + 1e-18 / frequency).tolist(),
+                flicker_psd=(1e-18 / frequency).tolist())
+    one = noise.pump_noise(offset, pump, 40e-6, 40e-12, 250e6)
+    ten = noise.pump_noise(offset, pump, 40e-6, 40e-12, 250e6, flicker_scale=10)
+    assert ten / one == pytest.approx((1e-22 + 1e-17 / offset) / (1e-22 + 1e-18 / offset),
+                                      rel=1e-6)
+
+
+def test_a_missing_or_oversized_flicker_spectrum_fails():
+    frequency = np.logspace(4, 8, 21)
+    bias = dict(bias_frequency=frequency.tolist(), bias_psd=(2e-16 + 2e-12 / frequency).tolist())
+    with pytest.raises(NoiseError, match="no flicker"):
+        noise.bias_noise([1e4], bias, 5e9)
+    bias["bias_flicker_psd"] = (8e-12 / frequency).tolist()
+    with pytest.raises(NoiseError):
+        noise.bias_noise([1e4], bias, 5e9)
+    pump = dict(frequency=frequency.tolist(), current_psd=[1e-22] * 21,
+                flicker_psd=[1e-23] * 20)
+    with pytest.raises(NoiseError):
+        noise.pump_noise([1e4], pump, 40e-6, 40e-12, 250e6)
 
 
 # integration and loop shaping
@@ -206,7 +369,7 @@ def test_filter_noise_at_low_offset():
 
 
 def test_pump_noise_scales_with_its_on_time():
-    pump = dict(frequency=[1e4, 1e8], current_psd=[1e-22, 1e-22])
+    pump = dict(frequency=[1e4, 1e8], current_psd=[1e-22, 1e-22], flicker_psd=[0.0, 0.0])
     short = noise.pump_noise(np.array([1e6]), pump, 40e-6, 40e-12, 250e6)[0]
     long = noise.pump_noise(np.array([1e6]), pump, 40e-6, 80e-12, 250e6)[0]
     assert long == pytest.approx(2 * short)
@@ -236,10 +399,13 @@ def sources():
     return dict(
         temp=25.0,
         setting=dict(kvco=5e9, icp=40e-6, on_time=40e-12),
-        isf=dict(phase=phase.tolist(), gamma=np.sin(2 * np.pi * phase).tolist(), q_max=80e-15),
+        isf=dict(phase=phase.tolist(), gamma=(0.2 + np.sin(2 * np.pi * phase)).tolist(),
+                 q_max=80e-15),
         ring=dict(stage(12, 3e-22, 1e-16, frequency), bias_frequency=frequency.tolist(),
-                  bias_psd=(2e-16 + 2e-12 / frequency).tolist()),
-        pump=dict(frequency=frequency.tolist(), current_psd=[2e-22] * 21),
+                  bias_psd=(2e-16 + 2e-12 / frequency).tolist(),
+                  bias_flicker_psd=(2e-12 / frequency).tolist()),
+        pump=dict(frequency=frequency.tolist(), current_psd=(2e-22 + 1e-18 / frequency).tolist(),
+                  flicker_psd=(1e-18 / frequency).tolist()),
         edges=dict(detector=dict(jitter=0.1e-12), divider=dict(jitter=0.07e-12)),
     )
 
@@ -422,3 +588,32 @@ def test_an_unfinished_or_failed_run_raises(tmp_path, monkeypatch):
     fake_run(monkeypatch, bench.ngspice.DONE + "\n", code=1)
     with pytest.raises(ngspice.SimulationError):
         bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+
+
+def louder(base, scale):
+    """The sources as a deck with every flicker coefficient scaled would give them."""
+    result = json.loads(json.dumps(base))
+    ring, pump = result["ring"], result["pump"]
+    extra = sum(np.asarray(group["psd"]) for group in ring["flicker"].values())
+    ring["current_psd"] = (np.asarray(ring["current_psd"]) + (scale - 1) * extra).tolist()
+    for group in ring["flicker"].values():
+        group["psd"] = (scale * np.asarray(group["psd"])).tolist()
+    for spectrum, part in ((ring, "bias_"), (pump, "")):
+        flicker = np.asarray(spectrum[f"{part}flicker_psd"])
+        total = f"{part}psd" if part else "current_psd"
+        spectrum[total] = (np.asarray(spectrum[total]) + (scale - 1) * flicker).tolist()
+        spectrum[f"{part}flicker_psd"] = (scale * flicker).tolist()
+    return result
+
+
+def test_flicker_scale_matches_sources_with_ten_times_the_flicker():
+    base = sources()
+    nominal = noise.estimate(base, loop_class=LoopForEstimate)
+    scaled = noise.estimate(base, loop_class=LoopForEstimate, flicker_scale=10)
+    direct = noise.estimate(louder(base, 10), loop_class=LoopForEstimate)
+    assert scaled["rj_ps"] == pytest.approx(direct["rj_ps"], rel=1e-3)
+    for name in ("ring", "bias", "pump"):
+        assert scaled["sources"][name] == pytest.approx(direct["sources"][name], rel=1e-3)
+        assert scaled["sources"][name] > nominal["sources"][name]
+    for name in ("filter", "divider", "detector", "reference"):
+        assert scaled["sources"][name] == pytest.approx(nominal["sources"][name], rel=1e-9)
