@@ -532,6 +532,50 @@ def test_fragment_keeps_the_devices_on_a_net_and_ties_loose_loads():
     assert "Cs0 s0 vss {cwire}" in lines
 
 
+def test_finfets_are_typed_by_their_model():
+    assert bench.finfets(RING, "ring") == {"na": "pmos", "nb": "nmos", "nc": "pmos", "nd": "nmos"}
+    # a resistor beside them is left out
+    text = RING.replace("Cs0 s0 vss {cwire}", "Rvi s0 vss 1k\nNvi s0 out vss vss nmos_slvt l=40n")
+    assert bench.finfets(text, "ring")["nvi"] == "nmos"
+
+
+@pytest.mark.parametrize("line", [
+    "Ne s0 out vdd vdd",
+    "Ne s0 out vdd vdd resistor_model l=40n",
+    "xinner s0 out vdd vss inverter",
+])
+def test_a_finfet_without_a_known_model_or_a_nested_cell_fails(line):
+    with pytest.raises(ngspice.SimulationError):
+        bench.finfets(RING.replace("Cs0 s0 vss {cwire}", line), "ring")
+
+
+def test_a_cell_without_finfets_or_absent_fails():
+    with pytest.raises(ngspice.SimulationError):
+        bench.finfets(".subckt filter in vss\nR1 in x 4.5k\nC1 x vss 30p\n.ends filter\n",
+                      "filter")
+    with pytest.raises(ngspice.SimulationError):
+        bench.finfets(RING, "pump")
+
+
+def test_flicker_columns_are_read_by_their_device_names():
+    types = {"npinv1": "pmos", "nninv1": "nmos"}
+    found = bench.flicker_columns(CASES / "noise_flicker.dat", "xstage", types)
+    assert found["npinv1"] == pytest.approx([4e-22, 4e-23, 4e-24])
+    assert found["nninv1"] == pytest.approx([9e-22, 9e-23, 9e-24])
+
+
+def test_flicker_columns_in_another_order_or_missing_fail():
+    types = {"npinv1": "pmos", "nninv1": "nmos"}
+    with pytest.raises(ngspice.SimulationError):
+        bench.flicker_columns(CASES / "noise_flicker_swapped.dat", "xstage", types)
+    with pytest.raises(ngspice.SimulationError):
+        bench.flicker_columns(CASES / "noise_flicker.dat", "xbias", types)
+    with pytest.raises(ngspice.SimulationError):
+        bench.flicker_columns(CASES / "noise_flicker.dat", "xstage", {"npinv1": "pmos"})
+    with pytest.raises(ngspice.SimulationError):
+        bench.flicker_columns(CASES / "absent.dat", "xstage", types)
+
+
 def test_a_noise_table_with_text_or_too_few_columns_fails():
     with pytest.raises(ngspice.SimulationError):
         bench.read_table(CASES / "noise_text.dat", 1)
