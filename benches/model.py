@@ -449,9 +449,6 @@ def lock_setting(blocks, n):
     return setting
 
 
-FLICKER_SENSITIVITY = 10    # every flicker coefficient over BSIM-CMG's default
-
-
 def jitter_figures(where, ledger, blocks):
     setting = lock_setting(blocks, 32)
     sources = ledger.run("noise", piece("benches.noise", "measure"), where, setting)
@@ -472,10 +469,11 @@ def jitter_figures(where, ledger, blocks):
 
     # The ASAP7 cards carry no noise parameters, so the flicker of the ring, its bias chain
     # and the pump is also taken at ten times BSIM-CMG's default, in the model's own split.
+    scale = importlib.import_module("model.noise").FLICKER_SENSITIVITY
     louder = ledger.run("noise", estimate, sources, n=32, filter=FILTER, rscale=blocks["rscale"],
-                        flicker_scale=FLICKER_SENSITIVITY)
+                        flicker_scale=scale)
     shares = ", ".join(f"{name} {1e12 * value:.3f}" for name, value in louder["sources"].items())
-    print(f"# with every flicker coefficient {FLICKER_SENSITIVITY} times the default, worst at "
+    print(f"# with every flicker coefficient {scale:g} times the default, worst at "
           f"R {spread(louder['r'])}, C {spread(louder['c'])}, shares in ps: {shares}", flush=True)
     ngspice.figure("rj_flicker10_ps", louder["rj_ps"])
 

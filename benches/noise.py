@@ -671,7 +671,7 @@ LABELS = {"ring": "ring devices", "bias": "ring bias chain", "pump": "charge pum
           "detector": "detector input stages", "reference": "reference, -150 dBc/Hz floor"}
 
 
-def plot(path, result, bench, corner, date, commit=None):
+def plot(path, result, bench, corner, date, commit=None, louder=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -687,15 +687,21 @@ def plot(path, result, bench, corner, date, commit=None):
                       label=f"{LABELS[name]}, {1e12 * result['sources'][name]:.2f} ps")
     axes.semilogx(offset, 10 * np.log10(total), "k", lw=1.6,
                   label=f"total, {result['rj_ps']:.2f} ps rms")
+    if louder is not None:
+        level = sum(np.asarray(louder["curves"][name]) for name in model.SOURCES)
+        axes.semilogx(offset, 10 * np.log10(level), "k--", lw=1.0,
+                      label=f"total, flicker x{louder['flicker_scale']:g}, "
+                            f"{louder['rj_ps']:.2f} ps rms")
     axes.set_xlim(offset[0], offset[-1])
     axes.set_ylim(max(-200, 10 * np.log10(total.min()) - 40), 10 * np.log10(total.max()) + 5)
     axes.set_xlabel("offset from 8 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     run = f"commit {commit}" if commit else "commit not recorded"
     axes.set_title(f"{bench} at {corner}, {date}, {run}: phase noise at 8 GHz by source\n"
-                   f"estimate, BSIM-CMG default noise parameters; "
+                   f"estimate, BSIM-CMG default noise parameters, ring flicker device by "
+                   f"device; "
                    f"R {100 * (result['r'] - 1):+.0f}%, C {100 * (result['c'] - 1):+.0f}%",
-                   fontsize=8)
+                   fontsize=7.5)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(lw=0.3, which="both")
     figure.tight_layout()
@@ -710,9 +716,13 @@ def replot(folder, path, bench="model bench"):
 
     source = pathlib.Path(folder) / "noise_sources.json"
     sources = read_sources(source)
-    result = model.estimate(sources, rscale=float(sources.get("rscale", 1.0)))
+    rscale = float(sources.get("rscale", 1.0))
+    result = model.estimate(sources, rscale=rscale)
+    louder = model.estimate(sources, rscale=rscale, flicker_scale=model.FLICKER_SENSITIVITY)
     date = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
-    plot(path, result, bench, sources["corner"], date.strftime("%Y-%m-%d"), sources.get("commit"))
+    plot(path, result, bench, sources["corner"], date.strftime("%Y-%m-%d"), sources.get("commit"),
+         louder)
+    result["figures"]["rj_flicker10_ps"] = louder["rj_ps"]
     return result
 
 

@@ -412,3 +412,12 @@ The ngspice "Transient analysis time" in a log can read higher than the process'
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
 
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
+
+Ring flicker in the jitter estimate
+-----------------------------------
+
+The jitter estimate used to weight the summed flicker of a ring stage by one cycle mean of Γ. The PMOS devices inject while the stage's output rises and the NMOS devices while it falls, where Γ has the opposite sign, so the two sides cancelled in that mean and the ring's flicker seemed not to matter (doc/failures/noise-flicker-cancellation.rst). The stage's ``.noise`` runs now keep their summary, and each FinFET's flicker at the stage output gets its own effective Γ_dc, the devices adding in power. The devices are typed by their model, not by name, so the estimate follows the ring through any change of its devices. A pytest case checks the fix on a known answer: with Γ = sin 2πx and flicker on opposite halves of the cycle for the two sides, the result must be the sum of both, 2F/π², and not the white floor.
+
+Taken device by device, about 60 to 80 times more flicker power reaches the phase than the summed mean let through, and the fixed legs (Npfloor and Nnfloor) give more than 90% of it. The ring's 1/f³ corner is still far below the loop bandwidth (87 kHz at ss, 285 kHz at ff), so the ring's share grows by 1 to 4% and rj_ps by about 0.02 to 0.03 ps. With it the model bench gives rj_ps of 1.68, 1.96 and 1.32 ps at tt, ss and ff (2026-12-23), under the 4 ps row and the 3 ps stretch.
+
+Since the kit's cards carry no noise parameters, the model bench also prints ``rj_flicker10_ps`` with every flicker coefficient of the ring, its bias chain and the pump at ten times BSIM-CMG's default. The factor is applied to the flicker part that the ``.noise`` summary gives, because BSIM-CMG's flicker PSD is linear in NOIA, NOIB and NOIC together, and one check against cards with those parameters at ten times their defaults agreed to 1e-12. The bias chain's share moves most (1.21 to 1.42 ps at ss). doc/noise.rst has the figures by corner and their runs.

@@ -1,9 +1,9 @@
 Random jitter estimate
 ======================
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of Gismon is an estimate. We build it from simulated sensitivities and device noise at the lock point, shape every source by the linear loop model and integrate from 10 kHz to 100 MHz at 8 GHz. The ASAP7 cards carry no noise parameters, so every figure on this page uses BSIM-CMG's default noise parameters. The jitter of a noiseless transient (``dj_pp_ps`` of the loop bench) is deterministic jitter and never enters this estimate.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of Gismon is an estimate. We build it from simulated sensitivities and device noise at the lock point, shape every source by the linear loop model and integrate from 10 kHz to 100 MHz at 8 GHz. The ASAP7 cards carry no noise parameters, so every figure on this page uses BSIM-CMG's default noise parameters, and the model bench also prints the jitter with every flicker coefficient at ten times the default (``rj_flicker10_ps``, below). The jitter of a noiseless transient (``dj_pp_ps`` of the loop bench) is deterministic jitter and never enters this estimate.
 
-The runs are in ``benches/noise.py`` and the arithmetic is in ``model/noise.py``. The model bench calls ``measure(where, setting)`` at each corner with the lock at N = 32 and then ``estimate(sources, n=32, filter=..., rscale=...)``.
+The runs are in ``benches/noise.py`` and the arithmetic is in ``model/noise.py``. The model bench calls ``measure(where, setting)`` at each corner with the lock at N = 32 and then ``estimate(sources, n=32, filter=..., rscale=...)`` twice, once as measured and once with ``flicker_scale=10``.
 
 Sources
 -------
@@ -15,13 +15,13 @@ Sources
      - Run
      - Model
    * - ring devices
-     - One transient of the ring with the ring bench's splitter, buffer, prescaler and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency.
-     - Hajimiri and Lee with the cyclostationary ISF. White noise enters as the cycle mean of Γ² times the white level at each phase, read at the fundamental. Flicker, fitted over the band, enters as the square of the cycle mean of Γ times the flicker amplitude (the effective Γ_dc). The three stages are equal and uncorrelated, so the node's L is tripled.
+     - One transient of the ring with the ring bench's splitter, buffer, prescaler and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency. Each ``.noise`` run keeps its summary, which gives every FinFET's own flicker at s1.
+     - Hajimiri and Lee with the cyclostationary ISF. White noise enters as the cycle mean of Γ² times the white level at each phase, read at the fundamental. Flicker enters device by device: each FinFET's flicker amplitude through the cycle is weighted by Γ, its cycle mean is that device's effective Γ_dc, and the devices add in power (next section). The three stages are equal and uncorrelated, so the node's L is tripled.
    * - ring bias chain
-     - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (Nvi, Rvi, the PMOS diode, Nstand and Rstand) adds coherently.
+     - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (Nvi, Rvi, the PMOS diode, Nstand and Rstand) adds coherently. The summary of that run gives the chain's flicker part.
      - FM noise through the local Kvco, L = Kvco² S_v / (2 f²), then the error transfer.
    * - charge pump
-     - ``.noise`` of the pump and bias block with UP and DN both on and out held at the lock vctrl. Two more operating points give the UP and DN currents.
+     - ``.noise`` of the pump and bias block with UP and DN both on and out held at the lock vctrl, with its summary for the flicker part. Two more operating points give the UP and DN currents.
      - Both currents reach the filter only for the detector's pulse width in lock, so the PSD is scaled by that pulse width over the reference period. It is referred to the input through 2π/Icp and shaped by N·H.
    * - filter resistor
      - none
@@ -38,89 +38,175 @@ Sources
 
 The rms-noise-over-slope method overstates an inverter's edge jitter, since the output spends only part of its noise settling time near the threshold. It leaves out the prescaler, the converter and the retiming flip-flop. Both stages come out below 0.1 ps of output jitter, so neither simplification moves the total.
 
-The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.388 and 2.390 and Γ_dc of 0.090, 0.082 and 0.082, with fit residuals under 0.2 fs.
+The ISF normalisation q_max is the charge drawn from the ring's supply per stage and cycle (splitter and bias chain included). It cancels in L, but it makes Γ_rms read about 2.0 to 2.4 rather than the textbook 0.5 to 1 of a node normalised to C·V. The kicks are small enough: at tt, kicks of 1, 2 and 4 fC gave Γ_rms of 2.385, 2.388 and 2.390 and Γ_dc of 0.090, 0.082 and 0.082, with fit residuals under 0.2 fs (hand runs, 2026-12-22).
 
-The ring's flicker noise does not show in its share (the share is the same to three digits with the flicker part set to zero), because the loop removes the low offsets where it would matter. The supply is ideal, and the splitter's and buffer's own noise is left out. That noise is white edge jitter spread up to 4 GHz, of which the 10 kHz to 100 MHz band holds 2.5%, so even 0.2 ps an edge would add about 0.03 ps.
+The supply is ideal, and the splitter's and buffer's own noise is left out. That noise is white edge jitter spread up to 4 GHz, of which the 10 kHz to 100 MHz band holds 2.5%, so even 0.2 ps an edge would add about 0.03 ps.
 
 Every source is computed for the four combinations of R ±20% and C ±10% around the nominal filter, with the pump current moved by rscale over R as in the linear model, and the worst combination is printed. At every corner that is R +20%, C +10%.
 
-Results
--------
+Ring flicker by device
+----------------------
 
-The model bench (``signoff sim signoff/gismon.toml model``, 2026-12-22) gave the figures below at tt and ss, with its own lock point, pump current and detector figure. At ff that run stopped in the ring curves (timestep too small on vctrl at 33.9 ns), before the noise runs, so the ff column comes from the noise functions run by hand under the same corner settings at the first loop's preset, with the pulse width measured by ``on_time()``. Model, from schematic noise runs, BSIM-CMG default noise parameters. The worst passive case is R +20%, C +10% in every column.
+The devices of a ring stage do not conduct at the same time. The PMOS devices of stage 1 (its tail, its fixed leg and the inverter's PMOS) carry the current while s1 rises, and the NMOS devices while it falls, where Γ has the opposite sign. Each device's flicker is one noise source whose amplitude follows the cycle, so it reaches the phase through its own effective Γ_dc, the cycle mean of Γ times that amplitude. Different devices are uncorrelated, so their terms add in power.
+
+The estimate reads each FinFET's flicker at s1 from the ``.noise`` summary at every bias point (the vectors ``onoise_n.xstage.DEVICE_1overf``), fits c/f to it over the band, and weights the amplitude √c by the ISF, interpolated round the cycle. The devices are typed by their model (``pmos_*`` or ``nmos_*``), never by name, so a resized or replaced device needs no change here. A stage with no PMOS or no NMOS flicker, a device of unknown model, a subcircuit nested in the ring (the summary would name its devices differently) or flicker groups holding more noise than the whole stage fail the run. White noise needs no split, since its weight, the cycle mean of Γ² times the level, is the same for the sum as for the parts.
+
+The first estimate summed the stage before weighting, so a single cycle mean of Γ·√S_flicker stood for both sides and their terms cancelled (doc/failures/noise-flicker-cancellation.rst). pytest holds the known answer of the fix. With Γ = sin 2πx over 400 phases, flicker F only on the first half for the PMOS group and only on the second half for the NMOS group, each group brings (∫ sin 2πx dx over its half)² F = F/π², so the two give 2F/π². The summed mean gives zero and leaves the white floor, which lies 16 dB lower at 10 kHz in that case.
+
+On the model bench's own sources the fixed legs (Npfloor1 and Nnfloor1, gates at the rails) give 92 to 98% of the stage's flicker power at every corner, and the controlled tails and the inverter devices most of the rest. Each side's effective Γ_dc is close to one in magnitude with opposite signs, while the ISF's own mean is under 0.1:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, model bench
-     - ss, model bench
-     - ff, by hand
+     - tt
+     - ss
+     - ff
+   * - Γ_rms, Γ_dc of the ISF
+     - 2.24, 0.082
+     - 2.38, 0.091
+     - 2.02, 0.016
+   * - effective Γ_dc, PMOS side, NMOS side
+     - +1.00, −1.00
+     - +1.06, −1.05
+     - +0.88, −0.95
+   * - flicker power reaching phase, device by device over the summed mean
+     - 81
+     - 60
+     - 58
+   * - ring's 1/f³ corner
+     - 173 kHz
+     - 87 kHz
+     - 285 kHz
+   * - rj_ring_ps with its flicker set to zero, as estimated
+     - 0.971, 0.993
+     - 1.192, 1.204
+     - 0.689, 0.717
+
+The ring's flicker now shows in its share, but only a little, because its 1/f³ corner sits far below the loop bandwidth (7.6 to 9.5 MHz) and the loop removes the ring's noise below the bandwidth. At ss it adds 0.012 ps to the ring's 1.19 ps and 0.023 ps to the total. The bias points are coarse for devices that switch within the cycle, so a run with 24 points in place of 12 was made once at ss (hand run on the model bench's ss folder, 2026-12-23). It moved the ring's flicker power by 4.6% and rj_ps by 0.2%.
+
+Flicker sensitivity
+-------------------
+
+BSIM-CMG's default flicker parameters (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7 in the kit's version 111 source) are not fitted to this process, so the model bench prints ``rj_flicker10_ps``: the jitter with every flicker coefficient of the ring's devices, its bias chain and the pump at ten times the default. It is printed beside rj_ps and gates nothing.
+
+The factor is applied in the model, not by model parameters in the deck. BSIM-CMG's flicker PSD is linear in NOIA, NOIB and NOIC taken together (both its strong- and weak-inversion terms scale with them), so ten times every coefficient is ten times each device's flicker PSD. The estimate adds nine times the flicker part that the ``.noise`` summary gives to each spectrum (each stage device, the bias chain's vctrl-referred spectrum and the pump's output current) and keeps the white part, which costs no runs. We checked this once at tt against the deck: the stage, bias chain and pump noise runs were repeated with NOIA, NOIB and NOIC at ten times their defaults added to a copy of the TT cards, and every spectrum matched the measured one plus nine times its flicker part to 1.3e-12 relative (hand run on the model bench's tt folder, 2026-12-23). The detector and divider stages keep the default, since their noise is integrated from 100 kHz and lies under 0.1 ps with its flicker. The filter resistor and the reference floor carry no flicker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (ps)
+     - tt, default
+     - tt, flicker ×10
+     - ss, default
+     - ss, flicker ×10
+     - ff, default
+     - ff, flicker ×10
+   * - rj_ps (total)
+     - 1.682
+     - 1.911
+     - 1.965
+     - 2.165
+     - 1.321
+     - 1.543
+   * - ring devices
+     - 0.993
+     - 1.176
+     - 1.204
+     - 1.304
+     - 0.717
+     - 0.932
+   * - ring bias chain
+     - 1.012
+     - 1.195
+     - 1.212
+     - 1.420
+     - 0.766
+     - 0.920
+   * - charge pump
+     - 0.670
+     - 0.688
+     - 0.691
+     - 0.709
+     - 0.640
+     - 0.656
+
+The bias chain's share moves most, by 0.21 ps at ss (1.21 to 1.42 ps), since its vctrl-referred noise has its 1/f corner at 170 to 190 kHz at the default, against about 10 kHz for the pump. The ring devices' share moves by 0.10 ps at ss and 0.22 ps at ff, where the ring's own flicker corner is highest. The pump's share moves by under 0.02 ps. The worst corner reads 2.17 ps with ten times the flicker, under the 4 ps row and the 3 ps stretch.
+
+Results
+-------
+
+The model bench (``signoff sim signoff/gismon.toml model --corner tt``, likewise ss and ff, 2026-12-23) gave the figures below, with its own lock point, pump current and detector figure. The noise runs of all three recorded commit ab3e70d (the ss run started at 8c9fed3, which differs only in tests). Model, from schematic noise runs, BSIM-CMG default noise parameters. The worst passive case is R +20%, C +10% in every column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
    * - lock point (band, vctrl, Kvco, code)
-     - 4, 0.413 V, 5.43 GHz/V, 5
-     - 1, 0.307 V, 5.84 GHz/V, 6
-     - 6, 0.323 V, 4.76 GHz/V, 6
+     - 3, 0.287 V, 5.41 GHz/V, 5
+     - 1, 0.306 V, 5.83 GHz/V, 6
+     - 6, 0.323 V, 4.67 GHz/V, 5
    * - Icp, pump on-time used
-     - 41.6 µA, 84.0 ps
+     - 40.3 µA, 84.0 ps
      - 39.0 µA, 110.1 ps
-     - 63.7 µA, 30.6 ps
-   * - Γ_rms, Γ_dc
-     - 2.39, 0.080
-     - 2.36, 0.094
-     - 2.02, 0.017
+     - 53.1 µA, 66.5 ps
    * - rj_ps
-     - 1.68
-     - 1.95
-     - 1.15
+     - 1.682
+     - 1.965
+     - 1.321
+   * - rj_flicker10_ps
+     - 1.911
+     - 2.165
+     - 1.543
    * - rj_ring_ps
-     - 0.96
-     - 1.18
-     - 0.64
+     - 0.993
+     - 1.204
+     - 0.717
    * - rj_bias_ps
-     - 1.05
-     - 1.21
-     - 0.72
+     - 1.012
+     - 1.212
+     - 0.766
    * - rj_pump_ps
-     - 0.67
-     - 0.69
-     - 0.43
+     - 0.670
+     - 0.691
+     - 0.640
    * - rj_filter_ps
-     - 0.59
-     - 0.67
-     - 0.44
+     - 0.598
+     - 0.670
+     - 0.477
    * - rj_detector_ps
-     - 0.04
-     - 0.08
-     - 0.03
+     - 0.040
+     - 0.075
+     - 0.029
    * - rj_divider_ps
-     - 0.02
-     - 0.04
-     - 0.01
+     - 0.019
+     - 0.037
+     - 0.013
    * - rj_reference_ps
-     - 0.09
-     - 0.10
-     - 0.09
-   * - CPU: kick transient, ring .noise, pump .noise, edge runs (s)
-     - 39.4, 1.1, 1.3, 0.4
-     - 51.3, 0.4, 1.0, 0.4
-     - 47.5, 1.5, 1.9, 0.4
-   * - CPU of the whole noise part in the bench (s)
-     - 42.4
-     - 42.8
-     - 57.5 with the pulse width run
+     - 0.089
+     - 0.099
+     - 0.085
+   * - CPU of the bench's noise part (s)
+     - 108
+     - 112
+     - 123
 
-The model bench passes the detector's ``reset_delay`` as the pump's on-time. That figure runs from the later input edge to the end of the pulses, so it holds the detector's input delay too, and it is about twice the UP and DN overlap that ``on_time()`` measures (37.2 ps at tt, 48.4 ps at ss). The pump's share above is therefore high by about 1.5 times. With the overlap, the hand runs at the first loop's preset gave 1.61 ps at tt and 2.03 ps at ss (pump 0.45 and 0.46 ps, and ss there at code 5 with 32.6 µA).
+The model bench passes the detector's ``reset_delay`` as the pump's on-time. That figure runs from the later input edge to the end of the pulses, so it holds the detector's input delay too, and it is about twice the UP and DN overlap that ``on_time()`` measures (37.2 ps at tt, 48.4 ps at ss in the hand runs of 2026-12-22). The pump's share above is therefore high by about 1.5 times.
 
-The worst corner is ss at 1.95 ps (model bench), under the 4 ps row and the 3 ps stretch row. Against the plan's budget the pump and filter (0.97 ps at ss, 0.87 ps with the overlap as on-time), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.69 ps at ss (1.82 ps in the hand run at code 5) against its 1.5 ps. Its largest part is the bias chain, and more than 95% of that is white noise. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gives 0.73 ps at tt and the PMOS side 0.44 ps (hand run).
+The worst corner is ss at 1.965 ps, under the 4 ps row and the 3 ps stretch row, and 2.17 ps with ten times the flicker. Against the plan's budget the pump and filter (0.96 ps at ss), the divider and detector (0.08 ps) and the reference (0.10 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.71 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 90% of that is white noise at the default flicker. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gave 0.73 ps at tt and the PMOS side 0.44 ps (hand runs of 2026-12-22).
 
-The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. We tried this on a scratch copy of the netlist (not kept): Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so the tails mirror at 2:1. The bias voltages and the gains from vctrl to the tail gates stay the same to five digits, so Kvco does too, and the chain's share falls from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt) in the hand runs. The total there becomes 1.75 ps at ss and the oscillator's share 1.52 ps. By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Neither change has been made to ``blocks/ring.spice``, since the ring bench's rows depend on the ring as it is.
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. On a scratch copy of the netlist (hand runs of 2026-12-22, not kept), Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so that the tails mirror at 2:1, kept the bias voltages and the gains from vctrl to the tail gates to five digits, so Kvco too, and the chain's share fell from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt). By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Most of the ring devices' flicker comes from the fixed legs, so longer or wider fixed legs are the lever for that part.
 
-Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
+Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``, each titled with its run. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 
 Notes on the runs
 -----------------
 
 - KLU breaks ``.noise``, so the noise decks use ngspice's default sparse solver.
 - ``.noise`` with an output on a node inside a subcircuit stops ngspice with an internal error, so the ring and the PFD are copied from the netlist with the wanted internal nets added as ports (``exposed()`` and ``fragment()``).
+- The summary's vectors are named from the instance path (``onoise_n.xstage.npfloor1_1overf`` for Npfloor1 of the held stage). ngspice stops with "no such vector" when one is missing, and the bench also checks each column's name, so a device the summary does not hold fails the run.
 - The held decks can warn of a singular matrix at their first Newton step at ss and ff, and ngspice completes by gmin stepping. The noise runs read that warning alone as no failure, and a shunt of 1 TΩ on every node (4kT/R ten orders below the devices) helps the operating points. Failed stepping, an abort or a missing vector still fail the run.
-- The hand runs set signoff's corner variables themselves, with a header and a netlist built as signoff builds them, and called ``measure()`` with the band, vctrl and Kvco of the first loop's preset.
+- The hand runs set signoff's corner variables themselves from a model bench folder's header and netlist and called the functions of ``benches/noise.py`` with the lock point of that folder's ``noise_sources.json``.

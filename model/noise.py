@@ -11,6 +11,7 @@ REFERENCE_FLOOR_DBC = -150.0
 STAGES = 3
 NOMINAL_FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
+FLICKER_SENSITIVITY = 10    # every flicker coefficient over BSIM-CMG's default, rj_flicker10_ps
 SOURCES = ("ring", "bias", "pump", "filter", "divider", "detector", "reference")
 NOTE = ("estimate from .noise and the ring's ISF, shaped by the loop model; "
         "BSIM-CMG default noise parameters, since the ASAP7 cards carry none")
