@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import ngspice  # noqa: E402
-from model import measure, mismatch  # noqa: E402
+from model import loop_filter, measure, mismatch  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
 REFERENCE = 250e6
@@ -30,10 +30,7 @@ REFINES = 3             # ripple runs at most
 MAXSTEP = 20e-12
 TRIAL_MAXSTEP = 50e-12   # the trials only bracket the offset, which the ripple runs refine
 
-# filter values as in blocks/loop_filter.spice
-R = 4.5e3
-C1 = 30e-12
-C2 = 1.2e-12
+FILTER = loop_filter.read()
 
 # loads of the next stages
 RING_GATE = 20e-15      # the ring's V-to-I gate, 256 fins at 40 nm, with wire
@@ -174,7 +171,8 @@ def nodeset(nodes):
 def capacitors(where):
     """Filter capacitors with wire and the ring's gate, as the charge sees them."""
     cscale, cwire = where.params["cscale"], where.params["cwire"]
-    return C1 * cscale + cwire, C2 * cscale + 2 * cwire + RING_GATE
+    return (FILTER["c1"] * cscale + cwire,
+            FILTER["c2"] * cscale + 2 * cwire + RING_GATE)
 
 
 def window(cycle):
@@ -216,7 +214,7 @@ def ripple_run(where, name, code, names, extra, state, offset):
 
 def impedance(where):
     c1, c2 = capacitors(where)
-    return spurs.impedance(REFERENCE, R * where.params["rscale"], c1, c2)
+    return spurs.impedance(REFERENCE, FILTER["r"] * where.params["rscale"], c1, c2)
 
 
 def charges(where, data, cycles):
