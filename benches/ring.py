@@ -1,8 +1,10 @@
 """Ring oscillator tuning curves for every band, measured at the buffer output."""
 
 import argparse
+import dataclasses
 import datetime
 import pathlib
+import re
 import resource
 import sys
 
@@ -225,6 +227,51 @@ def tuning_curve(where, band, vctrl_points):
     return simulate(where, plan, f"ring_band{band:02d}")["frequency"]
 
 
+def at_rscale(where, rscale):
+    """The corner with its resistors at rscale, through a copy of its header in a folder of its own."""
+    text = where.header.read_text()
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines)
+             if re.fullmatch(r"\.param\s+rscale\s*=\s*\S+\s*", line)]
+    if len(found) != 1:
+        raise ngspice.SimulationError(f"{where.header} sets rscale {len(found)} times, not once")
+    lines[found[0]] = f".param rscale={rscale:g}"
+    folder = where.folder / f"ring_rscale_{rscale:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return dataclasses.replace(where, header=header, folder=folder,
+                               params=dict(where.params, rscale=float(rscale)))
+
+
+def swept(where, rscale, steps):
+    """Frequencies of some bands at their own vctrl points, with every resistor at rscale.
+
+    steps maps a band to its voltages. One transient, the voltages up and down in turn.
+    Returns a list of dicts (rscale, band, voltages, frequencies in Hz).
+    """
+    plan = []
+    for index, (band, voltages) in enumerate(sorted(steps.items())):
+        voltages = sorted(float(value) for value in voltages)
+        if len(voltages) < 2 or len(set(voltages)) < len(voltages) or not 0 <= band < BANDS:
+            raise ngspice.SimulationError(f"band {band} needs two distinct vctrl points or "
+                                          f"more, got {voltages}")
+        plan += [(band, vctrl) for vctrl in (voltages if index % 2 == 0 else voltages[::-1])]
+    if not plan:
+        raise ngspice.SimulationError("no bands to run")
+    moved = at_rscale(where, rscale)
+    before = cpu_now()
+    result = simulate(moved, plan, "ring_swept")
+    runs = {}
+    for (band, vctrl), frequency in zip(plan, result["frequency"]):
+        runs.setdefault(band, {})[vctrl] = float(frequency)
+    print(f"# ring at rscale {rscale:g}: {len(runs)} bands, {len(plan)} steps in one transient, "
+          f"{cpu_now() - before:.1f} s of CPU", flush=True)
+    return [{"rscale": float(rscale), "band": int(band), "voltages": sorted(found),
+             "frequencies": [found[vctrl] for vctrl in sorted(found)]}
+            for band, found in sorted(runs.items())]
+
+
 def overlaps(curves):
     """(top of band k + 1 - bottom of band k) / bottom of band k, in percent."""
     return [100 * (curves[band + 1].max() - curves[band].min()) / curves[band].min()
@@ -235,6 +282,22 @@ def slopes(voltages, curve):
     local = np.diff(curve) / np.diff(voltages)
     mean = (curve[-1] - curve[0]) / (voltages[-1] - voltages[0])
     return local, mean
+
+
+def evenness(voltages, curve):
+    """The larger of the steepest slope over the band's mean and the mean over the flattest."""
+    voltages = np.asarray(voltages, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != curve.shape or len(voltages) < 2:
+        raise ngspice.SimulationError("a curve needs two points or more, one a voltage")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(curve))):
+        raise ngspice.SimulationError("a curve holds non-finite values")
+    if np.any(np.diff(voltages) <= 0):
+        raise ngspice.SimulationError("a curve's voltages must increase")
+    local, mean = slopes(voltages, curve)
+    if local.min() <= 0:
+        raise ngspice.SimulationError("a band's frequency does not rise with vctrl")
+    return max(local.max() / mean, mean / local.min())
 
 
 def sweep(where):
@@ -266,11 +329,8 @@ def figures(voltages, tables):
     pairs = overlaps(curves)
     local_max, ratio = 0.0, 0.0
     for curve in curves:
-        local, mean = slopes(voltages, curve)
-        if mean <= 0:
-            raise ngspice.SimulationError("a band's frequency does not rise with vctrl")
-        local_max = max(local_max, local.max())
-        ratio = max(ratio, local.max() / mean)
+        ratio = max(ratio, evenness(voltages, curve))
+        local_max = max(local_max, slopes(voltages, curve)[0].max())
     nearest = int(np.argmin(np.abs(curves - TARGET)))
     band, point = divmod(nearest, len(voltages))
     out = dict(

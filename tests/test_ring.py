@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -151,3 +153,119 @@ def test_curves_refuse_a_garbled_band_list(bands):
     from benches import ring
     with pytest.raises(ring.ngspice.SimulationError, match="bands"):
         ring.curves(None, [0.2, 0.35], bands=bands)
+
+
+# kvco_ratio
+
+WINDOW = np.array([0.2, 0.275, 0.35, 0.425, 0.5])
+
+
+def test_straight_curve_is_even():
+    curve = 4e9 + 5e9 * (WINDOW - 0.2)
+    assert ring.evenness(WINDOW, curve) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [[1, 1, 1, 2], [2, 1, 1, 1]])
+def test_one_steep_segment_either_end(steps):
+    # slopes 1, 1, 1, 2 (times k): mean 5/4, so steepest over mean is 1.6 and mean over least 1.25
+    curve = 4e9 + np.concatenate(([0.0], np.cumsum(steps))) * 0.075 * 4e9
+    assert ring.evenness(WINDOW, curve) == pytest.approx(1.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [[2, 2, 2, 1], [1, 2, 2, 2]])
+def test_one_flat_segment_either_end(steps):
+    # slopes 2, 2, 2, 1: mean 7/4, so steepest over mean 8/7 and mean over least 1.75
+    curve = 4e9 + np.concatenate(([0.0], np.cumsum(steps))) * 0.075 * 4e9
+    assert ring.evenness(WINDOW, curve) == pytest.approx(1.75, rel=1e-9)
+
+
+def test_flattening_curve_fails_the_row_that_the_steepest_slope_passed():
+    curve = 4e9 + np.concatenate(([0.0], np.cumsum([1.15, 1.15, 1.15, 0.55]))) * 0.3e9
+    local, mean = ring.slopes(WINDOW, curve)
+    assert local.max() / mean < 1.2
+    assert ring.evenness(WINDOW, curve) > 1.2
+
+
+@pytest.mark.parametrize("curve", [
+    4e9 + 5e9 * (WINDOW - 0.2) * np.array([1, 1, 1, 1, 0.5]),    # falls at the top
+    np.array([4e9, 4.5e9, 4.5e9, 5e9, 5.5e9]),                     # flat segment
+    np.array([4e9, 4.5e9, np.nan, 5e9, 5.5e9]),
+    np.array([4e9, 4.5e9, 5e9, 5.5e9]),                            # one point short
+    np.array([4e9]),
+])
+def test_garbled_or_falling_curve_fails(curve):
+    with pytest.raises(SimulationError):
+        ring.evenness(WINDOW, curve)
+
+
+def test_voltages_out_of_order_fail():
+    with pytest.raises(SimulationError):
+        ring.evenness(WINDOW[::-1], 4e9 + 5e9 * (WINDOW - 0.2))
+
+
+def test_figures_take_the_worst_band():
+    even = 4e9 + 5e9 * (WINDOW - 0.2)
+    flat = 4e9 + np.concatenate(([0.0], np.cumsum([2, 2, 2, 1]))) * 0.075 * 4e9
+    for curves in ([even, flat], [flat, even]):
+        tables = dict(frequency=np.array(curves), floor=2e9,
+                      ring_power=np.ones((2, 5)), buffer_power=np.ones((2, 5)),
+                      skew=np.zeros((2, 5)))
+        values, _ = ring.figures(WINDOW, tables)
+        assert values["kvco_ratio"] == pytest.approx(1.75, rel=1e-9)
+
+
+# runs at another resistor scale
+
+HEADER = pathlib.Path(__file__).resolve().parent / "cases" / "ring_header.spice"
+
+
+def header_corner(tmp_path, header=HEADER):
+    return ring.ngspice.Corner(name="tt", process="tt", vdd=VDD, temp=25.0, header=header,
+                                netlist=tmp_path / "cells.spice", folder=tmp_path, seed=None,
+                                params=dict(rscale=1.0, cscale=1.0, rload=1.0, cwire=1.5e-16,
+                                            vt_sigma=0.02))
+
+
+@pytest.mark.parametrize("rscale", [0.8, 1.2])
+def test_rscale_is_changed_in_a_copy_of_the_header(tmp_path, rscale):
+    moved = ring.at_rscale(header_corner(tmp_path), rscale)
+    lines = moved.header.read_text().splitlines()
+    assert f".param rscale={rscale:g}" in lines
+    assert ".param rscale=1.0" not in lines
+    assert ".param cscale=1.0" in lines and ".param vdd=0.7" in lines
+    assert moved.params["rscale"] == rscale and moved.params["cscale"] == 1.0
+    assert moved.folder != tmp_path and moved.header.parent == moved.folder
+    assert ".param rscale=1.0" in HEADER.read_text().splitlines()
+
+
+@pytest.mark.parametrize("text", [".param vdd=0.7\n",
+                                  ".param rscale=1.0\n.param rscale=1.2\n"])
+def test_a_header_without_one_rscale_fails(tmp_path, text):
+    header = tmp_path / "odd_header.spice"
+    header.write_text(text)
+    with pytest.raises(SimulationError, match="rscale"):
+        ring.at_rscale(header_corner(tmp_path, header), 0.8)
+
+
+def test_swept_runs_each_band_at_its_points(tmp_path, monkeypatch):
+    seen = {}
+
+    def simulate(where, plan, name):
+        seen.update(plan=plan, rscale=where.params["rscale"], header=where.header)
+        frequency = [1e9 * (20 - band) + 1e10 * vctrl for band, vctrl in plan]
+        return dict(frequency=np.array(frequency), cpu=1.0, points=10)
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    runs = ring.swept(header_corner(tmp_path), 0.8, {7: [0.35, 0.275], 2: [0.2, 0.275, 0.35]})
+    assert seen["rscale"] == 0.8 and ".param rscale=0.8" in seen["header"].read_text()
+    # up for the first band, down for the next
+    assert seen["plan"] == [(2, 0.2), (2, 0.275), (2, 0.35), (7, 0.35), (7, 0.275)]
+    assert [run["band"] for run in runs] == [2, 7]
+    assert runs[1] == {"rscale": 0.8, "band": 7, "voltages": [0.275, 0.35],
+                       "frequencies": pytest.approx([15.75e9, 16.5e9])}
+
+
+@pytest.mark.parametrize("steps", [{}, {3: [0.3]}, {3: [0.3, 0.3]}, {16: [0.2, 0.3]}])
+def test_swept_refuses_a_garbled_plan(tmp_path, steps):
+    with pytest.raises(SimulationError):
+        ring.swept(header_corner(tmp_path), 0.8, steps)
