@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ngspice  # noqa: E402
+from model import loop_filter  # noqa: E402
 
 REFERENCE = 250e6
 BANDS = 16
@@ -26,7 +27,6 @@ BANDS = 16
 # minutes for the whole bench. Every lock point lies inside the window.
 MARGIN = 0.2
 POINTS = 5
-FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 # A band's frequency at vdd/2 in the search and on its curve may differ by this share. One
 # search count is 0.78%. Two periods after a change of several band bits the ring still
 # runs up to 0.3% fast (band 8 at ss), so the search can read a band that much high.
@@ -185,6 +185,7 @@ def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider
     if missing and bands is None:
         raise ngspice.SimulationError(f"no detector offset for codes {missing}")
     rscale, cscale = where.params["rscale"], where.params["cscale"]
+    nominal = loop_filter.read()
     blocks = {
         "corner": where.name,
         "vdd": where.vdd,
@@ -197,8 +198,8 @@ def assemble(where, voltages, curves, table, pump, reset_delay, offsets, divider
                      "offset": {str(code): finite(value, f"offset of code {code}")
                                 for code, value in sorted(offsets.items())}},
         "divider_delay": finite(divider_delay, "divider delay"),
-        "filter": {"r": FILTER["r"] * rscale, "c1": FILTER["c1"] * cscale,
-                   "c2": FILTER["c2"] * cscale},
+        "filter": {"r": nominal["r"] * rscale, "c1": nominal["c1"] * cscale,
+                   "c2": nominal["c2"] * cscale},
         "hold": hold,
         "table": table,
     }
@@ -218,7 +219,11 @@ def checked(blocks):
 
 
 def save_blocks(blocks, path):
-    pathlib.Path(path).write_text(json.dumps(checked(blocks), indent=1) + "\n")
+    # written whole and then renamed, since the logic's runs may read it meanwhile
+    path = pathlib.Path(path)
+    staged = path.with_name(f"{path.name}.{os.getpid()}")
+    staged.write_text(json.dumps(checked(blocks), indent=1) + "\n")
+    os.replace(staged, path)
 
 
 def read_blocks(path):
@@ -431,11 +436,39 @@ def case_note(figure, case):
             f"R {spread(case['r'])}, C {spread(case['c'])}")
 
 
-def linear_figures(ledger, blocks):
+def swept_runs(where, steps, rscales):
+    """The chosen bands' ring runs at each of rscales, one after the other."""
+    runs = []
+    for rscale in rscales:
+        runs += piece("benches.ring", "swept")(where, rscale, steps)
+    return runs
+
+
+def start_sweep(where, blocks):
+    """Ring runs at the other resistor scales of the passive sweep, in the background.
+
+    Each channel's band is run at the ends of the curve's piece that holds its lock
+    voltage, so that the sweep takes the ring's slope at the swept R.
+    """
+    steps = piece("model.linear", "swept_points")(blocks)
+    rscales = piece("model.linear", "swept_rscales")(blocks)
+    print(f"# passive sweep: bands {', '.join(map(str, steps))} run again at rscale "
+          f"{', '.join(f'{value:g}' for value in rscales)}", flush=True)
+    return Background(swept_runs, where, steps, rscales)
+
+
+def linear_figures(where, ledger, blocks, sweeping):
+    blocks["swept"] = sweeping.result(ledger, "swept")
+    save_blocks(blocks, where.folder / "blocks.json")
     worst = ledger.run("linear", piece("model.linear", "sweep"), blocks)
     for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
         print(case_note(figure, worst[figure]), flush=True)
         ngspice.figure(figure, worst[figure]["value"])
+    moved = worst["slope_spread"]
+    print(f"# largest difference of the ring's slope at the swept R from the corner's own, at "
+          f"N = {moved['n']}, band {moved['band']}, R {spread(moved['r'])}; schematic ring "
+          f"runs, no row", flush=True)
+    ngspice.figure("kvco_swept_diff_pct", 100 * moved["value"])
 
 
 def lock_setting(blocks, n):
@@ -453,7 +486,7 @@ def jitter_figures(where, ledger, blocks):
     setting = lock_setting(blocks, 32)
     sources = ledger.run("noise", piece("benches.noise", "measure"), where, setting)
     estimate = ledger.run("noise", piece("model.noise", "estimate"), sources, n=32,
-                          filter=FILTER, rscale=blocks["rscale"])
+                          filter=loop_filter.read(), rscale=blocks["rscale"])
     print(f"# random jitter at 8 GHz (band {setting['band']}, code {setting['code']}), 10 kHz to "
           f"100 MHz, worst at R {spread(estimate['r'])}, C {spread(estimate['c'])}: an estimate "
           f"from .noise and the ring's ISF shaped by the loop model, not a transient", flush=True)
@@ -659,10 +692,11 @@ def main():
             blocks = measure_blocks(where, ledger)
             save_blocks(blocks, where.folder / "blocks.json")
             print_blocks(blocks)
-            # the logic's runs in Icarus overlap the noise runs in ngspice
+            # the logic's runs in Icarus and the swept ring runs overlap the noise runs
             logic = Background(logic_runs, where.folder / "blocks.json", where.folder / "sim")
-            for part in (lambda: linear_figures(ledger, blocks),
-                         lambda: jitter_figures(where, ledger, blocks),
+            sweeping = start_sweep(where, blocks)
+            for part in (lambda: jitter_figures(where, ledger, blocks),
+                         lambda: linear_figures(where, ledger, blocks, sweeping),
                          lambda: logic_figures(where, ledger, blocks, logic)):
                 try:
                     part()

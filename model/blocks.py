@@ -77,6 +77,7 @@ class Blocks:
     hold_settle: float
     table: tuple
     bands: tuple = tuple(range(BANDS))     # band of each row of curves
+    swept: dict = None          # (rscale, band): (voltages, frequencies) of ring runs at that rscale
 
     def row(self, band):
         """Row of curves that holds band."""
@@ -108,12 +109,36 @@ def _bands(value):
     return bands
 
 
+def _swept(value):
+    """Ring runs of single bands at other resistor scales, keyed by (rscale, band)."""
+    if value is None:
+        return {}
+    if not isinstance(value, list):
+        raise BlocksError("swept is not a list of ring runs")
+    runs = {}
+    for index, run in enumerate(value):
+        where = f"swept run {index}"
+        rscale = _number(_key(run, "rscale", where), f"{where} rscale", positive=True)
+        band = _number(_key(run, "band", where), f"{where} band")
+        if band != round(band) or not 0 <= band < BANDS:
+            raise BlocksError(f"{where} has band {band!r}, not a whole number from 0 to {BANDS - 1}")
+        voltages = _increasing(_array(_key(run, "voltages", where), f"{where} voltages"),
+                               f"{where} voltages")
+        frequencies = _array(_key(run, "frequencies", where), f"{where} frequencies",
+                             voltages.shape, positive=True)
+        key = (round(rscale, 9), int(band))
+        if key in runs:
+            raise BlocksError(f"{where} repeats band {int(band)} at rscale {rscale}")
+        runs[key] = (voltages, frequencies)
+    return runs
+
+
 def check(blocks):
     """Blocks from the model bench's dict, or BlocksError naming what is wrong.
 
     A dict with a list of bands is a preset for one loop run. It holds curves for those
     bands only and may leave out the hold. Without the list every band and the hold are
-    needed.
+    needed. swept, if given, holds ring runs of single bands at other resistor scales.
     """
     if isinstance(blocks, Blocks):
         return blocks
@@ -183,4 +208,5 @@ def check(blocks):
 
     return Blocks(str(blocks.get("corner", "")), vdd, rscale, cscale, voltages, curves, codes,
                   pump_voltages, up, dn, reset_delay, offset, divider_delay, r, c1, c2,
-                  hold_resistance, hold_voltage, hold_settle, table, bands)
+                  hold_resistance, hold_voltage, hold_settle, table, bands,
+                  _swept(blocks.get("swept")))

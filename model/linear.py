@@ -4,12 +4,9 @@ import math
 
 import numpy as np
 
-from model import search
+from model import loop_filter, search
 from model.blocks import check
 
-RESISTOR = 4.5e3
-C1 = 30e-12
-C2 = 1.2e-12
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
 CHANNELS = range(20, 33)
 MARGIN = 0.2            # tuning window inside the rails, V
@@ -149,15 +146,19 @@ def _solve(function, low, high, iterations=200):
         if high / low - 1 < 1e-12:
             break
     return math.sqrt(low * high)
-def lock_point(blocks, band, target, n=None):
-    """Control voltage at which band reaches target, and the curve's slope there."""
-    blocks = check(blocks)
-    voltages, curve = blocks.voltages, blocks.curves[band]
-    low, high = MARGIN, blocks.vdd - MARGIN
+def crossing(voltages, curve, target, name, low=None, high=None):
+    """Voltage at which a measured curve reaches target between low and high, and its slope there.
+
+    The curve is taken as straight pieces between its points, and the slope is that of
+    the piece holding the crossing.
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    low = voltages[0] if low is None else low
+    high = voltages[-1] if high is None else high
     inside = (voltages > low) & (voltages < high)
     window = np.concatenate([[low], voltages[inside], [high]])
     values = np.interp(window, voltages, curve)
-    name = f"N = {n}, band {band}" if n is not None else f"band {band}"
 
     # crossings of the straight pieces inside the window
     found = set()
@@ -171,40 +172,114 @@ def lock_point(blocks, band, target, n=None):
             found.add(window[k] + f0 * (window[k + 1] - window[k]) / (f0 - f1))
     if not found:
         raise LoopError(f"{name}: the curve spans {values.min() / 1e9:.4f} to "
-                        f"{values.max() / 1e9:.4f} GHz in {low:.2f} to {high:.2f} V, "
+                        f"{values.max() / 1e9:.4f} GHz in {low:.3f} to {high:.3f} V, "
                         f"not {target / 1e9:.4f} GHz")
     if len(found) > 1:
         raise LoopError(f"{name}: the curve reaches {target / 1e9:.4f} GHz more than once")
     vctrl = found.pop()
 
     # slope of the measured piece holding vctrl
-    k = int(np.clip(np.searchsorted(voltages, vctrl, side="right") - 1, 0, len(voltages) - 2))
+    k = piece(voltages, vctrl)
     kvco = (curve[k + 1] - curve[k]) / (voltages[k + 1] - voltages[k])
     if kvco <= 0:
         raise LoopError(f"{name}: frequency falls with vctrl at {vctrl:.3f} V")
     return float(vctrl), float(kvco)
 
 
-def cases(blocks, reference=250e6):
-    """Every channel and passive combination at one corner, as a list of dicts."""
+def piece(voltages, vctrl):
+    """Index of the first point of the measured piece that holds vctrl."""
+    return int(np.clip(np.searchsorted(voltages, vctrl, side="right") - 1, 0, len(voltages) - 2))
+
+
+def lock_point(blocks, band, target, n=None):
+    """Control voltage at which band reaches target, and the curve's slope there."""
+    blocks = check(blocks)
+    name = f"N = {n}, band {band}" if n is not None else f"band {band}"
+    return crossing(blocks.voltages, blocks.curves[blocks.row(band)], target, name,
+                    MARGIN, blocks.vdd - MARGIN)
+
+
+def channels(blocks, reference=250e6):
+    """(n, band, vctrl, kvco) of every channel at the corner's own curves."""
     blocks = check(blocks)
     middle = [float(blocks.frequency(band, blocks.vdd / 2)) for band in range(16)]
-    table = []
+    found = []
     for n in CHANNELS:
         target = n * reference
         band = search.choose_band(middle, target)
-        vctrl, kvco = lock_point(blocks, band, target, n)
+        found.append((n, band) + lock_point(blocks, band, target, n))
+    return found
+
+
+def swept_points(blocks, reference=250e6):
+    """Band and vctrl steps for the ring runs at the swept resistor scales.
+
+    Each channel's band is run at both ends of the measured piece that holds its lock
+    voltage, so that a ring whose curves do not follow R gives the corner's own slope.
+    """
+    blocks = check(blocks)
+    steps = {}
+    for _, band, vctrl, _ in channels(blocks, reference):
+        k = piece(blocks.voltages, vctrl)
+        steps.setdefault(band, set()).update(float(value) for value in blocks.voltages[k:k + 2])
+    return {band: sorted(voltages) for band, voltages in sorted(steps.items())}
+
+
+def swept_rscales(blocks):
+    """The resistor scales of the sweep other than the corner's own."""
+    blocks = check(blocks)
+    return sorted({r for r, _ in SPREAD if not math.isclose(r, blocks.rscale, rel_tol=1e-9)})
+
+
+def swept_lock(blocks, r, band, target, n):
+    """Lock voltage and slope of band at resistor scale r, from the ring run at that scale."""
+    blocks = check(blocks)
+    if math.isclose(r, blocks.rscale, rel_tol=1e-9):
+        return lock_point(blocks, band, target, n)
+    run = (blocks.swept or {}).get((round(r, 9), band))
+    if run is None:
+        raise LoopError(f"N = {n}: no ring run of band {band} at rscale {r}")
+    voltages, frequencies = run
+    return crossing(voltages, frequencies, target, f"N = {n}, band {band} at rscale {r}")
+
+
+def cases(blocks, reference=250e6, nominal=None):
+    """Every channel and passive combination at one corner, as a list of dicts.
+
+    Every resistor moves together: the filter's R, the pump's reference resistor and
+    any in the ring, whose slope and lock voltage come from its run at that scale.
+    nominal holds the filter's r, c1 and c2, read from its netlist by default.
+    """
+    blocks = check(blocks)
+    nominal = loop_filter.read() if nominal is None else nominal
+    table = []
+    for n, band, own_vctrl, own_kvco in channels(blocks, reference):
+        target = n * reference
         code = blocks.table[band]
-        up, dn = blocks.currents(code, vctrl)
         for r, c in SPREAD:
+            vctrl, kvco = swept_lock(blocks, r, band, target, n)
+            up, dn = blocks.currents(code, vctrl)
             # The pump's reference current is set across a resistor of the
             # filter's kind, so icp*R stays put as the resistor spreads.
             icp = 0.5 * (up + dn) * blocks.rscale / r
-            loop = Loop(n, kvco, icp, RESISTOR * r, C1 * c, C2 * c, reference)
-            table.append(dict(n=n, band=band, code=code, vctrl=vctrl, kvco=kvco, icp=icp,
-                              r=r, c=c, bandwidth_mhz=loop.bandwidth() / 1e6,
+            loop = Loop(n, kvco, icp, nominal["r"] * r, nominal["c1"] * c, nominal["c2"] * c,
+                        reference)
+            table.append(dict(n=n, band=band, code=code, vctrl=vctrl, kvco=kvco,
+                              own_kvco=own_kvco, icp=icp, r=r, c=c,
+                              bandwidth_mhz=loop.bandwidth() / 1e6,
                               phase_margin_deg=loop.phase_margin()))
     return table
+
+
+def slope_spread(table):
+    """Largest |swept slope / own slope - 1| over the cases, and the case that gives it."""
+    if not table:
+        raise LoopError("no cases")
+    spreads = [abs(case["kvco"] / case["own_kvco"] - 1) for case in table]
+    if not all(math.isfinite(value) for value in spreads):
+        raise LoopError("a slope is not finite")
+    index = int(np.argmax(spreads))
+    return spreads[index], table[index]
 
 
 def worst(table, key, pick):
@@ -219,10 +294,12 @@ def worst(table, key, pick):
                 kvco=case["kvco"], r=case["r"], c=case["c"])
 
 
-def sweep(blocks, reference=250e6):
+def sweep(blocks, reference=250e6, nominal=None):
     """Least and greatest bandwidth and least phase margin over N and passive spread."""
-    table = cases(blocks, reference)
+    table = cases(blocks, reference, nominal)
+    spread, case = slope_spread(table)
     return dict(bandwidth_min_mhz=worst(table, "bandwidth_mhz", min),
                 bandwidth_max_mhz=worst(table, "bandwidth_mhz", max),
                 phase_margin_deg=worst(table, "phase_margin_deg", min),
+                slope_spread=dict(value=spread, n=case["n"], band=case["band"], r=case["r"]),
                 cases=table)

@@ -209,3 +209,121 @@ def test_target_outside_every_band_fails_naming_n_and_band():
     blocks["curves"] = [[value - 0.95e9 for value in curve] for curve in blocks["curves"]]
     with pytest.raises(LoopError, match=r"N = 32, band 0"):
         linear.sweep(blocks)
+
+
+# every resistor swept together
+
+def n32(table, r, c):
+    return next(case for case in table if case["n"] == 32 and case["r"] == r and case["c"] == c)
+
+
+def test_ring_that_does_not_follow_r_keeps_the_bandwidth():
+    result = linear.sweep(loop_blocks.make())
+    assert result["slope_spread"]["value"] == pytest.approx(0.0, abs=1e-12)
+    low, high = n32(result["cases"], 0.8, 0.9), n32(result["cases"], 1.2, 0.9)
+    assert low["kvco"] == high["kvco"] == pytest.approx(4e9, rel=1e-9)
+    assert low["bandwidth_mhz"] / high["bandwidth_mhz"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_ring_whose_slope_follows_r_shows_the_1_over_r_bandwidth():
+    blocks = loop_blocks.make()
+    blocks["swept"] = loop_blocks.swept(follow=True)
+    result = linear.sweep(blocks)
+    low, high = n32(result["cases"], 0.8, 0.9), n32(result["cases"], 1.2, 0.9)
+    assert low["kvco"] == pytest.approx(4e9 / 0.8, rel=1e-9)
+    assert high["kvco"] == pytest.approx(4e9 / 1.2, rel=1e-9)
+    assert low["bandwidth_mhz"] / high["bandwidth_mhz"] == pytest.approx(1.5, abs=0.08)
+    assert result["slope_spread"]["value"] == pytest.approx(0.25, rel=1e-9)
+    assert result["slope_spread"]["r"] == 0.8
+
+    # each case is the loop at its own slope and lock voltage
+    vctrl = 0.35 + (8e9 - loop_blocks.centre(low["band"])) / (4e9 / 0.8)
+    assert low["vctrl"] == pytest.approx(vctrl, rel=1e-9)
+    icp = 0.5 * sum(blocks_currents(blocks, low["code"], vctrl)) / 0.8
+    loop = Loop(32, 4e9 / 0.8, icp, 4.5e3 * 0.8, 30e-12 * 0.9, 1.2e-12 * 0.9)
+    assert low["bandwidth_mhz"] == pytest.approx(loop.bandwidth() / 1e6, rel=1e-9)
+
+
+def blocks_currents(blocks, code, vctrl):
+    from model.blocks import check
+    return check(blocks).currents(code, vctrl)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swept_runs_in_either_order(order):
+    blocks = loop_blocks.make()
+    blocks["swept"] = loop_blocks.swept(follow=True)[::order]
+    result = linear.sweep(blocks)
+    assert result["bandwidth_max_mhz"]["r"] == 0.8
+    assert result["bandwidth_min_mhz"]["r"] == 1.2
+
+
+def test_corner_rscale_needs_no_run_of_its_own():
+    blocks = loop_blocks.changed(("rscale",), 1.2)
+    blocks["swept"] = [run for run in blocks["swept"] if run["rscale"] == 0.8]
+    assert len(linear.sweep(blocks)["cases"]) == 13 * 4
+    assert linear.swept_rscales(blocks) == [0.8]
+    assert linear.swept_rscales(loop_blocks.make()) == [0.8, 1.2]
+
+
+def test_missing_swept_run_fails_naming_band_and_rscale():
+    blocks = loop_blocks.make()
+    blocks["swept"] = [run for run in blocks["swept"]
+                       if not (run["rscale"] == 1.2 and run["band"] == 1)]
+    with pytest.raises(LoopError, match=r"band 1 at rscale 1.2"):
+        linear.sweep(blocks)
+    del blocks["swept"]
+    with pytest.raises(LoopError, match=r"no ring run"):
+        linear.sweep(blocks)
+
+
+def test_swept_run_that_misses_the_target_fails():
+    blocks = loop_blocks.make()
+    # every band 2 GHz faster at rscale 0.8: no band reaches its channel in the run
+    for run in blocks["swept"]:
+        if run["rscale"] == 0.8:
+            run["frequencies"] = [value + 2e9 for value in run["frequencies"]]
+    with pytest.raises(LoopError, match=r"at rscale"):
+        linear.sweep(blocks)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("frequencies", [8e9, -1.0]),
+    ("frequencies", [8e9, math.nan]),
+    ("frequencies", [8e9]),
+    ("voltages", [0.4, 0.3]),
+    ("rscale", 0.0),
+    ("band", 16),
+    ("band", 1.5),
+])
+def test_garbled_swept_run_fails(field, value):
+    blocks = loop_blocks.make()
+    blocks["swept"] = [{"rscale": 0.8, "band": 1, "voltages": [0.3, 0.4],
+                        "frequencies": [7.9e9, 8.3e9]}]
+    blocks["swept"][0][field] = value
+    with pytest.raises(BlocksError):
+        linear.sweep(blocks)
+
+
+def test_repeated_swept_run_fails():
+    blocks = loop_blocks.make()
+    blocks["swept"].append(dict(blocks["swept"][0]))
+    with pytest.raises(BlocksError, match="repeats"):
+        linear.sweep(blocks)
+
+
+def test_swept_points_are_the_ends_of_each_lock_piece():
+    steps = linear.swept_points(loop_blocks.make())
+    # N = 32 locks band 1 at 0.3375 V, inside the piece from 0.3 to 0.35 V
+    assert steps[1] == pytest.approx([0.3, 0.35], rel=1e-9)
+    assert sorted(steps) == list(range(1, 14))
+    assert all(len(voltages) == 2 for voltages in steps.values())
+
+
+def test_nominal_filter_comes_from_the_netlist():
+    blocks = loop_blocks.make()
+    default = linear.sweep(blocks)["cases"]
+    typed = linear.sweep(blocks, nominal=dict(r=4.5e3, c1=30e-12, c2=1.2e-12))["cases"]
+    halved = linear.sweep(blocks, nominal=dict(r=2.25e3, c1=30e-12, c2=1.2e-12))["cases"]
+    assert [case["bandwidth_mhz"] for case in default] == [case["bandwidth_mhz"] for case in typed]
+    assert halved[0]["bandwidth_mhz"] < 0.7 * default[0]["bandwidth_mhz"]

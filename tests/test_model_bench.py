@@ -614,3 +614,55 @@ def test_the_loop_runs_from_the_preset(tmp_path, monkeypatch, capsys):
     assert saved["detector"]["offset"] == {"6": pytest.approx(-8e-12)}
     out = capsys.readouterr().out
     assert "# band 4 at vdd/2: 8.1000 GHz in the band search, 8.1000 GHz on its curve" in out
+
+
+# passive sweep with the ring at the swept R
+
+@pytest.mark.parametrize("follow, moved", [(False, 0.0), (True, 25.0)])
+def test_the_sweep_takes_the_ring_slope_at_the_swept_r(tmp_path, monkeypatch, capsys, follow,
+                                                       moved):
+    from cases import loop_blocks
+    from model import linear
+
+    def swept(where, rscale, steps):
+        return [run for run in loop_blocks.swept(follow)
+                if run["rscale"] == rscale and run["band"] in steps]
+
+    functions = {("model.linear", name): getattr(linear, name)
+                 for name in ("swept_points", "swept_rscales", "sweep")}
+    functions["benches.ring", "swept"] = swept
+    functions["model.blocks", "check"] = bench.piece("model.blocks", "check")
+    monkeypatch.setattr(bench, "piece", lambda module, name: functions[module, name])
+    blocks = loop_blocks.make()
+    del blocks["swept"]
+    where = corner(tmp_path, "tt", 1.0, 1.0)
+    bench.linear_figures(where, bench.Ledger(), blocks, bench.start_sweep(where, blocks))
+
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                 if not line.startswith("#"))
+    assert float(lines["kvco_swept_diff_pct"]) == pytest.approx(moved, abs=1e-9)
+    saved = json.loads((tmp_path / "blocks.json").read_text())
+    assert {run["rscale"] for run in saved["swept"]} == {0.8, 1.2}
+    assert sorted({run["band"] for run in saved["swept"]}) == list(range(1, 14))
+    reference = linear.sweep(dict(blocks, swept=loop_blocks.swept(follow)))
+    assert float(lines["bandwidth_max_mhz"]) == pytest.approx(
+        reference["bandwidth_max_mhz"]["value"], rel=1e-5)
+
+
+def test_a_failed_swept_run_stops_the_linear_figures(tmp_path, monkeypatch):
+    from cases import loop_blocks
+    from model import linear
+
+    def swept(where, rscale, steps):
+        raise SimulationError("ring_swept: timestep too small")
+
+    functions = {("model.linear", name): getattr(linear, name)
+                 for name in ("swept_points", "swept_rscales", "sweep")}
+    functions["benches.ring", "swept"] = swept
+    functions["model.blocks", "check"] = bench.piece("model.blocks", "check")
+    monkeypatch.setattr(bench, "piece", lambda module, name: functions[module, name])
+    blocks = loop_blocks.make()
+    del blocks["swept"]
+    where = corner(tmp_path, "tt", 1.0, 1.0)
+    with pytest.raises(SimulationError, match="timestep too small"):
+        bench.linear_figures(where, bench.Ledger(), blocks, bench.start_sweep(where, blocks))

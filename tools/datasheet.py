@@ -59,6 +59,7 @@ SOURCES = (
     ("model.bandwidth_min_mhz", "model"),
     ("model.bandwidth_max_mhz", "model"),
     ("model.phase_margin_deg", "model"),
+    ("model.kvco_swept_diff_pct", SCHEMATIC),
     ("model.rj_ps", "model, estimate from .noise and the ISF"),
     ("model.rj_*_ps", "model, estimate from .noise and the ISF"),
     ("model.cold_lock_us", "model with the logic"),

@@ -15,6 +15,21 @@ def centre(band):
     return 8.3e9 - 0.25e9 * band
 
 
+def curve(band, voltages, gain=KVCO):
+    return centre(band) + gain * (np.asarray(voltages) - VDD / 2)
+
+
+def swept(follow=False, rscale=1.0):
+    """Ring runs of every band at rscale 0.8 and 1.2, with slopes as 1/R if follow."""
+    voltages = np.linspace(0.0, VDD, 15)
+    runs = []
+    for r in (0.8, 1.2):
+        gain = KVCO * rscale / r if follow else KVCO
+        runs += [{"rscale": r, "band": band, "voltages": voltages.tolist(),
+                  "frequencies": curve(band, voltages, gain).tolist()} for band in range(16)]
+    return runs
+
+
 def make():
     voltages = np.linspace(0.0, VDD, 15)
     pump_voltages = np.linspace(0.0, VDD, 8)
@@ -23,7 +38,7 @@ def make():
     return {
         "corner": "tt", "vdd": VDD, "rscale": 1.0, "cscale": 1.0,
         "voltages": voltages.tolist(),
-        "curves": [(centre(band) + KVCO * (voltages - VDD / 2)).tolist() for band in range(16)],
+        "curves": [curve(band, voltages).tolist() for band in range(16)],
         "pump": {"codes": codes, "voltages": pump_voltages.tolist(),
                  "up": [(code * UNIT * (1 - tilt)).tolist() for code in codes],
                  "dn": [(code * UNIT * (1 + tilt)).tolist() for code in codes]},
@@ -32,6 +47,7 @@ def make():
         "filter": {"r": 4.5e3, "c1": 30e-12, "c2": 1.2e-12},
         "hold": {"resistance": 10e3, "voltage": VDD / 2, "settle_s": 50e-9},
         "table": [TABLE_CODE] * 16,
+        "swept": swept(),
     }
 
 
