@@ -2,13 +2,17 @@
 .subckt ring vctrl b0 b1 b2 b3 out vdd vss
 
 * V-to-I and tail bias
-Nvi pbias vctrl vi vss nmos_slvt l=40n nfin=256 $ wide, so that Rvi sets the slope, 31 to 172 uA across the window at tt
-Rvi vi vss {1.7k*rscale}
+* No resistor: the pump's reference current is V/R, so a V-to-I resistor of the same kind
+* made the loop bandwidth follow R. The triode device bends over as vi rises and the diode
+* device only starts near its threshold, so together they keep the slope even.
+Nvi pbias vctrl vi vss nmos_slvt l=40n nfin=256 $ wide, so that the degeneration sets the slope
+Ndeg vi vdd vss vss nmos_slvt l=110n nfin=7 $ triode at full gate drive, about 1.7 kOhm at tt; long for flicker
+Ndio vi vi vss vss nmos_slvt l=100n nfin=9 $ diode, takes over as the triode device bends; long for flicker
 Npdiode pbias pbias vdd vdd pmos_slvt l=40n nfin=64 $ PMOS tails mirror this at 320:64, wide to leave Nvi headroom at ss
 Npmirror nbias pbias vdd vdd pmos_slvt l=40n nfin=64 $ copies the V-to-I current to the NMOS side
 Nndiode nbias nbias vss vss nmos_slvt l=40n nfin=64 $ NMOS tails mirror this at 320:64
-Nstand pbias vdd vstand vss nmos_slvt l=40n nfin=16 $ standing 62 uA at tt, keeps the mirrors out of subthreshold at the bottom of the window
-Rstand vstand vss {6k*rscale}
+Nstand pbias vdd vstand vss nmos_slvt l=40n nfin=16 $ standing current, keeps the mirrors out of subthreshold at the bottom of the window
+Nsdeg vstand vdd vss vss nmos_slvt l=100n nfin=2 $ triode like Ndeg, so the standing share holds over corners; 45 uA at tt
 Cvstand vstand vss {cwire}
 Cpbias pbias vss {cwire}
 Cnbias nbias vss {cwire}
