@@ -303,8 +303,8 @@ def device_noise(where, band, vctrl, cycle, points=POINTS):
 
     Stage 1 is held at the node voltages that the kicked run shows (s0 in, s1 out) with
     the tail gates held at their mean, and the noise is the short-circuit current into
-    s1. The bias chain (Nvi and Rvi, the mirrors, Nstand and Rstand) is a second copy of
-    the ring with its tail gates free. Its noise is referred to vctrl on each side, and
+    s1. The bias chain (the V-to-I device and its degeneration, the mirrors and the
+    standing current) is a second copy of the ring with its tail gates free. Its noise is referred to vctrl on each side, and
     the PMOS and NMOS tail gates are summed with half of each side's weight, since each
     side sets half the period, so that a device common to both sides adds coherently.
     The stage's spectrum runs past the fundamental, since white noise near the harmonics

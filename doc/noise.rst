@@ -18,7 +18,7 @@ Sources
      - One transient of the ring with the ring bench's splitter, buffer, prescaler and loads, with 30 kicks of 2 fC into stage node s1, each 3.6 periods after the last so that the phase walks round the cycle. The edge times of s1 are fitted with a period, a slow drift term and one phase step a kick. Stage 1 is then held at 12 points of the unkicked cycle (s0 and s1 forced, tail gates at their mean) and ``.noise`` gives the short-circuit noise current into s1 up to four times the oscillation frequency. Each ``.noise`` run keeps its summary, which gives every FinFET's own flicker at s1.
      - Hajimiri and Lee with the cyclostationary ISF. White noise enters as the cycle mean of Γ² times the white level at each phase, read at the fundamental. Flicker enters device by device: each FinFET's flicker amplitude through the cycle is weighted by Γ, its cycle mean is that device's effective Γ_dc, and the devices add in power (next section). The three stages are equal and uncorrelated, so the node's L is tripled.
    * - ring bias chain
-     - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (Nvi, Rvi, the PMOS diode, Nstand and Rstand) adds coherently. The summary of that run gives the chain's flicker part.
+     - A second copy of the ring with its tail gates free. The noise on pbias and nbias is referred to vctrl through an ac run, and half of each side is summed in one ``.noise`` run, so a device common to both sides (the V-to-I device and its degeneration, the PMOS diode and the standing-current devices) adds coherently. The summary of that run gives the chain's flicker part.
      - FM noise through the local Kvco, L = Kvco² S_v / (2 f²), then the error transfer.
    * - charge pump
      - ``.noise`` of the pump and bias block with UP and DN both on and out held at the lock vctrl, with its summary for the flicker part. Two more operating points give the UP and DN currents.

@@ -9,7 +9,6 @@ BAND = (10e3, 100e6)
 OFFSETS = 801               # log-spaced offsets over the band
 REFERENCE_FLOOR_DBC = -150.0
 STAGES = 3
-NOMINAL_FILTER = dict(r=4.5e3, c1=30e-12, c2=1.2e-12)
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
 FLICKER_SENSITIVITY = 10    # every flicker coefficient over BSIM-CMG's default, rj_flicker10_ps
 SOURCES = ("ring", "bias", "pump", "filter", "divider", "detector", "reference")
@@ -367,12 +366,12 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
     """Random jitter at n times the reference over the band, worst of the passive spread.
 
     sources is benches/noise.py's measure() result; its setting gives the lock's kvco,
-    icp and the detector's on_time. filter holds the nominal R, C1 and C2, which the
-    spread moves by 20% and 10%; the pump current follows rscale over R as in the linear
-    model. flicker_scale multiplies every flicker coefficient of the ring, its bias chain
-    and the pump. Returns rj_ps, each source's own jitter, the figures for the bench, the
-    passive combination used, the phase noise of every source and the ring's flicker
-    weights by device type.
+    icp and the detector's on_time. filter holds the nominal R, C1 and C2 (read from the
+    filter's netlist when not given), which the spread moves by 20% and 10%; the pump
+    current follows rscale over R as in the linear model. flicker_scale multiplies every
+    flicker coefficient of the ring, its bias chain and the pump. Returns rj_ps, each
+    source's own jitter, the figures for the bench, the passive combination used, the
+    phase noise of every source and the ring's flicker weights by device type.
     """
     if loop_class is None:
         from model.linear import Loop as loop_class
@@ -390,7 +389,10 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
         temp = float(sources["temp"])
     except (KeyError, TypeError) as error:
         raise NoiseError(f"the sources have no {error}") from None
-    filter = dict(NOMINAL_FILTER if filter is None else filter)
+    if filter is None:
+        from model import loop_filter
+        filter = loop_filter.read()
+    filter = dict(filter)
     carrier = n * reference
     offset = offsets()
 
