@@ -53,7 +53,7 @@ The estimate reads each FinFET's flicker at s1 from the ``.noise`` summary at ev
 
 The first estimate summed the stage before weighting, so a single cycle mean of Γ·√S_flicker stood for both sides and their terms cancelled (doc/failures/noise-flicker-cancellation.rst). pytest holds the known answer of the fix. With Γ = sin 2πx over 400 phases, flicker F only on the first half for the PMOS group and only on the second half for the NMOS group, each group brings (∫ sin 2πx dx over its half)² F = F/π², so the two give 2F/π². The summed mean gives zero and leaves the white floor, which lies 16 dB lower at 10 kHz in that case.
 
-On the model bench's own sources the fixed legs (Npfloor1 and Nnfloor1, gates at the rails) give 92 to 98% of the stage's flicker power at every corner, and the controlled tails and the inverter devices most of the rest. Each side's effective Γ_dc is close to one in magnitude with opposite signs, while the ISF's own mean is under 0.1:
+On the model bench's own sources the fixed legs (Npfloor1 and Nnfloor1, gates at the rails) give 96 to 98% of the stage's flicker power at every corner, and the controlled tails and the inverter devices most of the rest. Each side's effective Γ_dc is close to one in magnitude with opposite signs, while the ISF's own mean is under 0.1:
 
 .. list-table::
    :header-rows: 1
@@ -63,34 +63,34 @@ On the model bench's own sources the fixed legs (Npfloor1 and Nnfloor1, gates at
      - ss
      - ff
    * - Γ_rms, Γ_dc of the ISF
-     - 2.24, 0.082
-     - 2.38, 0.091
-     - 2.02, 0.016
+     - 2.25, 0.087
+     - 1.96, 0.069
+     - 2.04, 0.015
    * - effective Γ_dc, PMOS side, NMOS side
-     - +1.00, −1.00
-     - +1.06, −1.05
-     - +0.88, −0.95
+     - +1.005, −1.005
+     - +0.901, −0.910
+     - +0.905, −0.975
    * - flicker power reaching phase, device by device over the summed mean
-     - 81
-     - 60
-     - 58
+     - 73
+     - 45
+     - 59
    * - ring's 1/f³ corner
      - 173 kHz
-     - 87 kHz
-     - 285 kHz
+     - 104 kHz
+     - 299 kHz
    * - rj_ring_ps with its flicker set to zero, as estimated
-     - 0.971, 0.993
-     - 1.192, 1.204
-     - 0.689, 0.717
+     - 0.937, 0.957
+     - 1.138, 1.153
+     - 0.631, 0.654
 
-The ring's flicker now shows in its share, but only a little, because its 1/f³ corner sits far below the loop bandwidth (7.6 to 9.5 MHz) and the loop removes the ring's noise below the bandwidth. At ss it adds 0.012 ps to the ring's 1.19 ps and 0.023 ps to the total. The bias points are coarse for devices that switch within the cycle, so a run with 24 points in place of 12 was made once at ss (hand run on the model bench's ss folder, 2026-12-23). It moved the ring's flicker power by 4.6% and rj_ps by 0.2%.
+The ring's flicker now shows in its share, but only a little, because its 1/f³ corner sits far below the loop bandwidth (7.2 to 8.9 MHz over the corners) and the loop removes the ring's noise below the bandwidth. At ss it adds 0.015 ps to the ring's 1.14 ps. The bias points are coarse for devices that switch within the cycle, so a run with 24 points in place of 12 was made once at tt (hand run on the model bench's tt folder of commit 7731977, 2026-12-23). It moved the ring's flicker power by 4.4% and rj_ps by 0.2%.
 
 Flicker sensitivity
 -------------------
 
 BSIM-CMG's default flicker parameters (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7 in the kit's version 111 source) are not fitted to this process, so the model bench prints ``rj_flicker10_ps``: the jitter with every flicker coefficient of the ring's devices, its bias chain and the pump at ten times the default. It is printed beside rj_ps and gates nothing.
 
-The factor is applied in the model, not by model parameters in the deck. BSIM-CMG's flicker PSD is linear in NOIA, NOIB and NOIC taken together (both its strong- and weak-inversion terms scale with them), so ten times every coefficient is ten times each device's flicker PSD. The estimate adds nine times the flicker part that the ``.noise`` summary gives to each spectrum (each stage device, the bias chain's vctrl-referred spectrum and the pump's output current) and keeps the white part, which costs no runs. We checked this once at tt against the deck: the stage, bias chain and pump noise runs were repeated with NOIA, NOIB and NOIC at ten times their defaults added to a copy of the TT cards, and every spectrum matched the measured one plus nine times its flicker part to 1.3e-12 relative (hand run on the model bench's tt folder, 2026-12-23). The detector and divider stages keep the default, since their noise is integrated from 100 kHz and lies under 0.1 ps with its flicker. The filter resistor and the reference floor carry no flicker.
+The factor is applied in the model, not by model parameters in the deck. BSIM-CMG's flicker PSD is linear in NOIA, NOIB and NOIC taken together (both its strong- and weak-inversion terms scale with them), so ten times every coefficient is ten times each device's flicker PSD. The estimate adds nine times the flicker part that the ``.noise`` summary gives to each spectrum (each stage device, the bias chain's vctrl-referred spectrum and the pump's output current) and keeps the white part, which costs no runs. We checked this once at tt against the deck: the stage, bias chain and pump noise runs were repeated with NOIA, NOIB and NOIC at ten times their defaults added to a copy of the TT cards, and every spectrum matched the measured one plus nine times its flicker part to 1.1e-12 relative (hand run on the model bench's tt folder of commit 7731977, 2026-12-23). The detector and divider stages keep the default, since their noise is integrated from 100 kHz and lies under 0.1 ps with its flicker. The filter resistor and the reference floor carry no flicker.
 
 .. list-table::
    :header-rows: 1
@@ -103,40 +103,40 @@ The factor is applied in the model, not by model parameters in the deck. BSIM-CM
      - ff, default
      - ff, flicker ×10
    * - rj_ps (total)
-     - 1.682
-     - 1.911
-     - 1.965
-     - 2.165
-     - 1.321
-     - 1.543
+     - 1.654
+     - 1.994
+     - 1.867
+     - 2.166
+     - 1.274
+     - 1.541
    * - ring devices
-     - 0.993
-     - 1.176
-     - 1.204
-     - 1.304
-     - 0.717
-     - 0.932
+     - 0.957
+     - 1.121
+     - 1.153
+     - 1.279
+     - 0.654
+     - 0.829
    * - ring bias chain
-     - 1.012
-     - 1.195
-     - 1.212
-     - 1.420
-     - 0.766
-     - 0.920
+     - 1.061
+     - 1.416
+     - 1.232
+     - 1.546
+     - 0.748
+     - 1.017
    * - charge pump
-     - 0.670
-     - 0.688
-     - 0.691
-     - 0.709
      - 0.640
-     - 0.656
+     - 0.657
+     - 0.582
+     - 0.601
+     - 0.649
+     - 0.663
 
-The bias chain's share moves most, by 0.21 ps at ss (1.21 to 1.42 ps), since its vctrl-referred noise has its 1/f corner at 170 to 190 kHz at the default, against about 10 kHz for the pump. The ring devices' share moves by 0.10 ps at ss and 0.22 ps at ff, where the ring's own flicker corner is highest. The pump's share moves by under 0.02 ps. The worst corner reads 2.17 ps with ten times the flicker, under the 4 ps row and the 3 ps stretch.
+The bias chain's share moves most, by 0.36 ps at tt (1.06 to 1.42 ps) and 0.31 ps at ss, since its vctrl-referred noise already has its 1/f corner at 270 to 430 kHz at the default, against about 10 kHz for the pump. Its flicker comes mostly from the standing current's triode device Nsdeg (two fins, 35% at tt), the PMOS diode Npdiode (27%) and the V-to-I triode device Ndeg (23%) (tt run's ``noise_ring/bias_flicker.dat``). The ring devices' share moves by 0.16 ps at tt, 0.13 ps at ss and 0.18 ps at ff, and the pump's by under 0.02 ps. The worst corner reads 2.17 ps (ss) with ten times the flicker, under the 4 ps row and the 3 ps stretch.
 
 Results
 -------
 
-The model bench (``signoff sim signoff/gismon.toml model --corner tt``, likewise ss and ff, 2026-12-23) gave the figures below, with its own lock point, pump current and detector figure. The noise runs of all three recorded commit ab3e70d (the ss run started at 8c9fed3, which differs only in tests). Model, from schematic noise runs, BSIM-CMG default noise parameters. The worst passive case is R +20%, C +10% in every column.
+The model bench (``signoff sim signoff/gismon.toml model --corner tt``, likewise ss and ff, 2026-12-23, commit 7731977 with the ring's V-to-I on FinFETs) gave the figures below, with its own lock point, pump current and detector figure. Model, from schematic noise runs, BSIM-CMG default noise parameters. The worst passive case is R +20%, C +10% in every column. The ring now carries no resistor, so its Kvco does not follow the passive spread (``kvco_swept_diff_pct`` 1.6% at tt, 2.1% at ss and 0.9% at ff), and the estimate keeps the lock's own Kvco in every passive case.
 
 .. list-table::
    :header-rows: 1
@@ -146,59 +146,61 @@ The model bench (``signoff sim signoff/gismon.toml model --corner tt``, likewise
      - ss
      - ff
    * - lock point (band, vctrl, Kvco, code)
-     - 3, 0.287 V, 5.41 GHz/V, 5
-     - 1, 0.306 V, 5.83 GHz/V, 6
-     - 6, 0.323 V, 4.67 GHz/V, 5
+     - 3, 0.323 V, 4.96 GHz/V, 6
+     - 0, 0.282 V, 4.37 GHz/V, 7
+     - 6, 0.321 V, 4.94 GHz/V, 6
    * - Icp, pump on-time used
-     - 40.3 µA, 84.0 ps
-     - 39.0 µA, 110.1 ps
-     - 53.1 µA, 66.5 ps
+     - 48.9 µA, 84.0 ps
+     - 45.3 µA, 110.1 ps
+     - 63.7 µA, 66.5 ps
    * - rj_ps
-     - 1.682
-     - 1.965
-     - 1.321
+     - 1.654
+     - 1.867
+     - 1.274
    * - rj_flicker10_ps
-     - 1.911
-     - 2.165
-     - 1.543
+     - 1.994
+     - 2.166
+     - 1.541
    * - rj_ring_ps
-     - 0.993
-     - 1.204
-     - 0.717
+     - 0.957
+     - 1.153
+     - 0.654
    * - rj_bias_ps
-     - 1.012
-     - 1.212
-     - 0.766
+     - 1.061
+     - 1.232
+     - 0.748
    * - rj_pump_ps
-     - 0.670
-     - 0.691
      - 0.640
+     - 0.582
+     - 0.649
    * - rj_filter_ps
-     - 0.598
-     - 0.670
-     - 0.477
+     - 0.521
+     - 0.536
+     - 0.451
    * - rj_detector_ps
-     - 0.040
-     - 0.075
-     - 0.029
+     - 0.042
+     - 0.070
+     - 0.032
    * - rj_divider_ps
      - 0.019
-     - 0.037
-     - 0.013
+     - 0.035
+     - 0.015
    * - rj_reference_ps
-     - 0.089
-     - 0.099
-     - 0.085
-   * - CPU of the bench's noise part (s)
-     - 108
-     - 112
-     - 123
+     - 0.093
+     - 0.092
+     - 0.095
+   * - CPU of the bench's noise part, both estimates (s)
+     - 128
+     - 105
+     - 109
+
+The ring before its V-to-I moved onto FinFETs (commit ab3e70d, same bench, same day) gave rj_ps 1.682, 1.965 and 1.321 ps and rj_flicker10_ps 1.911, 2.165 and 1.543 ps at tt, ss and ff. Its bias chain had resistors and a 1/f corner near 180 kHz.
 
 The model bench passes the detector's ``reset_delay`` as the pump's on-time. That figure runs from the later input edge to the end of the pulses, so it holds the detector's input delay too, and it is about twice the UP and DN overlap that ``on_time()`` measures (37.2 ps at tt, 48.4 ps at ss in the hand runs of 2026-12-22). The pump's share above is therefore high by about 1.5 times.
 
-The worst corner is ss at 1.965 ps, under the 4 ps row and the 3 ps stretch row, and 2.17 ps with ten times the flicker. Against the plan's budget the pump and filter (0.96 ps at ss), the divider and detector (0.08 ps) and the reference (0.10 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.71 ps at ss against its 1.5 ps. Its largest part is the bias chain, and more than 90% of that is white noise at the default flicker. Taken alone, the NMOS side of the chain (which adds Npmirror and Nndiode) gave 0.73 ps at tt and the PMOS side 0.44 ps (hand runs of 2026-12-22).
+The worst corner is ss at 1.867 ps, under the 4 ps row and the 3 ps stretch row, and 2.17 ps with ten times the flicker. Against the plan's budget the pump and filter (0.79 ps at ss), the divider and detector (0.08 ps) and the reference (0.09 ps) are well inside their shares, while the oscillator's share (ring devices and bias chain together) is 1.69 ps at ss against its 1.5 ps. Its largest part is the bias chain, of which 94% of the power is white noise at the default flicker.
 
-The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. On a scratch copy of the netlist (hand runs of 2026-12-22, not kept), Nvi, Npdiode, Npmirror, Nndiode and Nstand at 2.5 times their fins and Rvi and Rstand at 1/2.5 of their values, so that the tails mirror at 2:1, kept the bias voltages and the gains from vctrl to the tail gates to five digits, so Kvco too, and the chain's share fell from 1.31 to 0.83 ps at ss (1.05 to 0.67 ps at tt). By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the loop draws 3.4 mW at tt against a 13 mW budget. Most of the ring devices' flicker comes from the fixed legs, so longer or wider fixed legs are the lever for that part.
+The lever is the bias chain's current. The tails copy it at 320:64, so its noise current is multiplied by five along with its signal. On a scratch copy of the earlier netlist with resistors (hand runs of 2026-12-22, not kept), the chain's devices at 2.5 times their fins and its resistors at 1/2.5 of their values, so that the tails mirror at 2:1, kept the bias voltages and the gains from vctrl to the tail gates to five digits, so Kvco too, and the chain's share fell from 1.31 to 0.83 ps at ss. By the device comments' currents the chain then draws about a third of a milliwatt more at tt. The ring devices' share falls as the ring's power rises, and the power row leaves room (3.09 mW at tt in the CI run of commit 4e52e0f, against 20 mW). Most of the ring devices' flicker comes from the fixed legs, and most of the chain's from its two triode devices and the PMOS diode, so those are the devices to lengthen or widen if the flicker proves larger than the default.
 
 Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``, each titled with its run. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 

@@ -17,7 +17,7 @@ Every plot is a generated file. All but logic_routed.png are made from schematic
      - ``python3 benches/loop.py --replot build/signoff/loop_whole_tt/spec/loop_whole/tt doc/plots/lock_tt.png``, from the folder of the whole transistor run of ``make loop CORNER=tt N=32``
    * - phase_noise_tt.png, phase_noise_ss.png
      - random jitter estimate at 8 GHz by source, shaped by the loop, at tt and at the worst corner (ss), from .noise and the ring's ISF with BSIM-CMG default noise parameters and the ring's flicker device by device. A dashed line gives the total with every flicker coefficient at ten times the default. The title names the run's corner, date and commit.
-     - ``python3 benches/noise.py build/signoff/noise_tt/spec/model/tt doc/plots/phase_noise_tt.png --bench "model bench"``, from the folder of ``signoff sim signoff/gismon.toml model --corner tt --out build/signoff/noise_tt``, which holds ``noise_sources.json`` (ss likewise)
+     - ``python3 benches/noise.py build/signoff/final_tt/spec/model/tt doc/plots/phase_noise_tt.png --bench "model bench"``, from the folder of ``signoff sim signoff/gismon.toml model --corner tt --out build/signoff/final_tt``, which holds ``noise_sources.json`` (ss likewise)
    * - step_response_tt.png
      - phase error at each reference edge after the step, N = 32: the edge-by-edge model over the loop bench's settling run (schematic detector, pump, filter and bias, behavioural oscillator and dividers)
      - ``python3 benches/model.py --replot build/signoff/gismon.sim.loop/spec/loop/tt doc/plots/step_response_tt.png``, from the folder of the loop bench's tt run
