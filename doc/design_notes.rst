@@ -6,12 +6,12 @@ These notes follow the loop from its first transistor lock to the model, the two
 Loop parameters
 ---------------
 
-The loop filter is R = 4.5 kOhm in series with C1 = 30 pF, with C2 = 1.2 pF across them. The pump runs 8 uA a code step. The code of each band comes from one table (below), so that Icp times Kvco over N stays near 56 uA times 4 GHz/V over 32, which gives 7.5 MHz of closed-loop bandwidth and 64 degrees of phase margin with the detector's sampling (linear model, ``model/linear.py``, 7.47 MHz and 63.9 degrees at that point). The zero at a fifth of the crossover leaves a slow tail in the phase-step response with a time constant near R times C1 (135 ns), which sets how long a settling run must be.
+The loop filter is R = 4.5 kOhm in series with C1 = 30 pF, with C2 = 1.2 pF across them. These are the defaults on the ``loop_filter`` line of ``blocks/loop_filter.spice``, and ``model/loop_filter.py`` reads them from there for the linear model, the model bench's blocks and noise estimate, and the spur bench, so the netlist is the only place where they are typed. The pump runs 8 uA a code step. The code of each band comes from one table (below), so that Icp times Kvco over N stays near 56 uA times 4 GHz/V over 32, which gives 7.5 MHz of closed-loop bandwidth and 64 degrees of phase margin with the detector's sampling (linear model, ``model/linear.py``, 7.47 MHz and 63.9 degrees at that point). The zero at a fifth of the crossover leaves a slow tail in the phase-step response with a time constant near R times C1 (135 ns), which sets how long a settling run must be.
 
 Pump table
 ----------
 
-The pump code of each band comes from ``model/pump_table.csv``, which ``model/pump_table.py`` generates from the ring bench at tt. The code is the current I = 56 uA x (4 GHz/V / Kvco) x (f / 8 GHz) in 8 uA units, clipped to 1 to 15, with Kvco and f taken at vctrl = vdd/2. A band's Kvco falls about as fast as its frequency (6.2 GHz/V at 10.7 GHz, 2.5 GHz/V at 3.7 GHz), so every band gets code 5 except bands 0 and 1, which get 6. The product can't choose a code per corner, so the model, the loop bench and the spur bench use the same table at every corner, and the RTL's reset values will be generated from the same file.
+The pump code of each band comes from ``model/pump_table.csv``, which ``model/pump_table.py`` generates from the ring bench at tt, and ``rtl/pump_table_pkg.py`` turns that file into the register table's reset values (``rtl/pump_table_pkg.sv``). The code is the current I = 56 uA x (4 GHz/V / Kvco) x (f / 8 GHz) in 8 uA units, clipped to 1 to 15, with Kvco and f taken at vctrl = vdd/2. A band's Kvco falls about as fast as its frequency. With the V-to-I on FinFETs (see Resistor spread) it runs from 5.25 GHz/V at 10.5 GHz in band 0 to 2.14 GHz/V at 3.6 GHz in band 15, so every band gets code 6 except band 0, which gets 7 (ring bench at tt, schematic, 2026-12-23, the ring of commit dae318a). The resistor ring before it had 6.2 to 2.5 GHz/V and codes 5 and 6. The product can't choose a code per corner, so the model, the loop bench and the spur bench use the same table at every corner.
 
 Ring bench in one transient
 ---------------------------
@@ -145,7 +145,7 @@ The edge model (``model/edge.py``) steps from one reference or feedback edge to 
 Model bench results
 -------------------
 
-The model bench measures every block the model reads at its own corner and keeps them in ``blocks.json`` in its run folder: the 16 tuning curves at five points of the tuning window in one transient, the pump's up and down currents for each code of the table, the detector's reset delay, each table code's static offset from the spur bench's open-loop charge method, the divider delay and the hold's settling. Figures from ``signoff sim signoff/gismon.toml model`` (model with schematic block runs, 2026-12-22, development runs):
+The model bench measures every block the model reads at its own corner and keeps them in ``blocks.json`` in its run folder: the 16 tuning curves at five points of the tuning window in one transient, the chosen bands again at the other resistor scales of the sweep (see Resistor spread), the pump's up and down currents for each code of the table, the detector's reset delay, each table code's static offset from the spur bench's open-loop charge method, the divider delay and the hold's settling. Figures from ``signoff sim signoff/gismon.toml model`` (model with schematic block runs, 2026-12-23, ring and pump table of commit dae318a, sweep of commit 6775b93):
 
 .. list-table::
    :header-rows: 1
@@ -156,26 +156,32 @@ The model bench measures every block the model reads at its own corner and keeps
      - phase_margin_deg
      - rj_ps
      - hold_settle_ns
+     - model_cpu_s
    * - tt
-     - 7.61 (N = 32, band 4, code 5, R +20%, C -10%)
-     - 7.98 (N = 21)
-     - 61.7 (N = 32, R -20%, C -10%)
-     - 1.68
+     - 7.59 (N = 31, band 4, code 6, R +20%, C -10%)
+     - 8.70 (N = 21, band 8, R -20%, C -10%)
+     - 61.7 (N = 31, R -20%, C -10%)
+     - 1.64
      - 492
+     - 1482
    * - ss
-     - 8.18 (N = 31)
-     - 9.47 (N = 32)
-     - 62.0
-     - 1.96
+     - 7.25 (N = 31, band 1, R +20%, C -10%)
+     - 8.87 (N = 20, band 5, R +20%, C +10%)
+     - 61.4 (N = 31, R -20%, C -10%)
+     - 1.86
      - 668
+     - 1082
    * - ff
-     - 6.68 (N = 26)
-     - 7.20 (N = 31)
-     - 60.9
-     - 1.31
+     - 7.31 (N = 24, band 12, R +20%, C -10%)
+     - 8.80 (N = 30, band 7, R -20%, C -10%)
+     - 61.5 (N = 24, R -20%, C -10%)
+     - 1.26
      - 440
+     - 1696
 
-No table code has a static offset over 1 ps at vdd/2 (offset_ps_max 0.64, 0.95 and 0.99 ps at tt, ss and ff). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt falls from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees.
+With the resistor ring the same bench gave 7.61 to 7.98 MHz at tt, 8.18 to 9.47 MHz at ss and 6.68 to 7.20 MHz at ff (2026-12-22). The FinFET V-to-I moves the chosen band's Kvco over the corners more than the resistor did, but the band search and the pump's current at each corner take most of it up, and the bandwidth now spans 7.25 to 8.87 MHz over all three corners, every channel and the passive spread. The window is centred well enough (the geometric middle of 5 to 12 MHz is 7.75 MHz), so the pump table's constants stay at 56 uA with 4 GHz/V at N = 32.
+
+The largest static offset of a table code at vdd/2 is 0.82, 1.52 and 0.30 ps at tt, ss and ff (offset_ps_max). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt fell from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees on the resistor ring. The fault was not rerun on the FinFET ring. Its least bandwidth at tt is 7.59 MHz against 7.61 MHz before, so the fault should again land near 3.8 MHz, under the 5 MHz row.
 
 The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below).
 
