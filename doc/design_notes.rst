@@ -424,6 +424,6 @@ Ring flicker in the jitter estimate
 
 The jitter estimate used to weight the summed flicker of a ring stage by one cycle mean of Γ. The PMOS devices inject while the stage's output rises and the NMOS devices while it falls, where Γ has the opposite sign, so the two sides cancelled in that mean and the ring's flicker seemed not to matter (doc/failures/noise-flicker-cancellation.rst). The stage's ``.noise`` runs now keep their summary, and each FinFET's flicker at the stage output gets its own effective Γ_dc, the devices adding in power. The devices are typed by their model, not by name, so the estimate follows the ring through any change of its devices. A pytest case checks the fix on a known answer: with Γ = sin 2πx and flicker on opposite halves of the cycle for the two sides, the result must be the sum of both, 2F/π², and not the white floor.
 
-Taken device by device, 45 to 75 times more flicker power reaches the phase than the summed mean let through, and the fixed legs (Npfloor and Nnfloor) give more than 95% of it. The ring's 1/f³ corner is still far below the loop bandwidth (104 kHz at ss, 299 kHz at ff), so the ring's share grows by only 1 to 4% (1.14 to 1.15 ps at ss). With the ring's V-to-I on FinFETs the model bench gives rj_ps of 1.65, 1.87 and 1.27 ps at tt, ss and ff (commit 7731977, 2026-12-23), under the 4 ps row and the 3 ps stretch.
+Taken device by device, 45 to 75 times more flicker power reaches the phase than the summed mean let through, and the fixed legs (Npfloor and Nnfloor) give more than 95% of it. The ring's 1/f³ corner is still far below the loop bandwidth (104 kHz at ss, 299 kHz at ff), so the ring's share grows by only 1 to 4% (1.14 to 1.15 ps at ss). With the ring's V-to-I on FinFETs the model bench gives rj_ps of 1.65, 1.87 and 1.27 ps at tt, ss and ff (commit 7731977, 2026-12-23), under the 4 ps row and the 3 ps stretch. The rj_ps column of the model bench results above (1.64, 1.86 and 1.26 ps) comes from the same ring before this change, with the summed stage.
 
 Since the kit's cards carry no noise parameters, the model bench also prints ``rj_flicker10_ps`` with every flicker coefficient of the ring, its bias chain and the pump at ten times BSIM-CMG's default: 1.99, 2.17 and 1.54 ps. The factor is applied to the flicker part that the ``.noise`` summary gives, because BSIM-CMG's flicker PSD is linear in NOIA, NOIB and NOIC together, and one check against cards with those parameters at ten times their defaults agreed to 1e-12. The bias chain's share moves most (1.23 to 1.55 ps at ss), mostly through the standing current's and the V-to-I's triode devices and the PMOS diode. doc/noise.rst has the figures by corner and their runs.
