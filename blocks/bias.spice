@@ -26,11 +26,12 @@ Npsu su vss vdd vdd pmos_rvt l=100n nfin=1 $ weak pull-up, far below the 16 uA o
 Nsd su nb vss vss nmos_lvt l=20n nfin=4 $ mirrors Nn1 and holds su low once the reference runs
 Nsu pg su vss vss nmos_lvt l=20n nfin=2 $ pulls pg from vdd to below 0.4 V within 2 ns at ss
 
-* replica of one latch, conducting side, with its ideal load of the same kind
+* replica of one latch, conducting side, with its ideal load of the same kind; every device
+* is the latch device it stands for, fin for fin, or the replica asks for a different swing
 Rrep vdd rep {rl*rload}
-Nrd rep vdd rs vss nmos_rvt l=20n nfin=5 $ as the cml_latch sample pair, gate at the CML high level
+Nrd rep vdd rs vss nmos_sram l=20n nfin=20 $ as one cml_latch sample device, gate at the CML high level
 Nrc rs vdd rt vss nmos_slvt l=20n nfin=8 $ as the cml_latch clock switch, gate at the rail
-Nrt rt vbn vss vss nmos_lvt l=20n nfin=16 $ as the cml_latch tail
+Nrt rt vbn vss vss nmos_rvt l=20n nfin=32 $ as the cml_latch tail
 
 * amplifier holding the replica output at vsr, so the swing is 0.357 vdd at any rload
 Nb1 bx rep bt vss nmos_lvt l=20n nfin=4 $ inputs near vdd - 0.25 V

@@ -12,29 +12,29 @@ Rn vdd qn {rl*rload}
 * usual one; the hold pair at full current restores it before the slave samples.
 
 * Q1 pair at half current
-Ntails tails vbn vss vss nmos_lvt l=20n nfin=8 $ half of the cml_latch tail at the same density
+Ntails tails vbn vss vss nmos_rvt l=20n nfin=16 $ half of the cml_latch tail at the same density
 Ncs samp ckp tails vss nmos_slvt l=20n nfin=4 $ half of the cml_latch clock switch
 Nds vdd ckn tails vss nmos_slvt l=20n nfin=4 $ dumps the Q1 current while holding
-Nsp qn dp samp vss nmos_rvt l=20n nfin=6 $ 2.6 uA a fin at ss, pair offset sigma 11.5 mV against the half swing
-Nsn qp dn samp vss nmos_rvt l=20n nfin=6 $ matches Nsp
+Nsp qn dp samp vss nmos_sram l=20n nfin=12 $ 1.3 uA a fin at ss, pair offset sigma 8.2 mV against the half swing
+Nsn qp dn samp vss nmos_sram l=20n nfin=12 $ matches Nsp
 
 * hold pair at full current
-Ntailh tailh vbn vss vss nmos_lvt l=20n nfin=16 $ as the cml_latch tail
+Ntailh tailh vbn vss vss nmos_rvt l=20n nfin=32 $ as the cml_latch tail
 Nch hold ckn tailh vss nmos_slvt l=20n nfin=8 $ as the cml_latch clock switch
 Ndh vdd ckp tailh vss nmos_slvt l=20n nfin=8 $ dumps the hold current while sampling
-Nhp qn qp hold vss nmos_rvt l=20n nfin=10 $ as the cml_latch hold pair
-Nhn qp qn hold vss nmos_rvt l=20n nfin=10 $ matches Nhp
+Nhp qn qp hold vss nmos_sram l=20n nfin=20 $ as the cml_latch hold pair
+Nhn qp qn hold vss nmos_sram l=20n nfin=20 $ matches Nhp
 Nfs samp vss ckn vdd pmos_rvt l=40n nfin=1 $ clock feedback as in cml_latch
 Nfh hold vss ckp vdd pmos_rvt l=40n nfin=1 $ matches Nfs
 
 * modulus branch at full current
-Ntailm tailm vbn vss vss nmos_lvt l=20n nfin=16 $ as the cml_latch tail
+Ntailm tailm vbn vss vss nmos_rvt l=20n nfin=32 $ as the cml_latch tail; the least Vds margin, under two switches
 Nmh vdd mcp tailm vss nmos_slvt l=20n nfin=12 $ rail-driven; two switches in series, so each is wider than a clock switch
 Nml mcsw mcn tailm vss nmos_slvt l=20n nfin=12 $ matches Nmh
 Ncm q2s ckp mcsw vss nmos_slvt l=20n nfin=12 $ second switch of the stack, same width
 Ndm vdd ckn mcsw vss nmos_slvt l=20n nfin=12 $ dumps the branch while holding
-Nqp qp q2p q2s vss nmos_rvt l=20n nfin=10 $ same density as the latch pairs, pair offset sigma 8.9 mV
-Nqn vdd q2n q2s vss nmos_rvt l=20n nfin=10 $ matches Nqp
+Nqp qp q2p q2s vss nmos_sram l=20n nfin=20 $ same flavour and density as the latch pairs, pair offset sigma 6.3 mV
+Nqn vdd q2n q2s vss nmos_sram l=20n nfin=20 $ matches Nqp
 
 Cqp qp vss {cwire}
 Cqn qn vss {cwire}
