@@ -27,8 +27,8 @@ BENCHES = {
     "divider_10g": ("python3 benches/divider.py --input 10", DIVIDER_CELLS),
 }
 
-# rows of the specification that these benches print
-ROWS = {"ratios_correct": 13, "ratios_correct_fast": 13, "reset_clear_ok": 1}
+# rows of the specification and of our own that these benches print, with their least value
+ROWS = {"ratios_correct": 13, "ratios_correct_fast": 13, "reset_clear_ok": 1, "headroom_mv": 0}
 
 
 def configuration():

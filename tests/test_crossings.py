@@ -29,6 +29,19 @@ def test_judge_lists_a_miss_and_a_failed_run():
     assert any(miss.startswith("ff_hot blocks: no figures") for miss in misses)
 
 
+@pytest.mark.parametrize("first, second", [(-0.4, 12.0), (12.0, -0.4)])
+def test_judge_catches_headroom_below_zero_at_either_crossing(first, second):
+    figures = {("ss_passives", "divider_8g8"): {"ratios_correct": 13, "headroom_mv": first},
+               ("ff_hot", "divider_10g"): {"ratios_correct_fast": 13, "headroom_mv": second}}
+    misses = crossings.judge(figures)
+    assert len(misses) == 1
+    assert "headroom_mv = -0.4" in misses[0]
+
+
+def test_judge_passes_headroom_at_zero():
+    assert not crossings.judge({("ss_passives", "divider_8g8"): {"ratios_correct": 13, "headroom_mv": 0.0}})
+
+
 def test_judge_catches_the_clear_check():
     assert crossings.judge({("ss_cold", "blocks"): {"reset_clear_ok": 0}})
     assert not crossings.judge({("ss_cold", "blocks"): {"reset_clear_ok": 1}})
