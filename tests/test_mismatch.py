@@ -185,8 +185,8 @@ def test_drawn_prescaler_and_converter_carry_every_device():
     # 4 modulus inverters, 3 latches of 9 and the modulus latch of 19; 10 in the converter
     assert len([path for path in devices if path.startswith("xprescaler.")]) == 50
     assert len([path for path in devices if path.startswith("xconverter.")]) == 10
-    assert devices["xprescaler.xm2.nqp"][0] == 10
-    assert devices["xprescaler.xs1.ntail"][0] == 16
+    assert devices["xprescaler.xm2.nqp"][0] == 20
+    assert devices["xprescaler.xs1.ntail"][0] == 32
     assert devices["xconverter.nip"][0] == 8
     assert copies.count("delvtrand=") == 60
 
