@@ -328,7 +328,7 @@ Prescaler mismatch
 
 ``make divider-mismatch`` runs the divider bench's deck with a threshold offset on every FinFET of the prescaler and the converter (``vt_sigma``/sqrt(nfin), seeds 1 to 8), drawn by ``model/mismatch.py`` as for the spur bench. To keep eight seeds near half an hour a corner on one process, each ratio is judged over one feedback period instead of two, at about 200 s of CPU a seed, and ``JOBS`` runs seeds at once. The first run on 2026-12-23 (schematic) found that seeds 2, 3 and 5 divided none of the 13 ratios at ss and 8.8 GHz, and seed 5 only 4 of 13 at ff and 10 GHz. Runs that kept one latch's offsets at a time showed that the modulus latch alone stops seeds 2 and 3. It samples Q1 with its half swing, and the sum of its pair offsets lets the hold pair regenerate the opposite sign in every hold phase, so Q1 and the counters' clock stop. Seed 5 fails on a 43.7 mV offset of the first master latch's hold pair (doc/failures/divider-mismatch.rst).
 
-We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price is headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), and a conducting hold-pair device sits just inside triode. It still steers the whole tail current and every ratio is correct at every seed, and no row covers headroom, so we leave it. The trade should be looked at again before the pairs grow further.
+We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price was headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), with a conducting hold-pair device just inside triode. The bias replica, which still copied the five-fin pair, added 11 mV of swing on top. Both are mended (Prescaler headroom and the bias replica, at the end of these notes), and the pairs are now sram devices at twenty fins (twelve on the Q1 pair), which also lowers the pair offset sigma from 8.9 to 6.3 mV.
 
 Datasheet
 ---------
@@ -412,3 +412,54 @@ The ngspice "Transient analysis time" in a log can read higher than the process'
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
 
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
+
+Prescaler headroom and the bias replica
+---------------------------------------
+
+A CML latch holds a conducting pair device with its gate at vdd, since the other output carries no current, and its drain one swing below vdd. Its Vds is therefore its Vgs less the swing, and a pair that needs little Vgs for its current sits near Vdsat. Below the pair come the clock switch, driven rail to rail (35 to 55 mV of drop), and the tail. What is left of the supply after the swing, the two Vdsat and the switch drop is shared between the pair's and the tail's margins, and the pair's threshold sets the split: a higher threshold raises the pair's Vgs and takes the same from the tail. The replica holds the swing at 0.357 vdd (237 mV at ss) at any load spread, so the current follows the loads. At ss the nominal 7.8 kOhm loads carry 31 uA, but with the passives against the transistors (rload 0.7) the same swing asks for 57 uA, both Vdsat rise, and the tails become the least.
+
+The latch pairs (sample, hold and modulus pairs) are sram devices at twenty fins, twelve on the half-current Q1 pair, and the tails are rvt at 32 fins (16 on the half tail). The bias replica copies the latch device for device: Rrep as one load, Nrd as one sample device with its gate at vdd, Nrc as the clock switch with its gate at vdd, and Nrt as the tail. Its amplifier is unchanged. The rvt tails hold vbn between 305 and 360 mV at every corner we ran, near the amplifier's mirror node, so the amplifier's systematic offset leaves the replica output within 7 mV of vsr. With the lvt tails at 32 fins vbn fell to 241 mV at ss and the offset added 16 mV of swing. doc/failures/bias-replica-fins.rst has the cause and the attempts.
+
+The held-clock headroom below comes from the divider bench (``signoff sim signoff/gismon.toml divider``, schematic, commit 6e6cd25, 2026-12-23) at ss and ff, and from its held-clock deck alone (``least_headroom`` in benches/divider.py, run from a scratch script with the corner's settings) on the same blocks for the other columns. vbn, the replica's current and its swing come from that deck in every column, and the swing is given against 0.357 vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+     - ss, passives 0.8/0.9/0.7
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+   * - headroom_mv
+     - 57.2
+     - 107.4
+     - 16.1
+     - 97.5
+     - 52.7
+   * - least device
+     - hold pair
+     - hold pair
+     - modulus tail
+     - modulus tail
+     - hold pair
+   * - vbn (mV)
+     - 309
+     - 357
+     - 346
+     - 361
+     - 305
+   * - replica current (uA)
+     - 31.2
+     - 62.7
+     - 56.6
+     - 30.3
+     - 58.1
+   * - swing against 0.357 vdd (mV)
+     - +5.6
+     - +1.0
+     - +0.3
+     - -1.0
+     - +6.6
+
+The divider still counts all 13 ratios at 8.8 GHz at ss and at 10 GHz at ff, and the headroom row holds at both. The divider bench took 994 s of CPU at ss and 984 s at ff on a machine shared with other runs, where the same bench on the blocks before the change took 969 s at ss. The clock switches and the modulus stack keep their sizes, so the splitter's load is unchanged, and the ring bench at tt (``signoff sim signoff/gismon.toml ring --corner tt``, commit 6791006) meets every row with fmin 3.358 GHz, fmax 11.62 GHz, overlap 10.08%, kvco_ratio 1.059 and floor 3.197 GHz, within 0.01 of the CI run (497 s of CPU, loaded machine).
