@@ -400,7 +400,7 @@ Every block's shortest bench was run once at the crossings, outside CI. The ring
      - 110.2 (50.2)
      - 66.5 (30.8)
 
-Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure is the prescaler's headroom. With the widened pairs a conducting device sits 25 mV inside triode with ss process and the passives against the transistors (64 mV before the change) and 7 mV at ff, 125 C and 0.665 V, and all 13 ratios are still correct at both frequencies at every crossing. No row covers headroom, so it is recorded here and not mended.
+Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure was the prescaler's headroom. With the ten-fin pairs a conducting device sat 25 mV inside triode with ss process and the passives against the transistors (64 mV before the change) and 7 mV at ff, 125 C and 0.665 V, though all 13 ratios were still correct at both frequencies at every crossing. The table's divider and bias figures are from those blocks. After the replica and the latch were mended (Prescaler headroom and the bias replica), the 8.8 GHz divider case at the ss passive crossing was run again and reads 13 ratios and 16.1 mV. The other divider crossings were not run again on the new blocks, and the bias's vbn has moved with its rvt tail replica.
 
 CPU time
 --------
@@ -463,3 +463,44 @@ The held-clock headroom below comes from the divider bench (``signoff sim signof
      - +6.6
 
 The divider still counts all 13 ratios at 8.8 GHz at ss and at 10 GHz at ff, and the headroom row holds at both. The divider bench took 994 s of CPU at ss and 984 s at ff on a machine shared with other runs, where the same bench on the blocks before the change took 969 s at ss. The clock switches and the modulus stack keep their sizes, so the splitter's load is unchanged, and the ring bench at tt (``signoff sim signoff/gismon.toml ring --corner tt``, commit 6791006) meets every row with fmin 3.358 GHz, fmax 11.62 GHz, overlap 10.08%, kvco_ratio 1.059 and floor 3.197 GHz, within 0.01 of the CI run (497 s of CPU, loaded machine).
+
+At the ss passive crossing the divider bench itself (``benches/crossings.py``'s run of the 8.8 GHz case, ``signoff sim`` at ss with ``--at rscale=0.8 --at cscale=0.9 --at rload=0.7``, commit 6791006) counts all 13 ratios and reads 16.1 mV, where the blocks before the change read -25.0 mV (914 s of CPU). The crossings script now judges headroom_mv against 0 mV as well as the ratios.
+
+``make divider-mismatch SEEDS=8`` on the new blocks divides every ratio at every seed at both corners (schematic, 2026-12-23, blocks of commit 6791006, JOBS=3 at ss and 2 at ff, records in doc/runs). With mismatch the least headroom is 22.8 to 45.8 mV at ss and 50.8 to 91.2 mV at ff, where the blocks before the change read -37.8 to -10.2 mV at ss and -19.1 to 19.5 mV at ff. Each seed's ratios are in the records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - ss, 8.8 GHz: ratios, headroom_mv (device)
+     - ff, 10 GHz: ratios, headroom_mv (device)
+   * - 1
+     - 13, 22.8 (xm2.nhn)
+     - 13, 50.8 (xm2.nhn)
+   * - 2
+     - 13, 45.4 (xs1.nsn)
+     - 13, 88.2 (xs1.nsn)
+   * - 3
+     - 13, 25.1 (xm1.nhn)
+     - 13, 60.0 (xm1.nhn)
+   * - 4
+     - 13, 45.8 (xs2.nhn)
+     - 13, 90.3 (xm1.nsp)
+   * - 5
+     - 13, 27.0 (xs2.nhn)
+     - 13, 56.1 (xs2.nsn)
+   * - 6
+     - 13, 43.9 (xs2.nhp)
+     - 13, 91.2 (xs2.nhp)
+   * - 7
+     - 13, 43.4 (xs2.nhp)
+     - 13, 88.1 (xs2.nhp)
+   * - 8
+     - 13, 40.4 (xm2.nhn)
+     - 13, 83.3 (xm2.nhn)
+
+The two runs took 4327 s of CPU at ss and 3785 s at ff, 430 to 560 s a seed against 190 s in the records before the change. Most of that is the shared machine, since the nominal divider bench took about the same CPU before and after the change (969 and 994 s at ss) under a similar load.
+
+The planted ``modulus_inverted`` fault swaps mcp and mcn at the modulus switches of cml_latch_mc. Its patch was remade on the new file and applied to a scratch copy of the tree at commit 9d3961c, where the divider bench at ss counts 0 of 13 ratios (N = 20 gives 22, N = 29 gives 34, as 4P - S, and N = 31 and 32 give no whole period), with the headroom unchanged at 57.5 mV (985 s of CPU).
+
+Two runs were not made on the new blocks: the loop bench at tt, and seven of the eight divider crossings (the 10 GHz case at every crossing, and the 8.8 GHz case at ss -40 C, ff 125 C 0.665 V and the ff passive crossing). The pump's reference half of the bias is unchanged, and the prescaler's current is unchanged because the replica sets it from the same swing and loads. The spur bench still loads vbn with 10 fF for the prescaler's tail gates, an estimate made for the 88 tail fins of the blocks before. There are now 176, so that load is about half the real one.

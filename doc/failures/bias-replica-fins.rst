@@ -116,4 +116,4 @@ The divider bench on the kept design (``signoff sim signoff/gismon.toml divider 
      - 969 and 994
      - 373 and 984
 
-The figures before come from the same command at commit cabbbce for ss and from the CI run of commit 4e52e0f (doc/datasheet.rst) for ff. Today's runs shared the machine with several others, where ngspice took about twice the CPU of the CI run (969 s at ss before the change, against 448 s in CI), so the CPU after the change should be compared with the 969 s and not with the CI figures. The mismatch, crossing and loop runs on this design are in the design notes (Prescaler headroom and the bias replica).
+The figures before come from the same command at commit cabbbce for ss and from the CI run of commit 4e52e0f (doc/datasheet.rst) for ff. Today's runs shared the machine with several others, where ngspice took about twice the CPU of the CI run (969 s at ss before the change, against 448 s in CI), so the CPU after the change should be compared with the 969 s and not with the CI figures. With mismatch (``make divider-mismatch SEEDS=8``) the worst seed went from -37.8 to 22.8 mV at ss and from -19.1 to 50.8 mV at ff, with every ratio correct at every seed, and the ss passive crossing from -25.0 to 16.1 mV with 13 ratios. The design notes (Prescaler headroom and the bias replica) have each seed and the runs.
