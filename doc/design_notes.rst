@@ -334,7 +334,7 @@ Prescaler mismatch
 
 ``make divider-mismatch`` runs the divider bench's deck with a threshold offset on every FinFET of the prescaler and the converter (``vt_sigma``/sqrt(nfin), seeds 1 to 8), drawn by ``model/mismatch.py`` as for the spur bench. To keep eight seeds near half an hour a corner on one process, each ratio is judged over one feedback period instead of two, at about 200 s of CPU a seed, and ``JOBS`` runs seeds at once. The first run on 2026-12-23 (schematic) found that seeds 2, 3 and 5 divided none of the 13 ratios at ss and 8.8 GHz, and seed 5 only 4 of 13 at ff and 10 GHz. Runs that kept one latch's offsets at a time showed that the modulus latch alone stops seeds 2 and 3. It samples Q1 with its half swing, and the sum of its pair offsets lets the hold pair regenerate the opposite sign in every hold phase, so Q1 and the counters' clock stop. Seed 5 fails on a 43.7 mV offset of the first master latch's hold pair (doc/failures/divider-mismatch.rst).
 
-We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price is headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), and a conducting hold-pair device sits just inside triode. It still steers the whole tail current and every ratio is correct at every seed, and no row covers headroom, so we leave it. The trade should be looked at again before the pairs grow further.
+We drew the small-swing pairs with twice the fins at the same tail current: ten on the cml_latch sample and hold pairs and on cml_latch_mc's hold and modulus pairs, six on its half-current Q1 pair, and eight on the converter's input pair and mirror. After the change every seed divides all 13 ratios at ss and at ff (``make divider-mismatch SEEDS=8``, 2026-12-23, 1563 s and 1541 s of CPU). The clock switches and tails keep their sizes, so the splitter's load and the power do not change, and the ring bench's figures moved by less than 0.2%. The price was headroom. At the same current the wider pairs run at a lower Vgs, so the held-clock headroom at ss fell from 40.5 to -1.6 mV in the nominal divider bench (and to -37.8 mV in the worst seed), with a conducting hold-pair device just inside triode. The bias replica, which still copied the five-fin pair, added 11 mV of swing on top. Both are mended (Prescaler headroom and the bias replica, at the end of these notes), and the pairs are now sram devices at twenty fins (twelve on the Q1 pair), which also lowers the pair offset sigma from 8.9 to 6.3 mV.
 
 Datasheet
 ---------
@@ -406,7 +406,7 @@ Every block's shortest bench was run once at the crossings, outside CI. The ring
      - 110.2 (50.2)
      - 66.5 (30.8)
 
-Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure is the prescaler's headroom. With the widened pairs a conducting device sits 25 mV inside triode with ss process and the passives against the transistors (64 mV before the change) and 7 mV at ff, 125 C and 0.665 V, and all 13 ratios are still correct at both frequencies at every crossing. No row covers headroom, so it is recorded here and not mended.
+Every block kept working at each crossing. The detector gave UP for a lead, DN for a lag and nothing while ``clear`` was high. The one weak figure was the prescaler's headroom. With the ten-fin pairs a conducting device sat 25 mV inside triode with ss process and the passives against the transistors (64 mV before the change) and 7 mV at ff, 125 C and 0.665 V, though all 13 ratios were still correct at both frequencies at every crossing. The table's divider and bias figures are from those blocks. After the replica and the latch were mended (Prescaler headroom and the bias replica), the 8.8 GHz divider case at the ss passive crossing was run again and reads 13 ratios and 16.1 mV. The other divider crossings were not run again on the new blocks, and the bias's vbn has moved with its rvt tail replica.
 
 CPU time
 --------
@@ -442,3 +442,95 @@ The jitter estimate used to weight the summed flicker of a ring stage by one cyc
 Taken device by device, 45 to 75 times more flicker power reaches the phase than the summed mean let through, and the fixed legs (Npfloor and Nnfloor) give more than 95% of it. The ring's 1/f³ corner is still far below the loop bandwidth (104 kHz at ss, 299 kHz at ff), so the ring's share grows by only 1 to 4% (1.14 to 1.15 ps at ss). With the ring's V-to-I on FinFETs the model bench gives rj_ps of 1.65, 1.87 and 1.27 ps at tt, ss and ff (commit 7731977, 2026-12-23), under the 4 ps row and the 3 ps stretch. The rj_ps column of the model bench results above (1.64, 1.86 and 1.26 ps) comes from the same ring before this change, with the summed stage.
 
 Since the kit's cards carry no noise parameters, the model bench also prints ``rj_flicker10_ps`` with every flicker coefficient of the ring, its bias chain and the pump at ten times BSIM-CMG's default: 1.99, 2.17 and 1.54 ps. The factor is applied to the flicker part that the ``.noise`` summary gives, because BSIM-CMG's flicker PSD is linear in NOIA, NOIB and NOIC together, and one check against cards with those parameters at ten times their defaults agreed to 1e-12. The bias chain's share moves most (1.23 to 1.55 ps at ss), mostly through the standing current's and the V-to-I's triode devices and the PMOS diode. doc/noise.rst has the figures by corner and their runs.
+
+Prescaler headroom and the bias replica
+---------------------------------------
+
+A CML latch holds a conducting pair device with its gate at vdd, since the other output carries no current, and its drain one swing below vdd. Its Vds is therefore its Vgs less the swing, and a pair that needs little Vgs for its current sits near Vdsat. Below the pair come the clock switch, driven rail to rail (35 to 55 mV of drop), and the tail. What is left of the supply after the swing, the two Vdsat and the switch drop is shared between the pair's and the tail's margins, and the pair's threshold sets the split: a higher threshold raises the pair's Vgs and takes the same from the tail. The replica holds the swing at 0.357 vdd (237 mV at ss) at any load spread, so the current follows the loads. At ss the nominal 7.8 kOhm loads carry 31 uA, but with the passives against the transistors (rload 0.7) the same swing asks for 57 uA, both Vdsat rise, and the tails become the least.
+
+The latch pairs (sample, hold and modulus pairs) are sram devices at twenty fins, twelve on the half-current Q1 pair, and the tails are rvt at 32 fins (16 on the half tail). The bias replica copies the latch device for device: Rrep as one load, Nrd as one sample device with its gate at vdd, Nrc as the clock switch with its gate at vdd, and Nrt as the tail. Its amplifier is unchanged. The rvt tails hold vbn between 305 and 360 mV at every corner we ran, near the amplifier's mirror node, so the amplifier's systematic offset leaves the replica output within 7 mV of vsr. With the lvt tails at 32 fins vbn fell to 241 mV at ss and the offset added 16 mV of swing. doc/failures/bias-replica-fins.rst has the cause and the attempts.
+
+The held-clock headroom below comes from the divider bench (``signoff sim signoff/gismon.toml divider``, schematic, commit 6e6cd25, 2026-12-23) at ss and ff, and from its held-clock deck alone (``least_headroom`` in benches/divider.py, run from a scratch script with the corner's settings) on the same blocks for the other columns. vbn, the replica's current and its swing come from that deck in every column, and the swing is given against 0.357 vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+     - ss, passives 0.8/0.9/0.7
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+   * - headroom_mv
+     - 57.2
+     - 107.4
+     - 16.1
+     - 97.5
+     - 52.7
+   * - least device
+     - hold pair
+     - hold pair
+     - modulus tail
+     - modulus tail
+     - hold pair
+   * - vbn (mV)
+     - 309
+     - 357
+     - 346
+     - 361
+     - 305
+   * - replica current (uA)
+     - 31.2
+     - 62.7
+     - 56.6
+     - 30.3
+     - 58.1
+   * - swing against 0.357 vdd (mV)
+     - +5.6
+     - +1.0
+     - +0.3
+     - -1.0
+     - +6.6
+
+The divider still counts all 13 ratios at 8.8 GHz at ss and at 10 GHz at ff, and the headroom row holds at both. The divider bench took 994 s of CPU at ss and 984 s at ff on a machine shared with other runs, where the same bench on the blocks before the change took 969 s at ss. The clock switches and the modulus stack keep their sizes, so the splitter's load is unchanged, and the ring bench at tt (``signoff sim signoff/gismon.toml ring --corner tt``, commit 6791006) meets every row with fmin 3.358 GHz, fmax 11.62 GHz, overlap 10.08%, kvco_ratio 1.059 and floor 3.197 GHz, within 0.01 of the CI run (497 s of CPU, loaded machine).
+
+At the ss passive crossing the divider bench itself (``benches/crossings.py``'s run of the 8.8 GHz case, ``signoff sim`` at ss with ``--at rscale=0.8 --at cscale=0.9 --at rload=0.7``, commit 6791006) counts all 13 ratios and reads 16.1 mV, where the blocks before the change read -25.0 mV (914 s of CPU). The crossings script now judges headroom_mv against 0 mV as well as the ratios.
+
+``make divider-mismatch SEEDS=8`` on the new blocks divides every ratio at every seed at both corners (schematic, 2026-12-23, blocks of commit 6791006, JOBS=3 at ss and 2 at ff, records in doc/runs). With mismatch the least headroom is 22.8 to 45.8 mV at ss and 50.8 to 91.2 mV at ff, where the blocks before the change read -37.8 to -10.2 mV at ss and -19.1 to 19.5 mV at ff. Each seed's ratios are in the records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - ss, 8.8 GHz: ratios, headroom_mv (device)
+     - ff, 10 GHz: ratios, headroom_mv (device)
+   * - 1
+     - 13, 22.8 (xm2.nhn)
+     - 13, 50.8 (xm2.nhn)
+   * - 2
+     - 13, 45.4 (xs1.nsn)
+     - 13, 88.2 (xs1.nsn)
+   * - 3
+     - 13, 25.1 (xm1.nhn)
+     - 13, 60.0 (xm1.nhn)
+   * - 4
+     - 13, 45.8 (xs2.nhn)
+     - 13, 90.3 (xm1.nsp)
+   * - 5
+     - 13, 27.0 (xs2.nhn)
+     - 13, 56.1 (xs2.nsn)
+   * - 6
+     - 13, 43.9 (xs2.nhp)
+     - 13, 91.2 (xs2.nhp)
+   * - 7
+     - 13, 43.4 (xs2.nhp)
+     - 13, 88.1 (xs2.nhp)
+   * - 8
+     - 13, 40.4 (xm2.nhn)
+     - 13, 83.3 (xm2.nhn)
+
+The two runs took 4327 s of CPU at ss and 3785 s at ff, 430 to 560 s a seed against 190 s in the records before the change. Most of that is the shared machine, since the nominal divider bench took about the same CPU before and after the change (969 and 994 s at ss) under a similar load.
+
+The planted ``modulus_inverted`` fault swaps mcp and mcn at the modulus switches of cml_latch_mc. Its patch was remade on the new file and applied to a scratch copy of the tree at commit 9d3961c, where the divider bench at ss counts 0 of 13 ratios (N = 20 gives 22, N = 29 gives 34, as 4P - S, and N = 31 and 32 give no whole period), with the headroom unchanged at 57.5 mV (985 s of CPU).
+
+Two runs were not made on the new blocks: the loop bench at tt, and seven of the eight divider crossings (the 10 GHz case at every crossing, and the 8.8 GHz case at ss -40 C, ff 125 C 0.665 V and the ff passive crossing). The pump's reference half of the bias is unchanged, and the prescaler's current is unchanged because the replica sets it from the same swing and loads. The spur bench still loads vbn with 10 fF for the prescaler's tail gates, an estimate made for the 88 tail fins of the blocks before. There are now 176, so that load is about half the real one.
