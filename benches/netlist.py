@@ -164,3 +164,177 @@ def ic_lines(state, per_line=6):
     items = [f"v({name})={value:.9g}" for name, value in state.items()]
     return [".ic " + " ".join(items[index:index + per_line])
             for index in range(0, len(items), per_line)]
+
+
+
+# gate loads of left-out blocks
+
+SUPPLIES = ("vdd", "vss")
+
+
+def _rail(net):
+    """vdd or vss for a supply net, None for any other."""
+    if net.lower() in RAILS or net.lower() == "vss":
+        return "vss"
+    return "vdd" if net.lower() == "vdd" else None
+
+
+def _saturating_rail(model):
+    """The rail that keeps a device's drain in saturation: vdd for NMOS, vss for PMOS."""
+    model = model.lower()
+    if "nmos" in model:
+        return "vdd"
+    if "pmos" in model:
+        return "vss"
+    raise NetlistError(f"device model {model!r} is neither NMOS nor PMOS")
+
+
+def _rest(line, count):
+    """The fields of an element line after its name and count nodes."""
+    return line.split()[1 + count:]
+
+
+def _source_network(body, device, source, refused, prefix):
+    """Elements behind a loaded device's source, renamed under prefix, down to the rails.
+
+    Resistors, capacitors and FinFETs whose gate and bulk sit on a rail are followed.
+    Anything else on the way (an instance, a gate on an inner net, a path back to the
+    loaded net or the drain) stops the walk with an error, so that a change in the block
+    is seen rather than half copied.
+    """
+    lines, taken, frontier, seen = [], {device}, [source], {source}
+    while frontier:
+        net = frontier.pop()
+        for line in body:
+            if line.startswith("."):
+                continue
+            fields = _fields(line)
+            element = fields[0]
+            letter = element[0].lower()
+            if element in taken:
+                continue
+            if letter == "x":
+                if net in fields[1:-1]:
+                    raise NetlistError(f"{prefix}: instance {element} sits on {net}")
+                continue
+            if letter not in NODE_COUNT:
+                raise NetlistError(f"element kind {element[0]!r} is not read here: {line!r}")
+            nodes = fields[1:1 + NODE_COUNT[letter]]
+            if net not in nodes:
+                continue
+            if letter == "n":
+                drain, gate, other, bulk = nodes
+                if net not in (drain, other) or _rail(gate) is None or _rail(bulk) is None:
+                    raise NetlistError(f"{prefix}: {element} behind the source needs its "
+                                       f"gate and bulk on rails and its channel on {net}")
+                channel = [drain, other]
+            elif letter in "rc":
+                channel = nodes
+            else:
+                raise NetlistError(f"{prefix}: {element} behind the source is not read here")
+            for node in channel:
+                if node in refused:
+                    raise NetlistError(f"{prefix}: {element} connects the source to {node}")
+                if _rail(node) is None and node not in seen:
+                    seen.add(node)
+                    frontier.append(node)
+            taken.add(element)
+            mapped = [_rail(node) or f"{prefix}_{node}" for node in nodes]
+            lines.append(" ".join([f"{element[0]}{prefix}_{element}", *mapped,
+                                   *_rest(line, len(nodes))]))
+    return lines
+
+
+def _supplies_match(inner_ports, nets, where):
+    for name, outer in zip(inner_ports, nets):
+        if name.lower() in SUPPLIES and _rail(name) != _rail(outer):
+            raise NetlistError(f"{where}: supply port {name} is on {outer}")
+
+
+def _block_loads(kind, port, net, read, path):
+    """Load lines for net as block kind sees it on port, with inner instances followed."""
+    _, body = subcircuit(read(kind), kind)
+    lines = []
+    for line in body:
+        if line.startswith("."):
+            continue
+        fields = _fields(line)
+        element = fields[0]
+        letter = element[0].lower()
+        prefix = f"load_{path}_{element}"
+        if letter == "x":
+            nets, inner = fields[1:-1], fields[-1]
+            if port not in nets:
+                continue
+            inner_ports, _ = subcircuit(read(inner), inner)
+            if len(inner_ports) != len(nets):
+                raise NetlistError(f"{path}.{element} has {len(nets)} nets, {inner} has "
+                                   f"{len(inner_ports)} ports")
+            _supplies_match(inner_ports, nets, f"{path}.{element}")
+            for name, outer in zip(inner_ports, nets):
+                if outer == port:
+                    lines += _block_loads(inner, name, net, read, f"{path}_{element}")
+            continue
+        if letter not in NODE_COUNT:
+            raise NetlistError(f"element kind {element[0]!r} is not read here: {line!r}")
+        nodes = fields[1:1 + NODE_COUNT[letter]]
+        if port not in nodes:
+            continue
+        if letter == "c":
+            other = nodes[1] if nodes[0] == port else nodes[0]
+            if _rail(other) is None:
+                raise NetlistError(f"{path}: {element} couples {port} to {other}, not to a rail")
+            lines.append(" ".join([f"C{prefix}", net, _rail(other), *_rest(line, 2)]))
+            continue
+        if letter != "n" or nodes[1] != port or port in (nodes[0], nodes[2], nodes[3]):
+            raise NetlistError(f"{path}: {element} takes {port} other than on its gate")
+        drain, _, source, bulk = nodes
+        model = _rest(line, 4)
+        if _rail(bulk) is None:
+            raise NetlistError(f"{path}: {element} has its bulk on {bulk}, not on a rail")
+        end = _rail(source)
+        if end is None:
+            end = f"{prefix}_{source}"
+            lines += _source_network(body, element, source, {port, drain}, prefix)
+        lines.append(" ".join([f"N{prefix}", _saturating_rail(model[0]), net, end,
+                               _rail(bulk), *model]))
+    return lines
+
+
+def gate_loads(top_text, top, kept, read, leave=()):
+    """Element lines by which the left-out instances of top load the kept ones' nets.
+
+    Each FinFET with its gate on such a net is copied with its drain on the rail that
+    keeps it saturated, its bulk where it was and its source network down to the rails,
+    and each capacitor from the net to a rail is copied as it is. Returns the lines and,
+    for each loaded net, the names of the elements found.
+    """
+    ports, body = subcircuit(top_text, top)
+    placed = instances(body)
+    names = {name.lower() for name, _, _ in placed}
+    missing = [member for member in kept if member.lower() not in names]
+    if missing:
+        raise NetlistError(f"{top} has no instance {missing[0]}")
+    kept = {member.lower() for member in kept}
+    shared = set()
+    for name, nets, _ in placed:
+        if name.lower() in kept:
+            shared.update(nets)
+    shared = {net for net in shared
+              if net not in ports and net not in leave and _rail(net) is None}
+
+    lines, found = [], {}
+    for name, nets, kind in placed:
+        if name.lower() in kept:
+            continue
+        inner_ports, _ = subcircuit(read(kind), kind)
+        if len(inner_ports) != len(nets):
+            raise NetlistError(f"{name} has {len(nets)} nets, {kind} has {len(inner_ports)} ports")
+        _supplies_match(inner_ports, nets, name)
+        for port, net in zip(inner_ports, nets):
+            if net in shared:
+                added = _block_loads(kind, port, net, read, name)
+                lines += added
+                found.setdefault(net, []).extend(line.split()[0] for line in added)
+    return lines, found
+
