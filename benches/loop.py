@@ -15,6 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import netlist  # noqa: E402
 import ngspice  # noqa: E402
+from benches.spur import OPTIONS as SPUR_OPTIONS  # noqa: E402
 from model import measure, pump_table, search  # noqa: E402
 
 REFERENCE = 250e6
@@ -27,15 +28,21 @@ CURVE_POINTS = 7        # vctrl points of the preset band's curve, vdd/2 among t
 
 # settling run
 QUIET = 20e-9           # bias and pump trim settle before the first fb edge
+KICK = 100e-12          # vctrl's jump as the devices take their charge is over by then
+KICK_LIMIT = 20e-3      # a larger jump means a broken start, not a load
 # At 10 ps the detector's first edge fails to converge (timestep too small) at tt, and at
 # 5 ps a later one at ff, so a run that fails so is repeated at half the step.
 SETTLING_MAXSTEP = 5e-12
-SETTLING_OPTIONS = "method=trap reltol=1e-4"
+# The spur bench's tolerances. At ngspice's default chgtol of 10 fC the step stays at its
+# maximum through the pump's 2 fC packets, which moved the settled offset by about 1.5 ps.
+SETTLING_OPTIONS = SPUR_OPTIONS
 LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
 DIVIDED = {"fb"}        # the counters drive it, so the transistor run does not take it from the state
 
 # transistor run
 DELTA = 25e-12          # fb placed this much later against the reference than the settled offset
+JUDGED = 0.25           # least mean error, as a share of DELTA, whose sign the zero node is judged on
+RING_START = 2.5e-9     # the ring and its bias start from rest in the transistor run
 CYCLES = 10
 TRANSISTOR_MAXSTEP = 2.5e-12   # 50 steps an 8 GHz cycle
 OPENING = 9e-9          # the counters load from rest by 6.4 ns at tt
@@ -356,8 +363,7 @@ def settling_circuit(where, n, setting, timing):
     phase = (f"{REFERENCE:.9g}*time+{REFERENCE * 1e-9:.9g}*v(lead)"
              f"-{timing['delay'] / n:.9g}*({frequency})+{start:.12g}")
     gate = f"(1+tanh((time-{timing['first'] - 0.25 / REFERENCE:.9g})/50p))"
-    # ring and prescaler gate loads, when a run asks for them
-    loads = "".join(f"{line}\n" for line in timing.get("loads", []))
+    loads = "".join(f"{line}\n" for line in load_lines(timing))
     return f""".subckt gismon_settling {" ".join(ports)}
 {chr(10).join(kept)}
 
@@ -371,7 +377,14 @@ Cw_fb fb vss {{cwire}}
 """
 
 
-def settling_deck(where, n, setting, timing, source):
+def load_lines(timing):
+    """Ring and prescaler gates from their netlists, unless the run brings its own loads."""
+    loads = timing.get("loads")
+    return settling_loads()[0] if loads is None else loads
+
+
+def settling_deck(where, n, setting, timing, source, kick=0.0):
+    """The settling run's deck, with vctrl started kick below the source's start voltage."""
     v0 = start_voltage(n, setting, timing)
     return f"""{ngspice.includes(where)}
 {settling_circuit(where, n, setting, timing)}
@@ -384,8 +397,19 @@ rref ref_source ref 100
 xdut {pins(n, setting, gismon_ports())} gismon_settling
 rclkout clkout 0 1meg
 
-.ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0} v(xdut.lead)=0
+.ic v(xdut.vctrl)={v0 - kick:.12g} v(xdut.xfilter.zero)={v0} v(xdut.lead)=0
 """
+
+
+def settling_loads():
+    """Lines and names of the left-out blocks' devices on the loop blocks' nets (vctrl, vbn)."""
+    read = netlist.block_reader(ngspice.ROOT / "blocks")
+    return netlist.gate_loads(read("gismon"), "gismon", LOOP_BLOCKS, read, DIVIDED)
+
+
+def describe_loads(found):
+    return "; ".join(f"{net}: " + " ".join(name.split("_", 1)[1] for name in names)
+                     for net, names in found.items()) or "none"
 
 
 def state_names():
@@ -450,14 +474,25 @@ def settling_run(where, n, setting, timing):
     source = reference(where, None, first, stop)
     vectors = ["v(ref)", "v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)", "v(xdut.vctrl)",
                "v(xdut.xfilter.zero)"]
-    body = settling_deck(where, n, setting, timing, source)
-    cpu = 0.0
+    # Every device starts from no charge, so vctrl jumps within the first 100 ps (3.5 mV at
+    # ss with the ring's V-to-I gate on it) and the fb source would integrate the jump
+    # through the quiet start. A short run measures the jump and the main run starts vctrl
+    # that much lower.
+    options = timing.get("options", SETTLING_OPTIONS)
+    kicked = ngspice.transient(where.folder, "settling_kick",
+                               settling_deck(where, n, setting, timing, source), 1e-12, KICK,
+                               ["v(xdut.vctrl)"], maxstep=SETTLING_MAXSTEP, options=options)
+    kick = float(kicked["v(xdut.vctrl)"][-1]) - start_voltage(n, setting, timing)
+    if not abs(kick) < KICK_LIMIT:
+        raise ngspice.SimulationError(f"settling run: vctrl jumps {kick * 1e3:+.2f} mV at the start")
+    cpu = ngspice.cpu_seconds(where.folder, "settling_kick")
+    body = settling_deck(where, n, setting, timing, source, kick)
     steps = (SETTLING_MAXSTEP, SETTLING_MAXSTEP / 2)
     for attempt, maxstep in enumerate(steps):
         name = "settling" if attempt == 0 else f"settling_{maxstep * 1e12:.1f}ps"
         try:
             data, state = transient_state(where.folder, name, body, stop, vectors, names, maxstep,
-                                          timing.get("options", SETTLING_OPTIONS))
+                                          options)
             cpu += ngspice.cpu_seconds(where.folder, name)
             break
         except ngspice.SimulationError:
@@ -485,7 +520,7 @@ def settling_run(where, n, setting, timing):
         step_ps=1e12 * abs(float(errors[0])),
         offset=float(np.mean(errors[-WINDOW:])),
         edges=edges, errors=errors, state=state,
-        vctrl=float(data["v(xdut.vctrl)"][-1]),
+        vctrl=float(data["v(xdut.vctrl)"][-1]), kick=kick,
         cpu=cpu, points=len(time), maxstep=maxstep,
     )
 
@@ -519,16 +554,45 @@ def count_error(references, feedback, clock, n, cycles=CYCLES):
     return abs(edges - cycles * n) + abs(len(counted) - cycles), edges, len(counted)
 
 
-def sign_check(time, zero, start, stop, delta):
-    """1 when the zero node's change from start to stop has the sign that cancels delta.
+def sign_check(time, zero, start, stop, errors, offset, delta):
+    """1 when the zero node moves from start to stop with the sign that cancels the errors seen.
 
-    delta is the fb lag added against the reference. A lagging fb asks for UP, which
-    raises the control voltage and the zero node with it.
+    errors are the phase errors (fb less reference) at the reference edges in between and
+    offset the settled static offset. A lagging fb asks for UP, which raises the control
+    voltage and the zero node with it. The transistor ring drifts against the fitted curve
+    that the settling run locked, so the errors are delta plus that drift, and the charge
+    follows them. The sign is therefore judged against the mean error seen. A mean under
+    JUDGED of delta is too small to judge and gives 0. Returns the verdict, the zero node's
+    change and the mean error.
     """
     if delta == 0:
         raise ngspice.SimulationError("the sign of no offset cannot be judged")
+    time = np.asarray(time, dtype=float)
+    zero = np.asarray(zero, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if time.ndim != 1 or time.shape != zero.shape or len(time) < 2 \
+            or not (np.all(np.isfinite(time)) and np.all(np.isfinite(zero))):
+        raise ngspice.SimulationError("the zero node needs finite samples of one length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ngspice.SimulationError(f"the sign is judged from {start:.4g} to {stop:.4g} s, "
+                                      f"outside the run")
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)) \
+            or not np.isfinite(offset):
+        raise ngspice.SimulationError("the sign needs finite phase errors and offset")
+    seen = float(np.mean(errors - offset))
     change = float(np.interp(stop, time, zero) - np.interp(start, time, zero))
-    return int(change * delta > 0), change
+    if abs(seen) < JUDGED * abs(delta):
+        return 0, change, seen
+    return int(change * seen > 0), change, seen
+
+
+def ring_drift(where, data, before, n):
+    """fb's gain on the reference a cycle, in s, from clkout with the pump idle before an edge."""
+    edges = measure.crossings(data["time"], data["v(clkout)"], where.vdd / 2, "rise")
+    edges = edges[(edges > RING_START) & (edges < before)]
+    if len(edges) < 8:
+        raise ngspice.SimulationError(f"only {len(edges)} clkout edges before the first fb edge")
+    return (measure.frequency(edges) / (n * REFERENCE) - 1) / REFERENCE
 
 
 def transistor_run(where, n, setting, settled):
@@ -536,12 +600,13 @@ def transistor_run(where, n, setting, settled):
     period = 1 / REFERENCE
     state = settled["state"]
     source = reference(where, None, None, OPENING)
-    vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)"]
+    vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)", "v(clkout)"]
     opening_data = ngspice.transient(where.folder, "transistor_open",
                                      deck(where, n, setting, source, state),
                                      1e-12, OPENING, vectors, maxstep=TRANSISTOR_MAXSTEP)
     edge = first_edge(where, opening_data)
     opening_cpu = ngspice.cpu_seconds(where.folder, "transistor_open")
+    drift = ring_drift(where, opening_data, edge - 20e-12, n)
 
     # fb lags the reference by the settled offset plus DELTA at the first compared edge
     crossing = edge - settled["offset"] - DELTA
@@ -560,13 +625,14 @@ def transistor_run(where, n, setting, settled):
     references = references[references < crossing + (CYCLES - 0.5) * period]
     error, clock_edges, fb_edges = count_error(references, feedback, clock, n)
     begin, end = references[0], references[0] + CYCLES * period
-    sign, change = sign_check(time, data["v(xdut.xfilter.zero)"], begin - 30e-12,
-                              end - 30e-12, DELTA)
     inside = clock[(clock >= begin) & (clock <= end)]
     _, errors = measure.phase_errors(references, feedback)
+    sign, change, seen = sign_check(time, data["v(xdut.xfilter.zero)"], begin - 30e-12,
+                                    end - 30e-12, errors[:CYCLES], settled["offset"], DELTA)
     return dict(
         count_error=error, clock_edges=clock_edges, fb_edges=fb_edges,
-        sign_ok=sign, zero_change_mv=1e3 * change, errors=errors,
+        sign_ok=sign, zero_change_mv=1e3 * change, seen_ps=1e12 * seen, drift_ps=1e12 * drift,
+        errors=errors,
         fout_ghz=1e-9 * measure.frequency(inside),
         power_mw=1e3 * measure.average_power(time, -data["i(vdd)"], where.vdd, begin, end),
         cpu=ngspice.cpu_seconds(where.folder, "transistor") + opening_cpu,
@@ -594,21 +660,28 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
     print(f"# divider run at {where.name}: delay {delay * 1e12:.1f} ps, fb rise {rise * 1e12:.1f} ps, "
           f"{source}; curve fit residual {residual / 1e6:.2f} MHz", flush=True)
     timing = dict(fit=fit, delay=delay, rise=rise, first=QUIET)
+    print(f"# settling run loads, from the block netlists: {describe_loads(settling_loads()[1])}",
+          flush=True)
 
     settled = settling_run(where, n, setting, timing)
     print(f"# settling run at {where.name} (schematic detector, pump, filter and bias; behavioural "
           f"oscillator and dividers): phase_error_ps {settled['phase_error_ps']:.3f}, step_ps "
           f"{settled['step_ps']:.1f}, static offset {settled['offset'] * 1e12:.2f} ps, "
-          f"vctrl {settled['vctrl']:.4f} V, {settled['cpu']:.1f} s of CPU, "
+          f"vctrl {settled['vctrl']:.4f} V (started {settled['kick'] * 1e3:.2f} mV low for the "
+          f"devices' start), {settled['cpu']:.1f} s of CPU, "
           f"{settled['points']} points at a {settled['maxstep'] * 1e12:.1f} ps step", flush=True)
 
     checked = transistor_run(where, n, setting, settled)
     print(f"# transistor run at {where.name} (schematic, every block): fout_ghz "
           f"{checked['fout_ghz']:.5f}, power_mw {checked['power_mw']:.3f}, clkout edges "
           f"{checked['clock_edges']} of {CYCLES * n}, fb edges {checked['fb_edges']} of {CYCLES}, "
-          f"zero node {checked['zero_change_mv']:+.3f} mV for fb {DELTA * 1e12:+.0f} ps late, "
+          f"zero node {checked['zero_change_mv']:+.3f} mV for fb {DELTA * 1e12:+.0f} ps late "
+          f"({checked['seen_ps']:+.1f} ps seen on average against the settled offset), "
           f"errors " + " ".join(f"{value * 1e12:.1f}" for value in checked["errors"][:CYCLES])
           + f" ps, {checked['cpu']:.1f} s of CPU", flush=True)
+    print(f"# transistor ring at the settled vctrl, pump idle: fb gains "
+          f"{checked['drift_ps']:+.2f} ps a reference cycle on the fitted curve's lock "
+          f"({checked['drift_ps'] * 1e-12 * REFERENCE * 100:+.4f}%)", flush=True)
 
     result = dict(
         phase_error_ps=settled["phase_error_ps"], step_ps=settled["step_ps"],

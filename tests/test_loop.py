@@ -143,22 +143,104 @@ def test_count_refuses_too_few_edges():
 # correction sign
 
 TIME = np.linspace(0, 40e-9, 401)
+OFFSET = 3e-12
 
 
-@pytest.mark.parametrize("delta, slope, ok", [
-    (25e-12, +1e-5, 1), (25e-12, -1e-5, 0), (-25e-12, -1e-5, 1), (-25e-12, +1e-5, 0)])
-def test_sign_of_the_zero_node_change(delta, slope, ok):
-    zero = 0.4 + slope * TIME / 1e-9
-    assert loop.sign_check(TIME, zero, 0.0, 40e-9, delta) == (ok, pytest.approx(slope * 40))
+def drifting(delta, drift, correction=0.15, cycles=10):
+    """Errors of a loop that corrects a share of its error each cycle while fb drifts."""
+    errors, error = [], OFFSET + delta
+    for _ in range(cycles):
+        errors.append(error)
+        error = OFFSET + (error - OFFSET) * (1 - correction) - drift
+    return np.array(errors)
+
+
+def zero_node(errors, gain=2e7):
+    """Zero node that steps by gain times each cycle's error against the offset."""
+    steps = np.concatenate(([0.0], np.cumsum(gain * (errors - OFFSET))))
+    return 0.4 + steps[np.minimum((TIME / PERIOD).astype(int), len(errors))]
+
+
+@pytest.mark.parametrize("delta", [25e-12, -25e-12])
+def test_sign_follows_the_error_without_drift(delta):
+    errors = drifting(delta, 0.0)
+    ok, change, seen = loop.sign_check(TIME, zero_node(errors), 0.0, 39e-9, errors, OFFSET, delta)
+    assert ok == 1
+    assert seen == pytest.approx(np.mean(errors) - OFFSET)
+    assert np.sign(change) == np.sign(delta)
+
+
+@pytest.mark.parametrize("delta, drift", [(25e-12, 10e-12), (-25e-12, -10e-12)])
+def test_sign_holds_when_the_drift_takes_fb_past_the_offset(delta, drift):
+    # The drift outruns the correction, so fb crosses the offset and the zero node ends
+    # opposite to delta. A check against delta alone would fail a right pump here.
+    errors = drifting(delta, drift)
+    zero = zero_node(errors)
+    change = zero[-1] - zero[0]
+    assert np.sign(change) == -np.sign(delta)
+    ok, _, seen = loop.sign_check(TIME, zero, 0.0, 39e-9, errors, OFFSET, delta)
+    assert ok == 1 and np.sign(seen) == -np.sign(delta)
+
+
+@pytest.mark.parametrize("delta, drift", [(25e-12, 1.5e-12), (25e-12, -1.5e-12),
+                                          (-25e-12, 1.5e-12), (25e-12, 6e-12)])
+def test_sign_catches_a_swapped_pump_with_drift(delta, drift):
+    errors = drifting(delta, drift, correction=-0.3)
+    zero = zero_node(errors, gain=-2e7)
+    assert loop.sign_check(TIME, zero, 0.0, 39e-9, errors, OFFSET, delta)[0] == 0
 
 
 def test_sign_of_no_change_is_a_failure():
-    assert loop.sign_check(TIME, np.full_like(TIME, 0.4), 0.0, 40e-9, 25e-12)[0] == 0
+    errors = drifting(25e-12, 0.0)
+    assert loop.sign_check(TIME, np.full_like(TIME, 0.4), 0.0, 39e-9, errors, OFFSET,
+                           25e-12)[0] == 0
+
+
+def test_sign_too_small_to_judge_is_a_failure():
+    # 4 ps of mean error against a 25 ps delta: the zero node is right but not judged
+    errors = np.full(10, OFFSET + 4e-12)
+    ok, change, seen = loop.sign_check(TIME, zero_node(errors), 0.0, 39e-9, errors, OFFSET,
+                                       25e-12)
+    assert (ok, change > 0, seen) == (0, True, pytest.approx(4e-12))
 
 
 def test_sign_without_an_offset_cannot_be_judged():
     with pytest.raises(SimulationError):
-        loop.sign_check(TIME, TIME, 0.0, 40e-9, 0.0)
+        loop.sign_check(TIME, TIME, 0.0, 40e-9, drifting(0.0, 0.0), OFFSET, 0.0)
+
+
+@pytest.mark.parametrize("case", ["nan error", "no errors", "short zero", "nan zero",
+                                  "outside", "nan offset"])
+def test_sign_refuses_garbled_input(case):
+    errors = drifting(25e-12, 0.0)
+    zero = zero_node(errors)
+    time, start, stop, offset = TIME, 0.0, 39e-9, OFFSET
+    if case == "nan error":
+        errors[3] = np.nan
+    elif case == "no errors":
+        errors = errors[:0]
+    elif case == "short zero":
+        zero = zero[:-1]
+    elif case == "nan zero":
+        zero[5] = np.nan
+    elif case == "outside":
+        stop = 41e-9
+    else:
+        offset = float("nan")
+    with pytest.raises(SimulationError):
+        loop.sign_check(time, zero, start, stop, errors, offset, 25e-12)
+
+
+# ring drift
+
+def test_ring_drift_from_clkout_before_the_first_fb_edge():
+    where = type("Where", (), {"vdd": 0.7})()
+    period = 1 / (32 * 250e6 * (1 + 4e-4))
+    time = np.arange(0, 7e-9, period / 40)
+    data = {"time": time, "v(clkout)": 0.35 + 0.35 * np.sin(2 * np.pi * time / period)}
+    assert loop.ring_drift(where, data, 6.5e-9, 32) == pytest.approx(4e-4 * 4e-9, rel=1e-3)
+    with pytest.raises(SimulationError):
+        loop.ring_drift(where, data, 3e-9, 32)
 
 
 # curve fit
@@ -236,9 +318,76 @@ def body_of(text):
     return lines[1:lines.index(".ends gismon_settling")]
 
 
-def test_settling_circuit_has_no_gate_loads_unless_asked():
-    plain = body_of(settling_text())
-    assert not any(line.split()[:1] in (["Cring"], ["Ctails"]) for line in plain)
+def test_settling_circuit_takes_its_gate_loads_from_the_blocks():
+    devices = [line.split() for line in body_of(settling_text()) if line.startswith("Nload_")]
+    vctrl = [fields for fields in devices if fields[2] == "vctrl"]
+    vbn = [fields for fields in devices if fields[2] == "vbn"]
+    assert vctrl and all(fields[0].startswith("Nload_xring_") for fields in vctrl)
+    assert len(vbn) == 6 and all(fields[1] == "vdd" for fields in vbn)
     loaded = body_of(settling_text(loads=["Cring vctrl vss 2e-14", "Ctails vbn vss 1e-14"]))
     assert loaded[-2:] == ["Cring vctrl vss 2e-14", "Ctails vbn vss 1e-14"]
-    assert loaded[:-2] == plain
+    assert not any(line.startswith("Nload_") for line in loaded)
+
+
+# gate loads
+
+def loads(replace=None):
+    read = netlist.block_reader(CASES)
+
+    def block(kind):
+        text = read("state_rc" if kind == "rc" else kind)
+        for old, new in (replace or {}).items():
+            text = text.replace(old, new)
+        return text
+    return netlist.gate_loads(block("load_top"), "load_top", ["xkeep", "xfilter"], block)
+
+
+def test_gate_loads_copy_the_devices_on_each_kept_net():
+    lines, found = loads()
+    assert set(found) == {"ctl", "bias"}
+    assert lines[:5] == [
+        "Nload_xosc_Nvi_Ndeg load_xosc_Nvi_vi vdd load_xosc_Nvi_deg vss nmos_lvt l=40n nfin=8",
+        "Cload_xosc_Nvi_Cvi load_xosc_Nvi_vi vss {cwire}",
+        "Rload_xosc_Nvi_Rdeg load_xosc_Nvi_deg vss 1k",
+        "Nload_xosc_Nvi vdd ctl load_xosc_Nvi_vi vss nmos_slvt l=40n nfin=64",
+        "Cload_xosc_Cctl ctl vss 2f"]
+
+
+def test_gate_loads_follow_instances_and_saturate_both_kinds():
+    lines, found = loads()
+    assert found["bias"] == ["Nload_xdiv_xa_Ntail", "Nload_xdiv_xa_Nptail",
+                             "Nload_xdiv_xb_Ntail", "Nload_xdiv_xb_Nptail"]
+    assert "Nload_xdiv_xa_Ntail vdd bias vss vss nmos_lvt l=20n nfin=16" in lines
+    assert "Nload_xdiv_xb_Nptail vss bias vdd vdd pmos_lvt l=20n nfin=4" in lines
+    assert not any("Nsw" in line or "Rq" in line or "Npd" in line for line in lines)
+
+
+def test_gate_loads_pick_up_a_resistor_in_place_of_the_fet():
+    lines, _ = loads({"Ndeg vi vdd deg vss nmos_lvt l=40n nfin=8": "Rvi vi deg 2k"})
+    assert "Rload_xosc_Nvi_Rvi load_xosc_Nvi_vi load_xosc_Nvi_deg 2k" in lines
+    assert not any("Ndeg" in line for line in lines)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("Ndeg vi vdd deg", "Ndeg vi pb deg", "gate and bulk on rails"),
+    ("Rdeg deg vss 1k", "Rdeg deg pb 1k", "connects the source to pb"),
+    ("Cctl ctl vss 2f", "Cctl ctl out 2f", "not to a rail"),
+    ("Cctl ctl vss 2f", "Rctl ctl vss 1meg", "other than on its gate"),
+    ("Npd pb pb vdd vdd", "Npd ctl pb vdd vdd", "other than on its gate"),
+    ("Nvi pb ctl vi vss", "Nvi pb ctl vi pb", "bulk on pb"),
+    ("Nvi pb ctl vi vss nmos_slvt", "Nvi pb ctl vi vss resistor", "neither NMOS nor PMOS"),
+])
+def test_gate_loads_refuse_what_they_cannot_copy_whole(old, new, reason):
+    with pytest.raises(netlist.NetlistError, match=reason):
+        loads({old: new})
+
+
+def test_gate_loads_refuse_a_supply_on_another_net():
+    with pytest.raises(netlist.NetlistError, match="supply port"):
+        loads({"xdiv out bias vdd vss": "xdiv out bias vdd bias"})
+
+
+def test_gate_loads_refuse_a_missing_block():
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        loads({"load_div": "load_absent"})
+
