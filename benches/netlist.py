@@ -197,12 +197,12 @@ def _rest(line, count):
 def _source_network(body, device, source, refused, prefix):
     """Elements behind a loaded device's source, renamed under prefix, down to the rails.
 
-    Resistors, capacitors and FinFETs whose gate and bulk sit on a rail are followed.
-    Anything else on the way (an instance, a gate on an inner net, a path back to the
-    loaded net or the drain) stops the walk with an error, so that a change in the block
-    is seen rather than half copied.
+    Resistors, capacitors and FinFETs are followed, a FinFET's gate on a rail or on a net
+    of the walk (a diode). Anything else on the way (an instance, a gate on a net that the
+    copy would not drive, a path back to the loaded net or the drain) stops the walk with
+    an error, so that a change in the block is seen rather than half copied.
     """
-    lines, taken, frontier, seen = [], {device}, [source], {source}
+    lines, taken, frontier, seen, gates = [], {device}, [source], {source}, {}
     while frontier:
         net = frontier.pop()
         for line in body:
@@ -224,9 +224,11 @@ def _source_network(body, device, source, refused, prefix):
                 continue
             if letter == "n":
                 drain, gate, other, bulk = nodes
-                if net not in (drain, other) or _rail(gate) is None or _rail(bulk) is None:
+                if net not in (drain, other) or _rail(bulk) is None:
                     raise NetlistError(f"{prefix}: {element} behind the source needs its "
-                                       f"gate and bulk on rails and its channel on {net}")
+                                       f"bulk on a rail and its channel on {net}")
+                if _rail(gate) is None:
+                    gates[gate] = element
                 channel = [drain, other]
             elif letter in "rc":
                 channel = nodes
@@ -242,6 +244,10 @@ def _source_network(body, device, source, refused, prefix):
             mapped = [_rail(node) or f"{prefix}_{node}" for node in nodes]
             lines.append(" ".join([f"{element[0]}{prefix}_{element}", *mapped,
                                    *_rest(line, len(nodes))]))
+    undriven = [gate for gate in gates if gate not in seen]
+    if undriven:
+        raise NetlistError(f"{prefix}: {gates[undriven[0]]} behind the source has its gate on "
+                           f"{undriven[0]}, which the copy does not drive")
     return lines
 
 

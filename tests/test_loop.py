@@ -362,6 +362,12 @@ def test_gate_loads_follow_instances_and_saturate_both_kinds():
     assert not any("Nsw" in line or "Rq" in line or "Npd" in line for line in lines)
 
 
+def test_gate_loads_take_a_diode_behind_the_source():
+    lines, _ = loads({"Rdeg deg vss 1k": "Ndio deg deg vss vss nmos_slvt l=100n nfin=9"})
+    assert ("Nload_xosc_Nvi_Ndio load_xosc_Nvi_deg load_xosc_Nvi_deg vss vss nmos_slvt "
+            "l=100n nfin=9") in lines
+
+
 def test_gate_loads_pick_up_a_resistor_in_place_of_the_fet():
     lines, _ = loads({"Ndeg vi vdd deg vss nmos_lvt l=40n nfin=8": "Rvi vi deg 2k"})
     assert "Rload_xosc_Nvi_Rvi load_xosc_Nvi_vi load_xosc_Nvi_deg 2k" in lines
@@ -369,7 +375,8 @@ def test_gate_loads_pick_up_a_resistor_in_place_of_the_fet():
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("Ndeg vi vdd deg", "Ndeg vi pb deg", "gate and bulk on rails"),
+    ("Ndeg vi vdd deg", "Ndeg vi pb deg", "gate on pb, which the copy does not drive"),
+    ("Ndeg vi vdd deg vss", "Ndeg vi vdd deg pb", "bulk on a rail"),
     ("Rdeg deg vss 1k", "Rdeg deg pb 1k", "connects the source to pb"),
     ("Cctl ctl vss 2f", "Cctl ctl out 2f", "not to a rail"),
     ("Cctl ctl vss 2f", "Rctl ctl vss 1meg", "other than on its gate"),
