@@ -34,6 +34,15 @@ def _whole(value, name, low, high):
     return whole
 
 
+def _error(fraction):
+    if isinstance(fraction, (bool, str)) or not isinstance(fraction, (int, float, np.floating)):
+        raise ModelError(f"frequency error {fraction!r} is not a number")
+    fraction = float(fraction)
+    if not (math.isfinite(fraction) and fraction > -1):
+        raise ModelError(f"frequency error {fraction!r} must be finite and above -1")
+    return fraction
+
+
 def _band(blocks, band):
     band = _whole(band, "band", 0, 15)
     if band not in blocks.bands:
@@ -91,7 +100,7 @@ class Loop:
     """
 
     def __init__(self, blocks, n, band, code, vctrl, zero=None, cycles=0.0,
-                 reference=250e6, first_reference=None):
+                 reference=250e6, first_reference=None, error=0.0):
         self.blocks = check(blocks)
         self.reference = float(reference)
         if not (math.isfinite(self.reference) and self.reference > 0):
@@ -114,7 +123,7 @@ class Loop:
         self.hold = False
         self.detector_reset = False
         self.open = False
-        self.scale = 1.0            # oscillator rate over its curve
+        self.scale = 1.0 + _error(error)    # oscillator rate over its curve
         self.current = 0.0
         self.pulses = []            # (start, stop, +1 up or -1 down) of each net pump pulse
         self._pulse = None
@@ -196,12 +205,7 @@ class Loop:
 
     def set_error(self, fraction):
         """Run the oscillator at (1 + fraction) times its curve from now on."""
-        if isinstance(fraction, (bool, str)) or not isinstance(fraction, (int, float, np.floating)):
-            raise ModelError(f"frequency error {fraction!r} is not a number")
-        fraction = float(fraction)
-        if not (math.isfinite(fraction) and fraction > -1):
-            raise ModelError(f"frequency error {fraction!r} must be finite and above -1")
-        self.scale = 1.0 + fraction
+        self.scale = 1.0 + _error(fraction)
         self._segment()
 
     def set_reference(self, running, phase=0.0):
@@ -402,24 +406,45 @@ class Loop:
             edges.append(edge)
 
 
-def start_count(blocks, n, band, code, vctrl, step, reference=250e6):
+def lock_error(blocks, band, vctrl, frequency):
+    """How far a ring that runs frequency at vctrl is off band's curve, as a fraction.
+
+    A transistor loop that settled at vctrl with its output at frequency gives the share by
+    which its ring runs off the measured curve at the lock point. A model started with that
+    error sees the same frequency step at the preset as the transistor loop.
+    """
+    blocks = check(blocks)
+    band = _band(blocks, band)
+    try:
+        vctrl, frequency = float(vctrl), float(frequency)
+    except (TypeError, ValueError):
+        raise ModelError(f"lock point {vctrl!r} V, {frequency!r} Hz is not two numbers") from None
+    if not (math.isfinite(vctrl) and blocks.voltages[0] <= vctrl <= blocks.voltages[-1]):
+        raise ModelError(f"lock voltage {vctrl!r} lies outside the curve")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ModelError(f"lock frequency {frequency!r} is not a positive frequency")
+    return frequency / float(blocks.frequency(band, vctrl)) - 1
+
+
+def start_count(blocks, n, band, code, vctrl, step, reference=250e6, error=0.0):
     """Divider count at time zero for a phase step of step from lock at vctrl.
 
     With that count a model built at vctrl, its first reference edge one period
     less step in, gives its first feedback edge exactly one period in, so the
-    first compared edge carries the step.
+    first compared edge carries the step. error runs the oscillator that share
+    off its curve, as in Loop.
     """
     blocks = check(blocks)
     period = 1 / reference
     if not (math.isfinite(step) and abs(step) < period / 2):
         raise ModelError(f"step {step!r} must be within half a reference period")
-    frequency = float(blocks.frequency(_band(blocks, band), vctrl))
+    frequency = (1 + _error(error)) * float(blocks.frequency(_band(blocks, band), vctrl))
     counted = n - frequency * (period - blocks.divider_delay)
     for _ in range(10):
         if not 0 <= counted < n:
             raise ModelError("the divider delay does not fit in the first feedback cycle")
         loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                    first_reference=period - step)
+                    first_reference=period - step, error=error)
         edge = loop.next_edge()
         while edge[1] != "fb":
             edge = loop.next_edge()
@@ -432,19 +457,21 @@ def start_count(blocks, n, band, code, vctrl, step, reference=250e6):
     raise ModelError("the first feedback edge could not be placed")
 
 
-def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6):
+def phase_step(blocks, n, band, code, vctrl, step, cycles, reference=250e6, error=0.0):
     """Reference edge times and phase errors after a phase step from lock at vctrl.
 
     step is the phase error at the first compared edge, feedback edge time less
     reference edge time, so a feedback edge leading by 205 ps is a step of
     -205 ps. The loop then settles to the detector's static offset for code.
+    With error the oscillator runs that share off its curve, so the step carries
+    a frequency step too and the loop settles at another vctrl.
     """
     blocks = check(blocks)
     period = 1 / reference
     cycles = _whole(cycles, "cycles", 1, 1 << 20)
-    counted = start_count(blocks, n, band, code, vctrl, step, reference)
+    counted = start_count(blocks, n, band, code, vctrl, step, reference, error)
     loop = Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                first_reference=period - step)
+                first_reference=period - step, error=error)
     edges = loop.run(period - step + (cycles - 0.5) * period)
     reference_edges = [time for time, kind in edges if kind == "ref"]
     feedback_edges = [time for time, kind in edges if kind == "fb"]

@@ -17,6 +17,7 @@ import cocotb  # noqa: E402
 
 from model import measure  # noqa: E402
 from model.blocks import BlocksError, check  # noqa: E402
+from model.edge import ModelError, lock_error, phase_step  # noqa: E402
 from tb import rows  # noqa: E402
 from tb.rows import PERIOD, RowError  # noqa: E402
 
@@ -24,7 +25,8 @@ SETTLE_LENGTH = 5e-6        # longest wait for ACQUIRE with the forced band
 # A start frequency this far off the target drifts about 5% of a 205 ps step within one
 # loop time constant (21 ns at 7.5 MHz), which shows in the overlay.
 FREQUENCY_MATTERS = 5e-4
-RECORD_KEYS = ["corner", "n", "band", "code", "vctrl", "first_s", "edges_s", "errors_s"]
+RECORD_KEYS = ["corner", "n", "band", "code", "vctrl", "first_s", "edges_s", "errors_s",
+               "figures"]
 
 
 def read_record(path):
@@ -35,16 +37,33 @@ def read_record(path):
         errors = np.asarray(record["errors_s"], dtype=float)
         n, band, code = int(record["n"]), int(record["band"]), int(record["code"])
         vctrl, first = float(record["vctrl"]), float(record["first_s"])
-    except (TypeError, ValueError) as error:
-        raise RowError(f"{path}: {error}") from None
+        lock_vctrl = float(record["figures"]["vctrl_v"])
+        lock_frequency = 1e9 * float(record["figures"]["fout_ghz"])
+    except (TypeError, ValueError, KeyError) as error:
+        raise RowError(f"{path}: {error!r}") from None
     if edges.ndim != 1 or edges.shape != errors.shape or len(edges) < 2:
         raise RowError(f"{path}: edges and errors must be two lists of one length")
     if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(errors))
-            and np.isfinite(vctrl) and np.isfinite(first)):
+            and np.isfinite(vctrl) and np.isfinite(first) and np.isfinite(lock_vctrl)
+            and np.isfinite(lock_frequency) and lock_frequency > 0):
         raise RowError(f"{path} holds non-finite values")
     if abs(edges[0] - first) > 0.25 * PERIOD:
         raise RowError(f"{path}: the first edge is not the step's")
-    return dict(record, n=n, band=band, code=code, vctrl=vctrl, edges=edges, errors=errors)
+    return dict(record, n=n, band=band, code=code, vctrl=vctrl, edges=edges, errors=errors,
+                lock_vctrl=lock_vctrl, lock_frequency=lock_frequency)
+
+
+def ring_error(blocks, record):
+    """Share by which the whole run's ring ran off the blocks' curve where it settled.
+
+    The run's last ten cycles give the transistor ring's own lock point (mean vctrl and
+    fout). The model's ring is run that share off its curve, so that it starts from the
+    preset with the frequency step that the transistor loop saw as well as the phase step.
+    """
+    try:
+        return lock_error(blocks, record["band"], record["lock_vctrl"], record["lock_frequency"])
+    except ModelError as error:
+        raise RowError(f"the whole run's lock point: {error}") from None
 
 
 def compare_blocks(blocks, record):
@@ -94,7 +113,7 @@ async def model_step(dut):
         # the step, from the logic's own band and code
         step = float(record["errors"][0])
         loop = rows.stepped_loop(blocks, n, outputs["band"], outputs["code"], record["vctrl"],
-                                 step)
+                                 step, error=ring_error(blocks, record))
         references, feedbacks = [], []
 
         def keep(_, kind, at):
@@ -172,7 +191,12 @@ def main():
         model = (np.asarray(result["edges"]), np.asarray(result["errors"]))
         whole = (record["edges"], record["errors"])
         found = rows.overlay(model, whole, result["step"])
-    except (OSError, ValueError, KeyError, TypeError, RowError, BlocksError,
+        share = ring_error(blocks, record)
+        # the model alone on the curve as measured, for the record of what the error gives
+        plain = rows.overlay(phase_step(blocks, n, result["band"], result["code"], record["vctrl"],
+                                        result["step"], len(record["edges"]) + 1), whole,
+                             result["step"])
+    except (OSError, ValueError, KeyError, TypeError, RowError, BlocksError, ModelError,
             cosim.CosimError) as error:
         print(f"make model: {error}", file=sys.stderr)
         return 1
@@ -186,6 +210,9 @@ def main():
           f"{result['band']} and code {result['code']}, against the whole transistor run "
           f"(schematic) of {record.get('date', 'an unknown date')}")
     print("\n".join(lines))
+    print(f"# ring in the whole run: settled at {record['lock_vctrl']:.5f} V with fout "
+          f"{record['lock_frequency'] / 1e9:.5f} GHz, {100 * share:+.4f}% off the test inputs' "
+          f"curve there; the model's ring runs that share off its curve")
     for line in matters:
         print(f"# the blocks differ in a way that matters: {line}")
     if result.get("left"):
@@ -194,6 +221,8 @@ def main():
     print(f"largest_difference_ps = {1e12 * found['difference']:.3f}")
     print(f"largest_difference_pct = {100 * found['share']:.2f}")
     print(f"edges_compared = {found['compared']}")
+    print(f"# on the curve as measured (the model alone, no ring error): largest difference "
+          f"{1e12 * plain['difference']:.3f} ps, {100 * plain['share']:.2f}% of the step")
     print(f"# worst edge {1e9 * found['at']:.1f} ns after the step; "
           f"{result['cpu']:.1f} s of CPU in the simulator; plot in "
           f"{plot_path.relative_to(ROOT)}")

@@ -167,19 +167,19 @@ def injection_phase(error, leads, margin=10):
 
 # step overlay
 
-def stepped_loop(blocks, n, band, code, vctrl, step, reference=REFERENCE):
+def stepped_loop(blocks, n, band, code, vctrl, step, reference=REFERENCE, error=0.0):
     """A fresh model that gives a phase step of step at its first reference edge.
 
-    It starts as model.edge.phase_step() starts: in lock at vctrl, the first fb edge one
-    period in and the first reference edge step before it.
+    It starts as model.edge.phase_step() starts: at vctrl, the first fb edge one period in
+    and the first reference edge step before it, with the oscillator error off its curve.
     """
     blocks = check(blocks)
     period = 1 / reference
     if not (math.isfinite(step) and abs(step) < period / 2):
         raise RowError(f"step {step!r} must be within half a reference period")
-    counted = start_count(blocks, n, band, code, vctrl, step, reference)
+    counted = start_count(blocks, n, band, code, vctrl, step, reference, error)
     return Loop(blocks, n, band, code, vctrl, cycles=counted, reference=reference,
-                first_reference=period - step)
+                first_reference=period - step, error=error)
 
 
 def overlay(model, whole, step):

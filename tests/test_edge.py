@@ -305,6 +305,55 @@ def test_garbled_error_fails(fraction):
         loop.set_error(fraction)
 
 
+# ring off its curve at the lock point
+
+@pytest.mark.parametrize("frequency, share", [(8.004e9, 5e-4), (7.996e9, -5e-4), (8e9, 0.0)])
+def test_lock_error_is_the_share_off_the_curve(frequency, share):
+    assert edge.lock_error(loop_blocks.make(), 1, LOCK, frequency) == pytest.approx(share,
+                                                                                    abs=1e-12)
+
+
+@pytest.mark.parametrize("band, vctrl, frequency", [
+    (1, math.nan, 8e9), (1, 0.8, 8e9), (1, LOCK, 0.0), (1, LOCK, math.inf), (1, "x", 8e9),
+    (16, LOCK, 8e9)])
+def test_lock_error_refuses_a_garbled_lock_point(band, vctrl, frequency):
+    with pytest.raises(ModelError):
+        edge.lock_error(loop_blocks.make(), band, vctrl, frequency)
+
+
+def test_no_error_gives_the_plain_step():
+    plain = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -50e-12, 30)
+    same = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -50e-12, 30, error=0.0)
+    assert np.array_equal(plain[1], same[1])
+
+
+@pytest.mark.parametrize("share", [1e-3, -1e-3])
+def test_error_adds_a_frequency_step_to_the_phase_step(share):
+    plain = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -50e-12, 30)[1]
+    shifted = edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -50e-12, 30, error=share)[1]
+    assert shifted[0] == pytest.approx(plain[0], abs=1e-16)
+    # a ring that share fast brings fb share of a period earlier in the next cycle
+    assert shifted[1] - plain[1] == pytest.approx(-share * PERIOD, rel=0.02)
+
+
+def test_error_settles_the_loop_where_the_ring_meets_the_target():
+    share = 1e-3
+    counted = edge.start_count(loop_blocks.make(), 32, 1, 7, LOCK, -50e-12, error=share)
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK, cycles=counted,
+                first_reference=PERIOD + 50e-12, error=share)
+    references = [time for time, kind in loop.run(3e-6) if kind == "ref"]
+    assert len(references) > 700
+    assert loop.control == pytest.approx(LOCK - share / (1 + share) * 8e9 / loop_blocks.KVCO,
+                                         abs=2e-6)
+    assert loop.frequency() == pytest.approx(8e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [math.nan, -1.0, "0.001"])
+def test_garbled_error_at_the_start_fails(share):
+    with pytest.raises(ModelError):
+        edge.phase_step(loop_blocks.make(), 32, 1, 7, LOCK, -50e-12, 10, error=share)
+
+
 # loop
 
 def test_small_step_settles_to_the_static_offset():

@@ -59,7 +59,8 @@ def test_bist_fails_on_a_garbled_result():
 def record(**changes):
     edges = 4e-9 * np.arange(1, 21) + 10e-9
     saved = dict(corner="tt", n=32, band=1, code=7, vctrl=0.3375, first_s=float(edges[0]),
-                 edges_s=edges.tolist(), errors_s=np.linspace(-205e-12, 0, 20).tolist())
+                 edges_s=edges.tolist(), errors_s=np.linspace(-205e-12, 0, 20).tolist(),
+                 figures=dict(vctrl_v=0.3365, fout_ghz=8.0))
     saved.update(changes)
     return saved
 
@@ -84,6 +85,10 @@ def test_a_whole_record_is_read(tmp_path):
     dict(vctrl=float("nan")),
     dict(band="four"),
     dict(errors_s=None),
+    dict(figures=dict(fout_ghz=8.0)),
+    dict(figures=dict(vctrl_v=0.3365, fout_ghz="eight")),
+    dict(figures=dict(vctrl_v=0.3365, fout_ghz=-8.0)),
+    dict(figures=dict(vctrl_v=float("nan"), fout_ghz=8.0)),
 ])
 def test_a_garbled_whole_record_fails(tmp_path, changes):
     with pytest.raises(RowError):
@@ -99,6 +104,24 @@ def test_a_whole_record_with_a_key_missing_fails(tmp_path):
     path.write_text(json.dumps(record())[:200])
     with pytest.raises(RowError):
         model_step.read_record(path)
+
+
+@pytest.mark.parametrize("settled, share", [(0.3365, 4e6 / 7.996e9), (0.3385, -4e6 / 8.004e9),
+                                             (0.3375, 0.0)])
+def test_ring_error_from_where_the_whole_run_settled(tmp_path, settled, share):
+    # 1 mV at 4 GHz/V is 4 MHz: a ring that makes 8 GHz 1 mV low runs fast of its curve
+    blocks = check(loop_blocks.make())
+    found = model_step.read_record(write(tmp_path, record(figures=dict(vctrl_v=settled,
+                                                                       fout_ghz=8.0))))
+    assert model_step.ring_error(blocks, found) == pytest.approx(share, rel=1e-6, abs=1e-12)
+
+
+def test_ring_error_refuses_a_lock_point_off_the_curve(tmp_path):
+    blocks = check(loop_blocks.make())
+    found = model_step.read_record(write(tmp_path, record(figures=dict(vctrl_v=0.9,
+                                                                       fout_ghz=8.0))))
+    with pytest.raises(RowError):
+        model_step.ring_error(blocks, found)
 
 
 def test_blocks_that_match_the_record_raise_no_note(tmp_path):
