@@ -598,14 +598,25 @@ def ring_drift(where, data, before, n):
 def transistor_run(where, n, setting, settled):
     """Every block on transistors for ten reference cycles, started in lock."""
     period = 1 / REFERENCE
-    state = settled["state"]
+    state = dict(settled["state"])
     source = reference(where, None, None, OPENING)
+
+    # The ring's devices start with no charge and take their gate charge out of vctrl, as
+    # the loads do in the settling run, so vctrl starts lower by the jump that a short run shows.
+    kicked = ngspice.transient(where.folder, "transistor_kick", deck(where, n, setting, source, state),
+                               1e-12, KICK, ["v(xdut.vctrl)"], maxstep=TRANSISTOR_MAXSTEP)
+    jump = float(kicked["v(xdut.vctrl)"][-1]) - state["xdut.vctrl"]
+    if not abs(jump) < KICK_LIMIT:
+        raise ngspice.SimulationError(f"transistor run: vctrl jumps {jump * 1e3:+.2f} mV at the start")
+    state["xdut.vctrl"] -= jump
+    kick_cpu = ngspice.cpu_seconds(where.folder, "transistor_kick")
+
     vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)", "v(clkout)"]
     opening_data = ngspice.transient(where.folder, "transistor_open",
                                      deck(where, n, setting, source, state),
                                      1e-12, OPENING, vectors, maxstep=TRANSISTOR_MAXSTEP)
     edge = first_edge(where, opening_data)
-    opening_cpu = ngspice.cpu_seconds(where.folder, "transistor_open")
+    opening_cpu = ngspice.cpu_seconds(where.folder, "transistor_open") + kick_cpu
     drift = ring_drift(where, opening_data, edge - 20e-12, n)
 
     # fb lags the reference by the settled offset plus DELTA at the first compared edge
@@ -632,7 +643,7 @@ def transistor_run(where, n, setting, settled):
     return dict(
         count_error=error, clock_edges=clock_edges, fb_edges=fb_edges,
         sign_ok=sign, zero_change_mv=1e3 * change, seen_ps=1e12 * seen, drift_ps=1e12 * drift,
-        errors=errors,
+        jump_mv=1e3 * jump, errors=errors,
         fout_ghz=1e-9 * measure.frequency(inside),
         power_mw=1e3 * measure.average_power(time, -data["i(vdd)"], where.vdd, begin, end),
         cpu=ngspice.cpu_seconds(where.folder, "transistor") + opening_cpu,
@@ -679,9 +690,10 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
           f"({checked['seen_ps']:+.1f} ps seen on average against the settled offset), "
           f"errors " + " ".join(f"{value * 1e12:.1f}" for value in checked["errors"][:CYCLES])
           + f" ps, {checked['cpu']:.1f} s of CPU", flush=True)
-    print(f"# transistor ring at the settled vctrl, pump idle: fb gains "
-          f"{checked['drift_ps']:+.2f} ps a reference cycle on the fitted curve's lock "
-          f"({checked['drift_ps'] * 1e-12 * REFERENCE * 100:+.4f}%)", flush=True)
+    print(f"# transistor ring at the settled vctrl (started {checked['jump_mv']:.2f} mV low for "
+          f"its devices' start), pump idle: fb gains {checked['drift_ps']:+.2f} ps a reference "
+          f"cycle on the fitted curve's lock ({checked['drift_ps'] * 1e-12 * REFERENCE * 100:+.4f}%)",
+          flush=True)
 
     result = dict(
         phase_error_ps=settled["phase_error_ps"], step_ps=settled["step_ps"],

@@ -53,7 +53,13 @@ The chosen band's frequency at vdd/2 must agree between the two runs within 0.4%
 
 The settling run keeps the detector, pump, loop filter and bias as transistors, taken line for line from ``gismon.spice``. The ring and the dividers are replaced by one B source, which integrates the fb phase from a cubic fit of the chosen band's curve inside the tuning window and drives fb with a tanh of the sine of the divided phase. Its edges have the counters' rise time and follow the divider's delay, both measured in a short divider run at the corner (49 ps and 9.2 ps at tt). After 20 ns of quiet the reference is placed 205 ps after the first fb edge, and the run lasts 360 ns more at a 5 ps maximum step (2.5 ps at ff, where 5 ps does not converge; doc/failures/loop-settling-step.rst). At tt this took 77,000 time points and 146 to 170 s of CPU, against about 1000 s for the first loop's behavioural trial at 1 ps. That is four to seven times faster, not the ten hoped for.
 
-The transistor run puts every block on transistors for ten reference cycles. Every node of the detector, pump, bias and filter starts from the settling run's last point (``.ic``), taken 1.5 ns after its last reference edge with ref and fb high and the detector idle, so both of the detector's clocks can only fall as the run begins (doc/failures/loop-transistor-start.rst). The counters reach their first counted fb edge at about 6.4 ns with the reference held low. The reference is then placed so that fb lags by the settled static offset plus 25 ps, which asks for UP and a rising zero node (C1). The row loop_count holds the clkout edges at 10 N and the fb edges at ten, and loop_sign holds the zero node's change to the sign that cancels the 25 ps.
+The settling run now runs at the spur bench's tolerances (chgtol 1e-16, abstol 1e-10, vntol 1e-5). At ngspice's default chgtol of 10 fC the step stays at its 5 ps maximum through the pump's 2 fC packets, and the loop settles where the coarsely integrated charge is zero, which moved the settled offset by about 1.5 ps (doc/failures/spur-closed-loop-agreement.rst). The run also carries the loads that the behavioural source leaves out. ``netlist.gate_loads`` reads them from the block netlists: every FinFET of a left-out block (ring, prescaler and the levels below) whose gate sits on a net of the kept blocks is copied with its drain on the rail that keeps it saturated, and its source network is copied down to the rails. Today that is the ring's V-to-I device Nvi with its triode and diode degeneration (Ndeg, Ndio) on vctrl, and the six tails of the prescaler's latches on vbn. Anything that the reader cannot copy whole, such as a channel on vctrl or a gate behind the source on a net that the copy would not drive, stops the bench, so a change in the ring is seen rather than half copied. Every device starts the run with no charge, and the V-to-I copy takes its gate charge out of vctrl, 3.5 mV within 100 ps at ss. A 100 ps run of the same deck measures that jump and the settling run starts vctrl that much lower (doc/failures/loop-settling-start-jump.rst).
+
+The tolerances cost about a quarter more work. On the ss settling deck of 2026-12-23 (schematic), run at the same time on the same loaded machine, the old settings took 76,600 time points, 165,600 Newton iterations and 448 s of CPU, and chgtol 1e-16 with the loads 85,200 points, 212,100 iterations and 582 s. The full new settling run took 85,200 points and 207,500 iterations (534 s in a bench run and 766 s in a later run on a busier machine). The machine ran two to three times slower than in the CI runs in the README all morning, so we expect about 200 s at tt and ss and about 400 s at ff in CI, where the old run took 156 to 313 s.
+
+The transistor run puts every block on transistors for ten reference cycles. Every node of the detector, pump, bias and filter starts from the settling run's last point (``.ic``), taken 1.5 ns after its last reference edge with ref and fb high and the detector idle, so both of the detector's clocks can only fall as the run begins (doc/failures/loop-transistor-start.rst). The counters reach their first counted fb edge at about 6.4 ns with the reference held low. The reference is then placed so that fb lags by the settled static offset plus 25 ps, which asks for UP and a rising zero node (C1). The row loop_count holds the clkout edges at 10 N and the fb edges at ten, and loop_sign holds the zero node's change to the sign that cancels the error.
+
+The transistor ring does not run exactly on the fitted curve, so fb drifts against the reference while the ten cycles run. At ss it ran 0.045% fast, which takes fb 1.8 ps earlier every cycle, about 15 ps over the run against the 25 ps placed. The sign check therefore judges the zero node against the errors that the detector really saw. The mean of the ten errors less the settled offset carries the 25 ps and the drift together, and the pump's charge follows exactly that, so the zero node must move with its sign. A mean under a quarter of the 25 ps is too small to judge and reads 0. A fast ring that took fb past the offset would then give a falling zero node and still pass, while a swapped pump fails whatever the drift (pytest cases with a known drift and offset in both directions). The check costs no extra run. The bench also prints the drift, measured from clkout in the opening run with the pump idle before the first fb edge, though that reading includes the jump that the ring's own devices give vctrl at the start.
 
 Once, outside CI, the pump's up and dn inputs were swapped in a scratch copy of ``gismon.spice`` at tt, and the transistor run started from the clean tree's tt settling state (2026-12-22). The zero node fell by 0.71 mV, the error grew from 29 to 117 ps over the ten cycles and fout read 7.9786 GHz, so sign_ok read 0 (and lock_frequency would fail too). The count still read 0. It took 236 s of CPU.
 
