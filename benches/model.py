@@ -622,8 +622,10 @@ def loop_figures(where, ledger, blocks, n, plot_path=None, divider_run=None):
     model = ledger.run("edge", piece("model.edge", "phase_step"), blocks, n, setting["band"],
                        setting["code"], setting["vctrl"], step, cycles)
     value, at, compared = step_error_pct(model, settling, step)
-    print(f"# model (edge by edge) against the settling run: {compared} reference edges, "
-          f"worst {1e9 * at:.1f} ns after the step", flush=True)
+    print(f"# step_error_pct is the model (edge by edge) against the settling run, whose "
+          f"oscillator is fitted to the ring curve that the model reads, not against the whole "
+          f"transistor run (make model): {compared} reference edges, worst {1e9 * at:.1f} ns "
+          f"after the step", flush=True)
     ngspice.figure("step_error_pct", value)
 
     saved = dict(corner=where.name, date=time.strftime("%Y-%m-%d", time.gmtime()), n=n, step=step,

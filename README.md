@@ -35,7 +35,7 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.67 | 1.96 | 1.31 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
 | lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 3.83 | 3.78 | 0.55 | loop bench, settling run |
 | step_size (step_ps) | at least 200 ps | 209.3 | 207.6 | 208.7 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 2.59 | 1.90 | 1.30 | loop bench, model against the settling run |
+| agreement (step_error_pct) | at most 20% | 2.59 | 1.90 | 1.30 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
 | lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0011 | 8.0031 | 8.0000 | loop bench, transistor run |
 | power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 | 2.27 | 4.62 | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
