@@ -183,7 +183,7 @@ The model bench measures every block the model reads at its own corner and keeps
 
 No table code has a static offset over 1 ps at vdd/2 (offset_ps_max 0.64, 0.95 and 0.99 ps at tt, ss and ff). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt falls from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees.
 
-The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below).
+The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below). Note that this figure is the model against the settling run, whose oscillator is fitted to the model's own ring curve. The comparison with the whole transistor runs is in the last section.
 
 Random jitter
 -------------
@@ -264,7 +264,7 @@ The model bench closes the real logic around the model at every corner, on the b
    edges_compared = 90
    # worst edge 104.0 ns after the step; 0.3 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
 
-Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
+That figure was taken with the model's ring on its measured curve. ``make model`` now also runs the model's ring by the share that the whole run's ring was off its curve where it settled, which brings the tt figure to 1.25% and the ss figure from 6.93% to 2.37% (Model against the whole transistor runs, below). ``make model`` at a corner or N with no record in doc/runs asks for the ``make loop`` run first.
 
 Logic layout
 ------------
@@ -418,3 +418,63 @@ The ngspice "Transient analysis time" in a log can read higher than the process'
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
 
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
+
+Model against the whole transistor runs
+---------------------------------------
+
+The agreement row in CI compares the edge model with the settling run. That run's oscillator is a cubic fitted to the same ring curve that the model reads, and its detector, pump, filter and bias are the transistors whose currents and offset the model takes from block runs, so the figure mostly checks the model's filter and detector arithmetic. ``make model`` compares the model with the whole transistor run of ``make loop`` instead, where the ring, prescaler and counters are transistors too. It resets the logic, forces the run's band, and once the logic is in ACQUIRE it restarts the model at the run's preset vctrl with the run's first phase error, on the test inputs of ``make cases`` at the same corner.
+
+What the settling run hides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the records of the design before the ring's resistor was replaced (``make loop CORNER=ss N=32``, 2026-12-23, commit ac00c48, and ``make loop CORNER=tt N=20``, 2026-12-22, schematic) with the test inputs of 2026-12-22, the model differed from the whole run by 14.2 ps at ss, 6.93% of the 205 ps step, and by 5.4 ps at tt, 2.63%. At ss the model overshot to +21.8 ps and the whole run to +7.6 ps, and at 360 ns the model still read +5.4 ps where the whole run read 0.0 ps. A settling run at ss of 2026-12-23 (the loop bench's deck at the new tolerances, schematic) overshot to +21.4 ps and read +3.1 ps at 360 ns, so it follows the model and not the whole run. The detector, pump, filter and bias are the same transistors in both runs, so the difference lies in the ring and dividers.
+
+We checked the causes that a reviewer would look at first, each on the same records and test inputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - What we found
+   * - static offset taken at another vctrl or code
+     - The pump's up and down currents of code 6 differ by 63 to 73 nA between 0.244 and 0.421 V at ss. Over the 110 ps reset overlap that moves the offset by under 0.1 ps across the window.
+   * - pump output resistance
+     - The model reads each pulse's current from the table at its vctrl, which holds the output resistance.
+   * - divider delay
+     - 67 ps at ss, a fixed delay that costs 0.2 degrees at the crossover. It shifts no settled value.
+   * - detector dead zone
+     - None. Both states stay on for the 110 ps reset overlap.
+   * - ring curve against the transistor ring
+     - The ring bench's curve agrees with a static ring run within 0.02%. Band 1 at 0.30672 V read 8.0009 GHz held for 12 ns, 8.0012 GHz and 8.0009 GHz stepped up and down in the bench's order, and the cubic gives 8.0003 GHz. Over 60 ns at 0.30556 V the bank's floating switch nodes drifted by 10 mV while the frequency stayed within 7.9938 to 7.9941 GHz.
+   * - ring in the loop at its lock point
+     - The whole run did not settle at its preset. It started at 0.30648 V and its last ten cycles sat at a mean vctrl of 0.30556 V with fout 8.00009 GHz, where the test inputs' curve gives 7.9959 GHz. The transistor ring in the locked loop therefore ran 0.053% fast of its curve (0.014% at tt), and the preset gave the loop a frequency step as well as the phase step. The charge balance agrees. The errors summed to -1117 ps over the 90 cycles, and with the pump's 39 uA and the filter's 34.3 pF that is -1.3 mV for a static offset of +0.95 ps, or -0.9 mV for -4 ps, against the -0.92 mV that vctrl moved.
+
+A fit of the model to the ss record with two free numbers, a ring error and a static offset, reaches 1.5 ps at a ring error of 0.04% and an offset of -4 ps, against the +0.95 ps that the open-loop charge method gives. The ring error alone, set from the lock point (0.053%), reaches 4.9 ps, and the offset alone, at -8 ps, 4.3 ps. The records cannot separate the two better than that. Both are quantities of the locked transistor loop that no block run measures.
+
+We have not found what moves the ring. With the pump idle, the ring in the whole synthesizer runs slow of the bench curve, not fast: with the detector held clear for 14 ns at 0.3060 V it read 7.9918 GHz against 7.9966 GHz from the static ring (-0.06%), and the opening of the loop bench's transistor run at ss points the same way (+0.045% on the fitted curve, read while the ring's own start jump still held vctrl about 1.9 mV high, worth +0.14%). In lock it runs 0.053% fast. The prescaler and counters divide in both cases, so the pump's activity or the vctrl ripple in lock (0.37 mV at the reference rate at tt in the first loop) is the next place to look, with the open-loop charge method run beside a running ring and prescaler for the offset.
+
+Mend
+~~~~
+
+The model now takes the ring's share off its curve as a parameter of ``Loop``, ``start_count`` and ``phase_step`` (``error``, the same scale that ``set_error`` sets later in a run), and ``edge.lock_error`` gives that share from a lock point. ``make model`` reads the lock point from the record (``vctrl_v`` and ``fout_ghz`` over the last ten cycles), runs the model's ring that share off its curve from the start, and prints the figure on the curve as measured beside it. The share is a property of the ring at the lock point, which the run settles to whatever its step response looks like, and not a fit to the response. The static offset is left as the block runs measure it. On the same records the mend gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Ring error from the lock point
+     - Largest difference, curve as measured
+     - Largest difference, with the ring error
+     - Edges compared
+   * - ss, N = 32, step 205.06 ps
+     - +0.0533%
+     - 14.21 ps (6.93%)
+     - 4.87 ps (2.37%)
+     - 90
+   * - tt, N = 20, step 205.07 ps
+     - +0.0141%
+     - 5.40 ps (2.63%)
+     - 2.56 ps (1.25%)
+     - 90
+
+These are ``make model`` runs (model with the logic in Icarus) on 2026-12-23 at commit 32c4a48, in a copy whose pump table, RTL table and test inputs were those of commit cabbbce, the design that the two records ran on.
