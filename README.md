@@ -81,18 +81,22 @@ whole_cpu_s = 2856.66
 make loop: phase error record in doc/runs/whole_ss_n32.json
 ```
 
-`make model N=20 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_tt_n20.json; commit eb225e1):
+`make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). This is commit 32c4a48 in a copy whose pump table, RTL table and test inputs are those of commit cabbbce, the design that the record ran on:
 
 ```
-python3 tb/model_step.py --corner tt --n 20 --step phase
-# make model at tt, N = 20, 2026-12-23: the model on tests/cases/blocks_tt.json with the logic (Icarus) in ACQUIRE on forced band 10 and code 5, against the whole transistor run (schematic) of 2026-12-22
-# blocks: band 10 at the record's vctrl 0.3795 V runs 5.0002 GHz on the test inputs, +0.003% off 5.000 GHz
-step_ps = -205.071
-largest_difference_ps = 5.401
-largest_difference_pct = 2.63
+python3 tb/model_step.py --corner ss --n 32 --step phase
+# make model at ss, N = 32, 2026-12-23: the model on tests/cases/blocks_ss.json with the logic (Icarus) in ACQUIRE on forced band 1 and code 6, against the whole transistor run (schematic) of 2026-12-23
+# blocks: band 1 at the record's vctrl 0.3065 V runs 8.0013 GHz on the test inputs, +0.016% off 8.000 GHz
+# ring in the whole run: settled at 0.30556 V with fout 8.00009 GHz, +0.0533% off the test inputs' curve there; the model's ring runs that share off its curve
+step_ps = -205.060
+largest_difference_ps = 4.868
+largest_difference_pct = 2.37
 edges_compared = 90
-# worst edge 104.0 ns after the step; 0.4 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
+# on the curve as measured (the model alone, no ring error): largest difference 14.211 ps, 6.93% of the step
+# worst edge 140.0 ns after the step; 1.0 s of CPU in the simulator; plot in doc/plots/model_step_ss_n32.png
 ```
+
+The same copy gives 1.25% at tt against doc/runs/whole_tt_n20.json (2.63% with the ring on its curve).
 
 `make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference (commit eb225e1):
 
