@@ -59,7 +59,7 @@ The tolerances cost about a quarter more work. On the ss settling deck of 2026-1
 
 The transistor run puts every block on transistors for ten reference cycles. Every node of the detector, pump, bias and filter starts from the settling run's last point (``.ic``), taken 1.5 ns after its last reference edge with ref and fb high and the detector idle, so both of the detector's clocks can only fall as the run begins (doc/failures/loop-transistor-start.rst). The counters reach their first counted fb edge at about 6.4 ns with the reference held low. The reference is then placed so that fb lags by the settled static offset plus 25 ps, which asks for UP and a rising zero node (C1). The row loop_count holds the clkout edges at 10 N and the fb edges at ten, and loop_sign holds the zero node's change to the sign that cancels the error.
 
-The transistor ring does not run exactly on the fitted curve, so fb drifts against the reference while the ten cycles run. At ss it ran 0.045% fast, which takes fb 1.8 ps earlier every cycle, about 15 ps over the run against the 25 ps placed. The sign check therefore judges the zero node against the errors that the detector really saw. The mean of the ten errors less the settled offset carries the 25 ps and the drift together, and the pump's charge follows exactly that, so the zero node must move with its sign. A mean under a quarter of the 25 ps is too small to judge and reads 0. A fast ring that took fb past the offset would then give a falling zero node and still pass, while a swapped pump fails whatever the drift (pytest cases with a known drift and offset in both directions). The check costs no extra run. The bench also prints the drift, measured from clkout in the opening run with the pump idle before the first fb edge, though that reading includes the jump that the ring's own devices give vctrl at the start.
+The transistor ring does not run exactly on the fitted curve, so fb drifts against the reference while the ten cycles run. At ss it ran 0.045% fast, which takes fb 1.8 ps earlier every cycle, about 15 ps over the run against the 25 ps placed. The sign check therefore judges the zero node against the errors that the detector really saw. The mean of the ten errors less the settled offset carries the 25 ps and the drift together, and the pump's charge follows exactly that, so the zero node must move with its sign. A mean under a quarter of the 25 ps is too small to judge and reads 0. A fast ring that took fb past the offset would then give a falling zero node and still pass, while a swapped pump fails whatever the drift (pytest cases with a known drift and offset in both directions). The check costs no extra run. The bench also prints the drift, measured from clkout in the opening run with the pump idle before the first fb edge. As in the settling run, the ring's devices take their gate charge out of vctrl as the run starts, so a 100 ps run of the whole deck measures the jump and the transistor run starts vctrl that much lower.
 
 Once, outside CI, the pump's up and dn inputs were swapped in a scratch copy of ``gismon.spice`` at tt, and the transistor run started from the clean tree's tt settling state (2026-12-22). The zero node fell by 0.71 mV, the error grew from 29 to 117 ps over the ten cycles and fout read 7.9786 GHz, so sign_ok read 0 (and lock_frequency would fail too). The count still read 0. It took 236 s of CPU.
 
