@@ -53,7 +53,13 @@ The chosen band's frequency at vdd/2 must agree between the two runs within 0.4%
 
 The settling run keeps the detector, pump, loop filter and bias as transistors, taken line for line from ``gismon.spice``. The ring and the dividers are replaced by one B source, which integrates the fb phase from a cubic fit of the chosen band's curve inside the tuning window and drives fb with a tanh of the sine of the divided phase. Its edges have the counters' rise time and follow the divider's delay, both measured in a short divider run at the corner (49 ps and 9.2 ps at tt). After 20 ns of quiet the reference is placed 205 ps after the first fb edge, and the run lasts 360 ns more at a 5 ps maximum step (2.5 ps at ff, where 5 ps does not converge; doc/failures/loop-settling-step.rst). At tt this took 77,000 time points and 146 to 170 s of CPU, against about 1000 s for the first loop's behavioural trial at 1 ps. That is four to seven times faster, not the ten hoped for.
 
-The transistor run puts every block on transistors for ten reference cycles. Every node of the detector, pump, bias and filter starts from the settling run's last point (``.ic``), taken 1.5 ns after its last reference edge with ref and fb high and the detector idle, so both of the detector's clocks can only fall as the run begins (doc/failures/loop-transistor-start.rst). The counters reach their first counted fb edge at about 6.4 ns with the reference held low. The reference is then placed so that fb lags by the settled static offset plus 25 ps, which asks for UP and a rising zero node (C1). The row loop_count holds the clkout edges at 10 N and the fb edges at ten, and loop_sign holds the zero node's change to the sign that cancels the 25 ps.
+The settling run now runs at the spur bench's tolerances (chgtol 1e-16, abstol 1e-10, vntol 1e-5). At ngspice's default chgtol of 10 fC the step stays at its 5 ps maximum through the pump's 2 fC packets, and the loop settles where the coarsely integrated charge is zero, which moved the settled offset by about 1.5 ps (doc/failures/spur-closed-loop-agreement.rst). The run also carries the loads that the behavioural source leaves out. ``netlist.gate_loads`` reads them from the block netlists: every FinFET of a left-out block (ring, prescaler and the levels below) whose gate sits on a net of the kept blocks is copied with its drain on the rail that keeps it saturated, and its source network is copied down to the rails. Today that is the ring's V-to-I device Nvi with its triode and diode degeneration (Ndeg, Ndio) on vctrl, and the six tails of the prescaler's latches on vbn. Anything that the reader cannot copy whole, such as a channel on vctrl or a gate behind the source on a net that the copy would not drive, stops the bench, so a change in the ring is seen rather than half copied. Every device starts the run with no charge, and the V-to-I copy takes its gate charge out of vctrl, 3.5 mV within 100 ps at ss. A 100 ps run of the same deck measures that jump and the settling run starts vctrl that much lower (doc/failures/loop-settling-start-jump.rst).
+
+The tolerances cost about a quarter more work. On the ss settling deck of 2026-12-23 (schematic), run at the same time on the same loaded machine, the old settings took 76,600 time points, 165,600 Newton iterations and 448 s of CPU, and chgtol 1e-16 with the loads 85,200 points, 212,100 iterations and 582 s. The full new settling run took 85,200 points and 207,500 iterations (534 s in a bench run and 766 s in a later run on a busier machine). The machine ran two to three times slower than in the CI runs in the README all morning, so we expect about 200 s at tt and ss and about 400 s at ff in CI, where the old run took 156 to 313 s.
+
+The transistor run puts every block on transistors for ten reference cycles. Every node of the detector, pump, bias and filter starts from the settling run's last point (``.ic``), taken 1.5 ns after its last reference edge with ref and fb high and the detector idle, so both of the detector's clocks can only fall as the run begins (doc/failures/loop-transistor-start.rst). The counters reach their first counted fb edge at about 6.4 ns with the reference held low. The reference is then placed so that fb lags by the settled static offset plus 25 ps, which asks for UP and a rising zero node (C1). The row loop_count holds the clkout edges at 10 N and the fb edges at ten, and loop_sign holds the zero node's change to the sign that cancels the error.
+
+The transistor ring does not run exactly on the fitted curve, so fb drifts against the reference while the ten cycles run. At ss it ran 0.045% fast, which takes fb 1.8 ps earlier every cycle, about 15 ps over the run against the 25 ps placed. The sign check therefore judges the zero node against the errors that the detector really saw. The mean of the ten errors less the settled offset carries the 25 ps and the drift together, and the pump's charge follows exactly that, so the zero node must move with its sign. A mean under a quarter of the 25 ps is too small to judge and reads 0. A fast ring that took fb past the offset would then give a falling zero node and still pass, while a swapped pump fails whatever the drift (pytest cases with a known drift and offset in both directions). The check costs no extra run. The bench also prints the drift, measured from clkout in the opening run with the pump idle before the first fb edge. As in the settling run, the ring's devices take their gate charge out of vctrl as the run starts, so a 100 ps run of the whole deck measures the jump and the transistor run starts vctrl that much lower.
 
 Once, outside CI, the pump's up and dn inputs were swapped in a scratch copy of ``gismon.spice`` at tt, and the transistor run started from the clean tree's tt settling state (2026-12-22). The zero node fell by 0.71 mV, the error grew from 29 to 117 ps over the ten cycles and fout read 7.9786 GHz, so sign_ok read 0 (and lock_frequency would fail too). The count still read 0. It took 236 s of CPU.
 
@@ -183,7 +189,7 @@ With the resistor ring the same bench gave 7.61 to 7.98 MHz at tt, 8.18 to 9.47 
 
 The largest static offset of a table code at vdd/2 is 0.82, 1.52 and 0.30 ps at tt, ss and ff (offset_ps_max). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt fell from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees on the resistor ring. The fault was not rerun on the FinFET ring. Its least bandwidth at tt is 7.59 MHz against 7.61 MHz before, so the fault should again land near 3.8 MHz, under the 5 MHz row.
 
-The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below).
+The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below). Note that this figure is the model against the settling run, whose oscillator is fitted to the model's own ring curve. The comparison with the whole transistor runs is in the last section.
 
 Random jitter
 -------------
@@ -264,7 +270,7 @@ The model bench closes the real logic around the model at every corner, on the b
    edges_compared = 90
    # worst edge 104.0 ns after the step; 0.3 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
 
-Only tt at N = 20 has a whole-run record in doc/runs, so ``make model`` at another corner or N asks for the ``make loop`` run first.
+That figure was taken with the model's ring on its measured curve. ``make model`` now also runs the model's ring by the share that the whole run's ring was off its curve where it settled, which brings the tt figure to 1.25% and the ss figure from 6.93% to 2.37% (Model against the whole transistor runs, below). ``make model`` at a corner or N with no record in doc/runs asks for the ``make loop`` run first.
 
 Logic layout
 ------------
@@ -452,6 +458,18 @@ The latch pairs (sample, hold and modulus pairs) are sram devices at twenty fins
 
 The held-clock headroom below comes from the divider bench (``signoff sim signoff/gismon.toml divider``, schematic, commit 6e6cd25, 2026-12-23) at ss and ff, and from its held-clock deck alone (``least_headroom`` in benches/divider.py, run from a scratch script with the corner's settings) on the same blocks for the other columns. vbn, the replica's current and its swing come from that deck in every column, and the swing is given against 0.357 vdd.
 
+Model against the whole transistor runs
+---------------------------------------
+
+The agreement row in CI compares the edge model with the settling run. That run's oscillator is a cubic fitted to the same ring curve that the model reads, and its detector, pump, filter and bias are the transistors whose currents and offset the model takes from block runs, so the figure mostly checks the model's filter and detector arithmetic. ``make model`` compares the model with the whole transistor run of ``make loop`` instead, where the ring, prescaler and counters are transistors too. It resets the logic, forces the run's band, and once the logic is in ACQUIRE it restarts the model at the run's preset vctrl with the run's first phase error, on the test inputs of ``make cases`` at the same corner.
+
+What the settling run hides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the records of the design before the ring's resistor was replaced (``make loop CORNER=ss N=32``, 2026-12-23, commit ac00c48, and ``make loop CORNER=tt N=20``, 2026-12-22, schematic) with the test inputs of 2026-12-22, the model differed from the whole run by 14.2 ps at ss, 6.93% of the 205 ps step, and by 5.4 ps at tt, 2.63%. At ss the model overshot to +21.8 ps and the whole run to +7.6 ps, and at 360 ns the model still read +5.4 ps where the whole run read 0.0 ps. A settling run at ss of 2026-12-23 (the loop bench's deck at the new tolerances, schematic) overshot to +21.4 ps and read +3.1 ps at 360 ns, so it follows the model and not the whole run. The detector, pump, filter and bias are the same transistors in both runs, so the difference lies in the ring and dividers.
+
+We checked the causes that a reviewer would look at first, each on the same records and test inputs:
+
 .. list-table::
    :header-rows: 1
 
@@ -498,6 +516,30 @@ At the ss passive crossing the divider bench itself (``benches/crossings.py``'s 
 
 ``make divider-mismatch SEEDS=8`` on the new blocks divides every ratio at every seed at both corners (schematic, 2026-12-23, blocks of commit 6791006, JOBS=3 at ss and 2 at ff, records in doc/runs). With mismatch the least headroom is 22.8 to 45.8 mV at ss and 50.8 to 91.2 mV at ff, where the blocks before the change read -37.8 to -10.2 mV at ss and -19.1 to 19.5 mV at ff. Each seed's ratios are in the records.
 
+   * - Candidate
+     - What we found
+   * - static offset taken at another vctrl or code
+     - The pump's up and down currents of code 6 differ by 63 to 73 nA between 0.244 and 0.421 V at ss. Over the 110 ps reset overlap that moves the offset by under 0.1 ps across the window.
+   * - pump output resistance
+     - The model reads each pulse's current from the table at its vctrl, which holds the output resistance.
+   * - divider delay
+     - 67 ps at ss, a fixed delay that costs 0.2 degrees at the crossover. It shifts no settled value.
+   * - detector dead zone
+     - None. Both states stay on for the 110 ps reset overlap.
+   * - ring curve against the transistor ring
+     - The ring bench's curve agrees with a static ring run within 0.02%. Band 1 at 0.30672 V read 8.0009 GHz held for 12 ns, 8.0012 GHz and 8.0009 GHz stepped up and down in the bench's order, and the cubic gives 8.0003 GHz. Over 60 ns at 0.30556 V the bank's floating switch nodes drifted by 10 mV while the frequency stayed within 7.9938 to 7.9941 GHz.
+   * - ring in the loop at its lock point
+     - The whole run did not settle at its preset. It started at 0.30648 V and its last ten cycles sat at a mean vctrl of 0.30556 V with fout 8.00009 GHz, where the test inputs' curve gives 7.9959 GHz. The transistor ring in the locked loop therefore ran 0.053% fast of its curve (0.014% at tt), and the preset gave the loop a frequency step as well as the phase step. The charge balance agrees. The errors summed to -1117 ps over the 90 cycles, and with the pump's 39 uA and the filter's 34.3 pF that is -1.3 mV for a static offset of +0.95 ps, or -0.9 mV for -4 ps, against the -0.92 mV that vctrl moved.
+
+A fit of the model to the ss record with two free numbers, a ring error and a static offset, reaches 1.5 ps at a ring error of 0.04% and an offset of -4 ps, against the +0.95 ps that the open-loop charge method gives. The ring error alone, set from the lock point (0.053%), reaches 4.9 ps, and the offset alone, at -8 ps, 4.3 ps. The records cannot separate the two better than that. Both are quantities of the locked transistor loop that no block run measures.
+
+We have not found what moves the ring. With the pump idle, the ring in the whole synthesizer runs slow of the bench curve, not fast: with the detector held clear for 14 ns at 0.3060 V it read 7.9918 GHz against 7.9966 GHz from the static ring (-0.06%), and the opening of the loop bench's transistor run at ss points the same way (+0.045% on the fitted curve, read while the ring's own start jump still held vctrl about 1.9 mV high, worth +0.14%). In lock it runs 0.053% fast. The prescaler and counters divide in both cases, so the pump's activity or the vctrl ripple in lock (0.37 mV at the reference rate at tt in the first loop) is the next place to look, with the open-loop charge method run beside a running ring and prescaler for the offset.
+
+Mend
+~~~~
+
+The model now takes the ring's share off its curve as a parameter of ``Loop``, ``start_count`` and ``phase_step`` (``error``, the same scale that ``set_error`` sets later in a run), and ``edge.lock_error`` gives that share from a lock point. ``make model`` reads the lock point from the record (``vctrl_v`` and ``fout_ghz`` over the last ten cycles), runs the model's ring that share off its curve from the start, and prints the figure on the curve as measured beside it. The share is a property of the ring at the lock point, which the run settles to whatever its step response looks like, and not a fit to the response. The static offset is left as the block runs measure it. On the same records the mend gives:
+
 .. list-table::
    :header-rows: 1
 
@@ -534,3 +576,21 @@ The two runs took 4327 s of CPU at ss and 3785 s at ff, 430 to 560 s a seed agai
 The planted ``modulus_inverted`` fault swaps mcp and mcn at the modulus switches of cml_latch_mc. Its patch was remade on the new file and applied to a scratch copy of the tree at commit 9d3961c, where the divider bench at ss counts 0 of 13 ratios (N = 20 gives 22, N = 29 gives 34, as 4P - S, and N = 31 and 32 give no whole period), with the headroom unchanged at 57.5 mV (985 s of CPU).
 
 Two runs were not made on the new blocks: the loop bench at tt, and seven of the eight divider crossings (the 10 GHz case at every crossing, and the 8.8 GHz case at ss -40 C, ff 125 C 0.665 V and the ff passive crossing). The pump's reference half of the bias is unchanged, and the prescaler's current is unchanged because the replica sets it from the same swing and loads. The spur bench still loads vbn with 10 fF for the prescaler's tail gates, an estimate made for the 88 tail fins of the blocks before. There are now 176, so that load is about half the real one.
+
+   * - Record
+     - Ring error from the lock point
+     - Largest difference, curve as measured
+     - Largest difference, with the ring error
+     - Edges compared
+   * - ss, N = 32, step 205.06 ps
+     - +0.0533%
+     - 14.21 ps (6.93%)
+     - 4.87 ps (2.37%)
+     - 90
+   * - tt, N = 20, step 205.07 ps
+     - +0.0141%
+     - 5.40 ps (2.63%)
+     - 2.56 ps (1.25%)
+     - 90
+
+These are ``make model`` runs (model with the logic in Icarus) on 2026-12-23 at commit 32c4a48, in a copy whose pump table, RTL table and test inputs were those of commit cabbbce, the design that the two records ran on.

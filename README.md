@@ -44,7 +44,7 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.67 | 1.96 | 1.31 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
 | lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 3.83 | 3.78 | 0.55 | loop bench, settling run |
 | step_size (step_ps) | at least 200 ps | 209.3 | 207.6 | 208.7 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 2.59 | 1.90 | 1.30 | loop bench, model against the settling run |
+| agreement (step_error_pct) | at most 20% | 2.59 | 1.90 | 1.30 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
 | lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0011 | 8.0031 | 8.0000 | loop bench, transistor run |
 | power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 | 2.27 | 4.62 | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
@@ -90,18 +90,22 @@ whole_cpu_s = 2856.66
 make loop: phase error record in doc/runs/whole_ss_n32.json
 ```
 
-`make model N=20 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_tt_n20.json; commit eb225e1):
+`make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). This is commit 32c4a48 in a copy whose pump table, RTL table and test inputs are those of commit cabbbce, the design that the record ran on:
 
 ```
-python3 tb/model_step.py --corner tt --n 20 --step phase
-# make model at tt, N = 20, 2026-12-23: the model on tests/cases/blocks_tt.json with the logic (Icarus) in ACQUIRE on forced band 10 and code 5, against the whole transistor run (schematic) of 2026-12-22
-# blocks: band 10 at the record's vctrl 0.3795 V runs 5.0002 GHz on the test inputs, +0.003% off 5.000 GHz
-step_ps = -205.071
-largest_difference_ps = 5.401
-largest_difference_pct = 2.63
+python3 tb/model_step.py --corner ss --n 32 --step phase
+# make model at ss, N = 32, 2026-12-23: the model on tests/cases/blocks_ss.json with the logic (Icarus) in ACQUIRE on forced band 1 and code 6, against the whole transistor run (schematic) of 2026-12-23
+# blocks: band 1 at the record's vctrl 0.3065 V runs 8.0013 GHz on the test inputs, +0.016% off 8.000 GHz
+# ring in the whole run: settled at 0.30556 V with fout 8.00009 GHz, +0.0533% off the test inputs' curve there; the model's ring runs that share off its curve
+step_ps = -205.060
+largest_difference_ps = 4.868
+largest_difference_pct = 2.37
 edges_compared = 90
-# worst edge 104.0 ns after the step; 0.4 s of CPU in the simulator; plot in doc/plots/model_step_tt_n20.png
+# on the curve as measured (the model alone, no ring error): largest difference 14.211 ps, 6.93% of the step
+# worst edge 140.0 ns after the step; 1.0 s of CPU in the simulator; plot in doc/plots/model_step_ss_n32.png
 ```
+
+The same copy gives 1.25% at tt against doc/runs/whole_tt_n20.json (2.63% with the ring on its curve).
 
 `make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference (commit eb225e1):
 
