@@ -112,3 +112,78 @@ The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a cor
      - Wrong status, as in finding 10
      - The loss-of-reference condition clears the reference domain's lock flag, lock detector and monitor window asynchronously, with a release synchronised to ref_clk. The feedback domain releases hold, the detector reset and its force on lock only after an acknowledgement from the reference domain has crossed back.
      - Logic bench cases ``reference_loss_100ns``, ``reference_loss_1us`` (the return swept over four phases of a reference period) and ``reference_loss_at_window_end``, checking on every rising edge of both clocks that lock stays low until a fresh 256-cycle lock.
+
+Review of the signed-off integer design
+---------------------------------------
+
+Three reviewers read the signed-off integer design's netlists, benches, model, logic and flow, and the model bench was run at the crossing of passives against transistors. Findings 25, 27 and 29 concern the fractional mode, which is not built yet, and stay open with it (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The pump's reference is V/R and the ring's V-to-I resistor has the same spread, so Kvco and the bandwidth follow 1/R. The model's sweep kept the ring's slope from the corner's own resistor and read 9.50 MHz at ss where ss with R −20% gave 12.40 MHz.
+     - bandwidth_high fails at the passives crossing
+     - The ring's V-to-I and standing current use FinFETs (triode and diode), so no resistor sets Kvco and Icp·R·Kvco no longer follows R. The sweep takes the ring's slope from runs of the chosen bands at each swept rscale.
+     - Model bench bandwidth rows at tt, ss and ff with the corrected sweep (7.25 to 8.87 MHz in development runs), and the passive crossings in doc/design_notes.rst.
+   * - 19
+     - The ring stage's flicker was weighted by one cycle mean of Γ over the summed devices, so the PMOS and NMOS terms cancelled (toy case: white floor instead of −61.3 dBc/Hz).
+     - The jitter estimate is not a bound
+     - Each FinFET's flicker gets its own effective Γ_dc from the ``.noise`` summary, and the devices add in power. ``rj_flicker10_ps`` prints the jitter with every flicker coefficient ten times the default.
+     - pytest known answer in tests/test_noise.py; model bench rj_ps and rj_flicker10_ps at tt, ss and ff (doc/noise.rst).
+   * - 20
+     - The latch pairs went to 10 fins while the bias replica kept five, and the prescaler's headroom read −1.6 mV at ss and −37.8 mV on the worst mismatch seed.
+     - 8.8 GHz division at ss rests on a device in triode
+     - The replica copies the latch device for device, and the latch pairs and tails were resized for headroom (doc/failures/bias-replica-fins.rst).
+     - Row headroom at ss and ff (57.2 and 107.4 mV in development runs); ``make divider-mismatch`` at ss and ff, 8 of 8 seeds.
+   * - 21
+     - The slip counter passes a steady error under 0.78% as lock, so a band 0.5% short of the target is kept with vctrl on a rail and cal_fail never rises.
+     - False lock
+     - A loss of lock within the first 1024 locked cycles counts as a failed acquisition and steps the band.
+     - Logic bench case ``top_band_short`` (expects cal_fail, never lock with mon_flag); the 1% and 0.3% cases kept.
+   * - 22
+     - Two byte reads of the monitor count across a window's end can read 0x4FF or 0x300.
+     - A locked loop reads 25% off
+     - The count addresses read a shadow filled by a capture bit in the control register.
+     - Logic bench case ``count_reads_across_window_end``.
+   * - 23
+     - step_error_pct compares the model with the settling run, whose oscillator is fitted to the model's own curves. Against the whole transistor run at ss, N = 32, the model differed by 6.93% of the step.
+     - Agreement overstated
+     - The bench output and README say that the figure is against the settling run. ``make model`` compares with the whole transistor runs and prints the figure with and without the ring's error at the lock point.
+     - ``make model`` against ``make loop`` records at tt, ss and ff. The records of the repaired design were not finished in this round (see doc/design_notes.rst).
+   * - 24
+     - P and S were checked one at a time, so P = 6 with S = 0 or 1 gave N = 18 or 19.
+     - Lock outside the window
+     - A write is judged on the N = 3P + S that it leaves and refused outside 20 to 32.
+     - Logic bench case ``refused_whole_setting``; tests/test_sequence.py.
+   * - 25
+     - The counters read s1 a second time one prescaler cycle after the reload, so P and S launched right after the reload divide wrongly in fractional mode.
+     - frac_jitter missed about four times over
+     - P and S are launched on fb's falling edge.
+     - Not built yet (fractional mode, signoff/pending).
+   * - 26
+     - A 1024-cycle qualification before entering locked breaks the cold start.
+     - cold_start fails
+     - Locked is entered on the 256-cycle lock, and the 1024-cycle span only turns a loss of lock into a failed attempt.
+     - Model bench cold_start at tt, ss and ff (4.70 us at tt in a development run); logic bench ``top_band_short``.
+   * - 27
+     - Down-spread on integer channels takes the fraction below zero.
+     - Wrong spread on integer channels
+     - The triangle is subtracted from the whole word and borrows into the integer part.
+     - Not built yet (fractional mode, signoff/pending).
+   * - 28
+     - A capture bit in the mode register would restart the loop on every read.
+     - monitor_windows fails
+     - Capture sits in the control register and restarts nothing.
+     - Logic bench case ``count_read_in_lock``.
+   * - 29
+     - The fractional mode's CPU budget did not close.
+     - CI past 30 minutes
+     - A frac bench of its own that the pump fault does not rerun.
+     - Not built yet (fractional mode, signoff/pending).
