@@ -23,6 +23,8 @@ The project is signed off with `signoff`, the project's sign-off command, which 
 
 ## Results
 
+The table below is from the last whole CI run before the repairs of the ring's V-to-I, the prescaler's bias replica, the noise estimate, the lock qualification and the loop bench. Their development runs (schematic and model, 2026-12-23) are in doc/design_notes.rst, and the next CI run gives the figures of the repaired design.
+
 Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-23, on commit 4e52e0f, which ended in SIGNOFF PASS (exit 0; 846 pytest cases passed and 1 listed miss; spec 32 of 32 items, faults 4 of 4, lock 2 of 2). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow.
 
 | Row | Limit | tt | ss | ff | Source |
