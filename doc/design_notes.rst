@@ -594,3 +594,8 @@ Two runs were not made on the new blocks: the loop bench at tt, and seven of the
      - 90
 
 These are ``make model`` runs (model with the logic in Icarus) on 2026-12-23 at commit 32c4a48, in a copy whose pump table, RTL table and test inputs were those of commit cabbbce, the design that the two records ran on.
+
+Bandwidth at the passive crossings
+----------------------------------
+
+The model bench was run once at each passive crossing on the FinFET ring (``signoff sim signoff/gismon.toml model --corner ss --at rscale=0.8`` and ``--corner ff --at rscale=1.2``, ring and pump table of commit dae318a, 2026-12-23, model with schematic block runs on a shared machine). At ss with R −20% the bandwidth spans 7.17 to 8.83 MHz with 61.4 degrees and rj_ps 1.93 ps (1191 s of CPU), against 12.40 MHz on the resistor ring. At ff with R +20% it spans 8.91 to 10.80 MHz with 61.9 degrees and rj_ps 1.13 ps (1651 s of CPU). Both hold the 5 to 12 MHz rows and 55 degrees. The ff crossing reads higher than the ff corner's own 7.31 to 8.80 MHz, and we have not yet traced which block moves it; it is the smaller margin (1.2 MHz) and should be looked at before the fractional mode uses a lower pump code. The model bench at ss −40 °C and ff 125 °C 0.665 V was not run on the FinFET ring.
