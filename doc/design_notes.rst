@@ -346,7 +346,7 @@ Datasheet
 Crossing corners
 ----------------
 
-Every block's shortest bench was run once at the crossings, outside CI. The ring bench at ss process, 0.665 V and -40 C gave fmin 2.63 GHz, fmax 11.10 GHz, least overlap 8.6%, kvco_ratio 1.096 and floor 2.56 GHz, and at ff process, 0.665 V and 125 C 3.93 GHz, 10.98 GHz, 10.1%, 1.037 and 3.60 GHz. The counters divided correctly over every P and S at both (first loop, development deck). The other blocks were run with ``make crossings`` on 2026-12-22, which runs ``signoff sim`` at the ss or ff corner with temperature, supply or passive scales changed by ``--at`` (schematic). The divider rows were run again on 2026-12-23 after the prescaler's pairs were widened (``benches/crossings.py --only divider_8g8 divider_10g``, 300 to 350 s of CPU a run).
+Every block's shortest bench was run once at the crossings, outside CI. The ring bench at ss process, 0.665 V and -40 C gave fmin 2.63 GHz, fmax 11.10 GHz, least overlap 8.6%, kvco_ratio 1.096 and floor 2.56 GHz, and at ff process, 0.665 V and 125 C 3.93 GHz, 10.98 GHz, 10.1%, 1.037 and 3.60 GHz. The counters divided correctly over every P and S at both (first loop, development deck). The ring with the FinFET V-to-I was run again at both crossings (see Resistor spread). The other blocks were run with ``make crossings`` on 2026-12-22, which runs ``signoff sim`` at the ss or ff corner with temperature, supply or passive scales changed by ``--at`` (schematic). The divider rows were run again on 2026-12-23 after the prescaler's pairs were widened (``benches/crossings.py --only divider_8g8 divider_10g``, 300 to 350 s of CPU a run).
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +418,170 @@ The ngspice "Transient analysis time" in a log can read higher than the process'
 With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 39.2 minutes of wall time and 139 CPU-minutes. signoff starts the benches eight at a time in the order of the limits file's rows, so the loop benches start about five minutes in, and it runs the faults only after every bench with the eight slots shared among them. With three faults the pump fault ran its three model benches two at a time, and the model bench, 480 to 670 s a corner with the logic's runs, set a fault phase of 17 minutes. The loop bench now takes the divider's delay and fb rise time from the model bench's own divider run (about 45 s a corner less). The model and loop benches run the ring curves as two transients, the fast and the slow bands, beside the pump, detector, divider, hold and offset runs, and the model bench runs the logic's cocotb runs beside the noise runs, each in a child process with one ngspice thread. The ring halves follow the same up and down order as the single transient, and every figure stayed within 0.02% (bandwidth_min_mhz at ff 6.67598 against 6.67613). The model bench at ff came down from about 600 s to 270 s of wall time. The next runs took 25.9 minutes of wall time and 130 CPU-minutes (commit fde5e43) and 27.1 minutes and 140 CPU-minutes (commit a1a6386), with every figure as before (README).
 
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
+
+Resistor spread
+---------------
+
+Every ideal resistor on the chip is one kind with one spread (``rscale``, +-20%): the filter's R, the pump's reference resistor, whose current is V/R, and until this change the ring's V-to-I resistor and its standing-current resistor. The bandwidth goes as Icp R Kvco / N. The pump's reference keeps Icp R constant, but Kvco went as 1/R through the V-to-I resistor, so the bandwidth went as 1/R. The model's passive sweep moved the filter and the pump with R and kept the ring's slope from the corner's own resistor, which hid it. On the signed-off design the model bench at ss with rscale 0.8 (the passives crossing) read bandwidth_max 12.40 MHz, over the 12 MHz row, while the CI sweep at ss read 9.50 MHz, and at ff with rscale 1.2 it read 5.70 MHz.
+
+There were three ways to take R out of Icp R Kvco: a pump reference that does not follow R, a ring whose slope does not follow R, or a Kvco measurement during the band search that sets the pump code. We took the resistors out of the ring. Icp R then stays constant through the pump's reference as before, and R no longer reaches Kvco at all. The ring's curves no longer depend on rscale either, so the model's sweep needs only a short check run of the chosen bands at each swept R and no full set of curves. A pump reference without R would have left every curve, and so the band that the search picks, moving with the resistor, and the sweep would have needed all 16 curves again at each R of every corner. That cost would come back three times over in CI, because the pump fault reruns the model bench at every corner. A Kvco measurement at start-up would have added two counts at two hold voltages to every cold start and a code calculation to the logic.
+
+The ring's bias branch is now all FinFETs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (slvt)
+     - Role
+   * - Nvi
+     - 256 fins, 40 nm
+     - V-to-I input, gate on vctrl, unchanged
+   * - Ndeg
+     - 7 fins, 110 nm, gate at vdd
+     - source degeneration in triode, about 1.7 kOhm at tt, as the resistor it replaces
+   * - Ndio
+     - 9 fins, 100 nm, diode-connected
+     - beside Ndeg, conducts from about 0.15 V on vi and straightens Ndeg's bend at the top of the window
+   * - Nstand
+     - 16 fins, 40 nm
+     - standing current, unchanged
+   * - Nsdeg
+     - 2 fins, 100 nm, gate at vdd
+     - the standing current's degeneration in place of 6 kOhm, about 45 uA at tt
+
+A triode device alone bends over as vi rises, because its Vds reaches 0.3 V of a 0.5 V overdrive at the top of the window. A DC sweep gave half the slope at the top that it gave at the bottom. The diode-connected device conducts only near its threshold, so it adds slope where the triode device loses it, and the V-to-I's current slope stays within 1.25 of its least value at tt, ss and ff. The long channels keep the devices' flicker down. Nsdeg is of the same kind as Ndeg, so the standing current keeps its share of the tail current over the corners.
+
+The price is the spread. A triode FinFET's conductance moves with temperature and supply far more than the ideal resistor moved with rscale: 0.64 times its tt value at ss and 1.47 times at ff, where the resistor gave 1/1.2 and 1/0.8 (DC runs, schematic). Every slope of the ring is now lower at ss and higher at ff. The overlap at ss and the Kvco at ff then pull the sizes in opposite directions, and the sizes above balance the two (doc/failures/ring-vi-fet-spread.rst).
+
+Ring bench figures (``signoff sim signoff/gismon.toml ring``, schematic, 2026-12-23, ring of commit dae318a; the crossings with ``--at``). The resistor ring's figures are in brackets, at the corners from the CI run of commit 4e52e0f (README) and at the crossings from the first loop's runs (Crossing corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+   * - fmin_ghz (coverage_low, at most 5.0)
+     - 3.275 (3.358)
+     - 2.272 (2.409)
+     - 4.603 (4.657)
+     - 2.582 (2.63)
+     - 3.738 (3.93)
+   * - fmax_ghz (coverage_high, at least 8.0)
+     - 11.23 (11.62)
+     - 8.797 (9.489)
+     - 13.43 (13.49)
+     - 10.82 (11.10)
+     - 10.34 (10.98)
+   * - overlap_pct (band_overlap, at least 5)
+     - 8.40 (10.09)
+     - 7.03 (10.84)
+     - 11.01 (10.41)
+     - 7.32 (8.6)
+     - 8.06 (10.1)
+   * - kvco_ratio (kvco_even, at most 1.2)
+     - 1.086
+     - 1.056
+     - 1.112
+     - 1.312, missed
+     - 1.087
+   * - kvco_max_ghz_per_v (plan: at most 7)
+     - 5.82 (6.26)
+     - 4.51 (5.91)
+     - 6.77 (6.41)
+     - 6.67
+     - 5.30
+   * - floor_ghz (ring_floor, at least 1)
+     - 3.098 (3.197)
+     - 2.083 (2.199)
+     - 4.448 (4.530)
+     - 2.495 (2.56)
+     - 3.440 (3.60)
+   * - ring_cpu_s
+     - 540
+     - 418
+     - 791
+     - 431
+     - 429
+
+kvco_ratio now also holds the flattest segment (below), so its old figures (1.058, 1.053 and 1.061) are not comparable. The least overlap is between bands 0 and 1 at every corner. The CPU figures are about twice those of the signed-off design's runs because the machine ran about twelve other simulations beside them. A run of the resistor ring's bench at tt on the same machine that morning took 549 s.
+
+At the slow and cold crossing band 0 flattens at the top of the window (segments of 6.44, 6.38, 5.22 and 4.25 GHz/V against a mean of 5.57), so kvco_ratio reads 1.312 and misses its 1.2. The steepest-slope figure would have read 1.156 and passed. Nvi and the PMOS diode run out of headroom there, with a cold threshold and 0.665 V. The crossing is run once outside CI and this case is not mended yet, so it is listed as open. Every other ring row holds at both crossings.
+
+The power at 8 GHz fell from 2.55 to 2.31 mW at tt because the tails carry less current at the bottom of the window.
+
+Model's sweep
+~~~~~~~~~~~~~
+
+The sweep now moves every resistor together. For each R of the sweep other than the corner's own, the model bench runs the bands that the channels choose at that rscale, at the two window points around each channel's lock voltage (the ends of the measured piece that holds it), in one short transient beside the noise runs (19 steps, 105 to 121 s of CPU a scale at tt). ``model.linear`` takes each channel's lock voltage and Kvco at that R from that run, and the pump current at that lock voltage scaled by rscale/R, since the pump's reference follows R. A missing run or a run whose points do not reach the channel fails the bench.
+
+The bench prints ``kvco_swept_diff_pct``, the largest difference between the slope at the swept R and the corner's own slope, with no row. It reads 1.64% at tt, 2.09% at ss and 0.94% at ff. That is the ring bench's repeatability rather than the resistor. At tt the runs at rscale 0.8 and 1.2 agree within 0.003% in frequency, while both differ from the corner's full curves by up to 0.1% at a point (band 8 at 0.425 V, which the full sweep reaches soon after all four band bits change), and 0.1% is 1.6% of a 75 mV piece's slope. A ring whose slope followed R would read 25% at R -20% (pytest case in tests/test_linear.py).
+
+Model bench figures with the corrected sweep (model with schematic block runs, 2026-12-23, commit 6775b93 for the sweep and dae318a for the ring and table; the crossings with ``--at``). The signed-off design's figures at the crossings, from the same bench with the old sweep, are in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - bandwidth_min_mhz
+     - bandwidth_max_mhz
+     - phase_margin_deg
+     - rj_ps
+     - kvco_swept_diff_pct
+   * - tt
+     - 7.59
+     - 8.70
+     - 61.7
+     - 1.64
+     - 1.64
+   * - ss
+     - 7.25
+     - 8.87
+     - 61.4
+     - 1.86
+     - 2.09
+   * - ff
+     - 7.31
+     - 8.80
+     - 61.5
+     - 1.26
+     - 0.94
+   * - ss, rscale 0.8
+     - 7.17 (10.66)
+     - 8.83 (12.40)
+     - 61.4
+     - 1.93 (2.25)
+     - 2.30
+   * - ff, rscale 1.2
+     - 8.91 (5.70)
+     - 10.80 (6.31)
+     - 61.9
+     - 1.13 (1.20)
+     - 0.91
+   * - ss, -40 C
+     - not run (6.89)
+     - not run (8.69)
+     - not run
+     - not run (1.85)
+     - not run
+   * - ff, 125 C, 0.665 V
+     - not run (7.17)
+     - not run (7.71)
+     - not run
+     - not run (1.82)
+     - not run
+
+The model bench was not run at the two temperature crossings on the new ring, so those rows carry the old figures only. Every bandwidth and phase margin row holds at the three corners and at both passive crossings. At ss with rscale 0.8 the bandwidth is now 7.17 to 8.83 MHz, close to the 7.25 to 8.87 MHz of the CI sweep at ss, where the resistor ring gave 12.40 MHz against 9.50 MHz.
+
+The crossing at ff with rscale 1.2 does not agree as well with the CI sweep at ff (8.91 to 10.80 MHz against 7.31 to 8.80 MHz). The ring is not the cause: its slopes at rscale 0.8 agree with its own within 0.9%. The pump is. The sweep scales the pump's current by rscale/R, as a V/R reference would, and that holds at ss (code 7 gives 68.60 uA at rscale 0.8 and 45.97 uA at 1.2, a ratio of 0.670 against 0.667), but not at ff, where the same code gives 75.22 uA at rscale 0.8 and 60.14 uA at 1.2, a ratio of 0.800 (the model bench's pump runs at 0.367 V). At ff with large R the bias block's reference current sits about 20% above V/R, as the bias crossing in Crossing corners also shows (8.53 uA). The row keeps 1.2 MHz of margin there, but the CI sweep at ff understates the bandwidth at R +20% by about 20%. Measuring the pump's two table codes at the swept rscale in the same background run (about 30 s of CPU) would close the gap in the sweep, and a bias reference that follows V/R at ff would close it in the design.
+
+Evenness of the tuning slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``kvco_ratio`` was the steepest local slope of a band over the band's mean inside the window, so a curve that flattened somewhere passed. It is now the larger of the steepest slope over the mean and the mean over the flattest slope (``benches/ring.evenness``), and a segment that is flat or falls fails the bench. A band with slopes 2, 2, 2 and 1 reads 1.75 where it read 1.14 before. On the new ring the worst band is band 0 at tt (1.086, its steepest segment) and at ff (1.112, where its third segment, 5.64 GHz/V against a mean of 6.27, is the flattest and the old figure would have read 1.080).
+
+The spur bench and the loop bench have not been run on the FinFET ring yet, so their rows are shown here only on the resistor ring.
