@@ -478,3 +478,36 @@ The model now takes the ring's share off its curve as a parameter of ``Loop``, `
      - 90
 
 These are ``make model`` runs (model with the logic in Icarus) on 2026-12-23 at commit 32c4a48, in a copy whose pump table, RTL table and test inputs were those of commit cabbbce, the design that the two records ran on.
+
+Loop bench on the merged ring and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the FinFET V-to-I ring, its pump table and the prescaler's new bias replica, the loop bench met every loop row at tt, ss and ff (``python3 benches/model.py --loop`` in each corner's signoff environment, commit 0b40e2a, 2026-12-23, schematic and model; run outside signoff's time-out, doc/failures/loop-bench-time-out.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling run: phase_error_ps, step_ps, static offset, vctrl started low by
+     - Transistor run: fout_ghz, power_mw, count_error, sign_ok, mean error seen
+     - step_error_pct (model against the settling run)
+     - CPU: settling, transistor, whole bench
+   * - tt
+     - 4.66, 205.4, +3.95 ps, 4.37 mV
+     - 8.00355, 3.09, 0, 1, +16.8 ps
+     - 1.53
+     - 460 s, 409 s, 1423 s
+   * - ss
+     - 5.57, 204.5, +4.86 ps, 3.20 mV
+     - 8.00463, 2.04, 0, 1, +14.3 ps
+     - 1.76
+     - 449 s, 383 s, 1337 s
+   * - ff
+     - 1.41, 205.6, +1.07 ps, 5.43 mV
+     - 8.00275, 4.62, 0, 1, +18.4 ps
+     - 2.35
+     - 478 s, 394 s, 1534 s
+
+The machine ran two to three times slower than in CI, so the CPU figures are high. With the start corrected, the transistor ring read -0.021%, +0.005% and -0.037% of the fitted curve with the pump idle at tt, ss and ff, so the sign check had 14 to 18 ps of mean error to judge. The cubic fit of the new ring's curve leaves 4.8 MHz at tt and 11.2 MHz at ff (0.3 MHz on the old ring), which the settling run carries.
+
+The whole runs of ``make loop`` at tt (N = 20), ss and ff (N = 32) on commit 576e5ec, the same design, were started at 09:05 UTC and had not finished when these notes were written, so ``make model`` against them is still to be run.

@@ -12,10 +12,6 @@ from model import search
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 CORNERS = ("tt", "ss", "ff")
-FLAT_FLOOR = ("at ff band 8 reads 0.33 MHz lower at 73.5 mV than at 0 V, where it is read straight "
-              "after a band change (doc/failures/cases-flat-floor.rst)")
-
-
 def read(corner):
     path = CASES / f"blocks_{corner}.json"
     return json.loads(path.read_text())
@@ -41,9 +37,9 @@ def test_curves_cover_the_supply(corner):
     assert checked.voltages[-1] == pytest.approx(checked.vdd, abs=1e-12)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss",
-                                    pytest.param("ff", marks=pytest.mark.xfail(strict=True,
-                                                                               reason=FLAT_FLOOR))])
+# At ff band 8 once read lower at 73.5 mV than at 0 V (doc/failures/cases-flat-floor.rst).
+# The test inputs of the FinFET V-to-I ring rise by at least 0.40 MHz a step in every band.
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_curves_rise_in_every_band(corner):
     checked = model_blocks.check(read(corner))
     rising = np.diff(checked.curves, axis=1) > 0

@@ -19,3 +19,8 @@ The test that every curve rises is kept for ff as a listed miss. Nothing that re
 file needs a rising curve below the tuning window, because the edge model interpolates the
 curve as it is. No fix has been made yet. A longer wait after a band change in the ring
 transient would remove the error, at some CPU in every bench that takes the curves.
+
+Test inputs of the FinFET V-to-I ring
+-------------------------------------
+
+``make cases CORNER=ff`` on the merged ring (2026-12-23, commit 0b40e2a, schematic) gives curves that rise by at least 0.40 MHz a step in every band, so the case that listed this miss now passes and is an ordinary case again.
