@@ -510,4 +510,4 @@ With the FinFET V-to-I ring, its pump table and the prescaler's new bias replica
 
 The machine ran two to three times slower than in CI, so the CPU figures are high. With the start corrected, the transistor ring read -0.021%, +0.005% and -0.037% of the fitted curve with the pump idle at tt, ss and ff, so the sign check had 14 to 18 ps of mean error to judge. The cubic fit of the new ring's curve leaves 4.8 MHz at tt and 11.2 MHz at ff (0.3 MHz on the old ring), which the settling run carries.
 
-The whole runs of ``make loop`` at tt (N = 20), ss and ff (N = 32) on commit 576e5ec, the same design, were started at 09:05 UTC and had not finished when these notes were written, so ``make model`` against them is still to be run.
+The whole runs of ``make loop`` at tt (N = 20), ss and ff (N = 32) on commit 576e5ec, the same design, were started at 09:05 UTC. They were paused while the loop benches ran and then stopped on the bench runner's own one-hour wall time-out for a single ngspice run (``ngspice ran past 3600 s``), so they left no record and ``make model`` against the merged design is still to be run. They need an unloaded machine, or a longer time-out for the whole run in ``benches/loop.py``.

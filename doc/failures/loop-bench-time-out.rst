@@ -12,3 +12,5 @@ Fix
 ---
 
 For the record, the three benches were run again outside signoff with the corner's environment and the header and cell netlist that signoff had written for them (``SIGNOFF_*`` variables set as signoff sets them, ``python3 benches/model.py --loop``), with the whole runs paused meanwhile. The 40-minute time-out in ``signoff/gismon.toml`` is left as it is. In an unloaded CI run the loop bench at ff took 682 to 798 s, and the tolerances should add about 100 s to it.
+
+The three whole runs of ``make loop`` on the same design (commit 576e5ec), paused meanwhile, then stopped on the runner's own limit in ``benches/ngspice.py`` (one hour of wall time for one ngspice run), since their 360 ns run had only 2 to 10 minutes of CPU when paused. They left no record.

@@ -81,7 +81,7 @@ whole_cpu_s = 2856.66
 make loop: phase error record in doc/runs/whole_ss_n32.json
 ```
 
-Whole runs of `make loop` at tt (N = 20), ss and ff (N = 32) on the merged FinFET V-to-I ring and bias (commit 576e5ec) were started on 2026-12-23 and had not finished when this was written, so the output above is still that of the earlier design.
+Whole runs of `make loop` at tt (N = 20), ss and ff (N = 32) on the merged FinFET V-to-I ring and bias (commit 576e5ec) were started on 2026-12-23 on a loaded machine and stopped on the bench runner's one-hour time-out for a single ngspice run, so the output above is still that of the earlier design.
 
 `make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). This is commit 32c4a48 in a copy whose pump table, RTL table and test inputs are those of commit cabbbce, the design that the record ran on:
 
