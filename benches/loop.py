@@ -215,7 +215,7 @@ def settle(where, n, setting):
     stop = first + SETTLE
     source = reference(where, clear, first, stop)
     data = ngspice.transient(where.folder, "loop", deck(where, n, setting, source),
-                             1e-12, stop, VECTORS)
+                             1e-12, stop, VECTORS, timeout=WHOLE_TIMEOUT)
     return data, first, ngspice.cpu_seconds(where.folder, "loop")
 
 
@@ -716,6 +716,10 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
 # whole run
 
 LOCKED_PS = 50          # largest error over the last ten cycles that still counts as locked
+# The whole run takes about 50 CPU-minutes on an idle core; its ngspice run may take up to
+# seven hours of wall time, inside the loop_whole bench's 480 minutes, so that a loaded
+# machine slows it rather than stopping it.
+WHOLE_TIMEOUT = 7 * 3600
 
 
 def whole(where, n):

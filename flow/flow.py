@@ -195,7 +195,8 @@ def timing(corner, libraries, results, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--cores", type=int, default=1, help="NUM_CORES for the flow")
+    # the detailed router takes most of the flow's time and shares its work over NUM_CORES
+    parser.add_argument("--cores", type=int, default=4, help="NUM_CORES for the flow")
     parser.add_argument("--plot", action="store_true", help=f"also draw {PLOT_PNG.relative_to(ROOT)}")
     args = parser.parse_args()
 

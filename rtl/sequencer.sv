@@ -64,6 +64,7 @@ module sequencer (
     logic        retry;
     logic [3:0]  retry_band;
     logic [1:0]  retry_attempt;
+    logic        missed;
 
     function automatic logic [11:0] distance(input logic [11:0] value);
         return (value >= TARGET) ? value - TARGET : TARGET - value;
@@ -88,6 +89,12 @@ module sequencer (
     // In LOCKED the slip base is the slip at entry, and the direction is taken from the edge that
     // the lock detector judged, since the slip can step back by one on the edge after.
     assign slow_now = (state == LOCKED) ? slower_seen : slower;
+
+    // A missed attempt: the acquisition ran out of time, or lock was lost in the first 1024
+    // locked cycles (a 256-cycle lock passes a steady error under 0.78%). Either steps the band
+    // while a neighbour is left, and ends in FAIL once none is.
+    assign missed = ((state == ACQUIRE) && !enter_locked && (timer == ACQUIRE_CYCLES - 10'd1))
+                  || ((state == LOCKED) && !qualified && !lock);
 
     // retry band
     always_comb begin
@@ -151,6 +158,18 @@ module sequencer (
 
             if (lost || restart) begin
                 state <= SETTLE;
+                timer <= '0;
+            end else if (missed && retry) begin
+                state <= ACQUIRE;
+                timer <= '0;
+                band <= retry_band;
+                attempt <= retry_attempt;
+                if (attempt == 2'd0)
+                    first_down <= slow_now;
+                slip_base <= slip;
+                acquire_entry <= 1'b1;
+            end else if (missed) begin
+                state <= FAIL;
                 timer <= '0;
             end else begin
                 case (state)
@@ -222,39 +241,15 @@ module sequencer (
                             timer <= '0;
                             qualified <= 1'b0;
                             slip_base <= slip;
-                        end else if (timer != ACQUIRE_CYCLES - 10'd1) begin
-                            timer <= timer + 10'd1;
-                        end else if (retry) begin
-                            timer <= '0;
-                            band <= retry_band;
-                            attempt <= retry_attempt;
-                            if (attempt == 2'd0)
-                                first_down <= slow_now;
-                            slip_base <= slip;
-                            acquire_entry <= 1'b1;
                         end else begin
-                            state <= FAIL;
-                            timer <= '0;
+                            timer <= timer + 10'd1;
                         end
                     end
 
-                    // A 256-cycle lock passes a steady error under 0.78%, so a loss of lock in
-                    // the first 1024 locked cycles counts as a missed attempt, as a time-out does.
+                    // a loss of lock before qualification is a missed attempt, taken above
                     LOCKED: begin
                         if (!qualified) begin
-                            if (!lock && retry) begin
-                                state <= ACQUIRE;
-                                timer <= '0;
-                                band <= retry_band;
-                                attempt <= retry_attempt;
-                                if (attempt == 2'd0)
-                                    first_down <= slow_now;
-                                slip_base <= slip;
-                                acquire_entry <= 1'b1;
-                            end else if (!lock) begin
-                                state <= FAIL;
-                                timer <= '0;
-                            end else if (timer == QUALIFY_LAST) begin
+                            if (timer == QUALIFY_LAST) begin
                                 qualified <= 1'b1;
                             end else begin
                                 timer <= timer + 10'd1;

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cases import loop_blocks
+from tests.cases import loop_blocks
 from model import edge, linear, measure
 from model.blocks import BlocksError
 from model.edge import Loop, ModelError, Segment

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from cases import loop_blocks
+from tests.cases import loop_blocks
 from model import linear
 from model.blocks import BlocksError
 from model.linear import Loop, LoopError

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from cases import loop_blocks
+from tests.cases import loop_blocks
 from model.blocks import check
 from tb import bist, model_step
 from tb.rows import RowError

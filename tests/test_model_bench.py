@@ -618,15 +618,10 @@ def test_the_loop_runs_from_the_preset(tmp_path, monkeypatch, capsys):
 
 # passive sweep with the ring at the swept R
 
-@pytest.mark.parametrize("follow, moved", [(False, 0.0), (True, 25.0)])
-def test_the_sweep_takes_the_ring_slope_at_the_swept_r(tmp_path, monkeypatch, capsys, follow,
-                                                       moved):
-    from cases import loop_blocks
+def sweep_with(tmp_path, monkeypatch, swept):
+    """The model bench's pieces for the sweep, with swept in place of the ring's runs."""
+    from tests.cases import loop_blocks
     from model import linear
-
-    def swept(where, rscale, steps):
-        return [run for run in loop_blocks.swept(follow)
-                if run["rscale"] == rscale and run["band"] in steps]
 
     functions = {("model.linear", name): getattr(linear, name)
                  for name in ("swept_points", "swept_rscales", "sweep")}
@@ -635,7 +630,20 @@ def test_the_sweep_takes_the_ring_slope_at_the_swept_r(tmp_path, monkeypatch, ca
     monkeypatch.setattr(bench, "piece", lambda module, name: functions[module, name])
     blocks = loop_blocks.make()
     del blocks["swept"]
-    where = corner(tmp_path, "tt", 1.0, 1.0)
+    return blocks, corner(tmp_path, "tt", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("follow, moved", [(False, 0.0), (True, 25.0)])
+def test_the_sweep_takes_the_ring_slope_at_the_swept_r(tmp_path, monkeypatch, capsys, follow,
+                                                       moved):
+    from tests.cases import loop_blocks
+    from model import linear
+
+    def swept(where, rscale, steps):
+        return [run for run in loop_blocks.swept(follow)
+                if run["rscale"] == rscale and run["band"] in steps]
+
+    blocks, where = sweep_with(tmp_path, monkeypatch, swept)
     bench.linear_figures(where, bench.Ledger(), blocks, bench.start_sweep(where, blocks))
 
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
@@ -650,19 +658,9 @@ def test_the_sweep_takes_the_ring_slope_at_the_swept_r(tmp_path, monkeypatch, ca
 
 
 def test_a_failed_swept_run_stops_the_linear_figures(tmp_path, monkeypatch):
-    from cases import loop_blocks
-    from model import linear
-
     def swept(where, rscale, steps):
         raise SimulationError("ring_swept: timestep too small")
 
-    functions = {("model.linear", name): getattr(linear, name)
-                 for name in ("swept_points", "swept_rscales", "sweep")}
-    functions["benches.ring", "swept"] = swept
-    functions["model.blocks", "check"] = bench.piece("model.blocks", "check")
-    monkeypatch.setattr(bench, "piece", lambda module, name: functions[module, name])
-    blocks = loop_blocks.make()
-    del blocks["swept"]
-    where = corner(tmp_path, "tt", 1.0, 1.0)
+    blocks, where = sweep_with(tmp_path, monkeypatch, swept)
     with pytest.raises(SimulationError, match="timestep too small"):
         bench.linear_figures(where, bench.Ledger(), blocks, bench.start_sweep(where, blocks))

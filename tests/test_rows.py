@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from cases import loop_blocks
+from tests.cases import loop_blocks
 from model.edge import phase_step
 from tb import rows
 from tb.rows import RowError
