@@ -436,29 +436,39 @@ def case_note(figure, case):
             f"R {spread(case['r'])}, C {spread(case['c'])}")
 
 
-def swept_runs(where, steps, rscales):
-    """The chosen bands' ring runs at each of rscales, one after the other."""
-    runs = []
+def swept_runs(where, steps, rscales, codes):
+    """The chosen bands' ring runs and the pump at their codes, at each of rscales in turn."""
+    ring, pump = [], []
     for rscale in rscales:
-        runs += piece("benches.ring", "swept")(where, rscale, steps)
-    return runs
+        ring += piece("benches.ring", "swept")(where, rscale, steps)
+        moved = piece("benches.ring", "at_rscale")(where, rscale)
+        found = piece("benches.blocks", "pump_currents")(moved, codes)
+        if list(found["codes"]) != list(codes):
+            raise ngspice.SimulationError(f"pump at rscale {rscale:g} came for codes "
+                                          f"{found['codes']}, not {codes}")
+        pump.append(dict(pump_entry(found), rscale=float(rscale)))
+    return {"ring": ring, "pump": pump}
 
 
 def start_sweep(where, blocks):
-    """Ring runs at the other resistor scales of the passive sweep, in the background.
+    """Ring and pump runs at the other resistor scales of the passive sweep, in the background.
 
     Each channel's band is run at the ends of the curve's piece that holds its lock
-    voltage, so that the sweep takes the ring's slope at the swept R.
+    voltage, so that the sweep takes the ring's slope at the swept R, and the pump at the
+    channels' codes, so that it takes the pump's current there rather than V/R.
     """
     steps = piece("model.linear", "swept_points")(blocks)
     rscales = piece("model.linear", "swept_rscales")(blocks)
-    print(f"# passive sweep: bands {', '.join(map(str, steps))} run again at rscale "
+    codes = sorted({int(blocks["table"][band]) for band in steps})
+    print(f"# passive sweep: bands {', '.join(map(str, steps))} and pump codes "
+          f"{', '.join(map(str, codes))} run again at rscale "
           f"{', '.join(f'{value:g}' for value in rscales)}", flush=True)
-    return Background(swept_runs, where, steps, rscales)
+    return Background(swept_runs, where, steps, rscales, codes)
 
 
 def linear_figures(where, ledger, blocks, sweeping):
-    blocks["swept"] = sweeping.result(ledger, "swept")
+    found = sweeping.result(ledger, "swept")
+    blocks["swept"], blocks["swept_pump"] = found["ring"], found["pump"]
     save_blocks(blocks, where.folder / "blocks.json")
     worst = ledger.run("linear", piece("model.linear", "sweep"), blocks)
     for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):

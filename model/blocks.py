@@ -78,6 +78,7 @@ class Blocks:
     table: tuple
     bands: tuple = tuple(range(BANDS))     # band of each row of curves
     swept: dict = None          # (rscale, band): (voltages, frequencies) of ring runs at that rscale
+    swept_pump: dict = None     # rscale: (codes, voltages, up, dn) of pump runs at that rscale
 
     def row(self, band):
         """Row of curves that holds band."""
@@ -90,11 +91,23 @@ class Blocks:
         """Output frequency of band at vctrl, clamped at the curve's ends."""
         return np.interp(vctrl, self.voltages, self.curves[self.row(band)])
 
-    def currents(self, code, vctrl):
-        """Up and down currents of code at vctrl, clamped at the table's ends."""
-        row = self.codes.index(code)
-        return (float(np.interp(vctrl, self.pump_voltages, self.up[row])),
-                float(np.interp(vctrl, self.pump_voltages, self.dn[row])))
+    def currents(self, code, vctrl, rscale=None):
+        """Up and down currents of code at vctrl, clamped at the table's ends.
+
+        With rscale other than the corner's own, from the pump run at that resistor scale.
+        """
+        codes, voltages, up, dn = self.codes, self.pump_voltages, self.up, self.dn
+        if rscale is not None and not np.isclose(rscale, self.rscale, rtol=1e-9, atol=0):
+            run = (self.swept_pump or {}).get(round(float(rscale), 9))
+            if run is None:
+                raise BlocksError(f"no pump run at rscale {rscale:g}")
+            codes, voltages, up, dn = run
+        if code not in codes:
+            raise BlocksError(f"the pump run at rscale {rscale if rscale is not None else self.rscale:g} "
+                              f"has no current for code {code}")
+        row = codes.index(code)
+        return (float(np.interp(vctrl, voltages, up[row])),
+                float(np.interp(vctrl, voltages, dn[row])))
 
 
 def _bands(value):
@@ -107,6 +120,39 @@ def _bands(value):
     if any(band < 0 or band >= BANDS for band in bands) or list(bands) != sorted(set(bands)):
         raise BlocksError(f"bands must increase from 0 to {BANDS - 1}, got {bands}")
     return bands
+
+
+def _pump(pump, where):
+    """Codes, voltages, up and down currents of one pump run, or BlocksError."""
+    codes = _array(_key(pump, "codes", where), f"{where} codes")
+    if codes.ndim != 1 or np.any(codes != np.round(codes)):
+        raise BlocksError(f"{where} codes must be a list of whole numbers")
+    codes = tuple(int(code) for code in codes)
+    if len(set(codes)) != len(codes) or min(codes, default=0) < 1:
+        raise BlocksError(f"{where} codes must be distinct and positive, got {codes}")
+    voltages = _increasing(_array(_key(pump, "voltages", where), f"{where} voltages"),
+                           f"{where} voltages")
+    shape = (len(codes), len(voltages))
+    up = _array(_key(pump, "up", where), f"{where} up", shape, positive=True)
+    dn = _array(_key(pump, "dn", where), f"{where} dn", shape, positive=True)
+    return codes, voltages, up, dn
+
+
+def _swept_pump(value):
+    """Pump runs at other resistor scales, keyed by rscale."""
+    if value is None:
+        return {}
+    if not isinstance(value, list):
+        raise BlocksError("swept_pump is not a list of pump runs")
+    runs = {}
+    for index, run in enumerate(value):
+        where = f"swept pump run {index}"
+        rscale = _number(_key(run, "rscale", where), f"{where} rscale", positive=True)
+        key = round(rscale, 9)
+        if key in runs:
+            raise BlocksError(f"{where} repeats rscale {rscale}")
+        runs[key] = _pump(run, where)
+    return runs
 
 
 def _swept(value):
@@ -138,7 +184,8 @@ def check(blocks):
 
     A dict with a list of bands is a preset for one loop run. It holds curves for those
     bands only and may leave out the hold. Without the list every band and the hold are
-    needed. swept, if given, holds ring runs of single bands at other resistor scales.
+    needed. swept, if given, holds ring runs of single bands at other resistor scales, and
+    swept_pump the pump's currents at those scales.
     """
     if isinstance(blocks, Blocks):
         return blocks
@@ -155,17 +202,7 @@ def check(blocks):
 
     # pump
     pump = _key(blocks, "pump")
-    codes = _array(_key(pump, "codes", "pump"), "pump codes")
-    if codes.ndim != 1 or np.any(codes != np.round(codes)):
-        raise BlocksError("pump codes must be a list of whole numbers")
-    codes = tuple(int(code) for code in codes)
-    if len(set(codes)) != len(codes) or min(codes, default=0) < 1:
-        raise BlocksError(f"pump codes must be distinct and positive, got {codes}")
-    pump_voltages = _increasing(_array(_key(pump, "voltages", "pump"), "pump voltages"),
-                                "pump voltages")
-    shape = (len(codes), len(pump_voltages))
-    up = _array(_key(pump, "up", "pump"), "pump up", shape, positive=True)
-    dn = _array(_key(pump, "dn", "pump"), "pump dn", shape, positive=True)
+    codes, pump_voltages, up, dn = _pump(pump, "pump")
 
     # detector and divider
     detector = _key(blocks, "detector")
@@ -209,4 +246,4 @@ def check(blocks):
     return Blocks(str(blocks.get("corner", "")), vdd, rscale, cscale, voltages, curves, codes,
                   pump_voltages, up, dn, reset_delay, offset, divider_delay, r, c1, c2,
                   hold_resistance, hold_voltage, hold_settle, table, bands,
-                  _swept(blocks.get("swept")))
+                  _swept(blocks.get("swept")), _swept_pump(blocks.get("swept_pump")))

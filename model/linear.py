@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model import loop_filter, search
-from model.blocks import check
+from model.blocks import BlocksError, check
 
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
 CHANNELS = range(20, 33)
@@ -247,7 +247,8 @@ def cases(blocks, reference=250e6, nominal=None):
     """Every channel and passive combination at one corner, as a list of dicts.
 
     Every resistor moves together: the filter's R, the pump's reference resistor and
-    any in the ring, whose slope and lock voltage come from its run at that scale.
+    any in the ring. The ring's slope and lock voltage and the pump's current come from
+    their runs at that scale.
     nominal holds the filter's r, c1 and c2, read from its netlist by default.
     """
     blocks = check(blocks)
@@ -258,10 +259,14 @@ def cases(blocks, reference=250e6, nominal=None):
         code = blocks.table[band]
         for r, c in SPREAD:
             vctrl, kvco = swept_lock(blocks, r, band, target, n)
-            up, dn = blocks.currents(code, vctrl)
-            # The pump's reference current is set across a resistor of the
-            # filter's kind, so icp*R stays put as the resistor spreads.
-            icp = 0.5 * (up + dn) * blocks.rscale / r
+            # The pump's reference current is set across a resistor of the filter's kind,
+            # so icp*R stays roughly put as the resistor spreads; the pump run at r says
+            # how far, since the mirror's output does not follow its reference exactly.
+            try:
+                up, dn = blocks.currents(code, vctrl, r)
+            except BlocksError as error:
+                raise LoopError(f"N = {n}: {error}") from None
+            icp = 0.5 * (up + dn)
             loop = Loop(n, kvco, icp, nominal["r"] * r, nominal["c1"] * c, nominal["c2"] * c,
                         reference)
             table.append(dict(n=n, band=band, code=code, vctrl=vctrl, kvco=kvco,

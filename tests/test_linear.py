@@ -154,10 +154,81 @@ def test_resistor_spread_keeps_icp_r():
         assert case["icp"] * case["r"] == pytest.approx(7 * 8e-6, rel=1e-12)
 
 
-def test_rscale_of_the_corner_scales_the_pump():
+def test_corner_r_takes_its_own_pump_and_a_swept_r_its_run():
     blocks = loop_blocks.changed(("rscale",), 1.2)
-    case = linear.sweep(blocks)["cases"][0]
-    assert case["icp"] == pytest.approx(7 * 8e-6 * 1.2 / case["r"], rel=1e-12)
+    cases = linear.sweep(blocks)["cases"]
+    own = [case for case in cases if case["r"] == 1.2]
+    swept = [case for case in cases if case["r"] == 0.8]
+    assert own and swept
+    # the up and down tilts cancel in the mean: 7 units at the corner, 7 / 0.8 in the run
+    assert own[0]["icp"] == pytest.approx(7 * 8e-6, rel=1e-9)
+    assert swept[0]["icp"] == pytest.approx(7 * 8e-6 / 0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("follow", [0.5, 1.5])
+def test_pump_that_does_not_follow_v_over_r_moves_the_bandwidth(follow):
+    blocks = loop_blocks.make()
+    blocks["swept_pump"] = loop_blocks.swept_pump(follow)
+    table = linear.sweep(blocks)["cases"]
+    for r in (0.8, 1.2):
+        case = n32(table, r, 0.9)
+        assert case["icp"] == pytest.approx(7 * 8e-6 * r ** -follow, rel=1e-9)
+        loop = Loop(32, case["kvco"], case["icp"], 4.5e3 * r, 30e-12 * 0.9, 1.2e-12 * 0.9)
+        assert case["bandwidth_mhz"] == pytest.approx(loop.bandwidth() / 1e6, rel=1e-9)
+    # a pump that falls short of V/R narrows the loop at low R, one that overshoots widens it
+    low, high = n32(table, 0.8, 0.9), n32(table, 1.2, 0.9)
+    ratio = low["bandwidth_mhz"] / high["bandwidth_mhz"]
+    assert (ratio < 0.98) if follow < 1 else (ratio > 1.02)
+
+
+def test_missing_swept_pump_run_fails_naming_rscale():
+    blocks = loop_blocks.make()
+    blocks["swept_pump"] = [run for run in blocks["swept_pump"] if run["rscale"] != 1.2]
+    with pytest.raises(LoopError, match=r"no pump run at rscale 1.2"):
+        linear.sweep(blocks)
+    del blocks["swept_pump"]
+    with pytest.raises(LoopError, match=r"no pump run at rscale 0.8"):
+        linear.sweep(blocks)
+
+
+def test_swept_pump_run_without_the_code_fails():
+    blocks = loop_blocks.make()
+    run = blocks["swept_pump"][0]
+    keep = [index for index, code in enumerate(run["codes"]) if code != 7]
+    for key in ("up", "dn"):
+        run[key] = [run[key][index] for index in keep]
+    run["codes"] = [run["codes"][index] for index in keep]
+    with pytest.raises(LoopError, match=r"no current for code 7"):
+        linear.sweep(blocks)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("up", "short"),
+    ("dn", "nan"),
+    ("voltages", "reversed"),
+    ("codes", [0]),
+    ("rscale", -1.0),
+])
+def test_garbled_swept_pump_run_fails(field, value):
+    blocks = loop_blocks.make()
+    run = blocks["swept_pump"][0]
+    if value == "short":
+        run[field] = run[field][:-1]
+    elif value == "nan":
+        run[field][0][0] = math.nan
+    elif value == "reversed":
+        run[field] = run[field][::-1]
+    else:
+        run[field] = value
+    with pytest.raises(BlocksError):
+        linear.sweep(blocks)
+
+
+def test_repeated_swept_pump_run_fails():
+    blocks = loop_blocks.make()
+    blocks["swept_pump"].append(dict(blocks["swept_pump"][0]))
+    with pytest.raises(BlocksError, match="repeats rscale"):
+        linear.sweep(blocks)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -626,11 +626,24 @@ def sweep_with(tmp_path, monkeypatch, swept):
     functions = {("model.linear", name): getattr(linear, name)
                  for name in ("swept_points", "swept_rscales", "sweep")}
     functions["benches.ring", "swept"] = swept
+    functions["benches.ring", "at_rscale"] = lambda where, rscale: rscale
+    functions["benches.blocks", "pump_currents"] = swept_pump
     functions["model.blocks", "check"] = bench.piece("model.blocks", "check")
     monkeypatch.setattr(bench, "piece", lambda module, name: functions[module, name])
     blocks = loop_blocks.make()
-    del blocks["swept"]
+    del blocks["swept"], blocks["swept_pump"]
     return blocks, corner(tmp_path, "tt", 1.0, 1.0)
+
+
+def swept_pump(rscale, codes):
+    """pump_currents() as the bench gets it, from the made-up pump at rscale (V/R)."""
+    from tests.cases import loop_blocks
+
+    made = loop_blocks.pump(1 / rscale)
+    rows = {code: index for index, code in enumerate(made["codes"])}
+    return {"codes": list(codes), "voltages": made["voltages"],
+            **{side: {code: dict(zip(made["voltages"], made[side][rows[code]])) for code in codes}
+               for side in ("up", "dn")}}
 
 
 @pytest.mark.parametrize("follow, moved", [(False, 0.0), (True, 25.0)])
@@ -652,7 +665,10 @@ def test_the_sweep_takes_the_ring_slope_at_the_swept_r(tmp_path, monkeypatch, ca
     saved = json.loads((tmp_path / "blocks.json").read_text())
     assert {run["rscale"] for run in saved["swept"]} == {0.8, 1.2}
     assert sorted({run["band"] for run in saved["swept"]}) == list(range(1, 14))
-    reference = linear.sweep(dict(blocks, swept=loop_blocks.swept(follow)))
+    assert {run["rscale"] for run in saved["swept_pump"]} == {0.8, 1.2}
+    assert all(run["codes"] == [7] for run in saved["swept_pump"])
+    reference = linear.sweep(dict(blocks, swept=loop_blocks.swept(follow),
+                                  swept_pump=loop_blocks.swept_pump()))
     assert float(lines["bandwidth_max_mhz"]) == pytest.approx(
         reference["bandwidth_max_mhz"]["value"], rel=1e-5)
 
@@ -663,4 +679,19 @@ def test_a_failed_swept_run_stops_the_linear_figures(tmp_path, monkeypatch):
 
     blocks, where = sweep_with(tmp_path, monkeypatch, swept)
     with pytest.raises(SimulationError, match="timestep too small"):
+        bench.linear_figures(where, bench.Ledger(), blocks, bench.start_sweep(where, blocks))
+
+
+def test_a_pump_run_for_other_codes_stops_the_linear_figures(tmp_path, monkeypatch):
+    from tests.cases import loop_blocks
+
+    def swept(where, rscale, steps):
+        return [run for run in loop_blocks.swept() if run["rscale"] == rscale and run["band"] in steps]
+
+    blocks, where = sweep_with(tmp_path, monkeypatch, swept)
+    functions = {("benches.blocks", "pump_currents"): lambda rscale, codes: swept_pump(rscale, [5])}
+    piece = bench.piece
+    monkeypatch.setattr(bench, "piece",
+                        lambda module, name: functions.get((module, name)) or piece(module, name))
+    with pytest.raises(SimulationError, match=r"came for codes \[5\], not \[7\]"):
         bench.linear_figures(where, bench.Ledger(), blocks, bench.start_sweep(where, blocks))

@@ -30,24 +30,36 @@ def swept(follow=False, rscale=1.0):
     return runs
 
 
+def pump(scale=1.0):
+    """Every code's up and down currents, scale times the nominal, tilted across vctrl."""
+    voltages = np.linspace(0.0, VDD, 8)
+    codes = list(range(1, 16))
+    tilt = 0.1 * (voltages - VDD / 2)
+    return {"codes": codes, "voltages": voltages.tolist(),
+            "up": [(scale * code * UNIT * (1 - tilt)).tolist() for code in codes],
+            "dn": [(scale * code * UNIT * (1 + tilt)).tolist() for code in codes]}
+
+
+def swept_pump(follow=1.0):
+    """Pump runs at rscale 0.8 and 1.2 whose current moves as (1/R) ** follow."""
+    return [dict(pump(r ** -follow), rscale=r) for r in (0.8, 1.2)]
+
+
 def make():
     voltages = np.linspace(0.0, VDD, 15)
-    pump_voltages = np.linspace(0.0, VDD, 8)
     codes = list(range(1, 16))
-    tilt = 0.1 * (pump_voltages - VDD / 2)
     return {
         "corner": "tt", "vdd": VDD, "rscale": 1.0, "cscale": 1.0,
         "voltages": voltages.tolist(),
         "curves": [curve(band, voltages).tolist() for band in range(16)],
-        "pump": {"codes": codes, "voltages": pump_voltages.tolist(),
-                 "up": [(code * UNIT * (1 - tilt)).tolist() for code in codes],
-                 "dn": [(code * UNIT * (1 + tilt)).tolist() for code in codes]},
+        "pump": pump(),
         "detector": {"reset_delay": 30e-12, "offset": {str(code): 2e-12 for code in codes}},
         "divider_delay": 100e-12,
         "filter": {"r": 4.5e3, "c1": 30e-12, "c2": 1.2e-12},
         "hold": {"resistance": 10e3, "voltage": VDD / 2, "settle_s": 50e-9},
         "table": [TABLE_CODE] * 16,
         "swept": swept(),
+        "swept_pump": swept_pump(),
     }
 
 
