@@ -699,7 +699,7 @@ These are ``make model`` runs (model with the logic in Icarus) on 2026-12-23 at 
 Bandwidth at the passive crossings
 ----------------------------------
 
-The model bench was run once at each passive crossing on the FinFET ring (``signoff sim signoff/gismon.toml model --corner ss --at rscale=0.8`` and ``--corner ff --at rscale=1.2``, ring and pump table of commit dae318a, 2026-12-23, model with schematic block runs on a shared machine). At ss with R −20% the bandwidth spans 7.17 to 8.83 MHz with 61.4 degrees and rj_ps 1.93 ps (1191 s of CPU), against 12.40 MHz on the resistor ring. At ff with R +20% it spans 8.91 to 10.80 MHz with 61.9 degrees and rj_ps 1.13 ps (1651 s of CPU). Both hold the 5 to 12 MHz rows and 55 degrees. The ff crossing reads higher than the ff corner's own 7.31 to 8.80 MHz, and we have not yet traced which block moves it; it is the smaller margin (1.2 MHz) and should be looked at before the fractional mode uses a lower pump code. The model bench at ss −40 °C and ff 125 °C 0.665 V was not run on the FinFET ring.
+The model bench was run once at each passive crossing on the FinFET ring (``signoff sim signoff/gismon.toml model --corner ss --at rscale=0.8`` and ``--corner ff --at rscale=1.2``, ring and pump table of commit dae318a, 2026-12-23, model with schematic block runs on a shared machine). At ss with R −20% the bandwidth spans 7.17 to 8.83 MHz with 61.4 degrees and rj_ps 1.93 ps (1191 s of CPU), against 12.40 MHz on the resistor ring. At ff with R +20% it spans 8.91 to 10.80 MHz with 61.9 degrees and rj_ps 1.13 ps (1651 s of CPU). Both hold the 5 to 12 MHz rows and 55 degrees. The ff crossing read higher than the ff corner's own sweep, 7.31 to 8.80 MHz at the time; the pump's current is the cause (below), and the sweep now runs the pump at the swept R. It is the smaller margin (1.2 MHz) and should be looked at again before the fractional mode uses a lower pump code. The model bench at ss −40 °C and ff 125 °C 0.665 V was not run on the FinFET ring.
 
    * - Run
      - bandwidth_min_mhz
@@ -752,7 +752,7 @@ The model bench was run once at each passive crossing on the FinFET ring (``sign
 
 The model bench was not run at the two temperature crossings on the new ring, so those rows carry the old figures only. Every bandwidth and phase margin row holds at the three corners and at both passive crossings. At ss with rscale 0.8 the bandwidth is now 7.17 to 8.83 MHz, close to the 7.25 to 8.87 MHz of the CI sweep at ss, where the resistor ring gave 12.40 MHz against 9.50 MHz.
 
-The crossing at ff with rscale 1.2 does not agree as well with the CI sweep at ff (8.91 to 10.80 MHz against 7.31 to 8.80 MHz). The ring is not the cause: its slopes at rscale 0.8 agree with its own within 0.9%. The pump is. The sweep scales the pump's current by rscale/R, as a V/R reference would, and that holds at ss (code 7 gives 68.60 uA at rscale 0.8 and 45.97 uA at 1.2, a ratio of 0.670 against 0.667), but not at ff, where the same code gives 75.22 uA at rscale 0.8 and 60.14 uA at 1.2, a ratio of 0.800 (the model bench's pump runs at 0.367 V). At ff with large R the bias block's reference current sits about 20% above V/R, as the bias crossing in Crossing corners also shows (8.53 uA). The row keeps 1.2 MHz of margin there, but the CI sweep at ff understates the bandwidth at R +20% by about 20%. Measuring the pump's two table codes at the swept rscale in the same background run (about 30 s of CPU) would close the gap in the sweep, and a bias reference that follows V/R at ff would close it in the design.
+The crossing at ff with rscale 1.2 does not agree as well with the CI sweep at ff (8.91 to 10.80 MHz against 7.31 to 8.80 MHz). The ring is not the cause: its slopes at rscale 0.8 agree with its own within 0.9%. The pump is. The sweep scales the pump's current by rscale/R, as a V/R reference would, and that holds at ss (code 7 gives 68.60 uA at rscale 0.8 and 45.97 uA at 1.2, a ratio of 0.670 against 0.667), but not at ff, where the same code gives 75.22 uA at rscale 0.8 and 60.14 uA at 1.2, a ratio of 0.800 (the model bench's pump runs at 0.367 V). At ff with large R the bias block's reference current sits about 20% above V/R, as the bias crossing in Crossing corners also shows (8.53 uA). The row keeps 1.2 MHz of margin there, but the CI sweep at ff understates the bandwidth at R +20% by about 20%. The model bench now measures the pump at the channels' codes at each swept rscale in the same background run as the ring's runs at that scale (about 12 s of CPU a scale), and the sweep takes the pump's current from that run (doc/failures/sweep-pump-v-over-r.rst). With it the model bench at ff gives 7.36 to 10.81 MHz and 61.5 degrees (``signoff sim signoff/gismon.toml model --corner ff``, commit 392f651, 2026-12-23, model with schematic block runs), which agrees with the crossing's 10.80 MHz. A bias reference that follows V/R at ff would close the gap in the design itself; that is not done.
 
 Evenness of the tuning slope
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
