@@ -53,12 +53,13 @@ def _cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def _simulate(folder, name, netlist, control, timeout=600):
+def _simulate(folder, name, netlist, control, timeout=600, shunt=SHUNT):
     """Run one deck with a control block; return its log text and the run's CPU seconds."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
-    deck = "\n".join([f"* {name}", netlist, f".options rshunt={SHUNT:g}", ".control",
+    options = [f".options rshunt={shunt:g}"] if shunt else []
+    deck = "\n".join([f"* {name}", netlist, *options, ".control",
                       "set wr_singlescale", "set wr_vecnames", control, f"echo {ngspice.DONE}",
                       ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
@@ -449,7 +450,10 @@ def pump_noise(where, code, vctrl):
         "print i(vout)",
     ])
     folder = pathlib.Path(where.folder) / "noise_pump"
-    text, cpu = _simulate(folder, "pump_noise", netlist, control)
+    # No shunt here: with it the operating point fails at ss, 0.665 V, -40 C (gmin and
+    # source stepping both stop on the bias block's vsr), and without it the deck finds
+    # the same currents at tt, ss and ff within 0.02%.
+    text, cpu = _simulate(folder, "pump_noise", netlist, control, shunt=None)
     found = [float(value) for value in re.findall(r"i\(vout\)\s*=\s*([0-9.eE+-]+)", text)]
     if len(found) != 3:
         raise ngspice.SimulationError("pump_noise: expected three operating point currents")
