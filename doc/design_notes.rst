@@ -676,7 +676,7 @@ The two runs took 4327 s of CPU at ss and 3785 s at ff, 430 to 560 s a seed agai
 
 The planted ``modulus_inverted`` fault swaps mcp and mcn at the modulus switches of cml_latch_mc. Its patch was remade on the new file and applied to a scratch copy of the tree at commit 9d3961c, where the divider bench at ss counts 0 of 13 ratios (N = 20 gives 22, N = 29 gives 34, as 4P - S, and N = 31 and 32 give no whole period), with the headroom unchanged at 57.5 mV (985 s of CPU).
 
-Two runs were not made on the new blocks: the loop bench at tt, and seven of the eight divider crossings (the 10 GHz case at every crossing, and the 8.8 GHz case at ss -40 C, ff 125 C 0.665 V and the ff passive crossing). The pump's reference half of the bias is unchanged, and the prescaler's current is unchanged because the replica sets it from the same swing and loads. The spur bench still loads vbn with 10 fF for the prescaler's tail gates, an estimate made for the 88 tail fins of the blocks before. There are now 176, so that load is about half the real one.
+Two runs were not made on the new blocks: the loop bench at tt, and seven of the eight divider crossings (the 10 GHz case at every crossing, and the 8.8 GHz case at ss -40 C, ff 125 C 0.665 V and the ff passive crossing). The pump's reference half of the bias is unchanged, and the prescaler's current is unchanged because the replica sets it from the same swing and loads. The spur bench loaded vbn with 10 fF for the prescaler's tail gates, an estimate made for the 88 tail fins of the blocks before. There are now 176, and the estimate is now 20 fF (commit a4aa183), beside the bias block's own 100 fF on vbn.
 
    * - Record
      - Ring error from the lock point
@@ -699,7 +699,7 @@ These are ``make model`` runs (model with the logic in Icarus) on 2026-12-23 at 
 Bandwidth at the passive crossings
 ----------------------------------
 
-The model bench was run once at each passive crossing on the FinFET ring (``signoff sim signoff/gismon.toml model --corner ss --at rscale=0.8`` and ``--corner ff --at rscale=1.2``, ring and pump table of commit dae318a, 2026-12-23, model with schematic block runs on a shared machine). At ss with R −20% the bandwidth spans 7.17 to 8.83 MHz with 61.4 degrees and rj_ps 1.93 ps (1191 s of CPU), against 12.40 MHz on the resistor ring. At ff with R +20% it spans 8.91 to 10.80 MHz with 61.9 degrees and rj_ps 1.13 ps (1651 s of CPU). Both hold the 5 to 12 MHz rows and 55 degrees. The ff crossing read higher than the ff corner's own sweep, 7.31 to 8.80 MHz at the time; the pump's current is the cause (below), and the sweep now runs the pump at the swept R. It is the smaller margin (1.2 MHz) and should be looked at again before the fractional mode uses a lower pump code. The model bench at ss −40 °C and ff 125 °C 0.665 V was not run on the FinFET ring.
+The model bench was run once at each passive crossing on the FinFET ring (``signoff sim signoff/gismon.toml model --corner ss --at rscale=0.8`` and ``--corner ff --at rscale=1.2``, ring and pump table of commit dae318a, 2026-12-23, model with schematic block runs on a shared machine). At ss with R −20% the bandwidth spans 7.17 to 8.83 MHz with 61.4 degrees and rj_ps 1.93 ps (1191 s of CPU), against 12.40 MHz on the resistor ring. At ff with R +20% it spans 8.91 to 10.80 MHz with 61.9 degrees and rj_ps 1.13 ps (1651 s of CPU). Both hold the 5 to 12 MHz rows and 55 degrees. The ff crossing read higher than the ff corner's own sweep, 7.31 to 8.80 MHz at the time; the pump's current is the cause (below), and the sweep now runs the pump at the swept R. It is the smaller margin (1.2 MHz) and should be looked at again before the fractional mode uses a lower pump code. The model bench at ss −40 °C and ff 125 °C 0.665 V is under Model bench at the temperature crossings below.
 
    * - Run
      - bandwidth_min_mhz
@@ -793,3 +793,34 @@ With the FinFET V-to-I ring, its pump table and the prescaler's new bias replica
 The machine ran two to three times slower than in CI, so the CPU figures are high. With the start corrected, the transistor ring read -0.021%, +0.005% and -0.037% of the fitted curve with the pump idle at tt, ss and ff, so the sign check had 14 to 18 ps of mean error to judge. The cubic fit of the new ring's curve leaves 4.8 MHz at tt and 11.2 MHz at ff (0.3 MHz on the old ring), which the settling run carries.
 
 The whole runs of ``make loop`` at tt (N = 20), ss and ff (N = 32) on commit 576e5ec, the same design, were started at 09:05 UTC. They were paused while the loop benches ran and then stopped on the bench runner's own one-hour wall time-out for a single ngspice run (``ngspice ran past 3600 s``), so they left no record and ``make model`` against the merged design is still to be run. They need an unloaded machine, or a longer time-out for the whole run in ``benches/loop.py``.
+
+Model bench at the temperature crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench was run once at each temperature crossing on the FinFET ring, the new bias replica and the sweep that runs the pump at the swept R (``signoff sim signoff/gismon.toml model --corner ss --at temp=-40 --at vdd=0.665`` and ``--corner ff --at temp=125 --at vdd=0.665``, commit 3b6c394 at ss and 392f651 at ff, 2026-12-23, model with schematic block runs, on a machine shared with three whole runs). Every row the bench prints held at both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bandwidth min / max, MHz
+     - phase margin
+     - rj_ps / rj_flicker10_ps
+     - cold_lock_us, monitor_flag_us, false flags, windows
+     - CPU
+   * - ss, 0.665 V, −40 °C
+     - 8.16 / 10.82
+     - 61.9°
+     - 1.70 / 2.00
+     - 4.70, 6.452, 0, 64
+     - 1153 s
+   * - ff, 0.665 V, 125 °C
+     - 7.41 / 8.45
+     - 61.5°
+     - 1.78 / 1.98
+     - 4.70, 6.452, 0, 64
+     - 1165 s
+
+The widest loop at ss −40 °C (N = 26, band 4, R +20%, C +10%) sits 1.2 MHz under the 12 MHz row, the same margin as the ff passive crossing. The ring's uneven band 0 at ss −40 °C (kvco_ratio 1.312, Resistor spread above) does not reach these rows, since no channel at that crossing locks in band 0.
+
+The first run at ss −40 °C stopped in the noise runs: the pump's noise deck found no operating point (gmin and source stepping both stopped on the bias block's vsr). Its deck carried the noise bench's 1 TOhm shunt on every node, which the held ring decks need at ss and ff. Without the shunt the same deck finds the operating point at the crossing, and at tt, ss and ff it gives the CI run's UP and DN currents within 0.02%, so the pump's deck now runs without it (commit 3b6c394).
