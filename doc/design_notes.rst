@@ -824,3 +824,34 @@ The model bench was run once at each temperature crossing on the FinFET ring, th
 The widest loop at ss −40 °C (N = 26, band 4, R +20%, C +10%) sits 1.2 MHz under the 12 MHz row, the same margin as the ff passive crossing. The ring's uneven band 0 at ss −40 °C (kvco_ratio 1.312, Resistor spread above) does not reach these rows, since no channel at that crossing locks in band 0.
 
 The first run at ss −40 °C stopped in the noise runs: the pump's noise deck found no operating point (gmin and source stepping both stopped on the bias block's vsr). Its deck carried the noise bench's 1 TOhm shunt on every node, which the held ring decks need at ss and ff. Without the shunt the same deck finds the operating point at the crossing, and at tt, ss and ff it gives the CI run's UP and DN currents within 0.02%, so the pump's deck now runs without it (commit 3b6c394).
+
+Whole runs of the repaired design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop`` locked at tt (N = 20), ss and ff (N = 32) on commit a4aa183 (2026-12-23, schematic, every block on transistors, three runs at once in the project's working tree). The whole run's ngspice run now may take seven hours of wall time (``WHOLE_TIMEOUT`` in benches/loop.py) inside the loop_whole bench's 480 minutes, so a loaded machine slows it rather than stopping it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, N
+     - preset: band, code
+     - phase_error_ps, fout_ghz, power_mw
+     - make model: with the ring's share, plain (% of the step)
+     - CPU of the whole run
+   * - tt, 20
+     - 9, 6
+     - 3.02, 5.0001, 3.07
+     - 1.43, 10.59
+     - 5441 s
+   * - ss, 32
+     - 0, 7
+     - 0.48, 8.00005, 2.04
+     - 1.91, 14.47
+     - 5482 s
+   * - ff, 32
+     - 6, 6
+     - 1.07, 8.0001, 4.61
+     - 1.98, 11.24
+     - 5501 s
+
+The ``make model`` figures come from commit 31cf48b on the test inputs of make cases on the repaired design. The plain figure is now larger than on the resistor ring (6.93% at ss) because the whole run's ring settles 0.08 to 0.11% off the test inputs' curve (0.05% before), so the model alone locks at a different vctrl and its step settles differently. Every figure is under the agreement row's 20%. Each whole run takes about 90 CPU-minutes, nearly twice the 48 of the resistor ring's runs; we have not traced which block costs the extra time.

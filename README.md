@@ -6,7 +6,7 @@ Two commands set it up and run it, as root on a machine with the tools listed un
 
 ```
 bash tools/setup.sh && make pytest    # installs what the project uses into .venv and passes the tests
-make loop CORNER=tt                   # the whole loop on transistors at tt, N = 32, about 50 CPU-minutes
+make loop CORNER=tt                   # the whole loop on transistors at tt, N = 32, about 90 CPU-minutes
 ```
 
 `make test` adds the whole sign-off (`signoff run`, about 30 minutes on 8 cores) to the tests, as CI does.
@@ -72,44 +72,44 @@ The four planted faults were caught in the same run: `modulus_inverted` (the mod
 
 Each command below was run on a clean clone after `.ci/run`'s installs, at the commit named with it, and its output is shown as printed (long tables shortened where marked).
 
-`make loop CORNER=ss N=32` runs the whole synthesizer on transistors for 360 ns after the 205 ps step (about 48 minutes of CPU on one core; commit ac00c48, 2026-12-23, whose blocks and loop bench are those of the CI run above). It prints the preset, the run's figures and its verdict, exits 0 when the loop locked, and keeps the record in doc/runs/whole_ss_n32.json:
+`make loop CORNER=ss N=32` runs the whole synthesizer on transistors for 360 ns after the 205 ps step (about 90 minutes of CPU on one core; commit a4aa183, 2026-12-23, in the project's working tree beside two other whole runs, not a clean clone). It prints the preset, the run's figures and its verdict, exits 0 when the loop locked, and keeps the record in doc/runs/whole_ss_n32.json:
 
 ```
-loop_whole ss: phase_error_ps=0.47386, dj_pp_ps=0.17306, fout_ghz=8.0001, power_mw=2.2654, step_ps=205.06, vctrl_v=0.30556, supply_current_ma=3.4066, whole_cpu_s=2856.7
+loop_whole ss: phase_error_ps=0.47932, dj_pp_ps=0.11996, fout_ghz=8, power_mw=2.0366, step_ps=205.06, vctrl_v=0.27928, supply_current_ma=3.0626, whole_cpu_s=5482.4
 Not a sign-off. Schematic of ring, splitter, buffer, cml_latch, cml_latch_mc and 6 more; runs in build/signoff/loop_whole_ss/spec
-# ring curves: 112 steps in one transient, 99196 time points, 198.8 s of CPU
-# preset at ss, N = 32: band 1, vctrl 0.3065 V, local Kvco 5.87 GHz/V, pump code 6 from the table (199 s of CPU)
-# whole run at ss (schematic, every block): last ten cycles hold 320 clkout edges of 320 and 10 fb edges, 2857 s of CPU
-phase_error_ps = 0.473857
-dj_pp_ps = 0.173058
-fout_ghz = 8.00009
-power_mw = 2.2654
+# ring curves: 112 steps in one transient, 98994 time points, 407.2 s of CPU
+# preset at ss, N = 32: band 0, vctrl 0.2814 V, local Kvco 4.40 GHz/V, pump code 7 from the table (407 s of CPU)
+# whole run at ss (schematic, every block): last ten cycles hold 320 clkout edges of 320 and 10 fb edges, 5482 s of CPU
+phase_error_ps = 0.479321
+dj_pp_ps = 0.119961
+fout_ghz = 8.00005
+power_mw = 2.03662
 step_ps = 205.06
-vctrl_v = 0.305556
-supply_current_ma = 3.40661
-whole_cpu_s = 2856.66
+vctrl_v = 0.279281
+supply_current_ma = 3.06259
+whole_cpu_s = 5482.35
 # whole run: locked at N = 32
 make loop: phase error record in doc/runs/whole_ss_n32.json
 ```
 
-Whole runs of `make loop` at tt (N = 20), ss and ff (N = 32) on the merged FinFET V-to-I ring and bias (commit 576e5ec) were started on 2026-12-23 on a loaded machine and stopped on the bench runner's one-hour time-out for a single ngspice run, so the output above is still that of the earlier design.
+The whole runs at tt (N = 20) and ff (N = 32) of the same commit also locked: phase_error_ps 3.02 and 1.07, fout_ghz 5.0001 and 8.0001, power_mw 3.07 and 4.61, 5441 and 5501 s of CPU (records in doc/runs/whole_tt_n20.json and whole_ff_n32.json). Their blocks are those of the repaired design: the FinFET V-to-I ring, the latch-for-latch bias replica and the pump table refilled for that ring.
 
-`make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). This is commit 32c4a48 in a copy whose pump table, RTL table and test inputs are those of commit cabbbce, the design that the record ran on:
+`make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). The first figure takes that share from the run itself, so it is not independent of the run; the second is. Commit 31cf48b, test inputs of make cases on the repaired design:
 
 ```
 python3 tb/model_step.py --corner ss --n 32 --step phase
-# make model at ss, N = 32, 2026-12-23: the model on tests/cases/blocks_ss.json with the logic (Icarus) in ACQUIRE on forced band 1 and code 6, against the whole transistor run (schematic) of 2026-12-23
-# blocks: band 1 at the record's vctrl 0.3065 V runs 8.0013 GHz on the test inputs, +0.016% off 8.000 GHz
-# ring in the whole run: settled at 0.30556 V with fout 8.00009 GHz, +0.0533% off the test inputs' curve there; the model's ring runs that share off its curve
+# make model at ss, N = 32, 2026-12-23: the model on tests/cases/blocks_ss.json with the logic (Icarus) in ACQUIRE on forced band 0 and code 7, against the whole transistor run (schematic) of 2026-12-23
+# blocks: band 0 at the record's vctrl 0.2814 V runs 8.0006 GHz on the test inputs, +0.008% off 8.000 GHz
+# ring in the whole run: settled at 0.27928 V with fout 8.00005 GHz, +0.1050% off the test inputs' curve there; the model's ring runs that share off its curve
 step_ps = -205.060
-largest_difference_ps = 4.868
-largest_difference_pct = 2.37
+largest_difference_ps = 3.917
+largest_difference_pct = 1.91
 edges_compared = 90
-# on the curve as measured (the model alone, no ring error): largest difference 14.211 ps, 6.93% of the step
-# worst edge 140.0 ns after the step; 1.0 s of CPU in the simulator; plot in doc/plots/model_step_ss_n32.png
+# on the curve as measured (the model alone, no ring error): largest difference 29.681 ps, 14.47% of the step
+# worst edge 188.0 ns after the step; 0.7 s of CPU in the simulator; plot in doc/plots/model_step_ss_n32.png
 ```
 
-The same copy gives 1.25% at tt against doc/runs/whole_tt_n20.json (2.63% with the ring on its curve).
+The same commit gives 1.43% at tt against doc/runs/whole_tt_n20.json (10.59% with the ring on its curve) and 1.98% at ff against doc/runs/whole_ff_n32.json (11.24%). Every figure is under the 20% of the agreement row, which CI judges against the settling run instead.
 
 `make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference (commit eb225e1):
 
