@@ -357,3 +357,26 @@ def test_run_folder_outside_any_clone_fails(tmp_path):
     (tmp_path / "project").mkdir()
     with pytest.raises(datasheet.DatasheetError):
         datasheet.run_label(tmp_path / "elsewhere", tmp_path / "project")
+
+
+def unmeasure_stretch(inputs, note):
+    """The case run with jitter_stretch unmeasured and signoff's note on it replaced by note."""
+    values = inputs["run"] / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("jitter_stretch,")))
+    edit(inputs["run"] / "report.json", "\"spec.jitter_stretch\": 2.0, ", "")
+    edit(inputs["run"] / "report.json",
+         "stretch row jitter_stretch, met on the schematic: 2 ps (at most 3) at tt; 2 values from 1 to 2",
+         note)
+
+
+def test_an_unmeasured_stretch_row_stays_in_the_table(inputs):
+    unmeasure_stretch(inputs, "stretch row jitter_stretch, not measured: there is no [[bench]] named noise yet")
+    row = " ".join(table_row(datasheet.write(inputs), "jitter_stretch"))
+    assert "not measured" in row and "2.0" not in row
+
+
+def test_a_stretch_row_said_met_with_no_figure_fails(inputs):
+    unmeasure_stretch(inputs, "stretch row jitter_stretch, met on the schematic: 2 ps (at most 3) at tt")
+    with pytest.raises(DatasheetError, match="jitter_stretch has no figure at"):
+        datasheet.write(inputs)

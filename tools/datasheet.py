@@ -311,7 +311,9 @@ def read_run(folder, config):
         measured = {corner: values[(row["name"], corner)][0]
                     for corner in corners if (row["name"], corner) in values}
         missing = [corner for corner in corners if corner not in measured]
-        if missing and "pending" not in item:
+        # signoff prints a stretch row with no bench as a note, not measured, and it has no item
+        unmeasured = row.get("stretch") and status == "not measured"
+        if missing and "pending" not in item and not unmeasured:
             raise DatasheetError(f"row {row['name']} has no figure at {', '.join(missing)}")
         if measured and f"spec.{row['name']}" not in reported:
             raise DatasheetError(f"report.json has no figure spec.{row['name']}")

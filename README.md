@@ -9,7 +9,7 @@ bash tools/setup.sh && make pytest    # installs what the project uses into .ven
 make loop CORNER=tt                   # the whole loop on transistors at tt, N = 32, about 90 CPU-minutes
 ```
 
-`make test` adds the whole sign-off (`signoff run`, about 30 minutes on 8 cores) to the tests, as CI does.
+`make test` adds the whole sign-off (`signoff run`, about 42 minutes on 8 cores in the last run) to the tests, as CI does.
 
 ```
 ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─► splitter ─CK/CKB─┬─► buffer ─► clkout (serializer)
@@ -23,50 +23,50 @@ The project is signed off with `signoff`, the project's sign-off command, which 
 
 ## Results
 
-The table below is from the last whole CI run before the repairs of the ring's V-to-I, the prescaler's bias replica, the noise estimate, the lock qualification and the loop bench. Their development runs (schematic and model, 2026-12-23) are in doc/design_notes.rst, and the next CI run gives the figures of the repaired design.
-
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-23, on commit 4e52e0f, which ended in SIGNOFF PASS (exit 0; 846 pytest cases passed and 1 listed miss; spec 32 of 32 items, faults 4 of 4, lock 2 of 2). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-23, on commit f8134ab, which ended in SIGNOFF OPEN (exit 0, 2544 s of wall time; 1009 pytest cases passed; spec 35 of 47 items with the other 12 open, faults 4 of 4, lock 2 of 2). Every item that failed is a fractional-mode row on signoff/pending, none of which has a bench yet. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| coverage_low (fmin_ghz) | at most 5.0 GHz | 3.36 | 2.41 | 4.66 | ring bench, schematic |
-| coverage_high (fmax_ghz) | at least 8.0 GHz | 11.62 | 9.49 | 13.49 | ring bench, schematic |
-| band_overlap (overlap_pct) | at least 5% | 10.09 | 10.84 | 10.41 | ring bench, schematic |
-| kvco_even (kvco_ratio), own row | at most 1.2 | 1.058 | 1.053 | 1.061 | ring bench, schematic |
-| ring_floor (floor_ghz), own row | at least 1 GHz | 3.20 | 2.20 | 4.53 | ring bench, schematic |
-| kvco_max_ghz_per_v, printed | plan: at most 7 GHz/V | 6.26 | 5.91 | 6.41 | ring bench, schematic |
+| coverage_low (fmin_ghz) | at most 5.0 GHz | 3.28 | 2.27 | 4.60 | ring bench, schematic |
+| coverage_high (fmax_ghz) | at least 8.0 GHz | 11.23 | 8.80 | 13.43 | ring bench, schematic |
+| band_overlap (overlap_pct) | at least 5% | 8.39 | 7.05 | 11.01 | ring bench, schematic |
+| kvco_even (kvco_ratio, steepest over mean or mean over flattest), own row | at most 1.2 | 1.084 | 1.057 | 1.110 | ring bench, schematic |
+| ring_floor (floor_ghz), own row | at least 1 GHz | 3.10 | 2.08 | 4.45 | ring bench, schematic |
+| kvco_max_ghz_per_v, printed | plan: at most 7 GHz/V | 5.81 | 4.51 | 6.77 | ring bench, schematic |
 | divider (ratios_correct, 8.8 GHz) | 13 at ss |  | 13 |  | divider bench, schematic |
 | divider_fast (10 GHz), own row | 13 at ff |  |  | 13 | divider bench, schematic |
-| headroom_mv, printed |  |  | −1.6 | 38.0 | divider bench, schematic |
-| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −83.1 | −84.2 | −84.0 | spur bench, schematic with mismatch, loop open |
+| headroom (headroom_mv) | at least 0 mV |  | 57.2 | 107.4 | divider bench, schematic, clock held |
+| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.8 | −83.8 | −86.8 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
-| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 8.14 | 6.68 | model bench, model |
-| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.98 | 9.50 | 7.19 | model bench, model |
-| phase_margin (phase_margin_deg) | at least 55° | 61.7 | 62.0 | 60.9 | model bench, model |
-| jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.67 | 1.96 | 1.31 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
-| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 3.83 | 3.78 | 0.55 | loop bench, settling run |
-| step_size (step_ps) | at least 200 ps | 209.3 | 207.6 | 208.7 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 2.59 | 1.90 | 1.30 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
-| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0011 | 8.0031 | 8.0000 | loop bench, transistor run |
-| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 | 2.27 | 4.62 | loop bench, transistor run |
+| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.60 | 7.23 | 7.36 | model bench, model |
+| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.71 | 8.86 | 10.81 | model bench, model |
+| phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | model bench, model |
+| jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.65 | 1.87 | 1.27 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
+| rj_flicker10_ps, printed | | 2.00 | 2.17 | 1.54 | model bench, as rj_ps with every flicker coefficient at ten times the default |
+| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.66 | 5.57 | 1.41 | loop bench, settling run |
+| step_size (step_ps) | at least 200 ps | 205.4 | 204.5 | 205.6 | loop bench, settling run |
+| agreement (step_error_pct) | at most 20% | 1.53 | 1.76 | 2.35 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
+| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0036 | 8.0046 | 8.0028 | loop bench, transistor run |
+| power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 |  |  | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | loop_sign (sign_ok), own row | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | hold_settle_ns, printed |  | 492 | 668 | 440 | model bench, schematic |
-| offset_ps_max (static offset of the table's codes), printed |  | 0.64 | 0.95 | 0.99 | model bench, schematic, loop open |
+| offset_ps_max (static offset of the table's codes), printed |  | 0.82 | 1.52 | 0.30 | model bench, schematic, loop open |
 | cold_start (cold_lock_us, worst of N = 20, 26, 32) | at most 10 µs | 4.70 | 4.70 | 4.70 | model bench, model with the logic (Icarus) |
 | monitor_detect (monitor_flag_us, ±0.5%) | at most 9 µs | 6.45 | 6.45 | 6.45 | model bench, model with the logic |
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
 | monitor_windows | at least 64 | 64 | 64 | 64 | model bench, model with the logic |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model |
-| logic_cases (cases) | at least 8 | 18 |  |  | logic bench |
+| logic_cases (cases) | at least 8 | 23 |  |  | logic bench |
 | reset (unknown_outputs) | 0 | 0 |  |  | logic bench, Icarus reset test |
 | logic_latches (latches), own row | 0 | 0 |  |  | logic bench, generic Yosys synthesis |
-| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.245 |  |  | flow bench, routed logic, worst at the slow corner |
-| hold_slack (hold_slack_ns) | at least 0 | 0.020 |  |  | flow bench, routed logic, worst at the fast corner |
+| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.174 |  |  | flow bench, routed logic, worst at the slow corner |
+| hold_slack (hold_slack_ns) | at least 0 | 0.016 |  |  | flow bench, routed logic, worst at the fast corner |
 | routing (violations) | 0 | 0 |  |  | flow bench, detailed router |
-| area_um2, printed |  | 1202 |  |  | flow bench, die box of the routed GDS (klayout.db) |
+| max_slew, max_capacitance (violations), own rows | 0 | 0, 0 |  |  | flow bench, OpenSTA at the slow and fast corners |
+| area_um2, printed |  | 1244 |  |  | flow bench, die box of the routed GDS (klayout.db) |
 
-The four planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.76, 4.00 and 3.39 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 13 of the 18 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.148 ns.
+The four planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.78, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 18 of the 23 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.151 ns.
 
 ## Daily commands
 
@@ -198,21 +198,21 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 1974 s (32.9 minutes) of wall time on this 8-core machine and 155 CPU-minutes in all, the faults included, which is over both the 30 minutes and the 150 CPU-minutes allowed. That run shared the machine with `make wireload` at three jobs and a spur development run for its first half hour, and every bench read 10 to 35% more CPU than the same bench in the run of commit eb225e1 a few minutes earlier (ring at tt 270 against 199 s, loop at ff 798 against 682 s), which shared it only with one `make loop`. That earlier run took 24.2 minutes and 122 CPU-minutes with the spur bench failing at once (doc/failures/mismatch-passive-instance.rst), and the spur bench adds about 15, so we estimate an unshared run at about 27 minutes and 137 CPU-minutes. That is an estimate, not a measured run. signoff starts the benches eight at a time in the order of the limits file's rows and runs the faults after every bench. The loop bench takes its preset from a search run of every band at vdd/2 and the chosen band's curve alone, which saved about 9 CPU-minutes against the full curves, and that pays for most of the flow and its fault.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 2544 s (42.4 minutes) of wall time on this 8-core machine, alone on it: about 1.5 minutes of set-up and pytest, 1593 s for the benches and 906 s for the faults. That is over the 30 minutes aimed at. The benches below add up to about 165 CPU-minutes and the faults to about 74 more. The repairs cost CPU: the ring's FinFET V-to-I and the larger prescaler devices slow every ring and divider transient, the settling run runs at the spur bench's tolerances, and the model bench runs the chosen bands and the pump again at each swept R. The flow now runs the detailed router on four threads (NUM_CORES=4), which took its wall time from about 1150 s to 433 s and shortened the fault phase, where the flow and the model benches set the length. signoff starts the benches eight at a time in the order of the limits file's rows and runs the faults after every bench. The model and loop benches each measure the detector's reset, the divider's delay and the ring curves for themselves, which is the largest repeated cost.
 
-| Bench | tt | ss | ff | Plan, a corner |
-|---|---|---|---|---|
-| ring | 270 s | 213 s | 377 s | 180 s |
-| divider |  | 448 s | 373 s | 300 s |
-| spur (20 seeds) | 325 s | 284 s | 427 s | 300 s |
-| model (of which the logic's runs) | 647 s (71) | 471 s (52) | 628 s (51) | 360 s |
-| loop (preset ring runs, settling run, transistor run) | 608 s (71, 165, 213) | 596 s (56, 156, 220) | 798 s (99, 313, 214) | 480 s |
-| logic (synthesis, reset test, 18 cases) | 49 s |  |  | 180 s |
-| flow (ORFS, timing, area) | 481 s |  |  | 480 s |
-| fault pump_mirror_half (model bench) | 460 s | 415 s | 575 s |  |
-| fault modulus_inverted (divider bench) |  | 345 s |  |  |
-| fault band_search_reversed (logic bench) | 27 s |  |  |  |
-| fault crossing_bound_ns (flow bench) | 442 s |  |  |  |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 300 s | 235 s | 438 s |
+| divider |  | 535 s | 567 s |
+| spur (20 seeds) | 364 s | 325 s | 468 s |
+| model (of which the logic's runs) | 879 s (82) | 733 s (100) | 1136 s (110) |
+| loop (preset ring runs, settling run, transistor run) | 933 s (95, 356, 290) | 902 s (68, 346, 284) | 1040 s (139, 319, 313) |
+| logic (synthesis, reset test, 23 cases) | 120 s |  |  |
+| flow (ORFS on four threads, timing, area) | 895 s (433 s of wall time) |  |  |
+| fault pump_mirror_half (model bench) | 958 s | 772 s | 1157 s |
+| fault modulus_inverted (divider bench) |  | 552 s |  |
+| fault band_search_reversed (logic bench) | 77 s |  |  |
+| fault crossing_bound_ns (flow bench) | 912 s |  |  |
 
 ## Set-up
 
