@@ -425,6 +425,8 @@ With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 3
 
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
 
+On the repaired design, with the flow on four threads, one run of ``.ci/run`` in a clean clone with an empty HOME took 2544 s of wall time alone on the machine (commit f8134ab, 2026-12-23): 1593 s for the benches and 906 s for the four faults, about 165 and 74 CPU-minutes (README, CI time). The run on the last submission, before the flow's threads, took 3502 s. The repairs raised the model bench to 730 to 1140 s a corner and the loop bench to 900 to 1040 s, and these two now set most of the time.
+
 Lock qualification, the count shadow and whole settings
 -------------------------------------------------------
 
