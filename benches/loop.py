@@ -716,9 +716,9 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
 # whole run
 
 LOCKED_PS = 50          # largest error over the last ten cycles that still counts as locked
-# The whole run takes about 50 CPU-minutes on an idle core; its ngspice run may take up to
-# seven hours of wall time, inside the loop_whole bench's 480 minutes, so that a loaded
-# machine slows it rather than stopping it.
+# The whole run takes about 90 CPU-minutes on one core (5441 to 5501 s at tt, ss and ff on
+# 2026-12-23). Its ngspice run may take up to seven hours of wall time, inside the
+# loop_whole bench's 480 minutes, so that a loaded machine slows it rather than stops it.
 WHOLE_TIMEOUT = 7 * 3600
 
 

@@ -34,7 +34,8 @@ FILTER = loop_filter.read()
 
 # loads of the next stages
 RING_GATE = 20e-15      # the ring's V-to-I gate, 256 fins at 40 nm, with wire
-TAIL_GATES = 20e-15     # the prescaler's tail gates on vbn, 176 fins at 20 nm, with wire (bias holds 100 fF on vbn)
+TAIL_GATES = 20e-15     # the prescaler's tail gates on vbn, 176 fins at 20 nm, with wire;
+                        # an estimate beside the bias block's own 100 fF on vbn
 
 BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump", "xfilter": "loop_filter"}
 VECTORS = ["v(vctrl)", "v(xfilter.zero)", "v(ref)", "v(fb)"]
