@@ -6,6 +6,7 @@ STEP ?= phase
 SEEDS ?= 8
 JOBS ?= 1
 SCALE ?= 2
+MODE ?= int
 CONFIG := signoff/gismon.toml
 PYTHON ?= python3
 # tools/setup.sh's environment, when it is there, serves every target and bench
@@ -25,7 +26,14 @@ all: test
 WHOLE_OUT = build/signoff/loop_whole_$(CORNER)
 WHOLE_LOG = $(WHOLE_OUT)/spec/loop_whole/$(CORNER)/command.log
 
+# MODE=frac runs the same bench in fractional mode at N = 31 + 0.5 + 2^-9, N being ignored.
+# Its record is named so that the datasheet's whole_*.json does not take it for an integer run.
+FRAC_OUT = build/signoff/loop_whole_frac_$(CORNER)
+FRAC_LOG = $(FRAC_OUT)/spec/loop_whole/$(CORNER)/command.log
+FRAC_RECORD = doc/runs/frac_whole_$(CORNER).json
+
 loop:
+ifeq ($(MODE),int)
 	@rm -f $(WHOLE_LOG)
 	@LOOP_N=$(N) signoff sim $(CONFIG) loop_whole --corner $(CORNER) --out $(WHOLE_OUT) || true
 	@test -f $(WHOLE_LOG) || { echo "make loop: signoff sim left no $(WHOLE_LOG)"; exit 1; }
@@ -33,6 +41,17 @@ loop:
 	@grep -q '^# whole run: locked' $(WHOLE_LOG) || { echo "make loop: the whole run failed, see $(WHOLE_LOG)"; exit 1; }
 	@mkdir -p doc/runs && $(PYTHON) tools/whole_record.py $(WHOLE_LOG) $(dir $(WHOLE_LOG))whole.json doc/runs/whole_$(CORNER)_n$(N).json
 	@echo "make loop: phase error record in doc/runs/whole_$(CORNER)_n$(N).json"
+else ifeq ($(MODE),frac)
+	@rm -f $(FRAC_LOG)
+	@LOOP_MODE=frac signoff sim $(CONFIG) loop_whole --corner $(CORNER) --out $(FRAC_OUT) || true
+	@test -f $(FRAC_LOG) || { echo "make loop: signoff sim left no $(FRAC_LOG)"; exit 1; }
+	@grep -E '^(# |[a-z0-9_]+ = )' $(FRAC_LOG) || true
+	@grep -q '^# whole run: locked' $(FRAC_LOG) || { echo "make loop: the whole fractional run failed, see $(FRAC_LOG)"; exit 1; }
+	@mkdir -p doc/runs && $(PYTHON) tools/whole_record.py $(FRAC_LOG) $(dir $(FRAC_LOG))whole.json $(FRAC_RECORD)
+	@echo "make loop: phase error record in $(FRAC_RECORD)"
+else
+	@echo "make loop: MODE is int or frac, not $(MODE)"; exit 1
+endif
 
 # The logic bench's blocks_$(CORNER).json, from a run with no row, as for make loop.
 CASES_OUT = build/signoff/cases_$(CORNER)

@@ -15,8 +15,6 @@ SimulationError = ngspice.SimulationError
 
 EDGE = 50e-12
 SOURCE_OHMS = 100
-# uic start: the pump's reference node and trim loop need about 20 ns at ss
-PUMP_SETTLE = 30e-9
 PFD_CODE = 8
 
 
@@ -58,15 +56,20 @@ def level(vdd, changes, stop):
 
 # detector reset
 
+# First edges from a uic start. The pump behind the detector is not left to settle, since its
+# trim loop barely reaches the reset: against a 30 ns wait the reset delay moved by 0.02 ps at
+# ss and by under 0.001 ps at tt and ff.
+PUMP_SETTLE = 10e-9
 # (later input edge, ref lead in s); a positive lead is ref before fb
-RESET_EVENTS = [(34e-9, 100e-12), (38e-9, -100e-12), (42e-9, 0.0)]
-CLEAR_RISE = 44e-9
-CLEAR_FALL = 50e-9
+RESET_EVENTS = [(PUMP_SETTLE + 4e-9, 100e-12), (PUMP_SETTLE + 8e-9, -100e-12),
+                (PUMP_SETTLE + 12e-9, 0.0)]
+CLEAR_RISE = PUMP_SETTLE + 14e-9
+CLEAR_FALL = PUMP_SETTLE + 20e-9
 # edges while clear is high, and the rising ref it falls during
-CLEAR_EDGES_REF = [45e-9, 49.5e-9]
-CLEAR_EDGES_FB = [46e-9]
-AFTER_CLEAR = (54e-9, 100e-12)
-RESET_STOP = 56e-9
+CLEAR_EDGES_REF = [PUMP_SETTLE + 15e-9, PUMP_SETTLE + 19.5e-9]
+CLEAR_EDGES_FB = [PUMP_SETTLE + 16e-9]
+AFTER_CLEAR = (PUMP_SETTLE + 24e-9, 100e-12)
+RESET_STOP = PUMP_SETTLE + 26e-9
 PULSE_WIDTH = 1e-9
 
 
@@ -419,7 +422,9 @@ def hold_settle(where):
 
 REFERENCE = 250e6
 DIVIDER_N = 32
-DIVIDER_EDGES = 3
+# Every fb edge from the counters' first load on reads the same delay within 0.001 ps at tt,
+# ss and ff, so two are judged from FIRST_LOAD on. At ss the first of them is that load.
+DIVIDER_EDGES = 2
 
 
 def divider_deck(where, source, n=DIVIDER_N):
@@ -484,8 +489,8 @@ def divider_delay(where, n=DIVIDER_N):
     """ck rising to fb rising through prescaler, converter and counters at n times the reference."""
     before = child_cpu()
     period = 1 / (n * REFERENCE)
-    start = divider.FIRST_LOAD + n * period
-    stop = start + (DIVIDER_EDGES + 0.5) * n * period
+    start = divider.FIRST_LOAD
+    stop = start + (DIVIDER_EDGES + 0.1) * n * period
     source, _ = divider.clock(period, where.vdd, stop)
     data = ngspice.transient(where.folder, "blocks_divider", divider_deck(where, source, n),
                              divider.STEP, stop,

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from tb import frac_sequence  # noqa: E402
 
 FAST = {"ff": 10e9}
 INPUT = 8.8e9
@@ -20,6 +21,18 @@ BIAS_SETTLE = 5e-9
 FIRST_LOAD = 7.5e-9
 MEASURED = 2
 PINS = ["p0", "p1", "p2", "p3", "s0", "s1"]
+# the last bit marks the fractional sequence's states and drives no pin
+MARK = "frac"
+# P and S at vdd/2 this long after fb falls through vdd/2, as the logic's falling-edge flops
+# launch them: the routed design's fb pin to p and s ports, 344 to 353 ps at the slow corner
+# and 175 to 178 ps at the fast (doc/logic.rst), rounded up. tt takes the slow figure.
+LAUNCHES = {"tt": 355e-12, "ss": 355e-12, "ff": 180e-12}
+LAUNCH = LAUNCHES["tt"]
+PIN_EDGE = 20e-12
+# fb's fall through the sense bridge's threshold, that bridge and the inverter
+SENSE_DELAY = 4e-12
+# after the sequence, so that its last period has an end
+TRAILING = 20
 
 
 def word(n):
@@ -33,11 +46,12 @@ def sequence(measured=MEASURED):
     return [20] * (measured + 1) + [n for n in range(21, 33) for _ in range(measured)]
 
 
-def state_file(folder, name, steps):
-    # each fb edge steps to the next word; the last word holds
+def state_file(folder, name, steps, marks=None):
+    # each fb fall steps to the next word; the last word holds
+    marks = marks or [0] * len(steps)
     lines = ["* divider bench sequence, one state a feedback period"]
-    for index, n in enumerate(steps):
-        outputs = " ".join(f"{bit}s" for bit in word(n))
+    for index, (n, mark) in enumerate(zip(steps, marks, strict=True)):
+        outputs = " ".join(f"{bit}s" for bit in word(n) + [mark])
         following = min(index + 1, len(steps) - 1)
         for level in (0, 1):
             lines.append(f"{index} {outputs} {level} -> {following}")
@@ -102,19 +116,27 @@ Cpfd pfd_in 0 {{cwire}}
 
 
 def deck(where, source, period, states, swap=None):
-    """The bench deck, rewritten by swap when one is given."""
+    """The bench deck, rewritten by swap when one is given.
+
+    The pins are driven by XSPICE from fb itself, since its edges are known only as the run goes.
+    """
     vdd = where.vdd
+    events = " ".join(pin + "_event" for pin in PINS + [MARK])
+    levels = " ".join(pin + "_level" for pin in PINS + [MARK])
+    launch = LAUNCHES[where.name]
     # register outputs behind 1 kOhm
     drives = "\n".join(f"r{pin} {pin}_level {pin} 1k" for pin in PINS)
     text = chain(where, source, " ".join(PINS)) + f"""
-* P and S step on fb rising, twelve input periods later, between the counters' load and swallow windows
+* P and S step on fb falling, after the counters' second read of s1 and long before the next reload
 vreset reset_level 0 pwl(0 {vdd} {BIAS_SETTLE:.6g} {vdd} {BIAS_SETTLE + 20e-12:.6g} 0)
 asense [fb reset_level] [fb_event reset_event] sense
 .model sense adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
-aseq [reset_event] fb_event reset_event [{" ".join(pin + "_event" for pin in PINS)}] steps
-.model steps d_state(clk_delay={12 * period:.6g} reset_delay=1e-12 state_file="{states}" reset_state=0)
-adrive [{" ".join(pin + "_event" for pin in PINS)}] [{" ".join(pin + "_level" for pin in PINS)}] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+afall fb_event fb_fall fall
+.model fall d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+aseq [reset_event] fb_fall reset_event [{events}] steps
+.model steps d_state(clk_delay={launch - SENSE_DELAY - PIN_EDGE / 2:.6g} reset_delay=1e-12 state_file="{states}" reset_state=0)
+adrive [{events}] [{levels}] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise={PIN_EDGE:.6g} t_fall={PIN_EDGE:.6g})
 {drives}
 """
     return swap(text) if swap else text
@@ -127,29 +149,97 @@ def count(where, frequency, measured=MEASURED, swap=None):
 
 def divisions(where, frequency, measured=MEASURED, swap=None):
     """The ratios of the last measured feedback periods of each N."""
+    return integer_ratios(periods(where, frequency, measured, swap=swap)[0], measured)
+
+
+def periods(where, frequency, measured=MEASURED, fractional=(), swap=None):
+    """The integer ratios then the fractional sequence, in one transient.
+
+    Returns judged() of the run and the launch delays of the pins.
+    """
     period = 1 / frequency
-    steps = sequence(measured)
+    integer = sequence(measured)
+    steps = integer + list(fractional)
     length = FIRST_LOAD + (sum(steps) + 8) * period
     source, (stop,) = clock(period, where.vdd, length)
-    states = state_file(where.folder, "divider", steps)
-    vectors = ["v(source)", "v(fb)"] + [f"v({pin})" for pin in PINS]
+    marks = [0] * len(integer) + [1] * len(fractional)
+    if fractional:
+        steps, marks = steps + [TRAILING], marks + [0]
+    states = state_file(where.folder, "divider", steps, marks)
+    vectors = ["v(source)", "v(fb)", f"v({MARK}_level)"] + [f"v({pin})" for pin in PINS]
     data = ngspice.transient(where.folder, "divider", deck(where, source, period, states, swap),
                              STEP, stop, vectors, maxstep=STEP)
+    return judged(data, where.vdd), launch_delays(data, where.vdd)
+
+
+def judged(data, vdd):
+    """(ratio, N on the pins, marked) for each fb period after start-up.
+
+    A period is counted in input cycles between fb's rising edges and judged against the pins
+    at its first edge, which the fall before it launched.
+    """
+    missing = [name for name in ["time", "v(source)", "v(fb)", f"v({MARK}_level)"]
+               + [f"v({pin})" for pin in PINS] if name not in data]
+    if missing:
+        raise ngspice.SimulationError(f"the run has no {', '.join(missing)}")
     time = data["time"]
-    inputs = measure.crossings(time, data["v(source)"], where.vdd / 2, "rise")
-    feedback = measure.crossings(time, data["v(fb)"], where.vdd / 2, "rise")
+    inputs = measure.crossings(time, data["v(source)"], vdd / 2, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    if len(inputs) < 2:
+        raise ngspice.SimulationError(f"the input has {len(inputs)} rising edges")
     feedback = feedback[(feedback > BIAS_SETTLE) & (feedback < inputs[-1])]
-    found = {n: [] for n in range(20, 33)}
-    if len(feedback) > 1:
-        # each period is judged against the P and S that its first edge loaded
-        ratios = measure.division_ratios(inputs, feedback)
-        for edge, ratio in zip(feedback[:-1], ratios):
-            bits = [np.interp(edge, time, data[f"v({pin})"]) > where.vdd / 2 for pin in PINS]
-            program = sum(int(bit) << index for index, bit in enumerate(bits[:4]))
-            n = 3 * program + int(bits[4]) + 2 * int(bits[5])
-            if n in found:
-                found[n].append(int(ratio))
-    return {n: ratios[-measured:] for n, ratios in found.items()}
+    if len(feedback) < 2:
+        return []
+    found = []
+    for edge, ratio in zip(feedback[:-1], measure.division_ratios(inputs, feedback)):
+        bits = [np.interp(edge, time, data[f"v({pin})"]) > vdd / 2 for pin in PINS]
+        program = sum(int(bit) << index for index, bit in enumerate(bits[:4]))
+        n = 3 * program + int(bits[4]) + 2 * int(bits[5])
+        marked = bool(np.interp(edge, time, data[f"v({MARK}_level)"]) > vdd / 2)
+        found.append((int(ratio), n, marked))
+    return found
+
+
+def integer_ratios(found, measured):
+    """The last measured ratios of each N from 20 to 32, outside the fractional sequence."""
+    ratios = {n: [] for n in range(20, 33)}
+    for ratio, n, marked in found:
+        if not marked and n in ratios:
+            ratios[n].append(ratio)
+    return {n: kept[-measured:] for n, kept in ratios.items()}
+
+
+def periods_wrong(found, expected):
+    """Periods of the marked sequence that do not divide by their own N[k].
+
+    The k-th marked period must divide by expected[k] with expected[k] on the pins. A period that
+    never came counts as wrong, as does every marked period past the sequence.
+    """
+    if not expected:
+        raise ngspice.SimulationError("no fractional sequence to judge")
+    marked = [(ratio, n) for ratio, n, mark in found if mark]
+    wrong = max(0, len(marked) - len(expected))
+    for index, want in enumerate(expected):
+        if index >= len(marked):
+            wrong += 1
+            continue
+        ratio, n = marked[index]
+        wrong += int(ratio != want or n != want)
+    return wrong, [ratio for ratio, _ in marked]
+
+
+def launch_delays(data, vdd):
+    """Time from each fb fall to every pin edge that follows it before the next fb rise."""
+    time = data["time"]
+    falls = measure.crossings(time, data["v(fb)"], vdd / 2, "fall")
+    rises = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    delays = []
+    for pin in PINS:
+        for edge in measure.crossings(time, data[f"v({pin})"], vdd / 2, "both"):
+            before = falls[falls < edge]
+            if len(before) and not np.any((rises > before[-1]) & (rises < edge)):
+                delays.append(edge - before[-1])
+    return np.array(delays)
 
 
 def correct_ratios(found, measured):
@@ -235,8 +325,21 @@ def main(arguments):
         frequency = 1e9 * float(arguments[1])
     elif arguments:
         raise SystemExit("usage: divider.py [--input GHZ]")
-    correct = count(where, frequency)
-    ngspice.figure("ratios_correct_fast" if frequency > INPUT else "ratios_correct", correct)
+    fast = "_fast" if frequency > INPUT else ""
+
+    fractional, chosen = frac_sequence.sequence(where.folder / "frac_sequence")
+    print(f"# fractional sequence from rtl/modulator.sv in Icarus: {frac_sequence.describe(chosen)}",
+          flush=True)
+    found, delays = periods(where, frequency, fractional=fractional)
+    correct = correct_ratios(integer_ratios(found, MEASURED), MEASURED)
+    wrong, ratios = periods_wrong(found, fractional)
+    print(f"# N[k]:   {' '.join(str(n) for n in fractional)}", flush=True)
+    print(f"# ratios: {' '.join(str(r) for r in ratios) or 'no period of the sequence'}", flush=True)
+    if len(delays):
+        print(f"# P and S at the pins {1e12 * delays.min():.1f} to {1e12 * delays.max():.1f} ps "
+              f"after fb falls ({len(delays)} edges)", flush=True)
+    ngspice.figure("ratios_correct" + fast, correct)
+    ngspice.figure("frac_periods_wrong" + fast, wrong)
     ngspice.figure("headroom_mv", headroom(where, frequency))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.figure("divider_cpu_s", used.ru_utime + used.ru_stime)

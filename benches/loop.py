@@ -6,6 +6,7 @@ import json
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -46,6 +47,24 @@ RING_START = 2.5e-9     # the ring and its bias start from rest in the transisto
 CYCLES = 10
 TRANSISTOR_MAXSTEP = 2.5e-12   # 50 steps an 8 GHz cycle
 OPENING = 9e-9          # the counters load from rest by 6.4 ns at tt
+
+# fractional transistor run
+FRACTION = 2**23 + 2**15        # N = 31 + 0.5 + 2^-9, started from the integer run's settled state
+FRACTION_WHOLE = 31
+# The falling-edge launch's delay from the logic's fb pin to its p and s ports, set as
+# d_cosim's output delay: 344 to 353 ps at the flow's slow corner and 175 to 178 ps at its
+# fast corner on the routed design (doc/logic.rst), rounded up; tt takes the slow figure.
+# The counters read P and S about half an fb period after the launch.
+LAUNCH_DELAYS = {"tt": 355e-12, "ss": 355e-12, "ff": 180e-12}
+LAUNCH_DELAY = LAUNCH_DELAYS["tt"]
+PIN_EDGE = 15e-12       # rise and fall of the P and S pins, as from the logic's x2 cells
+BRIDGE_DELAY = 1e-12    # the bridge from fb into the logic, the launch delay being d_cosim's
+# The logic sees each fb crossing through the bridge at the next time point, so its record
+# of the edge comes up to a maximum step plus the bridge's delay after the crossing.
+SEEN = 20e-12
+COSIM = pathlib.Path(__file__).resolve().parent.parent / "tb" / "cosim_modulator.sv"
+RECORD = "cosim_modulator.txt"
+PINS = ("s1", "s0", "p3", "p2", "p1", "p0")    # the wrapper's pins[5:0], most significant first
 
 
 def split(n):
@@ -140,13 +159,15 @@ def pins(n, setting, ports):
     return " ".join(nets[port] for port in ports)
 
 
-def deck(where, n, setting, source, state=None):
+def deck(where, n, setting, source, state=None, core=None):
     """The whole synthesizer. With a state, the loop blocks start from it and fb starts high.
 
     From rest the counters' output rises within a few ps of time zero, which would set DN in
     a detector that starts idle. The state is taken with ref and fb high, so fb starts high
-    and both clocks of the detector only fall as the run begins.
+    and both clocks of the detector only fall as the run begins. core is the ports, name and
+    text of a subcircuit that takes gismon's place.
     """
+    ports, cell, text = (gismon_ports(), "gismon", "") if core is None else core
     v0 = setting["vctrl"]
     start = ([f".ic v(xdut.fb)={where.vdd}"] + netlist.ic_lines(state) if state is not None
              else [f".ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0}"])
@@ -158,7 +179,8 @@ vserial serial_vdd 0 {where.vdd}
 {source}
 rref ref_source ref 100
 
-xdut {pins(n, setting, gismon_ports())} gismon
+{text}
+xdut {pins(n, setting, ports)} {cell}
 
 * serializer input
 Nload_n serial_in clkout 0 0 nmos_rvt l=20n nfin=16
@@ -172,18 +194,18 @@ Cload_out serial_in 0 1f
 VECTORS = ["v(ref)", "v(xdut.fb)", "v(clkout)", "v(xdut.vctrl)", "i(vdd)"]
 
 
-def opening(where, n, setting, name, clear, stop):
+def opening(where, n, setting, name, clear, stop, core=None, control=(), maxstep=None):
     source = reference(where, clear, None, stop)
     vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)"]
-    return ngspice.transient(where.folder, name, deck(where, n, setting, source),
-                             1e-12, stop, vectors)
+    return ngspice.transient(where.folder, name, deck(where, n, setting, source, core=core),
+                             1e-12, stop, vectors, maxstep=maxstep, control=control)
 
 
 def high(data, net, time, level):
     return np.interp(time, data["time"], data[f"v(xdut.{net})"]) > level
 
 
-def start(where, n, setting):
+def start(where, n, setting, core=None, control=(), maxstep=None):
     """Clearing pulse and time of the first reference edge of the step.
 
     The counters and the detector start from an arbitrary state, and fb can rise
@@ -193,12 +215,12 @@ def start(where, n, setting):
     short run, places the step exactly.
     """
     half = where.vdd / 2
-    early = opening(where, n, setting, "loop_clear", None, CLEAR)
+    early = opening(where, n, setting, "loop_clear", None, CLEAR, core, control, maxstep)
     if high(early, "up", CLEAR, half):
         raise ngspice.SimulationError("the detector starts with UP set")
     clear = CLEAR if high(early, "dn", CLEAR, half) else None
 
-    data = opening(where, n, setting, "loop_start", clear, 16e-9)
+    data = opening(where, n, setting, "loop_start", clear, 16e-9, core, control, maxstep)
     edges = measure.crossings(data["time"], data["v(xdut.fb)"], half, "rise")
     edges = edges[edges > CLEAR + CLEARING + 100e-12]
     if len(edges) == 0:
@@ -210,12 +232,14 @@ def start(where, n, setting):
     return clear, edges[0] + STEP - 25e-12
 
 
-def settle(where, n, setting):
-    clear, first = start(where, n, setting)
-    stop = first + SETTLE
+def settle(where, n, setting, length=SETTLE, core=None, control=(), vectors=VECTORS,
+           maxstep=None):
+    clear, first = start(where, n, setting, core, control, maxstep)
+    stop = first + length
     source = reference(where, clear, first, stop)
-    data = ngspice.transient(where.folder, "loop", deck(where, n, setting, source),
-                             1e-12, stop, VECTORS, timeout=WHOLE_TIMEOUT)
+    data = ngspice.transient(where.folder, "loop", deck(where, n, setting, source, core=core),
+                             1e-12, stop, vectors, maxstep=maxstep, timeout=WHOLE_TIMEOUT,
+                             control=control)
     return data, first, ngspice.cpu_seconds(where.folder, "loop")
 
 
@@ -261,8 +285,30 @@ def plot(path, corner, data, errors, title):
     figure.savefig(path, dpi=90)
 
 
+def replot_kind(folder):
+    """Vector count and title words of a whole run, integer or fractional, from its whole.json.
+
+    A folder from before the record was kept is taken as an integer run at N = 32.
+    """
+    saved_path = pathlib.Path(folder) / "whole.json"
+    if not saved_path.exists():
+        return len(VECTORS), "whole transistor run (make loop), schematic", "N = 32"
+    try:
+        saved = json.loads(saved_path.read_text())
+        n = saved["n"]
+        fraction = saved.get("fraction")
+    except (ValueError, KeyError, TypeError) as error:
+        raise ngspice.SimulationError(f"{saved_path} is garbled: {error}") from None
+    if not isinstance(n, int) or not (fraction is None or isinstance(fraction, int)):
+        raise ngspice.SimulationError(f"{saved_path}: N {n!r} or fraction {fraction!r} is garbled")
+    if fraction is None:
+        return len(VECTORS), "whole transistor run (make loop), schematic", f"N = {n}"
+    return (len(VECTORS) + len(PINS), "whole fractional run (make loop MODE=frac), schematic",
+            f"N = {n} + {fraction}/2^24")
+
+
 def replot(folder, path):
-    """Plot the lock transient of a finished loop run from its folder."""
+    """Plot the lock transient of a finished whole run from its folder."""
     folder = pathlib.Path(folder)
     header = (folder / "header.spice").read_text()
     found = [line.split("=")[1] for line in header.splitlines() if line.startswith(".param vdd=")]
@@ -271,7 +317,8 @@ def replot(folder, path):
     corner = ngspice.Corner(name=folder.name, process="", vdd=float(found[0]), temp=0.0,
                             header=folder / "header.spice", netlist=folder / "cells.spice",
                             folder=folder, seed=None)
-    data = ngspice.read_wrdata(folder / "loop.dat", len(VECTORS))
+    count, run, ratio = replot_kind(folder)
+    data = ngspice.read_wrdata(folder / "loop.dat", count)
     date = datetime.datetime.fromtimestamp((folder / "loop.dat").stat().st_mtime,
                                            datetime.timezone.utc).strftime("%Y-%m-%d")
     rises = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2, "rise")
@@ -279,8 +326,7 @@ def replot(folder, path):
     step = rises[rises > CLEAR + CLEARING][0]
     _, errors = judge(corner, data, step)
     plot(path, corner, data, errors,
-         f"whole transistor run (make loop), schematic, {corner.name}, N = 32,\n"
-         f"{date}: vctrl and phase error after a 205 ps step")
+         f"{run}, {corner.name}, {ratio},\n{date}: vctrl and phase error after a 205 ps step")
 
 
 # divider delay
@@ -527,14 +573,10 @@ def settling_run(where, n, setting, timing):
 
 # transistor run
 
-def count_error(references, feedback, clock, n, cycles=CYCLES):
-    """|clkout edges - cycles n| + |fb edges - cycles| over cycles reference cycles.
-
-    The reference cycles start half a period before the first reference edge. Clock edges
-    are counted over the fb periods that start at the fb edge nearest that reference edge,
-    from half a clock period before each fb edge, so that a steady delay between them never
-    moves an edge across a bound.
-    """
+def counting_window(references, feedback, clock, cycles):
+    """The window of cycles reference cycles from half a period before the first reference
+    edge: the clock edges as an array, its bounds, the fb edges inside it and half a clock
+    period."""
     references = np.asarray(references, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
     clock = np.asarray(clock, dtype=float)
@@ -544,9 +586,21 @@ def count_error(references, feedback, clock, n, cycles=CYCLES):
     begin = references[0] - period / 2
     end = begin + cycles * period
     counted = feedback[(feedback >= begin) & (feedback < end)]
+    half = float(np.median(np.diff(clock))) / 2
+    return clock, begin, end, counted, half
+
+
+def count_error(references, feedback, clock, n, cycles=CYCLES):
+    """|clkout edges - cycles n| + |fb edges - cycles| over cycles reference cycles.
+
+    The reference cycles start half a period before the first reference edge. Clock edges
+    are counted over the fb periods that start at the fb edge nearest that reference edge,
+    from half a clock period before each fb edge, so that a steady delay between them never
+    moves an edge across a bound.
+    """
+    clock, begin, end, counted, half = counting_window(references, feedback, clock, cycles)
     if len(counted) == 0:
         return n * cycles + cycles, 0, 0
-    half = float(np.median(np.diff(clock))) / 2
     start = counted[0] - half
     later = feedback[feedback > counted[0]]
     stop = (later[cycles - 1] if len(later) >= cycles else end + (counted[0] - begin)) - half
@@ -643,11 +697,193 @@ def transistor_run(where, n, setting, settled):
     return dict(
         count_error=error, clock_edges=clock_edges, fb_edges=fb_edges,
         sign_ok=sign, zero_change_mv=1e3 * change, seen_ps=1e12 * seen, drift_ps=1e12 * drift,
-        jump_mv=1e3 * jump, errors=errors,
+        jump=jump, jump_mv=1e3 * jump, errors=errors,
         fout_ghz=1e-9 * measure.frequency(inside),
         power_mw=1e3 * measure.average_power(time, -data["i(vdd)"], where.vdd, begin, end),
         cpu=ngspice.cpu_seconds(where.folder, "transistor") + opening_cpu,
     )
+
+
+# fractional transistor run
+
+def modulator_image(folder, word):
+    """The d_cosim wrapper around rtl/fractional.sv, compiled by Icarus for the word."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "cosim_modulator.vvp"
+    if image.exists():
+        image.unlink()
+    sources = [COSIM] + [ngspice.ROOT / "rtl" / f"{name}.sv"
+                         for name in ("fractional", "spread", "modulator", "sync_bits")]
+    command = ["iverilog", "-g2012", "-Wall", "-s", "cosim_modulator",
+               f"-Pcosim_modulator.WORD={int(word)}", "-o", str(image), *map(str, sources)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ngspice.SimulationError(f"iverilog did not run: {error}") from error
+    if result.returncode != 0 or not image.exists():
+        raise ngspice.SimulationError(f"iverilog failed on the modulator: {result.stderr.strip()}")
+    return image
+
+
+def fractional_core(where, image):
+    """gismon with P and S from the fractional logic's RTL in d_cosim, clocked by the transistor fb."""
+    ports, body = netlist.subcircuit((ngspice.ROOT / "blocks" / "gismon.spice").read_text(),
+                                     "gismon")
+    missing = [pin for pin in PINS if pin not in ports]
+    if missing:
+        raise ngspice.SimulationError(f"gismon has no port {missing[0]} for the modulator")
+    kept = [port for port in ports if port not in PINS]
+    text = f""".subckt gismon_fractional {" ".join(kept)}
+{chr(10).join(body)}
+
+* fractional logic RTL (Icarus) between fb and the counters' P and S
+{logic_lines(where.vdd, image, delay=LAUNCH_DELAYS[where.name])}
+.ends gismon_fractional
+"""
+    return kept, "gismon_fractional", text
+
+
+def logic_lines(vdd, image, fb="fb", delay=LAUNCH_DELAY):
+    """The d_cosim instance on fb with its bridges, driving nets named as PINS."""
+    logic = " ".join(f"{pin}_logic" for pin in PINS)
+    half = vdd / 2
+    return f"""afb_logic [{fb}] [fb_logic] fb_bridge
+alogic [fb_logic] [{logic}] modulator_rtl
+apins [{logic}] [{" ".join(PINS)}] pin_bridge
+.model fb_bridge adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay={BRIDGE_DELAY:.6g} fall_delay={BRIDGE_DELAY:.6g}
+.model modulator_rtl d_cosim simulation="ivlng" sim_args=["{image}"] delay={delay:.6g}
+.model pin_bridge dac_bridge out_low=0 out_high={vdd:.6g} t_rise={PIN_EDGE:.6g} t_fall={PIN_EDGE:.6g}"""
+
+
+def read_launches(path):
+    """fb rise times (s) that the logic saw, with the N on the pins at each, from its record."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"the modulator left no record {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# fb rise"):
+        raise ngspice.SimulationError(f"{path} does not begin with the modulator's header")
+    times, counts = [], []
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            time, program, swallow = float(fields[0]), int(fields[1]), int(fields[2])
+        except ValueError:
+            raise ngspice.SimulationError(f"{path}: unreadable line {line!r}") from None
+        if not (np.isfinite(time) and 0 <= program <= 15 and 0 <= swallow <= 2):
+            raise ngspice.SimulationError(f"{path}: line {line!r} is out of range")
+        times.append(1e-12 * time)
+        counts.append(3 * program + swallow)
+    if len(times) == 0 or np.any(np.diff(times) <= 0):
+        raise ngspice.SimulationError(f"{path} holds no fb edges in time order")
+    return np.array(times), np.array(counts)
+
+
+def fractional_count(references, feedback, clock, launches, cycles=CYCLES, seen=SEEN):
+    """|clkout edges - sum of N[k]| + |fb edges - cycles| over cycles reference cycles.
+
+    The window and the fb periods are those of count_error. N[k] is the count on the pins
+    that the logic recorded at the fb edge that starts period k. Returns the error, the
+    clock edges, the fb edges, the N[k] and the periods whose own count is off.
+    """
+    times, counts = (np.asarray(part) for part in launches)
+    clock, begin, end, counted, half = counting_window(references, feedback, clock, cycles)
+    if len(counted) == 0:
+        edges = int(np.count_nonzero((clock >= begin) & (clock < end)))
+        return edges + cycles, edges, 0, [], cycles
+
+    # fb periods, each from half a clock period before its edge
+    later = feedback[feedback > counted[0]]
+    if len(later) >= cycles:
+        starts, stop = np.concatenate(([counted[0]], later[:cycles - 1])), later[cycles - 1]
+    else:
+        stop = end + (counted[0] - begin)
+        starts = np.concatenate(([counted[0]], later[later < stop]))
+    bounds = np.concatenate((starts, [stop])) - half
+    periods = np.array([np.count_nonzero((clock >= low) & (clock < high))
+                        for low, high in zip(bounds[:-1], bounds[1:])])
+
+    # the N that the logic drove at each period's edge
+    driven = []
+    for start in starts:
+        match = np.flatnonzero((times >= start) & (times <= start + seen))
+        if len(match) != 1:
+            raise ngspice.SimulationError(f"the logic recorded {len(match)} fb edges within "
+                                          f"{seen * 1e12:.0f} ps of the one at {start * 1e9:.4f} ns")
+        driven.append(int(counts[match[0]]))
+    edges = int(periods.sum())
+    error = abs(edges - sum(driven)) + abs(len(counted) - cycles)
+    return error, edges, len(counted), driven, int(np.count_nonzero(periods != driven))
+
+
+def pins_match(data, launches, half, prefix=""):
+    """Stop unless the P and S nets held the recorded N at every recorded fb edge."""
+    for time, count in zip(*launches):
+        if not 2 * PIN_EDGE < time < data["time"][-1]:
+            continue
+        levels = [int(np.interp(time, data["time"], data[f"v({prefix}{pin})"]) > half)
+                  for pin in PINS]
+        seen = 3 * int("".join(map(str, levels[2:])), 2) + int("".join(map(str, levels[:2])), 2)
+        if seen != count:
+            raise ngspice.SimulationError(f"the pins held N = {seen} at {time * 1e9:.4f} ns, "
+                                          f"the logic's record {count}")
+
+
+def fractional_run(where, n, setting, settled, jump, fraction=FRACTION):
+    """The transistor run in fractional mode, with the modulator's RTL driving P and S.
+
+    It starts from the integer settled state, as transistor_run does, with vctrl lowered by
+    the jump that transistor_run measured. Its own opening run finds the first fb edge, since
+    the counters start from rest on the modulator's P and S.
+    """
+    period = 1 / REFERENCE
+    image = modulator_image(where.folder, (FRACTION_WHOLE << 24) + fraction)
+    core = fractional_core(where, image)
+    state = dict(settled["state"])
+    state["xdut.vctrl"] -= jump
+    # An XSPICE instance would lower trtol from 7 to 1 for the whole run, so the run keeps
+    # the integer transistor run's time-step control.
+    control = ["set xtrtol=7"]
+
+    source = reference(where, None, None, OPENING)
+    vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)"]
+    opening_data = ngspice.transient(where.folder, "frac_open",
+                                     deck(where, n, setting, source, state, core), 1e-12, OPENING,
+                                     vectors, maxstep=TRANSISTOR_MAXSTEP, control=control)
+    edge = first_edge(where, opening_data)
+    cpu = ngspice.cpu_seconds(where.folder, "frac_open")
+
+    crossing = edge - settled["offset"] - DELTA
+    if crossing < 200e-12:
+        raise ngspice.SimulationError(f"fractional run: first feedback edge at "
+                                      f"{edge * 1e12:.0f} ps is too early")
+    stop = crossing + CYCLES * period + 0.5e-9
+    source = reference(where, None, crossing - 25e-12, stop)
+    record = where.folder / RECORD
+    if record.exists():
+        record.unlink()
+    vectors = ["v(ref)", "v(xdut.fb)", "v(clkout)"] + [f"v(xdut.{pin})" for pin in PINS]
+    data = ngspice.transient(where.folder, "frac", deck(where, n, setting, source, state, core),
+                             1e-12, stop, vectors, maxstep=TRANSISTOR_MAXSTEP, control=control)
+    cpu += ngspice.cpu_seconds(where.folder, "frac")
+    half = where.vdd / 2
+    references = measure.crossings(data["time"], data["v(ref)"], half, "rise")
+    feedback = measure.crossings(data["time"], data["v(xdut.fb)"], half, "rise")
+    clock = measure.crossings(data["time"], data["v(clkout)"], half, "rise")
+    references = references[references < crossing + (CYCLES - 0.5) * period]
+    launches = read_launches(record)
+    error, clock_edges, fb_edges, driven, off = fractional_count(references, feedback, clock,
+                                                                 launches)
+    if len(set(driven)) < 2:
+        raise ngspice.SimulationError(f"fractional run: the modulator drove N = {driven} "
+                                      f"over the window, so it did not run")
+
+    pins_match(data, launches, half, "xdut.")
+    return dict(frac_count_error=error, clock_edges=clock_edges, fb_edges=fb_edges,
+                driven=driven, periods_off=off, cpu=cpu)
 
 
 # both runs
@@ -695,6 +931,21 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
           f"cycle on the fitted curve's lock ({checked['drift_ps'] * 1e-12 * REFERENCE * 100:+.4f}%)",
           flush=True)
 
+    # A failed fractional run is raised by the caller after the integer figures are out.
+    try:
+        fractional = fractional_run(where, n, setting, settled, checked["jump"])
+        print(f"# fractional transistor run at {where.name} (schematic, every block, "
+              f"N = {FRACTION_WHOLE} + {FRACTION}/2^24 from the N = {n} settled state, the "
+              f"fractional logic's RTL in Icarus through d_cosim): clkout edges "
+              f"{fractional['clock_edges']} against the sum {sum(fractional['driven'])} of the "
+              f"N[k] driven (" + " ".join(map(str, fractional["driven"])) + f"), fb edges "
+              f"{fractional['fb_edges']} of {CYCLES}, {fractional['periods_off']} periods off "
+              f"their own N[k], launch delay {LAUNCH_DELAYS[where.name] * 1e12:.0f} ps, "
+              f"{fractional['cpu']:.1f} s of CPU", flush=True)
+    except ngspice.SimulationError as error:
+        fractional = dict(error=error)
+        print(f"# fractional transistor run at {where.name} failed: {error}", flush=True)
+
     result = dict(
         phase_error_ps=settled["phase_error_ps"], step_ps=settled["step_ps"],
         fout_ghz=checked["fout_ghz"], power_mw=checked["power_mw"],
@@ -704,13 +955,24 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
         settling_points=settled["points"],
         response=dict(edges=settled["edges"], errors=settled["errors"],
                       offset=settled["offset"], preset=setting),
+        fractional=fractional,
     )
     if figures:
         for name in ("phase_error_ps", "step_ps", "fout_ghz", "power_mw", "count_error",
                      "sign_ok", "preset_cpu_s", "divider_cpu_s", "settling_cpu_s",
                      "transistor_cpu_s", "settling_points"):
             ngspice.figure(name, result[name])
+        fractional_figures(fractional)
     return result
+
+
+def fractional_figures(fractional):
+    """The fractional run's figures, or its error."""
+    if "error" in fractional:
+        raise fractional["error"]
+    ngspice.figure("frac_count_error", fractional["frac_count_error"])
+    ngspice.figure("frac_periods_off", fractional["periods_off"])
+    ngspice.figure("frac_cpu_s", fractional["cpu"])
 
 
 # whole run
@@ -745,8 +1007,11 @@ def whole(where, n):
     return locked
 
 
-def record(where, n, setting, first, edges, errors, locked):
-    """The whole run's phase error at each reference edge, for make model's overlay."""
+def record(where, n, setting, first, edges, errors, locked, fraction=None, launches=None):
+    """The whole run's phase error at each reference edge, for make model's overlay.
+
+    A fractional run adds its fraction and the N[k] that the logic drove at each fb edge.
+    """
     saved = dict(
         generated_by="benches/loop.py --whole (make loop)",
         source="whole transistor run, schematic, every block",
@@ -754,7 +1019,122 @@ def record(where, n, setting, first, edges, errors, locked):
         band=int(setting["band"]), code=int(setting["code"]), vctrl=float(setting["vctrl"]),
         first_s=float(first), edges_s=[float(value) for value in edges],
         errors_s=[float(value) for value in errors])
+    if fraction is not None:
+        saved.update(generated_by="benches/loop.py --whole with LOOP_MODE=frac (make loop MODE=frac)",
+                     source="whole transistor run in fractional mode, schematic, every block, "
+                            "the fractional logic's RTL in Icarus",
+                     fraction=int(fraction),
+                     fb_edges_s=[float(value) for value in launches[0]],
+                     counts=[int(value) for value in launches[1]])
     (where.folder / "whole.json").write_text(json.dumps(saved, indent=1) + "\n")
+
+
+# whole fractional run
+
+FRACTION_N = FRACTION_WHOLE + FRACTION / 2**24
+FRACTION_LABEL = f"{FRACTION_WHOLE} + {FRACTION}/2^24"
+# The edge model on tests/cases/blocks_tt.json, driven by the MASH sequence for this word,
+# brings the 205 ps step to within 5 ps of an unstepped run by cycle 80 with the ring on its
+# curve and by cycle 96 with it 0.2% slow, so the run goes 100 reference cycles past the step.
+FRACTIONAL_CYCLES = 100
+FRACTIONAL_WINDOW = 20
+# The MASH 1-1-1 moves fb by its second-order shaped error, within 2 output periods of the
+# reference edge, so over the window the error must stay within that wander and the integer
+# run's LOCKED_PS. Over K cycles the wander's mean is within 2/K periods, and the margin on the
+# mean covers the detector's static offset and what is left of the step.
+WANDER = 2
+MEAN_MARGIN = 25e-12
+
+
+def fractional_lock(errors, n=FRACTION_N, window=FRACTIONAL_WINDOW):
+    """Mean, rms and largest phase error over the last window edges, with the two bounds.
+
+    errors are fb less ref at each reference edge, in s; n is the mean division ratio.
+    Returns the figures in ps and whether both the largest error and the mean are in bounds.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < window or not np.all(np.isfinite(errors)):
+        raise ngspice.SimulationError(f"the fractional lock needs {window} finite phase errors")
+    if not (np.isfinite(n) and n > 0):
+        raise ngspice.SimulationError(f"division ratio {n!r} is not positive")
+    period = 1 / (n * REFERENCE)
+    inside = errors[-window:]
+    bound = WANDER * period + LOCKED_PS * 1e-12
+    mean_bound = WANDER * period / window + MEAN_MARGIN
+    mean = float(np.mean(inside))
+    largest = float(np.max(np.abs(inside)))
+    return dict(phase_error_ps=1e12 * largest, phase_error_mean_ps=1e12 * mean,
+                phase_error_rms_ps=1e12 * float(np.sqrt(np.mean(inside**2))),
+                bound_ps=1e12 * bound, mean_bound_ps=1e12 * mean_bound,
+                inside=largest <= bound and abs(mean) <= mean_bound)
+
+
+def whole_fractional(where):
+    """The whole synthesizer on transistors at N = FRACTION_N, with the modulator's RTL in the loop.
+
+    The start is the integer whole run's, from the preset for the fractional channel, with
+    the logic clocked by fb from time zero. P and S come from the logic throughout.
+    """
+    setting = preset(where, FRACTION_N)
+    print(f"# preset at {where.name}, N = {FRACTION_LABEL}: {describe(where, setting)}", flush=True)
+    image = modulator_image(where.folder, (FRACTION_WHOLE << 24) + FRACTION)
+    core = fractional_core(where, image)
+    # An XSPICE instance would lower trtol from 7 to 1 for the whole run, so the run keeps
+    # the integer whole run's time-step control. At the integer run's 1 ps maximum step the
+    # opening run stopped on a too small time step at tt, so it takes the fractional
+    # transistor run's step.
+    control = ["set xtrtol=7"]
+    record_path = where.folder / RECORD
+    vectors = VECTORS + [f"v(xdut.{pin})" for pin in PINS]
+    data, first, cpu = settle(where, FRACTION_WHOLE, setting, FRACTIONAL_CYCLES / REFERENCE,
+                              core, control, vectors, TRANSISTOR_MAXSTEP)
+    launches = read_launches(record_path)
+    half = where.vdd / 2
+    pins_match(data, launches, half, "xdut.")
+
+    # The last compared edge is left out, so the window's last fb period ends in the run.
+    time = data["time"]
+    references = measure.crossings(time, data["v(ref)"], half, "rise")
+    references = references[references > first - 0.5 / REFERENCE]
+    feedback = measure.crossings(time, data["v(xdut.fb)"], half, "rise")
+    clock = measure.crossings(time, data["v(clkout)"], half, "rise")
+    edges, errors = measure.phase_errors(references, feedback)
+    edges, errors = edges[:-1], errors[:-1]
+    if len(errors) < FRACTIONAL_WINDOW + 2:
+        raise ngspice.SimulationError(f"only {len(errors)} reference edges were compared")
+    error, clock_edges, fb_edges, driven, off = fractional_count(
+        edges[-FRACTIONAL_WINDOW:], feedback, clock, launches, FRACTIONAL_WINDOW)
+    lock = fractional_lock(errors, FRACTION_N, FRACTIONAL_WINDOW)
+
+    begin, end = edges[-FRACTIONAL_WINDOW], edges[-1]
+    inside = clock[(clock >= begin) & (clock <= end)]
+    fit = np.polyfit(np.arange(len(inside)), inside, 1)
+    wander = inside - np.polyval(fit, np.arange(len(inside)))
+    fout = measure.frequency(inside)
+    figures = dict(
+        phase_error_ps=lock["phase_error_ps"], phase_error_mean_ps=lock["phase_error_mean_ps"],
+        phase_error_rms_ps=lock["phase_error_rms_ps"], dj_pp_ps=1e12 * measure.peak_to_peak(wander),
+        fout_ghz=1e-9 * fout, fout_error_ppm=1e6 * (fout / (FRACTION_N * REFERENCE) - 1),
+        power_mw=1e3 * measure.average_power(time, -data["i(vdd)"], where.vdd, begin, end),
+        step_ps=1e12 * abs(errors[0]),
+        vctrl_v=float(np.mean(data["v(xdut.vctrl)"][(time >= begin) & (time <= end)])),
+        frac_count_error=error)
+    print(f"# whole fractional run at {where.name} (schematic, every block, the fractional "
+          f"logic's RTL in Icarus through d_cosim): last {FRACTIONAL_WINDOW} cycles hold "
+          f"{clock_edges} clkout edges against the sum {sum(driven)} of the N[k] driven and "
+          f"{fb_edges} fb edges, {off} periods off their own N[k]; phase error within "
+          f"{lock['bound_ps']:.0f} ps and mean within {lock['mean_bound_ps']:.1f} ps asked; "
+          f"{cpu:.0f} s of CPU", flush=True)
+    print("# N[k] over the window: " + " ".join(map(str, driven)), flush=True)
+    for name, value in figures.items():
+        ngspice.figure(name, value)
+    ngspice.figure("supply_current_ma", figures["power_mw"] / where.vdd)
+    ngspice.figure("whole_cpu_s", cpu)
+    locked = error == 0 and lock["inside"]
+    record(where, FRACTION_WHOLE, setting, first, edges, errors, locked,
+           fraction=FRACTION, launches=launches)
+    print(f"# whole run: {'locked' if locked else 'not locked'} at N = {FRACTION_LABEL}", flush=True)
+    return locked
 
 
 def main():
@@ -768,6 +1148,13 @@ def main():
         replot(*options.replot)
         return 0
     where = ngspice.corner()
+    mode = os.environ.get("LOOP_MODE", "int")
+    if mode not in ("int", "frac"):
+        parser.error(f"LOOP_MODE is int or frac, not {mode!r}")
+    if mode == "frac":
+        if not options.whole:
+            parser.error("LOOP_MODE=frac is for the whole run only")
+        return 0 if whole_fractional(where) else 1
     n = int(os.environ.get("LOOP_N", "32"))
     split(n)
     if options.whole:

@@ -76,6 +76,17 @@ class Ledger:
         return cpu_now() - self.start
 
 
+def finish(where, ledger, failed, bench):
+    """Print each part's CPU and the bench's total, then every part that failed, and exit 1 on any."""
+    for name, value in ledger.cpu.items():
+        ngspice.figure(f"cpu_s_{name}", value)
+    ngspice.figure(f"{bench}_cpu_s", ledger.total())
+    for error in failed:
+        print(f"{bench} bench at {where.name}: {type(error).__name__}: {error}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
+
+
 def _child(queue, function, args):
     try:
         queue.put(("done", function(*args)))
@@ -642,6 +653,7 @@ def loop_figures(where, ledger, blocks, n, plot_path=None, divider_run=None):
         for name in names:
             ngspice.figure(name, result[name])
     settling = (result["response"]["edges"], result["response"]["errors"])
+    fractional = result["fractional"]
 
     # the model starts from the error that the settling run measured at its first edge
     step = float(np.asarray(settling[1], dtype=float)[0])
@@ -661,6 +673,10 @@ def loop_figures(where, ledger, blocks, n, plot_path=None, divider_run=None):
     (where.folder / "step_response.json").write_text(json.dumps(saved) + "\n")
     if plot_path:
         plot(plot_path, saved)
+
+    print("# fractional transistor run (schematic, every block, ten cycles, the fractional "
+          "logic's RTL in d_cosim)", flush=True)
+    piece("benches.loop", "fractional_figures")(fractional)
 
 
 def plot(path, saved):
@@ -734,13 +750,7 @@ def main():
     except Exception as error:  # noqa: BLE001
         failed.append(error)
 
-    for name, value in ledger.cpu.items():
-        ngspice.figure(f"cpu_s_{name}", value)
-    ngspice.figure("model_cpu_s", ledger.total())
-    for error in failed:
-        print(f"model bench at {where.name}: {type(error).__name__}: {error}", file=sys.stderr)
-    if failed:
-        sys.exit(1)
+    finish(where, ledger, failed, "model")
 
 
 if __name__ == "__main__":

@@ -92,12 +92,13 @@ def spiceinit(folder):
 
 
 def transient(folder, name, body, step, stop, vectors, start=0.0, maxstep=None,
-              options="method=trap reltol=1e-4", uic=True, timeout=3600):
+              options="method=trap reltol=1e-4", uic=True, timeout=3600, control=()):
     """Run one transient and return the saved vectors, keyed by name, with 'time'.
 
     body holds the title-less netlist; vectors are ngspice expressions such as
-    v(xdut.out) or i(vdd). A run whose log shows an error, or that never reaches
-    the end of its control block, raises SimulationError.
+    v(xdut.out) or i(vdd), and control holds lines for the control block before the
+    run. A run whose log shows an error, or that never reaches the end of its control
+    block, raises SimulationError.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,6 +115,7 @@ def transient(folder, name, body, step, stop, vectors, start=0.0, maxstep=None,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *control,
         "save " + " ".join(vectors),
         "run",
         f"wrdata {data.name} " + " ".join(vectors),

@@ -406,6 +406,23 @@ def _pump_nets(text, code):
     return spur.connect(text, "pump", nets)
 
 
+def _pump_deck(where, text, code, vctrl, up, dn):
+    """Bias and pump with the switches held, up and dn 1 for a side on, out held at vctrl."""
+    level = {1: (f"{where.vdd}", "0"), 0: ("0", f"{where.vdd}")}
+    return "\n".join([
+        ngspice.includes(where),
+        f"vsupply vdd 0 {where.vdd}",
+        f"xbias {_bias_nets(text)} bias",
+        f"xpump {_pump_nets(text, code)} pump",
+        f"vup up 0 {level[up][0]}",
+        f"vupb upb 0 {level[up][1]}",
+        f"vdn dn 0 {level[dn][0]}",
+        f"vdnb dnb 0 {level[dn][1]}",
+        f"vout out 0 {vctrl} ac 1",
+        "hsense sense 0 vout 1",
+    ])
+
+
 def pump_noise(where, code, vctrl):
     """Output current noise of the pump with UP and DN both on and out held at vctrl.
 
@@ -420,18 +437,7 @@ def pump_noise(where, code, vctrl):
     devices = {"xbias": finfets(text, "bias"), "xpump": finfets(text, "pump")}
     flicker = " ".join(f"noise1.{flicker_vector(instance, device)}"
                        for instance, types in devices.items() for device in types)
-    netlist = "\n".join([
-        ngspice.includes(where),
-        f"vsupply vdd 0 {where.vdd}",
-        f"xbias {_bias_nets(text)} bias",
-        f"xpump {_pump_nets(text, code)} pump",
-        f"vup up 0 {where.vdd}",
-        "vupb upb 0 0",
-        f"vdn dn 0 {where.vdd}",
-        "vdnb dnb 0 0",
-        f"vout out 0 {vctrl} ac 1",
-        "hsense sense 0 vout 1",
-    ])
+    netlist = _pump_deck(where, text, code, vctrl, 1, 1)
     control = "\n".join([
         "op",
         "print i(vout)",
@@ -468,6 +474,66 @@ def pump_noise(where, code, vctrl):
                ).sum(axis=1)
     return dict(frequency=table[:, 0].tolist(), current_psd=(table[:, 1] ** 2).tolist(),
                 flicker_psd=flicker.tolist(), dc_current=both, up=up, dn=dn, cpu=cpu)
+
+
+def switch_noise(where, code, vctrl, states, name):
+    """Output current noise of the pump in each switch state, out held at vctrl.
+
+    states maps a name to (up, dn), 1 for a side on. Returns each state's frequencies,
+    PSD (A^2/Hz), flicker part and DC current into out, and the CPU.
+    """
+    text = _netlist_text(where)
+    devices = {"xbias": finfets(text, "bias"), "xpump": finfets(text, "pump")}
+    vectors = [flicker_vector(instance, device)
+               for instance, types in devices.items() for device in types]
+    folder = pathlib.Path(where.folder) / name
+    result = dict(cpu=0.0)
+    for state, (up, dn) in states.items():
+        if {up, dn} - {0, 1}:
+            raise ngspice.SimulationError(f"{name}: state {state} is ({up}, {dn}), not 0 or 1")
+        netlist = _pump_deck(where, text, code, vctrl, up, dn)
+        control = "\n".join([
+            "op",
+            "print i(vout)",
+            f"noise v(sense) vout {_spectrum_points()} 1",
+            "wrdata noise.dat noise1.onoise_spectrum",
+            "wrdata flicker.dat " + " ".join(f"noise1.{vector}" for vector in vectors),
+        ])
+        log, cpu = _simulate(folder / state, f"{name}_{state}", netlist, control, shunt=None)
+        result["cpu"] += cpu
+        found = [float(value) for value in re.findall(r"i\(vout\)\s*=\s*([0-9.eE+-]+)", log)]
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"{name}_{state}: expected one operating point current")
+        table = read_table(folder / state / "noise.dat", 1)
+        flicker = read_table(folder / state / "flicker.dat", len(vectors), vectors)[:, 1:] ** 2
+        result[state] = dict(frequency=table[:, 0].tolist(),
+                             current_psd=(table[:, 1] ** 2).tolist(),
+                             flicker_psd=flicker.sum(axis=1).tolist(), dc_current=found[0])
+    return result
+
+
+def gated_entry(parts, durations, on_time, reference=250e6):
+    """A pump entry of the form pump_noise() gives, from the switch states of one cycle.
+
+    model/noise.py weights the pump's PSD by the reset pulse's on_time a cycle, so a
+    cycle that spends durations[state] in each state of parts gives an entry whose PSD
+    is each state's PSD times its duration over on_time.
+    """
+    if not (on_time > 0 and set(durations) <= set(parts) and durations):
+        raise ngspice.SimulationError(f"durations for {sorted(durations)} and an on-time of "
+                                      f"{on_time:.3g} s do not fit states {sorted(parts)}")
+    if any(value < 0 for value in durations.values()) or sum(durations.values()) * reference > 1 + 1e-9:
+        raise ngspice.SimulationError("the states' durations do not fit in a reference cycle")
+    first = next(iter(durations))
+    frequency = np.asarray(parts[first]["frequency"], dtype=float)
+    for name in durations:
+        if not np.allclose(parts[name]["frequency"], frequency):
+            raise ngspice.SimulationError(f"the pump's {name} spectrum is at other frequencies")
+    entry = dict(parts[first])
+    for key in ("current_psd", "flicker_psd"):
+        entry[key] = sum(durations[name] / on_time * np.asarray(parts[name][key], dtype=float)
+                         for name in durations).tolist()
+    return entry
 
 
 def on_time(where, code, vctrl, period=1e-9):

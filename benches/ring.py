@@ -23,6 +23,9 @@ CYCLES = 4              # cycles counted in each step at the planned period
 LEAST = 3               # a step that shows fewer fails
 SETTLE = 2              # periods left out after a change of band
 SETTLE_TIME = 250e-12   # and at least this after a change of vctrl, for the tail mirrors
+# The model's curves wait only this long after a step of vctrl alone. On the tt model bench's
+# transients of 2026-12-23 every point read within 0.011% of its value after two periods.
+VCTRL_SETTLE = 300e-12
 START = 2.2e-9          # bias start-up and the ring starting from rest
 EDGE = 20e-12           # band bits and vctrl
 STEPS_A_CYCLE = 50
@@ -54,13 +57,19 @@ def order(bands, voltages):
     return plan
 
 
-def schedule(plan, vdd):
-    """Start, first counted time and end of every step."""
+def schedule(plan, vdd, vctrl_settle=None):
+    """Start, first counted time and end of every step.
+
+    With vctrl_settle, a step that keeps the band of the one before waits no longer than that.
+    """
     steps = []
     begin = START
-    for band, vctrl in plan:
+    for index, (band, vctrl) in enumerate(plan):
         period = planned_period(band, vctrl)
-        first = begin + max(SETTLE_TIME, SETTLE * period)
+        wait = max(SETTLE_TIME, SETTLE * period)
+        if vctrl_settle is not None and index > 0 and plan[index - 1][0] == band:
+            wait = min(wait, max(SETTLE_TIME, vctrl_settle))
+        first = begin + wait
         end = first + CYCLES * period
         steps.append((begin, first, end))
         begin = end
@@ -139,11 +148,11 @@ def maximum_step(plan):
     return min(fastest / STEPS_A_CYCLE, LONGEST_STEP)
 
 
-def simulate(where, plan, name, maxstep=None, options=OPTIONS):
+def simulate(where, plan, name, maxstep=None, options=OPTIONS, vctrl_settle=None):
     """One transient through every (band, vctrl) step of plan, judged step by step."""
     if not plan:
         raise ngspice.SimulationError("no steps to run")
-    steps = schedule(plan, where.vdd)
+    steps = schedule(plan, where.vdd, vctrl_settle)
     stop = steps[-1][2]
     maxstep = maxstep or maximum_step(plan)
     data = ngspice.transient(where.folder, name, sweep_deck(where, plan, steps), maxstep, stop,
@@ -212,7 +221,7 @@ def curves(where, voltages, name="ring_curves", bands=None):
         raise ngspice.SimulationError(f"bands {bands} are empty, repeated or out of range")
     plan = order(bands, voltages)
     before = cpu_now()
-    result = simulate(where, plan, name)
+    result = simulate(where, plan, name, vctrl_settle=VCTRL_SETTLE)
     table = np.zeros((len(bands), len(voltages)))
     for (band, vctrl), frequency in zip(plan, result["frequency"]):
         table[bands.index(band), voltages.index(vctrl)] = frequency
@@ -261,7 +270,7 @@ def swept(where, rscale, steps):
         raise ngspice.SimulationError("no bands to run")
     moved = at_rscale(where, rscale)
     before = cpu_now()
-    result = simulate(moved, plan, "ring_swept")
+    result = simulate(moved, plan, "ring_swept", vctrl_settle=VCTRL_SETTLE)
     runs = {}
     for (band, vctrl), frequency in zip(plan, result["frequency"]):
         runs.setdefault(band, {})[vctrl] = float(frequency)

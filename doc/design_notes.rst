@@ -91,6 +91,63 @@ Two-run loop bench results (``signoff sim signoff/gismon.toml loop``, schematic,
 
 At ss the transistor ring runs a little fast of the fitted curve, and the error falls by about 2 ps a cycle over the ten cycles (fout 8.0045 GHz in one run). The sign still holds, but that is the margin on loop_sign.
 
+Fractional transistor run
+-------------------------
+
+The loop bench repeats the ten-cycle transistor run in fractional mode at N = 31 + 0.5 + 2^-9, with the fb domain's fractional logic in the loop. rtl/fractional.sv, rtl/spread.sv, rtl/modulator.sv and rtl/sync_bits.sv are compiled by Icarus around a thin adapter (tb/cosim_modulator.sv) and run inside ngspice as a ``d_cosim`` instance, with one input vector (fb) and one output vector (P and S). The run takes the integer run's N = 32 settled state, its vctrl start jump and its reference placement, and needs an opening run of its own, because the counters start from rest on the P and S that the logic drives. The loop is then 0.5 output cycles a reference cycle off its lock, which moves fb by about 62 ps a cycle against the reference on top of the modulator's ±2 output periods. The count does not depend on the phase, so no fractional settling run is made.
+
+The bridges stand in for the logic's cells. They are set as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bridge
+     - Setting
+     - Why
+   * - fb into the logic (adc_bridge)
+     - threshold vdd/2, 1 ps delay
+     - the bridge itself, which also adds up to a time step (2.5 ps) since it acts on the first time point past the threshold
+   * - d_cosim output delay
+     - 80 ps
+     - clock-to-pin delay of the falling-edge launch flop and its output buffer, an estimate until the flow times that path
+   * - P and S onto the counters (dac_bridge)
+     - 0 V and vdd, 15 ps rise and fall
+     - an x2 cell of the kit into the pin's load
+
+Every XSPICE instance makes ngspice lower trtol from 7 to 1 for the whole circuit. The run sets ``xtrtol`` to 7, so its time-step control is that of the integer run.
+
+The adapter takes the logic through its own handshake on a short clock of 16 cycles of 20 ps before the transistor fb takes over, so the word has been captured and the modulator is past its cleared edges when the counters start (doc/failures/loop-fractional-first-launch.rst). At every fb rising edge the adapter writes the time and the P and S on its pins to ``cosim_modulator.txt`` in the run folder, which is the N[k] that the count starting at that edge uses, since P and S are launched on the falling edge. The bench counts the clkout edges over the same ten fb periods as count_error, and frac_count_error is the clkout edges less the sum of those N[k], plus the fb edges less ten, as absolute values. Each counted fb edge must have exactly one record within 20 ps after it, the pins' analog levels must read the recorded N at every record, and the window must hold more than one N, or the bench stops. A summed count cannot see counters that run one count behind their N[k], since the sum then changes only by the difference of the first and last N, so the bench also prints frac_periods_off, the periods whose own clkout count differs from their N[k]. pytest covers the count (a known sequence, a lost clock edge, counters one period behind, the integer count, an extra or missing fb edge, a record on the falling edge), the record reader (garbled and missing files), and one short Icarus and ngspice run of the adapter, whose pins must change 80 ps plus half an edge after each falling fb edge and whose 64 counts must sum to 64 times the word within 4.
+
+Once, outside CI, the launch flops of a scratch copy of rtl/fractional.sv were clocked on fb's rising edge, the launch that design review finding 25 warns of, and the fractional run was repeated alone from the clean tree's tt settled state (2026-12-23, 226 s of CPU). The counters then read the next count's s1 at their second read. frac_count_error still read 0, with 315 clkout edges against the sum 315 of the N[k], because each count is off by s1[k+1] − s1[k] and those terms cancel over the window. frac_periods_off read 4. The row of our own frac_periods therefore holds frac_periods_off at 0 beside frac_count.
+
+Fractional transistor run results (``signoff sim signoff/gismon.toml loop``, schematic, 2026-12-23, development runs on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clkout edges against the sum of N[k]
+     - N[k] over the window
+     - frac_count_error, frac_periods_off
+     - CPU (opening and ten cycles)
+   * - tt
+     - 315, 315
+     - 33 30 32 32 31 31 32 32 31 31
+     - 0, 0
+     - 206 s
+   * - ss
+     - 315, 315
+     - 33 30 32 32 31 31 32 32 31 31
+     - 0, 0
+     - 213 s
+   * - ff
+     - 315, 315
+     - 33 30 32 32 31 31 32 32 31 31
+     - 0, 0
+     - 264 s
+
+The adapter's clock and handshake put the same N[k] on the window at every corner. A repeat at tt with the frac_periods row gave the same count and 214 s of CPU. The fractional run takes 206 to 264 s of CPU a corner, about a quarter of the loop bench's model_cpu_s (814, 789 and 974 s at tt, ss and ff).
+
 Whole transistor loop
 ---------------------
 
@@ -426,6 +483,90 @@ With the logic, the first run of ``.ci/run`` (commit 84ae828, 2026-12-22) took 3
 The loop bench no longer measures every band across the window. It runs every band at vdd/2 in one short ring transient, lets ``model/search.py`` choose the band from those counts as the logic would, and then runs that band alone at the window's five points. The chosen band must read the same at vdd/2 in both runs within 0.4%. The loop bench also measures the pump at the chosen code only, takes the detector's offset only at the lock voltage, and leaves out the hold run, which the loop never reads. The model bench keeps all 16 curves. In same-day runs (``signoff sim``, 2026-12-23) the loop bench's ring share fell from 210 to 57 s at tt, 151 to 39 s at ss and 298 to 87 s at ff, and the whole bench from 712 to 537 s, 617 to 475 s and 944 to 721 s, about 9 CPU-minutes a CI run. Band, code and every row's verdict are unchanged, and vctrl moved by at most 0.2 mV.
 
 On the repaired design, with the flow on four threads, one run of ``.ci/run`` in a clean clone with an empty HOME took 2544 s of wall time alone on the machine (commit f8134ab, 2026-12-23): 1593 s for the benches and 906 s for the four faults, about 165 and 74 CPU-minutes (README, CI time). The run on the last submission, before the flow's threads, took 3502 s. The repairs raised the model bench to 730 to 1140 s a corner and the loop bench to 900 to 1040 s, and these two now set most of the time.
+
+The model and loop benches now simulate less for the same figures (commit fd14b83). In the ring curves and the swept ring runs, a step that changes vctrl alone waits 300 ps before it counts, where it waited two planned periods (0.6 to 0.9 ns in the slow bands). A step that changes the band keeps its two periods, and the ring bench keeps its own schedule. The divider delay run judges two fb edges from the counters' first load on, where it judged three after a spare period, because every edge after the load reads the same delay within 0.001 ps at tt, ss and ff. At ss the first judged edge is the load itself (8.6 ns). The reset run places the detector's edges from 10 ns after its uic start instead of 30 ns, since the pump's trim loop barely reaches the reset. This takes 12% of the time points out of the model bench's ring curves at tt and ff, 8% out of its swept ring runs at tt, 38% out of the divider run and 36% out of the reset run. The loop bench shares the divider and reset runs and its band's curve.
+
+The figures below come from ``signoff sim signoff/gismon.toml model`` at each corner on 2026-12-23, on commit 877d3bf (before) and fd14b83 (after). The runs before reproduced the CI run of f8134ab to every digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - bandwidth_min_mhz
+     - 7.6049
+     - 7.6142
+     - 7.2252
+     - 7.2293
+     - 7.3595
+     - 7.3596
+   * - bandwidth_max_mhz
+     - 8.7092
+     - 8.7442
+     - 8.8615
+     - 8.8351
+     - 10.809
+     - 10.804
+   * - phase_margin_deg
+     - 61.690
+     - 61.697
+     - 61.413
+     - 61.413
+     - 61.500
+     - 61.500
+   * - rj_ps
+     - 1.6535
+     - 1.6535
+     - 1.8674
+     - 1.8674
+     - 1.2733
+     - 1.2735
+   * - rj_flicker10_ps
+     - 1.9951
+     - 1.9939
+     - 2.1654
+     - 2.1654
+     - 1.5406
+     - 1.5416
+   * - reset_delay_ps
+     - 83.988
+     - 83.988
+     - 110.12
+     - 110.10
+     - 66.524
+     - 66.524
+   * - divider_delay_ps
+     - 56.681
+     - 56.681
+     - 73.498
+     - 73.497
+     - 43.268
+     - 43.268
+   * - kvco_swept_diff_pct (no row)
+     - 1.61
+     - 3.05
+     - 2.01
+     - 2.75
+     - 0.97
+     - 0.63
+   * - model_cpu_s
+     - 669
+     - 547
+     - 505
+     - 415
+     - 745
+     - 642
+
+Every row holds with its margin moved by at most 0.04 MHz. The offsets, the hold, cold_lock_us, monitor_flag_us and the monitor's windows and flags did not move. The largest move, 0.4% in bandwidth_max_mhz at tt, does not come from the shorter settle. It comes from a step that changes the band, whose timing is as before. After band 7 changes to band 8, all four band bits switch, and two periods later the ring still reads up to 0.1% differently depending on its phase at the switch (compare the search's 0.3% at ss in the loop bench notes above). Band 8's slope at rscale 1.2 moved by 1.4% that way. kvco_swept_diff_pct is the difference of two such slopes, so it moves by about a point from run to run. Before the change we checked the shorter settle on the tt transients themselves, by counting each step from 300 ps after it started. Every point of the curves read within 0.011% of its value after two periods.
+
+The loop bench at tt gave phase_error_ps 4.6669 (4.6656 before), step_error_pct 1.551 (1.530), step_ps 205.37, fout_ghz 8.0036, power_mw 3.0946, count_error 0 and sign_ok 1, with band 3 and code 6 as before. It took 586 s of CPU against 814 s, but its unchanged settling and transistor runs also read 26% and 21% less in the second run, so most of that difference is the machine's load. From the time points of its divider and reset runs it saves about 80 s a corner. The pump fault still fails bandwidth_low at 3.785 MHz at tt (the model bench on a copy with tests/faults/pump_mirror_half.patch applied, 549 s of CPU). The model bench took 14 to 18% less CPU at each corner beside its runs before. On the CI figures in the README, and counted twice for the pump fault, that and the loop bench's share come to about 20 CPU-minutes a CI run. We have not run CI on it.
+
+Three other trims were tried and dropped. A 3 ps cap on the slow bands' transient stopped at ff (doc/failures/ring-bench-step.rst). A 2 ps step in the divider run saved about a third of its CPU, but it moved fb's rise time by 4.8%, which the settling run reads. Reset events 2 ns apart moved the reset delay at ss by 0.33%. We did not try fewer curve points, because the model interpolates the five points piece by piece. We did not try three counted periods either, because at ss three planned periods can hold only two cycles.
 
 Lock qualification, the count shadow and whole settings
 -------------------------------------------------------
@@ -857,3 +998,156 @@ Whole runs of the repaired design
      - 5501 s
 
 The ``make model`` figures come from commit 31cf48b on the test inputs of make cases on the repaired design. The plain figure is now larger than on the resistor ring (6.93% at ss) because the whole run's ring settles 0.08 to 0.11% off the test inputs' curve (0.05% before), so the model alone locks at a different vctrl and its step settles differently. Every figure is under the agreement row's 20%. Each whole run takes about 90 CPU-minutes, nearly twice the 48 of the resistor ring's runs; we have not traced which block costs the extra time.
+
+Fractional sequence in the divider bench
+----------------------------------------
+
+In fractional mode the counters get a new N[k] every fb cycle, so the divider bench runs 32 cycles of the modulator's own sequence after its integer ratios, in the same transient. ``tb/frac_sequence.py`` compiles ``rtl/modulator.sv`` with ``tb/frac_sequence_tb.sv`` in Icarus at every run, clears the modulator on each of three fixed words as the fb domain does on a new bundle, and runs each for 32768 cycles with dither on. It then takes the first window of each segment below in which N changes every cycle, joined to the one before where N changes too. N = 16 comes only as 19 19 23 16 23 19 19 (doc/failures/frac-sequence-n16.rst), so its window is five cycles long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Word
+     - Cycles
+     - Must hold
+   * - N = 20 at the deepest accepted spread (depth 163)
+     - 19.900635
+     - 5
+     - N = 16 (P = 5)
+   * - the same run
+     - 19.900635
+     - 11
+     - N = 17
+   * - 25.5 + 2^-8
+     - 25.503906
+     - 4
+     - P = 8
+   * - 32 - 2^-8
+     - 31.996094
+     - 12
+     - N = 35 (P = 11)
+
+The bench fails if the joined sequence misses N = 16 or 35, any P from 5 to 11, or a change of N at some step. On the committed RTL it reads 19 23 16 23 19 20 21 17 23 18 21 19 20 21 19 20 25 27 24 26 34 30 33 31 33 32 31 33 31 34 29 35, which is 807 input periods.
+
+P and S are driven as the logic drives them, from fb's falling edge. An adc_bridge senses fb at 0.4 and 0.6 vdd, a d_state steps on its fall, and dac_bridges with 20 ps edges drive the pins behind 1 kOhm. The pins cross vdd/2 80 ps after fb falls through vdd/2 (``LAUNCH`` in benches/divider.py), a figure taken until the flow reports the launch path, and the bench prints the delay it measured. The integer ratios are driven the same way, where they used to step 12 input periods after fb rose. We drive the pins with XSPICE rather than a PWL because fb's edges are known only as the run goes. A seventh output of the d_state marks the sequence's states.
+
+Each fb period is counted in input cycles between fb's rising edges and judged against the pins at its first edge, which the fall before it set. ``frac_periods_wrong`` (``_fast`` at 10 GHz) counts the marked periods that do not divide by their own N[k] or carry another N, every period of the 32 that never came, and any marked period past them, so a run that stops short fails with the number of periods it missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - frac_periods_wrong
+     - ratios_correct
+     - headroom_mv
+     - launch measured
+     - CPU, with the bench before the sequence
+   * - ss, 8.8 GHz
+     - 0
+     - 13
+     - 57.23
+     - 79.3 to 80.2 ps
+     - 720 s, 462 s
+   * - ff, 10 GHz
+     - 0
+     - 13
+     - 107.43
+     - 78.9 to 79.7 ps
+     - 709 s, 423 s
+
+The figures come from ``signoff sim signoff/gismon.toml divider --corner ss`` and ``--corner ff`` (schematic, commit 1e83c43, 2026-12-23), two at once on the shared machine. The bench before the sequence (commit 877d3bf) was run the same way an hour earlier, so the sequence adds about 258 s of CPU at ss and 286 s at ff. The planted modulus fault was not run on this bench.
+
+Frac bench
+----------
+
+The frac bench (``benches/frac.py``, bench ``frac`` at every corner) measures its own blocks and runs the fractional rows. The pump fault reruns only the model bench, so the frac bench runs once a corner. It reuses the model bench's and the spur bench's routines by import.
+
+Its blocks are those of a loop preset. Every band runs at vdd/2 in one ring transient, the search chooses a band for each N from 20 to 32 in steps of 0.5, and only the chosen bands (3 to 9 at tt) are run across the window. The pump is run at the fractional codes, and the reset delay, the divider delay and each code's static offset at vdd/2 come from the blocks bench's and spur bench's routines. The fractional codes come from ``fractional_codes()`` in ``model/pump_table.py``, the integer table less ``FRACTIONAL_STEP``. That step is 0, because every fractional row that the code moves holds with the integer table's codes.
+
+Bandwidth and phase margin come from the model bench's sweep (``model/linear.py``) over the 25 fractional channels, each at its own band and local Kvco, with R ±20% and C ±10% and the ring and pump run again at the swept R.
+
+The pump's charge curve is the spur bench's open-loop charge method at the lock voltage of N = 31.5 + 2^-9. Two cycles are run at each of 13 offsets from −400 to +400 ps (fb edge less ref edge, denser near zero, alternating in sign so that vctrl stays near lock), and the second cycle's charge into the filter is kept. Seeds 1 to 20 draw their threshold offsets as in the spur bench (vt_sigma from the corner) and are first run at −150, −50, +50 and +150 ps only. The worst seed is the one whose kink is largest in size, where the kink is the slope of the UP side (fb lagging) less that of the DN side, over their mean. That step in slope is what folds the modulator's noise. The worst seed then gets the whole curve from its own operating point.
+
+The edge model (``model/fractional.py``, on ``model/edge.py``) runs on a measured curve as follows. The pump carries the curve's least-squares slope on both sides and no static offset, and what the curve holds beyond that line, taken at each cycle's offset, goes onto C2 when the detector clears. N[k] comes from ``model/mash.py`` with dither on, and a new N is set at each fb edge for the count under way. The oscillator's excess phase over the mean N is sampled at every reference edge. Each run drops 2048 cycles and keeps 2^15 (131 µs, 7.6 kHz bins). The spur runs at N = 31 take the same curves, measured at the jitter point's lock voltage (band 3 at tt, while the spur runs lock on bands 3 and 4). Each run is repeated on its curve's straight line with the same sequence. The line run gives the quantization alone, and the run less its line gives the folding.
+
+- frac_jitter_ps adds in power the random sources (``model/noise.py`` on the bench's own noise runs at N = 31.5 + 2^-9, worst of the passive spread) and the edge run's rms jitter from 10 kHz to 100 MHz, the worse of the nominal and the worst seed's curve. The linear formula (2π)²/(12 fref)·|2 sin(πf/fref)|⁴·|H|² is printed beside it as frac_quantization_linear_ps.
+- frac_spur_dbc is the largest tone from 10 kHz to 100 MHz. The tones are searched in each run less its line, at N = 31 plus 2^-6, 2^-8, 2^-10, 0.5 + 2^-8 and 1 − 2^-8, on both curves, and in the modulator's own phase error over 2^20 cycles through the loop's H. A tone near the same frequency in both has its amplitudes added. The search on the whole output phase would be limited by the quantization noise in a 7.6 kHz bin (a floor near −45 dBc), while the difference leaves only what the curve adds.
+
+The spur finder windows the record (Blackman-Harris), counts a local peak as a tone when its bin holds 20 times the noise of one bin (the median of the bins 8 to 64 away, over ln 2), and takes the tone's power as its main lobe less the noise there. Tones below 46 kHz sit in the window's DC lobe at 2^15 cycles and are not searched. frac_spur_floor_dbc prints the highest detection floor. When no tone stands out anywhere, frac_spur_dbc is that floor.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/gismon.toml frac --corner CORNER`` (2026-12-23, model with schematic block runs on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - bandwidth_min_mhz
+     - 7.57 (N = 21, band 9, R −20%, C +10%)
+   * - bandwidth_max_mhz
+     - 8.74 (N = 24.5, band 6, R +20%, C +10%)
+   * - phase_margin_deg
+     - 61.7 (N = 21)
+   * - charge curve, nominal: zero, slope, kink
+     - +0.05 ps, 48.0 uA, +1.7%
+   * - worst seed: zero, slope, kink
+     - seed 12: +7.6 ps, 48.2 uA, −12.1%
+   * - rj_ps (random sources at 7.8755 GHz)
+     - 1.63
+   * - edge run: worse curve, its line, linear formula
+     - 3.07, 2.71, 2.25 ps
+   * - frac_folding_ps
+     - 1.44
+   * - frac_jitter_ps
+     - 3.48
+   * - frac_spur_dbc
+     - −33.9 (N = 31 + 2^-10, seed 12, 245.6 kHz); nominal curve −38.4
+   * - frac_cpu_s
+     - 1073
+
+frac_jitter meets the 4 ps row and misses the 3 ps stretch. The quantization share on the curve's line is 20% above the linear formula. The formula takes the detector as a sampler with half a period of delay, while in the edge model each cycle's charge lands on C2 at its own time in the cycle, and R C2 (5.4 ns) is longer than the period. frac_spur misses the −40 dBc row on every curve but the nominal one at 0.5 + 2^-8 (doc/failures/frac-spur-charge-curve.rst).
+
+The bench took 1073 s of CPU at tt against the plan's 7 minutes: charge curves 267 s (22 runs), edge runs 320 s (24 runs of 35,000 cycles and the modulator's own sequences), ring 137 s, divider 103 s, swept runs 103 s, reset 54 s, noise 46 s. The edge runs are the first to shorten, because the line runs for the spur could share one sequence per fraction if the two curves' slopes were taken as one.
+
+At ss the same bench, in a run of 2026-12-23 before commit 411504a whose folder was not kept, gave a bandwidth of 7.21 to 8.92 MHz, 61.4° of phase margin, rj_ps 1.85, frac_jitter_ps 3.00 and frac_spur_dbc −33.7 (seed 1). At ff (commit 411504a, ``signoff sim signoff/gismon.toml frac --corner ff``) it gave 7.36 to 10.80 MHz, 61.5°, rj_ps 1.34, an edge run of 3.50 ps (3.10 on its line, 2.70 by the linear formula), folding 1.64 ps, frac_jitter_ps 3.75 and frac_spur_dbc −34.0 (seed 12), in 1429 s of CPU. The nominal curve's kink there is +2.5% and seed 12's −14.2%, with a slope of 64.5 uA against 48.0 at tt. The wider loop at ff passes more of the shaped quantization noise, so ff keeps the least jitter margin, 0.25 ps. Seed 16's operating point at ff failed at full tolerance and from the nominal circuit's nodes, and its transient started from the rough point (doc/failures/frac-operating-point-ff.rst).
+
+Fractional start with spread, model with logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows frac_cold_start, ssc_depth, ssc_rate and ssc_quiet come from the logic (Icarus) around the edge model, in ``tb/frac_rows.py`` and ``tb/frac_cases.py``. The frac bench starts them in a child process as soon as its blocks are measured, so they overlap every other run. The preset is completed first, because the logic's search visits bands outside it and SETTLE and SEARCH hold vctrl. The bands outside the preset are run across the window in one more ring transient, the hold is measured, and a code of the integer table that the fractional codes leave out would get its own pump run and offset. The completed blocks go to ``logic_blocks.json`` in the run folder.
+
+The run starts from reset at vctrl = 0. P = 10, S = 1 and F = 2^23 + 2^15 are written (N = 31 + 0.5 + 2^-9), then the mode with fractional, spread and dither on at the default depth of 157. The harness runs with ``launch=True``, so each count takes the N launched on fb's previous falling edge (doc/failures/frac-rows-count-cut-short.rst). Once the sequencer is in LOCKED the sticky status bits are cleared and two spread periods (16384 reference cycles, 65.5 µs) are run. The model keeps a running count of output cycles across the divider's crossings, so the output phase is known at every reference edge.
+
+- frac_cold_lock_us is the time from the release of reset to lock, or the run's whole 20 µs when lock never comes.
+- ssc_depth_ppm is (max − min)/max of the output frequency averaged over each of the 256 runs of 64 reference cycles, which do not overlap. The top must lie within 100 ppm of the set frequency, or the spread is not a down-spread and the row is left unmeasured.
+- ssc_rate_khz is the inverse of the period of the same points, timed between crossings of their mean in one direction, with 10% of their peak-to-peak as hysteresis.
+- ssc_events counts the rises of lol and mon_flag and the falls of lock over the two periods, either pin already high at their start, and the sticky lol and monitor bits read at their end.
+
+The triangle's step at this word is (W_set × 157) >> 27 = 618, so the offset runs from 618 to 4096 × 618 in units of 2^-24 on W_set. That is a depth of 4788 ppm and a top 1.2 ppm below the set frequency, at 250 MHz / 8192 = 30.518 kHz. The averaging can take up to 64/4096 off the depth, and the loop's own noise on each point adds a few ppm at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, frac bench
+     - tt, tests/cases/blocks_tt.json
+   * - frac_cold_lock_us
+     - 4.72 (band 3)
+     - 4.72 (band 3)
+   * - ssc_depth_ppm
+     - 4795 (top −7.8 ppm)
+     - 4795 (top −7.9 ppm)
+   * - ssc_rate_khz
+     - 30.525
+     - 30.525
+   * - ssc_events
+     - 0
+     - 0
+
+The frac bench column is from ``signoff sim signoff/gismon.toml frac --corner tt`` at commit 8959771 on a shared machine, pinned to one core. The other is ``tb.frac_rows.figures()`` on the test inputs at commit 7800a76. On the ss and ff test inputs the same call gives 4.72 µs (bands 1 and 7), 4763 and 4776 ppm, 30.520 and 30.524 kHz and no events. The logic's part cost about 180 s of CPU in the frac bench at tt: 151 s for the ring transient of the nine bands outside the preset (45 steps), about 10 s for the hold and 18 s for the Icarus run with its build. The ring transient is most of it. It could be avoided only by taking the outside bands from the search's single point at vdd/2, which we have not done, because a neighbour tried after a missed attempt would then run on a curve that was never measured.
+
+``make bist`` runs the same fractional start after its integer sequence and prints the bottom of the spread and the two periods' depth, rate and flags.

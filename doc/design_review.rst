@@ -116,7 +116,7 @@ The first loop measured the whole transistor loop at 2443 to 2603 s of CPU a cor
 Review of the signed-off integer design
 ---------------------------------------
 
-Three reviewers read the signed-off integer design's netlists, benches, model, logic and flow, and the model bench was run at the crossing of passives against transistors. Findings 25, 27 and 29 concern the fractional mode, which is not built yet, and stay open with it (signoff/pending).
+Three reviewers read the signed-off integer design's netlists, benches, model, logic and flow, and the model bench was run at the crossing of passives against transistors. Findings 25, 27 and 29 concern the fractional mode and are covered by its cases and benches.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ Three reviewers read the signed-off integer design's netlists, benches, model, l
    * - 25
      - The counters read s1 a second time one prescaler cycle after the reload, so P and S launched right after the reload divide wrongly in fractional mode.
      - frac_jitter missed about four times over
-     - P and S are launched on fb's falling edge.
-     - Not built yet (fractional mode, signoff/pending).
+     - P and S are launched on fb's falling edge, 355 ps after it at tt and ss and 180 ps at ff in the routed design, and the flow constrains that path.
+     - Divider bench rows frac_divider (ss, 8.8 GHz) and frac_divider_fast (ff, 10 GHz), 32 periods of the RTL's own sequence covering N = 16 to 35; loop bench frac_count at tt, ss and ff; logic bench cases ``modulator_sequence`` and ``modulator_full_range``.
    * - 26
      - A 1024-cycle qualification before entering locked breaks the cold start.
      - cold_start fails
@@ -176,7 +176,7 @@ Three reviewers read the signed-off integer design's netlists, benches, model, l
      - Down-spread on integer channels takes the fraction below zero.
      - Wrong spread on integer channels
      - The triangle is subtracted from the whole word and borrows into the integer part.
-     - Not built yet (fractional mode, signoff/pending).
+     - Logic bench case ``spread_on_integer_channels`` (N = 20 and 32 with the spread on, the RTL's N[k] against tb/modulation.py's replay of the words, which must borrow into the integer part); frac bench ssc_depth and ssc_rate.
    * - 28
      - A capture bit in the mode register would restart the loop on every read.
      - monitor_windows fails
@@ -186,4 +186,4 @@ Three reviewers read the signed-off integer design's netlists, benches, model, l
      - The fractional mode's CPU budget did not close.
      - CI past 30 minutes
      - A frac bench of its own that the pump fault does not rerun.
-     - Not built yet (fractional mode, signoff/pending).
+     - The frac bench, run once a corner and by no fault; the CI time in README.md.

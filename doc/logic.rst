@@ -1,7 +1,7 @@
 Control logic
 =============
 
-The control logic is the SystemVerilog top ``gismon_logic`` in ``rtl/``, one module a file, with the file order in ``rtl/gismon_logic.f``. It runs on two clocks. The reference (``ref_clk``, 250 MHz) clocks the registers, the sequencer, the lock detector and the monitor. The divider output (``fb_clk``, fout/N) clocks a feedback edge counter and the loss-of-reference detector. The sequencer calibrates the ring's band at start-up, then releases the pump and waits for lock. After that the logic only reports: loss of lock, loss of reference and frequency errors seen by the monitor.
+The control logic is the SystemVerilog top ``gismon_logic`` in ``rtl/``, one module a file, with the file order in ``rtl/gismon_logic.f``. It runs on two clocks. The reference (``ref_clk``, 250 MHz) clocks the registers, the sequencer, the lock detector and the monitor. The divider output (``fb_clk``, fout/N) clocks a feedback edge counter, the loss-of-reference detector and, in fractional mode, the modulator that sets P and S for every count. The sequencer calibrates the ring's band at start-up, then releases the pump and waits for lock. After that the logic only reports: loss of lock, loss of reference and frequency errors seen by the monitor.
 
 Start-up
 --------
@@ -115,17 +115,57 @@ Reading the monitor count
 
 The count is 11 bits wide and is read as two bytes, so it is read from a shadow. Writing 1 to the capture bit of the control register copies the last window's count into the shadow, and registers 0x0D and 0x0E both read the shadow until the next capture. Without it a locked loop, whose count moves between 1023 (0x3FF) and 1025 (0x401) across a byte carry, could read 0x4FF or 0x300 when a window ends between the two reads. The capture write must carry the control register's other bits as they stand, with start at 0, for example 0x0C to keep the monitor enabled with no forced band. It changes nothing else, so a read never restarts the loop or cuts a monitor window short.
 
+Fractional mode and spread spectrum
+-----------------------------------
+
+In fractional mode the divider ratio changes every fb cycle, so that its mean is the whole word W = N.F = 3P + S + F/2^24 in steps of 2^-24 (14.9 Hz at 250 MHz). A third-order MASH modulator in the fb domain (``rtl/modulator.sv``) turns W into a count N[k] for every cycle, and the counters get P[k] = N[k] div 3 and S[k] = N[k] mod 3. Spread spectrum subtracts a triangle from W, so the output sweeps down from the set frequency and back. The modulator runs when the fractional bit or the spread bit is set, and we call that modulating. With both clear the logic is in integer mode, and ``p`` and ``s`` come straight from the P and S registers, exactly as before.
+
+The word
+^^^^^^^^
+
+The reference domain forms the word W = (3P + S)·2^24 + F, a 30-bit number with F counted only while the fractional bit is set, and the spread step (W·D) >> 27, truncated, where D is the depth register. For example, 7.875 GHz is N = 31.5, which is P = 10, S = 1 and F = 0x800000, so W = 528482304 and, with the reset depth D = 157, the step is 618.
+
+The word, the step and the spread and dither bits cross to the fb domain together through a toggle handshake (``rtl/word_sender.sv``). When the registers no longer match the bundle last sent and no request is in flight, the sender loads the bundle into its own flops and toggles the request. The fb domain samples the request through two flops, takes the bundle on the edge after and returns the request level as the acknowledge, which the reference domain samples through two flops. The bundle stays still from the toggle until the acknowledge is back, so it needs no synchroniser of its own. A transfer takes about three fb cycles and four reference cycles. A run of writes can send an intermediate setting, but the last bundle always matches the registers.
+
+On taking a new bundle, the fb domain restarts the triangle on the next edge and holds the modulator clear for three edges. The word reaching the modulator then belongs wholly to the new bundle, and the modulator starts from its seed. A clear sets the accumulators and carry delays to 0, the PRBS to 0x0001 and N to the integer part of the word. In integer mode the modulator is held clear, so its N is the integer part.
+
+The modulator
+^^^^^^^^^^^^^
+
+The modulator is a MASH 1-1-1 on the fraction of the word it is given, W_k. Three 24-bit accumulators run in cascade, each adding the one before it after its update, and the carries are combined as c1 + (1 - z^-1)·c2 + (1 - z^-1)^2·c3. The result y_k runs from -3 to +4, and N[k] = floor(W_k/2^24) + y_k is registered on fb's rising edge. With the dither bit set, bit 14 of a PRBS15 (x^15 + x^14 + 1) is added to the first accumulator's input, but only while W_k has a fraction, so an integer word such as N = 32.0 gives N[k] = 32 every cycle. N[k] runs from 16 to 35 (P[k] from 5 to 11) over every setting with spread.
+
+The triangle
+^^^^^^^^^^^^
+
+The triangle (``rtl/spread.sv``) has a 13-bit phase that steps once an fb cycle and wraps after 8191, so one period is 8192 fb cycles, 30.52 kHz in lock. The phase folds into t = 0 to 4095 and back, and the offset is (t + 1) times the step. The word given to the modulator is W_k = W - offset in spread mode, registered, and the subtraction borrows into the integer part, so integer channels spread too. The peak offset is 4096 steps, D·2^-15 of W, which is 4791 ppm at the reset depth. At N = 20.0 the step is 392 and N.F sweeps down to 19.904, with N[k] down to 17 or 16. The offset register adds or takes off one step a cycle, and it holds across the two turning points (phase 4095 to 4096 and 8191 to 0), so no multiplier sits in the fb path.
+
+While the sequencer is in SETTLE or SEARCH, the phase is held at 2048 (offset 2049 steps, half the depth), so the band search counts the middle of the sweep. The sequencer's state sets a reference-domain flop whose level crosses through two fb flops. When it falls, the phase runs on from 2048.
+
+Falling-edge launch
+^^^^^^^^^^^^^^^^^^^
+
+The modulator's N[k], registered on a rising fb edge, is split into P[k] and S[k] by a table on the next rising edge and launched on the falling edge after that. The launch flops drive ``p`` and ``s`` through a multiplexer with the register values, and its select is the fb domain's modulating flag, moved on the same falling edge. The counters read s1 at the reload and again one prescaler cycle later while fb is high. A launch just after the rising edge would reach that second read, and each count would be off by s1[k+1] - s1[k]. The mean ratio stays right, but the unshaped one-cycle error gives about 16 ps rms at N = 31.5. fb falls after that second read, and the next reload comes at least 13 input periods later (1.3 ns at 10 GHz), so every count runs on the values launched before its reload. Reading the pins after each falling edge therefore gives the modulator's sequence, one fb cycle behind N (N[k] registered on rising edge k appears on the pins after the fall that follows rising edge k + 1).
+
+The split has its own register because fb is high for one prescaler cycle only, 300 ps at 10 GHz, which is too short for the table behind the modulator's flops at the slow corner (doc/failures/flow-modulator-adders.rst). The flow times the rise-to-fall path against a fall 300 ps after the rise and bounds the launch from fb's fall at the ``fb_clk`` pin to the ports at 500 ps. In the routed design of commit 27bc340 (flow bench, 2026-12-23) the launch flops reach the ports 344 to 353 ps after the fall at the slow corner and 175 to 178 ps at the fast corner, clock tree included. The select flop's paths take up to 372 and 191 ps. A bench that drives the counters' pins for the logic should take these delays.
+
+Settings and restarts
+^^^^^^^^^^^^^^^^^^^^^
+
+A write of P, S or any byte of F is judged on the whole setting it would leave: 20 <= 3P + S and 3P + S + F/2^24 <= 32, with the other registers as they stand, so N = 32 takes only F = 0. F is judged whether or not the fractional bit is set, so the registers always hold a valid setting and a write of the mode register is never refused. A refused write keeps the old value and sets the write error bit. The depth register takes D from 0 to 163 (4974 ppm), and a larger D is refused in the same way. To reach N = 31.5 from reset (N = 32), for example, S = 1 is written first, then F[23:16] = 0x80 and then the mode register with the fractional and dither bits (0x05). Written the other way round, F = 0x800000 at N = 32 would be refused.
+
+Only an accepted write that changes P, S, F or a mode bit restarts the sequencer, and a write of the same value does not. A depth write never restarts, since the new step reaches the triangle through the handshake. In the example above each of the three writes restarts the sequencer, and the band search follows the last one.
+
 Restarts
 --------
 
-The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write of P or S (on the same edge as the write), and on the release of a loss of reference. A write of the control register with ``start`` at 0 (a capture, for example) does not restart it. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept.
+The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write that changes P, S, F or a mode bit (on the same edge as the write), and on the release of a loss of reference. A write of the control register with ``start`` at 0 (a capture, for example) does not restart it. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept.
 
-A write of P or S is judged on the setting it would leave. The byte must be in range (6 to 10 for P, 0 to 2 for S), and N = 3P + S with the other register as it stands must lie in 20 to 32. Otherwise the write is refused: the old value stays, the write error bit is set and the sequencer is not restarted. Only P = 6 with S = 0 or 1 (N = 18 or 19) lies outside, so every valid setting is reached by writing P first and then S, except a setting with P = 6, which needs S = 2 and is reached by writing S = 2 first and then P = 6. Going from P = 10, S = 0 (N = 30) to N = 20, for example, takes S = 2 (N = 32) and then P = 6. Each accepted write restarts the sequencer, and the last one decides the search's target. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
+A write of P or S is judged on the setting it would leave. The byte must be in range (6 to 10 for P, 0 to 2 for S), and N = 3P + S with the other register as it stands must lie in 20 to 32. Otherwise the write is refused: the old value stays, the write error bit is set and the sequencer is not restarted. With a fraction set, N = 32 is refused too (see above). Only P = 6 with S = 0 or 1 (N = 18 or 19) lies outside, so every valid setting is reached by writing P first and then S, except a setting with P = 6, which needs S = 2 and is reached by writing S = 2 first and then P = 6. Going from P = 10, S = 0 (N = 30) to N = 20, for example, takes S = 2 (N = 32) and then P = 6. Each write that changes a register restarts the sequencer, and the last one decides the search's target. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
 
 Clock domains and crossings
 ---------------------------
 
-Every signal that crosses between the domains is one of the crossings in the table below. The outputs ``lock``, ``hold`` and ``clear`` combine a reference-domain flop with ``lost`` in a gate, which is intended.
+Every signal that crosses between the domains is one of the crossings in the table below. The outputs ``lock``, ``hold`` and ``clear`` combine a reference-domain flop with ``lost`` in a gate, and ``p`` and ``s`` select between reference-domain registers and fb-domain flops, which is intended.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +194,22 @@ Every signal that crosses between the domains is one of the crossings in the tab
      - ref
      - fb
      - single-bit level, two flops
+   * - word request
+     - ref
+     - fb
+     - toggled level from a flop, two flops
+   * - word bundle (word, step, spread, dither, modulating)
+     - ref
+     - fb
+     - flops held still while the request is in flight, taken after the request's two flops
+   * - word acknowledge
+     - fb
+     - ref
+     - toggled level from a flop, two flops
+   * - search (SETTLE or SEARCH)
+     - ref
+     - fb
+     - single-bit level from a flop, two flops
 
 Because the Gray counts are sampled a few cycles late, every count in the search and the monitor is taken as the difference of two samples, which cancels the delay.
 
@@ -206,11 +262,11 @@ Ports
    * - ``p``
      - out
      - 4
-     - P (6 to 10)
+     - P (6 to 10), or P[k] (5 to 11) from fb's falling edge while modulating
    * - ``s``
      - out
      - 2
-     - S (0 to 2)
+     - S (0 to 2), or S[k] from fb's falling edge while modulating
    * - ``hold``
      - out
      - 1
@@ -245,7 +301,7 @@ The top also carries ``seq_state``, the sequencer's state code, for the cocotb h
 Registers
 ---------
 
-Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x10 to 0x1F) return 0.
+Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x15 to 0x1F) return 0.
 
 .. list-table::
    :header-rows: 1
@@ -260,11 +316,11 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x10
      - 0x04
    * - 0x01
      - p
-     - [3:0] P. A write of a byte outside 6 to 10, or one that leaves N outside 20 to 32, is refused.
+     - [3:0] P. A write of a byte outside 6 to 10, or one that leaves 3P + S under 20 or 3P + S + F/2^24 over 32, is refused.
      - 10
    * - 0x02
      - s
-     - [1:0] S. A write of a byte outside 0 to 2, or one that leaves N outside 20 to 32, is refused.
+     - [1:0] S. A write of a byte outside 0 to 2, or one that leaves 3P + S under 20 or 3P + S + F/2^24 over 32, is refused.
      - 2
    * - 0x03
      - band
@@ -286,7 +342,19 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x10
      - monitor count high
      - captured count [10:8] in [2:0], from the shadow
      - 0
-   * - 0x0F
+   * - 0x0F to 0x11
+     - fraction
+     - F[7:0], F[15:8] and F[23:16]. A write that leaves 3P + S + F/2^24 over 32 is refused.
+     - 0
+   * - 0x12
+     - mode
+     - [0] fractional, [1] spread, [2] dither
+     - 0x04
+   * - 0x13
+     - spread depth
+     - D, the down-spread depth in steps of 2^-15 (30.5 ppm). A write over 163 is refused.
+     - 157
+   * - 0x14
      - sequencer
      - [2:0] state: SETTLE 0, SEARCH 1, ACQUIRE 2, LOCKED 3, FAIL 4
      - 0
@@ -319,7 +387,7 @@ The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least signifi
 Checks
 ------
 
-The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``. The results are from commit 935165a.
+The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice. The closed-loop cases against the edge model are in the cocotb bench in ``tb/``. The results are from commit 27bc340, with the fractional mode. Its own cases in the logic bench are not written yet, and the 23 cases below run in integer mode.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +397,7 @@ The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice
      - Result (2026-12-23)
    * - Generic synthesis
      - ``python3 tb/synth.py build/synth``
-     - 1955 cells, 0 latches
+     - 4933 cells, 0 latches
    * - Reset test
      - ``python3 tb/reset.py build/reset``
      - 0 output bits unknown after reset
@@ -339,3 +407,37 @@ The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice
    * - The logic closed around the edge-by-edge model on the tt, ss and ff blocks, 23 cases (bench ``logic``)
      - ``signoff sim signoff/gismon.toml logic --corner tt``
      - 0 failures in 23 cases
+   * - The same bench with the nine fractional cases below, 32 cases in all
+     - ``signoff sim signoff/gismon.toml logic --corner tt``
+     - 0 failures in 32 cases, 110 s of CPU (2026-12-23)
+
+Fractional cases
+----------------
+
+The fractional cases compare the N[k] that the logic launches with ``model/mash.py``, which is written from the modulator's equations and not from the RTL. N[k] is read as 3p + s after every fb falling edge, together with the word's acknowledge and the fb domain's search level. The model replays the triangle from the capture of the last word, taking the search level edge by edge, and starts a cleared modulator on the count four fb edges after the capture (three edges of clear and one for the registered word). Every count from there to the end of the run must agree exactly.
+
+Two cases run on plain clocks, both at 250 MHz with fb 1.3 ns behind ref, because the closed loop costs about 0.25 s of CPU a microsecond. ``modulator_sequence`` runs 10^5 counts at N = 31 + 0.5 + 2^-9 with dither. Before the exact match, it judges the accumulated phase error, the sum of N[k] - W_k/2^24. Its spectrum must rise at 40 ± 5 dB/decade between 0.002 and 0.02 of the fb rate, taken from the power in the two halves of that band, and its power there must lie within 3 dB of a third-order MASH's, (1/6) |2 sin(pi f)|^4. The design gives 40.2 dB/decade and +0.13 dB. ``modulator_full_range`` sets N = 20 and then N = 32 with the deepest spread (depth 163) and runs until N[k] = 16 is seen (after 19748 counts), so N[k] covers 16 to 35 and P covers 5 to 11.
+
+The closed-loop cases run with the harness's ``launch`` option. The model then takes the p and s present at each reload, which are those launched on the previous fb falling edge, and the harness stops the model at every fb fall to read them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - ``fraction_written_in_lock``
+     - F and the fractional bit written at N = 31 in lock restart the sequencer, and it relocks on the new word. Rewriting the mode with its own value restarts nothing.
+   * - ``integer_fractional_integer``
+     - N = 26 to 26 + 1/3 and back. In integer mode every count launches 26 and the pins read the registers' P and S.
+   * - ``spread_switched_in_lock``
+     - The spread bit restarts the sequencer and N[k] carries the triangle's offset. A depth write reaches the modulator through the handshake with no restart and no loss of lock.
+   * - ``full_range_near_20_and_32``
+     - N = 20 + 2^-16 and N = 32 - 2^-24 with the deepest spread hold lock, with P from 5 to 11.
+   * - ``spread_on_integer_channels``
+     - At N = 20 and N = 32 with F = 0 the word borrows into the integer part (design review finding 27), and N[k] averages the words' mean just under N.
+   * - ``reference_loss_while_modulating``
+     - A 1 us loss of reference with spread on raises lor, hold and clear as in integer mode, and the loop relocks. The modulator runs on through it.
+   * - ``refused_fractional_settings``
+     - F = 2^-24 or 0.5 at N = 32, a depth of 164 or 255, and P = 6 or S = 3 at N = 21.5 are refused. Nothing changes, nothing restarts, no word is sent and the write error bit is set.
+
+The planted fault ``modulator_carry_late`` (``tests/faults/modulator_carry_late.patch``) takes the second stage's carry one cycle late. The first stage's error is then shaped by (1 - z^-1)^2 instead of being cancelled. On a copy with the patch, 8 of the 32 cases fail: every fractional case except the refused settings, which run at F = 0. ``modulator_sequence`` reads 2.1 dB/decade and +23.75 dB there.

@@ -13,11 +13,18 @@ export SDC_FILE           = $(GISMON_ROOT)/flow/constraint.sdc
 export CORNER             = WC
 export ABC_AREA           = 1
 
+# Yosys' own adders in place of the kit's full-adder cells. The full-adder chains left the
+# modulator's three cascaded 24-bit sums at 2.26 ns on the slow libraries, over the 2 ns fb cycle.
+export ADDER_MAP_FILE     =
+
 # repair at both ends of the kit
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
+# Setup is repaired with 30 ps to spare, because timing.tcl times each corner on its own and
+# has read a few ps less than the flow's repair did.
+export SETUP_SLACK_MARGIN = 30
 
 # floorplan
 export CORE_UTILIZATION   = 30

@@ -6,7 +6,9 @@ set fb_period 2000
 
 # clocks
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
-create_clock -name fb_clk -period $fb_period [get_ports fb_clk]
+# fb is high for one prescaler cycle, as short as three input periods at 10 GHz, so its fall
+# is placed 300 ps after the rise for the paths into the falling-edge launch flops.
+create_clock -name fb_clk -period $fb_period -waveform {0 300} [get_ports fb_clk]
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
 set_timing_derate -early 0.95
@@ -52,3 +54,28 @@ set_false_path -hold -from [get_clocks fb_clk] -to [get_ports {hold clear lock l
 # rst_n is asserted without a clock and released through ref_reset and fb_reset
 set_max_delay $crossing_bound -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# The fractional mode's bundle (word, step and mode bits) is held still from the request's
+# toggle until the acknowledge returns, and the fb domain takes it at least two fb cycles after
+# the request reaches its synchroniser. We bound it as a crossing all the same.
+set bundle_pins [get_pins {modulation.word_set*/D modulation.step*/D modulation.spread_on*/D \
+    modulation.dither*/D modulation.running*/D}]
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks ref_clk] -to $bundle_pins
+set_false_path -hold -from [get_clocks ref_clk] -to $bundle_pins
+
+# word request and the search level into the fb domain, and the acknowledge back
+set fractional_sync [get_pins {modulation.request_sync.stage*/D modulation.search_sync.stage*/D}]
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks ref_clk] -to $fractional_sync
+set_false_path -hold -from [get_clocks ref_clk] -to $fractional_sync
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks fb_clk] \
+    -to [get_pins {sender.acknowledge_sync.stage*/D}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_pins {sender.acknowledge_sync.stage*/D}]
+
+# P and S leave on fb's falling edge for the counters, which take them at the next reload, at
+# least 13 input periods (1.3 ns at 10 GHz) later. The launch is bounded at 500 ps from the fall
+# at the fb_clk pin, with the output delay added back as above. The counters are in the fb
+# domain, so the output delay's hold against ref_clk does not apply.
+set launch_bound 500
+set_max_delay [expr {$launch_bound + $output_max}] -fall_from [get_clocks fb_clk] \
+    -to [get_ports {p[*] s[*]}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_ports {p[*] s[*]}]

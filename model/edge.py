@@ -131,6 +131,7 @@ class Loop:
         # pending events: (time, order, kind, reference edge it comes from)
         self._events = []
         self._fb_pending = False
+        self._next_n = None         # n for the count that starts at the next reload
         self.running = False
         if first_reference is not None:
             self.set_reference(True, first_reference - self.time)
@@ -166,6 +167,14 @@ class Loop:
 
     # setters
 
+    def set_next_n(self, n):
+        """Divide by n from the next reload on, while the count under way keeps its own.
+
+        This is how the counters take P and S launched on fb's falling edge,
+        which may change every cycle.
+        """
+        self._next_n = self._check_n(n)
+
     def set_band(self, band):
         self.band = self._check_band(band)
         self._segment()
@@ -181,6 +190,7 @@ class Loop:
 
     def set_n(self, n):
         self.n = self._check_n(n)
+        self._next_n = None
         if not self._fb_pending and self.cycles >= self.n:
             # the count is already past the new modulus, so the divider fires now
             self.cycles = float(self.n)
@@ -342,6 +352,8 @@ class Loop:
                     crossing = self._start + found
                     self._advance(crossing)
                     self.cycles = 0.0
+                    if self._next_n is not None:
+                        self.n, self._next_n = self._next_n, None
                     self._fb_pending = True
                     edge = crossing + self.blocks.divider_delay
                     heapq.heappush(self._events, (edge, _FB, "fb", edge))

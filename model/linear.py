@@ -199,19 +199,24 @@ def lock_point(blocks, band, target, n=None):
                     MARGIN, blocks.vdd - MARGIN)
 
 
-def channels(blocks, reference=250e6):
-    """(n, band, vctrl, kvco) of every channel at the corner's own curves."""
+def channels(blocks, reference=250e6, values=CHANNELS, middle=None):
+    """(n, band, vctrl, kvco) of every channel at the corner's own curves.
+
+    values are the channels' N, which may be fractional. middle holds every band's
+    frequency at vdd/2 from a band search, for blocks that hold only some bands' curves.
+    """
     blocks = check(blocks)
-    middle = [float(blocks.frequency(band, blocks.vdd / 2)) for band in range(16)]
+    if middle is None:
+        middle = [float(blocks.frequency(band, blocks.vdd / 2)) for band in range(16)]
     found = []
-    for n in CHANNELS:
+    for n in values:
         target = n * reference
         band = search.choose_band(middle, target)
         found.append((n, band) + lock_point(blocks, band, target, n))
     return found
 
 
-def swept_points(blocks, reference=250e6):
+def swept_points(blocks, reference=250e6, values=CHANNELS, middle=None):
     """Band and vctrl steps for the ring runs at the swept resistor scales.
 
     Each channel's band is run at both ends of the measured piece that holds its lock
@@ -219,7 +224,7 @@ def swept_points(blocks, reference=250e6):
     """
     blocks = check(blocks)
     steps = {}
-    for _, band, vctrl, _ in channels(blocks, reference):
+    for _, band, vctrl, _ in channels(blocks, reference, values, middle):
         k = piece(blocks.voltages, vctrl)
         steps.setdefault(band, set()).update(float(value) for value in blocks.voltages[k:k + 2])
     return {band: sorted(voltages) for band, voltages in sorted(steps.items())}
@@ -243,20 +248,25 @@ def swept_lock(blocks, r, band, target, n):
     return crossing(voltages, frequencies, target, f"N = {n}, band {band} at rscale {r}")
 
 
-def cases(blocks, reference=250e6, nominal=None):
+def cases(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None):
     """Every channel and passive combination at one corner, as a list of dicts.
 
     Every resistor moves together: the filter's R, the pump's reference resistor and
     any in the ring. The ring's slope and lock voltage and the pump's current come from
     their runs at that scale.
-    nominal holds the filter's r, c1 and c2, read from its netlist by default.
+    nominal holds the filter's r, c1 and c2, read from its netlist by default. values
+    and middle go to channels(). codes, the pump code of each band, is the blocks'
+    table unless given.
     """
     blocks = check(blocks)
     nominal = loop_filter.read() if nominal is None else nominal
+    codes = blocks.table if codes is None else tuple(int(code) for code in codes)
+    if len(codes) != 16:
+        raise LoopError(f"the pump codes hold {len(codes)} bands, not 16")
     table = []
-    for n, band, own_vctrl, own_kvco in channels(blocks, reference):
+    for n, band, own_vctrl, own_kvco in channels(blocks, reference, values, middle):
         target = n * reference
-        code = blocks.table[band]
+        code = codes[band]
         for r, c in SPREAD:
             vctrl, kvco = swept_lock(blocks, r, band, target, n)
             # The pump's reference current is set across a resistor of the filter's kind,
@@ -299,9 +309,9 @@ def worst(table, key, pick):
                 kvco=case["kvco"], r=case["r"], c=case["c"])
 
 
-def sweep(blocks, reference=250e6, nominal=None):
+def sweep(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None):
     """Least and greatest bandwidth and least phase margin over N and passive spread."""
-    table = cases(blocks, reference, nominal)
+    table = cases(blocks, reference, nominal, values, middle, codes)
     spread, case = slope_spread(table)
     return dict(bandwidth_min_mhz=worst(table, "bandwidth_mhz", min),
                 bandwidth_max_mhz=worst(table, "bandwidth_mhz", max),

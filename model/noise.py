@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from model import checks
+
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 100e6)
 OFFSETS = 801               # log-spaced offsets over the band
@@ -21,25 +23,11 @@ class NoiseError(ValueError):
 
 
 def _vector(values, name, least=1):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise NoiseError(f"{name} must be numbers") from None
-    if values.ndim != 1 or len(values) < least:
-        raise NoiseError(f"{name} needs at least {least} values in one row")
-    if not np.all(np.isfinite(values)):
-        raise NoiseError(f"{name} holds non-finite values")
-    return values
+    return checks.series(values, name, least, NoiseError)
 
 
 def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise NoiseError(f"{name} must be a number, got {value!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise NoiseError(f"{name} must be finite and positive, got {value!r}")
-    return value
+    return checks.positive(value, name, NoiseError)
 
 
 def _scale(value):

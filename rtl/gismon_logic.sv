@@ -3,6 +3,7 @@
 // Control logic top: reset synchronisers, the reference-domain counters and the crossings
 // between the ref_clk and fb_clk domains, with the sequencer, lock detector, monitor and
 // registers on ref_clk. Loss of reference acts on hold, clear, lock and lor without ref_clk.
+// In fractional mode or with spread spectrum, p and s come from the fb domain's modulator.
 module gismon_logic (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -55,6 +56,25 @@ module gismon_logic (
     logic [3:0]  forced_band;
     logic [63:0] pump_table;
     logic        tracking;
+
+    logic [3:0]  p_register;
+    logic [1:0]  s_register;
+    logic [23:0] fraction;
+    logic        fractional;
+    logic        spread;
+    logic        dither;
+    logic [7:0]  depth;
+    logic        word_request;
+    logic        word_acknowledge;
+    logic [29:0] word;
+    logic [9:0]  step;
+    logic        word_spread;
+    logic        word_dither;
+    logic        word_modulating;
+    logic        search;
+    logic [3:0]  p_modulated;
+    logic [1:0]  s_modulated;
+    logic        modulating;
 
     // resets
     reset_sync ref_reset (.clk(ref_clk), .async_reset_n(rst_n), .sync_reset_n(rst_ref_n));
@@ -138,13 +158,40 @@ module gismon_logic (
         .clk(ref_clk), .reset_n(rst_ref_n), .address(reg_addr), .write_data(reg_wdata),
         .write_enable(reg_we), .read_data(reg_rdata), .lock(lock_flag), .lol_event(lol_event),
         .lost(lost_ref), .mon_event(mon_event), .cal_fail(cal_fail), .state(seq_state),
-        .band(band), .mon_count(mon_count), .p(p), .s(s), .force_band(force_band),
-        .monitor_enable(monitor_enable), .forced_band(forced_band), .pump_table(pump_table),
-        .restart(restart)
+        .band(band), .mon_count(mon_count), .p(p_register), .s(s_register),
+        .fraction(fraction), .fractional(fractional), .spread(spread), .dither(dither),
+        .depth(depth), .force_band(force_band), .monitor_enable(monitor_enable),
+        .forced_band(forced_band), .pump_table(pump_table), .restart(restart)
+    );
+
+    // word into the fb domain
+    word_sender sender (
+        .clk(ref_clk), .reset_n(rst_ref_n), .p(p_register), .s(s_register),
+        .fraction(fraction), .fractional(fractional), .spread(spread), .dither(dither),
+        .depth(depth), .acknowledge(word_acknowledge), .request(word_request), .word(word),
+        .step(step), .spread_out(word_spread), .dither_out(word_dither),
+        .modulating(word_modulating)
+    );
+
+    // SETTLE and SEARCH, from a flop so that the level crosses clean
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            search <= 1'b1;
+        else
+            search <= !seq_state[2] && !seq_state[1];
+    end
+
+    fractional modulation (
+        .fb_clk(fb_clk), .reset_n(rst_fb_n), .request(word_request), .word_in(word),
+        .step_in(step), .spread_in(word_spread), .dither_in(word_dither),
+        .modulating_in(word_modulating), .search(search), .acknowledge(word_acknowledge),
+        .p(p_modulated), .s(s_modulated), .modulating(modulating)
     );
 
     // outputs
     assign code = pump_table[4 * band +: 4];
+    assign p = modulating ? p_modulated : p_register;
+    assign s = modulating ? s_modulated : s_register;
     assign lock = lock_flag && !lost;
     assign lor = lost;
     assign hold = seq_hold || lost;

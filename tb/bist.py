@@ -1,4 +1,4 @@
-"""make bist: the logic closed around the model, with the monitor exercised."""
+"""make bist: the logic closed around the model, with the monitor exercised and a fractional start."""
 
 import argparse
 import json
@@ -25,7 +25,8 @@ LENGTH = 20e-6              # longest wait for any one event
 EVENTS = ["reset released", "search done", "lock", "LOCKED", "window 1 end", "window 2 end",
           "error injected", "lol", "mon_flag", "error removed", "relock after the error",
           "reference stopped", "lor", "reference back", "lor released",
-          "relock after the outage"]
+          "relock after the outage", "fractional set", "fractional search done",
+          "fractional lock", "fractional LOCKED", "spread bottom", "two spread periods"]
 
 
 class Record:
@@ -134,14 +135,61 @@ async def sequence(record):
     record.now("reference back")
     if not await record.wait("lor released", "lor", 0):
         return
-    await record.wait("relock after the outage", "lock", 1, band_detail)
+    if not await record.wait("relock after the outage", "lock", 1, band_detail):
+        return
+    await fractional_start(record)
+
+
+async def fractional_start(record):
+    """N = 31 + 0.5 + 2^-9 with spread, from a search to two spread periods in lock."""
+    from tb import frac_cases, frac_rows
+    harness = record.harness
+    if not await frac_cases.set_fractional(harness):
+        record.problems.append("fractional set: a write was refused or read back wrong")
+        return
+    record.now("fractional set", f"N = {frac_rows.WORD / (1 << 24):.9f}, spread and dither on, "
+                                 f"depth 157")
+    if not await record.wait("fractional search done", "seq_state", rows.ACQUIRE, band_detail):
+        return
+    if not await record.wait("fractional lock", "lock", 1):
+        return
+    if not await record.wait("fractional LOCKED", "seq_state", rows.LOCKED):
+        return
+
+    # two periods of the triangle, watched for flags
+    status = frac_rows.STICKY_LOL | frac_rows.STICKY_LOR | frac_rows.STICKY_MON
+    await harness.write(rows.STATUS, status | frac_rows.WRITE_ERROR)
+    start = harness.time
+    pins = {name: harness.outputs[name] for name in ("lol", "mon_flag")}
+    log = frac_cases.PhaseLog()
+    harness.on_edge.append(log)
+    log.on = True
+    await harness.run(cycles=frac_rows.SPREAD_PERIODS * frac_rows.SPREAD_PERIOD + 1)
+    log.on = False
+    harness.on_edge.remove(log)
+    end = harness.time
+    flags = frac_rows.event_count(harness.events, start, end, pins,
+                                  await harness.read(rows.STATUS))
+
+    frequencies = frac_rows.averages(log.phases)
+    lowest = int(frequencies.argmin())
+    bottom = frequencies[lowest] / frac_rows.NOMINAL - 1
+    record.add("spread bottom", start + (lowest + 0.5) * frac_rows.SPAN * PERIOD,
+               f"{frequencies[lowest] / 1e9:.5f} GHz, {1e6 * bottom:+.0f} ppm")
+    depth = frac_rows.depth_ppm(frequencies, frac_rows.NOMINAL,
+                                frac_rows.SPREAD_PERIOD // frac_rows.SPAN)
+    rate = frac_rows.rate_khz(frequencies)
+    record.add("two spread periods", end, f"down-spread {depth:.0f} ppm at {rate:.2f} kHz, "
+                                         f"{flags} flags")
+    if flags:
+        record.problems.append(f"{flags} loss-of-lock or monitor flags while the spread ran")
 
 
 @cocotb.test()
 async def bist(dut):
-    from tb.closed_loop import ClosedLoop
+    from tb.frac_cases import counted_harness
     began = time.process_time()
-    harness = ClosedLoop(dut, os.environ["GISMON_BLOCKS"], n=N, vctrl=0.0)
+    harness = counted_harness(dut, os.environ["GISMON_BLOCKS"], n=N)
     record = Record(harness)
     try:
         await sequence(record)
@@ -156,8 +204,8 @@ async def bist(dut):
 
 def report(result, corner):
     """The printout of make bist, and whether every event came in order."""
-    lines = [f"# make bist at {corner}, N = {N}: the logic (Icarus) around the model on "
-             f"tests/cases/blocks_{corner}.json"]
+    lines = [f"# make bist at {corner}, N = {N} and then fractional with spread: the logic "
+             f"(Icarus) around the model on tests/cases/blocks_{corner}.json"]
     seen = {event["name"]: event for event in result["events"]}
     for event in result["events"]:
         detail = f"  ({event['detail']})" if event["detail"] else ""

@@ -59,6 +59,13 @@ class Clocks:
         return groups
 
 
+def fall_bound(limit, fall, offset, now):
+    """Model time at which a run stops for fb's fall (fs of simulator time), never behind now."""
+    if fall is None:
+        return limit
+    return min(limit, max(fall * FEMTO - offset, now))
+
+
 def _level(handle):
     text = handle.get_signal_val_binstr()
     try:
@@ -69,7 +76,7 @@ def _level(handle):
 
 class ClosedLoop:
     def __init__(self, dut, blocks, n, vctrl=0.0, zero=None, phase=0.0, reference=250e6,
-                 record=False):
+                 record=False, launch=False, probes=None):
         if isinstance(blocks, (str, pathlib.Path)):
             blocks = json.loads(pathlib.Path(blocks).read_text())
         blocks = check(blocks)
@@ -80,6 +87,13 @@ class ClosedLoop:
         self.loop = Loop(blocks, n, 0, blocks.table[0], vctrl, zero=zero, cycles=phase * n,
                          reference=reference, first_reference=self.period)
         self.record = record
+
+        # With launch, each count takes the p and s present at its reload, as the logic
+        # launches them on fb's falling edge, and each fall notes the N and the probes.
+        self.launch = launch
+        self.launched = []
+        self.probes = {name: [] for name in (probes or {})}
+        self._probes = {name: handle._handle for name, handle in (probes or {}).items()}
         self.outputs = dict.fromkeys(OUTPUTS)
         self.events = []
         self.on_edge = []
@@ -188,12 +202,29 @@ class ClosedLoop:
             loop.set_code(levels["code"])
         p, s = levels["p"], levels["s"]
         if p is not None and s is not None and (p, s) != (applied["p"], applied["s"]):
-            loop.set_n(3 * p + s)
+            if self.launch:
+                loop.set_next_n(3 * p + s)
+            else:
+                loop.set_n(3 * p + s)
         if levels["hold"] is not None and levels["hold"] != applied["hold"]:
             loop.set_hold(levels["hold"])
         if levels["clear"] is not None and levels["clear"] != applied["clear"]:
             loop.set_detector_reset(levels["clear"])
         self._applied = {name: levels[name] for name in APPLIED}
+
+    async def _fall(self, time, clocks):
+        await self._at(time)
+        for clock in clocks:
+            self._clock_pins[clock].setimmediatevalue(0)
+        if self.launch and "fb" in clocks:
+            await ReadOnly()
+            self._read_only = True
+            self._read()
+            p, s = self.outputs["p"], self.outputs["s"]
+            self.launched.append(None if p is None or s is None else 3 * p + s)
+            for name, handle in self._probes.items():
+                self.probes[name].append(_level(handle))
+            self._apply()
 
     async def run(self, cycles=None, until=None, stop=None):
         if cycles is None and until is None and stop is None:
@@ -205,14 +236,20 @@ class ClosedLoop:
             raise HarnessError(f"until {until} s is behind the model's time {self.loop.time} s")
         counted = 0
         while True:
-            edge = self.loop.next_edge(limit)
-            at = femtoseconds((limit if edge is None else edge[0]) + self._offset)
+            # with launch, the model stops at fb's fall so that the next reload sees its N
+            fall = self._clocks.falls.get("fb") if self.launch else None
+            bound = fall_bound(limit, fall, self._offset, self.loop.time)
+            edge = self.loop.next_edge(bound)
+            at = femtoseconds((bound if edge is None else edge[0]) + self._offset)
+            at_fall = edge is None and bound < limit
+            if at_fall:
+                at = max(at, fall)
 
-            for fall, clocks in self._clocks.falls_until(at):
-                await self._at(fall)
-                for clock in clocks:
-                    self._clock_pins[clock].setimmediatevalue(0)
+            for fall_time, clocks in self._clocks.falls_until(at):
+                await self._fall(fall_time, clocks)
             if edge is None:
+                if at_fall:
+                    continue
                 await self._at(at)
                 return "until"
 

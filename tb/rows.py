@@ -20,7 +20,7 @@ SETTLE, SEARCH, ACQUIRE, LOCKED, FAIL = range(5)
 
 # registers
 CONTROL, P_REGISTER, S_REGISTER, BAND_REGISTER = 0x00, 0x01, 0x02, 0x03
-STATUS, COUNT_LOW, COUNT_HIGH, STATE_REGISTER = 0x0C, 0x0D, 0x0E, 0x0F
+STATUS, COUNT_LOW, COUNT_HIGH, STATE_REGISTER = 0x0C, 0x0D, 0x0E, 0x14
 START, FORCE_BAND, MONITOR_ENABLE, CAPTURE = 0x01, 0x02, 0x04, 0x08
 
 
@@ -36,7 +36,7 @@ def divider_setting(n):
 
 
 async def set_divider(harness, n):
-    """Write P and S for n and read them back; each accepted write restarts the sequencer."""
+    """Write P and S for n and read them back; a write that changes one restarts the sequencer."""
     p, s = divider_setting(n)
     await harness.write(P_REGISTER, p)
     await harness.write(S_REGISTER, s)

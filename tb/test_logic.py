@@ -11,11 +11,13 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 
-from model import pump_table
+from model import mash, pump_table
 from model.blocks import check
 from model.edge import Loop
 from model.search import choose_band
+from tb import modulation
 from tb.closed_loop import ClosedLoop
+from tb.free_clocks import FreeClocks
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = pathlib.Path(os.environ.get("GISMON_BLOCKS", ROOT / "tests" / "cases"))
@@ -31,9 +33,12 @@ SETTLE, SEARCH, ACQUIRE, LOCKED, FAIL = range(5)
 
 # registers
 CONTROL, P, S, BAND, TABLE, STATUS, COUNT_LOW, COUNT_HIGH, SEQUENCER = (
-    0x00, 0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E, 0x0F)
+    0x00, 0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E, 0x14)
 LOCK, LOL, LOR, MON_FLAG, CAL_FAIL, WRITE_ERROR = (1 << bit for bit in range(6))
 START, FORCE_BAND, MONITOR_ENABLE, CAPTURE = 0x01, 0x02, 0x04, 0x08
+FRACTION, MODE, DEPTH = 0x0F, 0x12, 0x13
+FRACTIONAL, SPREAD, DITHER = 0x01, 0x02, 0x04
+DEPTH_RESET = 157
 
 # Scale factors of the curves for two search corner cases. At 0.92 the ss band 1
 # sits below 8 GHz at vdd/2, and band 0 is nearer 8 GHz and reaches it inside the
@@ -789,3 +794,386 @@ async def forced_band_and_new_model(dut):
     assert references[0] == PERIOD, f"the first recorded reference edge is at {references[0]} s"
     assert np.all(np.abs(errors[-20:]) < 5e-12), (
         f"phase error {1e12 * np.max(np.abs(errors[-20:])):.2f} ps after lock")
+
+
+# fractional mode
+
+TARGET_FRACTION = (1 << 23) + (1 << 15)     # N = 31 + 0.5 + 2^-9
+SEQUENCE_CYCLES = 100000
+
+
+async def write_fraction(bus, fraction):
+    for index in range(3):
+        await bus.write(FRACTION + index, fraction >> 8 * index & 0xFF)
+
+
+def compare(dut, record, word, step, dither, start, label):
+    """The launched N from the last capture after start against the model; the counts compared."""
+    taken = [edge for edge in modulation.captures(record.acknowledges) if edge >= start]
+    assert taken, f"{label}: no word was captured after fb edge {start}"
+    capture = taken[-1]
+    delay = modulation.match(record.launched, word, step, dither, record.searches, capture)
+    if delay is None:
+        shortest = modulation.DELAYS[0]
+        expected, _ = modulation.replay(word, step, dither, record.searches, capture, shortest,
+                                        len(record.launched) - capture - shortest)
+        where = modulation.first_difference(record.launched, expected, capture + shortest)
+        raise AssertionError(
+            f"{label}: the launched N differ from model/mash.py at every delay after the capture "
+            f"at fb edge {capture} (first at edge {where[0]} with delay {shortest}: {where[1]} "
+            f"against {where[2]})")
+    first = capture + delay
+    launched = np.asarray(record.launched[first:])
+    _, sequence = modulation.replay(word, step, dither, record.searches, capture, delay,
+                                    launched.size)
+    dut._log.info("%s: capture at fb edge %d, first count %d edges later, %d counts agree",
+                  label, capture, delay, launched.size)
+    return launched, sequence
+
+
+@case
+async def modulator_sequence(dut):
+    clocks = FreeClocks(dut)
+    await clocks.reset()
+    await clocks.write(S, 1)
+    await write_fraction(clocks, TARGET_FRACTION)
+    await clocks.write(MODE, FRACTIONAL | DITHER)
+    start = len(clocks.launched)
+    await clocks.run(SEQUENCE_CYCLES + 64)
+
+    # The spectrum is judged ahead of the exact match, so that a slip in the modulator
+    # shows in both figures.
+    word = mash.setting_word(10, 1, TARGET_FRACTION)
+    taken = [edge for edge in modulation.captures(clocks.acknowledges) if edge >= start]
+    assert taken, "no word was captured after the writes"
+    launched = np.asarray(clocks.launched[taken[-1] + 4:])
+    assert launched.size >= SEQUENCE_CYCLES, f"only {launched.size} counts after the capture"
+    error = mash.phase_error(launched, mash.words(word, launched.size))
+    slope, level = mash.slope(error), mash.level(error)
+    dut._log.info("N = 31.5 + 2^-9: N[k] %d to %d, phase error %.1f dB/decade, %+.2f dB against "
+                  "the third-order level", launched.min(), launched.max(), slope, level)
+    assert mash.third_order(slope), (
+        f"the phase error rises at {slope:.1f} dB/decade, not within "
+        f"{mash.SLOPE_TOLERANCE} of {mash.THIRD_ORDER_SLOPE}")
+    assert abs(level) <= mash.LEVEL_TOLERANCE, (
+        f"the phase error lies {level:+.1f} dB from the third-order level")
+
+    compared, _ = compare(dut, clocks, word, None, True, start, "N = 31.5 + 2^-9")
+    assert compared.size >= SEQUENCE_CYCLES, f"only {compared.size} counts compared"
+
+
+FULL_RANGE_CAP = 40 * mash.PERIOD       # fb cycles at N = 20 waiting for N[k] = 16
+
+
+@case
+async def modulator_full_range(dut):
+    clocks = FreeClocks(dut)
+    await clocks.reset()
+
+    # N = 20 with the deepest spread, N[k] down to 16 and P = 5
+    await clocks.write(P, 6)
+    await clocks.write(DEPTH, mash.DEPTH_MAX)
+    await clocks.write(MODE, SPREAD | DITHER)
+    start = len(clocks.launched)
+    while 16 not in clocks.launched[start:] and len(clocks.launched) - start < FULL_RANGE_CAP:
+        await clocks.run(mash.PERIOD)
+    word = mash.setting_word(6, 2, 0)
+    step = mash.spread_step(word, mash.DEPTH_MAX)
+    low, expected = compare(dut, clocks, word, step, True, start, "N = 20, full spread")
+    assert (expected >> 24).max() == 19 and expected.max() < word, (
+        "the spread did not borrow into the integer part at N = 20")
+
+    # N = 32 with the deepest spread, N[k] up to 35 and P = 11
+    await clocks.write(P, 10)
+    start = len(clocks.launched)
+    await clocks.run(2 * mash.PERIOD)
+    word = mash.setting_word(10, 2, 0)
+    step = mash.spread_step(word, mash.DEPTH_MAX)
+    high, expected = compare(dut, clocks, word, step, True, start, "N = 32, full spread")
+    assert expected.max() < word and (expected >> 24).max() == 31, (
+        "the spread wrapped up at N = 32 instead of borrowing")
+
+    seen = np.concatenate([low, high])
+    p, _ = mash.split(seen)
+    dut._log.info("full spread: N[k] %d to %d at N = 20 (16 after %d counts), %d to %d at N = 32, "
+                  "P %d to %d", low.min(), low.max(), int(np.argmax(low == 16)), high.min(),
+                  high.max(), p.min(), p.max())
+    assert (seen.min(), seen.max()) == mash.N_RANGE, (
+        f"N[k] ran {seen.min()} to {seen.max()}, not {mash.N_RANGE[0]} to {mash.N_RANGE[1]}")
+    assert (p.min(), p.max()) == (5, 11), f"P ran {p.min()} to {p.max()}"
+
+
+# fractional mode in the closed loop
+
+class Launches:
+    """The harness's record of launched N and probes, as modulation.match() reads it."""
+
+    def __init__(self, harness):
+        self.launched = harness.launched
+        self.acknowledges = harness.probes["acknowledge"]
+        self.searches = harness.probes["search"]
+
+
+def probes(dut):
+    return {"acknowledge": dut.modulation.acknowledge, "search": dut.modulation.search_seen}
+
+
+async def set_mode(harness, fraction=0, mode=FRACTIONAL | DITHER, depth=None):
+    await write_fraction(harness, fraction)
+    if depth is not None:
+        await harness.write(DEPTH, depth)
+    await harness.write(MODE, mode)
+
+
+async def start_modulated(dut, measured, n, fraction=0, mode=FRACTIONAL | DITHER, depth=None,
+                          record=False):
+    harness = ClosedLoop(dut, measured, n, vctrl=0.0, record=record, launch=True,
+                         probes=probes(dut))
+    watch = Watch()
+    harness.on_edge.append(watch)
+    await harness.reset()
+    p, s = divmod(n, 3)
+    if s != 2:
+        await harness.write(S, s)
+    if p != 10:
+        await harness.write(P, p)
+    await set_mode(harness, fraction, mode, depth)
+    return harness, watch, harness.time
+
+
+def word_of(n, fraction, mode, depth=DEPTH_RESET):
+    p, s = divmod(n, 3)
+    word = mash.setting_word(p, s, fraction, fractional=bool(mode & FRACTIONAL))
+    step = mash.spread_step(word, depth) if mode & SPREAD else None
+    return word, step, bool(mode & DITHER)
+
+
+async def locked_modulated(dut, n, fraction=0, mode=FRACTIONAL | DITHER, depth=None, label=""):
+    harness, watch, written = await start_modulated(dut, blocks("tt"), n, fraction, mode, depth)
+    assert await lock(harness, written), (
+        f"{label}: no lock within {LOCK_LIMIT * 1e6:.0f} us of the writes (state "
+        f"{harness.outputs['seq_state']}, bands tried {watch.tried})")
+    dut._log.info("%s: locked %.3f us after the writes on band %d", label,
+                  (harness.time - written) * 1e6, harness.outputs["band"])
+    return harness, watch
+
+
+def check_counts(dut, harness, n, fraction, mode, depth, start, label):
+    word, step, dither = word_of(n, fraction, mode, depth)
+    return compare(dut, Launches(harness), word, step, dither, start, label)
+
+
+async def restarted_and_relocked(harness, watch, written, label):
+    await harness.run(cycles=4)
+    assert harness.first("seq_state", SETTLE, after=written) is not None, (
+        f"{label}: the write did not restart the sequencer")
+    assert await lock(harness, written, 15e-6), (
+        f"{label}: no relock within 15 us (state {harness.outputs['seq_state']})")
+    await cycles_after(harness, watch, 8)
+
+
+@case
+async def fraction_written_in_lock(dut):
+    harness, watch = await locked_modulated(dut, 31, mode=DITHER, label="N = 31")
+    assert (harness.outputs["p"], harness.outputs["s"]) == (10, 1)
+
+    # F, then the fractional bit, each a restart
+    start = len(harness.launched)
+    written = harness.time
+    await set_mode(harness, TARGET_FRACTION, FRACTIONAL | DITHER)
+    await restarted_and_relocked(harness, watch, written, "N = 31.5 + 2^-9")
+    await cycles_after(harness, watch, 1500)
+    launched, sequence = check_counts(dut, harness, 31, TARGET_FRACTION, FRACTIONAL | DITHER,
+                                      DEPTH_RESET, start, "N = 31.5 + 2^-9 after the writes")
+    assert launched.min() < 31 and launched.max() > 32, (
+        f"N[k] ran only {launched.min()} to {launched.max()}")
+
+    # the same mode again restarts nothing
+    entries = len(watch.locked)
+    again = harness.time
+    await harness.write(MODE, FRACTIONAL | DITHER)
+    await harness.run(cycles=64)
+    assert harness.first("seq_state", SETTLE, after=again) is None and len(watch.locked) == entries, (
+        "rewriting the mode register with its own value restarted the sequencer")
+    assert harness.outputs["lock"] == 1 and harness.first("lol", 1) is None, "lock was lost"
+
+
+@case
+async def integer_fractional_integer(dut):
+    harness, watch = await locked_modulated(dut, 26, mode=DITHER, label="N = 26")
+    for value in harness.launched[-200:]:
+        assert value == 26, f"integer mode launched N = {value}"
+
+    # fractional
+    fraction = 0x555555
+    start = len(harness.launched)
+    written = harness.time
+    await set_mode(harness, fraction, FRACTIONAL | DITHER)
+    await restarted_and_relocked(harness, watch, written, "N = 26 + 1/3")
+    await cycles_after(harness, watch, 600)
+    launched, _ = check_counts(dut, harness, 26, fraction, FRACTIONAL | DITHER, DEPTH_RESET, start,
+                               "N = 26 + 1/3")
+    assert launched.max() > 26, "the fraction never raised N[k]"
+
+    # integer again: p and s are the registers' own
+    written = harness.time
+    await harness.write(MODE, DITHER)
+    await restarted_and_relocked(harness, watch, written, "back to N = 26")
+    await cycles_after(harness, watch, 200)
+    assert harness.launched[-400:] == [26] * 400, "integer mode did not return N = 26 on every count"
+    assert (harness.outputs["p"], harness.outputs["s"]) == (8, 2), (
+        f"pins P = {harness.outputs['p']}, S = {harness.outputs['s']} in integer mode")
+    assert (await harness.read(P), await harness.read(S)) == (8, 2)
+    assert await harness.read(MODE) == DITHER
+
+
+@case
+async def spread_switched_in_lock(dut):
+    harness, watch = await locked_modulated(dut, 31, TARGET_FRACTION, label="N = 31.5 + 2^-9")
+
+    # spread on: a restart, the search at half depth, the triangle's offset in N[k]
+    mode = FRACTIONAL | SPREAD | DITHER
+    start = len(harness.launched)
+    written = harness.time
+    await harness.write(MODE, mode)
+    await restarted_and_relocked(harness, watch, written, "spread on")
+    await cycles_after(harness, watch, 1500)
+    launched, sequence = check_counts(dut, harness, 31, TARGET_FRACTION, mode, DEPTH_RESET, start,
+                                      "spread on")
+    word = mash.setting_word(10, 1, TARGET_FRACTION)
+    offset = word / mash.M - launched.mean()
+    dut._log.info("spread on: N[k] averages %.5f below the word, the model's words %.5f", offset,
+                  word / mash.M - sequence.mean() / mash.M)
+    assert abs(launched.mean() - sequence.mean() / mash.M) < 5 / launched.size + 1e-9
+    assert offset > 0.5 * 2049 * mash.spread_step(word, DEPTH_RESET) / mash.M, (
+        f"N[k] averages only {offset:.5f} below the word with spread on")
+
+    # a depth write reaches the loop through the handshake alone
+    entries = len(watch.locked)
+    never = Never(lock=0)
+    harness.on_edge.append(never)
+    start = len(harness.launched)
+    written = harness.time
+    await harness.write(DEPTH, 100)
+    await harness.run(cycles=2500)
+    harness.on_edge.remove(never)
+    assert harness.first("seq_state", SETTLE, after=written) is None and len(watch.locked) == entries, (
+        "a depth write restarted the sequencer")
+    assert not never.problems, f"lock fell after the depth write: {never.problems[0]}"
+    check_counts(dut, harness, 31, TARGET_FRACTION, mode, 100, start, "depth 100")
+
+    # spread off: a restart and no offset
+    start = len(harness.launched)
+    written = harness.time
+    await harness.write(MODE, FRACTIONAL | DITHER)
+    await restarted_and_relocked(harness, watch, written, "spread off")
+    await cycles_after(harness, watch, 1000)
+    launched, sequence = check_counts(dut, harness, 31, TARGET_FRACTION, FRACTIONAL | DITHER,
+                                      DEPTH_RESET, start, "spread off")
+    assert np.all(sequence == word)
+    assert abs(launched.mean() - word / mash.M) < 5 / launched.size
+
+
+async def full_range_at(dut, n, fraction, label):
+    mode = FRACTIONAL | SPREAD | DITHER
+    harness, watch = await locked_modulated(dut, n, fraction, mode, mash.DEPTH_MAX, label)
+    await cycles_after(harness, watch, 2000)
+    assert len(watch.locked) == 1 and harness.first("lol", 1) is None, f"{label}: lock was lost"
+    launched, sequence = check_counts(dut, harness, n, fraction, mode, mash.DEPTH_MAX, 0, label)
+    after = np.asarray(harness.launched[-2000:])
+    dut._log.info("%s: N[k] %d to %d in lock", label, after.min(), after.max())
+    return after
+
+
+@case
+async def full_range_near_20_and_32(dut):
+    low = await full_range_at(dut, 20, 0x000100, "N = 20 + 2^-16, full spread")
+    await pause()
+    high = await full_range_at(dut, 31, 0xFFFFFF, "N = 32 - 2^-24, full spread")
+    p, _ = mash.split(np.concatenate([low, high]))
+    assert low.min() <= 17 and high.max() == 35, (
+        f"N[k] ran {low.min()} to {low.max()} and {high.min()} to {high.max()}")
+    assert (p.min(), p.max()) == (5, 11), f"P ran {p.min()} to {p.max()} in lock"
+
+
+async def integer_channel_spread(dut, n):
+    label = f"N = {n}, spread on"
+    harness, watch = await locked_modulated(dut, n, 0, SPREAD | DITHER, label=label)
+    await cycles_after(harness, watch, 2000)
+    assert len(watch.locked) == 1 and harness.first("lol", 1) is None, f"{label}: lock was lost"
+    launched, sequence = check_counts(dut, harness, n, 0, SPREAD | DITHER, DEPTH_RESET, 0, label)
+    assert sequence.max() < n * mash.M and (sequence >> 24).min() == n - 1, (
+        f"{label}: the words do not borrow into the integer part")
+    mean, expected = launched.mean(), sequence.mean() / mash.M
+    dut._log.info("%s: N[k] %d to %d, mean %.5f, the words' %.5f", label, launched.min(),
+                  launched.max(), mean, expected)
+    assert abs(mean - expected) < 5 / launched.size, (
+        f"{label}: N[k] averages {mean:.5f}, the words {expected:.5f}")
+    assert n * (1 - DEPTH_RESET * 2 ** -15) < mean < n, (
+        f"{label}: N[k] averages {mean:.5f}, not inside the down-spread under {n}")
+    assert launched.min() >= n - 4 and launched.max() <= n + 3, (
+        f"{label}: N[k] ran {launched.min()} to {launched.max()}")
+
+
+@case
+async def spread_on_integer_channels(dut):
+    await integer_channel_spread(dut, 20)
+    await pause()
+    await integer_channel_spread(dut, 32)
+
+
+@case
+async def reference_loss_while_modulating(dut):
+    mode = FRACTIONAL | SPREAD | DITHER
+    harness, watch = await locked_modulated(dut, 31, TARGET_FRACTION, mode, label="N = 31.5 + 2^-9")
+    await cycles_after(harness, watch, WINDOW + 8)
+    await outage(dut, harness, watch, 1e-6, 0.37 * PERIOD)
+    await cycles_after(harness, watch, 300)
+    check_counts(dut, harness, 31, TARGET_FRACTION, mode, DEPTH_RESET, 0,
+                 "through the loss of reference")
+
+
+async def refused(harness, watch, address, value, label):
+    pins = (harness.outputs["p"], harness.outputs["s"])
+    registers = [await harness.read(register) for register in (P, S, FRACTION, FRACTION + 1,
+                                                               FRACTION + 2, MODE, DEPTH)]
+    acknowledges = harness.probes["acknowledge"]
+    level = acknowledges[-1]
+    entries = len(watch.locked)
+    written = harness.time
+    await harness.write(address, value)
+    await harness.run(cycles=64)
+    after = [await harness.read(register) for register in (P, S, FRACTION, FRACTION + 1,
+                                                           FRACTION + 2, MODE, DEPTH)]
+    assert after == registers, f"{label}: registers {registers} became {after}"
+    assert await harness.read(STATUS) & WRITE_ERROR, f"{label}: the write error bit is low"
+    assert harness.first("seq_state", SETTLE, after=written) is None and len(watch.locked) == entries, (
+        f"{label}: the sequencer restarted")
+    assert acknowledges[-1] == level and all(value == level for value in acknowledges[-64:]), (
+        f"{label}: a new word was sent to the fb domain")
+    if harness.outputs["seq_state"] == LOCKED:
+        assert harness.outputs["lock"] == 1, f"{label}: lock fell"
+    await harness.write(STATUS, WRITE_ERROR)
+    assert not await harness.read(STATUS) & WRITE_ERROR, f"{label}: the write error stayed"
+    return pins
+
+
+@case
+async def refused_fractional_settings(dut):
+    harness, watch = await locked_modulated(dut, 32, 0, label="N = 32 in fractional mode")
+    await cycles_after(harness, watch, 16)
+    assert harness.launched[-100:] == [32] * 100, "N = 32 with F = 0 did not launch 32 every count"
+    for address, value, label in ((FRACTION, 0x01, "F = 2^-24 at N = 32"),
+                                  (FRACTION + 2, 0x80, "F = 0.5 at N = 32"),
+                                  (DEPTH, 164, "depth 164"), (DEPTH, 0xFF, "depth 255")):
+        await refused(harness, watch, address, value, label)
+        assert harness.launched[-60:] == [32] * 60, f"{label}: N[k] moved off 32"
+
+    # N = 21.5, then P = 6 would leave 18.5
+    written = harness.time
+    await harness.write(P, 7)
+    await harness.write(S, 0)
+    await write_fraction(harness, 0x800000)
+    await restarted_and_relocked(harness, watch, written, "N = 21.5")
+    await refused(harness, watch, P, 6, "P = 6 at N = 21.5")
+    await refused(harness, watch, S, 3, "S = 3 at N = 21.5")

@@ -49,7 +49,7 @@ def reset_case(reset=90 * PS, up_set=50 * PS, dn_set=50 * PS, clear_pulse=False,
     for rise in blocks.CLEAR_EDGES_FB:
         fb.append((rise, rise + NS))
     if clear_pulse:
-        up.append((45.1 * NS, 45.2 * NS))
+        up.append((blocks.CLEAR_RISE + 1.1 * NS, blocks.CLEAR_RISE + 1.2 * NS))
     if swap:
         up, dn = dn, up
     waves = {"v(ref)": wave(sorted(ref), stop, 50 * PS), "v(fb)": wave(sorted(fb), stop, 50 * PS),
@@ -99,7 +99,7 @@ def test_reset_needs_every_vector():
 
 def test_reset_needs_a_pulse_at_every_event():
     data = reset_case()
-    data["v(up)"] = np.where(data["time"] > 41 * NS, 0.0, data["v(up)"])
+    data["v(up)"] = np.where(data["time"] > blocks.RESET_EVENTS[-1][0] - NS, 0.0, data["v(up)"])
     with pytest.raises(SimulationError):
         blocks.judge_reset(data, VDD)
 

@@ -1,6 +1,8 @@
 import pytest
 
-from tb.closed_loop import Clocks, HarnessError, femtoseconds
+import math
+
+from tb.closed_loop import Clocks, HarnessError, fall_bound, femtoseconds
 
 NS = 1_000_000      # fs
 
@@ -42,3 +44,18 @@ def test_model_seconds_round_to_whole_femtoseconds():
     assert femtoseconds(4e-9) == 4 * NS
     assert femtoseconds(1.0000000000004e-6) == 1000 * NS
     assert femtoseconds(123.4567e-15) == 123
+
+
+def test_a_run_stops_at_the_next_fb_fall():
+    # simulator 3 us ahead of the model, fall 0.5 ns after a rise at model time 10 ns
+    offset = 3e-6
+    fall = femtoseconds(offset + 10.5e-9)
+    assert fall_bound(math.inf, fall, offset, 10e-9) == pytest.approx(10.5e-9, abs=1e-15)
+    assert fall_bound(10.2e-9, fall, offset, 10e-9) == 10.2e-9
+
+
+def test_a_fall_already_due_stops_the_run_where_the_model_is():
+    offset = 3e-6
+    fall = femtoseconds(offset + 10.5e-9)
+    assert fall_bound(math.inf, fall, offset, 10.6e-9) == 10.6e-9
+    assert fall_bound(20e-9, None, offset, 10e-9) == 20e-9

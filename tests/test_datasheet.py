@@ -339,6 +339,32 @@ def test_whole_record_fails_on_a_log_without_its_figures(tmp_path):
         whole_record.merge(log, dict(corner="tt", n=20, locked=True))
 
 
+FRACTIONAL = dict(corner="tt", n=31, fraction=8421376, locked=True, date="2026-12-23")
+
+
+def test_whole_record_takes_a_fractional_run_s_figures():
+    merged = whole_record.merge(CASES / "whole_frac.log", FRACTIONAL)
+    assert merged["figures"]["fout_ghz"] == 7.8755 and merged["figures"]["phase_error_mean_ps"] == 4.5
+    assert merged["fraction"] == 8421376
+
+
+@pytest.mark.parametrize("log, record", [
+    ("whole_frac.log", dict(FRACTIONAL, fraction=8421377)),
+    ("whole_frac.log", dict(corner="tt", n=31, locked=True)),
+    ("datasheet_whole.log", dict(corner="tt", n=20, fraction=0, locked=True)),
+])
+def test_whole_record_keeps_fractional_and_integer_runs_apart(log, record):
+    with pytest.raises(DatasheetError, match="not the record's"):
+        whole_record.merge(CASES / log, record)
+
+
+def test_whole_record_fails_on_a_garbled_fractional_verdict(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text((CASES / "whole_frac.log").read_text().replace("8421376/2^24", "0.5"))
+    with pytest.raises(DatasheetError, match="exactly one whole run"):
+        whole_record.merge(log, FRACTIONAL)
+
+
 def test_run_folder_is_named_relative_to_the_project(tmp_path):
     inside = tmp_path / "project" / "build" / "signoff" / "gismon"
     inside.mkdir(parents=True)

@@ -80,6 +80,50 @@ def test_new_n_and_band_take_effect():
     assert third - second == pytest.approx(100e-12 + (20 - counted) / slower, abs=1e-16)
 
 
+def test_each_count_takes_the_n_set_before_its_reload():
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK)
+    loop.set_detector_reset(True)
+    first = loop.next_edge()[0]
+    sequence = [16, 35, 20, 28, 17, 33, 31]
+    edges = []
+    for n in sequence:
+        # each fb edge comes after its count's reload, so the n set here is the next count's
+        loop.set_next_n(n)
+        edges.append(loop.next_edge()[0])
+    assert edges[0] - first == pytest.approx(32 / 8e9, abs=1e-16)
+    assert np.diff(edges) == pytest.approx(np.array(sequence[:-1]) / 8e9, abs=1e-16)
+    assert loop.n == 31
+
+
+def test_a_next_n_below_the_count_waits_for_the_reload():
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK, cycles=25.0)
+    loop.set_detector_reset(True)
+    loop.set_next_n(20)
+    assert loop.next_edge()[0] == pytest.approx(7 / 8e9 + 100e-12, abs=1e-16)
+    second = loop.next_edge()[0]
+    third = loop.next_edge()[0]
+    assert third - second == pytest.approx(20 / 8e9, abs=1e-16)
+
+
+def test_set_n_drops_a_pending_next_n():
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK)
+    loop.set_detector_reset(True)
+    first = loop.next_edge()[0]
+    loop.set_next_n(16)
+    loop.set_n(24)
+    second = loop.next_edge()[0]
+    third = loop.next_edge()[0]
+    assert third - second == pytest.approx(24 / 8e9, abs=1e-16)
+    assert second - first == pytest.approx(24 / 8e9, abs=1e-16)
+
+
+@pytest.mark.parametrize("garbled", [0, 2.5, "20", None])
+def test_a_garbled_next_n_fails(garbled):
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK)
+    with pytest.raises(ModelError):
+        loop.set_next_n(garbled)
+
+
 # filter
 
 def test_filter_under_constant_current_against_integration():

@@ -11,7 +11,7 @@ from tb.rows import RowError
 # a make bist run as the cocotb module saves it, every event in order
 TIMES = dict(zip(bist.EVENTS, [0.016, 3.672, 4.700, 4.704, 8.800, 12.896, 12.928, 14.536,
                                16.992, 16.992, 17.160, 21.256, 21.336, 22.256, 22.266,
-                               26.950]))
+                               26.950, 26.974, 30.622, 31.650, 31.654, 38.698, 97.198]))
 
 
 def bist_result(drop=None, swap=None, problems=()):
@@ -31,15 +31,17 @@ def test_bist_passes_when_every_event_comes_in_order():
     assert any(line.endswith("us  lor") and "21.336" in line for line in lines)
 
 
-@pytest.mark.parametrize("drop", ["lol", "mon_flag", "lor released", "relock after the outage"])
+@pytest.mark.parametrize("drop", ["lol", "mon_flag", "lor released", "relock after the outage",
+                                  "fractional lock", "two spread periods"])
 def test_bist_fails_when_an_event_is_missing(drop):
     lines, passed = bist.report(bist_result(drop=drop), "tt")
     assert not passed
     assert f"make bist: {drop}: did not come" in lines
 
 
-def test_bist_fails_when_events_come_out_of_order():
-    _, passed = bist.report(bist_result(swap=("lol", "mon_flag")), "tt")
+@pytest.mark.parametrize("swap", [("lol", "mon_flag"), ("fractional search done", "fractional lock")])
+def test_bist_fails_when_events_come_out_of_order(swap):
+    _, passed = bist.report(bist_result(swap=swap), "tt")
     assert not passed
 
 

@@ -1,9 +1,10 @@
+import json
 import pathlib
 
 import numpy as np
 import pytest
 
-from benches import loop, netlist
+from benches import loop, netlist, ngspice
 
 SimulationError = loop.ngspice.SimulationError
 
@@ -398,3 +399,198 @@ def test_gate_loads_refuse_a_missing_block():
     with pytest.raises(netlist.NetlistError, match="missing"):
         loads({"load_div": "load_absent"})
 
+
+
+# fractional count
+
+SEQUENCE = [31, 33, 30, 32, 31, 33, 30, 32, 32, 34, 29, 31]
+
+
+def fractional_train(counts=SEQUENCE, divided=None, offset=5e-12, seen=3e-12):
+    """Reference and fb edges, clock edges with divided[k] in fb period k, and the logic's record."""
+    divided = counts if divided is None else divided
+    references = 1e-9 + PERIOD * np.arange(len(counts))
+    feedback = references + offset
+    clock = np.concatenate([start - 20e-12 + PERIOD / count * np.arange(count)
+                            for start, count in zip(feedback, divided)])
+    launches = (feedback + seen, np.array(counts))
+    return references[:10], feedback, clock, launches
+
+
+def test_fractional_count_is_exact_on_the_driven_sequence():
+    error, edges, fb_edges, driven, off = loop.fractional_count(*fractional_train())
+    assert (error, edges, fb_edges, off) == (0, sum(SEQUENCE[:10]), 10, 0)
+    assert driven == SEQUENCE[:10]
+
+
+def test_fractional_count_catches_a_lost_clock_edge():
+    references, feedback, clock, launches = fractional_train()
+    clock = np.delete(clock, 3 * 32 + 5)
+    error, edges, _, _, off = loop.fractional_count(references, feedback, clock, launches)
+    assert (error, edges, off) == (1, sum(SEQUENCE[:10]) - 1, 1)
+
+
+def test_fractional_count_catches_counters_a_period_behind():
+    # the counters divide by the N of the period before, as with P and S launched at the reload
+    behind = [SEQUENCE[0]] + SEQUENCE[:-1]
+    error, _, _, _, off = loop.fractional_count(*fractional_train(divided=behind))
+    assert error == abs(sum(behind[:10]) - sum(SEQUENCE[:10])) == 3
+    assert off == 8
+
+
+def test_fractional_count_catches_the_integer_count():
+    error, _, _, _, off = loop.fractional_count(*fractional_train(divided=[31] * 12))
+    assert error == abs(310 - sum(SEQUENCE[:10])) == 8 and off == 8
+
+
+def test_fractional_count_catches_an_extra_fb_edge():
+    references, feedback, clock, (times, counts) = fractional_train()
+    extra = feedback[2] + PERIOD / 2
+    feedback = np.sort(np.append(feedback, extra))
+    order = np.argsort(np.append(times, extra + 3e-12))
+    launches = (np.append(times, extra + 3e-12)[order], np.append(counts, 31)[order])
+    assert loop.fractional_count(references, feedback, clock, launches)[0] >= 1
+
+
+def test_fractional_count_with_no_fb_edge_fails_by_the_whole_count():
+    references, _, clock, launches = fractional_train()
+    error, edges, fb_edges, _, _ = loop.fractional_count(references, np.array([]), clock, launches)
+    assert fb_edges == 0 and error == edges + 10 and edges > 300
+
+
+def test_fractional_count_refuses_a_record_on_the_falling_edge():
+    references, feedback, clock, (times, counts) = fractional_train()
+    with pytest.raises(SimulationError, match="recorded 0 fb edges"):
+        loop.fractional_count(references, feedback, clock, (times + PERIOD / 2, counts))
+
+
+def test_fractional_count_refuses_a_missing_record():
+    references, feedback, clock, (times, counts) = fractional_train()
+    with pytest.raises(SimulationError, match="recorded 0 fb edges"):
+        loop.fractional_count(references, feedback, clock,
+                              (np.delete(times, 4), np.delete(counts, 4)))
+
+
+def test_fractional_count_refuses_too_few_edges():
+    with pytest.raises(SimulationError):
+        loop.fractional_count([1e-9], [1e-9], [1e-9, 2e-9], ([1e-9], [31]))
+
+
+def test_launch_record_reads_times_and_counts():
+    times, counts = loop.read_launches(CASES / "cosim_record_good.txt")
+    assert times == pytest.approx([1.003e-9, 5.003e-9, 9.003e-9])
+    assert counts.tolist() == [31, 33, 30]
+
+
+@pytest.mark.parametrize("case", ["short_line", "garbled", "no_header", "out_of_order",
+                                  "swallow_3", "empty", "missing"])
+def test_launch_record_refuses_a_bad_or_missing_file(case):
+    with pytest.raises(SimulationError):
+        loop.read_launches(CASES / f"cosim_record_{case}.txt")
+
+
+# the fractional logic through d_cosim
+
+@pytest.mark.ngspice
+def test_fractional_logic_drives_the_word_on_the_falling_edge(tmp_path):
+    vdd, cycles = 0.7, 64
+    image = loop.modulator_image(tmp_path, (loop.FRACTION_WHOLE << 24) + loop.FRACTION)
+    loads = "\n".join(f"r{pin} {pin} 0 1meg" for pin in loop.PINS)
+    body = (f"vfb fb 0 pulse({vdd} 0 1n 20p 20p 1.98n 4n)\n{loop.logic_lines(vdd, image)}\n"
+            f"{loads}")
+    vectors = ["v(fb)"] + [f"v({pin})" for pin in loop.PINS]
+    data = ngspice.transient(tmp_path, "logic", body, 1e-12, cycles * PERIOD, vectors,
+                             maxstep=loop.TRANSISTOR_MAXSTEP, control=["set xtrtol=7"])
+    times, counts = loop.read_launches(tmp_path / loop.RECORD)
+    loop.pins_match(data, (times, counts), vdd / 2)
+
+    rises = loop.measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    assert len(times) == len(rises) == cycles
+    assert np.all((times - rises >= 0) & (times - rises <= loop.SEEN))
+    word = loop.FRACTION_WHOLE + loop.FRACTION / 2**24
+    assert set(counts) <= set(range(28, 36)) and len(set(counts)) >= 4
+    assert abs(np.sum(counts) - len(counts) * word) <= 4
+
+    # every change of a pin follows a falling fb edge by the launch delay
+    falls = loop.measure.crossings(data["time"], data["v(fb)"], vdd / 2, "fall")
+    changes = np.sort(np.concatenate(
+        [loop.measure.crossings(data["time"], data[f"v({pin})"], vdd / 2, direction)
+         for pin in loop.PINS for direction in ("rise", "fall")]))
+    changes = changes[changes > falls[0]]
+    assert len(changes) > cycles
+    after = changes - falls[np.searchsorted(falls, changes) - 1]
+    assert np.all(np.abs(after - loop.LAUNCH_DELAY - loop.PIN_EDGE / 2) < 5e-12)
+
+
+# fractional lock
+
+# second difference of a ramp's fractional part, the MASH 1-1-1's wander in output periods
+WANDER = np.diff(np.concatenate(([0.0, 0.0], (0.37 * np.arange(40)) % 1)), 2)[-20:]
+OUTPUT = 1 / (loop.FRACTION_N * loop.REFERENCE)
+
+
+def test_fractional_lock_takes_the_modulator_s_wander():
+    found = loop.fractional_lock(OUTPUT * WANDER)
+    assert found["inside"]
+    assert found["bound_ps"] == pytest.approx(2e12 * OUTPUT + 50, abs=0.01)
+    assert found["bound_ps"] == pytest.approx(303.95, abs=0.01)
+    assert found["mean_bound_ps"] == pytest.approx(1e11 * OUTPUT + 25, abs=0.01)
+    assert found["phase_error_mean_ps"] == pytest.approx(1e12 * OUTPUT * WANDER.mean())
+    assert found["phase_error_rms_ps"] == pytest.approx(
+        1e12 * OUTPUT * np.sqrt(np.mean(WANDER**2)))
+
+
+def test_fractional_lock_judges_the_last_window_only():
+    errors = np.concatenate((np.full(30, 400e-12), 100e-12 * np.tile([1, -1], 10)))
+    found = loop.fractional_lock(errors)
+    assert found["inside"] and found["phase_error_ps"] == pytest.approx(100)
+    assert found["phase_error_mean_ps"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [45e-12, -45e-12])
+def test_fractional_lock_fails_a_mean_off_either_way(shift):
+    found = loop.fractional_lock(OUTPUT * WANDER + shift)
+    assert not found["inside"]
+    assert found["phase_error_mean_ps"] == pytest.approx(1e12 * (OUTPUT * WANDER.mean() + shift))
+
+
+def test_fractional_lock_fails_one_error_past_the_wander():
+    errors = 100e-12 * np.tile([1, -1], 10)
+    errors[7] = -320e-12
+    errors[8] = 100e-12
+    found = loop.fractional_lock(errors)
+    assert not found["inside"] and found["phase_error_ps"] == pytest.approx(320)
+
+
+def test_fractional_lock_holds_the_integer_bound_at_twice_the_wander():
+    # an error of 4 output periods is a count slip, not wander
+    errors = 100e-12 * np.tile([1, -1], 10)
+    errors[5] = 4 * OUTPUT
+    assert not loop.fractional_lock(errors)["inside"]
+
+
+@pytest.mark.parametrize("errors", [np.full(19, 1e-12), np.append(np.full(19, 1e-12), np.nan),
+                                    np.full((20, 2), 1e-12)])
+def test_fractional_lock_refuses_a_short_or_garbled_window(errors):
+    with pytest.raises(SimulationError, match="finite phase errors"):
+        loop.fractional_lock(errors)
+
+
+# replot of a whole run
+
+@pytest.mark.parametrize("saved, count, ratio", [
+    (dict(n=31, fraction=8421376), 11, "N = 31 + 8421376/2^24"),
+    (dict(n=20), 5, "N = 20"),
+])
+def test_replot_reads_the_run_s_kind_from_its_record(tmp_path, saved, count, ratio):
+    (tmp_path / "whole.json").write_text(json.dumps(saved))
+    found, run, label = loop.replot_kind(tmp_path)
+    assert (found, label) == (count, ratio)
+    assert ("MODE=frac" in run) == ("fraction" in saved)
+
+
+@pytest.mark.parametrize("text", ["{", '{"fraction": 8421376}', '{"n": 31, "fraction": "half"}'])
+def test_replot_refuses_a_garbled_record(tmp_path, text):
+    (tmp_path / "whole.json").write_text(text)
+    with pytest.raises(SimulationError, match="garbled"):
+        loop.replot_kind(tmp_path)

@@ -4,12 +4,15 @@ import pathlib
 import numpy as np
 import pytest
 
+from benches import loop
 from benches import model as bench
 from benches import ngspice
 from benches.ngspice import SimulationError
 from model import search
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+FRACTIONAL = dict(frac_count_error=0, periods_off=0, cpu=1.0)
 
 
 def corner(tmp_path, name="ss", rscale=1.2, cscale=1.1):
@@ -54,6 +57,7 @@ def pieces(missing=None):
         ("benches.spur", "static_offset"):
             lambda where, code, vctrl, seed=None, ripple=True:
                 {"offset_s": -1e-12 * (20 - 2 * code), "cpu_s": 1.0},
+        ("benches.loop", "fractional_figures"): loop.fractional_figures,
     }
 
     def piece(module, name):
@@ -315,7 +319,7 @@ def test_the_loop_compares_the_model_started_from_the_settling_runs_first_error(
         figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
                        fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
                        transistor_cpu_s=1.0, divider_cpu_s=1.0)
-        return dict(figures, response=dict(edges=times, errors=errors))
+        return dict(figures, response=dict(edges=times, errors=errors), fractional=FRACTIONAL)
 
     def phase_step(blocks, n, band, code, vctrl, step, cycles):
         asked.update(step=step, cycles=cycles, offset=blocks["detector"]["offset"][str(code)])
@@ -346,7 +350,37 @@ def test_the_loop_compares_the_model_started_from_the_settling_runs_first_error(
     assert float(figures["offset_ps_lock"]) == pytest.approx(4.25)
     assert lines.index("# transistor run (schematic, every block, ten cycles)") \
         < lines.index("fout_ghz = 8.001")
+    assert figures["frac_count_error"] == "0"
     assert (tmp_path / "step_response.json").exists()
+
+
+def test_a_failed_fractional_run_stops_the_loop_after_the_integer_figures(
+        tmp_path, monkeypatch, capsys):
+    stand_ins = pieces()
+    where = corner(tmp_path)
+    monkeypatch.setattr(bench, "piece", stand_ins)
+    blocks = bench.measure_blocks(where, bench.Ledger())
+    times, errors = settling(count=30, step=-209e-12)
+
+    def two_run(where, n, setting, figures=True, divider=None):
+        figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
+                       fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
+                       transistor_cpu_s=1.0, divider_cpu_s=1.0)
+        failed = SimulationError("the modulator left no record")
+        return dict(figures, response=dict(edges=times, errors=errors),
+                    fractional=dict(error=failed))
+
+    extra = {("benches.loop", "two_run"): two_run,
+             ("model.edge", "phase_step"): lambda *args: (times - times[0], errors),
+             ("model.search", "choose_band"): lambda middle, target: 4}
+    monkeypatch.setattr(bench, "piece",
+                        lambda module, name: extra.get((module, name)) or stand_ins(module, name))
+    monkeypatch.setattr(bench, "save_blocks", lambda blocks, path: None)
+    with pytest.raises(SimulationError, match="no record"):
+        bench.loop_figures(where, bench.Ledger(), blocks, 24)
+    out = capsys.readouterr().out
+    assert "count_error = 0" in out and "step_error_pct = " in out
+    assert "frac_count_error" not in out
 
 
 def divider_loop(monkeypatch, run, asked):
@@ -359,7 +393,7 @@ def divider_loop(monkeypatch, run, asked):
         figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
                        fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
                        transistor_cpu_s=1.0, divider_cpu_s=0.0)
-        return dict(figures, response=dict(edges=times, errors=errors))
+        return dict(figures, response=dict(edges=times, errors=errors), fractional=FRACTIONAL)
 
     # band 0 spans 7.2 to 8.8 GHz
     extra = {("benches.loop", "two_run"): two_run,
@@ -592,7 +626,7 @@ def test_the_loop_runs_from_the_preset(tmp_path, monkeypatch, capsys):
         figures = dict(phase_error_ps=4.9, step_ps=209.0, settling_cpu_s=1.0, settling_points=10,
                        fout_ghz=8.001, power_mw=3.4, count_error=0, sign_ok=1,
                        transistor_cpu_s=1.0, divider_cpu_s=1.0)
-        return dict(figures, response=dict(edges=times, errors=errors))
+        return dict(figures, response=dict(edges=times, errors=errors), fractional=FRACTIONAL)
 
     def phase_step(blocks, n, band, code, vctrl, step, cycles):
         from model import edge

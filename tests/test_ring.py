@@ -96,6 +96,23 @@ def test_schedule_is_contiguous_and_longer_for_slow_bands():
         assert end - first == pytest.approx(ring.CYCLES * period)
 
 
+def test_a_step_of_vctrl_alone_waits_less_when_asked():
+    # band 15 plans 442 ps a period, band 0 130 ps
+    plan = [(15, 0.2), (15, 0.35), (0, 0.35), (0, 0.5), (15, 0.5)]
+    waits = {}
+    for settle in (None, 300e-12, 100e-12):
+        steps = ring.schedule(plan, VDD, settle)
+        waits[settle] = [first - begin for begin, first, _ in steps]
+        for (band, vctrl), (_, first, end) in zip(plan, steps):
+            assert end - first == pytest.approx(ring.CYCLES * ring.planned_period(band, vctrl))
+    two = [max(ring.SETTLE * ring.planned_period(*step), ring.SETTLE_TIME) for step in plan]
+    assert waits[None] == pytest.approx(two)
+    # band changes keep their two periods; band 0's two periods are already under 300 ps
+    assert waits[300e-12] == pytest.approx([two[0], 300e-12, two[2], two[3], two[4]])
+    assert waits[100e-12] == pytest.approx([two[0], ring.SETTLE_TIME, two[2], ring.SETTLE_TIME,
+                                            two[4]])
+
+
 def test_sources_change_at_each_step_start():
     plan = [(0, 0.2), (0, 0.5), (5, 0.5)]
     steps = ring.schedule(plan, VDD)
@@ -115,8 +132,8 @@ def test_sources_change_at_each_step_start():
 def test_curves_fill_band_rows_and_voltage_columns(monkeypatch):
     seen = {}
 
-    def simulate(where, plan, name):
-        seen["plan"] = plan
+    def simulate(where, plan, name, vctrl_settle=None):
+        seen.update(plan=plan, vctrl_settle=vctrl_settle)
         frequency = [1e9 * (20 - band) + 1e8 * vctrl for band, vctrl in plan]
         return dict(frequency=np.array(frequency), cpu=1.0, points=10)
 
@@ -127,6 +144,7 @@ def test_curves_fill_band_rows_and_voltage_columns(monkeypatch):
     assert table[0] == pytest.approx([20e9, 20.035e9, 20.07e9])
     assert table[15, 2] == pytest.approx(5.07e9)
     assert len(seen["plan"]) == 48
+    assert seen["vctrl_settle"] == ring.VCTRL_SETTLE
 
 
 @pytest.mark.parametrize("voltages", [[], [0.1, 0.1]])
@@ -250,8 +268,9 @@ def test_a_header_without_one_rscale_fails(tmp_path, text):
 def test_swept_runs_each_band_at_its_points(tmp_path, monkeypatch):
     seen = {}
 
-    def simulate(where, plan, name):
-        seen.update(plan=plan, rscale=where.params["rscale"], header=where.header)
+    def simulate(where, plan, name, vctrl_settle=None):
+        seen.update(plan=plan, rscale=where.params["rscale"], header=where.header,
+                    vctrl_settle=vctrl_settle)
         frequency = [1e9 * (20 - band) + 1e10 * vctrl for band, vctrl in plan]
         return dict(frequency=np.array(frequency), cpu=1.0, points=10)
 
@@ -260,6 +279,7 @@ def test_swept_runs_each_band_at_its_points(tmp_path, monkeypatch):
     assert seen["rscale"] == 0.8 and ".param rscale=0.8" in seen["header"].read_text()
     # up for the first band, down for the next
     assert seen["plan"] == [(2, 0.2), (2, 0.275), (2, 0.35), (7, 0.35), (7, 0.275)]
+    assert seen["vctrl_settle"] == ring.VCTRL_SETTLE
     assert [run["band"] for run in runs] == [2, 7]
     assert runs[1] == {"rscale": 0.8, "band": 7, "voltages": [0.275, 0.35],
                        "frequencies": pytest.approx([15.75e9, 16.5e9])}

@@ -80,7 +80,7 @@ def test_steady_error_gives_loss_of_lock_and_a_monitor_flag(image):
     low = int(re.search(r"^read 13 = (\d+)", output, re.M).group(1))
     high = int(re.search(r"^read 14 = (\d+)", output, re.M).group(1))
     assert 256 * high + low in (1013, 1014)    # 1024 / 1.01
-    assert re.search(r"^read 15 = 3 ", output, re.M)    # the capture write did not restart
+    assert re.search(r"^read 20 = 3 ", output, re.M)    # the capture write did not restart
     assert [state for state, _, _ in states].count(LOCKED) == 1
 
 

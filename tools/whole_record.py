@@ -10,8 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tools.datasheet import WHOLE_FIGURES, DatasheetError, read_figures, read_json, read_text  # noqa: E402
 
-RUN_LINE = re.compile(r"^# whole run at (\w+) ")
-VERDICT_LINE = re.compile(r"^# whole run: (locked|not locked) at N = (\d+)$")
+RUN_LINE = re.compile(r"^# whole (?:fractional )?run at (\w+) ")
+VERDICT_LINE = re.compile(r"^# whole run: (locked|not locked) at N = (\d+)(?: \+ (\d+)/2\^24)?$")
 
 
 def merge(log, record):
@@ -22,9 +22,11 @@ def merge(log, record):
     if len(corners) != 1 or len(verdicts) != 1:
         raise DatasheetError(f"{log} does not hold exactly one whole run")
     locked, n = verdicts[0][1] == "locked", int(verdicts[0][2])
-    if (corners[0], n, locked) != (record.get("corner"), record.get("n"), record.get("locked")):
-        raise DatasheetError(f"{log} is the run at {corners[0]}, N = {n}, locked {locked}, "
-                             f"not the record's")
+    fraction = None if verdicts[0][3] is None else int(verdicts[0][3])
+    if (corners[0], n, fraction, locked) != (record.get("corner"), record.get("n"),
+                                             record.get("fraction"), record.get("locked")):
+        raise DatasheetError(f"{log} is the run at {corners[0]}, N = {n}, fraction {fraction}, "
+                             f"locked {locked}, not the record's")
 
     figures = read_figures(log)
     missing = [name for name in WHOLE_FIGURES if name not in figures]
@@ -37,7 +39,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="the run's command.log, or the printed output of make loop")
     parser.add_argument("record", help="the run's whole.json")
-    parser.add_argument("out", help="the record to write, doc/runs/whole_CORNER_nN.json")
+    parser.add_argument("out", help="the record to write, doc/runs/whole_CORNER_nN.json or "
+                                    "frac_whole_CORNER.json")
     options = parser.parse_args(argv)
     try:
         merged = merge(options.log, read_json(options.record))

@@ -18,3 +18,7 @@ integration passed at ff at 483 s of CPU against 331 s for trap, so neither was 
 
 The bench now caps the step at 2 ps with chgtol at 1e-15. It passed at ff with 2 ps and with
 1.5 ps (331 and 341 s of CPU, development runs of the full bench, schematic).
+
+To shorten the model bench, a 3 ps cap was tried on the transient of the slow bands alone (bands 8
+to 15, 50 steps a cycle of band 8 at ff). It stopped at ff with the same "timestep too small ...
+node vctrl" 13 ns into the run (2026-12-23, schematic), so both halves keep the 2 ps cap.

@@ -115,7 +115,7 @@ module sequence_tb;
             write(5'h00, 8'h0C);
             read(5'h0D);
             read(5'h0E);
-            read(5'h0F);
+            read(5'h14);
         end else if (scenario == "early") begin
             error = 0.005;
             $display("error ref %0d", refs);
@@ -141,7 +141,7 @@ module sequence_tb;
             write(5'h02, 8'd1);
             read(5'h02);
             #4000;
-            read(5'h0F);
+            read(5'h14);
         end
         $finish;
     end

@@ -1,0 +1,342 @@
+"""Fractional mode in the edge model: the pump's charge curve, the output phase, its jitter and spurs."""
+
+import math
+
+import numpy as np
+
+from model import checks, edge
+from model.blocks import check
+
+BAND = (10e3, 100e6)
+KINK_SPAN = 25e-12          # points nearer zero offset than this are left out of the side slopes
+LOBE = 4                    # bins either side of a tone's peak, Blackman-Harris main lobe
+NEIGHBOURS = (8, 64)        # bins either side of a tone that give its noise floor
+DETECT = 20.0               # peak bin over one bin's noise that counts as a tone; e^-20 a bin by chance
+LEAST_BIN = LOBE + 2        # tones nearer DC than this sit in the window's DC lobe
+REACH = 10                  # the search must start within this factor of the band's low edge
+PLOT_SEGMENT = 4096
+
+
+class FractionalError(ValueError):
+    pass
+
+
+def _series(values, name, least=2):
+    return checks.series(values, name, least, FractionalError)
+
+
+def _positive(value, name):
+    return checks.positive(value, name, FractionalError)
+
+
+# charge curve
+
+def curve(offsets, charges):
+    """Offsets (fb edge less ref edge, s) and charges a cycle (C), checked and sorted."""
+    offsets = _series(offsets, "offsets", 4)
+    charges = _series(charges, "charges", 4)
+    if offsets.shape != charges.shape:
+        raise FractionalError(f"{len(offsets)} offsets and {len(charges)} charges")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise FractionalError("offsets repeat")
+    return offsets, charges
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the charge a cycle crosses zero, on the straight piece that holds it.
+
+    A curve that crosses more than once, or never, fails.
+    """
+    offsets, charges = curve(offsets, charges)
+    sign = np.sign(charges)
+    exact = np.flatnonzero(sign == 0)
+    changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
+    found = [float(offsets[index]) for index in exact]
+    found += [float(offsets[k] - charges[k] * (offsets[k + 1] - offsets[k])
+                    / (charges[k + 1] - charges[k])) for k in changes]
+    if len(found) != 1:
+        raise FractionalError(f"the charge crosses zero {len(found)} times, not once")
+    return found[0]
+
+
+def _fit(offsets, charges):
+    if len(offsets) < 2:
+        raise FractionalError("a side of the curve needs two points")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    return float(slope), float(intercept)
+
+
+def figures(offsets, charges, span=KINK_SPAN, reach=None):
+    """Zero crossing, slopes and the departure from a straight line of one charge curve.
+
+    slope is the least-squares line through every point, or with reach through the
+    points within reach of the zero crossing, where the loop works. up_slope and
+    down_slope are the lines through the points at least span either side of zero
+    offset, where the fb edge lags (UP leads) and leads (DN leads), and kink is their
+    difference over their mean. departure is the largest distance from that line of a
+    point it was fitted to.
+    """
+    offsets, charges = curve(offsets, charges)
+    zero = zero_crossing(offsets, charges)
+    used = np.ones(len(offsets), dtype=bool)
+    if reach is not None:
+        used = np.abs(offsets - zero) <= _positive(reach, "reach")
+    slope, intercept = _fit(offsets[used], charges[used])
+    if slope <= 0:
+        raise FractionalError("the charge does not rise with the offset")
+    late, early = offsets >= span, offsets <= -span
+    up, _ = _fit(offsets[late], charges[late])
+    down, _ = _fit(offsets[early], charges[early])
+    departure = np.abs(charges - slope * offsets - intercept)[used]
+    return dict(zero_s=zero, slope=slope, up_slope=up, down_slope=down,
+                kink=(up - down) / (0.5 * (up + down)), departure_c=float(np.max(departure)))
+
+
+class Residual:
+    """The curve less slope times the offset, straight between the points.
+
+    Past the measured ends it is held, so the charge goes on at slope.
+    """
+
+    def __init__(self, offsets, charges, slope):
+        self.offsets, charges = curve(offsets, charges)
+        self.slope = _positive(slope, "slope")
+        self.values = charges - self.slope * self.offsets
+        self.zero = zero_crossing(self.offsets, charges)
+        self.outside = 0
+
+    def __call__(self, offset):
+        if not self.offsets[0] <= offset <= self.offsets[-1]:
+            self.outside += 1
+        return float(np.interp(offset, self.offsets, self.values))
+
+
+def line(slope, offset):
+    """Residual of a straight curve of slope that crosses zero at offset."""
+    slope = _positive(slope, "slope")
+    ends = np.array([-1.0, -0.5, 0.5, 1.0])
+    return Residual(ends, slope * (ends - offset), slope)
+
+
+# edge model on the curve
+
+class CurveLoop(edge.Loop):
+    """The edge model with the pump's measured charge a cycle.
+
+    The blocks' pump carries the curve's slope on both sides and no static offset.
+    What the curve holds beyond that straight line goes onto the pump's output node
+    (C2) when the detector clears, taken at that cycle's offset, fb edge less ref edge.
+    """
+
+    def __init__(self, blocks, n, band, code, vctrl, residual, **keywords):
+        self.residual = residual
+        self.edges = {}
+        self.offsets = []
+        super().__init__(blocks, n, band, code, vctrl, **keywords)
+
+    def _set(self, which):
+        if not self.detector_reset and not getattr(self, which):
+            self.edges[which] = self.time
+        super()._set(which)
+
+    def _pump(self, sample=False):
+        if not (self.up or self.down) and len(self.edges) == 2:
+            offset = self.edges["down"] - self.edges["up"]
+            self.edges = {}
+            self.offsets.append(offset)
+            self.control += self.residual(offset) / self.blocks.c2
+        super()._pump(sample)
+
+    def total_cycles(self, counted):
+        """Output cycles since the start, given the counts that fb edges have closed."""
+        return counted + (self.n if self._fb_pending else 0) + self.cycles
+
+
+def curve_blocks(blocks, code, slope):
+    """A copy of the blocks whose pump gives slope (A) at code on both sides and no offset."""
+    blocks = dict(blocks)
+    pump = dict(blocks["pump"])
+    voltages = list(pump["voltages"])
+    pump.update(codes=[int(code)], up=[[float(slope)] * len(voltages)],
+                dn=[[float(slope)] * len(voltages)])
+    blocks["pump"] = pump
+    blocks["detector"] = dict(blocks["detector"], offset={str(int(code)): 0.0})
+    blocks["table"] = [int(code)] * 16
+    return check(blocks)
+
+
+def phase_run(blocks, band, code, vctrl, counts, mean_n, residual, settle, cycles,
+              reference=250e6):
+    """Excess phase of the oscillator, in output cycles, at each of cycles reference edges.
+
+    blocks come from curve_blocks(). counts gives N[k] a fb cycle from the first on,
+    mean_n the mean of N that the phase is taken against, and the first settle
+    reference edges are dropped. Returns the phase and the offsets the detector saw.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or not np.issubdtype(counts.dtype, np.integer):
+        raise FractionalError("the counts must be one row of whole numbers")
+    mean_n = _positive(mean_n, "mean N")
+    if len(counts) < settle + cycles + 8:
+        raise FractionalError(f"{len(counts)} counts are too few for {settle + cycles} cycles")
+    period = 1 / reference
+    first_fb = int(counts[0]) / float(check(blocks).frequency(band, vctrl))
+    # the first reference edge sits where the curve's own zero puts it
+    start = first_fb + check(blocks).divider_delay - residual.zero
+    while start < 0:
+        start += period
+    loop = CurveLoop(blocks, int(counts[0]), band, code, vctrl, residual, cycles=0.0,
+                     reference=reference, first_reference=start)
+    counted, index, phase = 0, 0, []
+    while len(phase) < settle + cycles:
+        time, kind = loop.next_edge()
+        if kind == "fb":
+            counted += loop.n
+            index += 1
+            loop.set_n(int(counts[index]))
+        elif kind == "ref":
+            phase.append(loop.total_cycles(counted) - mean_n * reference * time)
+    offsets = np.asarray(loop.offsets[settle:], dtype=float)
+    return np.asarray(phase[settle:], dtype=float), offsets
+
+
+# spectra
+
+def detrended(values):
+    values = _series(values, "phase", 16)
+    axis = np.arange(len(values)) - (len(values) - 1) / 2
+    return values - np.polyval(np.polyfit(axis, values, 1), axis)
+
+
+def spectrum(phase, reference=250e6, segment=None):
+    """One-sided spectrum of phase samples at the reference rate (units squared a Hz).
+
+    Hann segments with half overlap, each detrended by a line; one segment of the whole
+    record unless segment is given.
+    """
+    phase = _series(phase, "phase", 16)
+    reference = _positive(reference, "reference")
+    segment = len(phase) if segment is None else int(segment)
+    if not 16 <= segment <= len(phase):
+        raise FractionalError(f"a segment of {segment} does not fit {len(phase)} samples")
+    hop = segment // 2
+    pieces = 1 + (len(phase) - segment) // hop
+    window = np.hanning(segment)
+    total = np.zeros(segment // 2 + 1)
+    for index in range(pieces):
+        piece = detrended(phase[index * hop:index * hop + segment])
+        total += np.abs(np.fft.rfft(piece * window)) ** 2
+    psd = 2 * total / pieces / (reference * np.sum(window ** 2))
+    psd[0] /= 2
+    if segment % 2 == 0:
+        psd[-1] /= 2
+    return np.fft.rfftfreq(segment, 1 / reference), psd
+
+
+def band_power(frequency, psd, band=BAND):
+    """The spectrum's power over band, bins of width equal to their spacing."""
+    frequency = _series(frequency, "frequency", 2)
+    psd = _series(psd, "spectrum", 2)
+    if frequency.shape != psd.shape or np.any(psd < 0):
+        raise FractionalError("the spectrum needs one level of zero or more a frequency")
+    low, high = band
+    if frequency[-1] < high or frequency[1] - frequency[0] > low * 4:
+        raise FractionalError(f"bins of {frequency[1] - frequency[0]:.3g} Hz up to "
+                              f"{frequency[-1]:.3g} Hz do not resolve {low:g} to {high:g} Hz")
+    inside = (frequency >= low) & (frequency <= high)
+    return float(np.sum(psd[inside]) * (frequency[1] - frequency[0]))
+
+
+def jitter(phase, carrier, reference=250e6, band=BAND):
+    """rms jitter (s) over band of a phase in output cycles sampled at the reference rate."""
+    frequency, psd = spectrum(2 * math.pi * np.asarray(phase, dtype=float), reference)
+    return math.sqrt(band_power(frequency, psd, band)) / (2 * math.pi * _positive(carrier, "carrier"))
+
+
+def quantization_psd(frequency, loop, reference=250e6):
+    """Two-sided S_phi of a third-order MASH at the output, through the loop's H (rad^2/Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    shaping = np.abs(2 * np.sin(np.pi * frequency / reference)) ** 4
+    return (2 * math.pi) ** 2 / (12 * reference) * shaping * np.abs(loop.closed_loop(frequency)) ** 2
+
+
+def quantization_jitter(loop, carrier, reference=250e6, band=BAND, points=4001):
+    """rms jitter (s) of quantization_psd over band, both sides."""
+    frequency = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+    level = quantization_psd(frequency, loop, reference)
+    area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(frequency))
+    return math.sqrt(2 * area) / (2 * math.pi * _positive(carrier, "carrier"))
+
+
+# spurs
+
+def blackman_harris(count):
+    x = 2 * np.pi * np.arange(count) / count
+    return (0.35875 - 0.48829 * np.cos(x) + 0.14128 * np.cos(2 * x) - 0.01168 * np.cos(3 * x))
+
+
+def tones(phase, reference=250e6, band=BAND, gain=None):
+    """Every tone of a phase (rad) sampled at the reference rate that stands above its noise.
+
+    The record is detrended and windowed (Blackman-Harris). A local peak whose bin holds
+    DETECT times the noise of one bin (the median of the neighbouring bins over ln 2,
+    as for exponential bins) is a tone, and its mean square is the power of its main
+    lobe less the noise that the lobe holds. gain, if given, is the power gain at each
+    frequency (Hz) that the spectrum is taken through, such as a loop's |H|^2. Returns
+    the tones, each with frequency, dBc (single sideband) and its margin over the noise,
+    the lowest frequency searched and the highest detection floor in dBc.
+    """
+    phase = detrended(phase)
+    reference = _positive(reference, "reference")
+    count = len(phase)
+    window = blackman_harris(count)
+    power = np.abs(np.fft.rfft(phase * window)) ** 2 * 2 / (count * np.sum(window ** 2))
+    spacing = reference / count
+    if gain is not None:
+        power = power * np.asarray(gain(spacing * np.arange(len(power))), dtype=float)
+        if not np.all(np.isfinite(power)) or np.any(power < 0):
+            raise FractionalError("the gain must be finite and not negative")
+    bandwidth = count * np.sum(window ** 2) / np.sum(window) ** 2
+    low = max(int(math.ceil(band[0] / spacing)), LEAST_BIN)
+    high = int(math.floor(band[1] / spacing))
+    if (high + NEIGHBOURS[1] >= len(power) or high - low < 2 * NEIGHBOURS[1]
+            or low * spacing > REACH * band[0]):
+        raise FractionalError(f"{count} samples do not resolve {band[0]:g} to {band[1]:g} Hz")
+    bins = np.arange(low, high + 1)
+    noise = _medians(power, bins) / math.log(2)
+    floor = 10 * math.log10(max(DETECT * float(noise.max()) * bandwidth, 1e-300) / 2)
+    lobes = np.lib.stride_tricks.sliding_window_view(power, 2 * LOBE + 1)[bins - LOBE]
+    peaks = (power[bins] >= lobes.max(axis=1)) & (power[bins] >= DETECT * noise)
+    found = []
+    for k, lobe, level in zip(bins[peaks], lobes[peaks], noise[peaks]):
+        tone = lobe.sum() - len(lobe) * level
+        if tone <= 0:
+            continue
+        centre = spacing * np.sum(np.arange(k - LOBE, k + LOBE + 1) * lobe) / lobe.sum()
+        found.append(dict(frequency=float(centre), dbc=10 * math.log10(tone / 2),
+                          margin_db=10 * math.log10(power[k] / level)))
+    return dict(tones=found, lowest=low * spacing, floor_dbc=floor)
+
+
+def _medians(power, bins, chunk=20000):
+    """Median of the neighbouring bins of each bin, NEIGHBOURS[0] to NEIGHBOURS[1] either side."""
+    inner, outer = NEIGHBOURS
+    views = np.lib.stride_tricks.sliding_window_view(power, 2 * outer + 1)
+    keep = np.r_[0:outer - inner + 1, outer + inner:2 * outer + 1]
+    result = np.empty(len(bins))
+    for start in range(0, len(bins), chunk):
+        # bins nearer DC than the outer neighbour take the first whole window
+        rows = views[np.clip(bins[start:start + chunk] - outer, 0, len(views) - 1)]
+        result[start:start + chunk] = np.median(rows[:, keep], axis=1)
+    return result
+
+
+def largest_spur(phase, reference=250e6, band=BAND, gain=None):
+    """The largest tone of tones(), or the detection floor when no tone stands out."""
+    found = tones(phase, reference, band, gain)
+    if found["tones"]:
+        tone = max(found["tones"], key=lambda item: item["dbc"])
+        return dict(found, dbc=tone["dbc"], frequency=tone["frequency"], detected=True)
+    return dict(found, dbc=found["floor_dbc"], frequency=None, detected=False)

@@ -1,0 +1,217 @@
+"""Fractional mode in the model: charge curve figures, the edge model on a curve, jitter and spurs."""
+
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import fractional
+from model.fractional import FractionalError
+from tests.cases import loop_blocks
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+REFERENCE = 250e6
+
+
+def case(name):
+    return json.loads((CASES / name).read_text())
+
+
+# charge curve
+
+def test_kinked_curve_gives_its_zero_and_both_slopes():
+    curve = case("frac_charge_kink.json")
+    found = fractional.figures(curve["offsets"], curve["charges"])
+    assert found["zero_s"] == pytest.approx(8e-12, rel=1e-9)
+    assert found["up_slope"] == pytest.approx(60e-6, rel=1e-9)
+    assert found["down_slope"] == pytest.approx(54e-6, rel=1e-9)
+    assert found["kink"] == pytest.approx(6 / 57, rel=1e-9)
+    assert 54e-6 < found["slope"] < 60e-6
+    assert found["departure_c"] > 0
+
+
+def test_curve_with_the_sides_swapped_gives_the_opposite_kink():
+    curve = case("frac_charge_kink.json")
+    offsets = np.asarray(curve["offsets"])
+    swapped = np.where(offsets >= 0, 54e-6, 60e-6) * offsets - 54e-6 * 8e-12
+    found = fractional.figures(offsets, swapped)
+    assert found["kink"] == pytest.approx(-6 / 57, rel=1e-9)
+    assert found["zero_s"] == pytest.approx(8e-12, rel=1e-9)
+
+
+def test_zero_crossing_on_a_leading_offset():
+    offsets = 1e-12 * np.array([-100, -30, 10, 60])
+    charges = 50e-6 * (offsets + 20e-12)
+    assert fractional.zero_crossing(offsets, charges) == pytest.approx(-20e-12, rel=1e-9)
+    # in any order
+    assert fractional.zero_crossing(offsets[::-1], charges[::-1]) == pytest.approx(-20e-12, rel=1e-9)
+
+
+def test_straight_curve_has_no_kink_or_departure():
+    offsets = 1e-12 * np.array([-200, -100, -50, 50, 100, 200])
+    found = fractional.figures(offsets, 40e-6 * offsets)
+    assert found["kink"] == pytest.approx(0, abs=1e-9)
+    assert found["departure_c"] == pytest.approx(0, abs=1e-24)
+    assert found["slope"] == pytest.approx(40e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["frac_charge_garbled.json", "frac_charge_short.json"])
+def test_garbled_or_short_curve_fails(name):
+    curve = case(name)
+    with pytest.raises(FractionalError):
+        fractional.figures(curve["offsets"], curve["charges"])
+
+
+def test_curve_that_never_or_twice_crosses_fails():
+    offsets = 1e-12 * np.array([-100, -50, 50, 100])
+    with pytest.raises(FractionalError, match="0 times"):
+        fractional.zero_crossing(offsets, 1e-15 + 0 * offsets)
+    with pytest.raises(FractionalError, match="2 times"):
+        fractional.zero_crossing(offsets, np.array([1, -1, -1, 1]) * 1e-15)
+
+
+def test_falling_curve_or_repeated_offsets_fail():
+    offsets = 1e-12 * np.array([-100, -50, 50, 100])
+    with pytest.raises(FractionalError, match="rise"):
+        fractional.figures(offsets, -40e-6 * offsets)
+    with pytest.raises(FractionalError, match="repeat"):
+        fractional.figures(1e-12 * np.array([-100, -50, -50, 100]), 40e-6 * offsets)
+
+
+def test_residual_is_the_curve_less_its_line_and_counts_the_cycles_past_its_ends():
+    curve = case("frac_charge_kink.json")
+    residual = fractional.Residual(curve["offsets"], curve["charges"], 57e-6)
+    assert residual(100e-12) == pytest.approx(3e-6 * 100e-12 - 60e-6 * 8e-12, rel=1e-9)
+    assert residual(-100e-12) == pytest.approx(-3e-6 * -100e-12 - 60e-6 * 8e-12, rel=1e-9)
+    assert residual.outside == 0
+    residual(500e-12)
+    assert residual.outside == 1
+    line = fractional.line(57e-6, 8e-12)
+    assert line(0.0) == pytest.approx(-57e-6 * 8e-12, rel=1e-9)
+    assert line(300e-12) == pytest.approx(line(-300e-12), rel=1e-9)
+
+
+# edge model on a curve
+
+def run_on(residual, counts, mean, cycles=300):
+    blocks = loop_blocks.make()
+    blocks = fractional.curve_blocks(blocks, 7, residual.slope)
+    vctrl = 0.35 + (mean * REFERENCE - loop_blocks.centre(5)) / loop_blocks.KVCO
+    return fractional.phase_run(blocks, 5, 7, vctrl, counts, mean, residual, 200, cycles)
+
+
+@pytest.mark.parametrize("offset", [20e-12, -20e-12])
+def test_loop_on_a_straight_curve_settles_at_its_zero(offset):
+    counts = np.full(600, 32, dtype=np.int64)
+    phase, offsets = run_on(fractional.line(56e-6, offset), counts, 32.0)
+    assert np.mean(offsets[-50:]) == pytest.approx(offset, abs=0.2e-12)
+    # locked at the integer ratio, so the excess phase stands still
+    assert np.ptp(phase[-50:]) < 1e-3
+
+
+def test_curve_blocks_carry_the_slope_and_no_offset():
+    blocks = fractional.curve_blocks(loop_blocks.make(), 7, 55e-6)
+    assert blocks.currents(7, 0.3) == pytest.approx((55e-6, 55e-6))
+    assert blocks.offset == {7: 0.0}
+
+
+def test_phase_run_with_too_few_counts_fails():
+    with pytest.raises(FractionalError, match="too few"):
+        run_on(fractional.line(56e-6, 0.0), np.full(100, 32, dtype=np.int64), 32.0)
+
+
+def test_phase_run_with_counts_that_are_not_whole_fails():
+    with pytest.raises(FractionalError, match="whole"):
+        run_on(fractional.line(56e-6, 0.0), np.full(600, 32.5), 32.0)
+
+
+# spectra and jitter
+
+def test_white_phase_spectrum_level():
+    rng = np.random.default_rng(5)
+    phase = 1e-3 * rng.standard_normal(1 << 14)
+    frequency, psd = fractional.spectrum(phase, REFERENCE, 1024)
+    assert np.median(psd[10:-10]) == pytest.approx(2e-6 / REFERENCE * math.log(2), rel=0.1)
+
+
+def test_jitter_of_a_tone_in_the_band_and_out_of_it():
+    count, carrier, amplitude = 1 << 15, 8e9, 0.01
+    k = np.arange(count)
+    inside = amplitude * np.sin(2 * np.pi * 1.1e6 * k / REFERENCE)
+    expected = amplitude / math.sqrt(2) / carrier
+    assert fractional.jitter(inside, carrier) == pytest.approx(expected, rel=0.02)
+    below = amplitude * np.sin(2 * np.pi * 120 * k / REFERENCE)
+    assert fractional.jitter(below, carrier) < 0.05 * expected
+
+
+def test_jitter_of_a_record_too_short_for_10_khz_fails():
+    with pytest.raises(FractionalError, match="resolve"):
+        fractional.jitter(np.zeros(1024), 8e9)
+
+
+class Flat:
+    def closed_loop(self, frequency):
+        return np.ones_like(np.asarray(frequency, dtype=float))
+
+
+def test_quantization_jitter_against_its_integral():
+    # 16 sin^4 x = 6 - 8 cos 2x + 2 cos 4x, x = pi f / fref
+    low, high = fractional.BAND
+    def primitive(f):
+        x = math.pi * f / REFERENCE
+        return REFERENCE / math.pi * (6 * x - 4 * math.sin(2 * x) + 0.5 * math.sin(4 * x))
+    area = (2 * math.pi) ** 2 / (12 * REFERENCE) * (primitive(high) - primitive(low))
+    expected = math.sqrt(2 * area) / (2 * math.pi * 8e9)
+    assert fractional.quantization_jitter(Flat(), 8e9) == pytest.approx(expected, rel=1e-4)
+
+
+# spurs
+
+def tone(amplitude, frequency, count=1 << 15, noise=1e-3, seed=1):
+    k = np.arange(count)
+    rng = np.random.default_rng(seed)
+    return amplitude * np.sin(2 * np.pi * frequency * k / REFERENCE) + noise * rng.standard_normal(count)
+
+
+@pytest.mark.parametrize("amplitude, frequency", [(0.02, 1.234e6), (0.003, 7.77e6), (0.01, 90e6)])
+def test_spur_of_a_sine_in_noise(amplitude, frequency):
+    found = fractional.largest_spur(tone(amplitude, frequency))
+    assert found["detected"]
+    assert found["dbc"] == pytest.approx(20 * math.log10(amplitude / 2), abs=0.3)
+    assert found["frequency"] == pytest.approx(frequency, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_of_two_spurs_in_both_orders(order):
+    frequencies = [0.5e6, 20e6][::order]
+    phase = tone(0.01, frequencies[0]) + tone(0.002, frequencies[1], noise=0.0)
+    found = fractional.largest_spur(phase)
+    assert found["frequency"] == pytest.approx(frequencies[0], rel=2e-3)
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.3)
+    assert len(found["tones"]) == 2
+
+
+def test_spur_outside_the_band_is_not_counted():
+    found = fractional.largest_spur(tone(0.02, 110e6))
+    assert not found["detected"]
+
+
+def test_noise_alone_gives_no_spur_and_the_floor():
+    found = fractional.largest_spur(tone(0.0, 1e6))
+    assert not found["detected"]
+    assert found["dbc"] == found["floor_dbc"]
+    # DETECT times a bin's noise in the window's noise bandwidth
+    assert -90 < found["floor_dbc"] < -80
+
+
+def test_spur_through_a_gain():
+    found = fractional.largest_spur(tone(0.02, 3e6), gain=lambda f: np.full_like(f, 0.01))
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.01) - 20, abs=0.3)
+
+
+@pytest.mark.parametrize("phase", [np.zeros(1000), np.array([0.0, math.nan] * 20000)])
+def test_short_or_garbled_phase_fails_the_spur_finder(phase):
+    with pytest.raises(FractionalError):
+        fractional.largest_spur(phase)

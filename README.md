@@ -1,6 +1,6 @@
 # Gismon
 
-Gismon is an integer-N charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. The control logic in `rtl/` (SystemVerilog) finds the band at start-up by counting fb edges, detects lock, loss of lock and loss of reference, holds the registers and runs the frequency monitor, and its bench closes it around the loop model. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner. doc/datasheet.rst has the ports, registers and every figure with its source.
+Gismon is a charge-pump PLL clock synthesizer IP for the transmit clock of a serial link on ASAP7. It multiplies a 250 MHz reference by N = 20 to 32 to give 5.0 to 8.0 GHz in 250 MHz steps, from one 0.7 V supply (±5%) over −40 to 125 °C. In fractional mode a third-order MASH delta-sigma modulator in the logic changes the count every cycle, so that the output is N + F/2^24 times the reference, and a triangle can down-spread it by up to 5000 ppm at 30.5 kHz, on integer channels too. The oscillator is a three-stage current-starved inverter ring with a 4-bit switched-capacitor band bank. The feedback divider is a 3/4 dual-modulus prescaler of clock-feedback CML latches, with the modulus logic embedded in one current-summing level, followed by TSPC program and swallow counters. The control logic in `rtl/` (SystemVerilog) finds the band at start-up by counting fb edges, detects lock, loss of lock and loss of reference, holds the registers, runs the frequency monitor and the modulator, and its bench closes it around the loop model. The loop model in `model/` (linear, edge by edge, and a random-jitter estimate) takes its parameters from block runs at each corner. doc/datasheet.rst has the ports, registers and every figure with its source.
 
 Two commands set it up and run it, as root on a machine with the tools listed under Set-up below:
 
@@ -9,7 +9,7 @@ bash tools/setup.sh && make pytest    # installs what the project uses into .ven
 make loop CORNER=tt                   # the whole loop on transistors at tt, N = 32, about 90 CPU-minutes
 ```
 
-`make test` adds the whole sign-off (`signoff run`, about 42 minutes on 8 cores in the last run) to the tests, as CI does.
+`make test` adds the whole sign-off (`signoff run`, about 38 minutes on 8 cores in the last run) to the tests, as CI does.
 
 ```
 ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─► splitter ─CK/CKB─┬─► buffer ─► clkout (serializer)
@@ -21,9 +21,22 @@ ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─►
 
 The project is signed off with `signoff`, the project's sign-off command, which it needs installed (`signoff help`). `make test` runs pytest and then `signoff run signoff/gismon.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints; SIGNOFF FAIL and ERROR stop CI.
 
+## Fractional mode
+
+The fractional mode uses the same prescaler and counters as integer mode. The logic forms the word W = (3P + S)·2^24 + F from its registers, and a MASH 1-1-1 modulator with a one-bit dither, clocked by fb, turns it into a count N[k] for every fb cycle, from 16 to 35. The counters take P[k] = N[k] div 3 and S[k] = N[k] mod 3, launched 355 ps after fb's falling edge (180 ps at ff in the routed logic), because the counters read S a second time one prescaler cycle after the reload. Spread spectrum subtracts a triangle of 8192 fb cycles (30.5 kHz at lock) from the whole word, so the output sweeps down and back, and the subtraction borrows into the integer part, so that N = 20.0 or 32.0 spread as well. doc/logic.rst describes the word's handshake, the modulator and the triangle.
+
+To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x02), F = 0x800000 (0x0F to 0x11) and then 0x07 to the mode register. A write that changes P, S, F or a mode bit restarts the loop with a band search, a write of the same value restarts nothing, and a write that takes 3P + S + F/2^24 outside 20 to 32 is refused whole. With the mode register's fractional and spread bits clear the logic is in integer mode, exactly as without the fractional logic.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x0F to 0x11 | fraction | F[7:0], F[15:8], F[23:16] | 0 |
+| 0x12 | mode | [0] fractional, [1] spread, [2] dither | 0x04 |
+| 0x13 | spread depth | D in steps of 2^-15 (30.5 ppm), refused over 163 | 157 (4791 ppm) |
+| 0x14 | sequencer state | [2:0] SETTLE 0, SEARCH 1, ACQUIRE 2, LOCKED 3, FAIL 4 | 0 |
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-23, on commit f8134ab, which ended in SIGNOFF OPEN (exit 0, 2544 s of wall time; 1009 pytest cases passed; spec 35 of 47 items with the other 12 open, faults 4 of 4, lock 2 of 2). Every item that failed is a fractional-mode row on signoff/pending, none of which has a bench yet. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 429679a, which ended in SIGNOFF OPEN (exit 0, 2325 s of wall time; 1284 pytest cases passed; spec 47 of 48 items with frac_spur open, faults 5 of 5, lock 2 of 2). frac_spur is the one item that failed, and it is on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -38,14 +51,14 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | headroom (headroom_mv) | at least 0 mV |  | 57.2 | 107.4 | divider bench, schematic, clock held |
 | spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.8 | −83.8 | −86.8 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
-| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.60 | 7.23 | 7.36 | model bench, model |
-| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.71 | 8.86 | 10.81 | model bench, model |
+| bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.61 | 7.23 | 7.36 | model bench, model |
+| bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.74 | 8.84 | 10.80 | model bench, model |
 | phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | model bench, model |
 | jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.65 | 1.87 | 1.27 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
 | rj_flicker10_ps, printed | | 2.00 | 2.17 | 1.54 | model bench, as rj_ps with every flicker coefficient at ten times the default |
 | lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.66 | 5.57 | 1.41 | loop bench, settling run |
 | step_size (step_ps) | at least 200 ps | 205.4 | 204.5 | 205.6 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 1.53 | 1.76 | 2.35 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
+| agreement (step_error_pct) | at most 20% | 1.55 | 1.76 | 2.37 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
 | lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0036 | 8.0046 | 8.0028 | loop bench, transistor run |
 | power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 |  |  | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
@@ -57,16 +70,29 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
 | monitor_windows | at least 64 | 64 | 64 | 64 | model bench, model with the logic |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model |
-| logic_cases (cases) | at least 8 | 23 |  |  | logic bench |
+| logic_cases (cases) | at least 8 | 32 |  |  | logic bench |
 | reset (unknown_outputs) | 0 | 0 |  |  | logic bench, Icarus reset test |
 | logic_latches (latches), own row | 0 | 0 |  |  | logic bench, generic Yosys synthesis |
-| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.174 |  |  | flow bench, routed logic, worst at the slow corner |
-| hold_slack (hold_slack_ns) | at least 0 | 0.016 |  |  | flow bench, routed logic, worst at the fast corner |
+| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.089 |  |  | flow bench, routed logic, worst at the slow corner |
+| hold_slack (hold_slack_ns) | at least 0 | 0.018 |  |  | flow bench, routed logic, worst at the fast corner |
 | routing (violations) | 0 | 0 |  |  | flow bench, detailed router |
 | max_slew, max_capacitance (violations), own rows | 0 | 0, 0 |  |  | flow bench, OpenSTA at the slow and fast corners |
-| area_um2, printed |  | 1244 |  |  | flow bench, die box of the routed GDS (klayout.db) |
+| area_um2, printed |  | 2892 |  |  | flow bench, die box of the routed GDS (klayout.db) |
+| frac_divider (frac_periods_wrong, 32 periods of the modulator's sequence, N = 16 to 35, 8.8 GHz) | 0 at ss |  | 0 |  | divider bench, schematic, P and S 355 ps after fb's fall |
+| frac_divider_fast (frac_periods_wrong_fast, 10 GHz) | 0 at ff |  |  | 0 | divider bench, schematic, P and S 180 ps after fb's fall |
+| frac_count (frac_count_error, ten cycles) | 0 | 0 | 0 | 0 | loop bench, fractional transistor run with the modulator's RTL through d_cosim |
+| frac_periods (frac_periods_off), own row | 0 | 0 | 0 | 0 | loop bench, fractional transistor run |
+| frac_bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 7.21 | 7.36 | frac bench, model over the 25 fractional channels and the passive spread |
+| frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.73 | 8.92 | 10.80 | frac bench, model |
+| frac_phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | frac bench, model |
+| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9) | at most 4 ps (stretch 3) | 3.48 | 3.00 | 3.75 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve |
+| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds), **not met** | at most −40 dBc (stretch −50) | −33.9 | −33.7 | −34.0 | frac bench, edge model on the charge curves measured open loop on the schematic; on signoff/pending |
+| ssc_depth (ssc_depth_ppm) | 4500 to 5000 ppm | 4754 | 4744 | 4762 | frac bench, model with the logic (Icarus) |
+| ssc_rate (ssc_rate_khz) | 30 to 33 kHz | 30.51 | 30.54 | 30.47 | frac bench, model with the logic |
+| ssc_quiet (ssc_events) | 0 | 0 | 0 | 0 | frac bench, model with the logic |
+| frac_cold_start (frac_cold_lock_us) | at most 10 µs | 4.72 | 4.72 | 4.72 | frac bench, model with the logic |
 
-The four planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.78, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 18 of the 23 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.151 ns.
+The five planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.79, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 25 of the 32 cases, `modulator_carry_late` (the modulator's second carry added one cycle late) fails logic_bench with 8 of the 32 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.152 ns.
 
 ## Daily commands
 
@@ -94,6 +120,33 @@ make loop: phase error record in doc/runs/whole_ss_n32.json
 
 The whole runs at tt (N = 20) and ff (N = 32) of the same commit also locked: phase_error_ps 3.02 and 1.07, fout_ghz 5.0001 and 8.0001, power_mw 3.07 and 4.61, 5441 and 5501 s of CPU (records in doc/runs/whole_tt_n20.json and whole_ff_n32.json). Their blocks are those of the repaired design: the FinFET V-to-I ring, the latch-for-latch bias replica and the pump table refilled for that ring.
 
+`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, and the counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles: the clkout edges must equal the sum of the N[k] that the logic drove and there must be 20 fb edges, every phase error must stay within the modulator's wander of 2 output periods plus the integer run's 50 ps (304 ps), and their mean within 2/20 of a period plus 25 ps (37.7 ps). The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors, and doc/plots/lock_frac_tt.png shows the run below. Commit bbc1018, 2026-12-23, in the project's working tree, not a clean clone (1463 s of CPU for the transient and 237 s for the ring curves):
+
+```
+loop_whole tt: phase_error_ps=240.75, phase_error_mean_ps=-0.43014, phase_error_rms_ps=127.44, dj_pp_ps=12.036, fout_ghz=7.8759, fout_error_ppm=53.433, power_mw=3.0433, step_ps=205.07, vctrl_v=0.29873, frac_count_error=0, supply_current_ma=4.3476, whole_cpu_s=1463.3
+Not a sign-off. Schematic of ring, splitter, buffer, cml_latch, cml_latch_mc and 6 more; runs in build/signoff/loop_whole_frac_tt/spec
+# ring curves: 112 steps in one transient, 94525 time points, 237.4 s of CPU
+# preset at tt, N = 31 + 8421376/2^24: band 3, vctrl 0.2975 V, local Kvco 5.11 GHz/V, pump code 6 from the table (237 s of CPU)
+# whole fractional run at tt (schematic, every block, the fractional logic's RTL in Icarus through d_cosim): last 20 cycles hold 632 clkout edges against the sum 632 of the N[k] driven and 20 fb edges, 0 periods off their own N[k]; phase error within 304 ps and mean within 37.7 ps asked; 1463 s of CPU
+# N[k] over the window: 33 30 33 30 32 32 32 29 35 28 34 31 31 31 33 31 30 34 29 34
+phase_error_ps = 240.75
+phase_error_mean_ps = -0.430137
+phase_error_rms_ps = 127.442
+dj_pp_ps = 12.0355
+fout_ghz = 7.87591
+fout_error_ppm = 53.4333
+power_mw = 3.04332
+step_ps = 205.072
+vctrl_v = 0.298729
+frac_count_error = 0
+supply_current_ma = 4.3476
+whole_cpu_s = 1463.31
+# whole run: locked at N = 31 + 8421376/2^24
+make loop: phase error record in doc/runs/frac_whole_tt.json
+```
+
+The phase error at each edge is mostly the modulator's wander, so it is not comparable with the integer runs' 0.5 to 3 ps. The same wander can move the window's last edge by 2 output periods in 80 ns (about 3200 ppm), so fout_error_ppm and dj_pp_ps describe the modulated clock rather than the ring.
+
 `make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). The first figure takes that share from the run itself, so it is not independent of the run; the second is. Commit 31cf48b, test inputs of make cases on the repaired design:
 
 ```
@@ -111,11 +164,11 @@ edges_compared = 90
 
 The same commit gives 1.43% at tt against doc/runs/whole_tt_n20.json (10.59% with the ring on its curve) and 1.98% at ff against doc/runs/whole_ff_n32.json (11.24%). Every figure is under the 20% of the agreement row, which CI judges against the settling run instead.
 
-`make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference (commit eb225e1):
+`make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference, and then sets N = 31 + 0.5 + 2^-9 with spread spectrum at the default depth and follows the search, the lock and two spread periods, watched for loss of lock and monitor flags (commit 918fb82, 2026-12-23, on a machine shared with other runs):
 
 ```
 python3 tb/bist.py --corner tt
-# make bist at tt, N = 32: the logic (Icarus) around the model on tests/cases/blocks_tt.json
+# make bist at tt, N = 32 and then fractional with spread: the logic (Icarus) around the model on tests/cases/blocks_tt.json
      0.016 us  reset released
      3.672 us  search done  (band 3)
      4.700 us  lock
@@ -123,18 +176,26 @@ python3 tb/bist.py --corner tt
      8.800 us  window 1 end  (count 1024)
     12.896 us  window 2 end  (count 1024)
     12.928 us  error injected  (+0.5%, loop opened)
-    14.536 us  lol
+    13.740 us  lol
     16.992 us  mon_flag
     16.992 us  error removed
-    17.160 us  relock after the error  (held a whole window)
-    21.256 us  reference stopped  (for 1.0 us)
-    21.339 us  lor
-    22.256 us  reference back
-    22.269 us  lor released
-    26.950 us  relock after the outage  (band 3)
-# 26.9 us simulated, 4.7 s of CPU in the simulator
+    17.964 us  relock after the error  (held a whole window)
+    22.060 us  reference stopped  (for 1.0 us)
+    22.141 us  lor
+    23.060 us  reference back
+    23.072 us  lor released
+    27.754 us  relock after the outage  (band 3)
+    27.778 us  fractional set  (N = 31.501953125, spread and dither on, depth 157)
+    31.426 us  fractional search done  (band 3)
+    32.454 us  fractional lock
+    32.458 us  fractional LOCKED
+    72.270 us  spread bottom  (7.83787 GHz, -4777 ppm)
+    98.002 us  two spread periods  (down-spread 4775 ppm at 30.50 kHz, 0 flags)
+# 98.0 us simulated, 19.1 s of CPU in the simulator
 make bist: every event came
 ```
+
+The spread's figures come from the output frequency averaged over 64 reference cycles, the measurement of the frac bench's ssc rows.
 
 `make wireload SCALE=2` reruns the ring and divider benches at every corner with every `cwire` doubled and prints how each margin moved (commit eb225e1, whose blocks and benches are those of the CI run above; `JOBS=3` here, while CI ran beside it, and the default is one job a core). Its record is doc/runs/wireload_x2.json:
 
@@ -194,25 +255,27 @@ python3 tools/datasheet.py --run build/signoff/gismon
 make datasheet: doc/datasheet.rst from build/signoff/gismon at commit 4e52e0f+dirty
 ```
 
-Other targets: `make ring` and `make divider` run those benches at `CORNER`, `make cases CORNER=tt` writes the logic bench's measured blocks, `make crossings` runs each block's shortest bench at the crossing corners, `make spur-settle SEED=1 CORNER=tt` compares one spur seed open loop and settled in closed loop, `make divider-mismatch CORNER=ss SEEDS=8 JOBS=8` runs the divider with seeded mismatch on the prescaler and converter, and `make flow` and `make flow-plot` run the logic's flow and redraw doc/plots/logic_routed.png. doc/design_notes.rst records what each gave.
+Other targets: `make ring` and `make divider` run those benches at `CORNER`, `make cases CORNER=tt` writes the logic bench's measured blocks, `make crossings` runs each block's shortest bench at the crossing corners, `make spur-settle SEED=1 CORNER=tt` compares one spur seed open loop and settled in closed loop, `make divider-mismatch CORNER=ss SEEDS=8 JOBS=8` runs the divider with seeded mismatch on the prescaler and converter, and `make flow` and `make flow-plot` run the logic's flow and redraw doc/plots/logic_routed.png. `FRAC_OFFSET_ATTEMPT=eighth signoff sim signoff/gismon.toml frac_offset --corner tt` runs the study of the pump's offset leg in fractional mode (none, eighth, pulse or pulse_wide; doc/failures/frac-spur-charge-curve.rst). doc/design_notes.rst records what each gave.
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 2544 s (42.4 minutes) of wall time on this 8-core machine, alone on it: about 1.5 minutes of set-up and pytest, 1593 s for the benches and 906 s for the faults. That is over the 30 minutes aimed at. The benches below add up to about 165 CPU-minutes and the faults to about 74 more. The repairs cost CPU: the ring's FinFET V-to-I and the larger prescaler devices slow every ring and divider transient, the settling run runs at the spur bench's tolerances, and the model bench runs the chosen bands and the pump again at each swept R. The flow now runs the detailed router on four threads (NUM_CORES=4), which took its wall time from about 1150 s to 433 s and shortened the fault phase, where the flow and the model benches set the length. signoff starts the benches eight at a time in the order of the limits file's rows and runs the faults after every bench. The model and loop benches each measure the detector's reset, the divider's delay and the ring curves for themselves, which is the largest repeated cost.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 2325 s (38.7 minutes) of wall time and 219 CPU-minutes on this 8-core machine, alone on it: about 0.5 minutes of set-up and pytest, 1632 s for the benches and 659 s for the faults. That is over the 30 minutes aimed at, though below the 42.4 minutes that the integer design took before the fractional mode was added, because the model and loop benches were trimmed first (shorter ring, divider and reset runs, doc/design_notes.rst). The benches below add up to about 167 CPU-minutes and the faults to about 51 more. The frac bench is the largest single cost (53 CPU-minutes over the three corners, of which its 22 charge-curve runs and 24 edge runs are most), and it runs once a corner, since no fault reruns it. signoff starts the benches eight at a time in the order of the limits file's rows and runs the faults after every bench, so the bench phase ends with the frac bench at ff and the fault phase with the flow. `.ci/run` stops at two hours.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 300 s | 235 s | 438 s |
-| divider |  | 535 s | 567 s |
-| spur (20 seeds) | 364 s | 325 s | 468 s |
-| model (of which the logic's runs) | 879 s (82) | 733 s (100) | 1136 s (110) |
-| loop (preset ring runs, settling run, transistor run) | 933 s (95, 356, 290) | 902 s (68, 346, 284) | 1040 s (139, 319, 313) |
-| logic (synthesis, reset test, 23 cases) | 120 s |  |  |
-| flow (ORFS on four threads, timing, area) | 895 s (433 s of wall time) |  |  |
-| fault pump_mirror_half (model bench) | 958 s | 772 s | 1157 s |
-| fault modulus_inverted (divider bench) |  | 552 s |  |
-| fault band_search_reversed (logic bench) | 77 s |  |  |
-| fault crossing_bound_ns (flow bench) | 912 s |  |  |
+| ring | 183 s | 140 s | 270 s |
+| divider (integer ratios and the fractional sequence) |  | 645 s | 636 s |
+| spur (20 seeds) | 228 s | 200 s | 289 s |
+| model | 449 s | 357 s | 556 s |
+| loop (the fractional transistor run, as its ngspice run counts it) | 664 s (199) | 629 s (188) | 724 s (209) |
+| frac | 1001 s | 878 s | 1290 s |
+| logic (synthesis, reset test, 32 cases) | 97 s |  |  |
+| flow (ORFS on four threads, timing, area) | 778 s (345 s of wall time) |  |  |
+| fault pump_mirror_half (model bench) | 459 s | 384 s | 555 s |
+| fault modulus_inverted (divider bench) |  | 653 s |  |
+| fault band_search_reversed (logic bench) | 70 s |  |  |
+| fault modulator_carry_late (logic bench) | 92 s |  |  |
+| fault crossing_bound_ns (flow bench) | 841 s |  |  |
 
 ## Set-up
 
