@@ -33,6 +33,8 @@ OFFSETS = [1e-12 * value for value in (0, -15, 15, -40, 40, -80, 80, -150, 150, 
 # the UP side and the DN side, is what folds the modulator's noise, so the seed with the
 # largest kink is the worst and gets the whole curve.
 SCREEN = [1e-12 * value for value in (-50, 50, -150, 150)]
+SCREEN_GROUPS = 4          # processes that screen the seeds at once
+EDGE_PARTS = 2             # processes that share one curve's edge runs
 
 RETRY_MAXSTEP = 5e-12      # a charge run that fails at the spur bench's 20 ps is run once more
 
@@ -215,6 +217,11 @@ def cycle_charges(where, name, code, names, extra, state, cycles):
     return spur.charges(where, data, range(1, len(cycles), 2))
 
 
+def screen_group(where, code, vctrl, seeds, guess):
+    """The screen of each of seeds, in turn."""
+    return [charge_run(where, code, vctrl, SCREEN, seed, guess=guess) for seed in seeds]
+
+
 def worst_seed(screens):
     """The screened seed whose kink is largest in size, with every seed's figures."""
     kinks = {}
@@ -254,10 +261,19 @@ def charge_curves(where, ledger, point):
           f"{SEEDS[0]} to {SEEDS[-1]} at vt_sigma {1e3 * where.params['vt_sigma']:g} mV for "
           f"one fin", flush=True)
     nominal = ledger.run("charge", charge_run, where, code, vctrl, OFFSETS)
-    screens = []
-    for seed in SEEDS:
-        screens.append(ledger.run("charge", charge_run, where, code, vctrl, SCREEN, seed,
-                                  guess=nominal["state"]))
+    # The seeds are screened in SCREEN_GROUPS processes at once, one ngspice thread each,
+    # and taken back in seed order.
+    groups = [list(SEEDS)[start::SCREEN_GROUPS] for start in range(SCREEN_GROUPS)]
+    children = [bench.Background(screen_group, where, code, vctrl, group, nominal["state"])
+                for group in groups[1:]]
+    screens = ledger.run("charge", screen_group, where, code, vctrl, groups[0],
+                         nominal["state"])
+    for child in children:
+        screens += child.result(ledger, "charge")
+    screens.sort(key=lambda screen: screen["seed"])
+    if [screen["seed"] for screen in screens] != list(SEEDS):
+        raise ngspice.SimulationError(f"screens came back for seeds "
+                                      f"{[screen['seed'] for screen in screens]}, not {list(SEEDS)}")
     seed, kinks = worst_seed(screens)
     print("# kink by seed at -150, -50, +50 and +150 ps: "
           + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in sorted(kinks.items())),
@@ -299,15 +315,16 @@ def edge_case(blocks, found, fraction, line=False, cycles=CYCLES):
                 cpu=time.process_time() - begin)
 
 
-def edge_runs(blocks, name, found):
-    """Every edge run on one charge curve and on its straight line.
+def edge_runs(blocks, name, found, part=0, parts=1):
+    """The edge runs on one charge curve and on its straight line, part of parts of them.
 
-    The jitter run is at N = 31.5 + 2^-9 and the spur runs at N = 31 and each of
-    SPUR_FRACTIONS. The line runs take the same sequence, so that a run less its line
-    leaves what the curve's departure from the line adds.
+    The jitter run is at N = 31.5 + 2^-9 and the spur runs at each of SPUR_FRACTIONS.
+    The line runs take the same sequence, so that a run less its line leaves what the
+    curve's departure from the line adds.
     """
     runs = {}
-    for label, fraction in [("jitter", JITTER_FRACTION)] + list(SPUR_FRACTIONS.items()):
+    cases = [("jitter", JITTER_FRACTION)] + list(SPUR_FRACTIONS.items())
+    for label, fraction in cases[part::parts]:
         runs[(name, label)] = edge_case(blocks, found, fraction)
         runs[(name, label, "line")] = edge_case(blocks, found, fraction, line=True)
     return runs
@@ -631,13 +648,13 @@ def main():
         except Exception as error:  # noqa: BLE001
             failed.append(error)
 
-        # The nominal curve's edge runs overlap the noise runs, and the worst seed's
-        # follow them in this process.
-        names = list(curves)
-        edging = bench.Background(edge_runs, blocks, names[0], curves[names[0]])
+        # The edge runs go in EDGE_PARTS processes a curve, which overlap the noise runs.
+        edging = [bench.Background(edge_runs, blocks, name, curves[name], part, EDGE_PARTS)
+                  for name in curves for part in range(EDGE_PARTS)]
         sources = ledger.run("noise", noise_sources, where, blocks, point)
-        runs = ledger.run("edge", edge_runs, blocks, names[1], curves[names[1]])
-        runs.update(edging.result(ledger, "edge"))
+        runs = {}
+        for child in edging:
+            runs.update(child.result(ledger, "edge"))
         for part in (lambda: jitter_figures(where, blocks, point, runs, curves, sources, ledger),
                      lambda: spur_figures(blocks, runs, curves),
                      lambda: logic_figures(logic, ledger)):

@@ -649,21 +649,28 @@ def ring_drift(where, data, before, n):
     return (measure.frequency(edges) / (n * REFERENCE) - 1) / REFERENCE
 
 
-def transistor_run(where, n, setting, settled):
-    """Every block on transistors for ten reference cycles, started in lock."""
-    period = 1 / REFERENCE
+def start_jump(where, n, setting, settled):
+    """vctrl's jump in the first 100 ps of a transistor run from the settled state, and its CPU.
+
+    The ring's devices start with no charge and take their gate charge out of vctrl, as
+    the loads do in the settling run, so the transistor runs start vctrl lower by this jump.
+    """
     state = dict(settled["state"])
     source = reference(where, None, None, OPENING)
-
-    # The ring's devices start with no charge and take their gate charge out of vctrl, as
-    # the loads do in the settling run, so vctrl starts lower by the jump that a short run shows.
     kicked = ngspice.transient(where.folder, "transistor_kick", deck(where, n, setting, source, state),
                                1e-12, KICK, ["v(xdut.vctrl)"], maxstep=TRANSISTOR_MAXSTEP)
     jump = float(kicked["v(xdut.vctrl)"][-1]) - state["xdut.vctrl"]
     if not abs(jump) < KICK_LIMIT:
         raise ngspice.SimulationError(f"transistor run: vctrl jumps {jump * 1e3:+.2f} mV at the start")
+    return jump, ngspice.cpu_seconds(where.folder, "transistor_kick")
+
+
+def transistor_run(where, n, setting, settled, jump, kick_cpu=0.0):
+    """Every block on transistors for ten reference cycles, started in lock with vctrl less jump."""
+    period = 1 / REFERENCE
+    state = dict(settled["state"])
+    source = reference(where, None, None, OPENING)
     state["xdut.vctrl"] -= jump
-    kick_cpu = ngspice.cpu_seconds(where.folder, "transistor_kick")
 
     vectors = ["v(xdut.fb)", "v(xdut.up)", "v(xdut.dn)", "v(clkout)"]
     opening_data = ngspice.transient(where.folder, "transistor_open",
@@ -836,7 +843,7 @@ def fractional_run(where, n, setting, settled, jump, fraction=FRACTION):
     """The transistor run in fractional mode, with the modulator's RTL driving P and S.
 
     It starts from the integer settled state, as transistor_run does, with vctrl lowered by
-    the jump that transistor_run measured. Its own opening run finds the first fb edge, since
+    the jump that start_jump measured. Its own opening run finds the first fb edge, since
     the counters start from rest on the modulator's P and S.
     """
     period = 1 / REFERENCE
@@ -918,7 +925,18 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
           f"devices' start), {settled['cpu']:.1f} s of CPU, "
           f"{settled['points']} points at a {settled['maxstep'] * 1e12:.1f} ps step", flush=True)
 
-    checked = transistor_run(where, n, setting, settled)
+    # The fractional run needs only the settled state and the jump, so it runs in a child
+    # process beside the integer transistor run.
+    from benches import ngspice as child_errors
+    from benches.model import Background, Ledger
+    jump, kick_cpu = start_jump(where, n, setting, settled)
+    beside = Background(fractional_run, where, n, setting, settled, jump)
+    try:
+        checked = transistor_run(where, n, setting, settled, jump, kick_cpu)
+    except BaseException:
+        beside.process.terminate()
+        beside.process.join()
+        raise
     print(f"# transistor run at {where.name} (schematic, every block): fout_ghz "
           f"{checked['fout_ghz']:.5f}, power_mw {checked['power_mw']:.3f}, clkout edges "
           f"{checked['clock_edges']} of {CYCLES * n}, fb edges {checked['fb_edges']} of {CYCLES}, "
@@ -933,7 +951,7 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
 
     # A failed fractional run is raised by the caller after the integer figures are out.
     try:
-        fractional = fractional_run(where, n, setting, settled, checked["jump"])
+        fractional = beside.result(Ledger(), "fractional run")
         print(f"# fractional transistor run at {where.name} (schematic, every block, "
               f"N = {FRACTION_WHOLE} + {FRACTION}/2^24 from the N = {n} settled state, the "
               f"fractional logic's RTL in Icarus through d_cosim): clkout edges "
@@ -942,7 +960,7 @@ def two_run(where, n=32, setting=None, figures=True, divider=None):
               f"{fractional['fb_edges']} of {CYCLES}, {fractional['periods_off']} periods off "
               f"their own N[k], launch delay {LAUNCH_DELAYS[where.name] * 1e12:.0f} ps, "
               f"{fractional['cpu']:.1f} s of CPU", flush=True)
-    except ngspice.SimulationError as error:
+    except (ngspice.SimulationError, child_errors.SimulationError) as error:
         fractional = dict(error=error)
         print(f"# fractional transistor run at {where.name} failed: {error}", flush=True)
 

@@ -16,6 +16,21 @@ _WEIGHTS = 0.5 * _WEIGHTS
 SUBSTEP = 0.25e-9       # longest quadrature sub-step, s
 TOLERANCE = 1e-16       # feedback edge time, s
 
+_GRIDS = {}
+
+
+def _grid(steps):
+    """Quadrature points of steps equal sub-steps on [0, steps], one row a sub-step.
+
+    The short spans of a locked loop come again and again, so their grids are kept.
+    """
+    if steps > 64:
+        return np.arange(steps)[:, None] + _NODES[None, :]
+    if steps not in _GRIDS:
+        _GRIDS[steps] = np.arange(steps)[:, None] + _NODES[None, :]
+    return _GRIDS[steps]
+
+
 # event order at equal times
 _CLEAR, _REF, _UP, _FB, _SAMPLE = range(5)
 
@@ -80,14 +95,38 @@ class Segment:
             self.slope = 0.0
             self.rates = rates.real
             self.amplitudes = (vectors * weights).real
+        self._single = None
+        if len(self.rates) == 1:
+            self._single = (float(self.rates[0]), float(self.amplitudes[0][0]),
+                            float(self.amplitudes[1][0]), float(self.constant[0]),
+                            float(self.constant[1]))
 
     def voltages(self, time):
         """vctrl and zero-node voltage at time (s, scalar or array) after the start."""
+        if self._single:
+            # One exponential: the same products as the matrix form below, taken in floats
+            # for a single time, which the edge model asks for at every event.
+            rate, control_amplitude, zero_amplitude, first, second = self._single
+            if isinstance(time, float):
+                decay = math.exp(time * rate)
+            else:
+                time = np.asarray(time, dtype=float)
+                decay = np.exp(time * rate)
+            return (first + self.slope * time + decay * control_amplitude,
+                    second + self.slope * time + decay * zero_amplitude)
         time = np.asarray(time, dtype=float)
         decay = np.exp(np.multiply.outer(time, self.rates))
         control = self.constant[0] + self.slope * time + decay @ self.amplitudes[0]
         zero = self.constant[1] + self.slope * time + decay @ self.amplitudes[1]
         return control, zero
+
+    def control(self, time):
+        """vctrl alone at an array of times after the start, as voltages() gives it."""
+        if not self._single:
+            return self.voltages(time)[0]
+        rate, amplitude, _, first, _ = self._single
+        time = np.asarray(time, dtype=float)
+        return first + self.slope * time + np.exp(time * rate) * amplitude
 
 
 class Loop:
@@ -284,10 +323,10 @@ class Loop:
             return 0.0
         steps = max(1, int(math.ceil(span / SUBSTEP)))
         width = span / steps
-        times = begin + width * (np.arange(steps)[:, None] + _NODES[None, :])
-        control, _ = self._filter.voltages(times.ravel())
+        times = begin + width * _grid(steps)
+        control = self._filter.control(times.ravel())
         rate = self.blocks.frequency(self.band, control).reshape(times.shape)
-        return float(self.scale * width * np.sum(rate @ _WEIGHTS))
+        return float(self.scale * width * (rate @ _WEIGHTS).sum())
 
     def _rate(self, elapsed):
         control, _ = self._filter.voltages(elapsed)

@@ -156,6 +156,19 @@ def test_filter_in_hold_against_integration():
             integrate(0.20, 0.50, 0.0, elapsed, hold), abs=1e-9)
 
 
+@pytest.mark.parametrize("hold", [None, (10e3, 0.35)])
+def test_filter_one_time_an_array_and_vctrl_alone_agree(hold):
+    segment = Segment(R, C1, C2, 0.20, 0.50, 56e-6 if hold is None else 0.0, hold)
+    times = np.array([0.0, 0.7e-9, 13e-9, 2e-7])
+    control, zero = segment.voltages(times)
+    assert np.array_equal(segment.control(times), control)
+    for at, value, other in zip(times, control, zero):
+        assert segment.voltages(float(at)) == (pytest.approx(value, rel=1e-14),
+                                               pytest.approx(other, rel=1e-14))
+    # vctrl moves at all, so an array taken at one time only would be caught
+    assert len(set(control)) == len(times)
+
+
 def test_hold_pulls_vctrl_to_the_hold_voltage():
     loop = Loop(loop_blocks.make(), 32, 1, 7, 0.55, zero=0.50)
     loop.set_hold(True)

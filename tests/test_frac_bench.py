@@ -180,3 +180,23 @@ def test_spur_row_never_reads_under_the_floor(monkeypatch, capsys):
 def test_spur_row_takes_the_floor_over_a_lower_tone(monkeypatch, capsys):
     found = spur_case(monkeypatch, capsys, QUIET, [folding(-70.0, -56.0), folding(-80.0, -48.0, False)])
     assert found["frac_spur_dbc"] == pytest.approx(-48.0)
+
+
+def test_edge_parts_share_every_case_once(monkeypatch):
+    monkeypatch.setattr(frac, "edge_case", lambda blocks, found, fraction, line=False:
+                        (fraction, line))
+    whole = frac.edge_runs({}, "nominal", {})
+    parts = [frac.edge_runs({}, "nominal", {}, part, 2) for part in range(2)]
+    assert len(whole) == 12
+    assert not set(parts[0]) & set(parts[1])
+    assert {**parts[0], **parts[1]} == whole
+    assert whole[("nominal", "jitter")] == (frac.JITTER_FRACTION, False)
+    assert whole[("nominal", "2^-6", "line")] == (2 ** -6, True)
+
+
+def test_screen_group_runs_its_seeds_in_turn(monkeypatch):
+    monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
+                        state=None, guess=None: dict(seed=seed, offsets=offsets, guess=guess))
+    found = frac.screen_group(None, 6, 0.3, [5, 1, 9], {"a": 1.0})
+    assert [run["seed"] for run in found] == [5, 1, 9]
+    assert all(run["offsets"] == frac.SCREEN and run["guess"] == {"a": 1.0} for run in found)
