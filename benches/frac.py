@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import multiprocessing
 import pathlib
 import sys
 import time
@@ -33,8 +34,8 @@ OFFSETS = [1e-12 * value for value in (0, -15, 15, -40, 40, -80, 80, -150, 150, 
 # the UP side and the DN side, is what folds the modulator's noise, so the seed with the
 # largest kink is the worst and gets the whole curve.
 SCREEN = [1e-12 * value for value in (-50, 50, -150, 150)]
-SCREEN_GROUPS = 4          # processes that screen the seeds at once
-EDGE_PARTS = 2             # processes that share one curve's edge runs
+SCREEN_WORKERS = 4         # processes that screen the seeds at once
+EDGE_PARTS = 3             # processes that share one curve's edge runs
 
 RETRY_MAXSTEP = 5e-12      # a charge run that fails at the spur bench's 20 ps is run once more
 
@@ -90,7 +91,11 @@ def measure_blocks(where, ledger):
     search = bench.band_search(searching.result(ledger, "ring"), where.vdd)
     choose = bench.piece("model.search", "choose_band")
     bands = sorted({int(choose(search["frequencies"], n * REFERENCE)) for n in CHANNELS})
-    tracing = bench.Background(curves_of, where, voltages, "frac_curves", bands)
+    # In two transients at once, split after an even count of bands, so that every band
+    # sweeps vctrl in the same direction as it would in one transient.
+    split = 2 * ((len(bands) + 2) // 4)
+    tracing = [bench.Background(curves_of, where, voltages, f"frac_curves_{which}", part)
+               for which, part in (("fast", bands[:split]), ("slow", bands[split:])) if part]
     divider = bench.picked(ledger.run("divider", bench.piece("benches.blocks", "divider_delay"),
                                       where), "delay_ps", 1e-12, "divider_delay")
     static_offset = bench.piece("benches.spur", "static_offset")
@@ -98,7 +103,7 @@ def measure_blocks(where, ledger):
     for code in used:
         found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
         offsets[code] = found["offset_s"]
-    curves = np.asarray(tracing.result(ledger, "ring"))
+    curves = np.vstack([np.asarray(half.result(ledger, "ring")) for half in tracing])
 
     blocks = bench.assemble(where, voltages, curves, codes, pump, reset, offsets, divider, None,
                             bands=bands)
@@ -217,9 +222,20 @@ def cycle_charges(where, name, code, names, extra, state, cycles):
     return spur.charges(where, data, range(1, len(cycles), 2))
 
 
-def screen_group(where, code, vctrl, seeds, guess):
-    """The screen of each of seeds, in turn."""
-    return [charge_run(where, code, vctrl, SCREEN, seed, guess=guess) for seed in seeds]
+def screen_worker(where, code, vctrl, taken, guess):
+    """Screens of the seeds that this process takes, one at a time, from the shared count.
+
+    taken is a multiprocessing Value shared by every worker: the index in SEEDS of the
+    next seed to screen.
+    """
+    found = []
+    while True:
+        with taken.get_lock():
+            index = taken.value
+            taken.value += 1
+        if index >= len(SEEDS):
+            return found
+        found.append(charge_run(where, code, vctrl, SCREEN, SEEDS[index], guess=guess))
 
 
 def worst_seed(screens):
@@ -260,16 +276,21 @@ def charge_curves(where, ledger, point):
           f"{point['n']:.6f}), open loop, schematic detector, pump, bias and filter; seeds "
           f"{SEEDS[0]} to {SEEDS[-1]} at vt_sigma {1e3 * where.params['vt_sigma']:g} mV for "
           f"one fin", flush=True)
-    nominal = ledger.run("charge", charge_run, where, code, vctrl, OFFSETS)
-    # The seeds are screened in SCREEN_GROUPS processes at once, one ngspice thread each,
-    # and taken back in seed order.
-    groups = [list(SEEDS)[start::SCREEN_GROUPS] for start in range(SCREEN_GROUPS)]
-    children = [bench.Background(screen_group, where, code, vctrl, group, nominal["state"])
-                for group in groups[1:]]
-    screens = ledger.run("charge", screen_group, where, code, vctrl, groups[0],
-                         nominal["state"])
-    for child in children:
-        screens += child.result(ledger, "charge")
+    # The nominal curve runs beside the seeds' screens, which SCREEN_WORKERS processes take
+    # one seed at a time from a shared count and hand back in seed order. A screen whose
+    # operating point fails starts again from the nominal circuit's, taken first.
+    folder = where.folder / "spur"
+    names, extra = spur.netlists(where, None, folder)
+    guess = ledger.run("charge", operating_point, where, code, vctrl, names, extra, folder,
+                       "frac_nominal")
+    nominal_run = bench.Background(charge_run, where, code, vctrl, OFFSETS, None, guess)
+    taken = multiprocessing.get_context("fork").Value("i", 0)
+    workers = [bench.Background(screen_worker, where, code, vctrl, taken, guess)
+               for _ in range(SCREEN_WORKERS - 1)]
+    screens = ledger.run("charge", screen_worker, where, code, vctrl, taken, guess)
+    for worker in workers:
+        screens += worker.result(ledger, "charge")
+    nominal = nominal_run.result(ledger, "charge")
     screens.sort(key=lambda screen: screen["seed"])
     if [screen["seed"] for screen in screens] != list(SEEDS):
         raise ngspice.SimulationError(f"screens came back for seeds "

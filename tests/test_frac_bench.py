@@ -1,6 +1,7 @@
 """The frac bench's own steps: seeds, words, the fractional codes and the sweep over fractional N."""
 
 import math
+import multiprocessing
 import pathlib
 
 import numpy as np
@@ -194,9 +195,20 @@ def test_edge_parts_share_every_case_once(monkeypatch):
     assert whole[("nominal", "2^-6", "line")] == (2 ** -6, True)
 
 
-def test_screen_group_runs_its_seeds_in_turn(monkeypatch):
+def test_screen_worker_takes_every_seed_once_in_turn(monkeypatch):
     monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
                         state=None, guess=None: dict(seed=seed, offsets=offsets, guess=guess))
-    found = frac.screen_group(None, 6, 0.3, [5, 1, 9], {"a": 1.0})
-    assert [run["seed"] for run in found] == [5, 1, 9]
+    taken = multiprocessing.get_context("fork").Value("i", 0)
+    found = frac.screen_worker(None, 6, 0.3, taken, {"a": 1.0})
+    assert [run["seed"] for run in found] == list(frac.SEEDS)
     assert all(run["offsets"] == frac.SCREEN and run["guess"] == {"a": 1.0} for run in found)
+    # a second worker on the same count finds nothing left
+    assert frac.screen_worker(None, 6, 0.3, taken, {}) == []
+
+
+def test_screen_worker_starts_where_another_left_off(monkeypatch):
+    monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
+                        state=None, guess=None: dict(seed=seed))
+    taken = multiprocessing.get_context("fork").Value("i", len(frac.SEEDS) - 2)
+    assert [run["seed"] for run in frac.screen_worker(None, 6, 0.3, taken, {})] == \
+        list(frac.SEEDS)[-2:]
