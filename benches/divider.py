@@ -16,6 +16,12 @@ FAST = {"ff": 10e9}
 INPUT = 8.8e9
 EDGE = 0.3
 STEP = 1e-12
+# The counting transient's longest step, with ngspice's truncation error control below it.
+# At 2 ps every ratio and every period of the sequence counted as at 1 ps at ss (8.8 GHz)
+# and ff (10 GHz), the pins' launch moved by under 1.5 ps, and the run took about a third
+# less CPU (doc/design_notes.rst, CI time with the fractional mode). The held-clock
+# headroom run keeps 1 ps.
+COUNT_MAXSTEP = 2e-12
 BIAS_SETTLE = 5e-9
 # the counters' first load from power-up comes within 16 cycles of four input periods
 FIRST_LOAD = 7.5e-9
@@ -168,7 +174,7 @@ def periods(where, frequency, measured=MEASURED, fractional=(), swap=None):
     states = state_file(where.folder, "divider", steps, marks)
     vectors = ["v(source)", "v(fb)", f"v({MARK}_level)"] + [f"v({pin})" for pin in PINS]
     data = ngspice.transient(where.folder, "divider", deck(where, source, period, states, swap),
-                             STEP, stop, vectors, maxstep=STEP)
+                             STEP, stop, vectors, maxstep=COUNT_MAXSTEP)
     return judged(data, where.vdd), launch_delays(data, where.vdd)
 
 

@@ -146,7 +146,7 @@ Falling-edge launch
 
 The modulator's N[k], registered on a rising fb edge, is split into P[k] and S[k] by a table on the next rising edge and launched on the falling edge after that. The launch flops drive ``p`` and ``s`` through a multiplexer with the register values, and its select is the fb domain's modulating flag, moved on the same falling edge. The counters read s1 at the reload and again one prescaler cycle later while fb is high. A launch just after the rising edge would reach that second read, and each count would be off by s1[k+1] - s1[k]. The mean ratio stays right, but the unshaped one-cycle error gives about 16 ps rms at N = 31.5. fb falls after that second read, and the next reload comes at least 13 input periods later (1.3 ns at 10 GHz), so every count runs on the values launched before its reload. Reading the pins after each falling edge therefore gives the modulator's sequence, one fb cycle behind N (N[k] registered on rising edge k appears on the pins after the fall that follows rising edge k + 1).
 
-The split has its own register because fb is high for one prescaler cycle only, 300 ps at 10 GHz, which is too short for the table behind the modulator's flops at the slow corner (doc/failures/flow-modulator-adders.rst). The flow times the rise-to-fall path against a fall 300 ps after the rise and bounds the launch from fb's fall at the ``fb_clk`` pin to the ports at 500 ps. In the routed design of commit 27bc340 (flow bench, 2026-12-23) the launch flops reach the ports 344 to 353 ps after the fall at the slow corner and 175 to 178 ps at the fast corner, clock tree included. The select flop's paths take up to 372 and 191 ps. A bench that drives the counters' pins for the logic should take these delays.
+The split has its own register because fb is high for one prescaler cycle only, 300 ps at 10 GHz, which is too short for the table behind the modulator's flops at the slow corner (doc/failures/flow-modulator-adders.rst). The flow times the rise-to-fall path against a fall 300 ps after the rise and bounds the launch from fb's fall at the ``fb_clk`` pin to the ports at 500 ps. In the routed design of commit 27bc340 (flow bench, 2026-12-23; a development commit of the fractional mode whose history was lost, whose work is in fe6bbe1) the launch flops reach the ports 344 to 353 ps after the fall at the slow corner and 175 to 178 ps at the fast corner, clock tree included. The select flop's paths take up to 372 and 191 ps. A bench that drives the counters' pins for the logic should take these delays.
 
 Settings and restarts
 ^^^^^^^^^^^^^^^^^^^^^

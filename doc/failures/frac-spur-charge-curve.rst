@@ -44,7 +44,7 @@ noise entry with the leg is the noise runs of each switch state of a locked cycl
 (``gated_entry``), against the entry of the pump as it is. The study is started as
 ``FRAC_OFFSET_ATTEMPT=eighth signoff sim signoff/gismon.toml frac_offset --corner tt``, with
 eighth, pulse or pulse_wide for the legs below. A final run takes 1140 to 1370 s of CPU. The
-final runs were made on commit 7b03c00 with the study as it is committed beside this note,
+final runs were made on commit 7b03c00 (a development commit whose history was lost; its work is in fe6bbe1) with the study as it is committed beside this note,
 and the other rows with its earlier forms.
 
 Two measurement effects showed up on the way, and the final runs avoid both. The first pair

@@ -120,7 +120,7 @@ make loop: phase error record in doc/runs/whole_ss_n32.json
 
 The whole runs at tt (N = 20) and ff (N = 32) of the same commit also locked: phase_error_ps 3.02 and 1.07, fout_ghz 5.0001 and 8.0001, power_mw 3.07 and 4.61, 5441 and 5501 s of CPU (records in doc/runs/whole_tt_n20.json and whole_ff_n32.json). Their blocks are those of the repaired design: the FinFET V-to-I ring, the latch-for-latch bias replica and the pump table refilled for that ring.
 
-`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, and the counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles: the clkout edges must equal the sum of the N[k] that the logic drove and there must be 20 fb edges, every phase error must stay within the modulator's wander of 2 output periods plus the integer run's 50 ps (304 ps), and their mean within 2/20 of a period plus 25 ps (37.7 ps). The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors, and doc/plots/lock_frac_tt.png shows the run below. Commit bbc1018, 2026-12-23, in the project's working tree, not a clean clone (1463 s of CPU for the transient and 237 s for the ring curves):
+`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, and the counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles: the clkout edges must equal the sum of the N[k] that the logic drove and there must be 20 fb edges, every phase error must stay within the modulator's wander of 2 output periods plus the integer run's 50 ps (304 ps), and their mean within 2/20 of a period plus 25 ps (37.7 ps). The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors, and doc/plots/lock_frac_tt.png shows the run below. Commit bbc1018, 2026-12-23, in the project's working tree, not a clean clone; bbc1018 was a development commit whose history was lost, and its work is in fe6bbe1 (1463 s of CPU for the transient and 237 s for the ring curves):
 
 ```
 loop_whole tt: phase_error_ps=240.75, phase_error_mean_ps=-0.43014, phase_error_rms_ps=127.44, dj_pp_ps=12.036, fout_ghz=7.8759, fout_error_ppm=53.433, power_mw=3.0433, step_ps=205.07, vctrl_v=0.29873, frac_count_error=0, supply_current_ma=4.3476, whole_cpu_s=1463.3
