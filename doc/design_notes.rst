@@ -1157,11 +1157,11 @@ The frac bench column is from ``signoff sim signoff/gismon.toml frac --corner tt
 CI time with the fractional mode
 --------------------------------
 
-With the fractional mode, one run of ``.ci/run`` in a clean clone took 2325 s of wall time and 219 CPU-minutes (2026-12-24, a development commit of the fractional mode whose work is in fe6bbe1). The bench phase ended with the frac bench at ff, whose rows come last in the limits file, so it starts after most other benches. The fault phase ended with the divider bench's rerun at ss, one ngspice transient of 650 s. Four changes shorten both. None of them changes a row, a corner, a seed or what a bench simulates.
+With the fractional mode, one run of ``.ci/run`` in a clean clone took 2325 s of wall time and 219 CPU-minutes (2026-12-24, a development commit of the fractional mode whose work is in fe6bbe1). The bench phase ended with the frac bench at ff, whose rows come last in the limits file, so it starts after most other benches. The fault phase ended with the divider bench's rerun at ss, one ngspice transient of 650 s. Four changes shorten both. None of them drops a row, a corner, a seed or a simulated cycle; the last one trades step size for time, with the check below.
 
 - The frac bench takes the operating point of the nominal charge curve first and then runs that curve's transient beside the seeds' screens. Four processes take the seeds one at a time from a shared count, so a seed whose operating point needs its fallbacks (seeds 4 and 16 at ff) no longer holds back the seeds behind it. The screens come back in seed order, and a missing seed fails the bench. The chosen bands' curves run as two transients at once, split after an even count of bands so that each band sweeps vctrl in the same direction as in one transient. Each curve's twelve edge runs go to three processes.
 - The loop bench measures vctrl's start jump once and runs the fractional transistor run in a child process beside the integer transistor run, since it needs only the settled state and that jump. The child's CPU now also counts in the bench's model_cpu_s.
 - The edge model's filter segment computes a single time in Python floats, and the quadrature asks it for vctrl alone. On 1500 cycles of the frac bench's jitter case, on both tt curves and their lines, the phase came out identical bit for bit and took half the CPU (3.1 s against 6.2 s).
 - The divider bench's counting transient caps its step at 2 ps where it capped it at 1 ps, with ngspice's truncation error control below that. Setting xtrtol=7, as the loop bench does beside its XSPICE instances, left the 1 ps run unchanged at 619,678 iterations, so the cap was what set the step.
 
-The frac bench at ff (``signoff sim signoff/gismon.toml frac --corner ff``, schematic, 2026-12-24, on a machine shared with the other runs below) took 10.2 minutes of wall time where the same bench before these changes took 18.3. Every figure stayed the same except the two that read the chosen bands' curves: bandwidth_min_mhz went from 7.36357 to 7.36186 MHz and phase_margin_deg from 61.5034 to 61.5020. At tt the screens and edge processes alone took the bench from 20.2 to 10.4 minutes, with every figure the same. The loop bench at tt gave every figure as in the CI run before, with 14.4 minutes of wall time for 21.0 minutes of CPU. The model bench at tt gave the same cold_lock_us (4.696), monitor_flag_us (6.452) and monitor figures, and ``make bist`` printed the same events. The divider bench at 2 ps counted all 13 ratios and every period of the modulator's sequence at ss (8.8 GHz) and at ff (10 GHz), and the P and S launch read 354.2 to 356.2 ps at ss (354.3 to 355.2 at 1 ps) and 178.9 to 180.7 ps at ff (179 to 180 in the CI run). It took 804 s of CPU at ss, against 1218 and 1293 s for two runs at 1 ps on the same shared machine, whose CPU figures read about twice those of CI. The headroom run, with the clock held, keeps its 1 ps step. ``make divider-mismatch`` and the crossings take the same counting transient, so they now run at 2 ps too; the records in doc/runs come from runs at 1 ps.
+The frac bench at ff (``signoff sim signoff/gismon.toml frac --corner ff``, schematic, 2026-12-24, on a machine shared with the other runs below) took 10.2 minutes of wall time, where an intermediate form with the seeds in four fixed groups of five and the nominal curve ahead of them took 18.3. Every figure stayed the same except the two that read the chosen bands' curves: bandwidth_min_mhz went from 7.36357 to 7.36186 MHz and phase_margin_deg from 61.5034 to 61.5020. At tt the screens and edge processes alone took the bench from 20.2 to 10.4 minutes, with every figure the same. The loop bench at tt gave every figure as in the CI run before, with 14.4 minutes of wall time for 21.0 minutes of CPU. The model bench at tt gave the same cold_lock_us (4.696), monitor_flag_us (6.452) and monitor figures, and ``make bist`` printed the same events. The divider bench at 2 ps counted all 13 ratios and every period of the modulator's sequence at ss (8.8 GHz) and at ff (10 GHz), and the P and S launch read 354.2 to 356.2 ps at ss (354.3 to 355.2 at 1 ps) and 178.9 to 180.7 ps at ff (179 to 180 in the CI run). It took 804 s of CPU at ss, against 1218 and 1293 s for two runs at 1 ps on the same shared machine, whose CPU figures read about twice those of CI. The headroom run, with the clock held, keeps its 1 ps step. ``make divider-mismatch`` and the crossings take the same counting transient, so they now run at 2 ps too; the records in doc/runs come from runs at 1 ps.
