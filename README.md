@@ -36,7 +36,7 @@ To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 429679a, which ended in SIGNOFF OPEN (exit 0, 2325 s of wall time; 1284 pytest cases passed; spec 47 of 48 items with frac_spur open, faults 5 of 5, lock 2 of 2). frac_spur is the one item that failed, and it is on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 8d16bad, which ended in SIGNOFF OPEN (exit 0, 4133 s of wall time on a machine that ran about 2.3 times slower than in the run before, see CI time; 1289 pytest cases passed; spec 47 of 48 items with frac_spur open, faults 5 of 5, lock 2 of 2). frac_spur is the one item that failed, and it is on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | frac_count (frac_count_error, ten cycles) | 0 | 0 | 0 | 0 | loop bench, fractional transistor run with the modulator's RTL through d_cosim |
 | frac_periods (frac_periods_off), own row | 0 | 0 | 0 | 0 | loop bench, fractional transistor run |
 | frac_bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 7.21 | 7.36 | frac bench, model over the 25 fractional channels and the passive spread |
-| frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.73 | 8.92 | 10.80 | frac bench, model |
+| frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.73 | 8.95 | 10.80 | frac bench, model |
 | frac_phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | frac bench, model |
 | frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9) | at most 4 ps (stretch 3) | 3.48 | 3.00 | 3.75 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve |
 | frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds), **not met** | at most −40 dBc (stretch −50) | −33.9 | −33.7 | −34.0 | frac bench, edge model on the charge curves measured open loop on the schematic; on signoff/pending |
@@ -164,7 +164,7 @@ edges_compared = 90
 
 The same commit gives 1.43% at tt against doc/runs/whole_tt_n20.json (10.59% with the ring on its curve) and 1.98% at ff against doc/runs/whole_ff_n32.json (11.24%). Every figure is under the 20% of the agreement row, which CI judges against the settling run instead.
 
-`make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference, and then sets N = 31 + 0.5 + 2^-9 with spread spectrum at the default depth and follows the search, the lock and two spread periods, watched for loss of lock and monitor flags (commit 918fb82, 2026-12-23, on a machine shared with other runs):
+`make bist` runs the logic around the model through a cold start, two monitor windows, an injected +0.5% error and a 1 µs loss of reference, and then sets N = 31 + 0.5 + 2^-9 with spread spectrum at the default depth and follows the search, the lock and two spread periods, watched for loss of lock and monitor flags (commit 8d16bad, 2026-12-24, on a machine that ran about twice as slow as in the CI run before):
 
 ```
 python3 tb/bist.py --corner tt
@@ -191,13 +191,13 @@ python3 tb/bist.py --corner tt
     32.458 us  fractional LOCKED
     72.270 us  spread bottom  (7.83787 GHz, -4777 ppm)
     98.002 us  two spread periods  (down-spread 4775 ppm at 30.50 kHz, 0 flags)
-# 98.0 us simulated, 19.1 s of CPU in the simulator
+# 98.0 us simulated, 35.6 s of CPU in the simulator
 make bist: every event came
 ```
 
 The spread's figures come from the output frequency averaged over 64 reference cycles, the measurement of the frac bench's ssc rows.
 
-`make wireload SCALE=2` reruns the ring and divider benches at every corner with every `cwire` doubled and prints how each margin moved (commit eb225e1, whose blocks and benches are those of the CI run above; `JOBS=3` here, while CI ran beside it, and the default is one job a core). Its record is doc/runs/wireload_x2.json:
+`make wireload SCALE=2` reruns the ring and divider benches at every corner with every `cwire` doubled and prints how each margin moved (commit eb225e1, made before the ring's FinFET V-to-I, the latch-for-latch bias replica and the prescaler's sram pairs, so its blocks are not those of the CI run above and the study has not been run again on them; its divider bench had no fractional sequence yet and stepped its counting transient at 1 ps, where the bench now caps it at 2 ps; `JOBS=3` here, while CI ran beside it, and the default is one job a core). Its record is doc/runs/wireload_x2.json:
 
 ```
 python3 benches/wireload.py --scale 2 --jobs 3
@@ -259,23 +259,25 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 2325 s (38.7 minutes) of wall time and 219 CPU-minutes on this 8-core machine, alone on it: about 0.5 minutes of set-up and pytest, 1632 s for the benches and 659 s for the faults. That is over the 30 minutes aimed at, though below the 42.4 minutes that the integer design took before the fractional mode was added, because the model and loop benches were trimmed first (shorter ring, divider and reset runs, doc/design_notes.rst). The benches below add up to about 167 CPU-minutes and the faults to about 51 more. The frac bench is the largest single cost (53 CPU-minutes over the three corners, of which its 22 charge-curve runs and 24 edge runs are most), and it runs once a corner, since no fault reruns it. signoff starts the benches eight at a time in the order of the limits file's rows and runs the faults after every bench, so the bench phase ends with the frac bench at ff and the fault phase with the flow. `.ci/run` stops at two hours.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 4133 s (68.9 minutes) of wall time and about 362 CPU-minutes for the benches and 102 for the faults on this 8-core machine, alone on it: about 1 minute of set-up and pytest, 2783 s for the benches and 1271 s for the faults. That is over the 30 minutes aimed at as measured. The machine ran slower than in the CI run before this one (2325 s, on a development commit of the fractional mode whose work is in fe6bbe1): the benches that no change touched took 2.1 to 2.4 times their CPU of that run (ring 2.34, spur 2.43, logic 2.14, flow 2.28), and the project's own runs that day took about twice the CPU of that CI run whenever they were repeated. Divided by 2.3, this run would take about 30 minutes. That is an estimate from a scale factor, not a measurement on a machine of the earlier speed, and no run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
+
+Since that run the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). Against the run before, the divider bench took 1.49 times its CPU where the untouched benches took about 2.3, and the bench phase and the fault phase took 1.71 and 1.93 times their wall time. signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase, at ff. It runs the faults after every bench, and the fault phase now ends with the pump fault's model bench at ff, which started only when the same fault's run at tt had ended. `.ci/run` stops at two hours.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 183 s | 140 s | 270 s |
-| divider (integer ratios and the fractional sequence) |  | 645 s | 636 s |
-| spur (20 seeds) | 228 s | 200 s | 289 s |
-| model | 449 s | 357 s | 556 s |
-| loop (the fractional transistor run, as its ngspice run counts it) | 664 s (199) | 629 s (188) | 724 s (209) |
-| frac | 1001 s | 878 s | 1290 s |
-| logic (synthesis, reset test, 32 cases) | 97 s |  |  |
-| flow (ORFS on four threads, timing, area) | 778 s (345 s of wall time) |  |  |
-| fault pump_mirror_half (model bench) | 459 s | 384 s | 555 s |
-| fault modulus_inverted (divider bench) |  | 653 s |  |
-| fault band_search_reversed (logic bench) | 70 s |  |  |
-| fault modulator_carry_late (logic bench) | 92 s |  |  |
-| fault crossing_bound_ns (flow bench) | 841 s |  |  |
+| ring | 402 s | 355 s | 629 s |
+| divider (integer ratios and the fractional sequence) |  | 953 s | 954 s |
+| spur (20 seeds) | 557 s | 473 s | 710 s |
+| model | 1058 s | 823 s | 1241 s |
+| loop (with its fractional transistor run, in a child process beside the integer one) | 1607 s | 1518 s | 1700 s |
+| frac | 2143 s | 1834 s | 2776 s |
+| logic (synthesis, reset test, 32 cases) | 208 s |  |  |
+| flow (ORFS on four threads, timing, area) | 1776 s (759 s of wall time) |  |  |
+| fault pump_mirror_half (model bench) | 990 s | 762 s | 1156 s |
+| fault modulus_inverted (divider bench) |  | 846 s |  |
+| fault band_search_reversed (logic bench) | 170 s |  |  |
+| fault modulator_carry_late (logic bench) | 177 s |  |  |
+| fault crossing_bound_ns (flow bench) | 2044 s (809 s of wall time) |  |  |
 
 ## Set-up
 
