@@ -77,9 +77,9 @@ def measure_blocks(where, ledger):
     voltages = np.linspace(bench.MARGIN, where.vdd - bench.MARGIN, bench.POINTS)
     curves_of = bench.piece("benches.ring", "curves")
     searching = bench.Background(curves_of, where, [where.vdd / 2], "frac_bands")
+    # The logic drives the same table's code at every band in both modes.
     table = [int(code) for code in bench.piece("model.pump_table", "codes")()]
-    codes = [int(code) for code in bench.piece("model.pump_table", "fractional_codes")()]
-    used = sorted(set(codes))
+    used = sorted(set(table))
     pump = bench.pump_entry(ledger.run("pump", bench.piece("benches.blocks", "pump_currents"),
                                        where, used))
     if pump["codes"] != used:
@@ -105,10 +105,9 @@ def measure_blocks(where, ledger):
         offsets[code] = found["offset_s"]
     curves = np.vstack([np.asarray(half.result(ledger, "ring")) for half in tracing])
 
-    blocks = bench.assemble(where, voltages, curves, codes, pump, reset, offsets, divider, None,
+    blocks = bench.assemble(where, voltages, curves, table, pump, reset, offsets, divider, None,
                             bands=bands)
     blocks["search"] = search
-    blocks["integer_table"] = table
     return blocks
 
 
@@ -124,12 +123,9 @@ def setting(blocks, n):
 
 
 def print_blocks(blocks):
-    table, codes = blocks["integer_table"], blocks["table"]
-    lowered = sorted({band for band in range(16) if codes[band] != table[band]})
     print(f"# bands {', '.join(map(str, blocks['bands']))} for N = 20 to 32 in steps of 0.5; "
-          f"fractional pump codes {', '.join(map(str, codes))} (model/pump_table.py "
-          f"fractional_codes, {'the integer table' if not lowered else 'lowered on bands ' + ', '.join(map(str, lowered))})",
-          flush=True)
+          f"pump codes {', '.join(map(str, blocks['table']))} (model/pump_table.py, the table "
+          f"that the logic drives in both modes)", flush=True)
     ngspice.figure("reset_delay_ps", 1e12 * blocks["detector"]["reset_delay"])
     ngspice.figure("divider_delay_ps", 1e12 * blocks["divider_delay"])
     for code, value in sorted(blocks["detector"]["offset"].items(), key=lambda item: int(item[0])):
@@ -159,7 +155,7 @@ def linear_figures(where, ledger, blocks, sweeping):
     worst = ledger.run("linear", sweep, blocks, REFERENCE, None, CHANNELS,
                        blocks["search"]["frequencies"], blocks["table"])
     print(f"# fractional mode at N = 20 to 32 in steps of 0.5, {len(worst['cases'])} cases, "
-          f"each at its own band and local Kvco, with the fractional pump codes", flush=True)
+          f"each at its own band and local Kvco, with the pump table's codes", flush=True)
     for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
         print(bench.case_note(figure, worst[figure]), flush=True)
         ngspice.figure(figure, worst[figure]["value"])
@@ -572,27 +568,11 @@ def full_curves(preset_bands, preset_curves, other_bands, other_curves):
     return np.array([rows[band] for band in range(bench.BANDS)])
 
 
-def merged_pump(first, second):
-    """Two pump entries at the same voltages as one, codes in order."""
-    if first["voltages"] != second["voltages"]:
-        raise ngspice.SimulationError("pump runs at different voltages cannot be merged")
-    shared = set(first["codes"]) & set(second["codes"])
-    if shared:
-        raise ngspice.SimulationError(f"codes {sorted(shared)} were run twice")
-    rows = {}
-    for entry in (first, second):
-        for index, code in enumerate(entry["codes"]):
-            rows[int(code)] = (entry["up"][index], entry["dn"][index])
-    codes = sorted(rows)
-    return {"codes": codes, "voltages": list(first["voltages"]),
-            "up": [rows[code][0] for code in codes], "dn": [rows[code][1] for code in codes]}
-
-
 def logic_blocks(where, blocks):
-    """The preset completed for a cold start of the logic: every band, the hold, its table.
+    """The preset completed for a cold start of the logic: every band and the hold.
 
-    The logic drives the integer table's code at every band in both modes, so a code of that
-    table that the fractional codes leave out gets its own pump run and offset here.
+    The preset's pump and offset runs already hold every code of the table, which the
+    logic drives at every band in both modes.
     """
     others = [band for band in range(bench.BANDS) if band not in blocks["bands"]]
     curves = blocks["curves"]
@@ -600,16 +580,12 @@ def logic_blocks(where, blocks):
         found = bench.piece("benches.ring", "curves")(where, blocks["voltages"],
                                                       "frac_logic_curves", others)
         curves = full_curves(blocks["bands"], blocks["curves"], others, found)
-    table = [int(code) for code in blocks["integer_table"]]
-    missing = sorted(set(table) - set(blocks["pump"]["codes"]))
+    table = [int(code) for code in blocks["table"]]
     pump, offsets = blocks["pump"], {int(code): value for code, value
                                      in blocks["detector"]["offset"].items()}
+    missing = sorted(set(table) - set(pump["codes"]) | set(table) - set(offsets))
     if missing:
-        measured = bench.piece("benches.blocks", "pump_currents")(where, missing)
-        pump = merged_pump(pump, bench.pump_entry(measured))
-        static_offset = bench.piece("benches.spur", "static_offset")
-        for code in missing:
-            offsets[code] = static_offset(where, code, where.vdd / 2, ripple=False)["offset_s"]
+        raise ngspice.SimulationError(f"the preset has no pump or offset run for codes {missing}")
     hold = bench.hold_entry(bench.piece("benches.blocks", "hold_settle")(where))
     full = bench.assemble(where, blocks["voltages"], curves, table, pump,
                           blocks["detector"]["reset_delay"], offsets, blocks["divider_delay"], hold)

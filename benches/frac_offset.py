@@ -149,9 +149,7 @@ def expected_lock(setting):
 
 def study_blocks(where):
     """The blocks of tests/cases at this corner, with the search a loop preset holds."""
-    blocks = json.loads((ROOT / "tests" / "cases" / f"blocks_{where.name}.json").read_text())
-    blocks["integer_table"] = list(blocks["table"])
-    return blocks
+    return json.loads((ROOT / "tests" / "cases" / f"blocks_{where.name}.json").read_text())
 
 
 def points(lock):

@@ -1065,7 +1065,7 @@ Frac bench
 
 The frac bench (``benches/frac.py``, bench ``frac`` at every corner) measures its own blocks and runs the fractional rows. The pump fault reruns only the model bench, so the frac bench runs once a corner. It reuses the model bench's and the spur bench's routines by import.
 
-Its blocks are those of a loop preset. Every band runs at vdd/2 in one ring transient, the search chooses a band for each N from 20 to 32 in steps of 0.5, and only the chosen bands (3 to 9 at tt) are run across the window. The pump is run at the fractional codes, and the reset delay, the divider delay and each code's static offset at vdd/2 come from the blocks bench's and spur bench's routines. The fractional codes come from ``fractional_codes()`` in ``model/pump_table.py``, the integer table less ``FRACTIONAL_STEP``. That step is 0, because every fractional row that the code moves holds with the integer table's codes.
+Its blocks are those of a loop preset. Every band runs at vdd/2 in one ring transient, the search chooses a band for each N from 20 to 32 in steps of 0.5, and only the chosen bands (3 to 9 at tt) are run across the window. The pump is run at every code of the table, and the reset delay, the divider delay and each code's static offset at vdd/2 come from the blocks bench's and spur bench's routines. The fractional mode takes the integer table's code at every band, as the logic drives it in both modes, because every fractional row that the code moves holds with those codes. A lower fractional code would have to be a table in the logic first; the bench once carried a step below the table (``FRACTIONAL_STEP``, 0) that the logic did not follow, and it was taken out so that the bench can only figure the codes the logic drives.
 
 Bandwidth and phase margin come from the model bench's sweep (``model/linear.py``) over the 25 fractional channels, each at its own band and local Kvco, with R ±20% and C ±10% and the ring and pump run again at the swept R.
 
@@ -1120,7 +1120,7 @@ At ss the same bench, in a run of 2026-12-23 before commit 411504a whose folder 
 Fractional start with spread, model with logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rows frac_cold_start, ssc_depth, ssc_rate and ssc_quiet come from the logic (Icarus) around the edge model, in ``tb/frac_rows.py`` and ``tb/frac_cases.py``. The frac bench starts them in a child process as soon as its blocks are measured, so they overlap every other run. The preset is completed first, because the logic's search visits bands outside it and SETTLE and SEARCH hold vctrl. The bands outside the preset are run across the window in one more ring transient, the hold is measured, and a code of the integer table that the fractional codes leave out would get its own pump run and offset. The completed blocks go to ``logic_blocks.json`` in the run folder.
+The rows frac_cold_start, ssc_depth, ssc_rate and ssc_quiet come from the logic (Icarus) around the edge model, in ``tb/frac_rows.py`` and ``tb/frac_cases.py``. The frac bench starts them in a child process as soon as its blocks are measured, so they overlap every other run. The preset is completed first, because the logic's search visits bands outside it and SETTLE and SEARCH hold vctrl. The bands outside the preset are run across the window in one more ring transient, the hold is measured, and a table code without a pump run or an offset in the preset fails the bench. The completed blocks go to ``logic_blocks.json`` in the run folder.
 
 The run starts from reset at vctrl = 0. P = 10, S = 1 and F = 2^23 + 2^15 are written (N = 31 + 0.5 + 2^-9), then the mode with fractional, spread and dither on at the default depth of 157. The harness runs with ``launch=True``, so each count takes the N launched on fb's previous falling edge (doc/failures/frac-rows-count-cut-short.rst). Once the sequencer is in LOCKED the sticky status bits are cleared and two spread periods (16384 reference cycles, 65.5 µs) are run. The model keeps a running count of output cycles across the divider's crossings, so the output phase is known at every reference edge.
 

@@ -15,7 +15,6 @@ NOMINAL_CURRENT = 56e-6     # with 4 GHz/V at N = 32, the loop filter's 7.5 MHz
 NOMINAL_KVCO = 4e9
 NOMINAL_FREQUENCY = 8e9     # N = 32
 FIELDS = ["band", "code", "kvco_ghz_per_v", "centre_ghz"]
-FRACTIONAL_STEP = 0         # codes below the integer table's in fractional mode
 
 
 class TableError(ValueError):
@@ -56,15 +55,6 @@ def codes(path=TABLE):
     if sorted(found) != list(range(BANDS)):
         raise TableError(f"{path}: bands {sorted(found)}, not 0 to {BANDS - 1}")
     return [found[band] for band in range(BANDS)]
-
-
-def fractional_codes(path=TABLE):
-    """The pump code of every band in fractional mode, band 0 first.
-
-    The fractional mode runs each band at its integer table code less FRACTIONAL_STEP,
-    so the logic and the frac bench read the same codes from here.
-    """
-    return [max(1, value - FRACTIONAL_STEP) for value in codes(path)]
 
 
 def read_ring_log(path):

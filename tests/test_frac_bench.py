@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches import frac, ngspice
-from model import linear, pump_table
+from model import linear
 from tests.cases import loop_blocks
 
 
@@ -47,12 +47,6 @@ def test_combined_spur_adds_amplitudes_only_near_its_frequency():
     folding = {"frequency": 1e6 + 5e3, "dbc": -60.0}
     assert frac.combined(folding, modulator, 7.6e3) == pytest.approx(-60 + 20 * math.log10(2))
     assert frac.combined({"frequency": 3e6, "dbc": -60.0}, modulator, 7.6e3) == -60.0
-
-
-def test_fractional_codes_follow_the_table(monkeypatch):
-    assert pump_table.fractional_codes() == pump_table.codes()
-    monkeypatch.setattr(pump_table, "FRACTIONAL_STEP", 1)
-    assert pump_table.fractional_codes() == [max(1, code - 1) for code in pump_table.codes()]
 
 
 def test_sweep_over_fractional_n():
