@@ -1167,3 +1167,5 @@ With the fractional mode, one run of ``.ci/run`` in a clean clone took 2325 s of
 The frac bench at ff (``signoff sim signoff/gismon.toml frac --corner ff``, schematic, 2026-12-24, on a machine shared with the other runs below) took 10.2 minutes of wall time, where an intermediate form with the seeds in four fixed groups of five and the nominal curve ahead of them took 18.3. Every figure stayed the same except the two that read the chosen bands' curves: bandwidth_min_mhz went from 7.36357 to 7.36186 MHz and phase_margin_deg from 61.5034 to 61.5020. At tt the screens and edge processes alone took the bench from 20.2 to 10.4 minutes, with every figure the same. The loop bench at tt gave every figure as in the CI run before, with 14.4 minutes of wall time for 21.0 minutes of CPU. The model bench at tt gave the same cold_lock_us (4.696), monitor_flag_us (6.452) and monitor figures, and ``make bist`` printed the same events. The divider bench at 2 ps counted all 13 ratios and every period of the modulator's sequence at ss (8.8 GHz) and at ff (10 GHz), and the P and S launch read 354.2 to 356.2 ps at ss (354.3 to 355.2 at 1 ps) and 178.9 to 180.7 ps at ff (179 to 180 in the CI run). It took 804 s of CPU at ss, against 1218 and 1293 s for two runs at 1 ps on the same shared machine, whose CPU figures read about twice those of CI. The headroom run, with the clock held, keeps its 1 ps step. ``make divider-mismatch`` and the crossings take the same counting transient, so they now run at 2 ps too; the records in doc/runs come from runs at 1 ps.
 
 One run of ``.ci/run`` in a clean clone with an empty HOME on commit 8d16bad (2026-12-24) ended in SIGNOFF OPEN with exit 0 after 4133 s, with every row met as before but frac_spur, which stays open, five faults caught and 1289 pytest cases passed (README). The machine ran about 2.3 times slower than in the run before: the ring, spur, logic and flow benches, which no change touched, took 2.34, 2.43, 2.14 and 2.28 times their CPU of that run. The divider bench took 1.49 times, which agrees with the third that the 2 ps cap saved in the runs above. The bench phase took 2783 s against 1632 and the fault phase 1271 s against 659, 1.71 and 1.93 times. Divided by 2.3 the run would take about 30 minutes, an estimate that no run at the earlier speed has checked. Every figure of the earlier run held to the digits the README prints, but frac_bandwidth_high at ss, which the split of the chosen bands' curves moved from 8.92 to 8.95 MHz; frac_bandwidth_low at ff read 7.36186 MHz as in the ff run above. The fault phase now ends with the pump fault's model bench at ff. signoff started it only when the same fault's run at tt had ended, and its own longest path is the ring curves' two halves (about four minutes of its eight at ff on this machine) and then the logic's runs and the noise runs. Running the ring curves as four transients, and the swept scales each in a process of its own, are the next levers; neither is done.
+
+A second CI run, on commit 0e18512, ended in SIGNOFF FAIL (exit 2, 4226 s). Every figure it printed equals the run of 8d16bad and the five faults were caught, but the divider bench at ff was stopped by its 30-minute wall time-out. The ff run is not among the first eight that signoff starts. It began 10 minutes in, beside the frac benches' screen and edge processes, the loop benches' two transistor runs and the flow's four threads, with a load of up to 29 on 8 cores, so its single ngspice transient had about a quarter of a core. In the run of 8d16bad it had ended 29.6 minutes after its start, so the margin was already gone there. The parallel processes that shorten the frac and loop benches take their share from the single-process benches that run beside them. The divider bench now has a 60-minute time-out (commit a3a6b7a). Alone, on that commit, it took 15.9 minutes of wall time and 949 s of CPU at ff and gave 13 ratios, 0 periods wrong and 107.4 mV. The whole CI has not been run again. Fewer frac processes while the divider runs, or the divider's ff run among the first eight, would also give it room; neither is done.

@@ -263,6 +263,8 @@ Each bench prints its own CPU time (its own and its child processes' CPU, with t
 
 Since that run the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). Against the run before, the divider bench took 1.49 times its CPU where the untouched benches took about 2.3, and the bench phase and the fault phase took 1.71 and 1.93 times their wall time. signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase, at ff. It runs the faults after every bench, and the fault phase now ends with the pump fault's model bench at ff, which started only when the same fault's run at tt had ended. `.ci/run` stops at two hours.
 
+A second run of `.ci/run` in a clean clone, on commit 0e18512 (the frac bench's pump codes taken from the table alone, after a review of the change), ended in SIGNOFF FAIL (exit 2, 4226 s). Every figure it gave equals the run above, and the five faults were caught, but the divider bench at ff had not finished after its 30-minute wall time-out. signoff started that run 10 minutes in, when the frac, loop and flow benches kept a load of up to 29 on the 8 cores, so its one ngspice transient got about a quarter of a core. In the run above the same bench ended 29.6 minutes after it started. The divider bench now has a 60-minute time-out (signoff/gismon.toml, commit a3a6b7a). The divider bench at ff alone on that commit (`signoff sim signoff/gismon.toml divider --corner ff`, 2026-12-24, schematic) counts all 13 ratios and every period of the sequence at 10 GHz with 107.4 mV of headroom, in 949 s of CPU and 15.9 minutes of wall time, but the whole of `.ci/run` has not been run again since.
+
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | ring | 402 s | 355 s | 629 s |
