@@ -28,8 +28,11 @@ VARIANT = "base"
 # slow = WC libraries, fast = BC libraries, as the flow itself repairs them
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
-FLOW_TIMEOUT = 40 * 60
-STEP_TIMEOUT = 5 * 60
+# Wall time-outs, inside the flow bench's 60 minutes in signoff/gismon.toml. The flow took
+# 10 to 13 minutes of wall time and each timing run about a minute in the CI runs of 8d16bad
+# and 0e18512, but it starts when the machine is most loaded.
+FLOW_TIMEOUT = 55 * 60
+STEP_TIMEOUT = 15 * 60
 
 SLACK = re.compile(r"^slack (setup|hold) (slow|fast) (-?\d+(?:\.\d+)?) (\S+)\s*$")
 UNITS = {"ps": 1e-3, "ns": 1.0}
