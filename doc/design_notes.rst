@@ -1169,3 +1169,5 @@ The frac bench at ff (``signoff sim signoff/gismon.toml frac --corner ff``, sche
 One run of ``.ci/run`` in a clean clone with an empty HOME on commit 8d16bad (2026-12-24) ended in SIGNOFF OPEN with exit 0 after 4133 s, with every row met as before but frac_spur, which stays open, five faults caught and 1289 pytest cases passed (README). The machine ran about 2.3 times slower than in the run before: the ring, spur, logic and flow benches, which no change touched, took 2.34, 2.43, 2.14 and 2.28 times their CPU of that run. The divider bench took 1.49 times, which agrees with the third that the 2 ps cap saved in the runs above. The bench phase took 2783 s against 1632 and the fault phase 1271 s against 659, 1.71 and 1.93 times. Divided by 2.3 the run would take about 30 minutes, an estimate that no run at the earlier speed has checked. Every figure of the earlier run held to the digits the README prints, but frac_bandwidth_high at ss, which the split of the chosen bands' curves moved from 8.92 to 8.95 MHz; frac_bandwidth_low at ff read 7.36186 MHz as in the ff run above. The fault phase now ends with the pump fault's model bench at ff. signoff started it only when the same fault's run at tt had ended, and its own longest path is the ring curves' two halves (about four minutes of its eight at ff on this machine) and then the logic's runs and the noise runs. Running the ring curves as four transients, and the swept scales each in a process of its own, are the next levers; neither is done.
 
 A second CI run, on commit 0e18512, ended in SIGNOFF FAIL (exit 2, 4226 s). Every figure it printed equals the run of 8d16bad and the five faults were caught, but the divider bench at ff was stopped by its 30-minute wall time-out. The ff run is not among the first eight that signoff starts. It began 10 minutes in, beside the frac benches' screen and edge processes, the loop benches' two transistor runs and the flow's four threads, with a load of up to 29 on 8 cores, so its single ngspice transient had about a quarter of a core. In the run of 8d16bad it had ended 29.6 minutes after its start, so the margin was already gone there. The parallel processes that shorten the frac and loop benches take their share from the single-process benches that run beside them. The divider bench now has a 60-minute time-out (commit a3a6b7a). Alone, on that commit, it took 15.9 minutes of wall time and 949 s of CPU at ff and gave 13 ratios, 0 periods wrong and 107.4 mV. The whole CI has not been run again. Fewer frac processes while the divider runs, or the divider's ff run among the first eight, would also give it room; neither is done.
+
+The project's CI on 746641e then ended with exit 2 after 3864 s: setup_slack failed without the planted fault, so crossing_bound_ns could catch nothing. The part of its output that was seen does not show the spec section, and the flow bench gave setup slack 0.0891 ns and hold slack 0.0184 ns in both CI runs here and alone afterwards, so the cause is not known. A wall time-out is the one these runs do not rule out (doc/failures/ci-wall-time-outs.rst). The wall time-outs now stand at about twice each bench's longest wall time in the CI runs here (loop 75 minutes, frac 60, divider 60, model 45, flow 60; the flow's ORFS run 55 and its steps 15, commit af4c1a5). One run of ``.ci/run`` in a clean clone with an empty HOME on af4c1a5 (2026-12-24) ended in SIGNOFF OPEN with exit 0 after 3757 s: 2639 s for the benches and 1071 s for the faults, about 337 and 89 CPU-minutes, 1288 pytest cases passed, spec 47 of 48 with frac_spur open and faults 5 of 5. Its spec/values.csv equals that of 8d16bad in every figure. The divider bench at ff again ran for 29 minutes from its start, and the flow for 12.4. The largest memory in use, sampled every 3 s, was 4.3 GB.

@@ -19,3 +19,8 @@ Fix
 The wall time-outs now stand at about twice the longest wall time that each bench took in the two CI runs here: loop 75 minutes (35 seen), frac 60 (26), divider 60 (29.6 and over 30), model 45 (15, the pump fault's rerun at ff) and flow 60 (13). Inside the flow bench, the whole ORFS run may take 55 minutes and each timing, library or area step 15 (``flow/flow.py``). No limit, row, corner or seed changed. A time-out still fails the bench.
 
 The design's own margins are left as they are: 89 ps of setup slack on the recovery of the reset into the falling-edge P and S flops, and 18 ps of hold slack at the fast corner, against the flow's 20 ps hold margin. A layout that differs on another machine would most likely show up there first.
+
+Result
+------
+
+One run of ``.ci/run`` in a clean clone with an empty HOME on af4c1a5 (2026-12-24) ended in SIGNOFF OPEN with exit 0 after 3757 s, with every figure of its spec/values.csv equal to the run of 8d16bad. The divider bench at ff ran for 29 minutes from its start, so the old 30-minute time-out would have stopped it again. The flow ran for 12.4 minutes and gave setup slack 0.0891 ns. The largest memory in use, sampled every 3 s, was 4.3 GB. Whether the project's CI failed on the flow's time-out is still not shown.

@@ -9,7 +9,7 @@ bash tools/setup.sh && make pytest    # installs what the project uses into .ven
 make loop CORNER=tt                   # the whole loop on transistors at tt, N = 32, about 90 CPU-minutes
 ```
 
-`make test` adds the whole sign-off (`signoff run`, about 38 minutes on 8 cores in the last run) to the tests, as CI does.
+`make test` adds the whole sign-off (`signoff run`, about 62 minutes on 8 cores in the last run) to the tests, as CI does.
 
 ```
 ref ─► PFD ─UP/DN─► pump ─► loop filter ─vctrl─► ring ─► splitter ─CK/CKB─┬─► buffer ─► clkout (serializer)
@@ -36,7 +36,7 @@ To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 8d16bad, which ended in SIGNOFF OPEN (exit 0, 4133 s of wall time on a machine that ran about 2.3 times slower than in the run before, see CI time; 1289 pytest cases passed; spec 47 of 48 items with frac_spur open, faults 5 of 5, lock 2 of 2). frac_spur is the one item that failed, and it is on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit af4c1a5, which ended in SIGNOFF OPEN (exit 0, 3757 s of wall time, see CI time; 1288 pytest cases passed; spec 47 of 48 items with frac_spur open, faults 5 of 5, lock 2 of 2). Every figure in its spec/values.csv equals the run of 8d16bad, which these tables named before. frac_spur is the one item that failed, and it is on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -259,27 +259,27 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above took 4133 s (68.9 minutes) of wall time and about 362 CPU-minutes for the benches and 102 for the faults on this 8-core machine, alone on it: about 1 minute of set-up and pytest, 2783 s for the benches and 1271 s for the faults. That is over the 30 minutes aimed at as measured. The machine ran slower than in the CI run before this one (2325 s, on a development commit of the fractional mode whose work is in fe6bbe1): the benches that no change touched took 2.1 to 2.4 times their CPU of that run (ring 2.34, spur 2.43, logic 2.14, flow 2.28), and the project's own runs that day took about twice the CPU of that CI run whenever they were repeated. Divided by 2.3, this run would take about 30 minutes. That is an estimate from a scale factor, not a measurement on a machine of the earlier speed, and no run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit af4c1a5, clean clone, empty HOME, 2026-12-24) took 3757 s (62.6 minutes) of wall time on this 8-core machine, alone on it: about 1 minute of set-up and pytest, 2639 s for the benches and 1071 s for the faults, and about 337 CPU-minutes for the benches and 89 for the faults. That is over the 30 minutes aimed at. The run of 8d16bad before it took 4133 s, on a machine that ran about 2.3 times slower than in the CI run before that (2325 s, on a development commit of the fractional mode whose work is in fe6bbe1): the benches that no change touched took 2.1 to 2.4 times their CPU of that run. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
 
-Since that run the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). Against the run before, the divider bench took 1.49 times its CPU where the untouched benches took about 2.3, and the bench phase and the fault phase took 1.71 and 1.93 times their wall time. signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase, at ff. It runs the faults after every bench, and the fault phase now ends with the pump fault's model bench at ff, which started only when the same fault's run at tt had ended. `.ci/run` stops at two hours.
+Since the run of 2325 s the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase. It runs the faults after every bench, and the fault phase ends with the pump fault's model bench at ff, which starts only when the same fault's run at tt has ended. `.ci/run` stops at two hours.
 
-A second run of `.ci/run` in a clean clone, on commit 0e18512 (the frac bench's pump codes taken from the table alone, after a review of the change), ended in SIGNOFF FAIL (exit 2, 4226 s). Every figure it gave equals the run above, and the five faults were caught, but the divider bench at ff had not finished after its 30-minute wall time-out. signoff started that run 10 minutes in, when the frac, loop and flow benches kept a load of up to 29 on the 8 cores, so its one ngspice transient got about a quarter of a core. In the run above the same bench ended 29.6 minutes after it started. The divider bench now has a 60-minute time-out (signoff/gismon.toml, commit a3a6b7a). The divider bench at ff alone on that commit (`signoff sim signoff/gismon.toml divider --corner ff`, 2026-12-24, schematic) counts all 13 ratios and every period of the sequence at 10 GHz with 107.4 mV of headroom, in 949 s of CPU and 15.9 minutes of wall time, but the whole of `.ci/run` has not been run again since.
+Two runs failed on the way (doc/failures/ci-wall-time-outs.rst). A clean-clone run of 0e18512 here ended in SIGNOFF FAIL (exit 2, 4226 s) because signoff stopped the divider bench at ff on its 30-minute wall time-out; every figure it gave equals the run of 8d16bad. The project's CI on 746641e ended with exit 2 after 3864 s, because setup_slack failed without the planted fault too, so crossing_bound_ns could catch nothing. The part of its output that was seen does not say whether the flow gave a figure, and the flow bench gave 0.0891 ns in every run here, loaded or alone. The wall time-outs now stand at about twice each bench's longest wall time in the CI runs here: loop 75 minutes, frac 60, divider 60, model 45, flow 60, with the flow's own ORFS run at 55 and its steps at 15. In the run of af4c1a5 the divider bench at ff again took 29 minutes from its start and the flow 12.4 minutes, so the old 30-minute time-out would have stopped the divider there too. The largest memory in use during that run, sampled every 3 s, was 4.3 GB of the machine's 24 GB.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 402 s | 355 s | 629 s |
-| divider (integer ratios and the fractional sequence) |  | 953 s | 954 s |
-| spur (20 seeds) | 557 s | 473 s | 710 s |
-| model | 1058 s | 823 s | 1241 s |
-| loop (with its fractional transistor run, in a child process beside the integer one) | 1607 s | 1518 s | 1700 s |
-| frac | 2143 s | 1834 s | 2776 s |
-| logic (synthesis, reset test, 32 cases) | 208 s |  |  |
-| flow (ORFS on four threads, timing, area) | 1776 s (759 s of wall time) |  |  |
-| fault pump_mirror_half (model bench) | 990 s | 762 s | 1156 s |
-| fault modulus_inverted (divider bench) |  | 846 s |  |
-| fault band_search_reversed (logic bench) | 170 s |  |  |
-| fault modulator_carry_late (logic bench) | 177 s |  |  |
-| fault crossing_bound_ns (flow bench) | 2044 s (809 s of wall time) |  |  |
+| ring | 375 s | 295 s | 537 s |
+| divider (integer ratios and the fractional sequence) |  | 810 s | 931 s |
+| spur (20 seeds) | 464 s | 405 s | 592 s |
+| model | 903 s | 693 s | 1081 s |
+| loop (with its fractional transistor run, in a child process beside the integer one) | 1530 s | 1444 s | 1677 s |
+| frac | 2089 s | 1784 s | 2699 s |
+| logic (synthesis, reset test, 32 cases) | 195 s |  |  |
+| flow (ORFS on four threads, timing, area) | 1728 s (744 s of wall time) |  |  |
+| fault pump_mirror_half (model bench) | 912 s | 646 s | 943 s |
+| fault modulus_inverted (divider bench) |  | 765 s |  |
+| fault band_search_reversed (logic bench) | 140 s |  |  |
+| fault modulator_carry_late (logic bench) | 172 s |  |  |
+| fault crossing_bound_ns (flow bench) | 1788 s (724 s of wall time) |  |  |
 
 ## Set-up
 
