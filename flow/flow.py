@@ -29,8 +29,9 @@ VARIANT = "base"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
 # Wall time-outs, inside the flow bench's 60 minutes in signoff/gismon.toml. The flow took
-# 10 to 13 minutes of wall time and each timing run about a minute in the CI runs of 8d16bad
-# and 0e18512, but it starts when the machine is most loaded.
+# 12.6, 13.1 and 12.4 minutes of wall time, each timing run about a minute, in the CI runs of
+# 8d16bad, 0e18512 and af4c1a5 here (10 minutes alone), and it starts when the machine is most
+# loaded.
 FLOW_TIMEOUT = 55 * 60
 STEP_TIMEOUT = 15 * 60
 
