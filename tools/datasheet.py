@@ -88,6 +88,7 @@ SOURCES = (
     ("frac.frac_quantization_linear_ps", "model, linear formula"),
     ("frac.frac_folding_ps", "model on the pump's charge curve, schematic with mismatch"),
     ("frac.rj_ps", "model, estimate from .noise and the ISF"),
+    ("frac.ref_spur_dbc", "schematic with mismatch, loop open, at the fractional lock point"),
     ("frac.charge_*_nominal", "schematic, loop open"),
     ("frac.charge_*_worst", "schematic with mismatch, loop open"),
     ("frac.worst_seed", "schematic with mismatch, loop open"),
