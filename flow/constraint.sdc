@@ -23,6 +23,9 @@ set output_max 1600
 set_output_delay -clock ref_clk -max $output_max [all_outputs]
 set_output_delay -clock ref_clk -min 0 [all_outputs]
 set_load 2.0 [all_outputs]
+# frac, the modulating flag, leaves a ref_clk flop for the detector's stretch, the sampler and
+# the pump table. The output delay above applies to it too, so it settles within 1.6 ns of
+# ref's rise, before ref falls and the sampler's switch closes.
 
 # Clock domain crossings. We bound each crossing path into a synchroniser's first stage
 # instead of declaring the clocks asynchronous, because a clock group would leave the skew
@@ -55,11 +58,11 @@ set_false_path -hold -from [get_clocks fb_clk] -to [get_ports {hold clear lock l
 set_max_delay $crossing_bound -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The fractional mode's bundle (word, step and mode bits) is held still from the request's
-# toggle until the acknowledge returns, and the fb domain takes it at least two fb cycles after
-# the request reaches its synchroniser. We bound it as a crossing all the same.
+# The fractional mode's bundle (word, step, mode and renew bits) is held still from the
+# request's toggle until the acknowledge returns, and the fb domain takes it at least two fb
+# cycles after the request reaches its synchroniser. We bound it as a crossing all the same.
 set bundle_pins [get_pins {modulation.word_set*/D modulation.step*/D modulation.spread_on*/D \
-    modulation.dither*/D modulation.running*/D}]
+    modulation.dither*/D modulation.running*/D modulation.renew*/D}]
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks ref_clk] -to $bundle_pins
 set_false_path -hold -from [get_clocks ref_clk] -to $bundle_pins
 

@@ -5,7 +5,7 @@
 // before taking the bundle and returning the request level as the acknowledge. Each fb cycle the
 // word less the spread offset goes to the MASH modulator, and its count N is split into P and S
 // on the next rising edge and launched on the falling edge after it, once the counters have read
-// s1 for the second time.
+// s1 for the second time. A bundle that brings only a new step clears nothing.
 module fractional (
     input  logic        fb_clk,
     input  logic        reset_n,
@@ -15,6 +15,7 @@ module fractional (
     input  logic        spread_in,
     input  logic        dither_in,
     input  logic        modulating_in,
+    input  logic        renew_in,
     input  logic        search,
     output logic        acknowledge,
     output logic [3:0]  p,
@@ -30,7 +31,9 @@ module fractional (
     logic        spread_on;
     logic        dither;
     logic        running;
+    logic        renew;
     logic [2:0]  fresh;
+    logic        restarting;
     logic [12:0] phase;
     logic [21:0] offset;
     logic [29:0] word;
@@ -59,6 +62,7 @@ module fractional (
             spread_on <= 1'b0;
             dither <= 1'b0;
             running <= 1'b0;
+            renew <= 1'b0;
         end else if (capture) begin
             acknowledge <= request_seen;
             word_set <= word_in;
@@ -66,12 +70,15 @@ module fractional (
             spread_on <= spread_in;
             dither <= dither_in;
             running <= modulating_in;
+            renew <= renew_in;
         end
     end
 
     // The clear follows the new bundle down the pipeline: the triangle restarts on the edge after
     // the capture and the word is whole one edge later, so the modulator is held clear for three
-    // edges and starts from its seed on a word that belongs wholly to the new bundle.
+    // edges and starts from its seed on a word that belongs wholly to the new bundle. The renew
+    // bit is taken with the bundle and holds through those edges, because the next capture is a
+    // whole handshake away.
     always_ff @(posedge fb_clk or negedge reset_n) begin
         if (!reset_n)
             fresh <= '0;
@@ -79,9 +86,11 @@ module fractional (
             fresh <= {fresh[1:0], capture};
     end
 
+    assign restarting = renew && (fresh != 3'd0);
+
     spread triangle (
-        .clk(fb_clk), .reset_n(reset_n), .clear(fresh[0]), .search(search_seen), .step(step),
-        .phase(phase), .offset(offset)
+        .clk(fb_clk), .reset_n(reset_n), .clear(renew && fresh[0]), .search(search_seen),
+        .step(step), .phase(phase), .offset(offset)
     );
 
     // word for the modulator, borrowing into the integer part
@@ -93,7 +102,7 @@ module fractional (
     end
 
     modulator mash (
-        .clk(fb_clk), .reset_n(reset_n), .clear(!running || (fresh != 3'd0)), .word(word),
+        .clk(fb_clk), .reset_n(reset_n), .clear(!running || restarting), .word(word),
         .dither(dither), .n(n)
     );
 

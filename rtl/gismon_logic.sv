@@ -3,7 +3,8 @@
 // Control logic top: reset synchronisers, the reference-domain counters and the crossings
 // between the ref_clk and fb_clk domains, with the sequencer, lock detector, monitor and
 // registers on ref_clk. Loss of reference acts on hold, clear, lock and lor without ref_clk.
-// In fractional mode or with spread spectrum, p and s come from the fb domain's modulator.
+// In fractional mode or with spread spectrum, p and s come from the fb domain's modulator, and
+// frac tells the analog and the pump table that the modulator runs.
 module gismon_logic (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -22,7 +23,8 @@ module gismon_logic (
     output logic       lol,
     output logic       lor,
     output logic       mon_flag,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       frac
 );
 
     logic        rst_ref_n;
@@ -71,6 +73,7 @@ module gismon_logic (
     logic        word_spread;
     logic        word_dither;
     logic        word_modulating;
+    logic        word_renew;
     logic        search;
     logic [3:0]  p_modulated;
     logic [1:0]  s_modulated;
@@ -170,7 +173,7 @@ module gismon_logic (
         .fraction(fraction), .fractional(fractional), .spread(spread), .dither(dither),
         .depth(depth), .acknowledge(word_acknowledge), .request(word_request), .word(word),
         .step(step), .spread_out(word_spread), .dither_out(word_dither),
-        .modulating(word_modulating)
+        .modulating(word_modulating), .renew(word_renew)
     );
 
     // SETTLE and SEARCH, from a flop so that the level crosses clean
@@ -184,9 +187,19 @@ module gismon_logic (
     fractional modulation (
         .fb_clk(fb_clk), .reset_n(rst_fb_n), .request(word_request), .word_in(word),
         .step_in(step), .spread_in(word_spread), .dither_in(word_dither),
-        .modulating_in(word_modulating), .search(search), .acknowledge(word_acknowledge),
+        .modulating_in(word_modulating), .renew_in(word_renew), .search(search),
+        .acknowledge(word_acknowledge),
         .p(p_modulated), .s(s_modulated), .modulating(modulating)
     );
+
+    // The modulating flag from a flop, so that a mode write from fractional to spread alone
+    // leaves no glitch on the detector's stretch.
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            frac <= 1'b0;
+        else
+            frac <= fractional || spread;
+    end
 
     // outputs
     assign code = pump_table[4 * band +: 4];

@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
 
 // Register file on the 8-bit bus. Writes are taken on the reference edge and reads are
-// combinational. A write of P, S or a byte of F is judged on the whole setting it would leave,
-// 20 <= 3P + S and 3P + S + F / 2^24 <= 32. An accepted write that changes P, S, F or a mode bit,
-// or a 1 written to start, restarts the sequencer on the same edge. The monitor count is read
-// from a shadow that a 1 written to capture fills.
+// combinational. A write of P, S, a byte of F or the mode is judged on the whole setting it would
+// leave, 20 <= 3P + S and 3P + S + F / 2^24 <= 32, where F counts only while the fractional bit
+// is set or being set. An accepted write that changes P, S, F or a mode bit, or a 1 written to
+// start, restarts the sequencer on the same edge. The monitor count is read from a shadow that a
+// 1 written to capture fills.
 module registers
     import pump_table_pkg::*;
 (
@@ -61,10 +62,12 @@ module registers
     logic        p_valid;
     logic        s_valid;
     logic        fraction_valid;
+    logic        mode_valid;
     logic        depth_valid;
     logic [5:0]  n_with_p;
     logic [5:0]  n_with_s;
     logic [23:0] fraction_written;
+    logic [23:0] fraction_counted;
     logic        write_p;
     logic        write_s;
     logic        write_fraction;
@@ -83,7 +86,8 @@ module registers
     logic [10:0] count_shadow;
 
     // Judged on the setting a write would leave, with the other registers as they stand. P = 6
-    // with S = 0 or 1 gives 18 or 19, and N = 32 takes only F = 0.
+    // with S = 0 or 1 gives 18 or 19, and N = 32 takes only F = 0. F is left out in integer mode,
+    // where the loop never sees it, so that N = 32 stays reachable after fractional use.
     function automatic logic setting_valid(input logic [5:0] n, input logic [23:0] f);
         return (n >= N_LOWEST) && ((n < N_HIGHEST) || ((n == N_HIGHEST) && (f == '0)));
     endfunction
@@ -100,10 +104,12 @@ module registers
 
     assign n_with_p = 6'd3 * 6'(write_data[3:0]) + 6'(s);
     assign n_with_s = 6'd3 * 6'(p) + 6'(write_data[1:0]);
+    assign fraction_counted = fractional ? fraction : 24'd0;
     assign p_valid = (write_data >= 8'd6) && (write_data <= 8'd10)
-                  && setting_valid(n_with_p, fraction);
-    assign s_valid = (write_data <= 8'd2) && setting_valid(n_with_s, fraction);
-    assign fraction_valid = setting_valid(6'd3 * 6'(p) + 6'(s), fraction_written);
+                  && setting_valid(n_with_p, fraction_counted);
+    assign s_valid = (write_data <= 8'd2) && setting_valid(n_with_s, fraction_counted);
+    assign fraction_valid = !fractional || setting_valid(6'd3 * 6'(p) + 6'(s), fraction_written);
+    assign mode_valid = !write_data[0] || setting_valid(6'd3 * 6'(p) + 6'(s), fraction);
     assign depth_valid = write_data <= DEPTH_HIGHEST;
 
     // write decode
@@ -119,14 +125,16 @@ module registers
     assign table_index = 3'(address - TABLE_FIRST);
 
     assign refused = (write_p && !p_valid) || (write_s && !s_valid)
-                  || (write_fraction && !fraction_valid) || (write_depth && !depth_valid);
+                  || (write_fraction && !fraction_valid) || (write_mode && !mode_valid)
+                  || (write_depth && !depth_valid);
 
     // Rewriting a value restarts nothing, and a depth write reaches the loop through the word's
     // handshake alone.
     assign changed = (write_p && p_valid && (write_data[3:0] != p))
                   || (write_s && s_valid && (write_data[1:0] != s))
                   || (write_fraction && fraction_valid && (fraction_written != fraction))
-                  || (write_mode && (write_data[2:0] != {dither, spread, fractional}));
+                  || (write_mode && mode_valid
+                      && (write_data[2:0] != {dither, spread, fractional}));
     assign restart = start || changed;
 
     // configuration
@@ -154,7 +162,7 @@ module registers
                 BAND: forced_band <= write_data[3:0];
                 FRACTION_LOW, FRACTION_MIDDLE, FRACTION_HIGH:
                     if (fraction_valid) fraction <= fraction_written;
-                MODE: {dither, spread, fractional} <= write_data[2:0];
+                MODE: if (mode_valid) {dither, spread, fractional} <= write_data[2:0];
                 DEPTH: if (depth_valid) depth <= write_data;
                 default: begin
                     if (address >= TABLE_FIRST && address <= TABLE_LAST)

@@ -18,7 +18,7 @@ SYNCHRONISER_CYCLES = 4
 APPLIED = ("band", "code", "p", "s", "hold", "clear")
 WATCHED = ("lock", "lol", "lor", "mon_flag", "cal_fail", "hold", "clear", "band", "seq_state")
 OUTPUTS = ("band", "code", "p", "s", "hold", "clear", "lock", "lol", "lor", "mon_flag",
-           "cal_fail", "seq_state")
+           "cal_fail", "frac", "seq_state")
 
 
 class HarnessError(RuntimeError):

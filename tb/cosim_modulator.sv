@@ -51,7 +51,7 @@ module cosim_modulator #(
 
     fractional core (
         .fb_clk(clock), .reset_n(reset_n), .request(request), .word_in(WORD), .step_in(10'd0),
-        .spread_in(1'b0), .dither_in(DITHER), .modulating_in(1'b1), .search(1'b0),
+        .spread_in(1'b0), .dither_in(DITHER), .modulating_in(1'b1), .renew_in(1'b1), .search(1'b0),
         .acknowledge(acknowledge), .p(p), .s(s), .modulating(modulating)
     );
 

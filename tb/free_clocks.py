@@ -15,11 +15,13 @@ class FreeClocks:
     acknowledge and the fb domain's search level as the last rising edge left them.
     """
 
-    def __init__(self, dut):
+    def __init__(self, dut, probes=None):
         self.dut = dut
         self.launched = []
         self.acknowledges = []
         self.searches = []
+        self.probes = {name: [] for name in (probes or {})}
+        self._probes = {name: handle._handle for name, handle in (probes or {}).items()}
         modulation = dut.modulation
         self._acknowledge = modulation.acknowledge._handle
         self._search = modulation.search_seen._handle
@@ -51,6 +53,8 @@ class FreeClocks:
             searches.append(int(self._search.get_signal_val_binstr(), 2))
             launched.append(3 * int(self._p.get_signal_val_binstr(), 2)
                             + int(self._s.get_signal_val_binstr(), 2))
+            for name, handle in self._probes.items():
+                self.probes[name].append(int(handle.get_signal_val_binstr(), 2))
             await rest
 
     async def reset(self, cycles=4):
@@ -65,3 +69,8 @@ class FreeClocks:
         self.dut.reg_we.value = 1
         await self.run(1)
         self.dut.reg_we.value = 0
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        await self.run(1)
+        return int(self.dut.reg_rdata.value)

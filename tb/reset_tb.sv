@@ -22,6 +22,7 @@ module reset_tb;
     wire       lor;
     wire       mon_flag;
     wire       cal_fail;
+    wire       frac;
 
     string result;
     int    file;
@@ -62,6 +63,7 @@ module reset_tb;
         $fdisplay(file, "lor %b", lor);
         $fdisplay(file, "mon_flag %b", mon_flag);
         $fdisplay(file, "cal_fail %b", cal_fail);
+        $fdisplay(file, "frac %b", frac);
         $fclose(file);
         $finish;
     end

@@ -9,7 +9,8 @@ from tb import reset, synth
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PORTS = [("reg_rdata", 8), ("band", 4), ("code", 4), ("p", 4), ("s", 2), ("hold", 1),
-         ("clear", 1), ("lock", 1), ("lol", 1), ("lor", 1), ("mon_flag", 1), ("cal_fail", 1)]
+         ("clear", 1), ("lock", 1), ("lol", 1), ("lor", 1), ("mon_flag", 1), ("cal_fail", 1),
+         ("frac", 1)]
 
 
 # pump table package

@@ -23,6 +23,7 @@ module sequence_tb;
     wire       lor;
     wire       mon_flag;
     wire       cal_fail;
+    wire       frac;
 
     gismon_logic dut (.*);
 

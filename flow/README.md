@@ -25,10 +25,10 @@ The SDC is in ps and fF, as the asap7 Liberty is. It names flat register instanc
 | Uncertainty | 20 ps setup, 10 ps hold |
 | Derate | 0.95 early, 1.05 late |
 | reg_addr, reg_wdata, reg_we | input delay 1600 ps max, 100 ps min on ref_clk, driven by BUFx2 |
-| All outputs | output delay 1600 ps max, 0 ps min on ref_clk, 2 fF load |
+| All outputs, frac among them | output delay 1600 ps max, 0 ps min on ref_clk, 2 fF load |
 | Crossings into each synchroniser's first stage | `set_max_delay 1000 -ignore_clock_latency`, no hold check |
 | feedback.lost to lock, lor, hold and clear | as a crossing, 1000 ps to the pin |
-| The fractional word's bundle into modulation.word_set, step, spread_on, dither and running | as a crossing, 1000 ps, no hold check |
+| The fractional word's bundle into modulation.word_set, step, spread_on, dither, running and renew | as a crossing, 1000 ps, no hold check |
 | fb's fall to p and s | `set_max_delay 500` from the fb_clk pin, plus the output delay, no hold check |
 | rst_n | `set_max_delay 1000`, no hold check |
 
