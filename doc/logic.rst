@@ -120,24 +120,51 @@ Fractional mode and spread spectrum
 
 In fractional mode the divider ratio changes every fb cycle, so that its mean is the whole word W = N.F = 3P + S + F/2^24 in steps of 2^-24 (14.9 Hz at 250 MHz). A third-order MASH modulator in the fb domain (``rtl/modulator.sv``) turns W into a count N[k] for every cycle, and the counters get P[k] = N[k] div 3 and S[k] = N[k] mod 3. Spread spectrum subtracts a triangle from W, so the output sweeps down from the set frequency and back. The modulator runs when the fractional bit or the spread bit is set, and we call that modulating. With both clear the logic is in integer mode, and ``p`` and ``s`` come straight from the P and S registers, exactly as before.
 
+The modulating flag also leaves the logic as the output ``frac``, from a ref_clk flop that follows the mode register one reference cycle after the write. The analog side uses it for the detector's DN stretch, the sampling switch and the choice of pump table, so that spread on an integer channel gets the same offset as a fractional channel. A flop rather than a gate drives it, because a mode write from fractional to spread alone would otherwise let the OR of the two bits glitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode register (0x12)
+     - Setting
+     - ``frac``
+   * - 0x04
+     - integer
+     - 0
+   * - 0x05
+     - fractional
+     - 1
+   * - 0x06
+     - spread on an integer channel
+     - 1
+   * - 0x07
+     - fractional with spread
+     - 1
+
 The word
 ^^^^^^^^
 
-The reference domain forms the word W = (3P + S)·2^24 + F, a 30-bit number with F counted only while the fractional bit is set, and the spread step (W·D) >> 27, truncated, where D is the depth register. For example, 7.875 GHz is N = 31.5, which is P = 10, S = 1 and F = 0x800000, so W = 528482304 and, with the reset depth D = 157, the step is 618.
+The reference domain forms the word W = (3P + S)·2^24 + F, a 30-bit number with F counted only while the fractional bit is set, and the spread step (W·D) >> 27, truncated, where D is the depth register. With the spread bit clear the step is sent as 0, so the depth register then reaches nothing. For example, 7.875 GHz is N = 31.5, which is P = 10, S = 1 and F = 0x800000, so W = 528482304 and, with the reset depth D = 157, the step is 618.
 
-The word, the step and the spread and dither bits cross to the fb domain together through a toggle handshake (``rtl/word_sender.sv``). When the registers no longer match the bundle last sent and no request is in flight, the sender loads the bundle into its own flops and toggles the request. The fb domain samples the request through two flops, takes the bundle on the edge after and returns the request level as the acknowledge, which the reference domain samples through two flops. The bundle stays still from the toggle until the acknowledge is back, so it needs no synchroniser of its own. A transfer takes about three fb cycles and four reference cycles. A run of writes can send an intermediate setting, but the last bundle always matches the registers.
+The word, the step and the spread and dither bits cross to the fb domain together through a toggle handshake (``rtl/word_sender.sv``). When the registers no longer match the bundle last sent and no request is in flight, the sender loads the bundle into its own flops and toggles the request. The fb domain samples the request through two flops, takes the bundle on the edge after and returns the request level as the acknowledge, which the reference domain samples through two flops. The bundle stays still from the toggle until the acknowledge is back, so it needs no synchroniser of its own. A transfer takes about three fb cycles and four reference cycles. A run of writes can send an intermediate setting, but the last bundle always matches the registers. The bundle also carries a renew bit, set when anything but the step differs from the bundle sent before.
 
-On taking a new bundle, the fb domain restarts the triangle on the next edge and holds the modulator clear for three edges. The word reaching the modulator then belongs wholly to the new bundle, and the modulator starts from its seed. A clear sets the accumulators and carry delays to 0, the PRBS to 0x0001 and N to the integer part of the word. In integer mode the modulator is held clear, so its N is the integer part.
+On taking a bundle with the renew bit set, the fb domain restarts the triangle on the next edge and holds the modulator clear for three edges. The word reaching the modulator then belongs wholly to the new bundle, and the modulator starts from its seed. A clear sets the accumulators and carry delays to 0, the PRBS to 0x0001 and N to the integer part of the word. In integer mode the modulator is held clear, so its N is the integer part. A bundle that brings only a new step (a depth write with spread on) clears nothing, and the triangle takes the step at its bottom (below).
 
 The modulator
 ^^^^^^^^^^^^^
 
-The modulator is a MASH 1-1-1 on the fraction of the word it is given, W_k. Three 24-bit accumulators run in cascade, each adding the one before it after its update, and the carries are combined as c1 + (1 - z^-1)·c2 + (1 - z^-1)^2·c3. The result y_k runs from -3 to +4, and N[k] = floor(W_k/2^24) + y_k is registered on fb's rising edge. With the dither bit set, bit 14 of a PRBS15 (x^15 + x^14 + 1) is added to the first accumulator's input, but only while W_k has a fraction, so an integer word such as N = 32.0 gives N[k] = 32 every cycle. N[k] runs from 16 to 35 (P[k] from 5 to 11) over every setting with spread.
+The modulator is a MASH 1-1-1 on the fraction of the word it is given, W_k. Three 25-bit accumulators run in cascade in units of half an LSB, each adding the one before it after its update, and the carries are combined as c1 + (1 - z^-1)·c2 + (1 - z^-1)^2·c3. The result y_k runs from -3 to +4, and N[k] = floor(W_k/2^24) + y_k is registered on fb's rising edge. The first accumulator adds 2F, and with the dither bit set it adds 2F + 1 when bit 14 of a PRBS15 (x^15 + x^14 + 1) is 1 and 2F - 1 when it is 0, a dither of ±1/2 LSB. The dither only acts while W_k has a fraction, so an integer word such as N = 32.0 gives N[k] = 32 every cycle. With the dither bit clear the accumulators hold exactly twice the values of a 24-bit MASH, so the sequence is the same.
+
+The dither is symmetric so that the mean of N[k] is the word. The earlier one-sided dither added an LSB on 16384 of every 32767 cycles, half an LSB on average, which put every fractional and spread channel 7.45 Hz high (design review finding 35). The PRBS still has one more 1 than 0 in its period, which leaves 1/65534 LSB, about 0.23 mHz at the output.
+
+N[k] runs from 16 to 35 (P[k] from 5 to 11) over every setting with spread. N[k] = 16 needs y_k = -3 on a word just under 20 and comes about once in 10^5 counts near the bottom of the deepest spread at N = 20.
 
 The triangle
 ^^^^^^^^^^^^
 
 The triangle (``rtl/spread.sv``) has a 13-bit phase that steps once an fb cycle and wraps after 8191, so one period is 8192 fb cycles, 30.52 kHz in lock. The phase folds into t = 0 to 4095 and back, and the offset is (t + 1) times the step. The word given to the modulator is W_k = W - offset in spread mode, registered, and the subtraction borrows into the integer part, so integer channels spread too. The peak offset is 4096 steps, D·2^-15 of W, which is 4791 ppm at the reset depth. At N = 20.0 the step is 392 and N.F sweeps down to 19.904, with N[k] down to 17 or 16. The offset register adds or takes off one step a cycle, and it holds across the two turning points (phase 4095 to 4096 and 8191 to 0), so no multiplier sits in the fb path.
+
+A depth write in lock with spread on sends a new step without the renew bit. The triangle keeps its phase and its old step until the bottom, and on the edge from phase 8191 to 0, where the offset is one step, it loads the new step as the offset and counts on with it. The word then moves by the difference of the two steps, at most 163/2^27 of W (1.2 ppm), and the sweep carries on with the new depth. The earlier design cleared the modulator and restarted the triangle at its bottom, a jump of up to 4800 ppm (design review finding 36).
 
 While the sequencer is in SETTLE or SEARCH, the phase is held at 2048 (offset 2049 steps, half the depth), so the band search counts the middle of the sweep. The sequencer's state sets a reference-domain flop whose level crosses through two fb flops. When it falls, the phase runs on from 2048.
 
@@ -151,16 +178,18 @@ The split has its own register because fb is high for one prescaler cycle only, 
 Settings and restarts
 ^^^^^^^^^^^^^^^^^^^^^
 
-A write of P, S or any byte of F is judged on the whole setting it would leave: 20 <= 3P + S and 3P + S + F/2^24 <= 32, with the other registers as they stand, so N = 32 takes only F = 0. F is judged whether or not the fractional bit is set, so the registers always hold a valid setting and a write of the mode register is never refused. A refused write keeps the old value and sets the write error bit. The depth register takes D from 0 to 163 (4974 ppm), and a larger D is refused in the same way. To reach N = 31.5 from reset (N = 32), for example, S = 1 is written first, then F[23:16] = 0x80 and then the mode register with the fractional and dither bits (0x05). Written the other way round, F = 0x800000 at N = 32 would be refused.
+A write of P, S, any byte of F or the mode register is judged on the whole setting it would leave: 20 <= 3P + S and 3P + S + F/2^24 <= 32, with the other registers as they stand. F counts only while the fractional bit is set or is being set by the write, because the loop never sees F in integer mode. In fractional mode N = 32 takes only F = 0, and a mode write that sets the fractional bit with 3P + S = 32 and F other than 0 is refused. A refused write keeps the old value and sets the write error bit. The depth register takes D from 0 to 163 (4974 ppm), and a larger D is refused in the same way. To reach N = 31.5 from reset (N = 32), for example, S = 1 is written first, then F[23:16] = 0x80 and then the mode register with the fractional and dither bits (0x05).
 
-Only an accepted write that changes P, S, F or a mode bit restarts the sequencer, and a write of the same value does not. A depth write never restarts, since the new step reaches the triangle through the handshake. In the example above each of the three writes restarts the sequencer, and the band search follows the last one.
+Leaving fractional mode keeps F in its register, so the channel can go back to it. From N = 31.5 a write of 0x04 to the mode register gives integer N = 31, and S = 2 then gives N = 32 with F = 0x800000 still held. The earlier design judged F in every mode and refused that write, so the 8 GHz channel was lost after any fractional use (design review finding 32). A write of 0x05 at that point is refused, since it would give 32.5.
+
+Only an accepted write that changes P, S, F or a mode bit restarts the sequencer, and a write of the same value does not. A depth write never restarts. With spread on it reaches the triangle through the handshake as above, and with spread off it changes the register alone. In the example above each of the three writes restarts the sequencer, and the band search follows the last one.
 
 Restarts
 --------
 
 The sequencer restarts in SETTLE on a write of 1 to ``start``, on an accepted write that changes P, S, F or a mode bit (on the same edge as the write), and on the release of a loss of reference. A write of the control register with ``start`` at 0 (a capture, for example) does not restart it. A restart clears ``lock``, the ``lol`` and ``mon_flag`` pins and ``cal_fail``, and aborts the monitor window. Sticky status bits are kept.
 
-A write of P or S is judged on the setting it would leave. The byte must be in range (6 to 10 for P, 0 to 2 for S), and N = 3P + S with the other register as it stands must lie in 20 to 32. Otherwise the write is refused: the old value stays, the write error bit is set and the sequencer is not restarted. With a fraction set, N = 32 is refused too (see above). Only P = 6 with S = 0 or 1 (N = 18 or 19) lies outside, so every valid setting is reached by writing P first and then S, except a setting with P = 6, which needs S = 2 and is reached by writing S = 2 first and then P = 6. Going from P = 10, S = 0 (N = 30) to N = 20, for example, takes S = 2 (N = 32) and then P = 6. Each write that changes a register restarts the sequencer, and the last one decides the search's target. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
+A write of P or S is judged on the setting it would leave. The byte must be in range (6 to 10 for P, 0 to 2 for S), and N = 3P + S with the other register as it stands must lie in 20 to 32. Otherwise the write is refused: the old value stays, the write error bit is set and the sequencer is not restarted. In fractional mode with a fraction set, N = 32 is refused too (see above). Only P = 6 with S = 0 or 1 (N = 18 or 19) lies outside, so every valid setting is reached by writing P first and then S, except a setting with P = 6, which needs S = 2 and is reached by writing S = 2 first and then P = 6. Going from P = 10, S = 0 (N = 30) to N = 20, for example, takes S = 2 (N = 32) and then P = 6. Each write that changes a register restarts the sequencer, and the last one decides the search's target. The band in use is kept through SETTLE, so the ring stays where it was until the first trial. After reset the band is 8, the first trial, which keeps the ring near mid range and inside what the divider counts while it settles.
 
 Clock domains and crossings
 ---------------------------
@@ -198,7 +227,7 @@ Every signal that crosses between the domains is one of the crossings in the tab
      - ref
      - fb
      - toggled level from a flop, two flops
-   * - word bundle (word, step, spread, dither, modulating)
+   * - word bundle (word, step, spread, dither, modulating, renew)
      - ref
      - fb
      - flops held still while the request is in flight, taken after the request's two flops
@@ -295,6 +324,10 @@ Ports
      - out
      - 1
      - sequencer in FAIL
+   * - ``frac``
+     - out
+     - 1
+     - modulating flag (fractional or spread bit), from a ref_clk flop, for the detector's stretch, the sampling switch and the pump table's choice
 
 The top also carries ``seq_state``, the sequencer's state code, for the cocotb harness.
 
@@ -316,11 +349,11 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x15
      - 0x04
    * - 0x01
      - p
-     - [3:0] P. A write of a byte outside 6 to 10, or one that leaves 3P + S under 20 or 3P + S + F/2^24 over 32, is refused.
+     - [3:0] P. A write of a byte outside 6 to 10, or one that leaves 3P + S under 20 or over 32, is refused, and so is one that leaves 3P + S + F/2^24 over 32 in fractional mode.
      - 10
    * - 0x02
      - s
-     - [1:0] S. A write of a byte outside 0 to 2, or one that leaves 3P + S under 20 or 3P + S + F/2^24 over 32, is refused.
+     - [1:0] S. A write of a byte outside 0 to 2, or one that leaves 3P + S under 20 or over 32, is refused, and so is one that leaves 3P + S + F/2^24 over 32 in fractional mode.
      - 2
    * - 0x03
      - band
@@ -344,15 +377,15 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x15
      - 0
    * - 0x0F to 0x11
      - fraction
-     - F[7:0], F[15:8] and F[23:16]. A write that leaves 3P + S + F/2^24 over 32 is refused.
+     - F[7:0], F[15:8] and F[23:16]. In fractional mode a write that leaves 3P + S + F/2^24 over 32 is refused. In integer mode every value is taken.
      - 0
    * - 0x12
      - mode
-     - [0] fractional, [1] spread, [2] dither
+     - [0] fractional, [1] spread, [2] dither. A write that sets the fractional bit with 3P + S = 32 and F other than 0 is refused.
      - 0x04
    * - 0x13
      - spread depth
-     - D, the down-spread depth in steps of 2^-15 (30.5 ppm). A write over 163 is refused.
+     - D, the down-spread depth in steps of 2^-15 (30.5 ppm). A write over 163 is refused. A write in lock with spread on takes effect at the triangle's next bottom, without a restart.
      - 157
    * - 0x14
      - sequencer
@@ -384,6 +417,8 @@ The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least signifi
    * - ``clear``
      - ``clear``
 
+``frac`` has no pin on ``blocks/gismon.spice`` yet, because the detector's stretch, the sampling switch and the fractional pump table are not built. Until they are, ``code`` comes from the one pump table in every mode.
+
 Checks
 ------
 
@@ -410,13 +445,21 @@ The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice
    * - The same bench with the nine fractional cases below, 32 cases in all
      - ``signoff sim signoff/gismon.toml logic --corner tt``
      - 0 failures in 32 cases, 110 s of CPU (2026-12-23)
+   * - The same bench with the four cases of the fractional repairs, 36 cases in all (commit 7b7f578)
+     - ``signoff sim signoff/gismon.toml logic --corner tt``
+     - 0 failures in 36 cases, 123.2 s of CPU (2026-12-24)
+   * - The routed logic of commit 7b7f578 (flow bench)
+     - ``signoff sim signoff/gismon.toml flow --corner tt``
+     - setup slack 0.054 ns (slow), hold slack 0.017 ns (fast), 0 routing, slew and capacitance violations, 2971 um^2, 1541 s of CPU and 604 s of wall time (2026-12-24)
+
+The 36-case run shared the machine with other runs, and its 30 cases that did not change took 1.20 times the CPU they took in a run of the parent commit (18a754e) earlier that day. Scaled by that, the cases come to 95 s and the dither case's Icarus run adds 2.4 s, against 99.5 s for the parent's 32 cases. ``modulator_full_range`` runs shorter (N[k] = 17 in place of 16 at N = 20, half a triangle period at N = 32) and the closed-loop depth write in ``spread_switched_in_lock`` runs 1000 reference cycles in place of 2500, which pays for the new cases.
 
 Fractional cases
 ----------------
 
 The fractional cases compare the N[k] that the logic launches with ``model/mash.py``, which is written from the modulator's equations and not from the RTL. N[k] is read as 3p + s after every fb falling edge, together with the word's acknowledge and the fb domain's search level. The model replays the triangle from the capture of the last word, taking the search level edge by edge, and starts a cleared modulator on the count four fb edges after the capture (three edges of clear and one for the registered word). Every count from there to the end of the run must agree exactly.
 
-Two cases run on plain clocks, both at 250 MHz with fb 1.3 ns behind ref, because the closed loop costs about 0.25 s of CPU a microsecond. ``modulator_sequence`` runs 10^5 counts at N = 31 + 0.5 + 2^-9 with dither. Before the exact match, it judges the accumulated phase error, the sum of N[k] - W_k/2^24. Its spectrum must rise at 40 ± 5 dB/decade between 0.002 and 0.02 of the fb rate, taken from the power in the two halves of that band, and its power there must lie within 3 dB of a third-order MASH's, (1/6) |2 sin(pi f)|^4. The design gives 40.2 dB/decade and +0.13 dB. ``modulator_full_range`` sets N = 20 and then N = 32 with the deepest spread (depth 163) and runs until N[k] = 16 is seen (after 19748 counts), so N[k] covers 16 to 35 and P covers 5 to 11.
+Two cases run on plain clocks, both at 250 MHz with fb 1.3 ns behind ref, because the closed loop costs about 0.25 s of CPU a microsecond. ``modulator_sequence`` runs 10^5 counts at N = 31 + 0.5 + 2^-9 with dither. Before the exact match, it judges the accumulated phase error, the sum of N[k] - W_k/2^24. Its spectrum must rise at 40 ± 5 dB/decade between 0.002 and 0.02 of the fb rate, taken from the power in the two halves of that band, and its power there must lie within 3 dB of a third-order MASH's, (1/6) |2 sin(pi f)|^4. The design gives 39.5 dB/decade and -0.20 dB with the symmetric dither. ``modulator_full_range`` sets N = 20 and then N = 32 with the deepest spread (depth 163) and runs until N[k] = 17 is seen, so N[k] covers 17 to 35 and P covers 5 to 11. N[k] = 16 is too rare for a run of this kind since the dither was made symmetric, and ``tb/frac_sequence.py`` takes it from the modulator's RTL on a word of the same triangle (doc/failures/dither-n16-rare.rst).
 
 The closed-loop cases run with the harness's ``launch`` option. The model then takes the p and s present at each reload, which are those launched on the previous fb falling edge, and the harness stops the model at every fb fall to read them.
 
@@ -430,7 +473,7 @@ The closed-loop cases run with the harness's ``launch`` option. The model then t
    * - ``integer_fractional_integer``
      - N = 26 to 26 + 1/3 and back. In integer mode every count launches 26 and the pins read the registers' P and S.
    * - ``spread_switched_in_lock``
-     - The spread bit restarts the sequencer and N[k] carries the triangle's offset. A depth write reaches the modulator through the handshake with no restart and no loss of lock.
+     - The spread bit restarts the sequencer and N[k] carries the triangle's offset. A depth write sends one bundle and clears nothing, with no restart and no loss of lock over the next 1000 reference cycles.
    * - ``full_range_near_20_and_32``
      - N = 20 + 2^-16 and N = 32 - 2^-24 with the deepest spread hold lock, with P from 5 to 11.
    * - ``spread_on_integer_channels``
@@ -440,4 +483,22 @@ The closed-loop cases run with the harness's ``launch`` option. The model then t
    * - ``refused_fractional_settings``
      - F = 2^-24 or 0.5 at N = 32, a depth of 164 or 255, and P = 6 or S = 3 at N = 21.5 are refused. Nothing changes, nothing restarts, no word is sent and the write error bit is set.
 
-The planted fault ``modulator_carry_late`` (``tests/faults/modulator_carry_late.patch``) takes the second stage's carry one cycle late. The first stage's error is then shaped by (1 - z^-1)^2 instead of being cancelled. On a copy with the patch, 8 of the 32 cases fail: every fractional case except the refused settings, which run at F = 0. ``modulator_sequence`` reads 2.1 dB/decade and +23.75 dB there.
+Four more cases cover the repairs of design review findings 32, 35, 36 and 39. Three run on plain clocks, on which the lock detector also sees lock, and one runs the modulator alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - ``integer_n32_after_fractional``
+     - From reset, S = 1, F = 0x800000 and mode 0x05 are taken. Mode 0x04 then launches N = 31, and S = 2 is taken with no error bit and launches 32. Mode 0x05 at that point is refused: the error bit is set, the mode reads 0x04, N stays 32 and nothing restarts.
+   * - ``frac_flag_per_mode``
+     - ``frac`` reads 0 after reset and 0, 1, 1, 1 and 0 for modes 0x04, 0x05, 0x06 (spread on the integer channel N = 31), 0x07 and 0x04.
+   * - ``dither_mean_is_the_word``
+     - ``rtl/modulator.sv`` runs alone in Icarus (``tb/dither_mean.py``) for 2^18 counts on N = 31.5 + 2^-9 from a clear. The mean of N[k] less the word must be under 2^-35 cycles, where the one-sided dither gave 2^-25.
+   * - ``depth_written_in_lock``
+     - In LOCKED at N = 31.5 + 2^-9 with spread, the depth goes from 157 to 100. Over the next 8256 fb cycles the modulator is never cleared, the sequencer stays in LOCKED and the phase steps by one every cycle. The offset is (t + 1) times 618 up to the bottom and (t + 1) times 393 from there. With spread off, a depth write of 60 sends no bundle, restarts nothing, and N[k] still agree with the model from the mode write on.
+
+The mean of N[k] over a run is the word plus the change in the modulator's state, which is a few counts at most, so over 2^20 counts a mean taken plainly resolves only about 4·2^-20 cycles and could not see the 2^-25 of the old dither. The testbench therefore also prints the state that the run leaves. Over K counts from a clear, the first accumulator's inputs add up to 2^25·(ΣN[k] - K·floor(W) - c2[K-1] - c3[K-1] + c3[K-2]) + acc1, in half LSBs, and that less 2K·F is the dither's own sum. The mean is then exact at any length, and 2^18 counts (eight PRBS periods and 8 cycles) cost 2.4 s of CPU against 9.5 s for 2^20. The design's dither adds exactly 0 over those counts, and ``tests/test_dither_mean.py`` checks the same sum against the PRBS over 4096 counts.
+
+The planted fault ``modulator_carry_late`` (``tests/faults/modulator_carry_late.patch``) takes the second stage's carry one cycle late. The first stage's error is then shaped by (1 - z^-1)^2 instead of being cancelled. On a copy with the patch, 8 of the 32 cases fail: every fractional case except the refused settings, which run at F = 0. ``modulator_sequence`` reads 2.1 dB/decade and +23.75 dB there. On commit 7b7f578 the fault fails 9 of the 36 cases, the eight above and ``depth_written_in_lock``, whose spread-off part compares N[k] with the model. ``dither_mean_is_the_word`` passes under the fault, since a late carry still adds up to the same mean. The fault ``band_search_reversed`` fails 25 of the 36.

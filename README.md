@@ -25,13 +25,13 @@ The project is signed off with `signoff`, the project's sign-off command, which 
 
 The fractional mode uses the same prescaler and counters as integer mode. The logic forms the word W = (3P + S)·2^24 + F from its registers, and a MASH 1-1-1 modulator with a one-bit dither, clocked by fb, turns it into a count N[k] for every fb cycle, from 16 to 35. The counters take P[k] = N[k] div 3 and S[k] = N[k] mod 3, launched 355 ps after fb's falling edge (180 ps at ff in the routed logic), because the counters read S a second time one prescaler cycle after the reload. Spread spectrum subtracts a triangle of 8192 fb cycles (30.5 kHz at lock) from the whole word, so the output sweeps down and back, and the subtraction borrows into the integer part, so that N = 20.0 or 32.0 spread as well. doc/logic.rst describes the word's handshake, the modulator and the triangle.
 
-To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x02), F = 0x800000 (0x0F to 0x11) and then 0x07 to the mode register. A write that changes P, S, F or a mode bit restarts the loop with a band search, a write of the same value restarts nothing, and a write that takes 3P + S + F/2^24 outside 20 to 32 is refused whole. With the mode register's fractional and spread bits clear the logic is in integer mode, exactly as without the fractional logic.
+To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x02), F = 0x800000 (0x0F to 0x11) and then 0x07 to the mode register. A write that changes P, S, F or a mode bit restarts the loop with a band search, a write of the same value restarts nothing, and a write that takes 3P + S + F/2^24 outside 20 to 32 is refused whole. F counts only while the fractional bit is set or being set, so leaving fractional mode never blocks N = 32. With the mode register's fractional and spread bits clear the logic is in integer mode, exactly as without the fractional logic. The dither is ±1/2 LSB, so the mean of N[k] is the word, and a depth write in lock takes effect at the triangle's next bottom without a restart. The logic's output `frac` is high whenever the modulator runs (fractional or spread bit set), for the detector's stretch, the sampling switch and the pump table's choice.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x0F to 0x11 | fraction | F[7:0], F[15:8], F[23:16] | 0 |
-| 0x12 | mode | [0] fractional, [1] spread, [2] dither | 0x04 |
-| 0x13 | spread depth | D in steps of 2^-15 (30.5 ppm), refused over 163 | 157 (4791 ppm) |
+| 0x0F to 0x11 | fraction | F[7:0], F[15:8], F[23:16], judged only in fractional mode | 0 |
+| 0x12 | mode | [0] fractional, [1] spread, [2] dither. Setting the fractional bit at 3P + S = 32 with F other than 0 is refused | 0x04 |
+| 0x13 | spread depth | D in steps of 2^-15 (30.5 ppm), refused over 163. With spread off it reaches nothing | 157 (4791 ppm) |
 | 0x14 | sequencer state | [2:0] SETTLE 0, SEARCH 1, ACQUIRE 2, LOCKED 3, FAIL 4 | 0 |
 
 ## Results
