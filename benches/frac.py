@@ -23,25 +23,27 @@ M = 1 << 24
 CHANNELS = [20 + 0.5 * step for step in range(25)]      # 20, 20.5, ... 32
 P, S = 10, 1                                            # N = 31
 JITTER_FRACTION = 0.5 + 2 ** -9
-SPUR_FRACTIONS = {"2^-6": 2 ** -6, "2^-8": 2 ** -8, "2^-10": 2 ** -10,
-                  "0.5 + 2^-8": 0.5 + 2 ** -8, "1 - 2^-8": 1 - 2 ** -8}
+SPUR_FRACTIONS = {"2^-6": 2 ** -6, "2^-8": 2 ** -8, "2^-10": 2 ** -10, "2^-12": 2 ** -12,
+                  "2^-14": 2 ** -14, "0.5 + 2^-8": 0.5 + 2 ** -8, "1 - 2^-8": 1 - 2 ** -8,
+                  "1 - 2^-12": 1 - 2 ** -12}
 SEEDS = range(1, 21)
 
+# Channels on one band and code whose lock voltages lie this close share one point's curves.
+SHARE_VOLTS = 5e-3
+
 # offsets of the charge curve, fb edge less ref edge, alternating so vctrl stays near lock
-OFFSETS = [1e-12 * value for value in (0, -15, 15, -40, 40, -80, 80, -150, 150, -250, 250,
-                                       -400, 400)]
-# Every seed is first run at these four offsets only. Its kink, the step in slope between
-# the UP side and the DN side, is what folds the modulator's noise, so the seed with the
-# largest kink is the worst and gets the whole curve.
-SCREEN = [1e-12 * value for value in (-50, 50, -150, 150)]
-SCREEN_WORKERS = 4         # processes that screen the seeds at once
-EDGE_PARTS = 3             # processes that share one curve's edge runs
+OFFSETS = [1e-12 * value for value in (0, -15, 15, -40, 40, -120, 120, -300, 300)]
+# Every seed is first run at these three offsets only, at the point with the most spur
+# channels. The seed whose middle point stands furthest from the chord of the outer two,
+# which a kink between the UP and DN sides moves, is the worst and gets the whole curve at
+# every point.
+SCREEN = [1e-12 * value for value in (-150, 0, 150)]
+WORKERS = 4                # processes that share the charge runs and then the edge runs
 
 RETRY_MAXSTEP = 5e-12      # a charge run that fails at the spur bench's 20 ps is run once more
 
 SETTLE = 2048               # reference cycles dropped at the start of each edge run
 CYCLES = 1 << 15            # 131 us, 7.6 kHz bins
-MODULATOR_CYCLES = 1 << 20  # the modulator's own sequence, linear through H
 
 
 def piece(name):
@@ -191,9 +193,13 @@ def operating_point(where, code, vctrl, names, extra, folder, tag, guess=None):
     return nodes
 
 
-def charge_run(where, code, vctrl, offsets, seed=None, state=None, guess=None):
+def place(point):
+    return f"_{1e3 * point['vctrl']:.0f}mv"
+
+
+def charge_run(where, code, vctrl, offsets, seed=None, state=None, guess=None, suffix=""):
     """Charge into the filter a cycle at each offset, two cycles each, the second measured."""
-    tag = "frac_nominal" if seed is None else f"frac_seed{seed:02d}"
+    tag = ("frac_nominal" if seed is None else f"frac_seed{seed:02d}") + suffix
     folder = where.folder / "spur"
     names, extra = spur.netlists(where, seed, folder)
     if state is None:
@@ -218,20 +224,42 @@ def cycle_charges(where, name, code, names, extra, state, cycles):
     return spur.charges(where, data, range(1, len(cycles), 2))
 
 
-def screen_worker(where, code, vctrl, taken, guess):
-    """Screens of the seeds that this process takes, one at a time, from the shared count.
+def turns(taken, count):
+    """Indices below count, each handed once to whichever process sharing taken asks first.
 
-    taken is a multiprocessing Value shared by every worker: the index in SEEDS of the
-    next seed to screen.
+    taken is a multiprocessing Value shared by every process of one stage.
     """
-    found = []
     while True:
         with taken.get_lock():
             index = taken.value
             taken.value += 1
-        if index >= len(SEEDS):
-            return found
-        found.append(charge_run(where, code, vctrl, SCREEN, SEEDS[index], guess=guess))
+        if index >= count:
+            return
+        yield index
+
+
+def charge_worker(where, tasks, taken):
+    """charge_run() on the tasks this process takes in turn, by their index in tasks."""
+    found = {}
+    for index in turns(taken, len(tasks)):
+        point, seed, offsets, state, guess = tasks[index]
+        found[index] = charge_run(where, point["code"], point["vctrl"], offsets, seed, state,
+                                  guess, place(point))
+    return found
+
+
+def shared(ledger, name, function, head, tasks):
+    """function(*head, tasks, taken) in WORKERS processes at once, results in task order."""
+    taken = multiprocessing.get_context("fork").Value("i", 0)
+    workers = [bench.Background(function, *head, tasks, taken)
+               for _ in range(min(WORKERS, len(tasks)) - 1)]
+    found = ledger.run(name, function, *head, tasks, taken)
+    for worker in workers:
+        found.update(worker.result(ledger, name))
+    missing = sorted(set(range(len(tasks))) - set(found))
+    if missing:
+        raise ngspice.SimulationError(f"{name}: no result for tasks {missing}")
+    return [found[index] for index in range(len(tasks))]
 
 
 def worst_seed(screens):
@@ -248,7 +276,38 @@ def worst_seed(screens):
     return seed, kinks
 
 
-def print_curve(name, found):
+def rank_seeds(screens):
+    """The screened seed whose points stand furthest from their own straight line.
+
+    Returns that seed, each seed's departure (the largest distance of a point from the
+    least-squares line through its points, over the line's slope, in s) and its kink,
+    the slope through its last two points against that through its first two.
+    """
+    departures, kinks = {}, {}
+    for screen in screens:
+        offsets, charges = (np.asarray(screen[key], dtype=float) for key in ("offsets", "charges"))
+        order = np.argsort(offsets)
+        offsets, charges = offsets[order], charges[order]
+        if (offsets.shape != charges.shape or len(offsets) < 3 or np.any(np.diff(offsets) <= 0)
+                or not np.all(np.isfinite(charges))):
+            raise ngspice.SimulationError(f"seed {screen['seed']}'s screen is not three or more "
+                                          f"finite charges at distinct offsets")
+        slope, intercept = np.polyfit(offsets, charges, 1)
+        early = np.polyfit(offsets[:2], charges[:2], 1)[0]
+        late = np.polyfit(offsets[-2:], charges[-2:], 1)[0]
+        if not (slope > 0 and early > 0 and late > 0):
+            raise ngspice.SimulationError(f"seed {screen['seed']}'s screen does not rise "
+                                          f"with the offset")
+        departures[screen["seed"]] = float(np.max(np.abs(charges - slope * offsets - intercept))
+                                           / slope)
+        kinks[screen["seed"]] = (late - early) / (0.5 * (late + early))
+    if not departures:
+        raise ngspice.SimulationError("no seed was screened")
+    seed = max(departures, key=departures.get)
+    return seed, departures, kinks
+
+
+def print_curve(name, found, key=None):
     figures = fractional.figures(found["offsets"], found["charges"])
     offsets, charges = fractional.curve(found["offsets"], found["charges"])
     points = ", ".join(f"{1e12 * offset:+.0f} {1e15 * charge:+.3f}"
@@ -258,54 +317,100 @@ def print_curve(name, found):
           f"{1e6 * figures['slope']:.2f} uA, UP side {1e6 * figures['up_slope']:.2f} uA, DN side "
           f"{1e6 * figures['down_slope']:.2f} uA, kink {100 * figures['kink']:+.2f}%, largest "
           f"departure from the line {1e18 * figures['departure_c']:.0f} aC", flush=True)
-    key = "nominal" if found["seed"] is None else "worst"
-    ngspice.figure(f"charge_zero_ps_{key}", 1e12 * figures["zero_s"])
-    ngspice.figure(f"charge_slope_ua_{key}", 1e6 * figures["slope"])
-    ngspice.figure(f"charge_kink_pct_{key}", 100 * figures["kink"])
+    if key:
+        ngspice.figure(f"charge_zero_ps_{key}", 1e12 * figures["zero_s"])
+        ngspice.figure(f"charge_slope_ua_{key}", 1e6 * figures["slope"])
+        ngspice.figure(f"charge_kink_pct_{key}", 100 * figures["kink"])
     return figures
 
 
-def charge_curves(where, ledger, point):
-    """The nominal curve, every seed at the screen offsets, and the worst seed's curve."""
-    code, vctrl = point["code"], point["vctrl"]
-    print(f"# charge curves at {where.name}: code {code}, filter at {vctrl:.4f} V (N = "
-          f"{point['n']:.6f}), open loop, schematic detector, pump, bias and filter; seeds "
-          f"{SEEDS[0]} to {SEEDS[-1]} at vt_sigma {1e3 * where.params['vt_sigma']:g} mV for "
-          f"one fin", flush=True)
-    # The nominal curve runs beside the seeds' screens, which SCREEN_WORKERS processes take
-    # one seed at a time from a shared count and hand back in seed order. A screen whose
-    # operating point fails starts again from the nominal circuit's, taken first.
+# the points that the curves are measured at
+
+def channel_points(blocks):
+    """The jitter point and the spur channels, grouped by the band, code and lock voltage.
+
+    A channel joins the first point on its band and code whose voltage lies within
+    SHARE_VOLTS of its own, so the jitter point comes first and the curves of a point
+    are measured at its first channel's lock.
+    """
+    points = [dict(setting(blocks, fraction_n(JITTER_FRACTION)), labels=["jitter"])]
+    for label, fraction in SPUR_FRACTIONS.items():
+        here = setting(blocks, fraction_word(fraction)[1])
+        for point in points:
+            if ((point["band"], point["code"]) == (here["band"], here["code"])
+                    and abs(point["vctrl"] - here["vctrl"]) <= SHARE_VOLTS):
+                point["labels"].append(label)
+                break
+        else:
+            points.append(dict(here, labels=[label]))
+    return points
+
+
+def screen_point(points):
+    """Index of the point that holds the most spur channels, the first of equals."""
+    return max(range(len(points)),
+               key=lambda index: (len([label for label in points[index]["labels"]
+                                       if label in SPUR_FRACTIONS]), -index))
+
+
+def curve_name(point, seed=None):
+    who = "nominal" if seed is None else f"seed {seed}"
+    return f"{who}, band {point['band']} at {point['vctrl']:.3f} V"
+
+
+def charge_curves(where, ledger, points):
+    """Each point's nominal curve, the seeds' screens at one point, and the worst seed's
+    curve at every point. Returns the curves by name, and each point gets its names."""
+    screened = screen_point(points)
+    print(f"# charge curves at {where.name}: code and filter voltage of each point below, open "
+          f"loop, schematic detector, pump, bias and filter; seeds {SEEDS[0]} to {SEEDS[-1]} at "
+          f"vt_sigma {1e3 * where.params['vt_sigma']:g} mV for one fin, screened at the point "
+          f"of N = 31 + {', '.join(points[screened]['labels'])}", flush=True)
+    for point in points:
+        print(f"# point: band {point['band']}, code {point['code']}, filter at "
+              f"{point['vctrl']:.4f} V (N = {point['n']:.6f}) for "
+              + ", ".join("the jitter run" if label == "jitter" else f"N = 31 + {label}"
+                          for label in point["labels"]), flush=True)
+
+    # The nominal operating points come first, so that a screen whose own fails can start
+    # again from the nominal circuit's. The nominal curves then run beside the screens.
     folder = where.folder / "spur"
     names, extra = spur.netlists(where, None, folder)
-    guess = ledger.run("charge", operating_point, where, code, vctrl, names, extra, folder,
-                       "frac_nominal")
-    nominal_run = bench.Background(charge_run, where, code, vctrl, OFFSETS, None, guess)
-    taken = multiprocessing.get_context("fork").Value("i", 0)
-    workers = [bench.Background(screen_worker, where, code, vctrl, taken, guess)
-               for _ in range(SCREEN_WORKERS - 1)]
-    screens = ledger.run("charge", screen_worker, where, code, vctrl, taken, guess)
-    for worker in workers:
-        screens += worker.result(ledger, "charge")
-    nominal = nominal_run.result(ledger, "charge")
-    screens.sort(key=lambda screen: screen["seed"])
+    guesses = [ledger.run("charge", operating_point, where, point["code"], point["vctrl"], names,
+                          extra, folder, "frac_nominal" + place(point)) for point in points]
+    tasks = [(point, None, OFFSETS, guess, None) for point, guess in zip(points, guesses)]
+    tasks += [(points[screened], seed, SCREEN, None, guesses[screened]) for seed in SEEDS]
+    found = shared(ledger, "charge", charge_worker, (where,), tasks)
+    nominal, screens = found[:len(points)], found[len(points):]
     if [screen["seed"] for screen in screens] != list(SEEDS):
         raise ngspice.SimulationError(f"screens came back for seeds "
                                       f"{[screen['seed'] for screen in screens]}, not {list(SEEDS)}")
-    seed, kinks = worst_seed(screens)
-    print("# kink by seed at -150, -50, +50 and +150 ps: "
+    seed, departures, kinks = rank_seeds(screens)
+    print("# departure from the line by seed at -150, 0 and +150 ps (ps): "
+          + ", ".join(f"{key} {1e12 * value:.2f}" for key, value in sorted(departures.items())),
+          flush=True)
+    print("# kink by seed, -150 to 0 against 0 to +150 ps: "
           + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in sorted(kinks.items())),
           flush=True)
-    state = next(screen["state"] for screen in screens if screen["seed"] == seed)
-    worst = ledger.run("charge", charge_run, where, code, vctrl, OFFSETS, seed, state)
-    print(f"# worst seed {seed}: the largest kink in size", flush=True)
+    print(f"# worst seed {seed}: the largest departure", flush=True)
     ngspice.figure("worst_seed", seed)
-    found = {"nominal": nominal, f"seed {seed}": worst}
-    for name, value in found.items():
-        value["figures"] = print_curve(name, value)
+
+    state = next(screen["state"] for screen in screens if screen["seed"] == seed)
+    tasks = [(point, seed, OFFSETS, state if index == screened else None, guess)
+             for index, (point, guess) in enumerate(zip(points, guesses))]
+    worst = shared(ledger, "charge", charge_worker, (where,), tasks)
+
+    curves = {}
+    for index, point in enumerate(points):
+        point["curves"] = [curve_name(point), curve_name(point, seed)]
+        for name, value, key in zip(point["curves"], (nominal[index], worst[index]),
+                                    ("nominal", "worst")):
+            value["figures"] = print_curve(name, value, key if index == 0 else None)
+            curves[name] = value
     saved = {name: dict(seed=value["seed"], offsets=value["offsets"], charges=value["charges"])
-             for name, value in found.items()}
+             for name, value in curves.items()}
     (where.folder / "charge_curves.json").write_text(json.dumps(saved, indent=1) + "\n")
-    return found
+    return curves
 
 
 # edge runs
@@ -332,19 +437,30 @@ def edge_case(blocks, found, fraction, line=False, cycles=CYCLES):
                 cpu=time.process_time() - begin)
 
 
-def edge_runs(blocks, name, found, part=0, parts=1):
-    """The edge runs on one charge curve and on its straight line, part of parts of them.
+def edge_cases(points):
+    """(curve, label) of every edge run: each point's channels on each of its curves.
 
-    The jitter run is at N = 31.5 + 2^-9 and the spur runs at each of SPUR_FRACTIONS.
-    The line runs take the same sequence, so that a run less its line leaves what the
-    curve's departure from the line adds.
+    A spur is taken on the whole output phase, so only the jitter run is repeated on a
+    straight line, and only on the worse curve (jitter_figures()).
     """
-    runs = {}
-    cases = [("jitter", JITTER_FRACTION)] + list(SPUR_FRACTIONS.items())
-    for label, fraction in cases[part::parts]:
-        runs[(name, label)] = edge_case(blocks, found, fraction)
-        runs[(name, label, "line")] = edge_case(blocks, found, fraction, line=True)
-    return runs
+    return [(name, label) for point in points for name in point["curves"]
+            for label in point["labels"]]
+
+
+def edge_run(blocks, curves, case):
+    name, label = case
+    fraction = JITTER_FRACTION if label == "jitter" else SPUR_FRACTIONS[label]
+    return case, edge_case(blocks, curves[name], fraction)
+
+
+def edge_worker(blocks, curves, cases, taken):
+    return dict(edge_run(blocks, curves, cases[index]) for index in turns(taken, len(cases)))
+
+
+def edge_runs(blocks, name, found):
+    """Every edge run on one curve, each channel and the jitter run."""
+    point = dict(curves=[name], labels=["jitter", *SPUR_FRACTIONS])
+    return dict(edge_run(blocks, {name: found}, case) for case in edge_cases([point]))
 
 
 def describe(run):
@@ -355,77 +471,48 @@ def describe(run):
             f"{run['cpu']:.1f} s")
 
 
-def modulator_tones(blocks, fraction, slope):
-    """Tones of the modulator's own phase error over 2^20 cycles, through the loop's H."""
-    word, mean = fraction_word(fraction)
-    targets = np.asarray(piece("words")(word, MODULATOR_CYCLES))
-    counts = np.asarray(piece("counts")(targets, dither=True))
-    error = np.asarray(piece("phase_error")(counts, targets), dtype=float)
-    here = setting(blocks, mean)
-    passive = blocks["filter"]
-    loop = bench.piece("model.linear", "Loop")(mean, here["kvco"], slope, passive["r"],
-                                               passive["c1"], passive["c2"], REFERENCE)
-    found = fractional.largest_spur(
-        2 * math.pi * error, REFERENCE,
-        gain=lambda frequency: np.abs(loop.closed_loop(np.maximum(frequency, 1.0))) ** 2)
-    return found
+def spur_figures(blocks, runs):
+    """frac_spur_dbc: the largest tone of every spur channel's runs, each at its own frequencies.
 
-
-def combined(folding, modulator, spacing):
-    """A folding tone with the modulator's tone near its frequency, amplitudes added."""
-    near = [tone for tone in modulator["tones"]
-            if abs(tone["frequency"] - folding["frequency"]) <= 2 * spacing]
-    if not near:
-        return folding["dbc"]
-    other = max(tone["dbc"] for tone in near)
-    return 20 * math.log10(10 ** (folding["dbc"] / 20) + 10 ** (other / 20))
-
-
-def spur_figures(blocks, runs, curves):
-    spacing = REFERENCE / CYCLES
-    slope = curves["nominal"]["figures"]["slope"]
-    worst, floors = None, []
+    The highest other bin of any run is printed as frac_spur_floor_dbc, and the row takes
+    it when it stands above every tone, since a tone there could not be told from it.
+    """
+    worst, floor, summary = None, None, []
     for label, fraction in SPUR_FRACTIONS.items():
-        modulator = modulator_tones(blocks, fraction, slope)
-        floors.append(modulator["floor_dbc"])
-        place = (f"{modulator['dbc']:.1f} dBc at {modulator['frequency'] / 1e3:.1f} kHz"
-                 if modulator["detected"] else "no tone above the noise")
-        print(f"# spur at N = 31 + {label}, the modulator's own phase error over "
-              f"{MODULATOR_CYCLES} cycles through H: {place}, tones found {len(modulator['tones'])}, "
-              f"floor up to {modulator['floor_dbc']:.1f} dBc", flush=True)
-        if modulator["detected"] and (worst is None or modulator["dbc"] > worst[0]):
-            worst = (modulator["dbc"], label, "the modulator's own phase error")
-        for name in curves:
-            run, line = runs[(name, label)], runs[(name, label, "line")]
-            folding = fractional.largest_spur(2 * math.pi * (run["phase"] - line["phase"]),
-                                              REFERENCE)
-            floors.append(folding["floor_dbc"])
-            if folding["detected"]:
-                level = combined(folding, modulator, spacing)
-                place = (f"{folding['dbc']:.1f} dBc at {folding['frequency'] / 1e3:.1f} kHz, "
-                         f"{level:.1f} dBc with the modulator's own tone there")
-                if worst is None or level > worst[0]:
-                    worst = (level, label, f"the {name} curve")
-            else:
-                place = "no tone above the noise"
-            print(f"# spur at N = 31 + {label}, {name} curve less its line: {place}, "
-                  f"tones found {len(folding['tones'])} from {folding['lowest'] / 1e3:.0f} kHz to "
-                  f"100 MHz, floor up to {folding['floor_dbc']:.1f} dBc; {describe(run)}",
-                  flush=True)
-    ngspice.figure("frac_spur_floor_dbc", max(floors))
-    if worst is None:
-        print("# no tone stood above the noise in any run, so frac_spur_dbc is the highest "
-              "detection floor", flush=True)
-        ngspice.figure("frac_spur_dbc", max(floors))
+        word = fraction_word(fraction)[0] % M
+        names = [key[0] for key in runs if len(key) == 2 and key[1] == label]
+        if not names:
+            raise ngspice.SimulationError(f"no edge run at N = 31 + {label}")
+        channel = None
+        for name in names:
+            run = runs[(name, label)]
+            found = fractional.fraction_tones(2 * math.pi * run["phase"], word, REFERENCE)
+            other = ("no other bin" if found["other_dbc"] is None else
+                     f"other bins up to {found['other_dbc']:.1f} dBc at "
+                     f"{found['other_frequency'] / 1e3:.1f} kHz")
+            print(f"# spur at N = 31 + {label}, {name} curve: {found['dbc']:.1f} dBc at "
+                  f"{found['frequency'] / 1e3:.1f} kHz, {len(found['tones'])} tones every "
+                  f"{REFERENCE / found['period'] / 1e3:.2f} kHz from {found['lowest'] / 1e3:.1f} "
+                  f"kHz to 100 MHz, {other}; {describe(run)}", flush=True)
+            if channel is None or found["dbc"] > channel[0]:
+                channel = (found["dbc"], found["frequency"], name)
+            if found["other_dbc"] is not None and (floor is None or found["other_dbc"] > floor):
+                floor = found["other_dbc"]
+        summary.append(f"{label} {channel[0]:.1f} dBc at {channel[1] / 1e3:.1f} kHz "
+                       f"({channel[2].split(',')[0]})")
+        if worst is None or channel[0] > worst[0]:
+            worst = (channel[0], label, channel[2])
+    print("# worst tone by channel: " + "; ".join(summary), flush=True)
+    if floor is not None:
+        ngspice.figure("frac_spur_floor_dbc", floor)
+    level, label, name = worst
+    if floor is not None and level < floor:
+        print(f"# the largest tone, {level:.1f} dBc at N = 31 + {label} on the {name} curve, is "
+              f"under the highest other bin, so frac_spur_dbc is that bin", flush=True)
+        ngspice.figure("frac_spur_dbc", floor)
         return
-    level, label, source = worst
-    # A tone under a run's floor cannot be told from its noise, so the row never reads below it.
-    if level < max(floors):
-        print(f"# the largest tone, {level:.1f} dBc at N = 31 + {label} from {source}, is under "
-              f"the highest detection floor, so frac_spur_dbc is that floor", flush=True)
-        ngspice.figure("frac_spur_dbc", max(floors))
-        return
-    print(f"# frac_spur_dbc is the largest tone, at N = 31 + {label} from {source}", flush=True)
+    print(f"# frac_spur_dbc is the largest tone, at N = 31 + {label} on the {name} curve",
+          flush=True)
     ngspice.figure("frac_spur_dbc", level)
 
 
@@ -452,7 +539,7 @@ def jitter_figures(where, blocks, point, runs, curves, sources, ledger):
         print(f"# edge run, {name} curve: quantization and folding {1e12 * edges[name]:.3f} ps; "
               f"{describe(run)}", flush=True)
     worse = max(edges, key=edges.get)
-    line_run = runs[(worse, "jitter", "line")]
+    line_run = ledger.run("edge", edge_case, blocks, curves[worse], JITTER_FRACTION, True)
     line = fractional.jitter(line_run["phase"], carrier, REFERENCE)
     folding = math.sqrt(max(edges[worse] ** 2 - line ** 2, 0.0))
     passive = blocks["filter"]
@@ -639,21 +726,30 @@ def main():
         logic = bench.Background(logic_runs, where, blocks)
         sweeping = sweep_steps(where, blocks)
         point = setting(blocks, fraction_n(JITTER_FRACTION))
-        curves = charge_curves(where, ledger, point)
+        points = channel_points(blocks)
+        curves = charge_curves(where, ledger, points)
         try:
             linear_figures(where, ledger, blocks, sweeping)
         except Exception as error:  # noqa: BLE001
             failed.append(error)
 
-        # The edge runs go in EDGE_PARTS processes a curve, which overlap the noise runs.
-        edging = [bench.Background(edge_runs, blocks, name, curves[name], part, EDGE_PARTS)
-                  for name in curves for part in range(EDGE_PARTS)]
+        # The edge runs go to WORKERS - 1 processes, which overlap the noise runs, and this
+        # process joins them when its noise runs are done.
+        cases = edge_cases(points)
+        taken = multiprocessing.get_context("fork").Value("i", 0)
+        edging = [bench.Background(edge_worker, blocks, curves, cases, taken)
+                  for _ in range(WORKERS - 1)]
         sources = ledger.run("noise", noise_sources, where, blocks, point)
-        runs = {}
+        runs = ledger.run("edge", edge_worker, blocks, curves, cases, taken)
         for child in edging:
             runs.update(child.result(ledger, "edge"))
-        for part in (lambda: jitter_figures(where, blocks, point, runs, curves, sources, ledger),
-                     lambda: spur_figures(blocks, runs, curves),
+        missing = [case for case in cases if case not in runs]
+        if missing:
+            raise ngspice.SimulationError(f"edge runs missing: {missing}")
+        jitter_curves = {name: curves[name] for name in points[0]["curves"]}
+        for part in (lambda: jitter_figures(where, blocks, point, runs, jitter_curves, sources,
+                                            ledger),
+                     lambda: spur_figures(blocks, runs),
                      lambda: logic_figures(logic, ledger)):
             try:
                 part()

@@ -437,7 +437,7 @@ def spur_runs(blocks, found, jobs):
         low, high = runs[(name, "jitter")]["offset_range"]
         print(f"# {name}, jitter run: offsets {1e12 * low:+.0f} to {1e12 * high:+.0f} ps",
               flush=True)
-    frac.spur_figures(blocks, runs, found)
+    frac.spur_figures(blocks, runs)
 
 
 if __name__ == "__main__":

@@ -1069,14 +1069,36 @@ Its blocks are those of a loop preset. Every band runs at vdd/2 in one ring tran
 
 Bandwidth and phase margin come from the model bench's sweep (``model/linear.py``) over the 25 fractional channels, each at its own band and local Kvco, with R ±20% and C ±10% and the ring and pump run again at the swept R.
 
-The pump's charge curve is the spur bench's open-loop charge method at the lock voltage of N = 31.5 + 2^-9. Two cycles are run at each of 13 offsets from −400 to +400 ps (fb edge less ref edge, denser near zero, alternating in sign so that vctrl stays near lock), and the second cycle's charge into the filter is kept. Seeds 1 to 20 draw their threshold offsets as in the spur bench (vt_sigma from the corner) and are first run at −150, −50, +50 and +150 ps only. The worst seed is the one whose kink is largest in size, where the kink is the slope of the UP side (fb lagging) less that of the DN side, over their mean. That step in slope is what folds the modulator's noise. The worst seed then gets the whole curve from its own operating point.
+The pump's charge curve is the spur bench's open-loop charge method, taken at each channel's own band, code and lock voltage. The channels are grouped into points: a channel joins an earlier one on the same band and code whose lock voltage lies within 5 mV of its own, and the point's curves are measured at the first channel's lock. At tt this gives three points, listed below. Two cycles are run at each of 9 offsets from −300 to +300 ps (fb edge less ref edge, 0, ±15, ±40, ±120 and ±300 ps, alternating in sign so that vctrl stays near lock), and the second cycle's charge into the filter is kept. The edge runs reach about ±270 ps, and past the ends the curve goes on at its slope.
 
-The edge model (``model/fractional.py``, on ``model/edge.py``) runs on a measured curve as follows. The pump carries the curve's least-squares slope on both sides and no static offset, and what the curve holds beyond that line, taken at each cycle's offset, goes onto C2 when the detector clears. N[k] comes from ``model/mash.py`` with dither on, and a new N is set at each fb edge for the count under way. The oscillator's excess phase over the mean N is sampled at every reference edge. Each run drops 2048 cycles and keeps 2^15 (131 µs, 7.6 kHz bins). The spur runs at N = 31 take the same curves, measured at the jitter point's lock voltage (band 3 at tt, while the spur runs lock on bands 3 and 4). Each run is repeated on its curve's straight line with the same sequence. The line run gives the quantization alone, and the run less its line gives the folding.
+.. list-table::
+   :header-rows: 1
 
-- frac_jitter_ps adds in power the random sources (``model/noise.py`` on the bench's own noise runs at N = 31.5 + 2^-9, worst of the passive spread) and the edge run's rms jitter from 10 kHz to 100 MHz, the worse of the nominal and the worst seed's curve. The linear formula (2π)²/(12 fref)·|2 sin(πf/fref)|⁴·|H|² is printed beside it as frac_quantization_linear_ps.
-- frac_spur_dbc is the largest tone from 10 kHz to 100 MHz. The tones are searched in each run less its line, at N = 31 plus 2^-6, 2^-8, 2^-10, 0.5 + 2^-8 and 1 − 2^-8, on both curves, and in the modulator's own phase error over 2^20 cycles through the loop's H. A tone near the same frequency in both has its amplitudes added. The search on the whole output phase would be limited by the quantization noise in a 7.6 kHz bin (a floor near −45 dBc), while the difference leaves only what the curve adds.
+   * - Point at tt
+     - Band, code
+     - vctrl (V)
+     - Channels
+   * - jitter point
+     - 3, 6
+     - 0.298
+     - the jitter run (N = 31.5 + 2^-9), N = 31 + 0.5 + 2^-8
+   * - spur point
+     - 4, 6
+     - 0.419
+     - N = 31 plus 2^-6, 2^-8, 2^-10, 2^-12 and 2^-14
+   * - near 8 GHz
+     - 3, 6
+     - 0.323
+     - N = 31 plus 1 − 2^-8 and 1 − 2^-12
 
-The spur finder windows the record (Blackman-Harris), counts a local peak as a tone when its bin holds 20 times the noise of one bin (the median of the bins 8 to 64 away, over ln 2), and takes the tone's power as its main lobe less the noise there. Tones below 46 kHz sit in the window's DC lobe at 2^15 cycles and are not searched. frac_spur_floor_dbc prints the highest detection floor. When no tone stands out anywhere, frac_spur_dbc is that floor.
+Seeds 1 to 20 draw their threshold offsets as in the spur bench (vt_sigma from the corner) and are screened once, at the point with the most spur channels, at −150, 0 and +150 ps only. The worst seed is the one whose three points stand furthest from their own least-squares line, which for three points is the middle point's distance from the chord of the outer two. A kink between the UP side (fb lagging) and the DN side moves that point by about 75 ps times the step in slope, and that step is what folds the modulator's noise. The point at 0 ps also sits in the steep middle of the curve (about 52 uA within ±15 ps against 48 uA outside at tt), which it weighs by the seed's own zero offset. The worst seed then gets the whole curve at every point, from the screen's operating point where it was screened and from its own elsewhere. Each point's nominal curve is whole as well. The charge runs go to four processes, which take them one at a time from a shared count, and so do the edge runs.
+
+The edge model (``model/fractional.py``, on ``model/edge.py``) runs on a measured curve as follows. The pump carries the curve's least-squares slope on both sides and no static offset, and what the curve holds beyond that line, taken at each cycle's offset, goes onto C2 when the detector clears. N[k] comes from ``model/mash.py`` with dither on, and a new N is set at each fb edge for the count under way. The oscillator's excess phase over the mean N is sampled at every reference edge. Each run drops 2048 cycles and keeps 2^15 (131 µs, 7.6 kHz bins). Every channel runs on its own point's nominal and worst-seed curves, at its own band and lock.
+
+- frac_jitter_ps adds in power the random sources (``model/noise.py`` on the bench's own noise runs at N = 31.5 + 2^-9, worst of the passive spread) and the edge run's rms jitter from 10 kHz to 100 MHz, the worse of the nominal and the worst seed's curve. That curve's run is repeated on its straight line with the same sequence, which gives the quantization alone (frac_quantization_ps) and, less it in power, the folding. The linear formula (2π)²/(12 fref)·|2 sin(πf/fref)|⁴·|H|² is printed beside it as frac_quantization_linear_ps.
+- frac_spur_dbc is the largest tone from 10 kHz to 100 MHz of the whole output phase, at N = 31 plus 2^-6, 2^-8, 2^-10, 2^-12, 2^-14, 0.5 + 2^-8, 1 − 2^-8 and 1 − 2^-12, on both curves of each channel's point.
+
+The tones of a fraction word F (the 24 bits below N's integer part) lie at k·fref·gcd(F, 2^24)/2^24, so their period is 2^24/gcd(F, 2^24) reference cycles: 64 for 2^-6, 16384 for 2^-14 (15.3 kHz). A record of 2^15 cycles holds two or more whole periods of every channel above, and ``fraction_tones()`` in ``model/fractional.py`` refuses one that does not. It takes off the record's mean and its drift from the mean of its first period to that of its last, which leaves every tone of that period as it was, and sums the record at each tone's own frequency from 10 kHz up, with no window. A tone at its own frequency over whole periods has no leakage and no scalloping, and whatever noise shares its bin is counted with it, so the figure is a bound on the tone. On the edge model's runs the quantization noise in a 7.6 kHz bin lies near −50 dBc, far under the tones. The bins between the tones are where a tone at any other frequency would show. The highest of them over every run is printed as frac_spur_floor_dbc, and frac_spur_dbc takes it if it stands above every tone.
 
 Results
 ~~~~~~~

@@ -8,12 +8,8 @@ from model import checks, edge
 from model.blocks import check
 
 BAND = (10e3, 100e6)
+WORD = 1 << 24              # the fraction register's full scale
 KINK_SPAN = 25e-12          # points nearer zero offset than this are left out of the side slopes
-LOBE = 4                    # bins either side of a tone's peak, Blackman-Harris main lobe
-NEIGHBOURS = (8, 64)        # bins either side of a tone that give its noise floor
-DETECT = 20.0               # peak bin over one bin's noise that counts as a tone; e^-20 a bin by chance
-LEAST_BIN = LOBE + 2        # tones nearer DC than this sit in the window's DC lobe
-REACH = 10                  # the search must start within this factor of the band's low edge
 PLOT_SEGMENT = 4096
 
 
@@ -272,71 +268,66 @@ def quantization_jitter(loop, carrier, reference=250e6, band=BAND, points=4001):
 
 # spurs
 
-def blackman_harris(count):
-    x = 2 * np.pi * np.arange(count) / count
-    return (0.35875 - 0.48829 * np.cos(x) + 0.14128 * np.cos(2 * x) - 0.01168 * np.cos(3 * x))
+def tone_period(word):
+    """Reference cycles in one period of the tones of a 24-bit fraction word F.
 
-
-def tones(phase, reference=250e6, band=BAND, gain=None):
-    """Every tone of a phase (rad) sampled at the reference rate that stands above its noise.
-
-    The record is detrended and windowed (Blackman-Harris). A local peak whose bin holds
-    DETECT times the noise of one bin (the median of the neighbouring bins over ln 2,
-    as for exponential bins) is a tone, and its mean square is the power of its main
-    lobe less the noise that the lobe holds. gain, if given, is the power gain at each
-    frequency (Hz) that the spectrum is taken through, such as a loop's |H|^2. Returns
-    the tones, each with frequency, dBc (single sideband) and its margin over the noise,
-    the lowest frequency searched and the highest detection floor in dBc.
+    The tones sit at k fref gcd(F, 2^24) / 2^24, so their period is 2^24 / gcd(F, 2^24).
     """
-    phase = detrended(phase)
+    if isinstance(word, bool) or not isinstance(word, (int, np.integer)):
+        raise FractionalError(f"the fraction word must be a whole number, got {word!r}")
+    if not 0 < word < WORD:
+        raise FractionalError(f"the fraction word {word} is not between 0 and 2^24")
+    return WORD // math.gcd(int(word), WORD)
+
+
+def fraction_tones(phase, word, reference=250e6, band=BAND, gain=None):
+    """Tones of a phase (rad) sampled at the reference rate, each at its own frequency.
+
+    The record must hold two or more whole periods of the fraction word's tones. Its mean
+    and its drift, from the mean of its first period to that of its last, are taken off,
+    which leaves every tone of that period as it was. Each tone from band[0] to band[1] is
+    then the plain sum over the record at its own frequency, counted in full with whatever
+    noise shares that bin, so a tone never reads low for leakage or a missed bin. gain, if
+    given, is the power gain at each frequency (Hz) that the phase is taken through. The
+    other bins in the band, which hold no tone of the word, give other_dbc, the highest of
+    them, where a tone at any other frequency would show.
+    """
+    phase = _series(phase, "phase", 16)
     reference = _positive(reference, "reference")
+    period = tone_period(word)
     count = len(phase)
-    window = blackman_harris(count)
-    power = np.abs(np.fft.rfft(phase * window)) ** 2 * 2 / (count * np.sum(window ** 2))
+    if count % period or count < 2 * period:
+        raise FractionalError(f"{count} samples are not two or more whole tone periods of "
+                              f"{period} cycles")
     spacing = reference / count
+    low, high = band
+    if not (spacing <= low < high <= reference / 2):
+        raise FractionalError(f"{count} samples do not resolve {low:g} to {high:g} Hz")
+
+    index = np.arange(count)
+    drift = (phase[-period:].mean() - phase[:period].mean()) / (count - period)
+    steady = phase - phase.mean() - drift * (index - (count - 1) / 2)
+    level = np.abs(np.fft.rfft(steady) / count) ** 2
+    frequency = spacing * np.arange(len(level))
     if gain is not None:
-        power = power * np.asarray(gain(spacing * np.arange(len(power))), dtype=float)
-        if not np.all(np.isfinite(power)) or np.any(power < 0):
+        level = level * np.asarray(gain(frequency), dtype=float)
+        if not np.all(np.isfinite(level)) or np.any(level < 0):
             raise FractionalError("the gain must be finite and not negative")
-    bandwidth = count * np.sum(window ** 2) / np.sum(window) ** 2
-    low = max(int(math.ceil(band[0] / spacing)), LEAST_BIN)
-    high = int(math.floor(band[1] / spacing))
-    if (high + NEIGHBOURS[1] >= len(power) or high - low < 2 * NEIGHBOURS[1]
-            or low * spacing > REACH * band[0]):
-        raise FractionalError(f"{count} samples do not resolve {band[0]:g} to {band[1]:g} Hz")
-    bins = np.arange(low, high + 1)
-    noise = _medians(power, bins) / math.log(2)
-    floor = 10 * math.log10(max(DETECT * float(noise.max()) * bandwidth, 1e-300) / 2)
-    lobes = np.lib.stride_tricks.sliding_window_view(power, 2 * LOBE + 1)[bins - LOBE]
-    peaks = (power[bins] >= lobes.max(axis=1)) & (power[bins] >= DETECT * noise)
-    found = []
-    for k, lobe, level in zip(bins[peaks], lobes[peaks], noise[peaks]):
-        tone = lobe.sum() - len(lobe) * level
-        if tone <= 0:
-            continue
-        centre = spacing * np.sum(np.arange(k - LOBE, k + LOBE + 1) * lobe) / lobe.sum()
-        found.append(dict(frequency=float(centre), dbc=10 * math.log10(tone / 2),
-                          margin_db=10 * math.log10(power[k] / level)))
-    return dict(tones=found, lowest=low * spacing, floor_dbc=floor)
 
-
-def _medians(power, bins, chunk=20000):
-    """Median of the neighbouring bins of each bin, NEIGHBOURS[0] to NEIGHBOURS[1] either side."""
-    inner, outer = NEIGHBOURS
-    views = np.lib.stride_tricks.sliding_window_view(power, 2 * outer + 1)
-    keep = np.r_[0:outer - inner + 1, outer + inner:2 * outer + 1]
-    result = np.empty(len(bins))
-    for start in range(0, len(bins), chunk):
-        # bins nearer DC than the outer neighbour take the first whole window
-        rows = views[np.clip(bins[start:start + chunk] - outer, 0, len(views) - 1)]
-        result[start:start + chunk] = np.median(rows[:, keep], axis=1)
-    return result
-
-
-def largest_spur(phase, reference=250e6, band=BAND, gain=None):
-    """The largest tone of tones(), or the detection floor when no tone stands out."""
-    found = tones(phase, reference, band, gain)
-    if found["tones"]:
-        tone = max(found["tones"], key=lambda item: item["dbc"])
-        return dict(found, dbc=tone["dbc"], frequency=tone["frequency"], detected=True)
-    return dict(found, dbc=found["floor_dbc"], frequency=None, detected=False)
+    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
+    step = count // period
+    harmonic = inside[inside % step == 0]
+    if not len(harmonic):
+        raise FractionalError(f"no tone of the word {word} lies from {low:g} to {high:g} Hz")
+    other = inside[inside % step != 0]
+    decibels = 10 * np.log10(np.maximum(level, 1e-300))
+    worst = harmonic[np.argmax(level[harmonic])]
+    found = dict(tones=[dict(frequency=float(frequency[k]), dbc=float(decibels[k]))
+                        for k in harmonic],
+                 dbc=float(decibels[worst]), frequency=float(frequency[worst]),
+                 lowest=float(frequency[harmonic[0]]), period=period,
+                 other_dbc=None, other_frequency=None)
+    if len(other):
+        loudest = other[np.argmax(level[other])]
+        found.update(other_dbc=float(decibels[loudest]), other_frequency=float(frequency[loudest]))
+    return found

@@ -4,23 +4,29 @@ import math
 import multiprocessing
 import pathlib
 
+import json
+
 import numpy as np
 import pytest
 
 from benches import frac, ngspice
-from model import linear
+from model import fractional, linear
 from tests.cases import loop_blocks
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-def screen(seed, up, down):
-    offsets = [1e-12 * value for value in frac.SCREEN]
+
+def screen(seed, up, down, offsets=frac.SCREEN):
     charges = [(up if offset > 0 else down) * offset for offset in offsets]
-    return dict(seed=seed, offsets=offsets, charges=charges)
+    return dict(seed=seed, offsets=list(offsets), charges=charges)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_seed_is_the_largest_kink_in_both_orders(order):
-    screens = [screen(3, 57e-6, 56e-6), screen(8, 54e-6, 58e-6), screen(12, 58e-6, 56e-6)][::order]
+    # the offset study's screen of four points
+    four = [-250e-12, -80e-12, 80e-12, 250e-12]
+    screens = [screen(3, 57e-6, 56e-6, four), screen(8, 54e-6, 58e-6, four),
+               screen(12, 58e-6, 56e-6, four)][::order]
     seed, kinks = frac.worst_seed(screens)
     # seed 8 has the largest kink in size, with the DN side steeper
     assert seed == 8
@@ -31,6 +37,37 @@ def test_worst_seed_is_the_largest_kink_in_both_orders(order):
 def test_no_screened_seed_fails():
     with pytest.raises(ngspice.SimulationError):
         frac.worst_seed([])
+    with pytest.raises(ngspice.SimulationError):
+        frac.rank_seeds([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_takes_the_largest_departure_in_both_orders(order):
+    screens = [screen(3, 57e-6, 56e-6), screen(8, 54e-6, 58e-6), screen(12, 58e-6, 56e-6)][::order]
+    seed, departures, kinks = frac.rank_seeds(screens)
+    assert seed == 8
+    # the middle point stands 0.2 fC off a line of 56 uA through -8.7, 0 and +8.1 fC
+    assert departures[8] == pytest.approx(0.2e-15 / 56e-6, rel=1e-9)
+    assert departures[3] == pytest.approx(departures[8] / 4, rel=1e-9)
+    assert kinks[8] == pytest.approx(-4 / 56, rel=1e-9)
+
+
+def test_screen_holds_a_point_in_the_middle():
+    assert min(abs(offset) for offset in frac.SCREEN) < 15e-12
+    assert min(frac.SCREEN) <= -150e-12 and max(frac.SCREEN) >= 150e-12
+
+
+def test_screen_that_falls_fails_the_rank():
+    with pytest.raises(ngspice.SimulationError, match="seed 4"):
+        frac.rank_seeds([screen(4, -50e-6, -50e-6)])
+
+
+@pytest.mark.parametrize("offsets, charges", [([-150e-12, 150e-12], [-7e-15, 7e-15]),
+                                              ([-150e-12, 0, 0], [-7e-15, 0, 1e-15]),
+                                              (list(frac.SCREEN), [-7e-15, math.nan, 7e-15])])
+def test_short_or_garbled_screen_fails_the_rank(offsets, charges):
+    with pytest.raises(ngspice.SimulationError, match="seed 2"):
+        frac.rank_seeds([dict(seed=2, offsets=offsets, charges=charges)])
 
 
 def test_words_of_the_fractional_rows():
@@ -42,11 +79,27 @@ def test_words_of_the_fractional_rows():
     assert counts.min() >= 28 and counts.max() <= 35
 
 
-def test_combined_spur_adds_amplitudes_only_near_its_frequency():
-    modulator = {"tones": [{"frequency": 1e6, "dbc": -60.0}, {"frequency": 5e6, "dbc": -50.0}]}
-    folding = {"frequency": 1e6 + 5e3, "dbc": -60.0}
-    assert frac.combined(folding, modulator, 7.6e3) == pytest.approx(-60 + 20 * math.log10(2))
-    assert frac.combined({"frequency": 3e6, "dbc": -60.0}, modulator, 7.6e3) == -60.0
+def test_every_spur_channel_has_whole_tone_periods_in_a_run():
+    words = {label: frac.fraction_word(fraction)[0] % frac.M
+             for label, fraction in frac.SPUR_FRACTIONS.items()}
+    assert words["2^-14"] == 1 << 10 and words["1 - 2^-12"] == (1 << 24) - (1 << 12)
+    for word in words.values():
+        period = fractional.tone_period(word)
+        assert frac.CYCLES % period == 0 and frac.CYCLES // period >= 2
+    # the lowest tone of 2^-14, 15.3 kHz, lies inside the row's band from 10 kHz
+    assert frac.REFERENCE / fractional.tone_period(words["2^-14"]) > fractional.BAND[0]
+
+
+def test_channels_share_a_point_only_on_one_band_and_voltage():
+    blocks = json.loads((CASES / "blocks_tt.json").read_text())
+    points = frac.channel_points(blocks)
+    assert [point["labels"] for point in points] == [
+        ["jitter", "0.5 + 2^-8"], ["2^-6", "2^-8", "2^-10", "2^-12", "2^-14"],
+        ["1 - 2^-8", "1 - 2^-12"]]
+    assert [point["band"] for point in points] == [3, 4, 3]
+    assert points[1]["vctrl"] - points[0]["vctrl"] > 0.1
+    assert points[2]["vctrl"] - points[0]["vctrl"] > frac.SHARE_VOLTS
+    assert frac.screen_point(points) == 1
 
 
 def test_sweep_over_fractional_n():
@@ -89,7 +142,9 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(ngspice.SimulationError, match="signoff"):
         ngspice.corner()
-    assert np.all(np.diff(sorted(frac.OFFSETS)) > 0) and len(frac.OFFSETS) == 13
+    offsets = np.array(sorted(frac.OFFSETS))
+    assert np.all(np.diff(offsets) > 0) and -offsets[0] == offsets[-1] >= 300e-12
+
 
 
 class Stub:
@@ -134,17 +189,24 @@ def test_failed_charge_run_runs_once_more_at_a_finer_step(monkeypatch):
 
 # the spur row's figure
 
-def spur_case(monkeypatch, capsys, modulator, foldings):
-    """frac_spur_dbc from stubbed modulator tones and curve foldings, one per fraction."""
-    monkeypatch.setattr(frac, "modulator_tones", lambda blocks, fraction, slope: dict(modulator))
-    sequence = iter(foldings * len(frac.SPUR_FRACTIONS))
-    monkeypatch.setattr(frac.fractional, "largest_spur", lambda phase, reference: next(sequence))
-    run = dict(phase=np.zeros(4), band=3, code=6, n_range=(28, 35), offset_range=(-2e-10, 2e-10),
+def spur_case(monkeypatch, capsys, levels):
+    """frac_spur_dbc from stubbed tone sums, levels[(curve, label)] = (dbc, other_dbc)."""
+    def tones(phase, word, reference):
+        dbc, other = levels[word]
+        return dict(dbc=dbc, frequency=244.1e3, tones=[{}], period=1024, lowest=15.3e3,
+                    other_dbc=other, other_frequency=None if other is None else 2.4e6)
+    monkeypatch.setattr(frac.fractional, "fraction_tones", tones)
+    run = dict(band=4, code=6, n_range=(28, 35), offset_range=(-2.6e-10, 2.6e-10),
                outside=0, cpu=0.1)
-    runs = {}
-    for label in frac.SPUR_FRACTIONS:
-        runs[("nominal", label)] = runs[("nominal", label, "line")] = run
-    frac.spur_figures({}, runs, {"nominal": {"figures": {"slope": 48e-6}}})
+    runs, table = {}, {}
+    for index, label in enumerate(frac.SPUR_FRACTIONS):
+        for name in ("nominal, band 4", "seed 12, band 4"):
+            key = (frac.fraction_word(frac.SPUR_FRACTIONS[label])[0] % frac.M, name)
+            runs[(name, label)] = dict(run, phase=np.full(4, float(len(table))))
+            table[key] = levels.get((name, label), (-60.0, -55.0))
+    monkeypatch.setattr(frac.fractional, "fraction_tones",
+                        lambda phase, word, reference: tones_of(table, phase, word))
+    frac.spur_figures({}, runs)
     found = {}
     for line in capsys.readouterr().out.splitlines():
         if " = " in line and not line.startswith("#"):
@@ -153,56 +215,73 @@ def spur_case(monkeypatch, capsys, modulator, foldings):
     return found
 
 
-def folding(dbc, floor, detected=True):
-    return dict(detected=detected, dbc=dbc, floor_dbc=floor, frequency=245.6e3, tones=[],
-                lowest=10e3)
+def tones_of(table, phase, word):
+    names = [name for key, name in table if key == word]
+    dbc, other = table[(word, names[int(phase[0] / (2 * math.pi)) % len(names)])]
+    return dict(dbc=dbc, frequency=244.1e3, tones=[{}], period=1024, lowest=15.3e3,
+                other_dbc=other, other_frequency=None if other is None else 2.4e6)
 
 
-QUIET = dict(detected=True, dbc=-111.4, floor_dbc=-150.0, frequency=1e6, tones=[])
-
-
-def test_spur_row_takes_a_tone_above_the_floor(monkeypatch, capsys):
-    found = spur_case(monkeypatch, capsys, QUIET, [folding(-33.9, -38.1)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_spur_row_takes_the_worst_tone_of_every_channel_and_curve(monkeypatch, capsys, order):
+    pair = [(("seed 12, band 4", "2^-14"), (-33.9, -50.0)),
+            (("nominal, band 4", "1 - 2^-12"), (-38.2, -51.0))][::order]
+    found = spur_case(monkeypatch, capsys, dict(pair))
     assert found["frac_spur_dbc"] == pytest.approx(-33.9)
-    assert found["frac_spur_floor_dbc"] == pytest.approx(-38.1)
+    assert found["frac_spur_floor_dbc"] == pytest.approx(-50.0)
 
 
-def test_spur_row_never_reads_under_the_floor(monkeypatch, capsys):
-    found = spur_case(monkeypatch, capsys, QUIET, [folding(-60.0, -54.8, detected=False)])
-    assert found["frac_spur_dbc"] == pytest.approx(-54.8)
+def test_spur_row_never_reads_under_the_highest_other_bin(monkeypatch, capsys):
+    found = spur_case(monkeypatch, capsys, {("nominal, band 4", "2^-8"): (-58.0, -47.5)})
+    assert found["frac_spur_dbc"] == pytest.approx(-47.5)
 
 
-def test_spur_row_takes_the_floor_over_a_lower_tone(monkeypatch, capsys):
-    found = spur_case(monkeypatch, capsys, QUIET, [folding(-70.0, -56.0), folding(-80.0, -48.0, False)])
-    assert found["frac_spur_dbc"] == pytest.approx(-48.0)
+def test_spur_channel_with_no_run_fails(monkeypatch):
+    monkeypatch.setattr(frac.fractional, "fraction_tones", lambda *args: None)
+    with pytest.raises(ngspice.SimulationError, match="2"):
+        frac.spur_figures({}, {})
 
 
-def test_edge_parts_share_every_case_once(monkeypatch):
+def test_edge_cases_take_each_point_s_channels_on_its_own_curves():
+    points = [dict(curves=["nominal, band 3", "seed 7, band 3"], labels=["jitter", "0.5 + 2^-8"]),
+              dict(curves=["nominal, band 4", "seed 7, band 4"], labels=["2^-10", "2^-14"])]
+    cases = frac.edge_cases(points)
+    assert len(cases) == 8 == len(set(cases))
+    assert ("seed 7, band 4", "2^-14") in cases
+    assert ("seed 7, band 3", "2^-14") not in cases
+
+
+def test_edge_workers_share_every_case_once(monkeypatch):
     monkeypatch.setattr(frac, "edge_case", lambda blocks, found, fraction, line=False:
-                        (fraction, line))
-    whole = frac.edge_runs({}, "nominal", {})
-    parts = [frac.edge_runs({}, "nominal", {}, part, 2) for part in range(2)]
-    assert len(whole) == 12
-    assert not set(parts[0]) & set(parts[1])
-    assert {**parts[0], **parts[1]} == whole
-    assert whole[("nominal", "jitter")] == (frac.JITTER_FRACTION, False)
-    assert whole[("nominal", "2^-6", "line")] == (2 ** -6, True)
+                        (found, fraction, line))
+    cases = frac.edge_cases([dict(curves=["a", "b"], labels=["jitter", "2^-12"])])
+    taken = multiprocessing.get_context("fork").Value("i", 1)
+    found = frac.edge_worker({}, {"a": "A", "b": "B"}, cases, taken)
+    assert list(found) == cases[1:]
+    assert frac.edge_worker({}, {"a": "A", "b": "B"}, cases, taken) == {}
+    assert found[("a", "2^-12")] == ("A", 2 ** -12, False)
+    assert found[("b", "jitter")] == ("B", frac.JITTER_FRACTION, False)
+    assert len(frac.edge_runs({}, "a", "A")) == 1 + len(frac.SPUR_FRACTIONS)
 
 
-def test_screen_worker_takes_every_seed_once_in_turn(monkeypatch):
+def test_charge_worker_takes_every_task_once_in_turn(monkeypatch):
     monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
-                        state=None, guess=None: dict(seed=seed, offsets=offsets, guess=guess))
+                        state=None, guess=None, suffix="": dict(seed=seed, vctrl=vctrl,
+                                                                guess=guess, suffix=suffix))
+    point = dict(code=6, vctrl=0.4188)
+    tasks = [(point, seed, frac.SCREEN, None, {"a": 1.0}) for seed in frac.SEEDS]
     taken = multiprocessing.get_context("fork").Value("i", 0)
-    found = frac.screen_worker(None, 6, 0.3, taken, {"a": 1.0})
-    assert [run["seed"] for run in found] == list(frac.SEEDS)
-    assert all(run["offsets"] == frac.SCREEN and run["guess"] == {"a": 1.0} for run in found)
+    found = frac.charge_worker(None, tasks, taken)
+    assert [found[index]["seed"] for index in sorted(found)] == list(frac.SEEDS)
+    assert all(run["suffix"] == "_419mv" and run["guess"] == {"a": 1.0} for run in found.values())
     # a second worker on the same count finds nothing left
-    assert frac.screen_worker(None, 6, 0.3, taken, {}) == []
+    assert frac.charge_worker(None, tasks, taken) == {}
 
 
-def test_screen_worker_starts_where_another_left_off(monkeypatch):
+def test_charge_worker_starts_where_another_left_off(monkeypatch):
     monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
-                        state=None, guess=None: dict(seed=seed))
+                        state=None, guess=None, suffix="": dict(seed=seed))
+    tasks = [(dict(code=6, vctrl=0.3), seed, frac.SCREEN, None, None) for seed in frac.SEEDS]
     taken = multiprocessing.get_context("fork").Value("i", len(frac.SEEDS) - 2)
-    assert [run["seed"] for run in frac.screen_worker(None, 6, 0.3, taken, {})] == \
-        list(frac.SEEDS)[-2:]
+    assert sorted(frac.charge_worker(None, tasks, taken)) == [len(frac.SEEDS) - 2,
+                                                              len(frac.SEEDS) - 1]

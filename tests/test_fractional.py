@@ -167,51 +167,89 @@ def test_quantization_jitter_against_its_integral():
     assert fractional.quantization_jitter(Flat(), 8e9) == pytest.approx(expected, rel=1e-4)
 
 
-# spurs
+# spurs at the fraction's own frequencies
 
-def tone(amplitude, frequency, count=1 << 15, noise=1e-3, seed=1):
+WORD = 1 << 14                      # N = 31 + 2^-10, tones every fref / 1024
+
+
+def tones(parts, count=1 << 15, noise=1e-4, seed=1, drift=0.3):
+    """Sines of (amplitude, frequency) on white noise and a straight drift over the record."""
     k = np.arange(count)
     rng = np.random.default_rng(seed)
-    return amplitude * np.sin(2 * np.pi * frequency * k / REFERENCE) + noise * rng.standard_normal(count)
+    phase = noise * rng.standard_normal(count) + drift * k / count
+    for amplitude, frequency in parts:
+        phase = phase + amplitude * np.sin(2 * np.pi * frequency * k / REFERENCE + 0.4)
+    return phase
 
 
-@pytest.mark.parametrize("amplitude, frequency", [(0.02, 1.234e6), (0.003, 7.77e6), (0.01, 90e6)])
-def test_spur_of_a_sine_in_noise(amplitude, frequency):
-    found = fractional.largest_spur(tone(amplitude, frequency))
-    assert found["detected"]
-    assert found["dbc"] == pytest.approx(20 * math.log10(amplitude / 2), abs=0.3)
-    assert found["frequency"] == pytest.approx(frequency, rel=2e-3)
+@pytest.mark.parametrize("harmonic, amplitude", [(3, 0.02), (1, 0.004), (90000 // 1024 * 4, 0.01)])
+def test_tone_at_its_own_frequency_and_level(harmonic, amplitude):
+    frequency = harmonic * REFERENCE / 1024
+    found = fractional.fraction_tones(tones([(amplitude, frequency)]), WORD)
+    assert found["period"] == 1024
+    assert found["frequency"] == frequency
+    # single sideband of a phase tone of peak amplitude A is (A/2)^2
+    assert found["dbc"] == pytest.approx(20 * math.log10(amplitude / 2), abs=0.05)
+    assert found["other_dbc"] < found["dbc"] - 20
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_largest_of_two_spurs_in_both_orders(order):
-    frequencies = [0.5e6, 20e6][::order]
-    phase = tone(0.01, frequencies[0]) + tone(0.002, frequencies[1], noise=0.0)
-    found = fractional.largest_spur(phase)
-    assert found["frequency"] == pytest.approx(frequencies[0], rel=2e-3)
-    assert found["dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.3)
-    assert len(found["tones"]) == 2
+def test_largest_of_two_tones_in_both_orders(order):
+    frequencies = [2 * REFERENCE / 1024, 37 * REFERENCE / 1024][::order]
+    found = fractional.fraction_tones(tones([(0.01, frequencies[0]), (0.004, frequencies[1])]),
+                                      WORD)
+    assert found["frequency"] == frequencies[0]
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.05)
+    levels = {tone["frequency"]: tone["dbc"] for tone in found["tones"]}
+    assert levels[frequencies[1]] == pytest.approx(20 * math.log10(0.002), abs=0.1)
 
 
-def test_spur_outside_the_band_is_not_counted():
-    found = fractional.largest_spur(tone(0.02, 110e6))
-    assert not found["detected"]
+def test_search_starts_at_10_khz():
+    # 2^-15: tones every 7.6 kHz, so the first one searched is the second harmonic
+    found = fractional.fraction_tones(tones([], count=1 << 16), 1 << 9)
+    assert found["lowest"] == 2 * REFERENCE / (1 << 15)
+    # 2^-14: the fundamental at 15.3 kHz, and the record holds exactly two of its periods
+    found = fractional.fraction_tones(tones([(0.01, REFERENCE / (1 << 14))]), 1 << 10)
+    assert found["lowest"] == found["frequency"] == REFERENCE / (1 << 14)
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.05)
 
 
-def test_noise_alone_gives_no_spur_and_the_floor():
-    found = fractional.largest_spur(tone(0.0, 1e6))
-    assert not found["detected"]
-    assert found["dbc"] == found["floor_dbc"]
-    # DETECT times a bin's noise in the window's noise bandwidth
-    assert -90 < found["floor_dbc"] < -80
+def test_tone_off_the_word_shows_only_as_the_other_level():
+    frequency = 2.5 * REFERENCE / 1024
+    found = fractional.fraction_tones(tones([(0.01, frequency)]), WORD)
+    assert found["other_frequency"] == frequency
+    assert found["other_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.05)
+    assert found["dbc"] < found["other_dbc"] - 20
 
 
-def test_spur_through_a_gain():
-    found = fractional.largest_spur(tone(0.02, 3e6), gain=lambda f: np.full_like(f, 0.01))
-    assert found["dbc"] == pytest.approx(20 * math.log10(0.01) - 20, abs=0.3)
+def test_tone_through_a_gain():
+    found = fractional.fraction_tones(tones([(0.02, 3 * REFERENCE / 1024)]), WORD,
+                                      gain=lambda f: np.full_like(f, 0.01))
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.01) - 20, abs=0.05)
 
 
-@pytest.mark.parametrize("phase", [np.zeros(1000), np.array([0.0, math.nan] * 20000)])
-def test_short_or_garbled_phase_fails_the_spur_finder(phase):
+def test_tone_outside_the_band_is_not_counted():
+    frequency = 420 * REFERENCE / 1024          # 102.5 MHz
+    found = fractional.fraction_tones(tones([(0.02, frequency)]), WORD)
+    assert found["dbc"] < -60 and max(tone["frequency"] for tone in found["tones"]) <= 100e6
+
+
+@pytest.mark.parametrize("phase, word", [
+    (np.zeros(1 << 15), 0),
+    (np.zeros(1 << 15), 1 << 24),
+    (np.zeros(1 << 15), 2.5),
+    (np.zeros(1 << 15), True),
+    (np.zeros((1 << 15) - 1), WORD),            # not whole periods
+    (np.zeros(1 << 15), 1 << 9),                # one period of 2^15 cycles only
+    (np.zeros(1000), 1 << 16),                  # too short for 10 kHz
+    (np.array([0.0, math.nan] * (1 << 14)), WORD),
+    (np.array(["a"] * 64), 1 << 20),
+])
+def test_garbled_or_short_input_fails_the_tone_sum(phase, word):
     with pytest.raises(FractionalError):
-        fractional.largest_spur(phase)
+        fractional.fraction_tones(phase, word)
+
+
+def test_negative_gain_fails():
+    with pytest.raises(FractionalError, match="gain"):
+        fractional.fraction_tones(tones([]), WORD, gain=lambda f: -np.ones_like(f))
