@@ -180,3 +180,161 @@ two that meet it trade the fractional spur for a reference spur 5 to 15 dB above
 spur row's -35 dBc, and a real window would add a one-shot's spread and jitter. A next attempt
 would shape the window so that its charge leaves with the UP pulse's, or match the pump's UP
 and DN sides by their pulse charge.
+
+Baseline for the next attempt
+-----------------------------
+
+Design review finding 30 showed that attempt 1's figure was not a worst case. The smallest
+fraction run was 2^-10, the tone search began at 45.8 kHz instead of the row's 10 kHz, every
+curve was measured at the jitter point's lock (band 3, 0.298 V at tt) while the N = 31
+channels lock on band 4, and the seed screen never sampled the steep middle. The frac bench
+now takes the row as follows, on the design as it is (doc/design_notes.rst, frac bench).
+
+- Eight channels, N = 31 plus 2^-6, 2^-8, 2^-10, 2^-12, 2^-14, 0.5 + 2^-8, 1 - 2^-8 and
+  1 - 2^-12.
+- Each tone is taken at its own frequency, k fref gcd(F, 2^24)/2^24 for the fraction word F,
+  from 10 kHz up, as a plain sum over whole tone periods of the whole output phase
+  (``fraction_tones()`` in model/fractional.py). The noise in the tone's bin is counted with
+  it, so the figure is a bound. The record of 2^15 cycles holds two whole periods of 2^-14,
+  whose lowest tone is 15.3 kHz, and more of every other channel.
+- Each channel runs on curves measured at its own band, code and lock voltage. Channels on one
+  band and code within 5 mV share them, which gives three points at tt.
+- The 20 seeds are screened at -150, 0 and +150 ps at the band-4 point and ranked by the
+  middle point's distance from the chord of the other two. The worst seed gets the whole curve
+  at every point.
+
+The run of commit 03ff2bf (``signoff sim signoff/gismon.toml frac --corner tt --out
+build/signoff/frac_spur2``, 2026-12-24, edge model on the charge curves measured open loop on
+the schematic detector, pump, bias and filter) gave these tones. Seed 12 is the worst seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N = 31 +
+     - Point (band, vctrl)
+     - Tones every
+     - Worst tone, seed 12
+     - Worst tone, nominal curve
+   * - 2^-6
+     - 4, 0.419 V
+     - 3906.25 kHz
+     - -35.5 dBc at 3906.2 kHz
+     - -39.3 dBc at 3906.2 kHz
+   * - 2^-8
+     - 4, 0.419 V
+     - 976.56 kHz
+     - -34.5 dBc at 976.6 kHz
+     - -38.6 dBc at 976.6 kHz
+   * - 2^-10
+     - 4, 0.419 V
+     - 244.14 kHz
+     - -34.8 dBc at 244.1 kHz
+     - -39.3 dBc at 244.1 kHz
+   * - 2^-12
+     - 4, 0.419 V
+     - 61.04 kHz
+     - -34.4 dBc at 61.0 kHz
+     - -39.4 dBc at 61.0 kHz
+   * - 2^-14
+     - 4, 0.419 V
+     - 15.26 kHz
+     - -36.4 dBc at 15.3 kHz
+     - -39.2 dBc at 15.3 kHz
+   * - 0.5 + 2^-8
+     - 3, 0.298 V
+     - 976.56 kHz
+     - -42.5 dBc at 1953.1 kHz
+     - -47.3 dBc at 1953.1 kHz
+   * - 1 - 2^-8
+     - 3, 0.323 V
+     - 976.56 kHz
+     - -34.4 dBc at 976.6 kHz
+     - -38.3 dBc at 976.6 kHz
+   * - 1 - 2^-12
+     - 3, 0.323 V
+     - 61.04 kHz
+     - -35.8 dBc at 61.0 kHz
+     - -39.1 dBc at 61.0 kHz
+
+frac_spur_dbc is -34.37 dBc (N = 31 + 2^-12 at 61.0 kHz on seed 12's curve at band 4), 5.6 dB
+over the row. The bins between the tones reach -46.5 dBc at most (frac_spur_floor_dbc), so no
+tone at another frequency comes near. The same run gave every other figure of the bench as
+before except those that read the curves' points: frac_jitter_ps 3.470 ps against 3.476
+(edge run 3.064 against 3.071 ps, folding 1.423 against 1.440 ps), and charge_kink_pct_nominal +1.21% against +1.71%, because
+the side slopes are now fitted through 40, 120 and 300 ps instead of 40 to 400 ps in five
+points. The charges at the offsets both curves share are the same to the last digit printed.
+
+What the baseline shows:
+
+- Going down to 2^-14 uncovered no larger tone. Every channel but 0.5 + 2^-8 lies between
+  -34.4 and -36.4 dBc on seed 12 and between -38.3 and -39.4 dBc on the nominal curve, at
+  band 4 and near 8 GHz alike, so the tone level is set by the curve and not by the fraction.
+- The curves at the three points nearly agree. The nominal slope is 48.0, 49.6 and 48.5 uA at
+  0.298, 0.419 and 0.323 V with a kink of +1.2% at each, and seed 12's kink is -12.5% at each
+  (UP side 46.4 against DN side 52.6 uA at 0.419 V).
+- Seed 12 leads the screen by a small step over seed 1 (6.55 against 6.27 ps, kinks -13.1%
+  and -12.6%), and seed 1's curves have not been run. At another corner the order may change.
+- On the same edge runs (seed 12 at band 4), the former windowed search of the run less its
+  line reads -34.0 dBc at 2^-10 and -35.2 dBc at 2^-12, against -34.8 and -34.4 dBc from the
+  sum at the tones' own frequencies. The run less its line and the whole run give the same
+  tone within 0.02 dB. The measure itself thus moves a tone by up to 0.8 dB either way, and
+  the change from attempt 1's -33.9 dBc lies within that. The offset study's spur runs take the
+  new measure too, while its tables above were made with the former search.
+
+The bench does less work than before, but its printed CPU moves more with the load of the
+shared machine than with this change. By counts that the load does not move, the charge runs
+took 333,022 ngspice iterations against 324,580 (+2.6%), the edge runs are 19 of 2^15 cycles
+where there were 24, and the modulator's own sequence over 2^20 cycles is no longer run for
+each channel. The three points need six whole curves of 9 offsets (108 cycles) where there
+were two of 13 (52 cycles). That is paid for by a screen of three offsets instead of four
+(120 cycles instead of 160), by taking the spurs on the whole output phase, which needs no
+line runs, and by running the jitter's line run on the worse curve alone.
+
+Each pair of runs below ran one after the other at tt on 2026-12-24, the run before on
+18a754e and the run after on 03ff2bf (the first of them on its code before the commit). The
+rest of the bench (ring curves, divider, pump, reset, offsets, swept runs, noise, the logic's
+runs and the main process's own work) is the same work in every run, so it shows the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder in build/signoff
+     - frac_cpu_s
+     - charge curves
+     - edge runs
+     - rest of the bench
+   * - frac_base, before
+     - 1192.3 s
+     - 357.3 s
+     - 217.6 s
+     - 617.4 s
+   * - frac_spur, after
+     - 1256.2 s
+     - 369.2 s
+     - 186.6 s
+     - 700.4 s
+   * - frac_base2, before
+     - 1505.7 s
+     - 447.1 s
+     - 264.7 s
+     - 793.9 s
+   * - frac_spur2, after
+     - 1438.5 s
+     - 431.0 s
+     - 226.8 s
+     - 780.7 s
+   * - frac_base3, before
+     - 1455.9 s
+     - 411.6 s
+     - 275.2 s
+     - 769.1 s
+   * - frac_spur3, after
+     - 1463.5 s
+     - 445.4 s
+     - 208.0 s
+     - 810.1 s
+
+At nearly equal load (the second pair) the bench took 67 s less. In the first and third pairs
+the rest of the bench ran 13% and 5% slower after, and the total read 64 s and 8 s more, while
+the charge curves and edge runs together took 19 s and 33 s less. ss and ff have not been run
+with this bench.
