@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone, by reading and hand calculation. Each finding below names its failing case, how severe it is, what changed in the plan, and the bench or run that covers it. Findings 10 to 12 come from a second reading of the plan against the specification, also without simulation. Every finding now has its covering bench or case.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone, by reading and hand calculation. Each finding below names its failing case, how severe it is, what changed in the plan, and the bench or run that covers it. Findings 10 to 12 come from a second reading of the plan against the specification, also without simulation. Every finding of that first reading now has its covering bench or case.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,83 @@ Three reviewers read the signed-off integer design's netlists, benches, model, l
      - CI past 30 minutes
      - A frac bench of its own that the pump fault does not rerun.
      - The frac bench, run once a corner and by no fault; the CI time in README.md.
+
+Review of the built fractional mode
+-----------------------------------
+
+One reviewer who had no part in the fractional mode read its RTL, the frac bench, the model's fractional part, the offset study and the committed runs, by reading, hand calculation and short calculations on committed data. A reading of the clean-clone CI run and of the offset study added findings 33 and 34. A second reading then took the plan's DN stretch, sampling switch and fractional pump table (findings 38 to 42). Findings marked pending are not built yet and stand in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The smallest fraction run was 2^-10, the record of 2^15 cycles began its tone search at 45.8 kHz and not at the row's 10 kHz, every charge curve was measured at the jitter point (band 3, 0.298 V at tt) while the spur channels lock on band 4 near 0.418 V, and the seed screen never sampled the steep middle of the curve.
+     - The unmet row's best figure is optimistic
+     - Channels from N = 31 + 2^-14 to 31 + 1 − 2^-12. Each tone is summed over whole tone periods at its own frequency k·fref·gcd(F, 2^24)/2^24 from 10 kHz (``fraction_tones`` in ``model/fractional.py``), each channel runs on curves at its own band and lock voltage, and the seeds are screened at −150, 0 and +150 ps.
+     - frac bench frac_spur_dbc at tt, ss and ff. pytest cases of ``fraction_tones`` in tests/test_fractional.py. The baseline for the next attempt is in doc/failures/frac-spur-charge-curve.rst. The row stays unmet and pending (−34.4 dBc at tt).
+   * - 31
+     - The random part of frac_jitter is the worst of the four passive cases, but the edge runs (3.50 of the 3.75 ps at ff) ran only at the corner's own R and C. Scaled to ff's 10.8 MHz bandwidth the edge term gives about 3.97 ps.
+     - The 4 ps row's margin is unproven
+     - Edge runs at the four passive cases with the pump at the swept R, each added to the random part of the same case.
+     - Pending (frac_jitter_passive_spread).
+   * - 32
+     - From reset write S = 1, F = 0x800000 and the fractional mode, then integer mode (N = 31), then S = 2. The write was judged against F in every mode, so it was refused and the loop stayed at 7.75 GHz.
+     - The 8 GHz channel is lost after any fractional use
+     - P, S and F are judged against F only while the fractional bit is set or being set. A mode write that sets it at 3P + S = 32 with F other than 0 is refused.
+     - Logic bench case ``integer_n32_after_fractional``.
+   * - 33
+     - A clean-clone ``.ci/run`` took 3757 s and about 426 CPU-minutes, the frac bench alone 2011 to 2721 CPU-s a corner. A machine twice as slow would pass the two-hour limit.
+     - Every landing at risk
+     - The frac bench's new runs come out of its own budget. Benches as plain decks, measured once and started longest first, are planned for 30 minutes.
+     - Each bench's printed CPU and the CI time in README.md. The 30-minute aim is not met and stands in signoff/pending (ci_time).
+   * - 34
+     - Any offset that linearises the detector costs reference spur (the offset study gave −19.6 dBc on the worst seed with a bleed and −29.4 dBc with a 1 ns window), and no row held it.
+     - frac_spur could pass with a −20 dBc reference spur
+     - Rows of our own, frac_ref_spur at −35 dBc and its stretch row at −40 dBc, from the nominal pump and 20 seeds at the fractional lock point.
+     - The rows are in the locked file and pending (frac_ref_spur, frac_ref_spur_stretch), since the fractional lock point needs the DN stretch and the sampler.
+   * - 35
+     - A one-sided dither from a PRBS with 16384 ones in 32767 added half an LSB on average, +7.45 Hz on every fractional and spread channel.
+     - Small frequency offset
+     - The first accumulator works in half LSBs and adds 2F ± 1 from the PRBS bit, so the dither is symmetric. At F = 0 there is no dither, so integer channels stay exact. model/mash.py follows it bit for bit.
+     - Logic bench case ``dither_mean_is_the_word`` (2^18 counts, with the state the run leaves, so the mean is exact) and tests/test_dither_mean.py.
+   * - 36
+     - A depth write in lock cleared the modulator for three fb cycles and restarted the triangle at its bottom, so with spread on the output jumped by up to 4800 ppm. With spread off it still cleared the modulator.
+     - Glitch in lock
+     - The step is sent only with spread on, a bundle that brings only a new step clears nothing, and the triangle takes the new step at its bottom.
+     - Logic bench case ``depth_written_in_lock``, with spread on and off.
+   * - 37
+     - The whole fractional run's 304 ps bound is passed by the 205 ps starting step, so only the 20-cycle mean carries weight. The residual after subtracting the wander that the recorded N[k] predict is −4 to +9 ps over the last 20 cycles at tt, but the edge model on the same N[k] was never compared with it.
+     - Lock shown by a weak test
+     - The residual against the integer run's 50 ps, and the edge model compared once with that residual.
+     - Pending (frac_transistor_offset).
+   * - 38
+     - A DN stretch made of the detector's own delay spreads 1.66:1 over the corners. With 540 ps at ff for 5 GHz it becomes 894 ps at ss, the stretched DN ends at 2.30 ns after ref falls at 1.8 to 2.0 ns, and a slow oscillator's mean charge over a slip falls to 2.5% of Icp.
+     - The sampler and acquisition fail on the low bands at ss
+     - The stretch is three output periods at every corner, from ring-replica stages or a count of the output clock, with both ceilings written as rules.
+     - Pending (pfd_dn_stretch, frac_cold_start_corners).
+   * - 39
+     - The logic modulates when the fractional or the spread bit is set, while the plan enabled the offset, sampler and table with the fractional bit alone. Mode 0x06 at N = 32 runs the ±250 ps wander across the detector's kink on the integer table.
+     - The usual spread-spectrum setting unprotected
+     - The logic's output ``frac`` is the modulating flag (fractional or spread bit) from a ref_clk flop, for the stretch, the sampler and the choice of pump table.
+     - Logic bench case ``frac_flag_per_mode``. The analog side that the flag drives (stretch, sampler and fractional table) is pending.
+   * - 40
+     - With Icp·R constant the crossover stays near 4 MHz while the zero moves up at R −20%. At 6 MHz, R −20%, C −10%, a 2.2 ns hold and codes rounded down the margin is 55.5°, not 58°.
+     - frac_phase_margin within 0.5°
+     - The fractional table aims at 7 to 7.5 MHz, and the budget is taken at R −20%, C −10%, 55% duty and rounded codes.
+     - Pending (frac_pump_table, frac_hold_linear).
+   * - 41
+     - signoff runs a deck bench as one sample, and the spur rows have no samples key, so a spur bench as a plain deck would print one sample and no worst of 20.
+     - spur_samples unmeetable after a rewrite as decks
+     - The spur bench, the charge curves and the fractional reference spur stay command benches that run the deck once a seed.
+     - The spur bench prints samples = 20. The rewrite as decks is not done (bench_decks in signoff/pending).
+   * - 42
+     - The plan's CI budget said 216 CPU-minutes and 7 minutes a corner for the frac bench, against about 460 CPU-minutes and 2011 to 2721 CPU-s measured.
+     - CI over its aim
+     - The CI table in README.md holds the measured figures, and the frac bench's new runs come out of its own budget.
+     - Each bench's printed CPU and README.md's CI time.
