@@ -1013,12 +1013,12 @@ In fractional mode the counters get a new N[k] every fb cycle, so the divider be
      - Word
      - Cycles
      - Must hold
-   * - N = 20 two steps above the deepest accepted spread (depth 163)
-     - 19.900683
+   * - N = 20 at the deepest accepted spread (depth 163)
+     - 19.900635
      - 5
      - N = 16 (P = 5)
    * - the same run
-     - 19.900683
+     - 19.900635
      - 11
      - N = 17
    * - 25.5 + 2^-8
@@ -1030,7 +1030,7 @@ In fractional mode the counters get a new N[k] every fb cycle, so the divider be
      - 12
      - N = 35 (P = 11)
 
-The bench fails if the joined sequence misses N = 16 or 35, any P from 5 to 11, or a change of N at some step. With the symmetric dither (doc/failures/dither-n16-rare.rst) it reads 19 23 16 23 19 20 21 18 22 18 20 22 17 23 17 22 25 27 24 26 34 30 33 31 33 32 31 33 31 34 29 35, which is 808 input periods (``python3 tb/frac_sequence.py``).
+The bench fails if the joined sequence misses N = 16 or 35, any P from 5 to 11, or a change of N at some step. On the committed RTL it reads 19 23 16 23 19 20 21 17 23 18 21 19 20 21 19 20 25 27 24 26 34 30 33 31 33 32 31 33 31 34 29 35, which is 807 input periods.
 
 P and S are driven as the logic drives them, from fb's falling edge. An adc_bridge senses fb at 0.4 and 0.6 vdd, a d_state steps on its fall, and dac_bridges with 20 ps edges drive the pins behind 1 kOhm. The pins cross vdd/2 80 ps after fb falls through vdd/2 (``LAUNCH`` in benches/divider.py), a figure taken until the flow reports the launch path, and the bench prints the delay it measured. The integer ratios are driven the same way, where they used to step 12 input periods after fb rose. We drive the pins with XSPICE rather than a PWL because fb's edges are known only as the run goes. A seventh output of the d_state marks the sequence's states.
 

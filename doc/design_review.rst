@@ -230,8 +230,8 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
    * - 35
      - A one-sided dither from a PRBS with 16384 ones in 32767 added half an LSB on average, +7.45 Hz on every fractional and spread channel.
      - Small frequency offset
-     - The first accumulator works in half LSBs and adds 2F ± 1 from the PRBS bit, so the dither is symmetric. At F = 0 there is no dither, so integer channels stay exact. model/mash.py follows it bit for bit.
-     - Logic bench case ``dither_mean_is_the_word`` (2^18 counts, with the state the run leaves, so the mean is exact) and tests/test_dither_mean.py.
+     - The offset is stated (+7.45 Hz, about 1 ppb). A symmetric ±1/2 LSB dither was built and gave the exact mean, but it raised the worst fractional bin by 1.9 dB at tt, so the one-sided dither stays (doc/failures/dither-symmetric-spur.rst).
+     - Logic bench case ``dither_mean_offset`` (2^18 counts, with the state the run leaves, so the mean is exact) and tests/test_dither_mean.py.
    * - 36
      - A depth write in lock cleared the modulator for three fb cycles and restarted the triangle at its bottom, so with spread on the output jumped by up to 4800 ppm. With spread off it still cleared the modulator.
      - Glitch in lock

@@ -153,11 +153,9 @@ On taking a bundle with the renew bit set, the fb domain restarts the triangle o
 The modulator
 ^^^^^^^^^^^^^
 
-The modulator is a MASH 1-1-1 on the fraction of the word it is given, W_k. Three 25-bit accumulators run in cascade in units of half an LSB, each adding the one before it after its update, and the carries are combined as c1 + (1 - z^-1)·c2 + (1 - z^-1)^2·c3. The result y_k runs from -3 to +4, and N[k] = floor(W_k/2^24) + y_k is registered on fb's rising edge. The first accumulator adds 2F, and with the dither bit set it adds 2F + 1 when bit 14 of a PRBS15 (x^15 + x^14 + 1) is 1 and 2F - 1 when it is 0, a dither of ±1/2 LSB. The dither only acts while W_k has a fraction, so an integer word such as N = 32.0 gives N[k] = 32 every cycle. With the dither bit clear the accumulators hold exactly twice the values of a 24-bit MASH, so the sequence is the same.
+The modulator is a MASH 1-1-1 on the fraction of the word it is given, W_k. Three 24-bit accumulators run in cascade, each adding the one before it after its update, and the carries are combined as c1 + (1 - z^-1)·c2 + (1 - z^-1)^2·c3. The result y_k runs from -3 to +4, and N[k] = floor(W_k/2^24) + y_k is registered on fb's rising edge. With the dither bit set, bit 14 of a PRBS15 (x^15 + x^14 + 1) is added to the first accumulator's input, but only while W_k has a fraction, so an integer word such as N = 32.0 gives N[k] = 32 every cycle. N[k] runs from 16 to 35 (P[k] from 5 to 11) over every setting with spread.
 
-The dither is symmetric so that the mean of N[k] is the word. The earlier one-sided dither added an LSB on 16384 of every 32767 cycles, half an LSB on average, which put every fractional and spread channel 7.45 Hz high (design review finding 35). The PRBS still has one more 1 than 0 in its period, which leaves 1/65534 LSB, about 0.23 mHz at the output.
-
-N[k] runs from 16 to 35 (P[k] from 5 to 11) over every setting with spread. N[k] = 16 needs y_k = -3 on a word just under 20 and comes about once in 10^5 counts near the bottom of the deepest spread at N = 20.
+The dither is one-sided, so the mean of N[k] sits half an LSB above the word: +7.45 Hz at the output on every fractional and spread channel, about 1 ppb at 7.875 GHz. We keep it on purpose. A symmetric ±1/2 LSB dither gives the exact mean, but with no drift left in the accumulators the modulator falls into the rational word's own long cycle, and at N = 31 + 2^-6 the frac bench's largest bin rose by 1.9 dB to −32.5 dBc at fref/128 on the worst mismatch seed (doc/failures/dither-symmetric-spur.rst).
 
 The triangle
 ^^^^^^^^^^^^
@@ -459,7 +457,7 @@ Fractional cases
 
 The fractional cases compare the N[k] that the logic launches with ``model/mash.py``, which is written from the modulator's equations and not from the RTL. N[k] is read as 3p + s after every fb falling edge, together with the word's acknowledge and the fb domain's search level. The model replays the triangle from the capture of the last word, taking the search level edge by edge, and starts a cleared modulator on the count four fb edges after the capture (three edges of clear and one for the registered word). Every count from there to the end of the run must agree exactly.
 
-Two cases run on plain clocks, both at 250 MHz with fb 1.3 ns behind ref, because the closed loop costs about 0.25 s of CPU a microsecond. ``modulator_sequence`` runs 10^5 counts at N = 31 + 0.5 + 2^-9 with dither. Before the exact match, it judges the accumulated phase error, the sum of N[k] - W_k/2^24. Its spectrum must rise at 40 ± 5 dB/decade between 0.002 and 0.02 of the fb rate, taken from the power in the two halves of that band, and its power there must lie within 3 dB of a third-order MASH's, (1/6) |2 sin(pi f)|^4. The design gives 39.5 dB/decade and -0.20 dB with the symmetric dither. ``modulator_full_range`` sets N = 20 and then N = 32 with the deepest spread (depth 163) and runs until N[k] = 17 is seen, so N[k] covers 17 to 35 and P covers 5 to 11. N[k] = 16 is too rare for a run of this kind since the dither was made symmetric, and ``tb/frac_sequence.py`` takes it from the modulator's RTL on a word of the same triangle (doc/failures/dither-n16-rare.rst).
+Two cases run on plain clocks, both at 250 MHz with fb 1.3 ns behind ref, because the closed loop costs about 0.25 s of CPU a microsecond. ``modulator_sequence`` runs 10^5 counts at N = 31 + 0.5 + 2^-9 with dither. Before the exact match, it judges the accumulated phase error, the sum of N[k] - W_k/2^24. Its spectrum must rise at 40 ± 5 dB/decade between 0.002 and 0.02 of the fb rate, taken from the power in the two halves of that band, and its power there must lie within 3 dB of a third-order MASH's, (1/6) |2 sin(pi f)|^4. The design gives 40.2 dB/decade and +0.13 dB. ``modulator_full_range`` sets N = 20 and then N = 32 with the deepest spread (depth 163) and runs until N[k] = 17 is seen, so N[k] covers 17 to 35 and P covers 5 to 11. It used to wait for 16, which took 19748 counts. ``tb/frac_sequence.py`` takes N[k] = 16 from the modulator's RTL at the bottom of the same triangle, and the divider bench runs it.
 
 The closed-loop cases run with the harness's ``launch`` option. The model then takes the p and s present at each reload, which are those launched on the previous fb falling edge, and the harness stops the model at every fb fall to read them.
 
@@ -494,11 +492,11 @@ Four more cases cover the repairs of design review findings 32, 35, 36 and 39. T
      - From reset, S = 1, F = 0x800000 and mode 0x05 are taken. Mode 0x04 then launches N = 31, and S = 2 is taken with no error bit and launches 32. Mode 0x05 at that point is refused: the error bit is set, the mode reads 0x04, N stays 32 and nothing restarts.
    * - ``frac_flag_per_mode``
      - ``frac`` reads 0 after reset and 0, 1, 1, 1 and 0 for modes 0x04, 0x05, 0x06 (spread on the integer channel N = 31), 0x07 and 0x04.
-   * - ``dither_mean_is_the_word``
-     - ``rtl/modulator.sv`` runs alone in Icarus (``tb/dither_mean.py``) for 2^18 counts on N = 31.5 + 2^-9 from a clear. The mean of N[k] less the word must be under 2^-35 cycles, where the one-sided dither gave 2^-25.
+   * - ``dither_mean_offset``
+     - ``rtl/modulator.sv`` runs alone in Icarus (``tb/dither_mean.py``) for 2^18 counts on N = 31.5 + 2^-9 from a clear. The mean of N[k] less the word must equal the PRBS's ones over the run in LSBs, exactly, and lie within 0.1% of half an LSB (2^-25 cycles, 7.45 Hz).
    * - ``depth_written_in_lock``
      - In LOCKED at N = 31.5 + 2^-9 with spread, the depth goes from 157 to 100. Over the next 8256 fb cycles the modulator is never cleared, the sequencer stays in LOCKED and the phase steps by one every cycle. The offset is (t + 1) times 618 up to the bottom and (t + 1) times 393 from there. With spread off, a depth write of 60 sends no bundle, restarts nothing, and N[k] still agree with the model from the mode write on.
 
-The mean of N[k] over a run is the word plus the change in the modulator's state, which is a few counts at most, so over 2^20 counts a mean taken plainly resolves only about 4·2^-20 cycles and could not see the 2^-25 of the old dither. The testbench therefore also prints the state that the run leaves. Over K counts from a clear, the first accumulator's inputs add up to 2^25·(ΣN[k] - K·floor(W) - c2[K-1] - c3[K-1] + c3[K-2]) + acc1, in half LSBs, and that less 2K·F is the dither's own sum. The mean is then exact at any length, and 2^18 counts (eight PRBS periods and 8 cycles) cost 2.4 s of CPU against 9.5 s for 2^20. The design's dither adds exactly 0 over those counts, and ``tests/test_dither_mean.py`` checks the same sum against the PRBS over 4096 counts.
+The mean of N[k] over a run is the word plus the change in the modulator's state, which is a few counts at most, so over 2^18 counts a mean taken plainly resolves only about 2^-16 cycles. The testbench therefore also prints the state that the run leaves. Over K counts from a clear, the first accumulator's inputs add up to 2^24·(ΣN[k] - K·floor(W) - c2[K-1] - c3[K-1] + c3[K-2]) + acc1, and that less K·F is the dither's own sum, so the mean is exact at any length. 2^18 counts (eight PRBS periods and 8 cycles) cost about 2.4 s of CPU. ``tests/test_dither_mean.py`` checks the same sum against the PRBS over 4096 counts.
 
-The planted fault ``modulator_carry_late`` (``tests/faults/modulator_carry_late.patch``) takes the second stage's carry one cycle late. The first stage's error is then shaped by (1 - z^-1)^2 instead of being cancelled. On a copy with the patch, 8 of the 32 cases fail: every fractional case except the refused settings, which run at F = 0. ``modulator_sequence`` reads 2.1 dB/decade and +23.75 dB there. On commit 7b7f578 the fault fails 9 of the 36 cases, the eight above and ``depth_written_in_lock``, whose spread-off part compares N[k] with the model. ``dither_mean_is_the_word`` passes under the fault, since a late carry still adds up to the same mean. The fault ``band_search_reversed`` fails 25 of the 36.
+The planted fault ``modulator_carry_late`` (``tests/faults/modulator_carry_late.patch``) takes the second stage's carry one cycle late. The first stage's error is then shaped by (1 - z^-1)^2 instead of being cancelled. On a copy with the patch, 8 of the 32 cases fail: every fractional case except the refused settings, which run at F = 0. ``modulator_sequence`` reads 2.1 dB/decade and +23.75 dB there. On commit 7b7f578 the fault fails 9 of the 36 cases, the eight above and ``depth_written_in_lock``, whose spread-off part compares N[k] with the model. ``dither_mean_offset`` passes under the fault, since a late carry still adds up to the same mean. The fault ``band_search_reversed`` fails 25 of the 36.

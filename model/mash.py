@@ -107,11 +107,7 @@ def _prbs(state):
 
 
 def counts(sequence, dither=True):
-    """N[k] for each word W_k, from a cleared modulator.
-
-    The accumulators count half LSBs, so the dither adds +1 or -1 to 2F, and
-    nothing when the word has no fraction.
-    """
+    """N[k] for each word W_k, from a cleared modulator."""
     sequence = np.asarray(sequence)
     if sequence.ndim != 1 or sequence.size == 0:
         raise MashError("words must be a non-empty sequence")
@@ -122,23 +118,21 @@ def counts(sequence, dither=True):
     if not isinstance(dither, (bool, np.bool_)):
         raise MashError(f"dither {dither!r} is not a flag")
 
-    mask = 2 * M - 1
+    mask = M - 1
     a1 = a2 = a3 = 0
     c2_last = c3_last = c3_before = 0
     prbs = SEED
     result = np.empty(sequence.size, dtype=np.int64)
     for k, word in enumerate(sequence.tolist()):
-        fraction = word & (M - 1)
-        x = 2 * fraction
-        if dither and fraction:
-            x += 1 if prbs >> 14 & 1 else -1
+        fraction = word & mask
+        x = fraction + (1 if dither and fraction and prbs >> 14 & 1 else 0)
 
         s1 = a1 + x
-        c1, a1 = s1 >> 25, s1 & mask
+        c1, a1 = s1 >> 24, s1 & mask
         s2 = a2 + a1
-        c2, a2 = s2 >> 25, s2 & mask
+        c2, a2 = s2 >> 24, s2 & mask
         s3 = a3 + a2
-        c3, a3 = s3 >> 25, s3 & mask
+        c3, a3 = s3 >> 24, s3 & mask
 
         result[k] = (word >> 24) + c1 + c2 - c2_last + c3 - 2 * c3_last + c3_before
         c3_before, c2_last, c3_last = c3_last, c2, c3

@@ -13,7 +13,6 @@ TESTBENCH = ROOT / "tb" / "dither_mean_tb.sv"
 TOP = "dither_mean_tb"
 TIMEOUT = 120
 FRACTION = 1 << 24
-HALF_LSB = 1 << 25
 CYCLES = 1 << 18
 
 
@@ -43,25 +42,25 @@ def parse(text):
     if len(found.get("sum", ())) != 1 or len(found.get("state", ())) != 4:
         raise MeanError(f"expected a sum and four state values, got {found}")
     acc1, carry2_last, carry3_last, carry3_before = found["state"]
-    if acc1 >= HALF_LSB or max(carry2_last, carry3_last, carry3_before) > 1:
+    if acc1 >= FRACTION or max(carry2_last, carry3_last, carry3_before) > 1:
         raise MeanError(f"state {found['state']} is out of range")
     return found["sum"][0], found["state"]
 
 
 def dither_total(word, cycles, total, state):
-    """The dither's sum over the run in half LSBs.
+    """The dither's sum over the run in LSBs.
 
-    The first accumulator's input over the run is 2^25 times the first stage's carries plus
+    The first accumulator's input over the run is 2^24 times the first stage's carries plus
     what it holds at the end, and the later stages' carries add up to the last one or two.
     """
     acc1, carry2_last, carry3_last, carry3_before = state
     carries = total - cycles * (word >> 24) - carry2_last - carry3_last + carry3_before
-    return HALF_LSB * carries + acc1 - 2 * cycles * (word % FRACTION)
+    return FRACTION * carries + acc1 - cycles * (word % FRACTION)
 
 
 def mean_offset(word, cycles, total, state):
     """Mean of N[k] less the word, in output cycles."""
-    return dither_total(word, cycles, total, state) / (HALF_LSB * cycles)
+    return dither_total(word, cycles, total, state) / (FRACTION * cycles)
 
 
 def run(folder, word, cycles=CYCLES):

@@ -21,21 +21,19 @@ class SequenceError(RuntimeError):
     pass
 
 
-def spread_bottom(n, depth=DEPTH, steps=4096):
-    """The word at the triangle's deepest point on the integer channel n, or steps below n."""
+def spread_bottom(n, depth=DEPTH):
+    """The word at the triangle's deepest point on the integer channel n."""
     word = n * FRACTION
     step = (word * depth) >> 27
-    return word - steps * step
+    return word - 4096 * step
 
 
-# Four windows of three runs, joined where N changes. N = 20 near the deepest accepted spread
+# Four windows of three runs, joined where N changes. N = 20 at the deepest accepted spread
 # reaches 16 only between repeats (19 19 23 16 23 19 19), so its window is five cycles long.
-# The triangle's word two steps above its bottom gives 16 within the run, and the bottom itself
-# does not with the symmetric dither.
-NEAR_BOTTOM = spread_bottom(20, 163, 4094)
+BOTTOM = spread_bottom(20, 163)
 SEGMENTS = [
-    ("N = 20 near full down-spread", NEAR_BOTTOM, 5, lambda window: 16 in window),
-    ("N = 20 near full down-spread", NEAR_BOTTOM, 11, lambda window: 17 in window),
+    ("N = 20 at full down-spread", BOTTOM, 5, lambda window: 16 in window),
+    ("N = 20 at full down-spread", BOTTOM, 11, lambda window: 17 in window),
     ("25.5 + 2^-8", 25 * FRACTION + FRACTION // 2 + FRACTION // 256, 4,
      lambda window: any(n // 3 == 8 for n in window)),
     ("32 - 2^-8", 32 * FRACTION - FRACTION // 256, 12, lambda window: 35 in window),

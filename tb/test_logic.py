@@ -1260,13 +1260,21 @@ async def frac_flag_per_mode(dut):
 
 
 @case
-async def dither_mean_is_the_word(dut):
+async def dither_mean_offset(dut):
     word = mash.setting_word(10, 1, TARGET_FRACTION)
     offset = mean_of_n.run(pathlib.Path("dither_mean"), word)
-    dut._log.info("N = 31.5 + 2^-9: mean of N[k] over %d counts less the word is %.3g cycles "
-                  "(%.3g Hz at 250 MHz)", mean_of_n.CYCLES, offset, offset * REFERENCE)
-    # A one-sided LSB dither would leave 2^-25, and the PRBS's one extra 1 in 32767 about 2^-40.
-    assert abs(offset) < 2 ** -35, f"the mean of N[k] is {offset:.3g} cycles off the word"
+    dut._log.info("N = 31.5 + 2^-9: mean of N[k] over %d counts less the word is %.6g LSB "
+                  "(%.3g Hz at 250 MHz)", mean_of_n.CYCLES, offset * 2 ** 24, offset * REFERENCE)
+
+    # the dither adds one LSB on each PRBS one, so the mean sits half an LSB (7.45 Hz) high
+    state, ones = mash.SEED, 0
+    for _ in range(mean_of_n.CYCLES):
+        ones += state >> 14 & 1
+        state = mash._prbs(state)
+    expected = ones / (mean_of_n.CYCLES * 2 ** 24)
+    assert offset == expected, (
+        f"the mean of N[k] is {offset:.6g} cycles off the word, not {expected:.6g}")
+    assert abs(offset * 2 ** 25 - 1) < 1e-3, f"the offset {offset * 2 ** 24:.6g} LSB is not half an LSB"
 
 
 @case

@@ -6,13 +6,13 @@ from tb import dither_mean
 M = dither_mean.FRACTION
 
 
-def prbs_balance(cycles):
-    """Ones less zeros of the dither bit over the first cycles, from the modulator's seed."""
-    state, balance = mash.SEED, 0
+def prbs_ones(cycles):
+    """Ones of the dither bit over the first cycles, from the modulator's seed."""
+    state, ones = mash.SEED, 0
     for _ in range(cycles):
-        balance += 1 if state >> 14 & 1 else -1
+        ones += state >> 14 & 1
         state = mash._prbs(state)
-    return balance
+    return ones
 
 
 def test_integer_word_leaves_no_dither():
@@ -20,26 +20,27 @@ def test_integer_word_leaves_no_dither():
 
 
 def test_half_word_without_dither_is_exact():
-    # 2F = 2^24 half LSBs a cycle, so the first stage carries every other cycle
+    # F = 2^23, so the first stage carries every other cycle
     assert dither_mean.dither_total(20 * M + M // 2, 1000, 20 * 1000 + 500, [0, 0, 0, 0]) == 0
-    assert dither_mean.dither_total(20 * M + M // 2, 1001, 20 * 1001 + 500, [M, 0, 0, 0]) == 0
+    assert dither_mean.dither_total(20 * M + M // 2, 1001, 20 * 1001 + 500, [M // 2, 0, 0, 0]) == 0
 
 
 def test_the_last_carries_count():
     # one more count than the carries explain, held in c2 last, is no offset
     assert dither_mean.dither_total(20 * M, 10, 201, [0, 1, 0, 0]) == 0
-    assert dither_mean.dither_total(20 * M, 10, 201, [0, 0, 0, 0]) == 2 * M
-    assert dither_mean.dither_total(20 * M, 10, 200, [0, 0, 0, 1]) == 2 * M
+    assert dither_mean.dither_total(20 * M, 10, 201, [0, 0, 0, 0]) == M
+    assert dither_mean.dither_total(20 * M, 10, 200, [0, 0, 0, 1]) == M
 
 
-def test_one_sided_half_lsb_shows():
-    assert dither_mean.mean_offset(20 * M, 4, 80, [4, 0, 0, 0]) == pytest.approx(2 ** -25)
+def test_one_lsb_in_two_cycles_is_half_an_lsb():
+    assert dither_mean.mean_offset(20 * M, 4, 80, [2, 0, 0, 0]) == pytest.approx(2 ** -25)
+    assert dither_mean.mean_offset(20 * M, 4, 80, [4, 0, 0, 0]) == pytest.approx(2 ** -24)
 
 
-def test_rtl_dither_adds_exactly_its_prbs_balance(tmp_path):
+def test_rtl_dither_adds_exactly_its_prbs_ones(tmp_path):
     word = (31 << 24) + (1 << 23) + (1 << 15)
     offset = dither_mean.run(tmp_path, word, cycles=4096)
-    assert offset * dither_mean.HALF_LSB * 4096 == prbs_balance(4096)
+    assert offset * M * 4096 == prbs_ones(4096)
 
 
 @pytest.mark.parametrize("text", [
@@ -47,7 +48,7 @@ def test_rtl_dither_adds_exactly_its_prbs_balance(tmp_path):
     "sum 5\ndone\n",                            # no state
     "sum 5\nstate 1 0 0\ndone\n",               # state short
     "sum 5\nstate 1 0 2 0\ndone\n",             # a carry of 2
-    f"sum 5\nstate {1 << 25} 0 0 0\ndone\n",    # acc1 past 25 bits
+    f"sum 5\nstate {1 << 24} 0 0 0\ndone\n",    # acc1 past 24 bits
     "sum 5\nsum 6\nstate 1 0 0 0\ndone\n",      # twice
     "sum x\nstate 1 0 0 0\ndone\n",
     "sum 5\nstate 1 0 0 0\ndone\nsum 6\n",      # after the end

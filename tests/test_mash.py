@@ -7,20 +7,14 @@ from model.mash import M, MashError
 TARGET = (31 << 24) + (1 << 23) + (1 << 15)    # N = 31 + 0.5 + 2^-9
 
 
-def dithered(fraction, prbs, dither=True):
-    """The first accumulator's input in half LSBs, 2F + 1 or 2F - 1 while F is not 0."""
-    if not (dither and fraction):
-        return 2 * fraction
-    return 2 * fraction + (1 if prbs >> 14 & 1 else -1)
-
-
 def first_order(sequence, dither=True):
     """One accumulator with the modulator's dither: N[k] = floor(W_k) + c1."""
     accumulator, prbs, result = 0, mash.SEED, []
     for word in sequence.tolist():
-        total = accumulator + dithered(word % M, prbs, dither)
-        result.append(word // M + total // (2 * M))
-        accumulator = total % (2 * M)
+        fraction = word % M
+        total = accumulator + fraction + (1 if dither and fraction and prbs >> 14 & 1 else 0)
+        result.append(word // M + total // M)
+        accumulator = total % M
         prbs = mash._prbs(prbs)
     return np.array(result)
 
@@ -31,15 +25,15 @@ def late_carry(sequence, dither=True):
     c2_last = c2_before = c3_last = c3_before = 0
     prbs, result = mash.SEED, []
     for word in sequence.tolist():
-        s1 = a1 + dithered(word % M, prbs, dither)
-        a1 = s1 % (2 * M)
+        fraction = word % M
+        s1 = a1 + fraction + (1 if dither and fraction and prbs >> 14 & 1 else 0)
+        a1 = s1 % M
         s2 = a2 + a1
-        a2 = s2 % (2 * M)
+        a2 = s2 % M
         s3 = a3 + a2
-        a3 = s3 % (2 * M)
-        c2, c3 = s2 // (2 * M), s3 // (2 * M)
-        result.append(word // M + s1 // (2 * M) + c2_last - c2_before + c3 - 2 * c3_last
-                      + c3_before)
+        a3 = s3 % M
+        c2, c3 = s2 // M, s3 // M
+        result.append(word // M + s1 // M + c2_last - c2_before + c3 - 2 * c3_last + c3_before)
         c2_before, c2_last = c2_last, c2
         c3_before, c3_last = c3_last, c3
         prbs = mash._prbs(prbs)
@@ -168,15 +162,10 @@ def test_mean_with_dither_follows_the_word_within_the_last_carries():
 
 
 def test_range_at_the_low_end_with_full_spread():
-    step = mash.spread_step(20 * M, 163)
-    sequence = mash.words(20 * M, 8192, step)
+    sequence = mash.words(20 * M, 12 * 8192, mash.spread_step(20 * M, 163))
     n = mash.counts(sequence)
-    assert n.min() == 17 and n.max() <= 23
+    assert n.min() == 16 and n.max() <= 23
     assert (sequence >> 24).min() == 19
-
-    # 16 comes about once in 10^5 counts, here on the word two steps above the bottom
-    near = mash.counts(np.full(4096, 20 * M - 4094 * step))
-    assert near.min() == 16 and near.max() <= 23
 
 
 def test_range_at_the_high_end():
@@ -227,15 +216,12 @@ def test_slope_of_a_known_power_law():
     assert mash.slope(np.cumsum(noise)) == pytest.approx(-20, abs=1.5)
 
 
-# The small fraction's first stage repeats every 1359 cycles, and its harmonics in the band's
-# lower half move the estimate by up to 2 dB/decade over 10^5 counts (41.9 with this dither).
-@pytest.mark.parametrize("word, tolerance", [(TARGET, 1.5), (20 * M + 1, 1.5), (32 * M - 1, 1.5),
-                                             (26 * M + 12345, 2.5)])
-def test_third_order_phase_error_rises_at_40_db_a_decade_at_its_level(word, tolerance):
+@pytest.mark.parametrize("word", [TARGET, 20 * M + 1, 32 * M - 1, 26 * M + 12345])
+def test_third_order_phase_error_rises_at_40_db_a_decade_at_its_level(word):
     sequence = mash.words(word, 100000)
     error = mash.phase_error(mash.counts(sequence), sequence)
     assert mash.third_order(mash.slope(error))
-    assert abs(mash.slope(error) - 40) < tolerance
+    assert abs(mash.slope(error) - 40) < 1.5
     assert abs(mash.level(error)) < 1
 
 

@@ -25,7 +25,7 @@ The project is signed off with `signoff`, the project's sign-off command, which 
 
 The fractional mode uses the same prescaler and counters as integer mode. The logic forms the word W = (3P + S)·2^24 + F from its registers, and a MASH 1-1-1 modulator with a one-bit dither, clocked by fb, turns it into a count N[k] for every fb cycle, from 16 to 35. The counters take P[k] = N[k] div 3 and S[k] = N[k] mod 3, launched 355 ps after fb's falling edge (180 ps at ff in the routed logic), because the counters read S a second time one prescaler cycle after the reload. Spread spectrum subtracts a triangle of 8192 fb cycles (30.5 kHz at lock) from the whole word, so the output sweeps down and back, and the subtraction borrows into the integer part, so that N = 20.0 or 32.0 spread as well. doc/logic.rst describes the word's handshake, the modulator and the triangle.
 
-To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x02), F = 0x800000 (0x0F to 0x11) and then 0x07 to the mode register. A write that changes P, S, F or a mode bit restarts the loop with a band search, a write of the same value restarts nothing, and a write that takes 3P + S + F/2^24 outside 20 to 32 is refused whole. F counts only while the fractional bit is set or being set, so leaving fractional mode never blocks N = 32. With the mode register's fractional and spread bits clear the logic is in integer mode, exactly as without the fractional logic. The dither is ±1/2 LSB, so the mean of N[k] is the word, and a depth write in lock takes effect at the triangle's next bottom without a restart. The logic's output `frac` is high whenever the modulator runs (fractional or spread bit set), for the detector's stretch, the sampling switch and the pump table's choice.
+To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x02), F = 0x800000 (0x0F to 0x11) and then 0x07 to the mode register. A write that changes P, S, F or a mode bit restarts the loop with a band search, a write of the same value restarts nothing, and a write that takes 3P + S + F/2^24 outside 20 to 32 is refused whole. F counts only while the fractional bit is set or being set, so leaving fractional mode never blocks N = 32. With the mode register's fractional and spread bits clear the logic is in integer mode, exactly as without the fractional logic. The one-sided dither leaves the mean of N[k] half an LSB above the word (+7.45 Hz), and a depth write in lock takes effect at the triangle's next bottom without a restart. The logic's output `frac` is high whenever the modulator runs (fractional or spread bit set), for the detector's stretch, the sampling switch and the pump table's choice.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
