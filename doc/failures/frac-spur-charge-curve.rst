@@ -336,5 +336,38 @@ runs and the main process's own work) is the same work in every run, so it shows
 
 At nearly equal load (the second pair) the bench took 67 s less. In the first and third pairs
 the rest of the bench ran 13% and 5% slower after, and the total read 64 s and 8 s more, while
-the charge curves and edge runs together took 19 s and 33 s less. ss and ff have not been run
-with this bench.
+the charge curves and edge runs together took 19 s and 33 s less.
+
+The clean-clone CI run of bba039e (2026-12-24) ran the same measure at every corner, with the
+one-sided dither kept (doc/failures/dither-symmetric-spur.rst). Seed 12 stays the worst seed
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - frac_spur_dbc
+     - Channel and tone
+     - Point (band, vctrl)
+     - frac_cpu_s
+   * - tt
+     - -34.3 dBc
+     - 31 + 2^-12, 61.0 kHz
+     - 4, 0.419 V
+     - 1372 s
+   * - ss
+     - -33.5 dBc
+     - 31 + 2^-8, 976.6 kHz
+     - 1, 0.370 V
+     - 1097 s
+   * - ff
+     - -34.2 dBc
+     - 31 + 2^-12, 61.0 kHz
+     - 7, 0.371 V
+     - 1826 s
+
+The former measure gave -33.9, -33.7 and -34.0 dBc in the CI run of af4c1a5, where the bench
+took 2089, 1784 and 2699 s of CPU. The divider bench, which did not change, took 22% to 30%
+less CPU in the run of bba039e than in that run, so about a third of the frac bench's drop is
+the machine and the rest is the bench. The tt figure reads -34.33 dBc in CI against -34.37 dBc
+in the development runs of the same code, a difference we have not traced.

@@ -36,7 +36,7 @@ To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit af4c1a5, which ended in SIGNOFF OPEN (exit 0, 3757 s of wall time, see CI time; 1288 pytest cases passed; spec 47 of 48 items with frac_spur open, faults 5 of 5, lock 2 of 2). Every figure in its spec/values.csv equals the run of 8d16bad, which these tables named before. frac_spur is the one item that failed, and it is on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit bba039e, which ended in SIGNOFF OPEN (exit 0, 3155 s of wall time, see CI time; 1322 pytest cases passed; spec 47 of 49 items with frac_spur and frac_ref_spur open, faults 5 of 5, lock 2 of 2). Every integer row's figure equals the run of af4c1a5, which these tables named before. frac_spur is unmet and on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). frac_ref_spur has no figure yet, because the fractional lock point it is taken at needs the detector's DN stretch and the sampling switch, which are not built, and it is on signoff/pending too. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -70,14 +70,14 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
 | monitor_windows | at least 64 | 64 | 64 | 64 | model bench, model with the logic |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model |
-| logic_cases (cases) | at least 8 | 32 |  |  | logic bench |
+| logic_cases (cases) | at least 8 | 36 |  |  | logic bench |
 | reset (unknown_outputs) | 0 | 0 |  |  | logic bench, Icarus reset test |
 | logic_latches (latches), own row | 0 | 0 |  |  | logic bench, generic Yosys synthesis |
-| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.089 |  |  | flow bench, routed logic, worst at the slow corner |
-| hold_slack (hold_slack_ns) | at least 0 | 0.018 |  |  | flow bench, routed logic, worst at the fast corner |
+| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.072 |  |  | flow bench, routed logic, worst at the slow corner |
+| hold_slack (hold_slack_ns) | at least 0 | 0.020 |  |  | flow bench, routed logic, worst at the fast corner |
 | routing (violations) | 0 | 0 |  |  | flow bench, detailed router |
 | max_slew, max_capacitance (violations), own rows | 0 | 0, 0 |  |  | flow bench, OpenSTA at the slow and fast corners |
-| area_um2, printed |  | 2892 |  |  | flow bench, die box of the routed GDS (klayout.db) |
+| area_um2, printed |  | 2915 |  |  | flow bench, die box of the routed GDS (klayout.db) |
 | frac_divider (frac_periods_wrong, 32 periods of the modulator's sequence, N = 16 to 35, 8.8 GHz) | 0 at ss |  | 0 |  | divider bench, schematic, P and S 355 ps after fb's fall |
 | frac_divider_fast (frac_periods_wrong_fast, 10 GHz) | 0 at ff |  |  | 0 | divider bench, schematic, P and S 180 ps after fb's fall |
 | frac_count (frac_count_error, ten cycles) | 0 | 0 | 0 | 0 | loop bench, fractional transistor run with the modulator's RTL through d_cosim |
@@ -85,14 +85,15 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | frac_bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 7.21 | 7.36 | frac bench, model over the 25 fractional channels and the passive spread |
 | frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.73 | 8.95 | 10.80 | frac bench, model |
 | frac_phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | frac bench, model |
-| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9) | at most 4 ps (stretch 3) | 3.48 | 3.00 | 3.75 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve |
-| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds), **not met** | at most −40 dBc (stretch −50) | −33.9 | −33.7 | −34.0 | frac bench, edge model on the charge curves measured open loop on the schematic; on signoff/pending |
+| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9) | at most 4 ps (stretch 3) | 3.47 | 2.86 | 3.74 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve |
+| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds, eight channels from N = 31 + 2^-14 to 31 + 1 − 2^-12, each tone at its own frequency from 10 kHz), **not met** | at most −40 dBc (stretch −50) | −34.3 | −33.5 | −34.2 | frac bench, edge model on the charge curves measured open loop on the schematic at each channel's own band and lock voltage; on signoff/pending |
+| frac_ref_spur (ref_spur_dbc, fractional lock point), own row, **not built** | at most −35 dBc (stretch −40) |  |  |  | needs the DN stretch and the sampler; on signoff/pending |
 | ssc_depth (ssc_depth_ppm) | 4500 to 5000 ppm | 4754 | 4744 | 4762 | frac bench, model with the logic (Icarus) |
 | ssc_rate (ssc_rate_khz) | 30 to 33 kHz | 30.51 | 30.54 | 30.47 | frac bench, model with the logic |
 | ssc_quiet (ssc_events) | 0 | 0 | 0 | 0 | frac bench, model with the logic |
 | frac_cold_start (frac_cold_lock_us) | at most 10 µs | 4.72 | 4.72 | 4.72 | frac bench, model with the logic |
 
-The five planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.79, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 25 of the 32 cases, `modulator_carry_late` (the modulator's second carry added one cycle late) fails logic_bench with 8 of the 32 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.152 ns.
+The five planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.79, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 25 of the 36 cases, `modulator_carry_late` (the modulator's second carry added one cycle late) fails logic_bench with 9 of the 36 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.151 ns.
 
 ## Daily commands
 
@@ -259,7 +260,7 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit af4c1a5, clean clone, empty HOME, 2026-12-24) took 3757 s (62.6 minutes) of wall time on this 8-core machine, alone on it: about 1 minute of set-up and pytest, 2639 s for the benches and 1071 s for the faults, and about 337 CPU-minutes for the benches and 89 for the faults. That is over the 30 minutes aimed at. The run of 8d16bad before it took 4133 s, on a machine that ran about 2.3 times slower than in the CI run before that (2325 s, on a development commit of the fractional mode whose work is in fe6bbe1): the benches that no change touched took 2.1 to 2.4 times their CPU of that run. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit bba039e, clean clone, empty HOME, 2026-12-24) took 3155 s (52.6 minutes) of wall time on this 8-core machine, alone on it: about 1 minute of set-up and pytest, 2165 s for the benches and 942 s for the faults, and about 248 CPU-minutes for the benches and 77 for the faults. That is still over the 30 minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of af4c1a5 before it took 3757 s and about 426 CPU-minutes. The benches that did not change in between (ring, divider, spur, model) took 15% to 30% less CPU in the run of bba039e, so the machine ran faster, and the frac bench took 34% to 39% less, of which the rest is its own change: one seed screen at three offsets, spurs taken on the whole output phase with no line runs, and the modulator's own 2^20-cycle runs dropped (doc/failures/frac-spur-charge-curve.rst). No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
 
 Since the run of 2325 s the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase. It runs the faults after every bench, and the fault phase ends with the pump fault's model bench at ff, which starts only when the same fault's run at tt has ended. `.ci/run` stops at two hours.
 
@@ -267,19 +268,19 @@ Two runs failed on the way (doc/failures/ci-wall-time-outs.rst). A clean-clone r
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 375 s | 295 s | 537 s |
-| divider (integer ratios and the fractional sequence) |  | 810 s | 931 s |
-| spur (20 seeds) | 464 s | 405 s | 592 s |
-| model | 903 s | 693 s | 1081 s |
-| loop (with its fractional transistor run, in a child process beside the integer one) | 1530 s | 1444 s | 1677 s |
-| frac | 2089 s | 1784 s | 2699 s |
-| logic (synthesis, reset test, 32 cases) | 195 s |  |  |
-| flow (ORFS on four threads, timing, area) | 1728 s (744 s of wall time) |  |  |
-| fault pump_mirror_half (model bench) | 912 s | 646 s | 943 s |
-| fault modulus_inverted (divider bench) |  | 765 s |  |
-| fault band_search_reversed (logic bench) | 140 s |  |  |
-| fault modulator_carry_late (logic bench) | 172 s |  |  |
-| fault crossing_bound_ns (flow bench) | 1788 s (724 s of wall time) |  |  |
+| ring | 300 s | 227 s | 450 s |
+| divider (integer ratios and the fractional sequence) |  | 630 s | 653 s |
+| spur (20 seeds) | 383 s | 340 s | 478 s |
+| model | 720 s | 579 s | 892 s |
+| loop (with its fractional transistor run, in a child process beside the integer one) | 1112 s | 1070 s | 1199 s |
+| frac | 1372 s | 1097 s | 1826 s |
+| logic (synthesis, reset test, 36 cases) | 129 s |  |  |
+| flow (ORFS on four threads, timing, area) | 1393 s (569 s of wall time) |  |  |
+| fault pump_mirror_half (model bench) | 755 s | 576 s | 835 s |
+| fault modulus_inverted (divider bench) |  | 684 s |  |
+| fault band_search_reversed (logic bench) | 84 s |  |  |
+| fault modulator_carry_late (logic bench) | 118 s |  |  |
+| fault crossing_bound_ns (flow bench) | 1553 s (613 s of wall time) |  |  |
 
 ## Set-up
 
