@@ -1139,7 +1139,7 @@ The bench took 1073 s of CPU at tt against the plan's 7 minutes: charge curves 2
 
 At ss the same bench, in a run of 2026-12-23 before commit 411504a whose folder was not kept, gave a bandwidth of 7.21 to 8.92 MHz, 61.4° of phase margin, rj_ps 1.85, frac_jitter_ps 3.00 and frac_spur_dbc −33.7 (seed 1). At ff (commit 411504a, ``signoff sim signoff/gismon.toml frac --corner ff``) it gave 7.36 to 10.80 MHz, 61.5°, rj_ps 1.34, an edge run of 3.50 ps (3.10 on its line, 2.70 by the linear formula), folding 1.64 ps, frac_jitter_ps 3.75 and frac_spur_dbc −34.0 (seed 12), in 1429 s of CPU. The nominal curve's kink there is +2.5% and seed 12's −14.2%, with a slope of 64.5 uA against 48.0 at tt. The wider loop at ff passes more of the shaped quantization noise, so ff keeps the least jitter margin, 0.25 ps. Seed 16's operating point at ff failed at full tolerance and from the nominal circuit's nodes, and its transient started from the rough point (doc/failures/frac-operating-point-ff.rst).
 
-With the spur taken as a bound (eight channels from 2^-14, each tone at its own frequency, curves at each channel's own band and lock voltage), the clean-clone CI run of bba039e (2026-12-24) gave frac_spur_dbc −34.3, −33.5 and −34.2 dBc at tt, ss and ff, seed 12 at every corner, and frac_jitter_ps 3.47, 2.86 and 3.74 ps, in 1372, 1097 and 1826 s of CPU. The per-channel tones are in doc/failures/frac-spur-charge-curve.rst. frac_jitter at ss moved from 3.00 to 2.86 ps because its curves are now measured at the jitter point's own lock with 9 offsets.
+With the spur taken as a bound (eight channels from 2^-14, each tone at its own frequency, curves at each channel's own band and lock voltage), the clean-clone CI run of bba039e (2026-12-24) gave frac_spur_dbc −34.3, −33.5 and −34.2 dBc at tt, ss and ff, seed 12 at every corner, and frac_jitter_ps 3.47, 2.86 and 3.74 ps, in 1372, 1097 and 1826 s of CPU. The per-channel tones are in doc/failures/frac-spur-charge-curve.rst. frac_jitter at ss moved from 3.00 to 2.86 ps. Its worse curve there is now seed 12's, where it was seed 1's, and every curve has 9 offsets in place of 13; we have not split the change between the two.
 
 Fractional start with spread, model with logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
