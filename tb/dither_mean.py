@@ -3,15 +3,15 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODULATOR = ROOT / "rtl" / "modulator.sv"
+sys.path.insert(0, str(ROOT))
+
+from tb import frac_sequence  # noqa: E402
+
 TESTBENCH = ROOT / "tb" / "dither_mean_tb.sv"
 TOP = "dither_mean_tb"
-TIMEOUT = 120
 FRACTION = 1 << 24
 CYCLES = 1 << 18
 
@@ -23,22 +23,11 @@ class MeanError(RuntimeError):
 def parse(text):
     """Sum of N and the state left (acc1, c2 last, c3 last, c3 before) from the testbench."""
     found = {}
-    finished = False
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("VCD info"):
-            continue
-        if finished:
-            raise MeanError(f"line {number}: {line!r} after the end")
-        if line == "done":
-            finished = True
-            continue
+    for number, line in frac_sequence.records(text, MeanError):
         match = re.fullmatch(r"(sum|state)((?: \d+)+)", line)
         if not match or match.group(1) in found:
             raise MeanError(f"line {number}: unreadable {line!r}")
         found[match.group(1)] = [int(value) for value in match.group(2).split()]
-    if not finished:
-        raise MeanError("the testbench did not finish")
     if len(found.get("sum", ())) != 1 or len(found.get("state", ())) != 4:
         raise MeanError(f"expected a sum and four state values, got {found}")
     acc1, carry2_last, carry3_last, carry3_before = found["state"]
@@ -65,31 +54,11 @@ def mean_offset(word, cycles, total, state):
 
 def run(folder, word, cycles=CYCLES):
     """Mean offset of N[k] over cycles fb edges after the clear, with the dither on."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise MeanError(f"{tool} is not on PATH")
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "dither_mean.vvp"
-    image.unlink(missing_ok=True)
-    _call(["iverilog", "-g2012", "-s", TOP, "-o", str(image), str(MODULATOR), str(TESTBENCH)],
-          folder / "dither_mean_compile.log")
-    text = _call(["vvp", "-n", str(image), f"+word={word:x}", f"+cycles={cycles}"],
-                 folder / f"dither_mean_{word:08x}.log")
+    image = frac_sequence.build(folder, TESTBENCH, TOP, MeanError)
+    run_command = ["vvp", "-n", str(image), f"+word={word:x}", f"+cycles={cycles}"]
+    text = frac_sequence.call(run_command, image.parent / f"dither_mean_{word:08x}.log", MeanError)
     total, state = parse(text)
     return mean_offset(word, cycles, total, state)
-
-
-def _call(command, log):
-    try:
-        done = subprocess.run(command, cwd=log.parent, capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise MeanError(f"{command[0]} ran over {TIMEOUT} s") from error
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeanError(f"{command[0]} exited with {done.returncode}, see {log}")
-    return done.stdout
 
 
 if __name__ == "__main__":

@@ -41,17 +41,17 @@ SEGMENTS = [
 LENGTH = sum(length for _, _, length, _ in SEGMENTS)
 
 
-def build(folder):
-    """Compile the modulator and its testbench; returns the vvp image."""
+def build(folder, testbench=TESTBENCH, top=TOP, error=SequenceError):
+    """Compile the modulator and a testbench of it; returns the vvp image."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            raise SequenceError(f"{tool} is not on PATH")
+            raise error(f"{tool} is not on PATH")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "frac_sequence.vvp"
+    image = folder / f"{top.removesuffix('_tb')}.vvp"
     image.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(image), str(MODULATOR), str(TESTBENCH)]
-    _call(command, folder / "frac_sequence_compile.log")
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image), str(MODULATOR), str(testbench)]
+    call(command, folder / f"{top.removesuffix('_tb')}_compile.log", error)
     return image
 
 
@@ -61,40 +61,49 @@ def run(image, word, cycles=CYCLES, dither=True):
     log = image.parent / f"frac_sequence_{word:08x}.log"
     command = ["vvp", "-n", str(image), f"+word={word:x}", f"+cycles={cycles}",
                f"+dither={int(dither)}"]
-    return parse(_call(command, log), cycles)
+    return parse(call(command, log), cycles)
 
 
-def _call(command, log):
+def call(command, log, error=SequenceError):
+    """Run one Icarus step with its output kept in log; any failure raises error."""
     try:
         done = subprocess.run(command, cwd=log.parent, capture_output=True, text=True,
                               timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise SequenceError(f"{command[0]} ran over {TIMEOUT} s") from error
+    except subprocess.TimeoutExpired as expired:
+        raise error(f"{command[0]} ran over {TIMEOUT} s") from expired
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise SequenceError(f"{command[0]} exited with {done.returncode}, see {log}")
+        raise error(f"{command[0]} exited with {done.returncode}, see {log}")
     return done.stdout
 
 
-def parse(text, cycles):
-    """The N values of a testbench's output, which must hold exactly cycles of them and end."""
-    values = []
+def records(text, error=SequenceError):
+    """The numbered lines of a testbench's output up to its closing 'done', which must come last."""
+    found = []
     finished = False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("VCD info"):
             continue
         if finished:
-            raise SequenceError(f"line {number}: {line!r} after the end")
+            raise error(f"line {number}: {line!r} after the end")
         if line == "done":
             finished = True
             continue
+        found.append((number, line))
+    if not finished:
+        raise error("the testbench did not finish")
+    return found
+
+
+def parse(text, cycles):
+    """The N values of a testbench's output, which must hold exactly cycles of them and end."""
+    values = []
+    for number, line in records(text):
         match = re.fullmatch(r"N (\d+)", line)
         if not match:
             raise SequenceError(f"line {number}: unreadable {line!r}")
         values.append(int(match.group(1)))
-    if not finished:
-        raise SequenceError("the testbench did not finish")
     if len(values) != cycles:
         raise SequenceError(f"{len(values)} values of N, expected {cycles}")
     return values
