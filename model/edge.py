@@ -32,7 +32,7 @@ def _grid(steps):
 
 
 # event order at equal times
-_CLEAR, _REF, _UP, _FB, _SAMPLE = range(5)
+_CLEAR, _REF, _UP, _FB, _SAMPLE, _FALL = range(6)
 
 
 class ModelError(ValueError):
@@ -56,6 +56,15 @@ def _error(fraction):
     if not (math.isfinite(fraction) and fraction > -1):
         raise ModelError(f"frequency error {fraction!r} must be finite and above -1")
     return fraction
+
+
+def _duty(duty):
+    if isinstance(duty, (bool, str)) or not isinstance(duty, (int, float, np.floating)):
+        raise ModelError(f"duty {duty!r} is not a number")
+    duty = float(duty)
+    if not (math.isfinite(duty) and 0 < duty < 1):
+        raise ModelError(f"duty {duty!r} must lie between 0 and 1")
+    return duty
 
 
 def _band(blocks, band):
@@ -136,10 +145,15 @@ class Loop:
     crossing. Every setter acts at the present time, so a driver moves the
     model to a time with run(until) and then sets band, code, n, hold, the
     detector reset or the reference.
+
+    With sampling, the fractional mode's sampler stands between the pump and the
+    filter. It opens at each reference rising edge and closes duty of a period
+    later, and while it is open the pump's charge is held and then goes onto C2
+    (the total, Cs included) as one step when it closes.
     """
 
     def __init__(self, blocks, n, band, code, vctrl, zero=None, cycles=0.0,
-                 reference=250e6, first_reference=None, error=0.0):
+                 reference=250e6, first_reference=None, error=0.0, sampling=False, duty=0.5):
         self.blocks = check(blocks)
         self.reference = float(reference)
         if not (math.isfinite(self.reference) and self.reference > 0):
@@ -166,6 +180,12 @@ class Loop:
         self.current = 0.0
         self.pulses = []            # (start, stop, +1 up or -1 down) of each net pump pulse
         self._pulse = None
+
+        # sampler
+        self.sampling = bool(sampling)
+        self.duty = _duty(duty)
+        self.reference_high = False
+        self.held = 0.0             # charge on Cs while the switch is open, C
 
         # pending events: (time, order, kind, reference edge it comes from)
         self._events = []
@@ -234,6 +254,14 @@ class Loop:
             # the count is already past the new modulus, so the divider fires now
             self.cycles = float(self.n)
 
+    def set_sampling(self, on):
+        """Put the sampler in (from the next reference edge on) or take it out."""
+        self.sampling = bool(on)
+        if not self.sampling and self.reference_high:
+            self.reference_high = False
+            self._drop(lambda kind, source: kind == "fall")
+            self._segment()
+
     def set_hold(self, on):
         if on and self.blocks.hold_resistance is None:
             raise ModelError("these blocks have no hold measurement")
@@ -262,6 +290,11 @@ class Loop:
         # the detector still sees an edge that has already come
         self._drop(lambda kind, source: kind == "ref" or (kind == "up" and source > self.time))
         self.running = bool(running)
+        if not self.running and self.reference_high:
+            # a stopped reference is taken as low, so the switch closes now
+            self.reference_high = False
+            self._drop(lambda kind, source: kind == "fall")
+            self._segment()
         if self.running:
             if not (math.isfinite(phase) and phase >= 0):
                 raise ModelError(f"reference phase {phase!r} must be a delay of zero or more")
@@ -280,6 +313,17 @@ class Loop:
         heapq.heappush(self._events, (max(edge + offset, self.time), _UP, "up", edge))
 
     # filter and oscillator
+
+    def _switch_open(self):
+        # closed while hold or the detector reset (loss of reference) is high
+        return self.reference_high and not (self.hold or self.detector_reset)
+
+    def _deliver(self, charge):
+        """Charge from the pump's side: onto C2 now, or onto Cs while the switch is open."""
+        if self._switch_open():
+            self.held += charge
+        else:
+            self.control += charge / self.blocks.c2
 
     def _pump(self, sample=False):
         """Pump current from the detector state, and the pulse record.
@@ -312,8 +356,15 @@ class Loop:
         hold = None
         if self.hold and not self.open:
             hold = (blocks.hold_resistance, blocks.hold_voltage)
+        current = self.current
+        if self._switch_open():
+            current = 0.0
+        elif self.held and not self.open:
+            # Cs and C2 share the held charge at once; R and C1 follow in the segment
+            self.control += self.held / blocks.c2
+            self.held = 0.0
         self._filter = Segment(blocks.r, blocks.c1, blocks.c2, self.zero, self.control,
-                               self.current, hold)
+                               current, hold)
         self._start = self.time
 
     def _cycles(self, begin, end):
@@ -374,6 +425,8 @@ class Loop:
         raise ModelError("the feedback edge time did not converge")
 
     def _advance(self, time):
+        if self._switch_open():
+            self.held += self.current * (time - self.time)
         elapsed = time - self._start
         self.cycles += self._cycles(self.time - self._start, elapsed)
         control, zero = self._filter.voltages(elapsed)
@@ -406,6 +459,11 @@ class Loop:
             self._advance(time)
             if kind == "ref":
                 self._schedule(time + self.period)
+                if self.sampling:
+                    self.reference_high = True
+                    heapq.heappush(self._events,
+                                   (time + self.duty * self.period, _FALL, "fall", time))
+                    self._segment()
                 return time, "ref"
             if kind == "fb":
                 self._fb_pending = False
@@ -416,6 +474,9 @@ class Loop:
             elif kind == "sample":
                 heapq.heappush(self._events, (time + self.period, _SAMPLE, "sample", source))
                 self._pump(sample=True)
+            elif kind == "fall":
+                self.reference_high = False
+                self._segment()
             else:
                 self.up = self.down = False
                 self._pump()

@@ -124,6 +124,7 @@ class CurveLoop(edge.Loop):
     The blocks' pump carries the curve's slope on both sides and no static offset.
     What the curve holds beyond that straight line goes onto the pump's output node
     (C2) when the detector clears, taken at that cycle's offset, fb edge less ref edge.
+    With the sampler in, it joins the pulses' charge on Cs until the reference falls.
     """
 
     def __init__(self, blocks, n, band, code, vctrl, residual, **keywords):
@@ -142,7 +143,7 @@ class CurveLoop(edge.Loop):
             offset = self.edges["down"] - self.edges["up"]
             self.edges = {}
             self.offsets.append(offset)
-            self.control += self.residual(offset) / self.blocks.c2
+            self._deliver(self.residual(offset))
         super()._pump(sample)
 
     def total_cycles(self, counted):
@@ -164,12 +165,13 @@ def curve_blocks(blocks, code, slope):
 
 
 def phase_run(blocks, band, code, vctrl, counts, mean_n, residual, settle, cycles,
-              reference=250e6):
+              reference=250e6, sampling=False, duty=0.5):
     """Excess phase of the oscillator, in output cycles, at each of cycles reference edges.
 
     blocks come from curve_blocks(). counts gives N[k] a fb cycle from the first on,
     mean_n the mean of N that the phase is taken against, and the first settle
-    reference edges are dropped. Returns the phase and the offsets the detector saw.
+    reference edges are dropped. sampling puts the sampler in at the reference duty
+    cycle duty (edge.Loop). Returns the phase and the offsets the detector saw.
     """
     counts = np.asarray(counts)
     if counts.ndim != 1 or not np.issubdtype(counts.dtype, np.integer):
@@ -184,7 +186,7 @@ def phase_run(blocks, band, code, vctrl, counts, mean_n, residual, settle, cycle
     while start < 0:
         start += period
     loop = CurveLoop(blocks, int(counts[0]), band, code, vctrl, residual, cycles=0.0,
-                     reference=reference, first_reference=start)
+                     reference=reference, first_reference=start, sampling=sampling, duty=duty)
     counted, index, phase = 0, 0, []
     while len(phase) < settle + cycles:
         time, kind = loop.next_edge()

@@ -10,6 +10,7 @@ from model.blocks import BlocksError, check
 SPREAD = [(r, c) for r in (0.8, 1.2) for c in (0.9, 1.1)]
 CHANNELS = range(20, 33)
 MARGIN = 0.2            # tuning window inside the rails, V
+DUTIES = (0.45, 0.55)   # the reference's duty cycle window
 
 
 class LoopError(ValueError):
@@ -17,7 +18,10 @@ class LoopError(ValueError):
 
 
 def _positive(value, name, zero=False):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise LoopError(f"{name} must be a number, got {value!r}") from None
     if not math.isfinite(value) or value < 0 or (value == 0 and not zero):
         raise LoopError(f"{name} must be finite and positive, got {value!r}")
     return value
@@ -26,10 +30,12 @@ def _positive(value, name, zero=False):
 class Loop:
     """Type-II loop with R in series with C1 and C2 across both.
 
-    kvco is in Hz/V of output frequency and icp in A. Frequencies are in Hz.
+    kvco is in Hz/V of output frequency and icp in A. Frequencies are in Hz. hold is
+    the fractional sampler's delay in s, from the pump pulses to the reference's
+    falling edge, on top of the detector's own sampling.
     """
 
-    def __init__(self, n, kvco, icp, r, c1, c2, reference=250e6, sampling=True):
+    def __init__(self, n, kvco, icp, r, c1, c2, reference=250e6, sampling=True, hold=0.0):
         self.n = _positive(n, "n")
         self.kvco = _positive(kvco, "kvco")
         self.icp = _positive(icp, "icp")
@@ -38,6 +44,7 @@ class Loop:
         self.c2 = _positive(c2, "c2", zero=True)
         self.reference = _positive(reference, "reference")
         self.sampling = bool(sampling)
+        self.hold = _positive(hold, "hold", zero=True)
 
     def impedance(self, f):
         s = 2j * math.pi * np.asarray(f, dtype=float)
@@ -53,6 +60,8 @@ class Loop:
         if self.sampling:
             # detector sampling as a zero-order hold, half a reference period of delay
             gain = gain * np.exp(-s / (2 * self.reference))
+        if self.hold:
+            gain = gain * np.exp(-s * self.hold)
         return gain
 
     def closed_loop(self, f):
@@ -87,7 +96,8 @@ class Loop:
         current is held over sub-steps of a hundredth of the reference period,
         taken from the error half a period back when sampling (none before the
         step, as the loop was in lock), and the filter
-        and oscillator are advanced exactly over each sub-step.
+        and oscillator are advanced exactly over each sub-step. A hold adds its
+        delay to that lag, rounded to a whole sub-step.
         """
         if self.c2 == 0:
             raise LoopError("the time response needs c2 above zero")
@@ -97,6 +107,8 @@ class Loop:
         period = 1 / self.reference
         lag = 50 if self.sampling else 0
         dt = period / 100
+        if self.hold:
+            lag += int(round(self.hold / dt))
         count = int(math.ceil(times[-1] / dt)) + 1
 
         # zero node, vctrl and timing error, driven by the pump current
@@ -248,7 +260,8 @@ def swept_lock(blocks, r, band, target, n):
     return crossing(voltages, frequencies, target, f"N = {n}, band {band} at rscale {r}")
 
 
-def cases(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None):
+def cases(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None,
+          hold=0.0):
     """Every channel and passive combination at one corner, as a list of dicts.
 
     Every resistor moves together: the filter's R, the pump's reference resistor and
@@ -256,7 +269,7 @@ def cases(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, c
     their runs at that scale.
     nominal holds the filter's r, c1 and c2, read from its netlist by default. values
     and middle go to channels(). codes, the pump code of each band, is the blocks'
-    table unless given.
+    table unless given. hold is the sampler's delay in s (Loop).
     """
     blocks = check(blocks)
     nominal = loop_filter.read() if nominal is None else nominal
@@ -278,7 +291,7 @@ def cases(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, c
                 raise LoopError(f"N = {n}: {error}") from None
             icp = 0.5 * (up + dn)
             loop = Loop(n, kvco, icp, nominal["r"] * r, nominal["c1"] * c, nominal["c2"] * c,
-                        reference)
+                        reference, hold=hold)
             table.append(dict(n=n, band=band, code=code, vctrl=vctrl, kvco=kvco,
                               own_kvco=own_kvco, icp=icp, r=r, c=c,
                               bandwidth_mhz=loop.bandwidth() / 1e6,
@@ -305,16 +318,61 @@ def worst(table, key, pick):
     if not all(math.isfinite(value) for value in values):
         raise LoopError(f"{key} holds non-finite values")
     case = table[values.index(pick(values))]
-    return dict(value=case[key], n=case["n"], band=case["band"], code=case["code"],
-                kvco=case["kvco"], r=case["r"], c=case["c"])
+    found = dict(value=case[key], n=case["n"], band=case["band"], code=case["code"],
+                 kvco=case["kvco"], r=case["r"], c=case["c"])
+    if "duty" in case:
+        found["duty"] = case["duty"]
+    return found
 
 
-def sweep(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None):
-    """Least and greatest bandwidth and least phase margin over N and passive spread."""
-    table = cases(blocks, reference, nominal, values, middle, codes)
+def _worst_of(table):
     spread, case = slope_spread(table)
     return dict(bandwidth_min_mhz=worst(table, "bandwidth_mhz", min),
                 bandwidth_max_mhz=worst(table, "bandwidth_mhz", max),
                 phase_margin_deg=worst(table, "phase_margin_deg", min),
                 slope_spread=dict(value=spread, n=case["n"], band=case["band"], r=case["r"]),
                 cases=table)
+
+
+def sweep(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None,
+          hold=0.0):
+    """Least and greatest bandwidth and least phase margin over N and passive spread."""
+    table = cases(blocks, reference, nominal, values, middle, codes, hold)
+    return _worst_of(table)
+
+
+# fractional mode's sampler
+
+def hold_delay(duty, reference=250e6):
+    """The sampler's delay at a reference duty cycle, s.
+
+    The pulses start at the reference's rising edge and their charge reaches the
+    filter when it falls, so the delay is the time the reference is high.
+    """
+    if isinstance(duty, (bool, str)):
+        raise LoopError(f"duty {duty!r} is not a number")
+    duty = _positive(duty, "duty")
+    if not duty < 1:
+        raise LoopError(f"duty {duty!r} must lie between 0 and 1")
+    return duty / _positive(reference, "reference")
+
+
+def held_sweep(blocks, reference=250e6, nominal=None, values=CHANNELS, middle=None, codes=None,
+               duties=DUTIES):
+    """sweep() with the sampler's hold, over N, passive spread and the duty cycles given.
+
+    The longest hold (55%) gives the least margin and the most peaking, so the widest
+    loop, while the shortest (45%) gives the narrowest, so both ends are taken.
+    """
+    try:
+        duties = [] if isinstance(duties, (str, bytes)) else list(duties)
+    except TypeError:
+        duties = []
+    if not duties:
+        raise LoopError("the sweep needs one or more duty cycles")
+    table = []
+    for duty in duties:
+        hold = hold_delay(duty, reference)
+        for case in cases(blocks, reference, nominal, values, middle, codes, hold):
+            table.append(dict(case, duty=float(duty), hold_s=hold))
+    return _worst_of(table)

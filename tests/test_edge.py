@@ -566,3 +566,96 @@ def test_a_preset_band_without_an_offset_fails():
     blocks["table"][5] = 9
     del blocks["detector"]["offset"]["9"]
     assert Loop(blocks, 32, 3, 7, LOCK).band == 3
+
+
+# fractional sampler
+
+def sampled_at(blocks, feedback, reference, duty=0.5):
+    """edges_at() with the sampler in."""
+    counted = 32 - 8e9 * (feedback - 100e-12)
+    return Loop(blocks, 32, 1, 7, LOCK, cycles=counted, first_reference=reference,
+                sampling=True, duty=duty)
+
+
+def detector_late(offset):
+    blocks = loop_blocks.make()
+    blocks["detector"]["offset"] = {str(code): offset for code in range(1, 16)}
+    return blocks
+
+
+UP = 7 * 8e-6 * (1 - 0.1 * (LOCK - 0.35))
+DOWN = 7 * 8e-6 * (1 + 0.1 * (LOCK - 0.35))
+
+
+# an up pulse from a lagging fb edge, and a down pulse after the reference rises when the
+# detector sees the reference 50 ps late
+@pytest.mark.parametrize("blocks, feedback, charge", [
+    (no_offset(), 4.03e-9, UP * 30e-12),
+    (detector_late(50e-12), 4.02e-9, -DOWN * 30e-12),
+])
+@pytest.mark.parametrize("duty", [0.5, 0.55])
+def test_held_pulse_reaches_c2_when_the_reference_falls(blocks, feedback, charge, duty):
+    loop = sampled_at(blocks, feedback, 4e-9, duty)
+    fall = 4e-9 + duty * PERIOD
+    loop.run(fall - 1e-12)
+    assert len(loop.pulses) == 1
+    assert loop.held == pytest.approx(charge, rel=1e-9)
+    assert loop.control == LOCK and loop.zero == LOCK
+
+    loop.run(fall)
+    assert loop.held == 0.0
+    assert loop.control - LOCK == pytest.approx(charge / C2, rel=1e-9)
+    assert loop.zero == pytest.approx(LOCK, abs=1e-15)
+
+    # then R and C1 share it as before, with the detector held off the next edges
+    loop.set_detector_reset(True)
+    loop.run(fall + 40e-9)
+    assert C1 * loop.zero + C2 * loop.control == pytest.approx((C1 + C2) * LOCK + charge,
+                                                               rel=1e-12)
+    assert abs(loop.control - loop.zero) < 1e-3 * abs(charge) / C2
+
+
+def test_pulse_before_the_reference_rises_goes_straight_to_the_filter():
+    # fb leads, so its down pulse runs while the reference is low and the switch closed
+    loop = sampled_at(no_offset(), 4e-9, 4.05e-9)
+    loop.run(4.04e-9)
+    assert loop.held == 0.0 and loop.control < LOCK
+    loop.run(4.05e-9 + 1.9e-9)
+    assert loop.held == 0.0
+
+
+@pytest.mark.parametrize("action", ["hold", "detector reset", "reference lost", "sampling off"])
+def test_closing_the_switch_early_delivers_the_held_charge_at_once(action):
+    loop = sampled_at(no_offset(), 4.03e-9, 4e-9)
+    loop.run(5e-9)
+    charge = loop.held
+    assert charge == pytest.approx(UP * 30e-12, rel=1e-9)
+    control, zero = loop.control, loop.zero
+    if action == "hold":
+        loop.set_hold(True)
+    elif action == "detector reset":
+        loop.set_detector_reset(True)
+    elif action == "reference lost":
+        loop.set_reference(False)
+    else:
+        loop.set_sampling(False)
+    assert loop.held == 0.0
+    assert loop.control - control == pytest.approx(charge / C2, rel=1e-9)
+    assert loop.zero == zero
+
+
+def test_sampling_off_again_leaves_the_plain_loop():
+    plain = edges_at(loop_blocks.make(), 4e-9, 4.1e-9)
+    switched = Loop(loop_blocks.make(), 32, 1, 7, LOCK, cycles=32 - 8e9 * (4e-9 - 100e-12),
+                    first_reference=4.1e-9, sampling=True)
+    switched.set_sampling(False)
+    assert switched.run(200e-9) == plain.run(200e-9)
+    assert switched.control == plain.control
+
+
+@pytest.mark.parametrize("duty", [0, 1, 1.2, -0.5, math.nan, math.inf, "0.5", True, None])
+def test_bad_duty_fails(duty):
+    with pytest.raises(ModelError):
+        Loop(loop_blocks.make(), 32, 1, 7, LOCK, sampling=True, duty=duty)
+    with pytest.raises(ModelError):
+        Loop(loop_blocks.make(), 32, 1, 7, LOCK, duty=duty)

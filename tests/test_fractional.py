@@ -7,7 +7,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import fractional
+from model import fractional, linear, mash
+from model.edge import ModelError
 from model.fractional import FractionalError
 from tests.cases import loop_blocks
 
@@ -95,11 +96,12 @@ def test_residual_is_the_curve_less_its_line_and_counts_the_cycles_past_its_ends
 
 # edge model on a curve
 
-def run_on(residual, counts, mean, cycles=300):
+def run_on(residual, counts, mean, cycles=300, settle=200, **keywords):
     blocks = loop_blocks.make()
     blocks = fractional.curve_blocks(blocks, 7, residual.slope)
     vctrl = 0.35 + (mean * REFERENCE - loop_blocks.centre(5)) / loop_blocks.KVCO
-    return fractional.phase_run(blocks, 5, 7, vctrl, counts, mean, residual, 200, cycles)
+    return fractional.phase_run(blocks, 5, 7, vctrl, counts, mean, residual, settle, cycles,
+                                **keywords)
 
 
 @pytest.mark.parametrize("offset", [20e-12, -20e-12])
@@ -125,6 +127,79 @@ def test_phase_run_with_too_few_counts_fails():
 def test_phase_run_with_counts_that_are_not_whole_fails():
     with pytest.raises(FractionalError, match="whole"):
         run_on(fractional.line(56e-6, 0.0), np.full(600, 32.5), 32.0)
+
+
+# the sampler on a curve
+
+def test_held_charge_is_the_curve_at_the_offset():
+    # the pulses carry the slope and the residual the rest, so together they give the
+    # curve's own charge at that cycle's offset: 60 uA times 22 ps here
+    curve = case("frac_charge_kink.json")
+    residual = fractional.Residual(curve["offsets"], curve["charges"], 57e-6)
+    blocks = fractional.curve_blocks(loop_blocks.make(), 7, 57e-6)
+    vctrl = 0.35 - 0.05e9 / loop_blocks.KVCO
+    counted = 32 - 8e9 * (4.03e-9 - 100e-12)
+    loop = fractional.CurveLoop(blocks, 32, 1, 7, vctrl, residual, cycles=counted,
+                                first_reference=4e-9, sampling=True, duty=0.55)
+    fall = 4e-9 + 0.55 / REFERENCE
+    loop.run(fall - 1e-12)
+    assert loop.offsets == [pytest.approx(30e-12, abs=1e-16)]
+    assert loop.held == pytest.approx(60e-6 * 22e-12, rel=1e-6)
+    assert loop.control == vctrl
+    loop.run(fall)
+    assert loop.control - vctrl == pytest.approx(60e-6 * 22e-12 / 1.2e-12, rel=1e-6)
+
+
+def spectra(duty, cycles=4096, segment=512, settle=300):
+    """Phase spectra of a locked run at N = 31.5 + 2^-9, with and without the sampler.
+
+    The loop runs on a straight curve crossing zero at 375 ps, three output periods, as
+    the detector's offset puts it, so every pulse starts after the reference rises.
+    """
+    word = mash.setting_word(10, 1, (1 << 23) + (1 << 15))
+    mean = word / fractional.WORD
+    counts = np.asarray(mash.counts(mash.words(word, settle + cycles + 64)), dtype=np.int64)
+    residual = fractional.line(56e-6, 375e-12)
+    found = {}
+    for sampling in (False, True):
+        phase, offsets = run_on(residual, counts, mean, cycles, settle, sampling=sampling,
+                                duty=duty)
+        assert offsets.min() > 0
+        found[sampling] = fractional.spectrum(2 * math.pi * phase, REFERENCE, segment)
+    return mean, found
+
+
+def test_sampler_keeps_the_in_band_level_and_raises_the_peaking():
+    mean, found = spectra(0.55)
+    frequency = found[False][0]
+
+    def change(low, high):
+        inside = (frequency >= low) & (frequency <= high)
+        return 10 * math.log10(np.sum(found[True][1][inside]) / np.sum(found[False][1][inside]))
+
+    # Below about 2 MHz both runs sit on a folding floor well above the shaped
+    # quantization, so the in-band level is taken from 2 MHz up to the crossover.
+    assert abs(change(2e6, 5e6)) < 1.0
+    # the linear loop expects 0.67 dB more at 6 to 10 MHz with a 2.2 ns hold
+    plain = linear.Loop(mean, loop_blocks.KVCO, 56e-6, 4.5e3, 30e-12, 1.2e-12)
+    held = linear.Loop(mean, loop_blocks.KVCO, 56e-6, 4.5e3, 30e-12, 1.2e-12, hold=2.2e-9)
+    peak = np.abs(held.closed_loop(8e6)) ** 2 / np.abs(plain.closed_loop(8e6)) ** 2
+    assert 0.5 < 10 * math.log10(peak) < 0.8
+    assert 0.2 < change(6e6, 10e6) < 1.2
+
+
+@pytest.mark.parametrize("duty", [0, 1, -0.2, math.nan, "half", None])
+def test_phase_run_with_a_bad_duty_fails(duty):
+    counts = np.full(600, 32, dtype=np.int64)
+    with pytest.raises(ModelError, match="duty"):
+        run_on(fractional.line(56e-6, 0.0), counts, 32.0, sampling=True, duty=duty)
+
+
+def test_phase_run_without_the_sampler_is_unchanged():
+    counts = np.full(600, 32, dtype=np.int64)
+    plain = run_on(fractional.line(56e-6, 20e-12), counts, 32.0)
+    off = run_on(fractional.line(56e-6, 20e-12), counts, 32.0, sampling=False, duty=0.3)
+    assert np.array_equal(plain[0], off[0]) and np.array_equal(plain[1], off[1])
 
 
 # spectra and jitter

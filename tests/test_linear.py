@@ -398,3 +398,108 @@ def test_nominal_filter_comes_from_the_netlist():
     halved = linear.sweep(blocks, nominal=dict(r=2.25e3, c1=30e-12, c2=1.2e-12))["cases"]
     assert [case["bandwidth_mhz"] for case in default] == [case["bandwidth_mhz"] for case in typed]
     assert halved[0]["bandwidth_mhz"] < 0.7 * default[0]["bandwidth_mhz"]
+
+
+# fractional sampler's hold
+
+HOLD = 2.2e-9
+
+
+@pytest.mark.parametrize("hold", [1.8e-9, HOLD])
+def test_hold_costs_its_own_phase_at_the_crossover(hold):
+    plain = Loop(N, KVCO, ICP, R, C1, 1.2e-12)
+    held = Loop(N, KVCO, ICP, R, C1, 1.2e-12, hold=hold)
+    fc = plain.crossover()
+    assert held.crossover() == pytest.approx(fc, rel=1e-9)
+    lost = 360 * fc * hold
+    assert plain.phase_margin() - held.phase_margin() == pytest.approx(lost, abs=1e-6)
+    assert 3.0 < lost < 4.0
+    # more delay, more peaking
+    assert held.bandwidth() > plain.bandwidth()
+
+
+def test_zero_hold_gives_exactly_todays_figures():
+    f = np.logspace(3, 9, 61)
+    for sampling in (True, False):
+        plain = Loop(N, KVCO, ICP, R, C1, 1.2e-12, sampling=sampling)
+        held = Loop(N, KVCO, ICP, R, C1, 1.2e-12, sampling=sampling, hold=0.0)
+        assert np.array_equal(plain.open_loop(f), held.open_loop(f))
+        assert plain.bandwidth() == held.bandwidth()
+        assert plain.phase_margin() == held.phase_margin()
+        times = np.linspace(0, 200e-9, 41)
+        assert np.array_equal(plain.step_response(times, 1e-10), held.step_response(times, 1e-10))
+    blocks = loop_blocks.make()
+    assert linear.sweep(blocks)["cases"] == linear.sweep(blocks, hold=0.0)["cases"]
+
+
+@pytest.mark.parametrize("hold", [-1e-9, -1e-15, math.nan, math.inf, "long", None])
+def test_bad_hold_fails(hold):
+    with pytest.raises(LoopError):
+        Loop(N, KVCO, ICP, R, C1, 1.2e-12, hold=hold)
+
+
+def test_step_response_waits_for_the_hold():
+    plain = Loop(N, KVCO, ICP, R, C1, 1.2e-12)
+    held = Loop(N, KVCO, ICP, R, C1, 1.2e-12, hold=HOLD)
+    # half a period and 2.2 ns: no current until 4.2 ns
+    times = np.array([0.0, 4.15e-9, 4.4e-9, 600e-9])
+    response = held.step_response(times, 1e-10)
+    assert response[1] == 1e-10
+    assert response[2] < 1e-10
+    assert plain.step_response(times, 1e-10)[1] < 0.99e-10
+    assert abs(response[3]) < 2e-12
+
+
+@pytest.mark.parametrize("duty, hold", [(0.55, 2.2e-9), (0.45, 1.8e-9), (0.5, 2e-9)])
+def test_hold_is_the_time_the_reference_is_high(duty, hold):
+    assert linear.hold_delay(duty) == pytest.approx(hold, rel=1e-12)
+    assert linear.hold_delay(duty, 125e6) == pytest.approx(2 * hold, rel=1e-12)
+
+
+@pytest.mark.parametrize("duty", [0, 1, 1.5, -0.5, math.nan, math.inf, "0.55", True, None])
+def test_bad_duty_fails(duty):
+    with pytest.raises(LoopError):
+        linear.hold_delay(duty)
+
+
+def test_held_sweep_over_both_duty_ends():
+    blocks = loop_blocks.make()
+    result = linear.held_sweep(blocks)
+    table = result["cases"]
+    plain = linear.sweep(blocks)["cases"]
+    assert len(table) == 2 * len(plain) == 2 * 13 * 4
+    assert [case["duty"] for case in table] == [0.45] * 52 + [0.55] * 52
+
+    # each case is the plain case's loop with the hold
+    for case, before in zip(table, plain + plain):
+        assert (case["n"], case["r"], case["c"]) == (before["n"], before["r"], before["c"])
+        loop = Loop(case["n"], case["kvco"], case["icp"], 4.5e3 * case["r"], 30e-12 * case["c"],
+                    1.2e-12 * case["c"], hold=case["hold_s"])
+        assert case["phase_margin_deg"] == loop.phase_margin()
+        assert case["bandwidth_mhz"] == loop.bandwidth() / 1e6
+        assert case["phase_margin_deg"] < before["phase_margin_deg"] - 2.5
+        assert case["bandwidth_mhz"] > before["bandwidth_mhz"]
+
+    # the longest hold gives the least margin and widest loop, the shortest the narrowest
+    assert result["phase_margin_deg"]["duty"] == 0.55
+    assert result["bandwidth_max_mhz"]["duty"] == 0.55
+    assert result["bandwidth_min_mhz"]["duty"] == 0.45
+    assert result["phase_margin_deg"]["value"] == min(case["phase_margin_deg"] for case in table)
+    assert result["bandwidth_min_mhz"]["value"] == min(case["bandwidth_mhz"] for case in table)
+    assert result["bandwidth_max_mhz"]["value"] == max(case["bandwidth_mhz"] for case in table)
+
+
+def test_held_sweep_in_either_duty_order():
+    blocks = loop_blocks.make()
+    one = linear.held_sweep(blocks, duties=(0.45, 0.55))
+    other = linear.held_sweep(blocks, duties=(0.55, 0.45))
+    for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
+        assert one[figure] == other[figure]
+    assert one["bandwidth_min_mhz"]["duty"] == 0.45
+    assert one["phase_margin_deg"]["duty"] == 0.55
+
+
+@pytest.mark.parametrize("duties", [(), "0.55", 0.55, (0.55, 1.0), (0.55, math.nan), None])
+def test_held_sweep_with_bad_duties_fails(duties):
+    with pytest.raises(LoopError):
+        linear.held_sweep(loop_blocks.make(), duties=duties)
