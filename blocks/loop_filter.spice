@@ -1,5 +1,6 @@
 * Second-order passive loop filter
-.subckt loop_filter in vss r=4.5k c1=30p c2=1.2p
+* C2 is 1.2 pF less the sampler's hold capacitor (cs=0.6p), which the closed switch puts back in parallel.
+.subckt loop_filter in vss r=4.5k c1=30p c2=0.6p
 Rzero in zero {r*rscale}
 Czero zero vss {c1*cscale}
 Cpole in vss {c2*cscale}
