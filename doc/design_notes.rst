@@ -8,7 +8,7 @@ The commits 877d3bf, fd14b83, 1e83c43, 411504a, 7800a76 and 8959771, named below
 Loop parameters
 ---------------
 
-The loop filter is R = 4.5 kOhm in series with C1 = 30 pF, with C2 = 1.2 pF across them. These are the defaults on the ``loop_filter`` line of ``blocks/loop_filter.spice``, and ``model/loop_filter.py`` reads them from there for the linear model, the model bench's blocks and noise estimate, and the spur bench, so the netlist is the only place where they are typed. The pump runs 8 uA a code step. The code of each band comes from one table (below), so that Icp times Kvco over N stays near 56 uA times 4 GHz/V over 32, which gives 7.5 MHz of closed-loop bandwidth and 64 degrees of phase margin with the detector's sampling (linear model, ``model/linear.py``, 7.47 MHz and 63.9 degrees at that point). The zero at a fifth of the crossover leaves a slow tail in the phase-step response with a time constant near R times C1 (135 ns), which sets how long a settling run must be.
+The loop filter is R = 4.5 kOhm in series with C1 = 30 pF, with C2 = 1.2 pF across them. C2 is built as 0.6 pF in the filter and the sampler's 0.6 pF hold capacitor, which the closed switch puts in parallel (see Sampling switch). These are the defaults on the ``loop_filter`` line of ``blocks/loop_filter.spice`` and the ``sampler`` line of ``blocks/sampler.spice``, and ``model/loop_filter.py`` reads them from there, with c2 as the sum, for the linear model, the model bench's blocks and noise estimate, and the spur bench, so the netlist is the only place where they are typed. The pump runs 8 uA a code step. The code of each band comes from one table (below), so that Icp times Kvco over N stays near 56 uA times 4 GHz/V over 32, which gives 7.5 MHz of closed-loop bandwidth and 64 degrees of phase margin with the detector's sampling (linear model, ``model/linear.py``, 7.47 MHz and 63.9 degrees at that point). The zero at a fifth of the crossover leaves a slow tail in the phase-step response with a time constant near R times C1 (135 ns), which sets how long a settling run must be.
 
 Pump table
 ----------
@@ -1177,6 +1177,112 @@ The triangle's step at this word is (W_set × 157) >> 27 = 618, so the offset ru
 The frac bench column is from ``signoff sim signoff/gismon.toml frac --corner tt`` at commit 8959771 on a shared machine, pinned to one core. The other is ``tb.frac_rows.figures()`` on the test inputs at commit 7800a76. On the ss and ff test inputs the same call gives 4.72 µs (bands 1 and 7), 4763 and 4776 ppm, 30.520 and 30.524 kHz and no events. The logic's part cost about 180 s of CPU in the frac bench at tt: 151 s for the ring transient of the nine bands outside the preset (45 steps), about 10 s for the hold and 18 s for the Icarus run with its build. The ring transient is most of it. It could be avoided only by taking the outside bands from the search's single point at vdd/2, which we have not done, because a neighbour tried after a missed attempt would then run on a curve that was never measured.
 
 ``make bist`` runs the same fractional start after its integer sequence and prints the bottom of the spread and the two periods' depth, rate and flags.
+
+Sampling switch
+---------------
+
+In the fractional mode the detector holds every DN pulse t_off longer, so the pump brings the offset charge Icp t_off (20 to 30 fC) with UP and takes it back t_off later. On the filter alone that ripple would be a reference spur near -20 dBc. The sampler (``blocks/sampler.spice``) keeps it off the filter. The pump drives a hold capacitor Cs of 0.6 pF, and a transmission gate joins Cs to the filter only while ref is low, after both pulses have ended. The switch is closed whenever frac is low or hold or clear is high, so integer mode, the band search and loss of reference see the filter as before. The filter's C2 gave up the same 0.6 pF, so with the switch closed C2 plus Cs is still 1.2 pF.
+
+The sizes come from three limits.
+
+- Settling. The switch is 28 NMOS and 36 PMOS fins of slvt, about 260 Ohm at vdd/2 at ss and 290 Ohm at vdd/2 + 80 mV. Cs and C2 in series are 0.33 pF at ss, so the time constant is under 100 ps and the shared charge settles to 1e-4 of itself well inside 1 ns.
+- Injection. Cs equals C2, so the two sides of the switch look alike and the channel charge splits evenly when it opens. A half-size dummy on the filter side takes back the filter's half. The hold side's half stays on Cs while the switch is open and comes back when it closes, so it never reaches vctrl on its own. Each dummy turns on only after both halves of the switch are off (the NMOS half opens first, then the PMOS half and the NMOS dummy, then the PMOS dummy), so it draws its charge from the filter alone.
+- Swing. The pump's output rises by Icp t_off / Cs while UP runs alone, 46 mV at ss for 30 fC. The band search leaves the lock point within about 80 mV of vdd/2, so the peak stays under vdd - 0.2 V, where the UP source still has its headroom. A larger Cs would cut the swing but take more from C2 and spoil the even split.
+
+The switch must open before the pump's current starts. ref drives a NAND with the static enable, which turns off the NMOS half in one stage, and an inverter turns off the PMOS half one stage later. The detector needs five stages and a pass gate from ref to upb, so the switch opens 16.6 to 30.9 ps ahead of it (table below, tightest at ff). It closes 11.6 to 15.3 ps after ref falls. A first cut with a third, aligning stage opened only 7.6 ps ahead at tt (doc/failures/sampler-open-delay.rst).
+
+Deck
+~~~~
+
+``benches/sampler.cir`` is a plain ngspice deck. It is run in a folder that holds a corner's ``header.spice`` and ``.spiceinit``, such as the run folder of any ``signoff sim`` bench. Its first run puts the detector, a pump at code 6 and the bias on the same ref, with fb t_off later, and measures the ref to UP delay (ref to upb at half swing), the reset and the sampler's own opening and closing. The other runs replace the detector and pump by two pulse sources at 50 uA into Cs, UP for t_off plus the reset and DN from t_off later for as long, so that the net charge a cycle is zero. Their start and the reset are the detector's figures from the first run. t_off is 600 ps, three periods at 5 GHz, the largest offset. The filter starts at vdd/2, with 20 fF on vctrl for the ring's gate.
+
+For each run the deck prints:
+
+- q_open and q_close, the charge into the filter through a probe source across the opening (from 50 ps before ref rises until 50 ps before it falls) and across the closing (the next 1.05 ns)
+- swing, the peak to peak of the pump's output from ref's rise to the closing
+- a1, the 250 MHz fundamental of vctrl over the fifth cycle, and spur = 20 log10(Kvco a1 / (2 fref)) with Kvco = 2.5 GHz/V taken as an assumption. At the 7 GHz/V that the spur budget takes, every spur would read 8.9 dB higher.
+- residue, from a last run with the filter's R opened so that only Cs and C2 share charge. The sixth cycle carries 10 fC more UP, and the residue is what is left of that cycle's step across the switch 1 ns after ref falls, less the same reading in the fifth cycle.
+
+A run with frac low gives the ripple that the sampler removes. A1 over the ninth cycle in place of the fifth moved by 0.15% at tt, so five cycles are enough.
+
+Results
+~~~~~~~
+
+From ``ngspice -b benches/sampler.cir`` on commit b18a631 (schematic, 2026-12-24, two runs at once). The corner headers and ``.spiceinit`` are those that ``signoff sim signoff/gismon.toml spur --corner C`` wrote into its run folders; those spur runs were stopped once the folders were written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - detector ref to UP (ps)
+     - 37.7
+     - 50.0
+     - 29.2
+   * - ref to switch open (ps)
+     - 15.4
+     - 19.0
+     - 12.5
+   * - margin (ps)
+     - 22.3
+     - 30.9
+     - 16.6
+   * - ref to switch closed (ps)
+     - 13.4
+     - 15.3
+     - 11.6
+   * - q_open, 50% duty (fC)
+     - 0.00001
+     - -0.0004
+     - -0.0005
+   * - q_close, 50% duty (fC)
+     - 0.0001
+     - -0.0001
+     - 0.0001
+   * - settling residue at 1 ns
+     - 1.6e-8
+     - 1.4e-5
+     - 6.5e-9
+   * - pump output swing (mV)
+     - 50.4
+     - 45.8
+     - 56.0
+   * - A1, frac high, 50% duty (uV)
+     - 0.97
+     - 0.79
+     - 1.20
+   * - A1, frac high, 45% duty (uV)
+     - 0.93
+     - 0.76
+     - 1.15
+   * - A1, frac low (mV)
+     - 7.48
+     - 7.00
+     - 8.08
+   * - spur, frac high, 50% duty (dBc)
+     - -106.3
+     - -108.0
+     - -104.5
+   * - spur, frac high, 45% duty (dBc)
+     - -106.7
+     - -108.4
+     - -104.8
+   * - spur, frac low (dBc)
+     - -28.5
+     - -29.1
+     - -27.9
+   * - CPU (s)
+     - 18.7
+     - 17.4
+     - 19.3
+
+With frac low the offset ripple reads -28 to -29 dBc at 2.5 GHz/V, about -19 to -20 dBc at 7 GHz/V, as the plan expected. Sampled, vctrl keeps only the glitches of the switch's edges, whose fundamental is about 1 uV. Without its dummies the same switch gave 0.097 fC at opening and 90 uV at tt (-66.9 dBc), so the dummies take out 99.99% of the charge on a circuit without mismatch. That ratio will not hold with threshold mismatch, which the deck leaves out, and the frac bench's reference spur over 20 seeds is the figure to judge. A copy of the deck with the filter at vdd/2 + 80 mV and vdd/2 - 80 mV at ss read residues of 3.5e-5 and 9.1e-6, q_open of 0.0011 and 0.0003 fC and spurs of -116.9 and -101.9 dBc.
+
+The truth table of the control (frac, hold, clear and ref, 16 states) was checked once at ss with a scratch operating-point deck: the switch opens only with frac and ref high and hold and clear low.
+
+Not run yet: the sampler inside the loop, frac and spur benches and ``blocks/gismon.spice``, mismatch, the wire-load study and the corner crossings. Until the benches instantiate the sampler, every deck that places ``loop_filter`` alone sees C2 = 0.6 pF.
 
 CI time with the fractional mode
 --------------------------------
