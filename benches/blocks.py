@@ -95,7 +95,7 @@ rfb fb_source fb {SOURCE_OHMS}
 rclear clear_source clear {SOURCE_OHMS}
 
 xbias iref vbn vdd 0 bias
-xpfd ref fb clear up upb dn dnb vdd 0 pfd
+xpfd ref fb clear 0 out 0 0 0 0 up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb {" ".join(code_pins(PFD_CODE))} 0 iref out vdd 0 pump
 """
 
@@ -343,9 +343,10 @@ def hold_deck(where):
     for start, node in [(0.0, "low"), (vdd, "high")]:
         lines += [
             f"xbias_{node} iref_{node} vbn_{node} vdd 0 bias",
-            f"xpump_{node} up upb dn dnb {code} hold iref_{node} vctrl_{node} vdd 0 pump",
+            f"xpump_{node} up upb dn dnb {code} hold iref_{node} pump_{node} vdd 0 pump",
+            f"xsampler_{node} pump_{node} vctrl_{node} 0 0 hold 0 vdd 0 sampler",
             f"xfilter_{node} vctrl_{node} 0 loop_filter",
-            f".ic v(vctrl_{node})={start} v(xfilter_{node}.zero)={start}",
+            f".ic v(pump_{node})={start} v(vctrl_{node})={start} v(xfilter_{node}.zero)={start}",
         ]
     lines += ["xbias_probe iref_probe vbn_probe vdd 0 bias",
               f"xpump_probe up upb dn dnb {code} hold iref_probe probe vdd 0 pump",

@@ -22,7 +22,7 @@ CROSSINGS = [
 
 DIVIDER_CELLS = ["splitter", "cml_latch", "cml_latch_mc", "cml2cmos", "tspc_dff", "bias"]
 BENCHES = {
-    "blocks": ("python3 benches/blocks.py bias pump reset", ["pfd", "pump", "loop_filter", "bias"]),
+    "blocks": ("python3 benches/blocks.py bias pump reset", ["pfd", "pump", "loop_filter", "sampler", "bias"]),
     "divider_8g8": ("python3 benches/divider.py --input 8.8", DIVIDER_CELLS),
     "divider_10g": ("python3 benches/divider.py --input 10", DIVIDER_CELLS),
 }

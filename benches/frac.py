@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from benches import model as bench  # noqa: E402
 from benches import ngspice, spur  # noqa: E402
 from model import fractional, loop_filter  # noqa: E402
+from model import spur as spurs  # noqa: E402
 
 REFERENCE = 250e6
 M = 1 << 24
@@ -27,17 +28,25 @@ SPUR_FRACTIONS = {"2^-6": 2 ** -6, "2^-8": 2 ** -8, "2^-10": 2 ** -10, "2^-12": 
                   "2^-14": 2 ** -14, "0.5 + 2^-8": 0.5 + 2 ** -8, "1 - 2^-8": 1 - 2 ** -8,
                   "1 - 2^-12": 1 - 2 ** -12}
 SEEDS = range(1, 21)
+EIGHT_GHZ = "1 - 2^-12"
 
 # Channels on one band and code whose lock voltages lie this close share one point's curves.
 SHARE_VOLTS = 5e-3
 
-# offsets of the charge curve, fb edge less ref edge, alternating so vctrl stays near lock
-OFFSETS = [1e-12 * value for value in (0, -15, 15, -40, 40, -120, 120, -300, 300)]
+# The detector stretches DN by three output periods while the modulator runs, so the loop
+# locks with fb that much late. The curve's offsets, fb edge less ref edge, are taken in
+# output periods from there, alternating so vctrl stays near lock, and reach past the
+# modulator's wander of two periods either way.
+STRETCH = 3.0
+OFFSETS = [0.0, -0.15, 0.15, -0.5, 0.5, -1.5, 1.5, -2.8, 2.8]
 # Every seed is first run at these three offsets only, at the point with the most spur
-# channels. The seed whose middle point stands furthest from the chord of the outer two,
-# which a kink between the UP and DN sides moves, is the worst and gets the whole curve at
+# channels, and its reference spur is taken from the same runs. The seed whose middle point
+# stands furthest from the chord of the outer two is the worst and gets the whole curve at
 # every point.
-SCREEN = [1e-12 * value for value in (-150, 0, 150)]
+SCREEN = [-1.2, 0.0, 1.2]
+# The reference's duty at each corner; the pulses must end before ref falls and the sampler
+# closes, and ss takes the specification's 45%.
+DUTY = {"ss": 0.45}
 WORKERS = 4                # processes that share the charge runs and then the edge runs
 
 RETRY_MAXSTEP = 5e-12      # a charge run that fails at the spur bench's 20 ps is run once more
@@ -120,7 +129,11 @@ def setting(blocks, n):
     row = pump["codes"].index(found["code"])
     up = np.interp(found["vctrl"], pump["voltages"], pump["up"][row])
     dn = np.interp(found["vctrl"], pump["voltages"], pump["dn"][row])
-    found.update(icp=float(0.5 * (up + dn)), on_time=blocks["detector"]["reset_delay"])
+    # Both sources conduct for the stretch as well as the reset pulse, and the pump's noise
+    # is weighted by that time a cycle.
+    stretch = STRETCH / (found["n"] * REFERENCE)
+    found.update(icp=float(0.5 * (up + dn)),
+                 on_time=blocks["detector"]["reset_delay"] + stretch)
     return found
 
 
@@ -153,29 +166,46 @@ def linear_figures(where, ledger, blocks, sweeping):
     bench.save_blocks(blocks, where.folder / "blocks.json")
     for n in CHANNELS:
         setting(blocks, n)          # the search and the band's curve must agree at every N
-    sweep = bench.piece("model.linear", "sweep")
+    sweep = bench.piece("model.linear", "held_sweep")
     worst = ledger.run("linear", sweep, blocks, REFERENCE, None, CHANNELS,
                        blocks["search"]["frequencies"], blocks["table"])
+    duties = sorted({case["duty"] for case in worst["cases"]})
     print(f"# fractional mode at N = 20 to 32 in steps of 0.5, {len(worst['cases'])} cases, "
-          f"each at its own band and local Kvco, with the pump table's codes", flush=True)
+          f"each at its own band and local Kvco, with the pump table's codes and the "
+          f"sampler's hold at ref duty {' and '.join(f'{100 * duty:.0f}%' for duty in duties)}",
+          flush=True)
     for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
-        print(bench.case_note(figure, worst[figure]), flush=True)
-        ngspice.figure(figure, worst[figure]["value"])
+        case = worst[figure]
+        print(bench.case_note(figure, case) + f", duty {100 * case['duty']:.0f}% "
+              f"({1e9 * case['hold_s']:.2f} ns hold)", flush=True)
+        ngspice.figure(figure, case["value"])
 
 
 # the pump's charge curve
 
-def operating_point(where, code, vctrl, names, extra, folder, tag, guess=None):
+def duty(where):
+    return DUTY.get(where.name, 0.5)
+
+
+def offsets_at(point, periods):
+    """Offsets in seconds of periods output periods past the stretch, at point's N."""
+    period = 1 / (point["n"] * REFERENCE)
+    return [(STRETCH + value) * period for value in periods]
+
+
+def operating_point(where, point, names, extra, folder, tag, guess=None):
     """spur.settled(), and once more from guess (the nominal circuit's nodes) if it fails."""
+    code, vctrl, band = point["code"], point["vctrl"], point["band"]
     try:
-        return spur.settled(where, code, vctrl, names, extra, folder, tag)
+        return spur.settled(where, code, vctrl, names, extra, folder, tag, band, duty(where))
     except ngspice.SimulationError as error:
         if guess is None:
             raise
         # At ff seed 4 left gmin stepping on the bias loop even from the rough point.
         print(f"# {tag}: {error}; operating point again from the nominal circuit's nodes",
               flush=True)
-    body, _ = spur.deck(where, code, [0.0], names, extra, detector=False)
+    body, _ = spur.deck(where, code, [0.0], names, extra, detector=False, band=band,
+                        duty=duty(where))
     body += f"vhold vctrl 0 {vctrl}\n"
     held = {net: value for net, value in guess.items() if not net.startswith("xpfd.")}
     try:
@@ -197,31 +227,36 @@ def place(point):
     return f"_{1e3 * point['vctrl']:.0f}mv"
 
 
-def charge_run(where, code, vctrl, offsets, seed=None, state=None, guess=None, suffix=""):
-    """Charge into the filter a cycle at each offset, two cycles each, the second measured."""
-    tag = ("frac_nominal" if seed is None else f"frac_seed{seed:02d}") + suffix
+def charge_run(where, point, offsets, seed=None, state=None, guess=None):
+    """Charge into the filter a cycle at each offset, two cycles each, the second measured,
+    with the 250 MHz current behind the sampler in the same cycles."""
+    tag = ("frac_nominal" if seed is None else f"frac_seed{seed:02d}") + place(point)
     folder = where.folder / "spur"
     names, extra = spur.netlists(where, seed, folder)
     if state is None:
-        state = operating_point(where, code, vctrl, names, extra, folder, tag, guess)
+        state = operating_point(where, point, names, extra, folder, tag, guess)
     cycles = [offset for offset in offsets for _ in range(2)]
     name = f"{tag}_charge{len(offsets)}"
-    charges = cycle_charges(where, name, code, names, extra, state, cycles)
-    return dict(seed=seed, offsets=list(offsets), charges=charges, state=state)
+    charges, currents = cycle_charges(where, name, point, names, extra, state, cycles)
+    return dict(seed=seed, offsets=list(offsets), charges=charges, currents=currents,
+                state=state)
 
 
-def cycle_charges(where, name, code, names, extra, state, cycles):
-    """Charge of every second cycle of a spur-deck run, once more at a finer step if it stops."""
+def cycle_charges(where, name, point, names, extra, state, cycles):
+    """Charge and filter current of every second cycle of a spur-deck run in fractional mode,
+    once more at a finer step if it stops."""
+    mode = dict(band=point["band"], duty=duty(where))
     try:
-        data = spur.simulate(where, name, code, names, extra, state, cycles)
+        data = spur.simulate(where, name, point["code"], names, extra, state, cycles, **mode)
     except ngspice.SimulationError as error:
         # At ff the nominal curve stopped on a time step too small at the ref input
         # (100 ohm into cwire) near the -250 ps pair; a finer maximum step passes it.
         print(f"# {name}: {error}; run again at a {1e12 * RETRY_MAXSTEP:g} ps maximum step",
               flush=True)
-        data = spur.simulate(where, f"{name}_fine", code, names, extra, state, cycles,
-                             RETRY_MAXSTEP)
-    return spur.charges(where, data, range(1, len(cycles), 2))
+        data = spur.simulate(where, f"{name}_fine", point["code"], names, extra, state, cycles,
+                             RETRY_MAXSTEP, **mode)
+    measured = range(1, len(cycles), 2)
+    return spur.charges(where, data, measured), spur.filter_currents(where, data, measured)
 
 
 def turns(taken, count):
@@ -243,8 +278,7 @@ def charge_worker(where, tasks, taken):
     found = {}
     for index in turns(taken, len(tasks)):
         point, seed, offsets, state, guess = tasks[index]
-        found[index] = charge_run(where, point["code"], point["vctrl"], offsets, seed, state,
-                                  guess, place(point))
+        found[index] = charge_run(where, point, offsets, seed, state, guess)
     return found
 
 
@@ -347,10 +381,12 @@ def channel_points(blocks):
 
 
 def screen_point(points):
-    """Index of the point that holds the most spur channels, the first of equals."""
-    return max(range(len(points)),
-               key=lambda index: (len([label for label in points[index]["labels"]
-                                       if label in SPUR_FRACTIONS]), -index))
+    """Index of the point that holds the channel nearest 8 GHz, where the seeds are screened
+    and the reference spur is taken."""
+    found = [index for index, point in enumerate(points) if EIGHT_GHZ in point["labels"]]
+    if len(found) != 1:
+        raise ngspice.SimulationError(f"{len(found)} points hold N = 31 + {EIGHT_GHZ}")
+    return found[0]
 
 
 def curve_name(point, seed=None):
@@ -360,7 +396,8 @@ def curve_name(point, seed=None):
 
 def charge_curves(where, ledger, points):
     """Each point's nominal curve, the seeds' screens at one point, and the worst seed's
-    curve at every point. Returns the curves by name, and each point gets its names."""
+    curve at every point. Returns the curves by name and, for the reference spur, the
+    screened point with its nominal run and the screens. Each point gets its names."""
     screened = screen_point(points)
     print(f"# charge curves at {where.name}: code and filter voltage of each point below, open "
           f"loop, schematic detector, pump, bias and filter; seeds {SEEDS[0]} to {SEEDS[-1]} at "
@@ -376,27 +413,31 @@ def charge_curves(where, ledger, points):
     # again from the nominal circuit's. The nominal curves then run beside the screens.
     folder = where.folder / "spur"
     names, extra = spur.netlists(where, None, folder)
-    guesses = [ledger.run("charge", operating_point, where, point["code"], point["vctrl"], names,
-                          extra, folder, "frac_nominal" + place(point)) for point in points]
-    tasks = [(point, None, OFFSETS, guess, None) for point, guess in zip(points, guesses)]
-    tasks += [(points[screened], seed, SCREEN, None, guesses[screened]) for seed in SEEDS]
+    guesses = [ledger.run("charge", operating_point, where, point, names, extra, folder,
+                          "frac_nominal" + place(point)) for point in points]
+    tasks = [(point, None, offsets_at(point, OFFSETS), guess, None)
+             for point, guess in zip(points, guesses)]
+    tasks += [(points[screened], seed, offsets_at(points[screened], SCREEN), None,
+               guesses[screened]) for seed in SEEDS]
     found = shared(ledger, "charge", charge_worker, (where,), tasks)
     nominal, screens = found[:len(points)], found[len(points):]
     if [screen["seed"] for screen in screens] != list(SEEDS):
         raise ngspice.SimulationError(f"screens came back for seeds "
                                       f"{[screen['seed'] for screen in screens]}, not {list(SEEDS)}")
     seed, departures, kinks = rank_seeds(screens)
-    print("# departure from the line by seed at -150, 0 and +150 ps (ps): "
+    print(f"# departure from the line by seed at {', '.join(f'{value:+g}' for value in SCREEN)} "
+          f"output periods from the stretch (ps): "
           + ", ".join(f"{key} {1e12 * value:.2f}" for key, value in sorted(departures.items())),
           flush=True)
-    print("# kink by seed, -150 to 0 against 0 to +150 ps: "
+    print("# kink by seed, the first two screen points against the last two: "
           + ", ".join(f"{key} {100 * value:+.2f}%" for key, value in sorted(kinks.items())),
           flush=True)
     print(f"# worst seed {seed}: the largest departure", flush=True)
     ngspice.figure("worst_seed", seed)
 
     state = next(screen["state"] for screen in screens if screen["seed"] == seed)
-    tasks = [(point, seed, OFFSETS, state if index == screened else None, guess)
+    tasks = [(point, seed, offsets_at(point, OFFSETS), state if index == screened else None,
+              guess)
              for index, (point, guess) in enumerate(zip(points, guesses))]
     worst = shared(ledger, "charge", charge_worker, (where,), tasks)
 
@@ -410,13 +451,61 @@ def charge_curves(where, ledger, points):
     saved = {name: dict(seed=value["seed"], offsets=value["offsets"], charges=value["charges"])
              for name, value in curves.items()}
     (where.folder / "charge_curves.json").write_text(json.dumps(saved, indent=1) + "\n")
-    return curves
+    return curves, (points[screened], nominal[screened], screens)
+
+
+# the reference spur at the fractional lock point
+
+def zero_charge_current(run):
+    """The 250 MHz filter current where the run's charge a cycle is zero.
+
+    It is taken on the line through the two adjacent offsets whose charges bracket zero,
+    as the spur bench carries its runs' currents to zero charge.
+    """
+    offsets = np.asarray(run["offsets"], dtype=float)
+    charges = np.asarray(run["charges"], dtype=float)
+    currents = np.asarray(run["currents"], dtype=complex)
+    if not (offsets.shape == charges.shape == currents.shape and len(offsets) >= 2):
+        raise ngspice.SimulationError("a run needs a charge and a current at two or more offsets")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(currents))):
+        raise ngspice.SimulationError("a run's charges or currents are not finite")
+    order = np.argsort(offsets)
+    offsets, charges, currents = offsets[order], charges[order], currents[order]
+    for index in range(len(offsets) - 1):
+        pair = charges[index:index + 2]
+        if pair[0] <= 0 <= pair[1] or pair[1] <= 0 <= pair[0]:
+            if pair[0] == pair[1]:
+                return complex(currents[index])
+            return complex(spurs.at_zero_charge(list(pair), list(currents[index:index + 2])))
+    raise ngspice.SimulationError(f"the charge a cycle does not cross zero between "
+                                  f"{1e12 * offsets[0]:.0f} and {1e12 * offsets[-1]:.0f} ps")
+
+
+def reference_spurs(where, point, nominal, screens):
+    """ref_spur_dbc, the worst of the nominal pump and the seeds at the screened point."""
+    impedance = abs(spur.filter_impedance(where))
+    found = {}
+    for run in [nominal, *screens]:
+        amplitude = abs(zero_charge_current(run)) * impedance
+        found[run["seed"]] = (spurs.spur_dbc(point["kvco"], amplitude, REFERENCE), amplitude)
+    print(f"# reference spur at N = {point['n']:.6f} (band {point['band']}, code "
+          f"{point['code']}, local Kvco {point['kvco'] / 1e9:.3f} GHz/V), ref at "
+          f"{100 * duty(where):.0f}% duty, from the 250 MHz current behind the sampler at zero "
+          f"charge a cycle through the filter alone: "
+          + ", ".join(f"{'nominal' if seed is None else seed} {value[0]:.1f} dBc"
+                      for seed, value in found.items()), flush=True)
+    worst = max(found, key=lambda seed: found[seed][0])
+    ngspice.figure("ref_spur_nominal_dbc", found[None][0])
+    ngspice.figure("ref_spur_samples", len(found) - 1)
+    ngspice.figure("ref_spur_worst_seed", 0 if worst is None else worst)
+    ngspice.figure("ref_spur_dbc", found[worst][0])
 
 
 # edge runs
 
-def edge_case(blocks, found, fraction, line=False, cycles=CYCLES):
-    """One edge run at N = 31 + fraction on a charge curve, or on its straight line."""
+def edge_case(blocks, found, fraction, duty, line=False, cycles=CYCLES):
+    """One edge run at N = 31 + fraction on a charge curve, or on its straight line, with
+    the sampler at ref duty duty."""
     word, mean = fraction_word(fraction)
     figures = found["figures"]
     slope = figures["slope"]
@@ -429,7 +518,8 @@ def edge_case(blocks, found, fraction, line=False, cycles=CYCLES):
     counts = sequence(word, SETTLE + cycles + 64)
     begin = time.process_time()
     phase, offsets = fractional.phase_run(model_blocks, here["band"], here["code"], here["vctrl"],
-                                          counts, mean, residual, SETTLE, cycles, REFERENCE)
+                                          counts, mean, residual, SETTLE, cycles, REFERENCE,
+                                          sampling=True, duty=duty)
     return dict(phase=phase, mean=mean, band=here["band"], code=here["code"],
                 kvco=here["kvco"], slope=slope, outside=residual.outside,
                 offset_range=(float(offsets.min()), float(offsets.max())),
@@ -447,20 +537,21 @@ def edge_cases(points):
             for label in point["labels"]]
 
 
-def edge_run(blocks, curves, case):
+def edge_run(blocks, curves, case, duty):
     name, label = case
     fraction = JITTER_FRACTION if label == "jitter" else SPUR_FRACTIONS[label]
-    return case, edge_case(blocks, curves[name], fraction)
+    return case, edge_case(blocks, curves[name], fraction, duty)
 
 
-def edge_worker(blocks, curves, cases, taken):
-    return dict(edge_run(blocks, curves, cases[index]) for index in turns(taken, len(cases)))
+def edge_worker(blocks, curves, cases, duty, taken):
+    return dict(edge_run(blocks, curves, cases[index], duty)
+                for index in turns(taken, len(cases)))
 
 
-def edge_runs(blocks, name, found):
+def edge_runs(blocks, name, found, duty=0.5):
     """Every edge run on one curve, each channel and the jitter run."""
     point = dict(curves=[name], labels=["jitter", *SPUR_FRACTIONS])
-    return dict(edge_run(blocks, {name: found}, case) for case in edge_cases([point]))
+    return dict(edge_run(blocks, {name: found}, case, duty) for case in edge_cases([point]))
 
 
 def describe(run):
@@ -539,7 +630,8 @@ def jitter_figures(where, blocks, point, runs, curves, sources, ledger):
         print(f"# edge run, {name} curve: quantization and folding {1e12 * edges[name]:.3f} ps; "
               f"{describe(run)}", flush=True)
     worse = max(edges, key=edges.get)
-    line_run = ledger.run("edge", edge_case, blocks, curves[worse], JITTER_FRACTION, True)
+    line_run = ledger.run("edge", edge_case, blocks, curves[worse], JITTER_FRACTION,
+                          duty(where), True)
     line = fractional.jitter(line_run["phase"], carrier, REFERENCE)
     folding = math.sqrt(max(edges[worse] ** 2 - line ** 2, 0.0))
     passive = blocks["filter"]
@@ -727,7 +819,7 @@ def main():
         sweeping = sweep_steps(where, blocks)
         point = setting(blocks, fraction_n(JITTER_FRACTION))
         points = channel_points(blocks)
-        curves = charge_curves(where, ledger, points)
+        curves, screened = charge_curves(where, ledger, points)
         try:
             linear_figures(where, ledger, blocks, sweeping)
         except Exception as error:  # noqa: BLE001
@@ -737,10 +829,10 @@ def main():
         # process joins them when its noise runs are done.
         cases = edge_cases(points)
         taken = multiprocessing.get_context("fork").Value("i", 0)
-        edging = [bench.Background(edge_worker, blocks, curves, cases, taken)
+        edging = [bench.Background(edge_worker, blocks, curves, cases, duty(where), taken)
                   for _ in range(WORKERS - 1)]
         sources = ledger.run("noise", noise_sources, where, blocks, point)
-        runs = ledger.run("edge", edge_worker, blocks, curves, cases, taken)
+        runs = ledger.run("edge", edge_worker, blocks, curves, cases, duty(where), taken)
         for child in edging:
             runs.update(child.result(ledger, "edge"))
         missing = [case for case in cases if case not in runs]
@@ -750,6 +842,7 @@ def main():
         for part in (lambda: jitter_figures(where, blocks, point, runs, jitter_curves, sources,
                                             ledger),
                      lambda: spur_figures(blocks, runs),
+                     lambda: reference_spurs(where, *screened),
                      lambda: logic_figures(logic, ledger)):
             try:
                 part()

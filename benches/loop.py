@@ -37,7 +37,7 @@ SETTLING_MAXSTEP = 5e-12
 # The spur bench's tolerances. At ngspice's default chgtol of 10 fC the step stays at its
 # maximum through the pump's 2 fC packets, which moved the settled offset by about 1.5 ps.
 SETTLING_OPTIONS = SPUR_OPTIONS
-LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xfilter")
+LOOP_BLOCKS = ("xbias", "xpfd", "xpump", "xsampler", "xfilter")
 DIVIDED = {"fb"}        # the counters drive it, so the transistor run does not take it from the state
 
 # transistor run
@@ -148,7 +148,8 @@ def pins(n, setting, ports):
     """Nets on gismon's ports: band, code, P and S on the rails, hold and clear low."""
     program, swallow = split(n)
     rail = {0: "0", 1: "vdd"}
-    nets = {"ref": "ref", "clkout": "clkout", "hold": "0", "clear": "0", "vdd": "vdd", "vss": "0"}
+    nets = {"ref": "ref", "clkout": "clkout", "hold": "0", "clear": "0", "frac": "0", "vdd": "vdd",
+            "vss": "0"}
     for prefix, value, width in (("b", setting["band"], 4), ("c", setting["code"], 4),
                                  ("p", program, 4), ("s", swallow, 2)):
         for index, bit in enumerate(bits(value, width)):
@@ -170,7 +171,7 @@ def deck(where, n, setting, source, state=None, core=None):
     ports, cell, text = (gismon_ports(), "gismon", "") if core is None else core
     v0 = setting["vctrl"]
     start = ([f".ic v(xdut.fb)={where.vdd}"] + netlist.ic_lines(state) if state is not None
-             else [f".ic v(xdut.vctrl)={v0} v(xdut.xfilter.zero)={v0}"])
+             else [f".ic v(xdut.vctrl)={v0} v(xdut.pump_out)={v0} v(xdut.xfilter.zero)={v0}"])
     return f"""{ngspice.includes(where, "prescaler", "counters", "gismon")}
 vdd vdd 0 {where.vdd}
 vserial serial_vdd 0 {where.vdd}
@@ -443,7 +444,7 @@ rref ref_source ref 100
 xdut {pins(n, setting, gismon_ports())} gismon_settling
 rclkout clkout 0 1meg
 
-.ic v(xdut.vctrl)={v0 - kick:.12g} v(xdut.xfilter.zero)={v0} v(xdut.lead)=0
+.ic v(xdut.vctrl)={v0 - kick:.12g} v(xdut.pump_out)={v0 - kick:.12g} v(xdut.xfilter.zero)={v0} v(xdut.lead)=0
 """
 
 

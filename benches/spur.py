@@ -37,8 +37,9 @@ RING_GATE = 20e-15      # the ring's V-to-I gate, 256 fins at 40 nm, with wire
 TAIL_GATES = 20e-15     # the prescaler's tail gates on vbn, 176 fins at 20 nm, with wire;
                         # an estimate beside the bias block's own 100 fF on vbn
 
-BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump", "xfilter": "loop_filter"}
-VECTORS = ["v(vctrl)", "v(xfilter.zero)", "v(ref)", "v(fb)"]
+BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xpump": "pump", "xsampler": "sampler",
+          "xfilter": "loop_filter"}
+VECTORS = ["v(vctrl)", "v(xfilter.zero)", "v(pump_out)", "v(ref)", "v(fb)"]
 
 
 def ports(text, block):
@@ -56,20 +57,20 @@ def connect(text, block, nets):
     return " ".join(nets[name] for name in names)
 
 
-def edges(first_edges, stop, edge=EDGE):
+def edges(first_edges, stop, edge=EDGE, duty=0.5):
     """PWL of a 250 MHz clock whose ramps cross half swing at first_edges."""
     points = [(0.0, 0.0)]
     for middle in first_edges:
         rise = middle - edge / 2
-        points += [(rise, 0.0), (rise + edge, "vdd"), (rise + PERIOD / 2, "vdd"),
-                   (rise + PERIOD / 2 + edge, 0.0)]
+        points += [(rise, 0.0), (rise + edge, "vdd"), (rise + duty * PERIOD, "vdd"),
+                   (rise + duty * PERIOD + edge, 0.0)]
     points.append((stop, 0.0))
     return " ".join(f"{time:.12g} {value if value == 'vdd' else f'{value:g}'}"
                     for time, value in points)
 
 
-def pwl(where, first_edges, stop, edge=EDGE):
-    return "pwl(" + edges(first_edges, stop, edge).replace("vdd", f"{where.vdd:g}") + ")"
+def pwl(where, first_edges, stop, edge=EDGE, duty=0.5):
+    return "pwl(" + edges(first_edges, stop, edge, duty).replace("vdd", f"{where.vdd:g}") + ")"
 
 
 # detector outputs and state while idle, with ref and fb low
@@ -81,12 +82,15 @@ OPTIONS = "method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
 ROUGH_OPTIONS = "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16"
 
 
-def deck(where, code, offsets, names, extra, detector=True, sources=None):
-    """Detector, pump, filter and bias with ref and fb edges, fb offset per cycle.
+def deck(where, code, offsets, names, extra, detector=True, sources=None, band=None,
+         duty=0.5):
+    """Detector, pump, sampler, filter and bias with ref and fb edges, fb offset per cycle.
 
     Without detector, its outputs are held at their idle levels for the
     operating point. sources, when given, drives ref_source and fb_source
-    in place of the edges.
+    in place of the edges. With a band, the run is in fractional mode: frac is
+    high, so the detector stretches DN by its band's three output periods and
+    the sampler holds the pump's charge while ref is high. duty is ref's.
     """
     text = where.netlist.read_text()
     cycles = len(offsets)
@@ -94,14 +98,19 @@ def deck(where, code, offsets, names, extra, detector=True, sources=None):
     rises = [LEAD + cycle * PERIOD for cycle in range(cycles)]
     late = [rise + offset for rise, offset in zip(rises, offsets)]
     bits = {f"c{index}": "vdd" if (code >> index) & 1 else "0" for index in range(4)}
+    mode = {f"b{index}": "vdd" if band is not None and (band >> index) & 1 else "0"
+            for index in range(4)}
+    mode["frac"] = "0" if band is None else "vdd"
     common = {"vdd": "vdd", "vss": "0"}
     pump = connect(text, "pump", dict(common, **bits, up="up", upb="upb", dn="dn", dnb="dnb",
-                                      hold="0", iref="iref", out="vctrl"))
+                                      hold="0", iref="iref", out="pump_out"))
     bias = connect(text, "bias", dict(common, iref="iref", vbn="vbn"))
+    sampler = connect(text, "sampler", dict(common, **mode, ref="ref", hold="0", clear="0",
+                                            **{"in": "pump_out", "out": "vctrl"}))
     filter_ = connect(text, "loop_filter", dict(common, **{"in": "vctrl"}))
     if detector:
-        pfd = connect(text, "pfd", dict(common, ref="ref", fb="fb", clear="0", up="up",
-                                        upb="upb", dn="dn", dnb="dnb"))
+        pfd = connect(text, "pfd", dict(common, **mode, ref="ref", fb="fb", clear="0", up="up",
+                                        upb="upb", dn="dn", dnb="dnb", vctrl="vctrl"))
         stage = f"xpfd {pfd} {names['xpfd']}"
     else:
         stage = "\n".join(f"vidle_{net} {net} 0 {IDLE[net] * where.vdd:g}"
@@ -111,7 +120,7 @@ def deck(where, code, offsets, names, extra, detector=True, sources=None):
 vdd vdd 0 {where.vdd}
 
 * reference and feedback behind their source impedance
-{sources or f"vref ref_source 0 {pwl(where, rises, stop)}"}
+{sources or f"vref ref_source 0 {pwl(where, rises, stop, duty=duty)}"}
 {"" if sources else f"vfb fb_source 0 {pwl(where, late, stop, FB_EDGE)}"}
 rref ref_source ref {SOURCE_OHMS}
 rfb fb_source fb {SOURCE_OHMS}
@@ -121,6 +130,7 @@ cw_fb fb 0 {{cwire}}
 xbias {bias} {names['xbias']}
 {stage}
 xpump {pump} {names['xpump']}
+xsampler {sampler} {names['xsampler']}
 xfilter {filter_} {names['xfilter']}
 
 * next stages
@@ -130,7 +140,7 @@ ctails vbn 0 {TAIL_GATES}
     return body, stop
 
 
-def settled(where, code, vctrl, names, extra, folder, tag):
+def settled(where, code, vctrl, names, extra, folder, tag, band=None, duty=0.5):
     """Node voltages of bias, pump and filter at the operating point, filter at vctrl.
 
     ngspice finds no operating point for the detector's latches with both inputs
@@ -139,7 +149,7 @@ def settled(where, code, vctrl, names, extra, folder, tag):
     The filter is held by a source for this operating point alone, since an .ic
     on the pump's high-impedance output loses to its leakage.
     """
-    body, _ = deck(where, code, [0.0], names, extra, detector=False)
+    body, _ = deck(where, code, [0.0], names, extra, detector=False, band=band, duty=duty)
     body += f"vhold vctrl 0 {vctrl}\n"
     try:
         nodes = ngspice.operating_point(folder, f"{tag}_op", body, OPTIONS)
@@ -170,10 +180,21 @@ def nodeset(nodes):
 
 
 def capacitors(where):
-    """Filter capacitors with wire and the ring's gate, as the charge sees them."""
+    """Filter capacitors with wire and the ring's gate, as the charge sees them.
+
+    C2 is the filter's and the sampler's hold capacitor together, as the pump sees
+    them with the switch closed.
+    """
     cscale, cwire = where.params["cscale"], where.params["cwire"]
     return (FILTER["c1"] * cscale + cwire,
             FILTER["c2"] * cscale + 2 * cwire + RING_GATE)
+
+
+def split(where):
+    """C2 on the filter's side of the sampler, and the hold capacitor on the pump's."""
+    c1, c2 = capacitors(where)
+    cs = FILTER["cs"] * where.params["cscale"]
+    return c1, c2 - cs, cs
 
 
 def window(cycle):
@@ -192,8 +213,9 @@ def netlists(where, seed, folder):
     return names, f".include {path}"
 
 
-def simulate(where, name, code, names, extra, state, offsets, maxstep=MAXSTEP):
-    body, stop = deck(where, code, offsets, names, extra)
+def simulate(where, name, code, names, extra, state, offsets, maxstep=MAXSTEP, band=None,
+             duty=0.5):
+    body, stop = deck(where, code, offsets, names, extra, band=band, duty=duty)
     body += initial(state)
     return ngspice.transient(where.folder / "spur", name, body, 1e-12, stop, VECTORS,
                              maxstep=maxstep, options=OPTIONS, uic=True)
@@ -204,12 +226,12 @@ def ripple_run(where, name, code, names, extra, state, offset):
     of two cycles at offset."""
     data = simulate(where, name, code, names, extra, state, [offset] * 2)
     start = window(1)[0]
-    c1, c2 = capacitors(where)
+    c1, c2, cs = split(where)
     return dict(
         offset=offset,
         charge=charges(where, data, (1,))[0],
         current=spurs.current_fourier(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"],
-                                      c1, c2, start, PERIOD),
+                                      c1, c2, start, PERIOD, hold=(cs, data["v(pump_out)"])),
         direct=spurs.fourier(data["time"], data["v(vctrl)"], start, PERIOD))
 
 
@@ -218,10 +240,23 @@ def impedance(where):
     return spurs.impedance(REFERENCE, FILTER["r"] * where.params["rscale"], c1, c2)
 
 
+def filter_currents(where, data, cycles):
+    """Complex 250 MHz current into the filter, behind the sampler, in each of cycles."""
+    c1, c2, _ = split(where)
+    return [spurs.current_fourier(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"], c1, c2,
+                                  window(cycle)[0], PERIOD) for cycle in cycles]
+
+
+def filter_impedance(where):
+    """The filter alone, C2 without the hold capacitor, as the sampler's current sees it."""
+    c1, c2, _ = split(where)
+    return spurs.impedance(REFERENCE, FILTER["r"] * where.params["rscale"], c1, c2)
+
+
 def charges(where, data, cycles):
-    c1, c2 = capacitors(where)
+    c1, c2, cs = split(where)
     return [spurs.charge(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"], c1, c2,
-                         *window(cycle)) for cycle in cycles]
+                         *window(cycle), hold=(cs, data["v(pump_out)"])) for cycle in cycles]
 
 
 def child_cpu():

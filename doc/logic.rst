@@ -414,8 +414,10 @@ The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least signifi
      - ``hold``
    * - ``clear``
      - ``clear``
+   * - ``frac``
+     - ``frac`` (the detector's DN stretch and the sampling switch)
 
-``frac`` has no pin on ``blocks/gismon.spice`` yet, because the detector's stretch, the sampling switch and the fractional pump table are not built. Until they are, ``code`` comes from the one pump table in every mode.
+The fractional pump table is not built, so ``code`` comes from the one pump table in every mode.
 
 Checks
 ------

@@ -7,12 +7,13 @@ import numpy as np
 from model.measure import MeasureError, _series
 
 
-def charge(time, zero, control, c1, c2, start, stop):
+def charge(time, zero, control, c1, c2, start, stop, hold=None):
     """Charge delivered into the loop filter between start and stop.
 
     zero is the voltage on C1 (behind the filter resistor) and control the
-    voltage on C2 (the pump's output node). The charge held by the filter is
-    c1 v(zero) + c2 v(control), so its change is what the pump delivered.
+    voltage on C2. The charge held by the filter is c1 v(zero) + c2 v(control),
+    so its change is what the pump delivered. hold, as (cs, voltage), adds the
+    sampler's hold capacitor on the pump's output node.
     """
     time, zero = _series(time, zero)
     _, control = _series(time, control)
@@ -20,11 +21,26 @@ def charge(time, zero, control, c1, c2, start, stop):
         raise MeasureError("charge window lies outside the waveform")
     if c1 <= 0 or c2 <= 0:
         raise MeasureError("filter capacitors must be positive")
+    held_node = _hold(time, hold)
 
     def held(at):
-        return c1 * np.interp(at, time, zero) + c2 * np.interp(at, time, control)
+        total = c1 * np.interp(at, time, zero) + c2 * np.interp(at, time, control)
+        if held_node is not None:
+            total += held_node[0] * np.interp(at, time, held_node[1])
+        return total
 
     return float(held(stop) - held(start))
+
+
+def _hold(time, hold):
+    """(cs, voltage series) checked against time, or None."""
+    if hold is None:
+        return None
+    cs, voltage = hold
+    if not cs > 0:
+        raise MeasureError("the hold capacitor must be positive")
+    _, voltage = _series(time, voltage)
+    return cs, voltage
 
 
 def zero_charge(offsets, charges):
@@ -101,13 +117,14 @@ def spur_dbc(kvco, amplitude, reference):
     return 20 * math.log10(kvco * amplitude / (2 * reference))
 
 
-def current_fourier(time, zero, control, c1, c2, start, period):
+def current_fourier(time, zero, control, c1, c2, start, period, hold=None):
     """Complex amplitude at 1/period of the current into the loop filter.
 
     The current is taken as the change of the charge the filter holds,
     c1 v(zero) + c2 v(control), so charge moving between C2 and C1 through the
     resistor, as after a start from rest, does not count, and a net charge in
-    the window goes to the mean, not to the fundamental.
+    the window goes to the mean, not to the fundamental. hold, as (cs, voltage),
+    adds the sampler's hold capacitor, for the current the pump gives.
     """
     time, zero = _series(time, zero)
     _, control = _series(time, control)
@@ -118,9 +135,12 @@ def current_fourier(time, zero, control, c1, c2, start, period):
         raise MeasureError("Fourier window lies outside the waveform")
     if c1 <= 0 or c2 <= 0:
         raise MeasureError("filter capacitors must be positive")
+    held_node = _hold(time, hold)
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     held = c1 * np.interp(grid, time, zero) + c2 * np.interp(grid, time, control)
+    if held_node is not None:
+        held = held + held_node[0] * np.interp(grid, time, held_node[1])
     middle = 0.5 * (grid[1:] + grid[:-1]) - start
     return complex(2 / period * np.sum(np.diff(held) * np.exp(-2j * np.pi * middle / period)))
 

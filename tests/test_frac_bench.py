@@ -16,7 +16,10 @@ from tests.cases import loop_blocks
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
-def screen(seed, up, down, offsets=frac.SCREEN):
+SCREEN_S = [-150e-12, 0.0, 150e-12]
+
+
+def screen(seed, up, down, offsets=SCREEN_S):
     charges = [(up if offset > 0 else down) * offset for offset in offsets]
     return dict(seed=seed, offsets=list(offsets), charges=charges)
 
@@ -53,8 +56,20 @@ def test_rank_takes_the_largest_departure_in_both_orders(order):
 
 
 def test_screen_holds_a_point_in_the_middle():
-    assert min(abs(offset) for offset in frac.SCREEN) < 15e-12
-    assert min(frac.SCREEN) <= -150e-12 and max(frac.SCREEN) >= 150e-12
+    # in output periods from the stretch: 150 ps is 1.2 periods at 8 GHz
+    assert min(abs(offset) for offset in frac.SCREEN) < 0.12
+    assert min(frac.SCREEN) <= -1.2 and max(frac.SCREEN) >= 1.2
+
+
+def test_offsets_sit_past_the_stretch_in_output_periods():
+    point = dict(n=32.0)
+    found = frac.offsets_at(point, [-1.0, 0.0, 2.0])
+    # 125 ps periods at 8 GHz: two, three and five periods late
+    assert found == pytest.approx([250e-12, 375e-12, 625e-12], rel=1e-12)
+    assert frac.offsets_at(dict(n=20.0), [0.0]) == pytest.approx([600e-12], rel=1e-12)
+    # the curve stays on the UP side and reaches past the wander of two periods
+    assert frac.STRETCH + min(frac.OFFSETS) > 0
+    assert max(frac.OFFSETS) > 2 and min(frac.OFFSETS) < -2
 
 
 def test_screen_that_falls_fails_the_rank():
@@ -64,7 +79,7 @@ def test_screen_that_falls_fails_the_rank():
 
 @pytest.mark.parametrize("offsets, charges", [([-150e-12, 150e-12], [-7e-15, 7e-15]),
                                               ([-150e-12, 0, 0], [-7e-15, 0, 1e-15]),
-                                              (list(frac.SCREEN), [-7e-15, math.nan, 7e-15])])
+                                              (SCREEN_S, [-7e-15, math.nan, 7e-15])])
 def test_short_or_garbled_screen_fails_the_rank(offsets, charges):
     with pytest.raises(ngspice.SimulationError, match="seed 2"):
         frac.rank_seeds([dict(seed=2, offsets=offsets, charges=charges)])
@@ -99,7 +114,10 @@ def test_channels_share_a_point_only_on_one_band_and_voltage():
     assert [point["band"] for point in points] == [3, 4, 3]
     assert points[1]["vctrl"] - points[0]["vctrl"] > 0.1
     assert points[2]["vctrl"] - points[0]["vctrl"] > frac.SHARE_VOLTS
-    assert frac.screen_point(points) == 1
+    # the seeds are screened where the channel nearest 8 GHz is
+    assert frac.screen_point(points) == 2
+    with pytest.raises(ngspice.SimulationError):
+        frac.screen_point(points[:2])
 
 
 def test_sweep_over_fractional_n():
@@ -143,7 +161,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
     with pytest.raises(ngspice.SimulationError, match="signoff"):
         ngspice.corner()
     offsets = np.array(sorted(frac.OFFSETS))
-    assert np.all(np.diff(offsets) > 0) and -offsets[0] == offsets[-1] >= 300e-12
+    assert np.all(np.diff(offsets) > 0) and -offsets[0] == offsets[-1] >= 2.4
 
 
 
@@ -152,11 +170,16 @@ class Stub:
         self.failures = failures
         self.steps = []
 
-    def simulate(self, where, name, code, names, extra, state, cycles, maxstep=None):
+    def simulate(self, where, name, code, names, extra, state, cycles, maxstep=None, band=None,
+                 duty=None):
+        assert band == 3 and duty == 0.5
         self.steps.append(maxstep)
         if len(self.steps) <= self.failures:
             raise ngspice.SimulationError(f"{name}: ngspice exit code 1")
         return {"cycles": cycles}
+
+
+POINT = dict(code=6, vctrl=0.3, band=3, n=31.5)
 
 
 def stubbed(monkeypatch, failures):
@@ -165,26 +188,30 @@ def stubbed(monkeypatch, failures):
     monkeypatch.setattr(frac.spur, "simulate", stub.simulate)
     monkeypatch.setattr(frac.spur, "charges",
                         lambda where, data, cycles: [1e-15 * data["cycles"][k] / 1e-12 for k in cycles])
+    monkeypatch.setattr(frac.spur, "filter_currents",
+                        lambda where, data, cycles: [1j * data["cycles"][k] for k in cycles])
 
     class Where:
         folder = pathlib.Path("/nonexistent")
+        name = "tt"
     return stub, Where()
 
 
 def test_charge_run_keeps_the_second_cycle_of_each_pair(monkeypatch):
     stub, where = stubbed(monkeypatch, 0)
-    found = frac.charge_run(where, 6, 0.3, [10e-12, -20e-12], state={})
+    found = frac.charge_run(where, POINT, [10e-12, -20e-12], state={})
     assert found["charges"] == pytest.approx([10e-15, -20e-15])
+    assert found["currents"] == pytest.approx([10e-12j, -20e-12j])
     assert stub.steps == [None]
 
 
 def test_failed_charge_run_runs_once_more_at_a_finer_step(monkeypatch):
     stub, where = stubbed(monkeypatch, 1)
-    frac.charge_run(where, 6, 0.3, [10e-12], state={})
+    frac.charge_run(where, POINT, [10e-12], state={})
     assert stub.steps == [None, frac.RETRY_MAXSTEP]
     stub, where = stubbed(monkeypatch, 2)
     with pytest.raises(ngspice.SimulationError):
-        frac.charge_run(where, 6, 0.3, [10e-12], state={})
+        frac.charge_run(where, POINT, [10e-12], state={})
 
 
 # the spur row's figure
@@ -252,22 +279,22 @@ def test_edge_cases_take_each_point_s_channels_on_its_own_curves():
 
 
 def test_edge_workers_share_every_case_once(monkeypatch):
-    monkeypatch.setattr(frac, "edge_case", lambda blocks, found, fraction, line=False:
-                        (found, fraction, line))
+    monkeypatch.setattr(frac, "edge_case", lambda blocks, found, fraction, duty, line=False:
+                        (found, fraction, duty, line))
     cases = frac.edge_cases([dict(curves=["a", "b"], labels=["jitter", "2^-12"])])
     taken = multiprocessing.get_context("fork").Value("i", 1)
-    found = frac.edge_worker({}, {"a": "A", "b": "B"}, cases, taken)
+    found = frac.edge_worker({}, {"a": "A", "b": "B"}, cases, 0.45, taken)
     assert list(found) == cases[1:]
-    assert frac.edge_worker({}, {"a": "A", "b": "B"}, cases, taken) == {}
-    assert found[("a", "2^-12")] == ("A", 2 ** -12, False)
-    assert found[("b", "jitter")] == ("B", frac.JITTER_FRACTION, False)
+    assert frac.edge_worker({}, {"a": "A", "b": "B"}, cases, 0.45, taken) == {}
+    assert found[("a", "2^-12")] == ("A", 2 ** -12, 0.45, False)
+    assert found[("b", "jitter")] == ("B", frac.JITTER_FRACTION, 0.45, False)
     assert len(frac.edge_runs({}, "a", "A")) == 1 + len(frac.SPUR_FRACTIONS)
 
 
 def test_charge_worker_takes_every_task_once_in_turn(monkeypatch):
-    monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
-                        state=None, guess=None, suffix="": dict(seed=seed, vctrl=vctrl,
-                                                                guess=guess, suffix=suffix))
+    monkeypatch.setattr(frac, "charge_run", lambda where, point, offsets, seed=None,
+                        state=None, guess=None: dict(seed=seed, vctrl=point["vctrl"],
+                                                     guess=guess, suffix=frac.place(point)))
     point = dict(code=6, vctrl=0.4188)
     tasks = [(point, seed, frac.SCREEN, None, {"a": 1.0}) for seed in frac.SEEDS]
     taken = multiprocessing.get_context("fork").Value("i", 0)
@@ -279,9 +306,51 @@ def test_charge_worker_takes_every_task_once_in_turn(monkeypatch):
 
 
 def test_charge_worker_starts_where_another_left_off(monkeypatch):
-    monkeypatch.setattr(frac, "charge_run", lambda where, code, vctrl, offsets, seed=None,
-                        state=None, guess=None, suffix="": dict(seed=seed))
+    monkeypatch.setattr(frac, "charge_run", lambda where, point, offsets, seed=None,
+                        state=None, guess=None: dict(seed=seed))
     tasks = [(dict(code=6, vctrl=0.3), seed, frac.SCREEN, None, None) for seed in frac.SEEDS]
     taken = multiprocessing.get_context("fork").Value("i", len(frac.SEEDS) - 2)
     assert sorted(frac.charge_worker(None, tasks, taken)) == [len(frac.SEEDS) - 2,
                                                               len(frac.SEEDS) - 1]
+
+
+# the reference spur at zero charge
+
+def test_current_at_zero_charge_is_carried_on_the_bracketing_pair():
+    run = dict(offsets=[300e-12, 375e-12, 450e-12], charges=[-3e-15, 1e-15, 5e-15],
+               currents=[1e-6 + 0j, 2e-6 + 1e-6j, 9e-6 + 0j])
+    # zero lies three quarters of the way from 300 to 375 ps
+    assert frac.zero_charge_current(run) == pytest.approx(1.75e-6 + 0.75e-6j, rel=1e-12)
+    backward = {key: value[::-1] for key, value in run.items()}
+    assert frac.zero_charge_current(backward) == pytest.approx(1.75e-6 + 0.75e-6j, rel=1e-12)
+
+
+@pytest.mark.parametrize("run", [
+    dict(offsets=[1e-12, 2e-12], charges=[1e-15, 2e-15], currents=[1j, 2j]),
+    dict(offsets=[1e-12], charges=[0.0], currents=[1j]),
+    dict(offsets=[1e-12, 2e-12], charges=[-1e-15, math.nan], currents=[1j, 2j]),
+    dict(offsets=[1e-12, 2e-12], charges=[-1e-15, 1e-15], currents=[1j])])
+def test_current_without_a_zero_or_garbled_fails(run):
+    with pytest.raises(ngspice.SimulationError):
+        frac.zero_charge_current(run)
+
+
+def test_reference_spur_is_the_worst_run(monkeypatch, capsys):
+    monkeypatch.setattr(frac.spur, "filter_impedance", lambda where: 1000.0)
+
+    class Where:
+        name = "ss"
+
+    def run(seed, current):
+        return dict(seed=seed, offsets=[0.0, 1e-12], charges=[-1e-15, 1e-15],
+                    currents=[current, current])
+
+    point = dict(n=31.99, band=4, code=6, kvco=2e9)
+    frac.reference_spurs(Where(), point, run(None, 1e-9), [run(1, 1e-8), run(2, 4e-9)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line and not line.startswith("#"))
+    # 10 nA through 1 kOhm is 10 uV: 20 log10(2e9 * 1e-5 / 5e8) = -88.0 dBc
+    assert float(printed["ref_spur_dbc"]) == pytest.approx(-87.96, abs=0.01)
+    assert int(float(printed["ref_spur_worst_seed"])) == 1
+    assert float(printed["ref_spur_nominal_dbc"]) == pytest.approx(-107.96, abs=0.01)
+    assert int(float(printed["ref_spur_samples"])) == 2

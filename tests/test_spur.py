@@ -202,3 +202,46 @@ def test_current_window_outside_fails():
     time = np.linspace(0, PERIOD, 11)
     with pytest.raises(MeasureError):
         spur.current_fourier(time, time, time, 30e-12, 1.2e-12, 0.5 * PERIOD, PERIOD)
+
+
+# the sampler's hold capacitor on the pump's output
+
+def test_charge_counts_the_hold_capacitor():
+    time = np.linspace(0, 8e-9, 801)
+    zero = np.full_like(time, 0.4)
+    control = np.full_like(time, 0.4)
+    pump_out = 0.4 + 10e-3 * time / 8e-9     # Cs gains 10 mV over the whole run
+    charge = spur.charge(time, zero, control, 30e-12, 0.6e-12, 2e-9, 6e-9,
+                         hold=(0.6e-12, pump_out))
+    assert charge == pytest.approx(0.6e-12 * 5e-3, rel=1e-9)
+
+
+def test_charge_moving_from_the_hold_to_the_filter_is_no_charge():
+    time = np.linspace(0, 8e-9, 801)
+    share = 1 - np.exp(-time / 0.1e-9)
+    pump_out = 0.42 - 0.01 * share            # Cs gives 6 fC to C2
+    control = 0.40 + 0.01 * share
+    zero = np.full_like(time, 0.4)
+    charge = spur.charge(time, zero, control, 30e-12, 0.6e-12, 0.0, 8e-9,
+                         hold=(0.6e-12, pump_out))
+    assert abs(charge) < 1e-21
+
+
+def test_current_counts_the_hold_capacitor():
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    charge = 1e-15 * np.sin(2 * np.pi * time / PERIOD)
+    flat = np.full_like(time, 0.4)
+    found = spur.current_fourier(time, flat, flat, 30e-12, 0.6e-12, 0.3e-9, PERIOD,
+                                 hold=(0.6e-12, 0.4 + charge / 0.6e-12))
+    assert abs(found) == pytest.approx(2 * np.pi / PERIOD * 1e-15, rel=1e-4)
+    alone = spur.current_fourier(time, flat, flat, 30e-12, 0.6e-12, 0.3e-9, PERIOD)
+    assert abs(alone) < 1e-25
+
+
+@pytest.mark.parametrize("hold", [(0.0, None), (-1e-12, None), (0.6e-12, "short")])
+def test_bad_hold_fails(hold):
+    time = np.linspace(0, 8e-9, 801)
+    flat = np.full_like(time, 0.4)
+    voltage = flat[:10] if hold[1] == "short" else flat
+    with pytest.raises(MeasureError):
+        spur.charge(time, flat, flat, 30e-12, 0.6e-12, 2e-9, 6e-9, hold=(hold[0], voltage))
