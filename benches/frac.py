@@ -342,7 +342,7 @@ def rank_seeds(screens):
 
 
 def print_curve(name, found, key=None):
-    figures = fractional.figures(found["offsets"], found["charges"])
+    figures = fractional.figures(found["offsets"], found["charges"], about=None)
     offsets, charges = fractional.curve(found["offsets"], found["charges"])
     points = ", ".join(f"{1e12 * offset:+.0f} {1e15 * charge:+.3f}"
                        for offset, charge in zip(offsets, charges))

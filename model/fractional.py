@@ -64,25 +64,28 @@ def _fit(offsets, charges):
     return float(slope), float(intercept)
 
 
-def figures(offsets, charges, span=KINK_SPAN, reach=None):
+def figures(offsets, charges, span=KINK_SPAN, reach=None, about=0.0):
     """Zero crossing, slopes and the departure from a straight line of one charge curve.
 
     slope is the least-squares line through every point, or with reach through the
     points within reach of the zero crossing, where the loop works. up_slope and
-    down_slope are the lines through the points at least span either side of zero
-    offset, where the fb edge lags (UP leads) and leads (DN leads), and kink is their
-    difference over their mean. departure is the largest distance from that line of a
-    point it was fitted to.
+    down_slope are the lines through the points at least span either side of about,
+    zero offset by default, where the fb edge lags (UP leads) and leads (DN leads), and
+    kink is their difference over their mean. With about None the sides are taken
+    about the zero crossing, as for a curve locked off zero by the DN stretch, where
+    both sides are UP pulses and the kink measures the curve's bend at lock.
+    departure is the largest distance from that line of a point it was fitted to.
     """
     offsets, charges = curve(offsets, charges)
     zero = zero_crossing(offsets, charges)
+    centre = zero if about is None else float(about)
     used = np.ones(len(offsets), dtype=bool)
     if reach is not None:
         used = np.abs(offsets - zero) <= _positive(reach, "reach")
     slope, intercept = _fit(offsets[used], charges[used])
     if slope <= 0:
         raise FractionalError("the charge does not rise with the offset")
-    late, early = offsets >= span, offsets <= -span
+    late, early = offsets >= centre + span, offsets <= centre - span
     up, _ = _fit(offsets[late], charges[late])
     down, _ = _fit(offsets[early], charges[early])
     departure = np.abs(charges - slope * offsets - intercept)[used]

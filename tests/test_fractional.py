@@ -42,6 +42,20 @@ def test_curve_with_the_sides_swapped_gives_the_opposite_kink():
     assert found["zero_s"] == pytest.approx(8e-12, rel=1e-9)
 
 
+def test_sides_about_the_crossing_of_a_curve_past_the_stretch():
+    # locked 375 ps late: 50 uA below the crossing, 55 uA above it
+    offsets = 1e-12 * np.array([100, 200, 300, 360, 390, 450, 550, 650])
+    charges = np.where(offsets < 375e-12, 50e-6, 55e-6) * (offsets - 375e-12)
+    found = fractional.figures(offsets, charges, about=None)
+    assert found["zero_s"] == pytest.approx(375e-12, rel=1e-9)
+    assert found["down_slope"] == pytest.approx(50e-6, rel=1e-9)
+    assert found["up_slope"] == pytest.approx(55e-6, rel=1e-9)
+    assert found["kink"] == pytest.approx(5 / 52.5, rel=1e-9)
+    # about zero offset every point is on the late side, so the early side has none
+    with pytest.raises(FractionalError):
+        fractional.figures(offsets, charges)
+
+
 def test_zero_crossing_on_a_leading_offset():
     offsets = 1e-12 * np.array([-100, -30, 10, 60])
     charges = 50e-6 * (offsets + 20e-12)
