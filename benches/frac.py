@@ -544,7 +544,7 @@ def edge_run(blocks, curves, case, duty):
 
 
 def edge_worker(blocks, curves, cases, duty, taken):
-    return dict(edge_run(blocks, curves, cases[index], duty)
+    return dict(pool_run(blocks, curves, cases[index], duty)
                 for index in turns(taken, len(cases)))
 
 
@@ -560,6 +560,156 @@ def describe(run):
     return (f"band {run['band']}, code {run['code']}, N[k] {run['n_range'][0]} to "
             f"{run['n_range'][1]}, offsets {1e12 * low:+.0f} to {1e12 * high:+.0f} ps{past}, "
             f"{run['cpu']:.1f} s")
+
+
+# the jitter point over the passive spread
+
+def spread_cases(point):
+    """(curve, "jitter", r, c) of the jitter point on each of its curves at every passive
+    combination of the noise estimate's spread."""
+    from model import noise
+    return [(name, "jitter", r, c) for name in point["curves"] for r, c in noise.SPREAD]
+
+
+def swept_curve(blocks, band, r):
+    """band's tuning curve at resistor scale r, on the blocks' voltages.
+
+    At the corner's own scale it is the band's own curve. Otherwise it comes from the
+    ring run at r, which holds only the pieces around the channels' lock voltages, so
+    it is carried on straight past that run's ends.
+    """
+    voltages = np.asarray(blocks["voltages"], dtype=float)
+    model = bench.piece("model.blocks", "check")(blocks)
+    if math.isclose(r, model.rscale, rel_tol=1e-9):
+        return bench.band_curve(blocks, band)
+    run = model.swept.get((round(float(r), 9), int(band)))
+    if run is None:
+        raise ngspice.SimulationError(f"no ring run of band {band} at rscale {r:g}")
+    run_voltages, frequencies = (np.asarray(values, dtype=float) for values in run)
+    if len(run_voltages) < 2:
+        raise ngspice.SimulationError(f"the ring run of band {band} at rscale {r:g} has one point")
+    curve = np.interp(voltages, run_voltages, frequencies)
+    for below, ends in ((voltages < run_voltages[0], slice(0, 2)),
+                        (voltages > run_voltages[-1], slice(-2, None))):
+        (v0, v1), (f0, f1) = run_voltages[ends], frequencies[ends]
+        curve[below] = f0 + (f1 - f0) / (v1 - v0) * (voltages[below] - v0)
+    if np.any(np.diff(curve) <= 0):
+        raise ngspice.SimulationError(f"band {band}'s curve at rscale {r:g} does not rise "
+                                      f"with vctrl")
+    return curve
+
+
+def passive_case(blocks, found, r, c, duty, cycles=CYCLES):
+    """The jitter point's edge run on a charge curve with every resistor at r and every
+    capacitor at c times its nominal value, with the sampler at ref duty duty.
+
+    The filter's R, C1 and C2 move with r and c, and the ring runs on its curve at r. The
+    pump's reference current follows R, so the whole charge curve, its slope and what it
+    holds beyond its line, scales with the pump's current at r and the lock voltage there
+    over its current at the corner's own R.
+    """
+    word, mean = fraction_word(JITTER_FRACTION)
+    own = setting(blocks, mean)
+    band, code = own["band"], own["code"]
+    curve = swept_curve(blocks, band, r)
+    vctrl, kvco = bench.piece("model.linear", "crossing")(
+        blocks["voltages"], curve, own["target"], f"N = {mean:.6f}, band {band} at rscale {r:g}")
+    up, dn = bench.piece("model.blocks", "check")(blocks).currents(code, vctrl, r)
+    scale = 0.5 * (up + dn) / own["icp"]
+    slope = found["figures"]["slope"] * scale
+    residual = fractional.Residual(found["offsets"],
+                                   scale * np.asarray(found["charges"], dtype=float), slope)
+    nominal = loop_filter.read()
+    passive = dict(r=nominal["r"] * r, c1=nominal["c1"] * c, c2=nominal["c2"] * c)
+    preset = dict(blocks, bands=[band], curves=[curve.tolist()], filter=passive)
+    model_blocks = fractional.curve_blocks(preset, code, slope)
+    hold = bench.piece("model.linear", "hold_delay")(duty, REFERENCE)
+    loop = bench.piece("model.linear", "Loop")(mean, kvco, slope, passive["r"], passive["c1"],
+                                               passive["c2"], REFERENCE, hold=hold)
+    counts = sequence(word, SETTLE + cycles + 64)
+    begin = time.process_time()
+    phase, offsets = fractional.phase_run(model_blocks, band, code, vctrl, counts, mean, residual,
+                                          SETTLE, cycles, REFERENCE, sampling=True, duty=duty)
+    return dict(phase=phase, mean=mean, band=band, code=code, kvco=kvco, vctrl=vctrl,
+                slope=slope, scale=scale, r=r, c=c, filter=passive,
+                bandwidth=loop.bandwidth(), outside=residual.outside,
+                offset_range=(float(offsets.min()), float(offsets.max())),
+                n_range=(int(counts.min()), int(counts.max())),
+                cpu=time.process_time() - begin)
+
+
+def pool_run(blocks, curves, case, duty):
+    """edge_run() for a channel's case, passive_case() for a case of spread_cases(), as
+    edge_worker() takes them.
+
+    A passive case that fails gives its error as its result, so that it fails only the
+    jitter row and leaves the spur channels' runs in the pool.
+    """
+    if len(case) == 2:
+        return edge_run(blocks, curves, case, duty)
+    name, label, r, c = case
+    try:
+        if label != "jitter":
+            raise ngspice.SimulationError(f"a passive case at {label}, not the jitter point")
+        return case, passive_case(blocks, curves[name], r, c, duty)
+    except Exception as error:  # noqa: BLE001
+        return case, dict(error=f"{type(error).__name__}: {error}")
+
+
+def spread_worst(random, edges):
+    """Each passive case's random jitter and its worse curve's edge jitter in power, and the
+    worst case, as (worst, every case).
+
+    random maps (r, c) to the random jitter and edges maps (r, c) to each curve's edge
+    jitter, all in s. Every case of the spread must be in both.
+    """
+    from model import noise
+    found = []
+    for key in noise.SPREAD:
+        r, c = key
+        if key not in random or not edges.get(key):
+            raise ngspice.SimulationError(f"no random or edge jitter at R {bench.spread(r)}, "
+                                          f"C {bench.spread(c)}")
+        values = [random[key], *edges[key].values()]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ngspice.SimulationError(f"the jitter at R {bench.spread(r)}, C {bench.spread(c)} "
+                                          f"is not finite and positive")
+        curve = max(edges[key], key=edges[key].get)
+        found.append(dict(r=r, c=c, random=random[key], edge=edges[key][curve], curve=curve,
+                          total=math.hypot(random[key], edges[key][curve])))
+    worst = max(found, key=lambda case: case["total"])
+    return worst, found
+
+
+def spread_figures(random, runs, curves, carrier):
+    """frac_jitter_ps, the worst over the passive spread, from the estimate and the runs."""
+    random = bench.piece("model.noise", "case_jitter")(random)
+    edges, cpu = {}, 0.0
+    for name, _, r, c in spread_cases(dict(curves=list(curves))):
+        run = runs.get((name, "jitter", r, c))
+        if run is None or "error" in run:
+            raise ngspice.SimulationError(f"edge run of the {name} curve at R {bench.spread(r)}, "
+                                          f"C {bench.spread(c)}: "
+                                          + ("missing" if run is None else run["error"]))
+        edges.setdefault((r, c), {})[name] = fractional.jitter(run["phase"], carrier, REFERENCE)
+        cpu += run["cpu"]
+        print(f"# edge run at R {bench.spread(r)}, C {bench.spread(c)}, {name} curve: "
+              f"{1e12 * edges[(r, c)][name]:.3f} ps; ring {run['kvco'] / 1e9:.3f} GHz/V at "
+              f"{run['vctrl']:.4f} V, curve slope {1e6 * run['slope']:.2f} uA (pump "
+              f"{100 * (run['scale'] - 1):+.1f}%), {run['bandwidth'] / 1e6:.2f} MHz by the "
+              f"linear model with the hold; {describe(run)}", flush=True)
+    worst, found = spread_worst(random, edges)
+    for case in found:
+        print(f"# R {bench.spread(case['r'])}, C {bench.spread(case['c'])}: random "
+              f"{1e12 * case['random']:.3f} ps and the {case['curve']} curve's edge run "
+              f"{1e12 * case['edge']:.3f} ps, {1e12 * case['total']:.3f} ps in power", flush=True)
+    print(f"# frac_jitter_ps is the worst of the {len(found)} passive cases, R "
+          f"{bench.spread(worst['r'])}, C {bench.spread(worst['c'])}: its random sources and its "
+          f"{worst['curve']} curve's edge run in power; the {len(found) * len(curves)} edge "
+          f"runs of the spread took {cpu:.1f} s of CPU in the edge pool", flush=True)
+    ngspice.figure("frac_jitter_random_ps", 1e12 * worst["random"])
+    ngspice.figure("frac_jitter_edge_ps", 1e12 * worst["edge"])
+    ngspice.figure("frac_jitter_ps", 1e12 * worst["total"])
 
 
 def spur_figures(blocks, runs):
@@ -639,17 +789,20 @@ def jitter_figures(where, blocks, point, runs, curves, sources, ledger):
                                                line_run["slope"], passive["r"],
                                                passive["c1"], passive["c2"], REFERENCE)
     formula = fractional.quantization_jitter(loop, carrier, REFERENCE)
-    total = math.sqrt(random["rj"] ** 2 + edges[worse] ** 2)
-    print(f"# frac_jitter_ps is the random sources and the {worse} curve's edge run in power; "
-          f"on the curve's straight line the edge run gives {1e12 * line:.3f} ps of quantization "
-          f"against {1e12 * formula:.3f} ps from (2 pi)^2/(12 fref) |2 sin(pi f/fref)|^4 |H|^2 at "
-          f"the corner's passives and the curve's slope, so folding adds "
-          f"{1e12 * folding:.3f} ps", flush=True)
+    own = math.sqrt(random["rj"] ** 2 + edges[worse] ** 2)
+    print(f"# frac_edge_ps, frac_quantization_ps, frac_quantization_linear_ps and "
+          f"frac_folding_ps are taken at the corner's own passives (R "
+          f"{bench.spread(blocks['rscale'])}, C {bench.spread(blocks['cscale'])}) on the {worse} "
+          f"curve: on the curve's straight line the edge run gives {1e12 * line:.3f} ps of "
+          f"quantization against {1e12 * formula:.3f} ps from (2 pi)^2/(12 fref) "
+          f"|2 sin(pi f/fref)|^4 |H|^2 at those passives and the curve's slope, so folding adds "
+          f"{1e12 * folding:.3f} ps; with the worst random part they give {1e12 * own:.3f} ps",
+          flush=True)
     ngspice.figure("frac_edge_ps", 1e12 * edges[worse])
     ngspice.figure("frac_quantization_ps", 1e12 * line)
     ngspice.figure("frac_quantization_linear_ps", 1e12 * formula)
     ngspice.figure("frac_folding_ps", 1e12 * folding)
-    ngspice.figure("frac_jitter_ps", 1e12 * total)
+    spread_figures(random, runs, curves, carrier)
     save_spectra(where, point, random, runs[(worse, "jitter")], line_run, worse, loop)
 
 
@@ -827,7 +980,9 @@ def main():
 
         # The edge runs go to WORKERS - 1 processes, which overlap the noise runs, and this
         # process joins them when its noise runs are done.
-        cases = edge_cases(points)
+        # The jitter point's runs over the passive spread, on both its curves, share the
+        # pool with the channels' runs, so that none waits for the worse curve to be known.
+        cases = edge_cases(points) + spread_cases(points[0])
         taken = multiprocessing.get_context("fork").Value("i", 0)
         edging = [bench.Background(edge_worker, blocks, curves, cases, duty(where), taken)
                   for _ in range(WORKERS - 1)]

@@ -1095,7 +1095,8 @@ Seeds 1 to 20 draw their threshold offsets as in the spur bench (vt_sigma from t
 
 The edge model (``model/fractional.py``, on ``model/edge.py``) runs on a measured curve as follows. The pump carries the curve's least-squares slope on both sides and no static offset, and what the curve holds beyond that line, taken at each cycle's offset, goes onto C2 when the detector clears. N[k] comes from ``model/mash.py`` with dither on, and a new N is set at each fb edge for the count under way. The oscillator's excess phase over the mean N is sampled at every reference edge. Each run drops 2048 cycles and keeps 2^15 (131 µs, 7.6 kHz bins). Every channel runs on its own point's nominal and worst-seed curves, at its own band and lock.
 
-- frac_jitter_ps adds in power the random sources (``model/noise.py`` on the bench's own noise runs at N = 31.5 + 2^-9, worst of the passive spread) and the edge run's rms jitter from 10 kHz to 100 MHz, the worse of the nominal and the worst seed's curve. That curve's run is repeated on its straight line with the same sequence, which gives the quantization alone (frac_quantization_ps) and, less it in power, the folding. The linear formula (2π)²/(12 fref)·|2 sin(πf/fref)|⁴·|H|² is printed beside it as frac_quantization_linear_ps.
+- frac_jitter_ps is the worst of the four passive cases (R ±20%, C ±10%). In each case the random sources (``model/noise.py`` on the bench's own noise runs at N = 31.5 + 2^-9) are added in power to the edge run's rms jitter from 10 kHz to 100 MHz at that case, on the worse of the nominal and the worst seed's curve. A case's edge run takes the filter's R, C1 and C2 at that case, the ring's curve from its run at that R (carried on straight past the run's ends), and the charge curve scaled by the pump's current at that R over its current at the corner's own R, since the pump's reference current follows R. The bench prints each case and names the worst, with its random and edge parts as frac_jitter_random_ps and frac_jitter_edge_ps. The random part keeps the ring's slope at the corner's own R, as the model bench's estimate does. These eight runs share the edge runs' four processes.
+- frac_edge_ps, frac_quantization_ps and frac_folding_ps stay at the corner's own passives. The worse curve's run there is repeated on its straight line with the same sequence, which gives the quantization alone (frac_quantization_ps) and, less it in power, the folding. The linear formula (2π)²/(12 fref)·|2 sin(πf/fref)|⁴·|H|² is printed beside it as frac_quantization_linear_ps.
 - frac_spur_dbc is the largest tone from 10 kHz to 100 MHz of the whole output phase, at N = 31 plus 2^-6, 2^-8, 2^-10, 2^-12, 2^-14, 0.5 + 2^-8, 1 − 2^-8 and 1 − 2^-12, on both curves of each channel's point.
 
 The tones of a fraction word F (the 24 bits below N's integer part) lie at k·fref·gcd(F, 2^24)/2^24, so their period is 2^24/gcd(F, 2^24) reference cycles: 64 for 2^-6, 16384 for 2^-14 (15.3 kHz). A record of 2^15 cycles holds two or more whole periods of every channel above, and ``fraction_tones()`` in ``model/fractional.py`` refuses one that does not. It takes off the record's mean and its drift from the mean of its first period to that of its last, which leaves every tone of that period as it was, and sums the record at each tone's own frequency from 10 kHz up, with no window. A tone at its own frequency over whole periods has no leakage and no scalloping, and whatever noise shares its bin is counted with it, so the figure is a bound on the tone. On the edge model's runs the quantization noise in a 7.6 kHz bin lies near −50 dBc, far under the tones. The bins between the tones are where a tone at any other frequency would show. The highest of them over every run is printed as frac_spur_floor_dbc, and frac_spur_dbc takes it if it stands above every tone.

@@ -411,4 +411,31 @@ def estimate(sources, n=32, filter=None, rscale=1.0, reference=250e6, loop_class
                 largest=largest(worst["shares"])[0], gamma_rms=gamma_rms, gamma_dc=gamma_dc,
                 sides=sides, flicker_scale=flicker_scale,
                 offset=offset, curves=worst["curves"],
-                all=[dict(r=case["r"], c=case["c"], rj_ps=1e12 * case["rj"]) for case in cases])
+                all=[dict(r=case["r"], c=case["c"], rj=case["rj"], rj_ps=1e12 * case["rj"],
+                          bandwidth=case["bandwidth"]) for case in cases])
+
+
+def case_jitter(result):
+    """Random jitter (s) of every passive combination of SPREAD, by (r, c), from estimate().
+
+    The bench adds each case's own edge terms to these, so a case that is missing,
+    repeated or not a finite positive jitter fails rather than dropping out of the worst.
+    """
+    if not isinstance(result, dict) or not isinstance(result.get("all"), list):
+        raise NoiseError("the estimate holds no passive cases")
+    found = {}
+    for case in result["all"]:
+        try:
+            key = (float(case["r"]), float(case["c"]))
+            value = float(case["rj"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise NoiseError(f"a passive case of the estimate is unreadable ({error})") from None
+        if key in found:
+            raise NoiseError(f"the estimate holds R {key[0]:g}, C {key[1]:g} twice")
+        if not (math.isfinite(value) and value > 0):
+            raise NoiseError(f"the random jitter at R {key[0]:g}, C {key[1]:g} is {value!r}")
+        found[key] = value
+    missing = [key for key in SPREAD if key not in found]
+    if missing or len(found) != len(SPREAD):
+        raise NoiseError(f"the estimate holds cases {sorted(found)}, not {SPREAD}")
+    return found

@@ -354,3 +354,184 @@ def test_reference_spur_is_the_worst_run(monkeypatch, capsys):
     assert int(float(printed["ref_spur_worst_seed"])) == 1
     assert float(printed["ref_spur_nominal_dbc"]) == pytest.approx(-107.96, abs=0.01)
     assert int(float(printed["ref_spur_samples"])) == 2
+
+
+# frac_jitter over the passive spread
+
+def straight_found(blocks, bend=2e-18):
+    """A charge curve at the jitter point: 50 uA from the stretch, with a small bow."""
+    point = frac.setting(blocks, frac.fraction_n(frac.JITTER_FRACTION))
+    offsets = frac.offsets_at(point, frac.OFFSETS)
+    zero = offsets[0]
+    charges = [50e-6 * (offset - zero) + bend * ((offset - zero) / 1e-10) ** 2
+               for offset in offsets]
+    return dict(offsets=offsets, charges=charges, figures=dict(slope=50e-6, zero_s=zero))
+
+
+def two_point_swept(follow=True):
+    """Ring runs of every band at rscale 0.8 and 1.2 at 0.35 and 0.40 V only, above the
+    jitter point's lock."""
+    runs = loop_blocks.swept(follow)
+    for run in runs:
+        run["voltages"], run["frequencies"] = ([run[key][k] for k in (7, 8)]
+                                               for key in ("voltages", "frequencies"))
+    return runs
+
+
+def test_passive_case_at_the_corner_s_own_passives_is_the_edge_run(monkeypatch):
+    monkeypatch.setattr(frac, "SETTLE", 64)
+    blocks = loop_blocks.make()
+    found = straight_found(blocks)
+    own = frac.edge_case(blocks, found, frac.JITTER_FRACTION, 0.5, cycles=64)
+    same = frac.passive_case(blocks, found, 1.0, 1.0, 0.5, cycles=64)
+    assert np.array_equal(own["phase"], same["phase"])
+    assert same["scale"] == pytest.approx(1.0, rel=1e-12)
+
+
+class Captured(Exception):
+    pass
+
+
+def captured_run(monkeypatch, blocks, r, c):
+    """passive_case() up to the edge model, with what it hands phase_run()."""
+    def stop(model_blocks, band, code, vctrl, counts, mean, residual, *args, **keywords):
+        raise Captured(dict(blocks=model_blocks, band=band, vctrl=vctrl, residual=residual,
+                            keywords=keywords))
+    monkeypatch.setattr(frac.fractional, "phase_run", stop)
+    with pytest.raises(Captured) as caught:
+        frac.passive_case(blocks, straight_found(blocks), r, c, 0.45)
+    return caught.value.args[0]
+
+
+@pytest.mark.parametrize("r, c", [(0.8, 1.1), (1.2, 0.9)])
+def test_passive_case_moves_the_filter_pump_and_ring_with_r_and_c(monkeypatch, r, c):
+    blocks = loop_blocks.make()
+    blocks["swept"] = two_point_swept()
+    nominal = frac.loop_filter.read()
+    found = captured_run(monkeypatch, blocks, r, c)
+    model = found["blocks"]
+    assert (model.r, model.c1, model.c2) == pytest.approx(
+        (nominal["r"] * r, nominal["c1"] * c, nominal["c2"] * c), rel=1e-12)
+    # the pump follows 1/R exactly in the made-up runs, and the curve's bow with it
+    residual, own = found["residual"], straight_found(blocks)
+    assert residual.slope == pytest.approx(50e-6 / r, rel=1e-9)
+    offset = own["offsets"][-1]
+    assert residual(offset) == pytest.approx(2e-18 / r * ((offset - own["offsets"][0]) / 1e-10)
+                                             ** 2, rel=1e-6)
+    # the ring's slope follows 1/R, and the lock lies outside the run's two points
+    target = frac.fraction_n(frac.JITTER_FRACTION) * frac.REFERENCE
+    gain = loop_blocks.KVCO / r
+    assert found["vctrl"] == pytest.approx(
+        loop_blocks.VDD / 2 + (target - loop_blocks.centre(found["band"])) / gain, abs=1e-9)
+    assert model.frequency(found["band"], found["vctrl"]) == pytest.approx(target, rel=1e-12)
+    assert found["keywords"] == dict(sampling=True, duty=0.45)
+
+
+def test_passive_case_without_its_ring_or_pump_run_fails(monkeypatch):
+    blocks = loop_blocks.make()
+    del blocks["swept"]
+    with pytest.raises(ngspice.SimulationError, match="no ring run"):
+        captured_run(monkeypatch, blocks, 0.8, 0.9)
+    blocks = loop_blocks.make()
+    del blocks["swept_pump"]
+    with pytest.raises(ValueError, match="no pump run"):
+        captured_run(monkeypatch, blocks, 1.2, 1.1)
+
+
+def test_spread_cases_are_both_curves_at_every_passive_combination():
+    cases = frac.spread_cases(dict(curves=["nominal", "seed 12"], labels=["jitter"]))
+    assert len(cases) == 8 == len(set(cases))
+    assert ("seed 12", "jitter", 0.8, 1.1) in cases and ("nominal", "jitter", 1.2, 0.9) in cases
+
+
+def test_pool_shares_channel_and_passive_cases_and_keeps_a_failed_one(monkeypatch):
+    monkeypatch.setattr(frac, "edge_case", lambda blocks, found, fraction, duty, line=False:
+                        (found, fraction))
+
+    def passive(blocks, found, r, c, duty):
+        if r > 1:
+            raise ngspice.SimulationError("no ring run")
+        return (found, r, c, duty)
+    monkeypatch.setattr(frac, "passive_case", passive)
+    point = dict(curves=["a", "b"], labels=["jitter", "2^-12"])
+    cases = frac.edge_cases([point]) + frac.spread_cases(point)
+    taken = multiprocessing.get_context("fork").Value("i", 0)
+    found = frac.edge_worker({}, {"a": "A", "b": "B"}, cases, 0.55, taken)
+    assert list(found) == cases
+    assert found[("b", "2^-12")] == ("B", 2 ** -12)
+    assert found[("b", "jitter", 0.8, 0.9)] == ("B", 0.8, 0.9, 0.55)
+    assert "no ring run" in found[("a", "jitter", 1.2, 1.1)]["error"]
+
+
+SPREAD = [(0.8, 0.9), (0.8, 1.1), (1.2, 0.9), (1.2, 1.1)]
+
+# the largest random part, the largest edge part and the largest sum each lie in another case
+RANDOM = {(0.8, 0.9): 1.0e-12, (0.8, 1.1): 2.9e-12, (1.2, 0.9): 2.5e-12, (1.2, 1.1): 0.5e-12}
+EDGES = {(0.8, 0.9): {"a": 3.0e-12, "b": 2.0e-12}, (0.8, 1.1): {"a": 1.0e-12, "b": 0.5e-12},
+         (1.2, 0.9): {"a": 2.0e-12, "b": 2.2e-12}, (1.2, 1.1): {"a": 3.1e-12, "b": 0.1e-12}}
+
+
+def reordered(mapping, order):
+    return {key: (reordered(value, order) if isinstance(value, dict) else value)
+            for key, value in list(mapping.items())[::order]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_worst_adds_each_case_in_power_and_takes_the_worst(order):
+    worst, found = frac.spread_worst(reordered(RANDOM, order), reordered(EDGES, order))
+    assert (worst["r"], worst["c"], worst["curve"]) == (1.2, 0.9, "b")
+    assert worst["total"] == pytest.approx(math.sqrt(2.5 ** 2 + 2.2 ** 2) * 1e-12, rel=1e-12)
+    assert [(case["r"], case["c"]) for case in found] == SPREAD
+    assert found[0]["total"] == pytest.approx(math.sqrt(10) * 1e-12, rel=1e-12)
+    assert found[0]["curve"] == "a"
+
+
+@pytest.mark.parametrize("change", ["random", "edges", "curves", "nan"])
+def test_spread_worst_with_a_missing_or_garbled_case_fails(change):
+    random, edges = dict(RANDOM), {key: dict(value) for key, value in EDGES.items()}
+    if change == "random":
+        del random[(0.8, 1.1)]
+    elif change == "edges":
+        del edges[(1.2, 1.1)]
+    elif change == "curves":
+        edges[(0.8, 0.9)] = {}
+    else:
+        edges[(1.2, 0.9)]["b"] = math.nan
+    with pytest.raises(ngspice.SimulationError):
+        frac.spread_worst(random, edges)
+
+
+def spread_runs(skip=None, error=None):
+    runs = {}
+    for key, curves in EDGES.items():
+        for name, value in curves.items():
+            if (name, *key) == skip:
+                continue
+            runs[(name, "jitter", *key)] = dict(
+                phase=np.full(4, value), kvco=4e9, vctrl=0.3, slope=50e-6, scale=1.0,
+                bandwidth=8e6, band=3, code=6, n_range=(28, 35),
+                offset_range=(1e-10, 6e-10), outside=0, cpu=4.0)
+            if (name, *key) == error:
+                runs[(name, "jitter", *key)] = dict(error="LoopError: band 3 at rscale 0.8")
+    return runs
+
+
+def test_spread_figures_print_the_worst_case(monkeypatch, capsys):
+    monkeypatch.setattr(frac.fractional, "jitter", lambda phase, carrier, reference: phase[0])
+    random = dict(all=[dict(r=r, c=c, rj=value) for (r, c), value in RANDOM.items()])
+    frac.spread_figures(random, spread_runs(), ["a", "b"], 7.9e9)
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines()
+                   if " = " in line and not line.startswith("#"))
+    assert float(printed["frac_jitter_ps"]) == pytest.approx(math.hypot(2.5, 2.2), rel=1e-5)
+    assert float(printed["frac_jitter_random_ps"]) == pytest.approx(2.5, rel=1e-5)
+    assert float(printed["frac_jitter_edge_ps"]) == pytest.approx(2.2, rel=1e-5)
+    assert "R +20%, C -10%" in out and "32.0 s of CPU" in out
+
+
+@pytest.mark.parametrize("skip, error", [(("a", 0.8, 1.1), None), (None, ("b", 1.2, 1.1))])
+def test_spread_figures_with_a_missing_or_failed_run_fail(monkeypatch, skip, error):
+    monkeypatch.setattr(frac.fractional, "jitter", lambda phase, carrier, reference: phase[0])
+    random = dict(all=[dict(r=r, c=c, rj=value) for (r, c), value in RANDOM.items()])
+    with pytest.raises(ngspice.SimulationError, match="R [+-]20%"):
+        frac.spread_figures(random, spread_runs(skip, error), ["a", "b"], 7.9e9)

@@ -452,6 +452,45 @@ def test_estimate_fails_without_a_setting_or_with_a_garbled_one():
         noise.estimate(broken, loop_class=LoopForEstimate)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_passive_case_gives_its_own_estimate_in_both_orders(monkeypatch, order):
+    monkeypatch.setattr(noise, "SPREAD", noise.SPREAD[::order])
+    found = noise.case_jitter(noise.estimate(sources(), loop_class=LoopForEstimate))
+    assert sorted(found) == sorted(noise.SPREAD)
+    assert len(set(found.values())) == 4
+    # each case alone gives the same figure, so r and c are not swapped in the keys
+    for case in noise.SPREAD:
+        monkeypatch.setattr(noise, "SPREAD", [case])
+        alone = noise.estimate(sources(), loop_class=LoopForEstimate)
+        assert found[case] == pytest.approx(alone["rj"], rel=1e-12)
+
+
+def test_per_case_jitter_leaves_the_worst_as_it_was():
+    result = noise.estimate(sources(), loop_class=LoopForEstimate)
+    found = noise.case_jitter(result)
+    assert result["rj"] == max(found.values())
+    worst = max(found, key=found.get)
+    assert (result["r"], result["c"]) == worst
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "nan", "no rj", "no cases"])
+def test_a_missing_or_garbled_passive_case_fails(change):
+    result = noise.estimate(sources(), loop_class=LoopForEstimate)
+    cases = result["all"]
+    if change == "missing":
+        del cases[2]
+    elif change == "twice":
+        cases[1] = dict(cases[0])
+    elif change == "nan":
+        cases[3]["rj"] = math.nan
+    elif change == "no rj":
+        del cases[0]["rj"]
+    else:
+        del result["all"]
+    with pytest.raises(NoiseError):
+        noise.case_jitter(result)
+
+
 # ISF extraction from a kicked edge train
 
 def kicked_run(gamma, kicks=30, period=125e-12, charge=2e-15, supply=3e-3, vdd=0.7):

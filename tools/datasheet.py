@@ -81,6 +81,8 @@ SOURCES = (
     ("frac.bandwidth_*_mhz", "model"),
     ("frac.phase_margin_deg", "model"),
     ("frac.frac_jitter_ps", "model, estimate from .noise, the ISF and the modulator's quantization"),
+    ("frac.frac_jitter_random_ps", "model, estimate from .noise and the ISF"),
+    ("frac.frac_jitter_edge_ps", "model on the pump's charge curve, schematic with mismatch"),
     ("frac.frac_spur_dbc", "model on the pump's charge curve, schematic with mismatch"),
     ("frac.frac_spur_floor_dbc", "model on the pump's charge curve, schematic with mismatch"),
     ("frac.frac_edge_ps", "model on the pump's charge curve, schematic with mismatch"),
