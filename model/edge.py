@@ -32,7 +32,7 @@ def _grid(steps):
 
 
 # event order at equal times
-_CLEAR, _REF, _UP, _FB, _SAMPLE, _FALL = range(6)
+_CLEAR, _RELEASE, _REF, _UP, _FB, _SAMPLE, _FALL = range(7)
 
 
 class ModelError(ValueError):
@@ -65,6 +65,15 @@ def _duty(duty):
     if not (math.isfinite(duty) and 0 < duty < 1):
         raise ModelError(f"duty {duty!r} must lie between 0 and 1")
     return duty
+
+
+def _periods(periods):
+    if isinstance(periods, (bool, str)) or not isinstance(periods, (int, float, np.floating)):
+        raise ModelError(f"stretch {periods!r} is not a number of output periods")
+    periods = float(periods)
+    if not (math.isfinite(periods) and 0 <= periods <= 16):
+        raise ModelError(f"stretch {periods!r} must lie from 0 to 16 output periods")
+    return periods
 
 
 def _band(blocks, band):
@@ -150,10 +159,22 @@ class Loop:
     filter. It opens at each reference rising edge and closes duty of a period
     later, and while it is open the pump's charge is held and then goes onto C2
     (the total, Cs included) as one step when it closes.
+
+    With a stretch of k output periods, the fractional mode's detector holds DN
+    on for k periods of the oscillator's frequency at the clear, so UP and DN
+    overlap for the reset and DN alone runs on after it. As in the transistor
+    detector, the reset does not touch DN while the stretch runs and only the
+    stretch's end clears it: a fb edge in the stretch is lost, and a reference
+    edge in it sets UP, which the next reset clears without starting another
+    stretch. If the stretch ends before that reset comes, the reset never
+    fires and UP runs on to the next fb edge. A stretch under way when the
+    stretch is set to 0 runs to its end, and the detector reset (clear) ends
+    it at once.
     """
 
     def __init__(self, blocks, n, band, code, vctrl, zero=None, cycles=0.0,
-                 reference=250e6, first_reference=None, error=0.0, sampling=False, duty=0.5):
+                 reference=250e6, first_reference=None, error=0.0, sampling=False, duty=0.5,
+                 stretch=0.0):
         self.blocks = check(blocks)
         self.reference = float(reference)
         if not (math.isfinite(self.reference) and self.reference > 0):
@@ -186,6 +207,10 @@ class Loop:
         self.duty = _duty(duty)
         self.reference_high = False
         self.held = 0.0             # charge on Cs while the switch is open, C
+
+        # DN stretch, output periods past the clear
+        self.stretch = _periods(stretch)
+        self.stretching = False
 
         # pending events: (time, order, kind, reference edge it comes from)
         self._events = []
@@ -262,6 +287,10 @@ class Loop:
             self._drop(lambda kind, source: kind == "fall")
             self._segment()
 
+    def set_stretch(self, periods):
+        """Hold every DN pulse periods output periods past the clear, from the next clear on."""
+        self.stretch = _periods(periods)
+
     def set_hold(self, on):
         if on and self.blocks.hold_resistance is None:
             raise ModelError("these blocks have no hold measurement")
@@ -272,7 +301,8 @@ class Loop:
         self.detector_reset = bool(on)
         if self.detector_reset:
             self.up = self.down = False
-            self._drop(lambda kind, source: kind == "clear")
+            self.stretching = False
+            self._drop(lambda kind, source: kind in ("clear", "release"))
             self._pump()
 
     def set_open(self, on):
@@ -477,9 +507,25 @@ class Loop:
             elif kind == "fall":
                 self.reference_high = False
                 self._segment()
-            else:
-                self.up = self.down = False
+            elif kind == "release":
+                self.stretching = False
+                self.down = False
+                if self.up:
+                    # DN fell inside the reset's delay, so that reset never comes
+                    self._drop(lambda kind, source: kind == "clear")
                 self._pump()
+            else:
+                self._clear()
+
+    def _clear(self):
+        self.up = False
+        if self.stretch and not self.stretching:
+            self.stretching = True
+            end = self.time + self.stretch / self.frequency()
+            heapq.heappush(self._events, (end, _RELEASE, "release", self.time))
+        elif not self.stretching:
+            self.down = False
+        self._pump()
 
     def _set(self, which):
         if self.detector_reset:

@@ -659,3 +659,156 @@ def test_bad_duty_fails(duty):
         Loop(loop_blocks.make(), 32, 1, 7, LOCK, sampling=True, duty=duty)
     with pytest.raises(ModelError):
         Loop(loop_blocks.make(), 32, 1, 7, LOCK, duty=duty)
+
+
+# DN stretch
+
+EIGHT_GHZ_PERIOD = 1 / 8e9
+
+
+def equal_pump():
+    """loop_blocks with the down current made equal to the up current at every vctrl."""
+    blocks = loop_blocks.make()
+    blocks["pump"]["dn"] = [list(row) for row in blocks["pump"]["up"]]
+    return blocks
+
+
+def stretched_at(blocks, feedback, reference, periods, sampling=False):
+    counted = 32 - 8e9 * (feedback - 100e-12)
+    return Loop(blocks, 32, 1, 7, LOCK, cycles=counted, first_reference=reference,
+                sampling=sampling, stretch=periods)
+
+
+def settled_error(periods, start):
+    """fb edge less ref edge after 4 us from start, with the sampler in and equal pump sides."""
+    loop = stretched_at(equal_pump(), 4e-9, 4e-9 - start, periods, sampling=True)
+    edges = loop.run(4e-6)
+    _, errors = measure.phase_errors([time for time, kind in edges if kind == "ref"],
+                                     [time for time, kind in edges if kind == "fb"])
+    assert np.ptp(errors[-20:]) < 1e-15
+    return errors[-1]
+
+
+@pytest.mark.parametrize("periods, start", [(3, 0.0), (3, 0.3e-9), (3, 0.45e-9), (1.5, 0.0)])
+def test_locked_fb_settles_late_by_the_stretch(periods, start):
+    # The sampler keeps vctrl still through the pulses, so the stretch is periods of 8 GHz exactly.
+    late = settled_error(periods, start) - settled_error(0, 0.0)
+    assert late == pytest.approx(periods * EIGHT_GHZ_PERIOD, abs=0.05e-12)
+
+
+def test_stretch_runs_at_the_frequency_at_the_clear():
+    # fb leads the reference by 50 ps; both are on from the reference edge until the clear
+    clear = 4.05e-9 + 30e-12
+    loop = stretched_at(no_offset(), 4e-9, 4.05e-9, 3)
+    twin = stretched_at(no_offset(), 4e-9, 4.05e-9, 3)
+    twin.run(clear - 1e-15)
+    frequency = twin.frequency()
+    # the first DN pulse has pulled vctrl down by a few mV, which the stretch must see
+    assert 3 / frequency - 3 * EIGHT_GHZ_PERIOD > 0.2e-12
+
+    loop.run(clear + 1e-12)
+    assert loop.down and not loop.up and loop.stretching
+    loop.run(5e-9)
+    assert loop.pulses[0] == (pytest.approx(4e-9, abs=1e-16), 4.05e-9, -1)
+    start, stop, sign = loop.pulses[1]
+    assert sign == -1 and len(loop.pulses) == 2
+    assert start == pytest.approx(clear, abs=1e-16)
+    assert stop - start == pytest.approx(3 / frequency, abs=1e-17)
+    assert not loop.down and not loop.stretching
+
+
+def long_stretch():
+    """A stretch of 12 periods (about 1.5 ns) from a clear at 4.08 ns, and its end."""
+    loop = stretched_at(no_offset(), 4e-9, 4.05e-9, 12)
+    twin = stretched_at(no_offset(), 4e-9, 4.05e-9, 12)
+    twin.run(7e-9)
+    return loop, twin.pulses[-1][1]
+
+
+def test_a_reference_edge_in_the_stretch_leaves_its_end_alone():
+    loop, end = long_stretch()
+    loop.run(4.5e-9)
+    loop.set_reference(True, 0.5e-9)
+    loop.run(5.02e-9)
+    assert loop.up and loop.down
+    loop.run(5.04e-9)
+    assert not loop.up and loop.down
+    loop.run(7e-9)
+    assert [sign for _, _, sign in loop.pulses] == [-1, -1, -1]
+    assert loop.pulses[1][1] == pytest.approx(5e-9, abs=1e-16)
+    assert loop.pulses[2][0] == pytest.approx(5.03e-9, abs=1e-16)
+    assert loop.pulses[2][1] == end
+
+
+def test_a_fb_edge_in_the_stretch_is_lost():
+    loop, end = long_stretch()
+    loop.run(4.5e-9)
+    loop.set_n(8)
+    edges = loop.run(5.2e-9)
+    assert [kind for _, kind in edges] == ["fb"] and edges[0][0] < end
+    loop.set_n(32)
+    loop.run(7e-9)
+    assert loop.pulses[-1] == (pytest.approx(4.08e-9, abs=1e-16), end, -1)
+
+    # the next reference edge finds DN low, so UP runs on to the fb edge after
+    (reference, _), (feedback, _) = loop.run(10e-9)
+    assert reference == pytest.approx(8.05e-9, abs=1e-16)
+    assert loop.pulses[-1] == (reference, feedback, 1)
+    assert loop.down and loop.stretching
+
+
+def test_a_stretch_that_ends_inside_the_reset_delay_leaves_up_on():
+    loop, end = long_stretch()
+    loop.run(5e-9)
+    loop.set_reference(True, end - 10e-12 - loop.time)
+    loop.run(end + 25e-12)
+    assert loop.up and not loop.down
+    assert loop.pulses[-1] == (pytest.approx(4.08e-9, abs=1e-16), end - 10e-12, -1)
+
+    # UP alone from the stretch's end to the next fb edge, then a new stretch after its clear
+    (feedback, kind), = loop.run(8.5e-9)
+    assert kind == "fb"
+    assert loop.pulses[-1] == (end, feedback, 1)
+    assert loop.down and loop.stretching and not loop.up
+
+
+def test_detector_reset_ends_the_stretch_at_once():
+    loop, end = long_stretch()
+    loop.run(4.5e-9)
+    loop.set_detector_reset(True)
+    assert not loop.down and not loop.stretching
+    assert loop.pulses[-1][1] == 4.5e-9
+    loop.set_detector_reset(False)
+    loop.run(7e-9)
+    assert loop.pulses[-1][1] == 4.5e-9
+
+
+def test_a_stretch_set_to_zero_runs_to_its_end_and_starts_no_more():
+    loop, end = long_stretch()
+    loop.run(4.5e-9)
+    loop.set_stretch(0)
+    loop.run(7e-9)
+    assert loop.pulses[-1] == (pytest.approx(4.08e-9, abs=1e-16), end, -1)
+    # the next cycle's clear, 30 ps after the later edge, clears DN with UP
+    (reference, _), (feedback, _) = loop.run(9e-9)
+    assert loop.pulses[-1] == (reference, feedback, 1)
+    assert not loop.up and not loop.down and not loop.stretching
+
+
+def test_stretch_off_again_leaves_the_plain_loop():
+    plain = edges_at(loop_blocks.make(), 4e-9, 4.1e-9)
+    switched = stretched_at(loop_blocks.make(), 4e-9, 4.1e-9, 3)
+    assert plain.stretch == 0
+    switched.set_stretch(0)
+    assert switched.run(200e-9) == plain.run(200e-9)
+    assert switched.pulses == plain.pulses and switched.control == plain.control
+
+
+@pytest.mark.parametrize("periods", [-1, -1e-9, 17, math.nan, math.inf, "3", True, None])
+def test_bad_stretch_fails(periods):
+    with pytest.raises(ModelError):
+        Loop(loop_blocks.make(), 32, 1, 7, LOCK, stretch=periods)
+    loop = Loop(loop_blocks.make(), 32, 1, 7, LOCK)
+    with pytest.raises(ModelError):
+        loop.set_stretch(periods)
+    assert loop.stretch == 0
