@@ -15,10 +15,14 @@ FEMTO = 1e-15
 WIDTHS = {"ref": 2e-9, "fb": 0.5e-9}       # time each clock stays high, s
 PINS = {"ref": "ref_clk", "fb": "fb_clk"}
 SYNCHRONISER_CYCLES = 4
-APPLIED = ("band", "code", "p", "s", "hold", "clear")
+APPLIED = ("band", "code", "p", "s", "hold", "clear", "frac")
 WATCHED = ("lock", "lol", "lor", "mon_flag", "cal_fail", "hold", "clear", "band", "seq_state")
 OUTPUTS = ("band", "code", "p", "s", "hold", "clear", "lock", "lol", "lor", "mon_flag",
            "cal_fail", "frac", "seq_state")
+
+# detector and sampler while the modulator runs
+STRETCH_PERIODS = 3
+DUTY = 0.5
 
 
 class HarnessError(RuntimeError):
@@ -66,6 +70,14 @@ def fall_bound(limit, fall, offset, now):
     return min(limit, max(fall * FEMTO - offset, now))
 
 
+def follow_frac(loop, frac):
+    """DN stretch and sampler on while the logic's frac output is high, both off while low."""
+    if isinstance(frac, bool) or frac not in (0, 1):
+        raise HarnessError(f"frac reads {frac!r}, not 0 or 1")
+    loop.set_stretch(STRETCH_PERIODS if frac else 0)
+    loop.set_sampling(bool(frac))
+
+
 def _level(handle):
     text = handle.get_signal_val_binstr()
     try:
@@ -85,7 +97,7 @@ class ClosedLoop:
         self.dut = dut
         self.period = 1 / reference
         self.loop = Loop(blocks, n, 0, blocks.table[0], vctrl, zero=zero, cycles=phase * n,
-                         reference=reference, first_reference=self.period)
+                         reference=reference, first_reference=self.period, duty=DUTY)
         self.record = record
 
         # With launch, each count takes the p and s present at its reload, as the logic
@@ -210,6 +222,8 @@ class ClosedLoop:
             loop.set_hold(levels["hold"])
         if levels["clear"] is not None and levels["clear"] != applied["clear"]:
             loop.set_detector_reset(levels["clear"])
+        if levels["frac"] is not None and levels["frac"] != applied["frac"]:
+            follow_frac(loop, levels["frac"])
         self._applied = {name: levels[name] for name in APPLIED}
 
     async def _fall(self, time, clocks):

@@ -7,7 +7,7 @@ import time
 import cocotb
 
 from tb import rows
-from tb.closed_loop import ClosedLoop
+from tb.closed_loop import STRETCH_PERIODS, ClosedLoop
 from tb.frac_rows import (COLD_LENGTH, DITHER, FRACTION, FRACTION_REGISTERS, FRACTIONAL,
                           MODE_REGISTER, P, S, SPREAD, SPREAD_PERIOD, SPREAD_PERIODS,
                           STICKY_LOL, STICKY_LOR, STICKY_MON, WRITE_ERROR, CountedLoop)
@@ -42,15 +42,22 @@ async def set_fractional(harness, p=P, s=S, fraction=FRACTION, mode=FRACTIONAL |
 
 
 class PhaseLog:
-    """The output's cycle count at every reference edge while on."""
+    """The output's cycle count at every reference edge while on.
+
+    modulated counts the edges at which the model ran with the DN stretch and the sampler.
+    """
 
     def __init__(self):
         self.phases = []
+        self.modulated = 0
         self.on = False
 
     def __call__(self, harness, kind, at):
         if self.on and kind == "ref":
             self.phases.append(harness.loop.total())
+            loop = harness.loop
+            if loop.stretch == STRETCH_PERIODS and loop.sampling:
+                self.modulated += 1
 
 
 
@@ -62,8 +69,8 @@ async def spread_run(harness, log):
     await harness.run(until=released + COLD_LENGTH, stop=lambda loop: loop.outputs["lock"] == 1)
     lock = harness.first("lock", 1, after=released)
     result = dict(released=released, lock=lock, band=harness.outputs["band"],
-                  error_bit=not taken, phases=[], start=None, end=None, pins=None, status=None,
-                  length=COLD_LENGTH)
+                  error_bit=not taken, phases=[], modulated=0, start=None, end=None, pins=None,
+                  status=None, length=COLD_LENGTH)
     if lock is None:
         return result
     await harness.run(until=harness.time + 4 * PERIOD,
@@ -78,7 +85,8 @@ async def spread_run(harness, log):
     log.on = False
     end = harness.time
     status = await harness.read(rows.STATUS)
-    result.update(phases=log.phases, start=start, end=end, pins=pins, status=status,
+    result.update(phases=log.phases, modulated=log.modulated, start=start, end=end, pins=pins,
+                  status=status,
                   entered=harness.first("seq_state", rows.LOCKED, after=released))
     return result
 

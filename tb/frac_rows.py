@@ -211,6 +211,13 @@ def spread_figures(result):
         problems.append("the run never locked, so the spread was not measured")
         return figures, notes, problems
 
+    modulated, edges = result["modulated"], len(result["phases"])
+    if isinstance(modulated, bool) or not isinstance(modulated, int) or not 0 <= modulated <= edges:
+        problems.append(f"modulated edge count {modulated!r} is not a count of the {edges} edges")
+    elif modulated < edges:
+        problems.append(f"the DN stretch or the sampler was off at {edges - modulated} of {edges} "
+                        f"reference edges in lock")
+
     try:
         frequencies = averages(result["phases"])
         figures["ssc_depth_ppm"] = depth_ppm(frequencies, NOMINAL, SPREAD_PERIOD // SPAN)
@@ -278,5 +285,5 @@ def figures(blocks_path, folder):
     return found, notes, problems, cpu
 
 
-RESULT_KEYS = ["released", "lock", "band", "error_bit", "phases", "signals", "start", "end",
-               "pins", "status", "cpu", "simulated"]
+RESULT_KEYS = ["released", "lock", "band", "error_bit", "phases", "modulated", "signals", "start",
+               "end", "pins", "status", "cpu", "simulated"]

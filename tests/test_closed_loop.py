@@ -2,7 +2,9 @@ import pytest
 
 import math
 
-from tb.closed_loop import Clocks, HarnessError, fall_bound, femtoseconds
+from model.edge import Loop
+from tb.closed_loop import Clocks, HarnessError, fall_bound, femtoseconds, follow_frac
+from tests.cases import loop_blocks
 
 NS = 1_000_000      # fs
 
@@ -59,3 +61,42 @@ def test_a_fall_already_due_stops_the_run_where_the_model_is():
     fall = femtoseconds(offset + 10.5e-9)
     assert fall_bound(math.inf, fall, offset, 10.6e-9) == 10.6e-9
     assert fall_bound(20e-9, None, offset, 10e-9) == 20e-9
+
+
+# fractional mode in the model
+
+LOCK = 0.35 - 0.05e9 / loop_blocks.KVCO     # band 1 at 8 GHz
+
+
+def model(vctrl=LOCK):
+    return Loop(loop_blocks.make(), 32, 1, 7, vctrl, first_reference=4e-9)
+
+
+def test_frac_puts_in_the_stretch_and_the_sampler_and_takes_them_out():
+    loop = model()
+    follow_frac(loop, 1)
+    assert loop.stretch == 3 and loop.sampling and loop.duty == 0.5
+    follow_frac(loop, 0)
+    assert loop.stretch == 0 and not loop.sampling
+
+
+def test_the_switch_stays_closed_while_hold_is_high():
+    # vctrl well off the hold voltage, so the hold moves it through every reference high time
+    sampled, plain = model(0.2), model(0.2)
+    follow_frac(sampled, 1)
+    for loop in (sampled, plain):
+        loop.set_hold(True)
+    for until in (5e-9, 7e-9, 39e-9):
+        sampled.run(until)
+        plain.run(until)
+        assert sampled.reference_high == (until == 5e-9)
+        assert sampled.held == 0.0
+        assert sampled.control == pytest.approx(plain.control, abs=1e-12) and sampled.control > 0.2
+
+
+@pytest.mark.parametrize("frac", [None, 2, -1, "1", True])
+def test_a_frac_level_other_than_0_or_1_fails(frac):
+    loop = model()
+    with pytest.raises(HarnessError):
+        follow_frac(loop, frac)
+    assert loop.stretch == 0 and not loop.sampling

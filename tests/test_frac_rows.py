@@ -169,9 +169,10 @@ def test_blocks_for_a_cold_start(tmp_path):
 
 
 def run_result(**changes):
-    result = dict(released=16e-9, lock=4.716e-6, band=3, error_bit=False,
-                  phases=triangle_phases(4790e-6, 8192).tolist(), signals=[(1e-6, "lock", 1)],
-                  start=5e-6, end=70e-6, pins=dict(QUIET), status=0x01, length=20e-6)
+    phases = triangle_phases(4790e-6, 8192).tolist()
+    result = dict(released=16e-9, lock=4.716e-6, band=3, error_bit=False, phases=phases,
+                  modulated=len(phases), signals=[(1e-6, "lock", 1)], start=5e-6, end=70e-6,
+                  pins=dict(QUIET), status=0x01, length=20e-6)
     result.update(changes)
     return result
 
@@ -194,3 +195,26 @@ def test_a_run_that_never_locks_fails_with_its_whole_length():
 def test_a_refused_setting_is_a_problem():
     _, _, problems = frac_rows.spread_figures(run_result(error_bit=True))
     assert any("refused" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("modulated", [0, 16384])
+def test_a_spread_run_without_the_stretch_and_sampler_is_a_problem(modulated):
+    figures, _, problems = frac_rows.spread_figures(run_result(modulated=modulated))
+    assert any("stretch or the sampler was off at" in problem for problem in problems)
+    assert f"off at {16385 - modulated} of 16385" in " ".join(problems)
+
+
+@pytest.mark.parametrize("modulated", [-1, 16386, 2.5, None, True, "16385"])
+def test_a_garbled_modulated_count_is_a_problem(modulated):
+    _, _, problems = frac_rows.spread_figures(run_result(modulated=modulated))
+    assert any("modulated edge count" in problem for problem in problems)
+
+
+def test_a_result_without_the_modulated_count_fails(tmp_path):
+    from tb.rows import read_result
+    result = run_result()
+    del result["modulated"]
+    path = tmp_path / "spread.json"
+    path.write_text(json.dumps(dict(result, cpu=1.0, simulated=70e-6)))
+    with pytest.raises(RowError, match="modulated"):
+        read_result(path, frac_rows.RESULT_KEYS)
