@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as bench  # noqa: E402
 from benches import ngspice, spur  # noqa: E402
-from model import fractional, loop_filter  # noqa: E402
+from model import fractional, loop_filter, mash  # noqa: E402
 from model import spur as spurs  # noqa: E402
 
 REFERENCE = 250e6
@@ -29,6 +29,12 @@ SPUR_FRACTIONS = {"2^-6": 2 ** -6, "2^-8": 2 ** -8, "2^-10": 2 ** -10, "2^-12": 
                   "1 - 2^-12": 1 - 2 ** -12}
 SEEDS = range(1, 21)
 EIGHT_GHZ = "1 - 2^-12"
+
+# Spread spectrum on the integer channel N = 32 (mode 0x06, F = 0), at the depth register's
+# value out of reset (157, 4791 ppm). The label reads N = 31 + 1 where channels are listed.
+SPREAD_ONLY = "1 with spread"
+SPREAD_P, SPREAD_S = 10, 2
+SPREAD_DEPTH = 157
 
 # Channels on one band and code whose lock voltages lie this close share one point's curves.
 SHARE_VOLTS = 5e-3
@@ -74,6 +80,12 @@ def fraction_word(fraction):
 
 def sequence(word, count, dither=True):
     return np.asarray(piece("counts")(piece("words")(word, count), dither=dither))
+
+
+def spread_word():
+    """The modulator's word at N = 32, F = 0, and the triangle's step at SPREAD_DEPTH."""
+    word = piece("setting_word")(SPREAD_P, SPREAD_S, 0, fractional=True)
+    return word, piece("spread_step")(word, SPREAD_DEPTH)
 
 
 # blocks
@@ -365,11 +377,14 @@ def channel_points(blocks):
 
     A channel joins the first point on its band and code whose voltage lies within
     SHARE_VOLTS of its own, so the jitter point comes first and the curves of a point
-    are measured at its first channel's lock.
+    are measured at its first channel's lock. The spread-only channel is placed by the
+    top of its triangle, N = 32.
     """
     points = [dict(setting(blocks, fraction_n(JITTER_FRACTION)), labels=["jitter"])]
-    for label, fraction in SPUR_FRACTIONS.items():
-        here = setting(blocks, fraction_word(fraction)[1])
+    channels = {label: fraction_word(fraction)[1] for label, fraction in SPUR_FRACTIONS.items()}
+    channels[SPREAD_ONLY] = spread_word()[0] / M
+    for label, n in channels.items():
+        here = setting(blocks, n)
         for point in points:
             if ((point["band"], point["code"]) == (here["band"], here["code"])
                     and abs(point["vctrl"] - here["vctrl"]) <= SHARE_VOLTS):
@@ -539,6 +554,8 @@ def edge_cases(points):
 
 def edge_run(blocks, curves, case, duty):
     name, label = case
+    if label == SPREAD_ONLY:
+        return case, spread_only_case(blocks, curves[name], duty)
     fraction = JITTER_FRACTION if label == "jitter" else SPUR_FRACTIONS[label]
     return case, edge_case(blocks, curves[name], fraction, duty)
 
@@ -560,6 +577,136 @@ def describe(run):
     return (f"band {run['band']}, code {run['code']}, N[k] {run['n_range'][0]} to "
             f"{run['n_range'][1]}, offsets {1e12 * low:+.0f} to {1e12 * high:+.0f} ps{past}, "
             f"{run['cpu']:.1f} s")
+
+
+# spread spectrum alone at N = 32
+
+def spread_only_case(blocks, found, duty, cycles=CYCLES):
+    """The edge run at N = 32 with spread on and F = 0, on a charge curve, with the sampler
+    at ref duty duty.
+
+    The run starts at the triangle's top, and its phase is taken against the words' own
+    phase, so the triangle itself is no error. What the loop leaves in following it stays
+    in. tracking is the linear loop's share of that at the same point, for comparison.
+    """
+    word, step = spread_word()
+    if cycles % mash.PERIOD:
+        raise ngspice.SimulationError(f"{cycles} cycles are not whole triangle periods")
+    words = np.asarray(piece("words")(word, SETTLE + cycles + 64, step=step))
+    counts = np.asarray(piece("counts")(words, dither=True))
+    slope = found["figures"]["slope"]
+    residual = fractional.Residual(found["offsets"], found["charges"], slope)
+    top = word / M
+    here = setting(blocks, top)
+    preset = dict(blocks, bands=[here["band"]],
+                  curves=[bench.band_curve(blocks, here["band"]).tolist()])
+    model_blocks = fractional.curve_blocks(preset, here["code"], slope)
+    begin = time.process_time()
+    phase, offsets = fractional.phase_run(model_blocks, here["band"], here["code"], here["vctrl"],
+                                          counts, top, residual, SETTLE, cycles, REFERENCE,
+                                          sampling=True, duty=duty)
+    # reference edges lead the divider's crossings by the curve's zero less the divider
+    lead = residual.zero - model_blocks.divider_delay
+    phase = fractional.modulated_phase(phase, words, top, SETTLE, lead, REFERENCE)
+    passive = blocks["filter"]
+    hold = bench.piece("model.linear", "hold_delay")(duty, REFERENCE)
+    loop = bench.piece("model.linear", "Loop")(top, here["kvco"], slope, passive["r"],
+                                               passive["c1"], passive["c2"], REFERENCE, hold=hold)
+    tracking = fractional.tracking_error(words, SETTLE, cycles, loop, mash.PERIOD, REFERENCE)
+    mean = float(words[SETTLE:SETTLE + cycles].mean() / M)
+    return dict(phase=phase, tracking=tracking, mean=mean, top=top, band=here["band"],
+                code=here["code"], kvco=here["kvco"], slope=slope, lead=lead,
+                outside=residual.outside,
+                offset_range=(float(offsets.min()), float(offsets.max())),
+                n_range=(int(counts.min()), int(counts.max())),
+                cpu=time.process_time() - begin)
+
+
+def spread_only_runs(runs):
+    names = [key[0] for key in runs if len(key) == 2 and key[1] == SPREAD_ONLY]
+    if not names:
+        raise ngspice.SimulationError("no edge run at N = 32 with spread")
+    return {name: runs[(name, SPREAD_ONLY)] for name in names}
+
+
+def on_harmonic(frequency, count):
+    """Whether frequency is a bin of the triangle's harmonics in a record of count cycles."""
+    harmonic = REFERENCE / mash.PERIOD
+    return abs(frequency - round(frequency / harmonic) * harmonic) < 0.5 * REFERENCE / count
+
+
+def spread_only_spurs(runs):
+    """The tones of the spread-only runs, against the words' own phase.
+
+    Returns the largest tone, the largest off the triangle's harmonics and the highest
+    other bin over the curves, each (dbc, frequency, curve) or None.
+    """
+    print(f"# N = 32 with spread (mode 0x06, depth {SPREAD_DEPTH}, "
+          f"{1e6 * SPREAD_DEPTH / 2 ** 15:.0f} ppm): the phase is taken against the words' own "
+          f"phase at the reference edges, so the triangle is no error; a type-II loop follows "
+          f"its frequency ramps with a steady phase error that turns over at each corner, a "
+          f"square wave at {REFERENCE / mash.PERIOD / 1e3:.2f} kHz, and its harmonics count as "
+          f"tones of the loop's making", flush=True)
+    best = dict(tone=None, off=None, floor=None)
+    for name, run in spread_only_runs(runs).items():
+        found = fractional.tones(2 * math.pi * run["phase"], REFERENCE)
+        count = len(run["phase"])
+        apart = [item for item in found["tones"] if not on_harmonic(item["frequency"], count)]
+        fundamental = np.fft.rfft(run["tracking"])[count // mash.PERIOD]
+        model = 20 * math.log10(2 * math.pi * abs(fundamental) / count)
+        text = "no tone" if found["dbc"] is None else (
+            f"{found['dbc']:.1f} dBc at {found['frequency'] / 1e3:.1f} kHz "
+            + ("on" if on_harmonic(found["frequency"], count) else "off")
+            + " the triangle's harmonics")
+        print(f"# spur at N = 32 with spread, {name} curve: {text}; {len(found['tones'])} tones, "
+              f"{len(apart)} off the harmonics"
+              + (f" up to {apart[0]['dbc']:.1f} dBc at {apart[0]['frequency'] / 1e3:.1f} kHz"
+                 if apart else "")
+              + ("" if found["other_dbc"] is None else
+                 f"; other bins up to {found['other_dbc']:.1f} dBc")
+              + f"; the linear loop's tracking alone gives {model:.1f} dBc at "
+              f"{REFERENCE / mash.PERIOD / 1e3:.2f} kHz; {describe(run)}", flush=True)
+        first = apart[0] if apart else dict(dbc=None, frequency=None)
+        for which, dbc, frequency in (("tone", found["dbc"], found["frequency"]),
+                                      ("off", first["dbc"], first["frequency"]),
+                                      ("floor", found["other_dbc"], found["other_frequency"])):
+            if dbc is not None and (best[which] is None or dbc > best[which][0]):
+                best[which] = (dbc, frequency, name)
+    return best["tone"], best["off"], best["floor"]
+
+
+def spread_only_figures(runs):
+    """frac_spur_ssc_dbc and frac_spur_ssc_off_dbc; returns spread_only_spurs()'s three."""
+    tone, off, floor = spread_only_spurs(runs)
+    if tone is None and floor is None:
+        raise ngspice.SimulationError("the spread-only runs hold no bin from 10 kHz to 100 MHz")
+    levels = [item for item in (tone, floor) if item is not None]
+    row = max(levels, key=lambda item: item[0])
+    print(f"# frac_spur_ssc_dbc is the largest tone of the spread-only runs from 10 kHz to "
+          f"100 MHz, the triangle's harmonics included, or the highest other bin where that "
+          f"stands higher: {row[0]:.1f} dBc at {row[1] / 1e3:.1f} kHz on the {row[2]} curve",
+          flush=True)
+    ngspice.figure("frac_spur_ssc_dbc", row[0])
+    beside = off if off is not None else floor
+    if beside is not None:
+        ngspice.figure("frac_spur_ssc_off_dbc", beside[0])
+    return tone, off, floor
+
+
+def spread_only_jitter(runs):
+    """The worse of the spread-only runs' edge jitter, 10 kHz to 100 MHz, against the words'
+    own phase: (s, curve)."""
+    worst = None
+    for name, run in spread_only_runs(runs).items():
+        carrier = run["mean"] * REFERENCE
+        edge = fractional.jitter(run["phase"], carrier, REFERENCE)
+        tracking = fractional.jitter(run["tracking"], carrier, REFERENCE)
+        print(f"# edge run at N = 32 with spread, {name} curve: {1e12 * edge:.3f} ps against "
+              f"the words' own phase, the linear loop's tracking of the triangle alone "
+              f"{1e12 * tracking:.3f} ps; {describe(run)}", flush=True)
+        if worst is None or edge > worst[0]:
+            worst = (edge, name)
+    return worst
 
 
 # the jitter point over the passive spread
@@ -681,8 +828,10 @@ def spread_worst(random, edges):
     return worst, found
 
 
-def spread_figures(random, runs, curves, carrier):
-    """frac_jitter_ps, the worst over the passive spread, from the estimate and the runs."""
+def spread_figures(random, runs, curves, carrier, spread_only):
+    """frac_jitter_ps, the worst over the passive spread and the spread-only run, from the
+    estimate and the runs. spread_only is that run's edge jitter and curve, which is added
+    in power to the worst passive case's random jitter."""
     random = bench.piece("model.noise", "case_jitter")(random)
     edges, cpu = {}, 0.0
     for name, _, r, c in spread_cases(dict(curves=list(curves))):
@@ -703,13 +852,29 @@ def spread_figures(random, runs, curves, carrier):
         print(f"# R {bench.spread(case['r'])}, C {bench.spread(case['c'])}: random "
               f"{1e12 * case['random']:.3f} ps and the {case['curve']} curve's edge run "
               f"{1e12 * case['edge']:.3f} ps, {1e12 * case['total']:.3f} ps in power", flush=True)
-    print(f"# frac_jitter_ps is the worst of the {len(found)} passive cases, R "
-          f"{bench.spread(worst['r'])}, C {bench.spread(worst['c'])}: its random sources and its "
-          f"{worst['curve']} curve's edge run in power; the {len(found) * len(curves)} edge "
-          f"runs of the spread took {cpu:.1f} s of CPU in the edge pool", flush=True)
+    print(f"# the worst of the {len(found)} passive cases is R {bench.spread(worst['r'])}, C "
+          f"{bench.spread(worst['c'])}: its random sources and its {worst['curve']} curve's edge "
+          f"run in power; the {len(found) * len(curves)} edge runs of the spread took "
+          f"{cpu:.1f} s of CPU in the edge pool", flush=True)
     ngspice.figure("frac_jitter_random_ps", 1e12 * worst["random"])
     ngspice.figure("frac_jitter_edge_ps", 1e12 * worst["edge"])
-    ngspice.figure("frac_jitter_ps", 1e12 * worst["total"])
+
+    edge, name = spread_only
+    if not (math.isfinite(edge) and edge > 0):
+        raise ngspice.SimulationError(f"the spread-only edge jitter {edge!r} is not finite "
+                                      f"and positive")
+    highest = max(random.values())
+    alone = math.hypot(highest, edge)
+    print(f"# N = 32 with spread: the {name} curve's edge run {1e12 * edge:.3f} ps and the "
+          f"highest random jitter of the passive cases {1e12 * highest:.3f} ps, "
+          f"{1e12 * alone:.3f} ps in power", flush=True)
+    ngspice.figure("frac_jitter_ssc_edge_ps", 1e12 * edge)
+    ngspice.figure("frac_jitter_ssc_ps", 1e12 * alone)
+    which = ("the spread-only run" if alone > worst["total"] else
+             f"the passive case R {bench.spread(worst['r'])}, C {bench.spread(worst['c'])}")
+    print(f"# frac_jitter_ps is the worst of the passive cases and the spread-only run: "
+          f"{which}", flush=True)
+    ngspice.figure("frac_jitter_ps", 1e12 * max(alone, worst["total"]))
 
 
 def spur_figures(blocks, runs):
@@ -743,6 +908,14 @@ def spur_figures(blocks, runs):
                        f"({channel[2].split(',')[0]})")
         if worst is None or channel[0] > worst[0]:
             worst = (channel[0], label, channel[2])
+    tone, _, highest = spread_only_figures(runs)
+    if tone is not None:
+        summary.append(f"{SPREAD_ONLY} {tone[0]:.1f} dBc at {tone[1] / 1e3:.1f} kHz "
+                       f"({tone[2].split(',')[0]})")
+        if worst is None or tone[0] > worst[0]:
+            worst = (tone[0], SPREAD_ONLY, tone[2])
+    if highest is not None and (floor is None or highest[0] > floor):
+        floor = highest[0]
     print("# worst tone by channel: " + "; ".join(summary), flush=True)
     if floor is not None:
         ngspice.figure("frac_spur_floor_dbc", floor)
@@ -802,7 +975,7 @@ def jitter_figures(where, blocks, point, runs, curves, sources, ledger):
     ngspice.figure("frac_quantization_ps", 1e12 * line)
     ngspice.figure("frac_quantization_linear_ps", 1e12 * formula)
     ngspice.figure("frac_folding_ps", 1e12 * folding)
-    spread_figures(random, runs, curves, carrier)
+    spread_figures(random, runs, curves, carrier, spread_only_jitter(runs))
     save_spectra(where, point, random, runs[(worse, "jitter")], line_run, worse, loop)
 
 

@@ -1101,6 +1101,19 @@ The edge model (``model/fractional.py``, on ``model/edge.py``) runs on a measure
 
 The tones of a fraction word F (the 24 bits below N's integer part) lie at k·fref·gcd(F, 2^24)/2^24, so their period is 2^24/gcd(F, 2^24) reference cycles: 64 for 2^-6, 16384 for 2^-14 (15.3 kHz). A record of 2^15 cycles holds two or more whole periods of every channel above, and ``fraction_tones()`` in ``model/fractional.py`` refuses one that does not. It takes off the record's mean and its drift from the mean of its first period to that of its last, which leaves every tone of that period as it was, and sums the record at each tone's own frequency from 10 kHz up, with no window. A tone at its own frequency over whole periods has no leakage and no scalloping, and whatever noise shares its bin is counted with it, so the figure is a bound on the tone. On the edge model's runs the quantization noise in a 7.6 kHz bin lies near −50 dBc, far under the tones. The bins between the tones are where a tone at any other frequency would show. The highest of them over every run is printed as frac_spur_floor_dbc, and frac_spur_dbc takes it if it stands above every tone.
 
+Spread spectrum on an integer channel also runs the modulator, since the logic modulates when either the fractional or the spread bit is set. The bench therefore runs N = 32 with F = 0 and spread on (mode 0x06) at the depth register's value out of reset, 157 or 4791 ppm. The channel is placed by the top of its triangle, so it joins the point near 8 GHz by the usual rule and runs on both of that point's curves. Each run starts at the triangle's top and keeps 2^15 cycles, which is four whole periods of the triangle.
+
+The phase of such a run is taken against the words' own phase, not against a fixed N, so the triangle is no error. At reference edge j that phase is the sum of W_k/2^24 up to count j, less count j's own frequency times the time by which the reference edge leads the divider's crossing (the curve's zero less the divider delay). Without that last term the 0.48% swing of about 2.2 cycles would read as a triangle of 0.01 cycles. ``modulated_phase()`` in ``model/fractional.py`` does the conversion, and a pure triangle comes out of it flat to 1e-9 cycles.
+
+What the loop leaves is kept. A type-II loop follows a frequency step with no phase error, but a frequency ramp leaves a steady phase error, the ramp over s²G(s) at low frequency. The triangle is two ramps, so the error is a square wave at 30.52 kHz whose odd harmonics fall as 1/k. We count those harmonics as tones of the loop's making. The bench prints beside each run what the linear loop gives for them, (H − 1) on the words' phase at the same point with the hold (``tracking_error()``), and the jitter that part alone carries.
+
+A word that changes every cycle has no tone period, so ``fraction_tones()`` does not apply. ``tones()`` takes the whole record through one Hann window after a line is taken off. A tone is a bin that is the highest in its lobe (two bins either side) and stands 15 dB above the median of 32 bins either side of the lobe. Its level is the lobe's power, counted with the noise in it, so a tone between two bins still reads within 0.5 dB. With 12 dB over 16 bins either side, a white phase gave four false tones in the 13,000 bins of the band, and with 15 dB over 32 it gives none.
+
+- frac_spur_ssc_dbc is the largest tone of the two runs from 10 kHz to 100 MHz, harmonics included, or the highest other bin where that is higher. frac_spur_ssc_off_dbc is the largest tone off the harmonics (the highest other bin when there is none). frac_spur_dbc takes the worse of frac_spur_ssc_dbc and the eight fractional channels.
+- frac_jitter_ssc_edge_ps is the worse run's rms jitter from 10 kHz to 100 MHz against the words' phase. It is added in power to the highest random jitter of the four passive cases to give frac_jitter_ssc_ps, and frac_jitter_ps is the worst of that and the four passive cases.
+
+The frac bench has not run with this channel yet, because it needs the detector's DN stretch. On the made-up blocks of ``tests/cases/loop_blocks.py`` (4 GHz/V, 56 µA, 4.5 kΩ, 30 pF and 1.2 pF, a straight curve with its zero at 375 ps, sampler at 50% duty), the edge model reads a square wave of ±1.30 ps and −27.6 dBc at 30.52 kHz, within 0.05 dB of the linear loop. The run's edge jitter is 2.22 ps, of which 1.30 ps is the square wave, and the largest tone off the harmonics is −54.3 dBc. With a 3% bend on the late side of the curve the figures are −27.9 dBc and 2.24 ps. Each run costs about 5 s of CPU. The design's loop is close to those blocks, so the square wave alone is likely to put frac_spur_dbc near −28 dBc, above the −40 dBc row.
+
 Results
 ~~~~~~~
 

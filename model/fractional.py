@@ -12,6 +12,11 @@ WORD = 1 << 24              # the fraction register's full scale
 KINK_SPAN = 25e-12          # points nearer zero offset than this are left out of the side slopes
 PLOT_SEGMENT = 4096
 
+# tones of a phase whose word changes every cycle
+TONE_RISE = 15.0            # dB a tone's peak stands above the median of the bins around it
+TONE_SPAN = 32              # bins either side of the lobe whose median is taken
+LOBE = 2                    # bins either side of a Hann window's peak that hold its tone
+
 
 class FractionalError(ValueError):
     pass
@@ -336,3 +341,125 @@ def fraction_tones(phase, word, reference=250e6, band=BAND, gain=None):
         loudest = other[np.argmax(level[other])]
         found.update(other_dbc=float(decibels[loudest]), other_frequency=float(frequency[loudest]))
     return found
+
+
+# spread spectrum
+
+def _words(words, least):
+    words = np.asarray(words)
+    if words.ndim != 1 or not np.issubdtype(words.dtype, np.integer) or words.dtype == bool:
+        raise FractionalError("the words must be one row of whole numbers")
+    if len(words) < least:
+        raise FractionalError(f"{len(words)} words do not cover {least} cycles")
+    return words.astype(np.int64)
+
+
+def _count(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+        raise FractionalError(f"{name} {value!r} is not a count")
+    return int(value)
+
+
+def modulated_phase(phase, words, mean, settle, lead, reference=250e6):
+    """phase_run()'s phase taken against the words' own phase in place of a fixed mean N.
+
+    phase_run() gives the output's cycles at each reference edge less mean times the
+    reference cycles gone by. In lock, reference edge j comes lead (s) before the divider
+    crossing that ends count j, so the words' phase there is the sum of W_k / 2^24 up to
+    k = j less lead times count j's own frequency. words are the W_k the counts were made
+    from, from the first count on, and the first settle edges are the ones phase_run()
+    dropped. The result is in output cycles and keeps an arbitrary constant.
+    """
+    phase = _series(phase, "phase", 16)
+    settle = _count(settle, "settle")
+    words = _words(words, settle + len(phase))
+    mean = _positive(mean, "mean N")
+    reference = _positive(reference, "reference")
+    lead = float(lead)
+    if not math.isfinite(lead):
+        raise FractionalError(f"lead {lead!r} is not finite")
+    index = settle + np.arange(len(phase))
+    base = int(round(mean * WORD))
+    # whole-number sums keep the phase exact over a long record
+    excess = np.cumsum(words[:index[-1] + 1] - base)[index] / WORD
+    drift = (base / WORD - mean) * index
+    return phase - excess - drift + words[index] / WORD * reference * lead
+
+
+def tracking_error(words, settle, count, loop, period, reference=250e6):
+    """The output's phase less the words' own, (H - 1) on the words' phase, in output cycles.
+
+    This is what a linear loop leaves when it follows the modulation, with the sign that
+    modulated_phase() gives it: a type-II loop follows a frequency step with no error but
+    a frequency ramp with a steady phase error, so a triangle leaves a square wave.
+
+    The count reference edges from settle on must hold whole periods of the words'
+    modulation, period cycles long, so the phase less its mean slope repeats and its
+    spectrum lies on the record's bins. The words are checked to repeat.
+    """
+    settle = _count(settle, "settle")
+    count = _count(count, "count")
+    period = _count(period, "period")
+    words = _words(words, settle + count)
+    if not period or count % period or count < period:
+        raise FractionalError(f"{count} cycles are not whole periods of {period}")
+    record = words[settle:settle + count]
+    if np.any(record[period:] != record[:-period]):
+        raise FractionalError(f"the words do not repeat every {period} cycles")
+    reference = _positive(reference, "reference")
+    index = np.arange(count)
+    excess = np.cumsum(words[:settle + count] - record[0])[settle:] / WORD
+    steady = excess - (record - record[0]).mean() / WORD * index
+    frequency = np.fft.rfftfreq(count, 1 / reference)
+    gain = loop.error_transfer(np.maximum(frequency, reference / count))
+    gain[0] = 0.0
+    return -np.fft.irfft(np.fft.rfft(steady - steady.mean()) * gain, count)
+
+
+def tones(phase, reference=250e6, band=BAND, rise=TONE_RISE, span=TONE_SPAN):
+    """Discrete tones of a phase (rad) at the reference rate, for a word that changes.
+
+    The whole record is detrended by a line and taken through one Hann window. A tone is
+    a bin that is the highest of its lobe (LOBE bins either side) and stands rise dB above
+    the median of span bins either side beyond the lobe. Its level is the lobe's power,
+    counted in full with the noise in it, as dBc of a phase modulation. The highest bin in
+    band outside every tone's lobe gives other_dbc. Tones are listed loudest first.
+    """
+    phase = _series(phase, "phase", 64)
+    reference = _positive(reference, "reference")
+    rise = _positive(rise, "rise")
+    span = _count(span, "span")
+    if span < 4:
+        raise FractionalError(f"a span of {span} bins gives no median")
+    low, high = band
+    spacing = reference / len(phase)
+    if not (spacing <= low < high <= reference / 2):
+        raise FractionalError(f"{len(phase)} samples do not resolve {low:g} to {high:g} Hz")
+    frequency, psd = spectrum(phase, reference)
+    # the detrended record leaves nothing at zero frequency
+    psd = psd.copy()
+    psd[0] = 0.0
+    last = len(psd) - 1
+
+    found, taken = [], np.zeros(len(psd), dtype=bool)
+    for k in np.flatnonzero((frequency >= low) & (frequency <= high)):
+        lobe = slice(max(k - LOBE, 1), min(k + LOBE, last) + 1)
+        if psd[k] <= 0 or psd[k] < psd[lobe].max():
+            continue
+        around = np.r_[psd[max(k - LOBE - span, 1):lobe.start], psd[lobe.stop:k + LOBE + span + 1]]
+        if len(around) < span or psd[k] < np.median(around) * 10 ** (rise / 10):
+            continue
+        power = np.sum(psd[lobe]) * spacing
+        found.append(dict(frequency=float(frequency[k]), dbc=float(10 * np.log10(power / 2))))
+        taken[lobe] = True
+    found.sort(key=lambda tone: -tone["dbc"])
+
+    result = dict(tones=found, dbc=None, frequency=None, other_dbc=None, other_frequency=None)
+    if found:
+        result.update(dbc=found[0]["dbc"], frequency=found[0]["frequency"])
+    other = np.flatnonzero((frequency >= low) & (frequency <= high) & ~taken & (psd > 0))
+    if len(other):
+        loudest = other[np.argmax(psd[other])]
+        result.update(other_dbc=float(10 * np.log10(psd[loudest] * spacing / 2)),
+                      other_frequency=float(frequency[loudest]))
+    return result

@@ -110,7 +110,7 @@ def test_channels_share_a_point_only_on_one_band_and_voltage():
     points = frac.channel_points(blocks)
     assert [point["labels"] for point in points] == [
         ["jitter", "0.5 + 2^-8"], ["2^-6", "2^-8", "2^-10", "2^-12", "2^-14"],
-        ["1 - 2^-8", "1 - 2^-12"]]
+        ["1 - 2^-8", "1 - 2^-12", frac.SPREAD_ONLY]]
     assert [point["band"] for point in points] == [3, 4, 3]
     assert points[1]["vctrl"] - points[0]["vctrl"] > 0.1
     assert points[2]["vctrl"] - points[0]["vctrl"] > frac.SHARE_VOLTS
@@ -233,6 +233,14 @@ def spur_case(monkeypatch, capsys, levels):
             table[key] = levels.get((name, label), (-60.0, -55.0))
     monkeypatch.setattr(frac.fractional, "fraction_tones",
                         lambda phase, word, reference: tones_of(table, phase, word))
+    spread = {}
+    tracking = 1e-3 * np.cos(2 * math.pi * 4 * np.arange(1 << 15) / (1 << 15))
+    for index, name in enumerate(("nominal, band 4", "seed 12, band 4")):
+        spread[float(index)] = levels.get((name, frac.SPREAD_ONLY), (-70.0, -80.0, -75.0))
+        runs[(name, frac.SPREAD_ONLY)] = dict(run, phase=np.full(1 << 15, float(index)),
+                                              tracking=tracking)
+    monkeypatch.setattr(frac.fractional, "tones",
+                        lambda phase, reference: spread_tones(*spread[phase[0] / (2 * math.pi)]))
     frac.spur_figures({}, runs)
     found = {}
     for line in capsys.readouterr().out.splitlines():
@@ -240,6 +248,15 @@ def spur_case(monkeypatch, capsys, levels):
             name, value = line.split(" = ")
             found[name] = float(value)
     return found
+
+
+def spread_tones(harmonic, off, other):
+    """tones() of a spread-only run: one tone on the triangle's third harmonic, one off it."""
+    found = [dict(frequency=3 * frac.REFERENCE / 8192, dbc=harmonic),
+             dict(frequency=1.114e6, dbc=off)]
+    found.sort(key=lambda tone: -tone["dbc"])
+    return dict(tones=found, dbc=found[0]["dbc"], frequency=found[0]["frequency"],
+                other_dbc=other, other_frequency=2.4e6)
 
 
 def tones_of(table, phase, word):
@@ -258,6 +275,27 @@ def test_spur_row_takes_the_worst_tone_of_every_channel_and_curve(monkeypatch, c
     assert found["frac_spur_floor_dbc"] == pytest.approx(-50.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_spur_row_takes_the_spread_only_run_where_it_is_worst(monkeypatch, capsys, order):
+    pair = [(("seed 12, band 4", "2^-14"), (-33.9, -50.0)),
+            (("nominal, band 4", frac.SPREAD_ONLY), (-27.6, -44.0, -53.0))][::order]
+    found = spur_case(monkeypatch, capsys, dict(pair))
+    assert found["frac_spur_dbc"] == pytest.approx(-27.6)
+    assert found["frac_spur_ssc_dbc"] == pytest.approx(-27.6)
+    assert found["frac_spur_ssc_off_dbc"] == pytest.approx(-44.0)
+    assert found["frac_spur_floor_dbc"] == pytest.approx(-50.0)
+
+
+def test_spread_only_tone_under_the_others_leaves_the_row(monkeypatch, capsys):
+    found = spur_case(monkeypatch, capsys, {("seed 12, band 4", "2^-14"): (-33.9, -50.0),
+                                            ("seed 12, band 4", frac.SPREAD_ONLY):
+                                                (-45.0, -38.0, -49.0)})
+    assert found["frac_spur_dbc"] == pytest.approx(-33.9)
+    assert found["frac_spur_ssc_dbc"] == pytest.approx(-38.0)
+    assert found["frac_spur_ssc_off_dbc"] == pytest.approx(-38.0)
+    assert found["frac_spur_floor_dbc"] == pytest.approx(-49.0)
+
+
 def test_spur_row_never_reads_under_the_highest_other_bin(monkeypatch, capsys):
     found = spur_case(monkeypatch, capsys, {("nominal, band 4", "2^-8"): (-58.0, -47.5)})
     assert found["frac_spur_dbc"] == pytest.approx(-47.5)
@@ -267,6 +305,13 @@ def test_spur_channel_with_no_run_fails(monkeypatch):
     monkeypatch.setattr(frac.fractional, "fraction_tones", lambda *args: None)
     with pytest.raises(ngspice.SimulationError, match="2"):
         frac.spur_figures({}, {})
+
+
+def test_spread_only_channel_with_no_run_fails():
+    with pytest.raises(ngspice.SimulationError, match="spread"):
+        frac.spread_only_spurs({("nominal, band 4", "2^-14"): {}})
+    with pytest.raises(ngspice.SimulationError, match="spread"):
+        frac.spread_only_jitter({})
 
 
 def test_edge_cases_take_each_point_s_channels_on_its_own_curves():
@@ -519,7 +564,7 @@ def spread_runs(skip=None, error=None):
 def test_spread_figures_print_the_worst_case(monkeypatch, capsys):
     monkeypatch.setattr(frac.fractional, "jitter", lambda phase, carrier, reference: phase[0])
     random = dict(all=[dict(r=r, c=c, rj=value) for (r, c), value in RANDOM.items()])
-    frac.spread_figures(random, spread_runs(), ["a", "b"], 7.9e9)
+    frac.spread_figures(random, spread_runs(), ["a", "b"], 7.9e9, (1.0e-12, "a"))
     out = capsys.readouterr().out
     printed = dict(line.split(" = ") for line in out.splitlines()
                    if " = " in line and not line.startswith("#"))
@@ -534,4 +579,92 @@ def test_spread_figures_with_a_missing_or_failed_run_fail(monkeypatch, skip, err
     monkeypatch.setattr(frac.fractional, "jitter", lambda phase, carrier, reference: phase[0])
     random = dict(all=[dict(r=r, c=c, rj=value) for (r, c), value in RANDOM.items()])
     with pytest.raises(ngspice.SimulationError, match="R [+-]20%"):
-        frac.spread_figures(random, spread_runs(skip, error), ["a", "b"], 7.9e9)
+        frac.spread_figures(random, spread_runs(skip, error), ["a", "b"], 7.9e9,
+                               (1.0e-12, "a"))
+
+
+def printed_figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines()
+                                                   if " = " in line and not line.startswith("#"))}
+
+
+@pytest.mark.parametrize("edge, row", [(2.0, math.hypot(2.9, 2.0)), (1.0, math.hypot(2.5, 2.2))])
+def test_jitter_row_takes_the_spread_only_run_where_it_is_worst(monkeypatch, capsys, edge, row):
+    monkeypatch.setattr(frac.fractional, "jitter", lambda phase, carrier, reference: phase[0])
+    random = dict(all=[dict(r=r, c=c, rj=value) for (r, c), value in RANDOM.items()])
+    frac.spread_figures(random, spread_runs(), ["a", "b"], 7.9e9, (edge * 1e-12, "b"))
+    found = printed_figures(capsys.readouterr().out)
+    # the spread-only run takes the highest random part, 2.9 ps at R -20%, C +10%
+    assert found["frac_jitter_ssc_edge_ps"] == pytest.approx(edge, rel=1e-5)
+    assert found["frac_jitter_ssc_ps"] == pytest.approx(math.hypot(2.9, edge), rel=1e-5)
+    assert found["frac_jitter_ps"] == pytest.approx(row, rel=1e-5)
+    assert found["frac_jitter_random_ps"] == pytest.approx(2.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("edge", [0.0, math.nan, -1e-12])
+def test_jitter_row_with_a_garbled_spread_only_run_fails(monkeypatch, edge):
+    monkeypatch.setattr(frac.fractional, "jitter", lambda phase, carrier, reference: phase[0])
+    random = dict(all=[dict(r=r, c=c, rj=value) for (r, c), value in RANDOM.items()])
+    with pytest.raises(ngspice.SimulationError, match="spread-only"):
+        frac.spread_figures(random, spread_runs(), ["a", "b"], 7.9e9, (edge, "b"))
+
+
+# spread spectrum alone at N = 32
+
+def test_spread_only_word_and_depth():
+    word, step = frac.spread_word()
+    assert word == 32 << 24 and step == (word * 157) >> 27 == 628
+    # the depth is the register's value out of reset
+    registers = (pathlib.Path(frac.ROOT) / "rtl" / "registers.sv").read_text()
+    assert f"depth <= 8'd{frac.SPREAD_DEPTH};" in registers
+    # the record holds whole periods of the triangle
+    assert frac.CYCLES % frac.mash.PERIOD == 0
+
+
+def test_edge_cases_take_the_spread_only_channel_on_both_curves(monkeypatch):
+    points = [dict(curves=["nominal, band 3", "seed 7, band 3"],
+                   labels=["1 - 2^-12", frac.SPREAD_ONLY])]
+    cases = frac.edge_cases(points)
+    assert ("seed 7, band 3", frac.SPREAD_ONLY) in cases and len(cases) == 4
+    monkeypatch.setattr(frac, "spread_only_case",
+                        lambda blocks, found, duty: ("spread", found, duty))
+    assert frac.edge_run({}, {"seed 7, band 3": "B"}, ("seed 7, band 3", frac.SPREAD_ONLY),
+                         0.45) == (("seed 7, band 3", frac.SPREAD_ONLY), ("spread", "B", 0.45))
+
+
+def spread_curve(blocks, bend=0.0):
+    """A charge curve at N = 32: 56 uA from the stretch, bent by bend on the late side."""
+    point = frac.setting(blocks, 32.0)
+    offsets = frac.offsets_at(point, frac.OFFSETS)
+    zero = offsets[0]
+    charges = [56e-6 * (offset - zero) * (1 + (bend if offset > zero else 0.0))
+               for offset in offsets]
+    figures = fractional.figures(offsets, charges, about=None)
+    return dict(offsets=offsets, charges=charges, figures=figures)
+
+
+def test_spread_only_run_follows_the_triangle(monkeypatch):
+    monkeypatch.setattr(frac, "SETTLE", 1024)
+    blocks = loop_blocks.make()
+    run = frac.spread_only_case(blocks, spread_curve(blocks), 0.5, cycles=frac.mash.PERIOD)
+    assert run["n_range"][0] <= 30 and run["n_range"][1] >= 34
+    assert run["top"] == 32.0 and 31.9 < run["mean"] < 31.95
+    # against N = 32 the triangle would be 157 cycles deep; against the words only the
+    # MASH's wander through the loop and the loop's square wave are left
+    assert np.ptp(run["phase"]) < 0.2
+    fundamental = [abs(np.fft.rfft(run[key])[1]) for key in ("phase", "tracking")]
+    assert fundamental[0] == pytest.approx(fundamental[1], rel=0.05)
+    assert run["lead"] == pytest.approx(375e-12 - 100e-12, abs=1e-15)
+
+
+def test_spread_only_run_with_a_part_period_fails():
+    blocks = loop_blocks.make()
+    with pytest.raises(ngspice.SimulationError, match="whole triangle periods"):
+        frac.spread_only_case(blocks, spread_curve(blocks), 0.5, cycles=5000)
+
+
+def test_triangle_harmonics_are_bins_of_30_5_khz():
+    harmonic = frac.REFERENCE / frac.mash.PERIOD
+    assert frac.on_harmonic(3 * harmonic, 1 << 15)
+    assert not frac.on_harmonic(3 * harmonic + frac.REFERENCE / (1 << 15), 1 << 15)
+    assert not frac.on_harmonic(36.5 * harmonic, 1 << 15)

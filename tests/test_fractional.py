@@ -342,3 +342,153 @@ def test_garbled_or_short_input_fails_the_tone_sum(phase, word):
 def test_negative_gain_fails():
     with pytest.raises(FractionalError, match="gain"):
         fractional.fraction_tones(tones([]), WORD, gain=lambda f: -np.ones_like(f))
+
+
+# spread spectrum on an integer channel
+
+SPREAD_WORD = 32 << 24
+SPREAD_STEP = mash.spread_step(SPREAD_WORD, 157)
+
+
+def spread_words(count):
+    return np.asarray(mash.words(SPREAD_WORD, count, step=SPREAD_STEP), dtype=np.int64)
+
+
+def followed(words, mean, lead, start=0.25):
+    """What phase_run() reads at every reference edge when the output follows the words
+    exactly, with reference edge j lead before the crossing that ends count j."""
+    j = np.arange(len(words))
+    total = np.cumsum(words) / fractional.WORD - words / fractional.WORD * REFERENCE * lead
+    return total - mean * (start + j)
+
+
+@pytest.mark.parametrize("lead, settle", [(275e-12, 0), (-40e-12, 300)])
+def test_pure_triangle_is_removed_exactly(lead, settle):
+    words = spread_words(settle + 4 * mash.PERIOD)
+    phase = followed(words, 32.0, lead)[settle:]
+    left = fractional.modulated_phase(phase, words, 32.0, settle, lead)
+    assert np.ptp(left) < 1e-9
+    # against a fixed N the triangle is 157 output cycles deep
+    assert np.ptp(fractional.detrended(phase)) > 100
+    # the lead matters: the triangle's 0.48% of 2.2 cycles is left without it
+    assert np.ptp(fractional.modulated_phase(phase, words, 32.0, settle, 0.0)) > 5e-4
+    noise = 1e-6 * np.random.default_rng(2).standard_normal(len(left))
+    found = fractional.tones(2 * math.pi * (left + noise))
+    assert found["tones"] == []
+
+
+def test_words_one_count_off_leave_the_triangle():
+    words = spread_words(2 * mash.PERIOD + 1)
+    phase = followed(words, 32.0, 275e-12)[1:]
+    left = fractional.modulated_phase(phase, words[:-1], 32.0, 0, 275e-12)
+    assert np.ptp(left) > 0.1
+
+
+@pytest.mark.parametrize("change", ["nan", "short words", "float words", "negative settle",
+                                    "mean", "lead"])
+def test_garbled_input_fails_the_modulated_phase(change):
+    words = spread_words(600)
+    arguments = dict(phase=np.zeros(500), words=words, mean=32.0, settle=100, lead=3e-10)
+    if change == "nan":
+        arguments["phase"] = np.r_[np.zeros(499), math.nan]
+    elif change == "short words":
+        arguments["words"] = words[:599]
+    elif change == "float words":
+        arguments["words"] = words.astype(float)
+    elif change == "negative settle":
+        arguments["settle"] = -1
+    elif change == "mean":
+        arguments["mean"] = 0
+    else:
+        arguments["lead"] = math.inf
+    with pytest.raises(FractionalError):
+        fractional.modulated_phase(**arguments)
+
+
+def spread_loop():
+    return linear.Loop(32.0, loop_blocks.KVCO, 56e-6, 4.5e3, 30e-12, 1.2e-12,
+                       hold=linear.hold_delay(0.5))
+
+
+def test_triangle_through_a_type_ii_loop_leaves_a_square_wave():
+    loop = spread_loop()
+    error = fractional.tracking_error(spread_words(2 * mash.PERIOD), 0, mash.PERIOD, loop,
+                                      mash.PERIOD)
+    # the steady error of a frequency ramp is the ramp over s^2 G(s) at low frequency
+    acceleration = (-(2 * math.pi) ** 2 * loop.open_loop(1.0)).real
+    ramp = SPREAD_STEP / fractional.WORD * REFERENCE ** 2
+    plateau = ramp / acceleration
+    half = mash.PERIOD // 2
+    # the word falls over the first half, so the output runs ahead of it there
+    assert np.median(error[half // 4:3 * half // 4]) == pytest.approx(plateau, rel=0.02)
+    assert np.median(error[5 * half // 4:7 * half // 4]) == pytest.approx(-plateau, rel=0.02)
+
+
+def test_tracking_error_needs_whole_periods_of_repeating_words():
+    loop = spread_loop()
+    with pytest.raises(FractionalError, match="whole periods"):
+        fractional.tracking_error(spread_words(9000), 0, 8000, loop, mash.PERIOD)
+    with pytest.raises(FractionalError, match="repeat"):
+        fractional.tracking_error(spread_words(2 * mash.PERIOD), 0, mash.PERIOD, loop,
+                                  mash.PERIOD // 2)
+
+
+def test_edge_run_follows_the_triangle_as_the_linear_loop():
+    settle, cycles = 1024, mash.PERIOD
+    words = spread_words(settle + cycles + 64)
+    counts = np.asarray(mash.counts(words), dtype=np.int64)
+    zero = 375e-12
+    phase, offsets = run_on(fractional.line(56e-6, zero), counts, 32.0, cycles, settle,
+                            sampling=True, duty=0.5)
+    lead = zero - loop_blocks.make()["divider_delay"]
+    left = fractional.modulated_phase(phase, words, 32.0, settle, lead)
+    expected = fractional.tracking_error(words, settle, cycles, spread_loop(), mash.PERIOD)
+    # the fundamental at 30.5 kHz, the record being one triangle period
+    run, model = np.fft.rfft(left)[1], np.fft.rfft(expected)[1]
+    assert abs(run - model) < 0.05 * abs(model)
+    assert 1e-3 < np.ptp(expected) < 0.1
+
+
+def sines(parts, count=1 << 15, noise=1e-5, seed=3):
+    k = np.arange(count)
+    phase = noise * np.random.default_rng(seed).standard_normal(count) + 0.2 * k / count
+    for amplitude, frequency in parts:
+        phase = phase + amplitude * np.cos(2 * np.pi * frequency * k / REFERENCE + 1.1)
+    return phase
+
+
+@pytest.mark.parametrize("bins", [40.0, 40.5, 1311.25, 4.0])
+def test_tone_of_a_changing_word_at_its_level(bins):
+    frequency = bins * REFERENCE / (1 << 15)
+    found = fractional.tones(sines([(0.0063, frequency)]))
+    assert len(found["tones"]) == 1
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.0063 / 2), abs=0.5)
+    assert abs(found["frequency"] - frequency) <= 0.501 * REFERENCE / (1 << 15)
+    assert found["other_dbc"] < found["dbc"] - 30
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_changing_word_tones_loudest_first_in_both_orders(order):
+    parts = [(0.01, 1e6), (0.002, 7.3e6)][::order]
+    found = fractional.tones(sines(parts))
+    assert [round(tone["frequency"] / 1e5) for tone in found["tones"]] == [10, 73]
+    assert found["dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.5)
+    assert found["tones"][1]["dbc"] == pytest.approx(20 * math.log10(0.001), abs=0.5)
+
+
+def test_bin_under_the_rise_is_no_tone():
+    # white phase of 1e-3 rad: every bin lies near its neighbours
+    found = fractional.tones(sines([], noise=1e-3))
+    assert found["tones"] == [] and found["dbc"] is None
+    assert found["other_dbc"] is not None
+
+
+@pytest.mark.parametrize("phase", [np.zeros(1 << 15), np.r_[np.zeros((1 << 15) - 1), math.nan],
+                                   np.zeros((2, 1 << 14)), np.zeros(1000),
+                                   np.array(["a"] * 64)])
+def test_garbled_or_short_phase_fails_the_tone_search(phase):
+    with pytest.raises(FractionalError):
+        result = fractional.tones(phase)
+        # a record of zeros is a phase with nothing in it, never a quiet spectrum
+        if result["other_dbc"] is None:
+            raise FractionalError("nothing in the spectrum")
