@@ -440,9 +440,12 @@ def tones(phase, reference=250e6, band=BAND, rise=TONE_RISE, span=TONE_SPAN):
     psd = psd.copy()
     psd[0] = 0.0
     last = len(psd) - 1
+    inside = (frequency >= low) & (frequency <= high)
+    if not np.any(psd[inside] > 0):
+        raise FractionalError(f"the phase holds nothing from {low:g} to {high:g} Hz")
 
     found, taken = [], np.zeros(len(psd), dtype=bool)
-    for k in np.flatnonzero((frequency >= low) & (frequency <= high)):
+    for k in np.flatnonzero(inside):
         lobe = slice(max(k - LOBE, 1), min(k + LOBE, last) + 1)
         if psd[k] <= 0 or psd[k] < psd[lobe].max():
             continue
@@ -457,7 +460,7 @@ def tones(phase, reference=250e6, band=BAND, rise=TONE_RISE, span=TONE_SPAN):
     result = dict(tones=found, dbc=None, frequency=None, other_dbc=None, other_frequency=None)
     if found:
         result.update(dbc=found[0]["dbc"], frequency=found[0]["frequency"])
-    other = np.flatnonzero((frequency >= low) & (frequency <= high) & ~taken & (psd > 0))
+    other = np.flatnonzero(inside & ~taken & (psd > 0))
     if len(other):
         loudest = other[np.argmax(psd[other])]
         result.update(other_dbc=float(10 * np.log10(psd[loudest] * spacing / 2)),

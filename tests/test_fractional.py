@@ -487,8 +487,6 @@ def test_bin_under_the_rise_is_no_tone():
                                    np.zeros((2, 1 << 14)), np.zeros(1000),
                                    np.array(["a"] * 64)])
 def test_garbled_or_short_phase_fails_the_tone_search(phase):
+    # a record of zeros holds nothing, which is never a quiet spectrum
     with pytest.raises(FractionalError):
-        result = fractional.tones(phase)
-        # a record of zeros is a phase with nothing in it, never a quiet spectrum
-        if result["other_dbc"] is None:
-            raise FractionalError("nothing in the spectrum")
+        fractional.tones(phase)
