@@ -645,8 +645,9 @@ def spread_only_spurs(runs):
           f"{1e6 * SPREAD_DEPTH / 2 ** 15:.0f} ppm): the phase is taken against the words' own "
           f"phase at the reference edges, so the triangle is no error; a type-II loop follows "
           f"its frequency ramps with a steady phase error that turns over at each corner, a "
-          f"square wave at {REFERENCE / mash.PERIOD / 1e3:.2f} kHz, and its harmonics count as "
-          f"tones of the loop's making", flush=True)
+          f"square wave at {REFERENCE / mash.PERIOD / 1e3:.2f} kHz; its harmonics are the "
+          f"profile the loop delivers and are printed in frac_spur_ssc_dbc, and frac_spur_dbc "
+          f"takes the tones off them", flush=True)
     best = dict(tone=None, off=None, floor=None)
     for name, run in spread_only_runs(runs).items():
         found = fractional.tones(2 * math.pi * run["phase"], REFERENCE)
@@ -908,12 +909,14 @@ def spur_figures(blocks, runs):
                        f"({channel[2].split(',')[0]})")
         if worst is None or channel[0] > worst[0]:
             worst = (channel[0], label, channel[2])
-    tone, _, highest = spread_only_figures(runs)
-    if tone is not None:
-        summary.append(f"{SPREAD_ONLY} {tone[0]:.1f} dBc at {tone[1] / 1e3:.1f} kHz "
-                       f"({tone[2].split(',')[0]})")
-        if worst is None or tone[0] > worst[0]:
-            worst = (tone[0], SPREAD_ONLY, tone[2])
+    # The triangle's harmonics are the spread's own profile as the loop delivers it, which
+    # the ssc rows hold, so the spread-only channel enters the row with its tones off them.
+    _, off, highest = spread_only_figures(runs)
+    if off is not None:
+        summary.append(f"{SPREAD_ONLY} {off[0]:.1f} dBc at {off[1] / 1e3:.1f} kHz off the "
+                       f"triangle's harmonics ({off[2].split(',')[0]})")
+        if worst is None or off[0] > worst[0]:
+            worst = (off[0], SPREAD_ONLY, off[2])
     if highest is not None and (floor is None or highest[0] > floor):
         floor = highest[0]
     print("# worst tone by channel: " + "; ".join(summary), flush=True)

@@ -45,7 +45,8 @@ vfb fb_source 0 pulse(0 {vdd} {first+toff-6p} 12p 12p {0.5/fref-12p} {1/fref})
 rfb fb_source fb 100
 cw_fb fb 0 {cwire}
 xbias iref vbn vdd 0 bias
-xpfd ref fb 0 up upb dn dnb vdd 0 pfd
+* integer mode: frac low, so the stretch is off and its vctrl and band pins are idle
+xpfd ref fb 0 0 0 0 0 0 0 up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb 0 vdd vdd 0 0 iref pump_out vdd 0 pump
 vpump_out pump_out 0 {vlock}
 * the prescaler's tail gates on vbn

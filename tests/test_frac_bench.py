@@ -278,12 +278,21 @@ def test_spur_row_takes_the_worst_tone_of_every_channel_and_curve(monkeypatch, c
 @pytest.mark.parametrize("order", [1, -1])
 def test_spur_row_takes_the_spread_only_run_where_it_is_worst(monkeypatch, capsys, order):
     pair = [(("seed 12, band 4", "2^-14"), (-33.9, -50.0)),
-            (("nominal, band 4", frac.SPREAD_ONLY), (-27.6, -44.0, -53.0))][::order]
+            (("nominal, band 4", frac.SPREAD_ONLY), (-27.6, -31.0, -53.0))][::order]
     found = spur_case(monkeypatch, capsys, dict(pair))
-    assert found["frac_spur_dbc"] == pytest.approx(-27.6)
+    # the row takes the spread-only channel's tone off the triangle's harmonics
+    assert found["frac_spur_dbc"] == pytest.approx(-31.0)
     assert found["frac_spur_ssc_dbc"] == pytest.approx(-27.6)
-    assert found["frac_spur_ssc_off_dbc"] == pytest.approx(-44.0)
+    assert found["frac_spur_ssc_off_dbc"] == pytest.approx(-31.0)
     assert found["frac_spur_floor_dbc"] == pytest.approx(-50.0)
+
+
+def test_triangle_harmonics_leave_the_spur_row(monkeypatch, capsys):
+    found = spur_case(monkeypatch, capsys, {("seed 12, band 4", "2^-14"): (-33.9, -50.0),
+                                            ("nominal, band 4", frac.SPREAD_ONLY):
+                                                (-27.6, -44.0, -53.0)})
+    assert found["frac_spur_dbc"] == pytest.approx(-33.9)
+    assert found["frac_spur_ssc_dbc"] == pytest.approx(-27.6)
 
 
 def test_spread_only_tone_under_the_others_leaves_the_row(monkeypatch, capsys):
