@@ -275,6 +275,129 @@ The detector has a ``clear`` input for the loss-of-reference detector. The last 
 
 The pump's hold brings vctrl, with the filter attached, within 5 mV of vdd/2 in 492 ns at tt, 668 ns at ss and 440 ns at ff, through about 0.9 to 1.4 kOhm (``blocks.hold_settle``, schematic). We keep the hold as it is, and the logic's settle wait is 192 reference cycles (768 ns), which covers the ss figure of 668 ns with 15% to spare, in place of the 64 cycles first planned. The model's hold is the measured Thevenin source, so the cold starts below include the settling.
 
+DN stretch
+----------
+
+While the modulator runs, the detector holds every DN pulse for t_off, three output periods, longer than the reset would, so the loop locks with fb late by t_off and the pump works on the UP side of its curve only. The stretch sits in ``blocks/pfd.spice`` and runs while ``frac`` is high and ``clear`` is low. The detector now has the ports ``ref fb clear frac vctrl b0 b1 b2 b3 up upb dn dnb vdd vss``, with vctrl and the band code taken from the ring's own nets.
+
+The reset sets a latch, and the latch launches one rising edge down a line of four ring-replica stages. When the edge comes out, a pulse pulls the DN arm low, which clears DN as the reset does in integer mode, and four gate delays later the latch clears. The line carries an edge and not the reset pulse, since a 66 to 110 ps pulse would shrink in the starved stages. While the stretch runs, a five-fin foot under the DN arm's reset device is off, so the reset clears UP and leaves DN set. Each replica stage is the ring's stage at one twentieth (tails 16 and 5 fins, inverter 32 fins) behind a dummy gate load (84 fins a side) and a bank of 3.9, 7.8, 15.6 and 31.2 fF switched by b0 to b3, with a third of the ring's switch fins per fF. Each stage is about four ring stages slow. At tt in band 7 with vctrl = 0.35 V, where the ring's period is 170.5 ps, the four stages take 441 ps and the latch and gates another 64 ps, 505 ps in all (2.96 periods). The clearing pulse lasts 37 ps at tt and 55 ps at ss. The replica has its own copy of the ring's V-to-I, fin for fin, on vdd as in the ring, and its tails take 16:64 where the ring's take 320:64. It is switched off at its inputs (vctrl through a transmission gate, Nstand's gate on stretch_on), since a header in its current path would sit between its bias and the ring's. The latch and the logic around the line run from a 16-fin header.
+
+The stretch ends a DN pulse with fb already low, because fb stays high for one prescaler cycle (three or four output periods) and the stretch ends later than that after the fb edge. The arm's three-fin pull-down then wins over the re-arm pull-up for the length of the pulse. The benches drive fb high for 350 ps for this reason.
+
+t_off against the ring
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/pfd_stretch.cir`` holds the ring with its splitter, the detector with the stretch running, and the pump with its bias. It takes the ring's period from ten cycles and t_off as DN's fall less UP's, with fb 400 ps behind ref. ``benches/pfd_stretch.py`` runs it over bands and vctrl, for example ``python3 benches/pfd_stretch.py --header RUN/spec/reset/ss/header.spice --out DIR --bands 0 4 7 11 15``, where RUN is a ``signoff sim`` run folder. The figures below are from that command at each corner, with three vctrl points from 0.2 V to vdd − 0.2 V (schematic, 2026-12-24, branch pfd). The range in each cell runs from vctrl = 0.2 V to the top of the window.
+
+.. list-table:: t_off in output periods of the ring at the same band and vctrl
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 2.85 to 2.93
+     - 2.77 to 2.85
+     - 2.90 to 2.98
+   * - 4
+     - 2.95 to 3.07
+     - 3.00 to 3.13
+     - 2.93 to 3.03
+   * - 7
+     - 2.91 to 3.02
+     - 2.94 to 3.06
+     - 2.90 to 3.00
+   * - 11
+     - 2.85 to 2.94
+     - 2.86 to 2.96
+     - 2.86 to 2.95
+   * - 15
+     - 2.81 to 2.88
+     - 2.80 to 2.88
+     - 2.82 to 2.90
+
+Every point lies between 2.77 and 3.14 periods, inside 2.6 to 3.4. t_off rises by 2 to 4% across the window in every band, mostly the fixed delay of the latch and gates against a shorter period. The middle bands read highest because the ring's period is not linear in the band code (at ss 13.7 ps a code from band 0 to 4 and 21 ps a code above band 7) while the line's delay is. The reset that the deck reads (UP's fall less fb's rise) is 76 ps at tt, 99 ps at ss and 60 ps at ff.
+
+Ceilings at ss
+~~~~~~~~~~~~~~
+
+Both ceilings are taken at ss at 5 GHz, the lowest output frequency, which is band 5 at vctrl = 0.29 V (4.99 GHz), with ``--bands 5 --vctrl 0.29 --ceilings --jobs 1`` (schematic, 2026-12-24). There t_off is 603.7 ps, 3.01 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bound
+   * - dn_end_ns, DN's fall after ref rises with fb late by t_off + 2 periods
+     - 1.707
+     - before ref falls
+   * - ref_fall_ns, ref at 45% duty
+     - 1.800
+     -
+   * - dn_margin_ps
+     - 92.6
+     - 0 or more
+   * - slip_drive_pct, mean UP less DN duty over one slip with fb 1/16 slower than ref
+     - 26.3
+     - near 15 or more
+   * - slip_estimate_pct, 100 (T/2 − reset − 2 t_off)/T
+     - 17.3
+     -
+
+The slip is 16 reference cycles with the ring stopped. The estimate is lower than the simulated drive because it counts a whole t_off and the reset as lost in every cycle where a ref edge arrives during a stretch, and the simulated loss is less. With frac low the same slip gives 52.6% (a copy of the deck with frac low, not kept), so the stretch costs 26.3 points of drive, close to 2 t_off/T (30).
+
+Supply current
+~~~~~~~~~~~~~~
+
+The stretch draws from vdd through its header and the replica's two PMOS diodes. With frac high that is 162, 287 and 403 uA at vctrl = 0.2, 0.35 and 0.5 V at tt, almost all of it the replica V-to-I, and up to 607 uA at ff. With frac low it is 41 nA at tt, 1.57 uA at ss and 1.2 nA at ff (leakage, the same runs).
+
+Integer mode
+~~~~~~~~~~~~
+
+With frac low the foot is on, the stretch's pull-down gate is held low on the main supply, and the line and V-to-I are off. The stretch adds one fin of gate load to ``reset`` and three fins of drain to ``dn_arm``. To keep the detector's timing, the arm's reset device has three fins over the five-fin foot and the DN arm's series pull-up (Ndn_arm_preset) has two fins in place of three (doc/failures/pfd-stretch-integer-timing.rst). The reset run of ``benches/blocks.py`` gave these before and after the change, through a copy of signoff/gismon.toml under build/ with a bench running ``blocks.py reset`` and, after the change, a copy of blocks.py with the detector line given the new ports and frac, vctrl and the band tied low (schematic, 2026-12-24).
+
+.. list-table:: Reset figures in ps, before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reset_ps
+     - 83.99, 83.77
+     - 110.10, 109.88
+     - 66.52, 66.31
+   * - reset_state_ps
+     - 38.40, 38.36
+     - 50.20, 49.97
+     - 30.81, 30.88
+   * - reset_overlap_ps
+     - 33.22, 33.28
+     - 41.34, 41.43
+     - 27.16, 27.20
+   * - reset_lead_up_ps
+     - 132.25, 132.30
+     - 141.14, 141.22
+     - 126.51, 126.52
+   * - reset_lead_dn_ps
+     - 41.21, 40.98
+     - 52.39, 52.10
+     - 33.60, 33.44
+   * - reset_lag_up_ps
+     - 32.51, 32.58
+     - 40.47, 40.59
+     - 26.45, 26.50
+   * - reset_lag_dn_ps
+     - 144.66, 144.47
+     - 157.78, 157.62
+     - 135.86, 135.66
+
+The largest change is 0.29 ps (reset_lead_dn_ps at ss), and reset_clear_ok stays 1. The detector grows from 78 to 178 FinFETs, and the reset run's CPU time went from 26.4 to 36.2 s at tt (27.1 to 37.7 s at ss, 24.2 to 34.5 s at ff), so every bench that holds the detector will cost more.
+
+Not run yet: mismatch on the stretch, the crossings, the wire-load study, and the stretch inside the loop and frac benches, whose decks still give the detector its old ports.
+
 Control logic
 -------------
 
