@@ -199,14 +199,20 @@ Cw_nbias nbias vss {cwire}
 Cw_vi vi vss {cwire}
 
 * latch: set by reset, cleared by the line's end
-Nhold_set holdb reset vss vss nmos_lvt l=20n nfin=1 $ one fin, the only load the stretch puts on reset
-Nhold_keep_n holdb hold vss vss nmos_lvt l=20n nfin=1 $ weak keeper, overpowered by the set
-Nhold_keep_p holdb hold vstretch vstretch pmos_lvt l=20n nfin=1 $ weak keeper, overpowered by the set
-Nhold_n hold holdb vss vss nmos_lvt l=20n nfin=1 $ weak, overpowered by the clear
-Nhold_p hold holdb vstretch vstretch pmos_lvt l=20n nfin=1 $ weak, overpowered by the clear
+* Neither side is ratioed: each pull-up in the way of a set or a clear is cut by that same
+* signal, since with one-fin devices a ratioed latch failed to set on a mismatch draw.
+Nhold_set holdb reset vss vss nmos_lvt l=20n nfin=1 $ one fin, with the cut-off below the only load the stretch puts on reset
+Nhold_cut holdb_top reset vstretch vstretch pmos_lvt l=20n nfin=1 $ cuts the keeper while reset sets the latch
+Nhold_keep_n holdb hold vss vss nmos_lvt l=20n nfin=1 $ keeper
+Nhold_keep_p holdb hold holdb_top vstretch pmos_lvt l=20n nfin=1 $ keeper
+Nhold_n hold holdb vss vss nmos_lvt l=20n nfin=1 $ keeper
+Nhold_clear_cut hold_top late4 vstretch vstretch pmos_lvt l=20n nfin=1 $ cuts the pull-up while the line's end clears the latch
+Nhold_p hold holdb hold_top vstretch pmos_lvt l=20n nfin=1 $ keeper
 Nhold_clear hold late4 vss vss nmos_lvt l=20n nfin=3 $ clears the latch once the pulse below has run
 Cw_holdb holdb vss {cwire}
+Cw_holdb_top holdb_top vss {cwire}
 Cw_hold hold vss {cwire}
+Cw_hold_top hold_top vss {cwire}
 
 * line input
 Nlaunch_n line0 holdb vss vss nmos_lvt l=20n nfin=4 $ drives the first stage's 64 gate fins
