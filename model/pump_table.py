@@ -57,6 +57,12 @@ def codes(path=TABLE):
     return [found[band] for band in range(BANDS)]
 
 
+def fractional_codes(path=TABLE):
+    """The fractional table, band 0 first: each band's integer code less one, at least 1."""
+    # the sampler's hold widens the loop by about one pump unit while the modulator runs
+    return [max(value - 1, 1) for value in codes(path)]
+
+
 def read_ring_log(path):
     """Corner, vdd, window voltages and the curve of every band from a ring bench's output."""
     text = pathlib.Path(path).read_text()

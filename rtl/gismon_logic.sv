@@ -57,6 +57,7 @@ module gismon_logic (
     logic        monitor_enable;
     logic [3:0]  forced_band;
     logic [63:0] pump_table;
+    logic [63:0] fractional_table;
     logic        tracking;
 
     logic [3:0]  p_register;
@@ -164,7 +165,8 @@ module gismon_logic (
         .band(band), .mon_count(mon_count), .p(p_register), .s(s_register),
         .fraction(fraction), .fractional(fractional), .spread(spread), .dither(dither),
         .depth(depth), .force_band(force_band), .monitor_enable(monitor_enable),
-        .forced_band(forced_band), .pump_table(pump_table), .restart(restart)
+        .forced_band(forced_band), .pump_table(pump_table),
+        .fractional_table(fractional_table), .restart(restart)
     );
 
     // word into the fb domain
@@ -193,7 +195,8 @@ module gismon_logic (
     );
 
     // The modulating flag from a flop, so that a mode write from fractional to spread alone
-    // leaves no glitch on the detector's stretch.
+    // leaves no glitch on the detector's stretch. The pump table is chosen by the same flop, so
+    // code and frac change on the same edge.
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n)
             frac <= 1'b0;
@@ -202,7 +205,7 @@ module gismon_logic (
     end
 
     // outputs
-    assign code = pump_table[4 * band +: 4];
+    assign code = frac ? fractional_table[4 * band +: 4] : pump_table[4 * band +: 4];
     assign p = modulating ? p_modulated : p_register;
     assign s = modulating ? s_modulated : s_register;
     assign lock = lock_flag && !lost;

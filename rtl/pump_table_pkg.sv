@@ -3,6 +3,7 @@
 
 package pump_table_pkg;
 
+    // integer table
     // band  0: code 7
     // band  1: code 6
     // band  2: code 6
@@ -20,5 +21,24 @@ package pump_table_pkg;
     // band 14: code 6
     // band 15: code 6
     localparam logic [63:0] PUMP_TABLE_RESET = 64'h6666666666666667;
+
+    // fractional table, each integer code less one and at least 1
+    // band  0: code 6
+    // band  1: code 5
+    // band  2: code 5
+    // band  3: code 5
+    // band  4: code 5
+    // band  5: code 5
+    // band  6: code 5
+    // band  7: code 5
+    // band  8: code 5
+    // band  9: code 5
+    // band 10: code 5
+    // band 11: code 5
+    // band 12: code 5
+    // band 13: code 5
+    // band 14: code 5
+    // band 15: code 5
+    localparam logic [63:0] FRACTIONAL_TABLE_RESET = 64'h5555555555555556;
 
 endpackage

@@ -36,6 +36,7 @@ module registers
     output logic        monitor_enable,
     output logic [3:0]  forced_band,
     output logic [63:0] pump_table,
+    output logic [63:0] fractional_table,
     output logic        restart
 );
 
@@ -54,6 +55,8 @@ module registers
     localparam logic [4:0] MODE = 5'h12;
     localparam logic [4:0] DEPTH = 5'h13;
     localparam logic [4:0] SEQUENCER = 5'h14;
+    localparam logic [4:0] FRACTIONAL_FIRST = 5'h15;
+    localparam logic [4:0] FRACTIONAL_LAST = 5'h1C;
 
     localparam logic [5:0] N_LOWEST = 6'd20;
     localparam logic [5:0] N_HIGHEST = 6'd32;
@@ -79,6 +82,7 @@ module registers
     logic       capture;
     logic       status_write;
     logic [2:0] table_index;
+    logic [2:0] fractional_index;
     logic       sticky_lol;
     logic       sticky_lor;
     logic       sticky_mon;
@@ -123,6 +127,7 @@ module registers
     assign capture = write_enable && (address == CONTROL) && write_data[3];
     assign status_write = write_enable && (address == STATUS);
     assign table_index = 3'(address - TABLE_FIRST);
+    assign fractional_index = 3'(address - FRACTIONAL_FIRST);
 
     assign refused = (write_p && !p_valid) || (write_s && !s_valid)
                   || (write_fraction && !fraction_valid) || (write_mode && !mode_valid)
@@ -151,6 +156,7 @@ module registers
             depth <= 8'd157;
             forced_band <= '0;
             pump_table <= PUMP_TABLE_RESET;
+            fractional_table <= FRACTIONAL_TABLE_RESET;
         end else if (write_enable) begin
             case (address)
                 CONTROL: begin
@@ -167,6 +173,8 @@ module registers
                 default: begin
                     if (address >= TABLE_FIRST && address <= TABLE_LAST)
                         pump_table[8 * table_index +: 8] <= write_data;
+                    if (address >= FRACTIONAL_FIRST && address <= FRACTIONAL_LAST)
+                        fractional_table[8 * fractional_index +: 8] <= write_data;
                 end
             endcase
         end
@@ -215,6 +223,8 @@ module registers
             default: begin
                 if (address >= TABLE_FIRST && address <= TABLE_LAST)
                     read_data = pump_table[8 * table_index +: 8];
+                if (address >= FRACTIONAL_FIRST && address <= FRACTIONAL_LAST)
+                    read_data = fractional_table[8 * fractional_index +: 8];
             end
         endcase
     end
