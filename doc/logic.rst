@@ -285,7 +285,7 @@ Ports
    * - ``code``
      - out
      - 4
-     - pump DAC code, the pump table's entry for ``band``
+     - pump DAC code, the entry for ``band`` of the integer pump table, or of the fractional one while ``frac`` is high
    * - ``p``
      - out
      - 4
@@ -389,8 +389,12 @@ Writes are taken on the ref_clk rising edge, and reads of unused addresses (0x15
      - sequencer
      - [2:0] state: SETTLE 0, SEARCH 1, ACQUIRE 2, LOCKED 3, FAIL 4
      - 0
+   * - 0x15 to 0x1C
+     - fractional pump table
+     - address 0x15 + k holds band 2k in [3:0] and band 2k + 1 in [7:4], used while modulating
+     - each band's code in ``model/pump_table.csv`` less one, at least 1
 
-In the status register, lock and cal_fail are live and the other bits are sticky. Writing 1 to a sticky bit clears it, and an event on the same edge wins. The pump table's reset values are in ``rtl/pump_table_pkg.sv``, which ``python3 rtl/pump_table_pkg.py`` writes from ``model/pump_table.csv`` and which must be regenerated whenever the table changes.
+In the status register, lock and cal_fail are live and the other bits are sticky. Writing 1 to a sticky bit clears it, and an event on the same edge wins. Both pump tables' reset values are in ``rtl/pump_table_pkg.sv``, which ``python3 rtl/pump_table_pkg.py`` writes from ``model/pump_table.csv`` and which must be regenerated whenever the table changes. The fractional table's rule is ``fractional_codes()`` in ``model/pump_table.py``. The sampler's hold widens the loop, and one pump unit less brings the fractional bandwidth back inside its window. With today's table that gives code 6 on band 0 and code 5 on bands 1 to 15.
 
 Connection to the analog top
 ----------------------------
@@ -417,7 +421,7 @@ The outputs drive the pins of ``blocks/gismon.spice`` bit for bit, least signifi
    * - ``frac``
      - ``frac`` (the detector's DN stretch and the sampling switch)
 
-The fractional pump table is not built, so ``code`` comes from the one pump table in every mode.
+``code`` is taken from the fractional pump table while ``frac`` is high and from the integer table otherwise. The choice is made by the same flop that drives ``frac``, so ``code``, the stretch and the sampling switch change on the same reference edge. A mode write restarts the sequencer on its own edge and reaches ``frac`` and ``code`` one edge later, during the settle wait, so the band search already runs on the new code.
 
 Checks
 ------
@@ -489,7 +493,9 @@ The closed-loop cases run with the harness's ``launch`` option. The model then t
    * - ``refused_fractional_settings``
      - F = 2^-24 or 0.5 at N = 32, a depth of 164 or 255, and P = 6 or S = 3 at N = 21.5 are refused. Nothing changes, nothing restarts, no word is sent and the write error bit is set.
 
-Four more cases cover the repairs of design review findings 32, 35, 36 and 39. Three run on plain clocks, on which the lock detector also sees lock, and one runs the modulator alone.
+Five more cases cover the repairs of design review findings 32, 35, 36 and 39 and the fractional pump table. Four run on plain clocks, on which the lock detector also sees lock, and one runs the modulator alone.
+
+In fractional mode the closed-loop cases drive the fractional table's codes into the model, so the test blocks carry the pump currents and offset of code 5 as well as codes 6 and 7. ``make cases`` measures the integer table's codes only, so code 5 was measured at each corner with ``python3 tools/pump_codes.py CORNER RUN --out DIR`` on the header and cells of a ``cases`` run of the same commit (schematic, 2026-12-24), and the tool records this in each file's ``generated_by``. The same run gave codes 6 and 7 the committed currents exactly and offsets within 0.16 ps of the committed ones. A new ``make cases`` drops code 5 again until the cases bench measures both tables' codes, and the fractional cases then fail on the missing code.
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +506,8 @@ Four more cases cover the repairs of design review findings 32, 35, 36 and 39. T
      - From reset, S = 1, F = 0x800000 and mode 0x05 are taken. Mode 0x04 then launches N = 31, and S = 2 is taken with no error bit and launches 32. Mode 0x05 at that point is refused: the error bit is set, the mode reads 0x04, N stays 32 and nothing restarts.
    * - ``frac_flag_per_mode``
      - ``frac`` reads 0 after reset and 0, 1, 1, 1 and 0 for modes 0x04, 0x05, 0x06 (spread on the integer channel N = 31), 0x07 and 0x04.
+   * - ``fractional_table_follows_the_mode``
+     - Registers 0x15 to 0x1C read the fractional table's reset values, and 0x9A written to 0x18 reads back with no other table byte changed. With band 7 forced, ``code`` is the integer table's entry in mode 0x04, the fractional table's (0xA, as written) in modes 0x05 and 0x06, and the integer table's again in mode 0x04. At every cycle from each mode write on, ``code`` is the entry of the table that ``frac`` names, so it never changes a cycle before or after ``frac``.
    * - ``dither_mean_offset``
      - ``rtl/modulator.sv`` runs alone in Icarus (``tb/dither_mean.py``) for 2^18 counts on N = 31.5 + 2^-9 from a clear. The mean of N[k] less the word must equal the PRBS's ones over the run in LSBs, exactly, and lie within 0.1% of half an LSB (2^-25 cycles, 7.45 Hz).
    * - ``depth_written_in_lock``

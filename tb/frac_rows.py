@@ -7,7 +7,7 @@ import resource
 
 import numpy as np
 
-from model import checks
+from model import checks, pump_table
 from model.blocks import BlocksError, check
 from model.edge import Loop
 from tb.rows import PERIOD, RowError, delay
@@ -261,9 +261,18 @@ def check_blocks(path):
         raise RowError(f"{path} is a loop preset for bands {blocks['bands']}, and the cold start "
                        f"needs every band and the hold")
     try:
-        return check(blocks)
+        measured = check(blocks)
     except BlocksError as error:
         raise RowError(f"{path}: {error}") from None
+
+    # While the modulator runs the logic drives the fractional table's codes, which the
+    # blocks' own table does not list.
+    driven = set(pump_table.codes()) | set(pump_table.fractional_codes())
+    missing = sorted(driven - set(measured.codes) | driven - set(measured.offset))
+    if missing:
+        raise RowError(f"{path} has no pump currents or offset for codes {missing}, which the "
+                       f"logic drives")
+    return measured
 
 
 def figures(blocks_path, folder):

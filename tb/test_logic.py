@@ -36,7 +36,7 @@ CONTROL, P, S, BAND, TABLE, STATUS, COUNT_LOW, COUNT_HIGH, SEQUENCER = (
     0x00, 0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E, 0x14)
 LOCK, LOL, LOR, MON_FLAG, CAL_FAIL, WRITE_ERROR = (1 << bit for bit in range(6))
 START, FORCE_BAND, MONITOR_ENABLE, CAPTURE = 0x01, 0x02, 0x04, 0x08
-FRACTION, MODE, DEPTH = 0x0F, 0x12, 0x13
+FRACTION, MODE, DEPTH, FRACTIONAL_TABLE = 0x0F, 0x12, 0x13, 0x15
 FRACTIONAL, SPREAD, DITHER = 0x01, 0x02, 0x04
 DEPTH_RESET = 157
 
@@ -1257,6 +1257,58 @@ async def frac_flag_per_mode(dut):
         await clocks.run(2)
         assert int(dut.frac.value) == expected, f"{label}: frac is {int(dut.frac.value)}"
         assert await clocks.read(MODE) == mode, f"{label}: the mode write was not taken"
+
+
+@case
+async def fractional_table_follows_the_mode(dut):
+    clocks = FreeClocks(dut, {"code": dut.code, "frac": dut.frac, "band": dut.band})
+    await clocks.reset()
+    integer, fractional = pump_table.codes(), pump_table.fractional_codes()
+    for index in range(8):
+        value = await clocks.read(FRACTIONAL_TABLE + index)
+        expected = fractional[2 * index] | fractional[2 * index + 1] << 4
+        assert value == expected, (
+            f"fractional table register 0x{FRACTIONAL_TABLE + index:02X} reads 0x{value:02X}, "
+            f"model/pump_table.py gives 0x{expected:02X}")
+
+    # bands 6 and 7 to 0xA and 0x9, away from both tables' reset codes
+    written = FRACTIONAL_TABLE + 3
+    await clocks.write(written, 0x9A)
+    assert await clocks.read(written) == 0x9A, "the fractional table entry did not read back"
+    fractional[6:8] = [0xA, 0x9]
+    for index in range(8):
+        value = await clocks.read(TABLE + index)
+        assert value == integer[2 * index] | integer[2 * index + 1] << 4, (
+            f"the fractional write changed integer table register 0x{TABLE + index:02X}")
+        value = await clocks.read(FRACTIONAL_TABLE + index)
+        assert value == fractional[2 * index] | fractional[2 * index + 1] << 4, (
+            f"fractional table register 0x{FRACTIONAL_TABLE + index:02X} reads 0x{value:02X}")
+
+    # band 7 held through every restart
+    await clocks.write(BAND, 7)
+    await clocks.write(CONTROL, MONITOR_ENABLE | FORCE_BAND | START)
+    await clocks.write(S, 1)
+    await write_fraction(clocks, 0x800000)
+    assert await free_locked(clocks), "the sequencer did not lock on the forced band"
+    for mode, table, label in ((DITHER, integer, "integer"),
+                               (FRACTIONAL | DITHER, fractional, "fractional"),
+                               (SPREAD | DITHER, fractional, "spread on an integer channel"),
+                               (DITHER, integer, "integer again")):
+        start = len(clocks.launched)
+        await clocks.write(MODE, mode)
+        await clocks.run(4)
+        assert await clocks.read(MODE) == mode, f"{label}: the mode write was not taken"
+        assert int(dut.band.value) == 7, f"{label}: band {int(dut.band.value)}, not the forced 7"
+        assert int(dut.code.value) == table[7], (
+            f"{label}: code {int(dut.code.value)} on band 7, the table gives {table[7]}")
+
+        # code never runs ahead of or behind frac
+        for edge in range(start, len(clocks.launched)):
+            frac, band = clocks.probes["frac"][edge], clocks.probes["band"][edge]
+            expected = (fractional if frac else integer)[band]
+            assert clocks.probes["code"][edge] == expected, (
+                f"{label}: code {clocks.probes['code'][edge]} with frac {frac} on band {band} "
+                f"at edge {edge - start} after the mode write, expected {expected}")
 
 
 @case

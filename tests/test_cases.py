@@ -22,8 +22,11 @@ def read(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_blocks_file_is_generated_and_checked(corner):
     raw = read(corner)
+    # the fractional table's codes come from tools/pump_codes.py
     assert re.fullmatch(rf"benches/cases\.py \(make cases CORNER={corner}\), corner {corner}, "
-                        r"\d{4}-\d{2}-\d{2}, schematic", raw["generated_by"])
+                        r"\d{4}-\d{2}-\d{2}, schematic"
+                        rf"(; codes [\d, ]+ added by tools/pump_codes\.py, corner {corner}, "
+                        r"\d{4}-\d{2}-\d{2}, schematic)?", raw["generated_by"])
     assert raw["corner"] == corner
     checked = model_blocks.check(raw)
     assert checked.corner == corner

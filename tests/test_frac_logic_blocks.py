@@ -41,7 +41,7 @@ def test_logic_figures_print_what_came_and_fail_on_a_problem(capsys):
     assert "cpu_s_logic_runs = 9" in printed
 
 
-def preset_and_pieces(tmp_path, monkeypatch, offsets):
+def preset_and_pieces(tmp_path, monkeypatch, offsets, codes=(7,)):
     """A preset of bands 2 to 4 on the test blocks, table code 7 throughout, with stand-in runs."""
     from types import SimpleNamespace
 
@@ -49,8 +49,9 @@ def preset_and_pieces(tmp_path, monkeypatch, offsets):
     bands = [2, 3, 4]
     preset = dict(full, bands=bands, curves=[full["curves"][band] for band in bands],
                   table=[7] * 16)
-    preset["pump"] = dict(full["pump"], codes=[7], up=[full["pump"]["up"][6]],
-                          dn=[full["pump"]["dn"][6]])
+    preset["pump"] = dict(full["pump"], codes=list(codes),
+                          up=[full["pump"]["up"][code - 1] for code in codes],
+                          dn=[full["pump"]["dn"][code - 1] for code in codes])
     preset["detector"] = dict(full["detector"], offset=offsets)
     del preset["hold"]
     asked = {}
@@ -72,10 +73,21 @@ def preset_and_pieces(tmp_path, monkeypatch, offsets):
     return full, preset, where, asked
 
 
+def test_logic_blocks_without_the_fractional_codes_are_refused(tmp_path, monkeypatch):
+    from tb import frac_rows
+
+    _, preset, where, _ = preset_and_pieces(tmp_path, monkeypatch, {"7": 2e-12})
+    path = frac.logic_blocks(where, preset)
+    with pytest.raises(frac_rows.RowError, match="codes \\[5, 6\\]"):
+        frac_rows.check_blocks(path)
+
+
 def test_logic_blocks_complete_a_preset_for_a_cold_start(tmp_path, monkeypatch):
     from tb import frac_rows
 
-    full, preset, where, asked = preset_and_pieces(tmp_path, monkeypatch, {"7": 2e-12})
+    # the pump and offsets of both tables' codes, which the logic drives
+    offsets = {"5": 2e-12, "6": 2e-12, "7": 2e-12}
+    full, preset, where, asked = preset_and_pieces(tmp_path, monkeypatch, offsets, (5, 6, 7))
     path = frac.logic_blocks(where, preset)
     assert asked == {"bands": [0, 1] + list(range(5, 16))}
     blocks = frac_rows.check_blocks(path)

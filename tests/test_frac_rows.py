@@ -168,6 +168,18 @@ def test_blocks_for_a_cold_start(tmp_path):
             frac_rows.check_blocks(path)
 
 
+def test_blocks_without_a_fractional_code_fail(tmp_path):
+    blocks = json.loads((CASES / "blocks_tt.json").read_text())
+    row = blocks["pump"]["codes"].index(5)
+    for side in ("up", "dn"):
+        del blocks["pump"][side][row]
+    del blocks["pump"]["codes"][row]
+    del blocks["detector"]["offset"]["5"]
+    (tmp_path / "blocks.json").write_text(json.dumps(blocks))
+    with pytest.raises(RowError, match=r"codes \[5\]"):
+        frac_rows.check_blocks(tmp_path / "blocks.json")
+
+
 def run_result(**changes):
     phases = triangle_phases(4790e-6, 8192).tolist()
     result = dict(released=16e-9, lock=4.716e-6, band=3, error_bit=False, phases=phases,

@@ -115,6 +115,25 @@ def test_a_broken_or_missing_table_fails(name):
         pump_table.codes(CASES / name)
 
 
+# fractional table
+
+def test_fractional_codes_are_one_below_the_integer_table():
+    # codes 1 to 15 then 1: band 0 stays at the floor, band 14 drops from 15 to 14
+    assert pump_table.fractional_codes(CASES / "pump_table_good.csv") == [1] + list(range(1, 15)) + [1]
+
+
+def test_fractional_codes_of_the_committed_table():
+    integer = pump_table.codes()
+    assert pump_table.fractional_codes() == [max(code - 1, 1) for code in integer]
+    assert pump_table.fractional_codes()[0] == integer[0] - 1
+
+
+@pytest.mark.parametrize("name", ["pump_table_garbled.csv", "pump_table_range.csv", "absent.csv"])
+def test_fractional_codes_of_a_bad_table_fail(name):
+    with pytest.raises(TableError):
+        pump_table.fractional_codes(CASES / name)
+
+
 def test_committed_table_has_sixteen_codes():
     codes = pump_table.codes()
     assert len(codes) == 16
