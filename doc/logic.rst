@@ -461,6 +461,12 @@ The RTL checks below run on Icarus Verilog 13 and Yosys 0.69 and need no ngspice
    * - The routed logic of commit d822715 (flow bench)
      - ``signoff sim signoff/gismon.toml flow --corner tt``
      - setup slack 0.072 ns (slow), hold slack 0.020 ns (fast), 0 routing, slew and capacitance violations, 2915 um^2, 1522 s of CPU and 627 s of wall time (2026-12-24)
+   * - The 37 cases with the fractional pump table (commit 3597444)
+     - ``signoff sim signoff/gismon.toml logic --corner tt``
+     - 0 failures in 37 cases, 0 latches, 0 outputs unknown after reset, 54.7 s of CPU (2026-12-24). ``fractional_table_follows_the_mode`` takes under 0.1 s
+   * - The routed logic with the fractional pump table (commit 4760afd, flow bench)
+     - ``signoff sim signoff/gismon.toml flow``
+     - setup slack 0.060 ns (slow, modulation.modulating to the ``s[0]`` port, a path the change did not touch), hold slack 0.019 ns (fast), 0 routing, slew and capacitance violations, 3149 um^2, 883 s of CPU and 370 s of wall time (2026-12-24)
 
 The 36-case run shared the machine with other runs, and its 30 cases that did not change took 1.20 times the CPU they took in a run of the parent commit (18a754e) earlier that day. Scaled by that, the cases come to 95 s and the dither case's Icarus run adds 2.4 s, against 99.5 s for the parent's 32 cases. ``modulator_full_range`` runs shorter (N[k] = 17 in place of 16 at N = 20, half a triangle period at N = 32) and the closed-loop depth write in ``spread_switched_in_lock`` runs 1000 reference cycles in place of 2500, which pays for the new cases.
 
