@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Adds the pump currents and offsets of codes that a logic-bench blocks file lacks.
-
-The blocks files in tests/cases come from make cases, which measures the integer table's
-codes only. The logic also drives the fractional table's codes while the modulator runs, so
-this measures every code of both tables at the corner, with the header and cells of a signoff
-run folder of that corner (spec/cases/CORNER after signoff sim ... cases --corner CORNER), and
-adds the codes the file does not hold. Codes the file holds keep their values, and the new
-run's difference from them is printed.
-"""
+"""Adds the pump currents and offsets of codes that a logic-bench blocks file lacks."""
 
 import argparse
 import datetime
@@ -96,10 +88,10 @@ def measure(where, codes, voltages):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
-    parser.add_argument("run_folder", help="folder with the corner's header.spice and cells.spice")
+    parser.add_argument("run_folder", help="spec/cases/CORNER of a cases run, for its header.spice "
+                                           "and cells.spice")
     parser.add_argument("--blocks", help="default tests/cases/blocks_CORNER.json")
     parser.add_argument("--out", required=True, help="folder for the ngspice runs")
     options = parser.parse_args()
