@@ -37,7 +37,9 @@ def main():
     try:
         # The loss-of-reference cases need the curves down to vctrl = 0, where the ring runs
         # at its floor, so the model bench's measurement is run over the whole supply.
-        blocks = model.measure_blocks(where, ledger, voltages(where.vdd))
+        # the logic drives the fractional table's codes while the modulator runs
+        fractional = model.piece("model.pump_table", "fractional_codes")()
+        blocks = model.measure_blocks(where, ledger, voltages(where.vdd), more_codes=fractional)
         blocks = {"generated_by": generated_by(where), **blocks}
         write(blocks, where.folder / "blocks.json")
         curves = np.asarray(blocks["curves"])

@@ -100,9 +100,11 @@ def measure_blocks(where, ledger):
     voltages = np.linspace(bench.MARGIN, where.vdd - bench.MARGIN, bench.POINTS)
     curves_of = bench.piece("benches.ring", "curves")
     searching = bench.Background(curves_of, where, [where.vdd / 2], "frac_bands")
-    # The logic drives the same table's code at every band in both modes.
-    table = [int(code) for code in bench.piece("model.pump_table", "codes")()]
-    used = sorted(set(table))
+    # The fractional rows run on the fractional table, which the logic drives while the
+    # modulator runs; the cold start also passes through the integer table's codes.
+    table = [int(code) for code in bench.piece("model.pump_table", "fractional_codes")()]
+    integer = [int(code) for code in bench.piece("model.pump_table", "codes")()]
+    used = sorted(set(table) | set(integer))
     pump = bench.pump_entry(ledger.run("pump", bench.piece("benches.blocks", "pump_currents"),
                                        where, used))
     if pump["codes"] != used:
@@ -151,8 +153,8 @@ def setting(blocks, n):
 
 def print_blocks(blocks):
     print(f"# bands {', '.join(map(str, blocks['bands']))} for N = 20 to 32 in steps of 0.5; "
-          f"pump codes {', '.join(map(str, blocks['table']))} (model/pump_table.py, the table "
-          f"that the logic drives in both modes)", flush=True)
+          f"fractional pump codes {', '.join(map(str, blocks['table']))} (model/pump_table.py, "
+          f"the table that the logic drives while the modulator runs)", flush=True)
     ngspice.figure("reset_delay_ps", 1e12 * blocks["detector"]["reset_delay"])
     ngspice.figure("divider_delay_ps", 1e12 * blocks["divider_delay"])
     for code, value in sorted(blocks["detector"]["offset"].items(), key=lambda item: int(item[0])):
@@ -189,7 +191,7 @@ def linear_figures(where, ledger, blocks, sweeping):
     for figure in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
         case = worst[figure]
         print(bench.case_note(figure, case) + f", duty {100 * case['duty']:.0f}% "
-              f"({1e9 * case['hold_s']:.2f} ns hold)", flush=True)
+              f"({1e9 * case['duty'] / REFERENCE:.2f} ns hold)", flush=True)
         ngspice.figure(figure, case["value"])
 
 
@@ -1079,8 +1081,9 @@ def full_curves(preset_bands, preset_curves, other_bands, other_curves):
 def logic_blocks(where, blocks):
     """The preset completed for a cold start of the logic: every band and the hold.
 
-    The preset's pump and offset runs already hold every code of the table, which the
-    logic drives at every band in both modes.
+    The preset's pump and offset runs hold every code of both tables, which the logic
+    drives at every band, the fractional one while the modulator runs; tb/frac_rows.py
+    refuses the file if any is missing.
     """
     others = [band for band in range(bench.BANDS) if band not in blocks["bands"]]
     curves = blocks["curves"]

@@ -738,15 +738,18 @@ def fractional_core(where, image):
     """gismon with P and S from the fractional logic's RTL in d_cosim, clocked by the transistor fb."""
     ports, body = netlist.subcircuit((ngspice.ROOT / "blocks" / "gismon.spice").read_text(),
                                      "gismon")
-    missing = [pin for pin in PINS if pin not in ports]
+    missing = [pin for pin in PINS + ("frac",) if pin not in ports]
     if missing:
         raise ngspice.SimulationError(f"gismon has no port {missing[0]} for the modulator")
-    kept = [port for port in ports if port not in PINS]
+    kept = [port for port in ports if port not in PINS + ("frac",)]
     text = f""".subckt gismon_fractional {" ".join(kept)}
 {chr(10).join(body)}
 
 * fractional logic RTL (Icarus) between fb and the counters' P and S
 {logic_lines(where.vdd, image, delay=LAUNCH_DELAYS[where.name])}
+
+* the logic's modulating flag, high while the modulator runs: DN stretch and sampler on
+vfrac frac vss {where.vdd:g}
 .ends gismon_fractional
 """
     return kept, "gismon_fractional", text

@@ -258,10 +258,11 @@ def delays(where, ledger, runs=None):
     return reset, picked(divider_run, "delay_ps", 1e-12, "divider_delay")
 
 
-def measure_blocks(where, ledger, voltages=None, runs=None):
+def measure_blocks(where, ledger, voltages=None, runs=None, more_codes=()):
     """Every block the model reads, measured at the corner, the curves at voltages if given.
 
-    runs, if given, gets the divider run's own result, for the loop's use.
+    runs, if given, gets the divider run's own result, for the loop's use. The pump and
+    its offset are measured at the pump table's codes and at more_codes.
     """
     if voltages is None:
         voltages = np.linspace(MARGIN, where.vdd - MARGIN, POINTS)
@@ -271,7 +272,7 @@ def measure_blocks(where, ledger, voltages=None, runs=None):
     halves = [Background(curves_of, where, voltages, f"ring_curves_{which}", bands)
               for which, bands in (("fast", range(BANDS // 2)), ("slow", range(BANDS // 2, BANDS)))]
     table = [int(code) for code in piece("model.pump_table", "codes")()]
-    used = sorted(set(table))
+    used = sorted(set(table) | {int(code) for code in more_codes})
     # pump currents inside the compliance window, the pump's own default
     pump = pump_entry(ledger.run("pump", piece("benches.blocks", "pump_currents"), where, used))
     if pump["codes"] != used:

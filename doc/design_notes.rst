@@ -287,7 +287,7 @@ The stretch ends a DN pulse with fb already low, because fb stays high for one p
 t_off against the ring
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/pfd_stretch.cir`` holds the ring with its splitter, the detector with the stretch running, and the pump with its bias. It takes the ring's period from ten cycles and t_off as DN's fall less UP's, with fb 400 ps behind ref. ``benches/pfd_stretch.py`` runs it over bands and vctrl, for example ``python3 benches/pfd_stretch.py --header RUN/spec/reset/ss/header.spice --out DIR --bands 0 4 7 11 15``, where RUN is a ``signoff sim`` run folder. The figures below are from that command at each corner, with three vctrl points from 0.2 V to vdd − 0.2 V (schematic, 2026-12-24, branch pfd). The range in each cell runs from vctrl = 0.2 V to the top of the window.
+``benches/pfd_stretch.cir`` holds the ring with its splitter, the detector with the stretch running, and the pump with its bias. It takes the ring's period from ten cycles and t_off as DN's fall less UP's, with fb 400 ps behind ref. ``benches/pfd_stretch.py`` runs it over bands and vctrl, for example ``python3 benches/pfd_stretch.py --header RUN/spec/reset/ss/header.spice --out DIR --bands 0 4 7 11 15``, where RUN is a ``signoff sim`` run folder. The figures below are from that command at each corner, with three vctrl points from 0.2 V to vdd − 0.2 V (schematic, 2026-12-24, commit 584175d, before the latch repair of doc/failures/pfd-stretch-latch-mismatch.rst, which moves no stage of the line). The range in each cell runs from vctrl = 0.2 V to the top of the window.
 
 .. list-table:: t_off in output periods of the ring at the same band and vctrl
    :header-rows: 1
