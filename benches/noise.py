@@ -37,13 +37,33 @@ REFERENCE_EDGE = 50e-12     # the reference's own edge, behind 100 ohm
 SHUNT = 1e12
 
 # The held decks can warn of a singular matrix at the first Newton step, cold or hot,
-# and ngspice then completes by gmin stepping. That warning alone is not a failure here;
-# failed stepping, an abort or a missing vector still are.
+# and ngspice then completes by gmin stepping. That warning alone is not a failure here.
+# Nor is a failed gmin stepping that a later stepping of the same operating point
+# completes, as source stepping did for the pump with UP off at code 5 at tt; unrecovered
+# stepping, an abort or a missing vector still are.
 FATAL = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|aborted|no such (vector|file)|could not find|"
-    r"unknown (model|subckt|parameter)|gmin stepping failed|source stepping failed|"
+    r"unknown (model|subckt|parameter)|source stepping failed|"
     r"instance line, ignored|internal error|no ac value|input not found|not available",
     re.IGNORECASE | re.MULTILINE)
+
+
+STEPPING = re.compile(r"gmin stepping failed|gmin stepping completed|source stepping completed|"
+                      r"starting dynamic gmin stepping|source stepping failed", re.IGNORECASE)
+
+
+def unrecovered_stepping(text):
+    """The first failed gmin stepping that no later gmin or source stepping of the same
+    operating point completes, as a match, or None."""
+    found = list(STEPPING.finditer(text))
+    for index, match in enumerate(found):
+        if match.group(0).lower() != "gmin stepping failed":
+            continue
+        later = [item.group(0).lower() for item in found[index + 1:]
+                 if item.group(0).lower() != "gmin stepping failed"]
+        if not (later and later[0].endswith("completed")):
+            return match
+    return None
 
 
 # ngspice runs of our own, since .noise writes no time column
@@ -75,7 +95,7 @@ def _simulate(folder, name, netlist, control, timeout=600, shunt=SHUNT):
     log.write_text(text)
     if result.returncode != 0:
         raise ngspice.SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
-    bad = FATAL.search(text)
+    bad = FATAL.search(text) or unrecovered_stepping(text)
     if bad:
         raise ngspice.SimulationError(f"{name}: '{bad.group(0).strip()}' in {log}")
     if ngspice.DONE not in text:

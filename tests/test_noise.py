@@ -643,6 +643,29 @@ def fake_run(monkeypatch, log, code=0):
     monkeypatch.setattr(bench.ngspice, "spiceinit", lambda folder: None)
 
 
+@pytest.mark.parametrize("log, failed", [
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+     "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+     "Note: Source stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+     "Note: True gmin stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+     "Warning: True gmin stepping failed\nNote: Starting source stepping\n", True),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting dynamic gmin stepping\n"
+     "Note: Dynamic gmin stepping completed\n", True),
+    ("Note: Dynamic gmin stepping completed\n", False)])
+def test_gmin_stepping_counts_as_failed_only_when_nothing_recovers_it(log, failed):
+    assert (bench.unrecovered_stepping(log) is not None) == failed
+
+
+def test_a_stepping_recovered_by_source_stepping_passes(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Warning: Dynamic gmin stepping failed\n"
+                          "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                          "Note: Source stepping completed\n" + bench.ngspice.DONE + "\n")
+    text, _ = bench._simulate(tmp_path, "deck", "r1 a 0 1", "op")
+    assert "Source stepping completed" in text
+
+
 def test_a_recovered_singular_matrix_passes(tmp_path, monkeypatch):
     fake_run(monkeypatch, "Warning: singular matrix:  check nodes a and b\n"
                           "Note: Dynamic gmin stepping completed\n" + bench.ngspice.DONE + "\n")
