@@ -206,12 +206,12 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
      - The smallest fraction run was 2^-10, the record of 2^15 cycles began its tone search at 45.8 kHz and not at the row's 10 kHz, every charge curve was measured at the jitter point (band 3, 0.298 V at tt) while the spur channels lock on band 4 near 0.418 V, and the seed screen never sampled the steep middle of the curve.
      - The unmet row's best figure is optimistic
      - Channels from N = 31 + 2^-14 to 31 + 1 − 2^-12. Each tone is summed over whole tone periods at its own frequency k·fref·gcd(F, 2^24)/2^24 from 10 kHz (``fraction_tones`` in ``model/fractional.py``), each channel runs on curves at its own band and lock voltage, and the seeds are screened at −150, 0 and +150 ps.
-     - frac bench frac_spur_dbc at tt, ss and ff. pytest cases of ``fraction_tones`` in tests/test_fractional.py. The baseline for the next attempt is in doc/failures/frac-spur-charge-curve.rst. The row stays unmet and pending (−34.4 dBc at tt).
+     - frac bench frac_spur_dbc at tt, ss and ff. pytest cases of ``fraction_tones`` in tests/test_fractional.py. The baseline on the design at zero offset is in doc/failures/frac-spur-charge-curve.rst (−34.3 dBc at tt). With the DN stretch and the sampler the row is met at every corner (README).
    * - 31
      - The random part of frac_jitter is the worst of the four passive cases, but the edge runs (3.50 of the 3.75 ps at ff) ran only at the corner's own R and C. Scaled to ff's 10.8 MHz bandwidth the edge term gives about 3.97 ps.
      - The 4 ps row's margin is unproven
      - Edge runs at the four passive cases with the pump at the swept R, each added to the random part of the same case.
-     - Pending (frac_jitter_passive_spread).
+     - frac bench frac_jitter_ps, the worst of the four passive cases and the spread-only run, each case with its own edge runs (``spread_figures`` in benches/frac.py, pytest cases in tests/test_frac_bench.py and tests/test_noise.py).
    * - 32
      - From reset write S = 1, F = 0x800000 and the fractional mode, then integer mode (N = 31), then S = 2. The write was judged against F in every mode, so it was refused and the loop stayed at 7.75 GHz.
      - The 8 GHz channel is lost after any fractional use
@@ -226,7 +226,7 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
      - Any offset that linearises the detector costs reference spur (the offset study gave −19.6 dBc on the worst seed with a bleed and −29.4 dBc with a 1 ns window), and no row held it.
      - frac_spur could pass with a −20 dBc reference spur
      - Rows of our own, frac_ref_spur at −35 dBc and its stretch row at −40 dBc, from the nominal pump and 20 seeds at the fractional lock point.
-     - The rows are in the locked file and pending (frac_ref_spur, frac_ref_spur_stretch), since the fractional lock point needs the DN stretch and the sampler.
+     - frac bench ref_spur_dbc at tt, ss (45% duty) and ff, nominal and 20 seeds, each seed's figure from its screen runs carried to zero charge (``reference_spurs`` in benches/frac.py, pytest cases in tests/test_frac_bench.py).
    * - 35
      - A one-sided dither from a PRBS with 16384 ones in 32767 added half an LSB on average, +7.45 Hz on every fractional and spread channel.
      - Small frequency offset
@@ -246,17 +246,17 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
      - A DN stretch made of the detector's own delay spreads 1.66:1 over the corners. With 540 ps at ff for 5 GHz it becomes 894 ps at ss, the stretched DN ends at 2.30 ns after ref falls at 1.8 to 2.0 ns, and a slow oscillator's mean charge over a slip falls to 2.5% of Icp.
      - The sampler and acquisition fail on the low bands at ss
      - The stretch is three output periods at every corner, from ring-replica stages or a count of the output clock, with both ceilings written as rules.
-     - Pending (pfd_dn_stretch, frac_cold_start_corners).
+     - The stretch is four ring-replica stages under the ring's vctrl and band (``blocks/pfd.spice``). ``benches/pfd_stretch.cir`` shows t_off at 2.77 to 3.14 output periods over bands and corners and both ceilings at ss (doc/design_notes.rst, DN stretch). The frac bench's fractional cold start runs at three corners with the stretch and sampler in the edge model.
    * - 39
      - The logic modulates when the fractional or the spread bit is set, while the plan enabled the offset, sampler and table with the fractional bit alone. Mode 0x06 at N = 32 runs the ±250 ps wander across the detector's kink on the integer table.
      - The usual spread-spectrum setting unprotected
      - The logic's output ``frac`` is the modulating flag (fractional or spread bit) from a ref_clk flop, for the stretch, the sampler and the choice of pump table.
-     - Logic bench case ``frac_flag_per_mode``. The analog side that the flag drives (stretch, sampler and fractional table) is pending.
+     - Logic bench cases ``frac_flag_per_mode`` and ``fractional_table_follows_the_mode``. The flag drives the ``frac`` pin of ``blocks/gismon.spice`` (stretch and sampler). frac bench frac_spur_dbc and frac_jitter_ps include N = 32, F = 0 with spread on.
    * - 40
      - With Icp·R constant the crossover stays near 4 MHz while the zero moves up at R −20%. At 6 MHz, R −20%, C −10%, a 2.2 ns hold and codes rounded down the margin is 55.5°, not 58°.
      - frac_phase_margin within 0.5°
      - The fractional table aims at 7 to 7.5 MHz, and the budget is taken at R −20%, C −10%, 55% duty and rounded codes.
-     - Pending (frac_pump_table, frac_hold_linear).
+     - The fractional table (registers 0x15 to 0x1C, each band's integer code less one) and ``held_sweep`` in model/linear.py, which takes the hold at 45% and 55% duty over the passive spread. frac bench bandwidth_min_mhz, bandwidth_max_mhz and phase_margin_deg.
    * - 41
      - signoff runs a deck bench as one sample, and the spur rows have no samples key, so a spur bench as a plain deck would print one sample and no worst of 20.
      - spur_samples unmeetable after a rewrite as decks
