@@ -204,6 +204,45 @@ The lever is the bias chain's current. The tails copy it at 320:64, so its noise
 
 Phase noise by source at tt and ss is in ``doc/plots/phase_noise_tt.png`` and ``doc/plots/phase_noise_ss.png``, each titled with its run. The ring and bias curves peak near 2.5 MHz, where the oscillator's 1/f² noise meets the error transfer's rise, and the pump dominates below about 300 kHz.
 
+Fractional mode
+---------------
+
+The frac bench runs the same estimate at its jitter point, N = 31.5 + 2^-9 (7.88 GHz), on its own noise runs at that point's band and fractional code. While the modulator runs, both pump sources conduct for the stretch as well as the reset, so the pump's on-time a cycle is the reset delay plus three output periods (465 ps at tt against 84 ps in integer mode), and its share grows by the square root of that ratio. The fractional table's lower current also lets the loop pass a little more of the ring's and the bias chain's noise. The figures below are from the clean-clone CI run of 682574d (2026-12-24, frac bench, model from schematic noise runs, BSIM-CMG default noise parameters), each at the worst passive case of rj_ps (R +20%, C −10% at tt and ff, R +20%, C +10% at ss). frac_jitter_ps adds the edge model's quantization and folding to these per passive case (doc/design_notes.rst, Fractional mode off zero).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (ps)
+     - tt
+     - ss
+     - ff
+   * - ring
+     - 1.00
+     - 1.22
+     - 0.70
+   * - bias chain
+     - 1.08
+     - 1.29
+     - 0.95
+   * - pump
+     - 1.57
+     - 1.29
+     - 1.67
+   * - filter
+     - 0.58
+     - 0.59
+     - 0.46
+   * - detector, divider, reference
+     - 0.04, 0.02, 0.09
+     - 0.07, 0.03, 0.09
+     - 0.03, 0.01, 0.09
+   * - rj_ps
+     - 2.23
+     - 2.27
+     - 2.10
+
+The pump is now the largest source at tt and ff. Its on-time is the reset delay plus the nominal three output periods, not the stretch measured on the detector (2.5 to 3.0 periods on the charge curves' zeros), and ``.noise`` holds both sources on at the lock's DC point, so the share carries the same approximation as in integer mode (above).
+
 Notes on the runs
 -----------------
 

@@ -371,3 +371,24 @@ took 2089, 1784 and 2699 s of CPU. The divider bench, which did not change, took
 less CPU in the run of bba039e than in that run, so about a third of the frac bench's drop is
 the machine and the rest is the bench. The tt figure reads -34.33 dBc in CI against -34.37 dBc
 in the development runs of the same code, a difference we have not traced.
+
+Attempt 4: the DN stretch and the sampling switch
+-------------------------------------------------
+
+The fix that met the row keeps the offset's idea and moves its cost. While the modulator runs,
+the detector holds every DN pulse three output periods past the reset, on a line of
+ring-replica stages that tracks the output period over bands and corners, so the loop locks
+with fb late by that much and only UP pulses change length with the wander. Both edges of
+the offset's pulse move with fb, so the curve has no fixed edge inside the wander, and a
+sampling switch keeps each cycle's pulses off the filter until ref falls, which removes the
+ripple that cost attempts 2 and 3 their reference spur. The fractional pump table takes one
+unit less on every band, since the switch's hold widens the loop.
+
+In the clean-clone CI run of 682574d (2026-12-24, frac bench, the same eight channels,
+seeds, tone sums and curves at each channel's own band and lock voltage, plus N = 32 with
+spread on) frac_spur_dbc reads −53.0, −50.8 and −46.2 dBc at tt, ss and ff, and the
+reference spur in fractional mode (frac_ref_spur, nominal and 20 seeds at the point near
+8 GHz, ref at 45% duty at ss) −50.5, −55.5 and −50.6 dBc. The curves' bend about their zero
+is 4 to 6% on the nominal pump and up to 13% on the worst seed at ff, which sets the ff
+figure (N = 31 + 2^-8, 976.6 kHz, seed 17). Both rows are met and off signoff/pending.
+doc/design_notes.rst (Fractional mode off zero) has the rest of the frac bench's figures.
