@@ -100,9 +100,16 @@ divider-mismatch:
 bist:
 	$(PYTHON) tb/bist.py --corner $(CORNER)
 
-# the model's step with the logic over the whole run that make loop kept in doc/runs
+# the model's step with the logic over the whole run that make loop kept in doc/runs.
+# MODE=frac runs the model alone on the N[k] of the whole fractional run, N and STEP being ignored.
 model:
+ifeq ($(MODE),int)
 	$(PYTHON) tb/model_step.py --corner $(CORNER) --n $(N) --step $(STEP)
+else ifeq ($(MODE),frac)
+	$(PYTHON) tb/frac_model_step.py --corner $(CORNER)
+else
+	@echo "make model: MODE is int or frac, not $(MODE)"; exit 1
+endif
 
 # the logic's OpenROAD flow bench; flow-plot draws doc/plots/logic_routed.png from its last run
 FLOW_OUT = build/signoff/flow

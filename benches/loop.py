@@ -113,13 +113,19 @@ def preset(where, n):
     slope = np.gradient(curve, voltages)
     kvco = float(np.interp(vctrl, voltages, slope))
     return dict(band=band, vctrl=vctrl, kvco=kvco, code=pump_table.codes()[band], target=target,
-                voltages=voltages, curve=curve, cpu=children_cpu() - before)
+                voltages=voltages, curve=curve, cpu=children_cpu() - before, table="integer")
+
+
+def fractional_setting(setting):
+    """The preset with the fractional table's code for its band, as the logic drives it
+    while the modulating flag is high."""
+    return dict(setting, code=pump_table.fractional_codes()[setting["band"]], table="fractional")
 
 
 def describe(where, setting):
     return (f"band {setting['band']}, vctrl {setting['vctrl']:.4f} V, local Kvco "
-            f"{setting['kvco']/1e9:.2f} GHz/V, pump code {setting['code']} from the table "
-            f"({setting['cpu']:.0f} s of CPU)")
+            f"{setting['kvco']/1e9:.2f} GHz/V, pump code {setting['code']} from the "
+            f"{setting.get('table', 'integer')} table ({setting['cpu']:.0f} s of CPU)")
 
 
 def reference(where, clear, first, stop):
@@ -800,7 +806,6 @@ def fractional_count(references, feedback, clock, launches, cycles=CYCLES, seen=
     that the logic recorded at the fb edge that starts period k. Returns the error, the
     clock edges, the fb edges, the N[k] and the periods whose own count is off.
     """
-    times, counts = (np.asarray(part) for part in launches)
     clock, begin, end, counted, half = counting_window(references, feedback, clock, cycles)
     if len(counted) == 0:
         edges = int(np.count_nonzero((clock >= begin) & (clock < end)))
@@ -817,17 +822,26 @@ def fractional_count(references, feedback, clock, launches, cycles=CYCLES, seen=
     periods = np.array([np.count_nonzero((clock >= low) & (clock < high))
                         for low, high in zip(bounds[:-1], bounds[1:])])
 
-    # the N that the logic drove at each period's edge
+    driven = driven_counts(starts, launches, seen)
+    edges = int(periods.sum())
+    error = abs(edges - sum(driven)) + abs(len(counted) - cycles)
+    return error, edges, len(counted), driven, int(np.count_nonzero(periods != driven))
+
+
+def driven_counts(feedback, launches, seen=SEEN):
+    """The N that the logic drove for the fb period starting at each of the feedback edges.
+
+    Each edge must have exactly one record of the logic within seen after it.
+    """
+    times, counts = (np.asarray(part) for part in launches)
     driven = []
-    for start in starts:
+    for start in np.asarray(feedback, dtype=float):
         match = np.flatnonzero((times >= start) & (times <= start + seen))
         if len(match) != 1:
             raise ngspice.SimulationError(f"the logic recorded {len(match)} fb edges within "
                                           f"{seen * 1e12:.0f} ps of the one at {start * 1e9:.4f} ns")
         driven.append(int(counts[match[0]]))
-    edges = int(periods.sum())
-    error = abs(edges - sum(driven)) + abs(len(counted) - cycles)
-    return error, edges, len(counted), driven, int(np.count_nonzero(periods != driven))
+    return driven
 
 
 def pins_match(data, launches, half, prefix=""):
@@ -853,6 +867,8 @@ def fractional_run(where, n, setting, settled, jump, fraction=FRACTION):
     period = 1 / REFERENCE
     image = modulator_image(where.folder, (FRACTION_WHOLE << 24) + fraction)
     core = fractional_core(where, image)
+    # with the modulating flag high the logic drives the fractional table's code
+    setting = fractional_setting(setting)
     state = dict(settled["state"])
     state["xdut.vctrl"] -= jump
     # An XSPICE instance would lower trtol from 7 to 1 for the whole run, so the run keeps
@@ -1029,10 +1045,12 @@ def whole(where, n):
     return locked
 
 
-def record(where, n, setting, first, edges, errors, locked, fraction=None, launches=None):
+def record(where, n, setting, first, edges, errors, locked, fraction=None, launches=None,
+           residual=None):
     """The whole run's phase error at each reference edge, for make model's overlay.
 
-    A fractional run adds its fraction and the N[k] that the logic drove at each fb edge.
+    A fractional run adds its fraction, the N[k] that the logic drove at each fb edge and
+    its lock test's window: the N[k], the predicted wander, the residual and the offset.
     """
     saved = dict(
         generated_by="benches/loop.py --whole (make loop)",
@@ -1047,7 +1065,8 @@ def record(where, n, setting, first, edges, errors, locked, fraction=None, launc
                             "the fractional logic's RTL in Icarus",
                      fraction=int(fraction),
                      fb_edges_s=[float(value) for value in launches[0]],
-                     counts=[int(value) for value in launches[1]])
+                     counts=[int(value) for value in launches[1]],
+                     window=residual)
     (where.folder / "whole.json").write_text(json.dumps(saved, indent=1) + "\n")
 
 
@@ -1060,44 +1079,58 @@ FRACTION_LABEL = f"{FRACTION_WHOLE} + {FRACTION}/2^24"
 # curve and by cycle 96 with it 0.2% slow, so the run goes 100 reference cycles past the step.
 FRACTIONAL_CYCLES = 100
 FRACTIONAL_WINDOW = 20
-# The MASH 1-1-1 moves fb by its second-order shaped error, within 2 output periods of the
-# reference edge, so over the window the error must stay within that wander and the integer
-# run's LOCKED_PS. Over K cycles the wander's mean is within 2/K periods, and the margin on the
-# mean covers the detector's static offset and what is left of the step.
-WANDER = 2
-MEAN_MARGIN = 25e-12
+# The MASH 1-1-1 moves fb by its second-order shaped error, a few output periods either way,
+# and the DN stretch holds fb about three output periods behind the reference. Both are known:
+# the wander from the N[k] that the logic drove, up to a constant that goes with the offset.
+# What is left, the residual, is the loop's own error, judged against the integer run's
+# LOCKED_PS. The wander is the MASH's phase error, the second difference of a value in 0 to 1
+# output periods, so its mean over K edges is within 2/K periods of zero and the mean phase
+# error over the window gives the offset within 0.1 period.
+STRETCH_RANGE = (2.77, 3.14)    # the stretch in output periods over corners and bands (doc/pfd.rst)
 
 
-def fractional_lock(errors, n=FRACTION_N, window=FRACTIONAL_WINDOW):
-    """Mean, rms and largest phase error over the last window edges, with the two bounds.
+def fractional_lock(errors, counts, n=FRACTION_N):
+    """The phase error over a window less the wander that counts predict and less the offset.
 
-    errors are fb less ref at each reference edge, in s; n is the mean division ratio.
-    Returns the figures in ps and whether both the largest error and the mean are in bounds.
+    errors are fb less ref at each of the window's reference edges, in s; counts[k] is the N
+    that the logic drove for the fb period starting at edge k, so there is one count fewer
+    than errors; n is the mean division ratio. Returns the figures in ps (the offset also in
+    output periods), the residual in s, and whether the largest residual is within LOCKED_PS.
+    The offset is the mean phase error over the window.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or len(errors) < window or not np.all(np.isfinite(errors)):
-        raise ngspice.SimulationError(f"the fractional lock needs {window} finite phase errors")
+    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise ngspice.SimulationError("the fractional lock needs finite phase errors")
+    if len(counts) != len(errors) - 1:
+        raise ngspice.SimulationError(f"the fractional lock needs {len(errors) - 1} counts "
+                                      f"for {len(errors)} phase errors, not {len(counts)}")
     if not (np.isfinite(n) and n > 0):
         raise ngspice.SimulationError(f"division ratio {n!r} is not positive")
+    try:
+        predicted = measure.wander(counts, n, REFERENCE)
+        left, _ = measure.residual(errors, predicted)
+    except measure.MeasureError as error:
+        raise ngspice.SimulationError(f"the fractional lock: {error}") from None
     period = 1 / (n * REFERENCE)
-    inside = errors[-window:]
-    bound = WANDER * period + LOCKED_PS * 1e-12
-    mean_bound = WANDER * period / window + MEAN_MARGIN
-    mean = float(np.mean(inside))
-    largest = float(np.max(np.abs(inside)))
-    return dict(phase_error_ps=1e12 * largest, phase_error_mean_ps=1e12 * mean,
-                phase_error_rms_ps=1e12 * float(np.sqrt(np.mean(inside**2))),
-                bound_ps=1e12 * bound, mean_bound_ps=1e12 * mean_bound,
-                inside=largest <= bound and abs(mean) <= mean_bound)
+    offset = float(np.mean(errors))
+    largest = float(np.max(np.abs(left)))
+    return dict(phase_error_ps=1e12 * float(np.max(np.abs(errors))),
+                residual_ps=1e12 * largest,
+                residual_rms_ps=1e12 * float(np.sqrt(np.mean(left**2))),
+                offset_ps=1e12 * offset, offset_periods=offset / period,
+                wander_pp_ps=1e12 * measure.peak_to_peak(predicted),
+                residual=left, predicted=predicted,
+                inside=largest <= LOCKED_PS * 1e-12)
 
 
 def whole_fractional(where):
     """The whole synthesizer on transistors at N = FRACTION_N, with the modulator's RTL in the loop.
 
     The start is the integer whole run's, from the preset for the fractional channel, with
-    the logic clocked by fb from time zero. P and S come from the logic throughout.
+    the logic clocked by fb from time zero. P and S come from the logic throughout, and the
+    pump code from the fractional table, as the logic drives it with the modulating flag high.
     """
-    setting = preset(where, FRACTION_N)
+    setting = fractional_setting(preset(where, FRACTION_N))
     print(f"# preset at {where.name}, N = {FRACTION_LABEL}: {describe(where, setting)}", flush=True)
     image = modulator_image(where.folder, (FRACTION_WHOLE << 24) + FRACTION)
     core = fractional_core(where, image)
@@ -1126,7 +1159,10 @@ def whole_fractional(where):
         raise ngspice.SimulationError(f"only {len(errors)} reference edges were compared")
     error, clock_edges, fb_edges, driven, off = fractional_count(
         edges[-FRACTIONAL_WINDOW:], feedback, clock, launches, FRACTIONAL_WINDOW)
-    lock = fractional_lock(errors, FRACTION_N, FRACTIONAL_WINDOW)
+    # the N[k] for each compared fb edge of the window but the last
+    compared = (edges + errors)[-FRACTIONAL_WINDOW:]
+    counts = driven_counts(compared[:-1], launches)
+    lock = fractional_lock(errors[-FRACTIONAL_WINDOW:], counts, FRACTION_N)
 
     begin, end = edges[-FRACTIONAL_WINDOW], edges[-1]
     inside = clock[(clock >= begin) & (clock <= end)]
@@ -1134,8 +1170,10 @@ def whole_fractional(where):
     wander = inside - np.polyval(fit, np.arange(len(inside)))
     fout = measure.frequency(inside)
     figures = dict(
-        phase_error_ps=lock["phase_error_ps"], phase_error_mean_ps=lock["phase_error_mean_ps"],
-        phase_error_rms_ps=lock["phase_error_rms_ps"], dj_pp_ps=1e12 * measure.peak_to_peak(wander),
+        phase_error_ps=lock["phase_error_ps"], residual_ps=lock["residual_ps"],
+        residual_rms_ps=lock["residual_rms_ps"], offset_ps=lock["offset_ps"],
+        offset_periods=lock["offset_periods"], wander_pp_ps=lock["wander_pp_ps"],
+        dj_pp_ps=1e12 * measure.peak_to_peak(wander),
         fout_ghz=1e-9 * fout, fout_error_ppm=1e6 * (fout / (FRACTION_N * REFERENCE) - 1),
         power_mw=1e3 * measure.average_power(time, -data["i(vdd)"], where.vdd, begin, end),
         step_ps=1e12 * abs(errors[0]),
@@ -1144,17 +1182,28 @@ def whole_fractional(where):
     print(f"# whole fractional run at {where.name} (schematic, every block, the fractional "
           f"logic's RTL in Icarus through d_cosim): last {FRACTIONAL_WINDOW} cycles hold "
           f"{clock_edges} clkout edges against the sum {sum(driven)} of the N[k] driven and "
-          f"{fb_edges} fb edges, {off} periods off their own N[k]; phase error within "
-          f"{lock['bound_ps']:.0f} ps and mean within {lock['mean_bound_ps']:.1f} ps asked; "
-          f"{cpu:.0f} s of CPU", flush=True)
+          f"{fb_edges} fb edges, {off} periods off their own N[k]; phase error less the "
+          f"wander that the N[k] predict ({lock['wander_pp_ps']:.0f} ps peak to peak) and less "
+          f"the offset {lock['offset_ps']:.1f} ps ({lock['offset_periods']:.3f} output periods, "
+          f"the stretch being {STRETCH_RANGE[0]} to {STRETCH_RANGE[1]} over corners and bands) "
+          f"within {lock['residual_ps']:.1f} ps, {LOCKED_PS} ps asked; {cpu:.0f} s of CPU",
+          flush=True)
     print("# N[k] over the window: " + " ".join(map(str, driven)), flush=True)
+    print("# residual over the window (ps): "
+          + " ".join(f"{1e12 * value:.1f}" for value in lock["residual"]), flush=True)
     for name, value in figures.items():
         ngspice.figure(name, value)
     ngspice.figure("supply_current_ma", figures["power_mw"] / where.vdd)
     ngspice.figure("whole_cpu_s", cpu)
     locked = error == 0 and lock["inside"]
     record(where, FRACTION_WHOLE, setting, first, edges, errors, locked,
-           fraction=FRACTION, launches=launches)
+           fraction=FRACTION, launches=launches,
+           residual=dict(window_edges_s=[float(value) for value in edges[-FRACTIONAL_WINDOW:]],
+                         counts=[int(value) for value in counts],
+                         predicted_s=[float(value) for value in lock["predicted"]],
+                         residual_s=[float(value) for value in lock["residual"]],
+                         offset_s=1e-12 * lock["offset_ps"],
+                         offset_periods=lock["offset_periods"]))
     print(f"# whole run: {'locked' if locked else 'not locked'} at N = {FRACTION_LABEL}", flush=True)
     return locked
 

@@ -21,8 +21,26 @@ FATAL = re.compile(
 )
 
 
+STEPPING = re.compile(r"gmin stepping failed|gmin stepping completed|source stepping completed|"
+                      r"starting dynamic gmin stepping|source stepping failed", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def unrecovered_stepping(text):
+    """The first failed gmin stepping that no later gmin or source stepping of the same
+    operating point completes, as a match, or None."""
+    found = list(STEPPING.finditer(text))
+    for index, match in enumerate(found):
+        if match.group(0).lower() != "gmin stepping failed":
+            continue
+        later = [item.group(0).lower() for item in found[index + 1:]
+                 if item.group(0).lower() != "gmin stepping failed"]
+        if not (later and later[0].endswith("completed")):
+            return match
+    return None
 
 
 @dataclass
@@ -218,10 +236,16 @@ def operating_point(folder, name, body, options="reltol=1e-4", timeout=600):
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    # gmin stepping can meet a singular matrix on its way and still converge
+    # Gmin stepping can meet a singular matrix on its way, or fail, and a later stepping
+    # still find the point (source stepping for seed 10 at ff, rough tolerances, with the
+    # sampler's dummies in the deck).
     stepping = re.search(r"gmin stepping completed|source stepping completed", text, re.IGNORECASE)
-    judged = re.sub(r"^Warning: singular matrix.*$", "", text, flags=re.MULTILINE) if stepping else text
-    if result.returncode != 0 or FATAL.search(judged) or DONE not in text:
+    judged = text
+    if stepping:
+        judged = re.sub(r"^Warning: singular matrix.*$", "", judged, flags=re.MULTILINE)
+        judged = re.sub(r"^.*gmin stepping failed.*$", "", judged, flags=re.MULTILINE | re.IGNORECASE)
+    if (result.returncode != 0 or FATAL.search(judged) or unrecovered_stepping(text)
+            or DONE not in text):
         raise SimulationError(f"{name}: operating point failed, see {log}")
     return read_operating_point(raw)
 

@@ -48,22 +48,7 @@ FATAL = re.compile(
     re.IGNORECASE | re.MULTILINE)
 
 
-STEPPING = re.compile(r"gmin stepping failed|gmin stepping completed|source stepping completed|"
-                      r"starting dynamic gmin stepping|source stepping failed", re.IGNORECASE)
-
-
-def unrecovered_stepping(text):
-    """The first failed gmin stepping that no later gmin or source stepping of the same
-    operating point completes, as a match, or None."""
-    found = list(STEPPING.finditer(text))
-    for index, match in enumerate(found):
-        if match.group(0).lower() != "gmin stepping failed":
-            continue
-        later = [item.group(0).lower() for item in found[index + 1:]
-                 if item.group(0).lower() != "gmin stepping failed"]
-        if not (later and later[0].endswith("completed")):
-            return match
-    return None
+unrecovered_stepping = ngspice.unrecovered_stepping
 
 
 # ngspice runs of our own, since .noise writes no time column

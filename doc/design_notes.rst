@@ -260,7 +260,7 @@ The oscillator's share is the largest, 1.69 ps at ss against its 1.5 ps budget, 
 Reference spur
 --------------
 
-The spur bench measures every mismatch seed with the loop open. Bias, pump and filter start from an operating point with vctrl held at the 8 GHz lock voltage and the detector idle, since ngspice's operating point fails with the detector in it. Two cycles at each of two trial offsets give the charge into the filter in the second cycle, C1 dv(zero) + C2 dv(vctrl), and its zero is taken on the line between them and refined with up to three short runs, because the charge is not quite linear over +-40 ps. The ripple A1 is the filter's impedance at 250 MHz times the fundamental of that current, which leaves out the charge still moving from C2 to C1 after the start (doc/failures/spur-bench-ripple.rst). The spur is 20 log10(Kvco A1 / (2 fref)) with the local Kvco measured in the same run. Seeds 1 to 20 draw a threshold offset of 20 mV/sqrt(nfin) on every FinFET of the detector, pump and bias (``model/mismatch.py``, one renamed subcircuit copy for each instance).
+The spur bench measures every mismatch seed with the loop open. Bias, pump and filter start from an operating point with vctrl held at the 8 GHz lock voltage and the detector idle, since ngspice's operating point fails with the detector in it. Two cycles at each of two trial offsets give the charge into the filter in the second cycle, C1 dv(zero) + C2 dv(vctrl), and its zero is taken on the line between them and refined with up to three short runs, because the charge is not quite linear over +-40 ps. The ripple A1 is the filter's impedance at 250 MHz times the fundamental of that current, which leaves out the charge still moving from C2 to C1 after the start (doc/failures/spur-bench-ripple.rst). The spur is 20 log10(Kvco A1 / (2 fref)) with the local Kvco measured in the same run. Seeds 1 to 20 draw a threshold offset of 20 mV/sqrt(nfin) on every FinFET of the detector, pump and bias (``model/mismatch.py``, one renamed subcircuit copy for each instance). Where the operating point fails at reltol 1e-4, a rough one at 1e-3 is taken and refined from it. With the sampler in the deck, seed 10 at ff reaches its rough point only by source stepping, after both gmin steppings fail on a singular matrix at a dummy's internal drain node, so a failed gmin stepping now fails an operating point only when no later stepping of the same point completes, as in the noise runs.
 
 The worst seeds gave -89.3 dBc at tt, -84.2 dBc at ss and -84.0 dBc at ff (spur bench, schematic, 2026-12-22, development runs), about 49 dB under the row. Mismatch spreads the static offset with a sigma of about 4.8 ps, and single seeds reach +17 ps, past the 10 ps lock limit that is judged without mismatch. The fb edge rate matters: 50 ps edges instead of the counters' 9 ps move the offset by about 3 ps.
 
@@ -1478,7 +1478,16 @@ The curves' zeros lie at 2.6 to 3.0 output periods on the nominal pump and down 
 
 frac_jitter's worst case is the spread-only run at tt and ff, whose edge jitter counts the square wave, and the passive case R −20%, C −10% at ss, where seed 6's pump is 34% stronger than nominal and widens that case's loop to about 10 MHz. The pump's share of the random jitter grows with the stretch, because both sources conduct for the stretch and the reset in place of the reset alone (doc/noise.rst, Fractional mode).
 
-The fractional transistor run of the loop bench now has ``frac`` high, so its ten cycles run with the stretch and the sampler, but it starts from the integer lock and shows the count, not a correction from the fractional lock point. ``make loop MODE=frac`` was not run with the new detector, and both stay on signoff/pending (frac_transistor_offset).
+Whole fractional run
+~~~~~~~~~~~~~~~~~~~~
+
+With ``frac`` high the logic drives the fractional table's code, so the loop bench's ten-cycle fractional run and ``make loop MODE=frac`` now take that code for the band (code 5 in band 3 at tt, one less than the integer table) as well as the stretch and the sampler. The ten-cycle run still starts from the integer lock at N = 32, so it shows the count (315 clkout edges against the sum of the N[k], 0 periods off, 545 s of CPU at tt in ``signoff sim signoff/gismon.toml loop --corner tt``), not a correction from the fractional lock point. The lock itself is shown by the whole run.
+
+With the stretch, fb settles about three output periods behind the reference, so the old test, every phase error within 2 periods of wander plus 50 ps, no longer applies. The whole run's lock test now takes the wander out exactly. Each fb period moves fb against the reference by its N[k] less the mean ratio, in output periods, and the logic's record gives the N[k] of every period, so the sum of those moves predicts the wander at each edge up to a constant. The constant and the stretch's offset go with the window's mean, and the residual that is left must stay within the integer run's 50 ps over the last 20 cycles. The offset is printed as the window's mean phase error, which is within 0.1 period of it, since the MASH's wander averages to within 2/20 of a period.
+
+``make loop MODE=frac CORNER=tt`` locked on this test (2026-12-25, schematic, every block on transistors, 2739 s of CPU for the transient). The residual is 7.27 ps largest and 4.01 ps rms, with the offset at 2.88 output periods (365.8 ps), inside the 2.77 to 3.14 periods that the detector's bench gives for the stretch. The residual still falls by about 11 ps over the window, which is the tail of the step. The same record before the stretch (2026-12-23) gives 6.38 ps on the same test with its offset at −0.43 ps. The transient took 87% more CPU than that run (1463 s), as the stretch's replica line and the sampler add edges in every cycle.
+
+``make model MODE=frac CORNER=tt`` runs the edge model on tests/cases/blocks_tt.json from the same step, with the sampler on and a stretch of three periods, and holds every fb period to the N[k] that the transistor run recorded (98 periods, each checked against the model's own count). Its residual over the same window is 7.09 ps largest and 3.86 ps rms, 0.30 ps rms from the transistor run's, and its offset is 3.05 periods, as the model's stretch is exactly three periods plus the detector's offset (doc/plots/model_frac_tt.png). On the record from before the stretch, with neither in the model, the two residuals differ by 0.28 ps rms.
 
 CI time with the fractional mode
 --------------------------------

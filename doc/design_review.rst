@@ -241,7 +241,7 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
      - The whole fractional run's 304 ps bound is passed by the 205 ps starting step, so only the 20-cycle mean carries weight. The residual after subtracting the wander that the recorded N[k] predict is −4 to +9 ps over the last 20 cycles at tt, but the edge model on the same N[k] was never compared with it.
      - Lock shown by a weak test
      - The residual against the integer run's 50 ps, and the edge model compared once with that residual.
-     - Pending (frac_transistor_offset).
+     - ``make loop MODE=frac CORNER=tt`` with the stretch, the sampler and the fractional table's code (2026-12-25, schematic): 632 clkout edges against 632, residual 7.27 ps largest and 4.01 ps rms after the wander and an offset of 2.88 output periods. ``make model MODE=frac CORNER=tt`` on the same N[k] gives 7.09 ps and 3.86 ps, 0.30 ps rms from the run (doc/design_notes.rst, Whole fractional run).
    * - 38
      - A DN stretch made of the detector's own delay spreads 1.66:1 over the corners. With 540 ps at ff for 5 GHz it becomes 894 ps at ss, the stretched DN ends at 2.30 ns after ref falls at 1.8 to 2.0 ns, and a slow oscillator's mean charge over a slip falls to 2.5% of Icp.
      - The sampler and acquisition fail on the low bands at ss

@@ -131,3 +131,38 @@ def worst(values, key=abs):
     if not np.all(np.isfinite(np.asarray(values, dtype=float))):
         raise MeasureError("values must be finite")
     return max(values, key=key)
+
+
+def wander(counts, n, reference):
+    """Phase error that a divider's own counts predict at each feedback edge, s.
+
+    counts[k] is the output periods of the feedback period that starts at edge k. With the
+    output at n times the reference, each period moves the feedback edge against the
+    reference edge by counts[k] - n output periods, so edge m is moved by the sum of the
+    first m such moves. Edge 0 is moved by nothing, so there is one more value than counts.
+    """
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 1 or len(counts) == 0 or not np.all(np.isfinite(counts)):
+        raise MeasureError("counts must be a vector of finite numbers")
+    if not (np.isfinite(n) and n > 0 and np.isfinite(reference) and reference > 0):
+        raise MeasureError("n and the reference must be positive")
+    period = 1 / (n * reference)
+    return period * np.concatenate(([0.0], np.cumsum(counts - n)))
+
+
+def residual(errors, predicted):
+    """Phase errors less the predicted wander and less their mean, with that mean, s.
+
+    The predicted wander is known only up to a constant, and the loop's static offset is a
+    constant too, so both go with the mean, and what is left is the phase error that the
+    loop itself adds to the wander.
+    """
+    errors = np.asarray(errors, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if errors.ndim != 1 or errors.shape != predicted.shape or len(errors) < 2:
+        raise MeasureError("errors and the predicted wander must be two vectors of one length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("errors and the predicted wander must be finite")
+    left = errors - predicted
+    offset = float(np.mean(left))
+    return left - offset, offset

@@ -524,56 +524,66 @@ def test_fractional_logic_drives_the_word_on_the_falling_edge(tmp_path):
 
 # fractional lock
 
-# second difference of a ramp's fractional part, the MASH 1-1-1's wander in output periods
-WANDER = np.diff(np.concatenate(([0.0, 0.0], (0.37 * np.arange(40)) % 1)), 2)[-20:]
+# a MASH-like sequence about 31.5, its wander and a known loop error of the window
+COUNTS = np.array([33, 30, 33, 30, 32, 32, 32, 29, 35, 28, 34, 31, 31, 31, 33, 31, 30, 34, 29])
 OUTPUT = 1 / (loop.FRACTION_N * loop.REFERENCE)
+PREDICTED = OUTPUT * np.concatenate(([0.0], np.cumsum(COUNTS - loop.FRACTION_N)))
+LOOP_ERROR = 20e-12 * np.sin(2 * np.pi * np.arange(20) / 20)
 
 
-def test_fractional_lock_takes_the_modulator_s_wander():
-    found = loop.fractional_lock(OUTPUT * WANDER)
+def test_fractional_lock_takes_off_the_wander_and_the_offset():
+    errors = 3 * OUTPUT + PREDICTED - PREDICTED.mean() + LOOP_ERROR
+    found = loop.fractional_lock(errors, COUNTS)
     assert found["inside"]
-    assert found["bound_ps"] == pytest.approx(2e12 * OUTPUT + 50, abs=0.01)
-    assert found["bound_ps"] == pytest.approx(303.95, abs=0.01)
-    assert found["mean_bound_ps"] == pytest.approx(1e11 * OUTPUT + 25, abs=0.01)
-    assert found["phase_error_mean_ps"] == pytest.approx(1e12 * OUTPUT * WANDER.mean())
-    assert found["phase_error_rms_ps"] == pytest.approx(
-        1e12 * OUTPUT * np.sqrt(np.mean(WANDER**2)))
+    assert found["residual_ps"] == pytest.approx(20 * np.sin(2 * np.pi * 5 / 20), abs=0.01)
+    assert found["offset_periods"] == pytest.approx(3, abs=1e-6)
+    assert found["offset_ps"] == pytest.approx(3e12 * OUTPUT, abs=1e-3)
+    assert found["phase_error_ps"] > 300
+    assert np.allclose(found["residual"], LOOP_ERROR, atol=1e-15)
 
 
-def test_fractional_lock_judges_the_last_window_only():
-    errors = np.concatenate((np.full(30, 400e-12), 100e-12 * np.tile([1, -1], 10)))
-    found = loop.fractional_lock(errors)
-    assert found["inside"] and found["phase_error_ps"] == pytest.approx(100)
-    assert found["phase_error_mean_ps"] == pytest.approx(0, abs=1e-9)
+@pytest.mark.parametrize("peak, inside", [(45e-12, True), (90e-12, False)])
+def test_fractional_lock_holds_50_ps_on_the_residual(peak, inside):
+    errors = PREDICTED + peak * np.tile([1, -1], 10)
+    found = loop.fractional_lock(errors, COUNTS)
+    assert found["inside"] == inside and found["residual_ps"] == pytest.approx(1e12 * peak)
 
 
-@pytest.mark.parametrize("shift", [45e-12, -45e-12])
-def test_fractional_lock_fails_a_mean_off_either_way(shift):
-    found = loop.fractional_lock(OUTPUT * WANDER + shift)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fractional_lock_takes_a_lone_error_either_way(sign):
+    step = np.zeros(20)
+    step[7] = sign * 60e-12
+    found = loop.fractional_lock(PREDICTED + step, COUNTS)
     assert not found["inside"]
-    assert found["phase_error_mean_ps"] == pytest.approx(1e12 * (OUTPUT * WANDER.mean() + shift))
+    assert found["residual_ps"] == pytest.approx(60 * 19 / 20, abs=0.01)
 
 
-def test_fractional_lock_fails_one_error_past_the_wander():
-    errors = 100e-12 * np.tile([1, -1], 10)
-    errors[7] = -320e-12
-    errors[8] = 100e-12
-    found = loop.fractional_lock(errors)
-    assert not found["inside"] and found["phase_error_ps"] == pytest.approx(320)
+def test_fractional_lock_fails_the_wander_of_the_other_sign():
+    assert not loop.fractional_lock(-PREDICTED, COUNTS)["inside"]
 
 
-def test_fractional_lock_holds_the_integer_bound_at_twice_the_wander():
-    # an error of 4 output periods is a count slip, not wander
-    errors = 100e-12 * np.tile([1, -1], 10)
-    errors[5] = 4 * OUTPUT
-    assert not loop.fractional_lock(errors)["inside"]
+def test_fractional_lock_fails_counts_a_period_off():
+    shifted = np.concatenate(([COUNTS[-1]], COUNTS[:-1]))
+    assert not loop.fractional_lock(PREDICTED, shifted)["inside"]
 
 
-@pytest.mark.parametrize("errors", [np.full(19, 1e-12), np.append(np.full(19, 1e-12), np.nan),
-                                    np.full((20, 2), 1e-12)])
-def test_fractional_lock_refuses_a_short_or_garbled_window(errors):
-    with pytest.raises(SimulationError, match="finite phase errors"):
-        loop.fractional_lock(errors)
+@pytest.mark.parametrize("errors, counts, match", [
+    (PREDICTED, COUNTS[:-1], "18"),
+    (np.append(PREDICTED[:-1], np.nan), COUNTS, "finite"),
+    (np.stack((PREDICTED, PREDICTED)), COUNTS, "finite"),
+    (PREDICTED, np.append(COUNTS[:-1], np.inf), "finite"),
+])
+def test_fractional_lock_refuses_a_garbled_window(errors, counts, match):
+    with pytest.raises(SimulationError, match=match):
+        loop.fractional_lock(errors, counts)
+
+
+def test_driven_counts_pairs_each_edge_with_the_logic_s_record():
+    times = np.array([1.0, 5.0, 9.0]) * 1e-9
+    launches = (times + 10e-12, np.array([32, 31, 33]))
+    assert loop.driven_counts(times[[2, 0]], launches) == [33, 32]
+    with pytest.raises(SimulationError, match="recorded 0 fb edges"):
+        loop.driven_counts(times + 50e-12, launches)
 
 
 # replot of a whole run
@@ -594,3 +604,11 @@ def test_replot_refuses_a_garbled_record(tmp_path, text):
     (tmp_path / "whole.json").write_text(text)
     with pytest.raises(SimulationError, match="garbled"):
         loop.replot_kind(tmp_path)
+
+
+def test_fractional_setting_takes_the_fractional_table_s_code():
+    from model import pump_table
+    setting = dict(band=3, code=pump_table.codes()[3], vctrl=0.3, table="integer")
+    found = loop.fractional_setting(setting)
+    assert found["code"] == pump_table.codes()[3] - 1 and found["table"] == "fractional"
+    assert found["band"] == 3 and setting["code"] == pump_table.codes()[3]

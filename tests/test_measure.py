@@ -268,3 +268,43 @@ def test_worst_refuses_no_values():
 def test_worst_refuses_nan(values):
     with pytest.raises(MeasureError):
         measure.worst(values)
+
+
+# fractional wander and residual
+
+def test_wander_follows_the_counts_against_the_mean_ratio():
+    period = 1 / (31 * 250e6)
+    found = measure.wander([32, 31, 30, 30], 31, 250e6)
+    assert found == pytest.approx(period * np.array([0, 1, 1, 0, -1]), abs=1e-18)
+
+
+def test_wander_of_a_half_ratio_alternates():
+    found = measure.wander([32, 31] * 3, 31.5, 250e6)
+    assert found[1] == pytest.approx(0.5 / (31.5 * 250e6))
+    assert found[-1] == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("counts, n, reference", [
+    ([], 31, 250e6), ([31, np.nan], 31, 250e6), ([[31, 32]], 31, 250e6),
+    ([31, 32], 0, 250e6), ([31, 32], 31, -250e6), ([31, 32], np.inf, 250e6)])
+def test_wander_refuses_garbled_input(counts, n, reference):
+    with pytest.raises(MeasureError):
+        measure.wander(counts, n, reference)
+
+
+def test_residual_takes_off_the_wander_and_the_mean():
+    predicted = np.array([0.0, 100e-12, -50e-12, 20e-12])
+    loop = np.array([5e-12, -5e-12, 5e-12, -5e-12])
+    left, constant = measure.residual(400e-12 + predicted + loop, predicted)
+    assert constant == pytest.approx(400e-12)
+    assert left == pytest.approx(loop, abs=1e-18)
+    left, constant = measure.residual(predicted + loop, -predicted)
+    assert np.max(np.abs(left)) > 100e-12
+
+
+@pytest.mark.parametrize("errors, predicted", [
+    ([1e-12, 2e-12], [0.0]), ([1e-12], [0.0]), ([1e-12, np.nan], [0.0, 0.0]),
+    ([[1e-12, 2e-12]], [[0.0, 0.0]])])
+def test_residual_refuses_garbled_input(errors, predicted):
+    with pytest.raises(MeasureError):
+        measure.residual(errors, predicted)

@@ -277,3 +277,42 @@ def test_garbled_operating_point_fails(tmp_path, name):
         path.write_text(OPERATING_POINT.replace(good, bad))
     with pytest.raises(SimulationError):
         ngspice.read_operating_point(path)
+
+
+# stepping in an operating point's log
+
+SOURCE_STEPPED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xsampler.ndummy_p#di
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+NOT_STEPPED = SOURCE_STEPPED.replace("Note: Source stepping completed", "Warning: source stepping failed")
+
+
+def fake_operating_point(monkeypatch, log):
+    def run(command, cwd, **options):
+        (pathlib.Path(cwd) / "op.raw").write_text(OPERATING_POINT)
+        return subprocess.CompletedProcess(command, 0, stdout=log + ngspice.DONE + "\n", stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
+
+
+def test_operating_point_found_by_source_stepping_passes(tmp_path, monkeypatch):
+    fake_operating_point(monkeypatch, SOURCE_STEPPED)
+    assert ngspice.operating_point(tmp_path, "op", "* deck")["vdd"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("log", [NOT_STEPPED, "Warning: Dynamic gmin stepping failed\n",
+                                 SOURCE_STEPPED + "Error: Transient op failed, timestep too small\n"])
+def test_operating_point_with_unrecovered_stepping_fails(tmp_path, monkeypatch, log):
+    fake_operating_point(monkeypatch, log)
+    with pytest.raises(SimulationError, match="operating point failed"):
+        ngspice.operating_point(tmp_path, "op", "* deck")
+
+
+def test_singular_matrix_without_stepping_fails(tmp_path, monkeypatch):
+    fake_operating_point(monkeypatch, "Warning: singular matrix:  check node vctrl\n")
+    with pytest.raises(SimulationError, match="operating point failed"):
+        ngspice.operating_point(tmp_path, "op", "* deck")

@@ -30,6 +30,9 @@ Every plot is a generated file. All but logic_routed.png are made from schematic
    * - model_step_tt_n20.png
      - phase error at each reference edge after the 205 ps step, N = 20: the edge-by-edge model with the logic in ACQUIRE on the forced band (cocotb, Icarus) over the whole transistor run
      - ``make model N=20 STEP=phase``, from ``doc/runs/whole_tt_n20.json`` and ``tests/cases/blocks_tt.json``
+   * - model_frac_tt.png
+     - fractional mode at N = 31 + 8421376/2^24: the phase error after the 205 ps step of the whole transistor run and of the edge-by-edge model driven by the same recorded N[k], and both residuals over the lock test's last 20 edges after the wander that the N[k] predict and the offset
+     - ``make model MODE=frac CORNER=tt``, from ``doc/runs/frac_whole_tt.json`` and ``tests/cases/blocks_tt.json``
    * - logic_routed.png
      - the routed control logic from the stock OpenROAD flow on asap7 (die outline and metals M1 to M7), 34.7 um square
      - ``make flow-plot``, from the 6_final.gds of the last ``make flow``

@@ -121,32 +121,38 @@ make loop: phase error record in doc/runs/whole_ss_n32.json
 
 The whole runs at tt (N = 20) and ff (N = 32) of the same commit also locked: phase_error_ps 3.02 and 1.07, fout_ghz 5.0001 and 8.0001, power_mw 3.07 and 4.61, 5441 and 5501 s of CPU (records in doc/runs/whole_tt_n20.json and whole_ff_n32.json). Their blocks are those of the repaired design: the FinFET V-to-I ring, the latch-for-latch bias replica and the pump table refilled for that ring.
 
-`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, and the counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles: the clkout edges must equal the sum of the N[k] that the logic drove and there must be 20 fb edges, every phase error must stay within the modulator's wander of 2 output periods plus the integer run's 50 ps (304 ps), and their mean within 2/20 of a period plus 25 ps (37.7 ps). The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors, and doc/plots/lock_frac_tt.png shows the run below. Commit bbc1018, 2026-12-23, in the project's working tree, not a clean clone; bbc1018 was a development commit whose history was lost, and its work is in fe6bbe1 (1463 s of CPU for the transient and 237 s for the ring curves):
+`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, with `frac` high, so the detector stretches DN by three output periods and the sampler holds each cycle's charge until ref falls. The counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb, and the pump takes the fractional table's code for the band. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles. The clkout edges must equal the sum of the N[k] that the logic drove, and there must be 20 fb edges. From the phase error at each edge we take off the wander that the recorded N[k] predict (each fb period moves fb by N[k] less the mean ratio, in output periods) and the window's mean, which is the stretch's offset, and what is left must stay within the integer run's 50 ps. The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors and the lock test's window, and doc/plots/lock_frac_tt.png shows the run below. Run on 2026-12-25 in the project's working tree, 9c4a65e with the changes of the commit that adds the record (the residual lock test and the fractional table's code), not a clean clone (2739 s of CPU for the transient and 283 s for the ring curves):
 
 ```
-loop_whole tt: phase_error_ps=240.75, phase_error_mean_ps=-0.43014, phase_error_rms_ps=127.44, dj_pp_ps=12.036, fout_ghz=7.8759, fout_error_ppm=53.433, power_mw=3.0433, step_ps=205.07, vctrl_v=0.29873, frac_count_error=0, supply_current_ma=4.3476, whole_cpu_s=1463.3
-Not a sign-off. Schematic of ring, splitter, buffer, cml_latch, cml_latch_mc and 6 more; runs in build/signoff/loop_whole_frac_tt/spec
-# ring curves: 112 steps in one transient, 94525 time points, 237.4 s of CPU
-# preset at tt, N = 31 + 8421376/2^24: band 3, vctrl 0.2975 V, local Kvco 5.11 GHz/V, pump code 6 from the table (237 s of CPU)
-# whole fractional run at tt (schematic, every block, the fractional logic's RTL in Icarus through d_cosim): last 20 cycles hold 632 clkout edges against the sum 632 of the N[k] driven and 20 fb edges, 0 periods off their own N[k]; phase error within 304 ps and mean within 37.7 ps asked; 1463 s of CPU
+loop_whole tt: phase_error_ps=602.87, residual_ps=7.2684, residual_rms_ps=4.0122, offset_ps=365.81, offset_periods=2.881, wander_pp_ps=444.67, dj_pp_ps=8.64, fout_ghz=7.8765, fout_error_ppm=129.43, power_mw=3.2477, step_ps=205.13, vctrl_v=0.29885, frac_count_error=0, supply_current_ma=4.6395, whole_cpu_s=2738.9
+Not a sign-off. Schematic of ring, splitter, buffer, cml_latch, cml_latch_mc and 7 more; runs in build/signoff/loop_whole_frac_tt/spec
+# ring curves: 112 steps in one transient, 94525 time points, 282.5 s of CPU
+# preset at tt, N = 31 + 8421376/2^24: band 3, vctrl 0.2975 V, local Kvco 5.11 GHz/V, pump code 5 from the fractional table (283 s of CPU)
+# whole fractional run at tt (schematic, every block, the fractional logic's RTL in Icarus through d_cosim): last 20 cycles hold 632 clkout edges against the sum 632 of the N[k] driven and 20 fb edges, 0 periods off their own N[k]; phase error less the wander that the N[k] predict (445 ps peak to peak) and less the offset 365.8 ps (2.881 output periods, the stretch being 2.77 to 3.14 over corners and bands) within 7.3 ps, 50 ps asked; 2739 s of CPU
 # N[k] over the window: 33 30 33 30 32 32 32 29 35 28 34 31 31 31 33 31 30 34 29 34
-phase_error_ps = 240.75
-phase_error_mean_ps = -0.430137
-phase_error_rms_ps = 127.442
-dj_pp_ps = 12.0355
-fout_ghz = 7.87591
-fout_error_ppm = 53.4333
-power_mw = 3.04332
-step_ps = 205.072
-vctrl_v = 0.298729
+# residual over the window (ps): 4.2 6.7 4.8 5.1 2.3 1.9 4.1 3.6 -1.4 2.0 -2.0 -0.3 0.1 -3.1 -5.3 -1.9 -3.1 -7.3 -4.1 -6.5
+phase_error_ps = 602.866
+residual_ps = 7.26845
+residual_rms_ps = 4.01217
+offset_ps = 365.815
+offset_periods = 2.88097
+wander_pp_ps = 444.665
+dj_pp_ps = 8.63997
+fout_ghz = 7.87651
+fout_error_ppm = 129.427
+power_mw = 3.24768
+step_ps = 205.132
+vctrl_v = 0.298854
 frac_count_error = 0
-supply_current_ma = 4.3476
-whole_cpu_s = 1463.31
+supply_current_ma = 4.63954
+whole_cpu_s = 2738.92
 # whole run: locked at N = 31 + 8421376/2^24
 make loop: phase error record in doc/runs/frac_whole_tt.json
 ```
 
-The phase error at each edge is mostly the modulator's wander, so it is not comparable with the integer runs' 0.5 to 3 ps. The same wander can move the window's last edge by 2 output periods in 80 ns (about 3200 ppm), so fout_error_ppm and dj_pp_ps describe the modulated clock rather than the ring.
+The offset, 2.88 output periods, is the stretch, which the detector's bench puts at 2.77 to 3.14 periods over corners and bands. `make model MODE=frac CORNER=tt` then runs the edge model (tests/cases/blocks_tt.json, sampler on, stretch of three periods) on the same N[k] from the same step. Its residual over the same window is 7.09 ps largest and 3.86 ps rms against the transistor run's 7.27 and 4.01 ps, the two residuals differ by 0.30 ps rms, and its offset is 3.05 periods (doc/plots/model_frac_tt.png).
+
+The phase error at each edge is mostly the modulator's wander and the offset, so only the residual is comparable with the integer runs' 0.5 to 3 ps. The same wander can move the window's last edge by 2 output periods in 80 ns (about 3200 ppm), so fout_error_ppm and dj_pp_ps describe the modulated clock rather than the ring.
 
 `make model CORNER=ss N=32 STEP=phase` restarts the model with the logic in Icarus at the whole transistor run's preset and compares its phase step with that run's record (doc/runs/whole_ss_n32.json). The model's ring runs by the share that the whole run's ring was off its curve where it settled, and the figure with the ring on its measured curve is printed beside it (doc/design_notes.rst, Model against the whole transistor runs). The first figure takes that share from the run itself, so it is not independent of the run; the second is. Commit 31cf48b, test inputs of make cases on the repaired design:
 
