@@ -147,11 +147,13 @@ def transient(folder, name, body, step, stop, vectors, start=0.0, maxstep=None,
     return run(folder, name, data, len(vectors), timeout)
 
 
-def run(folder, name, data, count, timeout):
+def run(folder, name, data, count, timeout, command=None, env=None):
+    """Run ngspice on folder/name.sp, or the given command line, in folder, and read data."""
     log = folder / f"{name}.log"
+    command = command or ["ngspice", "-b", f"{name}.sp"]
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=env)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
     text = result.stdout + result.stderr

@@ -213,7 +213,7 @@ def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
                    f"{begin + 1e-12 + KICK_WIDTH:.6e} {level:.6e}",
                    f"{begin + 2e-12 + KICK_WIDTH:.6e} 0"]
 
-    body = ring.deck(where, int(band), [float(vctrl)], stop, stop)
+    body = ring.deck(where, int(band), float(vctrl))
     line = re.search(r"^xring (.*) ring$", body, re.MULTILINE)
     if not line:
         raise ngspice.SimulationError("the ring bench's deck has no xring line to open")
@@ -225,7 +225,8 @@ def isf(where, band, vctrl, kicks=KICKS, charge=KICK_CHARGE):
     vectors = [f"v(ring_{port})" for port in OPEN_PORTS] + ["i(vring)"]
     name = f"noise_isf_band{int(band):02d}"
     data = ngspice.transient(where.folder, name, body, 1e-12, stop, vectors,
-                             options="method=trap reltol=1e-5 abstol=1e-13 klu")
+                             options="method=trap reltol=1e-5 abstol=1e-13 klu",
+                             control=ring.levels(where.vdd, [(int(band), float(vctrl))]))
     cpu = ngspice.cpu_seconds(where.folder, name)
     result = kick_response(data, centres, charge, where.vdd)
     result["cpu"] = cpu

@@ -1,11 +1,13 @@
-"""Ring oscillator tuning curves for every band, measured at the buffer output."""
+"""Ring oscillator tuning curves at the buffer output, from the deck benches/ring.cir."""
 
 import argparse
 import dataclasses
 import datetime
+import os
 import pathlib
 import re
 import resource
+import shutil
 import sys
 
 import numpy as np
@@ -29,13 +31,11 @@ VCTRL_SETTLE = 300e-12
 START = 2.2e-9          # bias start-up and the ring starting from rest
 EDGE = 20e-12           # band bits and vctrl
 STEPS_A_CYCLE = 50
-LONGEST_STEP = 2e-12
-# ngspice holds one maximum step for a whole transient, so the truncation error control sets
-# the step in each band, with chgtol lowered from 1e-14 for 55 to 70 steps a cycle in the fast
-# bands. The step is capped at 2 ps, since with longer steps trap rang on the converter's small
-# internal nodes until ngspice stopped with "timestep too small" (2.6 ps failed at ff).
-OPTIONS = "method=trap reltol=1e-4 chgtol=1e-15 klu"
+LONGEST_STEP = 2e-12    # see the deck's options
 TARGET = 8e9            # where the power and skew are taken
+DECK = pathlib.Path(__file__).resolve().parent / "ring.cir"
+SUPPLIES = ("vring", "vbuffer", "vdivider", "vserial")
+TIMEOUT = 3600
 
 
 def window(where, points=POINTS):
@@ -77,67 +77,77 @@ def schedule(plan, vdd, vctrl_settle=None):
 
 
 def sources(plan, steps, vdd):
-    """PWL text for vctrl and the four band bits."""
-    levels = {"vctrl": [vctrl for _, vctrl in plan]}
+    """PWL points (time, level) of the deck's vctrl and band bit sources."""
+    levels = {"vcontrol": [vctrl for _, vctrl in plan]}
     for bit in range(4):
-        levels[f"b{bit}"] = [vdd if (band >> bit) & 1 else 0.0 for band, _ in plan]
-    text = {}
+        levels[f"vband{bit}"] = [vdd if (band >> bit) & 1 else 0.0 for band, _ in plan]
+    points = {}
     for name, values in levels.items():
-        points = [(0.0, values[0])]
+        points[name] = [(0.0, values[0])]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
                 edge = steps[index][0]
-                points += [(edge, values[index - 1]), (edge + EDGE, values[index])]
-        text[name] = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-    return text
+                points[name] += [(edge, values[index - 1]), (edge + EDGE, values[index])]
+    return points
 
 
-def deck(where, band, vctrl_points, head, hold):
-    """One band with vctrl stepped at head + k hold, k = 1, 2, ..."""
-    plan = [(band, float(vctrl)) for vctrl in vctrl_points]
-    steps = [(head + index * hold, None, None) for index in range(len(plan))]
-    return sweep_deck(where, plan, steps)
+def levels(vdd, plan, steps=None):
+    """alter lines that give the deck's supplies vdd and its stepped sources their points."""
+    # The supplies get vdd as a number, as the band bits do. ngspice reads 0.7 one ulp above
+    # numparam's {vdd}, and that alone moves the time steps and the frequencies by up to 7e-5.
+    steps = steps or schedule(plan, vdd)
+    lines = [f"alter {source} dc = {vdd:.6g}" for source in SUPPLIES]
+    for source, points in sources(plan, steps, vdd).items():
+        numbers = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+        lines.append(f"alter @{source}[pwl] = [ {numbers} ]")
+    return lines
 
 
-def sweep_deck(where, plan, steps):
-    pwl = sources(plan, steps, where.vdd)
-    return f"""{ngspice.includes(where, "prescaler")}
-vring vdd 0 {where.vdd}
-vbuffer buffer_vdd 0 {where.vdd}
-vdivider divider_vdd 0 {where.vdd}
-vserial serial_vdd 0 {where.vdd}
+def script(name, plan, steps, vdd, maxstep):
+    """The ngspice script that gives the deck one run's schedule and names its data file."""
+    lines = ["*ng_script", f"* {name}: {len(plan)} steps in one transient", ".control",
+             f"alterparam maxstep = {maxstep:.6g}",
+             f"alterparam stop = {steps[-1][2]:.6g}",
+             f"alterparam first = {steps[-1][1]:.6g}",
+             "reset"]
+    lines += levels(vdd, plan, steps)
+    lines += [f"set data = {name}.dat", ".endc", ""]
+    return "\n".join(lines)
 
-* vctrl through a source resistance onto the loop filter's high-frequency capacitor
-vcontrol control 0 {pwl["vctrl"]}
-rcontrol control vctrl 25
-cfilter vctrl 0 {{1.2p*cscale}}
 
-* band bits as from the logic's register outputs
-{chr(10).join(f"vband{bit} band{bit} 0 {pwl[f'b{bit}']}" for bit in range(4))}
-{chr(10).join(f"rband{bit} band{bit} b{bit} 100" for bit in range(4))}
+def deck(where, band, vctrl):
+    """The deck's netlist at one band and vctrl, without its analysis, for other benches' runs.
 
-xring vctrl b0 b1 b2 b3 ring_out vdd 0 ring
-xsplitter ring_out clkp clkn vdd 0 splitter
-xbuffer clkp clkout buffer_vdd 0 buffer
-
-* prescaler on its own supply, dividing by 3, with its bias and converter
-xbias iref vbn divider_vdd 0 bias
-Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
-Cpump iref 0 {{0.2p*cscale}}
-vmodulus modulus 0 0
-rmodulus modulus mc 1k
-xprescaler clkp clkn mc pre_p pre_n vbn divider_vdd 0 prescaler
-xconverter pre_p pre_n pre_ck divider_vdd 0 cml2cmos
-Ncounter_n counter_in pre_ck 0 0 nmos_lvt l=20n nfin=4 $ as the counters' clock input
-Ncounter_p counter_in pre_ck divider_vdd divider_vdd pmos_lvt l=20n nfin=4 $ as the counters' clock input
-Ccounter pre_ck 0 5f
-
-* serializer input on its own supply
-Nserial_n serial_in clkout 0 0 nmos_rvt l=20n nfin=16
-Nserial_p serial_in clkout serial_vdd serial_vdd pmos_rvt l=20n nfin=16
-cserial_wire clkout 0 10f
-cserial_out serial_in 0 1f
-"""
+    levels() gives the alter lines that set its sources as the bench's own runs do.
+    """
+    if not 0 <= int(band) < BANDS:
+        raise ngspice.SimulationError(f"band {band} is outside 0 to {BANDS - 1}")
+    lines = DECK.read_text().splitlines()[1:]
+    body, control, found = [], False, set()
+    for line in lines:
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".control":
+            control = True
+        if control or word in (".options", ".tran", ".csparam", ".end"):
+            control = control and word != ".endc"
+            continue
+        if word == ".include" and len(words) == 2:
+            path = {"header.spice": where.header, "cells.spice": where.netlist}.get(
+                words[1], (DECK.parent / words[1]).resolve())
+            line = f".include {path}"
+            found.add(words[1])
+        elif re.fullmatch(r"\.param band=\S+", line):
+            line = f".param band={int(band)}"
+            found.add("band")
+        elif re.fullmatch(r"\.param vctrl=\S+", line):
+            line = f".param vctrl={float(vctrl):.6g}"
+            found.add("vctrl")
+        body.append(line)
+    missing = {"header.spice", "cells.spice", "band", "vctrl"} - found
+    if missing:
+        raise ngspice.SimulationError(f"{DECK} has no {', '.join(sorted(missing))} line")
+    return "\n".join(body) + "\n"
 
 
 VECTORS = ["v(clkout)", "v(clkp)", "v(clkn)", "i(vring)", "i(vbuffer)"]
@@ -148,17 +158,36 @@ def maximum_step(plan):
     return min(fastest / STEPS_A_CYCLE, LONGEST_STEP)
 
 
-def simulate(where, plan, name, maxstep=None, options=OPTIONS, vctrl_settle=None):
+def run(where, name, text):
+    """The deck in a folder of its own, with the corner's header and cells and the script text."""
+    folder = where.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.spiceinit(folder)
+    for source, copy in ((where.header, "header.spice"), (where.netlist, "cells.spice")):
+        if not pathlib.Path(source).is_file():
+            raise ngspice.SimulationError(f"{name}: {source} is missing")
+        shutil.copyfile(source, folder / copy)
+    (folder / f"{name}.schedule").write_text(text)
+    data = folder / f"{name}.dat"
+    if data.exists():
+        data.unlink()
+    command = ["ngspice", "-b", "-D", f"schedule={name}.schedule", str(DECK)]
+    # With the deck outside the working folder, ngspice reads .spiceinit from
+    # SPICE_USERINIT_DIR, which signoff points at its own (fewer digits in wrdata).
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    return ngspice.run(folder, name, data, len(VECTORS), TIMEOUT, command=command,
+                       env=env), folder
+
+
+def simulate(where, plan, name, vctrl_settle=None):
     """One transient through every (band, vctrl) step of plan, judged step by step."""
     if not plan:
         raise ngspice.SimulationError("no steps to run")
     steps = schedule(plan, where.vdd, vctrl_settle)
-    stop = steps[-1][2]
-    maxstep = maxstep or maximum_step(plan)
-    data = ngspice.transient(where.folder, name, sweep_deck(where, plan, steps), maxstep, stop,
-                             VECTORS, maxstep=maxstep, options=options)
+    text = script(name, plan, steps, where.vdd, maximum_step(plan))
+    data, folder = run(where, name, text)
     result = judge(data, [(first, end) for _, first, end in steps], where.vdd)
-    result["cpu"] = ngspice.cpu_seconds(where.folder, name)
+    result["cpu"] = ngspice.cpu_seconds(folder, name)
     result["points"] = len(data["time"])
     return result
 

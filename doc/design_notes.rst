@@ -20,6 +20,53 @@ Ring bench in one transient
 
 The ring bench and ``ring.curves()`` run every band and control voltage in one transient. The band bits and vctrl come from PWL sources behind 100 Ohm and 25 Ohm with 20 ps edges, and vctrl sweeps up and down in turn so that a band always changes at a fixed vctrl. The splitter drives the buffer and the real prescaler, with its bias, a static mc and the cml2cmos converter, in place of the 3 fF estimate of the first loop. The figures moved by under 0.1%. Each step is planned from the slow corner's period, leaves two periods (or 250 ps after a vctrl change) to settle and counts four periods with interpolated edges. A step with fewer than three cycles fails the run. ngspice holds one maximum step for a whole transient, so the step is left to the truncation error control (chgtol 1e-15) and capped at 2 ps, because longer steps stopped ngspice at ff (doc/failures/ring-bench-step.rst). The bench took 228 s of CPU at tt, 177 s at ss and 349 s at ff in its development runs (``signoff sim``, 2026-12-22), over the planned 3 minutes at ff.
 
+The circuit and the analysis are the deck ``benches/ring.cir``, which holds the ring, splitter, buffer, prescaler with its bias and converter and the serializer input, with ``.param`` lines for band, vctrl, the first counted time, the stop time and the maximum step. Run alone in a ``signoff sim`` run folder (``cd RUN/spec/ring/tt && ngspice -b PROJECT/benches/ring.cir``), it simulates band 7 at vctrl = 0.35 V and prints ``fout_ghz``, ``ring_power_mw`` and ``buffer_power_mw`` of that point, and ``-D band=15 -D vctrl=0`` gives 3.098 GHz at tt, the bench's floor_ghz. ``benches/ring.py`` plans the steps and writes them as an ngspice script, which sets the stop time and step with ``alterparam`` and the PWL points of vctrl and the band bits with ``alter``. It then runs the deck with ``-D schedule=FILE`` in a folder of its own under the run folder and judges each step from the wrdata file. The model, loop, spur and frac benches take their ring curves from the same deck, and the noise runs' ISF transient takes its netlist. The script also sets the supplies to vdd as a number, because ngspice reads 0.7 one ulp above numparam's ``{vdd}``, and in a trial run that alone moved the frequencies by up to 7e-5 and overlap_pct_4 from 10.9945 to 11.0003. With it, the deck gives the same time points as the deck that Python composed before it, and the ring bench at tt printed the same figures (``signoff sim ... ring --corner tt``, schematic, 2026-12-25).
+
+.. list-table:: Ring bench at tt before and after the deck (schematic)
+   :header-rows: 1
+
+   * - figure
+     - composed deck
+     - ``benches/ring.cir``
+   * - fmin_ghz
+     - 3.27535
+     - 3.27535
+   * - fmax_ghz
+     - 11.2326
+     - 11.2326
+   * - overlap_pct (bands 0 and 1)
+     - 8.39102
+     - 8.39102
+   * - overlap_pct_14
+     - 14.1934
+     - 14.1934
+   * - kvco_max_ghz_per_v
+     - 5.81479
+     - 5.81479
+   * - kvco_ratio
+     - 1.08391
+     - 1.08391
+   * - floor_ghz
+     - 3.09821
+     - 3.09821
+   * - power_mw_8ghz
+     - 2.31062
+     - 2.31062
+   * - buffer_power_mw_8ghz
+     - 0.0608694
+     - 0.0608694
+   * - skew_ps_8ghz
+     - 1.14182
+     - 1.14182
+   * - time points
+     - 79653
+     - 79653
+   * - ring_cpu_s
+     - 224.2
+     - 219.1
+
+The other overlaps and every band's curve are also the same. Only the last time point differs, by 1e-10 of its values, because ``.tran`` now takes the stop time through numparam, and no step counts an edge there. The CPU is 2% lower with the same 340638 iterations, which is the load of the shared machine.
+
 Behavioural loop first
 ----------------------
 

@@ -1,4 +1,7 @@
+import dataclasses
 import pathlib
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -8,6 +11,7 @@ from benches import ring
 
 VDD = 0.7
 SimulationError = ring.ngspice.SimulationError
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def waveforms(windows, frequencies, between=None, rate=400e9):
@@ -113,18 +117,115 @@ def test_a_step_of_vctrl_alone_waits_less_when_asked():
                                             two[4]])
 
 
+def flat(points):
+    return [value for point in points for value in point]
+
+
 def test_sources_change_at_each_step_start():
     plan = [(0, 0.2), (0, 0.5), (5, 0.5)]
     steps = ring.schedule(plan, VDD)
-    text = ring.sources(plan, steps, VDD)
-    vctrl = [float(x) for x in text["vctrl"][4:-1].split()]
+    points = ring.sources(plan, steps, VDD)
+    assert sorted(points) == ["vband0", "vband1", "vband2", "vband3", "vcontrol"]
+    vctrl = flat(points["vcontrol"])
     assert vctrl[:2] == [0.0, 0.2]
     assert vctrl[2] == pytest.approx(steps[1][0]) and vctrl[3] == 0.2
     assert vctrl[5] == 0.5
-    b0 = [float(x) for x in text["b0"][4:-1].split()]
+    b0 = flat(points["vband0"])
     assert b0[1] == 0.0 and b0[-1] == VDD and b0[-2] == pytest.approx(steps[2][0] + ring.EDGE)
-    b1 = [float(x) for x in text["b1"][4:-1].split()]
-    assert b1 == [0.0, 0.0]
+    assert flat(points["vband1"]) == [0.0, 0.0]
+
+
+# the schedule script and the deck's run
+
+def test_script_gives_the_deck_the_schedule():
+    plan = [(3, 0.3), (3, 0.4), (4, 0.4)]
+    steps = [(2.2e-9, 2.8e-9, 3.6e-9), (3.6e-9, 3.9e-9, 4.7e-9), (4.7e-9, 5.3e-9, 6.1e-9)]
+    lines = ring.script("short", plan, steps, VDD, 2e-12).splitlines()
+    assert lines[0] == "*ng_script"
+    assert lines[2:7] == [".control", "alterparam maxstep = 2e-12", "alterparam stop = 6.1e-09",
+                          "alterparam first = 5.3e-09", "reset"]
+    assert lines[7:11] == [f"alter {source} dc = 0.7" for source in ring.SUPPLIES]
+    assert "alter @vcontrol[pwl] = [ 0 0.3 3.6e-09 0.3 3.62e-09 0.4 ]" in lines
+    assert "alter @vband0[pwl] = [ 0 0.7 4.7e-09 0.7 4.72e-09 0 ]" in lines
+    assert "alter @vband2[pwl] = [ 0 0 4.7e-09 0 4.72e-09 0.7 ]" in lines
+    assert "alter @vband3[pwl] = [ 0 0 ]" in lines
+    assert lines[-2:] == ["set data = short.dat", ".endc"]
+
+
+def test_levels_hold_one_point_without_a_schedule():
+    assert ring.levels(VDD, [(5, 0.27499999999999997)]) == [
+        "alter vring dc = 0.7", "alter vbuffer dc = 0.7", "alter vdivider dc = 0.7",
+        "alter vserial dc = 0.7", "alter @vcontrol[pwl] = [ 0 0.275 ]",
+        "alter @vband0[pwl] = [ 0 0.7 ]", "alter @vband1[pwl] = [ 0 0 ]",
+        "alter @vband2[pwl] = [ 0 0.7 ]", "alter @vband3[pwl] = [ 0 0 ]"]
+
+
+def test_the_deck_writes_the_vectors_that_are_read():
+    text = ring.DECK.read_text()
+    assert text.splitlines()[0].startswith("Gismon ring bench")
+    line = next(line for line in text.splitlines() if line.startswith("wrdata "))
+    assert line.split()[2:] == ring.VECTORS
+    assert "save " + " ".join(ring.VECTORS) in text.splitlines()
+    for name in ring.sources([(0, 0.3)], [(0.0, 1e-9, 2e-9)], VDD):
+        assert any(line.startswith(f"{name} ") and " pwl(" in line for line in text.splitlines())
+    for name in ring.SUPPLIES:
+        assert any(line.split()[:1] == [name] for line in text.splitlines())
+
+
+def fake_ngspice(monkeypatch, data="ring_run.dat", log=CASES / "clean.log"):
+    seen = {}
+
+    def run(command, cwd, **options):
+        seen.update(command=command, cwd=pathlib.Path(cwd), env=options["env"])
+        if data:
+            shutil.copy(CASES / data, pathlib.Path(cwd) / "short.dat")
+        return subprocess.CompletedProcess(command, 0, stdout=log.read_text(), stderr="")
+    monkeypatch.setattr(ring.ngspice.subprocess, "run", run)
+    monkeypatch.setattr(ring.ngspice, "spiceinit", lambda folder: None)
+    return seen
+
+
+def test_run_puts_the_corner_and_script_beside_the_deck(tmp_path, monkeypatch):
+    seen = fake_ngspice(monkeypatch)
+    cells = tmp_path / "netlist_seed3.spice"
+    cells.write_text(".subckt ring vctrl b0 b1 b2 b3 out vdd vss\n.ends\n")
+    where = dataclasses.replace(header_corner(tmp_path), netlist=cells)
+    data, folder = ring.run(where, "short", "*ng_script\n")
+    assert folder == tmp_path / "short" and seen["cwd"] == folder
+    assert seen["command"] == ["ngspice", "-b", "-D", "schedule=short.schedule", str(ring.DECK)]
+    assert seen["env"]["SPICE_USERINIT_DIR"] == str(folder)
+    assert (folder / "header.spice").read_text() == HEADER.read_text()
+    assert (folder / "cells.spice").read_text() == cells.read_text()
+    assert (folder / "short.schedule").read_text() == "*ng_script\n"
+    assert data["v(clkout)"] == pytest.approx([0.0, 0.35, 0.7])
+    assert data["i(vbuffer)"] == pytest.approx([-2e-5, -2e-5, -2e-5])
+    assert ring.ngspice.cpu_seconds(folder, "short") == pytest.approx(42.7066)
+
+
+def with_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt ring vctrl b0 b1 b2 b3 out vdd vss\n.ends\n")
+    return header_corner(tmp_path)
+
+
+# a garbled row raises numpy's own ValueError
+@pytest.mark.parametrize("data", [None, "ring_run_short_row.dat", "ramp.dat"])
+def test_run_without_its_data_fails(tmp_path, monkeypatch, data):
+    fake_ngspice(monkeypatch, data)
+    with pytest.raises((SimulationError, ValueError)):
+        ring.run(with_cells(tmp_path), "short", "*ng_script\n")
+
+
+def test_run_whose_log_shows_an_error_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, log=CASES / "ring_run_error.log")
+    with pytest.raises(SimulationError, match="short"):
+        ring.run(with_cells(tmp_path), "short", "*ng_script\n")
+
+
+def test_run_without_the_corner_cells_fails(tmp_path, monkeypatch):
+    seen = fake_ngspice(monkeypatch)
+    with pytest.raises(SimulationError, match="cells.spice is missing"):
+        ring.run(header_corner(tmp_path), "short", "*ng_script\n")
+    assert "command" not in seen
 
 
 # curves
@@ -157,13 +258,30 @@ def test_single_band_deck_holds_its_band_and_vctrl(tmp_path):
     where = ring.ngspice.Corner(name="tt", process="tt", vdd=VDD, temp=25.0,
                                 header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
                                 folder=tmp_path, seed=None)
-    text = ring.deck(where, 5, [0.35], 1e-9, 1e-9)
-    assert "xring vctrl b0 b1 b2 b3 ring_out vdd 0 ring" in text
-    assert "vcontrol control 0 pwl(0 0.35)" in text
-    assert "vband0 band0 0 pwl(0 0.7)" in text
-    assert "vband1 band1 0 pwl(0 0)" in text
-    assert "vband2 band2 0 pwl(0 0.7)" in text
-    assert "xprescaler clkp clkn mc" in text
+    lines = ring.deck(where, 5, 0.27499999999999997).splitlines()
+    assert "xring vctrl b0 b1 b2 b3 ring_out vdd 0 ring" in lines
+    assert ".param band=5" in lines and ".param vctrl=0.275" in lines
+    assert ".param band=7" not in lines and ".param vctrl=0.35" not in lines
+    assert f".include {tmp_path / 'header.spice'}" in lines
+    assert f".include {tmp_path / 'cells.spice'}" in lines
+    assert f".include {ring.DECK.parent.parent / 'blocks' / 'prescaler.spice'}" in lines
+    assert "vcontrol control 0 pwl(0 {vctrl})" in lines
+    assert any(line.startswith("xprescaler clkp clkn mc") for line in lines)
+    words = {line.split()[0].lower() for line in lines if line.strip()}
+    assert not words & {".control", ".endc", ".tran", ".options", ".csparam", ".end", "run",
+                        "wrdata"}
+
+
+@pytest.mark.parametrize("band", [-1, 16])
+def test_deck_refuses_a_band_out_of_range(tmp_path, band):
+    with pytest.raises(SimulationError, match="band"):
+        ring.deck(header_corner(tmp_path), band, 0.35)
+
+
+def test_deck_without_its_vctrl_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "DECK", CASES / "ring_no_vctrl.cir")
+    with pytest.raises(SimulationError, match="vctrl"):
+        ring.deck(header_corner(tmp_path), 5, 0.35)
 
 
 @pytest.mark.parametrize("bands", [[], [3, 3], [16], [-1]])
@@ -234,7 +352,7 @@ def test_figures_take_the_worst_band():
 
 # runs at another resistor scale
 
-HEADER = pathlib.Path(__file__).resolve().parent / "cases" / "ring_header.spice"
+HEADER = CASES / "ring_header.spice"
 
 
 def header_corner(tmp_path, header=HEADER):
