@@ -1,7 +1,10 @@
 """Feedback divider bench: splitter, prescaler, converter and counters for N = 20 to 32."""
 
 import pathlib
+import re
 import resource
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -16,12 +19,6 @@ FAST = {"ff": 10e9}
 INPUT = 8.8e9
 EDGE = 0.3
 STEP = 1e-12
-# The counting transient's longest step, with ngspice's truncation error control below it.
-# At 2 ps every ratio and every period of the sequence counted as at 1 ps at ss (8.8 GHz)
-# and ff (10 GHz), the pins' launch moved by under 1.5 ps, and the run took about a third
-# less CPU (doc/design_notes.rst, CI time with the fractional mode). The held-clock
-# headroom run keeps 1 ps.
-COUNT_MAXSTEP = 2e-12
 BIAS_SETTLE = 5e-9
 # the counters' first load from power-up comes within 16 cycles of four input periods
 FIRST_LOAD = 7.5e-9
@@ -33,12 +30,19 @@ MARK = "frac"
 # launch them: the routed design's fb pin to p and s ports, 344 to 353 ps at the slow corner
 # and 175 to 178 ps at the fast (doc/logic.rst), rounded up. tt takes the slow figure.
 LAUNCHES = {"tt": 355e-12, "ss": 355e-12, "ff": 180e-12}
-LAUNCH = LAUNCHES["tt"]
-PIN_EDGE = 20e-12
-# fb's fall through the sense bridge's threshold, that bridge and the inverter
-SENSE_DELAY = 4e-12
 # after the sequence, so that its last period has an end
 TRAILING = 20
+
+# decks and the files they read and write in the run folder
+CHAIN = ngspice.ROOT / "benches" / "divider_chain.spice"
+COUNT = ngspice.ROOT / "benches" / "divider_count.cir"
+HEADROOM = ngspice.ROOT / "benches" / "divider_headroom.cir"
+COUNT_VECTORS = ["v(source)", "v(fb)", f"v({MARK}_level)"] + [f"v({pin})" for pin in PINS]
+HELD_STATE = 30
+# blocks that a mismatch seed's cells.spice replaces
+SEEDED = ["prescaler", "cml2cmos"]
+TIMEOUT = 3600
+DEVICE = re.compile(r"^headroom device (x[a-z0-9]+_[a-z0-9]+)\s*$", re.MULTILINE)
 
 
 def word(n):
@@ -87,94 +91,95 @@ def clock(period, vdd, stop, held=()):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", ends
 
 
+def whole_cycles(period, stop):
+    """Whole input periods from 0 to stop, summed as clock() sums them."""
+    count, time = 0, 0.0
+    while time + period <= stop:
+        time += period
+        count += 1
+    return count
+
+
 def chain(where, source, pins):
-    """Splitter, prescaler, converter and counters from a clock behind 100 ohm, loaded as in gismon.
+    """divider_chain.spice and the counters fed from source, for a bench that writes its own deck.
 
     pins are the nets on the counters' p0..p3, s0, s1.
     """
-    vdd = where.vdd
-    return f"""{ngspice.includes(where, "prescaler", "counters")}
-vdd vdd 0 pwl(0 0 100p {vdd})
-
-* input behind 100 ohm, as from the ring
-vin source 0 {source}
-rin source ring_out 100
-xsplitter ring_out ck ckb vdd 0 splitter
-
-* input stage of the clock buffer, the other load on ck
-Nbuffer_p buffer_mid ck vdd vdd pmos_slvt l=20n nfin=4 $ as the buffer's first stage
-Nbuffer_n buffer_mid ck 0 0 nmos_slvt l=20n nfin=4 $ as the buffer's first stage
-Cbuffer buffer_mid 0 {{cwire}}
-
-xbias iref vbn vdd 0 bias
-Npump iref iref 0 0 nmos_rvt l=40n nfin=16 $ as the pump's reference diode
-Cpump iref 0 {{0.2p*cscale}}
-
-xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
-xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
-xcounters pre_ck {pins} mc fb vdd 0 counters
-
-* the phase detector's fb input stage
-Npfd_n pfd_in fb 0 0 nmos_lvt l=20n nfin=4 $ as the phase detector's fb input
-Npfd_p pfd_in fb vdd vdd pmos_lvt l=20n nfin=6 $ as the phase detector's fb input
-Cpfd pfd_in 0 {{cwire}}
-"""
+    if len(pins.split()) != len(PINS):
+        raise ngspice.SimulationError(f"{len(pins.split())} nets for the {len(PINS)} ratio pins")
+    return "\n".join([f".include {where.header}", f".include {where.netlist}",
+                      f"vin source 0 {source}", f".include {CHAIN}",
+                      f"xcounters pre_ck {pins} mc fb vdd 0 counters", ""])
 
 
-def deck(where, source, period, states, swap=None):
-    """The bench deck, rewritten by swap when one is given.
+def run_deck(where, deck, parameters, seeded=False):
+    """Run one deck from benches/ in the run folder and return its log.
 
-    The pins are driven by XSPICE from fb itself, since its edges are known only as the run goes.
+    parameters are given as -D name=value, and the command line heads the log. A seeded run
+    must show that ngspice kept the seed's prescaler and cml2cmos, which its cells.spice
+    defines ahead of the blocks' own.
     """
-    vdd = where.vdd
-    events = " ".join(pin + "_event" for pin in PINS + [MARK])
-    levels = " ".join(pin + "_level" for pin in PINS + [MARK])
-    launch = LAUNCHES[where.name]
-    # register outputs behind 1 kOhm
-    drives = "\n".join(f"r{pin} {pin}_level {pin} 1k" for pin in PINS)
-    text = chain(where, source, " ".join(PINS)) + f"""
-* P and S step on fb falling, after the counters' second read of s1 and long before the next reload
-vreset reset_level 0 pwl(0 {vdd} {BIAS_SETTLE:.6g} {vdd} {BIAS_SETTLE + 20e-12:.6g} 0)
-asense [fb reset_level] [fb_event reset_event] sense
-.model sense adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
-afall fb_event fb_fall fall
-.model fall d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-aseq [reset_event] fb_fall reset_event [{events}] steps
-.model steps d_state(clk_delay={launch - SENSE_DELAY - PIN_EDGE / 2:.6g} reset_delay=1e-12 state_file="{states}" reset_state=0)
-adrive [{events}] [{levels}] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise={PIN_EDGE:.6g} t_fall={PIN_EDGE:.6g})
-{drives}
-"""
-    return swap(text) if swap else text
+    folder = pathlib.Path(where.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.spiceinit(folder)
+    for source, name in [(where.header, "header.spice"), (where.netlist, "cells.spice")]:
+        target = folder / name
+        if not (target.exists() and target.samefile(source)):
+            shutil.copyfile(source, target)
+    command = ["ngspice", "-b"]
+    for name, value in parameters.items():
+        command += ["-D", f"{name}={value!r}"]
+    command.append(str(deck))
+    log = folder / (deck.stem + ".log")
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise ngspice.SimulationError(f"{deck.name}: ngspice ran past {TIMEOUT} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(" ".join(command) + "\n" + text)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"{deck.name}: ngspice exit code {result.returncode}, see {log}")
+    bad = ngspice.FATAL.search(text)
+    if bad:
+        raise ngspice.SimulationError(f"{deck.name}: '{bad.group(0).strip()}' in {log}")
+    if seeded:
+        kept = [block for block in SEEDED if f"redefinition of .subckt {block}, ignored" not in text]
+        if kept:
+            raise ngspice.SimulationError(f"{deck.name}: the run took its own {', '.join(kept)}, "
+                                          f"not the seed's, see {log}")
+    return text
 
 
-def count(where, frequency, measured=MEASURED, swap=None):
+def count(where, frequency, measured=MEASURED, seeded=False):
     """How many N divide exactly right over the last measured feedback periods each."""
-    return correct_ratios(divisions(where, frequency, measured, swap), measured)
+    return correct_ratios(divisions(where, frequency, measured, seeded), measured)
 
 
-def divisions(where, frequency, measured=MEASURED, swap=None):
+def divisions(where, frequency, measured=MEASURED, seeded=False):
     """The ratios of the last measured feedback periods of each N."""
-    return integer_ratios(periods(where, frequency, measured, swap=swap)[0], measured)
+    return integer_ratios(periods(where, frequency, measured, seeded=seeded)[0], measured)
 
 
-def periods(where, frequency, measured=MEASURED, fractional=(), swap=None):
-    """The integer ratios then the fractional sequence, in one transient.
+def periods(where, frequency, measured=MEASURED, fractional=(), seeded=False):
+    """The integer ratios then the fractional sequence, in one run of divider_count.cir.
 
     Returns judged() of the run and the launch delays of the pins.
     """
     period = 1 / frequency
     integer = sequence(measured)
     steps = integer + list(fractional)
-    length = FIRST_LOAD + (sum(steps) + 8) * period
-    source, (stop,) = clock(period, where.vdd, length)
+    cycles = whole_cycles(period, FIRST_LOAD + (sum(steps) + 8) * period)
     marks = [0] * len(integer) + [1] * len(fractional)
     if fractional:
         steps, marks = steps + [TRAILING], marks + [0]
-    states = state_file(where.folder, "divider", steps, marks)
-    vectors = ["v(source)", "v(fb)", f"v({MARK}_level)"] + [f"v({pin})" for pin in PINS]
-    data = ngspice.transient(where.folder, "divider", deck(where, source, period, states, swap),
-                             STEP, stop, vectors, maxstep=COUNT_MAXSTEP)
+    state_file(where.folder, COUNT.stem, steps, marks)
+    data = where.folder / (COUNT.stem + ".dat")
+    if data.exists():
+        data.unlink()
+    run_deck(where, COUNT, dict(frequency=frequency, launch=LAUNCHES[where.name], cycles=cycles),
+             seeded)
+    data = ngspice.read_wrdata(data, len(COUNT_VECTORS))
     return judged(data, where.vdd), launch_delays(data, where.vdd)
 
 
@@ -257,70 +262,38 @@ def correct_ratios(found, measured):
     return correct
 
 
-# current-steering devices of each latch: name, drain, source (None for a rail)
-LATCH = [("nsp", "qn", "samp"), ("nsn", "qp", "samp"), ("nhp", "qn", "hold"),
-         ("nhn", "qp", "hold"), ("ntail", "tail", None)]
-LATCH_MC = [("nsp", "qn", "samp"), ("nsn", "qp", "samp"), ("nhp", "qn", "hold"),
-            ("nhn", "qp", "hold"), ("nqp", "qp", "q2s"), ("nqn", None, "q2s"),
-            ("ntails", "tails", None), ("ntailh", "tailh", None), ("ntailm", "tailm", None)]
-# latch outputs are ports, so they are read on the prescaler's nets
-LATCHES = {
-    "xm1": (LATCH, {"qp": "xprescaler.m1p", "qn": "xprescaler.m1n"}),
-    "xs1": (LATCH, {"qp": "pre_n", "qn": "pre_p"}),
-    "xm2": (LATCH_MC, {"qp": "xprescaler.m2p", "qn": "xprescaler.m2n"}),
-    "xs2": (LATCH, {"qp": "xprescaler.q2p", "qn": "xprescaler.q2n"}),
-}
-
-
-def steering_devices():
-    """(device, drain voltage, source voltage or None) for every steering device."""
-    devices = []
-    for latch, (members, ports) in LATCHES.items():
-        path = f"xprescaler.{latch}"
-        for name, drain, node in members:
-            drain = f"v({ports.get(drain, f'{path}.{drain}')})" if drain else "v(vdd)"
-            node = f"v({ports.get(node, f'{path}.{node}')})" if node else None
-            devices.append((f"@n.{path}.{name}", drain, node))
-    return devices
-
-
-def headroom(where, frequency, swap=None):
+def headroom(where, frequency, seeded=False):
     """Least Vds - Vdsat in mV over the conducting steering devices with the clock held."""
-    return least_headroom(where, frequency, swap)[0]
+    return least_headroom(where, frequency, seeded)[0]
 
 
-def least_headroom(where, frequency, swap=None):
-    """headroom(), with the device that sets it and the held state (0 to 5, clock high first).
+def least_headroom(where, frequency, seeded=False):
+    """headroom(), with the device that sets it and the held state, from divider_headroom.cir."""
+    cycles = whole_cycles(1 / frequency, BIAS_SETTLE - 1e-9)
+    state_file(where.folder, HEADROOM.stem, [HELD_STATE])
+    text = run_deck(where, HEADROOM,
+                    dict(frequency=frequency, launch=LAUNCHES[where.name], cycles=cycles), seeded)
+    return held_figures(text)
 
-    With S = 0 the modulus branch always steers into the Q2 pair, and three slow clock cycles
-    hold each state of the divide-by-3 cycle in both clock phases.
-    """
-    period = 1 / frequency
-    hold = 300e-12
-    settle = BIAS_SETTLE - 1e-9
-    source, ends = clock(period, where.vdd, settle, [(where.vdd, hold), (0.0, hold)] * 3)
-    running, stop = ends[0], ends[-1]
-    states = state_file(where.folder, "headroom", [30])
-    devices = steering_devices()
-    vectors = []
-    for device, drain, node in devices:
-        vectors += [f"{device}[ids]", f"{device}[vdssat]", drain] + ([node] if node else [])
-    vectors = list(dict.fromkeys(vectors))
-    data = ngspice.transient(where.folder, "headroom", deck(where, source, period, states, swap),
-                             STEP, stop, vectors, start=running - period, maxstep=STEP)
-    margins = []
-    for state, end in enumerate(ends[1:]):
-        at = np.searchsorted(data["time"], end - 5e-12)
-        for device, drain, node in devices:
-            # a device that this clock phase or data state turns off steers nothing
-            if data[f"{device}[ids]"][at] < 5e-6:
-                continue
-            vds = data[drain][at] - (data[node][at] if node else 0.0)
-            margins.append((vds - data[f"{device}[vdssat]"][at], device[3:], state))
-    if not margins:
-        raise ngspice.SimulationError("no steering device conducts with the clock held")
-    margin, device, state = min(margins)
-    return 1e3 * margin, device, state
+
+def held_figures(text):
+    """(headroom in mV, device, held state) from the log of divider_headroom.cir."""
+    found = {}
+    for name in ["headroom_mv", "headroom_state"]:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise ngspice.SimulationError(f"the headroom run printed {name} {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise ngspice.SimulationError(f"{name} = {values[0]} is not a number") from None
+    device = DEVICE.findall(text)
+    if len(device) != 1:
+        raise ngspice.SimulationError(f"the headroom run named {len(device)} devices")
+    margin, state = found["headroom_mv"], found["headroom_state"]
+    if not np.isfinite(margin) or state not in range(6):
+        raise ngspice.SimulationError(f"headroom {margin} mV in held state {state}")
+    return margin, "xprescaler." + device[0].replace("_", ".", 1), int(state)
 
 
 def main(arguments):

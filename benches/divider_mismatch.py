@@ -57,16 +57,21 @@ def cells(where):
     return where.netlist.read_text() + "\n" + (ngspice.ROOT / "blocks" / "prescaler.spice").read_text()
 
 
-def swapper(path, names):
-    """Points the deck's prescaler and converter at the seed's copies in path."""
-    def swap(text):
-        for instance, name in names.items():
-            pattern = rf"^({re.escape(instance)}\s.*\s){re.escape(BLOCKS[instance])}[ \t]*$"
-            text, found = re.subn(pattern, rf"\g<1>{name}", text, flags=re.IGNORECASE | re.MULTILINE)
-            if found != 1:
-                raise ngspice.SimulationError(f"{instance} is instanced {found} times in the deck")
-        return text + f"\n.include {path}\n"
-    return swap
+def seeded_cells(cells, copies, names):
+    """The seed's cells.spice: its copies first, the top ones under their blocks' own names.
+
+    ngspice keeps the first definition of a subcircuit, so the decks take these copies in place
+    of blocks/prescaler.spice and the corner's cml2cmos.
+    """
+    for instance, block in BLOCKS.items():
+        name = names.get(instance)
+        if not name:
+            raise mismatch.MismatchError(f"no copy for {instance}")
+        copies, found = re.subn(rf"\b{re.escape(name)}\b", block, copies)
+        if found != 2:
+            raise mismatch.MismatchError(f"{name} is named {found} times, not on one .subckt "
+                                         f"and its .ends")
+    return copies + "\n" + cells
 
 
 def child_cpu():
@@ -78,16 +83,16 @@ def run_seed(where, frequency, seed):
     folder = where.folder / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     copies, names, devices = mismatch.drawn(cells(where), BLOCKS, seed, where.params["vt_sigma"])
-    path = folder / "mismatch.spice"
-    path.write_text(f"* threshold mismatch, seed {seed}, written by model/mismatch.py\n{copies}")
-    seeded = dataclasses.replace(where, folder=folder)
-    swap = swapper(path, names)
+    path = folder / "cells.spice"
+    path.write_text(f"* threshold mismatch, seed {seed}, written by model/mismatch.py\n"
+                    + seeded_cells(where.netlist.read_text(), copies, names))
+    at_seed = dataclasses.replace(where, folder=folder, netlist=path)
 
     begin = child_cpu()
     print(f"# seed {seed}", flush=True)
-    found = divider.divisions(seeded, frequency, MEASURED, swap)
+    found = divider.divisions(at_seed, frequency, MEASURED, seeded=True)
     correct = divider.correct_ratios(found, MEASURED)
-    margin, device, state = divider.least_headroom(seeded, frequency, swap)
+    margin, device, state = divider.least_headroom(at_seed, frequency, seeded=True)
     pairs = mismatch.pair_offsets(devices, PAIRS)
     largest = max(pairs, key=lambda key: abs(pairs[key]))
     return dict(seed=seed, ratios_correct=correct,

@@ -1155,7 +1155,7 @@ In fractional mode the counters get a new N[k] every fb cycle, so the divider be
 
 The bench fails if the joined sequence misses N = 16 or 35, any P from 5 to 11, or a change of N at some step. On the committed RTL it reads 19 23 16 23 19 20 21 17 23 18 21 19 20 21 19 20 25 27 24 26 34 30 33 31 33 32 31 33 31 34 29 35, which is 807 input periods.
 
-P and S are driven as the logic drives them, from fb's falling edge. An adc_bridge senses fb at 0.4 and 0.6 vdd, a d_state steps on its fall, and dac_bridges with 20 ps edges drive the pins behind 1 kOhm. The pins cross vdd/2 80 ps after fb falls through vdd/2 (``LAUNCH`` in benches/divider.py), a figure taken until the flow reports the launch path, and the bench prints the delay it measured. The integer ratios are driven the same way, where they used to step 12 input periods after fb rose. We drive the pins with XSPICE rather than a PWL because fb's edges are known only as the run goes. A seventh output of the d_state marks the sequence's states.
+P and S are driven as the logic drives them, from fb's falling edge. An adc_bridge senses fb at 0.4 and 0.6 vdd, a d_state steps on its fall, and dac_bridges with 20 ps edges drive the pins behind 1 kOhm. The pins cross vdd/2 355 ps after fb falls through vdd/2 at tt and ss and 180 ps at ff (``LAUNCHES`` in benches/divider.py), the routed logic's fb to P and S delay rounded up (doc/logic.rst), and the bench prints the delay it measured. The integer ratios are driven the same way, where they used to step 12 input periods after fb rose. We drive the pins with XSPICE rather than a PWL because fb's edges are known only as the run goes. A seventh output of the d_state marks the sequence's states.
 
 Each fb period is counted in input cycles between fb's rising edges and judged against the pins at its first edge, which the fall before it set. ``frac_periods_wrong`` (``_fast`` at 10 GHz) counts the marked periods that do not divide by their own N[k] or carry another N, every period of the 32 that never came, and any marked period past them, so a run that stops short fails with the number of periods it missed.
 
@@ -1182,6 +1182,37 @@ Each fb period is counted in input cycles between fb's rising edges and judged a
      - 709 s, 423 s
 
 The figures come from ``signoff sim signoff/gismon.toml divider --corner ss`` and ``--corner ff`` (schematic, commit 1e83c43, 2026-12-23), two at once on the shared machine. The bench before the sequence (commit 877d3bf) was run the same way an hour earlier, so the sequence adds about 258 s of CPU at ss and 286 s at ff. The planted modulus fault was not run on this bench.
+
+The bench's two runs are plain ngspice decks: ``benches/divider_count.cir`` counts every integer ratio and then the sequence in one transient, and ``benches/divider_headroom.cir`` holds the clock and prints ``headroom_mv`` with the device and the held state that set it. Both include ``benches/divider_chain.spice`` (splitter, prescaler, converter, bias and the loads) and place the counters on the P and S pins after it. The blocks bench's divider delay run includes the same file with the pins on the rails. benches/divider.py writes each run's state file into the run folder, passes the input frequency, the launch delay and the number of input cycles as ``ngspice -D``, and counts the fb periods from ``divider_count.dat``. Each deck can therefore be run with ngspice alone in the bench's run folder. For a mismatch seed, benches/divider_mismatch.py writes a cells.spice that defines the seed's prescaler and cml2cmos ahead of the blocks' own. ngspice keeps the first definition of a subcircuit, and the run fails unless its log shows that the later ones were ignored.
+
+The decks drive the input from a pulse source. The PWL that the bench wrote before had its corners rounded to six significant digits, which is up to 0.5 ps late in the count run, so the launch and the headroom moved slightly. Both columns come from ``signoff sim signoff/gismon.toml divider --corner ss`` (schematic, 2026-12-25), run one after the other beside a CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deck composed in Python (commit adb581b)
+     - Decks in benches/
+   * - ratios_correct
+     - 13
+     - 13
+   * - frac_periods_wrong
+     - 0
+     - 0
+   * - headroom_mv
+     - 57.228316
+     - 57.228319
+   * - launch measured
+     - 354.24 to 356.21 ps
+     - 354.25 to 356.17 ps
+   * - Newton iterations, count and headroom runs
+     - 367575 and 18078
+     - 367321 and 18079
+   * - divider_cpu_s
+     - 452.9 s
+     - 465.3 s
+
+The iterations fell by 0.07%, so the higher CPU comes from the machine's load. A run of the decks made before the counters were moved out of the chain file took 437.1 s and printed the same figures. The blocks bench's divider delay (``python3 benches/blocks.py divider`` with the ss run's corner files, schematic) reads 73.4972 ps on both trees, and its other figures print the same apart from the spread (0.45918 fs against 0.459194 fs). Seed 1 of the mismatch bench on the decks (``DIVIDER_SEEDS=1 signoff sim signoff/gismon.toml divider_mismatch --corner ss``, schematic, 2026-12-25) divides all 13 ratios and reads 22.7602 mV on xprescaler.xm2.nhn in held state 4, as its record in doc/runs/divider_mismatch_ss.json does.
 
 Frac bench
 ----------

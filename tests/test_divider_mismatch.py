@@ -1,14 +1,6 @@
 import pytest
 
 from benches import divider, divider_mismatch
-from benches.ngspice import SimulationError
-
-DECK = """.include cells.spice
-xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler
-xconverter pre_p pre_n pre_ck vdd 0 cml2cmos
-xcounters pre_ck p0 p1 p2 p3 s0 s1 mc fb vdd 0 counters
-"""
-NAMES = {"xprescaler": "prescaler__xprescaler__seed3", "xconverter": "cml2cmos__xconverter__seed3"}
 
 
 def result(seed, correct, headroom):
@@ -30,19 +22,6 @@ def test_worst_seed_among_equal_ratios_has_least_headroom_in_either_order():
 def test_worst_of_no_seed_fails():
     with pytest.raises(ValueError):
         divider_mismatch.worst([])
-
-
-def test_swap_points_both_instances_at_the_copies():
-    text = divider_mismatch.swapper("seed03/mismatch.spice", NAMES)(DECK)
-    assert "xprescaler ck ckb mc pre_p pre_n vbn vdd 0 prescaler__xprescaler__seed3\n" in text
-    assert "xconverter pre_p pre_n pre_ck vdd 0 cml2cmos__xconverter__seed3\n" in text
-    assert "counters\n" in text
-    assert text.rstrip().endswith(".include seed03/mismatch.spice")
-
-
-def test_swap_of_a_deck_without_the_prescaler_fails():
-    with pytest.raises(SimulationError, match="xprescaler"):
-        divider_mismatch.swapper("m.spice", NAMES)(DECK.replace("xprescaler", "xother"))
 
 
 @pytest.mark.parametrize("value", ["eight", "0", "-2", ""])
