@@ -179,9 +179,11 @@ Cw_vstretch vstretch vss {cwire}
 * replica V-to-I, as the ring's, fin for fin, on the main supply
 * It is switched at its inputs rather than by the header, so its bias and tails see the ring's
 * own rail and no header drop on its few hundred uA.
-Nvctrl_n vctrl_in stretch_on vctrl vss nmos_lvt l=20n nfin=2 $ passes vctrl while the stretch runs, no DC current
-Nvctrl_p vctrl_in stretch_off vctrl vdd pmos_lvt l=20n nfin=2 $ passes vctrl while the stretch runs, no DC current
-Nvctrl_off vctrl_in stretch_off vss vss nmos_lvt l=20n nfin=1 $ holds Nvi off while the stretch is off
+* The NMOS pass device and the hold are rvt: off, an lvt pair leaked 3.5 nA from vctrl at ss
+* in integer mode and 1.8 nA in fractional mode, which raised the integer reference spur by 5 dB.
+Nvctrl_n vctrl_in stretch_on vctrl vss nmos_rvt l=20n nfin=1 $ passes low vctrl while the stretch runs, no DC current; 0.25 nA off at ss
+Nvctrl_p vctrl_in stretch_off vctrl vdd pmos_lvt l=20n nfin=2 $ passes high vctrl while the stretch runs, no DC current
+Nvctrl_off vctrl_in stretch_off vss vss nmos_rvt l=20n nfin=1 $ holds Nvi off while the stretch is off; 0.25 nA from vctrl through the pass gate while it runs
 Nvi pbias vctrl_in vi vss nmos_slvt l=40n nfin=256 $ as the ring
 Ndeg vi vdd vss vss nmos_slvt l=110n nfin=7 $ as the ring
 Ndio vi vi vss vss nmos_slvt l=100n nfin=9 $ as the ring
