@@ -17,6 +17,7 @@ from benches import loop as bench  # noqa: E402
 from model import measure  # noqa: E402
 from model.blocks import BlocksError, check  # noqa: E402
 from model.edge import Loop, ModelError, lock_error, start_count  # noqa: E402
+from tb import rows  # noqa: E402
 from tb.closed_loop import STRETCH_PERIODS  # noqa: E402
 
 # The bench imports ngspice from its own folder, so its errors are that module's class.
@@ -59,17 +60,12 @@ def _whole(record, key, path, low, high):
 def read_record(path):
     """The whole fractional run's record, checked, with its lists as arrays."""
     path = pathlib.Path(path)
+    if not path.exists():
+        raise RecordError(f"there is no record {path}; make loop MODE=frac writes it")
     try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"there is no record {path}; make loop MODE=frac writes it") from None
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}") from None
-    if not isinstance(record, dict):
-        raise RecordError(f"{path} does not hold a JSON object")
-    missing = [key for key in RECORD_KEYS if key not in record]
-    if missing:
-        raise RecordError(f"{path} has no {', '.join(missing)}")
+        record = rows.read_result(path, RECORD_KEYS)
+    except rows.RowError as error:
+        raise RecordError(str(error)) from None
 
     # numbers
     n = _whole(record, "n", path, 1, 47)

@@ -36,7 +36,7 @@ To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit bba039e, which ended in SIGNOFF OPEN (exit 0, 3155 s of wall time, see CI time; 1322 pytest cases passed; spec 47 of 49 items with frac_spur and frac_ref_spur open, faults 5 of 5, lock 2 of 2). Every integer row's figure equals the run of af4c1a5, which these tables named before. frac_spur is unmet and on signoff/pending with its best figures after three recorded attempts (doc/failures/frac-spur-charge-curve.rst). frac_ref_spur has no figure yet, because the fractional lock point it is taken at needs the detector's DN stretch and the sampling switch, which are not built, and it is on signoff/pending too. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curve and runs the edge model with the modulator's sequence. The design is the repaired one: the ring's V-to-I on FinFETs, the latch-for-latch bias replica, the flicker estimate by device, the lock qualification and the count shadow, and the model's sweep with the ring and the pump run at each swept R.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, on commit adb581b, which ended in SIGNOFF PASS (exit 0, 3270 s of wall time, see CI time; 1570 pytest cases passed; spec 49 of 49 items, faults 5 of 5). Every row of the specification is met. signoff/pending, which CI prints after the verdict, still holds the benches as plain decks, CI time, the detector's leak in integer mode and one check of our own outside CI. The fractional mode now works off zero: the detector stretches DN by three output periods, a sampling switch keeps each cycle's pulses off the filter until ref falls, and the logic drives a fractional pump table, so frac_spur is met at every corner and frac_ref_spur has its figures. The integer rows' figures equal those of the run of bba039e that these tables named before, except those of the loop blocks that now carry the stretch path and the closed sampler: the spur, the settling run's lock and step, the agreement, the hold's settling and the static offsets (see Integer mode with the fractional blocks). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curves in fractional mode and runs the edge model with the modulator's sequence, the stretch and the sampler.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -49,51 +49,55 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | divider (ratios_correct, 8.8 GHz) | 13 at ss |  | 13 |  | divider bench, schematic |
 | divider_fast (10 GHz), own row | 13 at ff |  |  | 13 | divider bench, schematic |
 | headroom (headroom_mv) | at least 0 mV |  | 57.2 | 107.4 | divider bench, schematic, clock held |
-| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.8 | −83.8 | −86.8 | spur bench, schematic with mismatch, loop open |
+| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.1 | −80.6 | −86.4 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
 | bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.61 | 7.23 | 7.36 | model bench, model |
 | bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.74 | 8.84 | 10.80 | model bench, model |
 | phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | model bench, model |
 | jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.65 | 1.87 | 1.27 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
-| rj_flicker10_ps, printed | | 2.00 | 2.17 | 1.54 | model bench, as rj_ps with every flicker coefficient at ten times the default |
-| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.66 | 5.57 | 1.41 | loop bench, settling run |
-| step_size (step_ps) | at least 200 ps | 205.4 | 204.5 | 205.6 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 1.55 | 1.76 | 2.37 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
-| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0036 | 8.0046 | 8.0028 | loop bench, transistor run |
+| rj_flicker10_ps, printed |  | 1.99 | 2.17 | 1.54 | model bench, as rj_ps with every flicker coefficient at ten times the default |
+| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.45 | 5.61 | 1.23 | loop bench, settling run |
+| step_size (step_ps) | at least 200 ps | 204.2 | 202.3 | 205.4 | loop bench, settling run |
+| agreement (step_error_pct) | at most 20% | 1.74 | 1.66 | 2.54 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
+| lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0037 | 8.0047 | 8.0030 | loop bench, transistor run |
 | power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 |  |  | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | loop_sign (sign_ok), own row | 1 | 1 | 1 | 1 | loop bench, transistor run |
-| hold_settle_ns, printed |  | 492 | 668 | 440 | model bench, schematic |
-| offset_ps_max (static offset of the table's codes), printed |  | 0.82 | 1.52 | 0.30 | model bench, schematic, loop open |
+| hold_settle_ns, printed |  | 528 | 723 | 465 | model bench, schematic |
+| offset_ps_max (static offset of the table's codes), printed |  | 0.66 | 1.59 | 0.31 | model bench, schematic, loop open |
 | cold_start (cold_lock_us, worst of N = 20, 26, 32) | at most 10 µs | 4.70 | 4.70 | 4.70 | model bench, model with the logic (Icarus) |
 | monitor_detect (monitor_flag_us, ±0.5%) | at most 9 µs | 6.45 | 6.45 | 6.45 | model bench, model with the logic |
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
 | monitor_windows | at least 64 | 64 | 64 | 64 | model bench, model with the logic |
 | logic_bench (failures) | 0 | 0 |  |  | logic bench, RTL in Icarus around the model |
-| logic_cases (cases) | at least 8 | 36 |  |  | logic bench |
+| logic_cases (cases) | at least 8 | 37 |  |  | logic bench |
 | reset (unknown_outputs) | 0 | 0 |  |  | logic bench, Icarus reset test |
 | logic_latches (latches), own row | 0 | 0 |  |  | logic bench, generic Yosys synthesis |
-| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.072 |  |  | flow bench, routed logic, worst at the slow corner |
-| hold_slack (hold_slack_ns) | at least 0 | 0.020 |  |  | flow bench, routed logic, worst at the fast corner |
+| setup_slack (setup_slack_ns, slow and fast, 5% derate) | at least 0 | 0.060 |  |  | flow bench, routed logic, worst at the slow corner |
+| hold_slack (hold_slack_ns) | at least 0 | 0.019 |  |  | flow bench, routed logic, worst at the fast corner |
 | routing (violations) | 0 | 0 |  |  | flow bench, detailed router |
 | max_slew, max_capacitance (violations), own rows | 0 | 0, 0 |  |  | flow bench, OpenSTA at the slow and fast corners |
-| area_um2, printed |  | 2915 |  |  | flow bench, die box of the routed GDS (klayout.db) |
+| area_um2, printed |  | 3149 |  |  | flow bench, die box of the routed GDS (klayout.db) |
 | frac_divider (frac_periods_wrong, 32 periods of the modulator's sequence, N = 16 to 35, 8.8 GHz) | 0 at ss |  | 0 |  | divider bench, schematic, P and S 355 ps after fb's fall |
 | frac_divider_fast (frac_periods_wrong_fast, 10 GHz) | 0 at ff |  |  | 0 | divider bench, schematic, P and S 180 ps after fb's fall |
 | frac_count (frac_count_error, ten cycles) | 0 | 0 | 0 | 0 | loop bench, fractional transistor run with the modulator's RTL through d_cosim |
 | frac_periods (frac_periods_off), own row | 0 | 0 | 0 | 0 | loop bench, fractional transistor run |
-| frac_bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.57 | 7.21 | 7.36 | frac bench, model over the 25 fractional channels and the passive spread |
-| frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.73 | 8.95 | 10.80 | frac bench, model |
-| frac_phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | frac bench, model |
-| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9) | at most 4 ps (stretch 3) | 3.47 | 2.86 | 3.74 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve |
-| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds, eight channels from N = 31 + 2^-14 to 31 + 1 − 2^-12, each tone at its own frequency from 10 kHz), **not met** | at most −40 dBc (stretch −50) | −34.3 | −33.5 | −34.2 | frac bench, edge model on the charge curves measured open loop on the schematic at each channel's own band and lock voltage; on signoff/pending |
-| frac_ref_spur (ref_spur_dbc, fractional lock point), own row, **not built** | at most −35 dBc (stretch −40) |  |  |  | needs the DN stretch and the sampler; on signoff/pending |
-| ssc_depth (ssc_depth_ppm) | 4500 to 5000 ppm | 4754 | 4744 | 4762 | frac bench, model with the logic (Icarus) |
-| ssc_rate (ssc_rate_khz) | 30 to 33 kHz | 30.51 | 30.54 | 30.47 | frac bench, model with the logic |
+| frac_bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 6.63 | 6.32 | 6.51 | frac bench, model over the 25 fractional channels and the passive spread |
+| frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.86 | 8.09 | 9.73 | frac bench, model |
+| frac_phase_margin (phase_margin_deg) | at least 55° | 56.9 | 56.6 | 56.7 | frac bench, model |
+| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9, worst of the four passive combinations and the spread-only run at N = 32) | at most 4 ps (stretch 3) | 3.16 | 3.47 | 3.38 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve, the stretch and the sampler in the model |
+| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds, eight channels from N = 31 + 2^-14 to 31 + 1 − 2^-12 and the spread-only run at N = 32, each tone at its own frequency from 10 kHz) | at most −40 dBc (stretch −50) | −53.0 | −50.8 | −46.2 | frac bench, edge model with the stretch and the sampler on the charge curves measured open loop on the schematic at each channel's own band and lock voltage |
+| frac_ref_spur (ref_spur_dbc, fractional lock point, nominal pump and 20 seeds), own row | at most −35 dBc (stretch −40) | −50.5 | −55.5 | −50.6 | frac bench, detector, pump, sampler and filter on the schematic with mismatch, loop open, ref at 45% duty at ss |
+| ssc_depth (ssc_depth_ppm) | 4500 to 5000 ppm | 4749 | 4753 | 4749 | frac bench, model with the logic (Icarus) |
+| ssc_rate (ssc_rate_khz) | 30 to 33 kHz | 30.52 | 30.52 | 30.51 | frac bench, model with the logic |
 | ssc_quiet (ssc_events) | 0 | 0 | 0 | 0 | frac bench, model with the logic |
 | frac_cold_start (frac_cold_lock_us) | at most 10 µs | 4.72 | 4.72 | 4.72 | frac bench, model with the logic |
 
-The five planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.79, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 25 of the 36 cases, `modulator_carry_late` (the modulator's second carry added one cycle late) fails logic_bench with 9 of the 36 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.151 ns.
+The five planted faults were caught in the same run: `modulus_inverted` (the modulus control inverted at the embedded latch) fails the divider row (0 of 13 ratios), `pump_mirror_half` (the pump DAC's unit sources drawn with half their fins) fails bandwidth_low through the model bench's own pump measurement (3.79, 3.62 and 3.92 MHz at tt, ss and ff), `band_search_reversed` (the band search keeps a trial below 128 counts) fails logic_bench with 25 of the 37 cases, `modulator_carry_late` (the modulator's second carry added one cycle late) fails logic_bench with 9 of the 37 cases, and `crossing_bound_ns` (the bound on the crossings into the fb domain written as 1.0, as if the asap7 SDC were in ns) fails setup_slack at −0.149 ns.
+
+### Integer mode with the fractional blocks
+
+In integer mode the sampler's switch is closed and the stretch is off, so the loop should be as before. The spur bench says otherwise at ss: the nominal pump reads −83.7 dBc against −89.0 dBc on bba039e, and the worst seed −80.6 against −83.8 (one-seed runs `spur.py --seeds 1` at ss on both commits, 2026-12-25, schematic). With the switch replaced by 1 Ω the nominal reads −84.0 dBc, so the switch is not the cause. With the detector's vctrl port tied to ground it reads −88.6 dBc. The stretch path's lvt pass device leaks 3.5 nA from vctrl at ss while it is off (an operating point of the detector alone), and the pump must put that charge back in each pulse while the leak takes it out evenly over the period. The settling run's lock (4.45 against 4.66 ps at tt), its step, the agreement, the hold's settling (528, 723 and 465 ns against 492, 668 and 440) and the static offsets moved with the same blocks. The leak is on signoff/pending (pfd_integer_leak).
 
 ## Daily commands
 
@@ -266,27 +270,27 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit bba039e, clean clone, empty HOME, 2026-12-24) took 3155 s (52.6 minutes) of wall time on this 8-core machine, alone on it: about 1 minute of set-up and pytest, 2165 s for the benches and 942 s for the faults, and about 248 CPU-minutes for the benches and 77 for the faults. That is still over the 30 minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of af4c1a5 before it took 3757 s and about 426 CPU-minutes. The benches that did not change in between (ring, divider, spur, model) took 15% to 30% less CPU in the run of bba039e, so the machine ran faster, and the frac bench took 34% to 39% less, of which the rest is its own change: one seed screen at three offsets, spurs taken on the whole output phase with no line runs, and the modulator's own 2^20-cycle runs dropped (doc/failures/frac-spur-charge-curve.rst). No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit adb581b, clean clone, empty HOME, 2026-12-25) took 3270 s (54.5 minutes) of wall time on this 8-core machine, with two of our own bench runs and a short study beside it for part of the time: about 1 minute of set-up and pytest, 2430 s for the benches and 781 s for the faults. The benches printed 257 CPU-minutes in all and the faults 56, about 313. That is over the 30 minutes and 240 CPU-minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of bba039e before it took 3155 s alone on the machine. The stretch and the sampler made the loop bench's fractional transistor run and the frac bench's charge runs longer, and the frac bench's new runs (the spread-only channel, the passive spread's own edge runs, the reference spur of every seed) came out of its screens, so the frac bench printed 1944, 1725 and 2222 s at tt, ss and ff. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
 
 Since the run of 2325 s the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase. It runs the faults after every bench, and the fault phase ends with the pump fault's model bench at ff, which starts only when the same fault's run at tt has ended. `.ci/run` stops at two hours.
 
 Two runs failed on the way (doc/failures/ci-wall-time-outs.rst). A clean-clone run of 0e18512 here ended in SIGNOFF FAIL (exit 2, 4226 s) because signoff stopped the divider bench at ff on its 30-minute wall time-out; every figure it gave equals the run of 8d16bad. The project's CI on 746641e ended with exit 2 after 3864 s, because setup_slack failed without the planted fault too, so crossing_bound_ns could catch nothing. The part of its output that was seen does not say whether the flow gave a figure, and the flow bench gave 0.0891 ns in every run here, loaded or alone. The wall time-outs now stand at about twice each bench's longest wall time in the CI runs here: loop 75 minutes, frac 60, divider 60, model 45, flow 60, with the flow's own ORFS run at 55 and its steps at 15. In the run of af4c1a5 the divider bench at ff again took 29 minutes from its start and the flow 12.4 minutes, so the old 30-minute time-out would have stopped the divider there too. The largest memory in use during that run, sampled every 3 s, was 4.3 GB of the machine's 24 GB.
 
-| Bench | tt | ss | ff |
+| Bench (printed CPU) | tt | ss | ff |
 |---|---|---|---|
-| ring | 300 s | 227 s | 450 s |
-| divider (integer ratios and the fractional sequence) |  | 630 s | 653 s |
-| spur (20 seeds) | 383 s | 340 s | 478 s |
-| model | 720 s | 579 s | 892 s |
-| loop (with its fractional transistor run, in a child process beside the integer one) | 1112 s | 1070 s | 1199 s |
-| frac | 1372 s | 1097 s | 1826 s |
-| logic (synthesis, reset test, 36 cases) | 129 s |  |  |
-| flow (ORFS on four threads, timing, area) | 1393 s (569 s of wall time) |  |  |
-| fault pump_mirror_half (model bench) | 755 s | 576 s | 835 s |
-| fault modulus_inverted (divider bench) |  | 684 s |  |
-| fault band_search_reversed (logic bench) | 84 s |  |  |
-| fault modulator_carry_late (logic bench) | 118 s |  |  |
-| fault crossing_bound_ns (flow bench) | 1553 s (613 s of wall time) |  |  |
+| ring (ring_cpu_s) | 233 s | 178 s | 341 s |
+| divider (divider_cpu_s, integer ratios and the fractional sequence) |  | 484 s | 504 s |
+| spur (spur_cpu_s, 20 seeds) | 428 s | 381 s | 557 s |
+| model (model_cpu_s) | 583 s | 448 s | 655 s |
+| loop (model_cpu_s, with its fractional transistor run in a child process beside the integer one) | 1190 s | 1120 s | 1263 s |
+| frac (frac_cpu_s) | 1944 s | 1725 s | 2222 s |
+| logic (logic_cpu_s, synthesis, reset test, 37 cases) | 88 s |  |  |
+| flow (cpu_s, ORFS on four threads, timing, area) | 1065 s |  |  |
+| fault pump_mirror_half (model bench) | 590 s | 414 s | 669 s |
+| fault modulus_inverted (divider bench) |  | 480 s |  |
+| fault band_search_reversed (logic bench) | 66 s |  |  |
+| fault modulator_carry_late (logic bench) | 91 s |  |  |
+| fault crossing_bound_ns (flow bench) | 1063 s |  |  |
 
 ## Set-up
 
