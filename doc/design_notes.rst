@@ -327,7 +327,7 @@ DN stretch
 
 While the modulator runs, the detector holds every DN pulse for t_off, three output periods, longer than the reset would, so the loop locks with fb late by t_off and the pump works on the UP side of its curve only. The stretch sits in ``blocks/pfd.spice`` and runs while ``frac`` is high and ``clear`` is low. The detector now has the ports ``ref fb clear frac vctrl b0 b1 b2 b3 up upb dn dnb vdd vss``, with vctrl and the band code taken from the ring's own nets.
 
-The reset sets a latch, and the latch launches one rising edge down a line of four ring-replica stages. When the edge comes out, a pulse pulls the DN arm low, which clears DN as the reset does in integer mode, and four gate delays later the latch clears. The line carries an edge and not the reset pulse, since a 66 to 110 ps pulse would shrink in the starved stages. While the stretch runs, a five-fin foot under the DN arm's reset device is off, so the reset clears UP and leaves DN set. Each replica stage is the ring's stage at one twentieth (tails 16 and 5 fins, inverter 32 fins) behind a dummy gate load (84 fins a side) and a bank of 3.9, 7.8, 15.6 and 31.2 fF switched by b0 to b3, with a third of the ring's switch fins per fF. Each stage is about four ring stages slow. At tt in band 7 with vctrl = 0.35 V, where the ring's period is 170.5 ps, the four stages take 441 ps and the latch and gates another 64 ps, 505 ps in all (2.96 periods). The clearing pulse lasts 37 ps at tt and 55 ps at ss. The replica has its own copy of the ring's V-to-I, fin for fin, on vdd as in the ring, and its tails take 16:64 where the ring's take 320:64. It is switched off at its inputs (vctrl through a transmission gate, Nstand's gate on stretch_on), since a header in its current path would sit between its bias and the ring's. The latch and the logic around the line run from a 16-fin header.
+The reset sets a latch, and the latch launches one rising edge down a line of four ring-replica stages. When the edge comes out, a pulse pulls the DN arm low, which clears DN as the reset does in integer mode, and four gate delays later the latch clears. The line carries an edge and not the reset pulse, since a 66 to 110 ps pulse would shrink in the starved stages. While the stretch runs, a five-fin foot under the DN arm's reset device is off, so the reset clears UP and leaves DN set. Each replica stage is the ring's stage at one twentieth (tails 16 and 5 fins, inverter 32 fins) behind a dummy gate load (84 fins a side) and a bank of 3.9, 7.8, 15.6 and 31.2 fF switched by b0 to b3, with a third of the ring's switch fins per fF. Each stage is about four ring stages slow. At tt in band 7 with vctrl = 0.35 V, where the ring's period is 170.5 ps, the four stages take 441 ps and the latch and gates another 64 ps, 505 ps in all (2.96 periods). The clearing pulse lasts 37 ps at tt and 55 ps at ss. The replica has its own copy of the ring's V-to-I, fin for fin, on vdd as in the ring, and its tails take 16:64 where the ring's take 320:64. It is switched off at its inputs (vctrl through a transmission gate, Nstand's gate on stretch_on), since a header in its current path would sit between its bias and the ring's. The gate's NMOS half and the device that holds the replica's gate low are rvt, because as lvt devices they leaked 3.5 nA from vctrl at ss with the stretch off, which raised the integer spur by 5 dB (doc/failures/pfd-stretch-vctrl-leak.rst). The detector now draws 0.25 nA from vctrl at ss in either mode. The latch and the logic around the line run from a 16-fin header.
 
 The stretch ends a DN pulse with fb already low, because fb stays high for one prescaler cycle (three or four output periods) and the stretch ends later than that after the fb edge. The arm's three-fin pull-down then wins over the re-arm pull-up for the length of the pulse. The benches drive fb high for 350 ps for this reason.
 

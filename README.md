@@ -301,7 +301,7 @@ The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Icar
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a block; gismon.spice connects them |
-| benches/ | bench scripts that signoff runs at each corner, the ngspice runner, and the wire-load, crossing and mismatch studies |
+| benches/ | the ring's and the divider's decks (ring.cir, divider_count.cir, divider_headroom.cir, with divider_chain.spice), the detector's and sampler's design decks, the bench scripts that signoff runs at each corner, the ngspice runner, and the wire-load, crossing and mismatch studies |
 | model/ | measurements, the loop model (linear, edge by edge, noise), the band search, the pump table and the mismatch writer |
 | rtl/ | the control logic in SystemVerilog, with the pump table's package generated from model/pump_table.csv |
 | flow/ | the logic's OpenROAD flow: ORFS configuration and SDC, the flow bench, its timing script and the klayout area and plot scripts |
