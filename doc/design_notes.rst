@@ -395,6 +395,8 @@ Both ceilings are taken at ss at 5 GHz, the lowest output frequency, which is ba
 
 The slip is 16 reference cycles with the ring stopped. The estimate is lower than the simulated drive because it counts a whole t_off and the reset as lost in every cycle where a ref edge arrives during a stretch, and the simulated loss is less. With frac low the same slip gives 52.6% (a copy of the deck with frac low, not kept), so the stretch costs 26.3 points of drive, close to 2 t_off/T (30).
 
+The same command on commit 6011d99, after the latch repair and with the stretch replica's vctrl input on rvt devices (schematic, 2026-12-25), gives t_off 592.4 ps (2.955 periods), dn_margin_ps 114.9 and slip_drive_pct 26.6, so both ceilings still hold. The run does not separate the two changes.
+
 Supply current
 ~~~~~~~~~~~~~~
 
@@ -1563,7 +1565,7 @@ With ``frac`` high the logic drives the fractional table's code, so the loop ben
 
 With the stretch, fb settles about three output periods behind the reference, so the old test, every phase error within 2 periods of wander plus 50 ps, no longer applies. The whole run's lock test now takes the wander out exactly. Each fb period moves fb against the reference by its N[k] less the mean ratio, in output periods, and the logic's record gives the N[k] of every period, so the sum of those moves predicts the wander at each edge up to a constant. The constant and the stretch's offset go with the window's mean, and the residual that is left must stay within the integer run's 50 ps over the last 20 cycles. The offset is printed as the window's mean phase error, which is within 0.1 period of it, since the MASH's wander averages to within 2/20 of a period.
 
-``make loop MODE=frac CORNER=tt`` locked on this test (2026-12-25, schematic, every block on transistors, 2739 s of CPU for the transient). The residual is 7.27 ps largest and 4.01 ps rms, with the offset at 2.88 output periods (365.8 ps), inside the 2.77 to 3.14 periods that the detector's bench gives for the stretch. The residual still falls by about 11 ps over the window, which is the tail of the step. The same record before the stretch (2026-12-23) gives 6.38 ps on the same test with its offset at −0.43 ps. The transient took 87% more CPU than that run (1463 s), as the stretch's replica line and the sampler add edges in every cycle.
+``make loop MODE=frac CORNER=tt`` locked on this test (2026-12-25, schematic, every block on transistors, 2739 s of CPU for the transient, on adb581b before the stretch replica's vctrl input moved to rvt devices; not repeated after). The residual is 7.27 ps largest and 4.01 ps rms, with the offset at 2.88 output periods (365.8 ps), inside the 2.77 to 3.14 periods that the detector's bench gives for the stretch. The residual still falls by about 11 ps over the window, which is the tail of the step. The same record before the stretch (2026-12-23) gives 6.38 ps on the same test with its offset at −0.43 ps. The transient took 87% more CPU than that run (1463 s), as the stretch's replica line and the sampler add edges in every cycle.
 
 ``make model MODE=frac CORNER=tt`` runs the edge model on tests/cases/blocks_tt.json from the same step, with the sampler on and a stretch of three periods, and holds every fb period to the N[k] that the transistor run recorded (98 periods, each checked against the model's own count). Its residual over the same window is 7.09 ps largest and 3.86 ps rms, 0.30 ps rms from the transistor run's, and its offset is 3.05 periods, as the model's stretch is exactly three periods plus the detector's offset (doc/plots/model_frac_tt.png). On the record from before the stretch, with neither in the model, the two residuals differ by 0.28 ps rms.
 

@@ -36,7 +36,7 @@ To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, on commit adb581b, which ended in SIGNOFF PASS (exit 0, 3270 s of wall time, see CI time; 1570 pytest cases passed; spec 49 of 49 items, faults 5 of 5). Every row of the specification is met. signoff/pending, which CI prints after the verdict, still holds the benches as plain decks, CI time, the detector's leak in integer mode and one check of our own outside CI. The fractional mode now works off zero: the detector stretches DN by three output periods, a sampling switch keeps each cycle's pulses off the filter until ref falls, and the logic drives a fractional pump table, so frac_spur is met at every corner and frac_ref_spur has its figures. The integer rows' figures equal those of the run of bba039e that these tables named before, except those of the loop blocks that now carry the stretch path and the closed sampler: the spur, the settling run's lock and step, the agreement, the hold's settling and the static offsets (see Integer mode with the fractional blocks). The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curves in fractional mode and runs the edge model with the modulator's sequence, the stretch and the sampler.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, on commit 6011d99, which ended in SIGNOFF PASS (exit 0, 2988 s of wall time, see CI time; 1610 pytest cases passed; spec 49 of 49 items, faults 5 of 5). Every row of the specification is met. signoff/pending, which CI prints after the verdict, still holds the benches as plain decks (the ring and divider benches are decks now), CI time and one check of our own outside CI. The fractional mode now works off zero: the detector stretches DN by three output periods, a sampling switch keeps each cycle's pulses off the filter until ref falls, and the logic drives a fractional pump table, so frac_spur is met at every corner and frac_ref_spur has its figures. The integer rows' figures equal those of the run of bba039e that these tables named before, except those of the loop blocks that now carry the stretch path and the closed sampler: the spur, the settling run's lock and step, the agreement, the hold's settling and the static offsets (see Integer mode with the fractional blocks). The ring and divider benches now run plain decks, and every figure they print equals the run of adb581b. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curves in fractional mode and runs the edge model with the modulator's sequence, the stretch and the sampler.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -49,22 +49,22 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | divider (ratios_correct, 8.8 GHz) | 13 at ss |  | 13 |  | divider bench, schematic |
 | divider_fast (10 GHz), own row | 13 at ff |  |  | 13 | divider bench, schematic |
 | headroom (headroom_mv) | at least 0 mV |  | 57.2 | 107.4 | divider bench, schematic, clock held |
-| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.1 | −80.6 | −86.4 | spur bench, schematic with mismatch, loop open |
+| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.3 | −83.4 | −86.4 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
 | bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.61 | 7.23 | 7.36 | model bench, model |
 | bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.74 | 8.84 | 10.80 | model bench, model |
 | phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | model bench, model |
 | jitter (rj_ps, 10 kHz to 100 MHz at 8 GHz) | at most 4 ps (stretch 3) | 1.65 | 1.87 | 1.27 | model bench, estimate from .noise and the ISF with BSIM-CMG default noise parameters |
 | rj_flicker10_ps, printed |  | 1.99 | 2.17 | 1.54 | model bench, as rj_ps with every flicker coefficient at ten times the default |
-| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.45 | 5.61 | 1.23 | loop bench, settling run |
-| step_size (step_ps) | at least 200 ps | 204.2 | 202.3 | 205.4 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 1.74 | 1.66 | 2.54 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
+| lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.44 | 5.34 | 1.23 | loop bench, settling run |
+| step_size (step_ps) | at least 200 ps | 204.3 | 202.4 | 205.4 | loop bench, settling run |
+| agreement (step_error_pct) | at most 20% | 1.74 | 1.69 | 2.54 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
 | lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0037 | 8.0047 | 8.0030 | loop bench, transistor run |
 | power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 |  |  | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | loop_sign (sign_ok), own row | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | hold_settle_ns, printed |  | 528 | 723 | 465 | model bench, schematic |
-| offset_ps_max (static offset of the table's codes), printed |  | 0.66 | 1.59 | 0.31 | model bench, schematic, loop open |
+| offset_ps_max (static offset of the table's codes), printed |  | 0.65 | 1.34 | 0.31 | model bench, schematic, loop open |
 | cold_start (cold_lock_us, worst of N = 20, 26, 32) | at most 10 µs | 4.70 | 4.70 | 4.70 | model bench, model with the logic (Icarus) |
 | monitor_detect (monitor_flag_us, ±0.5%) | at most 9 µs | 6.45 | 6.45 | 6.45 | model bench, model with the logic |
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
@@ -97,7 +97,9 @@ The five planted faults were caught in the same run: `modulus_inverted` (the mod
 
 ### Integer mode with the fractional blocks
 
-In integer mode the sampler's switch is closed and the stretch is off, so the loop should be as before. The spur bench says otherwise at ss: the nominal pump reads −83.7 dBc against −89.0 dBc on bba039e, and the worst seed −80.6 against −83.8 (one-seed runs `spur.py --seeds 1` at ss on both commits, 2026-12-25, schematic). With the switch replaced by 1 Ω the nominal reads −84.0 dBc, so the switch is not the cause. With the detector's vctrl port tied to ground it reads −88.6 dBc. The stretch path's lvt pass device leaks 3.5 nA from vctrl at ss while it is off (an operating point of the detector alone), and the pump must put that charge back in each pulse while the leak takes it out evenly over the period. The settling run's lock (4.45 against 4.66 ps at tt), its step, the agreement, the hold's settling (528, 723 and 465 ns against 492, 668 and 440) and the static offsets moved with the same blocks. The leak is on signoff/pending (pfd_integer_leak).
+In integer mode the sampler's switch is closed and the stretch is off, so the loop should be as before. The run of adb581b showed otherwise at ss: the spur's nominal pump read −83.7 dBc against −89.0 dBc on bba039e, and its worst seed −80.6 against −83.8 (the CI run and one-seed spur bench runs at ss on both commits, 2026-12-25, schematic). With the sampler's switch replaced by 1 Ω the nominal read −84.0 dBc, and with the detector's vctrl port tied to ground −88.6 dBc. The stretch replica's lvt pass device leaked 3.5 nA from vctrl at ss while it was off, and the pump put that charge back in each pulse while the leak took it out evenly over the period. The pass device and the replica's hold are now rvt, the detector draws 0.25 nA from vctrl at ss in either mode, and the worst seed reads −83.4 dBc and the nominal −88.1 dBc at ss (doc/failures/pfd-stretch-vctrl-leak.rst).
+
+What is left against bba039e comes from the closed switch, about 260 to 290 Ω between the pump's hold capacitor and the filter, and from the stretch path's loads in the detector. The spur is 0.4 to 0.5 dB higher at every corner. The settling run's lock reads 4.44, 5.34 and 1.23 ps against 4.66, 5.57 and 1.41, its step 204.3, 202.4 and 205.4 ps against 205.4, 204.5 and 205.6, and the agreement 1.74, 1.69 and 2.54% against 1.55, 1.76 and 2.37. The hold's settling takes 528, 723 and 465 ns against 492, 668 and 440, since the hold now drives the filter through the switch, and the logic's settle wait of 768 ns still covers the slowest. We did not trace these smaller changes to one device.
 
 ## Daily commands
 
@@ -154,7 +156,7 @@ whole_cpu_s = 2738.92
 make loop: phase error record in doc/runs/frac_whole_tt.json
 ```
 
-The offset, 2.88 output periods, is the stretch, which the detector's bench puts at 2.77 to 3.14 periods over corners and bands. `make model MODE=frac CORNER=tt` then runs the edge model (tests/cases/blocks_tt.json, sampler on, stretch of three periods) on the same N[k] from the same step. Its residual over the same window is 7.09 ps largest and 3.86 ps rms against the transistor run's 7.27 and 4.01 ps, the two residuals differ by 0.30 ps rms, and its offset is 3.05 periods (doc/plots/model_frac_tt.png).
+This run was made before the stretch replica's vctrl input moved to rvt devices (commit 28ab139), which took 1.5 nA of leak off vctrl in fractional mode at ss, and it was not repeated after. The offset, 2.88 output periods, is the stretch, which the detector's bench puts at 2.77 to 3.14 periods over corners and bands. `make model MODE=frac CORNER=tt` then runs the edge model (tests/cases/blocks_tt.json, sampler on, stretch of three periods) on the same N[k] from the same step. Its residual over the same window is 7.09 ps largest and 3.86 ps rms against the transistor run's 7.27 and 4.01 ps, the two residuals differ by 0.30 ps rms, and its offset is 3.05 periods (doc/plots/model_frac_tt.png).
 
 The phase error at each edge is mostly the modulator's wander and the offset, so only the residual is comparable with the integer runs' 0.5 to 3 ps. The same wander can move the window's last edge by 2 output periods in 80 ns (about 3200 ppm), so fout_error_ppm and dj_pp_ps describe the modulated clock rather than the ring.
 
@@ -270,7 +272,7 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit adb581b, clean clone, empty HOME, 2026-12-25) took 3270 s (54.5 minutes) of wall time on this 8-core machine, with two of our own bench runs and a short study beside it for part of the time: about 1 minute of set-up and pytest, 2430 s for the benches and 781 s for the faults. The benches printed 257 CPU-minutes in all and the faults 56, about 313. That is over the 30 minutes and 240 CPU-minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of bba039e before it took 3155 s alone on the machine. The stretch and the sampler made the loop bench's fractional transistor run and the frac bench's charge runs longer, and the frac bench's new runs (the spread-only channel, the passive spread's own edge runs, the reference spur of every seed) came out of its screens, so the frac bench printed 1944, 1725 and 2222 s at tt, ss and ff. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit 6011d99, clean clone, empty HOME, 2026-12-25) took 2988 s (49.8 minutes) of wall time on this 8-core machine, with a short detector run of our own beside it for part of the time: about 1 minute of set-up and pytest, 2241 s for the benches and 693 s for the faults. The benches printed 263 CPU-minutes in all and the faults 52, about 315. That is over the 30 minutes and 240 CPU-minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of adb581b before it took 3270 s with more of our own runs beside it, and the run of bba039e 3155 s alone. The stretch and the sampler made the loop bench's fractional transistor run and the frac bench's charge runs longer, and the frac bench's new runs (the spread-only channel, the passive spread's own edge runs, the reference spur of every seed) came out of its screens, so the frac bench printed 2050, 1765 and 2338 s at tt, ss and ff. The ring and divider decks took the same CPU as the benches they replace, within the machine's spread. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
 
 Since the run of 2325 s the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase. It runs the faults after every bench, and the fault phase ends with the pump fault's model bench at ff, which starts only when the same fault's run at tt has ended. `.ci/run` stops at two hours.
 
@@ -278,19 +280,19 @@ Two runs failed on the way (doc/failures/ci-wall-time-outs.rst). A clean-clone r
 
 | Bench (printed CPU) | tt | ss | ff |
 |---|---|---|---|
-| ring (ring_cpu_s) | 233 s | 178 s | 341 s |
-| divider (divider_cpu_s, integer ratios and the fractional sequence) |  | 484 s | 504 s |
-| spur (spur_cpu_s, 20 seeds) | 428 s | 381 s | 557 s |
-| model (model_cpu_s) | 583 s | 448 s | 655 s |
-| loop (model_cpu_s, with its fractional transistor run in a child process beside the integer one) | 1190 s | 1120 s | 1263 s |
-| frac (frac_cpu_s) | 1944 s | 1725 s | 2222 s |
-| logic (logic_cpu_s, synthesis, reset test, 37 cases) | 88 s |  |  |
-| flow (cpu_s, ORFS on four threads, timing, area) | 1065 s |  |  |
-| fault pump_mirror_half (model bench) | 590 s | 414 s | 669 s |
-| fault modulus_inverted (divider bench) |  | 480 s |  |
+| ring (ring_cpu_s, benches/ring.cir) | 226 s | 172 s | 338 s |
+| divider (divider_cpu_s, integer ratios and the fractional sequence, benches/divider_count.cir and divider_headroom.cir) |  | 511 s | 534 s |
+| spur (spur_cpu_s, 20 seeds) | 427 s | 378 s | 564 s |
+| model (model_cpu_s) | 577 s | 474 s | 652 s |
+| loop (model_cpu_s, with its fractional transistor run in a child process beside the integer one) | 1200 s | 1128 s | 1299 s |
+| frac (frac_cpu_s) | 2050 s | 1765 s | 2338 s |
+| logic (logic_cpu_s, synthesis, reset test, 37 cases) | 90 s |  |  |
+| flow (cpu_s, ORFS on four threads, timing, area) | 1041 s |  |  |
+| fault pump_mirror_half (model bench) | 546 s | 408 s | 598 s |
+| fault modulus_inverted (divider bench) |  | 434 s |  |
 | fault band_search_reversed (logic bench) | 66 s |  |  |
-| fault modulator_carry_late (logic bench) | 91 s |  |  |
-| fault crossing_bound_ns (flow bench) | 1063 s |  |  |
+| fault modulator_carry_late (logic bench) | 93 s |  |  |
+| fault crossing_bound_ns (flow bench) | 976 s |  |  |
 
 ## Set-up
 
