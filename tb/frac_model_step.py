@@ -147,12 +147,12 @@ def run_model(blocks, record, counts, sampling, stretch):
     frequency = (1 + share) * float(blocks.frequency(record["band"], record["vctrl"]))
 
     # The first fb edge comes a reference period in, which N[0] output periods may not
-    # span when N[0] is below the ratio. The lead-in takes a count long enough for that,
+    # span when N[0] is below the ratio. The count before that edge is made long enough,
     # and N[0] is loaded at its end.
-    lead = max(int(counts[0]), math.floor(frequency * PERIOD) + 1)
-    counted = start_count(blocks, lead, record["band"], record["code"], record["vctrl"],
+    opening = max(int(counts[0]), math.floor(frequency * PERIOD) + 1)
+    counted = start_count(blocks, opening, record["band"], record["code"], record["vctrl"],
                           step, REFERENCE, error=share)
-    loop = Loop(blocks, lead, record["band"], record["code"], record["vctrl"],
+    loop = Loop(blocks, opening, record["band"], record["code"], record["vctrl"],
                 cycles=counted, reference=REFERENCE, first_reference=PERIOD - step,
                 error=share, sampling=sampling, stretch=stretch)
     loop.set_next_n(counts[0])
