@@ -1086,7 +1086,10 @@ FRACTIONAL_WINDOW = 20
 # LOCKED_PS. The wander is the MASH's phase error, the second difference of a value in 0 to 1
 # output periods, so its mean over K edges is within 2/K periods of zero and the mean phase
 # error over the window gives the offset within 0.1 period.
-STRETCH_RANGE = (2.77, 3.14)    # the stretch in output periods over corners and bands (doc/pfd.rst)
+STRETCH_RANGE = (2.77, 3.14)    # the stretch in output periods over corners and bands (doc/design_notes.rst, DN stretch)
+# The offset, the window's mean, is within 2/20 of a period of the stretch, so an offset
+# outside the range widened by that much means the stretch did not run as designed.
+OFFSET_SLACK = 2 / FRACTIONAL_WINDOW
 
 
 def fractional_lock(errors, counts, n=FRACTION_N):
@@ -1095,8 +1098,8 @@ def fractional_lock(errors, counts, n=FRACTION_N):
     errors are fb less ref at each of the window's reference edges, in s; counts[k] is the N
     that the logic drove for the fb period starting at edge k, so there is one count fewer
     than errors; n is the mean division ratio. Returns the figures in ps (the offset also in
-    output periods), the residual in s, and whether the largest residual is within LOCKED_PS.
-    The offset is the mean phase error over the window.
+    output periods), the residual in s, whether the largest residual is within LOCKED_PS, and
+    whether the offset, the mean phase error over the window, is the stretch's.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
@@ -1120,6 +1123,8 @@ def fractional_lock(errors, counts, n=FRACTION_N):
                 offset_ps=1e12 * offset, offset_periods=offset / period,
                 wander_pp_ps=1e12 * measure.peak_to_peak(predicted),
                 residual=left, predicted=predicted,
+                offset_inside=(STRETCH_RANGE[0] - OFFSET_SLACK <= offset / period
+                               <= STRETCH_RANGE[1] + OFFSET_SLACK),
                 inside=largest <= LOCKED_PS * 1e-12)
 
 
@@ -1185,7 +1190,8 @@ def whole_fractional(where):
           f"{fb_edges} fb edges, {off} periods off their own N[k]; phase error less the "
           f"wander that the N[k] predict ({lock['wander_pp_ps']:.0f} ps peak to peak) and less "
           f"the offset {lock['offset_ps']:.1f} ps ({lock['offset_periods']:.3f} output periods, "
-          f"the stretch being {STRETCH_RANGE[0]} to {STRETCH_RANGE[1]} over corners and bands) "
+          f"the stretch being {STRETCH_RANGE[0]} to {STRETCH_RANGE[1]} over corners and bands, "
+          f"{'inside' if lock['offset_inside'] else 'outside'} that range widened by {OFFSET_SLACK:.1f}) "
           f"within {lock['residual_ps']:.1f} ps, {LOCKED_PS} ps asked; {cpu:.0f} s of CPU",
           flush=True)
     print("# N[k] over the window: " + " ".join(map(str, driven)), flush=True)
@@ -1195,7 +1201,7 @@ def whole_fractional(where):
         ngspice.figure(name, value)
     ngspice.figure("supply_current_ma", figures["power_mw"] / where.vdd)
     ngspice.figure("whole_cpu_s", cpu)
-    locked = error == 0 and lock["inside"]
+    locked = error == 0 and lock["inside"] and lock["offset_inside"]
     record(where, FRACTION_WHOLE, setting, first, edges, errors, locked,
            fraction=FRACTION, launches=launches,
            residual=dict(window_edges_s=[float(value) for value in edges[-FRACTIONAL_WINDOW:]],

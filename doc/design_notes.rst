@@ -1563,7 +1563,7 @@ Whole fractional run
 
 With ``frac`` high the logic drives the fractional table's code, so the loop bench's ten-cycle fractional run and ``make loop MODE=frac`` now take that code for the band (code 5 in band 3 at tt, one less than the integer table) as well as the stretch and the sampler. The ten-cycle run still starts from the integer lock at N = 32, so it shows the count (315 clkout edges against the sum of the N[k], 0 periods off, 545 s of CPU at tt in ``signoff sim signoff/gismon.toml loop --corner tt``), not a correction from the fractional lock point. The lock itself is shown by the whole run.
 
-With the stretch, fb settles about three output periods behind the reference, so the old test, every phase error within 2 periods of wander plus 50 ps, no longer applies. The whole run's lock test now takes the wander out exactly. Each fb period moves fb against the reference by its N[k] less the mean ratio, in output periods, and the logic's record gives the N[k] of every period, so the sum of those moves predicts the wander at each edge up to a constant. The constant and the stretch's offset go with the window's mean, and the residual that is left must stay within the integer run's 50 ps over the last 20 cycles. The offset is printed as the window's mean phase error, which is within 0.1 period of it, since the MASH's wander averages to within 2/20 of a period.
+With the stretch, fb settles about three output periods behind the reference, so the old test, every phase error within 2 periods of wander plus 50 ps, no longer applies. The whole run's lock test now takes the wander out exactly. Each fb period moves fb against the reference by its N[k] less the mean ratio, in output periods, and the logic's record gives the N[k] of every period, so the sum of those moves predicts the wander at each edge up to a constant. The constant and the stretch's offset go with the window's mean, and the residual that is left must stay within the integer run's 50 ps over the last 20 cycles. The offset is printed as the window's mean phase error, which is within 0.1 period of it, since the MASH's wander averages to within 2/20 of a period. The offset must lie within the stretch's 2.77 to 3.14 periods widened by that 0.1 period, so that the test fails if the stretch does not run.
 
 ``make loop MODE=frac CORNER=tt`` locked on this test (2026-12-25, schematic, every block on transistors, 2739 s of CPU for the transient, on adb581b before the stretch replica's vctrl input moved to rvt devices; not repeated after). The residual is 7.27 ps largest and 4.01 ps rms, with the offset at 2.88 output periods (365.8 ps), inside the 2.77 to 3.14 periods that the detector's bench gives for the stretch. The residual still falls by about 11 ps over the window, which is the tail of the step. The same record before the stretch (2026-12-23) gives 6.38 ps on the same test with its offset at −0.43 ps. The transient took 87% more CPU than that run (1463 s), as the stretch's replica line and the sampler add edges in every cycle.
 

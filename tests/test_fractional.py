@@ -370,7 +370,7 @@ def test_pure_triangle_is_removed_exactly(lead, settle):
     assert np.ptp(left) < 1e-9
     # against a fixed N the triangle is 157 output cycles deep
     assert np.ptp(fractional.detrended(phase)) > 100
-    # the lead matters: the triangle's 0.48% of 2.2 cycles is left without it
+    # without the phase advance the triangle's 0.48% of 2.2 cycles is left
     assert np.ptp(fractional.modulated_phase(phase, words, 32.0, settle, 0.0)) > 5e-4
     noise = 1e-6 * np.random.default_rng(2).standard_normal(len(left))
     found = fractional.tones(2 * math.pi * (left + noise))

@@ -558,6 +558,15 @@ def test_fractional_lock_takes_a_lone_error_either_way(sign):
     assert found["residual_ps"] == pytest.approx(60 * 19 / 20, abs=0.01)
 
 
+@pytest.mark.parametrize("periods, inside", [(3.0, True), (2.7, True), (3.2, True), (0.0, False),
+                                             (2.5, False), (3.4, False), (-3.0, False)])
+def test_fractional_lock_takes_the_offset_of_the_stretch(periods, inside):
+    errors = periods * OUTPUT + PREDICTED - PREDICTED.mean()
+    found = loop.fractional_lock(errors, COUNTS)
+    assert found["inside"] and found["offset_inside"] == inside
+    assert found["offset_periods"] == pytest.approx(periods, abs=1e-6)
+
+
 def test_fractional_lock_fails_the_wander_of_the_other_sign():
     assert not loop.fractional_lock(-PREDICTED, COUNTS)["inside"]
 

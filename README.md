@@ -127,7 +127,7 @@ make loop: phase error record in doc/runs/whole_ss_n32.json
 
 The whole runs at tt (N = 20) and ff (N = 32) of the same commit also locked: phase_error_ps 3.02 and 1.07, fout_ghz 5.0001 and 8.0001, power_mw 3.07 and 4.61, 5441 and 5501 s of CPU (records in doc/runs/whole_tt_n20.json and whole_ff_n32.json). Their blocks are those of the repaired design: the FinFET V-to-I ring, the latch-for-latch bias replica and the pump table refilled for that ring.
 
-`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, with `frac` high, so the detector stretches DN by three output periods and the sampler holds each cycle's charge until ref falls. The counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb, and the pump takes the fractional table's code for the band. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles. The clkout edges must equal the sum of the N[k] that the logic drove, and there must be 20 fb edges. From the phase error at each edge we take off the wander that the recorded N[k] predict (each fb period moves fb by N[k] less the mean ratio, in output periods) and the window's mean, which is the stretch's offset, and what is left must stay within the integer run's 50 ps. The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors and the lock test's window, and doc/plots/lock_frac_tt.png shows the run below. Run on 2026-12-25 in the project's working tree, 9c4a65e with the changes of the commit that adds the record (the residual lock test and the fractional table's code), not a clean clone (2739 s of CPU for the transient and 283 s for the ring curves):
+`make loop MODE=frac CORNER=tt` runs the same whole synthesizer in fractional mode at N = 31 + 0.5 + 2^-9 (7.8755 GHz), and N is ignored. Every analog block is on transistors as in the integer run, with `frac` high, so the detector stretches DN by three output periods and the sampler holds each cycle's charge until ref falls. The counters take P and S from the fractional logic's RTL (rtl/fractional.sv with its modulator, compiled by Icarus), which ngspice's d_cosim clocks from the transistor fb, and the pump takes the fractional table's code for the band. The run starts from the preset for that channel with the 205 ps step and goes 100 reference cycles past it. It is judged over the last 20 cycles. The clkout edges must equal the sum of the N[k] that the logic drove, and there must be 20 fb edges. From the phase error at each edge we take off the wander that the recorded N[k] predict (each fb period moves fb by N[k] less the mean ratio, in output periods) and the window's mean, which is the stretch's offset, and what is left must stay within the integer run's 50 ps. The offset must also lie within the stretch's 2.77 to 3.14 output periods widened by 0.1 period, the mean wander's bound over 20 edges, so that a run with the stretch dead cannot pass. The record, doc/runs/frac_whole_CORNER.json, holds the N[k] at each fb edge beside the phase errors and the lock test's window, and doc/plots/lock_frac_tt.png shows the run below. Run on 2026-12-25 in the project's working tree, 9c4a65e with the changes of the commit that adds the record (the residual lock test and the fractional table's code), not a clean clone (2739 s of CPU for the transient and 283 s for the ring curves):
 
 ```
 loop_whole tt: phase_error_ps=602.87, residual_ps=7.2684, residual_rms_ps=4.0122, offset_ps=365.81, offset_periods=2.881, wander_pp_ps=444.67, dj_pp_ps=8.64, fout_ghz=7.8765, fout_error_ppm=129.43, power_mw=3.2477, step_ps=205.13, vctrl_v=0.29885, frac_count_error=0, supply_current_ma=4.6395, whole_cpu_s=2738.9
@@ -156,7 +156,7 @@ whole_cpu_s = 2738.92
 make loop: phase error record in doc/runs/frac_whole_tt.json
 ```
 
-This run was made before the stretch replica's vctrl input moved to rvt devices (commit 28ab139), which took 1.5 nA of leak off vctrl in fractional mode at ss, and it was not repeated after. The offset, 2.88 output periods, is the stretch, which the detector's bench puts at 2.77 to 3.14 periods over corners and bands. `make model MODE=frac CORNER=tt` then runs the edge model (tests/cases/blocks_tt.json, sampler on, stretch of three periods) on the same N[k] from the same step. Its residual over the same window is 7.09 ps largest and 3.86 ps rms against the transistor run's 7.27 and 4.01 ps, the two residuals differ by 0.30 ps rms, and its offset is 3.05 periods (doc/plots/model_frac_tt.png).
+This run was made before the stretch replica's vctrl input moved to rvt devices (commit 28ab139), which took 1.5 nA of leak off vctrl in fractional mode at ss, and it was not repeated after. The offset check came after the run too; on the run's record it passes (2.88 periods), and the output below is as that run printed it. The offset, 2.88 output periods, is the stretch, which the detector's bench puts at 2.77 to 3.14 periods over corners and bands. `make model MODE=frac CORNER=tt` then runs the edge model (tests/cases/blocks_tt.json, sampler on, stretch of three periods) on the same N[k] from the same step. Its residual over the same window is 7.09 ps largest and 3.86 ps rms against the transistor run's 7.27 and 4.01 ps, the two residuals differ by 0.30 ps rms, and its offset is 3.05 periods (doc/plots/model_frac_tt.png).
 
 The phase error at each edge is mostly the modulator's wander and the offset, so only the residual is comparable with the integer runs' 0.5 to 3 ps. The same wander can move the window's last edge by 2 output periods in 80 ns (about 3200 ppm), so fout_error_ppm and dj_pp_ps describe the modulated clock rather than the ring.
 
