@@ -29,6 +29,8 @@ TOLERANCE = 0.2e-12     # a ripple run this close to zero charge needs no furthe
 REFINES = 3             # ripple runs at most
 MAXSTEP = 20e-12
 TRIAL_MAXSTEP = 50e-12   # the trials only bracket the offset, which the ripple runs refine
+MEASURED = 1            # the cycle that every run measures
+LATER = MEASURED + 10   # and the cycle that the periodic check holds it against
 
 FILTER = loop_filter.read()
 
@@ -224,15 +226,27 @@ def simulate(where, name, code, names, extra, state, offsets, maxstep=MAXSTEP, b
 def ripple_run(where, name, code, names, extra, state, offset):
     """Charge, and fundamentals of the filter current and of vctrl, in the second
     of two cycles at offset."""
-    data = simulate(where, name, code, names, extra, state, [offset] * 2)
-    start = window(1)[0]
+    data = simulate(where, name, code, names, extra, state, [offset] * (MEASURED + 1))
+    start = window(MEASURED)[0]
     c1, c2, cs = split(where)
     return dict(
         offset=offset,
-        charge=charges(where, data, (1,))[0],
+        charge=charges(where, data, (MEASURED,))[0],
         current=spurs.current_fourier(data["time"], data["v(xfilter.zero)"], data["v(vctrl)"],
                                       c1, c2, start, PERIOD, hold=(cs, data["v(pump_out)"])),
         direct=spurs.fourier(data["time"], data["v(vctrl)"], start, PERIOD))
+
+
+def drift(where, data, first=MEASURED, later=LATER):
+    """Charge a cycle in first and in later of one run, and how far it moved between them."""
+    early, late = charges(where, data, (first, later))
+    return dict(periodic_charges_c=(early, late), drift_c=abs(late - early))
+
+
+def periodic_run(where, name, code, names, extra, state, offset):
+    """drift() of a run at offset that lasts to the end of the later cycle."""
+    data = simulate(where, name, code, names, extra, state, [offset] * (LATER + 1))
+    return drift(where, data)
 
 
 def impedance(where):
@@ -264,7 +278,8 @@ def child_cpu():
     return times.children_user + times.children_system
 
 
-def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple=True):
+def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple=True,
+                  periodic=False):
     """Static offset of the detector and pump at one code, from the loop open.
 
     The filter starts from the operating point at vctrl. Two cycles at each of two
@@ -327,6 +342,9 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
         result.update(a1_v=abs(final["current"] * impedance(where)),
                       a1_direct_v=abs(final["direct"]),
                       current_a=abs(final["current"]))
+    if periodic:
+        result.update(periodic_run(where, f"{tag}_periodic", code, names, extra, state,
+                                   final["offset"]))
     result["cpu_s"] = child_cpu() - begin
     return result
 
@@ -373,11 +391,14 @@ def main():
     print(f"# lock point at {where.name} for 8 GHz: band {setting['band']}, vctrl {vctrl:.4f} V, "
           f"local Kvco {kvco / 1e9:.3f} GHz/V, pump code {code} ({setting['source']})", flush=True)
 
-    nominal = static_offset(where, code, vctrl)
+    nominal = static_offset(where, code, vctrl, periodic=True)
+    early, late = nominal["periodic_charges_c"]
     print(f"# nominal: offset {1e12 * nominal['offset_s']:+.2f} ps, "
           f"A1 {1e6 * nominal['a1_v']:.2f} uV (read straight {1e6 * nominal['a1_direct_v']:.2f}), "
           f"{spurs.spur_dbc(kvco, nominal['a1_v'], REFERENCE):.1f} dBc, "
           f"charge slope {1e6 * nominal['slope_c_per_s']:.2f} uA, {nominal['cpu_s']:.1f} s", flush=True)
+    print(f"# nominal at its offset: {1e18 * early:+.1f} aC in cycle {MEASURED}, "
+          f"{1e18 * late:+.1f} aC in cycle {LATER}", flush=True)
 
     results = []
     for seed in list(SEEDS)[:options.seeds]:
@@ -402,6 +423,7 @@ def main():
     ngspice.figure("offset_spread_ps", 1e12 * np.ptp(offsets))
     ngspice.figure("nominal_offset_ps", 1e12 * nominal["offset_s"])
     ngspice.figure("nominal_spur_dbc", spurs.spur_dbc(kvco, nominal["a1_v"], REFERENCE))
+    ngspice.figure("charge_drift_ac", 1e18 * nominal["drift_c"])
     ngspice.figure("kvco_ghz_per_v", kvco / 1e9)
     ngspice.figure("band", setting["band"])
     ngspice.figure("code", code)

@@ -4,6 +4,7 @@ import pytest
 from benches import spur
 from benches.ngspice import SimulationError
 from model import measure
+from model.measure import MeasureError
 
 CELLS = """.subckt pfd ref fb clear up upb dn dnb vdd vss
 .ends pfd
@@ -53,3 +54,52 @@ def test_nodeset_cards_carry_the_rough_point():
     assert text.startswith(".nodeset ")
     assert ".ic" not in text
     assert "v(vbn)=0.3125" in text and "v(xbias.vsr)=0.4726" in text
+
+
+# the periodic check
+
+class Corner:
+    params = {"cscale": 1.1, "cwire": 1.5e-16}
+
+
+def staircase(charges, points=40):
+    """A filter that takes charges[k] in cycle k, 1 ns after that cycle's reference edge."""
+    where = Corner()
+    held = sum(spur.capacitors(where))
+    stop = spur.LEAD + len(charges) * spur.PERIOD
+    time = np.linspace(0.0, stop, points * len(charges) + 1)
+    steps = [spur.LEAD + cycle * spur.PERIOD + 1e-9 for cycle in range(len(charges))]
+    voltage = 0.3 + sum(np.where(time >= step, charge / held, 0.0)
+                        for step, charge in zip(steps, charges))
+    return where, {"time": time, "v(xfilter.zero)": voltage, "v(vctrl)": voltage,
+                   "v(pump_out)": voltage}
+
+
+def test_drift_is_the_change_over_ten_cycles():
+    where, data = staircase([70e-18 + cycle * 2e-18 for cycle in range(12)])
+    found = spur.drift(where, data)
+    assert found["periodic_charges_c"] == pytest.approx((72e-18, 92e-18), rel=1e-6)
+    assert found["drift_c"] == pytest.approx(20e-18, rel=1e-6)
+
+
+def test_falling_charge_drifts_by_as_much():
+    where, data = staircase([70e-18 - cycle * 2e-18 for cycle in range(12)])
+    assert spur.drift(where, data)["drift_c"] == pytest.approx(20e-18, rel=1e-6)
+
+
+def test_steady_charge_does_not_drift():
+    where, data = staircase([-40e-18] * 12)
+    assert spur.drift(where, data)["drift_c"] == pytest.approx(0.0, abs=1e-24)
+
+
+def test_run_short_of_the_later_cycle_fails():
+    where, data = staircase([70e-18] * 11)
+    with pytest.raises(MeasureError):
+        spur.drift(where, data)
+
+
+def test_garbled_run_fails():
+    where, data = staircase([70e-18] * 12)
+    data["v(vctrl)"][100] = np.nan
+    with pytest.raises(MeasureError):
+        spur.drift(where, data)
