@@ -124,10 +124,11 @@ def measure_blocks(where, ledger):
     divider = bench.picked(ledger.run("divider", bench.piece("benches.blocks", "divider_delay"),
                                       where), "delay_ps", 1e-12, "divider_delay")
     static_offset = bench.piece("benches.spur", "static_offset")
-    offsets = {}
+    offsets, guess = {}, None
     for code in used:
-        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
-        offsets[code] = found["offset_s"]
+        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False,
+                           guess=guess)
+        offsets[code], guess = found["offset_s"], found["state"]
     curves = np.vstack([np.asarray(half.result(ledger, "ring")) for half in tracing])
 
     blocks = bench.assemble(where, voltages, curves, table, pump, reset, offsets, divider, None,
@@ -208,10 +209,12 @@ def offsets_at(point, periods):
 
 
 def operating_point(where, point, names, extra, folder, tag, guess=None):
-    """spur.settled(), and once more from guess (the nominal circuit's nodes) if it fails."""
+    """spur.settled() from guess (the nominal circuit's nodes), and once more with its bias,
+    pump and filter nodes as a nodeset if it fails."""
     code, vctrl, band = point["code"], point["vctrl"], point["band"]
     try:
-        return spur.settled(where, code, vctrl, names, extra, folder, tag, band, duty(where))
+        return spur.settled(where, code, vctrl, names, extra, folder, tag, band, duty(where),
+                            guess)
     except ngspice.SimulationError as error:
         if guess is None:
             raise
@@ -232,9 +235,8 @@ def operating_point(where, point, names, extra, folder, tag, guess=None):
               flush=True)
         nodes = ngspice.operating_point(folder, f"{tag}_op_nominal_rough",
                                         body + spur.nodeset(held), spur.ROUGH_OPTIONS)
-    nodes.update({net: value for net, value in guess.items()
-                  if net.startswith("xpfd.") or net in spur.IDLE or net in ("ref", "fb")})
-    return nodes
+    return spur.periodic_start(where, code, nodes, names, extra, folder, tag, band, duty(where),
+                               guess)
 
 
 def place(point):

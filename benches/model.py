@@ -282,10 +282,11 @@ def measure_blocks(where, ledger, voltages=None, runs=None, more_codes=()):
 
     # offsets at vdd/2, the middle of every band's lock range
     static_offset = piece("benches.spur", "static_offset")
-    offsets = {}
+    offsets, guess = {}, None
     for code in used:
-        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False)
-        offsets[code] = found["offset_s"]
+        found = ledger.run("offset", static_offset, where, code, where.vdd / 2, ripple=False,
+                           guess=guess)
+        offsets[code], guess = found["offset_s"], found["state"]
     curves = np.vstack([np.asarray(half.result(ledger, "ring")) for half in halves])
     return assemble(where, voltages, curves, table, pump, reset, offsets, divider, hold)
 

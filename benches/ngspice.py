@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DONE = "gismon_run_complete"
+FIRST_POINT = 1e-13     # stop of the transient whose first point operating_point() reads
 
 # ngspice can abort and still exit 0, so its log is read for these
 FATAL = re.compile(
@@ -204,11 +205,13 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def operating_point(folder, name, body, options="reltol=1e-4", timeout=600):
+def operating_point(folder, name, body, options="reltol=1e-4", timeout=600, transient=False):
     """Run .op and return every circuit node's voltage, keyed by its name.
 
-    Nodes inside compiled device models (names holding '#') are left out, since
-    an .ic line cannot set them.
+    With transient, the point is a transient's own first point, for which every
+    node that an .ic line names is held at its value. Nodes inside compiled
+    device models (names holding '#') are left out, since an .ic line cannot
+    set them.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -221,7 +224,7 @@ def operating_point(folder, name, body, options="reltol=1e-4", timeout=600):
         body,
         f".options {options}",
         ".control",
-        "op",
+        f"tran {FIRST_POINT:g} {FIRST_POINT:g}" if transient else "op",
         "set filetype=ascii",
         f"write {raw.name} all",
         f"echo {DONE}",
@@ -253,24 +256,28 @@ def operating_point(folder, name, body, options="reltol=1e-4", timeout=600):
 
 
 def read_operating_point(path):
-    """Node voltages from an ASCII raw file of one operating point."""
+    """Node voltages from an ASCII raw file of one operating point, or of a transient's
+    first point."""
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         names_at = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError) as error:
         raise SimulationError(f"{path}: not an ASCII raw file") from error
     names = [line.split() for line in lines[names_at:names_at + count]]
     values = " ".join(lines[values_at:]).split()
-    if len(names) != count or len(values) != count + 1:
-        raise SimulationError(f"{path}: {count} variables, read {len(names)} names and "
-                              f"{len(values) - 1} values")
+    if points < 1 or len(names) != count or len(values) != points * (count + 1):
+        raise SimulationError(f"{path}: {count} variables at {points} points, read "
+                              f"{len(names)} names and {len(values)} values with the indices")
+    if values[0] != "0":
+        raise SimulationError(f"{path}: the first point's index is {values[0]}, not 0")
     nodes = {}
-    for (_, vector, kind), value in zip(names, values[1:]):
+    for (_, vector, kind), value in zip(names, values[1:count + 1]):
         number = float(value)
         if not np.isfinite(number):
             raise SimulationError(f"{path}: {vector} is {value}")

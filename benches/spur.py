@@ -142,14 +142,14 @@ ctails vbn 0 {TAIL_GATES}
     return body, stop
 
 
-def settled(where, code, vctrl, names, extra, folder, tag, band=None, duty=0.5):
-    """Node voltages of bias, pump and filter at the operating point, filter at vctrl.
+def settled(where, code, vctrl, names, extra, folder, tag, band=None, duty=0.5, guess=None):
+    """Every node of the deck at its operating point, with the filter at vctrl.
 
     ngspice finds no operating point for the detector's latches with both inputs
-    low, so the operating point is taken with the detector's outputs held idle,
-    and the transient starts from it with the detector's state nodes set idle.
-    The filter is held by a source for this operating point alone, since an .ic
-    on the pump's high-impedance output loses to its leakage.
+    low, so bias, pump and filter are solved first with the detector's outputs
+    held idle, and periodic_start() then adds the detector, from guess where
+    given. The filter is held by a source for this first point alone, since an
+    .ic on the pump's high-impedance output loses to its leakage.
     """
     body, _ = deck(where, code, [0.0], names, extra, detector=False, band=band, duty=duty)
     body += f"vhold vctrl 0 {vctrl}\n"
@@ -161,12 +161,35 @@ def settled(where, code, vctrl, names, extra, folder, tag, band=None, duty=0.5):
         rough = ngspice.operating_point(folder, f"{tag}_op_rough", body, ROUGH_OPTIONS)
         nodes = ngspice.operating_point(folder, f"{tag}_op_refined", body + nodeset(rough), OPTIONS)
         print(f"# {tag}: operating point refined from a rough one at reltol 1e-3", flush=True)
+    return periodic_start(where, code, nodes, names, extra, folder, tag, band, duty, guess)
+
+
+def periodic_start(where, code, nodes, names, extra, folder, tag, band=None, duty=0.5,
+                   guess=None):
+    """nodes with the detector's, from the first point of the deck's own transient.
+
+    That point holds every node of nodes at its value and the detector's state
+    idle, and solves the rest. The runs start from it without uic, so that the
+    devices' internal nodes start where the circuit holds them. From uic they
+    would start at zero, and a node that only leakage restores, such as the
+    pump's hold switch stack, would take about ten cycles to come back. guess,
+    another start's nodes, sets the detector's as a nodeset, which saves the
+    gmin stepping that a start from zero needs.
+    """
     _, lines = mismatch.subcircuits(where.netlist.read_text())["pfd"]
     inside = {word.lower() for line in lines for word in line.split()[1:]}
-    nodes.update({net: level * where.vdd for net, level in IDLE.items()
-                  if not net.startswith("xpfd.") or net[5:] in inside})
-    nodes.update({"ref": 0.0, "fb": 0.0})
-    return nodes
+    held = {net: value for net, value in nodes.items() if not net.startswith("xpfd.")}
+    held.update({net: level * where.vdd for net, level in IDLE.items()
+                 if not net.startswith("xpfd.") or net[5:] in inside})
+    held.update({"ref": 0.0, "fb": 0.0})
+    body, _ = deck(where, code, [0.0], names, extra, band=band, duty=duty)
+    body += initial(held)
+    if guess:
+        body += nodeset({net: value for net, value in guess.items() if net.startswith("xpfd.")})
+    # Rough tolerances, since at ff (-40 C) many seeds meet NaN in the models on the way at
+    # reltol 1e-4. Only the detector's nodes come from this point, and every run solves its
+    # own first point again at full tolerance with all of them held.
+    return ngspice.operating_point(folder, f"{tag}_start", body, ROUGH_OPTIONS, transient=True)
 
 
 def initial(nodes, card=".ic"):
@@ -220,7 +243,7 @@ def simulate(where, name, code, names, extra, state, offsets, maxstep=MAXSTEP, b
     body, stop = deck(where, code, offsets, names, extra, band=band, duty=duty)
     body += initial(state)
     return ngspice.transient(where.folder / "spur", name, body, 1e-12, stop, VECTORS,
-                             maxstep=maxstep, options=OPTIONS, uic=True)
+                             maxstep=maxstep, options=OPTIONS, uic=False)
 
 
 def ripple_run(where, name, code, names, extra, state, offset):
@@ -279,7 +302,7 @@ def child_cpu():
 
 
 def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple=True,
-                  periodic=False):
+                  periodic=False, guess=None):
     """Static offset of the detector and pump at one code, from the loop open.
 
     The filter starts from the operating point at vctrl. Two cycles at each of two
@@ -287,8 +310,10 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     second cycle of each, and the offset where it is zero is taken on the line
     between them. Two more cycles at that offset (and, with ripple, where they
     still move some charge, at one or two offsets nearer zero) give the offset and,
-    with ripple, the amplitude a1_v of the reference-rate component of vctrl. seed
-    None is the circuit with no mismatch.
+    with ripple, the amplitude a1_v of the reference-rate component of vctrl. With
+    periodic, one more run at the offset found gives drift(). seed None is the
+    circuit with no mismatch. The result keeps the start's nodes (state), which
+    serve another call as its guess.
     """
     begin = child_cpu()
     tag = "nominal" if seed is None else f"seed{seed:02d}"
@@ -297,7 +322,8 @@ def static_offset(where, code, vctrl, seed=None, expected=0.0, span=None, ripple
     result = dict(code=code, vctrl=vctrl, seed=seed, retried=0)
     folder = where.folder / "spur"
     names, extra = netlists(where, seed, folder)
-    state = settled(where, code, vctrl, names, extra, folder, tag)
+    state = settled(where, code, vctrl, names, extra, folder, tag, guess=guess)
+    result["state"] = state
     for attempt, half in enumerate((span, max(WIDE, 2 * span))):
         trial = (expected - half, expected + half)
         data = simulate(where, f"{tag}_trial{attempt}", code, names, extra, state,
@@ -402,7 +428,8 @@ def main():
 
     results = []
     for seed in list(SEEDS)[:options.seeds]:
-        result = static_offset(where, code, vctrl, seed, expected=nominal["offset_s"])
+        result = static_offset(where, code, vctrl, seed, expected=nominal["offset_s"],
+                               guess=nominal["state"])
         result["spur_dbc"] = spurs.spur_dbc(kvco, result["a1_v"], REFERENCE)
         results.append(result)
         print(f"# seed {seed:2d}: offset {1e12 * result['offset_s']:+.2f} ps, "

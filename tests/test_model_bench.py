@@ -55,8 +55,9 @@ def pieces(missing=None):
         ("benches.blocks", "hold_settle"):
             lambda where: {"thevenin_ohm": 2.1e3, "thevenin_v": 0.3325, "settle_ns": 180.0},
         ("benches.spur", "static_offset"):
-            lambda where, code, vctrl, seed=None, ripple=True:
-                {"offset_s": -1e-12 * (20 - 2 * code), "cpu_s": 1.0},
+            lambda where, code, vctrl, seed=None, ripple=True, guess=None:
+                {"offset_s": -1e-12 * (20 - 2 * code), "cpu_s": 1.0,
+                 "state": {"xpfd.reset": 0.01 * code}},
         ("benches.loop", "fractional_figures"): loop.fractional_figures,
     }
 
@@ -91,6 +92,25 @@ def test_blocks_are_assembled_from_the_measured_pieces(tmp_path, monkeypatch):
     assert blocks["hold"]["settle_s"] == pytest.approx(180e-9)
     assert blocks["table"] == TABLE
     assert set(ledger.cpu) == {"ring", "pump", "reset", "divider", "hold", "offset"}
+
+
+def test_each_code_starts_from_the_one_before(tmp_path, monkeypatch):
+    guesses = []
+    functions = pieces()
+
+    def piece(module, name):
+        found = functions(module, name)
+        if (module, name) != ("benches.spur", "static_offset"):
+            return found
+
+        def static_offset(where, code, vctrl, ripple=True, guess=None):
+            guesses.append(guess)
+            return found(where, code, vctrl, ripple=ripple)
+        return static_offset
+
+    monkeypatch.setattr(bench, "piece", piece)
+    bench.measure_blocks(corner(tmp_path), bench.Ledger())
+    assert guesses == [None, {"xpfd.reset": 0.04}, {"xpfd.reset": 0.05}, {"xpfd.reset": 0.06}]
 
 
 @pytest.mark.parametrize("missing", [("benches.ring", "curves"),

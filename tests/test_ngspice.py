@@ -279,6 +279,61 @@ def test_garbled_operating_point_fails(tmp_path, name):
         ngspice.read_operating_point(path)
 
 
+# a transient's first point, two points of which the second has moved on
+TRANSIENT = """Title: * first point case
+Date: written by hand
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vctrl)\tvoltage
+\t2\tv(n.xpump.nref#di)\tvoltage
+\t3\tv(xpump.hold_top_stack)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t2.813504000000000e-01
+\t3.000000000000000e-01
+\t6.399881110000000e-01
+
+ 1\t1.000000000000000e-13
+\t2.813510000000000e-01
+\t3.000000000000000e-01
+\t6.399000000000000e-01
+"""
+
+
+def test_first_point_of_a_transient_is_read(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text(TRANSIENT)
+    assert ngspice.read_operating_point(path) == {
+        "vctrl": pytest.approx(0.2813504, abs=1e-12),
+        "xpump.hold_top_stack": pytest.approx(0.639988111, abs=1e-12)}
+
+
+@pytest.mark.parametrize("good, bad", [("\t6.399000000000000e-01\n", ""),
+                                       ("No. Points: 2", "No. Points: 3"),
+                                       (" 0\t0.000", " 1\t0.000")])
+def test_garbled_transient_point_fails(tmp_path, good, bad):
+    assert good in TRANSIENT
+    path = tmp_path / "start.raw"
+    path.write_text(TRANSIENT.replace(good, bad, 1))
+    with pytest.raises(SimulationError):
+        ngspice.read_operating_point(path)
+
+
+# An .ic line holds its node in a transient's own operating point, and .op ignores it.
+@pytest.mark.ngspice
+def test_real_first_point_holds_the_initial_condition(tmp_path):
+    body = "V1 in 0 1\nR1 in out 1k\nR2 out 0 1k\nC1 out 0 1p\n.ic v(out)=0.2"
+    held = ngspice.operating_point(tmp_path, "held", body, transient=True)
+    free = ngspice.operating_point(tmp_path, "free", body)
+    assert held["out"] == pytest.approx(0.2, abs=1e-9)
+    assert free["out"] == pytest.approx(0.5, abs=1e-9)
+    assert held["in"] == free["in"] == pytest.approx(1.0)
+
+
 # stepping in an operating point's log
 
 SOURCE_STEPPED = """Note: Starting dynamic gmin stepping
