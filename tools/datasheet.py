@@ -40,6 +40,7 @@ SOURCES = (
     ("spur.worst_seed", SCHEMATIC),
     ("spur.offset_*_ps", "schematic with mismatch, loop open"),
     ("spur.nominal_offset_ps", "schematic, loop open"),
+    ("spur.charge_drift_ac", "schematic, loop open"),
     ("spur.kvco_ghz_per_v", SCHEMATIC),
     ("spur.band", SCHEMATIC),
     ("spur.code", SCHEMATIC),
