@@ -272,3 +272,8 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
      - Spur figures optimistic
      - Runs start from their deck's own first point
      - Spur bench row spur_periodic
+   * - 44
+     - Registers stay in reset through two ref_clk edges after rst_n rises, and a write there is lost without a write error, which no document said.
+     - Wrong channel after reset
+     - The datasheet names the third edge
+     - Datasheet, Pins and registers

@@ -607,7 +607,9 @@ def write(inputs):
     out += rst_table(["Pin", "Function"], pins)
     out += ["The control logic (``rtl/``, top ``gismon_logic``) has these ports.", ""]
     out += ports + [""]
-    out += ["Its registers are on the 8-bit bus and are written on the ref_clk rising edge.", ""]
+    out += ["Its registers are on the 8-bit bus and are written on the ref_clk rising edge, "
+            "from the third rising edge after rst_n rises. A write on the first two is lost and "
+            "does not set the write error bit.", ""]
     out += registers + [""]
 
     out += ["Rows", "----", ""]
