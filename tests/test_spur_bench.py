@@ -103,3 +103,65 @@ def test_garbled_run_fails():
     data["v(vctrl)"][100] = np.nan
     with pytest.raises(MeasureError):
         spur.drift(where, data)
+
+
+# the runs' start
+
+BLOCKS = """.subckt pfd ref fb clear frac vctrl b0 b1 b2 b3 up upb dn dnb vdd vss
+Nup_arm_reset up_arm reset vss vss nmos_lvt l=20n nfin=2
+Nup_armb_n up_armb up_arm vss vss nmos_lvt l=20n nfin=2
+.ends pfd
+.subckt pump up upb dn dnb c0 c1 c2 c3 hold iref out vdd vss
+.ends pump
+.subckt bias iref vbn vdd vss rl=6k
+.ends bias
+.subckt sampler in out ref frac hold clear vdd vss cs=0.6p
+.ends sampler
+.subckt loop_filter in vss r=4.5k c1=30p c2=0.6p
+.ends loop_filter
+"""
+
+
+class Deck:
+    def __init__(self, folder):
+        self.vdd = 0.7
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(BLOCKS)
+        self.params = {"cscale": 1.0, "cwire": 1.5e-16}
+
+
+def start(tmp_path, monkeypatch, guess=None):
+    asked = {}
+
+    def operating_point(folder, name, body, options, transient=False):
+        asked.update(name=name, body=body, options=options, transient=transient)
+        return {"vctrl": 0.41}
+    monkeypatch.setattr(spur.ngspice, "operating_point", operating_point)
+    nodes = {"vctrl": 0.41, "xpump.hold_top_stack": 0.64, "xpfd.up_arm": 0.2, "xpfd.up_inb": 0.3}
+    found = spur.periodic_start(Deck(tmp_path), 5, nodes, dict(spur.BLOCKS), "", tmp_path,
+                                "case", guess=guess)
+    assert found == {"vctrl": 0.41}
+    return asked
+
+
+def test_start_holds_the_nodes_and_sets_the_detector_idle(tmp_path, monkeypatch):
+    asked = start(tmp_path, monkeypatch)
+    held = " ".join(line for line in asked["body"].splitlines() if line.startswith(".ic "))
+    assert asked["transient"] and asked["name"] == "case_start"
+    assert asked["options"] == spur.ROUGH_OPTIONS
+    assert "v(vctrl)=0.41" in held and "v(xpump.hold_top_stack)=0.64" in held
+    assert "v(xpfd.up_arm)=0.7" in held and "v(xpfd.up_armb)=0" in held
+    assert "v(up)=0" in held and "v(upb)=0.7" in held and "v(ref)=0" in held
+    # the detector's own nodes from the point are not held, nor idle nodes it does not have
+    assert "xpfd.up_inb" not in held and "xpfd.dn_arm" not in held
+    lines = asked["body"].splitlines()
+    assert any(line.startswith("xpfd ") for line in lines)
+    assert not any(line.startswith(("vhold", "vidle_")) for line in lines)
+    assert ".nodeset" not in asked["body"]
+
+
+def test_start_takes_only_the_detector_from_a_guess(tmp_path, monkeypatch):
+    asked = start(tmp_path, monkeypatch, guess={"xpfd.up_inb": 0.69, "vctrl": 0.2})
+    sets = [line for line in asked["body"].splitlines() if line.startswith(".nodeset")]
+    assert sets == [".nodeset v(xpfd.up_inb)=0.69"]
