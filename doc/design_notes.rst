@@ -293,7 +293,7 @@ The model bench measures every block the model reads at its own corner and keeps
 
 With the resistor ring the same bench gave 7.61 to 7.98 MHz at tt, 8.18 to 9.47 MHz at ss and 6.68 to 7.20 MHz at ff (2026-12-22). The FinFET V-to-I moves the chosen band's Kvco over the corners more than the resistor did, but the band search and the pump's current at each corner take most of it up, and the bandwidth now spans 7.25 to 8.87 MHz over all three corners, every channel and the passive spread. The window is centred well enough (the geometric middle of 5 to 12 MHz is 7.75 MHz), so the pump table's constants stay at 56 uA with 4 GHz/V at N = 32.
 
-The largest static offset of a table code at vdd/2 is 0.82, 1.52 and 0.30 ps at tt, ss and ff (offset_ps_max). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt fell from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees on the resistor ring. The fault was not rerun on the FinFET ring. Its least bandwidth at tt is 7.59 MHz against 7.61 MHz before, so the fault should again land near 3.8 MHz, under the 5 MHz row.
+The largest static offset of a table code at vdd/2 is 0.63, 0.77 and 0.36 ps at tt, ss and ff (offset_ps_max, clean-clone CI run of 9bf2a06). With the pump's unit sources drawn with half their fins (the planted fault ``pump_mirror_half``) the least bandwidth at tt fell from 7.61 to 3.78 MHz and the phase margin to 54.1 degrees on the resistor ring. The fault was not rerun on the FinFET ring. Its least bandwidth at tt is 7.59 MHz against 7.61 MHz before, so the fault should again land near 3.8 MHz, under the 5 MHz row.
 
 The loop bench starts the edge model from the settling run's preset and first phase error. The two responses agree within 1.9% of the 209 ps step at every corner, and the largest gap sits near the overshoot or on the R C1 tail, where the settling run ends a few picoseconds from the model's offset. The settling run settles to +4.2 ps at tt while the open-loop charge method gives -0.6 ps at the same code, so the open-loop offset does not yet explain the closed loop's (see also the spur check below). Note that this figure is the model against the settling run, whose oscillator is fitted to the model's own ring curve. The comparison with the whole transistor runs is in the last section.
 
@@ -307,13 +307,13 @@ The oscillator's share is the largest, 1.69 ps at ss against its 1.5 ps budget, 
 Reference spur
 --------------
 
-The spur bench measures every mismatch seed with the loop open. Bias, pump and filter start from an operating point with vctrl held at the 8 GHz lock voltage and the detector idle, since ngspice's operating point fails with the detector in it. Two cycles at each of two trial offsets give the charge into the filter in the second cycle, C1 dv(zero) + C2 dv(vctrl), and its zero is taken on the line between them and refined with up to three short runs, because the charge is not quite linear over +-40 ps. The ripple A1 is the filter's impedance at 250 MHz times the fundamental of that current, which leaves out the charge still moving from C2 to C1 after the start (doc/failures/spur-bench-ripple.rst). The spur is 20 log10(Kvco A1 / (2 fref)) with the local Kvco measured in the same run. Seeds 1 to 20 draw a threshold offset of 20 mV/sqrt(nfin) on every FinFET of the detector, pump and bias (``model/mismatch.py``, one renamed subcircuit copy for each instance). Where the operating point fails at reltol 1e-4, a rough one at 1e-3 is taken and refined from it. With the sampler in the deck, seed 10 at ff reaches its rough point only by source stepping, after both gmin steppings fail on a singular matrix at a dummy's internal drain node, so a failed gmin stepping now fails an operating point only when no later stepping of the same point completes, as in the noise runs.
+The spur bench measures every mismatch seed with the loop open. Bias, pump and filter are solved first at an operating point with vctrl held at the 8 GHz lock voltage and the detector's outputs held idle, since ngspice's operating point fails with the detector in it. The first point of the deck's own transient, with all those nodes held by ``.ic`` and the detector's state idle, then adds the detector, and every run starts from it without uic, so the devices' internal nodes agree with the circuit and the pump is in its periodic state from the first cycle. That point is taken at reltol 1e-3, since at ff (−40 °C) many seeds meet NaN in the models at 1e-4, and each run solves its own first point again at full tolerance. The row spur_periodic holds the nominal circuit's charge a cycle in the measured cycle against ten cycles later within 5 aC (doc/failures/spur-bench-ripple.rst). Two cycles at each of two trial offsets give the charge into the filter in the second cycle, C1 dv(zero) + C2 dv(vctrl), and its zero is taken on the line between them and refined with up to three short runs, because the charge is not quite linear over +-40 ps. The ripple A1 is the filter's impedance at 250 MHz times the fundamental of that current, which leaves out the charge still moving from C2 to C1 after the start (doc/failures/spur-bench-ripple.rst). The spur is 20 log10(Kvco A1 / (2 fref)) with the local Kvco measured in the same run. Seeds 1 to 20 draw a threshold offset of 20 mV/sqrt(nfin) on every FinFET of the detector, pump and bias (``model/mismatch.py``, one renamed subcircuit copy for each instance). Where the operating point fails at reltol 1e-4, a rough one at 1e-3 is taken and refined from it. With the sampler in the deck, seed 10 at ff reaches its rough point only by source stepping, after both gmin steppings fail on a singular matrix at a dummy's internal drain node, so a failed gmin stepping now fails an operating point only when no later stepping of the same point completes, as in the noise runs.
 
-The worst seeds gave -89.3 dBc at tt, -84.2 dBc at ss and -84.0 dBc at ff (spur bench, schematic, 2026-12-22, development runs), about 49 dB under the row. Mismatch spreads the static offset with a sigma of about 4.8 ps, and single seeds reach +17 ps, past the 10 ps lock limit that is judged without mismatch. The fb edge rate matters: 50 ps edges instead of the counters' 9 ps move the offset by about 3 ps.
+In the clean-clone CI run of 9bf2a06 the worst seeds gave −89.6 dBc at tt, −77.2 dBc at ss and −86.5 dBc at ff, 42 dB or more under the row, and the nominal circuit −94.9, −78.4 and −93.1 dBc. At ss the pump's idle current into its output (14.7 nA at 125 °C), taken back as one packet a cycle, sets the figure. At tt and ff the residual charge of the last ripple run sets it, because A1 is read from that run once its charge is within 0.2 ps of offset of zero: carried to zero charge by a third run, the nominal circuit reads −101.8 dBc at tt and −94.1 dBc at ff (schematic, 2026-12-25, outside CI). Mismatch spreads the static offset with a sigma of 3.3 to 4.3 ps, and single seeds reach +17 ps, past the 10 ps lock limit that is judged without mismatch. The fb edge rate matters: 50 ps edges instead of the counters' 9 ps move the offset by about 3 ps.
 
 Once, outside CI, seed 1 at tt is also settled in closed loop through the loop bench's settling run (``make spur-settle SEED=1 CORNER=tt``, about 6 minutes of CPU). At first the closed loop settled 1.8 ps later and read 1.75 dB higher than the open loop. We traced this to the settling run's charge tolerance. At ngspice's default chgtol of 10 fC the step stays at its 5 ps maximum through the pump's 2 fC packets, and the error in their balance moves the settled offset (doc/failures/spur-closed-loop-agreement.rst). At the spur bench's tolerances, and with the ring and prescaler gate loads that the behavioural source leaves out, the closed loop settles at +18.08 ps and -83.15 dBc against +17.66 ps and -83.10 dBc open-loop (2026-12-23, schematic). That is 0.05 dB apart, well inside the 1 dB asked of the method. The last 0.4 ps comes from the fb edge, because the settling run's tanh edge moves the open-loop offset by the same amount.
 
-In the whole transistor run of the first loop, vctrl moved by 0.37 mV peak to peak at the reference rate at tt, far above the 4 uV fundamental that the spur bench finds for the detector and pump. The difference must come from the ring and divider, which the spur bench leaves out, so the whole run's ripple is the next thing to judge.
+In the whole transistor run of the first loop, vctrl moved by 0.37 mV peak to peak at the reference rate at tt, far above the 2 to 14 uV fundamentals that the spur bench finds for the detector and pump. The difference must come from the ring and divider, which the spur bench leaves out, so the whole run's ripple is the next thing to judge.
 
 Detector clear input and hold
 -----------------------------
@@ -1508,7 +1508,7 @@ While the modulator runs, the logic's ``frac`` output turns on three things toge
 
 The offset's charge leaves a stretch after UP brings it, so without the sampler vctrl would carry 7 to 8 mV at 250 MHz (the sampler's deck with frac low, about −28 dBc). The switch opens on ref's rise before the pump's current starts and closes on its fall, after both pulses have ended (the stretch's first ceiling), so the filter sees each cycle's net charge as one step. In the edge model the charge is held the same way (``sampling`` in ``model/edge.py``), and the linear model takes the hold as a delay of the time ref is high (``held_sweep`` in ``model/linear.py``, at 45% and 55% duty). The hold widens the loop: with the integer table the bandwidth reached 12.10 MHz at ff, so the fractional table takes one pump unit less on every band.
 
-The figures below are from the clean-clone CI run of 682574d (2026-12-24, frac bench, schematic with mismatch for the charge runs, edge model and linear model on them).
+The figures below are from the clean-clone CI run of 9bf2a06 (2026-12-25, frac bench, schematic with mismatch for the charge runs, edge model and linear model on them).
 
 .. list-table::
    :header-rows: 1
@@ -1518,16 +1518,16 @@ The figures below are from the clean-clone CI run of 682574d (2026-12-24, frac b
      - ss
      - ff
    * - Curve's zero, nominal, at the jitter point (ps)
-     - 358.9
-     - 337.7
+     - 358.8
+     - 335.7
      - 354.5
    * - Curve's slope, nominal and worst seed (µA)
-     - 40.2, 44.2
+     - 40.2, 58.2
      - 37.6, 50.5
      - 54.8, 61.3
    * - Bend about the zero, nominal and worst seed
-     - +5.0%, +8.0%
-     - +5.8%, +6.9%
+     - +5.0%, +6.2%
+     - +5.3%, +6.6%
      - +5.9%, +11.2%
    * - bandwidth_min_mhz, bandwidth_max_mhz
      - 6.63, 7.86
@@ -1538,25 +1538,25 @@ The figures below are from the clean-clone CI run of 682574d (2026-12-24, frac b
      - 56.6
      - 56.7
    * - frac_spur_dbc
-     - −53.0
-     - −50.8
-     - −46.2
+     - −50.4
+     - −49.5
+     - −46.1
    * - ref_spur_dbc (nominal)
-     - −50.5 (−73.2)
-     - −55.5 (−64.0)
-     - −50.6 (−65.1)
+     - −50.5 (−77.2)
+     - −54.6 (−65.2)
+     - −50.6 (−65.7)
    * - frac_jitter_ps (worst case)
-     - 3.16 (spread only)
-     - 3.47 (R −20%, C −10%)
+     - 3.57 (R −20%, C −10%)
+     - 3.45 (R −20%, C −10%)
      - 3.38 (spread only)
    * - frac_cpu_s
-     - 1839
-     - 1557
-     - 2029
+     - 1922
+     - 1684
+     - 2158
 
-The curves' zeros lie at 2.6 to 3.0 output periods on the nominal pump and down to 2.5 on seed 17 at ff (a zero holds the detector's own static offset as well as the stretch). At tt and ss the largest tone of every channel lies under the highest other bin of the records, so frac_spur_dbc is that bin. At ff it is a tone at N = 31 + 2^-8, 976.6 kHz, on seed 17's curve, whose bend of 11 to 13% is the largest of any seed. frac_spur misses its −50 dBc stretch row only at ff. The spread-only run at N = 32 has no tone off the triangle's harmonics above −48.5 dBc, and its harmonics, the loop's square-wave error in following the triangle, read −26.9, −24.2 and −30.3 dBc at 30.5 kHz (frac_spur_ssc_dbc). The reference spur's worst seeds (1 at tt and ff, 8 at ss) are 8.5 to 23 dB above the nominal pump, so the switch's injection is set by the mismatch between the switch and its dummy, not by its sizes.
+The curves' zeros lie at 2.6 to 3.0 output periods on the nominal pump and down to 2.5 on seed 17 at ff (a zero holds the detector's own static offset as well as the stretch). At tt the largest tone of every channel lies under the highest other bin of the records, so frac_spur_dbc is that bin. At ss it is a tone at N = 31 + 0.5 + 2^-8, 1953.1 kHz, on seed 6's curve, and at ff a tone at N = 31 + 2^-8, 976.6 kHz, on seed 17's curve, whose bend of 11 to 13% is the largest of any seed. frac_spur misses its −50 dBc stretch row at ss and ff. The spread-only run at N = 32 has no tone off the triangle's harmonics above −48.5 dBc, and its harmonics, the loop's square-wave error in following the triangle, read −26.9, −24.2 and −30.3 dBc at 30.5 kHz (frac_spur_ssc_dbc). The reference spur's worst seeds (1 at tt and ff, 8 at ss) are 8.5 to 23 dB above the nominal pump, so the switch's injection is set by the mismatch between the switch and its dummy, not by its sizes.
 
-frac_jitter's worst case is the spread-only run at tt and ff, whose edge jitter counts the square wave, and the passive case R −20%, C −10% at ss, where seed 6's pump is 34% stronger than nominal and widens that case's loop to about 10 MHz. The pump's share of the random jitter grows with the stretch, because both sources conduct for the stretch and the reset in place of the reset alone (doc/noise.rst, Fractional mode).
+frac_jitter's worst case is the spread-only run at ff, whose edge jitter counts the square wave, and the passive case R −20%, C −10% at tt and ss, where seed 6's pump is 45% and 34% stronger than nominal and widens that case's loop to 11.4 and 10.1 MHz. At tt seed 6 is the worst seed by its curve's departure from a line (1.33 ps against seed 17's 1.30 ps at the screen), and the jitter follows the pump's strength, not the departure, so frac_jitter at tt moves with which of two near seeds the screen picks. The pump's share of the random jitter grows with the stretch, because both sources conduct for the stretch and the reset in place of the reset alone (doc/noise.rst, Fractional mode).
 
 Whole fractional run
 ~~~~~~~~~~~~~~~~~~~~

@@ -268,7 +268,7 @@ One reviewer who had no part in the fractional mode read its RTL, the frac bench
      - The CI table in README.md holds the measured figures, and the frac bench's new runs come out of its own budget.
      - Each bench's printed CPU and README.md's CI time.
    * - 43
-     - Spur runs started from uic, before the pump's hold switch stack had settled, so at ss the nominal spur read −88.1 instead of −79.9 dBc.
+     - Spur runs started from uic, before the pump's hold switch stack had settled, so at ss the nominal spur read −88.1 instead of −78.4 dBc.
      - Spur figures optimistic
      - Runs start from their deck's own first point
      - Spur bench row spur_periodic

@@ -13,3 +13,5 @@ Start from uic
 Reading the current took the start's kick out of the ripple, but the runs still started from uic, and one node kept the start for far longer than the filter. The middle node of the pump's stacked hold switch (``xpump.hold_top_stack``) sits at 0.640 V at the operating point. With the devices' internal nodes at zero it fell to 0.05 V within 50 ps, and only leakage brought it back, through 0.264, 0.399, 0.525 and 0.621 V to 0.639 V by the eleventh cycle. Until then the top hold switch did not leak into the pump's output, so the pump's idle current (14.7 nA at 125 °C) was missing. Each spur run is two cycles long, so every seed was read in that state. At ss, in a twelve-cycle run at the nominal circuit's offset, the charge a cycle moved from +0.4 aC in cycle 1 to +71.1 aC in cycle 11 (spur bench with the row spur_periodic, signoff sim at ss, 2026-12-25). The closed-loop comparison above was made at tt, where the idle current is 0.1 nA, so it could not show this.
 
 The runs now start from the deck's own first point. ``periodic_start`` in benches/spur.py solves a transient's first point (``tran`` without uic) with every node of the bias, pump and filter operating point held by ``.ic`` and the detector's state idle, which gives the detector's nodes and internal nodes that agree with them. Every run then starts from ``.ic`` on all those nodes, also without uic, and solves its own first point at full tolerance. The start point is taken at reltol 1e-3, because at ff (−40 °C) many seeds met NaN in the models at 1e-4. At ss the nominal circuit and seeds 1 and 18 gave the same offset and A1 to four digits with the start at either tolerance. From this start, a 30-cycle run of the nominal circuit at ss at −0.55 ps gives −2.4 aC and 14.21 uV from cycle 2 on, and the same run from uic reaches −2.35 aC and 14.20 uV only after cycle 14. The row spur_periodic holds the nominal circuit's measured cycle against ten cycles later within 5 aC at every corner. It read 0.65 aC at ss, against the 70.8 aC from uic.
+
+In the clean-clone CI run of 9bf2a06 (2026-12-25) the worst seed reads −89.6, −77.2 and −86.5 dBc at tt, ss and ff and the nominal circuit −94.9, −78.4 and −93.1 dBc, against −89.3, −83.4 and −86.4 and −91.9, −88.1 and −92.3 dBc from uic in the run of 6011d99. spur_periodic reads 0.20, 0.06 and 0.27 aC. The same start moved the model bench's largest static offset at ss from 1.34 to 0.77 ps, and the frac bench's fractional spur to −50.4, −49.5 and −46.1 dBc and its jitter to 3.57, 3.45 and 3.38 ps (at tt the screen now picks seed 6, whose pump is 45% stronger than nominal, in place of seed 17). Every row holds at every corner where it held before.

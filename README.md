@@ -36,7 +36,7 @@ To set 7.875 GHz (N = 31.5) with spread spectrum, write P = 10 (0x01), S = 1 (0x
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, on commit 6011d99, which ended in SIGNOFF PASS (exit 0, 2988 s of wall time, see CI time; 1610 pytest cases passed; spec 49 of 49 items, faults 5 of 5). Every row of the specification is met. signoff/pending, which CI prints after the verdict, still holds the benches as plain decks (the ring and divider benches are decks now), CI time and one check of our own outside CI. The fractional mode now works off zero: the detector stretches DN by three output periods, a sampling switch keeps each cycle's pulses off the filter until ref falls, and the logic drives a fractional pump table, so frac_spur is met at every corner and frac_ref_spur has its figures. The integer rows' figures equal those of the run of bba039e that these tables named before, except those of the loop blocks that now carry the stretch path and the closed sampler: the spur, the settling run's lock and step, the agreement, the hold's settling and the static offsets (see Integer mode with the fractional blocks). The ring and divider benches now run plain decks, and every figure they print equals the run of adb581b. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curves in fractional mode and runs the edge model with the modulator's sequence, the stretch and the sampler.
+Every figure below comes from one run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25, on commit 9bf2a06, which ended in SIGNOFF PASS (exit 0, 2657 s of wall time, see CI time; 1630 pytest cases passed; spec 50 of 50 items, faults 5 of 5). Every row of the specification is met. signoff/pending, which CI prints after the verdict, still holds the benches as plain decks (the ring and divider benches are decks now), CI time and one check of our own outside CI. The fractional mode now works off zero: the detector stretches DN by three output periods, a sampling switch keeps each cycle's pulses off the filter until ref falls, and the logic drives a fractional pump table, so frac_spur is met at every corner and frac_ref_spur has its figures. The spur bench, the model bench's static offsets and the frac bench's charge curves start every run from the deck's own first point, so the detector and pump are read in their periodic state (see Integer mode with the fractional blocks). Every other figure equals the run of 6011d99 that these tables named before, except the agreement and, at ss, the spread's depth and rate, which take the static offsets through the model (the lock moves only in its third decimal). The ring and divider benches run plain decks. The analog blocks are schematics with `{cwire}` on every net, since no analog block is drawn on ASAP7 (the wire-load study below takes the layout's place). "Model" figures come from the Python loop model with its parameters from block runs at the same corner in the same bench run. The loop rows come from the specification's two-run form: the settling run (detector, pump, filter and bias on transistors, behavioural oscillator and dividers) and ten reference cycles with every block on transistors. The logic's rows come from its Icarus bench and from the routed layout of the kit's stock OpenROAD flow. The fractional rows come from the divider bench's run of the modulator's own sequence, the loop bench's fractional transistor run, and the frac bench, which measures its own blocks and the pump's charge curves in fractional mode and runs the edge model with the modulator's sequence, the stretch and the sampler.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -49,8 +49,9 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | divider (ratios_correct, 8.8 GHz) | 13 at ss |  | 13 |  | divider bench, schematic |
 | divider_fast (10 GHz), own row | 13 at ff |  |  | 13 | divider bench, schematic |
 | headroom (headroom_mv) | at least 0 mV |  | 57.2 | 107.4 | divider bench, schematic, clock held |
-| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.3 | −83.4 | −86.4 | spur bench, schematic with mismatch, loop open |
+| spur (spur_dbc, worst of 20 seeds) | at most −35 dBc (stretch −40) | −89.6 | −77.2 | −86.5 | spur bench, schematic with mismatch, loop open |
 | spur_samples (samples) | at least 20 | 20 | 20 | 20 | spur bench |
+| spur_periodic (charge_drift_ac, the nominal circuit's charge a cycle in the measured cycle against ten cycles later), own row | at most 5 aC | 0.20 | 0.06 | 0.27 | spur bench, schematic, loop open |
 | bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 7.61 | 7.23 | 7.36 | model bench, model |
 | bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 8.74 | 8.84 | 10.80 | model bench, model |
 | phase_margin (phase_margin_deg) | at least 55° | 61.7 | 61.4 | 61.5 | model bench, model |
@@ -58,13 +59,13 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | rj_flicker10_ps, printed |  | 1.99 | 2.17 | 1.54 | model bench, as rj_ps with every flicker coefficient at ten times the default |
 | lock_typical, lock (phase_error_ps, last ten cycles) | at most 10 ps | 4.44 | 5.34 | 1.23 | loop bench, settling run |
 | step_size (step_ps) | at least 200 ps | 204.3 | 202.4 | 205.4 | loop bench, settling run |
-| agreement (step_error_pct) | at most 20% | 1.74 | 1.69 | 2.54 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
+| agreement (step_error_pct) | at most 20% | 1.74 | 0.99 | 2.52 | loop bench, model against the settling run (behavioural oscillator fitted to the model's ring curve), not the whole transistor run; make model below compares that |
 | lock_frequency (fout_ghz, N = 32) | 7.99 to 8.01 GHz | 8.0037 | 8.0047 | 8.0030 | loop bench, transistor run |
 | power (power_mw, 8 GHz) | at most 20 mW at tt | 3.09 |  |  | loop bench, transistor run |
 | loop_count (count_error), own row | 0 | 0 | 0 | 0 | loop bench, transistor run |
 | loop_sign (sign_ok), own row | 1 | 1 | 1 | 1 | loop bench, transistor run |
 | hold_settle_ns, printed |  | 528 | 723 | 465 | model bench, schematic |
-| offset_ps_max (static offset of the table's codes), printed |  | 0.65 | 1.34 | 0.31 | model bench, schematic, loop open |
+| offset_ps_max (static offset of the table's codes), printed |  | 0.63 | 0.77 | 0.36 | model bench, schematic, loop open |
 | cold_start (cold_lock_us, worst of N = 20, 26, 32) | at most 10 µs | 4.70 | 4.70 | 4.70 | model bench, model with the logic (Icarus) |
 | monitor_detect (monitor_flag_us, ±0.5%) | at most 9 µs | 6.45 | 6.45 | 6.45 | model bench, model with the logic |
 | monitor_quiet (monitor_false_flags) | 0 | 0 | 0 | 0 | model bench, model with the logic |
@@ -85,11 +86,11 @@ Every figure below comes from one run of `.ci/run` in a clean clone with an empt
 | frac_bandwidth_low (bandwidth_min_mhz) | at least 5 MHz | 6.63 | 6.32 | 6.51 | frac bench, model over the 25 fractional channels and the passive spread |
 | frac_bandwidth_high (bandwidth_max_mhz) | at most 12 MHz | 7.86 | 8.09 | 9.73 | frac bench, model |
 | frac_phase_margin (phase_margin_deg) | at least 55° | 56.9 | 56.6 | 56.7 | frac bench, model |
-| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9, worst of the four passive combinations and the spread-only run at N = 32) | at most 4 ps (stretch 3) | 3.16 | 3.47 | 3.38 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve, the stretch and the sampler in the model |
-| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds, eight channels from N = 31 + 2^-14 to 31 + 1 − 2^-12 and the spread-only run at N = 32, each tone at its own frequency from 10 kHz) | at most −40 dBc (stretch −50) | −53.0 | −50.8 | −46.2 | frac bench, edge model with the stretch and the sampler on the charge curves measured open loop on the schematic at each channel's own band and lock voltage |
-| frac_ref_spur (ref_spur_dbc, fractional lock point, nominal pump and 20 seeds), own row | at most −35 dBc (stretch −40) | −50.5 | −55.5 | −50.6 | frac bench, detector, pump, sampler and filter on the schematic with mismatch, loop open, ref at 45% duty at ss |
-| ssc_depth (ssc_depth_ppm) | 4500 to 5000 ppm | 4749 | 4753 | 4749 | frac bench, model with the logic (Icarus) |
-| ssc_rate (ssc_rate_khz) | 30 to 33 kHz | 30.52 | 30.52 | 30.51 | frac bench, model with the logic |
+| frac_jitter (frac_jitter_ps, N = 31 + 0.5 + 2^-9, worst of the four passive combinations and the spread-only run at N = 32) | at most 4 ps (stretch 3) | 3.57 | 3.45 | 3.38 | frac bench, random sources as rj_ps with the edge model's quantization and folding on the worse measured charge curve, the stretch and the sampler in the model |
+| frac_spur (frac_spur_dbc, nominal curve and the worst of 20 seeds, eight channels from N = 31 + 2^-14 to 31 + 1 − 2^-12 and the spread-only run at N = 32, each tone at its own frequency from 10 kHz) | at most −40 dBc (stretch −50) | −50.4 | −49.5 | −46.1 | frac bench, edge model with the stretch and the sampler on the charge curves measured open loop on the schematic at each channel's own band and lock voltage |
+| frac_ref_spur (ref_spur_dbc, fractional lock point, nominal pump and 20 seeds), own row | at most −35 dBc (stretch −40) | −50.5 | −54.6 | −50.6 | frac bench, detector, pump, sampler and filter on the schematic with mismatch, loop open, ref at 45% duty at ss |
+| ssc_depth (ssc_depth_ppm) | 4500 to 5000 ppm | 4749 | 4776 | 4749 | frac bench, model with the logic (Icarus) |
+| ssc_rate (ssc_rate_khz) | 30 to 33 kHz | 30.52 | 30.50 | 30.51 | frac bench, model with the logic |
 | ssc_quiet (ssc_events) | 0 | 0 | 0 | 0 | frac bench, model with the logic |
 | frac_cold_start (frac_cold_lock_us) | at most 10 µs | 4.72 | 4.72 | 4.72 | frac bench, model with the logic |
 
@@ -97,9 +98,9 @@ The five planted faults were caught in the same run: `modulus_inverted` (the mod
 
 ### Integer mode with the fractional blocks
 
-In integer mode the sampler's switch is closed and the stretch is off, so the loop should be as before. The run of adb581b showed otherwise at ss: the spur's nominal pump read −83.7 dBc against −89.0 dBc on bba039e, and its worst seed −80.6 against −83.8 (the CI run and one-seed spur bench runs at ss on both commits, 2026-12-25, schematic). With the sampler's switch replaced by 1 Ω the nominal read −84.0 dBc, and with the detector's vctrl port tied to ground −88.6 dBc. The stretch replica's lvt pass device leaked 3.5 nA from vctrl at ss while it was off, and the pump put that charge back in each pulse while the leak took it out evenly over the period. The pass device and the replica's hold are now rvt, the detector draws 0.25 nA from vctrl at ss in either mode, and the worst seed reads −83.4 dBc and the nominal −88.1 dBc at ss (doc/failures/pfd-stretch-vctrl-leak.rst).
+In integer mode the sampler's switch is closed and the stretch is off. The stretch replica's pass device and hold are rvt, so the detector draws 0.25 nA from vctrl at ss in either mode (doc/failures/pfd-stretch-vctrl-leak.rst). Against bba039e, before the stretch and the sampler, the closed switch (about 260 to 290 Ω between the pump's hold capacitor and the filter) and the stretch path's loads in the detector move the settling run's lock to 4.44, 5.34 and 1.23 ps from 4.66, 5.57 and 1.41, and its step to 204.3, 202.4 and 205.4 ps from 205.4, 204.5 and 205.6. The hold's settling takes 528, 723 and 465 ns against 492, 668 and 440, since the hold now drives the filter through the switch, and the logic's settle wait of 768 ns still covers the slowest. We did not trace these smaller changes to one device.
 
-What is left against bba039e comes from the closed switch, about 260 to 290 Ω between the pump's hold capacitor and the filter, and from the stretch path's loads in the detector. The spur is 0.4 to 0.5 dB higher at every corner. The settling run's lock reads 4.44, 5.34 and 1.23 ps against 4.66, 5.57 and 1.41, its step 204.3, 202.4 and 205.4 ps against 205.4, 204.5 and 205.6, and the agreement 1.74, 1.69 and 2.54% against 1.55, 1.76 and 2.37. The hold's settling takes 528, 723 and 465 ns against 492, 668 and 440, since the hold now drives the filter through the switch, and the logic's settle wait of 768 ns still covers the slowest. We did not trace these smaller changes to one device.
+The spur bench solves bias, pump and filter at the lock voltage, then takes the deck's own first transient point with those nodes held and the detector idle, and every run starts from there without uic. The devices' internal nodes then agree with the circuit, and the pump is read in its periodic state from the first measured cycle (doc/failures/spur-bench-ripple.rst). At ss the pump leaks 14.7 nA into its output at 125 °C between pulses and takes that charge back as one packet a cycle, which sets the spur there: −78.4 dBc for the nominal circuit and −77.2 dBc for the worst seed. The row spur_periodic checks the start by holding the nominal circuit's charge a cycle in the measured cycle against ten cycles later. The bench stops refining the offset once the charge a cycle is within 0.2 ps of offset of zero, and reads A1 from the last run without carrying it to zero charge. Where the ripple is small that residual sets the figure. At tt the nominal circuit reads −94.9 dBc in this run, and −101.8 dBc when a third run carries it to zero charge (static_offset with the tolerance at zero, schematic, 2026-12-25, outside CI). Every spur figure is 42 dB or more inside the row.
 
 ## Daily commands
 
@@ -272,7 +273,7 @@ Other targets: `make ring` and `make divider` run those benches at `CORNER`, `ma
 
 ## CI time
 
-Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit 6011d99, clean clone, empty HOME, 2026-12-25) took 2988 s (49.8 minutes) of wall time on this 8-core machine, with a short detector run of our own beside it for part of the time: about 1 minute of set-up and pytest, 2241 s for the benches and 693 s for the faults. The benches printed 263 CPU-minutes in all and the faults 52, about 315. That is over the 30 minutes and 240 CPU-minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of adb581b before it took 3270 s with more of our own runs beside it, and the run of bba039e 3155 s alone. The stretch and the sampler made the loop bench's fractional transistor run and the frac bench's charge runs longer, and the frac bench's new runs (the spread-only channel, the passive spread's own edge runs, the reference spur of every seed) came out of its screens, so the frac bench printed 2050, 1765 and 2338 s at tt, ss and ff. The ring and divider decks took the same CPU as the benches they replace, within the machine's spread. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
+Each bench prints its own CPU time (its own and its child processes' CPU, with the ngspice, Icarus and OpenROAD runs). The whole `.ci/run` above (commit 9bf2a06, clean clone, empty HOME, 2026-12-25) took 2657 s (44.3 minutes) of wall time on this 8-core machine, alone: about 1 minute of set-up and pytest, 1950 s for the benches and 658 s for the faults. The benches printed 242 CPU-minutes in all and the faults 51, about 293. That is over the 30 minutes and 240 CPU-minutes aimed at, and the aim stands on signoff/pending (ci_time). The run of 6011d99 before it took 2988 s with a short run of our own beside it, and printed about 315 CPU-minutes. The ring bench, which did not change, printed 10 to 16% less CPU than in that run, so most of the difference is the machine's spread. The spur bench's start from the deck's own first point adds one short operating point a seed and the nominal circuit's twelve-cycle check, and its runs take fewer iterations than from uic, so the spur bench printed 388, 338 and 518 s against 427, 378 and 564. No run here has shown the whole of `.ci/run` within 30 minutes with the fractional mode.
 
 Since the run of 2325 s the frac bench screens its seeds in four processes beside its nominal curve, splits its edge runs and its chosen bands' curves, the loop bench runs its fractional transistor run beside the integer one, the edge model runs at half its CPU with the same figures bit for bit, and the divider bench's counting transient caps its step at 2 ps (doc/design_notes.rst, CI time with the fractional mode). signoff starts the benches eight at a time in the order of the limits file's rows, so the frac bench, whose rows come last, still ends the bench phase. It runs the faults after every bench, and the fault phase ends with the pump fault's model bench at ff, which starts only when the same fault's run at tt has ended. `.ci/run` stops at two hours.
 
@@ -280,19 +281,19 @@ Two runs failed on the way (doc/failures/ci-wall-time-outs.rst). A clean-clone r
 
 | Bench (printed CPU) | tt | ss | ff |
 |---|---|---|---|
-| ring (ring_cpu_s, benches/ring.cir) | 226 s | 172 s | 338 s |
-| divider (divider_cpu_s, integer ratios and the fractional sequence, benches/divider_count.cir and divider_headroom.cir) |  | 511 s | 534 s |
-| spur (spur_cpu_s, 20 seeds) | 427 s | 378 s | 564 s |
-| model (model_cpu_s) | 577 s | 474 s | 652 s |
-| loop (model_cpu_s, with its fractional transistor run in a child process beside the integer one) | 1200 s | 1128 s | 1299 s |
-| frac (frac_cpu_s) | 2050 s | 1765 s | 2338 s |
-| logic (logic_cpu_s, synthesis, reset test, 37 cases) | 90 s |  |  |
-| flow (cpu_s, ORFS on four threads, timing, area) | 1041 s |  |  |
-| fault pump_mirror_half (model bench) | 546 s | 408 s | 598 s |
-| fault modulus_inverted (divider bench) |  | 434 s |  |
-| fault band_search_reversed (logic bench) | 66 s |  |  |
-| fault modulator_carry_late (logic bench) | 93 s |  |  |
-| fault crossing_bound_ns (flow bench) | 976 s |  |  |
+| ring (ring_cpu_s, benches/ring.cir) | 200 s | 150 s | 282 s |
+| divider (divider_cpu_s, integer ratios and the fractional sequence, benches/divider_count.cir and divider_headroom.cir) |  | 463 s | 491 s |
+| spur (spur_cpu_s, 20 seeds and the nominal circuit's periodic check) | 388 s | 338 s | 518 s |
+| model (model_cpu_s) | 481 s | 417 s | 589 s |
+| loop (model_cpu_s, with its fractional transistor run in a child process beside the integer one) | 1092 s | 1043 s | 1162 s |
+| frac (frac_cpu_s) | 1922 s | 1684 s | 2158 s |
+| logic (logic_cpu_s, synthesis, reset test, 37 cases) | 74 s |  |  |
+| flow (cpu_s, ORFS on four threads, timing, area) | 1050 s |  |  |
+| fault pump_mirror_half (model bench) | 508 s | 382 s | 539 s |
+| fault modulus_inverted (divider bench) |  | 410 s |  |
+| fault band_search_reversed (logic bench) | 55 s |  |  |
+| fault modulator_carry_late (logic bench) | 80 s |  |  |
+| fault crossing_bound_ns (flow bench) | 1087 s |  |  |
 
 ## Set-up
 
